@@ -1,0 +1,181 @@
+Menip lane: one transistor pair through the twisted channel with six aggressors
+* ==============================================================================
+* lane.spice        Transistor pair, channel, aggressors and clock path
+* ==============================================================================
+* The run folder holds models.spice, cells.spice, channel.spice and
+* stimulus.spice, written by lane.tcl for the corner and block views in use.
+
+.include models.spice
+.include cells.spice
+.include channel.spice
+.include stimulus.spice
+
+* ------------------------------------------------------------------------------
+* Supplies, 400 pH on each die rail
+* ------------------------------------------------------------------------------
+
+vsupply_tx  supply_tx 0        {vdd}
+l_vdd_tx    supply_tx vdd_tx   400p
+l_vss_tx    vss_tx    0        400p
+vsupply_rx  supply_rx 0        {vdd}
+l_vdd_rx    supply_rx vdd_rx   400p
+l_vss_rx    vss_rx    0        400p
+
+xdecap_tx   vdd_tx vss_tx tx_decap
+xdecap_rx   vdd_rx vss_rx tx_decap
+
+* ammeters of the built pair's clocked logic, for the energy estimate
+vmeter_txpair vdd_tx vdd_txpair 0
+vmeter_rxpair vdd_rx vdd_rxpair 0
+
+* ------------------------------------------------------------------------------
+* Transmit pair, wires 0 and 1
+* ------------------------------------------------------------------------------
+
+xretimer0 wd0_0 wd0_1 wd0_2 wd0_3 wd0_4 wd0_5 wd0_6 wd0_7 clk200_tx p0_tx p1_tx p2_tx p3_tx
++         q0_0 q0_1 q0_2 q0_3 vdd_txpair vss_tx tx_retimer
+xserial0  q0_0 q0_1 q0_2 q0_3 p0_tx p1_tx p2_tx p3_tx din0 vdd_txpair vss_tx tx_serializer
+xdriver0  din0 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx0 vdd_tx vss_tx tx_driver
+
+xretimer1 wd1_0 wd1_1 wd1_2 wd1_3 wd1_4 wd1_5 wd1_6 wd1_7 clk200_tx p0_tx p1_tx p2_tx p3_tx
++         q1_0 q1_1 q1_2 q1_3 vdd_txpair vss_tx tx_retimer
+xserial1  q1_0 q1_1 q1_2 q1_3 p0_tx p1_tx p2_tx p3_tx din1 vdd_txpair vss_tx tx_serializer
+xdriver1  din1 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx1 vdd_tx vss_tx tx_driver
+
+* ------------------------------------------------------------------------------
+* Forwarded clock, 1010 on the shifted phase set
+* ------------------------------------------------------------------------------
+
+xserialc  vdd_tx vss_tx vdd_tx vss_tx pc0_tx pc1_tx pc2_tx pc3_tx dinc vdd_tx vss_tx tx_serializer
+xdriverc  dinc zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_txc vdd_tx vss_tx tx_driver
+
+* ------------------------------------------------------------------------------
+* Aggressors, wires 2 to 7, on the transmit die's supply
+* ------------------------------------------------------------------------------
+
+xdriver2  din2 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx2 vdd_tx vss_tx tx_driver
+xdriver3  din3 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx3 vdd_tx vss_tx tx_driver
+xdriver4  din4 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx4 vdd_tx vss_tx tx_driver
+xdriver5  din5 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx5 vdd_tx vss_tx tx_driver
+xdriver6  din6 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx6 vdd_tx vss_tx tx_driver
+xdriver7  din7 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx7 vdd_tx vss_tx tx_driver
+
+* ------------------------------------------------------------------------------
+* Pads and channel
+* ------------------------------------------------------------------------------
+
+cpad_tx0 pad_tx0 vss_tx 150f
+cpad_tx1 pad_tx1 vss_tx 150f
+cpad_tx2 pad_tx2 vss_tx 150f
+cpad_tx3 pad_tx3 vss_tx 150f
+cpad_tx4 pad_tx4 vss_tx 150f
+cpad_tx5 pad_tx5 vss_tx 150f
+cpad_tx6 pad_tx6 vss_tx 150f
+cpad_tx7 pad_tx7 vss_tx 150f
+cpad_txc pad_txc vss_tx 150f
+
+xchannel pad_tx0 pad_tx1 pad_tx2 pad_tx3 pad_tx4 pad_tx5 pad_tx6 pad_tx7 pad_txc
++        pad_rx0 pad_rx1 pad_rx2 pad_rx3 pad_rx4 pad_rx5 pad_rx6 pad_rx7 pad_rxc 0 channel_twisted
+
+cpad_rx0 pad_rx0 vss_rx 150f
+cpad_rx1 pad_rx1 vss_rx 150f
+cpad_rx2 pad_rx2 vss_rx 150f
+cpad_rx3 pad_rx3 vss_rx 150f
+cpad_rx4 pad_rx4 vss_rx 150f
+cpad_rx5 pad_rx5 vss_rx 150f
+cpad_rx6 pad_rx6 vss_rx 150f
+cpad_rx7 pad_rx7 vss_rx 150f
+cpad_rxc pad_rxc vss_rx 150f
+
+* ------------------------------------------------------------------------------
+* Terminations
+* ------------------------------------------------------------------------------
+
+xterm0 pad_rx0 tap0 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xterm1 pad_rx1 tap1 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xterm2 pad_rx2 tap2 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xterm3 pad_rx3 tap3 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xterm4 pad_rx4 tap4 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xterm5 pad_rx5 tap5 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xterm6 pad_rx6 tap6 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xterm7 pad_rx7 tap7 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xtermc pad_rxc tapc rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+
+* ------------------------------------------------------------------------------
+* Receive pair: summer, slicers, retimer
+* ------------------------------------------------------------------------------
+
+xbias    bias vdd_rx vss_rx rx_bias
+xsummer  tap0 tap1 sum_p sum_n bias vdd_rxpair vss_rx rx_summer
+
+xhigh0 sum_p sum_n ph0 th0 th1 th2 th3 th4 th5 h0 vdd_rxpair vss_rx rx_slicer
+xlow0  sum_n sum_p ph0 tl0 tl1 tl2 tl3 tl4 tl5 l0 vdd_rxpair vss_rx rx_slicer
+xhigh1 sum_p sum_n ph1 th0 th1 th2 th3 th4 th5 h1 vdd_rxpair vss_rx rx_slicer
+xlow1  sum_n sum_p ph1 tl0 tl1 tl2 tl3 tl4 tl5 l1 vdd_rxpair vss_rx rx_slicer
+xhigh2 sum_p sum_n ph2 th0 th1 th2 th3 th4 th5 h2 vdd_rxpair vss_rx rx_slicer
+xlow2  sum_n sum_p ph2 tl0 tl1 tl2 tl3 tl4 tl5 l2 vdd_rxpair vss_rx rx_slicer
+xhigh3 sum_p sum_n ph3 th0 th1 th2 th3 th4 th5 h3 vdd_rxpair vss_rx rx_slicer
+xlow3  sum_n sum_p ph3 tl0 tl1 tl2 tl3 tl4 tl5 l3 vdd_rxpair vss_rx rx_slicer
+
+xretimer_rx h0 h1 h2 h3 l0 l1 l2 l3 ph0 ph1 ph2 ph3 clk200
++           dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 vdd_rxpair vss_rx rx_retimer
+
+* ------------------------------------------------------------------------------
+* Receive clock path
+* ------------------------------------------------------------------------------
+
+xclock_fe    tapc dc0 dc1 dc2 dc3 bias ck ckb vdd_rx vss_rx rx_clock_fe
+xclock_delay ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 cko ckob vdd_rx vss_rx rx_clock_delay
+xdivider     cko ckob ph0 ph1 ph2 ph3 clk200 clk100 vdd_rx vss_rx rx_divider
+
+* ------------------------------------------------------------------------------
+* Loads of blocks not built in transistors
+* ------------------------------------------------------------------------------
+
+* six slicers of the three other pairs on each phase
+cload_ph0 ph0 vss_rx 60f
+cload_ph1 ph1 vss_rx 60f
+cload_ph2 ph2 vss_rx 60f
+cload_ph3 ph3 vss_rx 60f
+
+* the 8:16 logic and word clocks
+cload_clk200 clk200 vss_rx 30f
+cload_clk100 clk100 vss_rx 30f
+cload_dh0 dh0 vss_rx 5f
+cload_dh1 dh1 vss_rx 5f
+cload_dh2 dh2 vss_rx 5f
+cload_dh3 dh3 vss_rx 5f
+cload_dh4 dh4 vss_rx 5f
+cload_dh5 dh5 vss_rx 5f
+cload_dh6 dh6 vss_rx 5f
+cload_dh7 dh7 vss_rx 5f
+cload_dl0 dl0 vss_rx 5f
+cload_dl1 dl1 vss_rx 5f
+cload_dl2 dl2 vss_rx 5f
+cload_dl3 dl3 vss_rx 5f
+cload_dl4 dl4 vss_rx 5f
+cload_dl5 dl5 vss_rx 5f
+cload_dl6 dl6 vss_rx 5f
+cload_dl7 dl7 vss_rx 5f
+
+* the other pairs' summers and the clock replica share the bias line
+cload_bias bias vss_rx 50f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* start-up, 127 symbols and three words
+.param run_stop=130n run_step=10p
+.options method=gear reltol=1e-3
+.tran 2p {run_stop} 0 {run_step}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata lane.dat v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) v(pad_rx0) v(pad_rx1) v(ph0) v(cko)
+.endc
+.end

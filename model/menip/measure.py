@@ -1,0 +1,236 @@
+# ==============================================================================
+# measure.py        Lane waveform measurements: words, symbols, eyes, energy
+# ==============================================================================
+
+import numpy as np
+
+from . import ppd
+
+
+class MeasureError(ValueError):
+    """A waveform or record that cannot be measured."""
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of arrays keyed by vector name, with 'time' first.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            body = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no 'time' header line")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: vectors missing: {', '.join(missing)}")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in body.splitlines() if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line: {error}") from error
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path}: ragged or empty table")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: values that are not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+
+    # ngspice repeats a time point at breakpoints: keep the last value
+    keep = np.append(np.diff(time) > 0, True)
+    table = table[keep]
+    time = table[:, 0]
+    columns = {name: table[:, header.index(name)] for name in names}
+    columns["time"] = time
+    return columns
+
+
+# ------------------------------------------------------------------------------
+# Edges and words
+# ------------------------------------------------------------------------------
+
+def rising_edges(time, signal, threshold):
+    """Times where signal crosses threshold upwards, linearly interpolated."""
+    signal = np.asarray(signal)
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, signal, at):
+    """Values of signal at the given times."""
+    at = np.asarray(at)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError("sampling time outside the waveform")
+    return np.interp(at, time, signal)
+
+
+def sample_words(time, clock, bits, threshold, delay, after=0.0):
+    """Sample a word of bit signals at delay after each rising clock edge past after.
+
+    Returns an array (edges, bits) of 0 and 1. A sample within 10% of the swing
+    around the threshold is no decision and raises.
+    """
+    edges = rising_edges(time, clock, threshold)
+    edges = edges[(edges >= after) & (edges + delay <= time[-1])]
+    if edges.size == 0:
+        raise MeasureError("no clock edge to sample on")
+    values = np.array([sample(time, signal, edges + delay) for signal in bits]).T
+    if np.any(np.abs(values - threshold) < 0.1 * threshold):
+        raise MeasureError("a sampled bit sits at the threshold")
+    return (values > threshold).astype(np.int8)
+
+
+def decode_words(high_words, low_words):
+    """Pair symbols, one a UI, from words of H decisions and L slicer outputs.
+
+    The L slicer's output is 1 below the L threshold. A UI with H at 1 and the
+    pair below L decodes to None.
+    """
+    high_words = np.asarray(high_words)
+    low_words = np.asarray(low_words)
+    if high_words.shape != low_words.shape:
+        raise MeasureError("H and L words differ in shape")
+    return [ppd.symbol_from_decisions(int(h), int(l))
+            for h, l in zip(high_words.ravel(), low_words.ravel())]
+
+
+# ------------------------------------------------------------------------------
+# Symbol comparison
+# ------------------------------------------------------------------------------
+
+def compare(sent, received, max_lag, minimum):
+    """Errors of received against sent at the lag that fits best.
+
+    received[k] is taken as sent[k + lag] for lag in 0..max_lag. Returns
+    (compared, errors, lag). A received None is an error. The best lag must
+    leave at least minimum symbols compared and fit clearly better than the
+    next best, or the comparison fails.
+    """
+    sent = list(sent)
+    received = list(received)
+    if not sent or not received:
+        raise MeasureError("nothing to compare")
+    results = []
+    for lag in range(max_lag + 1):
+        count = min(len(received), len(sent) - lag)
+        if count < minimum:
+            continue
+        errors = sum(1 for k in range(count) if received[k] != sent[k + lag])
+        results.append((errors / count, errors, count, lag))
+    if not results:
+        raise MeasureError("too few symbols at every lag")
+    results.sort()
+    rate, errors, count, lag = results[0]
+    if len(results) > 1 and results[1][0] - rate < 0.25:
+        raise MeasureError("no lag fits clearly: the link carries no data")
+    return count, errors, lag
+
+
+# ------------------------------------------------------------------------------
+# Sub-eyes
+# ------------------------------------------------------------------------------
+
+def _folded(time, signal, start, ui, count, phases):
+    """Samples (UI, phase) of signal on a grid from start; phases in UI."""
+    grid = start + ui * (np.arange(count)[:, None] + phases[None, :])
+    return sample(time, signal, grid)
+
+
+def _span(open_flags, centre):
+    """Length of the run of True in open_flags that holds centre."""
+    if not open_flags[centre]:
+        return 0
+    left = centre
+    while left > 0 and open_flags[left - 1]:
+        left -= 1
+    right = centre
+    while right < len(open_flags) - 1 and open_flags[right + 1]:
+        right += 1
+    return right - left + 1
+
+
+def subeyes(time, signal, symbols, ui, start, max_lag, points=64):
+    """Heights (V) and widths (UI) of the upper and lower sub-eyes of a ternary signal.
+
+    symbols are the pair symbols sent, one a UI. The signal's UI n is matched to
+    symbols[n + lag]; lag and the phase are found by correlation. Returns a dict
+    with upper and lower height and width, the lag and the eye centre phase.
+    """
+    symbols = np.asarray(symbols)
+    if set(np.unique(symbols)) - {-1, 0, 1} or not {-1, 0, 1} <= set(np.unique(symbols)):
+        raise MeasureError("symbols must hold +1, 0 and -1, and nothing else")
+    count = int((time[-1] - start) / ui) - 1
+    if count < 16:
+        raise MeasureError("waveform too short for an eye")
+    folded = _folded(time, signal, start, ui, count, np.arange(points) / points)
+
+    # lag and phase by correlation
+    best = None
+    for lag in range(max_lag + 1):
+        used = min(count, len(symbols) - lag)
+        if used < 16:
+            continue
+        reference = symbols[lag:lag + used] - symbols[lag:lag + used].mean()
+        score = (folded[:used] * reference[:, None]).sum(axis=0) / used
+        phase = int(np.argmax(score))
+        if best is None or score[phase] > best[0]:
+            best = (score[phase], lag, phase)
+    if best is None or best[0] <= 0:
+        raise MeasureError("the signal does not follow the symbols")
+    _, lag, phase = best
+
+    # two UIs around the correlation peak hold one whole eye
+    start = start + ui * (phase / points - 1.0)
+    if start < time[0]:
+        start += ui
+        lag += 1
+    count = min(int((time[-1] - start) / ui) - 2, len(symbols) - lag)
+    folded = _folded(time, signal, start, ui, count, np.arange(2 * points) / points)
+    sent = symbols[lag:lag + count]
+    result = {"lag": lag, "start": start}
+    for name, top, bottom in (("upper", 1, 0), ("lower", 0, -1)):
+        if not np.any(sent == top) or not np.any(sent == bottom):
+            raise MeasureError(f"no symbols for the {name} sub-eye")
+        opening = folded[sent == top].min(axis=0) - folded[sent == bottom].max(axis=0)
+        centre = int(np.argmax(opening))
+        result[f"{name}_height"] = float(max(opening[centre], 0.0))
+        result[f"{name}_width"] = _span(opening > 0, centre) / points
+        result[f"{name}_centre"] = centre / points - 1.0
+    return result
+
+
+def worst_subeye(eyes):
+    """Smallest height and smallest width over the two sub-eyes."""
+    height = min(eyes["upper_height"], eyes["lower_height"])
+    width = min(eyes["upper_width"], eyes["lower_width"])
+    return height, width
+
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+def mean_power(time, voltage, current, begin, end):
+    """Mean of voltage times current drawn over [begin, end]."""
+    if not begin < end or begin < time[0] or end > time[-1]:
+        raise MeasureError("power window outside the waveform")
+    grid = np.linspace(begin, end, 4001)
+    power = sample(time, voltage, grid) * sample(time, current, grid)
+    return float(np.trapezoid(power, grid) / (end - begin))
+
+
+def peak_droop(time, rail, nominal, begin, end):
+    """Largest drop of rail below nominal over [begin, end]."""
+    mask = (time >= begin) & (time <= end)
+    if not np.any(mask):
+        raise MeasureError("droop window outside the waveform")
+    return float(nominal - np.asarray(rail)[mask].min())

@@ -1,0 +1,184 @@
+# ==============================================================================
+# test_measure.py        Lane measurements on signals with known answers
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from menip import measure
+
+
+UI = 625e-12
+
+
+def ternary_wave(symbols, level, edge, ui=UI, step=5e-12, delay=0.0):
+    """Piecewise-linear ternary waveform: level*symbol, linear edges of edge seconds."""
+    time = np.arange(0, (len(symbols) + 2) * ui, step)
+    levels = level * np.concatenate(([0], symbols, [symbols[-1]]))
+    index = np.clip(np.floor((time - delay) / ui).astype(int), -1, len(symbols))
+    previous = levels[index]
+    target = levels[index + 1]
+    ramp = np.clip((time - delay - index * ui) / edge, 0, 1)
+    values = previous + (target - previous) * ramp
+    return time, values
+
+
+def random_symbols(count, seed):
+    generator = np.random.default_rng(seed)
+    return list(generator.integers(-1, 2, count))
+
+
+# ------------------------------------------------------------------------------
+# Eyes
+# ------------------------------------------------------------------------------
+
+def test_subeye_of_a_clean_ternary_wave():
+    symbols = random_symbols(200, 1)
+    time, wave = ternary_wave(symbols, 0.16, edge=0.25 * UI, delay=137e-12)
+    eyes = measure.subeyes(time, wave, symbols, UI, start=0.0, max_lag=4)
+    assert eyes["upper_height"] == pytest.approx(0.16, rel=0.02)
+    assert eyes["lower_height"] == pytest.approx(0.16, rel=0.02)
+    # a full swing through the 0 level closes 2/3 of an edge, a step from 0 closes 1/3
+    assert eyes["upper_width"] == pytest.approx(1 - 0.25 / 3, abs=0.03)
+    assert eyes["lower_width"] == pytest.approx(1 - 0.25 / 3, abs=0.03)
+
+
+def test_subeye_finds_the_lag():
+    symbols = random_symbols(200, 2)
+    time, wave = ternary_wave(symbols[3:], 0.1, edge=0.2 * UI)
+    eyes = measure.subeyes(time, wave, symbols, UI, start=0.0, max_lag=6)
+    assert eyes["lag"] in (3, 4)
+    assert eyes["upper_height"] == pytest.approx(0.1, rel=0.02)
+
+
+def test_inverted_wave_is_refused():
+    symbols = random_symbols(200, 3)
+    time, wave = ternary_wave(symbols, 0.16, edge=0.2 * UI)
+    with pytest.raises(measure.MeasureError):
+        measure.subeyes(time, -wave, symbols, UI, start=0.0, max_lag=0)
+
+
+def test_worst_subeye_in_both_orders():
+    symbols = random_symbols(300, 4)
+    for upper, lower in ((0.12, 0.08), (0.08, 0.12)):
+        time, wave = ternary_wave(symbols, 1.0, edge=0.2 * UI)
+        shaped = np.where(wave > 0, wave * upper, wave * lower)
+        eyes = measure.subeyes(time, shaped, symbols, UI, start=0.0, max_lag=2)
+        height, width = measure.worst_subeye(eyes)
+        assert height == pytest.approx(0.08, rel=0.03)
+        assert width == pytest.approx(1 - 0.2 / 3, abs=0.03)
+
+
+def test_narrower_eye_is_the_worst_width():
+    symbols = random_symbols(300, 5)
+    time, wave = ternary_wave(symbols, 0.1, edge=0.2 * UI)
+    _, slow = ternary_wave(symbols, 0.1, edge=0.5 * UI)
+    mixed = np.where(wave > 0, wave, slow)
+    eyes = measure.subeyes(time, mixed, symbols, UI, start=0.0, max_lag=2)
+    assert eyes["upper_width"] > eyes["lower_width"] + 0.15
+    assert measure.worst_subeye(eyes)[1] == eyes["lower_width"]
+
+
+def test_eye_refuses_binary_symbols_and_short_waves():
+    symbols = [1, -1] * 50
+    time, wave = ternary_wave(symbols, 0.1, edge=0.2 * UI)
+    with pytest.raises(measure.MeasureError):
+        measure.subeyes(time, wave, symbols, UI, start=0.0, max_lag=2)
+    short = random_symbols(8, 6)
+    time, wave = ternary_wave(short, 0.1, edge=0.2 * UI)
+    with pytest.raises(measure.MeasureError):
+        measure.subeyes(time, wave, short, UI, start=0.0, max_lag=2)
+
+
+# ------------------------------------------------------------------------------
+# Words and symbols
+# ------------------------------------------------------------------------------
+
+def clock_and_bits(words, period=5e-9, step=10e-12, vdd=1.8, launch=0.3e-9):
+    """A clock and bit signals launched launch after each rising edge."""
+    time = np.arange(0, (len(words) + 1) * period, step)
+    clock = np.where((time % period) < period / 2, vdd, 0.0)
+    cycle = np.clip(((time - launch) // period).astype(int), 0, len(words) - 1)
+    bits = [vdd * np.asarray(words)[cycle, j] for j in range(len(words[0]))]
+    return time, clock, bits
+
+
+def test_sampled_words_match_the_launched_ones():
+    generator = np.random.default_rng(7)
+    words = generator.integers(0, 2, (12, 8))
+    time, clock, bits = clock_and_bits(words)
+    sampled = measure.sample_words(time, clock, bits, 0.9, delay=2.5e-9, after=1e-9)
+    assert np.array_equal(sampled[:11], words[1:12])
+
+
+def test_sampled_bit_at_threshold_fails():
+    time = np.linspace(0, 20e-9, 2001)
+    clock = np.where((time % 5e-9) < 2.5e-9, 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sample_words(time, clock, [np.full_like(time, 0.9)], 0.9, delay=2.5e-9)
+
+
+def test_decode_words_and_invalid_pair():
+    symbols = measure.decode_words([[1, 0, 0, 1]], [[0, 0, 1, 1]])
+    assert symbols == [1, 0, -1, None]
+    with pytest.raises(measure.MeasureError):
+        measure.decode_words([[1, 0]], [[0, 0, 1]])
+
+
+def test_compare_counts_errors_at_the_right_lag():
+    sent = random_symbols(300, 8)
+    received = sent[5:205]
+    received[10] = None
+    received[20] = -received[20] if received[20] else 1
+    compared, errors, lag = measure.compare(sent, received, max_lag=16, minimum=127)
+    assert (compared, errors, lag) == (200, 2, 5)
+
+
+def test_compare_refuses_noise_and_short_records():
+    sent = random_symbols(300, 9)
+    noise = random_symbols(200, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.compare(sent, noise, max_lag=16, minimum=127)
+    with pytest.raises(measure.MeasureError):
+        measure.compare(sent, sent[:100], max_lag=4, minimum=127)
+    with pytest.raises(measure.MeasureError):
+        measure.compare([], sent, max_lag=4, minimum=1)
+
+
+# ------------------------------------------------------------------------------
+# Supply and files
+# ------------------------------------------------------------------------------
+
+def test_mean_power_and_droop():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 0.01, 0.03)
+    voltage = np.full_like(time, 1.8)
+    assert measure.mean_power(time, voltage, current, 0.0, 10e-9) == pytest.approx(0.036, rel=1e-3)
+    assert measure.mean_power(time, voltage, current, 5e-9, 10e-9) == pytest.approx(0.054, rel=1e-3)
+    rail = 1.8 - 0.05 * np.sin(2 * np.pi * time / 4e-9) ** 2
+    assert measure.peak_droop(time, rail, 1.8, 0.0, 10e-9) == pytest.approx(0.05, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, voltage, current, 5e-9, 20e-9)
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    columns = measure.read_wrdata(good, ["v(a)", "v(b)"])
+    assert columns["v(b)"][1] == 4
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(good, ["v(c)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "missing.dat", ["v(a)"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(a)\n0 1\n1e-9 nope\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(garbled, ["v(a)"])
+    repeated = tmp_path / "repeated.dat"
+    repeated.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    columns = measure.read_wrdata(repeated, ["v(a)"])
+    assert list(columns["v(a)"]) == [1, 3, 4]
+    backwards = tmp_path / "backwards.dat"
+    backwards.write_text("time v(a)\n1e-9 1\n0 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(backwards, ["v(a)"])
