@@ -7,19 +7,27 @@ PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all models channel unit test lane lane-behavioural clean
+.PHONY: all models channel channel-check unit test lane lane-behavioural clean
 
 all: models channel
 
 # channel netlists, regenerated and compared with the committed ones
 channel:
-	$(PYTHON) channel/gen_channel.py --check
+	@mkdir -p build/channel
+	$(PYTHON) channel/generate_channel.py --out build/channel
+	@for file in channel_twisted.spice channel_untwisted.spice channel_twist.txt; do \
+	    cmp build/channel/$$file channel/$$file || { echo "channel/$$file is stale"; exit 1; }; \
+	done
+
+# DC resistance, loss at 800 MHz, pulse against the AC response's FFT
+channel-check:
+	$(PYTHON) channel/channel_check.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # unit tests, then the sign-off of every configuration
-test: all unit
+test: all channel-check unit
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -125,7 +125,7 @@ xretimer_rx h0 h1 h2 h3 l0 l1 l2 l3 ph0 ph1 ph2 ph3 clk200
 * ------------------------------------------------------------------------------
 
 xclock_fe    tapc dc0 dc1 dc2 dc3 bias ck ckb vdd_rx vss_rx rx_clock_fe
-xclock_delay ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 cko ckob vdd_rx vss_rx rx_clock_delay
+xclock_delay ck ckb cd0 cd1 cd2 cd3 cd4 cd5 cd6 cko ckob vdd_rx vss_rx rx_clock_delay
 xdivider     cko ckob ph0 ph1 ph2 ph3 clk200 clk100 vdd_rx vss_rx rx_divider
 
 * ------------------------------------------------------------------------------
@@ -133,10 +133,10 @@ xdivider     cko ckob ph0 ph1 ph2 ph3 clk200 clk100 vdd_rx vss_rx rx_divider
 * ------------------------------------------------------------------------------
 
 * six slicers of the three other pairs on each phase
-cload_ph0 ph0 vss_rx 60f
-cload_ph1 ph1 vss_rx 60f
-cload_ph2 ph2 vss_rx 60f
-cload_ph3 ph3 vss_rx 60f
+cload_ph0 ph0 vss_rx 65f
+cload_ph1 ph1 vss_rx 65f
+cload_ph2 ph2 vss_rx 65f
+cload_ph3 ph3 vss_rx 65f
 
 * the 8:16 logic and word clocks
 cload_clk200 clk200 vss_rx 30f
@@ -167,7 +167,7 @@ cload_bias bias vss_rx 50f
 
 * start-up, 127 symbols and three words
 .param run_stop=130n run_step=10p
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .tran 2p {run_stop} 0 {run_step}
 
 .control

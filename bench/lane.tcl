@@ -16,15 +16,19 @@ proc fail {message} {
 # ------------------------------------------------------------------------------
 
 set behavioural 0
+set transistors all
+set stop ""
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "tt"}]
 set dir ""
 set channel [file join $root channel channel_twisted.spice]
 foreach {option value} $argv {
     switch -- $option {
         -view   { set behavioural [expr {$value eq "behavioural"}] }
+        -transistors { set transistors $value }
         -corner { set corner $value }
         -dir    { set dir [file normalize $value] }
         -channel { set channel [file normalize $value] }
+        -stop   { set stop $value }
         default { fail "unknown option $option" }
     }
 }
@@ -37,26 +41,37 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 } else {
     set header [file join $root build models $corner.spice]
     if {$dir eq ""} { set dir [file join $root build work lane $corner] }
-    if {$behavioural} {
-        set netlist [file join $root bench behavioural blocks.spice]
-    } else {
-        set netlist [file join $dir blocks.spice]
-        file mkdir $dir
-        set out [open $netlist w]
+    # a block not swapped to transistors yet keeps its stand-in, because
+    # ngspice keeps the first definition of a subcircuit
+    file mkdir $dir
+    set netlist [file join $dir blocks.spice]
+    set out [open $netlist w]
+    if {!$behavioural} {
         foreach file [lsort [glob [file join $root spice *.spice]]] {
+            set block [file rootname [file tail $file]]
+            if {$transistors ne "all" && $block ni $transistors} { continue }
             set in [open $file]
             puts $out [read $in]
             close $in
         }
-        close $out
     }
+    if {$behavioural || $transistors ne "all"} {
+        puts $out ".include [file join $root bench behavioural blocks.spice]"
+    }
+    close $out
 }
 foreach file [list $header $netlist $channel] {
     if {![file readable $file]} { fail "cannot read $file" }
 }
 set vdd [dict get {tt 1.8 ss 1.71 ff 1.89} $corner]
+
+# trained codes arrive with the logic; until then the hand-set tt codes serve every corner
 set codes [file join $root bench lane_codes_$corner.txt]
-if {![file readable $codes]} { fail "no codes for corner $corner ($codes)" }
+if {![file readable $codes]} {
+    set codes [file join $root bench lane_codes_tt.txt]
+    puts "lane codes: no set for $corner, the hand-set typical codes are used"
+}
+if {![file readable $codes]} { fail "cannot read $codes" }
 
 # ------------------------------------------------------------------------------
 # Run folder
@@ -69,7 +84,19 @@ foreach {name target} [list models.spice $header cells.spice $netlist \
     puts $out ".include $target"
     close $out
 }
-file copy -force [file join $root bench lane.spice] [file join $dir lane.spice]
+set in [open [file join $root bench lane.spice]]
+set deck [read $in]
+close $in
+
+# a shorter run serves debugging only: it compares fewer symbols than the rows ask
+set minimum 127
+if {$stop ne ""} {
+    if {![regsub {run_stop=\S+} $deck "run_stop=$stop" deck]} { fail "no run_stop in lane.spice" }
+    set minimum 16
+}
+set out [open [file join $dir lane.spice] w]
+puts -nonewline $out $deck
+close $out
 if {[catch {exec $python [file join $root bench lane_stimulus.py] --codes $codes --out $dir} message]} {
     fail "stimulus: $message"
 }
@@ -92,12 +119,13 @@ foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)singular matrix}}
     if {[regexp -line $pattern $text line]} { fail "ngspice: $line (see $dir/lane.log)" }
 }
 if {![file exists lane.dat]} { fail "no waveforms written (see $dir/lane.log)" }
-puts "lane run: $corner, [expr {$behavioural ? "behavioural stand-ins" : "transistor blocks"}], $seconds s of ngspice"
+set view [expr {$behavioural ? "behavioural stand-ins" : ($transistors eq "all" ? "transistor blocks" : "transistors for $transistors")}]
+puts "lane run: $corner, $view, $seconds s of ngspice"
 
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
 
-if {[catch {exec $python [file join $root bench lane_measure.py] --dir $dir --vdd $vdd >@ stdout 2>@ stderr}]} {
+if {[catch {exec $python [file join $root bench lane_measure.py] --dir $dir --vdd $vdd --minimum $minimum >@ stdout 2>@ stderr}]} {
     fail "measurement failed"
 }

@@ -24,6 +24,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", required=True)
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--minimum", type=int, default=127, help="fewest symbols to compare")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir)
     sent = json.loads((folder / "sent.json").read_text())
@@ -34,7 +35,8 @@ def main():
     low = [f"v(dl{k})" for k in range(8)]
     rails = ["v(vdd_tx)", "v(vss_tx)", "v(vdd_rx)", "v(vss_rx)"]
     currents = ["i(vsupply_tx)", "i(vsupply_rx)", "i(vmeter_txpair)", "i(vmeter_rxpair)"]
-    wave = measure.read_wrdata(folder / "lane.dat", ["v(sum_p)", "v(sum_n)", "v(clk200)"] + high + low + rails + currents)
+    wave = measure.read_wrdata(folder / "lane.dat",
+                               ["v(sum_p)", "v(sum_n)", "v(clk200)", "v(ph0)"] + high + low + rails + currents)
     time = wave["time"]
     end = time[-1]
 
@@ -45,16 +47,19 @@ def main():
     low_words = measure.sample_words(time, wave["v(clk200)"], [wave[n] for n in low], threshold,
                                      WORD_PERIOD / 2, after=SETTLE)
     received = measure.decode_words(high_words, low_words)
-    compared, errors, lag = measure.compare(symbols, received, MAX_LAG, minimum=127)
+    compared, errors, lag = measure.compare(symbols, received, MAX_LAG, minimum=args.minimum)
 
     # sub-eyes at the summer output
     difference = wave["v(sum_p)"] - wave["v(sum_n)"]
     eyes = measure.subeyes(time, difference, symbols, ui, SETTLE, MAX_LAG)
     height, width = measure.worst_subeye(eyes)
+    edges = measure.rising_edges(time, wave["v(ph0)"], threshold)
+    offset = measure.sampling_offset(edges[edges > SETTLE], eyes, ui)
 
-    # supply: the built pair's clocked logic stands for the three pairs not built
+    # supply: the built pair's clocked logic stands for the three pairs not built;
+    # a bench source's current is negative when it delivers, an ammeter's positive
     def power(name, rail_high, rail_low):
-        return measure.mean_power(time, wave[rail_high] - wave[rail_low], -wave[name], SETTLE, end)
+        return measure.mean_power(time, wave[rail_high] - wave[rail_low], wave[name], SETTLE, end)
     supply_tx = measure.mean_power(time, np.full_like(time, args.vdd), -wave["i(vsupply_tx)"], SETTLE, end)
     supply_rx = measure.mean_power(time, np.full_like(time, args.vdd), -wave["i(vsupply_rx)"], SETTLE, end)
     pair_tx = power("i(vmeter_txpair)", "v(vdd_tx)", "v(vss_tx)")
@@ -72,6 +77,7 @@ def main():
     print(f"lower_height_mv = {eyes['lower_height'] * 1e3:.2f}")
     print(f"upper_width_ui = {eyes['upper_width']:.4f}")
     print(f"lower_width_ui = {eyes['lower_width']:.4f}")
+    print(f"sampling_offset_ui = {offset:.3f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
     print(f"supply_tx_mw = {supply_tx * 1e3:.2f}")
     print(f"supply_rx_mw = {supply_rx * 1e3:.2f}")

@@ -136,7 +136,7 @@ def main():
     for prefix, name, bits, ground in (("zp", "zp", 6, "vss_tx"), ("zn", "zn", 6, "vss_tx"),
                                        ("rzn", "rzn", 6, "vss_rx"), ("th", "th", 6, "vss_rx"),
                                        ("tl", "tl", 6, "vss_rx"), ("dc", "dc", 4, "vss_rx"),
-                                       ("dl", "dl", 7, "vss_rx")):
+                                       ("cd", "dl", 7, "vss_rx")):
         lines += code_sources(prefix, codes[name], bits, ground)
     for name, value in codes.items():
         if name.startswith("ic:"):

@@ -79,6 +79,19 @@ def test_narrower_eye_is_the_worst_width():
     assert measure.worst_subeye(eyes)[1] == eyes["lower_width"]
 
 
+def test_sampling_offset_sign_and_size():
+    symbols = random_symbols(200, 11)
+    time, wave = ternary_wave(symbols, 0.1, edge=0.2 * UI, delay=50e-12)
+    eyes = measure.subeyes(time, wave, symbols, UI, start=0.0, max_lag=4)
+    # a clean wave's eyes run from 2/3 of an edge into the UI to 1/3 of an edge past it
+    centre = 50e-12 + 0.5 * UI + 0.2 * UI / 2
+    for shift in (-0.3, -0.1, 0.0, 0.2, 0.45):
+        edges = centre + shift * UI + UI * np.arange(10, 150, 4)
+        assert measure.sampling_offset(edges, eyes, UI) == pytest.approx(shift, abs=0.03)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_offset([], eyes, UI)
+
+
 def test_eye_refuses_binary_symbols_and_short_waves():
     symbols = [1, -1] * 50
     time, wave = ternary_wave(symbols, 0.1, edge=0.2 * UI)

@@ -146,16 +146,16 @@ def _folded(time, signal, start, ui, count, phases):
 
 
 def _span(open_flags, centre):
-    """Length of the run of True in open_flags that holds centre."""
+    """First and last index of the run of True in open_flags that holds centre."""
     if not open_flags[centre]:
-        return 0
+        return centre, centre - 1
     left = centre
     while left > 0 and open_flags[left - 1]:
         left -= 1
     right = centre
     while right < len(open_flags) - 1 and open_flags[right + 1]:
         right += 1
-    return right - left + 1
+    return left, right
 
 
 def subeyes(time, signal, symbols, ui, start, max_lag, points=64):
@@ -201,11 +201,28 @@ def subeyes(time, signal, symbols, ui, start, max_lag, points=64):
         if not np.any(sent == top) or not np.any(sent == bottom):
             raise MeasureError(f"no symbols for the {name} sub-eye")
         opening = folded[sent == top].min(axis=0) - folded[sent == bottom].max(axis=0)
-        centre = int(np.argmax(opening))
-        result[f"{name}_height"] = float(max(opening[centre], 0.0))
-        result[f"{name}_width"] = _span(opening > 0, centre) / points
-        result[f"{name}_centre"] = centre / points - 1.0
+        peak = int(np.argmax(opening))
+        left, right = _span(opening > 0, peak)
+        result[f"{name}_height"] = float(max(opening[peak], 0.0))
+        result[f"{name}_width"] = (right - left + 1) / points
+        result[f"{name}_centre"] = (left + right) / 2 / points - 1.0
     return result
+
+
+def sampling_offset(edges, eyes, ui):
+    """Mean offset (UI) of clock edges from the sub-eyes' common centre, in [-0.5, 0.5).
+
+    A positive offset samples late.
+    """
+    edges = np.asarray(edges)
+    if edges.size == 0:
+        raise MeasureError("no sampling edges")
+    centre = eyes["start"] + ui * (1.0 + (eyes["upper_centre"] + eyes["lower_centre"]) / 2)
+    offsets = (edges - centre) / ui
+    offsets = offsets - np.round(offsets)
+    # average on the circle so offsets near +-0.5 do not cancel
+    angle = np.angle(np.mean(np.exp(2j * np.pi * offsets)))
+    return float(angle / (2 * np.pi))
 
 
 def worst_subeye(eyes):
