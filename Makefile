@@ -7,7 +7,7 @@ PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all models channel channel-check unit test lane lane-behavioural clean
+.PHONY: all models channel channel-check unit test lane lane-behavioural block clean
 
 all: models channel
 
@@ -39,6 +39,11 @@ lane: models
 
 lane-behavioural: models
 	tclsh bench/lane.tcl -corner tt -view behavioural
+
+# one block bench at one corner: make block BENCH=tx_serializer CORNER=ss
+CORNER ?= tt
+block: models
+	tclsh tools/run_bench.tcl bench/blocks/$(BENCH).spice $(CORNER)
 
 # model headers
 models: $(foreach c,$(CORNERS),build/models/$(c).spice)

@@ -187,3 +187,209 @@ run on the schematic at tt (1.8 V, 27 C). None was run at ss or ff yet.
    * - rx_retimer
      - bit mismatches over 80 bits, word setup / hold margin
      - 0, 953 / 355 ps
+
+3 Channel
+=========
+
+The channel is 2 mm of interposer, modelled as coupled RLGC ladders for
+eight data wires and the clock wire, with skin-effect (R parallel L) and
+dielectric branches, two cells for each of eight segments, and a K element
+between every two inductors of a cell. ``channel/generate_channel.py``
+writes the twisted and untwisted netlists and the twist table
+``channel/channel_twist.txt``. The per-unit-length values come from
+closed-form estimates for copper 1.6 um wide and 1.0 um thick at a 4.0 um
+pitch, 1.5 um over a plane in oxide. No field solver was run. They are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - series resistance
+     - 13.1 ohm/mm
+   * - self inductance, nearest mutual inductance
+     - 0.386 nH/mm, 0.069 nH/mm
+   * - total capacitance of a data wire, of the clock wire
+     - 148.7 fF/mm, 148.6 fF/mm
+   * - nearest mutual capacitance
+     - 34.2 fF/mm
+   * - skin corner, loss tangent
+     - 21 GHz, 0.002
+
+At every via the eight data wires are permuted over the eight tracks. The
+sequence was found by annealing from random starts on the summed
+capacitive and inductive coupling of every pair of wires. Over the 2 mm the
+summed mutual capacitance spreads by 9.9% and the summed mutual inductance
+by 31.7% of their means. The clock runs behind a grounded shield track, with
+the resistance and capacitance of a data wire.
+
+``channel/channel_check.py`` ran the generated netlists in ngspice with
+50 ohm and 150 fF at each end and printed the figures below (channel model,
+no process corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - DC resistance of each wire
+     - 26.25 ohm
+   * - S21 at 800 MHz, worst data wire, clock wire
+     - -2.04 dB, -2.04 dB
+   * - one-UI pulse against the inverse FFT of the AC response
+     - 0.37 mV per volt of pulse, largest difference
+   * - worst crosstalk to a pair's difference at 800 MHz, twisted
+     - -75.6 dB
+   * - the same, untwisted; worst single-ended crosstalk, untwisted
+     - -46.3 dB; -47.8 dB
+
+.. image:: plots/channel_loss.png
+
+4 Lane
+======
+
+4.1 Bench
+---------
+
+``bench/lane.spice`` is the lane: the transistor pair (wires 0 and 1, each
+with tx_retimer, tx_serializer and tx_driver), the forwarded clock (a third
+tx_serializer fed 1010 on its own phase set, and a tx_driver), six aggressor
+tx_drivers on wires 2 to 7, 150 fF pads at both ends, the twisted channel,
+nine rx_term legs, the pair's summer, eight slicers and retimer, and the
+clock path. Each die's VDD and VSS reach the bench supply through 400 pH,
+and a tx_decap sits on each die. The aggressors draw their current through
+the transmit die's inductance and are terminated by rx_term copies. Loads of
+the blocks not built in transistors stand as capacitors: 65 fF on each phase
+for the six slicers of the other three pairs, 30 fF on each word clock and
+5 fF on each retimer output.
+
+``bench/lane.tcl`` writes the run folder, runs ngspice and measures. Under
+signoff it reads the corner's model header and the listed blocks from
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. By hand it builds them from
+``build/models`` and ``spice/``, and ``-transistors`` keeps the named blocks
+in transistors and takes the bench-only stand-ins of
+``bench/behavioural/blocks.spice`` for the rest. The lane was first closed
+on the stand-ins and then swapped block by block.
+
+``bench/lane_stimulus.py`` writes the sources. The transmit phases and
+clk200 come as a PLL would give them, with 30 ps edges (20 to 80%) through
+50 ohm. Both PPD groups carry PRBS15 coded three bits a UI, the first from
+seed 1. The second group's seed is the first that puts a step from 0 to 4
+wires at 1 inside the compared window (seed 9, the step at UI 75), so the
+worst supply step of the pattern is in every run. The words of the
+transistor pair enter tx_retimer 0.25 ns after clk200 rises. The aggressor
+inputs enter the drivers at the line rate, aligned with the pair's
+serialiser output.
+
+``bench/lane_measure.py`` samples the retimer's words half a word period
+after each clk200 rising edge past 30 ns, decodes each UI from its H bit
+and its L slicer output, and compares the symbols with those sent at the
+lag that fits best. A comparison that fits no lag clearly fails the run.
+It measures both sub-eyes of outp - outn against the symbols sent, and the
+energy and the transmit rail's droop from the supply waveforms.
+
+4.2 Codes
+---------
+
+Until the logic trains them, the codes are set by hand at tt in
+``bench/lane_codes_tt.txt`` and used at every corner. They are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Value
+     - Reason
+   * - driver zp, zn
+     - 32
+     - reset code, 50.6 / 49.6 ohm at tt
+   * - rx_term zn
+     - 34
+     - 50 ohm at the 1 level (code 32 gives 53 ohm there)
+   * - slicer trim th, tl
+     - 26
+     - 80 mV threshold at the summer's 0.34 V output common mode
+   * - duty trim dc
+     - 9
+     - 50.0% duty of ck
+   * - clock delay dl
+     - 64
+     - sampling near the eye centre with the clock launched 0.5 UI ahead
+   * - clock lead
+     - 0.5 UI
+     - clock edges at the data centres at the transmit pads
+
+4.3 Results at tt
+-----------------
+
+The lane was run by ``make lane`` at tt on the schematic of every block.
+This run used ngspice's KLU solver, which was dropped afterwards because it
+could not find the operating point at ff. It printed the figures below. It
+compared 152 symbols, which proves no error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - symbols compared, symbol errors
+     - 152, 0
+   * - upper and lower sub-eye height at the summer output
+     - 170.4 mV, 168.2 mV
+   * - upper and lower sub-eye width
+     - 0.97 UI, 0.97 UI
+   * - sampling point (ph0 rising) from the sub-eyes' common centre
+     - -0.03 UI
+   * - supply power, transmit and receive die
+     - 99.5 mW, 10.2 mW
+   * - clocked logic of the built pair, transmit and receive
+     - 0.59 mW, 3.10 mW
+   * - energy per bit of the slice
+     - 12.6 pJ/b
+   * - transmit rail's peak droop
+     - 77.8 mV
+   * - receive rail, lowest and highest
+     - -21.9 mV, +28.7 mV
+   * - cko period, rms and peak-to-peak deviation
+     - 6.8 ps, 35 ps
+
+The energy counts both dies' supply current, which holds all nine wires'
+drivers and terminations, and adds three times the clocked logic of the
+built pair for the three pairs not built in transistors, over 9.6 Gb/s.
+
+.. image:: plots/lane_eye_tt.png
+
+The summer's 3.8 dB of peaking shows as overshoot after each transition.
+The received clock's period moves by 35 ps peak to peak. rx_clock_delay
+alone moves by 1.6 ps/mV of supply at code 127, so the receive rail's
++-25 mV accounts for most of it. This is about 0.06 UI, the whole of the
+plan's budget for sampling error after training, and a shorter or
+supply-compensated line is the fix to weigh.
+
+5 Run time
+==========
+
+A lane run at one corner took 2360 s of ngspice at tt, against the plan's
+6 CPU minutes. It holds about 3200 MOSFETs. ngspice spends about 4 minutes
+expanding the kit's MOSFET subcircuits, whose binned models it copies for
+every instance, and then about 5 us a device for each Newton iteration, at
+about 150 accepted time points a nanosecond. The driver was rebuilt from 230
+to 116 MOSFETs a copy for this reason. Raising the largest time step from
+10 ps to 25 ps gave no speed-up, because the step is set by the edges. The
+largest remaining blocks are rx_retimer (532 MOSFETs), the eight slicers
+(488) and rx_clock_delay (390). CI runs the three corners side by side, so
+the lane sets CI's time at about one run.
+
+6 Not yet verified
+==================
+
+The following were not run or not met, and stand in ``signoff/pending``
+where they are rows of the specification:
+
+- block benches at ss and ff, except the serialiser's;
+- corners of the lane on trained codes (the codes are set by hand at tt);
+- mismatch, the slicer trim bench and the summer rejection bench;
+- the budget model, the logic, the training library and the flow;
+- the layout of rx_term, rx_summer and one slicer pair.
