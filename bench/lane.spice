@@ -167,7 +167,7 @@ cload_bias bias vss_rx 50f
 
 * start-up, 127 symbols and three words
 .param run_stop=130n run_step=10p
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .tran 2p {run_stop} 0 {run_step}
 
 .control

@@ -63,7 +63,13 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 foreach file [list $header $netlist $channel] {
     if {![file readable $file]} { fail "cannot read $file" }
 }
-set vdd [dict get {tt 1.8 ss 1.71 ff 1.89} $corner]
+if {[info exists ::env(SIGNOFF_VDD)]} {
+    set vdd $::env(SIGNOFF_VDD)
+} elseif {[dict exists {tt 1.8 ss 1.71 ff 1.89} $corner]} {
+    set vdd [dict get {tt 1.8 ss 1.71 ff 1.89} $corner]
+} else {
+    fail "unknown corner $corner"
+}
 
 # trained codes arrive with the logic; until then the hand-set tt codes serve every corner
 set codes [file join $root bench lane_codes_$corner.txt]

@@ -325,8 +325,10 @@ below.
 -----------------
 
 The lane was run by ``make lane`` at tt on the schematic of every block.
-This run used ngspice's KLU solver, which was dropped afterwards because it
-could not find the operating point at ff. It printed the figures below. It
+This run used ngspice's KLU solver, as the committed deck does. KLU cannot
+find the lane's operating point at ff, and the default solver, which can,
+runs the lane about twice as slowly, so the ff lane gives no figures yet.
+The run printed the figures below. It
 compared 152 symbols, which proves no error rate.
 
 .. list-table::
@@ -380,7 +382,9 @@ to 116 MOSFETs a copy for this reason. Raising the largest time step from
 10 ps to 25 ps gave no speed-up, because the step is set by the edges. The
 largest remaining blocks are rx_retimer (532 MOSFETs), the eight slicers
 (488) and rx_clock_delay (390). CI runs the three corners side by side, so
-the lane sets CI's time at about one run.
+the lane sets CI's time at about one run. With the default solver a
+clean-clone CI run reached the bench's 90 minute limit at every corner, so
+the lane uses KLU.
 
 6 Not yet verified
 ==================

@@ -149,3 +149,18 @@ Twist search stalled
    inductive coupling spread at 49%, and an anneal from it never moved away.
    Annealing from random starts on the full capacitive and inductive cost
    brings it to 32%.
+
+7 Sign-off runs
+===============
+
+KLU could not find the lane's operating point at ff
+   At ff, -40 C, dynamic and true gmin stepping and source stepping all
+   failed under ngspice's KLU solver, and the transient operating point ran
+   for over 25 minutes without ending. The default solver converges there,
+   and a larger gmin (1e-10, 1e-9) did not help KLU.
+
+The default solver made the lane too slow
+   With the default solver a 12 ns lane took 556 s against 414 s with KLU,
+   and the clean-clone CI run of the three corners hit the bench's 90 minute
+   limit before any corner finished. The lane is back on KLU, so the ff run
+   gives no figures until its operating point is found another way.
