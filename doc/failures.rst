@@ -157,7 +157,10 @@ KLU could not find the lane's operating point at ff
    At ff, -40 C, dynamic and true gmin stepping and source stepping all
    failed under ngspice's KLU solver, and the transient operating point ran
    for over 25 minutes without ending. The default solver converges there,
-   and a larger gmin (1e-10, 1e-9) did not help KLU.
+   and a larger gmin (1e-10, 1e-9) did not help KLU. ngspice's operating
+   point by transient runs 10 us in 100 ns steps by default (optran 1 1 1
+   100n 10u), which at the lane's size would take hours. A short optran
+   setting in the lane's control section is the next thing to try.
 
 The default solver made the lane too slow
    With the default solver a 12 ns lane took 556 s against 414 s with KLU,
