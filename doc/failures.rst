@@ -159,8 +159,12 @@ KLU could not find the lane's operating point at ff
    for over 25 minutes without ending. The default solver converges there,
    and a larger gmin (1e-10, 1e-9) did not help KLU. ngspice's operating
    point by transient runs 10 us in 100 ns steps by default (optran 1 1 1
-   100n 10u), which at the lane's size would take hours. A short optran
-   setting in the lane's control section is the next thing to try.
+   100n 10u), which at the lane's size would take hours. A 2 ns optran
+   (optran 1 1 1 100p 2n 0) ended in about 7 minutes but left the bias line
+   at vdd, with the tail sources off and the summer outputs below ground, so
+   it is no operating point. A .nodeset of the bias line and the clock
+   front end's average, or a start from the default solver's operating
+   point, are the next things to try.
 
 The default solver made the lane too slow
    With the default solver a 12 ns lane took 556 s against 414 s with KLU,
