@@ -47,12 +47,7 @@ def main():
     low_words = measure.sample_words(time, wave["v(clk200)"], [wave[n] for n in low], threshold,
                                      WORD_PERIOD / 2, after=SETTLE)
     received = measure.decode_words(high_words, low_words)
-    try:
-        compared, errors, lag = measure.compare(symbols, received, MAX_LAG, minimum=args.minimum)
-    except measure.MeasureError as error:
-        # no alignment exists, so nothing was compared and every symbol counts as wrong
-        print(f"lane_measure: {error}", file=sys.stderr)
-        compared, errors, lag = 0, len(received), -1
+    compared, errors, lag = measure.compare_link(symbols, received, MAX_LAG, minimum=args.minimum)
 
     # sub-eyes at the summer output
     difference = wave["v(sum_p)"] - wave["v(sum_n)"]

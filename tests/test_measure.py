@@ -158,6 +158,16 @@ def test_compare_refuses_noise_and_short_records():
         measure.compare([], sent, max_lag=4, minimum=1)
 
 
+def test_link_that_fits_no_lag_counts_every_symbol_wrong():
+    sent = random_symbols(300, 12)
+    noise = random_symbols(200, 13)
+    assert measure.compare_link(sent, noise, max_lag=16, minimum=127) == (0, 200, -1)
+    good = sent[3:180]
+    assert measure.compare_link(sent, good, max_lag=16, minimum=127) == (177, 0, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.compare_link(sent, [], max_lag=4, minimum=1)
+
+
 # ------------------------------------------------------------------------------
 # Supply and files
 # ------------------------------------------------------------------------------

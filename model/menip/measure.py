@@ -135,6 +135,19 @@ def compare(sent, received, max_lag, minimum):
     return count, errors, lag
 
 
+def compare_link(sent, received, max_lag, minimum):
+    """compare(), except that a link that fits no lag counts every received symbol wrong.
+
+    Returns (compared, errors, lag) with lag -1 and nothing compared when no lag fits.
+    """
+    try:
+        return compare(sent, received, max_lag, minimum)
+    except MeasureError:
+        if not received:
+            raise
+        return 0, len(received), -1
+
+
 # ------------------------------------------------------------------------------
 # Sub-eyes
 # ------------------------------------------------------------------------------
