@@ -3,7 +3,6 @@ rx_clock_delay code sweep at tt
 * rx_clock_delay.spice        Delay, step and duty of the clock delay line
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/rx_clock_delay.spice
 .include ../../spice/rx_divider.spice
 

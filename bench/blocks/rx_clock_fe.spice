@@ -3,7 +3,6 @@ rx_clock_fe duty, delay and replica match at tt
 * rx_clock_fe.spice        Clock front end against the data summer
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/rx_term.spice
 .include ../../spice/rx_bias.spice
 .include ../../spice/rx_summer.spice

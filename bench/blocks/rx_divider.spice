@@ -3,7 +3,6 @@ rx_divider phases and start states at tt
 * rx_divider.spice        Phase spacing, edges and start-up of the divider
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/rx_divider.spice
 
 * ------------------------------------------------------------------------------

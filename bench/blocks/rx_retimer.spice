@@ -3,7 +3,6 @@ rx_retimer word check behind the divider at tt
 * rx_retimer.spice        Word order, latency and margins of the retimer
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/rx_divider.spice
 .include ../../spice/rx_retimer.spice
 

@@ -3,7 +3,6 @@ rx_slicer threshold, trim range and clock-to-q at tt
 * rx_slicer.spice        Slicer threshold search and clock-to-q
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/rx_slicer.spice
 .include ../../spice/rx_retimer.spice
 

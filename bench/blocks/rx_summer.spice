@@ -3,7 +3,6 @@ rx_summer gain, compression, bandwidth and rejection at tt
 * rx_summer.spice        Summer figures behind pads and terminations
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/rx_term.spice
 .include ../../spice/rx_bias.spice
 .include ../../spice/rx_summer.spice

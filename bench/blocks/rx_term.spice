@@ -3,7 +3,6 @@ rx_term DC resistance at tt
 * rx_term.spice        Termination leg resistance at the 1 level
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/rx_term.spice
 
 * ------------------------------------------------------------------------------

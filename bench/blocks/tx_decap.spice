@@ -3,7 +3,6 @@ tx_decap block bench, supply loop with 400 pH in each lead
 * tx_decap.spice        Supply loop Q and die impedance of tx_decap
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/tx_decap.spice
 
 * ------------------------------------------------------------------------------

@@ -3,7 +3,6 @@ tx_driver block bench at code 32 into the pad and channel load
 * tx_driver.spice        Driver levels, impedance and edges at code 32
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/tx_driver.spice
 
 * ------------------------------------------------------------------------------

@@ -6,7 +6,6 @@ Mid-mode level against half a 1 at the receive pad, slow corner
 * must put the wire there. The driver at code 42 (50 ohm at ss by analysis)
 * drives 26.25 ohm of channel into rx_term at code 32.
 
-.include ../../build/models/ss.spice
 .include ../../spice/tx_driver.spice
 .include ../../spice/rx_term.spice
 

@@ -3,7 +3,6 @@ tx_serializer block bench fed by tx_retimer and driving tx_driver
 * tx_serializer.spice        Retimer margins, serialiser edges and bit check
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/tx_retimer.spice
 .include ../../spice/tx_serializer.spice
 .include ../../spice/tx_driver.spice
