@@ -3,7 +3,6 @@ rx_bias start-up from a supply ramp
 * rx_bias.spice        Bias line start-up and tail current
 * ==============================================================================
 
-.include ../../build/models/tt.spice
 .include ../../spice/rx_term.spice
 .include ../../spice/rx_bias.spice
 .include ../../spice/rx_summer.spice
