@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py        Budget model run: figures, stand-in tables, bathtubs
+# ==============================================================================
+
+import argparse
+import json
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "model"))
+sys.path.insert(0, str(HERE))
+from menip import budget, prbs, pulses, tables  # noqa: E402
+from menip.params import ModelError, calibrated_codes, read_codes, read_params  # noqa: E402
+
+# impedance extremes of the level range: supply, driver and termination
+EXTREMES = {"low": (1.71, 55.0, 45.0), "high": (1.89, 45.0, 55.0)}
+CODED_UIS = 32767                  # one PRBS15 period of words per group
+GROUP_SEEDS = (1, 2)
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def summer_of(params):
+    return {"gain": params["summer_gain"], "f3db_hz": params["summer_f3db_hz"],
+            "compression_pct": params["summer_compression_pct"]}
+
+
+def make_link(channel_dir, channel, vdd, pullup, pulldown, term, summer, workdir):
+    grid, matrix, cpu = pulses.channel_responses(channel_dir, channel, pullup, pulldown, term,
+                                                 budget.UI, workdir)
+    link = budget.Link(grid, matrix, vdd, pullup, pulldown, term, summer,
+                       source=pulses.DELAY + pulses.EDGE / 2)
+    return link, cpu
+
+
+def evaluate(link, sensitivity, most):
+    rails = link.rail_terms(pulses.source_waveform)
+    bounds = budget.rail_bounds(rails, most)
+    clock_pp = budget.clock_jitter_pp(bounds, sensitivity)
+    return rails, clock_pp
+
+
+def coded_levels(count=CODED_UIS, seeds=GROUP_SEEDS):
+    groups = [prbs.group_stream(15, seed, count)[1] for seed in seeds]
+    return np.vstack(groups)
+
+
+def lane_levels(path):
+    """Wire levels [8, UI] of a lane run, from its sent.json."""
+    import lane_stimulus
+
+    try:
+        sent = json.loads(pathlib.Path(path).read_text())
+        symbols = np.asarray(sent["symbols"], dtype=int)
+        if "levels" in sent:
+            levels = np.asarray(sent["levels"], dtype=int)
+        else:
+            count = symbols.size
+            first = prbs.group_stream(15, lane_stimulus.GROUP_SEED, count)[1]
+            second = prbs.group_stream(15, int(sent["seed_second_group"]), count)[1]
+            levels = np.vstack((first, second))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: {error}") from error
+    if levels.shape != (8, symbols.size) or np.any(levels[0] - levels[1] != symbols):
+        raise ModelError(f"{path}: the rebuilt wire levels do not give the symbols sent")
+    return levels
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def run(args):
+    start = time.process_time()
+    params = read_params(args.params)
+    codes = read_codes(args.codes) if args.codes else calibrated_codes(params)
+    pullup = params["driver_pullup_ohm"][codes["zp"]]
+    pulldown = params["driver_pulldown_ohm"][codes["zn"]]
+    term = params["term_ohm"][codes["rzn"]]
+    summer = summer_of(params)
+    sensitivity = params["clock_supply_ps_per_mv"]
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    work = out / "pulses"
+    ngspice_cpu = 0.0
+
+    # twisted PPD, all eight wires
+    twisted, cpu = make_link(args.channel_dir, "twisted", params["vdd"], pullup, pulldown, term, summer, work)
+    ngspice_cpu += cpu
+    rails, clock_pp = evaluate(twisted, sensitivity, budget.PPD_MAX_ONES)
+    ppd = budget.ppd_budget(twisted, rails, clock_pp)
+    worst_width = budget.worst(ppd, "width_1e12")
+    worst_height = budget.worst(ppd, "height")
+
+    # untwisted single-ended, every wire switching on its own
+    untwisted, cpu = make_link(args.channel_dir, "untwisted", params["vdd"], pullup, pulldown, term, summer, work)
+    ngspice_cpu += cpu
+    se_rails, se_clock_pp = evaluate(untwisted, sensitivity, budget.SE_MAX_ONES)
+    se = budget.se_budget(untwisted, se_rails, se_clock_pp)
+    se_width = budget.worst(se, "width_1e12")
+    se_height = budget.worst(se, "height_1e12")
+
+    # impedance extremes of the level range, this corner's summer
+    extremes = {}
+    for name, (vdd, driver, termination) in EXTREMES.items():
+        link, cpu = make_link(args.channel_dir, "twisted", vdd, driver, driver, termination, summer,
+                              work / name)
+        ngspice_cpu += cpu
+        extreme_rails, extreme_clock = evaluate(link, sensitivity, budget.PPD_MAX_ONES)
+        result = budget.worst(budget.ppd_budget(link, extreme_rails, extreme_clock), "height")
+        extremes[name] = (link.level, result["height"])
+
+    # coding
+    at_11 = budget.pairs_at_11(coded_levels())
+
+    # stand-in tables from the transistor pair's eyes
+    pair_eyes = [result for result in ppd if result["pair"] == (0, 1)]
+    difference, _ = twisted.pair_cursors((0, 1))
+    settled = twisted.points
+    levels = {
+        "plus": float(twisted.output(difference[0].sum(axis=0)[settled])),
+        "zero": 0.0,
+        "minus": float(twisted.output(difference[1].sum(axis=0)[settled])),
+        "target": twisted.target(),
+    }
+    window = budget.window_ps(pair_eyes, twisted.points, twisted.step)
+    stand_in = tables.build(params, levels, window, budget.NOISE_RMS * 1e3)
+    tables.write(out / "tables.txt", stand_in, [
+        f"Written by bench/model.py from {pathlib.Path(args.params).name}, corner {params['corner']},",
+        f"codes zp {codes['zp']}, zn {codes['zn']}, rzn {codes['rzn']}. Levels and window are the",
+        "model's at the summer output. Slicer offsets are fixed-seed draws of "
+        f"{tables.SLICER_SIGMA_MV:g} mV rms.",
+    ])
+
+    figures = {
+        "width_1e12_ui":             worst_width["width_1e12"],
+        "subeye_height_mv":          worst_height["height"] * 1e3,
+        "subeye_width_ui":           budget.worst(ppd, "width")["width"],
+        "subeye_height_1e12_mv":     worst_height["height_1e12"] * 1e3,
+        "untwisted_height_mv":       se_height["height_1e12"] * 1e3,
+        "untwisted_width_1e12_ui":   se_width["width_1e12"],
+        "pairs_at_11":               at_11,
+        "coded_uis":                 CODED_UIS,
+        "level_1_v":                 twisted.level,
+        "channel_ohm":               twisted.channel_ohm,
+        "driver_pullup_ohm":         pullup,
+        "driver_pulldown_ohm":       pulldown,
+        "term_ohm":                  term,
+        "zp":                        codes["zp"],
+        "zn":                        codes["zn"],
+        "rzn":                       codes["rzn"],
+        "clock_jitter_pp_ps":        clock_pp * 1e12,
+        "untwisted_clock_jitter_pp_ps": se_clock_pp * 1e12,
+        "model_data_path_ps":        twisted.data_path * 1e12,
+        "extreme_low_level_v":       extremes["low"][0],
+        "extreme_low_subeye_mv":     extremes["low"][1] * 1e3,
+        "extreme_high_level_v":      extremes["high"][0],
+        "extreme_high_subeye_mv":    extremes["high"][1] * 1e3,
+        "window_lo_ps":              window[0],
+        "window_hi_ps":              window[1],
+    }
+    for name, value in worst_height["terms"].items():
+        figures[f"term_{name}"] = value
+
+    # the lane's own symbols
+    if args.sent:
+        eyes = budget.symbol_subeye(twisted, lane_levels(args.sent), pulses.source_waveform)
+        figures["model_subeye_height_mv"] = eyes["height"] * 1e3
+        figures["model_subeye_width_ui"] = eyes["width"]
+
+    figures["ngspice_cpu_s"] = ngspice_cpu
+    figures["model_cpu_s"] = time.process_time() - start + ngspice_cpu
+
+    record = {
+        "corner": params["corner"],
+        "assumed": {"noise_mv_rms": budget.NOISE_RMS * 1e3, "random_jitter_ps_rms": budget.RJ_RMS * 1e12,
+                    "summer_rejection_db": budget.REJECTION_DB},
+        "figures": figures,
+        "bathtub": {
+            "twisted": budget.bathtub(worst_width, twisted.points, clock_pp),
+            "untwisted": budget.bathtub(se_width, untwisted.points, se_clock_pp),
+        },
+    }
+    (out / "budget.json").write_text(json.dumps(record, indent=1) + "\n")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Budget model: figures and stand-in tables.")
+    parser.add_argument("--params", required=True, help="block-run parameters, params.json")
+    parser.add_argument("--channel-dir", required=True, help="folder of the channel netlists")
+    parser.add_argument("--out", required=True, help="folder for tables.txt and budget.json")
+    parser.add_argument("--codes", help="codes file; the calibrated codes are found from params without it")
+    parser.add_argument("--sent", help="a lane run's sent.json, for the model's sub-eye on its symbols")
+    args = parser.parse_args()
+    try:
+        figures = run(args)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+# ==============================================================================
+# params.py        Block-run parameters and codes for the budget model
+# ==============================================================================
+
+import json
+import math
+import pathlib
+
+
+class ModelError(ValueError):
+    """An input that the budget model cannot use."""
+
+
+# ------------------------------------------------------------------------------
+# Block-run parameters
+# ------------------------------------------------------------------------------
+
+# key -> list length, or None for a single number
+NUMBERS = {
+    "vdd":                     None,
+    "temp":                    None,
+    "driver_pullup_ohm":       64,
+    "driver_pulldown_ohm":     64,
+    "term_ohm":                64,
+    "zq_pullup_ohm":           64,
+    "zq_pulldown_ohm":         64,
+    "zq_offset_mv":            8,
+    "summer_gain":             None,
+    "summer_f3db_hz":          None,
+    "summer_compression_pct":  None,
+    "summer_cm_v":             None,
+    "slicer_threshold_mv":     64,
+    "slicer_clk_to_q_ps":      None,
+    "clock_delay_ps":          128,
+    "duty_shift_ps":           16,
+    "clock_path_ps":           None,
+    "clock_supply_ps_per_mv":  None,
+    "data_path_ps":            None,
+}
+
+# physical ranges that catch a unit slip or a swapped key
+RANGES = {
+    "vdd":                     (1.5, 2.1),
+    "temp":                    (-60.0, 150.0),
+    "summer_gain":             (0.02, 2.0),
+    "summer_f3db_hz":          (1e8, 1e12),
+    "summer_compression_pct":  (-30.0, 30.0),
+    "summer_cm_v":             (0.0, 2.1),
+}
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{where}: not a number")
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: not finite")
+    return float(value)
+
+
+def check_params(raw):
+    """Checked copy of a params dict: every key present, sized and finite."""
+    if not isinstance(raw, dict):
+        raise ModelError("params: not a JSON object")
+    if not isinstance(raw.get("corner"), str) or not raw["corner"]:
+        raise ModelError("params: 'corner' missing or not a name")
+    params = {"corner": raw["corner"]}
+    for key, length in NUMBERS.items():
+        if key not in raw:
+            raise ModelError(f"params: '{key}' missing")
+        value = raw[key]
+        if length is None:
+            params[key] = _number(value, key)
+            continue
+        if not isinstance(value, list) or len(value) != length:
+            raise ModelError(f"params: '{key}' must be a list of {length}")
+        params[key] = [_number(item, f"{key}[{index}]") for index, item in enumerate(value)]
+    for key, (low, high) in RANGES.items():
+        if not low <= params[key] <= high:
+            raise ModelError(f"params: '{key}' = {params[key]:g} outside {low:g}..{high:g}")
+    for key in ("driver_pullup_ohm", "driver_pulldown_ohm", "term_ohm", "zq_pullup_ohm", "zq_pulldown_ohm"):
+        if min(params[key]) <= 0:
+            raise ModelError(f"params: '{key}' holds an impedance that is not positive")
+    return params
+
+
+def read_params(path):
+    try:
+        raw = json.loads(pathlib.Path(path).read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON: {error}") from error
+    return check_params(raw)
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+CODE_BITS = {"zp": 6, "zn": 6, "rzn": 6}
+
+
+def read_codes(path):
+    """zp, zn and rzn of a lane codes file; other lines are parsed and kept."""
+    codes = {}
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelError(f"{path}:{number}: expected 'name value'")
+        try:
+            codes[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: {error}") from error
+    for name, bits in CODE_BITS.items():
+        if name not in codes:
+            raise ModelError(f"{path}: code '{name}' missing")
+        value = codes[name]
+        if value != int(value) or not 0 <= value < (1 << bits):
+            raise ModelError(f"{path}: code {name}={value:g} out of range")
+        codes[name] = int(value)
+    return codes
+
+
+def worst_offset_mv(params):
+    """Comparator offset of the fixed seed with the largest magnitude."""
+    return max(params["zq_offset_mv"], key=abs)
+
+
+def calibrated_codes(params, resistor=200.0):
+    """zp, zn and rzn that the impedance calibration settles on.
+
+    The pull-up replica is searched against the external resistor at zqpad,
+    then the pull-down replica against the calibrated pull-up at zqmid. A vote
+    is 1 when its input is above vdd/2 plus the comparator offset. Each code is
+    the first one whose vote flips, which is where the binary search ends.
+    """
+    vdd = params["vdd"]
+    reference = vdd / 2 + worst_offset_mv(params) * 1e-3
+    pullup = params["zq_pullup_ohm"]
+    pulldown = params["zq_pulldown_ohm"]
+
+    # pull-up: zqpad rises with the code
+    zqpad = [vdd * resistor / (resistor + r) for r in pullup]
+    zp = next((code for code, v in enumerate(zqpad) if v > reference), None)
+    if zp is None:
+        raise ModelError("calibration: no pull-up code reaches the resistor")
+
+    # pull-down: zqmid falls with the code
+    zqmid = [vdd * r / (pullup[zp] + r) for r in pulldown]
+    zn = next((code for code, v in enumerate(zqmid) if v <= reference), None)
+    if zn is None:
+        raise ModelError("calibration: no pull-down code reaches the pull-up")
+    return {"zp": zp, "zn": zn, "rzn": zn}

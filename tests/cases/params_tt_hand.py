@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# params_tt_hand.py        Hand-set tt block-run parameters for the model
+# ==============================================================================
+
+import json
+import pathlib
+
+import numpy as np
+
+# Typical figures from the block testbenches' runs at tt on the schematic:
+# driver 50.6 / 49.6 ohm and rx_term 53.0 ohm at code 32, summer gain 0.232
+# with -2.9% compression (expansion), slicer threshold 25.0, 79.1 and 130.8 mV
+# at codes 0, 32 and 63, clock delay 0, 818 and 1700 ps added at codes 0, 64
+# and 127, duty trim -45 to +40 ps, clock front end 348 ps.
+# The summer's response stays above its DC value to 20 GHz with 3.8 dB of
+# peaking, so its pole is put at 20 GHz. The divider's 150 ps, the data path's
+# 60 ps, the clock path's 1.0 ps/mV and the comparator offsets (3 mV rms,
+# seed 8) are estimates, not runs.
+NOTE = ("written by hand at tt-like values from the block testbenches, for the model until the "
+        "block runs write params.json; made by tests/cases/params_tt_hand.py")
+
+CODES = np.arange(64)
+OPEN = 1e9           # ohm, code 0 has every segment off
+
+
+def per_code(unit_ohm, scale=1.0):
+    with np.errstate(divide="ignore"):
+        values = np.where(CODES > 0, scale * unit_ohm / np.maximum(CODES, 1), OPEN)
+    return [round(float(v), 3) for v in values]
+
+
+def quadratic(x, points):
+    """Quadratic through three (x, y) points, evaluated at x."""
+    xs, ys = zip(*points)
+    return np.polyval(np.polyfit(xs, ys, 2), x)
+
+
+def main():
+    rng = np.random.default_rng(8)
+    params = {
+        "note":                    NOTE,
+        "corner":                  "tt",
+        "vdd":                     1.8,
+        "temp":                    27.0,
+        "driver_pullup_ohm":       per_code(50.6 * 32),
+        "driver_pulldown_ohm":     per_code(49.6 * 32),
+        "term_ohm":                per_code(53.0 * 32),
+        # replica legs at quarter scale, the pull-up 2% above and the pull-down 1% below the driver
+        "zq_pullup_ohm":           per_code(4 * 50.6 * 32, 1.02),
+        "zq_pulldown_ohm":         per_code(4 * 49.6 * 32, 0.99),
+        "zq_offset_mv":            [round(float(v), 2) for v in rng.normal(0.0, 3.0, 8)],
+        "summer_gain":             0.232,
+        "summer_f3db_hz":          2.0e10,
+        "summer_compression_pct":  -2.9,
+        "summer_cm_v":             0.34,
+        "slicer_threshold_mv":     [round(float(v), 2) for v in
+                                    quadratic(CODES, [(0, 25.0), (32, 79.1), (63, 130.8)])],
+        "slicer_clk_to_q_ps":      432.0,
+        "clock_delay_ps":          [round(float(v), 1) for v in
+                                    quadratic(np.arange(128), [(0, 0.0), (64, 818.0), (127, 1700.0)])],
+        "duty_shift_ps":           [round(-5.0 + 5.3 * (code - 8), 1) for code in range(16)],
+        "clock_path_ps":           348.0 + 1774.0 + 150.0,
+        "clock_supply_ps_per_mv":  1.0,
+        "data_path_ps":            60.0,
+    }
+    path = pathlib.Path(__file__).with_name("params_tt_hand.json")
+    path.write_text(json.dumps(params, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()
