@@ -73,7 +73,7 @@ def cursors(pulse, origin, points, pre=PRE, post=POST):
     own grid of points per UI. Samples off the record are zero.
     """
     pulse = np.asarray(pulse, dtype=float)
-    phases = np.arange(-points // 2, 3 * points // 2)
+    phases = np.arange(2 * points) - points // 2
     shifts = np.arange(-pre, post + 1)[:, None] * points
     index = origin + phases[None, :] + shifts
     inside = (index >= 0) & (index < pulse.shape[-1])

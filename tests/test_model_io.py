@@ -1,0 +1,247 @@
+# ==============================================================================
+# test_model_io.py        Model inputs, pulse runs, tables and command
+# ==============================================================================
+
+import copy
+import json
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from menip import budget, params, pulses, tables
+from menip.params import ModelError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+HAND = CASES / "params_tt_hand.json"
+RC = CASES / "model_rc"
+
+
+@pytest.fixture(scope="module")
+def hand():
+    return json.loads(HAND.read_text())
+
+
+# ------------------------------------------------------------------------------
+# Parameters and codes
+# ------------------------------------------------------------------------------
+
+def test_hand_parameters_are_complete(hand):
+    checked = params.check_params(hand)
+    assert checked["driver_pullup_ohm"][32] == pytest.approx(50.6)
+    assert len(checked["clock_delay_ps"]) == 128
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("term_ohm"),
+    lambda p: p.pop("corner"),
+    lambda p: p.__setitem__("zq_offset_mv", p["zq_offset_mv"][:7]),
+    lambda p: p.__setitem__("summer_gain", "0.23"),
+    lambda p: p.__setitem__("summer_gain", True),
+    lambda p: p.__setitem__("summer_gain", float("nan")),
+    lambda p: p.__setitem__("vdd", 1800.0),
+    lambda p: p["term_ohm"].__setitem__(5, -1.0),
+    lambda p: p["slicer_threshold_mv"].__setitem__(3, None),
+])
+def test_garbled_parameters_fail(hand, change):
+    broken = copy.deepcopy(hand)
+    change(broken)
+    with pytest.raises(ModelError):
+        params.check_params(broken)
+
+
+def test_unreadable_parameters_fail(tmp_path):
+    with pytest.raises(ModelError):
+        params.read_params(tmp_path / "missing.json")
+    path = tmp_path / "params.json"
+    path.write_text('{"corner": "tt", "vdd": 1.8,')
+    with pytest.raises(ModelError):
+        params.read_params(path)
+
+
+def zq_case(offset_mv):
+    codes = np.arange(64)
+    return {"vdd": 1.8, "zq_offset_mv": [offset_mv] + [0.0] * 7,
+            "zq_pullup_ohm": list(6400.0 / np.maximum(codes, 1)),
+            "zq_pulldown_ohm": list(3200.0 / np.maximum(codes, 1))}
+
+
+def test_calibration_lands_on_the_flip_code():
+    # pull-up: 200 ohm at code 32 sits exactly at vdd/2, so 33 is the first above
+    # pull-down: 6400/33 ohm is met at 3200/code by code 16.5, so 17 is the first at or below
+    assert params.calibrated_codes(zq_case(0.0)) == {"zp": 33, "zn": 17, "rzn": 17}
+
+
+def test_calibration_follows_the_offset_sign():
+    # a negative offset lowers the reference, so a weaker pull-up already votes 1
+    assert params.calibrated_codes(zq_case(-20.0))["zp"] == 31
+    assert params.calibrated_codes(zq_case(+20.0))["zp"] == 34
+
+
+def test_worst_offset_in_both_orders():
+    assert params.worst_offset_mv({"zq_offset_mv": [1.0, -4.0, 3.0]}) == -4.0
+    assert params.worst_offset_mv({"zq_offset_mv": [-3.0, 1.0, 4.0]}) == 4.0
+
+
+def test_codes_file(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("# trained\nzp 30\nzn 29  # pull-down\nrzn 31\nclock_lead_ui 0.5\n")
+    codes = params.read_codes(path)
+    assert (codes["zp"], codes["zn"], codes["rzn"]) == (30, 29, 31)
+    for text in ("zp 30\nzn 29\n", "zp 64\nzn 29\nrzn 31\n", "zp 30 1\nzn 29\nrzn 31\n", "zp x\nzn 2\nrzn 3\n"):
+        path.write_text(text)
+        with pytest.raises(ModelError):
+            params.read_codes(path)
+
+
+# ------------------------------------------------------------------------------
+# Pulse runs on a pure RC channel
+# ------------------------------------------------------------------------------
+
+def rc_reference(time, ui, driver, wire, term, pad=pulses.PAD, step=0.05e-12):
+    """Far-end voltage of source, driver, pad, wire, pad and termination, by Heun steps."""
+    fine = np.arange(0.0, time[-1] + step, step)
+    source = pulses.source_waveform(fine, ui)
+    near = far = 0.0
+    result = np.empty_like(fine)
+
+    def slopes(near, far, drive):
+        into_far = (near - far) / wire
+        return ((drive - near) / driver - into_far) / pad, (into_far - far / term) / pad
+
+    for index, drive in enumerate(source):
+        result[index] = far
+        first = slopes(near, far, drive)
+        guess = (near + step * first[0], far + step * first[1])
+        second = slopes(*guess, drive)
+        near += step * (first[0] + second[0]) / 2
+        far += step * (first[1] + second[1]) / 2
+    return np.interp(time, fine, result)
+
+
+@pytest.fixture(scope="module")
+def rc_responses(tmp_path_factory):
+    work = tmp_path_factory.mktemp("rc")
+    return pulses.channel_responses(RC, "twisted", 50.0, 50.0, 50.0, budget.UI, work)
+
+
+def test_rc_pulse_matches_its_network(rc_responses):
+    grid, matrix, cpu = rc_responses
+    assert matrix.shape == (8, 8, grid.size)
+    reference = rc_reference(grid, budget.UI, 50.0, 26.0, 50.0)
+    assert reference.max() == pytest.approx(50 / 126, rel=1e-3)
+    assert np.abs(matrix[3, 3] - reference).max() < 2e-3 * reference.max()
+    # no coupling in this channel
+    assert np.abs(matrix[3, 4]).max() < 1e-6
+    assert cpu > 0
+
+
+def test_rc_link_levels_and_channel(rc_responses):
+    grid, matrix, _ = rc_responses
+    summer = {"gain": 0.25, "f3db_hz": 20e9, "compression_pct": 0.0}
+    link = budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=pulses.DELAY + pulses.EDGE / 2)
+    assert link.level == pytest.approx(1.8 * 50 / 126, rel=1e-3)
+    assert link.channel_ohm == pytest.approx(26.0, abs=0.1)
+    # mid mode is half a 1 behind the same impedance
+    assert link.target() == pytest.approx(0.25 * link.level / 2, rel=1e-3)
+
+
+def test_rc_link_model_subeye_on_symbols(rc_responses):
+    grid, matrix, _ = rc_responses
+    summer = {"gain": 0.25, "f3db_hz": 20e9, "compression_pct": 0.0}
+    link = budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=pulses.DELAY + pulses.EDGE / 2)
+    rng = np.random.default_rng(3)
+    symbols = rng.integers(-1, 2, 120)
+    levels = np.zeros((8, symbols.size))
+    levels[:2] = budget.pair_levels(symbols)
+    eyes = budget.symbol_subeye(link, levels, pulses.source_waveform)
+    # the full level at the summer, less a few mV of transmit rail collapse
+    assert eyes["height"] == pytest.approx(0.25 * link.level, rel=0.03)
+    assert eyes["height"] < 0.25 * link.level
+    assert eyes["width"] > 0.85
+
+
+def test_garbled_response_file_fails(tmp_path):
+    path = tmp_path / "out.txt"
+    header = "time " + " ".join(f"v(r{w})" for w in range(8))
+    rows = "\n".join(" ".join(["1e-12"] * 9) for _ in range(12))
+    for text in (header + "\n" + rows.replace("1e-12", "x", 1), "time v(r0)\n1 2\n",
+                 header + "\n" + rows.replace("1e-12", "nan", 1)):
+        path.write_text(text)
+        with pytest.raises(ModelError):
+            pulses.read_responses(path)
+    with pytest.raises(ModelError):
+        pulses.read_responses(tmp_path / "missing.txt")
+
+
+def test_missing_channel_netlist_fails(tmp_path):
+    with pytest.raises(ModelError):
+        pulses.channel_responses(tmp_path, "twisted", 50.0, 50.0, 50.0, budget.UI, tmp_path / "work")
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def test_sample_instant():
+    # 2272 - 60 - 312.5 ps reduced modulo 625 ps
+    assert tables.sample_ps({"clock_path_ps": 2272.0, "data_path_ps": 60.0}, 625.0) == pytest.approx(24.5)
+
+
+def test_tables_round_trip_and_fail_on_gaps(tmp_path, hand):
+    checked = params.check_params(hand)
+    levels = {"plus": 0.17, "zero": 0.0, "minus": -0.17, "target": 0.085}
+    built = tables.build(checked, levels, (40.0, 580.0), 2.0)
+    path = tmp_path / "tables.txt"
+    tables.write(path, built, ["test"])
+    back = tables.read(path)
+    assert back["level_minus_mv"] == [-170.0]
+    assert back["target_l_mv"] == [85.0]
+    assert len(back["threshold_l3_mv"]) == 64
+    # each slicer keeps the block's curve, shifted by its own offset
+    shift = np.asarray(back["threshold_h1_mv"]) - np.asarray(checked["slicer_threshold_mv"])
+    assert np.ptp(shift) < 1e-3
+    text = path.read_text()
+    for broken in (text.replace("noise_mv", "noise"), text.replace("window_hi_ps", "window_hi_ps 1"),
+                   text.replace("sample_ps", "sample_ps x")):
+        path.write_text(broken)
+        with pytest.raises(ModelError):
+            tables.read(path)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def command(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "model.py"), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_command_on_the_rc_channel(tmp_path):
+    result = command("--params", HAND, "--channel-dir", RC, "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    for name in ("width_1e12_ui", "subeye_height_mv", "untwisted_height_mv", "untwisted_width_1e12_ui",
+                 "pairs_at_11", "extreme_low_subeye_mv", "extreme_high_subeye_mv"):
+        assert name in figures
+    assert int(figures["pairs_at_11"]) == 0
+    assert float(figures["extreme_low_subeye_mv"]) < float(figures["extreme_high_subeye_mv"])
+    tables.read(tmp_path / "tables.txt")
+    record = json.loads((tmp_path / "budget.json").read_text())
+    assert record["bathtub"]["twisted"]["ber"][0] == pytest.approx(0.5)
+
+
+def test_command_fails_on_garbled_input(tmp_path, hand):
+    broken = dict(hand)
+    broken.pop("summer_gain")
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(broken))
+    assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0
+    path.write_text("not json")
+    assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0
+    assert command("--params", HAND, "--channel-dir", tmp_path, "--out", tmp_path).returncode != 0
+    assert command("--params", HAND, "--out", tmp_path).returncode != 0
