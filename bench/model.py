@@ -81,6 +81,7 @@ def run(args):
     start = time.process_time()
     params = read_params(args.params)
     codes = read_codes(args.codes) if args.codes else calibrated_codes(params)
+    sent = lane_levels(args.sent) if args.sent else None
     pullup = params["driver_pullup_ohm"][codes["zp"]]
     pulldown = params["driver_pulldown_ohm"][codes["zn"]]
     term = params["term_ohm"][codes["rzn"]]
@@ -117,8 +118,12 @@ def run(args):
         result = budget.worst(budget.ppd_budget(link, extreme_rails, extreme_clock), "height")
         extremes[name] = (link.level, result["height"])
 
-    # coding
-    at_11 = budget.pairs_at_11(coded_levels())
+    # coding, and the rails under the coded pattern with the clock wire
+    coded = coded_levels()
+    at_11 = budget.pairs_at_11(coded)
+    ones = coded.sum(axis=0) + np.arange(coded.shape[1]) % 2
+    collapse = budget.rail_over_pattern(rails[0], ones)
+    collapse_bound = budget.rail_bounds(rails, budget.PPD_MAX_ONES)["collapse"][1].max()
 
     # stand-in tables from the transistor pair's eyes
     pair_eyes = [result for result in ppd if result["pair"] == (0, 1)]
@@ -157,6 +162,9 @@ def run(args):
         "zn":                        codes["zn"],
         "rzn":                       codes["rzn"],
         "clock_jitter_pp_ps":        clock_pp * 1e12,
+        "clock_jitter_rms_ps":       collapse.std() * 1e3 * sensitivity,
+        "rail_collapse_coded_mv":    collapse.max() * 1e3,
+        "rail_collapse_bound_mv":    collapse_bound * 1e3,
         "untwisted_clock_jitter_pp_ps": se_clock_pp * 1e12,
         "model_data_path_ps":        twisted.data_path * 1e12,
         "extreme_low_level_v":       extremes["low"][0],
@@ -169,11 +177,17 @@ def run(args):
     for name, value in worst_height["terms"].items():
         figures[f"term_{name}"] = value
 
-    # the lane's own symbols
-    if args.sent:
-        eyes = budget.symbol_subeye(twisted, lane_levels(args.sent), pulses.source_waveform)
+    # the lane's own symbols, over the UIs that the lane compares
+    if sent is not None:
+        import lane_stimulus
+
+        first, last = lane_stimulus.WINDOW
+        eyes = budget.symbol_subeye(twisted, sent[:, :last], pulses.source_waveform, settle=first)
         figures["model_subeye_height_mv"] = eyes["height"] * 1e3
         figures["model_subeye_width_ui"] = eyes["width"]
+        if args.lane_height_mv is not None:
+            figures["model_height_error_pct"] = budget.height_error_pct(eyes["height"] * 1e3,
+                                                                        args.lane_height_mv)
 
     figures["ngspice_cpu_s"] = ngspice_cpu
     figures["model_cpu_s"] = time.process_time() - start + ngspice_cpu
@@ -199,7 +213,11 @@ def main():
     parser.add_argument("--out", required=True, help="folder for tables.txt and budget.json")
     parser.add_argument("--codes", help="codes file; the calibrated codes are found from params without it")
     parser.add_argument("--sent", help="a lane run's sent.json, for the model's sub-eye on its symbols")
+    parser.add_argument("--lane-height-mv", type=float,
+                        help="the lane's smallest sub-eye height, for the model's error against it")
     args = parser.parse_args()
+    if args.lane_height_mv is not None and not args.sent:
+        parser.error("--lane-height-mv needs --sent")
     try:
         figures = run(args)
     except ModelError as error:

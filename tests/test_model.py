@@ -217,6 +217,17 @@ def test_bounded_sum_and_clock_alternation():
     assert (low[0], high[0]) == pytest.approx((-0.002, 0.002))
 
 
+def test_rail_over_a_pattern_is_its_convolution():
+    values = cursor_array([0.0, 0.001, 0.004, -0.002, 0.0005])
+    steady = budget.rail_over_pattern(values, np.full(20, 3), every=P)
+    assert steady[:, 0] == pytest.approx(3 * 0.0035)
+    ones = np.zeros(20)
+    ones[10] = 2
+    single = budget.rail_over_pattern(values, ones, every=P)[:, 0]
+    # row 0 is UI 2, so UIs 8 to 12 sit at rows 6 to 10
+    assert single[6:11] == pytest.approx(2 * np.array([0.0, 0.001, 0.004, -0.002, 0.0005]))
+
+
 # ------------------------------------------------------------------------------
 # Coding
 # ------------------------------------------------------------------------------

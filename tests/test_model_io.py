@@ -216,15 +216,33 @@ def test_tables_round_trip_and_fail_on_gaps(tmp_path, hand):
 # Command
 # ------------------------------------------------------------------------------
 
+def lane_record(path, flip=False):
+    sys.path.insert(0, str(ROOT / "bench"))
+    import lane_stimulus
+    from menip import prbs
+
+    first = prbs.group_stream(15, lane_stimulus.GROUP_SEED, 220)[1]
+    symbols = (first[0] - first[1]).tolist()
+    if flip:
+        symbols[100] = 0 if symbols[100] else 1
+    path.write_text(json.dumps({"ui": budget.UI, "symbols": symbols, "seed_second_group": 9}))
+    return path
+
+
 def command(*arguments):
     return subprocess.run([sys.executable, str(ROOT / "bench" / "model.py"), *map(str, arguments)],
                           capture_output=True, text=True, timeout=120)
 
 
 def test_command_on_the_rc_channel(tmp_path):
-    result = command("--params", HAND, "--channel-dir", RC, "--out", tmp_path)
+    sent = lane_record(tmp_path / "sent.json")
+    result = command("--params", HAND, "--channel-dir", RC, "--out", tmp_path, "--sent", sent,
+                     "--lane-height-mv", 150.0)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    height = float(figures["model_subeye_height_mv"])
+    assert 150 < height < 180
+    assert float(figures["model_height_error_pct"]) == pytest.approx(100 * (height - 150) / 150, abs=0.01)
     for name in ("width_1e12_ui", "subeye_height_mv", "untwisted_height_mv", "untwisted_width_1e12_ui",
                  "pairs_at_11", "extreme_low_subeye_mv", "extreme_high_subeye_mv"):
         assert name in figures
@@ -245,3 +263,10 @@ def test_command_fails_on_garbled_input(tmp_path, hand):
     assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0
     assert command("--params", HAND, "--channel-dir", tmp_path, "--out", tmp_path).returncode != 0
     assert command("--params", HAND, "--out", tmp_path).returncode != 0
+
+
+def test_lane_record_that_does_not_match_its_seeds_fails(tmp_path):
+    sent = lane_record(tmp_path / "sent.json", flip=True)
+    result = command("--params", HAND, "--channel-dir", RC, "--out", tmp_path, "--sent", sent)
+    assert result.returncode != 0
+    assert "symbols sent" in result.stderr

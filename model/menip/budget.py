@@ -34,12 +34,13 @@ def pole(signal, step, f3db):
     """First-order low pass along the last axis, exact for a signal held over each step."""
     decay = math.exp(-2 * math.pi * f3db * step)
     signal = np.asarray(signal, dtype=float)
-    output = np.empty_like(signal)
-    state = np.zeros(signal.shape[:-1])
-    for index in range(signal.shape[-1]):
-        state = decay * state + (1 - decay) * signal[..., index]
-        output[..., index] = state
-    return output
+    length = signal.shape[-1]
+
+    # y[n] = decay y[n-1] + (1 - decay) x[n], as a convolution with its whole kernel
+    kernel = (1 - decay) * decay ** np.arange(length)
+    size = 1 << (2 * length - 1).bit_length()
+    spectrum = np.fft.rfft(signal, size) * np.fft.rfft(kernel, size)
+    return np.fft.irfft(spectrum, size)[..., :length]
 
 
 def compress(difference, compression_pct):
@@ -227,7 +228,7 @@ class Link:
         self.rejection = rejection_gain(summer.get("rejection_db", REJECTION_DB))
 
         # pads in volts, then the summer's pole
-        length = (PRE + RAIL_UIS + 3) * self.points
+        length = (PRE + POST + 3) * self.points
         matrix = np.asarray(matrix, dtype=float)
         if matrix.ndim != 3 or matrix.shape[0] != matrix.shape[1] or matrix.shape[2] > length:
             raise ModelError("response matrix must be [driven, victim, time] and shorter than its record")
@@ -238,7 +239,7 @@ class Link:
         self.summer_in = pole(padded, self.step, self.f3db)
 
         # UI start at the summer: wire 0's own pulse through half its settled level
-        own_pad = cursors(self.pad[0, 0], 0, self.points, PRE, RAIL_UIS)
+        own_pad = cursors(self.pad[0, 0], 0, self.points, PRE, POST)
         self.level = float(own_pad.sum(axis=0).mean())
         if self.level <= 0:
             raise ModelError("wire 0 carries no level")
@@ -398,6 +399,21 @@ def clock_jitter_pp(bounds, sensitivity_ps_per_mv):
     return float((high - low).max()) * 1e3 * sensitivity_ps_per_mv * 1e-12
 
 
+def rail_over_pattern(cursor_values, ones, every=25):
+    """One rail term sampled once a UI over a pattern of wires at 1 [UI], every few phases.
+
+    Returns [UI, phase]. The sample of UI m is the sum over n of ones[m - n]
+    times cursor n. Row 0 is UI count - 1 - PRE, the first UI whose cursors
+    all fall inside the pattern.
+    """
+    ones = np.asarray(ones, dtype=float)
+    taps = cursor_values[:, ::every]
+    count = taps.shape[0]
+    samples = np.array([np.convolve(ones, taps[:, column])[count - 1:ones.size]
+                        for column in range(taps.shape[1])])
+    return samples.T
+
+
 def magnitude(bound):
     low, high = bound
     return np.maximum(np.abs(low), np.abs(high))
@@ -524,7 +540,7 @@ def waveform(link, levels, source_waveform, pair=(0, 1), clock=True):
         raise ModelError(f"wire levels must be [{link.wires}, UI]")
     count = levels.shape[1]
     points = link.points
-    length = (count + PRE + RAIL_UIS + 3) * points
+    length = (count + RAIL_UIS + 3) * points
     a, b = pair
     pulse = link.summer_in[:, a] - link.summer_in[:, b]
     span = pulse.shape[1]
