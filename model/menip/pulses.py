@@ -17,7 +17,7 @@ EDGE        = 50e-12      # s, 0 to 100% linear ramp of the source, 30 ps 20 to 
 DELAY       = 100e-12     # s, source edge start
 STEP        = 2e-12       # s, transient step
 GRID        = 1e-12       # s, output grid, 625 points a UI
-STOP        = 1.6e-9      # s, the channel settles within 0.2 ns of the pulse's end
+STOP        = 1.0e-9      # s, the channel settles within 0.2 ns of the pulse's end
 CHANNELS    = {"twisted": "channel_twisted", "untwisted": "channel_untwisted"}
 
 
