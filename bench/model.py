@@ -28,8 +28,10 @@ GROUP_SEEDS = (1, 2)
 # ------------------------------------------------------------------------------
 
 def summer_of(params):
+    """The summer's parameters; its rejection is the specification's floor unless a run gives it."""
     return {"gain": params["summer_gain"], "f3db_hz": params["summer_f3db_hz"],
-            "compression_pct": params["summer_compression_pct"]}
+            "compression_pct": params["summer_compression_pct"],
+            "rejection_db": params.get("summer_rejection_db", budget.REJECTION_DB)}
 
 
 def make_link(channel_dir, channel, vdd, pullup, pulldown, term, summer, workdir):
@@ -146,6 +148,9 @@ def run(args):
 
     figures = {
         "width_1e12_ui":             worst_width["width_1e12"],
+        "width_noise_margin_ui":     worst_width["width_noise"],
+        "random_jitter_closure_ui":  2 * budget.Q_1E12 * budget.RJ_RMS / budget.UI,
+        "clock_jitter_closure_ui":   clock_pp / budget.UI,
         "subeye_height_mv":          worst_height["height"] * 1e3,
         "subeye_width_ui":           budget.worst(ppd, "width")["width"],
         "subeye_height_1e12_mv":     worst_height["height_1e12"] * 1e3,
@@ -194,8 +199,9 @@ def run(args):
 
     record = {
         "corner": params["corner"],
+        "params": pathlib.Path(args.params).name,
         "assumed": {"noise_mv_rms": budget.NOISE_RMS * 1e3, "random_jitter_ps_rms": budget.RJ_RMS * 1e12,
-                    "summer_rejection_db": budget.REJECTION_DB},
+                    "summer_rejection_db": summer["rejection_db"]},
         "figures": figures,
         "bathtub": {
             "twisted": budget.bathtub(worst_width, twisted.points, clock_pp),

@@ -270,3 +270,11 @@ def test_lane_record_that_does_not_match_its_seeds_fails(tmp_path):
     result = command("--params", HAND, "--channel-dir", RC, "--out", tmp_path, "--sent", sent)
     assert result.returncode != 0
     assert "symbols sent" in result.stderr
+
+
+def test_rejection_is_optional_but_checked(hand):
+    assert "summer_rejection_db" not in params.check_params(hand)
+    given = dict(hand, summer_rejection_db=26.0)
+    assert params.check_params(given)["summer_rejection_db"] == 26.0
+    with pytest.raises(ModelError):
+        params.check_params(dict(hand, summer_rejection_db="high"))

@@ -80,6 +80,12 @@ def check_params(raw):
     for key in ("driver_pullup_ohm", "driver_pulldown_ohm", "term_ohm", "zq_pullup_ohm", "zq_pulldown_ohm"):
         if min(params[key]) <= 0:
             raise ModelError(f"params: '{key}' holds an impedance that is not positive")
+
+    # a block run of the summer's rejection, where one is given
+    if "summer_rejection_db" in raw:
+        params["summer_rejection_db"] = _number(raw["summer_rejection_db"], "summer_rejection_db")
+        if not 0 < params["summer_rejection_db"] < 200:
+            raise ModelError("params: 'summer_rejection_db' outside 0..200")
     return params
 
 
