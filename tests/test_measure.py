@@ -38,9 +38,12 @@ def test_subeye_of_a_clean_ternary_wave():
     eyes = measure.subeyes(time, wave, symbols, UI, start=0.0, max_lag=4)
     assert eyes["upper_height"] == pytest.approx(0.16, rel=0.02)
     assert eyes["lower_height"] == pytest.approx(0.16, rel=0.02)
-    # a full swing through the 0 level closes 2/3 of an edge, a step from 0 closes 1/3
-    assert eyes["upper_width"] == pytest.approx(1 - 0.25 / 3, abs=0.03)
-    assert eyes["lower_width"] == pytest.approx(1 - 0.25 / 3, abs=0.03)
+    # at the midpoint threshold a full swing through the 0 level crosses 3/4 into its edge
+    # on the left and 1/4 into it on the right
+    assert eyes["upper_width"] == pytest.approx(1 - 0.25 / 2, abs=0.01)
+    assert eyes["lower_width"] == pytest.approx(1 - 0.25 / 2, abs=0.01)
+    assert eyes["upper_threshold"] == pytest.approx(0.08, rel=0.02)
+    assert eyes["lower_threshold"] == pytest.approx(-0.08, rel=0.02)
 
 
 def test_subeye_finds_the_lag():
@@ -66,7 +69,22 @@ def test_worst_subeye_in_both_orders():
         eyes = measure.subeyes(time, shaped, symbols, UI, start=0.0, max_lag=2)
         height, width = measure.worst_subeye(eyes)
         assert height == pytest.approx(0.08, rel=0.03)
-        assert width == pytest.approx(1 - 0.2 / 3, abs=0.03)
+        # each level is scaled on its own side of 0, so the midpoint crossings stay
+        # 3/4 and 1/4 into an edge
+        assert width == pytest.approx(1 - 0.2 / 2, abs=0.01)
+
+
+def test_width_is_taken_at_the_slicer_threshold():
+    # 150 ps linear edges and 5% one-tap ISI: at the midpoint threshold the + symbol
+    # after a - crosses 0.775 of its edge late and crosses out 0.237 of an edge into
+    # the next UI; any threshold would see 0.906 UI
+    symbols = random_symbols(300, 14)
+    levels = np.asarray(symbols) + 0.05 * np.concatenate(([0], symbols[:-1]))
+    time, wave = ternary_wave(levels, 0.2, edge=150e-12, step=1e-12, delay=100e-12)
+    eyes = measure.subeyes(time, wave, symbols, UI, start=0.0, max_lag=4)
+    assert eyes["upper_width"] == pytest.approx(0.871, abs=0.004)
+    assert eyes["lower_width"] == pytest.approx(0.871, abs=0.004)
+    assert eyes["upper_height"] == pytest.approx(0.2 * 0.9, rel=0.01)
 
 
 def test_narrower_eye_is_the_worst_width():
@@ -75,7 +93,7 @@ def test_narrower_eye_is_the_worst_width():
     _, slow = ternary_wave(symbols, 0.1, edge=0.5 * UI)
     mixed = np.where(wave > 0, wave, slow)
     eyes = measure.subeyes(time, mixed, symbols, UI, start=0.0, max_lag=2)
-    assert eyes["upper_width"] > eyes["lower_width"] + 0.15
+    assert eyes["upper_width"] > eyes["lower_width"] + 0.05
     assert measure.worst_subeye(eyes)[1] == eyes["lower_width"]
 
 
@@ -166,6 +184,49 @@ def test_link_that_fits_no_lag_counts_every_symbol_wrong():
     assert measure.compare_link(sent, good, max_lag=16, minimum=127) == (177, 0, 3)
     with pytest.raises(measure.MeasureError):
         measure.compare_link(sent, [], max_lag=4, minimum=1)
+
+
+# ------------------------------------------------------------------------------
+# Clocks and start-up
+# ------------------------------------------------------------------------------
+
+def test_period_jitter_of_a_modulated_clock():
+    # edges displaced by 4 ps sin(k pi / 2) give periods 1.25 ns + 4 ps (1, -1, -1, 1)
+    count = np.arange(401)
+    edges = 1.25e-9 * count + 4e-12 * np.sin(np.pi * count / 2)
+    rms, pp = measure.period_jitter(edges)
+    assert rms == pytest.approx(4e-12, rel=0.02)
+    assert pp == pytest.approx(8e-12, rel=0.02)
+
+
+def test_period_jitter_peak_in_both_orders():
+    for early, late in ((-10e-12, 3e-12), (3e-12, -10e-12)):
+        periods = np.full(50, 1.25e-9)
+        periods[10] += early
+        periods[30] += late
+        edges = np.concatenate(([0.0], np.cumsum(periods)))
+        rms, pp = measure.period_jitter(edges)
+        assert pp == pytest.approx(13e-12, rel=0.01)
+        assert rms == pytest.approx(np.sqrt((10e-12 ** 2 + 3e-12 ** 2) / 50), rel=0.05)
+
+
+def test_period_jitter_refuses_short_or_garbled_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.period_jitter([0.0, 1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.period_jitter([0.0, 2e-9, 1e-9, 3e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.period_jitter([0.0, 1e-9, np.nan, 3e-9, 4e-9])
+
+
+def test_settled_at():
+    time = np.linspace(0, 100e-9, 1001)
+    bias = 1.2 * (1 - np.exp(-time / 10e-9))
+    # 1.2 exp(-t/10 ns) < 12 mV from t = 10 ns ln 100 = 46.05 ns
+    assert measure.settled_at(time, bias, 1.2, 0.012) == pytest.approx(46.05e-9, abs=0.2e-9)
+    assert measure.settled_at(time, np.full_like(time, 0.5), 0.5, 0.01) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settled_at(time, bias, 0.6, 0.01)
 
 
 # ------------------------------------------------------------------------------

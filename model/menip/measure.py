@@ -158,25 +158,45 @@ def _folded(time, signal, start, ui, count, phases):
     return sample(time, signal, grid)
 
 
-def _span(open_flags, centre):
-    """First and last index of the run of True in open_flags that holds centre."""
-    if not open_flags[centre]:
-        return centre, centre - 1
-    left = centre
-    while left > 0 and open_flags[left - 1]:
-        left -= 1
-    right = centre
-    while right < len(open_flags) - 1 and open_flags[right + 1]:
-        right += 1
-    return left, right
+def _open_span(margin, points):
+    """Widest run of positive margin, with its ends interpolated between samples.
+
+    Returns (left, right) in UI on the folded grid, or None when nothing is open.
+    """
+    flags = margin > 0
+    best = None
+    index = 0
+    while index < len(flags):
+        if not flags[index]:
+            index += 1
+            continue
+        first = index
+        while index + 1 < len(flags) and flags[index + 1]:
+            index += 1
+        if best is None or index - first > best[1] - best[0]:
+            best = (first, index)
+        index += 1
+    if best is None:
+        return None
+    first, last = best
+    left = float(first)
+    if first > 0:
+        left -= margin[first] / (margin[first] - margin[first - 1])
+    right = float(last)
+    if last < len(margin) - 1:
+        right += margin[last] / (margin[last] - margin[last + 1])
+    return left / points, right / points
 
 
 def subeyes(time, signal, symbols, ui, start, max_lag, points=64):
     """Heights (V) and widths (UI) of the upper and lower sub-eyes of a ternary signal.
 
     symbols are the pair symbols sent, one a UI. The signal's UI n is matched to
-    symbols[n + lag]; lag and the phase are found by correlation. Returns a dict
-    with upper and lower height and width, the lag and the eye centre phase.
+    symbols[n + lag]; lag and the phase are found by correlation. A height is the
+    opening at the best phase. A width is taken at the threshold that the sub-eye's
+    slicer uses, the midpoint of its two mean levels at that phase (the H target
+    between 0 and +, the L target between - and 0). Returns a dict with heights,
+    widths, thresholds and centres, the lag and the folding start.
     """
     symbols = np.asarray(symbols)
     if set(np.unique(symbols)) - {-1, 0, 1} or not {-1, 0, 1} <= set(np.unique(symbols)):
@@ -213,12 +233,22 @@ def subeyes(time, signal, symbols, ui, start, max_lag, points=64):
     for name, top, bottom in (("upper", 1, 0), ("lower", 0, -1)):
         if not np.any(sent == top) or not np.any(sent == bottom):
             raise MeasureError(f"no symbols for the {name} sub-eye")
-        opening = folded[sent == top].min(axis=0) - folded[sent == bottom].max(axis=0)
+        highest_bottom = folded[sent == bottom].max(axis=0)
+        lowest_top = folded[sent == top].min(axis=0)
+        opening = lowest_top - highest_bottom
         peak = int(np.argmax(opening))
-        left, right = _span(opening > 0, peak)
         result[f"{name}_height"] = float(max(opening[peak], 0.0))
-        result[f"{name}_width"] = (right - left + 1) / points
-        result[f"{name}_centre"] = (left + right) / 2 / points - 1.0
+
+        # slicer threshold from the mean levels at the best phase
+        threshold = (folded[sent == top, peak].mean() + folded[sent == bottom, peak].mean()) / 2
+        result[f"{name}_threshold"] = float(threshold)
+        span = _open_span(np.minimum(lowest_top - threshold, threshold - highest_bottom), points)
+        if span is None:
+            result[f"{name}_width"] = 0.0
+            result[f"{name}_centre"] = peak / points - 1.0
+        else:
+            result[f"{name}_width"] = span[1] - span[0]
+            result[f"{name}_centre"] = (span[0] + span[1]) / 2 - 1.0
     return result
 
 
@@ -243,6 +273,35 @@ def worst_subeye(eyes):
     height = min(eyes["upper_height"], eyes["lower_height"])
     width = min(eyes["upper_width"], eyes["lower_width"])
     return height, width
+
+
+# ------------------------------------------------------------------------------
+# Clocks and start-up
+# ------------------------------------------------------------------------------
+
+def period_jitter(edges):
+    """Period jitter of a clock from its edge times: (rms, peak-to-peak) in seconds.
+
+    Each period is taken against the mean period of the record.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 4:
+        raise MeasureError("period jitter needs at least four edges")
+    periods = np.diff(edges)
+    if np.any(periods <= 0) or not np.all(np.isfinite(periods)):
+        raise MeasureError("edge times must rise")
+    deviation = periods - periods.mean()
+    return float(np.sqrt(np.mean(deviation ** 2))), float(deviation.max() - deviation.min())
+
+
+def settled_at(time, signal, target, tolerance):
+    """First time from which signal stays within tolerance of target to the end."""
+    outside = np.nonzero(np.abs(np.asarray(signal) - target) > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == len(time) - 1:
+        raise MeasureError("the signal has not settled by the end of the record")
+    return float(time[outside[-1] + 1])
 
 
 # ------------------------------------------------------------------------------
