@@ -82,19 +82,18 @@ def cursors(pulse, origin, points, pre=PRE, post=POST):
     return values
 
 
-def worst_sum(options, main=None, pre=PRE):
+def worst_sum(options, skip_main=False, pre=PRE):
     """Lowest and highest sums over UIs of one choice among options in each UI.
 
     options is [choice, n, phase] and a choice of zero is always open. The main
-    cursor (index pre) is left out when main is given, because its symbol is
-    fixed.
+    cursor (index pre) is left out with skip_main, because its symbol is fixed.
     """
     options = np.asarray(options, dtype=float)
     zero = np.zeros((1,) + options.shape[1:])
     options = np.concatenate((zero, options))
     low = options.min(axis=0)
     high = options.max(axis=0)
-    if main is not None:
+    if skip_main:
         low[pre] = 0.0
         high[pre] = 0.0
     return low.sum(axis=0), high.sum(axis=0)
@@ -155,7 +154,7 @@ def rail_response(current, step, inductance=RAIL_INDUCTANCE, capacitance=DECAP_C
     slope = np.gradient(current, step)
     count = current.size
     branch = 0.0          # current in the VSS inductance and the decoupling
-    charge = 0.0          # decoupling voltage below its rest value
+    charge = 0.0          # decoupling voltage from its rest value
     collapse = np.empty(count)
     vss_rise = np.empty(count)
     for index in range(count):
@@ -318,7 +317,7 @@ def ppd_envelopes(plus, minus, aggressors, rail_diff, rail_common):
     highest. rail_diff is the bound on how far the rails pull a + or - level
     towards zero, rail_common the bound on common mode through the rejection.
     """
-    isi_low, isi_high = worst_sum([plus, minus], main=True)
+    isi_low, isi_high = worst_sum([plus, minus], skip_main=True)
     crosstalk_low = sum(worst_sum(low)[0] for low, _ in aggressors) if aggressors else 0.0
     crosstalk_high = sum(worst_sum(high)[1] for _, high in aggressors) if aggressors else 0.0
     low = isi_low + crosstalk_low - rail_common
@@ -335,7 +334,7 @@ def se_envelopes(main, aggressors, rail_one, rail_zero):
     option. rail_one bounds how far the rails pull the 1 level down, rail_zero
     how far they push the 0 level up.
     """
-    isi_low, isi_high = worst_sum([main], main=True)
+    isi_low, isi_high = worst_sum([main], skip_main=True)
     crosstalk_low = sum(worst_sum([wire])[0] for wire in aggressors)
     crosstalk_high = sum(worst_sum([wire])[1] for wire in aggressors)
     top = main[PRE] + isi_low + crosstalk_low - rail_one
@@ -465,8 +464,8 @@ def ppd_terms(link, pair, plus, minus, aggressors, rail_diff, rail_common, name,
     a, b = pair
     own_plus = link.cursors(link.summer_in[a, a])
     own_minus = -link.cursors(link.summer_in[b, b])
-    isi_low, isi_high = worst_sum([own_plus, own_minus], main=True)
-    pair_low, pair_high = worst_sum([plus, minus], main=True)
+    isi_low, isi_high = worst_sum([own_plus, own_minus], skip_main=True)
+    pair_low, pair_high = worst_sum([plus, minus], skip_main=True)
     crosstalk = sum(worst_sum(high)[1] - worst_sum(low)[0] for low, high in aggressors)
     main = plus[PRE] if name == "upper" else -minus[PRE]
     gain = link.gain * 1e3
