@@ -194,6 +194,9 @@ def run(args):
             figures["model_height_error_pct"] = budget.height_error_pct(eyes["height"] * 1e3,
                                                                         args.lane_height_mv)
 
+    figures["assumed_noise_mv_rms"] = budget.NOISE_RMS * 1e3
+    figures["assumed_random_jitter_ps_rms"] = budget.RJ_RMS * 1e12
+    figures["assumed_rejection_db"] = summer["rejection_db"]
     figures["ngspice_cpu_s"] = ngspice_cpu
     figures["model_cpu_s"] = time.process_time() - start + ngspice_cpu
 
