@@ -9,8 +9,9 @@ import pathlib
 import numpy as np
 
 # Typical figures from the block testbenches' runs at tt on the schematic:
-# driver 50.6 / 49.6 ohm and rx_term 53.0 ohm at code 32, summer gain 0.232
-# with -2.9% compression (expansion), slicer threshold 25.0, 79.1 and 130.8 mV
+# driver 50.6 / 49.6 ohm and rx_term 53.0 ohm at code 32, summer gain 0.2325
+# at the full level with -2.9% compression (expansion), so 0.2258 small-signal,
+# slicer threshold 25.0, 79.1 and 130.8 mV
 # at codes 0, 32 and 63, clock delay 0, 818 and 1700 ps added at codes 0, 64
 # and 127, duty trim -45 to +40 ps, clock front end 348 ps.
 # The summer's response stays above its DC value to 20 GHz with 3.8 dB of
@@ -50,7 +51,7 @@ def main():
         "zq_pullup_ohm":           per_code(4 * 50.6 * 32, 1.02),
         "zq_pulldown_ohm":         per_code(4 * 49.6 * 32, 0.99),
         "zq_offset_mv":            [round(float(v), 2) for v in rng.normal(0.0, 3.0, 8)],
-        "summer_gain":             0.232,
+        "summer_gain":             0.2258,
         "summer_f3db_hz":          2.0e10,
         "summer_compression_pct":  -2.9,
         "summer_cm_v":             0.34,
