@@ -116,6 +116,40 @@ def test_single_ended_aggressors_add_up():
     assert bottom[0] == pytest.approx(0.010 + 0.005)
 
 
+class FlatLink:
+    """Just enough of a Link for the crosstalk spreads: cursors constant over phase."""
+
+    def __init__(self, coupling):
+        self.coupling = np.asarray(coupling, dtype=float)
+        self.wires = self.coupling.shape[0]
+        self.gain = 0.5
+        self.rejection = 0.0
+        self.summer_in = self.coupling
+
+    def cursors(self, signal):
+        signal = np.asarray(signal, dtype=float)
+        values = np.zeros(signal.shape + (5, 2 * P))
+        values[..., budget.PRE, :] = signal[..., None]
+        return values
+
+    def pair_cursors(self, pair):
+        a, b = pair
+        return (self.cursors(self.summer_in[:, a] - self.summer_in[:, b]),
+                self.cursors((self.summer_in[:, a] + self.summer_in[:, b]) / 2))
+
+
+def test_crosstalk_peaks_by_hand():
+    # coupling[driven, victim]: wire 2 reaches wire 0 only, wire 5 reaches wire 1 only
+    coupling = np.eye(8)
+    coupling[2, 0] = 0.010
+    coupling[5, 1] = -0.004
+    link = FlatLink(coupling)
+    # pair (0, 1) sees +10 mV from pair (2, 3) and +4 mV from pair (4, 5), gain 0.5
+    assert budget.crosstalk_peak(link) == pytest.approx(0.5 * 0.014)
+    # wire 0 alone sees 10 mV, wire 1 sees 4 mV
+    assert budget.se_crosstalk_peak(link) == pytest.approx(0.5 * 0.010)
+
+
 # ------------------------------------------------------------------------------
 # Eye at a threshold
 # ------------------------------------------------------------------------------

@@ -479,6 +479,28 @@ def ppd_terms(link, pair, plus, minus, aggressors, rail_diff, rail_common, name,
     }
 
 
+def crosstalk_peak(link, pairs=PAIRS):
+    """Largest spread over phase of out-of-pair crosstalk at any pair's summer output (V)."""
+    worst_spread = 0.0
+    for pair in pairs:
+        difference, common = link.pair_cursors(pair)
+        options = aggressor_options(difference, common, pair, link.rejection, pairs)
+        spread = sum(worst_sum(high)[1] - worst_sum(low)[0] for low, high in options)
+        worst_spread = max(worst_spread, float(spread.max()))
+    return link.gain * worst_spread
+
+
+def se_crosstalk_peak(link):
+    """Largest spread over phase of crosstalk at any single-ended wire (V, summer output)."""
+    worst_spread = 0.0
+    for wire in range(link.wires):
+        spread = sum(worst_sum([link.cursors(link.summer_in[other, wire])])[1]
+                     - worst_sum([link.cursors(link.summer_in[other, wire])])[0]
+                     for other in range(link.wires) if other != wire)
+        worst_spread = max(worst_spread, float(spread.max()))
+    return link.gain * worst_spread
+
+
 def se_budget(link, rails, clock_pp):
     """Single-ended eye of every wire against a reference at half its level."""
     bounds = rail_bounds(rails, SE_MAX_ONES)
