@@ -2,14 +2,13 @@
 # Makefile        Menip build, benches and tests
 # ==============================================================================
 
-CORNERS := tt ss ff
 PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all models channel channel-check unit test lane lane-behavioural block clean
+.PHONY: all channel channel-check unit test lane block mismatch crossed clean
 
-all: models channel
+all: channel
 
 # channel netlists, regenerated and compared with the committed ones
 channel:
@@ -33,24 +32,31 @@ test: all channel-check unit
 	    signoff run $$config || exit 1; \
 	done
 
-# lane at the typical corner, transistor blocks or bench-only stand-ins
-lane: models
-	tclsh bench/lane.tcl -corner tt
+# ------------------------------------------------------------------------------
+# Hand runs through signoff sim, with the sign-off's own corners
+# ------------------------------------------------------------------------------
 
-lane-behavioural: models
-	tclsh bench/lane.tcl -corner tt -view behavioural
-
-# one block bench at one corner: make block BENCH=tx_serializer CORNER=ss
 CORNER ?= tt
-block: models
-	tclsh tools/run_bench.tcl bench/blocks/$(BENCH).spice $(CORNER)
+JOBS   ?= 1
 
-# model headers
-models: $(foreach c,$(CORNERS),build/models/$(c).spice)
+# transistor lane at one corner: make lane CORNER=ss
+lane:
+	signoff sim -j $(JOBS) signoff/menip.toml lane --corner $(CORNER)
 
-build/models/%.spice: tools/corner_header.tcl
-	@mkdir -p $(dir $@)
-	tclsh $< $* > $@
+# one block bench at one corner: make block BENCH=rx_summer CORNER=ss
+block:
+	@test -n "$(BENCH)" || { echo "usage: make block BENCH=NAME [CORNER=tt]"; exit 2; }
+	signoff sim -j $(JOBS) bench/blocks.toml $(BENCH) --corner $(CORNER)
+
+# slicer trim and summer rejection with their 8 seeds at tt, ss and ff
+mismatch:
+	signoff sim -j $(JOBS) bench/blocks.toml slicer_trim summer_rejection --corner tt,ss,ff
+
+# shortest bench of each block at the crossed corners, against first-cut targets
+CROSSED := tx_serializer tx_driver tx_decap rx_term rx_summer rx_slicer \
+           rx_retimer rx_clock_fe rx_clock_delay rx_divider
+crossed:
+	signoff sim -j $(JOBS) bench/crossed.toml $(CROSSED)
 
 clean:
 	rm -rf build
