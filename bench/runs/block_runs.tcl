@@ -1,0 +1,167 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# block_runs.tcl        Block runs at one corner for the budget model
+# ==============================================================================
+
+set here [file normalize [file dirname [info script]]]
+set root [file normalize [file join $here .. ..]]
+set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+
+proc fail {message} {
+    puts stderr "block_runs: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {[catch {open $path} in]} { fail "cannot read $path" }
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc write_file {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
+
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "tt"}]
+set dir ""
+set codes ""
+foreach {option value} $argv {
+    switch -- $option {
+        -corner { set corner $value }
+        -dir    { set dir [file normalize $value] }
+        -codes  { set codes [file normalize $value] }
+        default { fail "unknown option $option" }
+    }
+}
+set corners {tt {1.8 27} ss {1.71 105} ff {1.89 -40}}
+
+# signoff gives the corner's header and the listed cells; a hand run builds
+# both as the sign-off would
+if {[info exists ::env(SIGNOFF_DIR)]} {
+    set header  $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set temp    $::env(SIGNOFF_TEMP)
+    if {$dir eq ""} { set dir [file join $::env(SIGNOFF_DIR) block_runs] }
+    file mkdir $dir
+} else {
+    if {![dict exists $corners $corner]} { fail "unknown corner $corner" }
+    set temp [lindex [dict get $corners $corner] 1]
+    if {$dir eq ""} { set dir [file join $root build work runs $corner] }
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    if {[catch {exec tclsh [file join $root tools corner_header.tcl] $corner > $header} message]} {
+        fail "corner header: $message"
+    }
+    set netlist [file join $dir cells.spice]
+    set text ""
+    foreach file [lsort [glob [file join $root spice *.spice]]] {
+        append text [read_file $file] \n
+    }
+    write_file $netlist $text
+}
+foreach file [list $header $netlist] {
+    if {![file readable $file]} { fail "cannot read $file" }
+}
+
+# ------------------------------------------------------------------------------
+# One ngspice run in its own folder
+# ------------------------------------------------------------------------------
+
+# Every run reads the corner through models.spice and the cells through
+# cells.spice, and works in its own folder, emptied first, so nothing is
+# reused from an earlier run.
+proc simulate {name deck models {extra {}}} {
+    global dir netlist here
+    set folder [file join $dir $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder models.spice] ".include $models\n"
+    write_file [file join $folder cells.spice] ".include $netlist\n"
+    foreach {file text} $extra {
+        write_file [file join $folder $file] $text
+    }
+    file copy [file join $here $deck] $folder
+    set log [file join $folder [file rootname $deck].log]
+    set previous [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck < /dev/null > $log 2>@1} message options]
+    cd $previous
+    set text [read_file $log]
+    if {$status && [dict get $options -errorcode] ne "NONE"} {
+        fail "$name: ngspice failed: $message (see $log)"
+    }
+    foreach pattern {{(?i)^\s*error\M} {(?i)timestep too small} {(?i)singular matrix} {(?i)simulation\(s\) aborted}} {
+        if {[regexp -line $pattern $text line]} { fail "$name: $line (see $log)" }
+    }
+    return $text
+}
+
+# The sign-off draws no mismatch in a corner run. The comparator's seeds are
+# the kit's own mismatch switch in a copy of this corner's header, with fixed
+# seeds, so each is one mismatch sample at exactly this corner.
+proc mismatch_header {seed} {
+    global header dir
+    set text [read_file $header]
+    if {[regsub -all {(?m)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$} $text ".param MC_MM_SWITCH=1" text] != 1} {
+        fail "the corner header does not set MC_MM_SWITCH=0 once"
+    }
+    if {![regsub -all {(?m)^(\.option.*\mseed=)\d+} $text "\\1$seed" text]} {
+        append text ".option seed=$seed\n"
+    }
+    set path [file join $dir mismatch_seed$seed.spice]
+    write_file $path $text
+    return $path
+}
+
+proc run_python {args} {
+    global python here
+    if {[catch {exec $python [file join $here block_params.py] {*}$args >@ stdout 2>@ stderr}]} {
+        fail "measurement failed"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Driver at trained codes
+# ------------------------------------------------------------------------------
+
+if {$codes ne ""} {
+    set values [dict create]
+    foreach line [split [read_file $codes] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} { continue }
+        if {[llength $line] != 2} { fail "$codes: expected 'name value': $line" }
+        dict set values {*}$line
+    }
+    set text ""
+    foreach name {zp zn} {
+        if {![dict exists $values $name]} { fail "$codes: no $name" }
+        set code [dict get $values $name]
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} { fail "$codes: $name = $code" }
+        for {set bit 0} {$bit < 6} {incr bit} {
+            append text ".param ${name}$bit=[expr {($code >> $bit) & 1}]\n"
+        }
+    }
+    simulate driver driver.spice $header [list codes.spice $text]
+    run_python --dir $dir --corner $corner --temp $temp --driver
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+simulate driver_legs driver_legs.spice $header
+simulate impedance impedance.spice $header
+for {set seed 1} {$seed <= 8} {incr seed} {
+    simulate comparator/seed$seed comparator.spice [mismatch_header $seed]
+}
+
+run_python --dir $dir --corner $corner --temp $temp
+puts "params: [file join $dir params.json]"
