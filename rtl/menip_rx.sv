@@ -1,0 +1,459 @@
+// ==============================================================================
+// menip_rx.sv        Receive domain: words, votes, alignment, decoding, PRBS
+// ==============================================================================
+
+module menip_rx
+    import menip_pkg::*;
+(
+    input  logic        rst_n,
+    input  logic        rx_clk200,
+    input  logic        rx_clk100,
+    input  logic [31:0] rx_high,
+    input  logic [31:0] rx_low,
+
+    // operations from the core, held while op_toggle differs from done_toggle
+    input  logic        op_toggle,
+    input  logic [1:0]  op_code,
+    input  logic        op_step,
+    input  logic [6:0]  op_dl,
+    input  logic [3:0]  op_dc,
+    input  logic [4:0]  op_words,
+    input  logic [4:0]  op_align_words,
+    input  logic [3:0]  op_discard,
+    output logic        done_toggle,
+    output logic [15:0] vote_high,
+    output logic [15:0] vote_low,
+    output logic        aligned,
+    output logic [3:0]  rotation,
+    output logic [4:0]  align_votes,
+    output logic [15:0] errors_even,
+    output logic [15:0] errors_odd,
+
+    // PRBS checker controls
+    input  logic        prbs_restart_toggle,
+    input  logic        prbs_clear_toggle,
+    input  logic        prbs_check,
+
+    // status mirror to the core
+    output logic        mirror_toggle,
+    input  logic        mirror_ack_toggle,
+    output logic [31:0] mirror_errors,
+    output logic        mirror_locked,
+    output logic        mirror_restart,
+    output logic [6:0]  mirror_dl,
+    output logic [3:0]  mirror_dc,
+
+    // analog codes and received data
+    output logic [6:0]  dl,
+    output logic [3:0]  dc,
+    output logic [95:0] rx_payload,
+    output logic        rx_valid
+);
+
+    // --------------------------------------------------------------------------
+    // Resets and synchronisers
+    // --------------------------------------------------------------------------
+
+    logic rst200_n, rst100_n;
+    logic op_seen, op_sync, restart_sync, clear_sync, check_sync, mirror_ack_sync;
+
+    menip_reset_sync reset200 (.clk(rx_clk200), .rst_n(rst_n), .rst_sync_n(rst200_n));
+    menip_reset_sync reset100 (.clk(rx_clk100), .rst_n(rst_n), .rst_sync_n(rst100_n));
+
+    menip_sync #(.WIDTH(5)) control_sync (
+        .clk   (rx_clk100),
+        .rst_n (rst100_n),
+        .d     ({op_toggle, prbs_restart_toggle, prbs_clear_toggle, prbs_check, mirror_ack_toggle}),
+        .q     ({op_sync, restart_sync, clear_sync, check_sync, mirror_ack_sync})
+    );
+
+    // --------------------------------------------------------------------------
+    // 8:16 stage
+    // --------------------------------------------------------------------------
+
+    // rx_clk100 rises with every other rx_clk200 edge and takes the last two
+    // bytes; which two depends on the divider's start state, and alignment
+    // takes that out with the rest of the rotation.
+    logic [31:0] byte_high, byte_low, byte_high_prev, byte_low_prev;
+
+    always_ff @(posedge rx_clk200 or negedge rst200_n) begin
+        if (!rst200_n) begin
+            byte_high      <= '0;
+            byte_low       <= '0;
+            byte_high_prev <= '0;
+            byte_low_prev  <= '0;
+        end else begin
+            byte_high      <= rx_high;
+            byte_low       <= rx_low;
+            byte_high_prev <= byte_high;
+            byte_low_prev  <= byte_low;
+        end
+    end
+
+    // Streams 2p and 2p+1 are the H and L decisions of pair p, bit 0 first
+    logic [15:0] raw [8];
+    logic [15:0] raw_prev [8];
+
+    always_ff @(posedge rx_clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            for (int s = 0; s < 8; s++) begin
+                raw[s]      <= '0;
+                raw_prev[s] <= '0;
+            end
+        end else begin
+            for (int p = 0; p < 4; p++) begin
+                raw[2*p]     <= {byte_high[8*p +: 8], byte_high_prev[8*p +: 8]};
+                raw[2*p + 1] <= {byte_low[8*p +: 8], byte_low_prev[8*p +: 8]};
+            end
+            for (int s = 0; s < 8; s++)
+                raw_prev[s] <= raw[s];
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Alignment pattern and distances
+    // --------------------------------------------------------------------------
+
+    function automatic logic [15:0] rotate(input logic [15:0] word, input logic [3:0] places);
+        return (word << places) | (word >> (5'd16 - {1'b0, places}));
+    endfunction
+
+    function automatic logic [15:0] expected(input logic [1:0] stream, input logic [3:0] places);
+        logic [31:0] decisions;
+        decisions = align_decisions(stream[1]);
+        return rotate(stream[0] ? decisions[31:16] : decisions[15:0], places);
+    endfunction
+
+    function automatic logic [4:0] ones16(input logic [15:0] word);
+        logic [4:0] count;
+        count = '0;
+        for (int i = 0; i < 16; i++)
+            count = count + 5'(word[i]);
+        return count;
+    endfunction
+
+    // A word hits a rotation when it is within ALIGN_MAX_DISTANCE of it
+    logic [15:0] hit, hit_q;
+    logic [4:0]  stream_distance [16][8];
+
+    for (genvar r = 0; r < 16; r++) begin : g_rotation
+        for (genvar s = 0; s < 8; s++) begin : g_stream
+            localparam logic [15:0] PATTERN = expected(2'(s), 4'(r));
+            assign stream_distance[r][s] = ones16(raw[s] ^ PATTERN);
+        end
+        always_comb begin
+            logic [7:0] distance;
+            distance = '0;
+            for (int s = 0; s < 8; s++)
+                distance = distance + 8'(stream_distance[r][s]);
+            hit[r] = (distance <= 8'(ALIGN_MAX_DISTANCE));
+        end
+    end
+
+    // Decisions that differ from the pattern at the current rotation, by phase
+    logic [5:0] phase_errors [4];
+
+    always_comb begin
+        logic [15:0] miss;
+        for (int k = 0; k < 4; k++)
+            phase_errors[k] = '0;
+        for (int s = 0; s < 8; s++) begin
+            miss = raw[s] ^ expected(2'(s), rotation);
+            for (int i = 0; i < 16; i++)
+                phase_errors[i % 4] = phase_errors[i % 4] + 6'(miss[i]);
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Operations
+    // --------------------------------------------------------------------------
+
+    typedef enum logic [2:0] {
+        R_IDLE, R_WALK, R_DISCARD, R_ALIGN, R_EVAL, R_COUNT, R_VOTE, R_REPLY
+    } rx_state_t;
+
+    rx_state_t   state;
+    logic [1:0]  code;
+    logic [6:0]  target_dl;
+    logic [3:0]  target_dc;
+    logic [4:0]  words, align_words;
+    logic [4:0]  remaining;
+    logic [4:0]  votes [16];
+    logic [6:0]  ones_high [16];
+    logic [6:0]  ones_low [16];
+    logic [15:0] count_even, count_odd;
+
+    function automatic logic [2:0] ones4(input logic [15:0] word, input int phase);
+        return 3'(word[phase]) + 3'(word[phase + 4]) + 3'(word[phase + 8]) + 3'(word[phase + 12]);
+    endfunction
+
+    function automatic logic [15:0] saturate_add(input logic [15:0] total, input logic [6:0] add);
+        logic [16:0] sum;
+        sum = {1'b0, total} + 17'(add);
+        return sum[16] ? 16'hffff : sum[15:0];
+    endfunction
+
+    always_ff @(posedge rx_clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            hit_q <= '0;
+        end else begin
+            hit_q <= hit;
+        end
+    end
+
+    always_ff @(posedge rx_clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            state       <= R_IDLE;
+            op_seen     <= 1'b0;
+            done_toggle <= 1'b0;
+            code        <= OP_MOVE;
+            target_dl   <= 7'd64;
+            target_dc   <= 4'd8;
+            words       <= '0;
+            align_words <= '0;
+            remaining   <= '0;
+            dl          <= 7'd64;
+            dc          <= 4'd8;
+            aligned     <= 1'b0;
+            rotation    <= '0;
+            align_votes <= '0;
+            vote_high   <= '0;
+            vote_low    <= '0;
+            errors_even <= '0;
+            errors_odd  <= '0;
+            count_even  <= '0;
+            count_odd   <= '0;
+            for (int i = 0; i < 16; i++) begin
+                votes[i]     <= '0;
+                ones_high[i] <= '0;
+                ones_low[i]  <= '0;
+            end
+        end else begin
+            case (state)
+
+                // take a new operation
+                R_IDLE: begin
+                    if (op_sync != op_seen) begin
+                        op_seen     <= op_sync;
+                        code        <= op_code;
+                        target_dl   <= op_dl;
+                        target_dc   <= op_dc;
+                        words       <= op_words;
+                        align_words <= op_align_words;
+                        remaining   <= {1'b0, op_discard};
+                        count_even  <= '0;
+                        count_odd   <= '0;
+                        for (int i = 0; i < 16; i++) begin
+                            votes[i]     <= '0;
+                            ones_high[i] <= '0;
+                            ones_low[i]  <= '0;
+                        end
+                        if (op_code == OP_MOVE)
+                            state <= R_WALK;
+                        else begin
+                            if (op_code == OP_MEASURE && op_step && dl != 7'd127)
+                                dl <= dl + 7'd1;
+                            state <= R_DISCARD;
+                        end
+                    end
+                end
+
+                // one code step a cycle, delay first
+                R_WALK: begin
+                    if (dl != target_dl)
+                        dl <= (dl < target_dl) ? dl + 7'd1 : dl - 7'd1;
+                    else if (dc != target_dc)
+                        dc <= (dc < target_dc) ? dc + 4'd1 : dc - 4'd1;
+                    else
+                        state <= R_DISCARD;
+                end
+
+                R_DISCARD: begin
+                    if (remaining != '0)
+                        remaining <= remaining - 5'd1;
+                    else if (code == OP_VOTE) begin
+                        remaining <= words;
+                        state     <= R_VOTE;
+                    end else begin
+                        remaining <= align_words;
+                        state     <= R_ALIGN;
+                    end
+                end
+
+                // alignment votes
+                R_ALIGN: begin
+                    if (remaining != '0) begin
+                        remaining <= remaining - 5'd1;
+                        for (int r = 0; r < 16; r++)
+                            if (hit_q[r])
+                                votes[r] <= votes[r] + 5'd1;
+                    end else
+                        state <= R_EVAL;
+                end
+
+                // a rotation wins with more than half of the words
+                R_EVAL: begin
+                    aligned     <= 1'b0;
+                    align_votes <= '0;
+                    for (int r = 0; r < 16; r++) begin
+                        if ({votes[r], 1'b0} > {1'b0, align_words}) begin
+                            aligned     <= 1'b1;
+                            rotation    <= 4'(r);
+                            align_votes <= votes[r];
+                        end
+                    end
+                    remaining <= words;
+                    if (code == OP_MEASURE)
+                        state <= R_COUNT;
+                    else
+                        state <= R_REPLY;
+                end
+
+                // decisions off the pattern, even and odd phases
+                R_COUNT: begin
+                    if (remaining != '0) begin
+                        remaining  <= remaining - 5'd1;
+                        count_even <= saturate_add(count_even, 7'(phase_errors[0]) + 7'(phase_errors[2]));
+                        count_odd  <= saturate_add(count_odd, 7'(phase_errors[1]) + 7'(phase_errors[3]));
+                    end else
+                        state <= R_REPLY;
+                end
+
+                // slicer outputs at 1, four decisions a word each
+                R_VOTE: begin
+                    if (remaining != '0) begin
+                        remaining <= remaining - 5'd1;
+                        for (int p = 0; p < 4; p++) begin
+                            for (int k = 0; k < 4; k++) begin
+                                ones_high[4*p + k] <= ones_high[4*p + k] + 7'(ones4(raw[2*p], k));
+                                ones_low[4*p + k]  <= ones_low[4*p + k] + 7'(ones4(raw[2*p + 1], k));
+                            end
+                        end
+                    end else
+                        state <= R_REPLY;
+                end
+
+                R_REPLY: begin
+                    for (int i = 0; i < 16; i++) begin
+                        vote_high[i] <= ones_high[i] > 7'({words, 1'b0});
+                        vote_low[i]  <= ones_low[i] > 7'({words, 1'b0});
+                    end
+                    errors_even <= count_even;
+                    errors_odd  <= count_odd;
+                    done_toggle <= ~done_toggle;
+                    state       <= R_IDLE;
+                end
+
+                default: state <= R_IDLE;
+            endcase
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Aligned word and decoder
+    // --------------------------------------------------------------------------
+
+    logic [15:0] shifted [8];
+
+    always_comb begin
+        for (int s = 0; s < 8; s++)
+            shifted[s] = 16'({raw[s], raw_prev[s]} >> rotation);
+    end
+
+    always_ff @(posedge rx_clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            rx_payload <= '0;
+            rx_valid   <= 1'b0;
+        end else begin
+            for (int g = 0; g < 2; g++)
+                for (int u = 0; u < 16; u++)
+                    {rx_payload[48*g + 3*u + 2], rx_payload[48*g + 3*u + 1], rx_payload[48*g + 3*u]}
+                        <= ppd_decode(shifted[4*g][u], ~shifted[4*g + 1][u],
+                                      shifted[4*g + 2][u], ~shifted[4*g + 3][u]);
+            rx_valid <= aligned;
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // PRBS checker
+    // --------------------------------------------------------------------------
+
+    typedef enum logic [1:0] {C_LOAD, C_TRY, C_LOCKED} check_state_t;
+
+    check_state_t check_state;
+    logic [14:0]  check_prbs;
+    logic [95:0]  predicted;
+    logic         restart_seen, clear_seen;
+    logic [31:0]  errors;
+    logic [6:0]   word_errors;
+
+    assign predicted = prbs_word(check_prbs);
+
+    always_comb begin
+        logic [95:0] miss;
+        miss        = predicted ^ rx_payload;
+        word_errors = '0;
+        for (int i = 0; i < 96; i++)
+            word_errors = word_errors + 7'(miss[i]);
+    end
+
+    always_ff @(posedge rx_clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            check_state  <= C_LOAD;
+            check_prbs   <= '0;
+            restart_seen <= 1'b0;
+            clear_seen   <= 1'b0;
+            errors       <= '0;
+        end else begin
+            restart_seen <= restart_sync;
+            clear_seen   <= clear_sync;
+            if (restart_sync != restart_seen) begin
+                check_state <= C_LOAD;
+                errors      <= '0;
+            end else begin
+                if (clear_sync != clear_seen)
+                    errors <= '0;
+                else if (check_sync && check_state == C_LOCKED && errors != 32'hffffffff)
+                    errors <= (errors > 32'hffffffff - 32'(word_errors)) ? 32'hffffffff
+                                                                       : errors + 32'(word_errors);
+                case (check_state)
+                    C_LOAD: begin
+                        check_prbs  <= prbs_state(rx_payload);
+                        check_state <= C_TRY;
+                    end
+                    C_TRY: begin
+                        if (word_errors == '0) begin
+                            check_prbs  <= prbs_state(predicted);
+                            check_state <= C_LOCKED;
+                        end else
+                            check_prbs <= prbs_state(rx_payload);
+                    end
+                    default: check_prbs <= prbs_state(predicted);
+                endcase
+            end
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Status mirror
+    // --------------------------------------------------------------------------
+
+    always_ff @(posedge rx_clk100 or negedge rst100_n) begin
+        if (!rst100_n) begin
+            mirror_toggle  <= 1'b0;
+            mirror_errors  <= '0;
+            mirror_locked  <= 1'b0;
+            mirror_restart <= 1'b0;
+            mirror_dl      <= 7'd64;
+            mirror_dc      <= 4'd8;
+        end else if (mirror_ack_sync == mirror_toggle) begin
+            mirror_toggle  <= ~mirror_toggle;
+            mirror_errors  <= errors;
+            mirror_locked  <= (check_state == C_LOCKED);
+            mirror_restart <= restart_seen;
+            mirror_dl      <= dl;
+            mirror_dc      <= dc;
+        end
+    end
+
+endmodule
