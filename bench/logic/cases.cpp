@@ -1,0 +1,770 @@
+// =============================================================================
+// cases.cpp        Logic bench cases and the training run
+// =============================================================================
+
+#include "bench.h"
+
+extern "C" {
+#include "menip_registers.h"
+}
+
+#include <cmath>
+#include <cstring>
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+namespace {
+
+constexpr uint64_t seed = 20261221;
+constexpr int64_t us = 1000000;          // ps
+constexpr int64_t period_near = 10000;   // die A, 100 MHz
+constexpr int64_t period_far = 10004;    // die B, 400 ppm slow, so the clocks drift
+
+// -----------------------------------------------------------------------------
+// Payload sources
+// -----------------------------------------------------------------------------
+
+uint64_t mix(uint64_t value) {
+    value ^= value >> 33;
+    value *= 0xff51afd7ed558ccdULL;
+    value ^= value >> 33;
+    value *= 0xc4ceb9fe1a85ec53ULL;
+    value ^= value >> 33;
+    return value;
+}
+
+Payload random_payload(uint64_t salt, uint64_t index) {
+    uint64_t low = mix(index * 2 + salt), high = mix(index * 2 + 1 + salt);
+    return {static_cast<uint32_t>(low), static_cast<uint32_t>(low >> 32), static_cast<uint32_t>(high)};
+}
+
+// row (ABC, A the most significant bit) of group g and UI u
+int payload_row(const Payload &word, int group, int ui) {
+    int base = 48 * group + 3 * ui;
+    auto bit = [&](int index) { return (word[index / 32] >> (index % 32)) & 1u; };
+    return static_cast<int>(bit(base) << 2 | bit(base + 1) << 1 | bit(base + 2));
+}
+
+// -----------------------------------------------------------------------------
+// The PPD map, as the plan tabulates it: ABC -> (O, E)
+// -----------------------------------------------------------------------------
+
+const int map_odd[8] = {-1, 0, -1, -1, 0, 0, +1, +1};   // index ABC
+const int map_even[8] = {-1, +1, 0, +1, -1, 0, -1, 0};
+
+int pair_symbol(uint8_t positive, uint8_t negative) {
+    if (positive == WIRE_ONE && negative == WIRE_ZERO) return +1;
+    if (positive == WIRE_ZERO && negative == WIRE_ONE) return -1;
+    if (positive == WIRE_ZERO && negative == WIRE_ZERO) return 0;
+    return 99;
+}
+
+// -----------------------------------------------------------------------------
+// Set-ups
+// -----------------------------------------------------------------------------
+
+struct Setup {
+    std::unique_ptr<Bench> bench;
+    Die *a = nullptr;
+    Die *b = nullptr;
+};
+
+Setup two_dies(const Tables &tables, const Faults &faults_a, const Faults &faults_b) {
+    Setup setup;
+    setup.bench = std::make_unique<Bench>(tables, seed);
+    setup.a = &setup.bench->add_die("die_a", faults_a, period_near);
+    setup.b = &setup.bench->add_die("die_b", faults_b, period_far);
+    setup.bench->connect(*setup.b, *setup.a);
+    setup.bench->connect(*setup.a, *setup.b);
+    setup.a->rx_offset = 1300;
+    setup.b->rx_offset = 3100;
+    setup.b->core_phase = 3700;
+    setup.a->payload_source = [](uint64_t index) { return random_payload(11, index); };
+    setup.b->payload_source = [](uint64_t index) { return random_payload(29, index); };
+    return setup;
+}
+
+Setup one_die(const Tables &tables, const Faults &faults) {
+    Setup setup;
+    setup.bench = std::make_unique<Bench>(tables, seed);
+    setup.a = &setup.bench->add_die("die_a", faults, period_near);
+    setup.b = setup.a;
+    setup.a->payload_source = [](uint64_t index) { return random_payload(11, index); };
+    return setup;
+}
+
+// Delay step over duty step, signed, four fraction bits, from the tables
+int duty_ratio(const Tables &tables) {
+    const auto &delay = tables.list("clock_delay_ps");
+    const auto &duty = tables.list("duty_shift_ps");
+    double delay_step = (delay.back() - delay.front()) / (delay.size() - 1);
+    double duty_step = (duty.back() - duty.front()) / (duty.size() - 1);
+    int ratio = static_cast<int>(std::lround(16.0 * delay_step / duty_step));
+    return std::max(-128, std::min(127, ratio));
+}
+
+menip_settings settings_for(const Tables &tables) {
+    menip_settings settings;
+    menip_default_settings(&settings);
+    settings.duty_ratio = duty_ratio(tables);
+    return settings;
+}
+
+void release(Setup &setup) {
+    setup.bench->start();
+    setup.bench->run_for(2 * us);
+}
+
+std::string describe(const menip_report &report) {
+    std::ostringstream text;
+    text << "outcome " << menip_outcome_name(report.outcome);
+    if (report.outcome != MENIP_PASS) {
+        text << ", step " << menip_step_name(report.failed_step) << ", link " << report.failed_link
+             << ", cause " << report.cause;
+        if (report.trim_fail) text << ", trim_fail 0x" << std::hex << report.trim_fail << std::dec;
+    }
+    return text.str();
+}
+
+// -----------------------------------------------------------------------------
+// Checks after training
+// -----------------------------------------------------------------------------
+
+struct Result {
+    bool pass = true;
+    std::vector<std::string> notes;
+
+    void fail(const std::string &note) {
+        pass = false;
+        notes.push_back(note);
+    }
+    void note(const std::string &text) { notes.push_back(text); }
+};
+
+std::string format(const char *pattern, double a, double b = 0, double c = 0, double d = 0) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+// Payload from transmitter to receiver, compared word by word at the lag that
+// matches. A word that matches at no lag counts all its bits in error.
+uint64_t payload_errors(Bench &bench, Die &transmitter, Die &receiver, int words, Result &result) {
+    transmitter.payload_sent.clear();
+    receiver.payload_received.clear();
+    transmitter.record_payload = receiver.record_payload = true;
+    bench.run_for((words + 40) * transmitter.core_period);
+    transmitter.record_payload = receiver.record_payload = false;
+
+    const auto &sent = transmitter.payload_sent;
+    const auto &received = receiver.payload_received;
+    if (received.size() < static_cast<size_t>(words / 2)) {
+        result.fail(receiver.name + " gave " + std::to_string(received.size()) + " valid words");
+        return static_cast<uint64_t>(words) * 96;
+    }
+
+    int best_lag = 0;
+    size_t best_matches = 0;
+    for (int lag = -60; lag <= 60; lag++) {
+        size_t matches = 0;
+        for (size_t i = 0; i < received.size(); i++) {
+            int64_t j = static_cast<int64_t>(i) + lag;
+            if (j >= 0 && j < static_cast<int64_t>(sent.size()) && sent[j] == received[i]) matches++;
+        }
+        if (matches > best_matches) {
+            best_matches = matches;
+            best_lag = lag;
+        }
+    }
+
+    uint64_t errors = 0, compared = 0;
+    for (size_t i = 0; i < received.size(); i++) {
+        int64_t j = static_cast<int64_t>(i) + best_lag;
+        if (j < 0 || j >= static_cast<int64_t>(sent.size())) continue;
+        for (int k = 0; k < 3; k++) errors += __builtin_popcount(sent[j][k] ^ received[i][k]);
+        compared++;
+    }
+    if (best_matches == 0) errors = received.size() * 96;
+    result.note(transmitter.name + " to " + receiver.name + ": " + std::to_string(compared * 96) + " bits, " +
+                std::to_string(errors) + " errors");
+    if (errors) result.fail("payload errors " + transmitter.name + " to " + receiver.name);
+    return errors;
+}
+
+// Codes read back through the registers and judged on the stand-in's tables
+void check_codes(const Tables &tables, Die &transmitter, Die &receiver, const Faults &faults,
+                 Result &result) {
+    menip_codes sent{}, heard{};
+    menip_read_codes(&transmitter.handle, &sent);
+    menip_read_codes(&receiver.handle, &heard);
+
+    // impedance of the transmitter's drivers and the receiver's termination
+    const auto &pullup = tables.list("zq_pullup_ohm");
+    const auto &pulldown = tables.list("zq_pulldown_ohm");
+    double resistor = tables.scalar("zq_resistor_ohm");
+    double up = pullup.at(sent.zp) / resistor - 1.0;
+    double down = pulldown.at(sent.zn) / pullup.at(sent.zp) - 1.0;
+    double term = pulldown.at(heard.rzn) / resistor - 1.0;
+    if (std::fabs(up) > 0.05 || std::fabs(down) > 0.05 || std::fabs(term) > 0.08)
+        result.fail(format("impedance off: pull-up %+.3f, pull-down %+.3f, termination %+.3f", up, down, term));
+
+    // every slicer's threshold against its target
+    StandIn standin(tables, faults, 1);
+    double target_h = tables.scalar("target_h_mv"), target_l = std::fabs(tables.scalar("target_l_mv"));
+    double worst = 0.0;
+    for (int pair = 0; pair < 4; pair++) {
+        for (int phase = 0; phase < 4; phase++) {
+            double high = standin.threshold_h(pair, phase, heard.trim_h[pair][phase]) - target_h;
+            double low = standin.threshold_l(pair, phase, heard.trim_l[pair][phase]) - target_l;
+            worst = std::max({worst, std::fabs(high), std::fabs(low)});
+        }
+    }
+    if (worst > 4.0) result.fail(format("threshold error after trim %.1f mV", worst));
+
+    // sampling instants of both phase pairs against the window centre
+    const auto &delay = tables.list("clock_delay_ps");
+    const auto &duty = tables.list("duty_shift_ps");
+    double ui = tables.scalar("ui_ps");
+    double centre = 0.5 * (tables.scalar("window_lo_ps") + tables.scalar("window_hi_ps"));
+    double even = std::fmod(tables.scalar("sample_ps") + delay.at(heard.dl), ui);
+    double odd = std::fmod(tables.scalar("sample_ps") + delay.at(heard.dl) + duty.at(heard.dc) + faults.duty_error_ps, ui);
+    if (std::fabs(even - centre) > 35.0 || std::fabs(odd - centre) > 35.0)
+        result.fail(format("sampling off centre: p0/p2 %+.0f ps, p1/p3 %+.0f ps (dl %.0f, dc %.0f)", even - centre,
+                           odd - centre, heard.dl, heard.dc));
+    result.note(format("zp %.0f zn %.0f rzn %.0f", sent.zp, sent.zn, heard.rzn) +
+                format(" dl %.0f dc %.0f, worst threshold error %.1f mV", heard.dl, heard.dc, worst) +
+                format(", p0/p2 %+.0f ps p1/p3 %+.0f ps from centre", even - centre, odd - centre));
+}
+
+// -----------------------------------------------------------------------------
+// Cases
+// -----------------------------------------------------------------------------
+
+struct Figures {
+    int map_rows = 0;
+    int unreachable_trim_flagged = 0;
+};
+
+// A trained link from die A to die B, checked by its codes and its payload
+Result train_and_check(const Tables &tables, Setup &setup, const Faults &faults_b, bool both_ways,
+                       unsigned retries = 0) {
+    Result result;
+    menip_link links[2] = {{&setup.b->handle, &setup.a->handle}, {&setup.a->handle, &setup.b->handle}};
+    menip_settings settings = settings_for(tables);
+    settings.retries = retries;
+    menip_report report;
+    enum menip_outcome outcome = menip_train(links, both_ways ? 2 : 1, &settings, &report);
+    result.note("training " + describe(report) +
+                format(" at %.1f us", setup.bench->time() * 1e-6));
+    if (outcome != MENIP_PASS) {
+        result.fail("training failed");
+        return result;
+    }
+    check_codes(tables, *setup.a, *setup.b, faults_b, result);
+    payload_errors(*setup.bench, *setup.a, *setup.b, 300, result);
+    if (both_ways) {
+        check_codes(tables, *setup.b, *setup.a, Faults{}, result);
+        payload_errors(*setup.bench, *setup.b, *setup.a, 300, result);
+    }
+    return result;
+}
+
+Result case_nominal(const Tables &tables, Figures &) {
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    release(setup);
+    return train_and_check(tables, setup, Faults{}, true);
+}
+
+// Each row is counted once the encoder's wires and the decoder's bits
+// reproduce it at every UI where it was sent.
+Result case_map_rows(const Tables &tables, Figures &figures) {
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    release(setup);
+    Result result = train_and_check(tables, setup, Faults{}, false);
+    if (!result.pass) return result;
+
+    Die &a = *setup.a, &b = *setup.b;
+    a.wires_sent.clear();
+    a.record_wires = true;
+    uint64_t errors = payload_errors(*setup.bench, a, b, 400, result);
+    a.record_wires = false;
+    (void)errors;
+
+    // encoder: the UI offset at which the wires follow the payload
+    const auto &sent = a.payload_sent;
+    const auto &wires = a.wires_sent;
+    int words = static_cast<int>(sent.size()) - 20;
+    size_t best_offset = 0, best_matches = 0;
+    for (size_t offset = 0; offset < 1024 && offset + 16 * words < wires.size(); offset++) {
+        size_t matches = 0;
+        for (int k = 0; k < words; k++) {
+            for (int ui = 0; ui < 16; ui++) {
+                const auto &state = wires[offset + 16 * k + ui];
+                int row = payload_row(sent[k], 0, ui);
+                if (pair_symbol(state[0], state[1]) == map_odd[row] && pair_symbol(state[2], state[3]) == map_even[row])
+                    matches++;
+            }
+        }
+        if (matches > best_matches) {
+            best_matches = matches;
+            best_offset = offset;
+        }
+    }
+    int occurrences[8] = {}, encoder_misses[8] = {};
+    for (int k = 0; k < words && best_offset + 16 * words < wires.size(); k++) {
+        for (int group = 0; group < 2; group++) {
+            for (int ui = 0; ui < 16; ui++) {
+                const auto &state = wires[best_offset + 16 * k + ui];
+                int row = payload_row(sent[k], group, ui);
+                occurrences[row]++;
+                if (pair_symbol(state[4 * group], state[4 * group + 1]) != map_odd[row] ||
+                    pair_symbol(state[4 * group + 2], state[4 * group + 3]) != map_even[row])
+                    encoder_misses[row]++;
+            }
+        }
+    }
+
+    // decoder: rows of the received words at their lag
+    const auto &received = b.payload_received;
+    int best_lag = 0;
+    size_t lag_matches = 0;
+    for (int lag = -60; lag <= 60; lag++) {
+        size_t matches = 0;
+        for (size_t i = 0; i < received.size(); i++) {
+            int64_t j = static_cast<int64_t>(i) + lag;
+            if (j >= 0 && j < static_cast<int64_t>(sent.size()) && sent[j] == received[i]) matches++;
+        }
+        if (matches > lag_matches) {
+            lag_matches = matches;
+            best_lag = lag;
+        }
+    }
+    int decoded[8] = {}, decoder_misses[8] = {};
+    for (size_t i = 0; i < received.size() && lag_matches; i++) {
+        int64_t j = static_cast<int64_t>(i) + best_lag;
+        if (j < 0 || j >= static_cast<int64_t>(sent.size())) continue;
+        for (int group = 0; group < 2; group++) {
+            for (int ui = 0; ui < 16; ui++) {
+                int row = payload_row(sent[j], group, ui);
+                decoded[row]++;
+                if (payload_row(received[i], group, ui) != row) decoder_misses[row]++;
+            }
+        }
+    }
+
+    int rows = 0;
+    std::ostringstream text;
+    for (int row = 7; row >= 0; row--) {
+        bool good = occurrences[row] > 0 && decoded[row] > 0 && !encoder_misses[row] && !decoder_misses[row];
+        rows += good;
+        text << " " << (row >> 2) << ((row >> 1) & 1) << (row & 1) << ":" << occurrences[row] << "/"
+             << encoder_misses[row] << "/" << decoder_misses[row];
+    }
+    result.note("rows (sent/encoder misses/decoder misses)" + text.str());
+    int64_t illegal = a.link.pairs_at_11() + b.link.pairs_at_11();
+    result.note("pairs at (1,1): " + std::to_string(illegal));
+    if (illegal) result.fail("a pair carried (1,1)");
+    figures.map_rows = rows;
+    if (rows != 8) result.fail(std::to_string(rows) + " of 8 map rows");
+    return result;
+}
+
+Result stuck_comparator(const Tables &tables, int value) {
+    Faults faults;
+    faults.comparator_stuck = value;
+    Setup setup = one_die(tables, faults);
+    release(setup);
+    Result result;
+    menip_link link = {&setup.a->handle, &setup.a->handle};
+    menip_settings settings = settings_for(tables);
+    menip_report report;
+    menip_train(&link, 1, &settings, &report);
+    result.note("training " + describe(report));
+    if (report.outcome != MENIP_FAIL || report.failed_step != MENIP_STEP_IMPEDANCE)
+        result.fail("the impedance step was not reported");
+    uint32_t zp = setup.bench->read(*setup.a, MENIP_ZP), zn = setup.bench->read(*setup.a, MENIP_ZN);
+    result.note("driver codes after the failure: zp " + std::to_string(zp) + " zn " + std::to_string(zn));
+    if (zp != 32 || zn != 32) result.fail("drivers left their reset codes");
+    return result;
+}
+
+Result case_stuck_low(const Tables &tables, Figures &) { return stuck_comparator(tables, 0); }
+Result case_stuck_high(const Tables &tables, Figures &) { return stuck_comparator(tables, 1); }
+
+// One slicer of each pair carries an offset past its trim range
+Result trim_beyond(const Tables &tables, Figures &figures, int slicer, double shift, uint32_t bit) {
+    Faults faults;
+    faults.threshold_shift_mv[slicer] = shift;
+    Setup setup = one_die(tables, faults);
+    release(setup);
+    Result result;
+    menip_link link = {&setup.a->handle, &setup.a->handle};
+    menip_settings settings = settings_for(tables);
+    menip_report report;
+    menip_train(&link, 1, &settings, &report);
+    result.note("training " + describe(report));
+    bool flagged = report.outcome == MENIP_FAIL && report.failed_step == MENIP_STEP_TRIM && (report.trim_fail & bit);
+    if (flagged)
+        figures.unreachable_trim_flagged++;
+    else
+        result.fail("the unreachable slicer was not flagged by the trim step");
+    return result;
+}
+
+Result case_trim_beyond_high(const Tables &tables, Figures &figures) {
+    return trim_beyond(tables, figures, 1, +120.0, 1u << 1);
+}
+
+Result case_trim_beyond_low(const Tables &tables, Figures &figures) {
+    return trim_beyond(tables, figures, 6, -120.0, 1u << 18);
+}
+
+Result divider_start(const Tables &tables, int state) {
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    setup.b->offset_ui = 2 * (state & 3);
+    setup.b->clk100_half = state >> 2;
+    release(setup);
+    Result result = train_and_check(tables, setup, Faults{}, false);
+    uint32_t align = setup.bench->read(*setup.b, MENIP_ALIGN_STATUS);
+    result.note("rotation " + std::to_string(MENIP_ALIGN_ROTATION(align)));
+    return result;
+}
+
+// The receive divider slips by 2 UI once the scan passes delay code 12
+Result case_divider_slip(const Tables &tables, Figures &) {
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    release(setup);
+    Die &b = *setup.b;
+    bool slipped = false;
+    double when = 0.0;
+    setup.bench->on_tick = [&]() {
+        bool scanning = (b.last_status & MENIP_STATUS_BUSY) && MENIP_STATUS_STEP(b.last_status) == MENIP_STEP_TIMING;
+        if (!slipped && scanning && b.top->dl >= 12) {
+            b.offset_ui += 2;
+            slipped = true;
+            when = setup.bench->time() * 1e-6;
+        }
+    };
+    Result result = train_and_check(tables, setup, Faults{}, false);
+    setup.bench->on_tick = nullptr;
+    if (!slipped) result.fail("no slip: the scan never passed delay code 12");
+    else result.note(format("slipped 2 UI at %.2f us", when));
+    return result;
+}
+
+// The far die has run its schedule out and sends payload when training starts
+// late. Halfway through the first trim the far die's pattern is changed
+// behind the library's back, so the trim fails and must be retried.
+Result case_late_start_retry(const Tables &tables, Figures &) {
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    setup.a->payload_source = [](uint64_t) { return Payload{0, 0, 0}; };
+    release(setup);
+    setup.bench->run_for(100 * us);
+
+    Die &a = *setup.a, &b = *setup.b;
+    bool disturbed = false;
+    setup.bench->after_read = [&](Die &die, uint32_t address, uint32_t value) {
+        if (disturbed || &die != &b || address != MENIP_STATUS) return;
+        if ((value & MENIP_STATUS_BUSY) && MENIP_STATUS_STEP(value) == MENIP_STEP_TRIM) {
+            setup.bench->write(a, MENIP_PATTERN, MENIP_PATTERN_PAYLOAD);
+            disturbed = true;
+        }
+    };
+
+    Result result;
+    menip_link link = {&b.handle, &a.handle};
+    menip_settings settings = settings_for(tables);
+    settings.retries = 2;
+    menip_report report;
+    enum menip_outcome outcome = menip_train(&link, 1, &settings, &report);
+    setup.bench->after_read = nullptr;
+    result.note("training " + describe(report) + ", trim attempts " + std::to_string(report.attempts[MENIP_STEP_TRIM]));
+    if (!disturbed) result.fail("the far pattern was never disturbed");
+    if (outcome != MENIP_PASS) {
+        result.fail("training failed after retries");
+        return result;
+    }
+    if (report.attempts[MENIP_STEP_TRIM] < 2) result.fail("the disturbed trim was not retried");
+    a.payload_source = [](uint64_t index) { return random_payload(11, index); };
+    check_codes(tables, a, b, Faults{}, result);
+    payload_errors(*setup.bench, a, b, 300, result);
+    return result;
+}
+
+// Untrimmed thresholds sit near the ends of the trim range, so the codes
+// found lie within a few codes of a rail.
+Result case_untrimmed_edge(const Tables &tables, Figures &) {
+    Faults faults;
+    double target_h = tables.scalar("target_h_mv"), target_l = std::fabs(tables.scalar("target_l_mv"));
+    const char *names[8] = {"threshold_h0_mv", "threshold_h1_mv", "threshold_h2_mv", "threshold_h3_mv",
+                            "threshold_l0_mv", "threshold_l1_mv", "threshold_l2_mv", "threshold_l3_mv"};
+    for (int slicer = 0; slicer < 8; slicer++) {
+        int edge = (slicer & 1) ? 56 : 7;
+        double target = slicer < 4 ? target_h : target_l;
+        faults.threshold_shift_mv[slicer] = target - tables.list(names[slicer]).at(edge);
+    }
+    Setup setup = two_dies(tables, Faults{}, faults);
+    release(setup);
+    Result result = train_and_check(tables, setup, faults, false);
+    return result;
+}
+
+Result duty_case(const Tables &tables, double error_ps, bool reachable) {
+    Faults faults;
+    faults.duty_error_ps = error_ps;
+    Setup setup = two_dies(tables, Faults{}, faults);
+    release(setup);
+    if (reachable) return train_and_check(tables, setup, faults, false);
+
+    Result result;
+    menip_link link = {&setup.b->handle, &setup.a->handle};
+    menip_settings settings = settings_for(tables);
+    menip_report report;
+    menip_train(&link, 1, &settings, &report);
+    result.note("training " + describe(report));
+    if (report.outcome != MENIP_FAIL || report.failed_step != MENIP_STEP_TIMING || report.cause != 6)
+        result.fail("the duty code out of range was not reported by the timing step");
+    return result;
+}
+
+Result case_duty_inside(const Tables &tables, Figures &) { return duty_case(tables, 15.0, true); }
+Result case_duty_beyond(const Tables &tables, Figures &) { return duty_case(tables, 60.0, false); }
+
+// Both dies train themselves on the schedule from reset, with no software.
+// The transmitters keep to their slots, so the payload is checked once both
+// send it.
+Result schedule(const Tables &tables) {
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    setup.a->top->auto_train = 1;
+    setup.b->top->auto_train = 1;
+    setup.bench->start();
+    Die &a = *setup.a, &b = *setup.b;
+    Result result;
+    int64_t limit = 200 * us;
+    while (setup.bench->time() < limit) {
+        setup.bench->run_for(us / 10);
+        if ((a.top->train_ready && b.top->train_ready) || a.top->train_fail || b.top->train_fail) break;
+    }
+    char text[160];
+    std::snprintf(text, sizeof text, "die A ready %d fail %d, die B ready %d fail %d at %.1f us", a.top->train_ready,
+                  a.top->train_fail, b.top->train_ready, b.top->train_fail, setup.bench->time() * 1e-6);
+    result.note(text);
+    if (!(a.top->train_ready && b.top->train_ready)) {
+        uint32_t status_a = setup.bench->read(a, MENIP_STATUS), status_b = setup.bench->read(b, MENIP_STATUS);
+        std::snprintf(text, sizeof text, "schedule did not finish: STATUS A 0x%06x, B 0x%06x (failed step %u, %u)",
+                      status_a, status_b, MENIP_STATUS_FAILED(status_a), MENIP_STATUS_FAILED(status_b));
+        result.fail(text);
+        return result;
+    }
+    for (int polls = 0; polls < 2000; polls++) {
+        bool sending = MENIP_PATTERN_SENT(setup.bench->read(a, MENIP_PATTERN)) == MENIP_PATTERN_PAYLOAD &&
+                       MENIP_PATTERN_SENT(setup.bench->read(b, MENIP_PATTERN)) == MENIP_PATTERN_PAYLOAD;
+        if (sending) break;
+    }
+    check_codes(tables, a, b, Faults{}, result);
+    check_codes(tables, b, a, Faults{}, result);
+    payload_errors(*setup.bench, a, b, 300, result);
+    payload_errors(*setup.bench, b, a, 300, result);
+    return result;
+}
+
+// The reset delay code samples a third of a UI off the window centre, as a
+// corner's clock path can, so nothing decodes until timing is trained.
+Tables shifted_sample(const Tables &tables) {
+    Tables shifted = tables;
+    double ui = tables.scalar("ui_ps");
+    double centre = 0.5 * (tables.scalar("window_lo_ps") + tables.scalar("window_hi_ps"));
+    double instant = tables.scalar("sample_ps") + tables.list("clock_delay_ps").at(64);
+    double wanted = centre + ui / 3.0;
+    shifted.values["sample_ps"][0] = std::fmod(tables.scalar("sample_ps") + wanted - instant + 4 * ui, ui);
+    return shifted;
+}
+
+Result case_schedule(const Tables &tables, Figures &) { return schedule(tables); }
+
+Result case_reset_sample_outside(const Tables &tables, Figures &) {
+    Tables shifted = shifted_sample(tables);
+    Setup setup = two_dies(shifted, Faults{}, Faults{});
+    release(setup);
+    Result result = train_and_check(shifted, setup, Faults{}, true);
+    return result;
+}
+
+Result case_schedule_sample_outside(const Tables &tables, Figures &) {
+    Tables shifted = shifted_sample(tables);
+    return schedule(shifted);
+}
+
+struct Case {
+    std::string name;
+    std::function<Result(const Tables &, Figures &)> run;
+};
+
+std::vector<Case> all_cases() {
+    std::vector<Case> cases = {
+        {"nominal_both_ways", case_nominal},
+        {"map_rows", case_map_rows},
+        {"comparator_stuck_low", case_stuck_low},
+        {"comparator_stuck_high", case_stuck_high},
+        {"trim_beyond_high", case_trim_beyond_high},
+        {"trim_beyond_low", case_trim_beyond_low},
+    };
+    for (int state = 0; state < 8; state++) {
+        cases.push_back({"divider_start_" + std::to_string(state),
+                         [state](const Tables &tables, Figures &) { return divider_start(tables, state); }});
+    }
+    cases.push_back({"divider_slip_in_scan", case_divider_slip});
+    cases.push_back({"late_start_retry", case_late_start_retry});
+    cases.push_back({"untrimmed_edge", case_untrimmed_edge});
+    cases.push_back({"duty_inside", case_duty_inside});
+    cases.push_back({"duty_beyond", case_duty_beyond});
+    cases.push_back({"reset_sample_outside_window", case_reset_sample_outside});
+    cases.push_back({"schedule_both_dies", case_schedule});
+    cases.push_back({"schedule_sample_outside_window", case_schedule_sample_outside});
+    return cases;
+}
+
+// -----------------------------------------------------------------------------
+// Training run
+// -----------------------------------------------------------------------------
+
+const std::set<std::string> trained_names = {"zp",  "zn",  "rzn", "th",  "tl",  "th0", "th1", "th2",
+                                             "th3", "tl0", "tl1", "tl2", "tl3", "dc",  "dl"};
+
+int training_run(const Tables &tables, const std::string &tables_path, const std::string &codes_in,
+                 const std::string &codes_out, const std::string &trace) {
+    std::ifstream in(codes_in);
+    if (!in) {
+        std::cerr << "train: cannot read " << codes_in << "\n";
+        return 2;
+    }
+    std::vector<std::string> bench_lines;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string name;
+        if (!(fields >> name) || name[0] == '#') continue;
+        if (!trained_names.count(name)) bench_lines.push_back(line);
+    }
+
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    if (!trace.empty()) setup.bench->trace_to(trace, *setup.b);
+    setup.bench->start();
+    setup.bench->run_until(setup.b->reset_release + 100000);
+
+    menip_link links[2] = {{&setup.b->handle, &setup.a->handle}, {&setup.a->handle, &setup.b->handle}};
+    menip_settings settings = settings_for(tables);
+    menip_report report;
+    enum menip_outcome outcome = menip_train(links, 2, &settings, &report);
+    uint64_t cycles = setup.b->core_cycles;
+
+    const menip_step order[] = {MENIP_STEP_IMPEDANCE, MENIP_STEP_TRIM, MENIP_STEP_TIMING, MENIP_STEP_ALIGN,
+                                MENIP_STEP_PRBS};
+    for (menip_step step : order)
+        std::cout << "step " << menip_step_name(step) << ": " << menip_outcome_name(report.step_outcome[step]) << "\n";
+    if (outcome != MENIP_PASS) {
+        std::cout << "training failed: " << describe(report) << "\n";
+        return 1;
+    }
+    std::printf("training_us = %.2f\n", cycles / 100.0);
+
+    menip_codes sent{}, heard{};
+    menip_read_codes(&setup.a->handle, &sent);
+    menip_read_codes(&setup.b->handle, &heard);
+    setup.bench->run_for(us);
+
+    std::ofstream out(codes_out);
+    if (!out) {
+        std::cerr << "train: cannot write " << codes_out << "\n";
+        return 2;
+    }
+    out << "# Codes found by the training library and the logic on the stand-in,\n"
+        << "# written by bench/logic/train.tcl from " << tables_path << ".\n"
+        << "# Bench lines are copied from " << codes_in << ".\n\n";
+    auto row = [&](const std::string &name, unsigned value) {
+        char text[64];
+        std::snprintf(text, sizeof text, "%-20s %u\n", name.c_str(), value);
+        out << text;
+    };
+    row("zp", sent.zp);
+    row("zn", sent.zn);
+    row("rzn", heard.rzn);
+    for (int k = 0; k < 4; k++) row("th" + std::to_string(k), heard.trim_h[0][k]);
+    for (int k = 0; k < 4; k++) row("tl" + std::to_string(k), heard.trim_l[0][k]);
+    row("dc", heard.dc);
+    row("dl", heard.dl);
+    for (const std::string &bench_line : bench_lines) out << bench_line << "\n";
+    if (!out) return 2;
+    std::cout << "codes written to " << codes_out << "\n";
+    return 0;
+}
+
+// -----------------------------------------------------------------------------
+// Cases run
+// -----------------------------------------------------------------------------
+
+int cases_run(const Tables &tables, const std::string &only) {
+    Figures figures;
+    std::vector<std::string> failed;
+    int run = 0;
+    for (const Case &entry : all_cases()) {
+        if (!only.empty() && entry.name != only) continue;
+        Result result;
+        try {
+            result = entry.run(tables, figures);
+        } catch (const std::exception &error) {
+            result.fail(std::string("exception: ") + error.what());
+        }
+        run++;
+        std::cout << "case " << entry.name << ": " << (result.pass ? "pass" : "FAIL") << "\n";
+        for (const std::string &note : result.notes) std::cout << "    " << note << "\n";
+        if (!result.pass) failed.push_back(entry.name);
+        std::cout.flush();
+    }
+    if (run == 0) {
+        std::cerr << "no case named " << only << "\n";
+        return 2;
+    }
+    for (const std::string &name : failed) std::cout << "failed case: " << name << "\n";
+    std::cout << "cases = " << run << "\n";
+    std::cout << "failures = " << failed.size() << "\n";
+    std::cout << "map_rows = " << figures.map_rows << "\n";
+    std::cout << "unreachable_trim_flagged = " << figures.unreachable_trim_flagged << "\n";
+    return 0;
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Entry
+// -----------------------------------------------------------------------------
+
+int main(int argc, char **argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    auto usage = []() {
+        std::cerr << "usage: menip_logic_bench cases TABLES [CASE]\n"
+                  << "       menip_logic_bench train TABLES CODES_IN CODES_OUT [TRACE]\n";
+        return 2;
+    };
+    if (args.size() < 2) return usage();
+
+    Tables tables;
+    try {
+        tables = Tables::read(args[1]);
+    } catch (const std::exception &error) {
+        std::cerr << "menip_logic_bench: " << error.what() << "\n";
+        return 2;
+    }
+
+    try {
+        if (args[0] == "cases" && args.size() <= 3) return cases_run(tables, args.size() == 3 ? args[2] : "");
+        if (args[0] == "train" && (args.size() == 4 || args.size() == 5))
+            return training_run(tables, args[1], args[2], args[3], args.size() == 5 ? args[4] : "");
+    } catch (const std::exception &error) {
+        std::cerr << "menip_logic_bench: " << error.what() << "\n";
+        return 2;
+    }
+    return usage();
+}
