@@ -69,16 +69,27 @@ def zq_case(offset_mv):
             "zq_pulldown_ohm": list(3200.0 / np.maximum(codes, 1))}
 
 
-def test_calibration_lands_on_the_flip_code():
-    # pull-up: 200 ohm at code 32 sits exactly at vdd/2, so 33 is the first above
-    # pull-down: 6400/33 ohm is met at 3200/code by code 16.5, so 17 is the first at or below
-    assert params.calibrated_codes(zq_case(0.0)) == {"zp": 33, "zn": 17, "rzn": 17}
+def test_calibration_ends_before_the_flip():
+    # pull-up: 200 ohm at code 32 sits exactly at vdd/2 and still votes 0
+    # pull-down: against 200 ohm, 3200/code is above it up to code 15
+    assert params.calibrated_codes(zq_case(0.0)) == {"zp": 32, "zn": 15, "rzn": 15}
 
 
 def test_calibration_follows_the_offset_sign():
     # a negative offset lowers the reference, so a weaker pull-up already votes 1
-    assert params.calibrated_codes(zq_case(-20.0))["zp"] == 31
-    assert params.calibrated_codes(zq_case(+20.0))["zp"] == 34
+    assert params.calibrated_codes(zq_case(-20.0))["zp"] == 30
+    assert params.calibrated_codes(zq_case(+20.0))["zp"] == 33
+
+
+def test_calibration_without_a_flip_fails():
+    stuck = zq_case(0.0)
+    stuck["zq_pullup_ohm"] = [1e6] * 64
+    with pytest.raises(ModelError):
+        params.calibrated_codes(stuck)
+    strong = zq_case(0.0)
+    strong["zq_pullup_ohm"] = [10.0] * 64
+    with pytest.raises(ModelError):
+        params.calibrated_codes(strong)
 
 
 def test_worst_offset_in_both_orders():

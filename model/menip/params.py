@@ -139,13 +139,29 @@ def worst_offset_mv(params):
     return max(params["zq_offset_mv"], key=abs)
 
 
+def binary_search(keep, bits=6):
+    """Largest code for which keep holds, searched from the top bit down as the logic does.
+
+    keep must hold below some code and fail above it. The code found and the
+    next one must disagree, else the search ended at a rail and fails.
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        if keep(code | 1 << bit):
+            code |= 1 << bit
+    if not keep(code) or code == (1 << bits) - 1 or keep(code + 1):
+        raise ModelError("calibration: the search ended without a flip")
+    return code
+
+
 def calibrated_codes(params, resistor=200.0):
     """zp, zn and rzn that the impedance calibration settles on.
 
     The pull-up replica is searched against the external resistor at zqpad,
     then the pull-down replica against the calibrated pull-up at zqmid. A vote
-    is 1 when its input is above vdd/2 plus the comparator offset. Each code is
-    the first one whose vote flips, which is where the binary search ends.
+    is 1 when its input is above vdd/2 plus the comparator offset. A bit is kept
+    while the replica is too weak, so each search ends on the last code before
+    its vote flips. The termination takes the pull-down code.
     """
     vdd = params["vdd"]
     reference = vdd / 2 + worst_offset_mv(params) * 1e-3
@@ -153,14 +169,8 @@ def calibrated_codes(params, resistor=200.0):
     pulldown = params["zq_pulldown_ohm"]
 
     # pull-up: zqpad rises with the code
-    zqpad = [vdd * resistor / (resistor + r) for r in pullup]
-    zp = next((code for code, v in enumerate(zqpad) if v > reference), None)
-    if zp is None:
-        raise ModelError("calibration: no pull-up code reaches the resistor")
+    zp = binary_search(lambda code: vdd * resistor / (resistor + pullup[code]) <= reference)
 
     # pull-down: zqmid falls with the code
-    zqmid = [vdd * r / (pullup[zp] + r) for r in pulldown]
-    zn = next((code for code, v in enumerate(zqmid) if v <= reference), None)
-    if zn is None:
-        raise ModelError("calibration: no pull-down code reaches the pull-up")
+    zn = binary_search(lambda code: vdd * pulldown[code] / (pullup[zp] + pulldown[code]) > reference)
     return {"zp": zp, "zn": zn, "rzn": zn}
