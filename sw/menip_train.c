@@ -268,7 +268,7 @@ void menip_default_settings(struct menip_settings *settings)
 {
     settings->duty_ratio = 0;
     settings->poll_limit = 20000u;
-    settings->retries = 0u;
+    settings->retries = 2u;
 }
 
 static void clear_report(struct menip_report *report)

@@ -8,7 +8,10 @@ extern "C" {
 #include "menip_registers.h"
 }
 
+#include <unistd.h>
+
 #include <cmath>
+#include <cstdlib>
 #include <cstring>
 #include <fstream>
 #include <iostream>
@@ -120,6 +123,10 @@ void release(Setup &setup) {
 std::string describe(const menip_report &report) {
     std::ostringstream text;
     text << "outcome " << menip_outcome_name(report.outcome);
+    for (int step = MENIP_STEP_IMPEDANCE; step <= MENIP_STEP_PRBS; step++) {
+        if (report.attempts[step] > 1)
+            text << ", " << menip_step_name(static_cast<menip_step>(step)) << " attempts " << report.attempts[step];
+    }
     if (report.outcome != MENIP_PASS) {
         text << ", step " << menip_step_name(report.failed_step) << ", link " << report.failed_link
              << ", cause " << report.cause;
@@ -248,12 +255,10 @@ struct Figures {
 };
 
 // A trained link from die A to die B, checked by its codes and its payload
-Result train_and_check(const Tables &tables, Setup &setup, const Faults &faults_b, bool both_ways,
-                       unsigned retries = 0) {
+Result train_and_check(const Tables &tables, Setup &setup, const Faults &faults_b, bool both_ways) {
     Result result;
     menip_link links[2] = {{&setup.b->handle, &setup.a->handle}, {&setup.a->handle, &setup.b->handle}};
     menip_settings settings = settings_for(tables);
-    settings.retries = retries;
     menip_report report;
     enum menip_outcome outcome = menip_train(links, both_ways ? 2 : 1, &settings, &report);
     result.note("training " + describe(report) +
@@ -480,7 +485,7 @@ Result case_late_start_retry(const Tables &tables, Figures &) {
     menip_report report;
     enum menip_outcome outcome = menip_train(&link, 1, &settings, &report);
     setup.bench->after_read = nullptr;
-    result.note("training " + describe(report) + ", trim attempts " + std::to_string(report.attempts[MENIP_STEP_TRIM]));
+    result.note("training " + describe(report));
     if (!disturbed) result.fail("the far pattern was never disturbed");
     if (outcome != MENIP_PASS) {
         result.fail("training failed after retries");
@@ -516,9 +521,14 @@ Result duty_case(const Tables &tables, double error_ps, bool reachable) {
     faults.duty_error_ps = error_ps;
     Setup setup = two_dies(tables, Faults{}, faults);
     release(setup);
-    if (reachable) return train_and_check(tables, setup, faults, false);
+    if (reachable) {
+        Result result = train_and_check(tables, setup, faults, false);
+        result.note(format("duty error %+.1f ps", error_ps));
+        return result;
+    }
 
     Result result;
+    result.note(format("duty error %+.1f ps", error_ps));
     menip_link link = {&setup.b->handle, &setup.a->handle};
     menip_settings settings = settings_for(tables);
     menip_report report;
@@ -529,8 +539,18 @@ Result duty_case(const Tables &tables, double error_ps, bool reachable) {
     return result;
 }
 
-Result case_duty_inside(const Tables &tables, Figures &) { return duty_case(tables, 15.0, true); }
-Result case_duty_beyond(const Tables &tables, Figures &) { return duty_case(tables, 60.0, false); }
+// The duty errors are placed three codes inside and three codes beyond the
+// end of the trim range, from this corner's own duty table.
+Result case_duty_inside(const Tables &tables, Figures &) {
+    const auto &duty = tables.list("duty_shift_ps");
+    return duty_case(tables, -duty.at(3), true);
+}
+
+Result case_duty_beyond(const Tables &tables, Figures &) {
+    const auto &duty = tables.list("duty_shift_ps");
+    double step = (duty.back() - duty.front()) / (duty.size() - 1);
+    return duty_case(tables, -duty.front() + 3.0 * step, false);
+}
 
 // Both dies train themselves on the schedule from reset, with no software.
 // The transmitters keep to their slots, so the payload is checked once both
@@ -570,14 +590,15 @@ Result schedule(const Tables &tables) {
     return result;
 }
 
-// The reset delay code samples a third of a UI off the window centre, as a
-// corner's clock path can, so nothing decodes until timing is trained.
+// The reset delay code samples in the middle of the closed part of the UI,
+// as a corner's clock path can put it, so nothing decodes until timing is
+// trained.
 Tables shifted_sample(const Tables &tables) {
     Tables shifted = tables;
     double ui = tables.scalar("ui_ps");
-    double centre = 0.5 * (tables.scalar("window_lo_ps") + tables.scalar("window_hi_ps"));
+    double closed = 0.5 * (tables.scalar("window_lo_ps") + tables.scalar("window_hi_ps") + ui);
     double instant = tables.scalar("sample_ps") + tables.list("clock_delay_ps").at(64);
-    double wanted = centre + ui / 3.0;
+    double wanted = closed;
     shifted.values["sample_ps"][0] = std::fmod(tables.scalar("sample_ps") + wanted - instant + 4 * ui, ui);
     return shifted;
 }
@@ -597,6 +618,129 @@ Result case_schedule_sample_outside(const Tables &tables, Figures &) {
     return schedule(shifted);
 }
 
+// Known answers of the stand-in itself, with its noise set to zero
+Result case_standin_known_answers(const Tables &tables, Figures &) {
+    Result result;
+    Tables quiet = tables;
+    quiet.values["noise_mv"][0] = 0.0;
+    quiet.values["zq_offset_mv"][0] = 0.0;
+    StandIn standin(quiet, Faults{}, 3);
+
+    // garbled, short and missing tables are refused
+    std::string folder = std::getenv("TMPDIR") ? std::getenv("TMPDIR") : "/tmp";
+    std::string path = folder + "/menip_tables_" + std::to_string(::getpid()) + ".txt";
+    auto refused = [&](const std::string &drop, const std::string &replace) {
+        std::ofstream out(path);
+        for (const auto &entry : tables.values) {
+            if (entry.first == drop) continue;
+            out << entry.first;
+            for (size_t k = 0; k < entry.second.size(); k++) {
+                if (entry.first == replace && k == entry.second.size() - 1)
+                    out << (replace == "ui_ps" ? " 6x25" : "");
+                else
+                    out << " " << entry.second[k];
+            }
+            out << "\n";
+        }
+        out.close();
+        bool threw = false;
+        try {
+            Tables::read(path);
+        } catch (const std::exception &) {
+            threw = true;
+        }
+        return threw;
+    };
+    if (!refused("window_hi_ps", "")) result.fail("a table without window_hi_ps was read");
+    if (!refused("", "clock_delay_ps")) result.fail("a clock_delay_ps of 127 values was read");
+    if (!refused("", "ui_ps")) result.fail("a garbled ui_ps was read");
+    std::remove(path.c_str());
+
+    // comparator: the pull-up code either side of the resistor
+    const auto &pullup = tables.list("zq_pullup_ohm");
+    double resistor = tables.scalar("zq_resistor_ohm");
+    int weak = 0;
+    while (weak < 63 && pullup[weak + 1] > resistor) weak++;
+    Codes codes;
+    codes.zp = weak;
+    bool vote_weak = standin.zq_vote(codes);
+    codes.zp = weak + 1;
+    bool vote_strong = standin.zq_vote(codes);
+    if (vote_weak || !vote_strong) result.fail("pull-up votes at the resistor are not 0 below and 1 above");
+
+    // levels and slicers
+    if (standin.pair_difference(WIRE_ONE, WIRE_ZERO) != tables.scalar("level_plus_mv") ||
+        standin.pair_difference(WIRE_ZERO, WIRE_ONE) != tables.scalar("level_minus_mv") ||
+        standin.pair_difference(WIRE_MID, WIRE_ZERO) != tables.scalar("target_h_mv") ||
+        standin.pair_difference(WIRE_ZERO, WIRE_MID) != -std::fabs(tables.scalar("target_l_mv")))
+        result.fail("pair differences differ from the levels");
+    double threshold = standin.threshold_h(0, 0, 32);
+    if (!standin.slicer_h(0, 0, 32, threshold + 0.5) || standin.slicer_h(0, 0, 32, threshold - 0.5))
+        result.fail("H slicer decides on the wrong side of its threshold");
+    threshold = standin.threshold_l(0, 0, 32);
+    if (!standin.slicer_l(0, 0, 32, -threshold - 0.5) || standin.slicer_l(0, 0, 32, -threshold + 0.5))
+        result.fail("L slicer decides on the wrong side of its threshold");
+
+    // sampling instant: mean of many jittered draws
+    double ui = tables.scalar("ui_ps");
+    codes.dl = 64;
+    codes.dc = 3;
+    double even = 0.0, odd = 0.0;
+    for (int draw = 0; draw < 2000; draw++) {
+        SamplePoint point = standin.sample(0, codes);
+        even += point.whole * ui + point.fraction_ps;
+        point = standin.sample(1, codes);
+        odd += point.whole * ui + point.fraction_ps;
+    }
+    double expected = tables.scalar("sample_ps") + tables.list("clock_delay_ps")[64];
+    double shift = tables.list("duty_shift_ps")[3];
+    if (std::fabs(even / 2000 - expected) > 1.0 || std::fabs(odd / 2000 - expected - shift) > 1.0)
+        result.fail(format("sampling instants %.1f and %.1f ps, expected %.1f and %.1f ps", even / 2000, odd / 2000,
+                           expected, expected + shift));
+
+    // decisions of a known pattern, at the window centre and at the UI edge
+    Link link;
+    auto symbol = [](int64_t index) { return static_cast<int>(mix(index) % 3) - 1; };
+    for (int64_t index = 0; index < 600; index++) {
+        WireState state[Link::wires] = {};
+        state[0] = symbol(index) > 0 ? WIRE_ONE : WIRE_ZERO;
+        state[1] = symbol(index) < 0 ? WIRE_ONE : WIRE_ZERO;
+        link.transmit(state);
+    }
+    auto errors_at = [&](double instant) {
+        Tables placed = quiet;
+        const auto &delay = tables.list("clock_delay_ps");
+        placed.values["sample_ps"][0] = instant - delay[64];
+        placed.values["duty_shift_ps"] = std::vector<double>(16, 0.0);
+        StandIn at(placed, Faults{}, 5);
+        for (int pair = 0; pair < 4; pair++) {
+            for (int phase = 0; phase < 4; phase++) {
+                codes.trim_h[pair][phase] = codes.trim_l[pair][phase] = 32;
+            }
+        }
+        int wrong = 0;
+        PhaseCount count;
+        for (int64_t word = 10; word < 60; word++) {
+            uint8_t high[4], low[4];
+            decide_word(at, link, codes, word, 0, high, low, count);
+            for (int bit = 0; bit < 8; bit++) {
+                int64_t whole = static_cast<int64_t>(std::floor(instant / ui));
+                int expected_symbol = symbol(8 * word + bit + whole - Link::latency_ui);
+                if (((high[0] >> bit) & 1) != (expected_symbol > 0) || ((low[0] >> bit) & 1) != (expected_symbol < 0))
+                    wrong++;
+            }
+        }
+        return wrong;
+    };
+    double centre = 0.5 * (tables.scalar("window_lo_ps") + tables.scalar("window_hi_ps"));
+    int centred = errors_at(3 * ui + centre), edge = errors_at(3 * ui + 1.0);
+    result.note("decisions wrong of 400: " + std::to_string(centred) + " at the window centre, " +
+                std::to_string(edge) + " at the UI edge");
+    if (centred != 0) result.fail("decisions wrong at the window centre");
+    if (edge < 100) result.fail("too few wrong decisions at the UI edge");
+    return result;
+}
+
 struct Case {
     std::string name;
     std::function<Result(const Tables &, Figures &)> run;
@@ -604,6 +748,7 @@ struct Case {
 
 std::vector<Case> all_cases() {
     std::vector<Case> cases = {
+        {"standin_known_answers", case_standin_known_answers},
         {"nominal_both_ways", case_nominal},
         {"map_rows", case_map_rows},
         {"comparator_stuck_low", case_stuck_low},
