@@ -293,9 +293,8 @@ Result case_map_rows(const Tables &tables, Figures &figures) {
     Die &a = *setup.a, &b = *setup.b;
     a.wires_sent.clear();
     a.record_wires = true;
-    uint64_t errors = payload_errors(*setup.bench, a, b, 400, result);
+    payload_errors(*setup.bench, a, b, 400, result);
     a.record_wires = false;
-    (void)errors;
 
     // encoder: the UI offset at which the wires follow the payload
     const auto &sent = a.payload_sent;
@@ -459,16 +458,21 @@ Result case_divider_slip(const Tables &tables, Figures &) {
     return result;
 }
 
-// The far die has run its schedule out and sends payload when training starts
-// late. Halfway through the first trim the far die's pattern is changed
-// behind the library's back, so the trim fails and must be retried.
+// The far die has run its own schedule out and sends payload when training
+// starts late on the near die. During the first trim the far die's pattern
+// is changed behind the library's back, so the trim fails and is retried.
 Result case_late_start_retry(const Tables &tables, Figures &) {
     Setup setup = two_dies(tables, Faults{}, Faults{});
     setup.a->payload_source = [](uint64_t) { return Payload{0, 0, 0}; };
+    setup.a->top->auto_train = 1;
     release(setup);
     setup.bench->run_for(100 * us);
 
     Die &a = *setup.a, &b = *setup.b;
+    Result result;
+    uint32_t pattern = setup.bench->read(a, MENIP_PATTERN);
+    result.note("far die sends pattern " + std::to_string(MENIP_PATTERN_SENT(pattern)) + " when training starts");
+    if (MENIP_PATTERN_SENT(pattern) != MENIP_PATTERN_PAYLOAD) result.fail("the far die was not sending payload");
     bool disturbed = false;
     setup.bench->after_read = [&](Die &die, uint32_t address, uint32_t value) {
         if (disturbed || &die != &b || address != MENIP_STATUS) return;
@@ -478,7 +482,6 @@ Result case_late_start_retry(const Tables &tables, Figures &) {
         }
     };
 
-    Result result;
     menip_link link = {&b.handle, &a.handle};
     menip_settings settings = settings_for(tables);
     settings.retries = 2;
