@@ -141,6 +141,7 @@ std::string describe(const menip_report &report) {
 
 struct Result {
     bool pass = true;
+    double training_us = 0.0;
     std::vector<std::string> notes;
 
     void fail(const std::string &note) {
@@ -261,8 +262,8 @@ Result train_and_check(const Tables &tables, Setup &setup, const Faults &faults_
     menip_settings settings = settings_for(tables);
     menip_report report;
     enum menip_outcome outcome = menip_train(links, both_ways ? 2 : 1, &settings, &report);
-    result.note("training " + describe(report) +
-                format(" at %.1f us", setup.bench->time() * 1e-6));
+    result.training_us = setup.b->core_cycles / 100.0;
+    result.note("training " + describe(report) + format(" in %.1f us", result.training_us));
     if (outcome != MENIP_PASS) {
         result.fail("training failed");
         return result;
@@ -621,6 +622,51 @@ Result case_schedule_sample_outside(const Tables &tables, Figures &) {
     return schedule(shifted);
 }
 
+// Timing at eight sampling phases across the UI, with the clock trims of a
+// slow corner (longer steps, a 0.45 UI window) and of a fast one (shorter
+// steps, the full window)
+Result case_timing_sweep(const Tables &tables, Figures &) {
+    Result result;
+    double ui = tables.scalar("ui_ps");
+    double lo = tables.scalar("window_lo_ps"), hi = tables.scalar("window_hi_ps");
+    struct Corner {
+        const char *name;
+        double scale;
+        double width_ui;
+    };
+    const Corner corners[] = {{"slow", 1.25, 0.45}, {"fast", 0.8, 0.0}};
+    int trained = 0, tried = 0;
+    double longest = 0.0;
+    for (const Corner &corner : corners) {
+        for (int phase = 0; phase < 8; phase++) {
+            Tables swept = tables;
+            for (double &value : swept.values["clock_delay_ps"]) value *= corner.scale;
+            for (double &value : swept.values["duty_shift_ps"]) value *= corner.scale;
+            if (corner.width_ui > 0.0) {
+                double centre = 0.5 * (lo + hi);
+                swept.values["window_lo_ps"][0] = centre - 0.5 * corner.width_ui * ui;
+                swept.values["window_hi_ps"][0] = centre + 0.5 * corner.width_ui * ui;
+            }
+            swept.values["sample_ps"][0] = phase * ui / 8.0;
+
+            Setup setup = two_dies(swept, Faults{}, Faults{});
+            release(setup);
+            Result one = train_and_check(swept, setup, Faults{}, false);
+            longest = std::max(longest, one.training_us);
+            tried++;
+            if (one.pass) {
+                trained++;
+                continue;
+            }
+            result.fail(std::string(corner.name) + format(" corner, sample at %.0f ps:", phase * ui / 8.0));
+            for (const std::string &note : one.notes) result.notes.push_back("  " + note);
+        }
+    }
+    result.note(std::to_string(trained) + " of " + std::to_string(tried) + " trained and centred" +
+                format(", longest training %.1f us", longest));
+    return result;
+}
+
 // Known answers of the stand-in itself, with its noise set to zero
 Result case_standin_known_answers(const Tables &tables, Figures &) {
     Result result;
@@ -766,6 +812,7 @@ std::vector<Case> all_cases() {
     cases.push_back({"divider_slip_in_scan", case_divider_slip});
     cases.push_back({"late_start_retry", case_late_start_retry});
     cases.push_back({"untrimmed_edge", case_untrimmed_edge});
+    cases.push_back({"timing_sweep", case_timing_sweep});
     cases.push_back({"duty_inside", case_duty_inside});
     cases.push_back({"duty_beyond", case_duty_beyond});
     cases.push_back({"reset_sample_outside_window", case_reset_sample_outside});
