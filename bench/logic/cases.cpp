@@ -104,6 +104,7 @@ int duty_ratio(const Tables &tables) {
     const auto &duty = tables.list("duty_shift_ps");
     double delay_step = (delay.back() - delay.front()) / (delay.size() - 1);
     double duty_step = (duty.back() - duty.front()) / (duty.size() - 1);
+    if (!(std::fabs(duty_step) > 0.01)) throw std::runtime_error("duty_shift_ps does not move with its code");
     int ratio = static_cast<int>(std::lround(16.0 * delay_step / duty_step));
     return std::max(-128, std::min(127, ratio));
 }

@@ -121,6 +121,8 @@ StandIn::StandIn(const Tables &tables_, const Faults &faults_, uint64_t seed)
 
 // Pull-up step: zqpad of the replica pull-up against the external resistor.
 // Pull-down step: zqmid between the calibrated pull-up and the pull-down leg.
+// The tables give no noise figure of the comparator, so it takes the
+// slicer's noise_mv, which is likely pessimistic for a lone StrongARM.
 bool StandIn::zq_vote(const Codes &codes) {
     if (faults.comparator_stuck >= 0) return faults.comparator_stuck != 0;
     double up = pullup->at(codes.zp & 63);
