@@ -284,6 +284,32 @@ Result case_nominal(const Tables &tables, Figures &) {
     return train_and_check(tables, setup, Faults{}, true);
 }
 
+// Every step started on its own, as software does when it retrains one
+Result case_steps_alone(const Tables &tables, Figures &) {
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    release(setup);
+    Result result;
+    menip_link link = {&setup.b->handle, &setup.a->handle};
+    menip_settings settings = settings_for(tables);
+    const menip_step order[] = {MENIP_STEP_IMPEDANCE, MENIP_STEP_TRIM, MENIP_STEP_TIMING, MENIP_STEP_ALIGN,
+                                MENIP_STEP_PRBS, MENIP_STEP_TIMING, MENIP_STEP_ALIGN};
+    for (menip_step step : order) {
+        menip_report report;
+        enum menip_outcome outcome = menip_run_step(&link, 1, step, &settings, &report);
+        result.note(std::string(menip_step_name(step)) + ": " + describe(report));
+        if (outcome != MENIP_PASS) {
+            result.fail(std::string(menip_step_name(step)) + " alone failed");
+            return result;
+        }
+    }
+    uint32_t status = setup.bench->read(*setup.b, MENIP_STATUS);
+    if (!(status & MENIP_STATUS_READY)) result.fail("STATUS.READY is not set after every step passed");
+    setup.bench->write(*setup.a, MENIP_PATTERN, MENIP_PATTERN_PAYLOAD);
+    check_codes(tables, *setup.a, *setup.b, Faults{}, result);
+    payload_errors(*setup.bench, *setup.a, *setup.b, 300, result);
+    return result;
+}
+
 // Each row is counted once the encoder's wires and the decoder's bits
 // reproduce it at every UI where it was sent.
 Result case_map_rows(const Tables &tables, Figures &figures) {
@@ -801,6 +827,7 @@ std::vector<Case> all_cases() {
         {"standin_known_answers", case_standin_known_answers},
         {"nominal_both_ways", case_nominal},
         {"map_rows", case_map_rows},
+        {"steps_alone", case_steps_alone},
         {"comparator_stuck_low", case_stuck_low},
         {"comparator_stuck_high", case_stuck_high},
         {"trim_beyond_high", case_trim_beyond_high},
