@@ -885,8 +885,11 @@ int training_run(const Tables &tables, const std::string &tables_path, const std
 
     const menip_step order[] = {MENIP_STEP_IMPEDANCE, MENIP_STEP_TRIM, MENIP_STEP_TIMING, MENIP_STEP_ALIGN,
                                 MENIP_STEP_PRBS};
-    for (menip_step step : order)
-        std::cout << "step " << menip_step_name(step) << ": " << menip_outcome_name(report.step_outcome[step]) << "\n";
+    for (menip_step step : order) {
+        std::cout << "step " << menip_step_name(step) << ": " << menip_outcome_name(report.step_outcome[step]);
+        if (report.attempts[step] > 1) std::cout << " after " << report.attempts[step] << " attempts";
+        std::cout << "\n";
+    }
     if (outcome != MENIP_PASS) {
         std::cout << "training failed: " << describe(report) << "\n";
         return 1;
