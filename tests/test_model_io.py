@@ -289,3 +289,21 @@ def test_rejection_is_optional_but_checked(hand):
     assert params.check_params(given)["summer_rejection_db"] == 26.0
     with pytest.raises(ModelError):
         params.check_params(dict(hand, summer_rejection_db="high"))
+
+
+def test_peak_distortion_bounds_a_coded_pattern(rc_responses):
+    # a slow summer pole leaves real ISI, which no coded sequence may beat
+    from menip import prbs
+
+    grid, matrix, _ = rc_responses
+    summer = {"gain": 0.25, "f3db_hz": 0.8e9, "compression_pct": 0.0}
+    link = budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=pulses.DELAY + pulses.EDGE / 2)
+    rails = link.rail_terms(pulses.source_waveform)
+    worst = [r for r in budget.ppd_budget(link, rails, 0.0) if r["pair"] == (0, 1)]
+    levels = np.vstack([prbs.group_stream(15, seed, 600)[1] for seed in (1, 2)])
+    eyes = budget.symbol_subeye(link, levels, pulses.source_waveform, settle=8)
+    for result in worst:
+        seen = eyes[f"{result['eye']}_height"]
+        assert result["height"] <= seen
+        assert result["height"] > 0.95 * seen
+    assert worst[0]["height"] < 0.9 * 0.25 * link.level
