@@ -268,6 +268,11 @@ start written while a step runs is ignored. The fields are listed below.
      - W1
      - 0
      - clear PRBS_ERRORS
+   * - PRBS_MONITOR
+     - 17
+     - RW
+     - 0
+     - keep the PRBS checker counting outside the PRBS step
 
 STATUS reports the step that runs or ran last. DONE bits are cleared when
 their step starts and set when it passes. READY is set while every DONE bit
@@ -441,7 +446,7 @@ slot of the schedule. They are listed below.
      - TIMEOUT_TIMING
      - 15:0
      - RW
-     - 4000
+     - 4500
      - timing step
    * - 0x20
      - TIMEOUT_PRBS
@@ -605,7 +610,8 @@ there. The code registers are listed below.
 -----------
 
 The result registers are read only and hold the outcome of the last step
-that wrote them. They are listed below.
+that wrote them. Each half of TRIM_FAIL is written by the search of its own
+slicers. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -660,7 +666,7 @@ that wrote them. They are listed below.
      - PRBS_ERRORS
      - 31:0
      - 0
-     - decoded bit errors since the checker locked, saturating
+     - decoded bit errors counted while locked, saturating
    * - 0x94
      - LOCKED
      - 0
@@ -734,10 +740,11 @@ there. Failed slicers are marked in TRIM_FAIL.
 ------------------
 
 Each received word is compared with the sixteen rotations of the alignment
-pattern over all 128 slicer decisions. A word votes for a rotation that
-differs from it in at most 29 decisions, and a rotation wins with more
-than half of the ALIGN_WORDS words. The receive word is then shifted by that
-rotation before decoding.
+pattern over the 64 slicer decisions of group 0, which shares its rotation
+with group 1. A word votes for a rotation that differs from it in at most
+14 decisions, so it votes for one rotation at most, and a rotation wins
+with more than half of the ALIGN_WORDS words. The receive word of both
+groups is then shifted by that rotation before decoding.
 
 4.4 Timing
 ----------
@@ -745,17 +752,60 @@ rotation before decoding.
 The delay code is walked to 0 and scanned up one step at a time. At each
 code the word is aligned again over SCAN_ALIGN_WORDS words, and the
 decisions that differ from the pattern are counted for each phase over
-COUNT_WORDS words. A code is clean for phases p0/p2 (or p1/p3) when their
-errors are at most ERROR_LIMIT. A window is the first run of at least
-MIN_WIDTH clean codes with an erroring code on each side. The scan stops
-once both windows are found, and fails at code 127 otherwise. The delay is
-then walked to the p0/p2 centre, the duty code is moved by DUTY_RATIO times
-the offset of the p1/p3 centre from the p0/p2 centre, and the word is
-aligned once more. A duty code outside 0 to 15 fails the step.
+COUNT_WORDS words. The count uses the last rotation that won, because the
+vote fails while one phase pair samples across an edge and the other pair
+must still be judged. A code is clean for phases p0/p2 (or p1/p3) when
+their errors are at most ERROR_LIMIT. A window is a run of at least
+MIN_WIDTH clean codes with an erroring code on each side, so a run that is
+clean at code 0 does not count. The scan stops at the first p0/p2 and p1/p3
+windows that overlap, and fails at code 127 otherwise. The delay is then
+walked to the p0/p2 centre, the duty code is moved by DUTY_RATIO times the
+offset of the p1/p3 centre from the p0/p2 centre, and the word is aligned
+once more. A duty code outside 0 to 15 fails the step.
 
 4.5 PRBS
 --------
 
 The checker loads its state from one received word, locks when the next
 word matches, and then counts bit errors for PRBS_TIME core cycles. The step
-passes when the count is at most PRBS_LIMIT.
+passes when the count is at most PRBS_LIMIT. After the step the checker
+stops counting unless PRBS_MONITOR is set, because the link then carries
+the payload.
+
+4.6 Training time
+-----------------
+
+Each step's length in core cycles is given below for the default settings,
+counted from its start to its DONE bit. A receive operation costs about 12
+cycles of handshakes besides the words that it counts. A step started by
+software first waits 16 cycles for the far pattern. The figures were taken
+from an Icarus run of the logic looped back on itself through a behavioural
+slicer with a 14 ps delay step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20
+
+   * - Step
+     - Cycles
+     - Default
+   * - impedance
+     - 2 legs of 8 decisions, each ZQ_SETTLE + 4 ZQ_VOTES + 2
+     - 480
+   * - slicer trim
+     - per half 16 + 7 votes of about 12 + DISCARD_WORDS + TRIM_WORDS
+     - 2 x 186
+   * - alignment
+     - 16 + about 12 + DISCARD_WORDS + ALIGN_WORDS
+     - 42
+   * - timing
+     - 16 + walk to 0, then each code about 16 + DISCARD_WORDS +
+       SCAN_ALIGN_WORDS + COUNT_WORDS, then the walk to the centre
+     - 29 a code, 3900 at most
+   * - PRBS
+     - about 40 + PRBS_TIME
+     - 1040
+
+Software that runs the steps in turn finished in 29 us in that run, where
+the scan stopped at code 28. With the schedule, training takes the sum of
+the time-outs, 7300 cycles (73 us) at reset.

@@ -114,7 +114,7 @@ module menip_logic (
             timeout_impedance <= 16'd600;
             timeout_trim      <= 16'd800;
             timeout_align     <= 16'd200;
-            timeout_timing    <= 16'd4000;
+            timeout_timing    <= 16'd4500;
             timeout_prbs      <= 16'd1200;
             zq_votes          <= 4'd5;
             zq_settle         <= 8'd8;

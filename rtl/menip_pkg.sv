@@ -39,8 +39,8 @@ package menip_pkg;
     localparam logic [1:0] OP_MEASURE = 2'd3;
 
     // Any two rotations of the alignment pattern differ in at least 30 of a
-    // group's 64 decisions, so 60 of the 128; a word votes below half of that.
-    localparam int ALIGN_MAX_DISTANCE = 29;
+    // group's 64 decisions, so a word votes for a rotation below half of that.
+    localparam int ALIGN_MAX_DISTANCE = 14;
 
     // --------------------------------------------------------------------------
     // PPD map

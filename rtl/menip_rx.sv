@@ -132,19 +132,20 @@ module menip_rx
         return count;
     endfunction
 
-    // A word hits a rotation when it is within ALIGN_MAX_DISTANCE of it
+    // A word hits a rotation when group 0 is within ALIGN_MAX_DISTANCE of it.
+    // Group 1 is left out to halve the adders; both groups share the rotation.
     logic [15:0] hit, hit_q;
-    logic [4:0]  stream_distance [16][8];
+    logic [4:0]  stream_distance [16][4];
 
     for (genvar r = 0; r < 16; r++) begin : g_rotation
-        for (genvar s = 0; s < 8; s++) begin : g_stream
+        for (genvar s = 0; s < 4; s++) begin : g_stream
             localparam logic [15:0] PATTERN = expected(2'(s), 4'(r));
             assign stream_distance[r][s] = ones16(raw[s] ^ PATTERN);
         end
         always_comb begin
             logic [7:0] distance;
             distance = '0;
-            for (int s = 0; s < 8; s++)
+            for (int s = 0; s < 4; s++)
                 distance = distance + 8'(stream_distance[r][s]);
             hit[r] = (distance <= 8'(ALIGN_MAX_DISTANCE));
         end

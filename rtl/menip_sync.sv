@@ -1,10 +1,6 @@
 // ==============================================================================
-// menip_sync.sv        Two-flop synchroniser and reset synchroniser
+// menip_sync.sv        Two-flop synchroniser
 // ==============================================================================
-
-// ------------------------------------------------------------------------------
-// Level synchroniser
-// ------------------------------------------------------------------------------
 
 module menip_sync #(
     parameter int WIDTH = 1
@@ -26,30 +22,6 @@ module menip_sync #(
         end else begin
             meta <= d;
             q    <= meta;
-        end
-    end
-
-endmodule
-
-// ------------------------------------------------------------------------------
-// Reset, asserted at once and released on the clock
-// ------------------------------------------------------------------------------
-
-module menip_reset_sync (
-    input  logic clk,
-    input  logic rst_n,
-    output logic rst_sync_n
-);
-
-    logic meta;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            meta       <= 1'b0;
-            rst_sync_n <= 1'b0;
-        end else begin
-            meta       <= 1'b1;
-            rst_sync_n <= meta;
         end
     end
 

@@ -1,5 +1,6 @@
 rtl/menip_pkg.sv
 rtl/menip_sync.sv
+rtl/menip_reset_sync.sv
 rtl/menip_window.sv
 rtl/menip_zq.sv
 rtl/menip_train.sv
