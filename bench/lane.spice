@@ -2,22 +2,29 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 * ==============================================================================
 * lane.spice        Transistor pair, channel, aggressors and clock path
 * ==============================================================================
-* The run folder holds models.spice, cells.spice, channel.spice and
-* stimulus.spice, written by lane.tcl for the corner and block views in use.
+* lane.tcl writes the included files into the run folder for the corner:
+* models, cells and channel, the bench's aggressor stand-in, the codes, the
+* sources and the clock average's initial value.
 
 .include models.spice
 .include cells.spice
 .include channel.spice
+.include aggressor.spice
+.include codes.spice
 .include stimulus.spice
+.include start.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, 400 pH on each die rail
 * ------------------------------------------------------------------------------
 
-vsupply_tx  supply_tx 0        {vdd}
+* Both dies power up from zero with every node at zero, so no operating point
+* is solved. The ramp is slow against the rail's own settling through 400 pH
+* and the decoupling, so the rail follows it without overshoot.
+vsupply_tx  supply_tx 0        pwl 0 0 {ramp} {vdd}
 l_vdd_tx    supply_tx vdd_tx   400p
 l_vss_tx    vss_tx    0        400p
-vsupply_rx  supply_rx 0        {vdd}
+vsupply_rx  supply_rx 0        pwl 0 0 {ramp} {vdd}
 l_vdd_rx    supply_rx vdd_rx   400p
 l_vss_rx    vss_rx    0        400p
 
@@ -35,30 +42,31 @@ vmeter_rxpair vdd_rx vdd_rxpair 0
 xretimer0 wd0_0 wd0_1 wd0_2 wd0_3 wd0_4 wd0_5 wd0_6 wd0_7 clk200_tx p0_tx p1_tx p2_tx p3_tx
 +         q0_0 q0_1 q0_2 q0_3 vdd_txpair vss_tx tx_retimer
 xserial0  q0_0 q0_1 q0_2 q0_3 p0_tx p1_tx p2_tx p3_tx din0 vdd_txpair vss_tx tx_serializer
-xdriver0  din0 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx0 vdd_tx vss_tx tx_driver
+xdriver0  din0 zp_0 zp_1 zp_2 zp_3 zp_4 zp_5 zn_0 zn_1 zn_2 zn_3 zn_4 zn_5 mid_tx pad_tx0 vdd_tx vss_tx tx_driver
 
 xretimer1 wd1_0 wd1_1 wd1_2 wd1_3 wd1_4 wd1_5 wd1_6 wd1_7 clk200_tx p0_tx p1_tx p2_tx p3_tx
 +         q1_0 q1_1 q1_2 q1_3 vdd_txpair vss_tx tx_retimer
 xserial1  q1_0 q1_1 q1_2 q1_3 p0_tx p1_tx p2_tx p3_tx din1 vdd_txpair vss_tx tx_serializer
-xdriver1  din1 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx1 vdd_tx vss_tx tx_driver
+xdriver1  din1 zp_0 zp_1 zp_2 zp_3 zp_4 zp_5 zn_0 zn_1 zn_2 zn_3 zn_4 zn_5 mid_tx pad_tx1 vdd_tx vss_tx tx_driver
 
 * ------------------------------------------------------------------------------
 * Forwarded clock, 1010 on the shifted phase set
 * ------------------------------------------------------------------------------
 
 xserialc  vdd_tx vss_tx vdd_tx vss_tx pc0_tx pc1_tx pc2_tx pc3_tx dinc vdd_tx vss_tx tx_serializer
-xdriverc  dinc zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_txc vdd_tx vss_tx tx_driver
+xdriverc  dinc zp_0 zp_1 zp_2 zp_3 zp_4 zp_5 zn_0 zn_1 zn_2 zn_3 zn_4 zn_5 mid_tx pad_txc vdd_tx vss_tx tx_driver
 
 * ------------------------------------------------------------------------------
 * Aggressors, wires 2 to 7, on the transmit die's supply
 * ------------------------------------------------------------------------------
 
-xdriver2  din2 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx2 vdd_tx vss_tx tx_driver
-xdriver3  din3 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx3 vdd_tx vss_tx tx_driver
-xdriver4  din4 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx4 vdd_tx vss_tx tx_driver
-xdriver5  din5 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx5 vdd_tx vss_tx tx_driver
-xdriver6  din6 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx6 vdd_tx vss_tx tx_driver
-xdriver7  din7 zp0 zp1 zp2 zp3 zp4 zp5 zn0 zn1 zn2 zn3 zn4 zn5 mid_tx pad_tx7 vdd_tx vss_tx tx_driver
+* reduced stand-ins at the pair's codes, a bench part
+xdriver2  din2 pad_tx2 vdd_tx vss_tx aggressor zp={code_zp} zn={code_zn}
+xdriver3  din3 pad_tx3 vdd_tx vss_tx aggressor zp={code_zp} zn={code_zn}
+xdriver4  din4 pad_tx4 vdd_tx vss_tx aggressor zp={code_zp} zn={code_zn}
+xdriver5  din5 pad_tx5 vdd_tx vss_tx aggressor zp={code_zp} zn={code_zn}
+xdriver6  din6 pad_tx6 vdd_tx vss_tx aggressor zp={code_zp} zn={code_zn}
+xdriver7  din7 pad_tx7 vdd_tx vss_tx aggressor zp={code_zp} zn={code_zn}
 
 * ------------------------------------------------------------------------------
 * Pads and channel
@@ -91,15 +99,15 @@ cpad_rxc pad_rxc vss_rx 150f
 * Terminations
 * ------------------------------------------------------------------------------
 
-xterm0 pad_rx0 tap0 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
-xterm1 pad_rx1 tap1 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
-xterm2 pad_rx2 tap2 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
-xterm3 pad_rx3 tap3 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
-xterm4 pad_rx4 tap4 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
-xterm5 pad_rx5 tap5 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
-xterm6 pad_rx6 tap6 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
-xterm7 pad_rx7 tap7 rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
-xtermc pad_rxc tapc rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
+xterm0 pad_rx0 tap0 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+xterm1 pad_rx1 tap1 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+xterm2 pad_rx2 tap2 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+xterm3 pad_rx3 tap3 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+xterm4 pad_rx4 tap4 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+xterm5 pad_rx5 tap5 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+xterm6 pad_rx6 tap6 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+xterm7 pad_rx7 tap7 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+xtermc pad_rxc tapc rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
 
 * ------------------------------------------------------------------------------
 * Receive pair: summer, slicers, retimer
@@ -108,14 +116,14 @@ xtermc pad_rxc tapc rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd_rx vss_rx rx_term
 xbias    bias vdd_rx vss_rx rx_bias
 xsummer  tap0 tap1 sum_p sum_n bias vdd_rxpair vss_rx rx_summer
 
-xhigh0 sum_p sum_n ph0 th0 th1 th2 th3 th4 th5 h0 vdd_rxpair vss_rx rx_slicer
-xlow0  sum_n sum_p ph0 tl0 tl1 tl2 tl3 tl4 tl5 l0 vdd_rxpair vss_rx rx_slicer
-xhigh1 sum_p sum_n ph1 th0 th1 th2 th3 th4 th5 h1 vdd_rxpair vss_rx rx_slicer
-xlow1  sum_n sum_p ph1 tl0 tl1 tl2 tl3 tl4 tl5 l1 vdd_rxpair vss_rx rx_slicer
-xhigh2 sum_p sum_n ph2 th0 th1 th2 th3 th4 th5 h2 vdd_rxpair vss_rx rx_slicer
-xlow2  sum_n sum_p ph2 tl0 tl1 tl2 tl3 tl4 tl5 l2 vdd_rxpair vss_rx rx_slicer
-xhigh3 sum_p sum_n ph3 th0 th1 th2 th3 th4 th5 h3 vdd_rxpair vss_rx rx_slicer
-xlow3  sum_n sum_p ph3 tl0 tl1 tl2 tl3 tl4 tl5 l3 vdd_rxpair vss_rx rx_slicer
+xhigh0 sum_p sum_n ph0 th0_0 th0_1 th0_2 th0_3 th0_4 th0_5 h0 vdd_rxpair vss_rx rx_slicer
+xlow0  sum_n sum_p ph0 tl0_0 tl0_1 tl0_2 tl0_3 tl0_4 tl0_5 l0 vdd_rxpair vss_rx rx_slicer
+xhigh1 sum_p sum_n ph1 th1_0 th1_1 th1_2 th1_3 th1_4 th1_5 h1 vdd_rxpair vss_rx rx_slicer
+xlow1  sum_n sum_p ph1 tl1_0 tl1_1 tl1_2 tl1_3 tl1_4 tl1_5 l1 vdd_rxpair vss_rx rx_slicer
+xhigh2 sum_p sum_n ph2 th2_0 th2_1 th2_2 th2_3 th2_4 th2_5 h2 vdd_rxpair vss_rx rx_slicer
+xlow2  sum_n sum_p ph2 tl2_0 tl2_1 tl2_2 tl2_3 tl2_4 tl2_5 l2 vdd_rxpair vss_rx rx_slicer
+xhigh3 sum_p sum_n ph3 th3_0 th3_1 th3_2 th3_3 th3_4 th3_5 h3 vdd_rxpair vss_rx rx_slicer
+xlow3  sum_n sum_p ph3 tl3_0 tl3_1 tl3_2 tl3_3 tl3_4 tl3_5 l3 vdd_rxpair vss_rx rx_slicer
 
 xretimer_rx h0 h1 h2 h3 l0 l1 l2 l3 ph0 ph1 ph2 ph3 clk200
 +           dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 vdd_rxpair vss_rx rx_retimer
@@ -124,8 +132,8 @@ xretimer_rx h0 h1 h2 h3 l0 l1 l2 l3 ph0 ph1 ph2 ph3 clk200
 * Receive clock path
 * ------------------------------------------------------------------------------
 
-xclock_fe    tapc dc0 dc1 dc2 dc3 bias ck ckb vdd_rx vss_rx rx_clock_fe
-xclock_delay ck ckb cd0 cd1 cd2 cd3 cd4 cd5 cd6 cko ckob vdd_rx vss_rx rx_clock_delay
+xclock_fe    tapc dc_0 dc_1 dc_2 dc_3 bias ck ckb vdd_rx vss_rx rx_clock_fe
+xclock_delay ck ckb cd_0 cd_1 cd_2 cd_3 cd_4 cd_5 cd_6 cko ckob vdd_rx vss_rx rx_clock_delay
 xdivider     cko ckob ph0 ph1 ph2 ph3 clk200 clk100 vdd_rx vss_rx rx_divider
 
 * ------------------------------------------------------------------------------
@@ -165,17 +173,47 @@ cload_bias bias vss_rx 50f
 * Run
 * ------------------------------------------------------------------------------
 
-* start-up, 127 symbols and three words
-.param run_stop=130n run_step=10p
-.options method=gear reltol=1e-3 klu
-.tran 2p {run_stop} 0 {run_step}
+* start-up window, then 127 symbols and three words
+.csparam run_stop={run_stop}
+
+* Every edge of the bench's clocks and data and of the blocks sets the step,
+* about 100 timepoints a ns, so the maximum step is no longer what bounds
+* them. The looser current and voltage tolerances cut Newton iterations at
+* the high-impedance nodes of the receive blocks; trtol=15 takes fewer
+* timepoints at a cost of a few ps on an edge (see the lane's profile in the
+* datasheet).
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=15 klu
 
 .control
 set num_threads=1
-run
+
+* in chunks, each reported for the progress line; the count bounds the loop
+* if a chunk fails
+let chunk = 10n
+let next = chunk
+stop when time > $&next
+tran 20p $&run_stop 0 40p uic
+repeat 100
+  let now = time[length(time) - 1]
+  if now > run_stop * 0.9999
+    break
+  end
+  echo lane: simulated $&now s of $&run_stop s
+  rusage tranpoints traniter
+  delete all
+  let next = next + chunk
+  if next < run_stop
+    stop when time > $&next
+  end
+  resume
+end
+let now = time[length(time) - 1]
+echo lane: simulated $&now s of $&run_stop s
+rusage all
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lane.dat v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) v(pad_rx0) v(pad_rx1) v(ph0) v(cko)
+wrdata lane.dat v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) v(pad_rx0) v(pad_rx1) v(ph0) v(ph1) v(ph2) v(ph3) v(cko) v(ck) v(bias) v(xclock_fe.avg)
 .endc
 .end

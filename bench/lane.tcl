@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# lane.tcl        Lane bench: stimulus, ngspice run and measurement
+# lane.tcl        Lane bench: levels, stimulus, ngspice run and measurement
 # ==============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -12,126 +12,162 @@ proc fail {message} {
 }
 
 # ------------------------------------------------------------------------------
-# Options
+# Options and corner
 # ------------------------------------------------------------------------------
 
-set behavioural 0
-set transistors all
-set stop ""
-set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "tt"}]
-set dir ""
+set codes [file join $root bench lane_codes_tt.txt]
 set channel [file join $root channel channel_twisted.spice]
+set stop ""
 foreach {option value} $argv {
     switch -- $option {
-        -view   { set behavioural [expr {$value eq "behavioural"}] }
-        -transistors { set transistors $value }
-        -corner { set corner $value }
-        -dir    { set dir [file normalize $value] }
+        -codes   { set codes [file normalize $value] }
         -channel { set channel [file normalize $value] }
-        -stop   { set stop $value }
-        default { fail "unknown option $option" }
+        -stop    { set stop $value }
+        default  { fail "unknown option $option (options: -codes FILE, -channel FILE, -stop SECONDS)" }
     }
 }
 
-# signoff gives the corner's header and the listed cells; a hand run builds its own
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set header  $::env(SIGNOFF_HEADER)
-    set netlist $::env(SIGNOFF_NETLIST)
-    set dir     [file join $::env(SIGNOFF_DIR) lane]
-} else {
-    set header [file join $root build models $corner.spice]
-    if {$dir eq ""} { set dir [file join $root build work lane $corner] }
-    # a block not swapped to transistors yet keeps its stand-in, because
-    # ngspice keeps the first definition of a subcircuit
-    file mkdir $dir
-    set netlist [file join $dir blocks.spice]
-    set out [open $netlist w]
-    if {!$behavioural} {
-        foreach file [lsort [glob [file join $root spice *.spice]]] {
-            set block [file rootname [file tail $file]]
-            if {$transistors ne "all" && $block ni $transistors} { continue }
-            set in [open $file]
-            puts $out [read $in]
-            close $in
-        }
+# the corner comes from the sign-off: signoff sim signoff/menip.toml lane --corner C
+foreach name {HEADER NETLIST DIR CORNER VDD} {
+    if {![info exists ::env(SIGNOFF_$name)]} {
+        fail "SIGNOFF_$name is not set; run the lane as 'signoff sim signoff/menip.toml lane --corner C'"
     }
-    if {$behavioural || $transistors ne "all"} {
-        puts $out ".include [file join $root bench behavioural blocks.spice]"
-    }
-    close $out
 }
-foreach file [list $header $netlist $channel] {
+set header  $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set corner  $::env(SIGNOFF_CORNER)
+set vdd     $::env(SIGNOFF_VDD)
+set dir     [file join $::env(SIGNOFF_DIR) lane]
+foreach file [list $header $netlist $channel $codes] {
     if {![file readable $file]} { fail "cannot read $file" }
 }
-if {[info exists ::env(SIGNOFF_VDD)]} {
-    set vdd $::env(SIGNOFF_VDD)
-} elseif {[dict exists {tt 1.8 ss 1.71 ff 1.89} $corner]} {
-    set vdd [dict get {tt 1.8 ss 1.71 ff 1.89} $corner]
-} else {
-    fail "unknown corner $corner"
-}
-
-# trained codes arrive with the logic; until then the hand-set tt codes serve every corner
-set codes [file join $root bench lane_codes_$corner.txt]
-if {![file readable $codes]} {
-    set codes [file join $root bench lane_codes_tt.txt]
-    puts "lane codes: no set for $corner, the hand-set typical codes are used"
-}
-if {![file readable $codes]} { fail "cannot read $codes" }
+puts "lane codes: $codes"
 
 # ------------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------------
 
 file mkdir $dir
-foreach {name target} [list models.spice $header cells.spice $netlist \
-                           channel.spice $channel] {
+foreach {name target} [list models.spice $header cells.spice $netlist channel.spice $channel \
+                           aggressor.spice [file join $root bench aggressor.spice]] {
     set out [open [file join $dir $name] w]
     puts $out ".include $target"
     close $out
 }
-set in [open [file join $root bench lane.spice]]
-set deck [read $in]
-close $in
+foreach name {lane.spice lane_levels.spice} {
+    file copy -force [file join $root bench $name] [file join $dir $name]
+}
 
 # a shorter run serves debugging only: it compares fewer symbols than the rows ask
 set minimum 127
+set extra {}
 if {$stop ne ""} {
-    if {![regsub {run_stop=\S+} $deck "run_stop=$stop" deck]} { fail "no run_stop in lane.spice" }
     set minimum 16
+    set extra [list --run-stop $stop]
+    puts "lane: debugging run to $stop s, at least $minimum symbols compared"
 }
-set out [open [file join $dir lane.spice] w]
-puts -nonewline $out $deck
-close $out
-if {[catch {exec $python [file join $root bench lane_stimulus.py] --codes $codes --out $dir} message]} {
+if {[catch {exec $python [file join $root bench lane_stimulus.py] --codes $codes --out $dir {*}$extra} message]} {
     fail "stimulus: $message"
 }
 
 # ------------------------------------------------------------------------------
-# Simulation
+# ngspice with progress
 # ------------------------------------------------------------------------------
 
+# CPU seconds of a running process from /proc, 0 when it cannot be read
+proc process_cpu {id} {
+    if {[catch {open /proc/$id/stat} handle]} { return 0 }
+    set fields [split [lindex [split [read $handle] ")"] end]]
+    close $handle
+    return [expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
+}
+
+# Runs one deck, relays its 'lane: simulated T s of S s' lines with the CPU
+# spent and an estimate of the time left, and returns the log's text.
+proc simulate {deck log} {
+    set command [list stdbuf -oL ngspice -b $deck]
+    if {[catch {open "|$command < /dev/null 2>@1" r} channel]} { fail "cannot start ngspice: $channel" }
+    set id [lindex [pid $channel] end]
+    set out [open $log w]
+    set text ""
+    set first ""
+    while {[gets $channel line] >= 0} {
+        puts $out $line
+        append text $line "\n"
+        if {[regexp {^lane: simulated (\S+) s of (\S+) s} $line -> now end]} {
+            set cpu [process_cpu $id]
+            set now [expr {$now * 1e9}]
+            set end [expr {$end * 1e9}]
+            if {$first eq ""} {
+                set first [list $now $cpu]
+                set left "unknown"
+            } else {
+                lassign $first start spent
+                set rate [expr {($cpu - $spent) / max($now - $start, 1e-3)}]
+                set left [format "about %.0f s" [expr {$rate * ($end - $now)}]]
+            }
+            puts [format "lane: %.1f of %.1f ns simulated, %.0f s of CPU, %s left" $now $end $cpu $left]
+            flush stdout
+        }
+    }
+    close $out
+    if {[catch {close $channel} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            fail "ngspice exited with status [lindex [dict get $options -errorcode] 2] (see $log)"
+        }
+    }
+    foreach pattern {{(?i)^\s*error\M} {(?i)timestep too small} {(?i)singular matrix} {(?i)simulation\(s\) aborted}} {
+        if {[regexp -line $pattern $text line]} { fail "ngspice: [string trim $line] (see $log)" }
+    }
+    return $text
+}
+
+# ngspice's own account of a run: total CPU (its 'elapsed' is getrusage user
+# plus system time) and the transient's counts
+proc usage {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
+        fail "no '$name' in the ngspice log"
+    }
+    return $value
+}
+
 cd $dir
-set start [clock milliseconds]
-set status [catch {exec ngspice -b lane.spice < /dev/null > lane.log 2>@1} message options]
-set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-set log [open lane.log]
-set text [read $log]
-close $log
-if {$status && [dict get $options -errorcode] ne "NONE"} {
-    fail "ngspice failed after $seconds s: $message (see $dir/lane.log)"
-}
-foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)singular matrix}} {
-    if {[regexp -line $pattern $text line]} { fail "ngspice: $line (see $dir/lane.log)" }
-}
+
+# clock wire levels at this corner, for the clock average's initial value
+set text [simulate lane_levels.spice lane_levels.log]
+if {![regexp -line {^clock_average_v\s*=\s*(\S+)} $text -> average]} { fail "no clock average (see $dir/lane_levels.log)" }
+if {![regexp -line {^clock_level_1_v\s*=\s*(\S+)} $text -> level]} { fail "no clock level (see $dir/lane_levels.log)" }
+set levels_cpu [usage $text {Total elapsed time \(seconds\)}]
+set out [open start.spice w]
+puts $out "* clock average at this corner's own levels, from lane_levels.spice"
+puts $out ".ic v(xclock_fe.avg)=$average"
+close $out
+puts [format "clock_level_1_v = %.4f" $level]
+puts [format "clock_average_v = %.4f" $average]
+
+# the lane itself
+set text [simulate lane.spice lane.log]
 if {![file exists lane.dat]} { fail "no waveforms written (see $dir/lane.log)" }
-set view [expr {$behavioural ? "behavioural stand-ins" : ($transistors eq "all" ? "transistor blocks" : "transistors for $transistors")}]
-puts "lane run: $corner, $view, $seconds s of ngspice"
+set lane_cpu [usage $text {Total elapsed time \(seconds\)}]
+puts "lane run: $corner, transistor blocks, codes from [file tail $codes]"
+puts [format "cpu_s = %.0f" [expr {$lane_cpu + $levels_cpu}]]
+puts [format "lane_cpu_s = %.0f" $lane_cpu]
+puts [format "levels_cpu_s = %.0f" $levels_cpu]
+puts [format "setup_cpu_s = %.0f" [expr {[usage $text {Netlist loading time}] + \
+                                         [usage $text {Subckt and Param expansion time}] + \
+                                         [usage $text {Netlist parsing time}]}]]
+puts [format "transient_cpu_s = %.0f" [usage $text {Transient analysis time}]]
+puts "deck_lines = [usage $text {Number of lines in the deck}]"
+puts "equations = [usage $text {Circuit Equations}]"
+puts "timepoints = [usage $text {Transient timepoints}]"
+puts "rejected_timepoints = [usage $text {Rejected timepoints}]"
+puts "iterations = [usage $text {Transient iterations}]"
 
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
 
-if {[catch {exec $python [file join $root bench lane_measure.py] --dir $dir --vdd $vdd --minimum $minimum >@ stdout 2>@ stderr}]} {
+if {[catch {exec $python [file join $root bench lane_measure.py] --dir $dir --vdd $vdd \
+                --minimum $minimum >@ stdout 2>@ stderr}]} {
     fail "measurement failed"
 }

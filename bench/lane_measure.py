@@ -13,7 +13,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 from menip import measure  # noqa: E402
 
-SETTLE = 30e-9          # start-up left out of every figure
 WORD_PERIOD = 5e-9
 PAIRS = 4
 BITS_PER_UI = 6         # three bits on two pairs, twice over eight wires
@@ -30,43 +29,72 @@ def main():
     sent = json.loads((folder / "sent.json").read_text())
     ui = sent["ui"]
     symbols = sent["symbols"]
+    settle = sent["settle"]
 
     high = [f"v(dh{k})" for k in range(8)]
     low = [f"v(dl{k})" for k in range(8)]
     rails = ["v(vdd_tx)", "v(vss_tx)", "v(vdd_rx)", "v(vss_rx)"]
     currents = ["i(vsupply_tx)", "i(vsupply_rx)", "i(vmeter_txpair)", "i(vmeter_rxpair)"]
+    clocks = ["v(ck)", "v(cko)", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk200)"]
     wave = measure.read_wrdata(folder / "lane.dat",
-                               ["v(sum_p)", "v(sum_n)", "v(clk200)", "v(ph0)"] + high + low + rails + currents)
+                               ["v(sum_p)", "v(sum_n)", "v(bias)", "v(xclock_fe.avg)"] + clocks + high + low
+                               + rails + currents)
     time = wave["time"]
     end = time[-1]
+    threshold = args.vdd / 2
+    if end <= settle + 16 * ui:
+        raise measure.MeasureError(f"the run ends at {end * 1e9:.1f} ns, inside the start-up window")
+    after = time >= settle
+
+    # start-up: the bias line, the summer outputs and every clock
+    bias = wave["v(bias)"][after].mean()
+    print(f"bias_v = {bias:.4f}")
+    print(f"bias_settled_ns = {measure.settled_at(time, wave['v(bias)'], bias, 0.01) * 1e9:.2f}")
+    print(f"summer_p_v = {wave['v(sum_p)'][after].mean():.4f}")
+    print(f"summer_n_v = {wave['v(sum_n)'][after].mean():.4f}")
+    print(f"clock_average_start_v = {wave['v(xclock_fe.avg)'][0]:.4f}")
+    print(f"clock_average_end_v = {wave['v(xclock_fe.avg)'][-1]:.4f}")
+    for name in clocks:
+        edges = measure.rising_edges(time, wave[name], threshold)
+        label = name[2:-1]
+        if edges.size < 2:
+            raise measure.MeasureError(f"{label} does not run")
+        print(f"{label}_first_edge_ns = {edges[0] * 1e9:.2f}")
+        late = edges[edges > settle]
+        if late.size < 2:
+            raise measure.MeasureError(f"{label} stops inside the start-up window")
+        print(f"{label}_mhz = {(late.size - 1) / (late[-1] - late[0]) * 1e-6:.1f}")
+    edges = measure.rising_edges(time, wave["v(cko)"], threshold)
+    rms, pp = measure.period_jitter(edges[edges > settle])
+    print(f"cko_jitter_rms_ps = {rms * 1e12:.2f}")
+    print(f"cko_jitter_pp_ps = {pp * 1e12:.2f}")
 
     # decisions, decoded and compared
-    threshold = args.vdd / 2
     high_words = measure.sample_words(time, wave["v(clk200)"], [wave[n] for n in high], threshold,
-                                      WORD_PERIOD / 2, after=SETTLE)
+                                      WORD_PERIOD / 2, after=settle)
     low_words = measure.sample_words(time, wave["v(clk200)"], [wave[n] for n in low], threshold,
-                                     WORD_PERIOD / 2, after=SETTLE)
+                                     WORD_PERIOD / 2, after=settle)
     received = measure.decode_words(high_words, low_words)
     compared, errors, lag = measure.compare_link(symbols, received, MAX_LAG, minimum=args.minimum)
 
     # sub-eyes at the summer output
     difference = wave["v(sum_p)"] - wave["v(sum_n)"]
-    eyes = measure.subeyes(time, difference, symbols, ui, SETTLE, MAX_LAG)
+    eyes = measure.subeyes(time, difference, symbols, ui, settle, MAX_LAG)
     height, width = measure.worst_subeye(eyes)
     edges = measure.rising_edges(time, wave["v(ph0)"], threshold)
-    offset = measure.sampling_offset(edges[edges > SETTLE], eyes, ui)
+    offset = measure.sampling_offset(edges[edges > settle], eyes, ui)
 
     # supply: the built pair's clocked logic stands for the three pairs not built;
     # a bench source's current is negative when it delivers, an ammeter's positive
     def power(name, rail_high, rail_low):
-        return measure.mean_power(time, wave[rail_high] - wave[rail_low], wave[name], SETTLE, end)
-    supply_tx = measure.mean_power(time, np.full_like(time, args.vdd), -wave["i(vsupply_tx)"], SETTLE, end)
-    supply_rx = measure.mean_power(time, np.full_like(time, args.vdd), -wave["i(vsupply_rx)"], SETTLE, end)
+        return measure.mean_power(time, wave[rail_high] - wave[rail_low], wave[name], settle, end)
+    supply_tx = measure.mean_power(time, np.full_like(time, args.vdd), -wave["i(vsupply_tx)"], settle, end)
+    supply_rx = measure.mean_power(time, np.full_like(time, args.vdd), -wave["i(vsupply_rx)"], settle, end)
     pair_tx = power("i(vmeter_txpair)", "v(vdd_tx)", "v(vss_tx)")
     pair_rx = power("i(vmeter_rxpair)", "v(vdd_rx)", "v(vss_rx)")
     slice_power = supply_tx + supply_rx + (PAIRS - 1) * (pair_tx + pair_rx)
     energy = slice_power / (BITS_PER_UI / ui)
-    droop = measure.peak_droop(time, wave["v(vdd_tx)"] - wave["v(vss_tx)"], args.vdd, SETTLE, end)
+    droop = measure.peak_droop(time, wave["v(vdd_tx)"] - wave["v(vss_tx)"], args.vdd, settle, end)
 
     print(f"symbols = {compared}")
     print(f"symbol_errors = {errors}")
@@ -77,6 +105,8 @@ def main():
     print(f"lower_height_mv = {eyes['lower_height'] * 1e3:.2f}")
     print(f"upper_width_ui = {eyes['upper_width']:.4f}")
     print(f"lower_width_ui = {eyes['lower_width']:.4f}")
+    print(f"upper_threshold_mv = {eyes['upper_threshold'] * 1e3:.2f}")
+    print(f"lower_threshold_mv = {eyes['lower_threshold'] * 1e3:.2f}")
     print(f"sampling_offset_ui = {offset:.3f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
     print(f"supply_tx_mw = {supply_tx * 1e3:.2f}")

@@ -16,11 +16,22 @@ from menip import prbs  # noqa: E402
 UI = 625e-12
 EDGE = 50e-12          # 0-100%, so 30 ps from 20% to 80%
 SOURCE_OHMS = 50
-FIRST_EDGE = 1.0e-9    # first p0 and clk200 rising edge
+CODE_OHMS = 1e3        # code lines from the logic, on the die's own rails
+RAMP = 5e-9            # supplies, 0 to 100%
+FIRST_EDGE = 6e-9      # p0 and clk200 rising edge that launches the first word
 WORD_LAUNCH = 0.25e-9  # logic clock-to-output after clk200 rises
-UIS = 280
+SETTLE = 30e-9         # start-up window, left out of every figure
+RUN_STOP = 130e-9
+UIS = 200
 GROUP_SEED = 1
-WINDOW = (48, 200)     # UIs that the comparison sees
+# UIs that the comparison sees, a word clear of each end
+WINDOW = (int((SETTLE - FIRST_EDGE) / UI) + 8, int((RUN_STOP - FIRST_EDGE) / UI) - 24)
+
+# codes file names, bits and the die of each
+CODES = [("zp", 6, "tx"), ("zn", 6, "tx"), ("rzn", 6, "rx"),
+         *((f"th{k}", 6, "rx") for k in range(4)), *((f"tl{k}", 6, "rx") for k in range(4)),
+         ("dc", 4, "rx"), ("dl", 7, "rx")]
+BENCH = ("clock_lead_ui", "aggressor_delay_ns")
 
 
 # ------------------------------------------------------------------------------
@@ -28,32 +39,43 @@ WINDOW = (48, 200)     # UIs that the comparison sees
 # ------------------------------------------------------------------------------
 
 def read_codes(path):
-    """Name and value pairs, one a line, # comments."""
+    """Codes and bench values of a codes file: name and value a line, # comments."""
     codes = {}
-    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise SystemExit(f"cannot read codes: {error}")
+    bits = {name: width for name, width, _ in CODES}
+    for number, line in enumerate(text.splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
         fields = line.split()
         if len(fields) != 2:
             raise SystemExit(f"{path}:{number}: expected 'name value'")
-        codes[fields[0]] = float(fields[1])
-    for name in ("zp", "zn", "rzn", "th", "tl", "dc", "dl", "clock_lead_ui", "aggressor_delay_ns"):
-        if name not in codes:
-            raise SystemExit(f"{path}: code '{name}' missing")
+        name, value = fields
+        if name not in bits and name not in BENCH:
+            raise SystemExit(f"{path}:{number}: unknown name '{name}'")
+        if name in codes:
+            raise SystemExit(f"{path}:{number}: '{name}' given twice")
+        try:
+            codes[name] = float(value) if name in BENCH else int(value)
+        except ValueError:
+            raise SystemExit(f"{path}:{number}: '{value}' is not a value for {name}")
+        if name in bits and not 0 <= codes[name] < 1 << bits[name]:
+            raise SystemExit(f"{path}:{number}: {name}={value} out of range")
+    missing = [name for name in (*bits, *BENCH) if name not in codes]
+    if missing:
+        raise SystemExit(f"{path}: missing {', '.join(missing)}")
     return codes
 
 
-def code_sources(prefix, value, bits, ground):
-    """Static code lines: each bit through 1 kohm from the logic's rail."""
-    value = int(value)
-    if not 0 <= value < (1 << bits):
-        raise SystemExit(f"code {prefix}={value} out of range")
+def code_lines(name, value, bits, die):
+    """Static code lines: each bit through CODE_OHMS to the die's own rail."""
     lines = []
     for bit in range(bits):
-        level = "{vdd}" if value >> bit & 1 else "0"
-        lines.append(f"v{prefix}{bit} {prefix}{bit}_src {ground} DC {level}")
-        lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
+        rail = f"vdd_{die}" if value >> bit & 1 else f"vss_{die}"
+        lines.append(f"r{name}_{bit} {rail} {name}_{bit} {CODE_OHMS:g}")
     return lines
 
 
@@ -61,21 +83,43 @@ def code_sources(prefix, value, bits, ground):
 # Sources
 # ------------------------------------------------------------------------------
 
+def one_level(time):
+    """The logic 1 at a time: the bench's sources follow the supply ramp, as the
+    phase generator and logic on the same supply would, so that no input is
+    driven above its die's rail."""
+    if time >= RAMP:
+        return "{vdd}"
+    return f"{{vdd*{time / RAMP:.4f}}}"
+
+
+def pwl_lines(name, node, ground, events):
+    """A source through SOURCE_OHMS from (time, bit) events, with EDGE transitions."""
+    points = [(0.0, "0")]
+    previous = 0
+    for time, bit in events:
+        if bit == previous or time > RUN_STOP:
+            continue
+        points.append((time, one_level(time) if previous else "0"))
+        points.append((time + EDGE, one_level(time + EDGE) if bit else "0"))
+        previous = bit
+    points.append((RUN_STOP + 1e-9, one_level(RUN_STOP) if previous else "0"))
+    text = " ".join(f"{t:.5e} {v}" for t, v in points)
+    return [f"v{name} {node}_src {ground} PWL({text})", f"r{name} {node}_src {node} {SOURCE_OHMS}"]
+
+
 def clock_source(name, node, ground, delay, period):
-    high = period / 2 - EDGE
-    return [f"v{name} {node}_src {ground} PULSE(0 {{vdd}} {delay:.4e} {EDGE:.1e} {EDGE:.1e} {high:.4e} {period:.4e})",
-            f"r{name} {node}_src {node} {SOURCE_OHMS}"]
+    """Square wave from the start of the run, rising at delay + n period."""
+    first = delay - period * np.ceil(delay / period)
+    events = []
+    for rise in np.arange(first, RUN_STOP + period, period):
+        events += [(rise, 1), (rise + period / 2, 0)]
+    events = [(time, bit) for time, bit in events if EDGE <= time <= RUN_STOP]
+    return pwl_lines(name, node, ground, events)
 
 
 def pwl_source(name, node, ground, times, bits):
-    """Bit stream: each bit from its time on, with EDGE transitions."""
-    points = [(0.0, bits[0])]
-    for time, previous, bit in zip(times[1:], bits[:-1], bits[1:]):
-        if bit != previous:
-            points.append((time, previous))
-            points.append((time + EDGE, bit))
-    text = " ".join(f"{t:.5e} {'{vdd}' if v else '0'}" for t, v in points)
-    return [f"v{name} {node}_src {ground} PWL({text})", f"r{name} {node}_src {node} {SOURCE_OHMS}"]
+    """Bit stream: each bit from its time on."""
+    return pwl_lines(name, node, ground, list(zip(times, bits)))
 
 
 # ------------------------------------------------------------------------------
@@ -99,11 +143,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--run-stop", type=float, default=RUN_STOP, help="end of the run, s")
     args = parser.parse_args()
     codes = read_codes(args.codes)
     out = pathlib.Path(args.out)
     words, levels, seed, step = streams()
-    lines = ["* generated by bench/lane_stimulus.py for one lane run"]
+    lines = ["* generated by bench/lane_stimulus.py for one lane run",
+             f".param ramp={RAMP:.4e} run_stop={args.run_stop:.4e}"]
 
     # transmit phases and word clock
     period = 4 * UI
@@ -112,13 +158,12 @@ def main():
     lines += clock_source("clk200_tx", "clk200_tx", "vss_tx", FIRST_EDGE, 2 * period)
     lead = codes["clock_lead_ui"] * UI
     for k in range(4):
-        delay = (FIRST_EDGE + k * UI - lead) % period
+        delay = FIRST_EDGE + k * UI - lead
         lines += clock_source(f"pc{k}_tx", f"pc{k}_tx", "vss_tx", delay, period)
 
     # words of the transistor pair, launched after clk200 rises
     words_per_wire = UIS // 8
     launch = FIRST_EDGE + WORD_LAUNCH + 2 * period * np.arange(words_per_wire)
-    launch[0] = 0.0
     for wire in (0, 1):
         for bit in range(8):
             stream = levels[wire][bit:words_per_wire * 8:8]
@@ -127,27 +172,24 @@ def main():
     # aggressors at the line rate, aligned with the pair's UIs at the pads
     delay = FIRST_EDGE + codes["aggressor_delay_ns"] * 1e-9
     times = delay + UI * np.arange(UIS)
-    times[0] = 0.0
     for wire in range(2, 8):
         lines += pwl_source(f"din{wire}", f"din{wire}", "vss_tx", times, levels[wire])
 
-    # codes on both dies
-    lines.append("vmid_tx mid_tx vss_tx DC 0")
-    for prefix, name, bits, ground in (("zp", "zp", 6, "vss_tx"), ("zn", "zn", 6, "vss_tx"),
-                                       ("rzn", "rzn", 6, "vss_rx"), ("th", "th", 6, "vss_rx"),
-                                       ("tl", "tl", 6, "vss_rx"), ("dc", "dc", 4, "vss_rx"),
-                                       ("cd", "dl", 7, "vss_rx")):
-        lines += code_sources(prefix, codes[name], bits, ground)
-    for name, value in codes.items():
-        if name.startswith("ic:"):
-            lines.append(f".ic v({name[3:]})={value}")
-        if name.startswith("param:"):
-            lines.append(f".param {name[6:]}={value}")
     (out / "stimulus.spice").write_text("\n".join(lines) + "\n")
+
+    # codes on both dies; the clock lane and the aggressors share the pair's driver codes
+    lines = ["* generated by bench/lane_stimulus.py for one lane run",
+             f".param code_zp={codes['zp']} code_zn={codes['zn']}",
+             "vmid_tx mid_tx vss_tx DC 0"]
+    for name, bits, die in CODES:
+        net = "cd" if name == "dl" else name
+        lines += code_lines(net, codes[name], bits, die)
+    (out / "codes.spice").write_text("\n".join(lines) + "\n")
 
     # what was sent on the transistor pair
     symbols = (levels[0] - levels[1]).tolist()
-    record = {"ui": UI, "first_edge": FIRST_EDGE, "symbols": symbols, "seed_second_group": seed,
+    record = {"ui": UI, "first_edge": FIRST_EDGE, "settle": SETTLE, "run_stop": args.run_stop,
+              "symbols": symbols, "seed_second_group": seed,
               "step_0_to_4_ui": step, "ones": prbs.ones_per_ui(levels).tolist()}
     (out / "sent.json").write_text(json.dumps(record))
 
