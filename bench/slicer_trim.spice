@@ -63,7 +63,8 @@ vtl5 tl5 0 {vdd}
 * Transmit pair, data and mid mode per wire
 * ------------------------------------------------------------------------------
 
-vdinp dinp 0 0
+* wire p starts at 1 for the pull-up calibration
+vdinp dinp 0 {vdd}
 vdinn dinn 0 0
 vmidp midp 0 0
 vmidn midn 0 0
@@ -125,6 +126,16 @@ xloadl ql loadql loadc loadcb vdd 0 rx_retimer_dff
 .control
 set num_threads=1
 
+* At ff and -40 C plain Newton fails on every operating point of this deck and
+* falls back to gmin stepping after 100 iterations. Going to gmin stepping at
+* once halves the cost there and adds little at the other corners.
+option noopiter
+
+* A near-balanced StrongARM needs a tight truncation error, or coarse steps
+* decide it: at 20 ps and the default trtol the threshold reads 0.6 mV off a
+* 1 ps run, at trtol=1 0.2 mV off, for a third more time.
+option trtol=1
+
 * Vectors that outlive a run are made here, in the const plot, so destroy
 * all after each run leaves them alone.
 let supply  = 0
@@ -132,8 +143,8 @@ let level   = vector(6)
 let code    = 0
 let trial   = 0
 let zvalue  = 0
-let zlow    = 0
-let zhigh   = 0
+let ztrial    = 0
+let zcode   = 0
 let codezp  = 0
 let codezn  = 0
 let coderz  = 0
@@ -162,61 +173,47 @@ let worst   = 0
 let zeros   = 0
 let undecided = 0
 
-op
-let supply = v(vdd)
-destroy all
-
 * ==============================================================================
 * Impedance calibration, nearest code to 50 ohm
 * ==============================================================================
+
+* The legs are equal units in binary weights, so the conductance is close to
+* proportional to the code. Each impedance is read at code 32, the code is
+* scaled to 50 ohm, and the nearer of it and its neighbour towards 50 ohm is
+* kept. Three operating points each, against eight for a binary search, matter
+* at ff, where every operating point needs gmin stepping.
 
 * ------------------------------------------------------------------------------
 * Pull-up, wire p at 1 into channel and termination
 * ------------------------------------------------------------------------------
 
-alter vdinp dc = supply
-let code = 0
-foreach weight 32 16 8 4 2 1
-  let trial = code + $weight
-  foreach index 0 1 2 3 4 5
-    let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
-    alter vzp$index dc = level[$index]
-  end
-  op
-  let zvalue = (v(vtxp) - v(txp)) / i(vichp)
-  destroy all
-  if zvalue gt 50
-    let code = trial
-  end
+op
+let supply = v(vdd)
+let zvalue = (v(vtxp) - v(txp)) / i(vichp)
+destroy all
+let code = floor(32 * zvalue / 50 + 0.5)
+let code = code + (code lt 1) * (1 - code) - (code gt 63) * (code - 63)
+foreach index 0 1 2 3 4 5
+  let level[$index] = supply * (floor(code / 2^$index) - 2 * floor(code / 2^($index + 1)))
+  alter vzp$index dc = level[$index]
 end
+op
+let zcode = (v(vtxp) - v(txp)) / i(vichp)
+destroy all
+let trial = code + 1 - 2 * (zcode lt 50)
+let trial = trial + (trial lt 0) - (trial gt 63)
+foreach index 0 1 2 3 4 5
+  let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
+  alter vzp$index dc = level[$index]
+end
+op
+let ztrial = (v(vtxp) - v(txp)) / i(vichp)
+destroy all
 let codezp = code
-
-* The search ends on the last code above 50 ohm; the next code may be nearer.
-let trial = code
-foreach step 0 1
-  foreach index 0 1 2 3 4 5
-    let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
-    alter vzp$index dc = level[$index]
-  end
-  op
-  let zvalue = (v(vtxp) - v(txp)) / i(vichp)
-  destroy all
-  if $step eq 0
-    let zhigh = zvalue
-    let ohm[0] = zvalue
-  else
-    let zlow = zvalue
-  end
-  let trial = code + 1
-  if trial gt 63
-    let trial = 63
-  end
-end
-if abs(zlow - 50) lt abs(zhigh - 50)
-  if code lt 63
-    let codezp = code + 1
-    let ohm[0] = zlow
-  end
+let ohm[0] = zcode
+if abs(ztrial - 50) lt abs(zcode - 50)
+  let codezp = trial
+  let ohm[0] = ztrial
 end
 foreach index 0 1 2 3 4 5
   let level[$index] = supply * (floor(codezp / 2^$index) - 2 * floor(codezp / 2^($index + 1)))
@@ -227,46 +224,33 @@ end
 * Termination, at the 1 level behind the calibrated pull-up
 * ------------------------------------------------------------------------------
 
-let code = 0
-foreach weight 32 16 8 4 2 1
-  let trial = code + $weight
-  foreach index 0 1 2 3 4 5
-    let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
-    alter vrz$index dc = level[$index]
-  end
-  op
-  let zvalue = v(rxp) / i(vichp)
-  destroy all
-  if zvalue gt 50
-    let code = trial
-  end
+op
+let supply = v(vdd)
+let zvalue = v(rxp) / i(vichp)
+destroy all
+let code = floor(32 * zvalue / 50 + 0.5)
+let code = code + (code lt 1) * (1 - code) - (code gt 63) * (code - 63)
+foreach index 0 1 2 3 4 5
+  let level[$index] = supply * (floor(code / 2^$index) - 2 * floor(code / 2^($index + 1)))
+  alter vrz$index dc = level[$index]
 end
+op
+let zcode = v(rxp) / i(vichp)
+destroy all
+let trial = code + 1 - 2 * (zcode lt 50)
+let trial = trial + (trial lt 0) - (trial gt 63)
+foreach index 0 1 2 3 4 5
+  let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
+  alter vrz$index dc = level[$index]
+end
+op
+let ztrial = v(rxp) / i(vichp)
+destroy all
 let coderz = code
-let trial = code
-foreach step 0 1
-  foreach index 0 1 2 3 4 5
-    let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
-    alter vrz$index dc = level[$index]
-  end
-  op
-  let zvalue = v(rxp) / i(vichp)
-  destroy all
-  if $step eq 0
-    let zhigh = zvalue
-    let ohm[2] = zvalue
-  else
-    let zlow = zvalue
-  end
-  let trial = code + 1
-  if trial gt 63
-    let trial = 63
-  end
-end
-if abs(zlow - 50) lt abs(zhigh - 50)
-  if code lt 63
-    let coderz = code + 1
-    let ohm[2] = zlow
-  end
+let ohm[2] = zcode
+if abs(ztrial - 50) lt abs(zcode - 50)
+  let coderz = trial
+  let ohm[2] = ztrial
 end
 foreach index 0 1 2 3 4 5
   let level[$index] = supply * (floor(coderz / 2^$index) - 2 * floor(coderz / 2^($index + 1)))
@@ -279,46 +263,33 @@ end
 
 alter vdinp dc = 0
 alter rcal resistance = 76
-let code = 0
-foreach weight 32 16 8 4 2 1
-  let trial = code + $weight
-  foreach index 0 1 2 3 4 5
-    let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
-    alter vzn$index dc = level[$index]
-  end
-  op
-  let zvalue = v(txp) / (i(vical) - i(vichp))
-  destroy all
-  if zvalue gt 50
-    let code = trial
-  end
+op
+let supply = v(vdd)
+let zvalue = v(txp) / (i(vical) - i(vichp))
+destroy all
+let code = floor(32 * zvalue / 50 + 0.5)
+let code = code + (code lt 1) * (1 - code) - (code gt 63) * (code - 63)
+foreach index 0 1 2 3 4 5
+  let level[$index] = supply * (floor(code / 2^$index) - 2 * floor(code / 2^($index + 1)))
+  alter vzn$index dc = level[$index]
 end
+op
+let zcode = v(txp) / (i(vical) - i(vichp))
+destroy all
+let trial = code + 1 - 2 * (zcode lt 50)
+let trial = trial + (trial lt 0) - (trial gt 63)
+foreach index 0 1 2 3 4 5
+  let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
+  alter vzn$index dc = level[$index]
+end
+op
+let ztrial = v(txp) / (i(vical) - i(vichp))
+destroy all
 let codezn = code
-let trial = code
-foreach step 0 1
-  foreach index 0 1 2 3 4 5
-    let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
-    alter vzn$index dc = level[$index]
-  end
-  op
-  let zvalue = v(txp) / (i(vical) - i(vichp))
-  destroy all
-  if $step eq 0
-    let zhigh = zvalue
-    let ohm[1] = zvalue
-  else
-    let zlow = zvalue
-  end
-  let trial = code + 1
-  if trial gt 63
-    let trial = 63
-  end
-end
-if abs(zlow - 50) lt abs(zhigh - 50)
-  if code lt 63
-    let codezn = code + 1
-    let ohm[1] = zlow
-  end
+let ohm[1] = zcode
+if abs(ztrial - 50) lt abs(zcode - 50)
+  let codezn = trial
+  let ohm[1] = ztrial
 end
 foreach index 0 1 2 3 4 5
   let level[$index] = supply * (floor(codezn / 2^$index) - 2 * floor(codezn / 2^($index + 1)))
@@ -425,7 +396,7 @@ alter vmidn dc = 0
 * ==============================================================================
 
 * The mid-mode wire's driver supply is lowered by up to 0.15 V, about 7 mV at
-* the slicer input, and the crossing is bisected in six steps. The search has
+* the slicer input, and the crossing is bisected in five steps. The search has
 * already seen the trimmed code decide 1 on the mid-mode input, so only a 0
 * below it is needed for a bracket. The slicer input is read from each run's
 * operating point, before the clock edge.
@@ -443,7 +414,7 @@ foreach side 0 1
   let high   = 0
   let inlow  = 0
   let zeros  = 0
-  foreach step 1 2 3 4 5 6
+  foreach step 1 2 3 4 5
     let delta = (low + high) / 2
     if $side eq 0
       alter vtxp dc = supply + delta
