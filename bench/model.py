@@ -170,7 +170,7 @@ def run(args):
         "untwisted_pair_crosstalk_peak_mv": budget.crosstalk_peak(untwisted) * 1e3,
         "untwisted_se_crosstalk_peak_mv":   budget.se_crosstalk_peak(untwisted) * 1e3,
         "clock_jitter_pp_ps":        clock_pp * 1e12,
-        "clock_jitter_rms_ps":       collapse.std() * 1e3 * sensitivity,
+        "clock_jitter_rms_ps":       collapse.std() * 1e3 * abs(sensitivity),
         "rail_collapse_coded_mv":    collapse.max() * 1e3,
         "rail_collapse_bound_mv":    collapse_bound * 1e3,
         "untwisted_clock_jitter_pp_ps": se_clock_pp * 1e12,

@@ -241,6 +241,13 @@ def test_damped_rail_settles_to_zero():
     assert vdd_drop[10] > 0
 
 
+def test_clock_jitter_from_either_sign_of_sensitivity():
+    bounds = {"collapse": (flat(-0.010), flat(0.030))}
+    # 40 mV peak to peak at 1.5 ps/mV
+    assert budget.clock_jitter_pp(bounds, 1.5) == pytest.approx(60e-12)
+    assert budget.clock_jitter_pp(bounds, -1.5) == pytest.approx(60e-12)
+
+
 def test_bounded_sum_and_clock_alternation():
     values = cursor_array([0.0, 0.001, 0.002, -0.003, 0.0])
     low, high = budget.bounded(values, 4)

@@ -393,9 +393,13 @@ def rail_bounds(rails, most):
 
 
 def clock_jitter_pp(bounds, sensitivity_ps_per_mv):
-    """Bounded clock path jitter (s, peak to peak) from the receive rail's collapse."""
+    """Bounded clock path jitter (s, peak to peak) from the receive rail's collapse.
+
+    The delay falls as the supply rises, so the sensitivity is usually negative;
+    only its size matters here.
+    """
     low, high = bounds["collapse"]
-    return float((high - low).max()) * 1e3 * sensitivity_ps_per_mv * 1e-12
+    return float((high - low).max()) * 1e3 * abs(sensitivity_ps_per_mv) * 1e-12
 
 
 def rail_over_pattern(cursor_values, ones, every=25):
