@@ -53,7 +53,7 @@ mismatch:
 	signoff sim -j $(JOBS) bench/blocks.toml slicer_trim summer_rejection --corner tt,ss,ff
 
 # shortest bench of each block at the crossed corners, against first-cut targets
-CROSSED := tx_serializer tx_driver tx_decap rx_term rx_summer rx_slicer \
+CROSSED := tx_serializer tx_driver tx_decap rx_term rx_bias rx_summer rx_slicer \
            rx_retimer rx_clock_fe rx_clock_delay rx_divider
 crossed:
 	signoff sim -j $(JOBS) bench/crossed.toml $(CROSSED)
