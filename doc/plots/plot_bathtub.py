@@ -45,7 +45,8 @@ def main():
     axis.set_ylim(1e-16, 1.0)
     axis.set_xlabel("Sampling phase after the UI starts at the summer output (UI)")
     axis.set_ylabel("Error rate (model estimate)")
-    axis.set_title(f"{corner}, {assumed['noise_mv_rms']:g} mV rms noise, "
+    axis.set_title(f"{corner} ({record.get('params', 'parameters not named')}), "
+                   f"{assumed['noise_mv_rms']:g} mV rms noise, "
                    f"{assumed['random_jitter_ps_rms']:g} ps rms random jitter", fontsize=9)
     axis.grid(True, which="major", linewidth=0.5, alpha=0.5)
     axis.legend(loc="lower center", fontsize=8)
