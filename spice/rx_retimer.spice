@@ -12,119 +12,101 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 .ends rx_retimer_inv
 
 * ------------------------------------------------------------------------------
-* Pass gate, conducting while en is high
+* Clocked-inverter latch, transparent while en is high
 * ------------------------------------------------------------------------------
 
-.subckt rx_retimer_pass a y en enb vdd vss
-xn a en  y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp a enb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends rx_retimer_pass
+* Dynamic C2MOS stage with the clock devices next to the output, so a data
+* change while the latch is opaque cannot share charge onto the held node.
+* No stage holds its node longer than 2.5 ns. A pair of these latches on
+* complementary clocks does not race through during clock overlap, because
+* one overlap state turns on only pull-ups and the other only pull-downs.
+.subckt rx_retimer_latch d qb en enb vdd vss wn=0.42 wp=0.84
+xpd pm d   vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc qb enb pm  vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xnc qb en  nm  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnd nm d   vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends rx_retimer_latch
 
 * ------------------------------------------------------------------------------
-* Static flip-flop, rising edge of c
+* Word flop, rising edge of clk200
 * ------------------------------------------------------------------------------
 
-* Minimum devices throughout: the data rate is 400 MHz at most and most flops
-* drive one neighbour. The keepers are switched off while their latch is
-* transparent, so there is no ratio to hold. The slave's forward inverter is
-* the output, sized up where the flop drives a word line.
-.subckt rx_retimer_dff d q c cb vdd vss wno=0.42 wpo=0.84
-
-* master, transparent while c is low
-xmi  d   m   cb  c   vdd vss rx_retimer_pass
-xmf  m   mb  vdd vss rx_retimer_inv
-xmk  mb  mk  vdd vss rx_retimer_inv wn=0.42 wp=0.42
-xmkp mk  m   c   cb  vdd vss rx_retimer_pass
-
-* slave, transparent while c is high
-xsi  mb  s   c   cb  vdd vss rx_retimer_pass
-xsf  s   q   vdd vss rx_retimer_inv wn={wno} wp={wpo}
-xsk  q   sk  vdd vss rx_retimer_inv wn=0.42 wp=0.42
-xskp sk  s   cb  c   vdd vss rx_retimer_pass
-.ends rx_retimer_dff
+* The slave drives the word line to the 200 MHz logic.
+.subckt rx_retimer_word d q cw cwb vdd vss
+xm d  qm cwb cw  vdd vss rx_retimer_latch
+xs qm q  cw  cwb vdd vss rx_retimer_latch wn=0.6 wp=1.2
+.ends rx_retimer_word
 
 * ------------------------------------------------------------------------------
-* Local clock buffer
+* One decision stream, H or L
 * ------------------------------------------------------------------------------
 
-* Every phase sees the same first inverter, so the four phase loads match.
-.subckt rx_retimer_clock ph c cb vdd vss wn=1 wp=2
-xa ph cb vdd vss rx_retimer_inv wn=1 wp=2
-xb cb c  vdd vss rx_retimer_inv wn={wn} wp={wp}
-.ends rx_retimer_clock
+* Seen from the p0 rising edge that leads a clk200 edge (time 0), the word
+* holds the decisions of p2 at -6.25 and -3.75 ns, p3 at -5.625 and -3.125,
+* p0 at -5 and -2.5, and p1 at -4.375 and -1.875. The newer four reach the
+* word flops through latches that are opaque across the clk200 edge. The
+* older four are held one more half period by early latches (a), transparent
+* while clk200 is high and closed on its falling edge, 2.5 ns before the word
+* edge.
+*
+* Each phase latch closes on the edge that clocks its own slicer, so the
+* slicer's clock-to-q is its hold margin. Phase 1 decisions are still valid
+* at both clk200 edges and need no phase latch. Every path has an even number
+* of inversions.
+.subckt rx_retimer_stream s0 s1 s2 s3 p0 p1 p2 p3 cw cwb
++ d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+
+* phase 0 decisions, held by a p2 latch from each p0 edge for 1.25 ns
+xc0   s0  c0b  p2  p0  vdd vss rx_retimer_latch
+xi0   c0b c0   vdd vss rx_retimer_inv
+xa0   c0b a0   cw  cwb vdd vss rx_retimer_latch
+xw2   a0  d2   cw  cwb vdd vss rx_retimer_word
+xw6   c0  d6   cw  cwb vdd vss rx_retimer_word
+
+* phase 1 decisions, taken straight from the slicer
+xi1   s1  s1b  vdd vss rx_retimer_inv
+xa1   s1b a1   cw  cwb vdd vss rx_retimer_latch
+xw3   a1  d3   cw  cwb vdd vss rx_retimer_word
+xw7   s1  d7   cw  cwb vdd vss rx_retimer_word
+
+* phase 2 decisions, p2 flop
+xc2m  s2  c2mb p0  p2  vdd vss rx_retimer_latch
+xc2s  c2mb c2  p2  p0  vdd vss rx_retimer_latch
+xi2   c2  c2b  vdd vss rx_retimer_inv
+xa2   c2b a2   cw  cwb vdd vss rx_retimer_latch
+xw0   a2  d0   cw  cwb vdd vss rx_retimer_word
+xw4   c2  d4   cw  cwb vdd vss rx_retimer_word
+
+* phase 3 decisions, p1 latch then p2 latch
+xc3m  s3  c3mb p1  p3  vdd vss rx_retimer_latch
+xc3s  c3mb c3  p2  p0  vdd vss rx_retimer_latch
+xi3   c3  c3b  vdd vss rx_retimer_inv
+xa3   c3b a3   cw  cwb vdd vss rx_retimer_latch
+xw1   a3  d1   cw  cwb vdd vss rx_retimer_word
+xw5   c3  d5   cw  cwb vdd vss rx_retimer_word
+.ends rx_retimer_stream
 
 .subckt rx_retimer h0 h1 h2 h3 l0 l1 l2 l3 p0 p1 p2 p3 clk200
 + dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 vdd vss
 
 * ------------------------------------------------------------------------------
-* Clocks
+* Word clock
 * ------------------------------------------------------------------------------
 
-* p0 is not used for capture because clk200 follows it. Its buffer is a dummy
-* that keeps the load on p0 equal to the other phases.
-xck0 p0 c0 c0b vdd vss rx_retimer_clock
-* 8 capture flops on p1, 4 each on p2 and p3, 16 word flops on clk200
-xck1 p1 c1 c1b vdd vss rx_retimer_clock wn=1 wp=2
-xck2 p2 c2 c2b vdd vss rx_retimer_clock wn=0.5 wp=1
-xck3 p3 c3 c3b vdd vss rx_retimer_clock wn=0.5 wp=1
-xckw clk200 cw cwb vdd vss rx_retimer_clock wn=2 wp=4
+* 40 latches on each line. cw trails cwb by one inverter, which the
+* clocked-inverter latches tolerate.
+xckb clk200 cwb vdd vss rx_retimer_inv wn=1.5 wp=3
+xck  cwb    cw  vdd vss rx_retimer_inv wn=1.5 wp=3
 
-* estimated wire load, local clock lines across the flops
-cw_c1  c1  vss 5f
-cw_c1b c1b vss 5f
+* estimated wire load, word clock lines across both streams
 cw_cw  cw  vss 10f
 cw_cwb cwb vss 10f
 
 * ------------------------------------------------------------------------------
-* Capture, two decisions deep per input
+* Streams
 * ------------------------------------------------------------------------------
 
-* Each decision is taken two phases after its own sampling edge (h2 and l2
-* three phases after), far inside its valid window. No capture runs on p0,
-* so nothing changes near the clk200 edge.
-xh0a h0  h0a c2 c2b vdd vss rx_retimer_dff
-xh0b h0a h0b c2 c2b vdd vss rx_retimer_dff
-xl0a l0  l0a c2 c2b vdd vss rx_retimer_dff
-xl0b l0a l0b c2 c2b vdd vss rx_retimer_dff
-
-xh1a h1  h1a c3 c3b vdd vss rx_retimer_dff
-xh1b h1a h1b c3 c3b vdd vss rx_retimer_dff
-xl1a l1  l1a c3 c3b vdd vss rx_retimer_dff
-xl1b l1a l1b c3 c3b vdd vss rx_retimer_dff
-
-xh2a h2  h2a c1 c1b vdd vss rx_retimer_dff
-xh2b h2a h2b c1 c1b vdd vss rx_retimer_dff
-xl2a l2  l2a c1 c1b vdd vss rx_retimer_dff
-xl2b l2a l2b c1 c1b vdd vss rx_retimer_dff
-
-xh3a h3  h3a c1 c1b vdd vss rx_retimer_dff
-xh3b h3a h3b c1 c1b vdd vss rx_retimer_dff
-xl3a l3  l3a c1 c1b vdd vss rx_retimer_dff
-xl3b l3a l3b c1 c1b vdd vss rx_retimer_dff
-
-* ------------------------------------------------------------------------------
-* Word register
-* ------------------------------------------------------------------------------
-
-* Seen from a clk200 edge, the older copies (b) of h2, h3, h0, h1 hold the
-* first four UIs of the word and the newer copies (a) the last four.
-* 2x output inverter: word line to the 200 MHz logic
-xdh0 h2b dh0 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdh1 h3b dh1 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdh2 h0b dh2 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdh3 h1b dh3 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdh4 h2a dh4 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdh5 h3a dh5 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdh6 h0a dh6 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdh7 h1a dh7 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-
-xdl0 l2b dl0 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdl1 l3b dl1 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdl2 l0b dl2 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdl3 l1b dl3 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdl4 l2a dl4 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdl5 l3a dl5 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdl6 l0a dl6 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
-xdl7 l1a dl7 cw cwb vdd vss rx_retimer_dff wno=0.84 wpo=1.68
+xhigh h0 h1 h2 h3 p0 p1 p2 p3 cw cwb dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 vdd vss rx_retimer_stream
+xlow  l0 l1 l2 l3 p0 p1 p2 p3 cw cwb dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 vdd vss rx_retimer_stream
 
 .ends rx_retimer

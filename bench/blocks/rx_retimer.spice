@@ -1,10 +1,13 @@
-rx_retimer word check behind the divider at tt
+rx_retimer word check and timing window behind the divider
 * ==============================================================================
-* rx_retimer.spice        Word order, latency and margins of the retimer
+* rx_retimer.spice        Word order, latency and timing window of the retimer
 * ==============================================================================
 
 .include ../../spice/rx_divider.spice
 .include ../../spice/rx_retimer.spice
+
+* clock-to-q of the slicer-like sources, set by the runs below
+.param tdata = 400p
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -58,7 +61,6 @@ vdatah datah 0 pwl(
 + 63.5365n 0  64.1415n 0  64.1615n {vdd}  66.0165n {vdd}  66.0365n 0  66.6415n 0
 + 66.6615n {vdd}  68.5165n {vdd}  68.5365n 0  69.7665n 0  69.7865n {vdd}
 + )
-
 vdatal datal 0 pwl(
 + 0.0000n {vdd}  1.0165n {vdd}  1.0365n 0  2.8915n 0  2.9115n {vdd}  3.5165n {vdd}
 + 3.5365n 0  4.7665n 0  4.7865n {vdd}  5.3915n {vdd}  5.4115n 0  6.6415n 0
@@ -86,11 +88,11 @@ vdatal datal 0 pwl(
 * Slicer-like sources through 1 kohm
 * ------------------------------------------------------------------------------
 
-* Each output changes from 100 ps to 350 ps after its phase edge, the edges of
-* the window that a slicer guarantees.
-.model bench_adc adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
-.model bench_dff d_dff(clk_delay=100p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
-.model bench_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=250p t_fall=250p)
+* Each source takes the line data at its phase edge and changes tdata later,
+* with a 100 ps ramp, like a slicer's SR latch output.
+.model bench_adc adc_bridge(in_low={vdd/2-0.05} in_high={vdd/2+0.05} rise_delay=1p fall_delay=1p)
+.model bench_dff d_dff(clk_delay={tdata} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model bench_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 adh  [datah datal p0 p1 p2 p3] [dgh dgl dp0 dp1 dp2 dp3] bench_adc
 ash0 dgh dp0 NULL NULL qh0 NULL bench_dff
@@ -110,6 +112,16 @@ rl0 sl0 l0 1k
 rl1 sl1 l1 1k
 rl2 sl2 l2 1k
 rl3 sl3 l3 1k
+
+* slicer output wire
+cwh0 h0 vss 10f
+cwh1 h1 vss 10f
+cwh2 h2 vss 10f
+cwh3 h3 vss 10f
+cwl0 l0 vss 10f
+cwl1 l1 vss 10f
+cwl2 l2 vss 10f
+cwl3 l3 vss 10f
 
 * ------------------------------------------------------------------------------
 * Retimer, words to 5 fF of logic input each
@@ -137,111 +149,174 @@ cdl7 dl7 vss 5f
 
 .control
 set num_threads=1
-tran 20p 40n
-let vmid = v(vdd)[0]/2
-set vhalf = "$&vmid"
 
 * ------------------------------------------------------------------------------
-* Word check
+* Runs: nominal, then bisection of the slowest and fastest passing source
 * ------------------------------------------------------------------------------
 
-* A word launched at a clk200 edge must hold the UIs sampled from 6.25 ns
-* before the p0 edge that made it, dh0 first. Each bit is read at mid-word and
-* compared with the line data at its sampling instant, and must read the same
-* from 1 ns to 4.8 ns after its clk200 edge.
+* A run passes when every bit of every word matches the line data and no word
+* bit changes between 1 ns and 4.8 ns after its clk200 edge. Run 0 is at the
+* nominal tdata over 40 ns, runs 1 to 5 bisect the slow limit and runs 6 to
+* 10 the fast one, over 30 ns each. The margins are stated against the fastest and slowest slicer
+* clock-to-q (tqfast, tqslow) over the corners and from 5 mV overdrive to full
+* swing. Vectors that outlive a run live in the const plot.
+let runs     = 11
+let tqfast   = 150e-12
+let tqslow   = 800e-12
+let run      = 0
+let slowok   = 0.4e-9
+let slowbad  = 2.5e-9
+let fastbad  = 0
+let fastok   = 0.4e-9
+let delay    = 0
+let nominal  = vector(7)
+let delayok  = vector(2)
+let passing  = 0
+let tdrive   = 0.4e-9
 let mismatches = 0
 let compared = 0
 let unstable = 0
-let tco = 0
-let tword = 9e-9
-while tword < 33e-9
-  let tw = 0
-  let t0 = 0
-  meas tran tw when v(clk200)=$vhalf rise=1 td=$&tword
-  let early = tw - 1e-9
-  meas tran t0 when v(p0)=$vhalf rise=1 td=$&early
-  if (tw - t0 > 0) & (tw - t0 < 1e-9)
-    let bit = 0
-    let tr = tw + 2.5e-9
-    let tp = tw - 0.2e-9
-    let tb = tw + 1e-9
-    let ta = tw + 2.5e-9
-    let tc = tw + 4.8e-9
-    while bit < 8
-      let ts = t0 - 6.25e-9 + bit*0.625e-9
-      meas tran sh find v(datah) at=$&ts
-      meas tran sl find v(datal) at=$&ts
-      meas tran oh find v(dh$&bit) at=$&tr
-      meas tran ol find v(dl$&bit) at=$&tr
-      if (sh > vmid) ne (oh > vmid)
-        let mismatches = mismatches + 1
-      end
-      if (sl > vmid) ne (ol > vmid)
-        let mismatches = mismatches + 1
-      end
-      let compared = compared + 2
-      foreach word dh dl
-        meas tran va find v({$word}$&bit) at=$&tb
-        meas tran vb find v({$word}$&bit) at=$&ta
-        meas tran vc find v({$word}$&bit) at=$&tc
-        if ((va > vmid) ne (vb > vmid)) | ((vb > vmid) ne (vc > vmid))
-          let unstable = unstable + 1
-        end
-        meas tran vp find v({$word}$&bit) at=$&tp
-        if (vp > vmid) ne (va > vmid)
-          meas tran tx when v({$word}$&bit)=$vhalf cross=1 td=$&tw
-          let tco = max(tco, tx - tw)
-        end
-      end
-      let bit = bit + 1
+let tco      = 0
+let vmid     = 0
+let tword    = 0
+let tw       = 0
+let t0       = 0
+let tch      = 0
+let tph      = 0
+let tmeas    = 0
+while run < runs
+  if run > 0
+    if run < 6
+      let tdrive = (slowok + slowbad)/2
+    else
+      let tdrive = (fastok + fastbad)/2
     end
-  else
-    let mismatches = mismatches + 16
   end
-  let tword = tw + 1e-9
+  alterparam tdata = $&tdrive
+  reset
+  if run = 0
+    tran 20p 40n
+  else
+    tran 20p 30n
+  end
+  let vmid = v(vdd)[0]/2
+  set vhalf = "$&vmid"
+
+  * word check
+  let mismatches = 0
+  let compared = 0
+  let unstable = 0
+  let tco = 0
+  let tword = 9e-9
+  while tword < time[length(time) - 1] - 7e-9
+    meas tran tw when v(clk200)=$vhalf rise=1 td=$&tword > /dev/null
+    let early = tw - 1e-9
+    meas tran t0 when v(p0)=$vhalf rise=1 td=$&early > /dev/null
+    if (tw - t0 > 0) & (tw - t0 < 1e-9)
+      let bit = 0
+      let tr = tw + 2.5e-9
+      let tp = tw - 0.2e-9
+      let tb = tw + 1e-9
+      let ta = tw + 2.5e-9
+      let tc = tw + 4.8e-9
+      while bit < 8
+        let ts = t0 - 6.25e-9 + bit*0.625e-9
+        meas tran sh find v(datah) at=$&ts > /dev/null
+        meas tran sl find v(datal) at=$&ts > /dev/null
+        meas tran oh find v(dh$&bit) at=$&tr > /dev/null
+        meas tran ol find v(dl$&bit) at=$&tr > /dev/null
+        if (sh > vmid) ne (oh > vmid)
+          let mismatches = mismatches + 1
+        end
+        if (sl > vmid) ne (ol > vmid)
+          let mismatches = mismatches + 1
+        end
+        let compared = compared + 2
+        foreach word dh dl
+          meas tran va find v({$word}$&bit) at=$&tb > /dev/null
+          meas tran vb find v({$word}$&bit) at=$&ta > /dev/null
+          meas tran vc find v({$word}$&bit) at=$&tc > /dev/null
+          if ((va > vmid) ne (vb > vmid)) | ((vb > vmid) ne (vc > vmid))
+            let unstable = unstable + 1
+          end
+          meas tran vp find v({$word}$&bit) at=$&tp > /dev/null
+          if (vp > vmid) ne (va > vmid)
+            meas tran tx when v({$word}$&bit)=$vhalf cross=1 td=$&tw > /dev/null
+            let tco = max(tco, tx - tw)
+          end
+        end
+        let bit = bit + 1
+      end
+    else
+      let mismatches = mismatches + 16
+    end
+    let tword = tw + 1e-9
+  end
+
+  * source clock-to-q as seen at the retimer input, phase 1 to h1
+  meas tran tch when v(h1)=$vhalf cross=1 td=20n > /dev/null
+  let early = tch - 2.5e-9
+  meas tran tph when v(p1)=$vhalf rise=1 td=$&early > /dev/null
+  let tmeas = tch - tph
+
+  let passing = (mismatches = 0) & (unstable = 0) & (compared >= 48)
+  if run = 0
+    let nominal[0] = mismatches
+    let nominal[1] = compared
+    let nominal[2] = unstable
+    let nominal[3] = (tw - t0 + 6.25e-9 + tco)*1e12
+    let nominal[4] = tco*1e12
+    let nominal[5] = tmeas*1e12
+    let nominal[6] = tmeas - tdrive
+  end
+  if run > 0
+    if run < 6
+      if passing
+        let slowok = tdrive
+      else
+        let slowbad = tdrive
+      end
+    else
+      if passing
+        let fastok = tdrive
+      else
+        let fastbad = tdrive
+      end
+    end
+  end
+  destroy all
+  let run = run + 1
 end
-let latency0 = (tw - t0 + 6.25e-9 + tco)*1e12
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+* The window is the range of source clock-to-q, as seen at the retimer input,
+* over which every word is right. A fast limit at the smallest delay tried is
+* printed as that delay, so its margin is a lower bound.
+let latency0 = nominal[3]
 let latency7 = latency0 - 7*625
-let tcops = tco*1e12
-
-* ------------------------------------------------------------------------------
-* Margins at one late word
-* ------------------------------------------------------------------------------
-
-* Capture margins are taken from the local capture clock to the decision
-* window (350 ps after its phase edge to 100 ps after the next one). Word
-* margins are the spacing from the last capture clock before the local clk200
-* edge and to the first one after it. The flops' own clock-to-output, setup
-* and hold are not subtracted.
-meas tran q0 when v(p0)=$vhalf rise=1 td=30n
-meas tran q1 when v(p1)=$vhalf rise=1 td=$&q0
-meas tran q2 when v(p2)=$vhalf rise=1 td=$&q0
-meas tran q3 when v(p3)=$vhalf rise=1 td=$&q0
-meas tran k0 when v(xdut.c2)=$vhalf rise=1 td=$&q0
-meas tran k1 when v(xdut.c3)=$vhalf rise=1 td=$&q1
-meas tran k2 when v(xdut.c1)=$vhalf rise=1 td=$&q2
-meas tran k3 when v(xdut.c1)=$vhalf rise=1 td=$&q3
-let setup = min(min(k0 - q0, k1 - q1), min(k2 - q2, k3 - q3)) - 350e-12
-let hold = 2600e-12 - max(max(k0 - q0, k1 - q1), max(k2 - q2, k3 - q3))
-meas tran wc when v(xdut.cw)=$vhalf rise=1 td=30n
-let early = wc - 1.5e-9
-meas tran wl when v(xdut.c3)=$vhalf rise=1 td=$&early
-meas tran wn when v(xdut.c1)=$vhalf rise=1 td=$&wc
-let wsetup = (wc - wl)*1e12
-let whold = (wn - wc)*1e12
-let csetup = setup*1e12
-let chold = hold*1e12
-
-echo "bit_mismatches = $&mismatches"
-echo "bits_compared = $&compared"
-echo "word_changes_mid_period = $&unstable"
+let tcops = nominal[4]
+let tnom = nominal[5]
+let window_slow = (slowok + nominal[6])*1e12
+let window_fast = (fastok + nominal[6])*1e12
+let setup = window_slow - tqslow*1e12
+let hold = tqfast*1e12 - window_fast
+let nmis = nominal[0]
+let ncomp = nominal[1]
+let nunst = nominal[2]
+echo "bit_mismatches = $&nmis"
+echo "bits_compared = $&ncomp"
+echo "word_changes_mid_period = $&nunst"
 echo "latency_dh0_ps = $&latency0"
 echo "latency_dh7_ps = $&latency7"
 echo "clk200_to_word_ps = $&tcops"
-echo "capture_setup_margin_ps = $&csetup"
-echo "capture_hold_margin_ps = $&chold"
-echo "word_setup_margin_ps = $&wsetup"
-echo "word_hold_margin_ps = $&whold"
+echo "source_clk_to_q_ps = $&tnom"
+echo "window_slow_ps = $&window_slow"
+echo "window_fast_ps = $&window_fast"
+echo "capture_setup_margin_ps = $&setup"
+echo "capture_hold_margin_ps = $&hold"
 rusage totiter
 .endc
 .end

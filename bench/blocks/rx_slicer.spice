@@ -1,13 +1,15 @@
-rx_slicer threshold, trim range and clock-to-q at tt
+rx_slicer threshold against code, trim range and clock-to-q
 * ==============================================================================
 * rx_slicer.spice        Slicer threshold search and clock-to-q
 * ==============================================================================
 
+.include ../../spice/rx_bias.spice
+.include ../../spice/rx_summer.spice
 .include ../../spice/rx_slicer.spice
 .include ../../spice/rx_retimer.spice
 
-.param vcm    = 0.45
-.param rsum   = 1.5k
+* summer output resistance, slicer output wire
+.param rsum   = 600
 .param cwire  = 10f
 
 * ------------------------------------------------------------------------------
@@ -22,17 +24,26 @@ vclk clk_src 0 dc 0 ac 0 pulse(0 {vdd} 0.3n 50p 50p 1.2n 2.5n)
 rclk clk_src clk 50
 
 * ------------------------------------------------------------------------------
+* Summer at the zero symbol, for its output common mode
+* ------------------------------------------------------------------------------
+
+xbias bias vdd vss rx_bias
+xsum  vss vss sump sumn bias vdd vss rx_summer
+
+* ------------------------------------------------------------------------------
 * Inputs through the summer's source resistance
 * ------------------------------------------------------------------------------
 
 * The dc sources set the differential input of a search run, which ends at
-* 1.45 ns. For the clock-to-q run each side then steps by 17.5 mV at 1.8 ns
-* and back to 12.5 mV at 4.3 ns. A base 30 mV below the threshold so becomes
+* 1.45 ns. For the clock-to-q runs each side then steps by stepa at 1.8 ns
+* and back to stepb at 4.3 ns. A base 30 mV below the threshold so becomes
 * 5 mV above it for the second edge and 5 mV below it for the third.
-vinp inp_dc 0 dc {vcm} ac 0
-vinn inn_dc 0 dc {vcm} ac 0
-vstepp inp_src inp_dc dc 0 pwl(0 0 1.8n 0 1.9n 0.0175 4.3n 0.0175 4.4n 0.0125)
-vstepn inn_dc inn_src dc 0 pwl(0 0 1.8n 0 1.9n 0.0175 4.3n 0.0175 4.4n 0.0125)
+.param stepa = 17.5m
+.param stepb = 12.5m
+vinp inp_dc 0 dc 0.35 ac 0
+vinn inn_dc 0 dc 0.35 ac 0
+vstepp inp_src inp_dc dc 0 pwl(0 0 1.8n 0 1.9n {stepa} 4.3n {stepa} 4.4n {stepb})
+vstepn inn_dc inn_src dc 0 pwl(0 0 1.8n 0 1.9n {stepa} 4.3n {stepa} 4.4n {stepb})
 rinp inp_src inp {rsum}
 rinn inn_src inn {rsum}
 
@@ -49,10 +60,11 @@ vt5 t5 0 {vdd}
 
 xdut inp inn clk t0 t1 t2 t3 t4 t5 q vdd vss rx_slicer
 
-* retimer flip-flop with its master transparent, plus the wire
+* the heaviest retimer input, an inverter and a word latch, plus the wire
 vloadc  load_c  0 0
 vloadcb load_cb 0 {vdd}
-xload q load_q load_c load_cb vdd vss rx_retimer_dff
+xloadi q load_qb vdd vss rx_retimer_inv
+xloadl q load_ql load_cb load_c vdd vss rx_retimer_latch
 cwire q 0 {cwire}
 
 .control
@@ -62,10 +74,12 @@ set num_threads=1
 * plot. let then updates it there, and destroy all leaves it alone.
 op
 let supply = v(vdd)
-let common = v(inp)
+let common = (v(sump) + v(sumn))/2
 set vlogic = "$&supply"
 set vcommon = "$&common"
 destroy all
+alter vinp dc = $vcommon
+alter vinn dc = $vcommon
 
 * ------------------------------------------------------------------------------
 * Threshold search, one clock edge per run
@@ -73,14 +87,16 @@ destroy all
 
 * q is read from the last point of each run (1.45 ns, before clk falls) rather
 * than through meas, which keeps a stale value when it fails.
-let codes = vector(5)
+let codes = vector(7)
 let codes[0] = 32
 let codes[1] = 31
 let codes[2] = 33
 let codes[3] = 0
-let codes[4] = 63
-let thresholds = vector(5)
-let bracketed  = vector(5)
+let codes[4] = 16
+let codes[5] = 48
+let codes[6] = 63
+let thresholds = vector(7)
+let bracketed  = vector(7)
 let level  = vector(6)
 let low    = 0
 let high   = 0
@@ -90,7 +106,7 @@ let qhigh  = 0
 let qend   = 0
 
 let index = 0
-while index < 5
+while index < 7
   let code = codes[index]
   let bit = 0
   while bit < 6
@@ -104,9 +120,9 @@ while index < 5
   alter vt4 dc = level[4]
   alter vt5 dc = level[5]
 
-  * bracket check at -100 mV and +250 mV
+  * bracket check at -100 mV and +300 mV
   let low  = -0.1
-  let high = 0.25
+  let high = 0.3
   alter vinp dc = $vcommon + low / 2
   alter vinn dc = $vcommon - low / 2
   tran 2p 1.45n
@@ -123,7 +139,7 @@ while index < 5
     end
   end
 
-  * bisection, 12 steps of the 350 mV window
+  * bisection, 12 steps of the 400 mV window
   let step = 0
   while step < 12
     let middle = (low + high) / 2
@@ -185,6 +201,31 @@ if tclk2 > 2.7e-9
 end
 destroy all
 
+* The same edges at 200 mV overdrive give the fastest decision. alterparam
+* and reset drop every alter, so the code and inputs are set again.
+let fastrise = 0
+let fastfall = 0
+let fasttimed = 0
+alterparam stepa = 0.2
+alterparam stepb = 0
+reset
+let base = thresholds[0] / 1000 - 0.2
+alter vinp dc = $vcommon + base / 2
+alter vinn dc = $vcommon - base / 2
+tran 2p 6.2n
+meas tran tclk2 when v(clk)=$vhalf rise=2 > /dev/null
+meas tran tclk3 when v(clk)=$vhalf rise=3 > /dev/null
+meas tran tqrise when v(q)=$vhalf rise=1 from=2.7n > /dev/null
+meas tran tqfall when v(q)=$vhalf fall=1 from=5.2n > /dev/null
+let fastrise = 1e12 * (tqrise - tclk2)
+let fastfall = 1e12 * (tqfall - tclk3)
+if (tclk2 > 2.7e-9) & (tqrise > tclk2) & (tclk3 > 5.2e-9) & (tqfall > tclk3)
+  let fasttimed = 1
+end
+destroy all
+alter vinp dc = $vcommon
+alter vinn dc = $vcommon
+
 * ------------------------------------------------------------------------------
 * Input and clock capacitance at 100 MHz, in reset and after a decision
 * ------------------------------------------------------------------------------
@@ -221,10 +262,13 @@ end
 
 let thmid  = thresholds[0]
 let th0    = thresholds[3]
-let th63   = thresholds[4]
+let th16   = thresholds[4]
+let th48   = thresholds[5]
+let th63   = thresholds[6]
 let down   = th0 - thmid
 let up     = th63 - thmid
 let lsbmid = (thresholds[2] - thresholds[1]) / 2
+let lsbmean = (th63 - th0) / 63
 let cinpmax = vecmax(cinp)
 let cinnmax = vecmax(cinn)
 let cclkmax = vecmax(cclk)
@@ -232,15 +276,22 @@ let delaymax = delayrise
 if delayfall > delayrise
   let delaymax = delayfall
 end
-let nbracketed = bracketed[0] + bracketed[1] + bracketed[2] + bracketed[3] + bracketed[4]
+let nbracketed = mean(bracketed) * length(bracketed)
+let fastmax = max(fastrise, fastfall)
+let fastmin = min(fastrise, fastfall)
+let vcmmv = 1000 * $vcommon
 
-if nbracketed eq 5
-  echo "threshold_mid_mv = $&thmid"
+echo "common_mode_mv = $&vcmmv"
+if nbracketed eq 7
   echo "threshold_code0_mv = $&th0"
+  echo "threshold_code16_mv = $&th16"
+  echo "threshold_code32_mv = $&thmid"
+  echo "threshold_code48_mv = $&th48"
   echo "threshold_code63_mv = $&th63"
   echo "trim_down_mv = $&down"
   echo "trim_up_mv = $&up"
   echo "lsb_mid_mv = $&lsbmid"
+  echo "lsb_mean_mv = $&lsbmean"
 else
   echo "error: threshold search not bracketed for some code"
 end
@@ -250,6 +301,12 @@ if timed eq 1
   echo "clk_to_q_ps = $&delaymax"
 else
   echo "error: clock-to-q run gave no valid edges"
+end
+if fasttimed eq 1
+  echo "clk_to_q_fast_ps = $&fastmin"
+  echo "clk_to_q_fast_max_ps = $&fastmax"
+else
+  echo "error: fast clock-to-q run gave no valid edges"
 end
 echo "cin_inp_ff = $&cinpmax"
 echo "cin_inn_ff = $&cinnmax"
