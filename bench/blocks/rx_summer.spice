@@ -1,14 +1,14 @@
-rx_summer gain, compression, bandwidth and rejection at tt
+rx_summer gain, compression, bandwidth and output common mode
 * ==============================================================================
-* rx_summer.spice        Summer figures behind pads and terminations
+* rx_summer.spice        Summer figures behind pads, terminations and slicers
 * ==============================================================================
 
 .include ../../spice/rx_term.spice
 .include ../../spice/rx_bias.spice
 .include ../../spice/rx_summer.spice
+.include ../../spice/rx_slicer.spice
 
 .param vpadload = 150f
-.param vslicer  = 64f
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -27,8 +27,8 @@ xbias bias vdd vss rx_bias
 vzero zlo 0 0
 vone  zhi 0 {vdd}
 
-vinp srcp 0 dc {vdd/2} ac 0
-vinn srcn 0 dc {vdd/2} ac 0
+vinp srcp 0 dc 0 ac 0
+vinn srcn 0 dc 0 ac 0
 rsp srcp padp 76
 rsn srcn padn 76
 cpadp padp 0 {vpadload}
@@ -38,91 +38,157 @@ xtermp padp inp zlo zlo zlo zlo zlo zhi vdd vss rx_term
 xtermn padn inn zlo zlo zlo zlo zlo zhi vdd vss rx_term
 
 * ------------------------------------------------------------------------------
-* Summer and its load
+* Summer and its load, the pair's eight slicers
 * ------------------------------------------------------------------------------
 
 xsum inp inn outp outn bias vdds vss rx_summer
 
-* eight slicer inputs at 8 fF each
-cslp outp 0 {vslicer}
-csln outn 0 {vslicer}
+* Two phases high and two low, as at any instant in operation. H slicers
+* take outp on inp, L slicers outn.
+vph0 ph0 0 {vdd}
+vph1 ph1 0 {vdd}
+vph2 ph2 0 0
+vph3 ph3 0 0
+xhigh0 outp outn ph0 zlo zlo zlo zlo zlo zhi qh0 vdd vss rx_slicer
+xlow0  outn outp ph0 zlo zlo zlo zlo zlo zhi ql0 vdd vss rx_slicer
+xhigh1 outp outn ph1 zlo zlo zlo zlo zlo zhi qh1 vdd vss rx_slicer
+xlow1  outn outp ph1 zlo zlo zlo zlo zlo zhi ql1 vdd vss rx_slicer
+xhigh2 outp outn ph2 zlo zlo zlo zlo zlo zhi qh2 vdd vss rx_slicer
+xlow2  outn outp ph2 zlo zlo zlo zlo zlo zhi ql2 vdd vss rx_slicer
+xhigh3 outp outn ph3 zlo zlo zlo zlo zlo zhi qh3 vdd vss rx_slicer
+xlow3  outn outp ph3 zlo zlo zlo zlo zlo zhi ql3 vdd vss rx_slicer
+
+* estimated wire load, summer outputs along the slicer row
+cw_rowp outp vss 20f
+cw_rown outn vss 20f
 
 .control
 set num_threads=1
 
-* zero symbol: common mode and currents
-alter vinp dc=0
-alter vinn dc=0
+* ------------------------------------------------------------------------------
+* Zero symbol: common mode and currents
+* ------------------------------------------------------------------------------
+
 op
-let vsupply = v(vdd)
-let vsupplytenth = v(vdd)/10
-let vsupplyhalf = v(vdd)/2
-set vfull = $&vsupply
-set vtenth = $&vsupplytenth
-set vhalf = $&vsupplyhalf
-let vcmzero = 1000*(v(outp)+v(outn))/2
+let supply = v(vdd)
+let vcm = 1000*(v(outp)+v(outn))/2
 let isum = 1000*(-i(vvdds))
-let ibias = 1e6*(-i(vvdd))
-echo "vcm_out_mv = $&vcmzero"
+set vfull = "$&supply"
+echo "vcm_out_mv = $&vcm"
 echo "isum_ma = $&isum"
-echo "ibias_ua = $&ibias"
+destroy all
 
-* plus symbol at the full level
-alter vinp dc=$vfull
-op
-let vinfull = 1000*(v(inp)-v(inn))
-let lplus = 1000*(v(outp)-v(outn))
-let gfull = lplus/vinfull
-let vcmplus = 1000*(v(outp)+v(outn))/2
-set gainfull = $&gfull
-echo "vin_full_mv = $&vinfull"
-echo "lplus_mv = $&lplus"
-echo "gain = $&gfull"
-echo "vcm_plus_mv = $&vcmplus"
+* ------------------------------------------------------------------------------
+* Plus symbol at pad levels of 0.083, 0.61, 0.71 and 0.83 V, and the
+* corner's own top level (VDD 55/126)
+* ------------------------------------------------------------------------------
 
-* minus symbol
-alter vinp dc=0
-alter vinn dc=$vfull
-op
-let lminus = 1000*(v(outp)-v(outn))
-echo "lminus_mv = $&lminus"
-
-* plus symbol at a tenth, negative compression is expansion
-alter vinn dc=0
-alter vinp dc=$vtenth
-op
-let gsmall = (v(outp)-v(outn))/(v(inp)-v(inn))
-let comp = 100*(1-$gainfull/gsmall)
+* The source is scaled twice by the ratio of wanted to reached pad level,
+* because the termination is slightly nonlinear. Figures are taken against
+* the pad difference, which the summer gate sees at DC.
+let hdc = vector(1)
+let levels = vector(5)
+let levels[0] = 0.083
+let levels[1] = 0.61
+let levels[2] = 0.71
+let levels[3] = 0.83
+let levels[4] = $vfull*55/126
+let lplus  = vector(5)
+let vreach = vector(5)
+let index = 0
+let source = 0
+let reached = 0
+while index < 5
+  let source = levels[index]*126/50
+  let pass = 0
+  while pass < 3
+    alter vinp dc = source
+    op
+    let reached = v(padp) - v(padn)
+    let source = source*levels[index]/reached
+    let lplus[index] = v(outp) - v(outn)
+    let vreach[index] = reached
+    destroy all
+    let pass = pass + 1
+  end
+  let index = index + 1
+end
+* The summer expands rather than compresses near the top of the range, so
+* compression_pct is the size of the gain change either way and
+* gain_change_pct keeps its sign (negative for expansion).
+let gsmall = lplus[0]/vreach[0]
+let gain = lplus[2]/vreach[2]
+let change = 100*(1 - (lplus[3]/vreach[3])/gsmall)
+let comp = abs(change)
+let changetop = 100*(1 - (lplus[4]/vreach[4])/gsmall)
+let l061 = 1000*lplus[1]
+let l071 = 1000*lplus[2]
+let l083 = 1000*lplus[3]
+echo "gain_small = $&gsmall"
+echo "gain = $&gain"
+echo "lplus_061_mv = $&l061"
+echo "lplus_071_mv = $&l071"
+echo "lplus_083_mv = $&l083"
 echo "compression_pct = $&comp"
+echo "gain_change_pct = $&change"
+echo "gain_change_top_pct = $&changetop"
 
-* differential AC at the plus symbol's mean
-alter vinp dc=$vhalf
-alter vinn dc=$vhalf
-alter @vinp[acmag]=0.5
-alter @vinn[acmag]=0.5
-alter @vinn[acphase]=180
-ac dec 20 1e7 2e10
-let hdm = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
-let peak = 20*log10(vecmax(hdm)/hdm[0])
-let hdc = hdm[0]
-set gaindc = $&hdc
+* minus symbol at 0.71 V, the mirror of plus
+let source = 0.71*126/50
+alter vinp dc = 0
+alter vinn dc = source
+op
+let lminus = 1000*(v(outp) - v(outn))/((v(padn) - v(padp))/0.71)
+echo "lminus_071_mv = $&lminus"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Differential AC at the plus symbol's mean, 0.355 V on each pad
+* ------------------------------------------------------------------------------
+
+* from the pads, so the tap resistor and the summer's own input load count
+
+let source = 0.355*126/50
+alter vinp dc = source
+alter vinn dc = source
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+alter @vinn[acphase] = 180
+ac dec 40 1e7 2e10
+let hdm = mag((v(outp)-v(outn))/(v(padp)-v(padn)))
+let hdc[0] = hdm[0]
+let peak = 20*log10(vecmax(hdm)/hdc)
+let f3db = 0
+let point = 1
+while point < length(hdm)
+  if f3db = 0
+    if hdm[point] < hdc/sqrt(2)
+      let above = hdm[point - 1] - hdc/sqrt(2)
+      let below = hdc/sqrt(2) - hdm[point]
+      let fa = real(frequency[point - 1])
+      let fb = real(frequency[point])
+      let f3db = fa*(fb/fa)^(above/(above + below))
+    end
+  end
+  let point = point + 1
+end
+let f3dbghz = f3db/1e9
 echo "peaking_db = $&peak"
-
-* Peaking keeps the response above its DC value to well past 10 GHz, so
-* f-3dB is held by the gain at 1.6 GHz against DC, which must exceed -3 dB.
+if f3db > 0
+  echo "f3db_ghz = $&f3dbghz"
+else
+  echo "error: no -3 dB point below 20 GHz"
+end
+destroy all
 ac lin 1 1.6e9 1.6e9
-let g16 = 20*log10(mag((v(outp)-v(outn))/(v(inp)-v(inn)))/$gaindc)
+let g16 = 20*log10(mag((v(outp)-v(outn))/(v(padp)-v(padn)))/hdc)
 echo "gain_1g6_rel_db = $&g16"
-ac lin 1 800e6 800e6
-let gdm = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
-set gaindm = $&gdm
+destroy all
 
-* common mode to differential at 800 MHz, bounded only by numerical
-* precision while the halves match
-alter @vinn[acphase]=0
+* differential gain at 800 MHz; the rejection under mismatch is the
+* summer_rejection bench's
 ac lin 1 800e6 800e6
-let gcm = mag((v(outp)-v(outn))/((v(inp)+v(inn))/2))
-let rej = 20*log10($gaindm/gcm)
-echo "rejection_db = $&rej"
+let gdm = mag((v(outp)-v(outn))/(v(padp)-v(padn)))
+echo "gain_800m = $&gdm"
 .endc
 .end
