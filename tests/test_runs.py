@@ -189,3 +189,228 @@ def test_worst_in_both_orders():
     assert runs.worst([7.0, 2.0], key=lambda value: value) == 7.0
     with pytest.raises(runs.RunError):
         runs.worst([])
+
+
+# ------------------------------------------------------------------------------
+# Summer
+# ------------------------------------------------------------------------------
+
+def test_f3db_of_a_single_pole():
+    frequency = np.logspace(7, 11, 400)
+    magnitude = 0.23 / np.sqrt(1 + (frequency / 2e9) ** 2)
+    assert runs.f3db(frequency, magnitude) == pytest.approx(2e9, rel=0.01)
+
+
+def test_f3db_after_peaking():
+    frequency = np.logspace(7, 11, 400)
+    pole = 1 / np.sqrt(1 + (frequency / 8e9) ** 4)
+    magnitude = 0.23 * pole * (1 + 0.8 * np.exp(-((np.log10(frequency) - 9.5) ** 2) / 0.1))
+    found = runs.f3db(frequency, magnitude)
+    assert 8e9 < found < 1.2e10
+
+
+def test_f3db_never_below_fails():
+    frequency = np.logspace(7, 9, 50)
+    with pytest.raises(runs.RunError):
+        runs.f3db(frequency, np.ones_like(frequency))
+
+
+def step_waves(rise_delay, fall_delay, step=1e-12):
+    time = np.arange(0, 3e-9, step)
+
+    def pulse(start, stop):
+        return np.clip((time - start) / 50e-12, 0, 1) - np.clip((time - stop) / 50e-12, 0, 1)
+
+    return time, 0.7 * pulse(0.5e-9, 1.75e-9), 0.16 * pulse(0.5e-9 + rise_delay, 1.75e-9 + fall_delay)
+
+
+def test_step_delay_takes_the_worse_edge_in_both_orders():
+    time, pad, out = step_waves(30e-12, 50e-12)
+    assert runs.step_delay(time, pad, out) == pytest.approx(50e-12, abs=1e-12)
+    time, pad, out = step_waves(50e-12, 30e-12)
+    assert runs.step_delay(time, pad, out) == pytest.approx(50e-12, abs=1e-12)
+
+
+def summer_log(small=0.016, large=0.2, minus=-0.19):
+    return "\n".join(["supply 1.8", "cm 0.3335", "small_in 0.071", f"small_out {small}",
+                      "large_in 0.83", f"large_out {large}", "minus_in -0.83", f"minus_out {minus}"]) + "\n"
+
+
+def test_summer_gain_and_worse_compression_in_both_orders():
+    frequency = np.logspace(7, 11, 200)
+    magnitude = 0.23 / np.sqrt(1 + (frequency / 3e9) ** 2)
+    time, pad, out = step_waves(25e-12, 25e-12)
+    params, _ = runs.summer(summer_log(), frequency, magnitude, time, pad, out)
+    gain = 0.016 / 0.071
+    assert params["summer_gain"] == pytest.approx(gain)
+    # the minus side compresses more
+    assert params["summer_compression_pct"] == pytest.approx(100 * (1 - 0.19 / 0.83 / gain))
+    params, _ = runs.summer(summer_log(large=0.19, minus=-0.2), frequency, magnitude, time, pad, out)
+    assert params["summer_compression_pct"] == pytest.approx(100 * (1 - 0.19 / 0.83 / gain))
+    assert params["summer_cm_v"] == 0.3335
+    assert params["data_path_ps"] == pytest.approx(25, abs=1)
+
+
+def test_summer_missing_figure_fails():
+    frequency = np.logspace(7, 11, 200)
+    magnitude = 0.23 / np.sqrt(1 + (frequency / 3e9) ** 2)
+    time, pad, out = step_waves(25e-12, 25e-12)
+    text = summer_log().replace("cm 0.3335\n", "")
+    with pytest.raises(runs.RunError):
+        runs.summer(text, frequency, magnitude, time, pad, out)
+
+
+# ------------------------------------------------------------------------------
+# Slicer
+# ------------------------------------------------------------------------------
+
+def slicer_log(threshold=lambda code: 0.036 + 0.002 * code, edge=None, bracket_q=(0.0, 1.8)):
+    lines = ["supply 1.8", "common 0.3335"]
+    for code in (0, 63):
+        low, high = (-0.1, 0.25) if code == 0 else (threshold(0) - 0.005, 0.25)
+        lines += [f"bracket {code} at {low} q {bracket_q[0]}", f"bracket {code} at {high} q {bracket_q[1]}"]
+    for code in runs.SLICER_CODES:
+        low, high = (-0.1, 0.25) if code in (0, 63) else (threshold(0) - 0.005, threshold(63) + 0.005)
+        if code != 0 and code != 63 and code != 31:
+            pass
+        lines.append(f"window {code} low {low} high {high}")
+        value = high - (high - low) / 2048 if code == edge else threshold(code)
+        lines.append(f"trim {code} threshold {value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_slicer_thresholds_known_line():
+    table, error = runs.slicer_thresholds(slicer_log())
+    assert table[0] == pytest.approx(36.0)
+    assert table[32] == pytest.approx(100.0)
+    assert table[63] == pytest.approx(162.0)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_slicer_fit_is_scaled_to_code_63():
+    # bit steps 2 mV a code, but code 63 measured 6.3 mV low: every step shrinks 5%
+    table, _ = runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code - (0.0063 if code == 63 else 0)))
+    assert table[63] == pytest.approx(162.0 - 6.3)
+    assert table[32] == pytest.approx(36.0 + 64.0 * 0.95)
+
+
+def test_slicer_missing_code_fails():
+    text = "\n".join(line for line in slicer_log().splitlines() if not line.startswith("trim 8 "))
+    with pytest.raises(runs.RunError):
+        runs.slicer_thresholds(text)
+
+
+def test_slicer_search_at_window_edge_fails():
+    with pytest.raises(runs.RunError):
+        runs.slicer_thresholds(slicer_log(edge=16))
+
+
+def test_slicer_threshold_outside_bracket_fails():
+    with pytest.raises(runs.RunError):
+        runs.slicer_thresholds(slicer_log(bracket_q=(1.8, 1.8)))
+
+
+def clock_q_waves(rise_delay, fall_delay, vdd=1.8, step=1e-12):
+    time = np.arange(0, 6.2e-9, step)
+    edges = [0.3e-9, 2.8e-9, 5.3e-9]
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock += np.clip((time - edge) / 50e-12, 0, 1) - np.clip((time - edge - 1.25e-9) / 50e-12, 0, 1)
+    q = vdd * (np.clip((time - edges[1] - rise_delay) / 40e-12 + 0.5, 0, 1)
+               - np.clip((time - edges[2] - fall_delay) / 40e-12 + 0.5, 0, 1))
+    return time, vdd * clock, q
+
+
+def test_clock_to_q_worse_edge_in_both_orders():
+    for rise, fall in ((360e-12, 400e-12), (400e-12, 360e-12)):
+        time, clock, q = clock_q_waves(rise, fall)
+        # the clock crosses its middle 25 ps after its edge starts
+        assert runs.clock_to_q(time, clock, q, 1.8) == pytest.approx(400e-12 - 25e-12, abs=2e-12)
+
+
+def test_clock_to_q_without_decision_fails():
+    time, clock, q = clock_q_waves(360e-12, 400e-12)
+    with pytest.raises(runs.RunError):
+        runs.clock_to_q(time, clock, np.zeros_like(q), 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Clock path
+# ------------------------------------------------------------------------------
+
+def square(time, first, high, period=1.25e-9, vdd=1.8, edge=40e-12, count=None):
+    wave = np.zeros_like(time)
+    start = first
+    while start < time[-1] and (count is None or count > 0):
+        wave += np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - start - high) / edge + 0.5, 0, 1)
+        start += period
+        count = None if count is None else count - 1
+    return vdd * wave
+
+
+def clock_chain(front=320e-12, line=1.78e-9, divider=190e-12, spacing=620e-12, stop=9e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    pad = square(time, 0.56e-9, 625e-12, vdd=0.71)
+    clock = square(time, 0.56e-9 + 1.25e-9 + front, 625e-12)
+    output = square(time, 0.56e-9 + 1.25e-9 + front + line, 625e-12)
+    phase0 = square(time, 0.56e-9 + 1.25e-9 + front + line + divider, 1.25e-9, period=2.5e-9)
+    phase1 = square(time, 0.56e-9 + 1.25e-9 + front + line + divider + spacing, 1.25e-9, period=2.5e-9)
+    return time, pad, clock, output, phase0, phase1
+
+
+def test_clock_path_known_hops():
+    time, *waves = clock_chain()
+    path, line, shift = runs.clock_path(time, *waves, 1.8)
+    assert path == pytest.approx(320e-12 + 1.78e-9 + 190e-12, abs=2e-12)
+    assert line == pytest.approx(1.78e-9, abs=2e-12)
+    assert shift == pytest.approx(-5e-12, abs=2e-12)
+
+
+def test_line_delay_beyond_two_periods():
+    time, *waves = clock_chain(line=2.9e-9, stop=11e-9)
+    assert runs.line_delay(time, waves[1], waves[2], 1.8) == pytest.approx(2.9e-9, abs=2e-12)
+
+
+def test_line_with_a_runt_fails():
+    time, pad, clock, output, phase0, phase1 = clock_chain()
+    runt = 1.8 * (np.clip((time - 4.3e-9) / 10e-12, 0, 1) - np.clip((time - 4.35e-9) / 10e-12, 0, 1))
+    with pytest.raises(runs.RunError):
+        runs.line_delay(time, np.maximum(clock, runt), output, 1.8)
+
+
+def test_line_too_short_fails():
+    time, *waves = clock_chain(line=2.9e-9, stop=6e-9)
+    with pytest.raises(runs.RunError):
+        runs.line_delay(time, waves[1], waves[2], 1.8)
+
+
+def test_high_time_and_bit_fit():
+    time = np.arange(0, 6e-9, 1e-12)
+    assert runs.high_time(time, square(time, 0.7e-9, 600e-12), 1.8) == pytest.approx(600e-12, abs=2e-12)
+    values = {0: 580.0, 1: 585.0, 2: 590.0, 4: 600.0, 8: 620.0}
+    assert runs.by_bits(values, 15, 4) == 580.0 + 5 + 10 + 20 + 40
+    assert runs.by_bits(values, 0, 4) == 580.0
+
+
+def marked_waves(line, swallow, stop=14e-9, step=1e-12):
+    """ck with its third and fourth pulses merged into one wide pulse, and cko
+    that lost its first pulses and starts high."""
+    time = np.arange(0, stop, step)
+    starts = [2.135e-9 + k * 1.25e-9 for k in range(10) if k != 3]
+    highs = [1.875e-9 if k == 2 else 625e-12 for k in range(10) if k != 3]
+    clock = sum(square(time, start, high, count=1) for start, high in zip(starts, highs))
+    output = sum(square(time, start + line, high, count=1) for start, high in list(zip(starts, highs))[swallow:])
+    output = np.maximum(output, 1.8 * (time < starts[swallow] + line))
+    return time, clock, output
+
+
+def test_marked_line_delay_survives_swallowed_pulses():
+    for swallow in (0, 1, 2):
+        time, clock, output = marked_waves(3.48e-9, swallow)
+        assert runs.line_delay(time, clock, output, 1.8, marked=True) == pytest.approx(3.48e-9, abs=2e-12)
+
+
+def test_marked_line_without_its_wide_pulse_fails():
+    time, clock, output = marked_waves(3.48e-9, 0)
+    with pytest.raises(runs.RunError):
+        runs.line_delay(time, square(time, 2.135e-9, 625e-12), output, 1.8, marked=True)

@@ -237,32 +237,224 @@ def f3db(frequency, magnitude):
     if below.size == 0:
         raise RunError("the gain stays above -3 dB over the whole sweep")
     k = start + below[0]
-    # interpolate on log frequency
     a, b = magnitude[k - 1], magnitude[k]
     fraction = (a - limit) / (a - b)
     return math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1])))
 
 
-def summer(text, frequency, magnitude):
-    small_in = scalar(text, "small_in")
-    small_out = scalar(text, "small_out")
-    large_in = scalar(text, "large_in")
-    large_out = scalar(text, "large_out")
-    minus_in = scalar(text, "minus_in")
-    minus_out = scalar(text, "minus_out")
-    gain = small_out / small_in
+def step_delay(time, source, response):
+    """Delays from source to response at the middle of each one's swing, for
+    the first rise and the fall that follows; the worse of the two."""
+    delays = []
+    for rising in (True, False):
+        pair = []
+        for wave in (source, response):
+            middle = (wave.max() + wave.min()) / 2
+            found = crossings(time, wave, middle, rising)
+            if found.size == 0:
+                raise RunError("a step has no edge")
+            pair.append(found)
+        after = pair[1][pair[1] > pair[0][0]]
+        if after.size == 0:
+            raise RunError("the response has no edge after its input's")
+        delays.append(after[0] - pair[0][0])
+    return worst(delays, key=lambda value: value)
+
+
+def summer(text, frequency, magnitude, time, pad, out):
+    gain = scalar(text, "small_out") / scalar(text, "small_in")
     if gain <= 0:
         raise RunError("summer gain is not positive")
 
     # compression of the weaker side, plus or minus symbol
-    compression = worst([100 * (1 - large_out / large_in / gain), 100 * (1 - minus_out / minus_in / gain)],
-                        key=lambda value: value)
-    return {
+    sides = [scalar(text, f"{side}_out") / scalar(text, f"{side}_in") / gain for side in ("large", "minus")]
+    compression = worst([100 * (1 - side) for side in sides], key=lambda value: value)
+    params = {
         "summer_gain": gain,
         "summer_f3db_hz": f3db(frequency, magnitude),
         "summer_compression_pct": compression,
         "summer_cm_v": scalar(text, "cm"),
+        "data_path_ps": 1e12 * step_delay(time, pad, out),
     }
+    figures = {"summer_peaking_db": 20 * math.log10(magnitude.max() / magnitude[0]),
+               "summer_large_in_v": scalar(text, "large_in")}
+    return params, figures
+
+
+# ------------------------------------------------------------------------------
+# Slicer
+# ------------------------------------------------------------------------------
+
+SLICER_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 31)
+
+
+def slicer_thresholds(text):
+    """Threshold in mV against trim code, from code 0 and the single bits.
+
+    The bit steps are scaled so that code 63 lands on its own measurement.
+    Returns the table and the fit's error at code 31, across the major carry.
+    """
+    vdd = scalar(text, "supply")
+    found = records(text, "trim", ["threshold"])
+    if sorted(found) != sorted(SLICER_CODES):
+        raise RunError(f"slicer: expected codes {sorted(SLICER_CODES)}, got {sorted(found)}")
+    windows = records(text, "window", ["low", "high"])
+    brackets = re.findall(rf"^bracket (\d+) at ({NUMBER}) q ({NUMBER})\s*$", text, re.M)
+    if len(brackets) != 4:
+        raise RunError("slicer: expected two bracket checks each for codes 0 and 63")
+    for code, side, q in brackets:
+        wanted_high = number(side) == windows[int(code)]["high"]
+        if (number(q) > vdd / 2) != wanted_high:
+            raise RunError(f"slicer: code {code} threshold is outside its search window")
+    threshold = {code: 1e3 * row["threshold"] for code, row in found.items()}
+    for code, row in windows.items():
+        span = 1e3 * (row["high"] - row["low"])
+        if min(threshold[code] - 1e3 * row["low"], 1e3 * row["high"] - threshold[code]) < span / 1000:
+            raise RunError(f"slicer: code {code} search ended at its window's edge")
+    steps = {bit: threshold[1 << bit] - threshold[0] for bit in range(6)}
+    total = sum(steps.values())
+    if total <= 0:
+        raise RunError("slicer: the threshold does not rise with the code")
+    scale = (threshold[63] - threshold[0]) / total
+    table = [threshold[0] + scale * sum(steps[bit] for bit in range(6) if code >> bit & 1) for code in range(CODES)]
+    return table, table[31] - threshold[31]
+
+
+def clock_to_q(time, clock, q, vdd):
+    """The slower of q's rise after the second clock edge and fall after the third."""
+    edges = crossings(time, clock, vdd / 2)
+    if edges.size < 3:
+        raise RunError(f"slicer clock: {edges.size} rising edges, expected 3")
+    if np.interp(edges[1], time, q) > vdd / 2:
+        raise RunError("slicer clock: q was not low before the rising decision")
+    rises = crossings(time, q, vdd / 2)
+    falls = crossings(time, q, vdd / 2, rising=False)
+    rise = rises[(rises > edges[1]) & (rises < edges[2])]
+    fall = falls[falls > edges[2]]
+    if rise.size == 0 or fall.size == 0:
+        raise RunError("slicer clock: q did not follow the overdrive")
+    return worst([rise[0] - edges[1], fall[0] - edges[2]], key=lambda value: value)
+
+
+# ------------------------------------------------------------------------------
+# Clock path
+# ------------------------------------------------------------------------------
+
+CLOCK_PERIOD = 1.25e-9
+UI = 625e-12
+LINE_CODES = (0, 64, 127)
+DUTY_CODES_RUN = (0, 1, 2, 4, 8, 15)
+
+
+def steady_edges(time, wave, vdd, period=CLOCK_PERIOD):
+    """Rising edges of a clock, checked to come one period apart."""
+    edges = crossings(time, wave, vdd / 2)
+    if edges.size < 3:
+        raise RunError(f"{edges.size} clock edges")
+    if np.any(np.abs(np.diff(edges) - period) > 0.1 * period):
+        raise RunError("clock edges are not one period apart (a runt or a missing edge)")
+    return edges
+
+
+def wide_fall(time, wave, vdd, period=CLOCK_PERIOD):
+    """Index, among the falling edges, of the one that ends the last high
+    phase longer than 1.2 periods (a high from the start counts)."""
+    rises = crossings(time, wave, vdd / 2)
+    falls = crossings(time, wave, vdd / 2, rising=False)
+    if falls.size == 0:
+        raise RunError("a clock with no falling edge")
+    starts = [rises[rises < fall][-1] if np.any(rises < fall) else time[0] for fall in falls]
+    wide = [k for k, (start, fall) in enumerate(zip(starts, falls)) if fall - start > 1.2 * period]
+    if not wide:
+        raise RunError("no wide pulse to mark the edges")
+    return falls, wide[-1]
+
+
+def line_delay(time, clock, line, vdd, marked=False):
+    """Delay of the line, the k-th output edge matched to the k-th input edge.
+
+    Without a mark the rising edges are counted from the start, leaving out
+    the first pair, because the line starts from rest. With a mark the
+    falling edges are counted from the one that ends the wide pulse, leaving
+    that one out. The others must agree within 10 ps.
+    """
+    if marked:
+        inputs, first_in = wide_fall(time, clock, vdd)
+        outputs, first_out = wide_fall(time, line, vdd)
+        inputs, outputs = inputs[first_in:], outputs[first_out:]
+        if inputs.size < 3 or np.any(np.abs(np.diff(inputs) - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
+            raise RunError("input clock edges are not one period apart after the mark")
+    else:
+        inputs = steady_edges(time, clock, vdd)
+        outputs = crossings(time, line, vdd / 2)
+    count = min(inputs.size, outputs.size)
+    delays = outputs[1:count] - inputs[1:count]
+    if delays.size < 2:
+        raise RunError("the line shows fewer than two settled edges")
+    if delays.max() - delays.min() > 10e-12:
+        raise RunError("the line's delay has not settled")
+    return float(delays.mean())
+
+
+def latest_before(sources, targets, period=CLOCK_PERIOD, least=2):
+    """Delay from each target edge's latest preceding source edge, checked to
+    agree within 10 ps over at least 'least' edges."""
+    delays = []
+    for target in targets:
+        before = sources[sources < target]
+        if before.size:
+            delays.append(target - before[-1])
+    if len(delays) < least:
+        raise RunError(f"fewer than {least} edges to time")
+    if max(delays) - min(delays) > 10e-12:
+        raise RunError("a hop's delay has not settled")
+    delay = float(np.mean(delays))
+    if not 0 < delay < period:
+        raise RunError("a hop outside one clock period")
+    return delay
+
+
+def clock_path(time, pad, clock, line, phase0, phase1, vdd):
+    """Pad to phase 0, the line's own delay, and the p1 spacing after p0 less
+    one UI. The line's delay holds only if the line passed its first pulse,
+    which the caller checks against a marked run."""
+    settled = time > 1e-9
+    middle = (pad[settled].max() + pad[settled].min()) / 2
+    pads = crossings(time, pad, middle)
+    clocks = steady_edges(time, clock, vdd)
+    lines = crossings(time, line, vdd / 2)
+    zeros = crossings(time, phase0, vdd / 2)
+    ones = crossings(time, phase1, vdd / 2)
+    delay = line_delay(time, clock, line, vdd)
+
+    # Phases from the line's first edge on leave out the divider's start. The
+    # first pulse out of the line is still short, so the p1 spacing is taken
+    # from its second edge on.
+    zeros = zeros[zeros > lines[0]]
+    ones = ones[ones > lines[1]]
+    front = latest_before(pads, clocks[1:])
+    divider = latest_before(lines, zeros)
+    spacing = latest_before(zeros, ones, 2 * CLOCK_PERIOD, least=1)
+    return front + delay + divider, delay, spacing - UI
+
+
+def high_time(time, clock, vdd):
+    """Median high time of a clock after its first period."""
+    rises = steady_edges(time, clock, vdd)
+    falls = crossings(time, clock, vdd / 2, rising=False)
+    highs = [falls[falls > rise][0] - rise for rise in rises[1:] if np.any(falls > rise)]
+    if len(highs) < 2:
+        raise RunError("fewer than two high times")
+    return float(np.median(highs))
+
+
+def by_bits(values, code, bits):
+    """A code's value from code 0 and the single-bit codes."""
+    return values[0] + sum(values[1 << bit] - values[0] for bit in range(bits) if code >> bit & 1)
+
+
+def interpolate(codes, values, count):
+    return list(np.interp(np.arange(count), codes, values))
 
 
 # ------------------------------------------------------------------------------
@@ -334,7 +526,72 @@ def block_params(folder, corner, temp):
     figures["zq_offset_3sigma_mv"] = abs(mean) + 3 * sigma
     figures["zq_offset_worst_mv"] = worst(offsets)
 
+    # summer and data path
+    summer_folder = folder / "summer"
+    text = read_text(summer_folder / "summer.log")
+    frequency, (magnitude,) = read_columns(summer_folder / "summer_ac.dat", 1)
+    time, (pad, out) = read_columns(summer_folder / "summer_step.dat", 2)
+    values, extra = summer(text, frequency, magnitude, time, pad, out)
+    params.update(values)
+    figures.update(extra)
+    cpu["summer"] = cpu_seconds(text)
+
+    # slicer
+    slicer_folder = folder / "slicer"
+    text = read_text(slicer_folder / "slicer.log")
+    params["slicer_threshold_mv"], figures["slicer_fit_error_31_mv"] = slicer_thresholds(text)
+    cpu["slicer"] = cpu_seconds(text)
+    text = read_text(folder / "slicer_clock" / "slicer_clock.log")
+    time, (clock, q) = read_columns(folder / "slicer_clock" / "slicer_clock.dat", 2)
+    params["slicer_clk_to_q_ps"] = 1e12 * clock_to_q(time, clock, q, scalar(text, "supply"))
+    cpu["slicer_clock"] = cpu_seconds(text)
+
+    # clock path and line
+    clock_folder = folder / "clock"
+    text = read_text(clock_folder / "clock.log")
+    vdd = scalar(text, "supply")
+    delays = {}
+    for code in LINE_CODES:
+        time, (clock, line) = read_columns(clock_folder / f"clock_line{code}.dat", 2)
+        delays[code] = line_delay(time, clock, line, vdd, marked=True)
+    time, waves = read_columns(clock_folder / "clock_path0.dat", 5)
+    path, zero, spacing = clock_path(time, *waves, vdd)
+    if abs(zero - delays[0]) > 10e-12:
+        raise RunError("the path run's line delay is off the marked run's: the line lost its first pulse")
+    params["clock_path_ps"] = 1e12 * path
+    time, waves = read_columns(clock_folder / "clock_path20.dat", 5)
+    low, _, _ = clock_path(time, *waves, vdd)
+    params["clock_supply_ps_per_mv"] = (params["clock_path_ps"] - 1e12 * low) / 20.0
+    params["clock_delay_ps"] = interpolate(LINE_CODES, [1e12 * (delays[code] - delays[0]) for code in LINE_CODES],
+                                           DELAY_CODES)
+    figures["clock_line_ps"] = 1e12 * delays[0]
+    cpu["clock"] = cpu_seconds(text)
+
+    # duty trim: the front end's high time moves the p1/p3 edges, on top of
+    # the spacing that the whole path gives at code 8
+    duty_folder = folder / "clock_duty"
+    text = read_text(duty_folder / "clock_duty.log")
+    vdd = scalar(text, "supply")
+    highs = {}
+    for code in DUTY_CODES_RUN:
+        time, (clock,) = read_columns(duty_folder / f"clock_duty{code}.dat", 1)
+        highs[code] = high_time(time, clock, vdd)
+    fitted = [by_bits(highs, code, 4) for code in range(DUTY_CODES)]
+    params["duty_shift_ps"] = [1e12 * (spacing + high - fitted[8]) for high in fitted]
+    figures["duty_fit_error_15_ps"] = 1e12 * (fitted[15] - highs[15])
+    cpu["clock_duty"] = cpu_seconds(text)
+
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    for name in ("summer_gain", "summer_f3db_hz", "summer_compression_pct", "summer_cm_v", "data_path_ps",
+                 "slicer_clk_to_q_ps", "clock_path_ps", "clock_supply_ps_per_mv"):
+        figures[name] = params[name]
+    figures["slicer_threshold_0_mv"] = params["slicer_threshold_mv"][0]
+    figures["slicer_threshold_32_mv"] = params["slicer_threshold_mv"][32]
+    figures["slicer_threshold_63_mv"] = params["slicer_threshold_mv"][63]
+    figures["clock_delay_127_ps"] = params["clock_delay_ps"][127]
+    figures["duty_shift_0_ps"] = params["duty_shift_ps"][0]
+    figures["duty_shift_8_ps"] = params["duty_shift_ps"][8]
+    figures["duty_shift_15_ps"] = params["duty_shift_ps"][15]
     for name, value in figures.items():
         show(name, value)
     for name, value in cpu.items():

@@ -97,7 +97,7 @@ proc simulate {name deck models {extra {}}} {
     if {$status && [dict get $options -errorcode] ne "NONE"} {
         fail "$name: ngspice failed: $message (see $log)"
     }
-    foreach pattern {{(?i)^\s*error\M} {(?i)timestep too small} {(?i)singular matrix} {(?i)simulation\(s\) aborted}} {
+    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)singular matrix} {(?i)simulation\(s\) aborted}} {
         if {[regexp -line $pattern $text line]} { fail "$name: $line (see $log)" }
     }
     return $text
@@ -162,6 +162,20 @@ simulate impedance impedance.spice $header
 for {set seed 1} {$seed <= 8} {incr seed} {
     simulate comparator/seed$seed comparator.spice [mismatch_header $seed]
 }
+
+# the slicer works at the summer's output common mode
+set text [simulate summer summer.spice $header]
+if {![regexp -line {^cm\s+(\S+)\s*$} $text -> common] || ![string is double -strict $common]} {
+    fail "summer: no output common mode in its log"
+}
+set text [simulate slicer slicer.spice $header [list levels.spice ".param cm=$common\n"]]
+if {![regexp -line {^trim 32 threshold\s+(\S+)\s*$} $text -> threshold] || ![string is double -strict $threshold]} {
+    fail "slicer: no threshold at code 32 in its log"
+}
+simulate slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
+
+simulate clock clock.spice $header
+simulate clock_duty clock_duty.spice $header
 
 run_python --dir $dir --corner $corner --temp $temp
 puts "params: [file join $dir params.json]"

@@ -17,11 +17,11 @@ vvss     vss      0  0
 vclk     clks     0  pulse 0 {vdd} 10n 0.1n 0.1n 4.9n 10n
 rclk     clks     clk 50
 
-* The ramp crosses +/-20 mV around vdd/2 at 0.25 mV a clock, behind the
+* The ramp crosses +/-20 mV around vdd/2 at 0.5 mV a clock, behind the
 * replica's 100 ohm (the 200 ohm resistor and a 200 ohm leg) and the pad.
-* The comparator's input filter lags the ramp by 0.2 mV.
+* The comparator's input filter lags the ramp by 0.4 mV.
 .param span=20m
-vramp    ramp     0  pwl 0 {vdd/2-span} 10n {vdd/2-span} 1.61u {vdd/2+span}
+vramp    ramp     0  pwl 0 {vdd/2-span} 10n {vdd/2-span} 0.81u {vdd/2+span}
 rsource  ramp     inp 100
 cpad     inp      0  150f
 
@@ -32,7 +32,7 @@ cload    q        0  5f
 
 .control
 set num_threads=1
-tran 50p 1.62u 0 0.5n
+tran 50p 0.82u 0 0.5n
 let supply = v(vdd)[0]
 echo "supply $&supply"
 wrdata comparator.dat v(clk) v(ramp) v(q)

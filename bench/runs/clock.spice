@@ -1,0 +1,118 @@
+Clock path delay, delay line against code and supply sensitivity
+* ==============================================================================
+* clock.spice        Clock pad to phases through front end, line and divider
+* ==============================================================================
+
+.include models.spice
+.include cells.spice
+
+* ------------------------------------------------------------------------------
+* Supplies, bias and codes
+* ------------------------------------------------------------------------------
+
+* vvdd is the receive supply, stepped for the supply run. Code levels and the
+* far driver stay at the corner's supply.
+vvdd     vdd      0  {vdd}
+vvss     vss      0  0
+vlow     low      0  0
+vhigh    high     0  {vdd}
+
+xbias    bias vdd vss rx_bias
+
+vdc0     dc0      0  0
+vdc1     dc1      0  0
+vdc2     dc2      0  0
+vdc3     dc3      0  {vdd}
+
+vdl0     dl0      0  0
+vdl1     dl1      0  0
+vdl2     dl2      0  0
+vdl3     dl3      0  0
+vdl4     dl4      0  0
+vdl5     dl5      0  0
+vdl6     dl6      0  0
+
+* ------------------------------------------------------------------------------
+* Clock wire: far driver and channel (76 ohm), pad, termination at code 32
+* ------------------------------------------------------------------------------
+
+* The transient's operating point holds the source at half the supply for
+* its first 0.4 ns, so the front end's clock average starts near the mean of
+* the pad's two levels instead of waiting out its 32 ns time constant.
+* In the line runs vmark fills the low phase after the fourth pulse, so one
+* high phase lasts 1.9 ns. From rest the line can swallow its first pulses at
+* a high code, so edges out of the line are matched to their input edges from
+* the end of that wide pulse on. The path runs keep every pulse as it is,
+* because the wide pulse upsets the clock average and the duty.
+vclk     srcc     start  pulse(0 {vdd} 0.5n 100p 100p 525p 1250p)
+vstart   start    mark   pwl(0 {vdd/2} 0.4n {vdd/2} 0.45n 0)
+vmark    mark     0      pwl(0 0 1n 0)
+rsc      srcc     padc 76
+cpadc    padc     0  150f
+xtermc   padc tapc low low low low low high vdd vss rx_term
+
+* ------------------------------------------------------------------------------
+* Front end, delay line, divider and phase loads
+* ------------------------------------------------------------------------------
+
+xfe      tapc dc0 dc1 dc2 dc3 bias ck ckb vdd vss rx_clock_fe
+xdl      ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 cko ckob vdd vss rx_clock_delay
+xdiv     cko ckob p0 p1 p2 p3 clk200 clk100 vdd vss rx_divider
+
+* each phase: two slicers of this pair (8 fF each), the retimer's clock buffer
+* (3 fF) and the six slicers of the other pairs (60 fF)
+cl0      p0       0  71f
+cl1      p1       0  71f
+cl2      p2       0  71f
+cl3      p3       0  71f
+cl200    clk200   0  33f
+cl100    clk100   0  30f
+
+.control
+set num_threads=1
+let supply = @vvdd[dc]
+set supply = "$&supply"
+echo "supply $supply"
+
+* ------------------------------------------------------------------------------
+* Path at dl=0 and dc=8, then the receive supply 20 mV low
+* ------------------------------------------------------------------------------
+
+foreach run 0 20
+  let low = $supply - $run * 1m
+  alter vvdd dc = $&low
+  tran 5p 9n 0 10p
+  let pad = v(padc)
+  let clock = v(ck)
+  let line = v(cko)
+  let phase0 = v(p0)
+  let phase1 = v(p1)
+  wrdata clock_path{$run}.dat pad clock line phase0 phase1
+  destroy all
+end
+alter vvdd dc = $supply
+
+* ------------------------------------------------------------------------------
+* Delay line at three codes
+* ------------------------------------------------------------------------------
+
+* Each run holds two settled falling edges at cko after the one that ends the
+* wide pulse, at the slow corner. The line's delay is smooth in the code, so
+* three codes are run and the reader interpolates between them.
+alter @vmark[pwl] = [ 0 0 4.875n 0 4.975n $supply 5.5n $supply 5.6n 0 ]
+foreach code 0 64 127
+  foreach bit 0 1 2 3 4 5 6
+    let level = (floor($code / 2 ^ $bit) % 2) * $supply
+    alter vdl$bit dc = $&level
+  end
+  let stop = 11.5n + $code * 16p
+  tran 5p $&stop 0 10p
+  let clock = v(ck)
+  let line = v(cko)
+  wrdata clock_line{$code}.dat clock line
+  destroy all
+end
+rusage all
+.endc
+
+.end

@@ -1,0 +1,132 @@
+Slicer threshold against trim code
+* ==============================================================================
+* slicer.spice        rx_slicer threshold against trim code by bisection
+* ==============================================================================
+
+.include models.spice
+.include cells.spice
+.include levels.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and clock
+* ------------------------------------------------------------------------------
+
+vvdd     vdd      0  {vdd}
+vvss     vss      0  0
+
+* 400 MHz, 50 ps edges through 50 ohm, rising at 0.3, 2.8 and 5.3 ns
+vclk     clks     0  pulse 0 {vdd} 0.3n 50p 50p 1.2n 2.5n
+rclk     clks     clk 50
+
+* ------------------------------------------------------------------------------
+* Inputs at the summer's output common mode and source resistance
+* ------------------------------------------------------------------------------
+
+* 600 ohm is the summer's poly load.
+vinp     inps     0  dc {cm}
+vinn     inns     0  dc {cm}
+rinp     inps     inp 600
+rinn     inns     inn 600
+
+* ------------------------------------------------------------------------------
+* Slicer and its load
+* ------------------------------------------------------------------------------
+
+vt0      t0       0  0
+vt1      t1       0  0
+vt2      t2       0  0
+vt3      t3       0  0
+vt4      t4       0  0
+vt5      t5       0  0
+
+xdut     inp inn clk t0 t1 t2 t3 t4 t5 q vdd vss rx_slicer
+
+* The search reads only q's settled level, which its load does not move, so
+* the retimer's input stands here as its gate capacitance. The clock-to-q run
+* has the retimer itself.
+cload    q        0  5f
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let common = @vinp[dc]
+set common = "$&common"
+echo "supply $supply"
+echo "common $common"
+destroy all
+
+* ------------------------------------------------------------------------------
+* Threshold at code 0 and each single bit, then code 63
+* ------------------------------------------------------------------------------
+
+* One decision per run, at the first clock edge. Codes 0 and 63 are searched
+* in -100..+250 mV, checked to bracket the threshold, and halved 12 times
+* (0.09 mV). The single bits lie between them, 5 mV either side, and are
+* halved 10 times; one ending at its window's edge is caught by the reader.
+* Code 31 checks the fit across the major carry.
+set window0 = -0.1
+set window1 = 0.25
+foreach code 0 63 1 2 4 8 16 32 31
+  foreach bit 0 1 2 3 4 5
+    let level = (floor($code / 2 ^ $bit) % 2) * $supply
+    alter vt$bit dc = $&level
+  end
+  set low = $window0
+  set high = $window1
+  set steps = 10
+  if $code = 0
+    set steps = 12
+  end
+  if $code = 63
+    set steps = 12
+  end
+  if $steps = 12
+    foreach side $low $high
+      let p = $common + $side / 2
+      let n = $common - $side / 2
+      alter vinp dc = $&p
+      alter vinn dc = $&n
+      tran 10p 1n
+      let qend = v(q)[length(v(q)) - 1]
+      echo "bracket $code at $side q $&qend"
+      destroy all
+    end
+  end
+  echo "window $code low $low high $high"
+  set step = 0
+  while $step < $steps
+    let middle = ($low + $high) / 2
+    let p = $common + middle / 2
+    let n = $common - middle / 2
+    alter vinp dc = $&p
+    alter vinn dc = $&n
+    tran 10p 1n
+    let qend = v(q)[length(v(q)) - 1]
+    if qend > $supply / 2
+      set high = "$&middle"
+    else
+      set low = "$&middle"
+    end
+    destroy all
+    let next = $step + 1
+    set step = "$&next"
+  end
+  let threshold = ($low + $high) / 2
+  echo "trim $code threshold $&threshold"
+  if $code = 0
+    let edge = threshold - 0.005
+    set window0 = "$&edge"
+  end
+  if $code = 63
+    let edge = threshold + 0.005
+    set window1 = "$&edge"
+  end
+  destroy all
+end
+
+rusage all
+.endc
+
+.end
