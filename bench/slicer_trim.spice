@@ -99,10 +99,10 @@ xtermn rxn tapn rz0 rz1 rz2 rz3 rz4 rz5 vdd 0 rx_term
 
 xbias bias vdd 0 rx_bias
 
-* The operating point starts from the bias loop's running state. Without
-* these hints every operating point here falls back to gmin stepping, which
-* costs half a second each and most of the run's time.
+* The bias loop also has a state with no current, so every operating point
+* is started from its running state.
 .nodeset v(bias)={vdd-0.71} v(xbias.na)=0.69 v(xbias.nb)={vdd-0.23} v(xbias.st)=0
+
 xsum tapp tapn sum_p sum_n bias vdd 0 rx_summer
 
 * quarter-rate phase, 50 ps edges through 50 ohm, rising at 0.1 ns
@@ -143,7 +143,7 @@ let level   = vector(6)
 let code    = 0
 let trial   = 0
 let zvalue  = 0
-let ztrial    = 0
+let ztrial  = 0
 let zcode   = 0
 let codezp  = 0
 let codezn  = 0
@@ -159,7 +159,6 @@ let targetl = 0
 let codeh   = 0
 let codel   = 0
 let qend    = 0
-let decided = 0
 let delta   = 0
 let low     = 0
 let high    = 0

@@ -13,9 +13,8 @@ summer_rejection differential over common-mode-to-differential gain at 800 MHz
 vvdd vdd 0 {vdd}
 xbias bias vdd 0 rx_bias
 
-* The operating point starts from the bias loop's running state. Without
-* these hints every operating point here falls back to gmin stepping, which
-* costs half a second each and most of the run's time.
+* The bias loop also has a state with no current, so every operating point
+* is started from its running state.
 .nodeset v(bias)={vdd-0.71} v(xbias.na)=0.69 v(xbias.nb)={vdd-0.23} v(xbias.st)=0
 
 * ------------------------------------------------------------------------------
