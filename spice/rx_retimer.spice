@@ -28,14 +28,14 @@ xnd nm d   vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.2
 .ends rx_retimer_latch
 
 * ------------------------------------------------------------------------------
-* Word flop, rising edge of clk200
+* Flip-flop, rising edge of c
 * ------------------------------------------------------------------------------
 
-* The slave drives the word line to the 200 MHz logic.
-.subckt rx_retimer_word d q cw cwb vdd vss
-xm d  qm cwb cw  vdd vss rx_retimer_latch
-xs qm q  cw  cwb vdd vss rx_retimer_latch wn=0.6 wp=1.2
-.ends rx_retimer_word
+* The slave is sized up where the flop drives a word line.
+.subckt rx_retimer_dff d q c cb vdd vss wno=0.42 wpo=0.84
+xm d  mb cb c  vdd vss rx_retimer_latch
+xs mb q  c  cb vdd vss rx_retimer_latch wn={wno} wp={wpo}
+.ends rx_retimer_dff
 
 * ------------------------------------------------------------------------------
 * One decision stream, H or L
@@ -60,30 +60,29 @@ xs qm q  cw  cwb vdd vss rx_retimer_latch wn=0.6 wp=1.2
 xc0   s0  c0b  p2  p0  vdd vss rx_retimer_latch
 xi0   c0b c0   vdd vss rx_retimer_inv
 xa0   c0b a0   cw  cwb vdd vss rx_retimer_latch
-xw2   a0  d2   cw  cwb vdd vss rx_retimer_word
-xw6   c0  d6   cw  cwb vdd vss rx_retimer_word
+xw2   a0  d2   cw  cwb vdd vss rx_retimer_dff wno=0.6 wpo=1.2
+xw6   c0  d6   cw  cwb vdd vss rx_retimer_dff wno=0.6 wpo=1.2
 
 * phase 1 decisions, taken straight from the slicer
 xi1   s1  s1b  vdd vss rx_retimer_inv
 xa1   s1b a1   cw  cwb vdd vss rx_retimer_latch
-xw3   a1  d3   cw  cwb vdd vss rx_retimer_word
-xw7   s1  d7   cw  cwb vdd vss rx_retimer_word
+xw3   a1  d3   cw  cwb vdd vss rx_retimer_dff wno=0.6 wpo=1.2
+xw7   s1  d7   cw  cwb vdd vss rx_retimer_dff wno=0.6 wpo=1.2
 
 * phase 2 decisions, p2 flop
-xc2m  s2  c2mb p0  p2  vdd vss rx_retimer_latch
-xc2s  c2mb c2  p2  p0  vdd vss rx_retimer_latch
+xc2   s2  c2   p2  p0  vdd vss rx_retimer_dff
 xi2   c2  c2b  vdd vss rx_retimer_inv
 xa2   c2b a2   cw  cwb vdd vss rx_retimer_latch
-xw0   a2  d0   cw  cwb vdd vss rx_retimer_word
-xw4   c2  d4   cw  cwb vdd vss rx_retimer_word
+xw0   a2  d0   cw  cwb vdd vss rx_retimer_dff wno=0.6 wpo=1.2
+xw4   c2  d4   cw  cwb vdd vss rx_retimer_dff wno=0.6 wpo=1.2
 
 * phase 3 decisions, p1 latch then p2 latch
 xc3m  s3  c3mb p1  p3  vdd vss rx_retimer_latch
 xc3s  c3mb c3  p2  p0  vdd vss rx_retimer_latch
 xi3   c3  c3b  vdd vss rx_retimer_inv
 xa3   c3b a3   cw  cwb vdd vss rx_retimer_latch
-xw1   a3  d1   cw  cwb vdd vss rx_retimer_word
-xw5   c3  d5   cw  cwb vdd vss rx_retimer_word
+xw1   a3  d1   cw  cwb vdd vss rx_retimer_dff wno=0.6 wpo=1.2
+xw5   c3  d5   cw  cwb vdd vss rx_retimer_dff wno=0.6 wpo=1.2
 .ends rx_retimer_stream
 
 .subckt rx_retimer h0 h1 h2 h3 l0 l1 l2 l3 p0 p1 p2 p3 clk200
