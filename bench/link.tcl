@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# link.tcl        Block runs, model, training and lane at one corner
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+
+proc fail {message} {
+    puts stderr "link: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Mode and corner
+# ------------------------------------------------------------------------------
+
+set usage "usage: link.tcl budget|lane (run by the sign-off, or 'signoff sim signoff/menip.toml BENCH --corner C')"
+if {[llength $argv] != 1 || [lindex $argv 0] ni {budget lane}} { fail $usage }
+set mode [lindex $argv 0]
+foreach name {DIR CORNER HEADER NETLIST} {
+    if {![info exists ::env(SIGNOFF_$name)]} { fail "SIGNOFF_$name is not set; $usage" }
+}
+set dir $::env(SIGNOFF_DIR)
+set bench_lines [file join $root bench lane_codes_tt.txt]
+
+# ------------------------------------------------------------------------------
+# One step: a tool run with its output in a log, and the figures it printed
+# ------------------------------------------------------------------------------
+
+# A step that fails ends the bench, with the end of its log on stderr. Its
+# figures are the lines 'name = number'; a figure line with no number fails.
+proc step {name args} {
+    global dir
+    set log [file join $dir $name.log]
+    set start [clock milliseconds]
+    set status [catch {exec /usr/bin/time -f "step_cpu_s = %U %S" {*}$args < /dev/null > $log 2>@1} message]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status} {
+        puts stderr [join [lrange [split [string trimright $text] \n] end-20 end] \n]
+        fail "$name failed (see $log)"
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> key value]} { continue }
+        if {$key eq "step_cpu_s"} {
+            lassign $value user system
+            if {![string is double -strict $user] || ![string is double -strict $system]} {
+                fail "$name: unreadable CPU time '$value'"
+            }
+            dict set figures cpu_s [expr {$user + $system}]
+            continue
+        }
+        if {![string is double -strict $value]} { fail "$name: figure $key is not a number: '$value'" }
+        dict set figures $key $value
+    }
+    if {![dict exists $figures cpu_s]} { fail "$name: no CPU time in its log" }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts "link: $name done, [format %.0f [dict get $figures cpu_s]] CPU s, [format %.0f $seconds] s"
+    flush stdout
+    return $figures
+}
+
+proc figure {figures name step} {
+    if {![dict exists $figures $name]} { fail "$step printed no $name" }
+    return [dict get $figures $name]
+}
+
+proc require {path step} {
+    if {![file readable $path]} { fail "$step wrote no [file tail $path]" }
+    return $path
+}
+
+# ------------------------------------------------------------------------------
+# Block runs, model and training
+# ------------------------------------------------------------------------------
+
+set cpu 0.0
+set runs [step block_runs tclsh [file join $root bench runs block_runs.tcl] -dir [file join $dir runs]]
+set params [require [file join $dir runs params.json] block_runs]
+set cpu [expr {$cpu + [dict get $runs cpu_s]}]
+
+set model [step model $python [file join $root bench model.py] --params $params \
+               --channel-dir [file join $root channel] --out [file join $dir model]]
+set tables [require [file join $dir model tables.txt] model]
+set cpu [expr {$cpu + [dict get $model cpu_s]}]
+
+set codes [file join $dir codes.txt]
+set training [step training tclsh [file join $root bench logic train.tcl] -tables $tables \
+                  -codes-in $bench_lines -codes-out $codes -trace [file join $dir trace.txt] \
+                  -dir [file join $dir training]]
+require $codes training
+set cpu [expr {$cpu + [dict get $training cpu_s]}]
+puts "link: trained codes in $codes"
+
+# ------------------------------------------------------------------------------
+# Budget: the driver at the trained codes and the model's figures
+# ------------------------------------------------------------------------------
+
+if {$mode eq "budget"} {
+    set driver [step driver tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
+                    -dir [file join $dir driver]]
+    set cpu [expr {$cpu + [dict get $driver cpu_s]}]
+    foreach name {driver_pullup_ohm driver_pulldown_ohm} {
+        puts "$name = [figure $driver $name driver]"
+    }
+    puts "training_us = [figure $training training_us training]"
+    foreach name {width_1e12_ui pairs_at_11 untwisted_height_mv untwisted_width_1e12_ui
+                  subeye_height_mv subeye_width_ui extreme_low_subeye_mv extreme_high_subeye_mv
+                  clock_jitter_pp_ps window_lo_ps window_hi_ps} {
+        set value [figure $model $name model]
+        if {$name in {subeye_height_mv subeye_width_ui}} { set name model_$name }
+        puts "$name = $value"
+    }
+    puts "cpu_s = [format %.1f $cpu]"
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# Lane: the transistor pair on the trained codes, and the model on its symbols
+# ------------------------------------------------------------------------------
+
+set lane [step lane tclsh [file join $root bench lane.tcl] -codes $codes]
+set cpu [expr {$cpu + [dict get $lane cpu_s]}]
+set height [figure $lane subeye_height_mv lane]
+set sent [require [file join $dir lane sent.json] lane]
+set agreement [step agreement $python [file join $root bench model.py] --params $params \
+                   --channel-dir [file join $root channel] --out [file join $dir agreement] \
+                   --codes $codes --sent $sent --lane-height-mv $height]
+set cpu [expr {$cpu + [dict get $agreement cpu_s]}]
+
+dict for {name value} $lane {
+    if {$name ne "cpu_s"} { puts "$name = $value" }
+}
+puts "lane_cpu_s = [format %.1f [dict get $lane cpu_s]]"
+puts "training_us = [figure $training training_us training]"
+foreach name {model_subeye_height_mv model_subeye_width_ui model_height_error_pct} {
+    puts "$name = [figure $agreement $name agreement]"
+}
+puts "cpu_s = [format %.1f $cpu]"
