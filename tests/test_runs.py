@@ -414,3 +414,23 @@ def test_marked_line_without_its_wide_pulse_fails():
     time, clock, output = marked_waves(3.48e-9, 0)
     with pytest.raises(runs.RunError):
         runs.line_delay(time, square(time, 2.135e-9, 625e-12), output, 1.8, marked=True)
+
+
+def test_place_line_takes_whole_periods_off():
+    assert runs.place_line(1.779e-9, [2.598e-9, 4.729e-9]) == pytest.approx([1.779e-9, 2.598e-9, 3.479e-9])
+    assert runs.place_line(2.335e-9, [4.548e-9, 6.824e-9]) == pytest.approx([2.335e-9, 3.298e-9, 4.324e-9])
+
+
+def test_place_line_with_uneven_halves_fails():
+    with pytest.raises(runs.RunError):
+        runs.place_line(1.779e-9, [2.6e-9, 3.0e-9])
+
+
+def test_cpu_seconds(tmp_path):
+    (tmp_path / "cpu.txt").write_text("12.500\n")
+    assert runs.cpu_seconds(tmp_path) == 12.5
+    (tmp_path / "cpu.txt").write_text("0m12.5s\n")
+    with pytest.raises(runs.RunError):
+        runs.cpu_seconds(tmp_path)
+    with pytest.raises(runs.RunError):
+        runs.cpu_seconds(tmp_path / "missing")

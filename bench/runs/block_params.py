@@ -98,12 +98,13 @@ def read_columns(path, count):
     return x, [table[:, 2 * k + 1] for k in range(count)]
 
 
-def cpu_seconds(text):
-    """ngspice's own total of user and system time for the run."""
-    found = re.findall(rf"^Total elapsed time \(seconds\) = ({NUMBER})", text, re.M)
-    if not found:
-        raise RunError("no CPU total in the log")
-    return number(found[-1])
+def cpu_seconds(folder):
+    """CPU seconds of one run, user and system, as block_runs.tcl wrote them."""
+    text = read_text(pathlib.Path(folder) / "cpu.txt").strip()
+    value = number(text)
+    if value < 0:
+        raise RunError(f"{folder}: negative CPU time")
+    return value
 
 
 # ------------------------------------------------------------------------------
@@ -373,15 +374,18 @@ def wide_fall(time, wave, vdd, period=CLOCK_PERIOD):
 def line_delay(time, clock, line, vdd, marked=False):
     """Delay of the line, the k-th output edge matched to the k-th input edge.
 
-    Without a mark the rising edges are counted from the start, leaving out
-    the first pair, because the line starts from rest. With a mark the
-    falling edges are counted from the one that ends the wide pulse, leaving
-    that one out. The others must agree within 10 ps.
+    Rising edges are counted from the start, leaving out the first pair,
+    because the line starts from rest. With a mark they are counted from the
+    falling edge that ends the wide pulse, and the first pair after it is
+    left out as well. The others must agree within 10 ps.
     """
     if marked:
-        inputs, first_in = wide_fall(time, clock, vdd)
-        outputs, first_out = wide_fall(time, line, vdd)
-        inputs, outputs = inputs[first_in:], outputs[first_out:]
+        falls, first = wide_fall(time, clock, vdd)
+        inputs = crossings(time, clock, vdd / 2)
+        inputs = inputs[inputs > falls[first]]
+        falls, first = wide_fall(time, line, vdd)
+        outputs = crossings(time, line, vdd / 2)
+        outputs = outputs[outputs > falls[first]]
         if inputs.size < 3 or np.any(np.abs(np.diff(inputs) - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
             raise RunError("input clock edges are not one period apart after the mark")
     else:
@@ -394,6 +398,27 @@ def line_delay(time, clock, line, vdd, marked=False):
     if delays.max() - delays.min() > 10e-12:
         raise RunError("the line's delay has not settled")
     return float(delays.mean())
+
+
+def place_line(zero, measured, period=CLOCK_PERIOD):
+    """Delays at codes 64 and 127 from runs that may read whole periods long.
+
+    A swallowed pulse only ever adds periods, and the delay rises with the
+    code, so each is the smallest value above the code below it that differs
+    from its reading by whole periods. The two halves of the code weigh alike,
+    and steps more than 1.5 times apart mean that a step passed a period.
+    """
+    placed = [zero]
+    for value in measured:
+        while value - period > placed[-1]:
+            value -= period
+        if value <= placed[-1]:
+            raise RunError("the line's delay does not rise with the code")
+        placed.append(value)
+    first, second = placed[1] - placed[0], (placed[2] - placed[1]) * 64 / 63
+    if max(first, second) > 1.5 * min(first, second):
+        raise RunError("the line's two halves do not weigh alike; a step may pass a period")
+    return placed
 
 
 def latest_before(sources, targets, period=CLOCK_PERIOD, least=2):
@@ -495,7 +520,7 @@ def driver_check(folder):
         raise RunError("driver leg open at the trained codes")
     print(f"driver_pullup_ohm = {(vdd - pad_up) / up:.3f}")
     print(f"driver_pulldown_ohm = {pad_down / down:.3f}")
-    print(f"driver_cpu_s = {cpu_seconds(text):.2f}")
+    print(f"driver_cpu_s = {cpu_seconds(folder / 'driver'):.2f}")
     return 0
 
 
@@ -509,15 +534,15 @@ def block_params(folder, corner, temp):
     values, extra = impedance(legs_text, text)
     params.update(values)
     figures.update(extra)
-    cpu["driver_legs"] = cpu_seconds(legs_text)
-    cpu["impedance"] = cpu_seconds(text)
+    cpu["driver_legs"] = cpu_seconds(folder / "driver_legs")
+    cpu["impedance"] = cpu_seconds(folder / "impedance")
 
     offsets = []
     cpu["comparator"] = 0.0
     for seed in range(1, SEEDS + 1):
         seed_folder = folder / "comparator" / f"seed{seed}"
         offsets.append(comparator_offset_mv(seed_folder))
-        cpu["comparator"] += cpu_seconds(read_text(seed_folder / "comparator.log"))
+        cpu["comparator"] += cpu_seconds(seed_folder)
     params["zq_offset_mv"] = offsets
     mean = sum(offsets) / SEEDS
     sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (SEEDS - 1))
@@ -534,26 +559,29 @@ def block_params(folder, corner, temp):
     values, extra = summer(text, frequency, magnitude, time, pad, out)
     params.update(values)
     figures.update(extra)
-    cpu["summer"] = cpu_seconds(text)
+    cpu["summer"] = cpu_seconds(summer_folder)
 
     # slicer
     slicer_folder = folder / "slicer"
     text = read_text(slicer_folder / "slicer.log")
     params["slicer_threshold_mv"], figures["slicer_fit_error_31_mv"] = slicer_thresholds(text)
-    cpu["slicer"] = cpu_seconds(text)
+    cpu["slicer"] = cpu_seconds(slicer_folder)
     text = read_text(folder / "slicer_clock" / "slicer_clock.log")
     time, (clock, q) = read_columns(folder / "slicer_clock" / "slicer_clock.dat", 2)
     params["slicer_clk_to_q_ps"] = 1e12 * clock_to_q(time, clock, q, scalar(text, "supply"))
-    cpu["slicer_clock"] = cpu_seconds(text)
+    cpu["slicer_clock"] = cpu_seconds(folder / "slicer_clock")
 
     # clock path and line
     clock_folder = folder / "clock"
     text = read_text(clock_folder / "clock.log")
     vdd = scalar(text, "supply")
-    delays = {}
-    for code in LINE_CODES:
+    time, (clock, line) = read_columns(clock_folder / "clock_line0.dat", 2)
+    zero = line_delay(time, clock, line, vdd, marked=True)
+    measured = []
+    for code in LINE_CODES[1:]:
         time, (clock, line) = read_columns(clock_folder / f"clock_line{code}.dat", 2)
-        delays[code] = line_delay(time, clock, line, vdd, marked=True)
+        measured.append(line_delay(time, clock, line, vdd))
+    delays = dict(zip(LINE_CODES, place_line(zero, measured)))
     time, waves = read_columns(clock_folder / "clock_path0.dat", 5)
     path, zero, spacing = clock_path(time, *waves, vdd)
     if abs(zero - delays[0]) > 10e-12:
@@ -565,7 +593,7 @@ def block_params(folder, corner, temp):
     params["clock_delay_ps"] = interpolate(LINE_CODES, [1e12 * (delays[code] - delays[0]) for code in LINE_CODES],
                                            DELAY_CODES)
     figures["clock_line_ps"] = 1e12 * delays[0]
-    cpu["clock"] = cpu_seconds(text)
+    cpu["clock"] = cpu_seconds(clock_folder)
 
     # duty trim: the front end's high time moves the p1/p3 edges, on top of
     # the spacing that the whole path gives at code 8
@@ -579,7 +607,7 @@ def block_params(folder, corner, temp):
     fitted = [by_bits(highs, code, 4) for code in range(DUTY_CODES)]
     params["duty_shift_ps"] = [1e12 * (spacing + high - fitted[8]) for high in fitted]
     figures["duty_fit_error_15_ps"] = 1e12 * (fitted[15] - highs[15])
-    cpu["clock_duty"] = cpu_seconds(text)
+    cpu["clock_duty"] = cpu_seconds(duty_folder)
 
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     for name in ("summer_gain", "summer_f3db_hz", "summer_compression_pct", "summer_cm_v", "data_path_ps",

@@ -91,9 +91,18 @@ proc simulate {name deck models {extra {}}} {
     set log [file join $folder [file rootname $deck].log]
     set previous [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck < /dev/null > $log 2>@1} message options]
+
+    # bash's times gives the CPU time of ngspice itself; ngspice's own total
+    # is wall time, which other load on the machine inflates
+    set script {ngspice -b "$1" < /dev/null > "$2" 2>&1; status=$?; times > times.txt; exit $status}
+    set status [catch {exec bash -c $script bash $deck $log} message options]
     cd $previous
     set text [read_file $log]
+    set times [read_file [file join $folder times.txt]]
+    if {![regexp {\n(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $times -> um us sm ss]} {
+        fail "$name: no CPU time from bash"
+    }
+    write_file [file join $folder cpu.txt] [format "%.3f\n" [expr {60 * $um + $us + 60 * $sm + $ss}]]
     if {$status && [dict get $options -errorcode] ne "NONE"} {
         fail "$name: ngspice failed: $message (see $log)"
     }

@@ -39,11 +39,11 @@ vdl6     dl6      0  0
 * The transient's operating point holds the source at half the supply for
 * its first 0.4 ns, so the front end's clock average starts near the mean of
 * the pad's two levels instead of waiting out its 32 ns time constant.
-* In the line runs vmark fills the low phase after the fourth pulse, so one
-* high phase lasts 1.9 ns. From rest the line can swallow its first pulses at
-* a high code, so edges out of the line are matched to their input edges from
-* the end of that wide pulse on. The path runs keep every pulse as it is,
-* because the wide pulse upsets the clock average and the duty.
+* In the line run at code 0 vmark fills the low phase after the third pulse,
+* so one high phase lasts 1.9 ns and marks the edges that follow it. That run
+* checks that the path run's line passed its first pulse. The path runs keep
+* every pulse as it is, because the wide pulse upsets the clock average and
+* the duty.
 vclk     srcc     start  pulse(0 {vdd} 0.5n 100p 100p 525p 1250p)
 vstart   start    mark   pwl(0 {vdd/2} 0.4n {vdd/2} 0.45n 0)
 vmark    mark     0      pwl(0 0 1n 0)
@@ -96,16 +96,24 @@ alter vvdd dc = $supply
 * Delay line at three codes
 * ------------------------------------------------------------------------------
 
-* Each run holds two settled falling edges at cko after the one that ends the
-* wide pulse, at the slow corner. The line's delay is smooth in the code, so
-* three codes are run and the reader interpolates between them.
-alter @vmark[pwl] = [ 0 0 4.875n 0 4.975n $supply 5.5n $supply 5.6n 0 ]
-foreach code 0 64 127
+alter @vmark[pwl] = [ 0 0 3.625n 0 3.725n $supply 4.25n $supply 4.35n 0 ]
+tran 5p 11.5n 0 10p
+let clock = v(ck)
+let line = v(cko)
+wrdata clock_line0.dat clock line
+destroy all
+
+* From rest the line swallows its first pulses at high codes, so these runs
+* read a whole number of periods long; the reader places them. Each holds
+* three rising edges at cko at the slow corner. The line's delay is smooth
+* in the code, so the reader interpolates between the three codes.
+alter @vmark[pwl] = [ 0 0 1n 0 ]
+foreach code 64 127
   foreach bit 0 1 2 3 4 5 6
     let level = (floor($code / 2 ^ $bit) % 2) * $supply
     alter vdl$bit dc = $&level
   end
-  let stop = 11.5n + $code * 16p
+  let stop = 10n + $code * 16p
   tran 5p $&stop 0 10p
   let clock = v(ck)
   let line = v(cko)
