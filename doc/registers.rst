@@ -19,10 +19,11 @@ Two clock domains meet in the logic. The core domain (``clk``) holds the
 registers, the sequencer, the impedance search and the transmit path. The
 receive domain (``rx_clk100`` and ``rx_clk200`` from the forwarded clock)
 holds the 8:16 stage, the slicer vote counters, word alignment, decoding,
-the PRBS checker and the delay and duty codes. Its reset is asserted with
-``rst_n`` and released on ``rx_clk100``. Only requests, results and status
-cross between the domains, through two-flop synchronisers and toggle
-handshakes, so the two 100 MHz clocks are asynchronous to each other.
+the PRBS checker and the delay and duty codes. Every domain's reset is
+asserted with ``rst_n`` and released on its own clock. Only requests,
+results and status cross between the domains, through two-flop
+synchronisers and toggle handshakes, so the two 100 MHz clocks are
+asynchronous to each other. ``rtl/menip_logic.sdc`` declares them so.
 
 Impedance codes lower the impedance as they rise, and a slicer's threshold
 rises with its trim code.
@@ -446,7 +447,7 @@ slot of the schedule. They are listed below.
      - TIMEOUT_TIMING
      - 15:0
      - RW
-     - 4500
+     - 5000
      - timing step
    * - 0x20
      - TIMEOUT_PRBS
@@ -799,13 +800,13 @@ slicer with a 14 ps delay step.
      - 16 + about 12 + DISCARD_WORDS + ALIGN_WORDS
      - 42
    * - timing
-     - 16 + walk to 0, then each code about 16 + DISCARD_WORDS +
+     - 16 + walk to 0, then each code about 18 + DISCARD_WORDS +
        SCAN_ALIGN_WORDS + COUNT_WORDS, then the walk to the centre
-     - 29 a code, 3900 at most
+     - 31 a code, 4200 at most
    * - PRBS
      - about 40 + PRBS_TIME
      - 1040
 
-Software that runs the steps in turn finished in 29 us in that run, where
+Software that runs the steps in turn finished in 30 us in that run, where
 the scan stopped at code 28. With the schedule, training takes the sum of
-the time-outs, 7300 cycles (73 us) at reset.
+the time-outs, 7800 cycles (78 us) at reset.

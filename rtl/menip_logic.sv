@@ -84,6 +84,14 @@ module menip_logic (
     localparam logic [7:0] ADDR_PRBS_STATUS       = 8'h94;
 
     // --------------------------------------------------------------------------
+    // Core reset
+    // --------------------------------------------------------------------------
+
+    logic core_rst_n;
+
+    menip_reset_sync core_reset (.clk(clk), .rst_n(rst_n), .rst_sync_n(core_rst_n));
+
+    // --------------------------------------------------------------------------
     // APB writes
     // --------------------------------------------------------------------------
 
@@ -105,8 +113,8 @@ module menip_logic (
     assign pready  = 1'b1;
     assign pslverr = 1'b0;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
             trim_select_h     <= 1'b1;
             trim_select_l     <= 1'b1;
             prbs_monitor      <= 1'b0;
@@ -114,7 +122,7 @@ module menip_logic (
             timeout_impedance <= 16'd600;
             timeout_trim      <= 16'd800;
             timeout_align     <= 16'd200;
-            timeout_timing    <= 16'd4500;
+            timeout_timing    <= 16'd5000;
             timeout_prbs      <= 16'd1200;
             zq_votes          <= 4'd5;
             zq_settle         <= 8'd8;
@@ -215,7 +223,7 @@ module menip_logic (
 
     menip_train train (
         .clk                 (clk),
-        .rst_n               (rst_n),
+        .rst_n               (core_rst_n),
         .auto_train          (auto_train),
         .start               (start),
         .stop                (stop),
@@ -313,7 +321,7 @@ module menip_logic (
 
     menip_tx tx (
         .clk       (clk),
-        .rst_n     (rst_n),
+        .rst_n     (core_rst_n),
         .pattern   (pattern),
         .payload   (tx_payload),
         .tx_clk200 (tx_clk200),

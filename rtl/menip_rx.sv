@@ -124,12 +124,19 @@ module menip_rx
         return rotate(stream[0] ? decisions[31:16] : decisions[15:0], places);
     endfunction
 
+    // Popcounts are written as balanced trees, because a chain of additions
+    // is mapped as one ripple adder after another.
     function automatic logic [4:0] ones16(input logic [15:0] word);
-        logic [4:0] count;
-        count = '0;
-        for (int i = 0; i < 16; i++)
-            count = count + 5'(word[i]);
-        return count;
+        logic [1:0] pairs [8];
+        logic [2:0] quads [4];
+        logic [3:0] octets [2];
+        for (int i = 0; i < 8; i++)
+            pairs[i] = 2'(word[2*i]) + 2'(word[2*i + 1]);
+        for (int i = 0; i < 4; i++)
+            quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i + 1]);
+        for (int i = 0; i < 2; i++)
+            octets[i] = 4'(quads[2*i]) + 4'(quads[2*i + 1]);
+        return 5'(octets[0]) + 5'(octets[1]);
     endfunction
 
     // A word hits a rotation when group 0 is within ALIGN_MAX_DISTANCE of it.
@@ -144,25 +151,28 @@ module menip_rx
         end
         always_comb begin
             logic [7:0] distance;
-            distance = '0;
-            for (int s = 0; s < 4; s++)
-                distance = distance + 8'(stream_distance[r][s]);
+            distance = (8'(stream_distance[r][0]) + 8'(stream_distance[r][1])) +
+                       (8'(stream_distance[r][2]) + 8'(stream_distance[r][3]));
             hit[r] = (distance <= 8'(ALIGN_MAX_DISTANCE));
         end
     end
 
-    // Decisions that differ from the pattern at the current rotation, by phase
-    logic [5:0] phase_errors [4];
+    // Decisions that differ from the pattern at the current rotation, summed
+    // for each phase pair. The rotated pattern and the sums are registered,
+    // so a count starts two words after the rotation changes.
+    logic [15:0] pattern_now [8];
+    logic [5:0]  phase_errors [4];
+    logic [6:0]  pair_errors_even, pair_errors_odd;
 
-    always_comb begin
-        logic [15:0] miss;
-        for (int k = 0; k < 4; k++)
-            phase_errors[k] = '0;
-        for (int s = 0; s < 8; s++) begin
-            miss = raw[s] ^ expected(2'(s), rotation);
-            for (int i = 0; i < 16; i++)
-                phase_errors[i % 4] = phase_errors[i % 4] + 6'(miss[i]);
+    logic [31:0] by_phase [4];
+
+    for (genvar k = 0; k < 4; k++) begin : g_phase
+        for (genvar s = 0; s < 8; s++) begin : g_stream
+            for (genvar i = 0; i < 4; i++) begin : g_ui
+                assign by_phase[k][4*s + i] = raw[s][4*i + k] ^ pattern_now[s][4*i + k];
+            end
         end
+        assign phase_errors[k] = 6'(ones16(by_phase[k][15:0])) + 6'(ones16(by_phase[k][31:16]));
     end
 
     // --------------------------------------------------------------------------
@@ -183,6 +193,7 @@ module menip_rx
     logic [6:0]  ones_high [16];
     logic [6:0]  ones_low [16];
     logic [15:0] count_even, count_odd;
+    logic [1:0]  count_skip;
 
     function automatic logic [2:0] ones4(input logic [15:0] word, input int phase);
         return 3'(word[phase]) + 3'(word[phase + 4]) + 3'(word[phase + 8]) + 3'(word[phase + 12]);
@@ -196,9 +207,17 @@ module menip_rx
 
     always_ff @(posedge rx_clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
-            hit_q <= '0;
+            hit_q            <= '0;
+            pair_errors_even <= '0;
+            pair_errors_odd  <= '0;
+            for (int s = 0; s < 8; s++)
+                pattern_now[s] <= '0;
         end else begin
-            hit_q <= hit;
+            hit_q            <= hit;
+            for (int s = 0; s < 8; s++)
+                pattern_now[s] <= expected(2'(s), rotation);
+            pair_errors_even <= 7'(phase_errors[0]) + 7'(phase_errors[2]);
+            pair_errors_odd  <= 7'(phase_errors[1]) + 7'(phase_errors[3]);
         end
     end
 
@@ -224,6 +243,7 @@ module menip_rx
             errors_odd  <= '0;
             count_even  <= '0;
             count_odd   <= '0;
+            count_skip  <= '0;
             for (int i = 0; i < 16; i++) begin
                 votes[i]     <= '0;
                 ones_high[i] <= '0;
@@ -303,7 +323,8 @@ module menip_rx
                             align_votes <= votes[r];
                         end
                     end
-                    remaining <= words;
+                    remaining   <= words;
+                    count_skip  <= 2'd2;
                     if (code == OP_MEASURE)
                         state <= R_COUNT;
                     else
@@ -312,12 +333,16 @@ module menip_rx
 
                 // decisions off the pattern, even and odd phases
                 R_COUNT: begin
-                    if (remaining != '0) begin
-                        remaining  <= remaining - 5'd1;
-                        count_even <= saturate_add(count_even, 7'(phase_errors[0]) + 7'(phase_errors[2]));
-                        count_odd  <= saturate_add(count_odd, 7'(phase_errors[1]) + 7'(phase_errors[3]));
-                    end else
-                        state <= R_REPLY;
+                    if (count_skip != '0)
+                        count_skip <= count_skip - 2'd1;
+                    else begin
+                        if (remaining != '0) begin
+                            remaining  <= remaining - 5'd1;
+                            count_even <= saturate_add(count_even, pair_errors_even);
+                            count_odd  <= saturate_add(count_odd, pair_errors_odd);
+                        end else
+                            state <= R_REPLY;
+                    end
                 end
 
                 // slicer outputs at 1, four decisions a word each
@@ -383,20 +408,29 @@ module menip_rx
 
     check_state_t check_state;
     logic [14:0]  check_prbs;
-    logic [95:0]  predicted;
+    logic [95:0]  predicted, miss;
     logic         restart_seen, clear_seen;
     logic [31:0]  errors;
-    logic [6:0]   word_errors;
+    logic [6:0]   word_errors, miss_count;
+    logic         counting;
+    logic [8:0]   low_sum;
 
     assign predicted = prbs_word(check_prbs);
+    assign miss      = predicted ^ rx_payload;
 
-    always_comb begin
-        logic [95:0] miss;
-        miss        = predicted ^ rx_payload;
-        word_errors = '0;
-        for (int i = 0; i < 96; i++)
-            word_errors = word_errors + 7'(miss[i]);
+    logic [4:0] miss_sixteen [6];
+
+    for (genvar i = 0; i < 6; i++) begin : g_miss
+        assign miss_sixteen[i] = ones16(miss[16*i +: 16]);
     end
+
+    assign miss_count = (7'(miss_sixteen[0]) + 7'(miss_sixteen[1])) +
+                        (7'(miss_sixteen[2]) + 7'(miss_sixteen[3])) +
+                        (7'(miss_sixteen[4]) + 7'(miss_sixteen[5]));
+
+    // Word errors are registered and added a cycle later, a low byte and a
+    // carry into the upper bits, to keep the count off the popcount's path.
+    assign low_sum = {1'b0, errors[7:0]} + {2'b0, word_errors};
 
     always_ff @(posedge rx_clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
@@ -405,25 +439,33 @@ module menip_rx
             restart_seen <= 1'b0;
             clear_seen   <= 1'b0;
             errors       <= '0;
+            word_errors  <= '0;
+            counting     <= 1'b0;
         end else begin
             restart_seen <= restart_sync;
             clear_seen   <= clear_sync;
+            word_errors  <= miss_count;
+            counting     <= check_sync && check_state == C_LOCKED;
             if (restart_sync != restart_seen) begin
                 check_state <= C_LOAD;
+                counting    <= 1'b0;
                 errors      <= '0;
             end else begin
                 if (clear_sync != clear_seen)
                     errors <= '0;
-                else if (check_sync && check_state == C_LOCKED && errors != 32'hffffffff)
-                    errors <= (errors > 32'hffffffff - 32'(word_errors)) ? 32'hffffffff
-                                                                       : errors + 32'(word_errors);
+                else if (counting && errors != 32'hffffffff) begin
+                    if (low_sum[8] && errors[31:8] == 24'hffffff)
+                        errors <= 32'hffffffff;
+                    else
+                        errors <= {errors[31:8] + 24'(low_sum[8]), low_sum[7:0]};
+                end
                 case (check_state)
                     C_LOAD: begin
                         check_prbs  <= prbs_state(rx_payload);
                         check_state <= C_TRY;
                     end
                     C_TRY: begin
-                        if (word_errors == '0) begin
+                        if (miss == '0) begin
                             check_prbs  <= prbs_state(predicted);
                             check_state <= C_LOCKED;
                         end else

@@ -301,7 +301,8 @@ module menip_train
         S_IDLE, S_GUARD, S_ZQ,
         S_TRIM_SET, S_TRIM_WAIT, S_TRIM_CHECK, S_TRIM_SLOT,
         S_ALIGN,
-        S_SCAN_START, S_SCAN_WAIT, S_SCAN_CHECK, S_SCAN_NEXT, S_CENTRE, S_CENTRE_WAIT, S_REALIGN,
+        S_SCAN_START, S_SCAN_WAIT, S_SCAN_CHECK, S_SCAN_NEXT, S_MULTIPLY, S_CENTRE, S_DUTY,
+        S_CENTRE_WAIT, S_REALIGN,
         S_PRBS_LOCK, S_PRBS_COUNT, S_PRBS_READ,
         S_MOVE
     } seq_state_t;
@@ -328,6 +329,10 @@ module menip_train
     logic          clean_even, clean_odd;
     logic [7:0]    sum_even, sum_odd;
     logic signed [8:0]  centre_offset;
+    logic [7:0]         offset_magnitude;
+    logic               offset_negative;
+    logic [3:0]         multiply_count;
+    logic signed [16:0] multiplicand;
     logic signed [16:0] duty_product;
     logic signed [11:0] duty_delta;
     logic signed [12:0] duty_new;
@@ -389,8 +394,6 @@ module menip_train
     assign sum_even      = {1'b0, even_first} + {1'b0, even_last};
     assign sum_odd       = {1'b0, odd_first} + {1'b0, odd_last};
     assign centre_offset = $signed({1'b0, sum_odd}) - $signed({1'b0, sum_even});
-    assign duty_product  = $signed(duty_ratio) * centre_offset;
-    assign duty_delta    = 12'((duty_product + 17'sd16) >>> 5);
     assign duty_new      = $signed({9'd0, scan_dc}) + 13'(duty_delta);
 
     // manual step starts, lowest number first; a start written during a
@@ -471,6 +474,12 @@ module menip_train
             scan_code           <= '0;
             scan_dc             <= 4'd8;
             attempted           <= 1'b0;
+            offset_negative     <= 1'b0;
+            offset_magnitude    <= '0;
+            multiplicand        <= '0;
+            duty_product        <= '0;
+            duty_delta          <= '0;
+            multiply_count      <= '0;
             align_ok            <= 1'b0;
             align_rotation      <= '0;
             align_count         <= '0;
@@ -759,9 +768,18 @@ module menip_train
                             state <= S_SCAN_CHECK;
                     end
 
+                    // The duty ratio times the centre offset is formed by
+                    // shift and add over eight cycles, to keep a multiplier
+                    // out of the core clock's paths.
                     S_SCAN_CHECK: begin
-                        if (windows_overlap)
-                            state <= S_CENTRE;
+                        if (windows_overlap) begin
+                            offset_negative  <= centre_offset < 0;
+                            offset_magnitude <= 8'((centre_offset < 0) ? -centre_offset : centre_offset);
+                            multiplicand     <= 17'(signed'(duty_ratio));
+                            duty_product     <= '0;
+                            multiply_count   <= '0;
+                            state            <= S_MULTIPLY;
+                        end
                         else if (scan_code == 7'd127) begin
                             failed   <= STEP_TIMING;
                             cause    <= CAUSE_EDGE;
@@ -777,8 +795,25 @@ module menip_train
                         end
                     end
 
-                    // delay to the p0/p2 centre, duty from the p1/p3 offset
+                    S_MULTIPLY: begin
+                        if (offset_magnitude[0])
+                            duty_product <= offset_negative ? duty_product - multiplicand
+                                                            : duty_product + multiplicand;
+                        offset_magnitude <= offset_magnitude >> 1;
+                        multiplicand     <= multiplicand <<< 1;
+                        multiply_count   <= multiply_count + 4'd1;
+                        if (multiply_count == 4'd7)
+                            state <= S_CENTRE;
+                    end
+
+                    // duty ratio has four fraction bits, the offset is in half codes
                     S_CENTRE: begin
+                        duty_delta <= 12'((duty_product + 17'sd16) >>> 5);
+                        state      <= S_DUTY;
+                    end
+
+                    // delay to the p0/p2 centre, duty from the p1/p3 offset
+                    S_DUTY: begin
                         if (duty_new < 0 || duty_new > 15) begin
                             failed   <= STEP_TIMING;
                             cause    <= CAUSE_DUTY;
