@@ -74,9 +74,9 @@ struct Setup {
     Die *b = nullptr;
 };
 
-Setup two_dies(const Tables &tables, const Faults &faults_a, const Faults &faults_b) {
+Setup two_dies(const Tables &tables, const Faults &faults_a, const Faults &faults_b, uint64_t run_seed = seed) {
     Setup setup;
-    setup.bench = std::make_unique<Bench>(tables, seed);
+    setup.bench = std::make_unique<Bench>(tables, run_seed);
     setup.a = &setup.bench->add_die("die_a", faults_a, period_near);
     setup.b = &setup.bench->add_die("die_b", faults_b, period_far);
     setup.bench->connect(*setup.b, *setup.a);
@@ -282,6 +282,42 @@ Result case_nominal(const Tables &tables, Figures &) {
     Setup setup = two_dies(tables, Faults{}, Faults{});
     release(setup);
     return train_and_check(tables, setup, Faults{}, true);
+}
+
+// One pull-down code of the replica lands exactly on the comparator's
+// decision, as some offset draw will put it, so that code votes either way.
+// Either neighbouring code is within quantisation, and training must pass.
+Result case_impedance_at_threshold(const Tables &tables, Figures &) {
+    Tables placed = tables;
+    double vdd = tables.scalar("vdd_mv"), resistor = tables.scalar("zq_resistor_ohm");
+    double threshold = vdd / 2.0 + tables.scalar("zq_offset_mv");
+    const auto &pullup = tables.list("zq_pullup_ohm");
+    auto &pulldown = placed.values["zq_pulldown_ohm"];
+
+    // codes the search ends on without noise
+    int up = 0;
+    while (up < 62 && vdd * resistor / (resistor + pullup[up + 1]) < threshold) up++;
+    int down = 0;
+    while (down < 62 && vdd * pulldown[down + 1] / (pullup[up] + pulldown[down + 1]) > threshold) down++;
+    pulldown[down + 1] = threshold * pullup[up] / (vdd - threshold);
+
+    Result result;
+    int first_failed = 0, failed = 0, runs = 20;
+    for (int run = 0; run < runs; run++) {
+        Setup setup = two_dies(placed, Faults{}, Faults{}, seed + 101 * run);
+        release(setup);
+        menip_link link = {&setup.b->handle, &setup.a->handle};
+        menip_settings settings = settings_for(placed);
+        menip_report report;
+        menip_run_step(&link, 1, MENIP_STEP_IMPEDANCE, &settings, &report);
+        if (report.attempts[MENIP_STEP_IMPEDANCE] > 1) first_failed++;
+        if (report.outcome != MENIP_PASS) failed++;
+    }
+    result.note(format("pull-up code %.0f, pull-down code %.0f placed on the decision", up, down + 1));
+    result.note(format("of %.0f runs on two dies, %.0f needed a retry and %.0f failed three attempts", runs,
+                       first_failed, failed));
+    if (failed) result.fail("the impedance step failed with a working comparator");
+    return result;
 }
 
 // Every step started on its own, as software does when it retrains one
@@ -570,8 +606,10 @@ Result duty_case(const Tables &tables, double error_ps, bool reachable) {
     return result;
 }
 
-// The duty errors are placed three codes inside and three codes beyond the
-// end of the trim range, from this corner's own duty table.
+// The duty errors come from this corner's own duty table: three codes inside
+// the trim range, and beyond its end by three codes and one delay step. The
+// scan finds each window centre to half a delay step, so an error beyond by
+// less than a delay step may be read as inside.
 Result case_duty_inside(const Tables &tables, Figures &) {
     const auto &duty = tables.list("duty_shift_ps");
     return duty_case(tables, -duty.at(3), true);
@@ -579,8 +617,10 @@ Result case_duty_inside(const Tables &tables, Figures &) {
 
 Result case_duty_beyond(const Tables &tables, Figures &) {
     const auto &duty = tables.list("duty_shift_ps");
+    const auto &delay = tables.list("clock_delay_ps");
     double step = (duty.back() - duty.front()) / (duty.size() - 1);
-    return duty_case(tables, -duty.front() + 3.0 * step, false);
+    double delay_step = (delay.back() - delay.front()) / (delay.size() - 1);
+    return duty_case(tables, -duty.front() + 3.0 * step + delay_step, false);
 }
 
 // Both dies train themselves on the schedule from reset, with no software.
@@ -828,6 +868,7 @@ std::vector<Case> all_cases() {
         {"nominal_both_ways", case_nominal},
         {"map_rows", case_map_rows},
         {"steps_alone", case_steps_alone},
+        {"impedance_at_threshold", case_impedance_at_threshold},
         {"comparator_stuck_low", case_stuck_low},
         {"comparator_stuck_high", case_stuck_high},
         {"trim_beyond_high", case_trim_beyond_high},
