@@ -108,13 +108,12 @@ proc simulate {deck log} {
             }
             puts [format "lane: %.1f of %.1f ns simulated, %.0f s of CPU, %s left" $now $end $cpu $left]
             flush stdout
+            flush $out
         }
     }
     close $out
     if {[catch {close $channel} message options]} {
-        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-            fail "ngspice exited with status [lindex [dict get $options -errorcode] 2] (see $log)"
-        }
+        fail "ngspice ended abnormally ([dict get $options -errorcode]), see $log"
     }
     foreach pattern {{(?i)^\s*error\M} {(?i)timestep too small} {(?i)singular matrix} {(?i)simulation\(s\) aborted}} {
         if {[regexp -line $pattern $text line]} { fail "ngspice: [string trim $line] (see $log)" }
@@ -123,12 +122,14 @@ proc simulate {deck log} {
 }
 
 # ngspice's own account of a run: total CPU (its 'elapsed' is getrusage user
-# plus system time) and the transient's counts
+# plus system time) and the transient's counts. The chunks print the counts
+# so far, so the last line of each name is the run's.
 proc usage {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
+    set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $text]
+    if {$found eq ""} {
         fail "no '$name' in the ngspice log"
     }
-    return $value
+    return [lindex $found end]
 }
 
 cd $dir

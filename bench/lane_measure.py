@@ -47,9 +47,12 @@ def main():
     after = time >= settle
 
     # start-up: the bias line, the summer outputs and every clock
+    # the bias line hangs from the receive rail, so its settling is judged on Vsg
     bias = wave["v(bias)"][after].mean()
+    vsg = wave["v(vdd_rx)"] - wave["v(bias)"]
     print(f"bias_v = {bias:.4f}")
-    print(f"bias_settled_ns = {measure.settled_at(time, wave['v(bias)'], bias, 0.01) * 1e9:.2f}")
+    print(f"bias_vsg_v = {vsg[after].mean():.4f}")
+    print(f"bias_settled_ns = {measure.settled_at(time, vsg, vsg[after].mean(), 0.02) * 1e9:.2f}")
     print(f"summer_p_v = {wave['v(sum_p)'][after].mean():.4f}")
     print(f"summer_n_v = {wave['v(sum_n)'][after].mean():.4f}")
     print(f"clock_average_start_v = {wave['v(xclock_fe.avg)'][0]:.4f}")

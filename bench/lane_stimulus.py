@@ -17,6 +17,11 @@ UI = 625e-12
 EDGE = 50e-12          # 0-100%, so 30 ps from 20% to 80%
 SOURCE_OHMS = 50
 CODE_OHMS = 1e3        # code lines from the logic, on the die's own rails
+
+# The supplies ramp as an on-die power switch would, in a few ns. 5 ns is about
+# five times the rail's own time constant (400 pH in each lead against the
+# decoupling), so the rails follow the ramp, and it leaves most of the start-up
+# window to rx_bias, the divider and the clock front end.
 RAMP = 5e-9            # supplies, 0 to 100%
 FIRST_EDGE = 6e-9      # p0 and clk200 rising edge that launches the first word
 WORD_LAUNCH = 0.25e-9  # logic clock-to-output after clk200 rises

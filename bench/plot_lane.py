@@ -16,8 +16,6 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 from menip import measure  # noqa: E402
 
-SETTLE = 30e-9
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -31,7 +29,7 @@ def main():
     wave = measure.read_wrdata(folder / "lane.dat", ["v(sum_p)", "v(sum_n)"])
     time = wave["time"]
     difference = wave["v(sum_p)"] - wave["v(sum_n)"]
-    eyes = measure.subeyes(time, difference, sent["symbols"], ui, SETTLE, 120)
+    eyes = measure.subeyes(time, difference, sent["symbols"], ui, sent["settle"], 120)
 
     # two UIs per trace, centred on the eye
     start = eyes["start"]
@@ -47,6 +45,8 @@ def main():
     height, width = measure.worst_subeye(eyes)
     axes.set_title(f"{args.title}\nsmallest sub-eye {height * 1e3:.0f} mV, {width:.2f} UI, {count} UIs",
                    fontsize=9)
+    for name in ("upper", "lower"):
+        axes.axhline(eyes[f"{name}_threshold"] * 1e3, color="tab:red", linewidth=0.6)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.out)
