@@ -146,7 +146,9 @@ its L threshold. The decoder's L is the inverse of ``rx_low``.
 ==============
 
 The registers are 32 bits wide at word addresses. Unlisted bits and
-addresses read 0 and ignore writes. The table below gives the map.
+addresses read 0 and ignore writes. The slave has no wait states, and a
+write takes effect on the cycle after its access phase. The table below
+gives the map.
 
 .. list-table::
    :header-rows: 1
@@ -792,7 +794,7 @@ slicer with a 14 ps delay step.
      - Default
    * - impedance
      - 2 legs of 8 decisions, each ZQ_SETTLE + 4 ZQ_VOTES + 2
-     - 480
+     - 485
    * - slicer trim
      - per half 16 + 7 votes of about 12 + DISCARD_WORDS + TRIM_WORDS
      - 2 x 186
@@ -800,13 +802,13 @@ slicer with a 14 ps delay step.
      - 16 + about 12 + DISCARD_WORDS + ALIGN_WORDS
      - 42
    * - timing
-     - 16 + walk to 0, then each code about 18 + DISCARD_WORDS +
+     - 16 + walk to 0, then each code about 19 + DISCARD_WORDS +
        SCAN_ALIGN_WORDS + COUNT_WORDS, then the walk to the centre
-     - 31 a code, 4200 at most
+     - 33 a code, 4500 at most
    * - PRBS
      - about 40 + PRBS_TIME
      - 1040
 
-Software that runs the steps in turn finished in 30 us in that run, where
+Software that runs the steps in turn finished in 31 us in that run, where
 the scan stopped at code 28. With the schedule, training takes the sum of
 the time-outs, 7800 cycles (78 us) at reset.

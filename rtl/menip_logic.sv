@@ -96,6 +96,8 @@ module menip_logic (
     // --------------------------------------------------------------------------
 
     logic        write;
+    logic [7:0]  write_address;
+    logic [31:0] write_data;
     logic        trim_select_h, trim_select_l, prbs_monitor;
     logic [2:0]  pattern_select;
     logic [15:0] timeout_impedance, timeout_trim, timeout_align, timeout_timing, timeout_prbs;
@@ -109,9 +111,24 @@ module menip_logic (
     logic [3:0]  scan_align_words;
     logic [15:0] prbs_time, prbs_limit;
 
-    assign write   = psel && penable && pwrite;
     assign pready  = 1'b1;
     assign pslverr = 1'b0;
+
+    // A write takes effect on the cycle after its access phase, which keeps
+    // the port inputs off the sequencer's paths. A read cannot follow sooner.
+    always_ff @(posedge clk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            write         <= 1'b0;
+            write_address <= '0;
+            write_data    <= '0;
+        end else begin
+            write <= psel && penable && pwrite;
+            if (psel && penable && pwrite) begin
+                write_address <= paddr;
+                write_data    <= pwdata;
+            end
+        end
+    end
 
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
@@ -137,37 +154,37 @@ module menip_logic (
             prbs_time         <= 16'd1000;
             prbs_limit        <= 16'd0;
         end else if (write) begin
-            case (paddr)
+            case (write_address)
                 ADDR_CONTROL: begin
-                    trim_select_h <= pwdata[8];
-                    trim_select_l <= pwdata[9];
-                    prbs_monitor  <= pwdata[17];
+                    trim_select_h <= write_data[8];
+                    trim_select_l <= write_data[9];
+                    prbs_monitor  <= write_data[17];
                 end
-                ADDR_PATTERN:           pattern_select    <= pwdata[2:0];
-                ADDR_TIMEOUT_IMPEDANCE: timeout_impedance <= pwdata[15:0];
-                ADDR_TIMEOUT_TRIM:      timeout_trim      <= pwdata[15:0];
-                ADDR_TIMEOUT_ALIGN:     timeout_align     <= pwdata[15:0];
-                ADDR_TIMEOUT_TIMING:    timeout_timing    <= pwdata[15:0];
-                ADDR_TIMEOUT_PRBS:      timeout_prbs      <= pwdata[15:0];
+                ADDR_PATTERN:           pattern_select    <= write_data[2:0];
+                ADDR_TIMEOUT_IMPEDANCE: timeout_impedance <= write_data[15:0];
+                ADDR_TIMEOUT_TRIM:      timeout_trim      <= write_data[15:0];
+                ADDR_TIMEOUT_ALIGN:     timeout_align     <= write_data[15:0];
+                ADDR_TIMEOUT_TIMING:    timeout_timing    <= write_data[15:0];
+                ADDR_TIMEOUT_PRBS:      timeout_prbs      <= write_data[15:0];
                 ADDR_ZQ_CONFIG: begin
-                    zq_votes  <= pwdata[3:0];
-                    zq_settle <= pwdata[15:8];
+                    zq_votes  <= write_data[3:0];
+                    zq_settle <= write_data[15:8];
                 end
                 ADDR_RX_CONFIG: begin
-                    trim_words    <= pwdata[4:0];
-                    align_words   <= pwdata[12:8];
-                    count_words   <= pwdata[20:16];
-                    discard_words <= pwdata[27:24];
+                    trim_words    <= write_data[4:0];
+                    align_words   <= write_data[12:8];
+                    count_words   <= write_data[20:16];
+                    discard_words <= write_data[27:24];
                 end
                 ADDR_TIMING_CONFIG: begin
-                    duty_ratio       <= pwdata[7:0];
-                    min_width        <= pwdata[11:8];
-                    error_limit      <= pwdata[23:16];
-                    scan_align_words <= pwdata[31:28];
+                    duty_ratio       <= write_data[7:0];
+                    min_width        <= write_data[11:8];
+                    error_limit      <= write_data[23:16];
+                    scan_align_words <= write_data[31:28];
                 end
                 ADDR_PRBS_CONFIG: begin
-                    prbs_time  <= pwdata[15:0];
-                    prbs_limit <= pwdata[31:16];
+                    prbs_time  <= write_data[15:0];
+                    prbs_limit <= write_data[31:16];
                 end
                 default: ;
             endcase
@@ -209,13 +226,13 @@ module menip_logic (
     logic [6:0]  mirror_dl;
     logic [3:0]  mirror_dc;
 
-    assign start        = (write && paddr == ADDR_CONTROL) ? pwdata[5:0] : 6'd0;
-    assign stop         = write && paddr == ADDR_CONTROL && pwdata[7];
-    assign clear_errors = write && paddr == ADDR_CONTROL && pwdata[16];
+    assign start        = (write && write_address == ADDR_CONTROL) ? write_data[5:0] : 6'd0;
+    assign stop         = write && write_address == ADDR_CONTROL && write_data[7];
+    assign clear_errors = write && write_address == ADDR_CONTROL && write_data[16];
 
     for (genvar p = 0; p < 4; p++) begin : g_trim_write
-        assign write_trim_h[p] = write && paddr == ADDR_TRIM_H + 8'(4*p);
-        assign write_trim_l[p] = write && paddr == ADDR_TRIM_L + 8'(4*p);
+        assign write_trim_h[p] = write && write_address == ADDR_TRIM_H + 8'(4*p);
+        assign write_trim_l[p] = write && write_address == ADDR_TRIM_L + 8'(4*p);
     end
 
     assign train_ready = &done;
@@ -249,14 +266,14 @@ module menip_logic (
         .scan_align_words    (scan_align_words),
         .prbs_time           (prbs_time),
         .prbs_limit          (prbs_limit),
-        .write_zp            (write && paddr == ADDR_ZP),
-        .write_zn            (write && paddr == ADDR_ZN),
-        .write_rzn           (write && paddr == ADDR_RZN),
-        .write_dl            (write && paddr == ADDR_DL),
-        .write_dc            (write && paddr == ADDR_DC),
+        .write_zp            (write && write_address == ADDR_ZP),
+        .write_zn            (write && write_address == ADDR_ZN),
+        .write_rzn           (write && write_address == ADDR_RZN),
+        .write_dl            (write && write_address == ADDR_DL),
+        .write_dc            (write && write_address == ADDR_DC),
         .write_trim_h        (write_trim_h),
         .write_trim_l        (write_trim_l),
-        .write_data          (pwdata),
+        .write_data          (write_data),
         .step                (step),
         .busy                (busy),
         .schedule_on         (schedule_on),

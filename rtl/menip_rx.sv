@@ -141,8 +141,11 @@ module menip_rx
 
     // A word hits a rotation when group 0 is within ALIGN_MAX_DISTANCE of it.
     // Group 1 is left out to halve the adders; both groups share the rotation.
+    // The distances are registered twice on the way, which the discarded
+    // words cover.
     logic [15:0] hit, hit_q;
     logic [4:0]  stream_distance [16][4];
+    logic [4:0]  stream_distance_q [16][4];
 
     for (genvar r = 0; r < 16; r++) begin : g_rotation
         for (genvar s = 0; s < 4; s++) begin : g_stream
@@ -151,8 +154,8 @@ module menip_rx
         end
         always_comb begin
             logic [7:0] distance;
-            distance = (8'(stream_distance[r][0]) + 8'(stream_distance[r][1])) +
-                       (8'(stream_distance[r][2]) + 8'(stream_distance[r][3]));
+            distance = (8'(stream_distance_q[r][0]) + 8'(stream_distance_q[r][1])) +
+                       (8'(stream_distance_q[r][2]) + 8'(stream_distance_q[r][3]));
             hit[r] = (distance <= 8'(ALIGN_MAX_DISTANCE));
         end
     end
@@ -212,8 +215,14 @@ module menip_rx
             pair_errors_odd  <= '0;
             for (int s = 0; s < 8; s++)
                 pattern_now[s] <= '0;
+            for (int r = 0; r < 16; r++)
+                for (int s = 0; s < 4; s++)
+                    stream_distance_q[r][s] <= '0;
         end else begin
             hit_q            <= hit;
+            for (int r = 0; r < 16; r++)
+                for (int s = 0; s < 4; s++)
+                    stream_distance_q[r][s] <= stream_distance[r][s];
             for (int s = 0; s < 8; s++)
                 pattern_now[s] <= expected(2'(s), rotation);
             pair_errors_even <= 7'(phase_errors[0]) + 7'(phase_errors[2]);
@@ -408,11 +417,11 @@ module menip_rx
 
     check_state_t check_state;
     logic [14:0]  check_prbs;
-    logic [95:0]  predicted, miss;
+    logic [95:0]  predicted, miss, miss_q;
     logic         restart_seen, clear_seen;
     logic [31:0]  errors;
     logic [6:0]   word_errors, miss_count;
-    logic         counting;
+    logic         counting, counting_next;
     logic [8:0]   low_sum;
 
     assign predicted = prbs_word(check_prbs);
@@ -421,34 +430,40 @@ module menip_rx
     logic [4:0] miss_sixteen [6];
 
     for (genvar i = 0; i < 6; i++) begin : g_miss
-        assign miss_sixteen[i] = ones16(miss[16*i +: 16]);
+        assign miss_sixteen[i] = ones16(miss_q[16*i +: 16]);
     end
 
     assign miss_count = (7'(miss_sixteen[0]) + 7'(miss_sixteen[1])) +
                         (7'(miss_sixteen[2]) + 7'(miss_sixteen[3])) +
                         (7'(miss_sixteen[4]) + 7'(miss_sixteen[5]));
 
-    // Word errors are registered and added a cycle later, a low byte and a
-    // carry into the upper bits, to keep the count off the popcount's path.
+    // The misses and their count are registered and added two cycles later,
+    // a low byte and a carry into the upper bits, to keep the count off the
+    // sequence's and the popcount's paths.
     assign low_sum = {1'b0, errors[7:0]} + {2'b0, word_errors};
 
     always_ff @(posedge rx_clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
-            check_state  <= C_LOAD;
-            check_prbs   <= '0;
-            restart_seen <= 1'b0;
-            clear_seen   <= 1'b0;
-            errors       <= '0;
-            word_errors  <= '0;
-            counting     <= 1'b0;
+            check_state   <= C_LOAD;
+            check_prbs    <= '0;
+            restart_seen  <= 1'b0;
+            clear_seen    <= 1'b0;
+            errors        <= '0;
+            word_errors   <= '0;
+            miss_q        <= '0;
+            counting      <= 1'b0;
+            counting_next <= 1'b0;
         end else begin
-            restart_seen <= restart_sync;
-            clear_seen   <= clear_sync;
-            word_errors  <= miss_count;
-            counting     <= check_sync && check_state == C_LOCKED;
+            restart_seen  <= restart_sync;
+            clear_seen    <= clear_sync;
+            miss_q        <= miss;
+            word_errors   <= miss_count;
+            counting_next <= check_sync && check_state == C_LOCKED;
+            counting      <= counting_next;
             if (restart_sync != restart_seen) begin
-                check_state <= C_LOAD;
-                counting    <= 1'b0;
+                check_state   <= C_LOAD;
+                counting_next <= 1'b0;
+                counting      <= 1'b0;
                 errors      <= '0;
             end else begin
                 if (clear_sync != clear_seen)

@@ -301,7 +301,7 @@ module menip_train
         S_IDLE, S_GUARD, S_ZQ,
         S_TRIM_SET, S_TRIM_WAIT, S_TRIM_CHECK, S_TRIM_SLOT,
         S_ALIGN,
-        S_SCAN_START, S_SCAN_WAIT, S_SCAN_CHECK, S_SCAN_NEXT, S_MULTIPLY, S_CENTRE, S_DUTY,
+        S_SCAN_START, S_SCAN_WAIT, S_SCAN_UPDATE, S_SCAN_CHECK, S_SCAN_NEXT, S_MULTIPLY, S_CENTRE, S_DUTY,
         S_CENTRE_WAIT, S_REALIGN,
         S_PRBS_LOCK, S_PRBS_COUNT, S_PRBS_READ,
         S_MOVE
@@ -381,14 +381,22 @@ module menip_train
     );
 
     assign window_clear    = (state == S_SCAN_START);
-    assign window_update   = (state == S_SCAN_WAIT) && op_complete;
+    assign window_update   = (state == S_SCAN_UPDATE);
     assign windows_overlap = found_even && found_odd && (even_first <= odd_last) && (odd_first <= even_last);
 
     // A scan code's realignment fails when one phase pair samples across an
     // edge, so the errors are counted at the last winning rotation and the
-    // failed vote does not count against the other pair.
-    assign clean_even = (rx_errors_even <= {8'd0, error_limit});
-    assign clean_odd  = (rx_errors_odd <= {8'd0, error_limit});
+    // failed vote does not count against the other pair. The comparisons are
+    // registered and the windows updated a cycle after the result arrives.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            clean_even <= 1'b0;
+            clean_odd  <= 1'b0;
+        end else begin
+            clean_even <= (rx_errors_even <= {8'd0, error_limit});
+            clean_odd  <= (rx_errors_odd <= {8'd0, error_limit});
+        end
+    end
 
     // delay and duty from the two window centres
     assign sum_even      = {1'b0, even_first} + {1'b0, even_last};
@@ -765,8 +773,10 @@ module menip_train
 
                     S_SCAN_WAIT: begin
                         if (op_complete)
-                            state <= S_SCAN_CHECK;
+                            state <= S_SCAN_UPDATE;
                     end
+
+                    S_SCAN_UPDATE: state <= S_SCAN_CHECK;
 
                     // The duty ratio times the centre offset is formed by
                     // shift and add over eight cycles, to keep a multiplier
