@@ -161,13 +161,16 @@ module menip_rx
     end
 
     // Decisions that differ from the pattern at the current rotation, summed
-    // for each phase pair. The rotated pattern and the sums are registered,
-    // so a count starts two words after the rotation changes.
+    // for each phase pair. The rotated pattern, the half counts and the sums
+    // are registered, so a count starts three words after the rotation
+    // changes.
     logic [15:0] pattern_now [8];
     logic [5:0]  phase_errors [4];
     logic [6:0]  pair_errors_even, pair_errors_odd;
 
     logic [31:0] by_phase [4];
+    logic [4:0]  phase_half [4][2];
+    logic [4:0]  phase_half_q [4][2];
 
     for (genvar k = 0; k < 4; k++) begin : g_phase
         for (genvar s = 0; s < 8; s++) begin : g_stream
@@ -175,7 +178,9 @@ module menip_rx
                 assign by_phase[k][4*s + i] = raw[s][4*i + k] ^ pattern_now[s][4*i + k];
             end
         end
-        assign phase_errors[k] = 6'(ones16(by_phase[k][15:0])) + 6'(ones16(by_phase[k][31:16]));
+        assign phase_half[k][0] = ones16(by_phase[k][15:0]);
+        assign phase_half[k][1] = ones16(by_phase[k][31:16]);
+        assign phase_errors[k]  = 6'(phase_half_q[k][0]) + 6'(phase_half_q[k][1]);
     end
 
     // --------------------------------------------------------------------------
@@ -218,7 +223,15 @@ module menip_rx
             for (int r = 0; r < 16; r++)
                 for (int s = 0; s < 4; s++)
                     stream_distance_q[r][s] <= '0;
+            for (int k = 0; k < 4; k++) begin
+                phase_half_q[k][0] <= '0;
+                phase_half_q[k][1] <= '0;
+            end
         end else begin
+            for (int k = 0; k < 4; k++) begin
+                phase_half_q[k][0] <= phase_half[k][0];
+                phase_half_q[k][1] <= phase_half[k][1];
+            end
             hit_q            <= hit;
             for (int r = 0; r < 16; r++)
                 for (int s = 0; s < 4; s++)
@@ -333,7 +346,7 @@ module menip_rx
                         end
                     end
                     remaining   <= words;
-                    count_skip  <= 2'd2;
+                    count_skip  <= 2'd3;
                     if (code == OP_MEASURE)
                         state <= R_COUNT;
                     else
@@ -421,25 +434,26 @@ module menip_rx
     logic         restart_seen, clear_seen;
     logic [31:0]  errors;
     logic [6:0]   word_errors, miss_count;
-    logic         counting, counting_next;
+    logic         counting, counting_next, counting_mid;
     logic [8:0]   low_sum;
 
     assign predicted = prbs_word(check_prbs);
     assign miss      = predicted ^ rx_payload;
 
     logic [4:0] miss_sixteen [6];
+    logic [4:0] miss_sixteen_q [6];
 
     for (genvar i = 0; i < 6; i++) begin : g_miss
         assign miss_sixteen[i] = ones16(miss_q[16*i +: 16]);
     end
 
-    assign miss_count = (7'(miss_sixteen[0]) + 7'(miss_sixteen[1])) +
-                        (7'(miss_sixteen[2]) + 7'(miss_sixteen[3])) +
-                        (7'(miss_sixteen[4]) + 7'(miss_sixteen[5]));
+    assign miss_count = (7'(miss_sixteen_q[0]) + 7'(miss_sixteen_q[1])) +
+                        (7'(miss_sixteen_q[2]) + 7'(miss_sixteen_q[3])) +
+                        (7'(miss_sixteen_q[4]) + 7'(miss_sixteen_q[5]));
 
-    // The misses and their count are registered and added two cycles later,
-    // a low byte and a carry into the upper bits, to keep the count off the
-    // sequence's and the popcount's paths.
+    // The misses, their counts by sixteen and their total are registered, and
+    // the total is added as a low byte and a carry into the upper bits, to
+    // keep the count at 100 MHz on the slow corner.
     assign low_sum = {1'b0, errors[7:0]} + {2'b0, word_errors};
 
     always_ff @(posedge rx_clk100 or negedge rst100_n) begin
@@ -453,16 +467,23 @@ module menip_rx
             miss_q        <= '0;
             counting      <= 1'b0;
             counting_next <= 1'b0;
+            counting_mid  <= 1'b0;
+            for (int i = 0; i < 6; i++)
+                miss_sixteen_q[i] <= '0;
         end else begin
+            for (int i = 0; i < 6; i++)
+                miss_sixteen_q[i] <= miss_sixteen[i];
             restart_seen  <= restart_sync;
             clear_seen    <= clear_sync;
             miss_q        <= miss;
             word_errors   <= miss_count;
             counting_next <= check_sync && check_state == C_LOCKED;
-            counting      <= counting_next;
+            counting_mid  <= counting_next;
+            counting      <= counting_mid;
             if (restart_sync != restart_seen) begin
                 check_state   <= C_LOAD;
                 counting_next <= 1'b0;
+                counting_mid  <= 1'b0;
                 counting      <= 1'b0;
                 errors      <= '0;
             end else begin
