@@ -781,9 +781,11 @@ the payload.
 Each step's length in core cycles is given below for the default settings,
 counted from its start to its DONE bit. A receive operation costs about 12
 cycles of handshakes besides the words that it counts. A step started by
-software first waits 16 cycles for the far pattern. The figures were taken
-from an Icarus run of the logic looped back on itself through a behavioural
-slicer with a 14 ps delay step.
+software first waits 16 cycles for the far pattern. The figures come from
+a design run in Icarus of the logic looped back on itself through a
+behavioural slicer with a 14 ps delay step. The training time that the
+specification's row is judged on comes from the logic testbench on the
+model's tables.
 
 .. list-table::
    :header-rows: 1
@@ -797,7 +799,7 @@ slicer with a 14 ps delay step.
      - 485
    * - slicer trim
      - per half 16 + 7 votes of about 12 + DISCARD_WORDS + TRIM_WORDS
-     - 2 x 186
+     - 2 x 189
    * - alignment
      - 16 + about 12 + DISCARD_WORDS + ALIGN_WORDS
      - 42
