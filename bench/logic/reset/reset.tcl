@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# reset.tcl        Icarus reset test of the logic top
+# reset.tcl        Icarus reset and PPD map tests of the logic
 # ==============================================================================
 
 set root  [file normalize [file join [file dirname [info script]] .. .. ..]]
@@ -51,4 +51,24 @@ if {![regexp {reset_unknown_outputs = (\d+)} $run_log -> unknown]} {
 }
 if {![regexp {reset_checked_outputs = 440\M} $run_log]} {
     fail "output count does not match the top's ports"
+}
+
+# ------------------------------------------------------------------------------
+# PPD map
+# ------------------------------------------------------------------------------
+
+set map_image [file join $build ppd_map_tb.vvp]
+file delete -force $map_image
+set map_sources [list [file join $root rtl menip_pkg.sv] [file join $root bench logic reset ppd_map_tb.sv]]
+if {[catch {exec iverilog -g2012 -o $map_image {*}$map_sources 2>@1} compile_log]} {
+    puts $compile_log
+    fail "iverilog failed on the PPD map test"
+}
+if {[catch {exec vvp -n $map_image} map_log]} {
+    puts $map_log
+    fail "vvp failed on the PPD map test"
+}
+puts $map_log
+if {![regexp {ppd_map_mismatches = (\d+)} $map_log]} {
+    fail "no ppd_map_mismatches line"
 }
