@@ -45,11 +45,11 @@ xmn2 out  mir vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * Steered trim current
 * ------------------------------------------------------------------------------
 
-* mult units of about 1.6 uA, to posa when on is high, else to posb
+* mult units of about 2 uA, to posa when on is high, else to posb
 .subckt rx_clock_fe_trim on onb posa posb bias vdd vss mult=1
 
-* long unit: 1.6 uA per unit gives 2.5 ps of high time per unit at tt
-xmsrc node bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={mult} m={mult}
+* long unit: 2 uA per unit gives 3.3 ps of high time per unit at tt
+xmsrc node bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1.4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 mult={mult} m={mult}
 
 * switches carry a few uA, minimum width
 xmsa  posa onb node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={mult} m={mult}
@@ -76,7 +76,13 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.2
 * ------------------------------------------------------------------------------
 
 * 79 kohm into 0.4 pF, tau about 32 ns, ripple about 3 mV at 800 MHz.
-* Benches must start avg at its settled value with .ic (0.357 V at tt).
+* A run is far shorter than tau, so avg must start where it lands on the pad
+* mean. A supply ramp lifts avg by k*vdd through the replica's input gate, so
+* a run from the ramp with every other node at zero starts it at
+*   avg = V1/2 - k*vdd,   V1 = vdd*Rt/(Rpu + 26.25 + Rt)
+* with V1 the pad's 1 level, Rpu the far clock driver's pull-up impedance,
+* 26.25 ohm the channel and Rt the termination. k is 0.177 at tt, 0.165 at ss
+* and 0.189 at ff, so the start value can be below zero at ff.
 xravg pad avg vss sky130_fd_pr__res_xhigh_po w=0.69 l=25
 xcavg avg vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 

@@ -1,4 +1,4 @@
-rx_clock_fe duty, delay and replica match at tt
+rx_clock_fe start-up, duty trim, delay and replica match
 * ==============================================================================
 * rx_clock_fe.spice        Clock front end against the data summer
 * ==============================================================================
@@ -7,18 +7,19 @@ rx_clock_fe duty, delay and replica match at tt
 .include ../../spice/rx_bias.spice
 .include ../../spice/rx_summer.spice
 .include ../../spice/rx_clock_fe.spice
+.include ../../spice/rx_clock_delay.spice
 
 .param vpadload = 150f
 .param vslicer  = 64f
-.param vckload  = 20f
 .param tedge    = 100p
 .param tper     = 1.25n
+.param avg0     = 0.05
 
 * ------------------------------------------------------------------------------
-* Supplies, bias, codes
+* Supply ramp, bias, codes
 * ------------------------------------------------------------------------------
 
-vvdd vdd 0 {vdd}
+vvdd vdd 0 pwl(0 0 2n {vdd})
 vvss vss 0 0
 xbias bias vdd vss rx_bias
 
@@ -43,11 +44,12 @@ xtermc padc tapc zlo zlo zlo zlo zlo zhi vdd vss rx_term
 xclk tapc dc0 dc1 dc2 dc3 bias ck ckb vdd vss rx_clock_fe
 
 * clock delay line inputs
-cck  ck  0 {vckload}
-cckb ckb 0 {vckload}
+xlinep ck  linep vdd vss rx_clock_delay_inv
+xlinen ckb linen vdd vss rx_clock_delay_inv
 
-* settled average of the 0 to 0.714 V pad clock at tt
-.ic v(xclk.avg)=0.357
+* Every other node starts at zero. The average is set by the first run so
+* that it lands on the pad's own mean when the supply has ramped.
+.ic v(xclk.avg)={avg0}
 
 * ------------------------------------------------------------------------------
 * Data summer on the same waveform, other wire at 0
@@ -71,10 +73,41 @@ csln outn 0 {vslicer}
 .control
 set num_threads=1
 
-* code 8
-tran 1p 12.5n
-let vsupply = v(vdd)[0]
-let vsupplyhalf = v(vdd)[0]/2
+* ------------------------------------------------------------------------------
+* Start value of the clock average
+* ------------------------------------------------------------------------------
+
+* The ramp lifts the average through the replica's input gate. The kick is
+* read after the ramp and the average restarted at the pad mean less it.
+tran 1p 6n uic
+let vsupply = vecmax(v(vdd))
+set vddval = "$&vsupply"
+linearize v(padc) v(xclk.avg)
+let win = (time ge 3.5n) & (time lt 6n)
+let padmean = mean(v(padc)*win)/mean(win)
+let padhigh = vecmax(v(padc)*win)
+let early = mean(v(xclk.avg)*((time ge 2.5n) & (time lt 3.5n)))/mean((time ge 2.5n) & (time lt 3.5n))
+let kick = early - v(xclk.avg)[0]
+let start = padmean - kick
+let kickmv = 1000*kick
+let startmv = 1000*start
+let highmv = 1000*padhigh
+let kickfrac = kick/$vddval
+echo "pad_high_mv = $&highmv"
+echo "avg_kick_mv = $&kickmv"
+echo "avg_kick_per_vdd = $&kickfrac"
+echo "avg_start_mv = $&startmv"
+set startval = "$&start"
+alterparam avg0 = $startval
+reset
+
+* ------------------------------------------------------------------------------
+* Code 8
+* ------------------------------------------------------------------------------
+
+tran 1p 12.5n uic
+let vsupply = vecmax(v(vdd))
+let vsupplyhalf = vsupply/2
 set vddval = $&vsupply
 set ckmid = $&vsupplyhalf
 let dpadc = v(padc)-v(xclk.avg)
@@ -113,23 +146,26 @@ echo "summer_delay_ps = $&sumdelay"
 echo "replica_mismatch_ps = $&mism"
 echo "ck_ckb_skew_ps = $&skew"
 
-* code 0: change of the high time (period 1250 ps)
+* ------------------------------------------------------------------------------
+* Codes 0 and 15: change of the high time (period 1250 ps)
+* ------------------------------------------------------------------------------
+
 alter vdc3 dc=0
-tran 1p 12.5n
+tran 1p 12.5n uic
 linearize v(ck)
 let win = (time ge 10n) & (time lt 12.5n)
 let dlow = 1250*(mean(v(ck)*win)/mean(win)/$vddval - $dutyref/100)
 echo "trim_code0_ps = $&dlow"
 
-* code 15
 alter vdc0 dc=$vddval
 alter vdc1 dc=$vddval
 alter vdc2 dc=$vddval
 alter vdc3 dc=$vddval
-tran 1p 12.5n
+tran 1p 12.5n uic
 linearize v(ck)
 let win = (time ge 10n) & (time lt 12.5n)
 let dhigh = 1250*(mean(v(ck)*win)/mean(win)/$vddval - $dutyref/100)
 echo "trim_code15_ps = $&dhigh"
+rusage totiter
 .endc
 .end
