@@ -102,6 +102,17 @@ cw_cw  cw  vss 10f
 cw_cwb cwb vss 10f
 
 * ------------------------------------------------------------------------------
+* Phase loads
+* ------------------------------------------------------------------------------
+
+* The latches put 5.9 um of gate on p0, 4.2 on p2, 1.7 on p3 and 0.8 on p1.
+* Dummy gates bring every phase to 5.9 um, so the retimer does not skew the
+* quarter-rate phases.
+xdum1 vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+xdum2 vdd p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdum3 vdd p3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+
+* ------------------------------------------------------------------------------
 * Streams
 * ------------------------------------------------------------------------------
 

@@ -185,8 +185,8 @@ let g16 = 20*log10(mag((v(outp)-v(outn))/(v(padp)-v(padn)))/hdc)
 echo "gain_1g6_rel_db = $&g16"
 destroy all
 
-* differential gain at 800 MHz; the rejection under mismatch is the
-* summer_rejection bench's
+* Differential gain at 800 MHz. The rejection under mismatch is measured by
+* the summer_rejection bench.
 ac lin 1 800e6 800e6
 let gdm = mag((v(outp)-v(outn))/(v(padp)-v(padn)))
 echo "gain_800m = $&gdm"
