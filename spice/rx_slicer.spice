@@ -61,8 +61,9 @@ cw_latch_reset latch_reset vss 0.5f
 * The long devices add 10, 25, 50, 105, 220 and 450 nm to the 0.15 um length,
 * and bit 0 is also 5 nm wider. These are not exact binary multiples because
 * the model bins change at L = 0.18, 0.25 and 0.5 um. They were set in
-* simulation for a mean step of 1.62, 1.72 and 1.96 mV at ss, tt and ff. The
-* 5 nm grid leaves the bit 3 and 4 carries 0.3 mV above that at ff.
+* simulation for a mean step of 1.62, 1.72 and 1.96 mV at ss, tt and ff. On
+* the 5 nm grid the steps into bits 3 and 4 (codes 7 to 8 and 15 to 16) stay
+* 0.3 mV above that at ff.
 
 * bit inverters, minimum size: static inputs
 xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
