@@ -1,4 +1,4 @@
-rx_divider phases and start states at tt
+rx_divider phases and start from a supply ramp
 * ==============================================================================
 * rx_divider.spice        Phase spacing, edges and start-up of the divider
 * ==============================================================================
@@ -6,18 +6,18 @@ rx_divider phases and start states at tt
 .include ../../spice/rx_divider.spice
 
 * ------------------------------------------------------------------------------
-* Supplies
+* Supply ramp
 * ------------------------------------------------------------------------------
 
-vvdd vdd 0 {vdd}
+vvdd vdd 0 pwl(0 0 2n {vdd})
 vvss vss 0 0
 
 * ------------------------------------------------------------------------------
-* Delayed clock, 800 MHz with 50 ps edges behind 50 ohm
+* Delayed clock, 800 MHz with 50 ps edges behind 50 ohm, from 3 ns
 * ------------------------------------------------------------------------------
 
-vck  cksrc  0 pulse(0 {vdd} 0.5n 50p 50p 575p 1250p)
-vckb ckbsrc 0 pulse({vdd} 0 0.5n 50p 50p 575p 1250p)
+vck  cksrc  0 pulse(0 {vdd} 3n 50p 50p 575p 1250p)
+vckb ckbsrc 0 pulse({vdd} 0 3n 50p 50p 575p 1250p)
 
 * ------------------------------------------------------------------------------
 * Five dividers, one per start state
@@ -48,30 +48,27 @@ xe cksrc ckbsrc e0 e1 e2 e3 e200 e100 vdd vss bench_copy
 * Start states (master, slave) of the phase, 200 MHz and 100 MHz stages
 * ------------------------------------------------------------------------------
 
-* Mid-rail node voltages for copy e.
-.param vmid={vdd/2}
-
-* a: 00 00 00, b: 10 10 01, c: 01 01 11, d: 11 11 10, e: every latch at mid-rail
-.ic v(xa.xdiv.xq.mx)=0      v(xa.xdiv.xq.mxb)={vdd}  v(xa.xdiv.xq.sx)=0      v(xa.xdiv.xq.sxb)={vdd}
-.ic v(xa.xdiv.xw2.mx)=0     v(xa.xdiv.xw2.mxb)={vdd} v(xa.xdiv.xw2.sx)=0     v(xa.xdiv.xw2.sxb)={vdd}
-.ic v(xa.xdiv.xw4.mx)=0     v(xa.xdiv.xw4.mxb)={vdd} v(xa.xdiv.xw4.sx)=0     v(xa.xdiv.xw4.sxb)={vdd}
-.ic v(xb.xdiv.xq.mx)={vdd}  v(xb.xdiv.xq.mxb)=0      v(xb.xdiv.xq.sx)=0      v(xb.xdiv.xq.sxb)={vdd}
-.ic v(xb.xdiv.xw2.mx)={vdd} v(xb.xdiv.xw2.mxb)=0     v(xb.xdiv.xw2.sx)=0     v(xb.xdiv.xw2.sxb)={vdd}
-.ic v(xb.xdiv.xw4.mx)=0     v(xb.xdiv.xw4.mxb)={vdd} v(xb.xdiv.xw4.sx)={vdd} v(xb.xdiv.xw4.sxb)=0
-.ic v(xc.xdiv.xq.mx)=0      v(xc.xdiv.xq.mxb)={vdd}  v(xc.xdiv.xq.sx)={vdd}  v(xc.xdiv.xq.sxb)=0
-.ic v(xc.xdiv.xw2.mx)=0     v(xc.xdiv.xw2.mxb)={vdd} v(xc.xdiv.xw2.sx)={vdd} v(xc.xdiv.xw2.sxb)=0
-.ic v(xc.xdiv.xw4.mx)={vdd} v(xc.xdiv.xw4.mxb)=0     v(xc.xdiv.xw4.sx)={vdd} v(xc.xdiv.xw4.sxb)=0
-.ic v(xd.xdiv.xq.mx)={vdd}  v(xd.xdiv.xq.mxb)=0      v(xd.xdiv.xq.sx)={vdd}  v(xd.xdiv.xq.sxb)=0
-.ic v(xd.xdiv.xw2.mx)={vdd} v(xd.xdiv.xw2.mxb)=0     v(xd.xdiv.xw2.sx)={vdd} v(xd.xdiv.xw2.sxb)=0
-.ic v(xd.xdiv.xw4.mx)={vdd} v(xd.xdiv.xw4.mxb)=0     v(xd.xdiv.xw4.sx)=0     v(xd.xdiv.xw4.sxb)={vdd}
-.ic v(xe.xdiv.xq.mx)={vmid}  v(xe.xdiv.xq.mxb)={vmid}  v(xe.xdiv.xq.sx)={vmid}  v(xe.xdiv.xq.sxb)={vmid}
-.ic v(xe.xdiv.xw2.mx)={vmid} v(xe.xdiv.xw2.mxb)={vmid} v(xe.xdiv.xw2.sx)={vmid} v(xe.xdiv.xw2.sxb)={vmid}
-.ic v(xe.xdiv.xw4.mx)={vmid} v(xe.xdiv.xw4.mxb)={vmid} v(xe.xdiv.xw4.sx)={vmid} v(xe.xdiv.xw4.sxb)={vmid}
+* Every node starts at zero and the supply ramps (uic). Copies a to d also get
+* a small preset on their latch nodes, so that each resolves into another
+* state: a 00 00 00, b 10 10 01, c 01 01 11, d 11 11 10. Copy e has none.
+.param vp=0.2
+.ic v(xa.xdiv.xq.mx)=0     v(xa.xdiv.xq.mxb)={vp} v(xa.xdiv.xq.sx)=0     v(xa.xdiv.xq.sxb)={vp}
+.ic v(xa.xdiv.xw2.mx)=0    v(xa.xdiv.xw2.mxb)={vp} v(xa.xdiv.xw2.sx)=0    v(xa.xdiv.xw2.sxb)={vp}
+.ic v(xa.xdiv.xw4.mx)=0    v(xa.xdiv.xw4.mxb)={vp} v(xa.xdiv.xw4.sx)=0    v(xa.xdiv.xw4.sxb)={vp}
+.ic v(xb.xdiv.xq.mx)={vp}  v(xb.xdiv.xq.mxb)=0     v(xb.xdiv.xq.sx)=0     v(xb.xdiv.xq.sxb)={vp}
+.ic v(xb.xdiv.xw2.mx)={vp} v(xb.xdiv.xw2.mxb)=0    v(xb.xdiv.xw2.sx)=0    v(xb.xdiv.xw2.sxb)={vp}
+.ic v(xb.xdiv.xw4.mx)=0    v(xb.xdiv.xw4.mxb)={vp} v(xb.xdiv.xw4.sx)={vp} v(xb.xdiv.xw4.sxb)=0
+.ic v(xc.xdiv.xq.mx)=0     v(xc.xdiv.xq.mxb)={vp} v(xc.xdiv.xq.sx)={vp}  v(xc.xdiv.xq.sxb)=0
+.ic v(xc.xdiv.xw2.mx)=0    v(xc.xdiv.xw2.mxb)={vp} v(xc.xdiv.xw2.sx)={vp} v(xc.xdiv.xw2.sxb)=0
+.ic v(xc.xdiv.xw4.mx)={vp} v(xc.xdiv.xw4.mxb)=0    v(xc.xdiv.xw4.sx)={vp} v(xc.xdiv.xw4.sxb)=0
+.ic v(xd.xdiv.xq.mx)={vp}  v(xd.xdiv.xq.mxb)=0     v(xd.xdiv.xq.sx)={vp}  v(xd.xdiv.xq.sxb)=0
+.ic v(xd.xdiv.xw2.mx)={vp} v(xd.xdiv.xw2.mxb)=0    v(xd.xdiv.xw2.sx)={vp} v(xd.xdiv.xw2.sxb)=0
+.ic v(xd.xdiv.xw4.mx)={vp} v(xd.xdiv.xw4.mxb)=0    v(xd.xdiv.xw4.sx)=0    v(xd.xdiv.xw4.sxb)={vp}
 
 .control
 set num_threads=1
-tran 5p 30n
-let vmid = v(vdd)[0]/2
+tran 5p 30n uic
+let vmid = vecmax(v(vdd))/2
 set vhalf = "$&vmid"
 
 * ------------------------------------------------------------------------------
@@ -89,15 +86,15 @@ foreach copy a b c d e
   let s2b = 0
   let s1a = 0
   let s1b = 0
-  meas tran r0  when v({$copy}0)=$vhalf rise=1 td=20n
-  meas tran r0n when v({$copy}0)=$vhalf rise=1 td=$&r0
-  meas tran r1  when v({$copy}1)=$vhalf rise=1 td=$&r0
-  meas tran r2  when v({$copy}2)=$vhalf rise=1 td=$&r0
-  meas tran r3  when v({$copy}3)=$vhalf rise=1 td=$&r0
-  meas tran s2a when v({$copy}200)=$vhalf rise=1 td=15n
-  meas tran s2b when v({$copy}200)=$vhalf rise=1 td=$&s2a
-  meas tran s1a when v({$copy}100)=$vhalf rise=1 td=10n
-  meas tran s1b when v({$copy}100)=$vhalf rise=1 td=$&s1a
+  meas tran r0  when v({$copy}0)=$vhalf rise=1 td=20n > /dev/null
+  meas tran r0n when v({$copy}0)=$vhalf rise=1 td=$&r0 > /dev/null
+  meas tran r1  when v({$copy}1)=$vhalf rise=1 td=$&r0 > /dev/null
+  meas tran r2  when v({$copy}2)=$vhalf rise=1 td=$&r0 > /dev/null
+  meas tran r3  when v({$copy}3)=$vhalf rise=1 td=$&r0 > /dev/null
+  meas tran s2a when v({$copy}200)=$vhalf rise=1 td=15n > /dev/null
+  meas tran s2b when v({$copy}200)=$vhalf rise=1 td=$&s2a > /dev/null
+  meas tran s1a when v({$copy}100)=$vhalf rise=1 td=10n > /dev/null
+  meas tran s1b when v({$copy}100)=$vhalf rise=1 td=$&s1a > /dev/null
   let good = 1
   if abs(r0n - r0 - 2.5e-9) > 20e-12
     let good = 0
@@ -124,22 +121,22 @@ end
 * Spacing, edges and word clock delay of copy a
 * ------------------------------------------------------------------------------
 
-meas tran t0  when v(a0)=$vhalf rise=1 td=20n
-meas tran t1  when v(a1)=$vhalf rise=1 td=$&t0
-meas tran t2  when v(a2)=$vhalf rise=1 td=$&t1
-meas tran t3  when v(a3)=$vhalf rise=1 td=$&t2
-meas tran t4  when v(a0)=$vhalf rise=1 td=$&t3
+meas tran t0  when v(a0)=$vhalf rise=1 td=20n > /dev/null
+meas tran t1  when v(a1)=$vhalf rise=1 td=$&t0 > /dev/null
+meas tran t2  when v(a2)=$vhalf rise=1 td=$&t1 > /dev/null
+meas tran t3  when v(a3)=$vhalf rise=1 td=$&t2 > /dev/null
+meas tran t4  when v(a0)=$vhalf rise=1 td=$&t3 > /dev/null
 let early = t0 - 1e-9
-meas tran tck when v(xa.ck)=$vhalf rise=1 td=$&early
-meas tran tw  when v(a200)=$vhalf rise=1 td=$&t0
+meas tran tck when v(xa.ck)=$vhalf rise=1 td=$&early > /dev/null
+meas tran tw  when v(a200)=$vhalf rise=1 td=$&t0 > /dev/null
 let early = tw - 1e-9
-meas tran tw0 when v(a0)=$vhalf rise=1 td=$&early
+meas tran tw0 when v(a0)=$vhalf rise=1 td=$&early > /dev/null
 let lo = 0.2*2*vmid
 let hi = 0.8*2*vmid
-meas tran rise0 trig v(a0) val=$&lo rise=1 td=20n targ v(a0) val=$&hi rise=1 td=20n
-meas tran fall0 trig v(a0) val=$&hi fall=1 td=20n targ v(a0) val=$&lo fall=1 td=20n
-meas tran rise1 trig v(a1) val=$&lo rise=1 td=20n targ v(a1) val=$&hi rise=1 td=20n
-meas tran fall1 trig v(a1) val=$&hi fall=1 td=20n targ v(a1) val=$&lo fall=1 td=20n
+meas tran rise0 trig v(a0) val=$&lo rise=1 td=20n targ v(a0) val=$&hi rise=1 td=20n > /dev/null
+meas tran fall0 trig v(a0) val=$&hi fall=1 td=20n targ v(a0) val=$&lo fall=1 td=20n > /dev/null
+meas tran rise1 trig v(a1) val=$&lo rise=1 td=20n targ v(a1) val=$&hi rise=1 td=20n > /dev/null
+meas tran fall1 trig v(a1) val=$&hi fall=1 td=20n targ v(a1) val=$&lo fall=1 td=20n > /dev/null
 
 let p01 = (t1 - t0)*1e12
 let p12 = (t2 - t1)*1e12
@@ -151,7 +148,13 @@ let er0 = rise0*1e12
 let ef0 = fall0*1e12
 let er1 = rise1*1e12
 let ef1 = fall1*1e12
+meas tran first0   when v(e0)=$vhalf rise=1 td=3n > /dev/null
+meas tran first100 when v(e100)=$vhalf rise=1 td=3n > /dev/null
+let startp0 = (first0 - 3e-9)*1e9
+let start100 = (first100 - 3e-9)*1e9
 echo "dividing_start_states = $&dividing"
+echo "start_p0_ns = $&startp0"
+echo "start_clk100_ns = $&start100"
 echo "spacing_p0_p1_ps = $&p01"
 echo "spacing_p1_p2_ps = $&p12"
 echo "spacing_p2_p3_ps = $&p23"
