@@ -117,9 +117,11 @@ module menip_train
     // Schedule
     // --------------------------------------------------------------------------
 
+    // Timing comes ahead of alignment because the reset delay code can sample
+    // where no rotation wins, and the scan realigns at every code anyway.
     typedef enum logic [2:0] {
         SLOT_IDLE, SLOT_IMPEDANCE, SLOT_TRIM_H, SLOT_TRIM_L,
-        SLOT_ALIGN, SLOT_TIMING, SLOT_PRBS, SLOT_AFTER
+        SLOT_TIMING, SLOT_ALIGN, SLOT_PRBS, SLOT_AFTER
     } slot_t;
 
     slot_t       slot;
@@ -136,8 +138,8 @@ module menip_train
             SLOT_IMPEDANCE: length = imp;
             SLOT_TRIM_H:    length = {1'b0, trim[15:1]};
             SLOT_TRIM_L:    length = trim - {1'b0, trim[15:1]};
-            SLOT_ALIGN:     length = align;
             SLOT_TIMING:    length = timing;
+            SLOT_ALIGN:     length = align;
             SLOT_PRBS:      length = prbs;
             default:        length = 16'd0;
         endcase
@@ -181,8 +183,8 @@ module menip_train
             case (slot)
                 SLOT_TRIM_H: pattern = PATTERN_MID_H;
                 SLOT_TRIM_L: pattern = PATTERN_MID_L;
-                SLOT_ALIGN:  pattern = PATTERN_ALIGN;
                 SLOT_TIMING: pattern = PATTERN_ALIGN;
+                SLOT_ALIGN:  pattern = PATTERN_ALIGN;
                 SLOT_PRBS:   pattern = PATTERN_PRBS;
                 SLOT_AFTER:  pattern = PATTERN_PAYLOAD;
                 default:     pattern = PATTERN_ZERO;

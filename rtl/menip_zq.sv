@@ -33,6 +33,7 @@ module menip_zq (
     logic [1:0] phase;
     logic [3:0] vote_count, ones;
     logic       majority, too_high;
+    logic [5:0] search_result;
 
     menip_sync vote_sync_flops (.clk(clk), .rst_n(rst_n), .d(zq_vote), .q(vote_sync));
 
@@ -40,6 +41,9 @@ module menip_zq (
     // zqmid it means the leg is too weak.
     assign majority = {ones, 1'b0} > {1'b0, votes};
     assign too_high = zq_select ? ~majority : majority;
+
+    // code left by the last bit of the search
+    assign search_result = too_high ? {code[5:1], 1'b0} : code;
 
     // Search code on the replica leg being calibrated
     always_comb begin
@@ -108,43 +112,50 @@ module menip_zq (
                         end
                     end
 
+                    // A code on the comparator's decision votes either way, so
+                    // the check votes one code below the result and two above
+                    // it, which both lie a step clear of the decision.
                     Z_DECIDE: begin
                         wait_count <= settle;
                         state      <= Z_SETTLE;
                         if (!checking) begin
-                            // binary search, then the final code itself
-                            if (too_high)
-                                code[bit_index] <= 1'b0;
-                            if (bit_index == 3'd0)
-                                checking <= 1'b1;
-                            else begin
+                            // binary search
+                            if (bit_index != 3'd0) begin
+                                if (too_high)
+                                    code[bit_index] <= 1'b0;
                                 bit_index <= bit_index - 3'd1;
                                 code[bit_index - 3'd1] <= 1'b1;
+                            end else if (search_result == 6'd0 || search_result >= 6'd62) begin
+                                fail  <= 1'b1;
+                                state <= Z_IDLE;
+                            end else begin
+                                checking <= 1'b1;
+                                code     <= search_result - 6'd1;
                             end
                         end else if (bit_index == 3'd0) begin
-                            // final code must not be too high
-                            if (too_high || code == 6'd63) begin
+                            // the code below must not be too high
+                            if (too_high) begin
                                 fail  <= 1'b1;
                                 state <= Z_IDLE;
                             end else begin
                                 bit_index <= 3'd1;
-                                code      <= code + 6'd1;
+                                code      <= code + 6'd3;
                             end
                         end else begin
-                            // and the next code up must be
+                            // and the code two above must be
                             if (!too_high) begin
                                 fail  <= 1'b1;
                                 state <= Z_IDLE;
                             end else if (!zq_select) begin
-                                code_up    <= code - 6'd1;
+                                code_up   <= code - 6'd2;
                                 zq_select <= 1'b1;
                                 checking  <= 1'b0;
                                 bit_index <= 3'd5;
                                 code      <= 6'd32;
                             end else begin
-                                code_down <= code - 6'd1;
-                                done     <= 1'b1;
-                                state    <= Z_IDLE;
+                                code_down <= code - 6'd2;
+                                done      <= 1'b1;
+                                state     <= Z_IDLE;
                             end
                         end
                     end
