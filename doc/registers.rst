@@ -357,8 +357,8 @@ The failure causes are listed below.
    * - 1
      - time-out
    * - 2
-     - impedance code and its neighbour gave the same vote, or the search
-       ended at code 63
+     - an impedance check code voted on the wrong side, or the search
+       ended at code 0, 62 or 63
    * - 3
      - a slicer search ended at a rail without a flip (see TRIM_FAIL)
    * - 4
@@ -679,14 +679,22 @@ slicers. They are listed below.
 4 Training
 ==========
 
-Training runs its steps in the order of the table in section 3.1. Each step
-can be started by software, which must first set the far die's PATTERN to
-what the step receives (mid H, mid L, alignment or PRBS). With
+Training runs impedance, slicer trim, timing, word alignment and PRBS, in
+that order. Timing comes ahead of alignment because the reset delay code can
+sample in the closed part of the UI, where no rotation wins, while the
+timing scan aligns the word at every delay code. Each step can be started
+by software, which must first set the far die's PATTERN to what the step
+receives (mid H, mid L, alignment or PRBS). With
 ``auto_train`` high, or after START_ALL, the sequencer runs every step on
 its own. Both dies then follow one schedule from reset, and each step and
 the far transmitter's pattern keep to the slots below, each as long as its
 step's time-out. A step that fails stops the sequence, while the
 transmitter keeps to the schedule, so the far die is not disturbed.
+
+The schedule has no retry. Alignment already repeats its vote until its
+slot ends, and the other steps fail on a fault rather than on noise, so a
+retry would only fail again. Software recovers a failed schedule by running
+the steps itself.
 
 .. list-table::
    :header-rows: 1
@@ -704,12 +712,12 @@ transmitter keeps to the schedule, so the far die is not disturbed.
    * - trim, second half
      - mid L
      - L slicers
-   * - alignment
-     - alignment
-     - word alignment
    * - timing
      - alignment
      - timing
+   * - alignment
+     - alignment
+     - word alignment
    * - PRBS
      - PRBS
      - PRBS check
@@ -724,9 +732,17 @@ The replica pull-up is compared at zqpad with the external 200 ohm, and its
 code is found by a six-bit binary search on the majority of ZQ_VOTES
 comparator votes. A vote of 1 means the pull-up is too strong. The pull-down
 is then searched at zqmid against the calibrated pull-up, where a vote of 1
-means it is too weak. Each search ends with the final code and the next code
-up compared once more, and the step fails unless they vote apart. Code 63
-fails too. On success ZP takes the pull-up code, and ZN and RZN the
+means it is too weak. Each search keeps the highest code that is not too
+strong.
+
+The result is then checked on two codes a step clear of the comparator's
+decision, which lies within about a code of the result. The code one below
+the result must vote not too strong, and the code two above it too strong,
+or the step fails. A comparator stuck at either value fails this check, and
+a result of 0, 62 or 63 fails at once because a check code would fall
+outside the range. Note that a code exactly on the decision votes either
+way however many votes are taken, so the check never uses the result or
+the code above it. On success ZP takes the pull-up code, and ZN and RZN the
 pull-down code. The drivers keep their codes until the step passes.
 
 4.2 Slicer trim
@@ -739,17 +755,7 @@ is still below the target, so the bit is kept. A slicer that ends at code
 0 or 63 is voted once more at that code and fails unless its output flips
 there. Failed slicers are marked in TRIM_FAIL.
 
-4.3 Word alignment
-------------------
-
-Each received word is compared with the sixteen rotations of the alignment
-pattern over the 64 slicer decisions of group 0, which shares its rotation
-with group 1. A word votes for a rotation that differs from it in at most
-14 decisions, so it votes for one rotation at most, and a rotation wins
-with more than half of the ALIGN_WORDS words. The receive word of both
-groups is then shifted by that rotation before decoding.
-
-4.4 Timing
+4.3 Timing
 ----------
 
 The delay code is walked to 0 and scanned up one step at a time. At each
@@ -765,6 +771,16 @@ windows that overlap, and fails at code 127 otherwise. The delay is then
 walked to the p0/p2 centre, the duty code is moved by DUTY_RATIO times the
 offset of the p1/p3 centre from the p0/p2 centre, and the word is aligned
 once more. A duty code outside 0 to 15 fails the step.
+
+4.4 Word alignment
+------------------
+
+Each received word is compared with the sixteen rotations of the alignment
+pattern over the 64 slicer decisions of group 0, which shares its rotation
+with group 1. A word votes for a rotation that differs from it in at most
+14 decisions, so it votes for one rotation at most, and a rotation wins
+with more than half of the ALIGN_WORDS words. The receive word of both
+groups is then shifted by that rotation before decoding.
 
 4.5 PRBS
 --------
@@ -800,13 +816,13 @@ model's tables.
    * - slicer trim
      - per half 16 + 7 votes of about 12 + DISCARD_WORDS + TRIM_WORDS
      - 2 x 189
-   * - alignment
-     - 16 + about 12 + DISCARD_WORDS + ALIGN_WORDS
-     - 42
    * - timing
      - 16 + walk to 0, then each code about 19 + DISCARD_WORDS +
        SCAN_ALIGN_WORDS + COUNT_WORDS, then the walk to the centre
      - 33 a code, 4500 at most
+   * - alignment
+     - 16 + about 12 + DISCARD_WORDS + ALIGN_WORDS
+     - 42
    * - PRBS
      - about 40 + PRBS_TIME
      - 1040
