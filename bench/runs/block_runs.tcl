@@ -29,43 +29,29 @@ proc write_file {path text} {
 # Options
 # ------------------------------------------------------------------------------
 
-set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "tt"}]
 set dir ""
 set codes ""
 foreach {option value} $argv {
     switch -- $option {
-        -corner { set corner $value }
         -dir    { set dir [file normalize $value] }
         -codes  { set codes [file normalize $value] }
         default { fail "unknown option $option" }
     }
 }
-set corners {tt {1.8 27} ss {1.71 105} ff {1.89 -40}}
 
-# signoff gives the corner's header and the listed cells; a hand run builds
-# both as the sign-off would
-if {[info exists ::env(SIGNOFF_DIR)]} {
-    set header  $::env(SIGNOFF_HEADER)
-    set netlist $::env(SIGNOFF_NETLIST)
-    set temp    $::env(SIGNOFF_TEMP)
-    if {$dir eq ""} { set dir [file join $::env(SIGNOFF_DIR) block_runs] }
-    file mkdir $dir
-} else {
-    if {![dict exists $corners $corner]} { fail "unknown corner $corner" }
-    set temp [lindex [dict get $corners $corner] 1]
-    if {$dir eq ""} { set dir [file join $root build work runs $corner] }
-    file mkdir $dir
-    set header [file join $dir header.spice]
-    if {[catch {exec tclsh [file join $root tools corner_header.tcl] $corner > $header} message]} {
-        fail "corner header: $message"
+# the corner comes from the sign-off: the budget and lane benches run this
+# script, or by hand 'signoff sim signoff/menip.toml budget --corner C'
+foreach name {DIR HEADER NETLIST CORNER TEMP} {
+    if {![info exists ::env(SIGNOFF_$name)]} {
+        fail "SIGNOFF_$name is not set; run through 'signoff sim signoff/menip.toml budget --corner C'"
     }
-    set netlist [file join $dir cells.spice]
-    set text ""
-    foreach file [lsort [glob [file join $root spice *.spice]]] {
-        append text [read_file $file] \n
-    }
-    write_file $netlist $text
 }
+set corner  $::env(SIGNOFF_CORNER)
+set header  $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set temp    $::env(SIGNOFF_TEMP)
+if {$dir eq ""} { set dir [file join $::env(SIGNOFF_DIR) block_runs] }
+file mkdir $dir
 foreach file [list $header $netlist] {
     if {![file readable $file]} { fail "cannot read $file" }
 }
