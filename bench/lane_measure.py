@@ -69,6 +69,12 @@ def main():
         print(f"{label}_mhz = {(late.size - 1) / (late[-1] - late[0]) * 1e-6:.1f}")
     edges = measure.rising_edges(time, wave["v(cko)"], threshold)
     rms, pp = measure.period_jitter(edges[edges > settle])
+
+    # the clock front end's average still moving shows as a drift of ck's high time
+    first = measure.mean_high_time(time, wave["v(ck)"], threshold, settle, settle + 10e-9)
+    last = measure.mean_high_time(time, wave["v(ck)"], threshold, end - 10e-9 - 1.5e-9, end - 1.5e-9)
+    print(f"ck_high_first_ps = {first * 1e12:.1f}")
+    print(f"ck_high_last_ps = {last * 1e12:.1f}")
     print(f"cko_jitter_rms_ps = {rms * 1e12:.2f}")
     print(f"cko_jitter_pp_ps = {pp * 1e12:.2f}")
 

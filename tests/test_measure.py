@@ -219,6 +219,21 @@ def test_period_jitter_refuses_short_or_garbled_edges():
         measure.period_jitter([0.0, 1e-9, np.nan, 3e-9, 4e-9])
 
 
+def test_mean_high_time_follows_the_duty_cycle():
+    time = np.arange(0, 40e-9, 1e-12)
+    # 1.25 ns period, high for 500 ps before 20 ns and 700 ps after
+    high = np.where(time < 20e-9, 500e-12, 700e-12)
+    clock = np.where((time % 1.25e-9) < high, 1.8, 0.0)
+    early = measure.mean_high_time(time, clock, 0.9, 2e-9, 18e-9)
+    late = measure.mean_high_time(time, clock, 0.9, 22e-9, 38e-9)
+    assert early == pytest.approx(500e-12, abs=2e-12)
+    assert late == pytest.approx(700e-12, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_high_time(time, clock, 0.9, 38.9e-9, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_high_time(time, np.zeros_like(time), 0.9, 0.0, 40e-9)
+
+
 def test_settled_at():
     time = np.linspace(0, 100e-9, 1001)
     bias = 1.2 * (1 - np.exp(-time / 10e-9))

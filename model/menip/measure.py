@@ -294,6 +294,17 @@ def period_jitter(edges):
     return float(np.sqrt(np.mean(deviation ** 2))), float(deviation.max() - deviation.min())
 
 
+def mean_high_time(time, signal, threshold, begin, end):
+    """Mean time a clock spends above threshold, over the pulses that rise in [begin, end)."""
+    rises = rising_edges(time, signal, threshold)
+    falls = rising_edges(time, -np.asarray(signal), -threshold)
+    rises = rises[(rises >= begin) & (rises < end)]
+    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(highs) < 2:
+        raise MeasureError("fewer than two clock pulses in the window")
+    return float(np.mean(highs))
+
+
 def settled_at(time, signal, target, tolerance):
     """First time from which signal stays within tolerance of target to the end."""
     outside = np.nonzero(np.abs(np.asarray(signal) - target) > tolerance)[0]
