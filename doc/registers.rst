@@ -358,7 +358,7 @@ The failure causes are listed below.
      - time-out
    * - 2
      - an impedance check code voted on the wrong side, or the search
-       ended at code 0, 62 or 63
+       ended below code 2 or above code 60
    * - 3
      - a slicer search ended at a rail without a flip (see TRIM_FAIL)
    * - 4
@@ -735,15 +735,17 @@ is then searched at zqmid against the calibrated pull-up, where a vote of 1
 means it is too weak. Each search keeps the highest code that is not too
 strong.
 
-The result is then checked on two codes a step clear of the comparator's
-decision, which lies within about a code of the result. The code one below
-the result must vote not too strong, and the code two above it too strong,
-or the step fails. A comparator stuck at either value fails this check, and
-a result of 0, 62 or 63 fails at once because a check code would fall
-outside the range. Note that a code exactly on the decision votes either
-way however many votes are taken, so the check never uses the result or
-the code above it. On success ZP takes the pull-up code, and ZN and RZN the
-pull-down code. The drivers keep their codes until the step passes.
+The result is then checked on two codes clear of the comparator's decision.
+The code two below the result must vote not too strong, and the code three
+above it too strong, or the step fails. A comparator stuck at either value
+fails this check, and a result below 2 or above 60 fails at once because a
+check code would fall outside the range. Note that a code on the
+comparator's decision votes either way however many votes are taken, and a
+code within its noise often does. Two neighbouring codes can both lie that
+close, and the search can then end on either side of them, so the check
+keeps two codes away below and three above. On success ZP takes the pull-up
+code, and ZN and RZN the pull-down code. The drivers keep their codes until
+the step passes.
 
 4.2 Slicer trim
 ---------------

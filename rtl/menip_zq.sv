@@ -112,9 +112,10 @@ module menip_zq (
                         end
                     end
 
-                    // A code on the comparator's decision votes either way, so
-                    // the check votes one code below the result and two above
-                    // it, which both lie a step clear of the decision.
+                    // A code within the comparator's noise of its decision votes
+                    // either way, and two neighbouring codes can both be, so
+                    // the check votes two codes below the result and three
+                    // above it, clear of both.
                     Z_DECIDE: begin
                         wait_count <= settle;
                         state      <= Z_SETTLE;
@@ -125,35 +126,35 @@ module menip_zq (
                                     code[bit_index] <= 1'b0;
                                 bit_index <= bit_index - 3'd1;
                                 code[bit_index - 3'd1] <= 1'b1;
-                            end else if (search_result == 6'd0 || search_result >= 6'd62) begin
+                            end else if (search_result < 6'd2 || search_result > 6'd60) begin
                                 fail  <= 1'b1;
                                 state <= Z_IDLE;
                             end else begin
                                 checking <= 1'b1;
-                                code     <= search_result - 6'd1;
+                                code     <= search_result - 6'd2;
                             end
                         end else if (bit_index == 3'd0) begin
-                            // the code below must not be too high
+                            // two codes below must not be too high
                             if (too_high) begin
                                 fail  <= 1'b1;
                                 state <= Z_IDLE;
                             end else begin
                                 bit_index <= 3'd1;
-                                code      <= code + 6'd3;
+                                code      <= code + 6'd5;
                             end
                         end else begin
-                            // and the code two above must be
+                            // and three codes above must be
                             if (!too_high) begin
                                 fail  <= 1'b1;
                                 state <= Z_IDLE;
                             end else if (!zq_select) begin
-                                code_up   <= code - 6'd2;
+                                code_up   <= code - 6'd3;
                                 zq_select <= 1'b1;
                                 checking  <= 1'b0;
                                 bit_index <= 3'd5;
                                 code      <= 6'd32;
                             end else begin
-                                code_down <= code - 6'd2;
+                                code_down <= code - 6'd3;
                                 done      <= 1'b1;
                                 state     <= Z_IDLE;
                             end
