@@ -177,11 +177,11 @@ cload_bias bias vss_rx 50f
 .csparam run_stop={run_stop}
 
 * Every edge of the bench's clocks and data and of the blocks sets the step,
-* about 100 timepoints a ns, so the maximum step is no longer what bounds
-* them. The looser current and voltage tolerances cut Newton iterations at
-* the high-impedance nodes of the receive blocks; trtol=15 takes fewer
-* timepoints at a cost of a few ps on an edge (see the lane's profile in the
-* datasheet).
+* about 100 timepoints a ns, so the maximum step no longer bounds them. The
+* looser current and voltage tolerances cut Newton iterations at the receive
+* blocks' high-impedance nodes, and trtol=15 takes fewer timepoints. On the
+* transmit side alone, trtol=30 with these tolerances moved pad edges by up
+* to 12 ps against the defaults, so trtol stays at half that.
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=15 klu
 
 .control
