@@ -28,14 +28,14 @@ xcap vss cap vss vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} ad={wc*0.29} as={wc*0
 * ------------------------------------------------------------------------------
 
 * Bits 6, 5 and 4 load every stage with 4, 2 and 1 units, and each stage takes
-* one more unit from one of bits 3 to 0. Every node then carries the same load
-* at every code, so the carries stay monotonic without an always-on unit.
+* one more unit from one of bits 3 to 0. Every node then carries nearly the same
+* load at every code, so the carries stay monotonic without an always-on unit.
 * The nfet switch passes only VDD-Vt, so a node's rising edge sees its load and
 * its falling edge barely does. Each clock edge is therefore delayed on every
 * other node, and both edges see the same stages.
 .subckt rx_clock_delay_stage a y e6 e5 e4 ex vdd vss u6=4 u5=2 w4=1 wx=1 lx=1
 xinv a y vdd vss rx_clock_delay_inv
-xl6  y e6 vss rx_clock_delay_load units={u6}
+xl6  y e6 vss rx_clock_delay_load units={u6} wc=0.99
 xl5  y e5 vss rx_clock_delay_load units={u5}
 xl4  y e4 vss rx_clock_delay_load wc={w4}
 xlx  y ex vss rx_clock_delay_load wc={wx} lc={lx}
@@ -59,6 +59,11 @@ xdum ckb dum vdd vss rx_clock_delay_inv
 * bit 1 n7 and n8, and bit 0 half units on n15 and n16. Each bit so sits on as
 * many odd as even nodes.
 
+* A node's delay grows a little faster than its load, so loads added together
+* weigh more than apart. Bit 6's capacitors are 1% smaller, bit 3's 5% smaller
+* and bit 0's shorter than a half unit, which keeps every step of the code
+* between about 0.6 and 1.3 of the mean step at every corner.
+
 * The first loaded node is driven by a fast edge and delays about half as
 * much per unit as the others, which would shift the duty cycle with the code.
 * It carries 1.5 times the load of every bit instead.
@@ -68,8 +73,8 @@ xs3  n2  n3  dl6 dl5 dl4 dl2 vdd vss rx_clock_delay_stage
 xs4  n3  n4  dl6 dl5 dl4 dl2 vdd vss rx_clock_delay_stage
 xs5  n4  n5  dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
 xs6  n5  n6  dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
-xs7  n6  n7  dl6 dl5 dl4 dl1 vdd vss rx_clock_delay_stage wx=1.1
-xs8  n7  n8  dl6 dl5 dl4 dl1 vdd vss rx_clock_delay_stage wx=1.1
+xs7  n6  n7  dl6 dl5 dl4 dl1 vdd vss rx_clock_delay_stage
+xs8  n7  n8  dl6 dl5 dl4 dl1 vdd vss rx_clock_delay_stage
 xs9  n8  n9  dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
 xs10 n9  n10 dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
 xs11 n10 n11 dl6 dl5 dl4 dl2 vdd vss rx_clock_delay_stage
