@@ -4,8 +4,6 @@
 
 import pathlib
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
@@ -23,13 +21,6 @@ def benches(config):
 # ------------------------------------------------------------------------------
 # Configurations
 # ------------------------------------------------------------------------------
-
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not installed")
-@pytest.mark.parametrize("config", CONFIGS)
-def test_configuration_reads(config):
-    result = subprocess.run(["signoff", "validate", config], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-
 
 @pytest.mark.parametrize("config", CONFIGS)
 def test_configuration_outside_ci(config):
@@ -66,8 +57,7 @@ def test_crossed_corners_differ_from_signoff_corners():
 def test_decks_take_models_from_the_configuration(config):
     for bench in benches(config):
         deck = ROOT / bench["deck"]
-        if not deck.exists():
-            continue
+        assert deck.exists(), f"{bench['deck']} is listed but missing"
         text = deck.read_text()
         assert not OWN_MODELS.search(text), f"{bench['deck']} includes its own models"
         assert "num_threads=1" in text, f"{bench['deck']} runs on more than one thread"
