@@ -13,7 +13,7 @@ xmtp sp bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xmtn sn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
 xmip outn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xmin outp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.69 l=10.2
+xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.69 l=6.6
 xrlp outp vss vss sky130_fd_pr__res_high_po w=2.85 l=4.0
 xrln outn vss vss sky130_fd_pr__res_high_po w=2.85 l=4.0
 
@@ -45,11 +45,11 @@ xmn2 out  mir vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * Steered trim current
 * ------------------------------------------------------------------------------
 
-* mult units of about 2 uA, to posa when on is high, else to posb
+* mult units of about 2.3 uA, to posa when on is high, else to posb
 .subckt rx_clock_fe_trim on onb posa posb bias vdd vss mult=1
 
-* long unit: 2 uA per unit gives 3.3 ps of high time per unit at tt
-xmsrc node bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1.4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 mult={mult} m={mult}
+* long unit: 2.3 uA per unit gives 3.3 ps of high time per unit at tt
+xmsrc node bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.45 l=1.4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult={mult} m={mult}
 
 * switches carry a few uA, minimum width
 xmsa  posa onb node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={mult} m={mult}
