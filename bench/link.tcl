@@ -30,14 +30,25 @@ set bench_lines [file join $root bench lane_codes_tt.txt]
 
 # A step that fails ends the bench, with the end of its log on stderr. Its
 # figures are the lines 'name = number'; a figure line with no number fails.
-proc step {name args} {
+# With echo set, the step's other lines (progress) are passed on as they come.
+proc step {name echo args} {
     global dir
     set log [file join $dir $name.log]
+    set out [open $log w]
     set start [clock milliseconds]
-    set status [catch {exec /usr/bin/time -f "step_cpu_s = %U %S" {*}$args < /dev/null > $log 2>@1} message]
-    set in [open $log]
-    set text [read $in]
-    close $in
+    set pipe [open |[list /usr/bin/time -f "step_cpu_s = %U %S" {*}$args < /dev/null 2>@1] r]
+    set text ""
+    while {[gets $pipe line] >= 0} {
+        puts $out $line
+        flush $out
+        append text $line \n
+        if {$echo && ![regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=} $line]} {
+            puts "$name: $line"
+            flush stdout
+        }
+    }
+    set status [catch {close $pipe}]
+    close $out
     if {$status} {
         puts stderr [join [lrange [split [string trimright $text] \n] end-20 end] \n]
         fail "$name failed (see $log)"
@@ -78,17 +89,17 @@ proc require {path step} {
 # ------------------------------------------------------------------------------
 
 set cpu 0.0
-set runs [step block_runs tclsh [file join $root bench runs block_runs.tcl] -dir [file join $dir runs]]
+set runs [step block_runs 0 tclsh [file join $root bench runs block_runs.tcl] -dir [file join $dir runs]]
 set params [require [file join $dir runs params.json] block_runs]
 set cpu [expr {$cpu + [dict get $runs cpu_s]}]
 
-set model [step model $python [file join $root bench model.py] --params $params \
+set model [step model 0 $python [file join $root bench model.py] --params $params \
                --channel-dir [file join $root channel] --out [file join $dir model]]
 set tables [require [file join $dir model tables.txt] model]
 set cpu [expr {$cpu + [dict get $model cpu_s]}]
 
 set codes [file join $dir codes.txt]
-set training [step training tclsh [file join $root bench logic train.tcl] -tables $tables \
+set training [step training 0 tclsh [file join $root bench logic train.tcl] -tables $tables \
                   -codes-in $bench_lines -codes-out $codes -trace [file join $dir trace.txt] \
                   -dir [file join $dir training]]
 require $codes training
@@ -100,7 +111,7 @@ puts "link: trained codes in $codes"
 # ------------------------------------------------------------------------------
 
 if {$mode eq "budget"} {
-    set driver [step driver tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
+    set driver [step driver 0 tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
                     -dir [file join $dir driver]]
     set cpu [expr {$cpu + [dict get $driver cpu_s]}]
     foreach name {driver_pullup_ohm driver_pulldown_ohm} {
@@ -122,11 +133,11 @@ if {$mode eq "budget"} {
 # Lane: the transistor pair on the trained codes, and the model on its symbols
 # ------------------------------------------------------------------------------
 
-set lane [step lane tclsh [file join $root bench lane.tcl] -codes $codes]
+set lane [step lane 1 tclsh [file join $root bench lane.tcl] -codes $codes]
 set cpu [expr {$cpu + [dict get $lane cpu_s]}]
 set height [figure $lane subeye_height_mv lane]
 set sent [require [file join $dir lane sent.json] lane]
-set agreement [step agreement $python [file join $root bench model.py] --params $params \
+set agreement [step agreement 0 $python [file join $root bench model.py] --params $params \
                    --channel-dir [file join $root channel] --out [file join $dir agreement] \
                    --codes $codes --sent $sent --lane-height-mv $height]
 set cpu [expr {$cpu + [dict get $agreement cpu_s]}]
@@ -134,7 +145,7 @@ set cpu [expr {$cpu + [dict get $agreement cpu_s]}]
 dict for {name value} $lane {
     if {$name ne "cpu_s"} { puts "$name = $value" }
 }
-puts "lane_cpu_s = [format %.1f [dict get $lane cpu_s]]"
+puts "lane_step_cpu_s = [format %.1f [dict get $lane cpu_s]]"
 puts "training_us = [figure $training training_us training]"
 foreach name {model_subeye_height_mv model_subeye_width_ui model_height_error_pct} {
     puts "$name = [figure $agreement $name agreement]"
