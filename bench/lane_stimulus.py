@@ -180,6 +180,7 @@ def main():
     for wire in range(2, 8):
         lines += pwl_source(f"din{wire}", f"din{wire}", "vss_tx", times, levels[wire])
 
+    (out / "ramp.spice").write_text(f".param ramp={RAMP:.4e}\n")
     (out / "stimulus.spice").write_text("\n".join(lines) + "\n")
 
     # codes on both dies; the clock lane and the aggressors share the pair's driver codes

@@ -171,3 +171,144 @@ The default solver made the lane too slow
    and the clean-clone CI run of the three corners hit the bench's 90 minute
    limit before any corner finished. The lane is back on KLU, so the ff run
    gives no figures until its operating point is found another way.
+
+Lane start-up from a supply ramp (replaces the operating point)
+   Every lane now starts from a 5 ns supply ramp with every node at zero, so
+   no operating point is solved at any corner. The first such run at ff left
+   the receiver dead: rx_bias's kick of about 1 uA into the bias line's
+   0.9 pF needed the order of a microsecond, because the tail gates drag the
+   line up with the supply and the loop pulls it down with only half its
+   current. A kick gated by the line itself, a charge path on the follower's
+   gate, a four-unit diode and no line capacitor settle the line within
+   0.5 to 0.8 ns of the supply reaching 90% (block bench, tt, ss and ff).
+
+Clock average lifted by the supply ramp
+   The ramp lifts the clock front end's average by 0.24 to 0.30 V through
+   the replica's input gate, and the average relaxes with its 32 ns time
+   constant, so the received clock's high time drifted by about 90 ps
+   across the compared window (tt 528 to 618 ps). A copy of the front end on
+   the lane's ramp (bench/lane_kick.spice) measures the lift at the corner,
+   and the lane starts the average at the pad mean less that lift.
+
+Lane cost, first attempt of the second lane
+   The landed lane took 2360 s of CPU at tt. A reduced transistor stand-in
+   for the six aggressor drivers (26 MOSFETs at m = code, within 0.2 mA rms
+   of the driver's current and 1 mV of its rail droop), the retimer on
+   clocked-inverter latches (223 MOSFETs from 532), the delay line at 184
+   MOSFETs from 388, trtol 15 with abstol 1e-10 and vntol 1e-4, and a 40 ps
+   maximum step brought the deck to 2140 MOSFETs and the tt lane to 1900 s
+   (61 s of set-up, 15,349 timepoints, 87,776 Newton iterations), still over
+   three times the 10 minute aim. Raising the maximum step from 10 to 40 ps
+   did not cut the timepoints, about half of which fall within 50 ps of a
+   corner of a bench PWL source. trtol 30 halved the iterations but moved
+   pad edges by up to 12 ps and was not kept. Next: smooth bench clocks
+   (sine through bench inverters gave 15 to 31% fewer timepoints), fewer
+   slicer and transmit retimer devices.
+
+New clock delay moved the sampling point
+   With the new delay line and front end, the hand-set code dl = 64 moved
+   the sampling point by about 0.45 UI and the tt lane gave 5 errors in 152
+   symbols; at ss the tt codes gave no lag that fits. The lane now runs on
+   the codes that training finds at its corner.
+
+8 Calibration and model
+=======================
+
+Comparator trip point and hysteresis
+   zq_comparator tripped 10 mV high because its input sat behind 100 ohm
+   with little capacitance while the reference sat on 6.4 pF, so the
+   kickback was unequal. Equal 6.4 pF on both gates left 0.75 mV. A NAND
+   latch loading the core unequally gave +-5.6 mV of hysteresis; buffers in
+   front of a NOR latch removed it. An 8 um2 input pair gave 2.85 mV sigma,
+   a 16 um2 pair 2.0 mV (8 seeds, each corner).
+
+Replica pull-down weak
+   A quarter-width 0.42 um nfet in zq_replica was 5% weak at tt and 9% at
+   ss from the narrow-width shift. The replica uses the driver's own unit
+   legs at a quarter of the count.
+
+Calibrated pull-down below 45 ohm
+   Balancing the pull-down across vdd/2 set the driver's pull-down to 43 ohm
+   at tt and 39.4 ohm at ss, because the nfet leg is 10 to 19% stronger near
+   0 V than at vdd/2. Matched 300 ohm poly on both zqmid branches put the
+   balance near 0.36 V, and the calibrated pull-down at 49.8, 51.5 and
+   48.9 ohm (block runs, tt, ss, ff).
+
+Termination code above its range at ss
+   rx_term at the 1 level sits about 6% above the driver's pull-down at the
+   same code, so rzn = zn left the termination at 56.3 ohm at ss (model,
+   block-run parameters). Not mended yet: an offset of about two codes, or a
+   termination unit resized to match at the 1 level.
+
+Clock path supply jitter over budget
+   Every termination's current returns through the receive die's 400 pH, and
+   the decap's series resistance gives 33 to 38 mV of rail collapse over the
+   coded pattern. At the old line's 1.8 to 2.6 ps/mV this is 127 to 171 ps
+   peak to peak in the model, 0.20 to 0.27 UI against 0.06 UI planned. The
+   new line halves the sensitivity (0.8 to 1.6 ps/mV). Not mended further
+   yet: a filtered supply for the clock path, or a decap with less series
+   resistance at Q of 1 or less.
+
+9 Slicer and summer, second pass
+================================
+
+Slicer threshold at the wrong common mode
+   The slicer bench used 0.45 V common mode while the summer's output sits
+   at 0.31 to 0.35 V, where the built-in threshold reads 99 mV instead of
+   79 mV. The bench takes its common mode from the summer's operating point.
+
+Trim range and step at the corners
+   The trim DAC's gain is 1.21 times higher at ff than at ss, and the 5 nm
+   length grid moves the upper bits in steps of about 0.7 mV, so the range
+   above code 32 is 49.3 mV at ss (50 asked) and the steps into bits 3 and 4
+   are 2.25 mV at ff (2 asked). At ss and -40 C the range falls to +-31 mV
+   and the trim ends at code 63. Not mended yet.
+
+Summer still expands
+   The high side's tail loses headroom at the full level (its source sits
+   0.28 V below vdd at ss against a 0.29 V Vdsat), so the gain at 0.83 V is
+   2.4 to 3.4% above the small-signal gain, and 5 to 14.5% at the crossed
+   corners. Stacked tails (-3.7%) and a source-tied body (-14.7%) were tried
+   and rejected. The same expansion puts the mid-mode input 4 to 8 mV below
+   the true midpoint at the slicer.
+
+Removing the retimer's flip-flop broke the trim bench
+   slicer_trim loads its slicers with the retimer's flip-flop by name. The
+   retimer keeps a real flop under that name.
+
+10 Logic and training
+=====================
+
+Impedance check failed on a working comparator
+   The step required the final code and its neighbour to vote opposite, but
+   one of them always sits next to the decision and can be inside the
+   comparator noise (4 of 20 seeded runs failed all three attempts; at ss the
+   flip points sit 0.5 and 0.6 mV from their references). The check codes
+   are two below and three above the result, which stay clear even with two
+   codes on the decision (0 retries in 200 runs a corner). More votes were
+   rejected: a code exactly on the decision never settles.
+
+Automatic schedule aligned before timing
+   At the reset delay code a phase can sample the closed part of the UI,
+   where no rotation wins, so the schedule failed at alignment. Timing now
+   runs first; its scan realigns at every code, and alignment follows.
+
+Timing windows cut to their overlap
+   A scan code counted clean only when the realignment vote passed, so both
+   windows shrank to their intersection and the duty offset always read
+   zero. Errors are counted at the last winning rotation and each phase pair
+   is judged on its own. A second fault paired windows one UI apart; only
+   overlapping windows are paired now.
+
+PRBS counter counted the payload, and an H trim failure was hidden
+   The counter kept counting after its step (106,622 errors in a loopback),
+   and the L search cleared the H bits of TRIM_FAIL. The counter counts only
+   during its step or when monitoring is set, and each half writes its own
+   bits.
+
+Logic too slow at ss
+   The first mapping was 15 ns short at ss: a saturating add after a 96-bit
+   popcount, ripple popcounts, an 8 x 9 multiplier and APB inputs wired into
+   the sequencer. Tree popcounts, pipelined miss counts, a split PRBS
+   counter, a shift-and-add duty step and registered APB writes fixed it
+   (pre-layout estimate, no flow run).
