@@ -348,7 +348,7 @@ def square(time, first, high, period=1.25e-9, vdd=1.8, edge=40e-12, count=None):
     return vdd * wave
 
 
-def clock_chain(front=320e-12, line=1.78e-9, divider=190e-12, spacing=620e-12, stop=9e-9, step=1e-12):
+def clock_chain(front=320e-12, line=1.78e-9, divider=190e-12, spacing=620e-12, stop=11.5e-9, step=1e-12):
     time = np.arange(0, stop, step)
     pad = square(time, 0.56e-9, 625e-12, vdd=0.71)
     clock = square(time, 0.56e-9 + 1.25e-9 + front, 625e-12)
@@ -404,26 +404,110 @@ def marked_waves(line, swallow, stop=14e-9, step=1e-12):
     return time, clock, output
 
 
-def test_marked_line_delay_survives_swallowed_pulses():
+def test_clock_path_skips_the_divider_start():
+    time, pad, clock, output, phase0, phase1 = clock_chain()
+    early = square(time, 4.2e-9, 300e-12, count=1)
+    path, _, shift = runs.clock_path(time, pad, clock, output, np.maximum(phase0, early), phase1, 1.8)
+    assert path == pytest.approx(320e-12 + 1.78e-9 + 190e-12, abs=2e-12)
+    assert shift == pytest.approx(-5e-12, abs=2e-12)
+
+
+def test_marked_pairs_survive_swallowed_pulses():
     for swallow in (0, 1, 2):
         time, clock, output = marked_waves(3.48e-9, swallow)
-        assert runs.line_delay(time, clock, output, 1.8, marked=True) == pytest.approx(3.48e-9, abs=2e-12)
+        inputs, outputs = runs.marked_pairs(time, clock, output, 1.8)
+        assert inputs.size >= 2
+        assert outputs - inputs == pytest.approx(np.full(inputs.size, 3.48e-9), abs=2e-12)
 
 
-def test_marked_line_without_its_wide_pulse_fails():
+def test_marked_pairs_without_a_wide_pulse_fail():
     time, clock, output = marked_waves(3.48e-9, 0)
     with pytest.raises(runs.RunError):
-        runs.line_delay(time, square(time, 2.135e-9, 625e-12), output, 1.8, marked=True)
+        runs.marked_pairs(time, square(time, 2.135e-9, 625e-12), output, 1.8)
 
 
-def test_place_line_takes_whole_periods_off():
-    assert runs.place_line(1.779e-9, [2.598e-9, 4.729e-9]) == pytest.approx([1.779e-9, 2.598e-9, 3.479e-9])
-    assert runs.place_line(2.335e-9, [4.548e-9, 6.824e-9]) == pytest.approx([2.335e-9, 3.298e-9, 4.324e-9])
+def sweep_waves(codes, delay, hold=10e-9, first=11.4e-9, lose=None, step=1e-12):
+    """A marked clock, the code held for 'hold' from 'first' on, and a line
+    whose delay is delay(code) at each pulse's launch."""
+    stop = first + (len(codes) - 1) * hold
+    time = np.arange(0, stop, step)
+    change = [0.0] + [first + k * hold for k in range(len(codes) - 1)]
+
+    def code_at(moment):
+        return codes[max(k for k, start in enumerate(change) if start <= moment)]
+
+    starts = [0.5e-9 + k * 1.25e-9 for k in range(int(stop / 1.25e-9)) if k != 3]
+    highs = [1.875e-9 if k == 2 else 625e-12 for k in range(len(starts))]
+    clock = sum(square(time, start, high, count=1) for start, high in zip(starts, highs))
+    output = np.zeros_like(time)
+    for k, (start, high) in enumerate(zip(starts, highs)):
+        if k != lose:
+            output += square(time, start + delay(code_at(start)), high, count=1)
+    bits = []
+    for bit in range(7):
+        wave = np.zeros_like(time)
+        for start, code in zip(change, codes):
+            wave = np.where(time >= start, 1.8 * (code >> bit & 1), wave)
+        bits.append(wave)
+    return time, clock, output, bits
 
 
-def test_place_line_with_uneven_halves_fails():
+def ramp_delay(code):
+    """12 ps a code with an 18 ps step at the major carry."""
+    return 1.0e-9 + code * 12e-12 + (6e-12 if code >= 64 else 0.0)
+
+
+def test_sweep_delays_known_line():
+    time, clock, output, bits = sweep_waves(runs.LINE_SWEEP, ramp_delay)
+    delays = runs.sweep_delays(time, clock, output, bits, 1.8)
+    assert sorted(delays) == list(runs.LINE_SWEEP)
+    for code, value in delays.items():
+        assert value == pytest.approx(ramp_delay(code), abs=2e-12)
+    table, slope = runs.line_table(delays)
+    assert table[100] == pytest.approx(100 * 12e-12 + 6e-12, abs=2e-12)
+    assert slope == pytest.approx(18e-12, abs=1e-12)
+
+
+def test_sweep_with_a_lost_pulse_fails():
+    time, clock, output, bits = sweep_waves(runs.LINE_SWEEP, ramp_delay, lose=40)
     with pytest.raises(runs.RunError):
-        runs.place_line(1.779e-9, [2.6e-9, 3.0e-9])
+        runs.line_table(runs.sweep_delays(time, clock, output, bits, 1.8))
+
+
+def test_sweep_with_a_stuck_bit_fails():
+    time, clock, output, bits = sweep_waves(runs.LINE_SWEEP, ramp_delay)
+    bits[6] = np.zeros_like(time)
+    with pytest.raises(runs.RunError):
+        runs.line_table(runs.sweep_delays(time, clock, output, bits, 1.8))
+
+
+def line_points(slopes, codes=(0, 32, 64, 96, 127)):
+    delays, value = {0: 1.0e-9}, 1.0e-9
+    for slope, low, high in zip(slopes, codes, codes[1:]):
+        value += slope * (high - low)
+        delays[high] = value
+    return delays
+
+
+def test_line_table_known_line_and_steepest_segment_in_both_orders():
+    table, slope = runs.line_table(line_points([10e-12, 10e-12, 14e-12, 14e-12]))
+    assert len(table) == 128 and table[0] == 0.0
+    assert table[16] == pytest.approx(160e-12)
+    assert table[127] == pytest.approx(640e-12 + 63 * 14e-12)
+    assert slope == pytest.approx(14e-12)
+    _, slope = runs.line_table(line_points([14e-12, 14e-12, 10e-12, 10e-12]))
+    assert slope == pytest.approx(14e-12)
+
+
+def test_line_table_falling_or_short_fails():
+    with pytest.raises(runs.RunError):
+        runs.line_table({0: 1.0e-9, 64: 0.99e-9, 127: 2.5e-9})
+    with pytest.raises(runs.RunError):
+        runs.line_table({0: 1.0e-9, 16: 1.2e-9, 32: 1.4e-9 + 1.25e-9, 127: 2.6e-9 + 1.25e-9})
+    with pytest.raises(runs.RunError):
+        runs.line_table({0: 1.0e-9, 127: 2.5e-9})
+    with pytest.raises(runs.RunError):
+        runs.line_table({})
 
 
 def test_cpu_seconds(tmp_path):

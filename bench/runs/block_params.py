@@ -343,7 +343,8 @@ def clock_to_q(time, clock, q, vdd):
 
 CLOCK_PERIOD = 1.25e-9
 UI = 625e-12
-LINE_CODES = (0, 64, 127)
+LINE_BITS = 7
+LINE_SWEEP = (0, 16, 32, 48, 63, 64, 80, 96, 112, 127)
 DUTY_CODES_RUN = (0, 1, 2, 4, 8, 15)
 
 
@@ -371,26 +372,28 @@ def wide_fall(time, wave, vdd, period=CLOCK_PERIOD):
     return falls, wide[-1]
 
 
-def line_delay(time, clock, line, vdd, marked=False):
-    """Delay of the line, the k-th output edge matched to the k-th input edge.
+def marked_pairs(time, clock, line, vdd):
+    """Rising edges of clock and line counted from the falling edge that ends
+    each one's wide pulse, the first pair after it left out, as matched pairs.
+    Pulses that the line lost before its mark do no harm."""
+    falls, first = wide_fall(time, clock, vdd)
+    inputs = crossings(time, clock, vdd / 2)
+    inputs = inputs[inputs > falls[first]][1:]
+    falls, first = wide_fall(time, line, vdd)
+    outputs = crossings(time, line, vdd / 2)
+    outputs = outputs[outputs > falls[first]][1:]
+    if inputs.size < 3 or np.any(np.abs(np.diff(inputs) - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
+        raise RunError("input clock edges are not one period apart after the mark")
+    count = min(inputs.size, outputs.size)
+    return inputs[:count], outputs[:count]
 
-    Rising edges are counted from the start, leaving out the first pair,
-    because the line starts from rest. With a mark they are counted from the
-    falling edge that ends the wide pulse, and the first pair after it is
-    left out as well. The others must agree within 10 ps.
-    """
-    if marked:
-        falls, first = wide_fall(time, clock, vdd)
-        inputs = crossings(time, clock, vdd / 2)
-        inputs = inputs[inputs > falls[first]]
-        falls, first = wide_fall(time, line, vdd)
-        outputs = crossings(time, line, vdd / 2)
-        outputs = outputs[outputs > falls[first]]
-        if inputs.size < 3 or np.any(np.abs(np.diff(inputs) - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
-            raise RunError("input clock edges are not one period apart after the mark")
-    else:
-        inputs = steady_edges(time, clock, vdd)
-        outputs = crossings(time, line, vdd / 2)
+
+def line_delay(time, clock, line, vdd):
+    """Delay of the line, the k-th output edge matched to the k-th input edge
+    from the start, leaving out the first pair because the line starts from
+    rest. The others must agree within 10 ps."""
+    inputs = steady_edges(time, clock, vdd)
+    outputs = crossings(time, line, vdd / 2)
     count = min(inputs.size, outputs.size)
     delays = outputs[1:count] - inputs[1:count]
     if delays.size < 2:
@@ -400,25 +403,51 @@ def line_delay(time, clock, line, vdd, marked=False):
     return float(delays.mean())
 
 
-def place_line(zero, measured, period=CLOCK_PERIOD):
-    """Delays at codes 64 and 127 from runs that may read whole periods long.
+def sweep_delays(time, clock, line, bits, vdd):
+    """Line delay at each code of a sweep, from the edges that saw one code.
 
-    A swallowed pulse only ever adds periods, and the delay rises with the
-    code, so each is the smallest value above the code below it that differs
-    from its reading by whole periods. The two halves of the code weigh alike,
-    and steps more than 1.5 times apart mean that a step passed a period.
+    The code is read from the bit waveforms. An edge counts when every bit
+    sits within 10 % of a rail, at the same code, from one period before it
+    enters the line until it leaves. Each code needs two such edges that agree
+    within 5 ps.
     """
-    placed = [zero]
-    for value in measured:
-        while value - period > placed[-1]:
-            value -= period
-        if value <= placed[-1]:
-            raise RunError("the line's delay does not rise with the code")
-        placed.append(value)
-    first, second = placed[1] - placed[0], (placed[2] - placed[1]) * 64 / 63
-    if max(first, second) > 1.5 * min(first, second):
-        raise RunError("the line's two halves do not weigh alike; a step may pass a period")
-    return placed
+    levels = np.array(bits) / vdd
+    settled = ~np.any((levels > 0.1) & (levels < 0.9), axis=0)
+    codes = sum((levels[bit] > 0.5).astype(int) << bit for bit in range(len(bits)))
+    found = {}
+    for start, stop in zip(*marked_pairs(time, clock, line, vdd)):
+        window = (time >= start - CLOCK_PERIOD) & (time <= stop)
+        if not np.all(settled[window]) or codes[window].min() != codes[window].max():
+            continue
+        found.setdefault(int(codes[window][0]), []).append(stop - start)
+    delays = {}
+    for code, values in found.items():
+        if len(values) < 2:
+            raise RunError(f"code {code}: one settled edge only")
+        if max(values) - min(values) > 5e-12:
+            raise RunError(f"code {code}: the line's delay has not settled")
+        delays[code] = float(np.mean(values))
+    return delays
+
+
+def line_table(delays, count=DELAY_CODES):
+    """Added delay against every code, linear between the measured codes.
+
+    The delay must rise on every measured segment, by less than half a clock
+    period and at a slope between half and twice the mean. A lost or extra
+    pulse moves a reading by a whole period and fails this.
+    """
+    codes = sorted(delays)
+    if not codes or codes[0] != 0 or codes[-1] != count - 1 or len(codes) < 3:
+        raise RunError(f"line sweep: expected codes 0 to {count - 1}, got {codes}")
+    added = [delays[code] - delays[0] for code in codes]
+    mean = added[-1] / (count - 1)
+    slopes = np.diff(added) / np.diff(codes)
+    if np.diff(added).max() >= CLOCK_PERIOD / 2:
+        raise RunError("the line's delay jumps by half a period or more between two measured codes")
+    if mean <= 0 or slopes.min() < 0.5 * mean or slopes.max() > 2 * mean:
+        raise RunError("the line's delay does not rise evenly with the code")
+    return interpolate(codes, added, count), float(slopes.max())
 
 
 def latest_before(sources, targets, period=CLOCK_PERIOD, least=2):
@@ -442,7 +471,7 @@ def latest_before(sources, targets, period=CLOCK_PERIOD, least=2):
 def clock_path(time, pad, clock, line, phase0, phase1, vdd):
     """Pad to phase 0, the line's own delay, and the p1 spacing after p0 less
     one UI. The line's delay holds only if the line passed its first pulse,
-    which the caller checks against a marked run."""
+    which the caller checks against the marked sweep."""
     settled = time > 1e-9
     middle = (pad[settled].max() + pad[settled].min()) / 2
     pads = crossings(time, pad, middle)
@@ -452,11 +481,11 @@ def clock_path(time, pad, clock, line, phase0, phase1, vdd):
     ones = crossings(time, phase1, vdd / 2)
     delay = line_delay(time, clock, line, vdd)
 
-    # Phases from the line's first edge on leave out the divider's start. The
-    # first pulse out of the line is still short, so the p1 spacing is taken
-    # from its second edge on.
-    zeros = zeros[zeros > lines[0]]
-    ones = ones[ones > lines[1]]
+    # The divider takes up to two line periods to start at the slow corner
+    # with a low supply, so p0 is timed from the line's second edge on and
+    # p1 from its third.
+    zeros = zeros[zeros > lines[1]]
+    ones = ones[ones > lines[2]]
     front = latest_before(pads, clocks[1:])
     divider = latest_before(lines, zeros)
     spacing = latest_before(zeros, ones, 2 * CLOCK_PERIOD, least=1)
@@ -571,28 +600,31 @@ def block_params(folder, corner, temp):
     params["slicer_clk_to_q_ps"] = 1e12 * clock_to_q(time, clock, q, scalar(text, "supply"))
     cpu["slicer_clock"] = cpu_seconds(folder / "slicer_clock")
 
-    # clock path and line
+    # delay line sweep, then the path and its supply
+    line_folder = folder / "clock_line"
+    text = read_text(line_folder / "clock_line.log")
+    time, (clock, line, *bits) = read_columns(line_folder / "clock_line.dat", 2 + LINE_BITS)
+    delays = sweep_delays(time, clock, line, bits, scalar(text, "supply"))
+    if sorted(delays) != list(LINE_SWEEP):
+        raise RunError(f"line sweep: expected codes {LINE_SWEEP}, got {sorted(delays)}")
+    table, slope = line_table(delays)
+    params["clock_delay_ps"] = [1e12 * value for value in table]
+    figures["clock_line_ps"] = 1e12 * delays[0]
+    figures["clock_step_63_ps"] = 1e12 * (delays[64] - delays[63])
+    figures["clock_slope_max_ps"] = 1e12 * slope
+    cpu["clock_line"] = cpu_seconds(line_folder)
+
     clock_folder = folder / "clock"
     text = read_text(clock_folder / "clock.log")
     vdd = scalar(text, "supply")
-    time, (clock, line) = read_columns(clock_folder / "clock_line0.dat", 2)
-    zero = line_delay(time, clock, line, vdd, marked=True)
-    measured = []
-    for code in LINE_CODES[1:]:
-        time, (clock, line) = read_columns(clock_folder / f"clock_line{code}.dat", 2)
-        measured.append(line_delay(time, clock, line, vdd))
-    delays = dict(zip(LINE_CODES, place_line(zero, measured)))
     time, waves = read_columns(clock_folder / "clock_path0.dat", 5)
     path, zero, spacing = clock_path(time, *waves, vdd)
-    if abs(zero - delays[0]) > 10e-12:
-        raise RunError("the path run's line delay is off the marked run's: the line lost its first pulse")
+    if abs(zero - delays[0]) > CLOCK_PERIOD / 4:
+        raise RunError("the path run's line delay is off the sweep's by a period: the line lost its first pulse")
     params["clock_path_ps"] = 1e12 * path
     time, waves = read_columns(clock_folder / "clock_path20.dat", 5)
     low, _, _ = clock_path(time, *waves, vdd)
     params["clock_supply_ps_per_mv"] = (params["clock_path_ps"] - 1e12 * low) / 20.0
-    params["clock_delay_ps"] = interpolate(LINE_CODES, [1e12 * (delays[code] - delays[0]) for code in LINE_CODES],
-                                           DELAY_CODES)
-    figures["clock_line_ps"] = 1e12 * delays[0]
     cpu["clock"] = cpu_seconds(clock_folder)
 
     # duty trim: the front end's high time moves the p1/p3 edges, on top of
@@ -616,6 +648,7 @@ def block_params(folder, corner, temp):
     figures["slicer_threshold_0_mv"] = params["slicer_threshold_mv"][0]
     figures["slicer_threshold_32_mv"] = params["slicer_threshold_mv"][32]
     figures["slicer_threshold_63_mv"] = params["slicer_threshold_mv"][63]
+    figures["clock_delay_64_ps"] = params["clock_delay_ps"][64]
     figures["clock_delay_127_ps"] = params["clock_delay_ps"][127]
     figures["duty_shift_0_ps"] = params["duty_shift_ps"][0]
     figures["duty_shift_8_ps"] = params["duty_shift_ps"][8]

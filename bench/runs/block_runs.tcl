@@ -169,6 +169,7 @@ if {![regexp -line {^trim 32 threshold\s+(\S+)\s*$} $text -> threshold] || ![str
 }
 simulate slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
 
+simulate clock_line clock_line.spice $header
 simulate clock clock.spice $header
 simulate clock_duty clock_duty.spice $header
 

@@ -1,4 +1,4 @@
-Clock path delay, delay line against code and supply sensitivity
+Clock path delay and its supply sensitivity
 * ==============================================================================
 * clock.spice        Clock pad to phases through front end, line and divider
 * ==============================================================================
@@ -39,14 +39,8 @@ vdl6     dl6      0  0
 * The transient's operating point holds the source at half the supply for
 * its first 0.4 ns, so the front end's clock average starts near the mean of
 * the pad's two levels instead of waiting out its 32 ns time constant.
-* In the line run at code 0 vmark fills the low phase after the third pulse,
-* so one high phase lasts 1.9 ns and marks the edges that follow it. That run
-* checks that the path run's line passed its first pulse. The path runs keep
-* every pulse as it is, because the wide pulse upsets the clock average and
-* the duty.
 vclk     srcc     start  pulse(0 {vdd} 0.5n 100p 100p 525p 1250p)
-vstart   start    mark   pwl(0 {vdd/2} 0.4n {vdd/2} 0.45n 0)
-vmark    mark     0      pwl(0 0 1n 0)
+vstart   start    0      pwl(0 {vdd/2} 0.4n {vdd/2} 0.45n 0)
 rsc      srcc     padc 76
 cpadc    padc     0  150f
 xtermc   padc tapc low low low low low high vdd vss rx_term
@@ -81,7 +75,7 @@ echo "supply $supply"
 foreach run 0 20
   let low = $supply - $run * 1m
   alter vvdd dc = $&low
-  tran 5p 9n 0 10p
+  tran 5p 11.5n 0 10p
   let pad = v(padc)
   let clock = v(ck)
   let line = v(cko)
@@ -92,34 +86,6 @@ foreach run 0 20
 end
 alter vvdd dc = $supply
 
-* ------------------------------------------------------------------------------
-* Delay line at three codes
-* ------------------------------------------------------------------------------
-
-alter @vmark[pwl] = [ 0 0 3.625n 0 3.725n $supply 4.25n $supply 4.35n 0 ]
-tran 5p 11.5n 0 10p
-let clock = v(ck)
-let line = v(cko)
-wrdata clock_line0.dat clock line
-destroy all
-
-* From rest the line swallows its first pulses at high codes, so these runs
-* read a whole number of periods long; the reader places them. Each holds
-* three rising edges at cko at the slow corner. The line's delay is smooth
-* in the code, so the reader interpolates between the three codes.
-alter @vmark[pwl] = [ 0 0 1n 0 ]
-foreach code 64 127
-  foreach bit 0 1 2 3 4 5 6
-    let level = (floor($code / 2 ^ $bit) % 2) * $supply
-    alter vdl$bit dc = $&level
-  end
-  let stop = 10n + $code * 16p
-  tran 5p $&stop 0 10p
-  let clock = v(ck)
-  let line = v(cko)
-  wrdata clock_line{$code}.dat clock line
-  destroy all
-end
 rusage all
 .endc
 
