@@ -50,21 +50,27 @@ in ``signoff/pending``.
      - critical
      - rx_clock_delay trained by a two-edge window scan; DDJ budget 0.31 UI;
        sampling error after training at most 0.06 UI.
-     - Pending: training in the logic bench and the lane at ss and ff.
+     - Logic bench: timing_sweep (16 sampling phases trained and centred),
+       duty_inside and duty_beyond on the stand-in tables. Lane bench at
+       tt, ss and ff on the codes that training found at that corner.
    * - DR-4
      - The received clock could not drive the divider, and its reference set
        the phase spacing.
      - critical
      - rx_clock_fe is a replica summer against the pad's own RC average, a
        limiter to CMOS and a duty trim.
-     - Lane run at tt with the clock front end in transistors. Phase
-       spacing at every corner is pending.
+     - Lane bench at tt, ss and ff with the clock front end in transistors.
+       Block runs give the duty shift against code at each corner
+       (duty_shift_ps of the budget bench), and bench/blocks/rx_divider.spice
+       gives the phase spacing (625 +- 0.5 ps at tt, ss and ff).
    * - DR-5
      - The RX word crossed into the core clock with no synchroniser.
      - major
      - Alignment, votes, decoding and checking run on the forwarded clk100;
        only quasi-static controls cross.
-     - Pending: logic bench and flow.
+     - Logic bench: divider_start_0 to divider_start_7 and
+       schedule_both_dies. The flow's clock groups are pending with the
+       flow.
    * - DR-6
      - tx_retimer launched all four serialiser inputs on one edge.
      - major
@@ -77,12 +83,17 @@ in ``signoff/pending``.
      - Word alignment ran on untrimmed slicers.
      - major
      - Trim before alignment; alignment votes over several words.
-     - Pending: logic bench.
+     - Logic bench: untrimmed_edge (untrimmed thresholds at the edge of
+       their range before alignment). The stand-in has no ISI, so the
+       DR-7 errors from ISI are not modelled.
    * - DR-8
      - The impedance search could not report failure.
      - major
-     - Final code and its neighbour must vote apart; reset code mid-range.
-     - Pending: logic bench. The driver's reset code is 32, mid-range.
+     - Codes two below and three above the result must vote apart (the
+       final code and its neighbour proved a coin flip near the decision);
+       reset code mid-range.
+     - Logic bench: comparator_stuck_low, comparator_stuck_high (impedance
+       step reported, drivers left at 32) and impedance_at_threshold.
    * - DR-9
      - The lane run was too short to compare 127 symbols.
      - minor
@@ -121,10 +132,10 @@ what was found, and where it stands.
        line, and a binary carry passes through intermediate codes that can
        move an edge by up to 1.7 ns. No code change on a live clock has
        been simulated.
-     - Not built yet (training). Rule for the logic: change the delay code
-       one step at a time, synchronised to ck, and rerun word alignment
-       after every delay or duty change; the logic bench adds a mid-scan
-       divider slip.
+     - Logic: the delay code moves one step at a time in step with ck and
+       alignment reruns after every delay or duty change. Logic bench:
+       divider_slip_in_scan (a 2 UI slip at delay code 12). No code change
+       on a live clock has been simulated in transistors.
    * - SR-2
      - The slicer_trim bench feeds the summer from ideal half levels, so
        a mid-mode level that falls short of half a 1 at ss goes unseen.
@@ -133,18 +144,16 @@ what was found, and where it stands.
        for a 1 and 0.4321 V in mid mode, 1.65 mV below half a 1 at the pad,
        about 0.4 mV at the summer output. The pull-up keeps 68% of its leg
        in poly.
-     - The slicer_trim bench is not built yet. Its pending row carries the
-       rule: drive the summer from calibrated tx_driver copies in mid mode
-       through the channel resistance and rx_term.
+     - slicer_trim drives the summer from calibrated tx_driver copies in
+       mid mode through the channel resistance and rx_term. Largest
+       threshold error 11.9 mV over 8 seeds at tt, ss and ff (schematic).
    * - SR-3
      - Training steps are started by software, while the far die sends
        calibration patterns on a fixed schedule from reset, so a late
        start meets coded data and every search ends at a rail.
      - Holds for the plan.
-     - Not built yet (logic). Rule: the transmit pattern is selected by
-       register and held until the next write; the library orders steps
-       across both dies; the logic bench tests a late start and a retry
-       with two instances.
+     - Logic: the transmit pattern is selected by register and held. Logic
+       bench: late_start_retry and schedule_both_dies, two instances.
    * - SR-4
      - A 0.6 UI delay range is shorter than the error-free window whose
        two edges the timing step must find.
@@ -153,12 +162,96 @@ what was found, and where it stands.
        about 1360 ps at ff by the kit's FO4 ratio, against 1250 ps needed.
        The largest step is 14.9 ps at tt and about 19 ps at ss by the same
        ratio, against 20 ps.
-     - Range fixed in the block; ss and ff runs pending. Rule for the
-       logic: the timing step fails unless both edges of one window are
-       found.
+     - The rebuilt line gives 1514, 1763 and 1341 ps of range and a
+       largest step of 16.4, 17.9 and 17.4 ps at tt, ss and ff
+       (bench/blocks/rx_clock_delay.spice, schematic). The timing step
+       fails unless all four edges are found (logic bench, duty_beyond).
    * - SR-5
      - No configuration checks DRC and LVS of the drawn block.
      - Holds for the plan.
      - Not built yet (layout). A configuration of kind analog for the drawn
        block, with DRC, LVS and its extracted netlist in the lane, comes
        with the layout; it stands in the pending list.
+
+3 Review of the first transistor lane
+=====================================
+
+The first lane was read as built, and the plan was reviewed once more. The
+table gives each finding, its severity, the fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The lane cost 2360 CPU seconds at tt, seven times the plan.
+     - critical
+     - Aggressor stand-in, smaller retimer and delay line, solver
+       tolerances; progress and CPU printed by the lane.
+     - Open: the lane still takes about 1500 to 3000 CPU seconds a corner
+       (lane figures cpu_s, timepoints, iterations). Recorded as the first
+       attempt in the failure notes.
+   * - LR-2
+     - No operating point at ff, and the receiver dead after a ramp.
+     - critical
+     - Every lane starts from a 5 ns supply ramp with uic; rx_bias starts
+       within a ns; the clock average starts at the corner's own levels
+       less the ramp's lift.
+     - Rows prbs and prbs_count at ff; the lane prints bias_settled_ns and
+       the clocks' first edges.
+   * - LR-3
+     - Sub-eye width taken where any threshold would separate the levels.
+     - major
+     - Width at the slicer's own threshold.
+     - Known-answer test in tests/test_measure.py (0.871 UI); row
+       subeye_width at ss.
+   * - LR-4
+     - Clock path jitter above the model's assumption.
+     - major
+     - Shorter line (912 ps fixed at tt against 1774 ps, 0.8 to 1.1 ps/mV);
+       the lane prints cko jitter; the model carries the clock path's
+       supply jitter as its own term.
+     - Lane figures cko_jitter_rms_ps and cko_jitter_pp_ps; row
+       opening_1e12 with the model's clock term.
+   * - LR-5
+     - Hand runs used their own corner header.
+     - minor
+     - Block benches in bench/blocks.toml outside signoff/, run by make
+       targets through signoff sim; the own header is removed.
+     - make block, make lane, make mismatch, make crossed.
+   * - DR-11
+     - Impedance calibration never passed through zq_replica and
+       zq_comparator.
+     - critical
+     - Block runs of both at the corner feed the stand-in; the driver is
+       measured at the code found through them.
+     - Rows driver_pullup and driver_pulldown (budget bench).
+   * - DR-12
+     - The pad level range was too narrow.
+     - major
+     - Level range 0.61 to 0.83 V; summer gain 0.29.
+     - The budget bench prints the model's sub-eye at both impedance
+       extremes (extreme_low_subeye_mv, extreme_high_subeye_mv); row
+       subeye_height at ss.
+   * - DR-13
+     - The duty trim could not see either edge of the p1/p3 window.
+     - major
+     - The scan finds both windows; duty from the offset of their centres;
+       failure beyond the trim range.
+     - Logic bench: duty_inside and duty_beyond.
+   * - DR-14
+     - The drawn block's wiring never reaches the lane, and front_ac
+       underloads the summer.
+     - major
+     - Top cell listed with its layout and instantiated in the lane.
+     - Pending with the layout.
+   * - DR-15
+     - The CI target and tally were looser than the specification.
+     - major
+     - CI aims at 30 minutes; block benches outside signoff/.
+     - CI's own time, stated in the datasheet.
