@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. datasheet.rst        Menip datasheet: design, blocks, lane figures
+.. datasheet.rst        Menip datasheet: blocks, calibration, model, logic and lane
 .. ==============================================================================
 
 ===============
@@ -22,7 +22,7 @@ forwards an 800 MHz clock centred on the data.
 The map below follows the encoder equations of "A 16.5-Tb/s/mm
 Noise-Tolerant Transceiver with Crosstalk-Equalized Twisted Channel and
 Paired Pseudo-Differential Signaling", Fig. 3. It is the interface between
-RTL, model and benches.
+the logic, the model and the benches.
 
 .. list-table::
    :header-rows: 1
@@ -50,11 +50,17 @@ Each transmit wire retimes an 8-bit word at 200 MHz into four bits on
 quarter-rate phases, serialises them 4:1 and drives the pad through a
 segmented P-over-N source-series-terminated driver. The receiver terminates
 each wire with an N-type 50 ohm leg to ground, so a 0 sits at ground and a 1
-at VDD*Rt/(Rd+Rch+Rt), about 0.72 V at tt with the channel's 26 ohm. A
+at VDD*Rt/(Rd+Rch+Rt), about 0.71 V at tt with the channel's 26 ohm. A
 degenerated PMOS summer takes the pair's difference, and four quarter-rate
 pairs of StrongARM slicers decide it against the H and L thresholds. The
-forwarded clock passes a replica front end, a trained delay and a
+forwarded clock passes a replica front end, a trained delay line and a
 divide-by-two that gives the four 400 MHz phases.
+
+The driver and termination codes come from a quarter-scale replica of the
+driver compared against an external 200 ohm resistor. The logic runs the
+calibration, trims every slicer to its threshold, trains the clock delay
+and duty, aligns the word and checks a PRBS. A C library reaches it only
+through its registers.
 
 ::
 
@@ -63,6 +69,7 @@ divide-by-two that gives the four 400 MHz phases.
                   twisted coupled RLGC channel, 2 mm, nine wires
    pad 150 fF -> rx_term -> rx_summer (pair) -> 4 x (rx_slicer H, rx_slicer L) -> rx_retimer 4:8
    clock pad -> rx_term -> rx_clock_fe -> rx_clock_delay -> rx_divider -> p0..p3, clk200, clk100
+   calibration: zq_replica (zqpad to 200 ohm, zqmid) -> zq_comparator -> logic -> zp, zn, rzn
    each die's VDD and VSS reach the supply through 400 pH; tx_decap on each die
 
 The L slicer is the same cell as the H slicer with its inputs swapped, so
@@ -72,9 +79,13 @@ with that sense.
 2 Blocks
 ========
 
+2.1 Ports
+---------
+
 Each block is one hand-written subcircuit in ``spice/``, with kit devices,
 junction areas on every MOSFET and estimated wire loads. Supplies are the
-last two ports (vdd, vss) of every block. The ports are listed below.
+last two ports (vdd, vss) of every block. The ports and functions are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -103,90 +114,235 @@ last two ports (vdd, vss) of every block. The ports are listed below.
      - degenerated PMOS pair, outp - outn = G (inp - inn)
    * - rx_bias
      - bias
-     - Vgs-over-R reference, 50 uA unit
+     - Vgs-over-R reference, four-unit diode, 50 uA unit, start-up kick
+       gated by the line
    * - rx_slicer
      - inp inn clk t0..t5 q
      - PMOS StrongARM, built-in threshold, 6-bit capacitive trim
    * - rx_retimer
      - h0..h3 l0..l3 p0..p3 clk200 dh0..dh7 dl0..dl7
-     - 4:8 retiming of H and L decisions, dh0 the earliest UI
+     - 4:8 retiming of H and L decisions on clocked-inverter latches, dh0
+       the earliest UI
    * - rx_clock_fe
      - pad dc0..dc3 bias ck ckb
-     - replica summer against the pad's RC average, limiter, duty trim
+     - replica summer against the pad's RC average, limiter, 4-bit duty
+       trim (code 8 nominal)
    * - rx_clock_delay
      - ck ckb dl0..dl6 cko ckob
-     - 34-stage line with switched capacitor loads, 7-bit code
+     - 16-stage inverter line, each stage loaded by switched capacitors of
+       the 7-bit code, delay rising with the code
    * - rx_divider
      - ck ckb p0..p3 clk200 clk100
      - divide-by-two on both edges, word clocks, any start state
+   * - zq_replica
+     - zp0..zp5 zn0..zn5 zqpad zqmid
+     - a quarter of the driver at every code, built from its unit legs
+   * - zq_comparator
+     - inp clk q
+     - NMOS StrongARM comparing inp with VDD/2 from a kit poly divider
 
-The figures below come from each block's own testbench in ``bench/blocks/``,
-run on the schematic at tt (1.8 V, 27 C). None was run at ss or ff yet.
+2.2 Corners
+-----------
+
+Every figure at tt, ss or ff in this datasheet uses the sign-off's corners,
+which are listed below. Resistor and capacitor corners go with the
+transistor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss
+     - ss
+     - 1.71 V
+     - 105 C
+     - high
+   * - ff
+     - ff
+     - 1.89 V
+     - -40 C
+     - low
+
+2.3 Transmit blocks
+-------------------
+
+The transmit blocks did not change after the first lane. Their figures
+below come from their own testbenches in ``bench/blocks/`` on the
+schematic at tt, except the serialiser's corner row.
 
 .. list-table::
    :header-rows: 1
    :widths: 18 52 30
 
    * - Block
-     - Figure at tt (schematic)
+     - Figure (schematic)
      - Value
    * - tx_driver
-     - pull-up / pull-down at code 32
+     - pull-up / pull-down at code 32, tt
      - 50.6 / 49.6 ohm
    * - tx_driver
-     - mid mode source impedance, far-end level
+     - mid mode source impedance, far-end level, tt
      - 55.8 ohm, 0.359 V
    * - tx_driver
-     - far-end edge 20-80% rise / fall, into 150 fF, 26 ohm, 150 fF, 50 ohm
+     - far-end edge 20-80% rise / fall, into 150 fF, 26 ohm, 150 fF,
+       50 ohm, tt
      - 32 / 36 ps
-   * - tx_driver
-     - MOSFETs a copy
-     - 116
    * - tx_serializer
-     - phase to out delay, spread over data
+     - phase to out delay, spread over data, tt
      - 148 ps, 0.8 ps
    * - tx_serializer
-     - retimer hold margin q1, q3 to the window edge (setup > 1 ns)
-     - 154 ps
+     - bit errors behind tx_retimer, smallest hold / setup margin to the
+       window, tt, ss and ff
+     - 0, 123 ps (q1, q3 at ff) / 1010 ps
    * - tx_decap
-     - supply loop Q with 400 pH on each rail
+     - supply loop Q with 400 pH on each rail, tt
      - 0.73
-   * - rx_term
-     - leg at code 32, at 0.71 V and near 0 V
-     - 53.0 / 49.8 ohm
-   * - rx_summer
-     - gain, L+ for (0.71 V, 0 V)
-     - 0.232, 166 mV
-   * - rx_summer
-     - compression at the full level, peaking
-     - -2.8% (expansion), 3.8 dB
-   * - rx_summer
-     - output common mode, supply current
-     - 0.34 V, 1.12 mA
-   * - rx_slicer
-     - threshold at codes 32, 0, 63 (0.45 V common mode)
-     - 79.1, 25.0, 130.8 mV
-   * - rx_slicer
-     - LSB at mid code, clock to q at 5 mV overdrive
-     - 1.71 mV, 432 ps
-   * - rx_clock_fe
-     - ck duty at code 8, pad to ck delay
-     - 49.6%, 348 ps
-   * - rx_clock_fe
-     - duty trim range
-     - -45 / +40 ps
-   * - rx_clock_delay
-     - delay at codes 0, 64, 127
-     - 1774, 2592, 3474 ps
-   * - rx_clock_delay
-     - mean step, supply sensitivity at code 127
-     - 13.4 ps, 1.6 ps/mV
-   * - rx_divider
-     - phase spacing p0 to p3, start states that divide
-     - 625 +- 0.4 ps, 5 of 5
-   * - rx_retimer
-     - bit mismatches over 80 bits, word setup / hold margin
-     - 0, 953 / 355 ps
+
+2.4 Receive data path
+---------------------
+
+The figures below come from each block's testbench in ``bench/blocks/``,
+run on the schematic through the block configuration
+(``make block BENCH=NAME CORNER=C``, that is ``signoff sim
+bench/blocks.toml NAME --corner C``). The summer is loaded by eight
+slicers and 20 fF, and the slicer is measured at the summer's output
+common mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (schematic, block benches)
+     - tt
+     - ss
+     - ff
+   * - rx_term, code for 50 ohm at the 1 level, its value
+     - 34, 49.9 ohm
+     - 44, 49.6 ohm
+     - 27, 49.4 ohm
+   * - rx_summer, gain small signal / at 0.71 V
+     - 0.291 / 0.297
+     - 0.279 / 0.286
+     - 0.302 / 0.308
+   * - rx_summer, L+ for a 1 at 0.61 / 0.71 / 0.83 V (mV)
+     - 180.5 / 210.7 / 247.7
+     - 173.9 / 203.4 / 240.4
+     - 187.5 / 218.7 / 256.5
+   * - rx_summer, gain change at 0.83 V (negative is expansion)
+     - -2.49%
+     - -3.43%
+     - -2.41%
+   * - rx_summer, f-3dB from the pads, peaking
+     - 14.1 GHz, 2.18 dB
+     - 12.1 GHz, 2.78 dB
+     - 16.3 GHz, 1.37 dB
+   * - rx_summer, output common mode, supply current
+     - 333.5 mV, 1.11 mA
+     - 315.2 mV, 0.90 mA
+     - 354.0 mV, 1.41 mA
+   * - rx_slicer, threshold at codes 0 / 32 / 63 (mV)
+     - 51.4 / 107.1 / 159.8
+     - 54.0 / 106.3 / 155.6
+     - 54.1 / 117.0 / 177.4
+   * - rx_slicer, trim below / above code 32 (mV)
+     - -55.7 / +52.7
+     - -52.3 / +49.3
+     - -63.0 / +60.4
+   * - rx_slicer, step at code 32 / mean step (mV)
+     - 1.90 / 1.72
+     - 1.76 / 1.61
+     - 1.81 / 1.96
+   * - rx_slicer, clock to q at 5 mV overdrive
+     - 411 ps
+     - 521 ps
+     - 320 ps
+   * - rx_retimer, bit mismatches in 80 bits
+     - 0
+     - 0
+     - 0
+   * - rx_retimer, hold margin against a 150 ps slicer, clk200 to word
+     - 65 ps, 288 ps
+     - 65 ps, 378 ps
+     - 60 ps, 222 ps
+
+The slicer's trim above code 32 is 0.7 mV short of 50 mV at ss, and its
+steps into bits 3 and 4 reach 2.25 mV at ff. The summer's gain at the full
+level is 2.4 to 3.4% above its small-signal gain, so it expands where the
+first-cut target asked for at most 3% compression.
+
+2.5 Receive clock path
+----------------------
+
+The clock path's figures below come from the blocks' testbenches in
+``bench/blocks/``, each started from a 2 ns supply ramp with every node at
+zero (uic). These runs used the kit's corner models outside ``signoff
+sim``. They are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (schematic, block benches)
+     - tt
+     - ss
+     - ff
+   * - rx_bias, line settled to 2% after the supply reaches 90%
+     - 0.45 ns
+     - 0.71 ns
+     - 0.83 ns
+   * - rx_bias, tail current settled
+     - 1.65 ns
+     - 4.43 ns
+     - 2.79 ns
+   * - rx_bias, bias line, tail current per summer side
+     - 1.094 V, 557 uA
+     - 1.054 V, 447 uA
+     - 1.155 V, 705 uA
+   * - rx_clock_fe, duty trim at codes 0 / 15
+     - -52.6 / +46.0 ps
+     - -61.5 / +54.2 ps
+     - -48.6 / +41.7 ps
+   * - rx_clock_fe, ck duty at code 8
+     - 49.71%
+     - 48.06%
+     - 50.86%
+   * - rx_clock_fe, replica less summer delay, pad crossing to ck
+     - -4.7 ps, 337 ps
+     - -6.5 ps, 430 ps
+     - -2.9 ps, 274 ps
+   * - rx_clock_delay, delay at code 0
+     - 912 ps
+     - 1224 ps
+     - 696 ps
+   * - rx_clock_delay, range (1250 ps needed)
+     - 1514 ps
+     - 1763 ps
+     - 1341 ps
+   * - rx_clock_delay, mean / largest / smallest step (ps)
+     - 11.9 / 16.4 / 6.2
+     - 13.9 / 17.9 / 8.4
+     - 10.6 / 17.4 / 3.7
+   * - rx_clock_delay, supply sensitivity at codes 0 / 127 (ps/mV)
+     - 0.84 / 1.11
+     - 1.23 / 1.60
+     - 0.53 / 0.69
+   * - rx_divider, phase spacing, ck to p0
+     - 625 +- 0.5 ps, 189 ps
+     - 625 +- 0.5 ps, 239 ps
+     - 625 +- 0.5 ps, 152 ps
+
+The delay line is monotonic at every corner. It replaces a 34-stage line
+with 1.77 ns of fixed delay at 1.6 ps/mV. The divider starts dividing from
+the supply ramp at every corner.
 
 3 Channel
 =========
@@ -246,154 +402,608 @@ no process corner).
 
 .. image:: plots/channel_loss.png
 
-4 Lane
-======
+4 Calibration
+=============
 
-4.1 Bench
+The driver's impedance is calibrated through zq_replica, a quarter of the
+driver at every code. From bit 2 up each bit holds a quarter of the
+driver's unit legs, with the same devices and poly, and bits 1 and 0 draw a
+half and a quarter of a unit's current at the same leg voltage. At zqpad a
+replica pull-up drives the external 200 ohm to ground, and zq_comparator
+compares zqpad with VDD/2. The logic's binary search keeps the highest
+pull-up code that is not too strong. At zqmid a second pull-up at that code
+faces the replica pull-down, each through a matched 300 ohm poly resistor,
+so the balance sits near 0.36 V, about half the 1 level. The pull-down code
+is searched there in the same way, and the termination takes it too. The
+search and its check are described in "Menip logic registers", section 4.1.
+
+zq_comparator is an NMOS StrongARM with a 16 um2 input pair and a NOR latch
+behind buffers, clocked at 100 MHz. Its reference is the tap of a kit poly
+divider, and both input gates sit on an equal 6.4 pF, so the kickback of
+each decision is the same on both sides.
+
+The block runs (``bench/runs/block_runs.tcl``, about 3 CPU minutes a
+corner) measure the replica and the comparator at each corner and find the
+codes on the schematic. Their results are listed below. The offset is taken
+over 8 fixed mismatch seeds, and the driver is measured at the codes found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (schematic, block runs)
+     - tt
+     - ss
+     - ff
+   * - pull-up code, zqpad at that code
+     - 31, 0.893 V
+     - 37, 0.860 V
+     - 27, 0.949 V
+   * - pull-down code, zqmid at that code
+     - 33, 0.901 V
+     - 43, 0.856 V
+     - 27, 0.946 V
+   * - comparator offset, mean / sigma / mean + 3 sigma (mV)
+     - 1.25 / 2.07 / 7.46
+     - 1.07 / 2.10 / 7.38
+     - 1.57 / 2.02 / 7.62
+   * - driver pull-up / pull-down at the codes found
+     - 51.4 / 49.8 ohm
+     - 51.3 / 51.5 ohm
+     - 50.3 / 48.9 ohm
+
+Every impedance lies inside the specification's 50 ohm +-10%.
+
+5 Budget model
+==============
+
+The budget model (``bench/model.py`` and ``model/menip/``) reads the block
+runs' parameters at a corner. It runs 32 linear pulse responses of the
+driver, channel and termination in ngspice at the calibrated impedances
+(about 0.55 CPU s each) and builds peak-distortion sub-eyes of every pair
+over the coded alphabet, for all eight wires, on the twisted and the
+untwisted channel. The summer is its gain, one pole and a third-order
+compression. Each die's supply is 400 pH with the 1.27 nF, 1.08 ohm
+decoupling, driven by the terminated wires' current over the coded
+pattern. The clock path's jitter is the rail's collapse times the clock
+path's supply sensitivity.
+
+Every rate and opening from the model is an estimate. The estimates assume
+2 mV rms noise at the summer output, 5 ps rms random jitter and 20 dB of
+summer rejection unless a run gives it. The summer's peaking is not
+modelled, and its pole at 12 to 24 GHz leaves under 0.01 mV of ISI at the
+best phase.
+
+The model's figures below come from ``bench/model.py`` on the block-run
+parameters at each corner. The clock jitter bound still uses the supply
+sensitivity of the former 34-stage delay line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (model estimate)
+     - tt
+     - ss
+     - ff
+   * - horizontal opening at 1e-12, all eight wires
+     - 0.631 UI
+     - 0.558 UI
+     - 0.698 UI
+   * - smallest sub-eye height, peak distortion
+     - 212.8 mV
+     - 201.4 mV
+     - 229.9 mV
+   * - smallest sub-eye height at 1e-12
+     - 184.7 mV
+     - 173.3 mV
+     - 201.7 mV
+   * - untwisted single-ended eye at 1e-12, height / width
+     - 174.2 mV / 0.427 UI
+     - 162.9 mV / 0.293 UI
+     - 190.0 mV / 0.549 UI
+   * - sub-eye at the level range's ends, 0.61 / 0.83 V
+     - 176.6 / 241.2 mV
+     - 169.4 / 232.0 mV
+     - 183.8 / 251.1 mV
+   * - clock jitter bound, peak to peak
+     - 127 ps
+     - 171 ps
+     - 87 ps
+   * - out-of-pair crosstalk peak, twisted / untwisted
+     - 2.5 / 19.7 mV
+     - 2.4 / 19.2 mV
+     - 2.8 / 21.0 mV
+
+The budget bench (``signoff sim signoff/menip.toml budget --corner tt``)
+was run once at tt, before the 16-stage delay line. It ran the block runs,
+the model, training and the driver at the trained codes in 313 CPU s. It
+printed 51.4 / 49.8 ohm for the driver, 50.03 us of training, an opening of
+0.632 UI at 1e-12, an untwisted eye of 174.2 mV and 0.429 UI, and no pair
+carrying (1,1).
+
+The bathtub below is the model's at tt on the block-run parameters.
+
+.. image:: plots/bathtub_tt.png
+
+6 Logic and training
+====================
+
+6.1 Logic
 ---------
 
-``bench/lane.spice`` is the lane: the transistor pair (wires 0 and 1, each
-with tx_retimer, tx_serializer and tx_driver), the forwarded clock (a third
-tx_serializer fed 1010 on its own phase set, and a tx_driver), six aggressor
-tx_drivers on wires 2 to 7, 150 fF pads at both ends, the twisted channel,
-nine rx_term legs, the pair's summer, eight slicers and retimer, and the
-clock path. Each die's VDD and VSS reach the bench supply through 400 pH,
-and a tx_decap sits on each die. The aggressors draw their current through
-the transmit die's inductance and are terminated by rx_term copies. Loads of
-the blocks not built in transistors stand as capacitors: 65 fF on each phase
-for the six slicers of the other three pairs, 30 fF on each word clock and
-5 fF on each retimer output.
+The logic (``rtl/``) runs at 100 MHz on 16-bit words per wire. It holds the
+PPD encoder and decoder, the 16:8 and 8:16 stages at 200 MHz, an APB
+register block, the training sequencer with its time-outs, and PRBS
+generation and checking. Training runs impedance, slicer trim, timing, word
+alignment and PRBS, either step by step from software or on a fixed
+schedule from reset that both dies follow. The ports, the register map and
+each step are given in "Menip logic registers", sections 2 to 4. The
+training library (``sw/``) is C and reaches the logic only through
+register reads and writes.
 
-``bench/lane.tcl`` writes the run folder, runs ngspice and measures. Under
-signoff it reads the corner's model header and the listed blocks from
-``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. By hand it builds them from
-``build/models`` and ``spice/``, and ``-transistors`` keeps the named blocks
-in transistors and takes the bench-only stand-ins of
-``bench/behavioural/blocks.spice`` for the rest. The lane was first closed
-on the stand-ins and then swapped block by block.
+A Yosys check maps the logic to 22,092 generic cells with 2,757 flip-flops
+and no latches. The area estimate before layout is 0.174 mm2. The logic
+has not been through the OpenROAD flow.
+
+6.2 Logic bench
+---------------
+
+The logic bench (``tclsh bench/logic/logic.tcl``) builds the RTL and the
+library with Verilator against a stand-in of the analog blocks, whose
+tables the model writes, and runs the Icarus reset test. Its 26 cases are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Case
+     - What it checks
+   * - standin_known_answers
+     - the stand-in's own answers with its noise set to zero
+   * - nominal_both_ways
+     - training of two dies in both directions, then payload without error
+   * - map_rows
+     - every row of the PPD map through encoder and decoder
+   * - steps_alone
+     - every step started on its own through the library
+   * - impedance_at_threshold
+     - a replica code exactly on the comparator's decision
+   * - comparator_stuck_low, comparator_stuck_high
+     - the impedance step fails and the drivers stay at code 32
+   * - trim_beyond_high, trim_beyond_low
+     - an offset beyond the trim range is reported in TRIM_FAIL
+   * - divider_start_0 to divider_start_7
+     - every start state of the receive divider
+   * - divider_slip_in_scan
+     - a 2 UI divider slip at delay code 12 during the timing scan
+   * - late_start_retry
+     - a late start against a far die already sending payload, and a retry
+   * - untrimmed_edge
+     - untrimmed thresholds near the ends of the trim range
+   * - timing_sweep
+     - eight sampling phases at a slow-like and at a fast-like clock trim
+   * - duty_inside, duty_beyond
+     - a duty error inside the trim range, and one beyond it that fails
+   * - reset_sample_outside_window
+     - a reset delay code that samples in the closed part of the UI
+   * - schedule_both_dies
+     - the schedule from reset on two dies
+   * - schedule_sample_outside_window
+     - the schedule with the reset sample in the closed part of the UI
+
+On the stand-in tables set by hand at tt the bench gave 0 failures in 26
+cases, 8 map rows, 2 unreachable trims flagged and no unknown output after
+reset, in 99 CPU s with the Verilator build. The same cases on the model's
+tables at ss, tt and ff gave 0 failures.
+
+6.3 Training
+------------
+
+Training time and the trained codes come from the training run
+(``bench/logic/train.tcl``) on the model's tables at each corner, as listed
+below. The specification's row allows 100 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (logic on the model's tables)
+     - tt
+     - ss
+     - ff
+   * - training time
+     - 51.9 us
+     - 47.3 us
+     - 51.3 us
+   * - driver zp, zn
+     - 31, 32
+     - 37, 42
+     - 27, 26
+   * - termination rzn
+     - 32
+     - 42
+     - 26
+   * - duty dc, delay dl
+     - 9, 67
+     - 14, 53
+     - 4, 63
+
+The schedule from reset takes the sum of its time-outs, 78 us, and a
+loopback run of it was ready at 76.4 us. The trace below shows a training
+run on the stand-in tables set by hand at tt.
+
+.. image:: plots/training_trace_tt.png
+
+7 Lane
+======
+
+7.1 Bench
+---------
+
+``bench/lane.spice`` is the lane. It holds the transistor pair (wires 0 and
+1, each with tx_retimer, tx_serializer and tx_driver), the forwarded clock
+(a third tx_serializer fed 1010 on its own phase set, and a tx_driver),
+six aggressors on wires 2 to 7, 150 fF pads at both ends, the twisted
+channel, nine rx_term legs, the pair's summer, eight slicers and retimer,
+and the clock path. Each die's VDD and VSS reach the bench supply through
+400 pH, and a tx_decap sits on each die. Loads of the blocks not built in
+transistors stand as capacitors: 65 fF on each phase for the six slicers of
+the other three pairs, 30 fF on each word clock, 5 fF on each retimer
+output and 50 fF on the bias line.
+
+Each aggressor is a reduced transistor stand-in of the driver
+(``bench/aggressor.spice``, 26 MOSFETs at m = code), a bench part on the
+transmit die's supply, terminated by rx_term copies. Against six full
+drivers on the 400 pH rails at tt it draws 48.45 mA against 48.43 mA on
+average, with 0.18 mA rms of difference, and gives 130.5 mV of transmit
+droop against 131.1 mV.
 
 ``bench/lane_stimulus.py`` writes the sources. The transmit phases and
 clk200 come as a PLL would give them, with 30 ps edges (20 to 80%) through
 50 ohm. Both PPD groups carry PRBS15 coded three bits a UI, the first from
 seed 1. The second group's seed is the first that puts a step from 0 to 4
-wires at 1 inside the compared window (seed 9, the step at UI 75), so the
-worst supply step of the pattern is in every run. The words of the
-transistor pair enter tx_retimer 0.25 ns after clk200 rises. The aggressor
-inputs enter the drivers at the line rate, aligned with the pair's
-serialiser output.
+wires at 1 inside the compared window, so the worst supply step of the
+pattern is in every run. ``bench/lane_measure.py`` samples the retimer's
+words, decodes each UI from its H and L decisions and compares the
+symbols with those sent at the lag that fits best. A comparison that fits
+no lag fails the run. It measures both sub-eyes of outp - outn at the
+slicers' own thresholds, the received clock's period jitter, and the
+energy and transmit droop from the supply currents.
 
-``bench/lane_measure.py`` samples the retimer's words half a word period
-after each clk200 rising edge past 30 ns, decodes each UI from its H bit
-and its L slicer output, and compares the symbols with those sent at the
-lag that fits best. A comparison that fits no lag clearly fails the run.
-It measures both sub-eyes of outp - outn against the symbols sent, and the
-energy and the transmit rail's droop from the supply waveforms.
+7.2 Start-up and codes
+----------------------
 
-4.2 Codes
----------
+No operating point is solved at any corner. Both dies' supplies ramp from 0
+to VDD in 5 ns with every node at zero (uic), and the first 30 ns are left
+out of every figure. The clock front end averages its pad over about 32 ns,
+longer than that window, so its average node is started at a value measured
+at the corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0
+levels at the corner's codes, and ``bench/lane_kick.spice`` gives the lift
+that the same ramp puts on the average through the replica's input gate.
+The average starts at the mean of the two levels less that lift.
 
-Until the logic trains them, the codes are set by hand at tt in
-``bench/lane_codes_tt.txt`` and used at every corner. They are listed
-below.
+In the hand-set runs of section 7.3 the bias line settled 5.3, 5.5 and
+4.9 ns after the ramp's start at tt, ff and ss, and every clock was
+running by about 6 ns at every corner.
 
-.. list-table::
-   :header-rows: 1
+The codes now come from training at each corner. ``bench/link.tcl`` runs
+the block runs, the model and the training run at the lane's corner, and
+the lane then runs on the trained codes (section 6.3). The clock's lead
+of 0.5 UI at the transmit pads and the aggressors' timing stay bench
+settings. After the lane the model runs on the lane's own symbols for the
+agreement row. The lane at one corner is run by ``make lane CORNER=tt``,
+which calls ``signoff sim signoff/menip.toml lane --corner tt``.
 
-   * - Code
-     - Value
-     - Reason
-   * - driver zp, zn
-     - 32
-     - reset code, 50.6 / 49.6 ohm at tt
-   * - rx_term zn
-     - 34
-     - 50 ohm at the 1 level (code 32 gives 53 ohm there)
-   * - slicer trim th, tl
-     - 26
-     - 80 mV threshold at the summer's 0.34 V output common mode
-   * - duty trim dc
-     - 9
-     - 50.0% duty of ck
-   * - clock delay dl
-     - 64
-     - sampling near the eye centre with the clock launched 0.5 UI ahead
-   * - clock lead
-     - 0.5 UI
-     - clock edges at the data centres at the transmit pads
+7.3 Runs on hand-set codes
+--------------------------
 
-4.3 Results at tt
------------------
-
-The lane was run by ``make lane`` at tt on the schematic of every block.
-This run used ngspice's KLU solver, as the committed deck does. KLU cannot
-find the lane's operating point at ff, and the default solver, which can,
-runs the lane about twice as slowly, so the ff lane gives no figures yet.
-The run printed the figures below. It
-compared 152 symbols, which proves no error rate.
+Before training supplied the codes, the lane ran on codes set by hand at
+tt at every corner (driver 32, termination 34, slicer trims 26, duty 9,
+delay 64). The blocks changed between these runs as they were rebuilt.
+The first run, at tt, had the summer at gain 0.23, the 532-MOSFET retimer and
+the 34-stage delay line. The ff and ss runs had the summer at gain 0.29
+and the clocked-inverter retimer, with the 34-stage line. The last tt run
+had the 16-stage delay line and a 2140-MOSFET deck, before the line's last
+load trim and the front end's replica change. These figures are
+superseded by the trained-code runs of section 7.4, and are listed below
+as recorded. Each compared at most 152 symbols, which proves no error
+rate.
 
 .. list-table::
    :header-rows: 1
+   :widths: 32 17 17 17 17
 
-   * - Figure
-     - Value
+   * - Figure (schematic, hand-set tt codes)
+     - tt, first blocks
+     - ff
+     - ss
+     - tt, 16-stage line
    * - symbols compared, symbol errors
      - 152, 0
-   * - upper and lower sub-eye height at the summer output
-     - 170.4 mV, 168.2 mV
-   * - upper and lower sub-eye width
-     - 0.97 UI, 0.97 UI
-   * - sampling point (ph0 rising) from the sub-eyes' common centre
-     - -0.03 UI
-   * - supply power, transmit and receive die
-     - 99.5 mW, 10.2 mW
-   * - clocked logic of the built pair, transmit and receive
-     - 0.59 mW, 3.10 mW
-   * - energy per bit of the slice
-     - 12.6 pJ/b
-   * - transmit rail's peak droop
-     - 77.8 mV
-   * - receive rail, lowest and highest
-     - -21.9 mV, +28.7 mV
-   * - cko period, rms and peak-to-peak deviation
-     - 6.8 ps, 35 ps
+     - 152, 0
+     - none (no lag fits)
+     - 152, 5
+   * - smallest sub-eye height, width
+     - 164.1 mV, 0.947 UI
+     - 212.1 mV, 0.952 UI
+     - 211.0 mV, 0.920 UI
+     - 211.2 mV, 0.938 UI
+   * - cko jitter, rms / peak to peak
+     - 8.3 / 43.4 ps
+     - 7.5 / 35.6 ps
+     - 11.5 / 69.8 ps
+     - 7.8 / 48.3 ps
+   * - energy per bit
+     - 12.60 pJ/b
+     - 15.65 pJ/b
+     - 9.97 pJ/b
+     - 12.45 pJ/b
+   * - transmit droop
+     - 74.3 mV
+     - 78.4 mV
+     - 60.2 mV
+     - 74.3 mV
+   * - timepoints, Newton iterations
+     - 15,330, 89,504
+     - 18,209, 76,864
+     - 13,552, 53,604
+     - 15,349, 87,776
+   * - CPU seconds
+     - 3000
+     - 2288
+     - 1223
+     - 1900
+
+The 5 errors of the last tt run and the missing lag at ss come from the
+hand-set delay code. On the 16-stage line code 64 moved the sampling point
+by about 0.45 UI at tt, and the ss clock path is longer than the code
+allowed for. This is why the lane now runs on trained codes.
+
+7.4 Lane at tt, ss and ff on trained codes
+------------------------------------------
+
+The table below is filled from the CI run of the lane bench on the current
+blocks, with the codes that training found at each corner (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (schematic, trained codes)
+     - tt
+     - ss
+     - ff
+   * - symbols compared
+     - CI run pending
+     - CI run pending
+     - CI run pending
+   * - symbol errors
+     - CI run pending
+     - CI run pending
+     - CI run pending
+   * - smallest sub-eye height
+     - CI run pending
+     - CI run pending
+     - CI run pending
+   * - smallest sub-eye width
+     - CI run pending
+     - CI run pending
+     - CI run pending
+   * - sampling offset from the sub-eyes' centre
+     - CI run pending
+     - CI run pending
+     - CI run pending
+   * - cko jitter, rms / peak to peak
+     - CI run pending
+     - CI run pending
+     - CI run pending
+   * - energy per bit
+     - CI run pending
+     - CI run pending
+     - CI run pending
+   * - transmit droop
+     - CI run pending
+     - CI run pending
+     - CI run pending
+   * - CPU seconds
+     - CI run pending
+     - CI run pending
+     - CI run pending
 
 The energy counts both dies' supply current, which holds all nine wires'
 drivers and terminations, and adds three times the clocked logic of the
 built pair for the three pairs not built in transistors, over 9.6 Gb/s.
 
-.. image:: plots/lane_eye_tt.png
-
-The summer's 3.8 dB of peaking shows as overshoot after each transition.
-The received clock's period moves by 35 ps peak to peak. rx_clock_delay
-alone moves by 1.6 ps/mV of supply at code 127, so the receive rail's
-+-25 mV accounts for most of it. This is about 0.06 UI, the whole of the
-plan's budget for sampling error after training, and a shorter or
-supply-compensated line is the fix to weigh.
-
-5 Run time
+8 Mismatch
 ==========
 
-A lane run at one corner took 2360 s of ngspice at tt, against the plan's
-6 CPU minutes. It holds about 3200 MOSFETs. ngspice spends about 4 minutes
-expanding the kit's MOSFET subcircuits, whose binned models it copies for
-every instance, and then about 5 us a device for each Newton iteration, at
-about 150 accepted time points a nanosecond. The driver was rebuilt from 230
-to 116 MOSFETs a copy for this reason. Raising the largest time step from
-10 ps to 25 ps gave no speed-up, because the step is set by the edges. The
-largest remaining blocks are rx_retimer (532 MOSFETs), the eight slicers
-(488) and rx_clock_delay (390). CI runs the three corners side by side, so
-the lane sets CI's time at about one run. With the default solver a
-clean-clone CI run reached the bench's 90 minute limit at every corner, so
-the lane uses KLU.
+Two decks carry the specification's mismatch rows. They run with the
+sign-off's 8 fixed mismatch seeds at each corner (``make mismatch``).
 
-6 Not yet verified
-==================
+``bench/slicer_trim.spice`` drives the summer from two tx_driver copies in
+mid mode, through 26.25 ohm of channel and rx_term, into one H/L slicer
+pair. The deck calibrates the drivers, searches each slicer's trim in six
+steps from mid mode as the logic does, and then bisects the threshold at
+the trimmed code. The error is referred to the slicer input.
+``bench/summer_rejection.spice`` gives the summer's differential gain over
+its common-mode-to-differential gain at 800 MHz, with its slicers as load.
 
-The following were not run or not met, and stand in ``signoff/pending``
-where they are rows of the specification:
+The worst of the 8 seeds at each corner is listed below. The run took
+48 simulations and 18 min 52 s of CPU.
 
-- block benches at ss and ff, except the serialiser's;
-- corners of the lane on trained codes (the codes are set by hand at tt);
-- mismatch, the slicer trim bench and the summer rejection bench;
-- the budget model, the logic, the training library and the flow;
-- the layout of rx_term, rx_summer and one slicer pair.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (schematic, worst of 8 seeds)
+     - tt
+     - ss
+     - ff
+   * - slicer threshold error after trim (15 mV allowed)
+     - 7.28 mV
+     - 11.88 mV
+     - 9.74 mV
+   * - summer rejection at 800 MHz (20 dB required)
+     - 40.05 dB
+     - 38.78 dB
+     - 39.09 dB
+
+9 Crossed corners
+=================
+
+The sign-off pairs slow with hot and fast with cold. The crossed corners
+below cross them inside the specification's range and set the resistor
+and capacitor corners against the transistors. The shortest bench of each
+block ran at these corners on the schematic (``make crossed``), and
+slicer_trim ran once at slow_cold. The blocks' first-cut targets are
+recorded there, not gated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.71 V
+     - 105 C
+     - low
+   * - fast_rc_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+   * - slow_rc_low
+     - ss
+     - 1.71 V
+     - 105 C
+     - low
+
+tx_decap (1.26 to 1.28 nF, loop Q 0.67 to 0.79), rx_term, rx_bias
+(started and settled within 4.3 ns), rx_retimer (no errors, hold margin at
+least 57 ps) and rx_divider (5 of 5 start states) met their targets at
+every crossed corner. The misses are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Block
+     - Result
+     - Target
+   * - rx_slicer
+     - trim range +-31 mV at slow_cold; slicer_trim there ends at code 63,
+       with 12.9 mV of error only because mid mode sits 8.6 mV low
+     - +-50 mV
+   * - rx_summer
+     - expansion of 5.2% at slow_cold, 14.5% at fast_hot, 5.1% at
+       slow_rc_low (2.1% at fast_rc_high)
+     - 3%
+   * - rx_clock_fe
+     - duty trim +-23 ps at slow_cold, +-25 ps at fast_rc_high
+     - +-40 ps
+   * - rx_clock_delay
+     - no figures at slow_rc_low (its measures found no edge), not rerun;
+       range 1509.8 ps at fast_rc_high and 1698.6 ps at fast_hot, mean
+       step 13.7 ps at slow_cold, all met
+     - 1250 ps range, 20 ps mean step
+   * - tx_serializer
+     - every run voided by measures that are expected to be empty; these
+       are now allowed to fail, and the runs were not repeated
+     - no errors, positive margins
+
+10 Run time
+===========
+
+The lane at tt on the current blocks took 1900 CPU s (61 s of set-up,
+15,349 timepoints and 87,776 Newton iterations), against the plan's
+10 CPU minutes for the transistor lane. This is not met. The first attempt
+to cut it is recorded in "Menip design failures", section 7. About half
+the timepoints fall within 50 ps of a corner of a bench source, and the
+time step is set by the edges rather than by the maximum step.
+
+The deck holds 2140 MOSFETs, from 3192 in the lane before. Their spread
+over the blocks is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block in the lane
+     - MOSFETs
+   * - tx_retimer, two copies
+     - 344
+   * - tx_serializer, three copies
+     - 174
+   * - tx_driver, three copies
+     - 348
+   * - aggressor stand-ins, six
+     - 156
+   * - rx_term, nine copies
+     - 54
+   * - rx_slicer, eight copies
+     - 488
+   * - rx_retimer
+     - 223
+   * - rx_clock_delay
+     - 184
+   * - rx_divider
+     - 100
+   * - rx_clock_fe
+     - 54
+   * - others (rx_summer, rx_bias)
+     - 15
+   * - total
+     - 2140
+
+Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
+the block runs, 23 s on the model and 92 s on training with the Verilator
+build. The logic bench took 99 CPU s and the mismatch decks 18 min 52 s for
+three corners. CI's own time is stated here once a run from a clean clone
+has been made.
+
+11 Not yet verified
+===================
+
+The following were not run or not met. Rows of the specification among
+them stand in the pending list (``signoff/pending``).
+
+- The lane on trained codes at tt, ss and ff, and with it the model's
+  agreement with the lane, wait for the CI run (section 7.4).
+- The lane's cost, 1900 CPU s at tt, is over the plan's 10 minutes.
+- The logic has not been through the OpenROAD flow, so its slack, derate
+  and routing rows are open and its area is an estimate.
+- rx_term, rx_summer and one slicer pair are not drawn, so DRC, LVS and
+  the extracted block in the lane are not done. Every lane figure is
+  schematic.
+- The 2.0 GBd lane run at tt was not made.
+- The layout fault, caught by DRC or LVS of the drawn block, waits for the
+  layout.
+- At the crossed corners the slicer's trim range, the summer's expansion
+  and the clock front end's duty trim miss their targets, the delay line
+  gave no figures at slow_rc_low, and the serialiser runs were not
+  repeated (section 9).
+- The termination takes the pull-down code, which leaves it about 6% high
+  at the 1 level at ss (56.3 ohm in the model). An offset of about two
+  codes, or a termination unit matched at the 1 level, is not made yet.
+- The clock path's supply jitter in the model (87 to 171 ps peak to peak)
+  is far over the 0.06 UI planned for sampling error after training. It
+  still uses the former line's sensitivity, and no filtered supply or
+  lower-resistance decoupling has been tried.
+- No transistor simulation changes the delay code on a running clock. The
+  logic moves the code one step at a time, and only the logic bench
+  covers a divider slip.
+- Mismatch was applied only to zq_comparator, the slicer and the summer.
+  The driver, replica, termination and clock path ran without it.
+- The budget bench ran at tt only, before the 16-stage delay line. The
+  model's ss and ff figures come from its own runs on the block-run
+  parameters.

@@ -11,43 +11,64 @@ carries (1,1). A ninth wire forwards an 800 MHz clock centred on the data.
                     twisted coupled RLGC channel, 2 mm, nine wires, 400 pH on each die rail
  pad 150 fF -> rx_term (50 ohm, Z code) -> rx_summer (pair) -> 4 x (rx_slicer H, rx_slicer L) -> rx_retimer 4:8
  clock pad -> rx_term -> rx_clock_fe -> rx_clock_delay -> rx_divider -> p0..p3, clk200, clk100
+ calibration: zq_replica against 200 ohm -> zq_comparator -> logic -> Z codes
 ```
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The plan's review findings and where each is covered are in
-[doc/design_review.rst](doc/design_review.rst), and the design failures met so far in
-[doc/failures.rst](doc/failures.rst).
+The logic trains the impedance, slicer, clock delay and duty codes, and a C library drives it through its
+registers. A budget model gives the link's estimates from block simulations at each corner. The design is described
+in the [Menip datasheet](doc/datasheet.rst) and the registers in [Menip logic registers](doc/registers.rst). The
+plan's review findings and their covers are in [Menip plan review](doc/design_review.rst), and the design failures
+met so far in [Menip design failures](doc/failures.rst).
 
 ## Results
 
-The figures below come from the lane run `make lane` at tt (1.8 V, 27 C) on the schematic of every block, with
-the channel model and the codes set by hand at tt, unless the row says otherwise. 152 symbols were simulated and
-compared, which proves no error rate. Rows of the specification not met or not built yet stand in
-`signoff/pending`.
+The figures below are at the sign-off's corners: tt (1.8 V, 27 C), ss (1.71 V, 105 C) and ff (1.89 V, -40 C). Each
+names the run that made it and says whether it is schematic, model or logic. Model rates and openings are estimates
+that assume 2 mV rms noise at the summer output and 5 ps rms random jitter. Rows of the specification not met or
+not built yet stand in `signoff/pending`.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| symbols compared, symbol errors at 1.6 GBd, trained codes | CI run pending | CI run pending | CI run pending | lane bench, schematic |
+| smallest sub-eye at the summer output, height and width | CI run pending | CI run pending | CI run pending | lane bench, schematic |
+| energy per bit of the slice | CI run pending | CI run pending | CI run pending | lane bench, schematic |
+| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 51.3 / 51.5 ohm | 50.3 / 48.9 ohm | block runs through zq_replica and zq_comparator, schematic |
+| slicer threshold error after trim, worst of 8 seeds | 7.3 mV | 11.9 mV | 9.7 mV | slicer_trim deck, schematic |
+| summer rejection at 800 MHz, worst of 8 seeds | 40.1 dB | 38.8 dB | 39.1 dB | summer_rejection deck, schematic |
+| clock delay range, largest step | 1514 ps, 16.4 ps | 1763 ps, 17.9 ps | 1341 ps, 17.4 ps | rx_clock_delay bench, schematic |
+| horizontal opening at 1e-12, all eight wires | 0.631 UI | 0.558 UI | 0.698 UI | budget model on block-run parameters, model estimate |
+| smallest sub-eye height, peak distortion | 212.8 mV | 201.4 mV | 229.9 mV | budget model on block-run parameters, model |
+| untwisted single-ended eye at 1e-12, height and width | 174.2 mV, 0.43 UI | 162.9 mV, 0.29 UI | 190.0 mV, 0.55 UI | budget model on block-run parameters, model estimate |
+| full training time | 51.9 us | 47.3 us | 51.3 us | training run, logic on the model's tables |
+
+The figures below do not depend on a process corner.
 
 | Figure | Value | Source |
 |---|---|---|
-| symbols compared, symbol errors at 1.6 GBd | 152, 0 | lane at tt, transistors (schematic) |
-| smallest sub-eye at the summer output, height and width | 168 mV, 0.97 UI | lane at tt, transistors (schematic) |
-| sampling point from the eye centre | -0.03 UI | lane at tt, transistors (schematic) |
-| energy per bit of the slice, from supply current | 12.6 pJ/b | lane at tt, transistors (schematic), three unbuilt pairs' clocked logic scaled from the built pair |
-| transmit rail's peak droop through 400 pH | 78 mV | lane at tt, transistors (schematic) |
-| received clock period jitter (cko), rms and peak to peak | 6.8 ps, 35 ps | lane at tt, transistors (schematic) |
+| logic bench failures | 0 of 26 cases | logic bench on the model's tables at tt, ss and ff, logic |
+| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench, logic |
+| outputs unknown after reset | 0 | Icarus reset test, logic |
 | channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
 | worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -75.6 dB, -46.3 dB | channel check, channel model |
-| ngspice time of one lane run | 2360 s | lane at tt, four runs sharing eight cores |
+| CPU time of the transistor lane at tt | 1900 s | lane bench on hand-set tt codes, schematic |
+
+The lane's CPU time is over the plan's 10 minutes. No figure comes from a drawn layout, and the logic has not been
+through the OpenROAD flow.
 
 ## Commands
 
-The lane at the typical corner, every block in transistors (about 40 CPU minutes):
+The lane at one corner, on the codes that training finds there: block runs, the model, training and the transistor
+lane, about 30 to 50 CPU minutes.
 
-    make lane
+    make lane CORNER=tt
 
-The tests: the channel netlists regenerated and compared, the channel check, the unit tests, then `signoff run` on
-every configuration in `signoff/`:
+This runs `signoff sim signoff/menip.toml lane --corner tt`. The tests regenerate and compare the channel netlists,
+run the channel check and the unit tests, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-A block bench at one corner, for example `make block BENCH=tx_serializer CORNER=ss`.
+Block benches, the mismatch decks and the crossed corners run by hand with `make block BENCH=rx_summer CORNER=ss`,
+`make mismatch` and `make crossed`.
 
 ## Tools
 
@@ -55,9 +76,9 @@ The project needs the sign-off command `signoff`, which judges what the project 
 last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of rows, cells and faults not met or not built yet, which CI prints.
 
-It also needs ngspice 45, Tcl 8.6, Python 3.11 with NumPy, pytest and Matplotlib, GNU Make, and the SKY130 PDK
-(sky130A) under `$PDK_ROOT`. `.ci/run` installs the Debian and Python packages and stops if ngspice or signoff is
-missing.
+It also needs ngspice 45, Tcl 8.6, Python 3.11 with NumPy, pytest and Matplotlib, Verilator 5, Icarus Verilog 13,
+Yosys, g++, GNU Make, and the SKY130 PDK (sky130A) under `$PDK_ROOT`. `.ci/run` installs the Debian and Python
+packages and stops if one of the other tools is missing.
 
 ## Layout
 
@@ -65,8 +86,15 @@ missing.
 |---|---|
 | `spice/` | one hand-written subcircuit per block |
 | `channel/` | channel generator, the generated twisted and untwisted netlists, their check |
-| `bench/` | lane deck, its Tcl driver, stimulus and measurement; block testbenches in `bench/blocks/`; bench-only behavioural stand-ins |
-| `model/menip/` | PPD map, PRBS and the lane's waveform measurements |
+| `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor stand-in, the model's command, the mismatch decks |
+| `bench/blocks/` | block testbenches |
+| `bench/runs/` | block runs at a corner for the model and the calibration |
+| `bench/logic/` | logic bench, the analog stand-in, the training run and the Icarus reset test |
+| `bench/blocks.toml` | block benches for `signoff sim` by hand, outside CI |
+| `bench/crossed.toml` | block benches at the crossed corners, outside CI |
+| `model/menip/` | PPD map, PRBS, the lane's measurements and the budget model |
+| `rtl/` | logic in SystemVerilog, its timing constraints and synthesis check |
+| `sw/` | training library in C |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; project-written inputs in `tests/cases/` |
-| `doc/` | datasheet, review table, failure notes, plots |
+| `doc/` | datasheet, register map, review table, failure notes, plots |
