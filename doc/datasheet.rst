@@ -857,8 +857,8 @@ The sign-off pairs slow with hot and fast with cold. The crossed corners
 below cross them inside the specification's range and set the resistor
 and capacitor corners against the transistors. The shortest bench of each
 block ran at these corners on the schematic (``make crossed``), and
-slicer_trim ran once at slow_cold. The blocks' first-cut targets are
-recorded there, not gated.
+slicer_trim ran once at slow_cold. The runs are held to the blocks'
+first-cut targets, and a miss is recorded, not gated.
 
 .. list-table::
    :header-rows: 1
@@ -902,8 +902,9 @@ every crossed corner. The misses are listed below.
      - Result
      - Target
    * - rx_slicer
-     - trim range +-31 mV at slow_cold; slicer_trim there ends at code 63,
-       with 12.9 mV of error only because mid mode sits 8.6 mV low
+     - trim range +-31 mV at slow_cold. slicer_trim there ends at code
+       63, and its 12.9 mV of error stays under 15 mV only because mid
+       mode sits 8.6 mV low
      - +-50 mV
    * - rx_summer
      - expansion of 5.2% at slow_cold, 14.5% at fast_hot, 5.1% at
@@ -913,9 +914,9 @@ every crossed corner. The misses are listed below.
      - duty trim +-23 ps at slow_cold, +-25 ps at fast_rc_high
      - +-40 ps
    * - rx_clock_delay
-     - no figures at slow_rc_low (its measures found no edge), not rerun;
-       range 1509.8 ps at fast_rc_high and 1698.6 ps at fast_hot, mean
-       step 13.7 ps at slow_cold, all met
+     - no figures at slow_rc_low, where its measures found no edge, and
+       not rerun. Met elsewhere (range 1509.8 ps at fast_rc_high,
+       1698.6 ps at fast_hot, mean step 13.7 ps at slow_cold)
      - 1250 ps range, 20 ps mean step
    * - tx_serializer
      - every run voided by measures that are expected to be empty; these
