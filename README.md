@@ -41,7 +41,7 @@ not built yet stand in `signoff/pending`.
 | untwisted single-ended eye at 1e-12, height and width | 174.2 mV, 0.43 UI | 162.9 mV, 0.29 UI | 190.0 mV, 0.55 UI | budget model on block-run parameters, model estimate |
 | full training time | 51.9 us | 47.3 us | 51.3 us | training run, logic on the model's tables |
 
-The figures below do not depend on a process corner.
+The logic, channel and run-time figures below were each taken once.
 
 | Figure | Value | Source |
 |---|---|---|
