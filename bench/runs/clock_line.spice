@@ -32,7 +32,8 @@ rckb     ckbsrc   ckb    50
 
 * Each code is held for eight periods and changes in a low phase of ck. The
 * reader takes the code from dl6..dl0 themselves and interpolates between the
-* ten codes, which stays within 8 ps of a sweep of all 128 codes at tt.
+* ten codes, which stays within 12 ps of the block bench's sweep of all 128
+* codes at tt, ss and ff.
 .param tfirst = 11.4n
 .param hold   = 10n
 vdl0     dls0     0  pwl(0 0 {tfirst+3*hold} 0 {tfirst+3*hold+50p} {vdd} {tfirst+4*hold} {vdd} {tfirst+4*hold+50p} 0
