@@ -211,6 +211,26 @@ New clock delay moved the sampling point
    symbols; at ss the tt codes gave no lag that fits. The lane now runs on
    the codes that training finds at its corner.
 
+Light low bits broke the new line's monotonicity
+   In a trial of the shorter delay line each bit sat on its own lightly
+   loaded nodes. A node's delay grows faster than its load, so the low bits
+   weighed less than their binary share and one carry stepped by 52 ps.
+   Every one of the sixteen stages now carries bits 6, 5 and 4 plus one unit
+   of a lower bit. Heavier nodes side by side lost the clock at ss (codes 96
+   and up), so no node carries more than eight units. The first loaded
+   stage, driven by a fast edge, shifted the duty by 30 ps over the code and
+   carries 1.5 times the load.
+
+Block-run clock path failed at ss
+   With the supply 20 mV low the divider took two line periods to start,
+   and the reader timed p0 from the line's first edge ("a hop's delay has
+   not settled"). p0 is timed from the line's second edge and p1 from its
+   third. The delay table came from separate runs at codes 0, 64 and 127
+   that guessed whole periods to subtract, which was fragile at ss where
+   code 0 alone is 1222 ps. One sweep of ten codes, with edges matched from
+   a widened marker pulse and the code read from the bit waveforms, replaces
+   them.
+
 8 Calibration and model
 =======================
 
@@ -312,3 +332,15 @@ Logic too slow at ss
    the sequencer. Tree popcounts, pipelined miss counts, a split PRBS
    counter, a shift-and-add duty step and registered APB writes fixed it
    (pre-layout estimate, no flow run).
+
+11 Planted faults
+=================
+
+A replica twice off failed the trim step, not the impedance row
+   A first slip for the model fault drew the replica's pull-down legs at
+   twice their count. Calibration then set the drivers and terminations near
+   twice their impedance, the levels moved out of the trim range and every
+   slicer's trim failed, so the budget bench stopped instead of printing an
+   impedance figure. The planted slip is a half-length poly in the replica's
+   pull-down unit, which sets the driver's pull-down to 61.3 ohm at tt with
+   training still passing.
