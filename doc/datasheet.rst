@@ -474,9 +474,9 @@ summer rejection unless a run gives it. The summer's peaking is not
 modelled, and its pole at 12 to 24 GHz leaves under 0.01 mV of ISI at the
 best phase.
 
-The model's figures below come from ``bench/model.py`` on the block-run
-parameters at each corner. The clock jitter bound still uses the supply
-sensitivity of the former 34-stage delay line.
+The model's figures below come from the budget bench of the clean-clone CI
+run (block runs, ``bench/model.py``, training and the driver at the trained
+codes), on the current blocks at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -487,40 +487,38 @@ sensitivity of the former 34-stage delay line.
      - ss
      - ff
    * - horizontal opening at 1e-12, all eight wires
-     - 0.631 UI
-     - 0.558 UI
-     - 0.698 UI
+     - 0.703 UI
+     - 0.652 UI
+     - 0.746 UI
    * - smallest sub-eye height, peak distortion
      - 212.8 mV
-     - 201.4 mV
-     - 229.9 mV
+     - 202.2 mV
+     - 237.1 mV
    * - smallest sub-eye height at 1e-12
      - 184.7 mV
-     - 173.3 mV
-     - 201.7 mV
+     - 174.0 mV
+     - 209.0 mV
    * - untwisted single-ended eye at 1e-12, height / width
-     - 174.2 mV / 0.427 UI
-     - 162.9 mV / 0.293 UI
-     - 190.0 mV / 0.549 UI
+     - 174.2 mV / 0.562 UI
+     - 163.6 mV / 0.468 UI
+     - 197.0 mV / 0.643 UI
    * - sub-eye at the level range's ends, 0.61 / 0.83 V
      - 176.6 / 241.2 mV
-     - 169.4 / 232.0 mV
-     - 183.8 / 251.1 mV
+     - 170.0 / 232.8 mV
+     - 183.1 / 250.1 mV
    * - clock jitter bound, peak to peak
-     - 127 ps
-     - 171 ps
-     - 87 ps
+     - 82 ps
+     - 113 ps
+     - 55 ps
    * - out-of-pair crosstalk peak, twisted / untwisted
-     - 2.5 / 19.7 mV
-     - 2.4 / 19.2 mV
-     - 2.8 / 21.0 mV
+     - 2.6 / 19.7 mV
+     - 2.4 / 19.3 mV
+     - 3.1 / 23.5 mV
 
-The budget bench (``signoff sim signoff/menip.toml budget --corner tt``)
-was run once at tt, before the 16-stage delay line. It ran the block runs,
-the model, training and the driver at the trained codes in 313 CPU s. It
-printed 51.4 / 49.8 ohm for the driver, 50.03 us of training, an opening of
-0.632 UI at 1e-12, an untwisted eye of 174.2 mV and 0.429 UI, and no pair
-carrying (1,1).
+The same runs printed 51.4, 51.3 and 50.3 ohm for the driver's pull-up and
+49.8, 51.5 and 48.9 ohm for its pull-down at the trained codes, and no pair
+carrying (1,1) over 32767 coded UIs, at tt, ss and ff. A budget bench took
+273 to 296 CPU s a corner.
 
 The bathtub below is the model's at tt on the block-run parameters.
 
@@ -602,8 +600,9 @@ tables at ss, tt and ff gave 0 failures.
 ------------
 
 Training time and the trained codes come from the training run
-(``bench/logic/train.tcl``) on the model's tables at each corner, as listed
-below. The specification's row allows 100 us.
+(``bench/logic/train.tcl``) on the model's tables inside the budget bench of
+the clean-clone CI run, as listed below. The lane bench trains the same way
+and ran on these codes. The specification's row allows 100 us.
 
 .. list-table::
    :header-rows: 1
@@ -614,21 +613,29 @@ below. The specification's row allows 100 us.
      - ss
      - ff
    * - training time
-     - 51.9 us
-     - 47.3 us
-     - 51.3 us
+     - 45.0 us
+     - 46.3 us
+     - 56.9 us
    * - driver zp, zn
      - 31, 32
-     - 37, 42
+     - 36, 39
      - 27, 26
    * - termination rzn
      - 32
-     - 42
+     - 38
      - 26
+   * - slicer trims th0..th3
+     - 30 26 27 27
+     - 28 23 25 25
+     - 32 29 30 30
+   * - slicer trims tl0..tl3
+     - 23 37 34 37
+     - 20 35 32 36
+     - 26 38 35 38
    * - duty dc, delay dl
-     - 9, 67
-     - 14, 53
-     - 4, 63
+     - 8, 44
+     - 10, 50
+     - 5, 78
 
 The schedule from reset takes the sum of its time-outs, 78 us, and a
 loopback run of it was ready at 76.4 us. The trace below shows a training
@@ -776,41 +783,41 @@ blocks, with the codes that training found at each corner (schematic).
      - ss
      - ff
    * - symbols compared
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 160
+     - 160
+     - 160
    * - symbol errors
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 0
+     - 0
+     - 0
    * - smallest sub-eye height
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 218.7 mV
+     - 203.8 mV
+     - 238.7 mV
    * - smallest sub-eye width
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 0.938 UI
+     - 0.925 UI
+     - 0.948 UI
    * - sampling offset from the sub-eyes' centre
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 0.060 UI
+     - 0.051 UI
+     - 0.031 UI
    * - cko jitter, rms / peak to peak
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 11.3 / 56.0 ps
+     - 9.4 / 40.9 ps
+     - 6.4 / 28.3 ps
    * - energy per bit
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 12.10 pJ/b
+     - 10.63 pJ/b
+     - 13.72 pJ/b
    * - transmit droop
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 72.7 mV
+     - 66.4 mV
+     - 69.0 mV
    * - CPU seconds
-     - CI run pending
-     - CI run pending
-     - CI run pending
+     - 1628 lane, 1909 bench
+     - 1234 lane, 1515 bench
+     - 2296 lane, 2617 bench
 
 The energy counts both dies' supply current, which holds all nine wires'
 drivers and terminations, and adds three times the clocked logic of the
@@ -926,9 +933,10 @@ every crossed corner. The misses are listed below.
 10 Run time
 ===========
 
-The lane at tt on the current blocks took 1900 CPU s (61 s of set-up,
-15,349 timepoints and 87,776 Newton iterations), against the plan's
-10 CPU minutes for the transistor lane. This is not met. The first attempt
+In the clean-clone CI run the transistor lane took 1628, 1234 and 2296 CPU s
+of ngspice at tt, ss and ff (15,222, 13,936 and 18,061 timepoints; 74,897,
+55,831 and 111,634 Newton iterations), against the plan's 10 CPU minutes for
+the transistor lane. This is not met. The first attempt
 to cut it is recorded in "Menip design failures", section 7. About half
 the timepoints fall within 50 ps of a corner of a bench source, and the
 time step is set by the edges rather than by the maximum step.
@@ -978,9 +986,9 @@ has been made.
 The following were not run or not met. Rows of the specification among
 them stand in the pending list (``signoff/pending``).
 
-- The lane on trained codes at tt, ss and ff, and with it the model's
-  agreement with the lane, wait for the CI run (section 7.4).
-- The lane's cost, 1900 CPU s at tt, is over the plan's 10 minutes.
+- The lane's cost, 1234 to 2296 CPU s a corner, is over the plan's 10
+  minutes. The lane compares 160 symbols a corner, which proves no error
+  rate.
 - The logic has not been through the OpenROAD flow, so its slack, derate
   and routing rows are open and its area is an estimate.
 - rx_term, rx_summer and one slicer pair are not drawn, so DRC, LVS and
@@ -996,15 +1004,15 @@ them stand in the pending list (``signoff/pending``).
 - The termination takes the pull-down code, which leaves it about 6% high
   at the 1 level at ss (56.3 ohm in the model). An offset of about two
   codes, or a termination unit matched at the 1 level, is not made yet.
-- The clock path's supply jitter in the model (87 to 171 ps peak to peak)
-  is far over the 0.06 UI planned for sampling error after training. It
-  still uses the former line's sensitivity, and no filtered supply or
-  lower-resistance decoupling has been tried.
+- The clock path's supply jitter in the model (55 to 113 ps peak to peak,
+  from the sensitivity at dl = 0) is far over the 0.06 UI planned for
+  sampling error after training. No filtered supply or lower-resistance
+  decoupling has been tried.
 - No transistor simulation changes the delay code on a running clock. The
   logic moves the code one step at a time, and only the logic bench
   covers a divider slip.
 - Mismatch was applied only to zq_comparator, the slicer and the summer.
   The driver, replica, termination and clock path ran without it.
-- The budget bench ran at tt only, before the 16-stage delay line. The
-  model's ss and ff figures come from its own runs on the block-run
-  parameters.
+- The line's duty shift against its own code is not in the model, which
+  takes the duty shift from the duty code alone (up to about 30 ps of p1/p3
+  placement).

@@ -29,17 +29,18 @@ not built yet stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| symbols compared, symbol errors at 1.6 GBd, trained codes | CI run pending | CI run pending | CI run pending | lane bench, schematic |
-| smallest sub-eye at the summer output, height and width | CI run pending | CI run pending | CI run pending | lane bench, schematic |
-| energy per bit of the slice | CI run pending | CI run pending | CI run pending | lane bench, schematic |
+| symbols compared, symbol errors at 1.6 GBd, trained codes | 160, 0 | 160, 0 | 160, 0 | lane bench in the clean-clone CI run, schematic |
+| smallest sub-eye at the summer output, height and width | 218.7 mV, 0.938 UI | 203.8 mV, 0.925 UI | 238.7 mV, 0.948 UI | lane bench in the clean-clone CI run, schematic |
+| model sub-eye height against the lane's, same symbols | 2.1% | 1.5% | 3.4% | lane bench in the clean-clone CI run, model and schematic |
+| energy per bit of the slice | 12.10 pJ/b | 10.63 pJ/b | 13.72 pJ/b | lane bench in the clean-clone CI run, schematic |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 51.3 / 51.5 ohm | 50.3 / 48.9 ohm | block runs through zq_replica and zq_comparator, schematic |
 | slicer threshold error after trim, worst of 8 seeds | 7.3 mV | 11.9 mV | 9.7 mV | slicer_trim deck, schematic |
 | summer rejection at 800 MHz, worst of 8 seeds | 40.1 dB | 38.8 dB | 39.1 dB | summer_rejection deck, schematic |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1763 ps, 17.9 ps | 1341 ps, 17.4 ps | rx_clock_delay bench, schematic |
-| horizontal opening at 1e-12, all eight wires | 0.631 UI | 0.558 UI | 0.698 UI | budget model on block-run parameters, model estimate |
-| smallest sub-eye height, peak distortion | 212.8 mV | 201.4 mV | 229.9 mV | budget model on block-run parameters, model |
-| untwisted single-ended eye at 1e-12, height and width | 174.2 mV, 0.43 UI | 162.9 mV, 0.29 UI | 190.0 mV, 0.55 UI | budget model on block-run parameters, model estimate |
-| full training time | 51.9 us | 47.3 us | 51.3 us | training run, logic on the model's tables |
+| horizontal opening at 1e-12, all eight wires | 0.703 UI | 0.652 UI | 0.746 UI | budget bench in the clean-clone CI run, model estimate |
+| smallest sub-eye height, peak distortion | 212.8 mV | 202.2 mV | 237.1 mV | budget bench in the clean-clone CI run, model |
+| untwisted single-ended eye at 1e-12, height and width | 174.2 mV, 0.56 UI | 163.6 mV, 0.47 UI | 197.0 mV, 0.64 UI | budget bench in the clean-clone CI run, model estimate |
+| full training time | 45.0 us | 46.3 us | 56.9 us | budget bench in the clean-clone CI run, logic on the model's tables |
 
 The logic, channel and run-time figures below were each taken once.
 
@@ -50,7 +51,7 @@ The logic, channel and run-time figures below were each taken once.
 | outputs unknown after reset | 0 | Icarus reset test, logic |
 | channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
 | worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -75.6 dB, -46.3 dB | channel check, channel model |
-| CPU time of the transistor lane at tt | 1900 s | lane bench on hand-set tt codes, schematic |
+| ngspice CPU time of the transistor lane at tt, ss, ff | 1628 s, 1234 s, 2296 s | lane bench in the clean-clone CI run, schematic |
 
 The lane's CPU time is over the plan's 10 minutes. No figure comes from a drawn layout, and the logic has not been
 through the OpenROAD flow.
