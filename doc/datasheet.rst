@@ -977,8 +977,12 @@ over the blocks is listed below.
 Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
 the block runs, 23 s on the model and 92 s on training with the Verilator
 build. The logic bench took 99 CPU s and the mismatch decks 18 min 52 s for
-three corners. CI's own time is stated here once a run from a clean clone
-has been made.
+three corners.
+
+A clean-clone run of ``.ci/run`` on this machine's 8 cores took 3226 s
+(54 minutes) against the 30 minutes aimed at. The sign-off's benches took
+2622 s, set by the ff lane bench (2617 CPU s), and the three planted faults
+483 s.
 
 11 Not yet verified
 ===================
