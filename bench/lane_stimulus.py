@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
-from menip import prbs  # noqa: E402
+from menip import params, prbs  # noqa: E402
 
 UI = 625e-12
 EDGE = 50e-12          # 0-100%, so 30 ps from 20% to 80%
@@ -46,16 +46,12 @@ BENCH = ("clock_lead_ui", "aggressor_delay_ns")
 def read_codes(path):
     """Codes and bench values of a codes file: name and value a line, # comments."""
     codes = {}
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise SystemExit(f"cannot read codes: {error}")
     bits = {name: width for name, width, _ in CODES}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        fields = line.split()
+    try:
+        lines = list(params.entries(path))
+    except params.ModelError as error:
+        raise SystemExit(str(error))
+    for number, fields in lines:
         if len(fields) != 2:
             raise SystemExit(f"{path}:{number}: expected 'name value'")
         name, value = fields

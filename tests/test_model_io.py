@@ -106,6 +106,26 @@ def test_codes_file(tmp_path):
         path.write_text(text)
         with pytest.raises(ModelError):
             params.read_codes(path)
+    with pytest.raises(ModelError):
+        params.read_codes(tmp_path / "absent.txt")
+
+
+def test_lane_codes_file(tmp_path):
+    sys.path.insert(0, str(ROOT / "bench"))
+    import lane_stimulus
+
+    good = (ROOT / "bench" / "lane_codes_tt.txt").read_text()
+    path = tmp_path / "codes.txt"
+    path.write_text(good.replace("\ndl ", "\n# delay\ndl "))
+    codes = lane_stimulus.read_codes(path)
+    assert codes["zp"] == params.read_codes(ROOT / "bench" / "lane_codes_tt.txt")["zp"]
+    for text in (good + "dl 3\n", good.replace("dc ", "dc 1 "), good + "nokit 1\n",
+                 good.replace("\ndl ", "\ndl 128 #"), "zp 30\n"):
+        path.write_text(text)
+        with pytest.raises(SystemExit):
+            lane_stimulus.read_codes(path)
+    with pytest.raises(SystemExit):
+        lane_stimulus.read_codes(tmp_path / "absent.txt")
 
 
 # ------------------------------------------------------------------------------

@@ -106,18 +106,22 @@ def read_params(path):
 CODE_BITS = {"zp": 6, "zn": 6, "rzn": 6}
 
 
-def read_codes(path):
-    """zp, zn and rzn of a lane codes file; other lines are parsed and kept."""
-    codes = {}
+def entries(path):
+    """Line number and fields of each line of a 'name value ...' file, # comments left out."""
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error}") from error
     for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        fields = line.split()
+        fields = line.split("#", 1)[0].split()
+        if fields:
+            yield number, fields
+
+
+def read_codes(path):
+    """zp, zn and rzn of a lane codes file; other lines are parsed and kept."""
+    codes = {}
+    for number, fields in entries(path):
         if len(fields) != 2:
             raise ModelError(f"{path}:{number}: expected 'name value'")
         try:

@@ -6,7 +6,7 @@ import pathlib
 
 import numpy as np
 
-from .params import ModelError, worst_offset_mv
+from .params import ModelError, entries, worst_offset_mv
 
 ZQ_RESISTOR_OHM     = 200.0
 CLOCK_LEAD_UI       = 0.5      # transmit clock lead, the lane's bench figure
@@ -105,15 +105,7 @@ def write(path, tables, header):
 def read(path):
     """Tables of a tables.txt; a missing name, a bad count or an unparsed line raises."""
     tables = {}
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        name, *values = line.split()
+    for number, (name, *values) in entries(path):
         try:
             tables[name] = [float(value) for value in values]
         except ValueError as error:
