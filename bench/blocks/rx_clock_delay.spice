@@ -105,6 +105,7 @@ end
 let steps = delay[1,127] - delay[0,126]
 let fixed = delay[0]
 let range = delay[127] - delay[0]
+let stepmean = range/127
 let stepmax = vecmax(steps)
 let stepmin = vecmin(steps)
 let dutymin = vecmin(duty)
@@ -112,6 +113,7 @@ let dutymax = vecmax(duty)
 echo "failed_measures = $&failed"
 echo "fixed_delay_ps = $&fixed"
 echo "range_ps = $&range"
+echo "step_mean_ps = $&stepmean"
 echo "step_max_ps = $&stepmax"
 echo "step_min_ps = $&stepmin"
 echo "duty_shift_min_ps = $&dutymin"
