@@ -1,5 +1,5 @@
 * ==============================================================================
-* rx_summer.spice        Degenerated PMOS pair summer with poly loads
+* rx_summer.spice        Degenerated PMOS pair summer with lifted outputs
 * ==============================================================================
 
 .subckt rx_summer inp inn outp outn bias vdd vss
@@ -16,25 +16,32 @@ xmtn sn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 * Input pair
 * ------------------------------------------------------------------------------
 
-* lvt leaves about 0.5 V on the tail with a 1 (0.71 V) on the gate. The width
-* keeps the device with its gate at 0 out of triode and 2/gm small against rdeg.
-* The tail loses headroom at the top of the level range, which expands the
-* gain by about 2.5% at 0.83 V instead of compressing it.
-xmip outn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmin outp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* The device with its gate at a 0 leaves triode only if its drain sits well
+* under the summer's output, so the drains are held near 0.29 V and the
+* output is lifted by the divider below. At l=0.45 the lvt threshold is high
+* enough for that at ff and 105 C, and low enough that the high side's tail
+* keeps its headroom with a 0.83 V 1 at ss, 1.71 V and -40 C.
+xmip dn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmin dp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
-* About 3.6 kohm sets the gain near 0.29, so a 1 of 0.61 V still gives 170 mV
-* at ss. With the source-node capacitance it also gives 1.4 to 2.8 dB of
-* peaking near 4 GHz.
-xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.69 l=6.6
+* About 2.25 kohm sets the gain near 0.29 with the 411 ohm load below
+xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.69 l=3.66
 
 * ------------------------------------------------------------------------------
-* Loads
+* Loads and output lift
 * ------------------------------------------------------------------------------
 
-* 600 ohm: output common mode near 0.34 V for the PMOS-input slicers
-xrlp outp vss vss sky130_fd_pr__res_high_po w=2.85 l=4.0
-xrln outn vss vss sky130_fd_pr__res_high_po w=2.85 l=4.0
+* 436 ohm drain loads
+xrlp dp vss vss sky130_fd_pr__res_high_po w=2.85 l=2.575
+xrln dn vss vss sky130_fd_pr__res_high_po w=2.85 l=2.575
+
+* 400 ohm from drain to output and 12.2 kohm from output to vdd put the
+* output common mode near 0.33 V for the PMOS-input slicers, 43 mV above the
+* drains. The lift follows about 6% of the supply.
+xrsp dp outp vss sky130_fd_pr__res_high_po w=2.85 l=2.255
+xrsn dn outn vss sky130_fd_pr__res_high_po w=2.85 l=2.255
+xrup outp vdd vss sky130_fd_pr__res_high_po w=0.69 l=24.8
+xrun outn vdd vss sky130_fd_pr__res_high_po w=0.69 l=24.8
 
 * estimated wire load
 cw_outp outp vss 20f

@@ -113,7 +113,7 @@ while index < 5
   end
   let index = index + 1
 end
-* The summer expands rather than compresses near the top of the range, so
+* The summer can expand as well as compress near the top of the range, so
 * compression_pct is the size of the gain change either way and
 * gain_change_pct keeps its sign (negative for expansion).
 let gsmall = lplus[0]/vreach[0]
