@@ -57,20 +57,22 @@ cw_latch_reset latch_reset vss 0.5f
 * Trim DAC
 * ------------------------------------------------------------------------------
 
-* bit inverters, minimum size: static inputs, and the ladder then works
-* from the slicer's own supply
-xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit inverters, so the ladder works from the slicer's own supply. Their
+* pull-up and pull-down are sized to about the same on-resistance, a few
+* kohm against the 400 kohm legs. At minimum size the pull-up was about
+* 10 kohm weaker, and the 31 to 32 step came out 0.6 LSB short.
+xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtinv4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * R-2R ladder, 200 and 400 kohm: vdd (63 - code) / 64 behind 200 kohm
 xrl0  ladder0 vss     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
@@ -86,15 +88,15 @@ xrb4  ladder4 t4b     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
 xrs5  ladder4 trim_p  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
 xrb5  trim_p  t5b     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
 
-* The ladder's 200 kohm meets 93.2 and 14.5 kohm on trim_p, so trim_p moves
-* by 5.9% of the ladder, 1.6 mV a code at 1.71 V. trim_n is a divider with
-* the same 11.8 kohm source, 96 mV above trim_p at code 32, which sets the
+* The ladder's 200 kohm meets 90.8 and 14.2 kohm on trim_p, so trim_p moves
+* by 5.8% of the ladder, 1.6 mV a code at 1.71 V. trim_n is a divider with
+* the same 11.6 kohm source, 96 mV above trim_p at code 32, which sets the
 * threshold there near 100 mV. Both scale with the supply, so a step moves
 * 10% from 1.71 to 1.89 V and not with process or temperature.
-xrtpu   trim_p  vdd    vss sky130_fd_pr__res_high_po w=0.35 l=92.65
-xrtpd   trim_p  vss    vss sky130_fd_pr__res_high_po w=0.35 l=13.60
-xrtnu   trim_n  vdd    vss sky130_fd_pr__res_high_po w=0.35 l=55.17
-xrtnd   trim_n  vss    vss sky130_fd_pr__res_high_po w=0.35 l=14.07
+xrtpu   trim_p  vdd    vss sky130_fd_pr__res_high_po w=0.35 l=90.31
+xrtpd   trim_p  vss    vss sky130_fd_pr__res_high_po w=0.35 l=13.29
+xrtnu   trim_n  vdd    vss sky130_fd_pr__res_high_po w=0.35 l=54.03
+xrtnd   trim_n  vss    vss sky130_fd_pr__res_high_po w=0.35 l=13.77
 
 * both trim gates held against the core's kickback alike
 xctp trim_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
