@@ -11,11 +11,17 @@
 .subckt rx_clock_fe_replica inp inn outp outn bias vdd vss
 xmtp sp bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
 xmtn sn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
-xmip outn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmin outp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.69 l=6.6
-xrlp outp vss vss sky130_fd_pr__res_high_po w=2.85 l=4.0
-xrln outn vss vss sky130_fd_pr__res_high_po w=2.85 l=4.0
+xmip dn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmin dp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.69 l=3.66
+xrlp dp vss vss sky130_fd_pr__res_high_po w=2.85 l=2.575
+xrln dn vss vss sky130_fd_pr__res_high_po w=2.85 l=2.575
+
+* output lift
+xrsp dp outp vss sky130_fd_pr__res_high_po w=2.85 l=2.255
+xrsn dn outn vss sky130_fd_pr__res_high_po w=2.85 l=2.255
+xrup outp vdd vss sky130_fd_pr__res_high_po w=0.69 l=24.8
+xrun outn vdd vss sky130_fd_pr__res_high_po w=0.69 l=24.8
 
 * estimated wire load
 cw_outp outp vss 20f
@@ -45,11 +51,12 @@ xmn2 out  mir vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * Steered trim current
 * ------------------------------------------------------------------------------
 
-* mult units of about 2.3 uA, to posa when on is high, else to posb
+* mult units of about 1.7 uA, to posa when on is high, else to posb
 .subckt rx_clock_fe_trim on onb posa posb bias vdd vss mult=1
 
-* long unit: 2.3 uA per unit gives 3.3 ps of high time per unit at tt
-xmsrc node bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.45 l=1.4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 mult={mult} m={mult}
+* Long unit, sized for the cold corners, where a unit moves the high time
+* least (about 3.3 ps at ss and -40 C).
+xmsrc node bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=1.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 mult={mult} m={mult}
 
 * switches carry a few uA, minimum width
 xmsa  posa onb node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={mult} m={mult}
@@ -81,8 +88,8 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.2
 * a run from the ramp with every other node at zero starts it at
 *   avg = V1/2 - k*vdd,   V1 = vdd*Rt/(Rpu + 26.25 + Rt)
 * with V1 the pad's 1 level, Rpu the far clock driver's pull-up impedance,
-* 26.25 ohm the channel and Rt the termination. k is 0.177 at tt, 0.165 at ss
-* and 0.189 at ff, so the start value can be below zero at ff.
+* 26.25 ohm the channel and Rt the termination. k is 0.220 at tt, 0.206 at ss
+* and 0.233 at ff, so the start value can be below zero at ff.
 xravg pad avg vss sky130_fd_pr__res_xhigh_po w=0.69 l=25
 xcavg avg vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
@@ -116,8 +123,12 @@ xrl1n l1n vss vss sky130_fd_pr__res_high_po w=0.69 l=3.13
 * Duty trim
 * ------------------------------------------------------------------------------
 
-* Code k puts k units on l1p and 16-k on l1n (one unit is fixed on l1n), so
+* Code k puts k units on rp and 16-k on rn (one unit is fixed on rn), so
 * code 8 is balanced. A higher code lengthens the high time of ck.
+
+* The units steer into the replica outputs, so a unit is an offset against
+* the pad's own edge. Steered into the limiter they lost the clock at ff,
+* 1.71 V and 105 C, where the limiter no longer reaches the rails.
 
 * minimum inverters, static inputs
 xdi0 dc0 dcb0 vdd vss rx_clock_fe_inv
@@ -125,11 +136,11 @@ xdi1 dc1 dcb1 vdd vss rx_clock_fe_inv
 xdi2 dc2 dcb2 vdd vss rx_clock_fe_inv
 xdi3 dc3 dcb3 vdd vss rx_clock_fe_inv
 
-xtr0 dc0 dcb0 l1p l1n bias vdd vss rx_clock_fe_trim mult=1
-xtr1 dc1 dcb1 l1p l1n bias vdd vss rx_clock_fe_trim mult=2
-xtr2 dc2 dcb2 l1p l1n bias vdd vss rx_clock_fe_trim mult=4
-xtr3 dc3 dcb3 l1p l1n bias vdd vss rx_clock_fe_trim mult=8
-xtrf vss vdd  l1p l1n bias vdd vss rx_clock_fe_trim mult=1
+xtr0 dc0 dcb0 rp rn bias vdd vss rx_clock_fe_trim mult=1
+xtr1 dc1 dcb1 rp rn bias vdd vss rx_clock_fe_trim mult=2
+xtr2 dc2 dcb2 rp rn bias vdd vss rx_clock_fe_trim mult=4
+xtr3 dc3 dcb3 rp rn bias vdd vss rx_clock_fe_trim mult=8
+xtrf vss vdd  rp rn bias vdd vss rx_clock_fe_trim mult=1
 
 * ------------------------------------------------------------------------------
 * To CMOS levels

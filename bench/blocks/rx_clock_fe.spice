@@ -156,6 +156,7 @@ linearize v(ck)
 let win = (time ge 10n) & (time lt 12.5n)
 let dlow = 1250*(mean(v(ck)*win)/mean(win)/$vddval - $dutyref/100)
 echo "trim_code0_ps = $&dlow"
+set trim0 = "$&dlow"
 
 alter vdc0 dc=$vddval
 alter vdc1 dc=$vddval
@@ -166,6 +167,37 @@ linearize v(ck)
 let win = (time ge 10n) & (time lt 12.5n)
 let dhigh = 1250*(mean(v(ck)*win)/mean(win)/$vddval - $dutyref/100)
 echo "trim_code15_ps = $&dhigh"
+set trim15 = "$&dhigh"
+
+* ------------------------------------------------------------------------------
+* Codes 7 and 9: the steps beside code 8, across the largest carry
+* ------------------------------------------------------------------------------
+
+alter vdc3 dc=0
+tran 1p 12.5n uic
+linearize v(ck)
+let win = (time ge 10n) & (time lt 12.5n)
+let dbelow = 1250*(mean(v(ck)*win)/mean(win)/$vddval - $dutyref/100)
+echo "trim_code7_ps = $&dbelow"
+set trim7 = "$&dbelow"
+
+alter vdc1 dc=0
+alter vdc2 dc=0
+alter vdc3 dc=$vddval
+tran 1p 12.5n uic
+linearize v(ck)
+let win = (time ge 10n) & (time lt 12.5n)
+let dabove = 1250*(mean(v(ck)*win)/mean(win)/$vddval - $dutyref/100)
+echo "trim_code9_ps = $&dabove"
+
+* Each run is a plot of its own, so the codes are kept as variables.
+let stepmean = (($trim15) - ($trim0))/15
+let stepmid = dabove
+if -($trim7) > dabove
+  let stepmid = -($trim7)
+end
+echo "trim_step_mean_ps = $&stepmean"
+echo "trim_step_mid_ps = $&stepmid"
 rusage totiter
 .endc
 .end
