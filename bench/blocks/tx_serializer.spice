@@ -85,7 +85,8 @@ compose bits values 1 1 1 1 1 1 1 0  0 0 0 0 0 1 0 0  0 0 0 1 1 0 0 0  0 1 0 1 0
 * retimer margins
 * Window k of serialiser cycle c opens at rise c of p(k) and closes at the next
 * rise of p(k+1). Cycle 2 carries the first half of word 0. A margin that finds
-* no transition of q stays at -1.
+* no transition of q stays at -1. A transition of q inside the window is a
+* negative margin against the nearer window edge.
 foreach k 0 1 2 3
   if $k = 3
     set kn = 0
@@ -113,12 +114,26 @@ foreach k 0 1 2 3
       end
     end
     let after = -1
-    meas tran after when v(q$k)=$&half cross=1 td=$&stop > /dev/null
-    if after > stop
-      if after < stop + 2.4n
-        let margin = after - stop
-        if margin < hold_min
-          let hold_min = margin
+    meas tran after when v(q$k)=$&half cross=1 td=$&start > /dev/null
+    if after > start
+      if after < stop
+        if after - start < stop - after
+          let margin = start - after
+          if margin < setup_min
+            let setup_min = margin
+          end
+        else
+          let margin = after - stop
+          if margin < hold_min
+            let hold_min = margin
+          end
+        end
+      else
+        if after < stop + 2.4n
+          let margin = after - stop
+          if margin < hold_min
+            let hold_min = margin
+          end
         end
       end
     end
