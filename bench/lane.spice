@@ -10,6 +10,7 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 .include cells.spice
 .include channel.spice
 .include aggressor.spice
+.include clock_source.spice
 .include codes.spice
 .include stimulus.spice
 .include start.spice
@@ -27,6 +28,9 @@ l_vss_tx    vss_tx    0        400p
 vsupply_rx  supply_rx 0        pwl 0 0 {ramp} {vdd}
 l_vdd_rx    supply_rx vdd_rx   400p
 l_vss_rx    vss_rx    0        400p
+
+* the bench phase generator's own quiet supply, on the transmit die's ground
+vsupply_clock vdd_clock vss_tx pwl 0 0 {ramp} {vdd}
 
 xdecap_tx   vdd_tx vss_tx tx_decap
 xdecap_rx   vdd_rx vss_rx tx_decap
@@ -173,16 +177,25 @@ cload_bias bias vss_rx 50f
 * Run
 * ------------------------------------------------------------------------------
 
-* start-up window, then 127 symbols and three words
+* start-up window, then at least 127 symbols and the receive latency
 .csparam run_stop={run_stop}
 
-* Every edge of the bench's clocks and data and of the blocks sets the step,
-* about 100 timepoints a ns, so the maximum step no longer bounds them. The
-* looser current and voltage tolerances cut Newton iterations at the receive
-* blocks' high-impedance nodes, and trtol=15 takes fewer timepoints. On the
-* transmit side alone, trtol=30 with these tolerances moved pad edges by up
-* to 12 ps against the defaults, so trtol stays at half that.
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=15 klu
+* The blocks' own edges set the step, about 100 timepoints a ns, so the
+* maximum step does not bound them. The looser current and voltage tolerances
+* cut Newton iterations at the receive blocks' high-impedance nodes, and bypass
+* skips the evaluation of devices whose terminal voltages have not moved,
+* which halves the iterations. trtol sets the accuracy: against a reference
+* run at trtol=3 and a 10 ps maximum step, trtol=15 places the received clock
+* about 20 ps late and the pad edges within 7 ps. trtol=7 halves those errors
+* for 50% more CPU. Trapezoidal integration was cheaper by a quarter but
+* moved the pad edges by up to 20 ps.
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=15 klu bypass=1
+
+* the waveforms that lane_measure.py reads, and no others
+.save v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7)
++     v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx)
++     i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) v(pad_rx0) v(pad_rx1)
++     v(ph0) v(ph1) v(ph2) v(ph3) v(cko) v(ck) v(bias) v(xclock_fe.avg)
 
 .control
 set num_threads=1

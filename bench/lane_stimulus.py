@@ -25,9 +25,9 @@ CODE_OHMS = 1e3        # code lines from the logic, on the die's own rails
 RAMP = 5e-9            # supplies, 0 to 100%
 FIRST_EDGE = 6e-9      # p0 and clk200 rising edge that launches the first word
 WORD_LAUNCH = 0.25e-9  # logic clock-to-output after clk200 rises
-SETTLE = 30e-9         # start-up window, left out of every figure
-RUN_STOP = 130e-9
-UIS = 200
+SETTLE = 20e-9         # start-up window, left out of every figure
+RUN_STOP = 105e-9
+UIS = 160
 GROUP_SEED = 1
 # UIs that the comparison sees, a word clear of each end
 WINDOW = (int((SETTLE - FIRST_EDGE) / UI) + 8, int((RUN_STOP - FIRST_EDGE) / UI) - 24)
@@ -109,13 +109,12 @@ def pwl_lines(name, node, ground, events):
 
 
 def clock_source(name, node, ground, delay, period):
-    """Square wave from the start of the run, rising at delay + n period."""
-    first = delay - period * np.ceil(delay / period)
-    events = []
-    for rise in np.arange(first, RUN_STOP + period, period):
-        events += [(rise, 1), (rise + period / 2, 0)]
-    events = [(time, bit) for time, bit in events if EDGE <= time <= RUN_STOP]
-    return pwl_lines(name, node, ground, events)
+    """Phase of the bench generator: a sine through 50 ohm into clock_source,
+    whose output rises near delay + n period."""
+    phase = -360.0 * (delay % period) / period
+    return [f"v{name} {node}_sine {ground} SIN({{vdd/2}} {{vdd/2}} {1 / period:.6e} 0 0 {phase:.3f})",
+            f"r{name} {node}_sine {node}_in {SOURCE_OHMS}",
+            f"x{name} {node}_in {node} vdd_clock {ground} clock_source"]
 
 
 def pwl_source(name, node, ground, times, bits):

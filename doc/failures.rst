@@ -205,6 +205,37 @@ Lane cost, first attempt of the second lane
    (sine through bench inverters gave 15 to 31% fewer timepoints), fewer
    slicer and transmit retimer devices.
 
+Lane cost, second attempt
+   Short runs (0 to 30 or 50 ns at tt, one change at a time, scratch runs
+   outside the sign-off) showed where the time goes. Stopping the aggressor
+   data cut a third of the Newton iterations but no timepoints, and so did
+   removing the slicers, the receive retimer or the delay line: about 80
+   timepoints a ns stay whatever block is quiet, set by the edges of the
+   blocks that remain. Options that leave the circuit alone were then
+   weighed against a reference run (gear, trtol 3, 10 ps maximum step,
+   default tolerances), which a second reference at trtol 1 and 5 ps
+   matched within 7 ps on the received clock and 2 ps on the pads:
+
+   - bypass, which skips devices whose terminals have not moved, cut CPU
+     by 44% and iterations by a third, and moved edges by 1 to 2 ps;
+   - trapezoidal integration cut CPU by a quarter but moved pad edges by
+     up to 20 ps against gear's 7 ps, so gear stays;
+   - trtol 7 in place of 15 halved the clock error (from about 20 to
+     10 ps) for 50% more CPU, and trtol 40 doubled it;
+   - the maximum step, the iteration limit and a channel of eight cells
+     in place of sixteen changed nothing.
+
+   The lane now runs with bypass, takes its transmit phases from a sine
+   through two bench inverters on a quiet supply of their own (no source
+   corners), saves only the waveforms it reads, and has a start-up window
+   of 20 ns in place of 30 ns, which still compares 136 symbols. Scratch
+   runs of the full lane, four to seven at a time on the machine, took
+   922 CPU s at tt and 1101 CPU s at ff, against 1628 and 2296 s in the
+   clean-clone CI run before. This is still over the 10 minute aim. The
+   same runs place the received clock 16 to 22 ps late and the pad edges
+   6.5 ps late against the reference, which the datasheet states as the
+   lane's accuracy.
+
 New clock delay moved the sampling point
    With the new delay line and front end, the hand-set code dl = 64 moved
    the sampling point by about 0.45 UI and the tt lane gave 5 errors in 152
