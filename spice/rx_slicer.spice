@@ -36,12 +36,14 @@ xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363
 xtrimp drain_p trim_p tail vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 ps=9.98
 xtrimn drain_n trim_n tail vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 ps=9.98
 
-* latch pfets: sources on the integrating nodes, carry the regeneration
-xlatp latch_reset latch_set drain_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatn latch_set latch_reset drain_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch pfets: sources on the integrating nodes, carry the regeneration.
+* Twice the first cut, and the nfets too, because the trim pair halves the
+* input pair's share of the tail and so doubles the latch's offset at the input.
+xlatp latch_reset latch_set drain_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatn latch_set latch_reset drain_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * latch nfets: small, so the outputs rise before the nfet pair engages
-xlanp latch_reset latch_set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlann latch_set latch_reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlanp latch_reset latch_set vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlann latch_set latch_reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset to vss, minimum size: 1.25 ns of reset is ample
 xrstdp drain_p     clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
