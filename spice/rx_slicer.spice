@@ -20,30 +20,23 @@ cw_clkb clkb vss 1.5f
 * StrongARM core
 * ------------------------------------------------------------------------------
 
-* tail shared by the input and trim pairs, wide enough that the tail node
-* recovers quickly after reset
+* tail at 1.3x the input pair, so the tail node recovers quickly after reset
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* Balanced pair. The threshold comes from the trim pair below, so it holds
-* over the corners instead of scaling with the pair's overdrive.
-* 4.7 um keeps each input under 8 fF, the summer's allowance for each of the
-* eight slicers on one output.
-xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 ps=9.98
-xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 ps=9.98
+* The inp device is 42% wider than the inn device. This imbalance places the
+* threshold at +107 mV (inp above inn) at code 32 and the summer's 0.33 V
+* common mode, half of L+ for a 0.71 V 1 at the summer's gain of 0.3.
+xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.55 l=0.15 ad=1.61 as=1.61 pd=11.68 ps=11.68
+* 3.9 um: the widest pair that keeps each input under 8 fF, the summer's
+* allowance for each of the eight slicers on one output
+xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 
-* Trim pair, a copy of the input pair, so it moves the threshold by its own
-* gate difference at every corner.
-xtrimp drain_p trim_p tail vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 ps=9.98
-xtrimn drain_n trim_n tail vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 ps=9.98
-
-* latch pfets: sources on the integrating nodes, carry the regeneration.
-* Twice the first cut, and the nfets too, because the trim pair halves the
-* input pair's share of the tail and so doubles the latch's offset at the input.
-xlatp latch_reset latch_set drain_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlatn latch_set latch_reset drain_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* latch pfets: sources on the integrating nodes, carry the regeneration
+xlatp latch_reset latch_set drain_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatn latch_set latch_reset drain_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * latch nfets: small, so the outputs rise before the nfet pair engages
-xlanp latch_reset latch_set vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlann latch_set latch_reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlanp latch_reset latch_set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlann latch_set latch_reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset to vss, minimum size: 1.25 ns of reset is ample
 xrstdp drain_p     clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,53 +49,71 @@ cw_latch_set   latch_set   vss 0.5f
 cw_latch_reset latch_reset vss 0.5f
 
 * ------------------------------------------------------------------------------
-* Trim DAC
+* Trim DAC on the integrating nodes
 * ------------------------------------------------------------------------------
 
-* bit inverters, so the ladder works from the slicer's own supply. Their
-* pull-up and pull-down are sized to about the same on-resistance, a few
-* kohm against the 400 kohm legs. At minimum size the pull-up was about
-* 10 kohm weaker, and the 31 to 32 step came out 0.6 LSB short.
-xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtinv4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtinv4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Each bit swaps a long and a short gate capacitor between drain_n and drain_p,
+* so the total load stays the same at every code and only the difference steps.
+* A one-sided DAC changes the common-mode load with the code, and its 31 to 32
+* step then goes the wrong way. A higher code loads drain_n more and raises the
+* threshold.
 
-* R-2R ladder, 200 and 400 kohm: vdd (63 - code) / 64 behind 200 kohm
-xrl0  ladder0 vss     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
-xrb0  ladder0 t0b     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
-xrs1  ladder0 ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=200.04
-xrb1  ladder1 t1b     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
-xrs2  ladder1 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=200.04
-xrb2  ladder2 t2b     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
-xrs3  ladder2 ladder3 vss sky130_fd_pr__res_high_po w=0.35 l=200.04
-xrb3  ladder3 t3b     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
-xrs4  ladder3 ladder4 vss sky130_fd_pr__res_high_po w=0.35 l=200.04
-xrb4  ladder4 t4b     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
-xrs5  ladder4 trim_p  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
-xrb5  trim_p  t5b     vss sky130_fd_pr__res_high_po w=0.35 l=401.05
+* The long devices add 10, 25, 50, 105, 220 and 450 nm to the 0.15 um length,
+* and bit 0 is also 5 nm wider. These are not exact binary multiples because
+* the model bins change at L = 0.18, 0.25 and 0.5 um. They were set in
+* simulation for a mean step of 1.62, 1.72 and 1.96 mV at ss, tt and ff. On
+* the 5 nm grid the steps into bits 3 and 4 (codes 7 to 8 and 15 to 16) stay
+* 0.3 mV above that at ff.
 
-* The ladder's 200 kohm meets 90.8 and 14.2 kohm on trim_p, so trim_p moves
-* by 5.8% of the ladder, 1.6 mV a code at 1.71 V. trim_n is a divider with
-* the same 11.6 kohm source, 96 mV above trim_p at code 32, which sets the
-* threshold there near 100 mV. Both scale with the supply, so a step moves
-* 10% from 1.71 to 1.89 V and not with process or temperature.
-xrtpu   trim_p  vdd    vss sky130_fd_pr__res_high_po w=0.35 l=90.31
-xrtpd   trim_p  vss    vss sky130_fd_pr__res_high_po w=0.35 l=13.29
-xrtnu   trim_n  vdd    vss sky130_fd_pr__res_high_po w=0.35 l=54.03
-xrtnd   trim_n  vss    vss sky130_fd_pr__res_high_po w=0.35 l=13.77
+* bit inverters, minimum size: static inputs
+xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* both trim gates held against the core's kickback alike
-xctp trim_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xctn trim_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* bit 0
+xtrim0nl drain_n t0  drain_n vss sky130_fd_pr__nfet_01v8 w=0.425 l=0.16 ad=0.1232 as=0.1232 pd=1.430 ps=1.430
+xtrim0ps drain_p t0  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim0ns drain_n t0b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim0pl drain_p t0b drain_p vss sky130_fd_pr__nfet_01v8 w=0.425 l=0.16 ad=0.1232 as=0.1232 pd=1.430 ps=1.430
+
+* bit 1
+xtrim1nl drain_n t1  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim1ps drain_p t1  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim1ns drain_n t1b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim1pl drain_p t1b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+
+* bit 2
+xtrim2nl drain_n t2  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim2ps drain_p t2  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim2ns drain_n t2b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim2pl drain_p t2b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+
+* bit 3
+xtrim3nl drain_n t3  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.255 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim3ps drain_p t3  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim3ns drain_n t3b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim3pl drain_p t3b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.255 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+
+* bit 4
+xtrim4nl drain_n t4  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim4ps drain_p t4  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim4ns drain_n t4b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim4pl drain_p t4b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+
+* bit 5
+xtrim5nl drain_n t5  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim5ps drain_p t5  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch
