@@ -141,6 +141,34 @@ Divider phase spacing alternated
    The clk200 stage loaded only p0 and p2, so the spacing alternated between
    623.5 and 626.5 ps. Dummy gates on p1 and p3 balance it to 0.4 ps.
 
+Delay line bench gave no figures at slow_rc_low
+   The run at that crossed corner used the older line, which lost the clock
+   at code 127 at ss and 105 C, and the sweep bench did not print the mean
+   step that the crossed row reads. The bench prints step_mean_ps, and the
+   sixteen-stage line gives a 1762 ps range and a 13.9 ps mean step there.
+   The line holds no kit resistor or capacitor, so slow_rc_low equals ss.
+
+Duty trim short at the cold corners
+   Units of 2.3 uA steered into the limiter gave -29/+26 ps at slow_cold,
+   because the limiter's edges are steepest at -40 C. Units of 4.4 uA
+   reached about +-50 ps cold, but at ff, 1.71 V and 105 C the limiter does
+   not reach the rails, and code 0 took 609 ps off the high time and lost
+   the clock. The trim now steers 1.7 uA units into the replica outputs:
+   -52/+46 ps at worst cold and -178/+153 ps at fast_hot. Its mean step
+   spans 6.5 to 22 ps over the corners, over 20 ps at fast_hot only.
+
+Replica fell behind the rebuilt summer
+   The clock front end's replica still copied the summer before its
+   crossed-corner rebuild, and led it by 38.5 ps at fast_rc_high and
+   43.9 ps at slow_cold. It copies the rebuilt summer and leads by 2.9 to
+   9.7 ps at every corner run.
+
+Serialiser bench blind to a late retimer output
+   The hold measure started at the window's close, so a transition 147 ps
+   before the close read as 2350 ps of margin. A transition inside the
+   window now gives a negative margin against the nearer edge, which a
+   scratch run with the retimer clocks 300 ps early confirmed (-147 ps).
+
 6 Channel
 =========
 
@@ -313,7 +341,28 @@ Trim range and step at the corners
    length grid moves the upper bits in steps of about 0.7 mV, so the range
    above code 32 is 49.3 mV at ss (50 asked) and the steps into bits 3 and 4
    are 2.25 mV at ff (2 asked). At ss and -40 C the range falls to +-31 mV
-   and the trim ends at code 63. Not mended yet.
+   and the trim ends at code 63. Not mended, see the next note.
+
+Trim range out of reach at the crossed corners
+   The trim step is the capacitive imbalance times I/gm of the input pair,
+   and the built-in threshold scales the same way, so both follow the
+   pair's overdrive. Over the crossed corners the step runs from 0.975 mV
+   (slow_cold) to 2.22 mV (fast_hot) and the code-32 threshold from 65 to
+   137 mV, a spread of 2.27 times. Six bits that reach +-50 mV need at least
+   1.61 mV a step, and the step may not pass 2 mV, which leaves room for a
+   spread of 1.24 times. No split of the range changes this, because every
+   segment scales alike. The crossed-corner target stays listed.
+
+Trim pair on a resistor ladder doubled the offset
+   A balanced input pair with a copy of itself as trim pair, its gates on a
+   supply-referenced R-2R ladder, held the trim range (+-52 to +-60 mV) and
+   step (1.6 to 1.9 mV) at every crossed corner. The trim pair takes half
+   of the tail from the input pair, so latch and trim-pair mismatch double
+   at the input: the code-32 threshold spread by 28 mV sigma at ss (8
+   seeds) against 11.5 mV, and still 21.9 mV with the latch devices
+   doubled. It also leaves the slicer that the specification describes (an
+   input-pair imbalance with a capacitive trim DAC). The slicer went back
+   to that design.
 
 Summer still expands
    The high side's tail loses headroom at the full level (its source sits
@@ -322,6 +371,21 @@ Summer still expands
    corners. Stacked tails (-3.7%) and a source-tied body (-14.7%) were tried
    and rejected. The same expansion puts the mid-mode input 4 to 8 mV below
    the true midpoint at the slicer.
+
+Summer expansion at the crossed corners
+   Two effects of the input common mode, which rises by half the level,
+   set the expansion. At fast_hot the device whose gate sits at a 0 is in
+   triode with its drain at the 0.33 V output (Vds 0.25 V against a Vdsat
+   of 0.30 V), which holds the small-signal gain down to 0.227 until the
+   other side leaves triode. At slow_cold the high side's tail loses
+   headroom at 0.83 V. Sizing alone traded one corner for the other (l=0.5
+   gave 5.9% and 11.9%, w=240 gave 19.1% and 3.7% at fast_hot and
+   slow_cold), because the pair's Vsg moves by 0.3 V between them. The
+   drains now sit near 0.29 V on 436 ohm loads, the output is lifted by
+   43 mV through 400 ohm and 12.2 kohm to vdd so its common mode stays near
+   0.33 V, the pair moved to l=0.45 and the degeneration to 2.25 kohm. The
+   gain change at 0.83 V is within 2.1% at every crossed and signed-off
+   corner, and the small-signal gain is 0.289 at tt.
 
 Removing the retimer's flip-flop broke the trim bench
    slicer_trim loads its slicers with the retimer's flip-flop by name. The
