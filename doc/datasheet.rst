@@ -230,37 +230,37 @@ common mode.
      - 44, 49.6 ohm
      - 27, 49.4 ohm
    * - rx_summer, gain small signal / at 0.71 V
-     - 0.291 / 0.297
-     - 0.279 / 0.286
-     - 0.302 / 0.308
+     - 0.289 / 0.286
+     - 0.277 / 0.276
+     - 0.301 / 0.298
    * - rx_summer, L+ for a 1 at 0.61 / 0.71 / 0.83 V (mV)
-     - 180.5 / 210.7 / 247.7
-     - 173.9 / 203.4 / 240.4
-     - 187.5 / 218.7 / 256.5
+     - 175.0 / 203.3 / 237.3
+     - 168.4 / 195.9 / 229.8
+     - 182.2 / 211.6 / 246.6
    * - rx_summer, gain change at 0.83 V (negative is expansion)
-     - -2.49%
-     - -3.43%
-     - -2.41%
+     - +1.09%
+     - +0.47%
+     - +1.25%
    * - rx_summer, f-3dB from the pads, peaking
-     - 14.1 GHz, 2.18 dB
-     - 12.1 GHz, 2.78 dB
-     - 16.3 GHz, 1.37 dB
+     - 6.61 GHz, 0.19 dB
+     - 5.87 GHz, 0.53 dB
+     - 7.28 GHz, none
    * - rx_summer, output common mode, supply current
-     - 333.5 mV, 1.11 mA
-     - 315.2 mV, 0.90 mA
-     - 354.0 mV, 1.41 mA
+     - 337.7 mV, 1.33 mA
+     - 319.4 mV, 1.07 mA
+     - 357.5 mV, 1.67 mA
    * - rx_slicer, threshold at codes 0 / 32 / 63 (mV)
-     - 51.4 / 107.1 / 159.8
-     - 54.0 / 106.3 / 155.6
-     - 54.1 / 117.0 / 177.4
+     - 51.0 / 106.5 / 158.9
+     - 53.6 / 105.7 / 154.7
+     - 53.8 / 116.5 / 176.5
    * - rx_slicer, trim below / above code 32 (mV)
-     - -55.7 / +52.7
-     - -52.3 / +49.3
-     - -63.0 / +60.4
+     - -55.5 / +52.4
+     - -52.1 / +49.0
+     - -62.7 / +60.1
    * - rx_slicer, step at code 32 / mean step (mV)
-     - 1.90 / 1.72
+     - 1.86 / 1.71
      - 1.76 / 1.61
-     - 1.81 / 1.96
+     - 1.81 / 1.95
    * - rx_slicer, clock to q at 5 mV overdrive
      - 411 ps
      - 521 ps
@@ -274,18 +274,21 @@ common mode.
      - 65 ps, 378 ps
      - 60 ps, 222 ps
 
-The slicer's trim above code 32 is 0.7 mV short of 50 mV at ss, and its
-steps into bits 3 and 4 reach 2.25 mV at ff. The summer's gain at the full
-level is 2.4 to 3.4% above its small-signal gain, so it expands where the
-first-cut target asked for at most 3% compression.
+The summer and slicer rows come from ``signoff sim bench/blocks.toml
+rx_summer rx_slicer --corner tt,ss,ff`` after the summer's rebuild for the
+crossed corners (section 9). The retimer rows are from the runs before it.
+The slicer's trim above code 32 is 1.0 mV short of 50 mV at ss, and its
+steps into bits 3 and 4 reach 2.25 mV at ff.
 
 2.5 Receive clock path
 ----------------------
 
 The clock path's figures below come from the blocks' testbenches in
 ``bench/blocks/``, each started from a 2 ns supply ramp with every node at
-zero (uic). These runs used the kit's corner models outside ``signoff
-sim``. They are schematic figures.
+zero (uic). The rx_bias and rx_divider rows come from runs that used the
+kit's corner models outside ``signoff sim``. The rx_clock_fe and
+rx_clock_delay rows come from ``signoff sim bench/blocks.toml`` after the
+front end's rebuild for the crossed corners. All are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -308,17 +311,21 @@ sim``. They are schematic figures.
      - 1.054 V, 447 uA
      - 1.155 V, 705 uA
    * - rx_clock_fe, duty trim at codes 0 / 15
-     - -52.6 / +46.0 ps
-     - -61.5 / +54.2 ps
-     - -48.6 / +41.7 ps
+     - -68.3 / +60.3 ps
+     - -72.7 / +63.9 ps
+     - -66.3 / +57.7 ps
+   * - rx_clock_fe, mean / middle duty trim step
+     - 8.57 / 8.31 ps
+     - 9.11 / 8.89 ps
+     - 8.26 / 8.02 ps
    * - rx_clock_fe, ck duty at code 8
-     - 49.71%
-     - 48.06%
-     - 50.86%
-   * - rx_clock_fe, replica less summer delay, pad crossing to ck
-     - -4.7 ps, 337 ps
-     - -6.5 ps, 430 ps
-     - -2.9 ps, 274 ps
+     - 48.87%
+     - 47.00%
+     - 50.06%
+   * - rx_clock_fe, replica less summer delay
+     - -5.9 ps
+     - -9.7 ps
+     - -2.9 ps
    * - rx_clock_delay, delay at code 0
      - 912 ps
      - 1224 ps
@@ -899,36 +906,87 @@ first-cut targets, and a miss is recorded, not gated.
 tx_decap (1.26 to 1.28 nF, loop Q 0.67 to 0.79), rx_term, rx_bias
 (started and settled within 4.3 ns), rx_retimer (no errors, hold margin at
 least 57 ps) and rx_divider (5 of 5 start states) met their targets at
-every crossed corner. The misses are listed below.
+every crossed corner in the runs before the summer and clock front end
+were rebuilt, and those blocks did not change since. The summer, the clock
+front end, the delay line and the serialiser were run again at all four
+crossed corners after their rebuild, and the slicer at slow_cold. Their
+figures are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 48 30
+   :widths: 16 17 17 17 17 16
 
-   * - Block
-     - Result
+   * - Figure (schematic)
+     - slow_cold
+     - fast_hot
+     - fast_rc_high
+     - slow_rc_low
      - Target
-   * - rx_slicer
-     - trim range +-31 mV at slow_cold. slicer_trim there ends at code
-       63, and its 12.9 mV of error stays under 15 mV only because mid
-       mode sits 8.6 mV low
-     - +-50 mV
-   * - rx_summer
-     - expansion of 5.2% at slow_cold, 14.5% at fast_hot, 5.1% at
-       slow_rc_low (2.1% at fast_rc_high)
-     - 3%
-   * - rx_clock_fe
-     - duty trim +-23 ps at slow_cold, +-25 ps at fast_rc_high
+   * - rx_summer, gain change at 0.83 V (negative is expansion)
+     - -1.00%
+     - -2.06%
+     - +1.68%
+     - -1.09%
+     - within 3%
+   * - rx_summer, gain at 1.6 GHz against DC
+     - +0.61 dB
+     - -0.15 dB
+     - -0.15 dB
+     - +0.43 dB
+     - at least -3 dB
+   * - rx_clock_fe, duty trim at codes 0 / 15 (ps)
+     - -52.4 / +46.7
+     - -177.7 / +152.8
+     - -52.2 / +45.5
+     - -90.3 / +80.7
      - +-40 ps
-   * - rx_clock_delay
-     - no figures at slow_rc_low, where its measures found no edge, and
-       not rerun. Met elsewhere (range 1509.8 ps at fast_rc_high,
-       1698.6 ps at fast_hot, mean step 13.7 ps at slow_cold)
-     - 1250 ps range, 20 ps mean step
-   * - tx_serializer
-     - every run voided by measures that are expected to be empty; these
-       are now allowed to fail, and the runs were not repeated
-     - no errors, positive margins
+   * - rx_clock_fe, mean duty trim step
+     - 6.61 ps
+     - 22.03 ps
+     - 6.52 ps
+     - 11.40 ps
+     - at most 20 ps
+   * - rx_clock_delay, range / mean step (ps)
+     - 1605.9 / 12.65
+     - 1498.2 / 11.80
+     - 1336.5 / 10.52
+     - 1762.4 / 13.88
+     - 1250 ps, 20 ps
+   * - tx_serializer, rise / fall 20 to 80% (ps)
+     - 28.2 / 31.2
+     - 29.9 / 26.7
+     - 21.6 / 21.1
+     - 34.5 / 35.8
+     - at most 120 ps
+   * - tx_retimer, setup q0 / hold q1 (ps)
+     - 1004.4 / 197.4
+     - 1084.5 / 143.9
+     - 1115.5 / 121.9
+     - 1009.0 / 200.8
+     - positive
+   * - rx_slicer, trim below / above code 32 (mV)
+     - -31.3 / +29.3
+     - not rerun
+     - not rerun
+     - not rerun
+     - +-50 mV
+   * - slicer_trim, threshold error after trim
+     - 8.8 mV
+     - not rerun
+     - not rerun
+     - not rerun
+     - at most 15 mV
+
+The serialiser made no bit error at any crossed corner, and the delay line
+is monotonic at each. Two targets are missed. The slicer's trim range at
+slow_cold is about 60% of its target, and slicer_trim there ends at code
+63, still within 15 mV only because mid mode sits 6.7 mV low. The trim
+step and the built-in threshold both scale with the input pair's
+overdrive, by 2.27 times over the crossed corners, while six bits with a
+step of at most 2 mV leave room for 1.24 times, so the miss is out of
+reach for the specification's slicer ("Menip design failures", section 9).
+The duty trim's mean step is 22.0 ps at fast_hot, where the limiter does
+not reach the rails.
 
 10 Run time
 ===========
