@@ -184,11 +184,12 @@ cload_bias bias vss_rx 50f
 * maximum step does not bound them. The looser current and voltage tolerances
 * cut Newton iterations at the receive blocks' high-impedance nodes, and bypass
 * skips the evaluation of devices whose terminal voltages have not moved,
-* which halves the iterations. trtol sets the accuracy: against a reference
-* run at trtol=3 and a 10 ps maximum step, trtol=15 places the received clock
-* about 20 ps late and the pad edges within 7 ps. trtol=7 halves those errors
-* for 50% more CPU. Trapezoidal integration was cheaper by a quarter but
-* moved the pad edges by up to 20 ps.
+* which cut the iterations by a third and the CPU by close to half. trtol
+* sets the accuracy: against a reference run at trtol=3 and a 10 ps maximum
+* step, trtol=15 places the received clock about 20 ps late and the pad
+* edges within 7 ps. trtol=7 halves those errors for 50% more CPU.
+* Trapezoidal integration was cheaper by a quarter but moved the pad edges
+* by up to 20 ps.
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=15 klu bypass=1
 
 * the waveforms that lane_measure.py reads, and no others
