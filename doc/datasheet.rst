@@ -328,16 +328,16 @@ front end's rebuild for the crossed corners. All are schematic figures.
      - -2.9 ps
    * - rx_clock_delay, delay at code 0
      - 912 ps
-     - 1224 ps
+     - 1225 ps
      - 696 ps
    * - rx_clock_delay, range (1250 ps needed)
      - 1514 ps
-     - 1763 ps
-     - 1341 ps
+     - 1762 ps
+     - 1337 ps
    * - rx_clock_delay, mean / largest / smallest step (ps)
      - 11.9 / 16.4 / 6.2
      - 13.9 / 17.9 / 8.4
-     - 10.6 / 17.4 / 3.7
+     - 10.5 / 14.8 / 4.6
    * - rx_clock_delay, supply sensitivity at codes 0 / 127 (ps/mV)
      - 0.84 / 1.11
      - 1.23 / 1.60
@@ -675,8 +675,11 @@ average, with 0.18 mA rms of difference, and gives 130.5 mV of transmit
 droop against 131.1 mV.
 
 ``bench/lane_stimulus.py`` writes the sources. The transmit phases and
-clk200 come as a PLL would give them, with 30 ps edges (20 to 80%) through
-50 ohm. Both PPD groups carry PRBS15 coded three bits a UI, the first from
+clk200 come from a bench phase generator (``bench/clock_source.spice``): a
+sine through 50 ohm into two inverters on a quiet supply of their own,
+referred to the transmit die's ground, as a clock supply would be. The data
+words and aggressor bits come through 50 ohm with 30 ps edges (20 to 80%).
+Both PPD groups carry PRBS15 coded three bits a UI, the first from
 seed 1. The second group's seed is the first that puts a step from 0 to 4
 wires at 1 inside the compared window, so the worst supply step of the
 pattern is in every run. ``bench/lane_measure.py`` samples the retimer's
@@ -690,8 +693,8 @@ energy and transmit droop from the supply currents.
 ----------------------
 
 No operating point is solved at any corner. Both dies' supplies ramp from 0
-to VDD in 5 ns with every node at zero (uic), and the first 30 ns are left
-out of every figure. The clock front end averages its pad over about 32 ns,
+to VDD in 5 ns with every node at zero (uic), and the first 20 ns are left
+out of every figure. The run ends at 105 ns, which compares 136 symbols. The clock front end averages its pad over about 32 ns,
 longer than that window, so its average node is started at a value measured
 at the corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0
 levels at the corner's codes, and ``bench/lane_kick.spice`` gives the lift
@@ -790,41 +793,45 @@ blocks, with the codes that training found at each corner (schematic).
      - ss
      - ff
    * - symbols compared
-     - 160
-     - 160
-     - 160
+     - 136
+     - 136
+     - 136
    * - symbol errors
      - 0
      - 0
      - 0
    * - smallest sub-eye height
-     - 218.7 mV
-     - 203.8 mV
-     - 238.7 mV
+     - 208.9 mV
+     - 195.7 mV
+     - 227.3 mV
    * - smallest sub-eye width
-     - 0.938 UI
-     - 0.925 UI
-     - 0.948 UI
+     - 0.870 UI
+     - 0.876 UI
+     - 0.850 UI
+   * - model sub-eye height against the lane's
+     - 0.9%
+     - 2.0%
+     - 1.8%
    * - sampling offset from the sub-eyes' centre
-     - 0.060 UI
-     - 0.051 UI
-     - 0.031 UI
+     - 0.020 UI
+     - 0.021 UI
+     - 0.026 UI
    * - cko jitter, rms / peak to peak
-     - 11.3 / 56.0 ps
-     - 9.4 / 40.9 ps
-     - 6.4 / 28.3 ps
+     - 16.2 / 72.8 ps
+     - 13.3 / 56.5 ps
+     - 7.7 / 38.3 ps
    * - energy per bit
-     - 12.10 pJ/b
-     - 10.63 pJ/b
-     - 13.72 pJ/b
+     - 12.19 pJ/b
+     - 10.64 pJ/b
+     - 13.71 pJ/b
    * - transmit droop
-     - 72.7 mV
-     - 66.4 mV
-     - 69.0 mV
+     - 58.1 mV
+     - 63.3 mV
+     - 63.9 mV
    * - CPU seconds
-     - 1628 lane, 1909 bench
-     - 1234 lane, 1515 bench
-     - 2296 lane, 2617 bench
+     - 802 lane, 1091 bench
+     - 668 lane, 956 bench
+     - 950 lane, 1276 bench
 
 The energy counts both dies' supply current, which holds all nine wires'
 drivers and terminations, and adds three times the clocked logic of the
@@ -844,8 +851,8 @@ the trimmed code. The error is referred to the slicer input.
 ``bench/summer_rejection.spice`` gives the summer's differential gain over
 its common-mode-to-differential gain at 800 MHz, with its slicers as load.
 
-The worst of the 8 seeds at each corner is listed below. The run took
-48 simulations and 18 min 52 s of CPU.
+The worst of the 8 seeds at each corner is listed below, from the
+clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -856,13 +863,13 @@ The worst of the 8 seeds at each corner is listed below. The run took
      - ss
      - ff
    * - slicer threshold error after trim (15 mV allowed)
-     - 7.28 mV
-     - 11.88 mV
-     - 9.74 mV
+     - 6.26 mV
+     - 8.88 mV
+     - 7.11 mV
    * - summer rejection at 800 MHz (20 dB required)
-     - 40.05 dB
-     - 38.78 dB
-     - 39.09 dB
+     - 38.99 dB
+     - 37.47 dB
+     - 38.59 dB
 
 9 Crossed corners
 =================
@@ -991,16 +998,28 @@ not reach the rails.
 10 Run time
 ===========
 
-In the clean-clone CI run the transistor lane took 1628, 1234 and 2296 CPU s
-of ngspice at tt, ss and ff (15,222, 13,936 and 18,061 timepoints; 74,897,
-55,831 and 111,634 Newton iterations), against the plan's 10 CPU minutes for
-the transistor lane. This is not met. The first attempt
-to cut it is recorded in "Menip design failures", section 7. About half
-the timepoints fall within 50 ps of a corner of a bench source, and the
-time step is set by the edges rather than by the maximum step.
+In the clean-clone CI run the transistor lane took 802, 668 and 950 CPU s
+of ngspice at tt, ss and ff (10,622, 8655 and 12,364 timepoints; 44,590,
+35,051 and 55,059 Newton iterations), against the plan's 10 CPU minutes for
+the transistor lane. This is met at ss and missed at tt and ff. The lane
+took 1628, 1234 and 2296 CPU s in the CI run before. Both attempts to cut
+it are recorded in "Menip design failures", section 7. The second one runs
+the solver with device bypass, takes the transmit phases from a bench
+phase generator with no source corners, saves only the waveforms that the
+measurement reads, and leaves a 20 ns start-up window in place of 30 ns.
+About 100 timepoints a ns remain, set by the blocks' own edges whichever
+block is quiet.
 
-The deck holds 2140 MOSFETs, from 3192 in the lane before. Their spread
-over the blocks is listed below.
+The solver settings set the lane's accuracy. Against a reference run of
+the same deck at tt (gear, trtol 3, 10 ps maximum step, default
+tolerances, 10 to 25 ns), the lane's settings place the received clock 16
+to 22 ps late, the pad edges 6.5 ps late and the summer's difference within
+27 mV (4.4 mV rms). A second reference at trtol 1 and a 5 ps maximum step
+agreed with the first within 7 ps on the clock and 2 ps on the pads.
+These were scratch runs outside the sign-off.
+
+The deck holds 2176 MOSFETs, 36 of them in the bench phase generator.
+Their spread over the blocks is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1015,6 +1034,8 @@ over the blocks is listed below.
      - 348
    * - aggressor stand-ins, six
      - 156
+   * - bench phase generator, nine outputs
+     - 36
    * - rx_term, nine copies
      - 54
    * - rx_slicer, eight copies
@@ -1027,20 +1048,20 @@ over the blocks is listed below.
      - 100
    * - rx_clock_fe
      - 54
-   * - others (rx_summer, rx_bias)
+   * - others (rx_summer, rx_bias, tx_decap)
      - 15
    * - total
-     - 2140
+     - 2176
 
-Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
-the block runs, 23 s on the model and 92 s on training with the Verilator
-build. The logic bench took 99 CPU s and the mismatch decks 18 min 52 s for
-three corners.
+Besides the lane, a lane bench at one corner spends about 5 CPU minutes on
+the block runs, the model and training with the Verilator build (1091, 956
+and 1276 CPU s for the whole bench at tt, ss and ff). The budget bench took
+295, 284 and 301 CPU s.
 
-A clean-clone run of ``.ci/run`` on this machine's 8 cores took 3226 s
-(54 minutes) against the 30 minutes aimed at. The sign-off's benches took
-2622 s, set by the ff lane bench (2617 CPU s), and the three planted faults
-483 s.
+A clean-clone run of ``.ci/run`` (``HOME=$(mktemp -d) CI=true bash
+.ci/run``) on this machine's 8 cores took 1843 s, about 31 minutes, against
+the 30 minutes aimed at. The sign-off's benches took 1280 s, set by the ff
+lane bench, and the three planted faults 444 s.
 
 11 Not yet verified
 ===================
@@ -1048,9 +1069,10 @@ A clean-clone run of ``.ci/run`` on this machine's 8 cores took 3226 s
 The following were not run or not met. Rows of the specification among
 them stand in the pending list (``signoff/pending``).
 
-- The lane's cost, 1234 to 2296 CPU s a corner, is over the plan's 10
-  minutes. The lane compares 160 symbols a corner, which proves no error
-  rate.
+- The lane's cost, 802 and 950 CPU s at tt and ff, is over the plan's 10
+  minutes. The lane compares 136 symbols a corner, which proves no error
+  rate, and its solver settings place the received clock about 20 ps late
+  against a tight reference run (section 10).
 - The logic has not been through the OpenROAD flow, so its slack, derate
   and routing rows are open and its area is an estimate.
 - rx_term, rx_summer and one slicer pair are not drawn, so DRC, LVS and
@@ -1059,17 +1081,17 @@ them stand in the pending list (``signoff/pending``).
 - The 2.0 GBd lane run at tt was not made.
 - The layout fault, caught by DRC or LVS of the drawn block, waits for the
   layout.
-- At the crossed corners the slicer's trim range, the summer's expansion
-  and the clock front end's duty trim miss their targets, the delay line
-  gave no figures at slow_rc_low, and the serialiser runs were not
-  repeated (section 9).
+- At the crossed corners the slicer's trim range misses its target at
+  slow_cold, out of reach for the specification's slicer, and the duty
+  trim's step misses at fast_hot (section 9). The slicer was not rerun at
+  the other three crossed corners after the summer's rebuild.
 - The termination takes the pull-down code, which leaves it about 6% high
   at the 1 level at ss (56.3 ohm in the model). An offset of about two
   codes, or a termination unit matched at the 1 level, is not made yet.
-- The clock path's supply jitter in the model (55 to 113 ps peak to peak,
-  from the sensitivity at dl = 0) is far over the 0.06 UI planned for
-  sampling error after training. No filtered supply or lower-resistance
-  decoupling has been tried.
+- The clock path's supply jitter in the model (57 to 114 ps peak to peak in
+  the clean-clone CI run, from the sensitivity at dl = 0) is far over the
+  0.06 UI planned for sampling error after training. No filtered supply,
+  lower-resistance decoupling or shorter fixed delay has been tried.
 - No transistor simulation changes the delay code on a running clock. The
   logic moves the code one step at a time, and only the logic bench
   covers a divider slip.

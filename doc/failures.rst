@@ -262,7 +262,12 @@ Lane cost, second attempt
    clean-clone CI run before. This is still over the 10 minute aim. The
    same runs place the received clock 16 to 22 ps late and the pad edges
    6.5 ps late against the reference, which the datasheet states as the
-   lane's accuracy.
+   lane's accuracy. In the clean-clone CI run that followed, the lane took
+   802, 668 and 950 CPU s at tt, ss and ff, so the aim holds at ss only.
+   The clocked blocks' own edges now set the cost. A shorter fixed delay in
+   rx_clock_delay (replacing the line by a wire in a scratch run took a
+   fifth off a 10 ns chunk) and fewer devices in the clocked blocks are
+   left for a third attempt.
 
 New clock delay moved the sampling point
    With the new delay line and front end, the hand-set code dl = 64 moved
