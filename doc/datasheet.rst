@@ -1001,14 +1001,18 @@ not reach the rails.
 In the clean-clone CI run the transistor lane took 802, 668 and 950 CPU s
 of ngspice at tt, ss and ff (10,622, 8655 and 12,364 timepoints; 44,590,
 35,051 and 55,059 Newton iterations), against the plan's 10 CPU minutes for
-the transistor lane. This is met at ss and missed at tt and ff. The lane
-took 1628, 1234 and 2296 CPU s in the CI run before. Both attempts to cut
-it are recorded in "Menip design failures", section 7. The second one runs
+the transistor lane. This is met at ss and missed at tt and ff, and it
+stands in the pending list (lane_cost). The lane took 1628, 1234 and 2296
+CPU s in the CI run before. Three attempts to cut it are recorded in "Menip
+design failures", section 7, with the analysis of where the time goes. The
+second one runs
 the solver with device bypass, takes the transmit phases from a bench
 phase generator with no source corners, saves only the waveforms that the
 measurement reads, and leaves a 20 ns start-up window in place of 30 ns.
 About 100 timepoints a ns remain, set by the blocks' own edges whichever
-block is quiet.
+block is quiet. The third, damped trapezoidal integration, cut tt by 31%
+but not ff, where the Newton iterations rose with the longer steps, and was
+not kept.
 
 The solver settings set the lane's accuracy. Against a reference run of
 the same deck at tt (gear, trtol 3, 10 ps maximum step, default

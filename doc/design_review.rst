@@ -195,10 +195,12 @@ table gives each finding, its severity, the fix and its cover.
        tolerances; progress and CPU printed by the lane.
      - Open: the lane takes 802, 668 and 950 CPU seconds at tt, ss and ff
        in the clean-clone CI run (lane figures lane_cpu_s, timepoints,
-       iterations), met at ss only. Two attempts are recorded in the
-       failure notes: a reduced deck with looser tolerances, then device
-       bypass, a phase generator with no source corners and a shorter
-       start-up window. The CI run took 31 minutes.
+       iterations), met at ss only, and stands in the pending list
+       (lane_cost). Three attempts are recorded in the failure notes: a
+       reduced deck with looser tolerances; device bypass, a phase
+       generator with no source corners and a shorter start-up window;
+       damped trapezoidal integration, not kept. The CI run took 31
+       minutes.
    * - LR-2
      - No operating point at ff, and the receiver dead after a ramp.
      - critical

@@ -266,8 +266,34 @@ Lane cost, second attempt
    802, 668 and 950 CPU s at tt, ss and ff, so the aim holds at ss only.
    The clocked blocks' own edges now set the cost. A shorter fixed delay in
    rx_clock_delay (replacing the line by a wire in a scratch run took a
-   fifth off a 10 ns chunk) and fewer devices in the clocked blocks are
-   left for a third attempt.
+   fifth off a 10 ns chunk) and fewer devices in the clocked blocks remain.
+
+Lane cost, third attempt
+   Damped trapezoidal integration (xmu below 0.5) was weighed on the
+   current deck at tt and ff, 0 to 25 ns on the trained codes of the CI
+   run, against a reference of the same deck at each corner (gear, trtol 3,
+   10 ps maximum step). At tt, xmu 0.45 cut the CPU of a 10 ns chunk by 31%
+   (44 s against 64 s) and xmu 0.4 by 37%, with 35 to 40% fewer
+   timepoints. At ff neither cut anything (73 and 76 s against 74 s): the
+   timepoints fell by 37%, but the Newton iterations a timepoint rose from
+   4.8 to 8.3 as the steps lengthened. The clock error against the
+   reference was -18 ps at tt and +2 ps at ff for xmu 0.45, -16 ps at both
+   for xmu 0.4 (with one clock edge more than the reference at ff), against
+   +16 to +22 ps for gear; xmu 0.3 put the clock 63 ps early. Damped
+   trapezoidal integration was not kept, because it leaves the worst
+   corner's cost as it is and makes the sign of the error depend on the
+   corner.
+
+   After three attempts the lane stays over the 10 minute aim at tt and ff.
+   The cost is the product of about 100 timepoints a ns, set by the blocks'
+   own edges (removing any one block's activity left it unchanged), 4 to 5
+   Newton iterations a timepoint, and about 16 ms an iteration for 2176 kit
+   MOSFETs, each with its body resistor network (13,200 equations), over
+   105 ns. The tolerances are held by the accuracy against the reference.
+   The remaining lever is a redesign of the clocked blocks with fewer edges
+   and devices, such as a shorter fixed delay in rx_clock_delay, which the
+   clock path's jitter also asks for. The lane cost stands in the pending
+   list with its best figures.
 
 New clock delay moved the sampling point
    With the new delay line and front end, the hand-set code dl = 64 moved
