@@ -829,9 +829,9 @@ blocks, with the codes that training found at each corner (schematic).
      - 63.3 mV
      - 63.9 mV
    * - CPU seconds
-     - 802 lane, 1091 bench
-     - 668 lane, 956 bench
-     - 950 lane, 1276 bench
+     - 764 lane, 1048 bench
+     - 619 lane, 895 bench
+     - 889 lane, 1189 bench
 
 The energy counts both dies' supply current, which holds all nine wires'
 drivers and terminations, and adds three times the clocked logic of the
@@ -998,11 +998,11 @@ not reach the rails.
 10 Run time
 ===========
 
-In the clean-clone CI run the transistor lane took 802, 668 and 950 CPU s
+In the clean-clone CI run the transistor lane took 764, 619 and 889 CPU s
 of ngspice at tt, ss and ff (10,622, 8655 and 12,364 timepoints; 44,590,
 35,051 and 55,059 Newton iterations), against the plan's 10 CPU minutes for
-the transistor lane. This is met at ss and missed at tt and ff, and it
-stands in the pending list (lane_cost). The lane took 1628, 1234 and 2296
+the transistor lane. This is missed at every corner, and it stands in the
+pending list (lane_cost). The lane took 1628, 1234 and 2296
 CPU s in the CI run before. Three attempts to cut it are recorded in "Menip
 design failures", section 7, with the analysis of where the time goes. The
 second one runs
@@ -1058,14 +1058,14 @@ Their spread over the blocks is listed below.
      - 2176
 
 Besides the lane, a lane bench at one corner spends about 5 CPU minutes on
-the block runs, the model and training with the Verilator build (1091, 956
-and 1276 CPU s for the whole bench at tt, ss and ff). The budget bench took
-295, 284 and 301 CPU s.
+the block runs, the model and training with the Verilator build (1048, 895
+and 1189 CPU s for the whole bench at tt, ss and ff). The budget bench took
+267, 260 and 282 CPU s.
 
 A clean-clone run of ``.ci/run`` (``HOME=$(mktemp -d) CI=true bash
-.ci/run``) on this machine's 8 cores took 1843 s, about 31 minutes, against
-the 30 minutes aimed at. The sign-off's benches took 1280 s, set by the ff
-lane bench, and the three planted faults 444 s.
+.ci/run``) on this machine's 8 cores took 1716 s, about 29 minutes, within
+the 30 minutes aimed at. The sign-off's benches took 1206 s, set by the ff
+lane bench, and the three planted faults 394 s.
 
 11 Not yet verified
 ===================
@@ -1073,7 +1073,7 @@ lane bench, and the three planted faults 444 s.
 The following were not run or not met. Rows of the specification among
 them stand in the pending list (``signoff/pending``).
 
-- The lane's cost, 802 and 950 CPU s at tt and ff, is over the plan's 10
+- The lane's cost, 619 to 889 CPU s a corner, is over the plan's 10
   minutes. The lane compares 136 symbols a corner, which proves no error
   rate, and its solver settings place the received clock about 20 ps late
   against a tight reference run (section 10).

@@ -192,14 +192,16 @@ table gives each finding, its severity, the fix and its cover.
      - The lane cost 2360 CPU seconds at tt, seven times the plan.
      - critical
      - Aggressor stand-in, smaller retimer and delay line, solver
-       tolerances; progress and CPU printed by the lane.
-     - Open: the lane takes 802, 668 and 950 CPU seconds at tt, ss and ff
+       tolerances and device bypass, a bench phase generator with no
+       source corners, a 20 ns start-up window; progress and CPU printed by
+       the lane.
+     - Open: the lane takes 764, 619 and 889 CPU seconds at tt, ss and ff
        in the clean-clone CI run (lane figures lane_cpu_s, timepoints,
-       iterations), met at ss only, and stands in the pending list
+       iterations), over 600 s at every corner, and stands in the pending list
        (lane_cost). Three attempts are recorded in the failure notes: a
        reduced deck with looser tolerances; device bypass, a phase
        generator with no source corners and a shorter start-up window;
-       damped trapezoidal integration, not kept. The CI run took 31
+       damped trapezoidal integration, not kept. The CI run took 29
        minutes.
    * - LR-2
      - No operating point at ff, and the receiver dead after a ramp.

@@ -263,7 +263,8 @@ Lane cost, second attempt
    same runs place the received clock 16 to 22 ps late and the pad edges
    6.5 ps late against the reference, which the datasheet states as the
    lane's accuracy. In the clean-clone CI run that followed, the lane took
-   802, 668 and 950 CPU s at tt, ss and ff, so the aim holds at ss only.
+   802, 668 and 950 CPU s at tt, ss and ff, so the aim is missed at every
+   corner.
    The clocked blocks' own edges now set the cost. A shorter fixed delay in
    rx_clock_delay (replacing the line by a wire in a scratch run took a
    fifth off a 10 ns chunk) and fewer devices in the clocked blocks remain.
@@ -284,7 +285,9 @@ Lane cost, third attempt
    corner's cost as it is and makes the sign of the error depend on the
    corner.
 
-   After three attempts the lane stays over the 10 minute aim at tt and ff.
+   After three attempts the lane stays over the 10 minute aim at every
+   corner: 764, 619 and 889 CPU s at tt, ss and ff in the last clean-clone
+   CI run.
    The cost is the product of about 100 timepoints a ns, set by the blocks'
    own edges (removing any one block's activity left it unchanged), 4 to 5
    Newton iterations a timepoint, and about 16 ms an iteration for 2176 kit
