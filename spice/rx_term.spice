@@ -3,9 +3,46 @@
 * ==============================================================================
 
 * Unit segment (weight 1), the transmit driver's pull-down unit:
-*   poly  sky130_fd_pr__res_high_po  w=1    l=2.2   about 1100 ohm, pad side
-*   nmos  sky130_fd_pr__nfet_01v8    w=1.6  l=0.15  vss side
+*   poly  sky130_fd_pr__res_high_po_1p41  l=3.545  about 1100 ohm, pad side
+*   nmos  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15   vss side
 * The unit is about 1.6 kohm at the 1 level, about 70% of it in poly.
+
+* The poly is the 1.41 um model, the drawable width nearest the 1 um of the
+* first design, and its 2.3 times larger area lowers the unit's mismatch.
+* l=3.545 gives the 1 um by 2.2 um unit's 1094 ohm at tt, 27 C.
+
+* ------------------------------------------------------------------------------
+* Parallel poly units
+* ------------------------------------------------------------------------------
+
+* An m on a width-specific poly resistor is lost in ngspice 45. The kit wraps
+* the generic model in a subcircuit, and the multiplier reaches only the first
+* level because the kit's cards come before the cell. Each weight is therefore
+* built from single units.
+.subckt rx_term_poly2 a b vss
+xr1  a b vss sky130_fd_pr__res_high_po_1p41 l=3.545
+xr2  a b vss sky130_fd_pr__res_high_po_1p41 l=3.545
+.ends rx_term_poly2
+
+.subckt rx_term_poly4 a b vss
+xp1  a b vss rx_term_poly2
+xp2  a b vss rx_term_poly2
+.ends rx_term_poly4
+
+.subckt rx_term_poly8 a b vss
+xp1  a b vss rx_term_poly4
+xp2  a b vss rx_term_poly4
+.ends rx_term_poly8
+
+.subckt rx_term_poly16 a b vss
+xp1  a b vss rx_term_poly8
+xp2  a b vss rx_term_poly8
+.ends rx_term_poly16
+
+.subckt rx_term_poly32 a b vss
+xp1  a b vss rx_term_poly16
+xp2  a b vss rx_term_poly16
+.ends rx_term_poly32
 
 .subckt rx_term pad tap zn0 zn1 zn2 zn3 zn4 zn5 vdd vss
 
@@ -17,27 +54,27 @@
 * supply and its share of the resistance barely moves with the pad voltage.
 
 * weight 1
-xr0  pad n0 vss sky130_fd_pr__res_high_po w=1 l=2.2 mult=1  m=1
+xr0  pad n0 vss sky130_fd_pr__res_high_po_1p41 l=3.545
 xm0  n0 zn0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1  m=1
 
 * weight 2
-xr1  pad n1 vss sky130_fd_pr__res_high_po w=1 l=2.2 mult=2  m=2
+xr1  pad n1 vss rx_term_poly2
 xm1  n1 zn1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=2  m=2
 
 * weight 4
-xr2  pad n2 vss sky130_fd_pr__res_high_po w=1 l=2.2 mult=4  m=4
+xr2  pad n2 vss rx_term_poly4
 xm2  n2 zn2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=4  m=4
 
 * weight 8
-xr3  pad n3 vss sky130_fd_pr__res_high_po w=1 l=2.2 mult=8  m=8
+xr3  pad n3 vss rx_term_poly8
 xm3  n3 zn3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=8  m=8
 
 * weight 16
-xr4  pad n4 vss sky130_fd_pr__res_high_po w=1 l=2.2 mult=16 m=16
+xr4  pad n4 vss rx_term_poly16
 xm4  n4 zn4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=16 m=16
 
 * weight 32, alone 53 ohm at the 1 level and 50 ohm near 0 V at tt
-xr5  pad n5 vss sky130_fd_pr__res_high_po w=1 l=2.2 mult=32 m=32
+xr5  pad n5 vss rx_term_poly32
 xm5  n5 zn5 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=32 m=32
 
 * ------------------------------------------------------------------------------
@@ -46,6 +83,6 @@ xm5  n5 zn5 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.
 
 * 100 ohm of wide poly keeps the summer gates one resistor away from the pad
 * for CDM. Behind it sit about 80 fF of summer input, a pole near 20 GHz.
-xrtap pad tap vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrtap pad tap vss sky130_fd_pr__res_high_po_5p73 l=0.5
 
 .ends rx_term

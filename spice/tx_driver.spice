@@ -10,8 +10,8 @@
 * A disabled leg gate is then held only through the gating device facing the
 * rail, and at DC it rests up to 0.2 V inside the rail, well below threshold.
 * The weight goes on every device as m, because an m on the instance does not
-* reach the kit resistor inside it.
-.subckt tx_driver_half up dnb prail nrail pad vdd vss weight=1
+* reach the kit devices inside it. The leg poly sits outside, in the driver.
+.subckt tx_driver_half up dnb prail nrail pleg nleg vdd vss weight=1
 
 * pull-up gate
 xpu_p     pgate    up       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  m={weight}
@@ -28,10 +28,37 @@ xpd_n     ngate    dnb      vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 
 * poly carries 1100 ohm of it (68%), the device the rest at its operating point.
 xleg_p    pleg     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 m={weight}
 xleg_n    nleg     ngate    vss      vss  sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78  m={weight}
-xres_p    pleg     pad      vss      sky130_fd_pr__res_high_po w=1 l=2.2 m={weight}
-xres_n    nleg     pad      vss      sky130_fd_pr__res_high_po w=1 l=2.2 m={weight}
 
 .ends tx_driver_half
+
+* ------------------------------------------------------------------------------
+* Leg poly
+* ------------------------------------------------------------------------------
+
+* The unit is the 1.41 um poly at l=3.545, 1094 ohm at tt, 27 C as the 1 um by
+* 2.2 um unit of the first design. The width is the drawable one nearest 1 um.
+* An m on a width-specific poly resistor is lost in ngspice 45, because the
+* kit wraps the generic model in a subcircuit and the multiplier reaches only
+* the first level. Each weight is therefore built from single units.
+.subckt tx_driver_poly2 a b vss
+xr1       a        b        vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xr2       a        b        vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+.ends tx_driver_poly2
+
+.subckt tx_driver_poly4 a b vss
+xp1       a        b        vss      tx_driver_poly2
+xp2       a        b        vss      tx_driver_poly2
+.ends tx_driver_poly4
+
+.subckt tx_driver_poly8 a b vss
+xp1       a        b        vss      tx_driver_poly4
+xp2       a        b        vss      tx_driver_poly4
+.ends tx_driver_poly8
+
+.subckt tx_driver_poly16 a b vss
+xp1       a        b        vss      tx_driver_poly8
+xp2       a        b        vss      tx_driver_poly8
+.ends tx_driver_poly16
 
 * ------------------------------------------------------------------------------
 * Code rails
@@ -108,16 +135,40 @@ xrail5    zp5      zn5      prail5   nrail5   vdd vss tx_driver_rail weight=32
 * In mid mode upa holds the a halves up and upb holds the b halves down.
 * Segment 0 cannot be halved, so both of its legs stay on and it adds VDD/2
 * behind 800 ohm.
-xseg0     upa      upb      prail0   nrail0   pad vdd vss tx_driver_half weight=1
-xseg1a    upa      upa      prail1   nrail1   pad vdd vss tx_driver_half weight=1
-xseg1b    upb      upb      prail1   nrail1   pad vdd vss tx_driver_half weight=1
-xseg2a    upa      upa      prail2   nrail2   pad vdd vss tx_driver_half weight=2
-xseg2b    upb      upb      prail2   nrail2   pad vdd vss tx_driver_half weight=2
-xseg3a    upa      upa      prail3   nrail3   pad vdd vss tx_driver_half weight=4
-xseg3b    upb      upb      prail3   nrail3   pad vdd vss tx_driver_half weight=4
-xseg4a    upa      upa      prail4   nrail4   pad vdd vss tx_driver_half weight=8
-xseg4b    upb      upb      prail4   nrail4   pad vdd vss tx_driver_half weight=8
-xseg5a    upa      upa      prail5   nrail5   pad vdd vss tx_driver_half weight=16
-xseg5b    upb      upb      prail5   nrail5   pad vdd vss tx_driver_half weight=16
+xseg0     upa      upb      prail0   nrail0   pleg0    nleg0    vdd vss tx_driver_half weight=1
+xseg1a    upa      upa      prail1   nrail1   pleg1a   nleg1a   vdd vss tx_driver_half weight=1
+xseg1b    upb      upb      prail1   nrail1   pleg1b   nleg1b   vdd vss tx_driver_half weight=1
+xseg2a    upa      upa      prail2   nrail2   pleg2a   nleg2a   vdd vss tx_driver_half weight=2
+xseg2b    upb      upb      prail2   nrail2   pleg2b   nleg2b   vdd vss tx_driver_half weight=2
+xseg3a    upa      upa      prail3   nrail3   pleg3a   nleg3a   vdd vss tx_driver_half weight=4
+xseg3b    upb      upb      prail3   nrail3   pleg3b   nleg3b   vdd vss tx_driver_half weight=4
+xseg4a    upa      upa      prail4   nrail4   pleg4a   nleg4a   vdd vss tx_driver_half weight=8
+xseg4b    upb      upb      prail4   nrail4   pleg4b   nleg4b   vdd vss tx_driver_half weight=8
+xseg5a    upa      upa      prail5   nrail5   pleg5a   nleg5a   vdd vss tx_driver_half weight=16
+xseg5b    upb      upb      prail5   nrail5   pleg5b   nleg5b   vdd vss tx_driver_half weight=16
+
+* leg poly, pull-up and pull-down
+xpoly0_p  pleg0    pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xpoly0_n  nleg0    pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xpoly1a_p pleg1a   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xpoly1a_n nleg1a   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xpoly1b_p pleg1b   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xpoly1b_n nleg1b   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xpoly2a_p pleg2a   pad      vss      tx_driver_poly2
+xpoly2a_n nleg2a   pad      vss      tx_driver_poly2
+xpoly2b_p pleg2b   pad      vss      tx_driver_poly2
+xpoly2b_n nleg2b   pad      vss      tx_driver_poly2
+xpoly3a_p pleg3a   pad      vss      tx_driver_poly4
+xpoly3a_n nleg3a   pad      vss      tx_driver_poly4
+xpoly3b_p pleg3b   pad      vss      tx_driver_poly4
+xpoly3b_n nleg3b   pad      vss      tx_driver_poly4
+xpoly4a_p pleg4a   pad      vss      tx_driver_poly8
+xpoly4a_n nleg4a   pad      vss      tx_driver_poly8
+xpoly4b_p pleg4b   pad      vss      tx_driver_poly8
+xpoly4b_n nleg4b   pad      vss      tx_driver_poly8
+xpoly5a_p pleg5a   pad      vss      tx_driver_poly16
+xpoly5a_n nleg5a   pad      vss      tx_driver_poly16
+xpoly5b_p pleg5b   pad      vss      tx_driver_poly16
+xpoly5b_n nleg5b   pad      vss      tx_driver_poly16
 
 .ends tx_driver
