@@ -83,6 +83,7 @@ xm5  n5 zn5 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.
 
 * 100 ohm of wide poly keeps the summer gates one resistor away from the pad
 * for CDM. Behind it sit about 80 fF of summer input, a pole near 20 GHz.
-xrtap pad tap vss sky130_fd_pr__res_high_po_5p73 l=0.5
+* At l=0.51, the shortest the rules allow, it is 101.6 ohm at tt.
+xrtap pad tap vss sky130_fd_pr__res_high_po_5p73 l=0.51
 
 .ends rx_term
