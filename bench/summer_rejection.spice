@@ -49,6 +49,10 @@ xtermn rxn tapn rz0 rz1 rz2 rz3 rz4 rz5 vdd 0 rx_term
 
 xsum tapp tapn sum_p sum_n bias vdd 0 rx_summer
 
+* estimated wire load from the summer to its slicers
+cw_outp sum_p 0 20f
+cw_outn sum_n 0 20f
+
 * Quarter-rate phases through 50 ohm, all held low. A clocked StrongARM has
 * a balanced DC solution beside its two decided ones, and the operating point
 * at ff lands on it even from a nodeset, so every slicer is held in reset and

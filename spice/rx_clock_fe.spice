@@ -6,22 +6,23 @@
 * Replica of rx_summer
 * ------------------------------------------------------------------------------
 
-* Sizes and wire loads copy rx_summer device for device, so the replica delay
-* tracks the data summer over corners. Keep the two files in step.
+* Sizes copy rx_summer device for device, so the replica delay tracks the
+* data summer over corners. Keep the two files in step. The replica is not
+* drawn, so it keeps its estimated wire loads.
 .subckt rx_clock_fe_replica inp inn outp outn bias vdd vss
 xmtp sp bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
 xmtn sn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
 xmip dn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xmin dp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.69 l=3.66
-xrlp dp vss vss sky130_fd_pr__res_high_po w=2.85 l=2.575
-xrln dn vss vss sky130_fd_pr__res_high_po w=2.85 l=2.575
+xrdeg sp sn vss sky130_fd_pr__res_high_po_0p69 l=3.66
+xrlp dp vss vss sky130_fd_pr__res_high_po_2p85 l=6.41 mult=2 m=2
+xrln dn vss vss sky130_fd_pr__res_high_po_2p85 l=6.41 mult=2 m=2
 
 * output lift
-xrsp dp outp vss sky130_fd_pr__res_high_po w=2.85 l=2.255
-xrsn dn outn vss sky130_fd_pr__res_high_po w=2.85 l=2.255
-xrup outp vdd vss sky130_fd_pr__res_high_po w=0.69 l=24.8
-xrun outn vdd vss sky130_fd_pr__res_high_po w=0.69 l=24.8
+xrsp dp outp vss sky130_fd_pr__res_high_po_2p85 l=2.26
+xrsn dn outn vss sky130_fd_pr__res_high_po_2p85 l=2.26
+xrup outp vdd vss sky130_fd_pr__res_high_po_0p69 l=24.8
+xrun outn vdd vss sky130_fd_pr__res_high_po_0p69 l=24.8
 
 * estimated wire load
 cw_outp outp vss 20f

@@ -25,26 +25,27 @@ xmip dn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=2
 xmin dp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * About 2.25 kohm sets the gain near 0.29 with the 411 ohm load below
-xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.69 l=3.66
+xrdeg sp sn vss sky130_fd_pr__res_high_po_0p69 l=3.66
 
 * ------------------------------------------------------------------------------
 * Loads and output lift
 * ------------------------------------------------------------------------------
 
-* 436 ohm drain loads
-xrlp dp vss vss sky130_fd_pr__res_high_po w=2.85 l=2.575
-xrln dn vss vss sky130_fd_pr__res_high_po w=2.85 l=2.575
+* Resistor lengths sit on the 0.01 um grid that the kit's generators draw
+* and the extraction reports.
+
+* 436 ohm drain loads, each as two parallel halves interleaved with its
+* twin. Series halves would put 53% of the load in the contact heads, which
+* do not follow the body over corners, against 13% here.
+xrlp dp vss vss sky130_fd_pr__res_high_po_2p85 l=6.41 mult=2 m=2
+xrln dn vss vss sky130_fd_pr__res_high_po_2p85 l=6.41 mult=2 m=2
 
 * 400 ohm from drain to output and 12.2 kohm from output to vdd put the
 * output common mode near 0.33 V for the PMOS-input slicers, 43 mV above the
 * drains. The lift follows about 6% of the supply.
-xrsp dp outp vss sky130_fd_pr__res_high_po w=2.85 l=2.255
-xrsn dn outn vss sky130_fd_pr__res_high_po w=2.85 l=2.255
-xrup outp vdd vss sky130_fd_pr__res_high_po w=0.69 l=24.8
-xrun outn vdd vss sky130_fd_pr__res_high_po w=0.69 l=24.8
-
-* estimated wire load
-cw_outp outp vss 20f
-cw_outn outn vss 20f
+xrsp dp outp vss sky130_fd_pr__res_high_po_2p85 l=2.26
+xrsn dn outn vss sky130_fd_pr__res_high_po_2p85 l=2.26
+xrup outp vdd vss sky130_fd_pr__res_high_po_0p69 l=24.8
+xrun outn vdd vss sky130_fd_pr__res_high_po_0p69 l=24.8
 
 .ends rx_summer

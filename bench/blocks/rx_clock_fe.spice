@@ -66,7 +66,9 @@ xtermz padz tapz zlo zlo zlo zlo zlo zhi vdd vss rx_term
 
 xsum tapd tapz outp outn bias vdd vss rx_summer
 
-* eight slicer inputs at 8 fF each
+* estimated wire load to the slicers, and eight slicer inputs at 8 fF each
+cw_outp outp vss 20f
+cw_outn outn vss 20f
 cslp outp 0 {vslicer}
 csln outn 0 {vslicer}
 

@@ -58,7 +58,9 @@ xlow2  outn outp ph2 zlo zlo zlo zlo zlo zhi ql2 vdd vss rx_slicer
 xhigh3 outp outn ph3 zlo zlo zlo zlo zlo zhi qh3 vdd vss rx_slicer
 xlow3  outn outp ph3 zlo zlo zlo zlo zlo zhi ql3 vdd vss rx_slicer
 
-* estimated wire load, summer outputs along the slicer row
+* estimated wire loads, summer to its slicers and along the slicer row
+cw_outp outp vss 20f
+cw_outn outn vss 20f
 cw_rowp outp vss 20f
 cw_rown outn vss 20f
 

@@ -39,6 +39,10 @@ xtermn   padn tapn low low low low low high vdd vss rx_term
 
 xsum     tapp tapn outp outn bias vdd vss rx_summer
 
+* estimated wire load from the summer to its slicers
+cw_outp  outp     vss  20f
+cw_outn  outn     vss  20f
+
 * H slicers see the pair as it is, L slicers crossed; clocks held in reset
 * and trim at code 32
 vclk     clk      0  0
