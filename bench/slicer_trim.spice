@@ -105,12 +105,24 @@ xbias bias vdd 0 rx_bias
 
 xsum tapp tapn sum_p sum_n bias vdd 0 rx_summer
 
+* summer output wiring, estimated
+cw_sump sum_p 0 20f
+cw_sumn sum_n 0 20f
+
 * quarter-rate phase, 50 ps edges through 50 ohm, rising at 0.1 ns
 vclk clksrc 0 pulse(0 {vdd} 100p 50p 50p 1.2n 2.5n)
 rclk clksrc clk 50
 
 xhigh sum_p sum_n clk th0 th1 th2 th3 th4 th5 qh vdd 0 rx_slicer
 xlow  sum_n sum_p clk tl0 tl1 tl2 tl3 tl4 tl5 ql vdd 0 rx_slicer
+
+* wiring estimates of the slicers' inner nets, for the schematic
+cw_clkb_h        xhigh.clkb        0 1.5f
+cw_latch_set_h   xhigh.latch_set   0 0.5f
+cw_latch_reset_h xhigh.latch_reset 0 0.5f
+cw_clkb_l        xlow.clkb         0 1.5f
+cw_latch_set_l   xlow.latch_set    0 0.5f
+cw_latch_reset_l xlow.latch_reset  0 0.5f
 
 * Inputs of the other six slicers, 7.3 fF on inp and 5.3 fF on inn each
 * (rx_slicer bench, tt), so each output carries 12.6 fF per pair.

@@ -13,9 +13,6 @@
 xclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* estimated wire load
-cw_clkb clkb vss 1.5f
-
 * ------------------------------------------------------------------------------
 * StrongARM core
 * ------------------------------------------------------------------------------
@@ -43,10 +40,6 @@ xrstdp drain_p     clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xrstdn drain_n     clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstlr latch_reset clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstls latch_set   clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire load
-cw_latch_set   latch_set   vss 0.5f
-cw_latch_reset latch_reset vss 0.5f
 
 * ------------------------------------------------------------------------------
 * Trim DAC on the integrating nodes

@@ -41,6 +41,11 @@ rinn     inns     inn 600
 
 xdut     inp inn clk low low low low low high q vdd vss rx_slicer
 
+* wiring estimates of the slicer's inner nets, for the schematic
+cw_clkb        xdut.clkb        vss 1.5f
+cw_latch_set   xdut.latch_set   vss 0.5f
+cw_latch_reset xdut.latch_reset vss 0.5f
+
 * q is the retimer's h0; the other decisions are held low and its clocks
 * stopped with p0 low and clk200 high
 xretimer q low low low low low low low low low low low high dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7
