@@ -15,8 +15,10 @@ xmtn sn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xmip dn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xmin dp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xrdeg sp sn vss sky130_fd_pr__res_high_po_0p69 l=3.66
-xrlp dp vss vss sky130_fd_pr__res_high_po_2p85 l=6.41 mult=2 m=2
-xrln dn vss vss sky130_fd_pr__res_high_po_2p85 l=6.41 mult=2 m=2
+xrlpa dp vss vss sky130_fd_pr__res_high_po_2p85 l=6.41
+xrlpb dp vss vss sky130_fd_pr__res_high_po_2p85 l=6.41
+xrlna dn vss vss sky130_fd_pr__res_high_po_2p85 l=6.41
+xrlnb dn vss vss sky130_fd_pr__res_high_po_2p85 l=6.41
 
 * output lift
 xrsp dp outp vss sky130_fd_pr__res_high_po_2p85 l=2.26

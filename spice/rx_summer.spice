@@ -36,9 +36,13 @@ xrdeg sp sn vss sky130_fd_pr__res_high_po_0p69 l=3.66
 
 * 436 ohm drain loads, each as two parallel halves interleaved with its
 * twin. Series halves would put 53% of the load in the contact heads, which
-* do not follow the body over corners, against 13% here.
-xrlp dp vss vss sky130_fd_pr__res_high_po_2p85 l=6.41 mult=2 m=2
-xrln dn vss vss sky130_fd_pr__res_high_po_2p85 l=6.41 mult=2 m=2
+* do not follow the body over corners, against 13% here. The halves are
+* separate instances, because ngspice drops m on the kit's width-specific
+* resistors unless the deck also holds a generic poly resistor with an m.
+xrlpa dp vss vss sky130_fd_pr__res_high_po_2p85 l=6.41
+xrlpb dp vss vss sky130_fd_pr__res_high_po_2p85 l=6.41
+xrlna dn vss vss sky130_fd_pr__res_high_po_2p85 l=6.41
+xrlnb dn vss vss sky130_fd_pr__res_high_po_2p85 l=6.41
 
 * 400 ohm from drain to output and 12.2 kohm from output to vdd put the
 * output common mode near 0.33 V for the PMOS-input slicers, 43 mV above the
