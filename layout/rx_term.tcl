@@ -57,7 +57,7 @@ proc place {device name parameters x y {turn 0}} {
 # ------------------------------------------------------------------------------
 
 # poly unit of the schematic and its drawn pitch
-set unit_l     3.545
+set unit_l     3.55
 set pitch_x    1.89
 set pitch_y    8.23
 set pad_half   0.655

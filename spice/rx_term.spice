@@ -3,13 +3,14 @@
 * ==============================================================================
 
 * Unit segment (weight 1), the transmit driver's pull-down unit:
-*   poly  sky130_fd_pr__res_high_po_1p41  l=3.545  about 1100 ohm, pad side
-*   nmos  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15   vss side
+*   poly  sky130_fd_pr__res_high_po_1p41  l=3.55          about 1100 ohm, pad side
+*   nmos  sky130_fd_pr__nfet_01v8         w=1.6  l=0.15  vss side
 * The unit is about 1.6 kohm at the 1 level, about 70% of it in poly.
 
 * The poly is the 1.41 um model, the drawable width nearest the 1 um of the
 * first design, and its 2.3 times larger area lowers the unit's mismatch.
-* l=3.545 gives the 1 um by 2.2 um unit's 1094 ohm at tt, 27 C.
+* At l=3.55 it is 1095 ohm at tt, 27 C, 0.1% above the 1 um by 2.2 um unit
+* of the first design.
 
 * ------------------------------------------------------------------------------
 * Parallel poly units
@@ -20,8 +21,8 @@
 * level because the kit's cards come before the cell. Each weight is therefore
 * built from single units.
 .subckt rx_term_poly2 a b vss
-xr1  a b vss sky130_fd_pr__res_high_po_1p41 l=3.545
-xr2  a b vss sky130_fd_pr__res_high_po_1p41 l=3.545
+xr1  a b vss sky130_fd_pr__res_high_po_1p41 l=3.55
+xr2  a b vss sky130_fd_pr__res_high_po_1p41 l=3.55
 .ends rx_term_poly2
 
 .subckt rx_term_poly4 a b vss
@@ -54,7 +55,7 @@ xp2  a b vss rx_term_poly16
 * supply and its share of the resistance barely moves with the pad voltage.
 
 * weight 1
-xr0  pad n0 vss sky130_fd_pr__res_high_po_1p41 l=3.545
+xr0  pad n0 vss sky130_fd_pr__res_high_po_1p41 l=3.55
 xm0  n0 zn0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1  m=1
 
 * weight 2

@@ -35,14 +35,15 @@ xleg_n    nleg     ngate    vss      vss  sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 
 * Leg poly
 * ------------------------------------------------------------------------------
 
-* The unit is the 1.41 um poly at l=3.545, 1094 ohm at tt, 27 C as the 1 um by
-* 2.2 um unit of the first design. The width is the drawable one nearest 1 um.
+* The unit is the 1.41 um poly at l=3.55, 1095 ohm at tt, 27 C, within 0.1%
+* of the 1 um by 2.2 um unit of the first design. The width is the drawable
+* one nearest 1 um.
 * An m on a width-specific poly resistor is lost in ngspice 45, because the
 * kit wraps the generic model in a subcircuit and the multiplier reaches only
 * the first level. Each weight is therefore built from single units.
 .subckt tx_driver_poly2 a b vss
-xr1       a        b        vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xr2       a        b        vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xr1       a        b        vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xr2       a        b        vss      sky130_fd_pr__res_high_po_1p41 l=3.55
 .ends tx_driver_poly2
 
 .subckt tx_driver_poly4 a b vss
@@ -148,12 +149,12 @@ xseg5a    upa      upa      prail5   nrail5   pleg5a   nleg5a   vdd vss tx_drive
 xseg5b    upb      upb      prail5   nrail5   pleg5b   nleg5b   vdd vss tx_driver_half weight=16
 
 * leg poly, pull-up and pull-down
-xpoly0_p  pleg0    pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xpoly0_n  nleg0    pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xpoly1a_p pleg1a   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xpoly1a_n nleg1a   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xpoly1b_p pleg1b   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xpoly1b_n nleg1b   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xpoly0_p  pleg0    pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xpoly0_n  nleg0    pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xpoly1a_p pleg1a   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xpoly1a_n nleg1a   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xpoly1b_p pleg1b   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xpoly1b_n nleg1b   pad      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
 xpoly2a_p pleg2a   pad      vss      tx_driver_poly2
 xpoly2a_n nleg2a   pad      vss      tx_driver_poly2
 xpoly2b_p pleg2b   pad      vss      tx_driver_poly2

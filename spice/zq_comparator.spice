@@ -32,7 +32,7 @@ xcref2    ref      vss      sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * 1.1 kohm slows the gate's recovery from a kick to 7 ns, near the tap's
 * 37 ns. The input settles to 0.1 mV within 60 ns of a code change.
-xrin      inp      gin      vss  sky130_fd_pr__res_high_po_1p41 l=3.545
+xrin      inp      gin      vss  sky130_fd_pr__res_high_po_1p41 l=3.55
 xcin1     gin      vss      sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcin2     gin      vss      sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

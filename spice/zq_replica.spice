@@ -13,14 +13,14 @@
 * same leg voltage. Quarter-width legs alone left the pull-down 5% weak at tt
 * and 9% at ss, from the narrow-width shift of a 0.42 um nfet.
 
-* The poly is the driver's unit, the 1.41 um model at l=3.545. An m on it is
+* The poly is the driver's unit, the 1.41 um model at l=3.55. An m on it is
 * lost in ngspice 45 (the kit wraps the generic model in a subcircuit), so
 * bits 3 to 5 are built from single unit legs.
 
 .subckt zq_replica_up1 gate leg vdd vss
 * driver's pull-up unit
 xdev      nmid     gate     vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xres1     nmid     leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xres1     nmid     leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
 .ends zq_replica_up1
 
 .subckt zq_replica_up1x2 gate leg vdd vss
@@ -40,22 +40,22 @@ xu2       gate     leg      vdd      vss  zq_replica_up1x4
 
 .subckt zq_replica_up2 gate leg vdd vss
 xdev      nmid     gate     vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xres1     nmid     n1       vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xres2     n1       leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xres1     nmid     n1       vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xres2     n1       leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
 .ends zq_replica_up2
 
 .subckt zq_replica_up4 gate leg vdd vss
 xdev      nmid     gate     vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xres1     nmid     n1       vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xres2     n1       n2       vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xres3     n2       n3       vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xres4     n3       leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xres1     nmid     n1       vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xres2     n1       n2       vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xres3     n2       n3       vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xres4     n3       leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
 .ends zq_replica_up4
 
 .subckt zq_replica_down1 gate leg vdd vss
 * driver's pull-down unit
 xdev      nmid     gate     vss      vss  sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78
-xres1     nmid     leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xres1     nmid     leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
 .ends zq_replica_down1
 
 .subckt zq_replica_down1x2 gate leg vdd vss
@@ -75,17 +75,17 @@ xu2       gate     leg      vdd      vss  zq_replica_down1x4
 
 .subckt zq_replica_down2 gate leg vdd vss
 xdev      nmid     gate     vss      vss  sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18
-xres1     nmid     n1       vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xres2     n1       leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xres1     nmid     n1       vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xres2     n1       leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
 .ends zq_replica_down2
 
 .subckt zq_replica_down4 gate leg vdd vss
 * a quarter is below the kit's 0.42 um minimum
 xdev      nmid     gate     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xres1     nmid     n1       vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xres2     n1       n2       vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xres3     n2       n3       vss      sky130_fd_pr__res_high_po_1p41 l=3.545
-xres4     n3       leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.545
+xres1     nmid     n1       vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xres2     n1       n2       vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xres3     n2       n3       vss      sky130_fd_pr__res_high_po_1p41 l=3.55
+xres4     n3       leg      vss      sky130_fd_pr__res_high_po_1p41 l=3.55
 .ends zq_replica_down4
 
 * ------------------------------------------------------------------------------
