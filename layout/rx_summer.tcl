@@ -2,8 +2,9 @@
 # rx_summer.tcl        Degenerated PMOS summer drawn in Magic
 # ==============================================================================
 
-# Coordinates are in um about the cell's horizontal axis, the p side above
-# and the n side below; rect and place lift them by the cell's half height.
+# Coordinates are in um about the cell's horizontal axis, with the p side
+# above and the n side below. The helpers lift them by the half height, so
+# the cell's lower-left corner is at the origin.
 
 drc off
 snap internal
@@ -61,8 +62,8 @@ proc place {name generator params x y {angle 0}} {
 }
 
 proc pin {name x1 y1 x2 y2} {
-    rect m2 $x1 $y1 $x2 $y2
     global half
+    rect m2 $x1 $y1 $x2 $y2
     box ${x1}um [expr {$y1 + $half}]um ${x2}um [expr {$y2 + $half}]um
     label $name c metal2
     port make
@@ -83,11 +84,11 @@ set xinp   2.9
 set xinn   3.8
 set xvddl  4.7
 set xdn    19.0
-set xdp    19.9
-set xsp    20.8
-set xsn    21.7
-set xbias  22.6
-set xvddr  23.5
+set xsp    19.9
+set xsn    20.8
+set xdp    21.7
+set xvddr  22.6
+set xbias  23.5
 
 # resistors
 set xdeg   27.0
@@ -123,7 +124,7 @@ foreach {x1 y1 x2 y2} [list 0 -31.9 0.6 31.9  $right -31.9 $width 31.9 \
     rect li  $x1 $y1 $x2 $y2
 }
 set inner [expr {$width - 0.43}]
-foreach {x1 y1 x2 y2} [list 0.17 -31.73 0.43 31.73  [expr {$width - 0.43}] -31.73 [expr {$width - 0.17}] 31.73 \
+foreach {x1 y1 x2 y2} [list 0.17 -31.73 0.43 31.73  $inner -31.73 [expr {$width - 0.17}] 31.73 \
                            0.17 31.47 $inner 31.73  0.17 -31.73 $inner -31.47] {
     rect psc $x1 $y1 $x2 $y2
 }
@@ -132,7 +133,7 @@ foreach {x1 y1 x2 y2} [list 0.17 -31.73 0.43 31.73  [expr {$width - 0.43}] -31.7
 # Rails
 # ------------------------------------------------------------------------------
 
-pin vdd 0 29.7 $width 30.9
+pin vdd 0 30.7 $width 31.9
 pin vss 0 -30.9 $width -29.7
 
 # ring sides to vss under the rail
@@ -145,8 +146,9 @@ foreach x [list 0.3 [expr {$width - 0.3}]] {
 # Input pair, two rows of eight 15 um fingers
 # ------------------------------------------------------------------------------
 
-# Row above: dummy A B B A dummy, A being xmip (inp, sp, dn). The row below
-# mirrors it with the devices exchanged, so both share the centre.
+# The row above reads dummy A B B A dummy, where A is xmip (inp, sp, dn) and
+# B is xmin. The row below mirrors it with the devices exchanged, so both
+# devices share the centre.
 set index 0
 foreach x $pairx {
     foreach side {1 -1} {
@@ -156,7 +158,7 @@ foreach x $pairx {
     incr index
 }
 
-# dummies: stripes and gate tied in li to the ring
+# dummies tied in li to the ring
 foreach x [list [lindex $pairx 0] [lindex $pairx end]] {
     pair li [expr {$x - 0.825}] [expr {$pairy + 7.45}] [expr {$x + 0.825}] [expr {$pairy + 7.905}]
 }
@@ -196,7 +198,7 @@ foreach {x device} [list [lindex $pairx 1] A [lindex $pairx 2] B [lindex $pairx 
     via $x [expr {-[dict get $busy $drain]}]
 }
 
-# gate buses: inp on the outer pads above and the inner pads below
+# gate buses, inp on the outer pads above and the inner pads below
 set last [expr {[lindex $pairx 4] + 0.6}]
 rect m2 [expr {$xinp - 0.2}] [expr {$gateout - 0.25}] $last [expr {$gateout + 0.25}]
 rect m2 [expr {$xinp - 0.2}] [expr {-$gatein - 0.25}] $last [expr {-$gatein + 0.25}]
@@ -265,12 +267,18 @@ foreach net {sp sn} {
 }
 pair m2 [expr {$xvddl - 0.2}] 24.85 [expr {$xvddr + 0.2}] 25.35
 
-# bias comb on the outer gate pads
+# bias comb on the outer gate pads, over the vdd spine on metal2
 for {set finger 0} {$finger < 10} {incr finger} {
     set x [expr {$tailx - 3.555 + 0.79 * $finger}]
     pair m1 [expr {$x - 0.23}] [expr {$taily + 5.205}] [expr {$x + 0.23}] [expr {$taily + 5.85}]
 }
-pair m1 [expr {$tailx - 3.785}] [expr {$taily + 5.6}] [expr {$xbias + 0.2}] [expr {$taily + 5.85}]
+set hop [expr {$xvddr - 0.65}]
+pair m1 [expr {$tailx - 3.785}] [expr {$taily + 5.6}] [expr {$hop + 0.16}] [expr {$taily + 5.85}]
+pair m2 [expr {$hop - 0.16}] [expr {$taily + 5.5}] [expr {$xbias + 0.2}] [expr {$taily + 5.95}]
+foreach x [list $hop $xbias] {
+    via $x [expr {$taily + 5.725}]
+    via $x [expr {-$taily - 5.725}]
+}
 
 # ------------------------------------------------------------------------------
 # Links through the well
@@ -294,8 +302,8 @@ pin bias [expr {$xbias - 0.4}] -31.9 [expr {$xbias + 0.4}] -31.2
 
 # vdd spines from the rail, tapping the ring and the tail buses
 foreach x [list $xvddl $xvddr] {
-    rect m1 [expr {$x - 0.2}] -29.15 [expr {$x + 0.2}] 30.6
-    via $x 30.3
+    rect m1 [expr {$x - 0.2}] -29.15 [expr {$x + 0.2}] 31.6
+    via $x 31.3
     via $x 25.1
     via $x -25.1
     mcon $x 28.9
@@ -326,12 +334,12 @@ set headl2 [expr {$xload - 3.18}]
 set headr1 [expr {$xload + 3.18}]
 set headr2 [expr {$xload + 5.225}]
 
-# dp: both outer heads to the link
+# dp heads to the link
 pair m1 [expr {$xlink - 0.2}] 6.05 [expr {$headl1 + 0.1}] 6.55
 rect m1 [expr {$xlink - 0.2}] -6.55 [expr {$xlink + 0.2}] 6.55
 via $xlink 4.1
 
-# dn: the two inner heads joined, and a tab down to the dn bus
+# dn heads joined, tab down to the dn bus
 rect m1 $headl1 -0.8 $headl2 0.8
 rect m1 [expr {$xload - 4.5}] -4.35 [expr {$xload - 3.9}] -3.4
 via [expr {$xload - 4.2}] -4.1
@@ -354,15 +362,15 @@ place series_n sky130_fd_pr__res_high_po_2p85 {l 2.26 guard 0} $xser -6.3
 via $xser 4.1
 via $xser -4.1
 
-# Lift resistors with their vdd heads together on the axis
+# lift resistors, vdd heads together on the axis
 place lift_p sky130_fd_pr__res_high_po_0p69 {l 24.8 guard 0} $xlift 14.85
 place lift_n sky130_fd_pr__res_high_po_0p69 {l 24.8 guard 0} $xlift -14.85
 rect m1 [expr {$xlift - 0.295}] -0.5 [expr {$xlift + 0.295}] 0.5
 rect m1 [expr {$xlift + 0.2}] -0.25 [expr {$xvdds + 0.2}] 0.25
-rect m1 [expr {$xvdds - 0.2}] -0.25 [expr {$xvdds + 0.2}] 30.6
-via $xvdds 30.3
+rect m1 [expr {$xvdds - 0.2}] -0.25 [expr {$xvdds + 0.2}] 31.6
+via $xvdds 31.3
 
-# outputs: series head up to the lift head, then out on metal2
+# series head up to the lift head, out on metal2
 pair m1 [expr {$xser + 1.2}] 8.2 [expr {$xout + 0.2}] 8.7
 pair m1 [expr {$xout - 0.2}] 8.2 [expr {$xout + 0.2}] 28.5
 pair m1 [expr {$xout - 0.2}] 28.0 [expr {$xlift + 0.295}] 28.5
