@@ -35,13 +35,18 @@ proc pair {layer x1 y1 x2 y2} {
     rect $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
 }
 
-# via1 of 0.32 um centred on a point, with its metal
+# via1 of 0.32 um centred on a point. Its metals run on 0.15 um above and
+# below, because Magic's own check does not count the device cells' stripes
+# as enclosure of a via drawn in this cell.
 proc via {x y} {
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.16}] [expr {$y - 0.31}] [expr {$x + 0.16}] [expr {$y + 0.31}]
+    }
     rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc mcon {x y} {
-    rect m1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect m1 [expr {$x - 0.17}] [expr {$y - 0.24}] [expr {$x + 0.17}] [expr {$y + 0.24}]
     rect li [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     rect mcon [expr {$x - 0.12}] [expr {$y - 0.12}] [expr {$x + 0.12}] [expr {$y + 0.12}]
 }
@@ -183,16 +188,16 @@ foreach {x device} [list [lindex $pairx 1] A [lindex $pairx 2] B [lindex $pairx 
         set source sn; set drain dp; set gatey $gatein
     }
 
-    # row above
-    rect m1 [expr {$x - 0.575}] [expr {$gatey - 0.115}] [expr {$x + 0.575}] [expr {$gatey + 0.115}]
-    via $x $gatey
+    # row above, the gate via on a bar as tall as itself
+    rect m1 [expr {$x - 0.575}] [expr {$gatey - 0.16}] [expr {$x + 0.575}] [expr {$gatey + 0.16}]
+    rect via1 [expr {$x - 0.16}] [expr {$gatey - 0.16}] [expr {$x + 0.16}] [expr {$gatey + 0.16}]
     via [expr {$x - 0.74}] [dict get $busy $source]
     via [expr {$x + 0.74}] [dict get $busy $source]
     via $x [dict get $busy $drain]
 
     # row below, the same unit of the other device
-    rect m1 [expr {$x - 0.575}] [expr {-$gatey - 0.115}] [expr {$x + 0.575}] [expr {-$gatey + 0.115}]
-    via $x [expr {-$gatey}]
+    rect m1 [expr {$x - 0.575}] [expr {-$gatey - 0.16}] [expr {$x + 0.575}] [expr {-$gatey + 0.16}]
+    rect via1 [expr {$x - 0.16}] [expr {-$gatey - 0.16}] [expr {$x + 0.16}] [expr {-$gatey + 0.16}]
     via [expr {$x - 0.74}] [expr {-[dict get $busy $source]}]
     via [expr {$x + 0.74}] [expr {-[dict get $busy $source]}]
     via $x [expr {-[dict get $busy $drain]}]
