@@ -6,9 +6,9 @@ PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel channel-check unit test lane block mismatch crossed clean
+.PHONY: all channel channel-check layout layout-plot unit test lane block mismatch crossed clean
 
-all: channel
+all: channel layout
 
 # channel netlists, regenerated and compared with the committed ones
 channel:
@@ -21,6 +21,28 @@ channel:
 # DC resistance, loss at 800 MHz, pulse against the AC response's FFT
 channel-check:
 	$(PYTHON) channel/channel_check.py
+
+# ------------------------------------------------------------------------------
+# Drawn front end: Magic scripts in batch, leaves before the top cell
+# ------------------------------------------------------------------------------
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := rx_term rx_summer rx_slicer rx_front
+
+layout:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT); do \
+	    echo "magic layout/$$cell.tcl"; \
+	    rm -f build/layout/$$cell.gds; \
+	    MENIP_LAYOUT=build/layout $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
+	        < /dev/null > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	    test -s build/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no GDS"; tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
+
+# the committed floorplan picture, drawn from the GDS
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/rx_front.gds doc/plots/front_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
