@@ -482,7 +482,7 @@ vt $xlr $linky
 vs $xlr [stripetop xlanp]
 vs $xlr [stripebottom xlatp]
 m2v $xlr $linky [stripebottom xlatp]
-vt $xlr [lindex $gatey 2]
+vt $xlr [lindex $gatey 1]
 track $linky $xlr [left xrstlr]
 
 set xls [left xlann]
@@ -491,7 +491,7 @@ vt $xls $linky
 vs $xls [stripetop xlann]
 vs $xls [stripebottom xlatn]
 m2v $xls $linky [stripebottom xlatn]
-vt $xls [lindex $gatey 1]
+vt $xls [lindex $gatey 2]
 track $linky [right xrstls] $xls
 
 # drain_p and drain_n: reset drains on the short links
@@ -500,13 +500,15 @@ track $linky [right xrstdp] 12.83
 drop xrstdn left $linky
 track $linky [expr {2 * $centre - 12.83}] [left xrstdn]
 
-# cross-coupled gates: latch_set on T1 to the left column, latch_reset on T2
+# Cross-coupled gates: latch_reset on T1 and latch_set on T2, between two
+# clkb tracks on T0 and T3. With clkb beside one latch node only, the
+# extracted block bench put the threshold 50 mV off.
 bridge [col 6]
-gtap [col 6] [lindex $gatey 1]
-track [lindex $gatey 1] [col 6] [col 14]
+gtap [col 6] [lindex $gatey 2]
+track [lindex $gatey 2] [col 6] [col 14]
 bridge [col 13]
-gtap [col 13] [lindex $gatey 2]
-track [lindex $gatey 2] $xlr [col 15]
+gtap [col 13] [lindex $gatey 1]
+track [lindex $gatey 1] $xlr [col 15]
 
 # reset gates and the clock inverter output on T0
 set yclkb [lindex $gatey 0]
@@ -520,6 +522,7 @@ foreach name {xrstlr xrstdp xrstdn xrstls} {
 drop xclkn_a left $yclkb
 drop xclkn_b right $yclkb
 track $yclkb [col 7] [col 12]
+track [lindex $gatey 3] [col 7] [col 12]
 
 # clock: pin on the axis, both n gates at their pads, up to the p halves
 set yp [expr {$ntop + 0.275}]
@@ -538,6 +541,7 @@ port make
 # clkb up through the gaps beside the input row to the tail gates
 foreach x [list 11.4 [expr {2 * $centre - 11.4}]] {
     vt $x $yclkb
+    vt $x [lindex $gatey 3]
     m2v $x $yclkb $clkby
     vt $x $clkby
 }
@@ -556,8 +560,10 @@ foreach {name ytrack} [list xinp_a $yinp xinn_a $yinn xinn_b $yinn xinp_b $yinp]
     m2v $x $yp $ytrack
     vt $x $ytrack
 }
-track $yinp 0.35 [col 11]
-track $yinn 0.35 [col 10]
+# Both input tracks run on to the mirror of their first crossing, so the
+# latch and drain links on either side cross them alike.
+track $yinp 0.35 19.0
+track $yinn 0.35 19.0
 
 # stripes: tail outer on A and inner on B, drains toward the axis pairs
 drop xinp_a left  $taily
@@ -609,8 +615,8 @@ foreach {name xstub} [list xclkp_a 10.2 xclkp_b [expr {2 * $centre - 10.2}]] {
 # ------------------------------------------------------------------------------
 
 # inverter outputs: n drain up to the p drain, landing on their gate track
-foreach {n p side net ytrack} [list xbufsn xbufsp right set_b 0 \
-                                    xbufrn xbufrp left reset_b 1 \
+foreach {n p side net ytrack} [list xbufsn xbufsp right set_b 3 \
+                                    xbufrn xbufrp left reset_b 0 \
                                     xqbn1 xqbp1 left qb 2 \
                                     xqn1 xqp1 left q 1] {
     set x [expr {$side eq "left" ? [left $n] : [right $n]}]
@@ -622,14 +628,14 @@ foreach {n p side net ytrack} [list xbufsn xbufsp right set_b 0 \
 }
 
 # shared gate columns and their taps
-foreach {index ytrack} {14 1 15 2 16 1 17 1 18 0 19 2} {
+foreach {index ytrack} {14 2 15 1 16 0 17 1 18 3 19 2} {
     bridge [col $index]
     gtap [col $index] [lindex $gatey $ytrack]
 }
 
-# set_b on T0, reset_b and q on T1, qb on T2
-track [lindex $gatey 0] [right xbufsn] [col 18]
-track [lindex $gatey 1] [left xbufrn] [col 16]
+# set_b on T3, reset_b on T0, q on T1, qb on T2
+track [lindex $gatey 3] [right xbufsn] [col 18]
+track [lindex $gatey 0] [left xbufrn] [col 16]
 track [lindex $gatey 1] [col 17] 27.65
 track [lindex $gatey 2] [left xqbn1] [col 19]
 
