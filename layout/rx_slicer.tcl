@@ -40,11 +40,13 @@ proc vt {x y} {
     dict lappend landings [format %.3f $y] $x
 }
 
+# Drops and tracks are drawn narrow and widen only at their vias, which
+# keeps the coupling into the drain and latch nodes down.
 proc m2v {x y1 y2} {
-    rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}]
+    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.13}]
 }
 proc track {y x1 x2} {
-    rect m1 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}]
+    rect m1 [expr {$x1 - 0.16}] [expr {$y - 0.08}] [expr {$x2 + 0.16}] [expr {$y + 0.08}]
 }
 
 proc mcon {x y} {
@@ -719,12 +721,13 @@ foreach {name x y} [list latch_reset $xlr $linky latch_set $xls $linky \
     label $name c metal1
 }
 
-# metal2 between landings of one net that stand closer than the spacing
+# metal between landings of one net that stand closer than the spacing
 dict for {y xs} $landings {
     set xs [lsort -real -unique $xs]
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
         if {$b - $a < 0.6 && $b - $a > 0.001} {
             rect m2 $a [expr {$y - 0.13}] $b [expr {$y + 0.13}]
+            rect m1 $a [expr {$y - 0.13}] $b [expr {$y + 0.13}]
         }
     }
 }
