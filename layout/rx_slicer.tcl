@@ -30,13 +30,20 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 on a device stripe (narrow) and on a track or gate pad (wide)
+# via1 on a device stripe (metals long in y) and on a track or gate pad
+# (metals long in x)
 proc vs {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 proc vt {x y} {
     global landings
-    rect via1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     dict lappend landings [format %.3f $y] $x
 }
 
