@@ -103,8 +103,7 @@ cpad_rxc pad_rxc vss_rx 150f
 * Terminations
 * ------------------------------------------------------------------------------
 
-xterm0 pad_rx0 tap0 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
-xterm1 pad_rx1 tap1 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
+* Wires 0 and 1 end in the drawn front end below.
 xterm2 pad_rx2 tap2 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
 xterm3 pad_rx3 tap3 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
 xterm4 pad_rx4 tap4 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
@@ -118,16 +117,42 @@ xtermc pad_rxc tapc rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 vdd_rx vss_rx rx_term
 * ------------------------------------------------------------------------------
 
 xbias    bias vdd_rx vss_rx rx_bias
-xsummer  tap0 tap1 sum_p sum_n bias vdd_rxpair vss_rx rx_summer
+* The drawn front end holds both terminations of the pair, the summer and the
+* phase-0 slicer pair, with their own extracted wiring.
+xfront pad_rx0 pad_rx1 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 bias ph0
++      th0_0 th0_1 th0_2 th0_3 th0_4 th0_5 tl0_0 tl0_1 tl0_2 tl0_3 tl0_4 tl0_5
++      h0 l0 sum_p sum_n vdd_rxpair vss_rx rx_front
 
-xhigh0 sum_p sum_n ph0 th0_0 th0_1 th0_2 th0_3 th0_4 th0_5 h0 vdd_rxpair vss_rx rx_slicer
-xlow0  sum_n sum_p ph0 tl0_0 tl0_1 tl0_2 tl0_3 tl0_4 tl0_5 l0 vdd_rxpair vss_rx rx_slicer
+* estimated route of the summer outputs past the other three slicer pairs
+cw_route_p sum_p vss_rx 15f
+cw_route_n sum_n vss_rx 15f
+
 xhigh1 sum_p sum_n ph1 th1_0 th1_1 th1_2 th1_3 th1_4 th1_5 h1 vdd_rxpair vss_rx rx_slicer
 xlow1  sum_n sum_p ph1 tl1_0 tl1_1 tl1_2 tl1_3 tl1_4 tl1_5 l1 vdd_rxpair vss_rx rx_slicer
 xhigh2 sum_p sum_n ph2 th2_0 th2_1 th2_2 th2_3 th2_4 th2_5 h2 vdd_rxpair vss_rx rx_slicer
 xlow2  sum_n sum_p ph2 tl2_0 tl2_1 tl2_2 tl2_3 tl2_4 tl2_5 l2 vdd_rxpair vss_rx rx_slicer
 xhigh3 sum_p sum_n ph3 th3_0 th3_1 th3_2 th3_3 th3_4 th3_5 h3 vdd_rxpair vss_rx rx_slicer
 xlow3  sum_n sum_p ph3 tl3_0 tl3_1 tl3_2 tl3_3 tl3_4 tl3_5 l3 vdd_rxpair vss_rx rx_slicer
+
+* estimated wiring inside the schematic slicers
+cw_clkb_h1   xhigh1.clkb        vss_rx 1.5f
+cw_set_h1    xhigh1.latch_set   vss_rx 0.5f
+cw_reset_h1  xhigh1.latch_reset vss_rx 0.5f
+cw_clkb_l1   xlow1.clkb         vss_rx 1.5f
+cw_set_l1    xlow1.latch_set    vss_rx 0.5f
+cw_reset_l1  xlow1.latch_reset  vss_rx 0.5f
+cw_clkb_h2   xhigh2.clkb        vss_rx 1.5f
+cw_set_h2    xhigh2.latch_set   vss_rx 0.5f
+cw_reset_h2  xhigh2.latch_reset vss_rx 0.5f
+cw_clkb_l2   xlow2.clkb         vss_rx 1.5f
+cw_set_l2    xlow2.latch_set    vss_rx 0.5f
+cw_reset_l2  xlow2.latch_reset  vss_rx 0.5f
+cw_clkb_h3   xhigh3.clkb        vss_rx 1.5f
+cw_set_h3    xhigh3.latch_set   vss_rx 0.5f
+cw_reset_h3  xhigh3.latch_reset vss_rx 0.5f
+cw_clkb_l3   xlow3.clkb         vss_rx 1.5f
+cw_set_l3    xlow3.latch_set    vss_rx 0.5f
+cw_reset_l3  xlow3.latch_reset  vss_rx 0.5f
 
 xretimer_rx h0 h1 h2 h3 l0 l1 l2 l3 ph0 ph1 ph2 ph3 clk200
 +           dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 vdd_rxpair vss_rx rx_retimer
