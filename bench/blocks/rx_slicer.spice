@@ -60,10 +60,12 @@ vt5 t5 0 {vdd}
 
 xdut inp inn clk t0 t1 t2 t3 t4 t5 q vdd vss rx_slicer
 
-* wiring estimates of the slicer's inner nets, for the schematic
-cw_clkb        xdut.clkb        vss 1.5f
-cw_latch_set   xdut.latch_set   vss 0.5f
-cw_latch_reset xdut.latch_reset vss 0.5f
+* wiring of the slicer's inner nets, from the drawn cell's extraction
+cw_drain_p     xdut.drain_p     vss 10f
+cw_drain_n     xdut.drain_n     vss 9.6f
+cw_clkb        xdut.clkb        vss 12.4f
+cw_latch_set   xdut.latch_set   vss 5.5f
+cw_latch_reset xdut.latch_reset vss 5.7f
 
 * the heaviest retimer input, an inverter and a word latch, plus the wire
 vloadc  load_c  0 0
