@@ -36,8 +36,9 @@ xtermn padn inn vss vss vss vss vss vdd vdd vss rx_term
 xtermc padc inc vss vss vss vss vss vdd vdd vss rx_term
 
 xsum inp inn outp outn bias vdds vss rx_summer
-cslp outp 0 64f
-csln outn 0 64f
+* eight slicer inputs and the summer's output wiring
+cslp outp 0 84f
+csln outn 0 84f
 
 xclk inc vss vss vss vdd bias ck ckb vdd vss rx_clock_fe
 cck  ck  0 20f
