@@ -217,30 +217,32 @@ foreach x [list 0.3 [expr {$width - 0.3}]] {
 # From the axis outward on the drain_p side; drain_n mirrors it. The t caps
 # take their gate from below and the tb caps from above.
 
-# The generator centres a device on the 5 nm grid, so it draws L=0.175 and
-# 0.255 as 0.18 and 0.26, and W=0.425 as 0.43. Those caps are drawn 5 nm
-# smaller, flattened in place, and given a 5 nm strip of poly on the inner
-# gate edge or of diffusion on the tapped end.
+# The generator centres a device on the 5 nm grid, so it draws an L of
+# 0.165, 0.315 or 0.495 um 5 nm too long. Those caps are drawn 5 nm shorter,
+# flattened in place, and given a 5 nm strip of poly on the inner gate edge.
+set capwidth 0.5
 proc trimcap {name l x bottom top below} {
+    global capwidth
     set odd [expr {abs(round($l * 1000) % 10) == 5}]
     set ldraw [expr {$odd ? $l - 0.005 : $l}]
-    device $name nfet 0.42 $ldraw $x $bottom $top $below
+    device $name nfet $capwidth $ldraw $x $bottom $top $below
     if {$odd} {
         flatten -doinplace $name
         global centre
         set edge [expr {$x < $centre ? $x + $ldraw / 2 : $x - $ldraw / 2 - 0.005}]
-        rect poly $edge [expr {$bottom - 0.13}] [expr {$edge + 0.005}] [expr {$bottom + 0.55}]
+        rect poly $edge [expr {$bottom - 0.13}] [expr {$edge + 0.005}] [expr {$bottom + $capwidth + 0.13}]
     }
 }
 set dacrows {
-    {{ps 0 0.15} {pl 0 0.16} {ps 1 0.15} {pl 1 0.175} {ps 2 0.15} {pl 2 0.2}}
-    {{ps 3 0.15} {pl 3 0.255} {ps 4 0.15} {pl 4 0.37} {pl 5 0.6} {ps 5 0.15}}
+    {{ps 0 0.15} {pl 0 0.165} {ps 1 0.15} {pl 1 0.19} {ps 2 0.15} {pl 2 0.23}}
+    {{ps 3 0.15} {pl 3 0.315} {ps 4 0.15} {pl 4 0.495} {pl 5 0.82} {ps 5 0.15}}
 }
+set stub [expr {$capwidth / 2 + 0.275}]
 set tstubs  [dict create]
 set tbstubs [dict create]
 foreach row $dacrows yd $rowdac {
     set edge [expr {$centre - 0.3}]
-    set bottom [expr {$yd - 0.21}]
+    set bottom [expr {$yd - $capwidth / 2}]
     foreach cap $row {
         lassign $cap kind bit l
         set ldraw [expr {abs(round($l * 1000) % 10) == 5 ? $l - 0.005 : $l}]
@@ -252,31 +254,13 @@ foreach row $dacrows yd $rowdac {
             # short on drain_p and its mirror on drain_n, gates t and tb
             trimcap xtrim${bit}ps $l $x $bottom 0 1
             trimcap xtrim${bit}ns $l $mirror $bottom 1 0
-            dict lappend tstubs  $bit [list $x [expr {$yd - 0.485}]]
-            dict lappend tbstubs $bit [list $mirror [expr {$yd + 0.485}]]
+            dict lappend tstubs  $bit [list $x [expr {$yd - $stub}]]
+            dict lappend tbstubs $bit [list $mirror [expr {$yd + $stub}]]
         } else {
-            if {$bit == 0} {
-                # bit 0: W=0.425, tapped by a poly contact of its own
-                device xtrim${bit}pl nfet 0.42 $l $x $bottom 0 0
-                device xtrim${bit}nl nfet 0.42 $l $mirror $bottom 0 0
-                flatten -doinplace xtrim${bit}pl
-                flatten -doinplace xtrim${bit}nl
-                set half [expr {$l / 2 + 0.29}]
-                rect ndiff [expr {$x - $half}] [expr {$yd + 0.21}] [expr {$x + $half}] [expr {$yd + 0.215}]
-                rect ndiff [expr {$mirror - $half}] [expr {$yd - 0.215}] [expr {$mirror + $half}] [expr {$yd - 0.21}]
-                set half [expr {$l / 2}]
-                rect poly [expr {$x - $half}] [expr {$yd + 0.2}] [expr {$x + $half}] [expr {$yd + 0.5}]
-                gtap $x [expr {$yd + 0.5}]
-                rect poly [expr {$mirror - $half}] [expr {$yd - 0.5}] [expr {$mirror + $half}] [expr {$yd - 0.2}]
-                gtap $mirror [expr {$yd - 0.5}]
-                dict lappend tbstubs $bit [list $x [expr {$yd + 0.5}]]
-                dict lappend tstubs  $bit [list $mirror [expr {$yd - 0.5}]]
-            } else {
-                trimcap xtrim${bit}pl $l $x $bottom 1 0
-                trimcap xtrim${bit}nl $l $mirror $bottom 0 1
-                dict lappend tbstubs $bit [list $x [expr {$yd + 0.485}]]
-                dict lappend tstubs  $bit [list $mirror [expr {$yd - 0.485}]]
-            }
+            trimcap xtrim${bit}pl $l $x $bottom 1 0
+            trimcap xtrim${bit}nl $l $mirror $bottom 0 1
+            dict lappend tbstubs $bit [list $x [expr {$yd + $stub}]]
+            dict lappend tstubs  $bit [list $mirror [expr {$yd - $stub}]]
         }
     }
     set far [expr {$edge + 0.28}]
@@ -287,24 +271,41 @@ foreach row $dacrows yd $rowdac {
 }
 
 # gate drops to the trim tracks
+# A stub next to its own track is filled solid on both metals to leave no
+# notch, and one beside its pin drop is joined to it on metal2.
+proc gatedrop {x y ytrack xpin} {
+    vt $x $y
+    m2v $x $y $ytrack
+    vt $x $ytrack
+    if {abs($y - $ytrack) < 0.6} {
+        foreach layer {m1 m2} {
+            rect $layer [expr {$x - 0.16}] [expr {min($y, $ytrack)}] [expr {$x + 0.16}] [expr {max($y, $ytrack)}]
+        }
+    }
+    if {$xpin ne "" && abs($x - $xpin) < 0.6} {
+        set y1 [expr {$y - 0.13}]
+        set y2 [expr {$y + 0.13}]
+        if {abs($y - $ytrack) < 0.6} {
+            set y1 [expr {min($y, $ytrack) - 0.13}]
+            set y2 [expr {max($y, $ytrack) + 0.13}]
+        }
+        rect m2 [expr {min($x, $xpin)}] $y1 [expr {max($x, $xpin)}] $y2
+    }
+}
 foreach bit {0 1 2 3 4 5} {
     set yt  [lindex $ttrack $bit]
     set ytb [lindex $tbtrack $bit]
     set xs {}
     foreach stub [dict get $tstubs $bit] {
         lassign $stub x y
-        vt $x $y
-        m2v $x $y $yt
-        vt $x $yt
+        gatedrop $x $y $yt [lindex $pinx $bit]
         lappend xs $x
     }
     track $yt [lindex $pinx $bit] [tcl::mathfunc::max {*}$xs]
     set xs {}
     foreach stub [dict get $tbstubs $bit] {
         lassign $stub x y
-        vt $x $y
-        m2v $x $y $ytb
-        vt $x $ytb
+        gatedrop $x $y $ytb ""
         lappend xs $x
     }
     track $ytb [expr {[col $bit] + 0.22}] [tcl::mathfunc::max {*}$xs]
@@ -316,7 +317,7 @@ foreach bit {0 1 2 3 4 5} {
 foreach {xbar xlink ylink} [list 12.83 12.7 $dpy [expr {2 * $centre - 12.83}] [expr {2 * $centre - 12.7}] $dny] {
     foreach yd $rowdac {
         vs $xbar $yd
-        rect m1 [expr {$xbar - 0.4}] [expr {$yd - 0.21}] [expr {$xbar + 0.4}] [expr {$yd + 0.21}]
+        rect m1 [expr {$xbar - 0.4}] [expr {$yd - $capwidth / 2}] [expr {$xbar + 0.4}] [expr {$yd + $capwidth / 2}]
     }
     m2v $xbar [lindex $rowdac 0] $linky
     m2v $xlink $linky $ylink
@@ -361,13 +362,10 @@ foreach bit {0 1 2 3 4 5} {
 }
 device xlatp   pfet 2     0.15 [col 6]  $pbottom 0 0
 device xdummyl pfet 1.95  0.15 [col 7]  $pbottom 1 0
-# The generator draws W=2.775 as 2.78, so the A halves are drawn at 2.77,
-# flattened, and lengthened by 5 nm of diffusion at their top, where the
-# gate end is carried 5 nm further.
-device xinp_a  pfet 2.77  0.15 [col 8]  $pbottom 0 1
+device xinp_a  pfet 2.75  0.15 [col 8]  $pbottom 0 1
 device xinn_a  pfet 1.95  0.15 [col 9]  $pbottom 0 1
 device xinn_b  pfet 1.95  0.15 [col 10] $pbottom 0 1
-device xinp_b  pfet 2.77  0.15 [col 11] $pbottom 0 1
+device xinp_b  pfet 2.75  0.15 [col 11] $pbottom 0 1
 device xdummyr pfet 1.95  0.15 [col 12] $pbottom 1 0
 device xlatn   pfet 2     0.15 [col 13] $pbottom 0 0
 device xbufsp  pfet 1.2   0.15 [col 14] $pbottom 0 0
@@ -376,13 +374,6 @@ device xqbp1   pfet 2     0.15 [col 16] $pbottom 0 0
 device xqbp2   pfet 2     0.15 [col 17] $pbottom 0 0
 device xqp1    pfet 3     0.15 [col 18] $pbottom 0 0
 device xqp2    pfet 3     0.15 [col 19] $pbottom 0 0
-foreach name {xinp_a xinp_b} {
-    flatten -doinplace $name
-    lassign [dict get $devices $name] x y w l
-    rect pdiff [expr {$x - 0.365}] [expr {$y + 2.77}] [expr {$x + 0.365}] [expr {$y + 2.775}]
-    rect poly [expr {$x - 0.075}] [expr {$y + 2.77}] [expr {$x + 0.075}] [expr {$y + 2.91}]
-    dict set devices $name [list $x $y 2.775 $l]
-}
 
 # ------------------------------------------------------------------------------
 # Second p row: tail in quarters on the axis, clock pull-up halves beside it

@@ -20,10 +20,10 @@ xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * tail at 1.3x the input pair, so the tail node recovers quickly after reset
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* The inp device is 42% wider than the inn device. This imbalance places the
+* The inp device is 41% wider than the inn device. This imbalance places the
 * threshold at +107 mV (inp above inn) at code 32 and the summer's 0.33 V
 * common mode, half of L+ for a 0.71 V 1 at the summer's gain of 0.3.
-xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.55 l=0.15 ad=1.61 as=1.61 pd=11.68 ps=11.68
+xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * 3.9 um: the widest pair that keeps each input under 8 fF, the summer's
 * allowance for each of the eight slicers on one output
 xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
@@ -51,12 +51,17 @@ xrstls latch_set   clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * step then goes the wrong way. A higher code loads drain_n more and raises the
 * threshold.
 
-* The long devices add 10, 25, 50, 105, 220 and 450 nm to the 0.15 um length,
-* and bit 0 is also 5 nm wider. These are not exact binary multiples because
-* the model bins change at L = 0.18, 0.25 and 0.5 um. They were set in
-* simulation for a mean step of 1.62, 1.72 and 1.96 mV at ss, tt and ff. On
-* the 5 nm grid the steps into bits 3 and 4 (codes 7 to 8 and 15 to 16) stay
-* 0.3 mV above that at ff.
+* The long devices add 15, 40, 80, 165, 345 and 670 nm to the 0.15 um length.
+* These are not exact binary multiples because the model bins change at
+* L = 0.18, 0.25 and 0.5 um. They were set in simulation, with the drawn
+* cell's wiring on both drain nodes, for a trim range of -52.7/+51.4,
+* -55.3/+54.0 and -61.0/+60.1 mV and a mean step of 1.65, 1.73 and 1.92 mV
+* at ss, tt and ff.
+
+* W = 0.5 um stays in the model's 0.42 to 0.52 um bin and fits between the
+* trim tracks. The range was raised mostly by the longer ladder, because a
+* wider DAC adds to the common load of both nodes as well (at W = 0.7 um and
+* the old ladder the range grew by only 30%).
 
 * bit inverters, minimum size: static inputs
 xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,40 +78,40 @@ xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 0
-xtrim0nl drain_n t0  drain_n vss sky130_fd_pr__nfet_01v8 w=0.425 l=0.16 ad=0.1232 as=0.1232 pd=1.430 ps=1.430
-xtrim0ps drain_p t0  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim0ns drain_n t0b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim0pl drain_p t0b drain_p vss sky130_fd_pr__nfet_01v8 w=0.425 l=0.16 ad=0.1232 as=0.1232 pd=1.430 ps=1.430
+xtrim0nl drain_n t0  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.165 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim0ps drain_p t0  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim0ns drain_n t0b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim0pl drain_p t0b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.165 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 1
-xtrim1nl drain_n t1  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
-xtrim1ps drain_p t1  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim1ns drain_n t1b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim1pl drain_p t1b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim1nl drain_n t1  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.19  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim1ps drain_p t1  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim1ns drain_n t1b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim1pl drain_p t1b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.19  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 2
-xtrim2nl drain_n t2  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
-xtrim2ps drain_p t2  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim2ns drain_n t2b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim2pl drain_p t2b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim2nl drain_n t2  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.23  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim2ps drain_p t2  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim2ns drain_n t2b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim2pl drain_p t2b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.23  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 3
-xtrim3nl drain_n t3  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.255 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
-xtrim3ps drain_p t3  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim3ns drain_n t3b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim3pl drain_p t3b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.255 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim3nl drain_n t3  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.315 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim3ps drain_p t3  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim3ns drain_n t3b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim3pl drain_p t3b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.315 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 4
-xtrim4nl drain_n t4  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
-xtrim4ps drain_p t4  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim4ns drain_n t4b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim4pl drain_p t4b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim4nl drain_n t4  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.495 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim4ps drain_p t4  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim4ns drain_n t4b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim4pl drain_p t4b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.495 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 5
-xtrim5nl drain_n t5  drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
-xtrim5ps drain_p t5  drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.420 ps=1.420
+xtrim5nl drain_n t5  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.82  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim5ps drain_p t5  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.82  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch
