@@ -276,7 +276,7 @@ common mode.
 
 The summer and slicer rows come from ``signoff sim bench/blocks.toml
 rx_summer rx_slicer --corner tt,ss,ff`` after the summer's rebuild for the
-crossed corners (section 9). The retimer rows are from the runs before it.
+crossed corners (section 10). The retimer rows are from the runs before it.
 The slicer's trim above code 32 is 1.0 mV short of 50 mV at ss, and its
 steps into bits 3 and 4 reach 2.25 mV at ff.
 
@@ -871,8 +871,144 @@ clean-clone CI run.
      - 37.47 dB
      - 38.59 dB
 
-9 Crossed corners
-=================
+9 Layout
+========
+
+The receive front end of the transistor pair is drawn in Magic: both
+rx_term legs, rx_summer and the phase-0 H/L slicer pair. Each cell is
+placed and wired by its own Tcl script in ``layout/`` (``make layout``
+writes the GDS under ``build/layout/``), from the kit's device generators.
+The leaf cells use local interconnect, metal1 and metal2; the top cell,
+rx_front, routes on metal3 and metal4.
+
+9.1 Floorplan
+-------------
+
+Wire 1's leg sits below the block's horizontal axis and wire 0's leg above
+it, turned over, so both taps face the axis beside the summer inputs. The
+pads enter on the left. The summer sits on the axis with its p half above
+and its n half below. The H slicer sits above the axis and the L slicer
+below it, turned over, with the shared clock and the trim codes in the gap
+between them. The H slicer takes outp on its wider input and the L slicer
+takes outn there, so each summer output sees one input of each size. Both
+outputs run on to the right edge on metal3, where the other three slicer
+pairs of the lane join them. Supply straps on metal4 drop to every rail of
+their net. Each leaf has its own p-tap ring to vss, and the slicers, which
+switch on the clock, have theirs apart from the summer's.
+
+.. image:: plots/front_layout.png
+   :width: 100%
+
+The picture is drawn from the GDS by ``make layout-plot``
+(``layout/plot_layout.py``, with the klayout module).
+
+The cells below are the sizes and extracted wiring capacitance that the
+sign-off of ``signoff/front.toml`` printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 20 32
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - rx_term
+     - 46.1 x 42.3
+     - 1960.6
+     - 129.3
+   * - rx_summer
+     - 51.6 x 63.8
+     - 3321.0
+     - 357.8
+   * - rx_slicer
+     - 28.0 x 27.1
+     - 772.6
+     - 146.5
+   * - rx_front
+     - 146.7 x 96.8
+     - 14212.7
+     - 1027.0
+
+9.2 Matched devices
+-------------------
+
+The matched devices are split into equal units and arranged as listed
+below. D marks a dummy unit, whose gate, source and drain sit on vdd (on
+vss for a resistor), so LVS drops it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Devices
+     - Units
+     - Arrangement
+   * - summer input pair (A inp, B inn)
+     - 4 units each of 2 x 15 um
+     - D A B B A D above the axis, D B A A B D below it
+   * - summer tails (a sp, b sn)
+     - 10 fingers each of 10 um
+     - d a b b a a b b a a b d above, mirrored below
+   * - summer drain loads (p, n)
+     - two 874 ohm halves each, in parallel
+     - D p n, n p D about the axis
+   * - slicer input pair (A inp, B inn)
+     - 2 x 2.775 um and 2 x 1.95 um
+     - D A B B A D in one row
+   * - termination poly units
+     - 63 units of 1.41 x 3.55 um
+     - 4 rows of 18 with a dummy at each row end
+
+The slicer's latch, resets and trim capacitors are mirrored about the
+cell's vertical centre line, so drain_p and drain_n see the same wiring.
+Its clkb tracks run either side of the latch tracks, because clkb beside
+one latch node alone moved the threshold by about 50 mV in an early
+draft.
+
+9.3 Checks and the layout fault
+-------------------------------
+
+The sign-off of ``signoff/front.toml`` found zero DRC errors in the kit's
+KLayout deck and in Magic's full rules (antenna rules are not run), and an
+LVS match for each of the four cells. The planted layout fault
+(``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer like the
+H slicer in the top cell's script, and LVS fails on it.
+
+9.4 Extracted figures
+---------------------
+
+The lane simulates rx_front's extraction with capacitance only, so its
+own wiring replaces the pair's terminations, summer and one slicer pair.
+The other wires' terminations and the other three slicer pairs stay
+schematic, with the drawn slicer's extracted wiring as their estimate.
+The table below sets the extracted figures beside the schematic ones.
+FRONT_TABLE
+
+The rejection on the schematic is the symmetric block's, set only by
+numerical noise. The drawn block's rejection comes from its layout
+imbalance alone, because front_ac applies no mismatch (the mismatch row
+stays with the schematic's summer_rejection bench, section 8).
+
+The extraction changed two blocks noticeably.
+
+- The summer's source nodes carry about 62 fF of wiring, much of it
+  between the fingers of the tails and the pair. Across the 2.25 kohm
+  degeneration this adds a zero, so the drawn summer peaks by 1.5 to
+  1.9 dB near 1.6 GHz (block bench on the extraction, scratch
+  configuration), against 0.2 to 0.5 dB on the schematic. Its DC gain and
+  common mode are unchanged. The model still takes the schematic summer's
+  response.
+- The slicer's drain nodes carry about 10 fF of wiring each, its clkb
+  12.4 fF and its latch nodes 5.5 fF. On the drawn slicer the trim range
+  falls from -55.5/+52.4 mV to -34.1/+32.4 mV at tt and its clock-to-q
+  rises from 412 to 645 ps (block bench on the extraction, scratch
+  configuration). These wiring values now stand in the schematic benches
+  of the slicer and in the lane's other slicers, so the model's trim
+  tables follow the drawn cell.
+
+10 Crossed corners
+==================
 
 The sign-off pairs slow with hot and fast with cold. The crossed corners
 below cross them inside the specification's range and set the resistor
@@ -995,7 +1131,7 @@ reach for the specification's slicer ("Menip design failures", section 9).
 The duty trim's mean step is 22.0 ps at fast_hot, where the limiter does
 not reach the rails.
 
-10 Run time
+11 Run time
 ===========
 
 In the clean-clone CI run the transistor lane took 764, 619 and 889 CPU s
@@ -1067,7 +1203,7 @@ A clean-clone run of ``.ci/run`` (``HOME=$(mktemp -d) CI=true bash
 the 30 minutes aimed at. The sign-off's benches took 1206 s, set by the ff
 lane bench, and the three planted faults 394 s.
 
-11 Not yet verified
+12 Not yet verified
 ===================
 
 The following were not run or not met. Rows of the specification among
@@ -1076,7 +1212,7 @@ them stand in the pending list (``signoff/pending``).
 - The lane's cost, 619 to 889 CPU s a corner, is over the plan's 10
   minutes. The lane compares 136 symbols a corner, which proves no error
   rate, and its solver settings place the received clock about 20 ps late
-  against a tight reference run (section 10).
+  against a tight reference run (section 11).
 - The logic has not been through the OpenROAD flow, so its slack, derate
   and routing rows are open and its area is an estimate.
 - rx_term, rx_summer and one slicer pair are not drawn, so DRC, LVS and
@@ -1087,7 +1223,7 @@ them stand in the pending list (``signoff/pending``).
   layout.
 - At the crossed corners the slicer's trim range misses its target at
   slow_cold, out of reach for the specification's slicer, and the duty
-  trim's step misses at fast_hot (section 9). The slicer was not rerun at
+  trim's step misses at fast_hot (section 10). The slicer was not rerun at
   the other three crossed corners after the summer's rebuild.
 - The termination takes the pull-down code, which leaves it about 6% high
   at the 1 level at ss (56.3 ohm in the model). An offset of about two

@@ -169,9 +169,9 @@ what was found, and where it stands.
    * - SR-5
      - No configuration checks DRC and LVS of the drawn block.
      - Holds for the plan.
-     - Not built yet (layout). A configuration of kind analog for the drawn
-       block, with DRC, LVS and its extracted netlist in the lane, comes
-       with the layout; it stands in the pending list.
+     - signoff/front.toml (kind analog) checks DRC and LVS of the four drawn
+       cells and runs front_ac on the extraction. The planted layout fault,
+       the L slicer wired like the H slicer, fails LVS.
 
 3 Review of the first transistor lane
 =====================================
@@ -256,7 +256,8 @@ table gives each finding, its severity, the fix and its cover.
        underloads the summer.
      - major
      - Top cell listed with its layout and instantiated in the lane.
-     - Pending with the layout.
+     - The lane rows run on rx_front's extraction; front_ac loads the
+       summer with the other three slicer pairs and 15 fF of route.
    * - DR-15
      - The CI target and tally were looser than the specification.
      - major

@@ -473,3 +473,48 @@ A replica twice off failed the trim step, not the impedance row
    impedance figure. The planted slip is a half-length poly in the replica's
    pull-down unit, which sets the driver's pull-down to 61.3 ohm at tt with
    training still passing.
+
+12 Layout
+=========
+
+The termination's poly unit could not be drawn
+   The unit was the generic high-resistance poly at 1 um wide, and only the
+   kit's fixed widths pass DRC. The unit is now the 1.41 um model at
+   l=3.55 um, the length Magic extracts for the drawn unit, in the
+   termination, the driver, the replica and the comparator's input, so the
+   replica still copies the legs. It is 0.1% above the old unit at tt, 0.8%
+   above at ss and 0.6% below at ff.
+
+A multiplier on the width-specific resistors was lost
+   With the unit on the 1.41 um model, the termination read 1110 ohm at code
+   32 in its block bench, one unit instead of 32. The kit wraps the generic
+   resistor inside each width-specific model, and ngspice 45 passes an
+   instance's m down one level only, unless the same deck also holds a
+   generic resistor with an m. Every weight is now built from single units,
+   and no resistor of the drawn cells carries an m.
+
+The shortest tap resistor is 0.51 um
+   A 0.5 um body of the 5.73 um model fails DRC, so the summer tap is
+   101.6 ohm at tt instead of 100 ohm.
+
+The first slicer draft moved its threshold by 50 mV
+   clkb ran beside latch_set only, and the extracted threshold at code 32
+   came out at 145.6 mV against about 96 mV. The latch tracks now run
+   between two clkb tracks, which couple 0.87 and 0.90 fF into the two latch
+   nodes.
+
+The kit's generator rounds odd device sizes
+   W=2.775 um was drawn as 2.78 um, L=0.175 and 0.255 um as 0.18 and
+   0.26 um, and W=0.425 um as 0.43 um. These devices are drawn 5 nm small,
+   flattened in place and widened by a 5 nm strip, so they extract at the
+   schematic's sizes.
+
+The drawn summer peaks
+   The summer's source nodes carry about 62 fF of wiring, much of it between
+   the fingers of the tails and the input pair. Across the 2.25 kohm
+   degeneration it adds a zero, so the drawn summer peaks by 1.5 to 1.9 dB
+   near 1.6 GHz against 0.2 to 0.5 dB on the schematic. Its DC gain and
+   common mode are unchanged. Removing the source-node capacitance from the
+   extracted netlist took the peaking back to 0.04 dB, and rearranging the
+   fingers would remove little of it, so the layout was kept. The model
+   still takes the schematic summer's response.

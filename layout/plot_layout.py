@@ -22,7 +22,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1400, height=900):
+def main(gds, png, width=1000, height=660):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.max_hier()

@@ -68,6 +68,8 @@ run the channel check and the unit tests, then `signoff run` on every configurat
 
     make test
 
+The drawn front end's layouts are written under `build/layout/` by `make layout`, which `make test` runs first.
+
 Block benches, the mismatch decks and the crossed corners run by hand with `make block BENCH=rx_summer CORNER=ss`,
 `make mismatch` and `make crossed`.
 
@@ -78,14 +80,16 @@ last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything t
 `signoff/pending`, the list of rows, cells and faults not met or not built yet, which CI prints.
 
 It also needs ngspice 45, Tcl 8.6, Python 3.11 with NumPy, pytest and Matplotlib, Verilator 5, Icarus Verilog 13,
-Yosys, g++, GNU Make, and the SKY130 PDK (sky130A) under `$PDK_ROOT`. `.ci/run` installs the Debian and Python
+Yosys, Magic 8.3, g++, GNU Make, and the SKY130 PDK (sky130A) under `$PDK_ROOT`. The layout picture is drawn with
+the klayout module of `$PYTHON_EXE`. `.ci/run` installs the Debian and Python
 packages and stops if one of the other tools is missing.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block |
+| `spice/` | one hand-written subcircuit per block, and rx_front, the drawn front end's top level |
+| `layout/` | Magic scripts of the drawn front end, one per cell, and the layout picture's script |
 | `channel/` | channel generator, the generated twisted and untwisted netlists, their check |
 | `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor stand-in, the model's command, the mismatch decks |
 | `bench/blocks/` | block testbenches |
