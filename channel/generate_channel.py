@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import pathlib
 
 import numpy as np
@@ -136,8 +137,16 @@ def search_twist(mutual_c, mutual_l):
     of wire w in segment s. The cost adds the relative spread and the worst
     pair imbalance of the capacitive and inductive sums.
     """
+    # The search runs on integer copies of the couplings, so every sum is exact
+    # and the accepted steps do not depend on the order in which a CPU's
+    # vector unit adds. Float sums made the result differ between hosts.
+    def integers(matrix):
+        return np.rint(matrix / np.abs(matrix).max() * 2.0**32).astype(np.int64)
+
+    exact_c, exact_l = integers(mutual_c), integers(mutual_l)
+
     def cost(sequence):
-        return sum(balance_figures(sequence, mutual_c, mutual_l).values())
+        return sum(float(value) for value in balance_figures(sequence, exact_c, exact_l).values())
 
     best_cost, best = np.inf, None
     for seed in SEARCH_SEEDS:
@@ -150,7 +159,7 @@ def search_twist(mutual_c, mutual_l):
             i, j = rng.choice(8, 2, replace=False)
             sequence[segment, [i, j]] = sequence[segment, [j, i]]
             trial = cost(sequence)
-            if trial < current or rng.random() < np.exp((current - trial) / temperature):
+            if trial < current or rng.random() < math.exp((current - trial) / temperature):
                 current = trial
                 if current < best_cost:
                     best_cost, best = current, sequence.copy()

@@ -231,40 +231,40 @@ common mode.
      - 27, 49.4 ohm
    * - rx_summer, gain small signal / at 0.71 V
      - 0.289 / 0.286
-     - 0.277 / 0.276
-     - 0.301 / 0.298
+     - 0.279 / 0.278
+     - 0.299 / 0.296
    * - rx_summer, L+ for a 1 at 0.61 / 0.71 / 0.83 V (mV)
      - 175.0 / 203.3 / 237.3
      - 168.4 / 195.9 / 229.8
      - 182.2 / 211.6 / 246.6
    * - rx_summer, gain change at 0.83 V (negative is expansion)
      - +1.09%
-     - +0.47%
-     - +1.25%
+     - +0.46%
+     - +1.26%
    * - rx_summer, f-3dB from the pads, peaking
-     - 6.61 GHz, 0.19 dB
-     - 5.87 GHz, 0.53 dB
-     - 7.28 GHz, none
+     - 6.50 GHz, 0.17 dB
+     - 5.72 GHz, 0.48 dB
+     - 7.23 GHz, none
    * - rx_summer, output common mode, supply current
-     - 337.7 mV, 1.33 mA
-     - 319.4 mV, 1.07 mA
-     - 357.5 mV, 1.67 mA
+     - 337.9 mV, 1.33 mA
+     - 321.4 mV, 1.07 mA
+     - 355.6 mV, 1.67 mA
    * - rx_slicer, threshold at codes 0 / 32 / 63 (mV)
-     - 51.0 / 106.5 / 158.9
-     - 53.6 / 105.7 / 154.7
-     - 53.8 / 116.5 / 176.5
+     - 51.5 / 106.8 / 160.8
+     - 52.9 / 105.6 / 157.0
+     - 56.1 / 117.1 / 177.2
    * - rx_slicer, trim below / above code 32 (mV)
-     - -55.5 / +52.4
-     - -52.1 / +49.0
-     - -62.7 / +60.1
+     - -55.3 / +54.0
+     - -52.7 / +51.4
+     - -61.0 / +60.1
    * - rx_slicer, step at code 32 / mean step (mV)
-     - 1.86 / 1.71
-     - 1.76 / 1.61
-     - 1.81 / 1.95
+     - 1.07 / 1.73
+     - 0.93 / 1.65
+     - 1.03 / 1.92
    * - rx_slicer, clock to q at 5 mV overdrive
-     - 411 ps
-     - 521 ps
-     - 320 ps
+     - 570 ps
+     - 712 ps
+     - 448 ps
    * - rx_retimer, bit mismatches in 80 bits
      - 0
      - 0
@@ -275,10 +275,16 @@ common mode.
      - 60 ps, 222 ps
 
 The summer and slicer rows come from ``signoff sim bench/blocks.toml
-rx_summer rx_slicer --corner tt,ss,ff`` after the summer's rebuild for the
-crossed corners (section 10). The retimer rows are from the runs before it.
-The slicer's trim above code 32 is 1.0 mV short of 50 mV at ss, and its
-steps into bits 3 and 4 reach 2.25 mV at ff.
+rx_summer rx_slicer --corner tt,ss,ff`` on the schematics drawn for the
+layout (section 9): the summer on the width-specific poly models, and the
+slicer with its resized trim DAC and its drawn cell's extracted wiring
+(10 fF on each integrating node, 12.4 fF on clkb, 5.5 fF on each latch
+node) as estimates on its inner nets. The summer's L+ row is from the runs
+before the change of poly models, which moved its gain by at most 0.7%.
+The retimer rows are from the runs before the summer's rebuild for the
+crossed corners (section 10). The trim steps across a carry reach 2.54 mV
+at ff, and the mean step stays under 2 mV at every corner.
+
 
 2.5 Receive clock path
 ----------------------
@@ -381,10 +387,11 @@ listed below.
      - 21 GHz, 0.002
 
 At every via the eight data wires are permuted over the eight tracks. The
-sequence was found by annealing from random starts on the summed
-capacitive and inductive coupling of every pair of wires. Over the 2 mm the
-summed mutual capacitance spreads by 9.9% and the summed mutual inductance
-by 31.7% of their means. The clock runs behind a grounded shield track, with
+sequence was found by annealing from fixed random starts on the summed
+capacitive and inductive coupling of every pair of wires. The search adds
+integer copies of the couplings, so its result does not depend on the host's
+vector unit. Over the 2 mm the summed mutual capacitance spreads by 9.6% and
+the summed mutual inductance by 30.7% of their means. The clock runs behind a grounded shield track, with
 the resistance and capacitance of a data wire.
 
 ``channel/channel_check.py`` ran the generated netlists in ngspice with
@@ -403,7 +410,7 @@ no process corner).
    * - one-UI pulse against the inverse FFT of the AC response
      - 0.37 mV per volt of pulse, largest difference
    * - worst crosstalk to a pair's difference at 800 MHz, twisted
-     - -75.6 dB
+     - -71.0 dB
    * - the same, untwisted; worst single-ended crosstalk, untwisted
      - -46.3 dB; -47.8 dB
 
@@ -1000,12 +1007,13 @@ The extraction changed two blocks noticeably.
   common mode are unchanged. The model still takes the schematic summer's
   response.
 - The slicer's drain nodes carry about 10 fF of wiring each, its clkb
-  12.4 fF and its latch nodes 5.5 fF. On the drawn slicer the trim range
-  falls from -55.5/+52.4 mV to -34.1/+32.4 mV at tt and its clock-to-q
-  rises from 412 to 645 ps (block bench on the extraction, scratch
-  configuration). These wiring values now stand in the schematic benches
-  of the slicer and in the lane's other slicers, so the model's trim
-  tables follow the drawn cell.
+  12.4 fF and its latch nodes 5.5 fF. On the first drawn slicer the trim
+  range fell from -55.5/+52.4 mV to -34.1/+32.4 mV at tt and its
+  clock-to-q rose from 412 to 645 ps (block bench on the extraction,
+  scratch configuration). These wiring values now stand in the schematic
+  benches of the slicer and in the lane's other slicers, so the model's
+  trim tables follow the drawn cell, and the trim DAC was resized for them
+  (section 2.4).
 
 10 Crossed corners
 ==================
@@ -1215,12 +1223,15 @@ them stand in the pending list (``signoff/pending``).
   against a tight reference run (section 11).
 - The logic has not been through the OpenROAD flow, so its slack, derate
   and routing rows are open and its area is an estimate.
-- rx_term, rx_summer and one slicer pair are not drawn, so DRC, LVS and
-  the extracted block in the lane are not done. Every lane figure is
+- The drawn front end is extracted with capacitance only, so its wire
+  resistance is not simulated, and antenna rules are not run. Only the
+  pair's front end is drawn, and every other block of the lane is
   schematic.
+- front_ac applies no mismatch to the drawn block. The mismatch rows run
+  on the schematic (section 8).
+- The model takes the schematic summer's response, without the drawn
+  summer's 1.5 to 1.9 dB of peaking near 1.6 GHz (section 9.4).
 - The 2.0 GBd lane run at tt was not made.
-- The layout fault, caught by DRC or LVS of the drawn block, waits for the
-  layout.
 - At the crossed corners the slicer's trim range misses its target at
   slow_cold, out of reach for the specification's slicer, and the duty
   trim's step misses at fast_hot (section 10). The slicer was not rerun at

@@ -178,6 +178,18 @@ Twist search stalled
    Annealing from random starts on the full capacitive and inductive cost
    brings it to 32%.
 
+The channel's twist sequence changed with the host
+   A clean-clone CI run regenerated a different twist sequence from the
+   same seeds on a host whose numpy dispatches AVX2 at most, and the make
+   target refused the committed netlist as stale. The annealing accepts a step on the
+   difference of two float costs, and the vector unit's order of addition
+   moved those costs enough to change accepted steps. The search now runs
+   on integer copies of the couplings, whose sums are exact in any order,
+   and the sequence was regenerated: the twisted pair crosstalk is -71.0 dB
+   against -75.6 dB before. The same sequence came out with numpy limited
+   to SSE.
+
+
 7 Sign-off runs
 ===============
 
@@ -518,3 +530,18 @@ The drawn summer peaks
    extracted netlist took the peaking back to 0.04 dB, and rearranging the
    fingers would remove little of it, so the layout was kept. The model
    still takes the schematic summer's response.
+
+The drawn slicer's wiring cut its trim range
+   The first drawn slicer put about 10 fF of wiring on each integrating
+   node. With those values as estimates in the schematic benches, the trim
+   range at tt fell to -34.6/+32.8 mV and slicer_trim at ss found one seed
+   whose H threshold it could not bracket at the trimmed code. Widening
+   every trim capacitor alone was not enough, because it also loads both
+   nodes (-45.2/+42.2 mV at W = 0.7 um). The DAC is now W = 0.5 um with a
+   longer length ladder, and the input pair's imbalance was re-set to
+   5.5 um: the range is -55.3/+54.0, -52.7/+51.4 and -61.0/+60.1 mV at tt,
+   ss and ff with mean steps of 1.73, 1.65 and 1.92 mV, and slicer_trim's
+   worst error is 5.72, 7.48 and 7.77 mV with every seed trimmed (hand runs
+   of 8 seeds). Clock-to-q at 5 mV overdrive rose to 570 ps at tt. The
+   range and step notes of section 9 describe the slicer before this
+   change.

@@ -50,7 +50,7 @@ The logic, channel and run-time figures below were each taken once.
 | rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench, logic |
 | outputs unknown after reset | 0 | Icarus reset test, logic |
 | channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
-| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -75.6 dB, -46.3 dB | channel check, channel model |
+| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check, channel model |
 | ngspice CPU time of the transistor lane at tt, ss, ff | 764 s, 619 s, 889 s | lane bench in the clean-clone CI run, schematic |
 
 The lane's CPU time is over the plan's 10 minutes at every corner after three attempts, and stands in `signoff/pending`. The lane compares 136 symbols a corner, which proves
