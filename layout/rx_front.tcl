@@ -205,37 +205,27 @@ set run_n [expr {$summer_x + $summer_w + 3.5}]
 set rail_p [expr {$high_y + $slicer_h + 1.5}]
 set rail_n [expr {$low_y - 1.5}]
 
-lassign [port xsummer outp] xo yo
-lassign [port xhigh inp] xh yh
-lassign [port xlow inn] xl yl
-via2 $xo $yo
-wire m3 $xo $yo $run_p $yo
-via3 $run_p $yo
-wire m4 $run_p [expr {max($yo, $rail_p)}] $run_p $yl
-foreach {x y} [list $xh $yh $xl $yl] {
-    via3 $run_p $y
-    wire m3 $run_p $y $x $y
-    via2 $x $y
+# Each output drops from the summer to its metal4 run in the gap, which
+# meets its pin on both slicers and its rail on to the right edge.
+foreach {output high low run rail} [list outp inp inn $run_p $rail_p \
+                                         outn inn inp $run_n $rail_n] {
+    lassign [port xsummer $output] xo yo
+    lassign [port xhigh $high] xh yh
+    lassign [port xlow $low] xl yl
+    via2 $xo $yo
+    wire m3 $xo $yo $run $yo
+    set ys [list $yo $yh $yl $rail]
+    wire m4 $run [tcl::mathfunc::min {*}$ys] $run [tcl::mathfunc::max {*}$ys]
+    via3 $run $yo
+    foreach {x y} [list $xh $yh $xl $yl] {
+        via3 $run $y
+        wire m3 $run $y $x $y
+        via2 $x $y
+    }
+    via3 $run $rail
+    wire m3 $run $rail [expr {$top_x2 - 0.3}] $rail
+    tag $output m3 [expr {$top_x2 - 0.3}] $rail
 }
-via3 $run_p $rail_p
-wire m3 $run_p $rail_p [expr {$top_x2 - 0.3}] $rail_p
-tag outp m3 [expr {$top_x2 - 0.3}] $rail_p
-
-lassign [port xsummer outn] xo yo
-lassign [port xhigh inn] xh yh
-lassign [port xlow inp] xl yl
-via2 $xo $yo
-wire m3 $xo $yo $run_n $yo
-via3 $run_n $yo
-wire m4 $run_n [expr {min($yo, $rail_n)}] $run_n $yh
-foreach {x y} [list $xh $yh $xl $yl] {
-    via3 $run_n $y
-    wire m3 $run_n $y $x $y
-    via2 $x $y
-}
-via3 $run_n $rail_n
-wire m3 $run_n $rail_n [expr {$top_x2 - 0.3}] $rail_n
-tag outn m3 [expr {$top_x2 - 0.3}] $rail_n
 
 # ------------------------------------------------------------------------------
 # Slicer clock, trim codes and decisions
