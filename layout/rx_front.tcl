@@ -57,9 +57,9 @@ proc tag {name layer x y} {
     label $name c $layer
 }
 
-# A leaf's bounding box and its labelled ports, read from the leaf itself
+# a leaf's bounding box, read from the leaf itself
 proc leaf {cell} {
-    global leaf_box leaf_pin
+    global leaf_box
     load $cell
     select top cell
     set leaf_box($cell) [microns [box values]]
@@ -259,11 +259,7 @@ foreach {slicer name} {xhigh h xlow l} {
 # Metal4 straps run the full height and drop to every rail of their own net
 # that they cross. Each leaf has vss at its bottom and vdd at its top as drawn.
 proc rails {name} {
-    global place leaf_box
-    lassign $place($name) cell dx y0 ly1 ly2 flip
-    set low  [port $name vss]
-    set high [port $name vdd]
-    return [list [lindex $low 1] [lindex $high 1]]
+    return [list [lindex [port $name vss] 1] [lindex [port $name vdd] 1]]
 }
 
 proc strap {x net leaves} {
