@@ -990,7 +990,50 @@ own wiring replaces the pair's terminations, summer and one slicer pair.
 The other wires' terminations and the other three slicer pairs stay
 schematic, with the drawn slicer's extracted wiring as their estimate.
 The table below sets the extracted figures beside the schematic ones.
-FRONT_TABLE
+The schematic column is the clean-clone CI run before the layout (commit
+dc66803), whose schematics still had the generic 1 um poly unit, the first
+trim DAC and the earlier twist sequence. The extracted column is the
+clean-clone CI run of CI_COMMIT (sections 7.4 and 11). The rejection rows
+are from ``signoff sim signoff/front.toml front_ac --corner tt,ss,ff
+--schematic`` (hand run) and from the same CI run's sign-off of
+``signoff/front.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (schematic / extracted)
+     - tt
+     - ss
+     - ff
+   * - symbols compared, symbol errors
+     - 136, 0 / 136, 0
+     - 136, 0 / 128, 0
+     - 136, 0 / 128, 0
+   * - smallest sub-eye height at the summer output (mV)
+     - 208.9 / 206.0
+     - 195.7 / 182.8
+     - 227.3 / 230.8
+   * - smallest sub-eye width (UI)
+     - 0.870 / 0.856
+     - 0.876 / 0.860
+     - 0.850 / 0.840
+   * - model sub-eye height against the lane's
+     - 0.9% / 0.6%
+     - 2.0% / 4.9%
+     - 1.8% / 0.9%
+   * - energy per bit of the slice (pJ/b)
+     - 12.19 / 12.30
+     - 10.64 / 11.25
+     - 13.71 / 13.51
+   * - front_ac rejection at 800 MHz (dB)
+     - 215.6 / 46.1
+     - 197.8 / 44.2
+     - 229.5 / 48.2
+   * - front_ac differential gain at 800 MHz, pads to summer output (dB)
+     - -10.33 / -10.36
+     - -10.32 / -10.41
+     - -10.26 / -10.28
 
 The rejection on the schematic is the symmetric block's, set only by
 numerical noise. The drawn block's rejection comes from its layout

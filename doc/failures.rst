@@ -545,3 +545,13 @@ The drawn slicer's wiring cut its trim range
    of 8 seeds). Clock-to-q at 5 mV overdrive rose to 570 ps at tt. The
    range and step notes of section 9 describe the slicer before this
    change.
+
+An ngspice note landed inside a printed record
+   In the clean-clone CI run of the replica fault, the impedance run at ff
+   needed gmin stepping, and its note on stderr was written into the middle
+   of a 'mid' record in the run's log, where stdout is buffered. The reader
+   refused the line, so the budget bench stopped at ff instead of printing
+   the pull-down figure, and the fault counted as not caught. Each block
+   run now writes stderr to its own file, which is still searched for
+   errors. The fault then failed the pull-down row at every corner
+   (61.2 to 66.7 ohm, hand run).

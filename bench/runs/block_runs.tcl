@@ -75,15 +75,19 @@ proc simulate {name deck models {extra {}}} {
     }
     file copy [file join $here $deck] $folder
     set log [file join $folder [file rootname $deck].log]
+    set messages [file join $folder [file rootname $deck].err]
     set previous [pwd]
     cd $folder
 
     # bash's times gives the CPU time of ngspice itself; ngspice's own total
-    # is wall time, which other load on the machine inflates
-    set script {ngspice -b "$1" < /dev/null > "$2" 2>&1; status=$?; times > times.txt; exit $status}
-    set status [catch {exec bash -c $script bash $deck $log} message options]
+    # is wall time, which other load on the machine inflates. ngspice's notes
+    # on stderr go to their own file: in one file with the buffered stdout
+    # they could land inside a printed record.
+    set script {ngspice -b "$1" < /dev/null > "$2" 2> "$3"; status=$?; times > times.txt; exit $status}
+    set status [catch {exec bash -c $script bash $deck $log $messages} message options]
     cd $previous
     set text [read_file $log]
+    set notes [read_file $messages]
     set times [read_file [file join $folder times.txt]]
     if {![regexp {\n(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} $times -> um us sm ss]} {
         fail "$name: no CPU time from bash"
@@ -93,7 +97,7 @@ proc simulate {name deck models {extra {}}} {
         fail "$name: ngspice failed: $message (see $log)"
     }
     foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)singular matrix} {(?i)simulation\(s\) aborted}} {
-        if {[regexp -line $pattern $text line]} { fail "$name: $line (see $log)" }
+        if {[regexp -line $pattern "$text\n$notes" line]} { fail "$name: $line (see $log and $messages)" }
     }
     return $text
 }
