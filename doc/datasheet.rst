@@ -466,6 +466,10 @@ over 8 fixed mismatch seeds, and the driver is measured at the codes found.
      - 51.3 / 51.5 ohm
      - 50.3 / 48.9 ohm
 
+These rows are from the block runs before the poly unit moved to the
+1.41 um model (section 9), which changed the unit by 0.1 to 0.8%. In the
+clean-clone CI run of commit 3cce6c9 the driver measured 51.4 / 49.8,
+50.2 / 48.1 and 52.1 / 52.8 ohm at tt, ss and ff at the trained codes.
 Every impedance lies inside the specification's 50 ohm +-10%.
 
 5 Budget model
@@ -489,8 +493,8 @@ modelled, and its pole at 12 to 24 GHz leaves under 0.01 mV of ISI at the
 best phase.
 
 The model's figures below come from the budget bench of the clean-clone CI
-run (block runs, ``bench/model.py``, training and the driver at the trained
-codes), on the current blocks at each corner.
+run of commit 3cce6c9 (block runs, ``bench/model.py``, training and the
+driver at the trained codes), on the current blocks at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -501,38 +505,38 @@ codes), on the current blocks at each corner.
      - ss
      - ff
    * - horizontal opening at 1e-12, all eight wires
-     - 0.703 UI
-     - 0.652 UI
-     - 0.746 UI
+     - 0.690 UI
+     - 0.637 UI
+     - 0.739 UI
    * - smallest sub-eye height, peak distortion
-     - 212.8 mV
-     - 202.2 mV
-     - 237.1 mV
+     - 205.9 mV
+     - 190.5 mV
+     - 227.3 mV
    * - smallest sub-eye height at 1e-12
-     - 184.7 mV
-     - 174.0 mV
-     - 209.0 mV
+     - 177.7 mV
+     - 162.4 mV
+     - 199.2 mV
    * - untwisted single-ended eye at 1e-12, height / width
-     - 174.2 mV / 0.562 UI
-     - 163.6 mV / 0.468 UI
-     - 197.0 mV / 0.643 UI
+     - 171.7 mV / 0.548 UI
+     - 156.0 mV / 0.451 UI
+     - 193.2 mV / 0.638 UI
    * - sub-eye at the level range's ends, 0.61 / 0.83 V
-     - 176.6 / 241.2 mV
-     - 170.0 / 232.8 mV
-     - 183.1 / 250.1 mV
+     - 172.2 / 231.6 mV
+     - 166.8 / 224.9 mV
+     - 178.0 / 239.1 mV
    * - clock jitter bound, peak to peak
-     - 82 ps
-     - 113 ps
-     - 55 ps
+     - 86 ps
+     - 118 ps
+     - 57 ps
    * - out-of-pair crosstalk peak, twisted / untwisted
-     - 2.6 / 19.7 mV
-     - 2.4 / 19.3 mV
-     - 3.1 / 23.5 mV
+     - 1.9 / 18.0 mV
+     - 1.7 / 15.6 mV
+     - 2.3 / 21.6 mV
 
-The same runs printed 51.4, 51.3 and 50.3 ohm for the driver's pull-up and
-49.8, 51.5 and 48.9 ohm for its pull-down at the trained codes, and no pair
+The same runs printed 51.4, 50.2 and 52.1 ohm for the driver's pull-up and
+49.8, 48.1 and 52.8 ohm for its pull-down at the trained codes, and no pair
 carrying (1,1) over 32767 coded UIs, at tt, ss and ff. A budget bench took
-273 to 296 CPU s a corner.
+166 to 185 CPU s a corner.
 
 The bathtub below is the model's at tt on the block-run parameters.
 
@@ -615,7 +619,7 @@ tables at ss, tt and ff gave 0 failures.
 
 Training time and the trained codes come from the training run
 (``bench/logic/train.tcl``) on the model's tables inside the budget bench of
-the clean-clone CI run, as listed below. The lane bench trains the same way
+the clean-clone CI run of commit 3cce6c9, as listed below. The lane bench trains the same way
 and ran on these codes. The specification's row allows 100 us.
 
 .. list-table::
@@ -627,29 +631,29 @@ and ran on these codes. The specification's row allows 100 us.
      - ss
      - ff
    * - training time
-     - 45.0 us
+     - 44.6 us
      - 46.3 us
-     - 56.9 us
+     - 56.6 us
    * - driver zp, zn
      - 31, 32
-     - 36, 39
-     - 27, 26
+     - 37, 42
+     - 26, 24
    * - termination rzn
      - 32
-     - 38
-     - 26
+     - 42
+     - 24
    * - slicer trims th0..th3
-     - 30 26 27 27
-     - 28 23 25 25
-     - 32 29 30 30
+     - 29 25 26 26
+     - 22 19 19 19
+     - 30 27 27 27
    * - slicer trims tl0..tl3
-     - 23 37 34 37
-     - 20 35 32 36
-     - 26 38 35 38
+     - 22 35 33 37
+     - 15 29 26 29
+     - 24 37 34 37
    * - duty dc, delay dl
-     - 8, 44
-     - 10, 50
-     - 5, 78
+     - 9, 42
+     - 11, 49
+     - 6, 77
 
 The schedule from reset takes the sum of its time-outs, 78 us, and a
 loopback run of it was ready at 76.4 us. The trace below shows a training
@@ -788,57 +792,65 @@ allowed for. This is why the lane now runs on trained codes.
 7.4 Lane at tt, ss and ff on trained codes
 ------------------------------------------
 
-The table below is filled from the CI run of the lane bench on the current
-blocks, with the codes that training found at each corner (schematic).
+The table below is filled from the clean-clone CI run of commit 3cce6c9,
+with the codes that training found at each corner. The pair's
+terminations, summer and phase-0 slicer pair are the drawn front end's
+extraction, and every other block is schematic.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (schematic, trained codes)
+   * - Figure (extracted front end, trained codes)
      - tt
      - ss
      - ff
    * - symbols compared
      - 136
-     - 136
-     - 136
+     - 128
+     - 128
    * - symbol errors
      - 0
      - 0
      - 0
    * - smallest sub-eye height
-     - 208.9 mV
-     - 195.7 mV
-     - 227.3 mV
+     - 206.0 mV
+     - 182.8 mV
+     - 230.8 mV
    * - smallest sub-eye width
-     - 0.870 UI
-     - 0.876 UI
-     - 0.850 UI
+     - 0.856 UI
+     - 0.860 UI
+     - 0.840 UI
    * - model sub-eye height against the lane's
+     - 0.6%
+     - 4.9%
      - 0.9%
-     - 2.0%
-     - 1.8%
    * - sampling offset from the sub-eyes' centre
-     - 0.020 UI
-     - 0.021 UI
-     - 0.026 UI
+     - 0.001 UI
+     - 0.000 UI
+     - 0.005 UI
    * - cko jitter, rms / peak to peak
-     - 16.2 / 72.8 ps
-     - 13.3 / 56.5 ps
-     - 7.7 / 38.3 ps
+     - 16.1 / 77.6 ps
+     - 14.0 / 67.1 ps
+     - 7.1 / 26.3 ps
    * - energy per bit
-     - 12.19 pJ/b
-     - 10.64 pJ/b
-     - 13.71 pJ/b
+     - 12.30 pJ/b
+     - 11.25 pJ/b
+     - 13.51 pJ/b
    * - transmit droop
-     - 58.1 mV
-     - 63.3 mV
-     - 63.9 mV
+     - 57.6 mV
+     - 64.3 mV
+     - 58.3 mV
    * - CPU seconds
-     - 764 lane, 1048 bench
-     - 619 lane, 895 bench
-     - 889 lane, 1189 bench
+     - 577 lane, 753 bench
+     - 486 lane, 665 bench
+     - 729 lane, 924 bench
+
+The lag between sent and received symbols was 10, 11 and 14 UI at tt, ss
+and ff. The comparison window is fixed, so one word fewer (128 symbols) is
+compared at ss and ff, still above the 127 that the specification asks
+for. The runs before the layout compared 136 symbols at every corner, and
+their lags were not kept.
 
 The energy counts both dies' supply current, which holds all nine wires'
 drivers and terminations, and adds three times the clocked logic of the
@@ -859,7 +871,8 @@ the trimmed code. The error is referred to the slicer input.
 its common-mode-to-differential gain at 800 MHz, with its slicers as load.
 
 The worst of the 8 seeds at each corner is listed below, from the
-clean-clone CI run.
+clean-clone CI run of commit 3cce6c9. The slicer_trim deck carries the
+drawn slicer's extracted wiring as estimates on the slicers' inner nets.
 
 .. list-table::
    :header-rows: 1
@@ -870,13 +883,13 @@ clean-clone CI run.
      - ss
      - ff
    * - slicer threshold error after trim (15 mV allowed)
-     - 6.26 mV
-     - 8.88 mV
-     - 7.11 mV
+     - 5.72 mV
+     - 7.48 mV
+     - 7.77 mV
    * - summer rejection at 800 MHz (20 dB required)
-     - 38.99 dB
-     - 37.47 dB
-     - 38.59 dB
+     - 48.96 dB
+     - 47.03 dB
+     - 45.37 dB
 
 9 Layout
 ========
@@ -993,7 +1006,7 @@ The table below sets the extracted figures beside the schematic ones.
 The schematic column is the clean-clone CI run before the layout (commit
 dc66803), whose schematics still had the generic 1 um poly unit, the first
 trim DAC and the earlier twist sequence. The extracted column is the
-clean-clone CI run of CI_COMMIT (sections 7.4 and 11). The rejection rows
+clean-clone CI run of commit 3cce6c9 (sections 7.4 and 11). The rejection rows
 are from ``signoff sim signoff/front.toml front_ac --corner tt,ss,ff
 --schematic`` (hand run) and from the same CI run's sign-off of
 ``signoff/front.toml``.
@@ -1185,21 +1198,25 @@ not reach the rails.
 11 Run time
 ===========
 
-In the clean-clone CI run the transistor lane took 764, 619 and 889 CPU s
-of ngspice at tt, ss and ff (10,622, 8655 and 12,364 timepoints; 44,590,
-35,051 and 55,059 Newton iterations), against the plan's 10 CPU minutes for
-the transistor lane. This is missed at every corner, and it stands in the
-pending list (lane_cost). The lane took 1628, 1234 and 2296
-CPU s in the CI run before. Three attempts to cut it are recorded in "Menip
-design failures", section 7, with the analysis of where the time goes. The
-second one runs
-the solver with device bypass, takes the transmit phases from a bench
-phase generator with no source corners, saves only the waveforms that the
-measurement reads, and leaves a 20 ns start-up window in place of 30 ns.
-About 100 timepoints a ns remain, set by the blocks' own edges whichever
-block is quiet. The third, damped trapezoidal integration, cut tt by 31%
-but not ff, where the Newton iterations rose with the longer steps, and was
-not kept.
+In the clean-clone CI run of commit 3cce6c9 the transistor lane took 577,
+486 and 729 CPU s of ngspice at tt, ss and ff (10,259, 8464 and 11,992
+timepoints; 42,808, 34,901 and 56,431 Newton iterations), against the
+plan's 10 CPU minutes for the transistor lane. This is missed at tt and ff,
+and it stands in the pending list (lane_cost). The run before the layout
+took 764, 619 and 889 CPU s on the host of that session, and a hand run of
+this deck at tt took 930 CPU s while other runs loaded this session's host,
+so CPU seconds from different hosts and loads are not comparable. The
+drawn front end added 176 MOSFETs, because the extraction keeps every
+finger, and the single poly units of the terminations and drivers raised
+the deck from about 13,200 to 14,926 equations. Three attempts to cut the
+cost are recorded in "Menip design failures", section 7, with the analysis
+of where the time goes. The second one runs the solver with device bypass,
+takes the transmit phases from a bench phase generator with no source
+corners, saves only the waveforms that the measurement reads, and leaves a
+20 ns start-up window in place of 30 ns. About 100 timepoints a ns remain,
+set by the blocks' own edges whichever block is quiet. The third, damped
+trapezoidal integration, cut tt by 31% but not ff, where the Newton
+iterations rose with the longer steps, and was not kept.
 
 The solver settings set the lane's accuracy. Against a reference run of
 the same deck at tt (gear, trtol 3, 10 ps maximum step, default
@@ -1209,7 +1226,7 @@ to 22 ps late, the pad edges 6.5 ps late and the summer's difference within
 agreed with the first within 7 ps on the clock and 2 ps on the pads.
 These were scratch runs outside the sign-off.
 
-The deck holds 2176 MOSFETs, 36 of them in the bench phase generator.
+The deck holds 2352 MOSFETs, 36 of them in the bench phase generator.
 Their spread over the blocks is listed below.
 
 .. list-table::
@@ -1227,10 +1244,12 @@ Their spread over the blocks is listed below.
      - 156
    * - bench phase generator, nine outputs
      - 36
-   * - rx_term, nine copies
-     - 54
-   * - rx_slicer, eight copies
-     - 488
+   * - rx_front, drawn (two rx_term legs, rx_summer, one slicer pair)
+     - 314
+   * - rx_term, seven schematic copies
+     - 42
+   * - rx_slicer, six schematic copies
+     - 366
    * - rx_retimer
      - 223
    * - rx_clock_delay
@@ -1239,20 +1258,22 @@ Their spread over the blocks is listed below.
      - 100
    * - rx_clock_fe
      - 54
-   * - others (rx_summer, rx_bias, tx_decap)
-     - 15
+   * - others (rx_bias, tx_decap)
+     - 11
    * - total
-     - 2176
+     - 2352
 
-Besides the lane, a lane bench at one corner spends about 5 CPU minutes on
-the block runs, the model and training with the Verilator build (1048, 895
-and 1189 CPU s for the whole bench at tt, ss and ff). The budget bench took
-267, 260 and 282 CPU s.
+Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
+the block runs, the model and training with the Verilator build (753, 665
+and 924 CPU s for the whole bench at tt, ss and ff). The budget bench took
+166, 170 and 185 CPU s.
 
 A clean-clone run of ``.ci/run`` (``HOME=$(mktemp -d) CI=true bash
-.ci/run``) on this machine's 8 cores took 1716 s, about 29 minutes, within
-the 30 minutes aimed at. The sign-off's benches took 1206 s, set by the ff
-lane bench, and the three planted faults 394 s.
+.ci/run``) of commit 3cce6c9 on this machine's 8 cores took 1294 s, about
+22 minutes, within the 30 minutes aimed at. The drawn front end's sign-off took about
+40 s, the sign-off's benches of ``signoff/menip.toml`` 926 s, set by the ff
+lane bench, and its three planted faults 275 s.
+
 
 12 Not yet verified
 ===================
@@ -1260,8 +1281,8 @@ lane bench, and the three planted faults 394 s.
 The following were not run or not met. Rows of the specification among
 them stand in the pending list (``signoff/pending``).
 
-- The lane's cost, 619 to 889 CPU s a corner, is over the plan's 10
-  minutes. The lane compares 136 symbols a corner, which proves no error
+- The lane's cost, 486 to 729 CPU s a corner in the clean-clone CI run,
+  is over the plan's 10 minutes at tt and ff. The lane compares 136 symbols a corner, which proves no error
   rate, and its solver settings place the received clock about 20 ps late
   against a tight reference run (section 11).
 - The logic has not been through the OpenROAD flow, so its slack, derate
@@ -1282,7 +1303,7 @@ them stand in the pending list (``signoff/pending``).
 - The termination takes the pull-down code, which leaves it about 6% high
   at the 1 level at ss (56.3 ohm in the model). An offset of about two
   codes, or a termination unit matched at the 1 level, is not made yet.
-- The clock path's supply jitter in the model (57 to 114 ps peak to peak in
+- The clock path's supply jitter in the model (57 to 118 ps peak to peak in
   the clean-clone CI run, from the sensitivity at dl = 0) is far over the
   0.06 UI planned for sampling error after training. No filtered supply,
   lower-resistance decoupling or shorter fixed delay has been tried.

@@ -29,18 +29,19 @@ not built yet stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run, schematic |
-| smallest sub-eye at the summer output, height and width | 208.9 mV, 0.870 UI | 195.7 mV, 0.876 UI | 227.3 mV, 0.850 UI | lane bench in the clean-clone CI run, schematic |
-| model sub-eye height against the lane's, same symbols | 0.9% | 2.0% | 1.8% | lane bench in the clean-clone CI run, model and schematic |
-| energy per bit of the slice | 12.19 pJ/b | 10.64 pJ/b | 13.71 pJ/b | lane bench in the clean-clone CI run, schematic |
-| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 51.3 / 51.5 ohm | 50.3 / 48.9 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
-| slicer threshold error after trim, worst of 8 seeds | 6.3 mV | 8.9 mV | 7.1 mV | slicer_trim deck in the clean-clone CI run, schematic |
-| summer rejection at 800 MHz, worst of 8 seeds | 39.0 dB | 37.5 dB | 38.6 dB | summer_rejection deck in the clean-clone CI run, schematic |
+| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 128, 0 | 128, 0 | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
+| smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.8 mV, 0.860 UI | 230.8 mV, 0.840 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
+| model sub-eye height against the lane's, same symbols | 0.6% | 4.9% | 0.9% | lane bench in the clean-clone CI run, model against the extracted front end |
+| energy per bit of the slice | 12.30 pJ/b | 11.25 pJ/b | 13.51 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
+| front end rejection at 800 MHz, drawn block with four slicer pairs | 46.1 dB | 44.2 dB | 48.2 dB | front_ac deck in the clean-clone CI run, extracted layout |
+| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
+| slicer threshold error after trim, worst of 8 seeds | 5.7 mV | 7.5 mV | 7.8 mV | slicer_trim deck in the clean-clone CI run, schematic with the drawn slicer's wiring |
+| summer rejection at 800 MHz, worst of 8 seeds | 49.0 dB | 47.0 dB | 45.4 dB | summer_rejection deck in the clean-clone CI run, schematic |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay bench through bench/blocks.toml, schematic |
-| horizontal opening at 1e-12, all eight wires | 0.693 UI | 0.643 UI | 0.739 UI | budget bench in the clean-clone CI run, model estimate |
-| smallest sub-eye height, peak distortion | 205.8 mV | 195.5 mV | 229.0 mV | budget bench in the clean-clone CI run, model |
-| untwisted single-ended eye at 1e-12, height and width | 171.7 mV, 0.55 UI | 161.1 mV, 0.46 UI | 194.9 mV, 0.64 UI | budget bench in the clean-clone CI run, model estimate |
-| full training time | 44.6 us | 46.0 us | 56.6 us | budget bench in the clean-clone CI run, logic on the model's tables |
+| horizontal opening at 1e-12, all eight wires | 0.690 UI | 0.637 UI | 0.739 UI | budget bench in the clean-clone CI run, model estimate |
+| smallest sub-eye height, peak distortion | 205.9 mV | 190.5 mV | 227.3 mV | budget bench in the clean-clone CI run, model |
+| untwisted single-ended eye at 1e-12, height and width | 171.7 mV, 0.55 UI | 156.0 mV, 0.45 UI | 193.2 mV, 0.64 UI | budget bench in the clean-clone CI run, model estimate |
+| full training time | 44.6 us | 46.3 us | 56.6 us | budget bench in the clean-clone CI run, logic on the model's tables |
 
 The logic, channel and run-time figures below were each taken once.
 
@@ -51,10 +52,13 @@ The logic, channel and run-time figures below were each taken once.
 | outputs unknown after reset | 0 | Icarus reset test, logic |
 | channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
 | worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check, channel model |
-| ngspice CPU time of the transistor lane at tt, ss, ff | 764 s, 619 s, 889 s | lane bench in the clean-clone CI run, schematic |
+| ngspice CPU time of the transistor lane at tt, ss, ff | 577 s, 486 s, 729 s | lane bench in the clean-clone CI run, extracted front end |
+| area of the drawn front end (two terminations, summer, one slicer pair) | 14,213 um2 | sign-off of signoff/front.toml, extracted layout |
 
-The lane's CPU time is over the plan's 10 minutes at every corner after three attempts, and stands in `signoff/pending`. The lane compares 136 symbols a corner, which proves
-no error rate. No figure comes from a drawn layout, and the logic has not been through the OpenROAD flow.
+The lane's CPU time is over the plan's 10 minutes at tt and ff after three attempts, and stands in `signoff/pending`.
+The lane compares 128 to 136 symbols a corner, which proves no error rate. In the lane the pair's terminations, summer
+and phase-0 slicer pair are the drawn front end's extraction (capacitance only), and every other block is schematic.
+The logic has not been through the OpenROAD flow.
 
 ## Commands
 
