@@ -195,13 +195,13 @@ table gives each finding, its severity, the fix and its cover.
        tolerances and device bypass, a bench phase generator with no
        source corners, a 20 ns start-up window; progress and CPU printed by
        the lane.
-     - Open: the lane takes 764, 619 and 889 CPU seconds at tt, ss and ff
-       in the clean-clone CI run (lane figures lane_cpu_s, timepoints,
-       iterations), over 600 s at every corner, and stands in the pending list
-       (lane_cost). Three attempts are recorded in the failure notes: a
+     - Open: the lane takes 577, 486 and 729 CPU seconds at tt, ss and ff
+       in the clean-clone CI run with the drawn front end (lane figures
+       lane_cpu_s, timepoints, iterations), over 600 s at tt and ff, and
+       stands in the pending list (lane_cost). Three attempts are recorded in the failure notes: a
        reduced deck with looser tolerances; device bypass, a phase
        generator with no source corners and a shorter start-up window;
-       damped trapezoidal integration, not kept. The CI run took 29
+       damped trapezoidal integration, not kept. The CI run took 22
        minutes.
    * - LR-2
      - No operating point at ff, and the receiver dead after a ramp.
