@@ -855,6 +855,9 @@ their lags were not kept.
 The energy counts both dies' supply current, which holds all nine wires'
 drivers and terminations, and adds three times the clocked logic of the
 built pair for the three pairs not built in transistors, over 9.6 Gb/s.
+The bench's transmit phase generator runs from its own supply and is not
+counted, so the 400 MHz quarter-rate phases that a product would make on
+the transmit die are left out of the figure.
 
 8 Mismatch
 ==========
