@@ -107,16 +107,24 @@ set cpu [expr {$cpu + [dict get $training cpu_s]}]
 puts "link: trained codes in $codes"
 
 # ------------------------------------------------------------------------------
-# Budget: the driver at the trained codes and the model's figures
+# Budget: the driver at the trained codes, the logic cases and the model's figures
 # ------------------------------------------------------------------------------
 
 if {$mode eq "budget"} {
     set driver [step driver 0 tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
                     -dir [file join $dir driver]]
     set cpu [expr {$cpu + [dict get $driver cpu_s]}]
+
+    # the logic bench's cases on this corner's tables, on the training build
+    set cases_executable [require [file join $dir training build obj menip_logic_bench] training]
+    set logic [step logic 0 timeout 900 $cases_executable cases $tables]
+    set cpu [expr {$cpu + [dict get $logic cpu_s]}]
+
     foreach name {driver_pullup_ohm driver_pulldown_ohm} {
         puts "$name = [figure $driver $name driver]"
     }
+    puts "logic_cases = [figure $logic cases logic]"
+    puts "logic_failures = [figure $logic failures logic]"
     puts "training_us = [figure $training training_us training]"
     foreach name {width_1e12_ui pairs_at_11 untwisted_height_mv untwisted_width_1e12_ui
                   subeye_height_mv subeye_width_ui extreme_low_subeye_mv extreme_high_subeye_mv

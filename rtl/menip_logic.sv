@@ -147,7 +147,7 @@ module menip_logic (
             align_words       <= 5'd8;
             count_words       <= 5'd8;
             discard_words     <= 4'd4;
-            duty_ratio        <= 8'h30;
+            duty_ratio        <= 8'h16;
             min_width         <= 4'd4;
             error_limit       <= 8'd0;
             scan_align_words  <= 4'd4;
@@ -216,7 +216,7 @@ module menip_logic (
     logic [6:0]  op_dl;
     logic [3:0]  op_dc, op_discard;
     logic [4:0]  op_words, op_align_words;
-    logic [15:0] vote_high, vote_low, errors_even, errors_odd;
+    logic [15:0] vote_high, vote_low, errors_even, errors_odd, best_errors_even, best_errors_odd;
     logic        rx_aligned;
     logic [3:0]  rx_rotation;
     logic [4:0]  rx_align_votes;
@@ -320,6 +320,8 @@ module menip_logic (
         .rx_align_votes      (rx_align_votes),
         .rx_errors_even      (errors_even),
         .rx_errors_odd       (errors_odd),
+        .rx_best_errors_even (best_errors_even),
+        .rx_best_errors_odd  (best_errors_odd),
         .prbs_restart_toggle (prbs_restart_toggle),
         .prbs_clear_toggle   (prbs_clear_toggle),
         .prbs_check          (prbs_check),
@@ -368,6 +370,8 @@ module menip_logic (
         .align_votes         (rx_align_votes),
         .errors_even         (errors_even),
         .errors_odd          (errors_odd),
+        .best_errors_even    (best_errors_even),
+        .best_errors_odd     (best_errors_odd),
         .prbs_restart_toggle (prbs_restart_toggle),
         .prbs_clear_toggle   (prbs_clear_toggle),
         .prbs_check          (prbs_check),

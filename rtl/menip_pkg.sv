@@ -15,15 +15,16 @@ package menip_pkg;
     localparam logic [2:0] STEP_TIMING    = 3'd4;
     localparam logic [2:0] STEP_PRBS      = 3'd5;
 
-    localparam logic [3:0] CAUSE_NONE      = 4'd0;
-    localparam logic [3:0] CAUSE_TIMEOUT   = 4'd1;
-    localparam logic [3:0] CAUSE_ZQ_VOTE   = 4'd2;
-    localparam logic [3:0] CAUSE_TRIM_RAIL = 4'd3;
-    localparam logic [3:0] CAUSE_ALIGN     = 4'd4;
-    localparam logic [3:0] CAUSE_EDGE      = 4'd5;
-    localparam logic [3:0] CAUSE_DUTY      = 4'd6;
-    localparam logic [3:0] CAUSE_ABORT     = 4'd7;
-    localparam logic [3:0] CAUSE_PRBS      = 4'd8;
+    localparam logic [3:0] CAUSE_NONE       = 4'd0;
+    localparam logic [3:0] CAUSE_TIMEOUT    = 4'd1;
+    localparam logic [3:0] CAUSE_ZQ_VOTE    = 4'd2;
+    localparam logic [3:0] CAUSE_TRIM_RAIL  = 4'd3;
+    localparam logic [3:0] CAUSE_ALIGN      = 4'd4;
+    localparam logic [3:0] CAUSE_EDGE       = 4'd5;
+    localparam logic [3:0] CAUSE_DUTY       = 4'd6;
+    localparam logic [3:0] CAUSE_ABORT      = 4'd7;
+    localparam logic [3:0] CAUSE_PRBS       = 4'd8;
+    localparam logic [3:0] CAUSE_TRIM_CHECK = 4'd9;
 
     localparam logic [2:0] PATTERN_SCHEDULE = 3'd0;
     localparam logic [2:0] PATTERN_ZERO     = 3'd1;

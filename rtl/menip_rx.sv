@@ -28,6 +28,8 @@ module menip_rx
     output logic [4:0]  align_votes,
     output logic [15:0] errors_even,
     output logic [15:0] errors_odd,
+    output logic [15:0] best_errors_even,
+    output logic [15:0] best_errors_odd,
 
     // PRBS checker controls
     input  logic        prbs_restart_toggle,
@@ -160,27 +162,40 @@ module menip_rx
         end
     end
 
-    // Decisions that differ from the pattern at the current rotation, summed
-    // for each phase pair. The rotated pattern, the half counts and the sums
-    // are registered, so a count starts three words after the rotation
-    // changes.
+    // Decisions that differ from the pattern, summed for each phase pair at
+    // the current rotation (index 1) and one UI either side of it (0 and 2).
+    // A phase pair that has passed a UI edge ahead of the other one samples
+    // the neighbouring UI, where the word as a whole does not align, so the
+    // scan judges each pair at whichever of the three rotations fits it best.
+    // The rotated pattern, the half counts and the sums are registered, so a
+    // count starts three words after the rotation changes.
     logic [15:0] pattern_now [8];
-    logic [5:0]  phase_errors [4];
-    logic [6:0]  pair_errors_even, pair_errors_odd;
+    logic [15:0] pattern_near [3][8];
+    logic [5:0]  phase_errors [3][4];
+    logic [6:0]  pair_errors_even [3];
+    logic [6:0]  pair_errors_odd [3];
 
-    logic [31:0] by_phase [4];
-    logic [4:0]  phase_half [4][2];
-    logic [4:0]  phase_half_q [4][2];
+    logic [31:0] by_phase [3][4];
+    logic [4:0]  phase_half [3][4][2];
+    logic [4:0]  phase_half_q [3][4][2];
 
-    for (genvar k = 0; k < 4; k++) begin : g_phase
-        for (genvar s = 0; s < 8; s++) begin : g_stream
-            for (genvar i = 0; i < 4; i++) begin : g_ui
-                assign by_phase[k][4*s + i] = raw[s][4*i + k] ^ pattern_now[s][4*i + k];
+    for (genvar s = 0; s < 8; s++) begin : g_near
+        assign pattern_near[0][s] = rotate(pattern_now[s], 4'd15);
+        assign pattern_near[1][s] = pattern_now[s];
+        assign pattern_near[2][s] = rotate(pattern_now[s], 4'd1);
+    end
+
+    for (genvar t = 0; t < 3; t++) begin : g_try
+        for (genvar k = 0; k < 4; k++) begin : g_phase
+            for (genvar s = 0; s < 8; s++) begin : g_stream
+                for (genvar i = 0; i < 4; i++) begin : g_ui
+                    assign by_phase[t][k][4*s + i] = raw[s][4*i + k] ^ pattern_near[t][s][4*i + k];
+                end
             end
+            assign phase_half[t][k][0] = ones16(by_phase[t][k][15:0]);
+            assign phase_half[t][k][1] = ones16(by_phase[t][k][31:16]);
+            assign phase_errors[t][k]  = 6'(phase_half_q[t][k][0]) + 6'(phase_half_q[t][k][1]);
         end
-        assign phase_half[k][0] = ones16(by_phase[k][15:0]);
-        assign phase_half[k][1] = ones16(by_phase[k][31:16]);
-        assign phase_errors[k]  = 6'(phase_half_q[k][0]) + 6'(phase_half_q[k][1]);
     end
 
     // --------------------------------------------------------------------------
@@ -200,7 +215,8 @@ module menip_rx
     logic [4:0]  votes [16];
     logic [6:0]  ones_high [16];
     logic [6:0]  ones_low [16];
-    logic [15:0] count_even, count_odd;
+    logic [15:0] count_even [3];
+    logic [15:0] count_odd [3];
     logic [1:0]  count_skip;
 
     function automatic logic [2:0] ones4(input logic [15:0] word, input int phase);
@@ -213,59 +229,73 @@ module menip_rx
         return sum[16] ? 16'hffff : sum[15:0];
     endfunction
 
+    function automatic logic [15:0] fewest(input logic [15:0] a, input logic [15:0] b, input logic [15:0] c);
+        logic [15:0] low;
+        low = (a < b) ? a : b;
+        return (c < low) ? c : low;
+    endfunction
+
     always_ff @(posedge rx_clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
-            hit_q            <= '0;
-            pair_errors_even <= '0;
-            pair_errors_odd  <= '0;
+            hit_q <= '0;
             for (int s = 0; s < 8; s++)
                 pattern_now[s] <= '0;
             for (int r = 0; r < 16; r++)
                 for (int s = 0; s < 4; s++)
                     stream_distance_q[r][s] <= '0;
-            for (int k = 0; k < 4; k++) begin
-                phase_half_q[k][0] <= '0;
-                phase_half_q[k][1] <= '0;
+            for (int t = 0; t < 3; t++) begin
+                pair_errors_even[t] <= '0;
+                pair_errors_odd[t]  <= '0;
+                for (int k = 0; k < 4; k++) begin
+                    phase_half_q[t][k][0] <= '0;
+                    phase_half_q[t][k][1] <= '0;
+                end
             end
         end else begin
-            for (int k = 0; k < 4; k++) begin
-                phase_half_q[k][0] <= phase_half[k][0];
-                phase_half_q[k][1] <= phase_half[k][1];
-            end
-            hit_q            <= hit;
+            hit_q <= hit;
             for (int r = 0; r < 16; r++)
                 for (int s = 0; s < 4; s++)
                     stream_distance_q[r][s] <= stream_distance[r][s];
             for (int s = 0; s < 8; s++)
                 pattern_now[s] <= expected(2'(s), rotation);
-            pair_errors_even <= 7'(phase_errors[0]) + 7'(phase_errors[2]);
-            pair_errors_odd  <= 7'(phase_errors[1]) + 7'(phase_errors[3]);
+            for (int t = 0; t < 3; t++) begin
+                for (int k = 0; k < 4; k++) begin
+                    phase_half_q[t][k][0] <= phase_half[t][k][0];
+                    phase_half_q[t][k][1] <= phase_half[t][k][1];
+                end
+                pair_errors_even[t] <= 7'(phase_errors[t][0]) + 7'(phase_errors[t][2]);
+                pair_errors_odd[t]  <= 7'(phase_errors[t][1]) + 7'(phase_errors[t][3]);
+            end
         end
     end
 
     always_ff @(posedge rx_clk100 or negedge rst100_n) begin
         if (!rst100_n) begin
-            state       <= R_IDLE;
-            op_seen     <= 1'b0;
-            done_toggle <= 1'b0;
-            code        <= OP_MOVE;
-            target_dl   <= 7'd64;
-            target_dc   <= 4'd8;
-            words       <= '0;
-            align_words <= '0;
-            remaining   <= '0;
-            dl          <= 7'd64;
-            dc          <= 4'd8;
-            aligned     <= 1'b0;
-            rotation    <= '0;
-            align_votes <= '0;
-            vote_high   <= '0;
-            vote_low    <= '0;
-            errors_even <= '0;
-            errors_odd  <= '0;
-            count_even  <= '0;
-            count_odd   <= '0;
-            count_skip  <= '0;
+            state            <= R_IDLE;
+            op_seen          <= 1'b0;
+            done_toggle      <= 1'b0;
+            code             <= OP_MOVE;
+            target_dl        <= 7'd64;
+            target_dc        <= 4'd8;
+            words            <= '0;
+            align_words      <= '0;
+            remaining        <= '0;
+            dl               <= 7'd64;
+            dc               <= 4'd8;
+            aligned          <= 1'b0;
+            rotation         <= '0;
+            align_votes      <= '0;
+            vote_high        <= '0;
+            vote_low         <= '0;
+            errors_even      <= '0;
+            errors_odd       <= '0;
+            best_errors_even <= '0;
+            best_errors_odd  <= '0;
+            count_skip       <= '0;
+            for (int t = 0; t < 3; t++) begin
+                count_even[t] <= '0;
+                count_odd[t]  <= '0;
+            end
             for (int i = 0; i < 16; i++) begin
                 votes[i]     <= '0;
                 ones_high[i] <= '0;
@@ -284,8 +314,10 @@ module menip_rx
                         words       <= op_words;
                         align_words <= op_align_words;
                         remaining   <= {1'b0, op_discard};
-                        count_even  <= '0;
-                        count_odd   <= '0;
+                        for (int t = 0; t < 3; t++) begin
+                            count_even[t] <= '0;
+                            count_odd[t]  <= '0;
+                        end
                         for (int i = 0; i < 16; i++) begin
                             votes[i]     <= '0;
                             ones_high[i] <= '0;
@@ -359,9 +391,11 @@ module menip_rx
                         count_skip <= count_skip - 2'd1;
                     else begin
                         if (remaining != '0) begin
-                            remaining  <= remaining - 5'd1;
-                            count_even <= saturate_add(count_even, pair_errors_even);
-                            count_odd  <= saturate_add(count_odd, pair_errors_odd);
+                            remaining <= remaining - 5'd1;
+                            for (int t = 0; t < 3; t++) begin
+                                count_even[t] <= saturate_add(count_even[t], pair_errors_even[t]);
+                                count_odd[t]  <= saturate_add(count_odd[t], pair_errors_odd[t]);
+                            end
                         end else
                             state <= R_REPLY;
                     end
@@ -386,10 +420,12 @@ module menip_rx
                         vote_high[i] <= ones_high[i] > 7'({words, 1'b0});
                         vote_low[i]  <= ones_low[i] > 7'({words, 1'b0});
                     end
-                    errors_even <= count_even;
-                    errors_odd  <= count_odd;
-                    done_toggle <= ~done_toggle;
-                    state       <= R_IDLE;
+                    errors_even      <= count_even[1];
+                    errors_odd       <= count_odd[1];
+                    best_errors_even <= fewest(count_even[0], count_even[1], count_even[2]);
+                    best_errors_odd  <= fewest(count_odd[0], count_odd[1], count_odd[2]);
+                    done_toggle      <= ~done_toggle;
+                    state            <= R_IDLE;
                 end
 
                 default: state <= R_IDLE;

@@ -98,6 +98,8 @@ module menip_train
     input  logic [4:0]  rx_align_votes,
     input  logic [15:0] rx_errors_even,
     input  logic [15:0] rx_errors_odd,
+    input  logic [15:0] rx_best_errors_even,
+    input  logic [15:0] rx_best_errors_odd,
     output logic        prbs_restart_toggle,
     output logic        prbs_clear_toggle,
     output logic        prbs_check,
@@ -274,14 +276,14 @@ module menip_train
     // Impedance engine
     // --------------------------------------------------------------------------
 
-    logic       zq_start, zq_done, zq_fail;
+    logic       zq_start, zq_stop, zq_done, zq_fail;
     logic [5:0] zq_up, zq_down;
 
     menip_zq zq (
         .clk       (clk),
         .rst_n     (rst_n),
         .start     (zq_start),
-        .stop      (stop),
+        .stop      (zq_stop),
         .votes     (zq_votes),
         .settle    (zq_settle),
         .done      (zq_done),
@@ -304,20 +306,30 @@ module menip_train
         S_TRIM_SET, S_TRIM_WAIT, S_TRIM_CHECK, S_TRIM_SLOT,
         S_ALIGN,
         S_SCAN_START, S_SCAN_WAIT, S_SCAN_UPDATE, S_SCAN_CHECK, S_SCAN_NEXT, S_MULTIPLY, S_CENTRE, S_DUTY,
-        S_CENTRE_WAIT, S_REALIGN,
+        S_CHECK_MOVE, S_CHECK_WAIT, S_CHECK, S_CENTRE_WAIT,
         S_PRBS_LOCK, S_PRBS_COUNT, S_PRBS_READ,
         S_MOVE
     } seq_state_t;
+
+    // trim stages: codes 0 and 63, the search, then two codes either side
+    typedef enum logic [2:0] {
+        TRIM_ZERO, TRIM_FULL, TRIM_SEARCH, TRIM_BELOW, TRIM_ABOVE
+    } trim_stage_t;
 
     seq_state_t    state;
     logic          auto_run;
     logic [15:0]   step_timer;
     logic [15:0]   wait_count;
     logic          trim_low;
-    logic          trim_checking;
+    trim_stage_t   trim_stage;
     logic [2:0]    trim_bit;
     logic [5:0]    trim_h [16];
     logic [5:0]    trim_l [16];
+    logic [5:0]    trim_result [16];
+    logic [15:0]   trim_votes;
+    logic [15:0]   trim_first_votes;
+    logic [15:0]   trim_flipped;
+    logic          trim_partial;
     logic          trim_l_pending;
     logic [6:0]    dl_target;
     logic [3:0]    dc_target;
@@ -328,7 +340,9 @@ module menip_train
     logic          windows_overlap;
     logic [6:0]    even_first, even_last, odd_first, odd_last;
     logic          attempted;
-    logic          clean_even, clean_odd;
+    logic          scan_seen, scan_restart;
+    logic          check_upper;
+    logic          clean_even, clean_odd, aligned_clean_even, aligned_clean_odd;
     logic [7:0]    sum_even, sum_odd;
     logic signed [8:0]  centre_offset;
     logic [7:0]         offset_magnitude;
@@ -382,21 +396,31 @@ module menip_train
         .last      (odd_last)
     );
 
+    // Codes scanned before the first rotation wins may have been counted
+    // while the far die was not yet sending the pattern, so the scan starts
+    // again from code 0 when that win comes above code 0.
+    assign scan_restart    = !scan_seen && rx_aligned && (scan_code != '0);
     assign window_clear    = (state == S_SCAN_START);
-    assign window_update   = (state == S_SCAN_UPDATE);
-    assign windows_overlap = found_even && found_odd && (even_first <= odd_last) && (odd_first <= even_last);
+    assign window_update   = (state == S_SCAN_UPDATE) && !scan_restart;
+    assign windows_overlap = scan_seen && found_even && found_odd &&
+                             (even_first <= odd_last) && (odd_first <= even_last);
 
     // A scan code's realignment fails when one phase pair samples across an
-    // edge, so the errors are counted at the last winning rotation and the
-    // failed vote does not count against the other pair. The comparisons are
-    // registered and the windows updated a cycle after the result arrives.
+    // edge, so each pair is judged at the best of the last winning rotation
+    // and its two neighbours. The checks after the duty move take the
+    // winning rotation alone, as the decoder does. The comparisons are
+    // registered and used a cycle after the result arrives.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            clean_even <= 1'b0;
-            clean_odd  <= 1'b0;
+            clean_even         <= 1'b0;
+            clean_odd          <= 1'b0;
+            aligned_clean_even <= 1'b0;
+            aligned_clean_odd  <= 1'b0;
         end else begin
-            clean_even <= (rx_errors_even <= {8'd0, error_limit});
-            clean_odd  <= (rx_errors_odd <= {8'd0, error_limit});
+            clean_even         <= (rx_best_errors_even <= {8'd0, error_limit});
+            clean_odd          <= (rx_best_errors_odd <= {8'd0, error_limit});
+            aligned_clean_even <= (rx_errors_even <= {8'd0, error_limit});
+            aligned_clean_odd  <= (rx_errors_odd <= {8'd0, error_limit});
         end
     end
 
@@ -448,15 +472,22 @@ module menip_train
         return (cycles == 16'd0) ? 16'd1 : cycles;
     endfunction
 
-    // trim codes that ended at a rail without a flip
-    logic [15:0] rail_fail_h, rail_fail_l;
+    // the impedance search stops with its step
+    assign zq_stop = stop || (state == S_ZQ && step_timer == 16'd1);
 
-    always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            rail_fail_h[i] = (trim_h[i] == 6'd63 && rx_vote_high[i]) || (trim_h[i] == 6'd0 && !rx_vote_high[i]);
-            rail_fail_l[i] = (trim_l[i] == 6'd63 && rx_vote_low[i]) || (trim_l[i] == 6'd0 && !rx_vote_low[i]);
-        end
-    end
+    // trial code of one slicer at each trim stage
+    function automatic logic [5:0] trial_code(input trim_stage_t stage, input logic [5:0] code,
+                                              input logic [5:0] result, input logic [2:0] bit_index);
+        case (stage)
+            TRIM_ZERO:   return 6'd0;
+            TRIM_FULL:   return 6'd63;
+            TRIM_SEARCH: return (bit_index == 3'd5) ? 6'd32 : (code | 6'(1 << bit_index));
+            TRIM_BELOW:  return (code < 6'd2) ? 6'd0 : code - 6'd2;
+            default:     return (result > 6'd60) ? 6'd63 : result + 6'd3;
+        endcase
+    endfunction
+
+    assign trim_votes = trim_low ? rx_vote_low : rx_vote_high;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -473,8 +504,11 @@ module menip_train
             rzn                 <= 6'd32;
             zq_start            <= 1'b0;
             trim_low            <= 1'b0;
-            trim_checking       <= 1'b0;
+            trim_stage          <= TRIM_ZERO;
             trim_bit            <= '0;
+            trim_first_votes    <= '0;
+            trim_flipped        <= '0;
+            trim_partial        <= 1'b0;
             trim_l_pending      <= 1'b0;
             trim_fail           <= '0;
             start_hold          <= '0;
@@ -484,6 +518,8 @@ module menip_train
             scan_code           <= '0;
             scan_dc             <= 4'd8;
             attempted           <= 1'b0;
+            scan_seen           <= 1'b0;
+            check_upper         <= 1'b0;
             offset_negative     <= 1'b0;
             offset_magnitude    <= '0;
             multiplicand        <= '0;
@@ -501,8 +537,9 @@ module menip_train
             prbs_restart_toggle <= 1'b0;
             prbs_clear_toggle   <= 1'b0;
             for (int i = 0; i < 16; i++) begin
-                trim_h[i] <= 6'd32;
-                trim_l[i] <= 6'd32;
+                trim_h[i]      <= 6'd32;
+                trim_l[i]      <= 6'd32;
+                trim_result[i] <= 6'd32;
             end
         end else begin
             issue    <= 1'b0;
@@ -602,6 +639,13 @@ module menip_train
                             (state == S_ALIGN && attempted) ? CAUSE_ALIGN : CAUSE_TIMEOUT;
                 auto_run <= 1'b0;
                 state    <= S_IDLE;
+
+                // slicers that never flipped between codes 0 and 63
+                if (step == STEP_TRIM && (trim_stage == TRIM_ZERO || trim_stage == TRIM_FULL) &&
+                    state != S_GUARD) begin
+                    if (trim_low) trim_fail[31:16] <= ~trim_flipped;
+                    else          trim_fail[15:0]  <= ~trim_flipped;
+                end
             end else begin
                 case (state)
 
@@ -633,8 +677,10 @@ module menip_train
                             attempted <= 1'b0;
                             case (step)
                                 STEP_TRIM: begin
-                                    trim_checking <= 1'b0;
+                                    trim_stage    <= TRIM_ZERO;
                                     trim_bit      <= 3'd5;
+                                    trim_flipped  <= '0;
+                                    trim_partial  <= 1'b0;
                                     if (trim_l_pending) begin
                                         trim_low       <= 1'b1;
                                         trim_l_pending <= 1'b0;
@@ -653,7 +699,10 @@ module menip_train
                                     issue_code <= OP_ALIGN;
                                     state      <= S_ALIGN;
                                 end
-                                STEP_TIMING: state <= S_SCAN_START;
+                                STEP_TIMING: begin
+                                    scan_seen <= 1'b0;
+                                    state     <= S_SCAN_START;
+                                end
                                 default: begin
                                     prbs_restart_toggle <= ~prbs_restart_toggle;
                                     state               <= S_PRBS_LOCK;
@@ -677,12 +726,17 @@ module menip_train
                         end
                     end
 
-                    // slicer trim: set the trial bit, vote, keep it on a
-                    // majority of ones
+                    // Slicer trim. Codes 0 and 63 must vote 1 and 0 before the
+                    // search, which shows that the far die sends the mid
+                    // pattern; until then the pair of votes is repeated. A
+                    // slicer that does not flip while others do is out of
+                    // range, once that is seen twice in a row.
                     S_TRIM_SET: begin
                         for (int i = 0; i < 16; i++) begin
-                            if (trim_low) trim_l[i] <= trim_checking ? trim_l[i] : (trim_bit == 3'd5) ? 6'd32 : (trim_l[i] | 6'(1 << trim_bit));
-                            else          trim_h[i] <= trim_checking ? trim_h[i] : (trim_bit == 3'd5) ? 6'd32 : (trim_h[i] | 6'(1 << trim_bit));
+                            if (trim_stage == TRIM_BELOW)
+                                trim_result[i] <= trim_low ? trim_l[i] : trim_h[i];
+                            if (trim_low) trim_l[i] <= trial_code(trim_stage, trim_l[i], trim_result[i], trim_bit);
+                            else          trim_h[i] <= trial_code(trim_stage, trim_h[i], trim_result[i], trim_bit);
                         end
                         issue      <= 1'b1;
                         issue_code <= OP_VOTE;
@@ -691,32 +745,67 @@ module menip_train
 
                     S_TRIM_WAIT: begin
                         if (op_complete) begin
-                            if (!trim_checking) begin
-                                for (int i = 0; i < 16; i++) begin
-                                    if (trim_low && !rx_vote_low[i])
-                                        trim_l[i][trim_bit] <= 1'b0;
-                                    if (!trim_low && !rx_vote_high[i])
-                                        trim_h[i][trim_bit] <= 1'b0;
+                            state <= S_TRIM_SET;
+                            case (trim_stage)
+                                TRIM_ZERO: begin
+                                    trim_first_votes <= trim_votes;
+                                    trim_stage       <= TRIM_FULL;
                                 end
-                                if (trim_bit == 3'd0)
-                                    trim_checking <= 1'b1;
-                                else
-                                    trim_bit <= trim_bit - 3'd1;
-                                state <= S_TRIM_SET;
-                            end else
-                                state <= S_TRIM_CHECK;
+                                TRIM_FULL: begin
+                                    trim_flipped <= trim_first_votes & ~trim_votes;
+                                    if ((trim_first_votes & ~trim_votes) == 16'hffff)
+                                        trim_stage <= TRIM_SEARCH;
+                                    else if ((trim_first_votes & ~trim_votes) != '0 && trim_partial)
+                                        state <= S_TRIM_CHECK;
+                                    else begin
+                                        trim_partial <= (trim_first_votes & ~trim_votes) != '0;
+                                        trim_stage   <= TRIM_ZERO;
+                                    end
+                                end
+
+                                // keep the trial bit on a majority of ones
+                                TRIM_SEARCH: begin
+                                    for (int i = 0; i < 16; i++) begin
+                                        if (trim_low && !rx_vote_low[i])
+                                            trim_l[i][trim_bit] <= 1'b0;
+                                        if (!trim_low && !rx_vote_high[i])
+                                            trim_h[i][trim_bit] <= 1'b0;
+                                    end
+                                    if (trim_bit == 3'd0)
+                                        trim_stage <= TRIM_BELOW;
+                                    else
+                                        trim_bit <= trim_bit - 3'd1;
+                                end
+
+                                // Two codes below the result must vote 1 and three
+                                // above it 0. The codes next to the result are
+                                // within the vote noise of the target and can vote
+                                // either way, so the check keeps clear of them.
+                                TRIM_BELOW: begin
+                                    trim_first_votes <= trim_votes;
+                                    trim_stage       <= TRIM_ABOVE;
+                                end
+                                default: begin
+                                    trim_flipped <= trim_first_votes & ~trim_votes;
+                                    for (int i = 0; i < 16; i++) begin
+                                        if (trim_low) trim_l[i] <= trim_result[i];
+                                        else          trim_h[i] <= trim_result[i];
+                                    end
+                                    state <= S_TRIM_CHECK;
+                                end
+                            endcase
                         end
                     end
 
-                    // a code at a rail must flip there
+                    // every slicer of the half must have flipped
                     S_TRIM_CHECK: begin
                         if (trim_low)
-                            trim_fail[31:16] <= rail_fail_l;
+                            trim_fail[31:16] <= ~trim_flipped;
                         else
-                            trim_fail[15:0] <= rail_fail_h;
-                        if (trim_low ? (rail_fail_l != '0) : (rail_fail_h != '0)) begin
+                            trim_fail[15:0] <= ~trim_flipped;
+                        if (trim_flipped != 16'hffff) begin
                             failed         <= STEP_TRIM;
-                            cause          <= CAUSE_TRIM_RAIL;
+                            cause          <= (trim_stage == TRIM_FULL) ? CAUSE_TRIM_RAIL : CAUSE_TRIM_CHECK;
                             auto_run       <= 1'b0;
                             trim_l_pending <= 1'b0;
                             state          <= S_IDLE;
@@ -778,7 +867,14 @@ module menip_train
                             state <= S_SCAN_UPDATE;
                     end
 
-                    S_SCAN_UPDATE: state <= S_SCAN_CHECK;
+                    S_SCAN_UPDATE: begin
+                        if (rx_aligned)
+                            scan_seen <= 1'b1;
+                        if (scan_restart)
+                            state <= S_SCAN_START;
+                        else
+                            state <= S_SCAN_CHECK;
+                    end
 
                     // The duty ratio times the centre offset is formed by
                     // shift and add over eight cycles, to keep a multiplier
@@ -832,33 +928,55 @@ module menip_train
                             auto_run <= 1'b0;
                             state    <= S_IDLE;
                         end else begin
-                            dl_target  <= 7'((sum_even + 8'd1) >> 1);
-                            dc_target  <= 4'(duty_new);
+                            dl_target   <= 7'((sum_even + 8'd1) >> 1);
+                            dc_target   <= 4'(duty_new);
+                            check_upper <= 1'b1;
+                            issue       <= 1'b1;
+                            issue_code  <= OP_MOVE;
+                            issue_dl    <= even_last - 7'd2;
+                            issue_dc    <= 4'(duty_new);
+                            state       <= S_CHECK_MOVE;
+                        end
+                    end
+
+                    // After the duty move both phase pairs are counted at the
+                    // winning rotation two codes inside each end of the p0/p2
+                    // window, where p1/p3 must be clean as well.
+                    S_CHECK_MOVE: begin
+                        if (op_complete) begin
+                            issue      <= 1'b1;
+                            issue_code <= OP_MEASURE;
+                            issue_step <= 1'b0;
+                            state      <= S_CHECK_WAIT;
+                        end
+                    end
+
+                    S_CHECK_WAIT: begin
+                        if (op_complete)
+                            state <= S_CHECK;
+                    end
+
+                    S_CHECK: begin
+                        if (!aligned_clean_even || !aligned_clean_odd) begin
+                            failed   <= STEP_TIMING;
+                            cause    <= aligned_clean_odd ? CAUSE_EDGE : CAUSE_DUTY;
+                            auto_run <= 1'b0;
+                            state    <= S_IDLE;
+                        end else if (check_upper) begin
+                            check_upper <= 1'b0;
+                            issue       <= 1'b1;
+                            issue_code  <= OP_MOVE;
+                            issue_dl    <= even_first + 7'd2;
+                            state       <= S_CHECK_MOVE;
+                        end else begin
                             issue      <= 1'b1;
                             issue_code <= OP_MOVE;
-                            issue_dl   <= 7'((sum_even + 8'd1) >> 1);
-                            issue_dc   <= 4'(duty_new);
+                            issue_dl   <= dl_target;
                             state      <= S_CENTRE_WAIT;
                         end
                     end
 
                     S_CENTRE_WAIT: begin
-                        if (op_complete) begin
-                            align_ok       <= rx_aligned;
-                            align_rotation <= rx_rotation;
-                            align_count    <= rx_align_votes;
-                            if (rx_aligned) begin
-                                done[STEP_TIMING] <= 1'b1;
-                                state             <= S_IDLE;
-                            end else begin
-                                issue      <= 1'b1;
-                                issue_code <= OP_ALIGN;
-                                state      <= S_REALIGN;
-                            end
-                        end
-                    end
-
-                    S_REALIGN: begin
                         if (op_complete) begin
                             align_ok       <= rx_aligned;
                             align_rotation <= rx_rotation;

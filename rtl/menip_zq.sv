@@ -70,21 +70,24 @@ module menip_zq (
         end else begin
             done <= 1'b0;
             fail <= 1'b0;
+
+            // A stop (abort or time-out) ends the search where it is, and a
+            // start always begins a new one, so a retry never finishes the
+            // search of an earlier attempt.
             if (stop) begin
                 state    <= Z_IDLE;
                 zq_clock <= 1'b0;
+            end else if (start) begin
+                zq_select  <= 1'b0;
+                zq_clock   <= 1'b0;
+                checking   <= 1'b0;
+                bit_index  <= 3'd5;
+                code       <= 6'd32;
+                wait_count <= settle;
+                state      <= Z_SETTLE;
             end else begin
                 case (state)
-                    Z_IDLE: begin
-                        if (start) begin
-                            zq_select  <= 1'b0;
-                            checking   <= 1'b0;
-                            bit_index  <= 3'd5;
-                            code       <= 6'd32;
-                            wait_count <= settle;
-                            state      <= Z_SETTLE;
-                        end
-                    end
+                    Z_IDLE: ;
 
                     Z_SETTLE: begin
                         if (wait_count != '0)

@@ -58,6 +58,17 @@
 #define MENIP_STATUS_FAILED(value)    (((value) >> 16) & 7u)
 #define MENIP_STATUS_CAUSE(value)     (((value) >> 20) & 15u)
 
+/* STATUS.CAUSE */
+#define MENIP_CAUSE_TIMEOUT           1u
+#define MENIP_CAUSE_ZQ_VOTE           2u
+#define MENIP_CAUSE_TRIM_RAIL         3u
+#define MENIP_CAUSE_ALIGN             4u
+#define MENIP_CAUSE_EDGE              5u
+#define MENIP_CAUSE_DUTY              6u
+#define MENIP_CAUSE_ABORT             7u
+#define MENIP_CAUSE_PRBS              8u
+#define MENIP_CAUSE_TRIM_CHECK        9u
+
 /* -----------------------------------------------------------------------------
  * PATTERN
  * ----------------------------------------------------------------------------- */
@@ -76,6 +87,7 @@
  * ----------------------------------------------------------------------------- */
 
 #define MENIP_DUTY_RATIO_MASK    0xFFu
+#define MENIP_DUTY_RATIO_RESET   0x16u
 #define MENIP_CODE_MOVING        (1u << 31)
 #define MENIP_TRIM_FIELD(word, phase)  (((word) >> (8u * (unsigned)(phase))) & 63u)
 #define MENIP_WINDOW_FIRST(value)      ((value) & 127u)

@@ -286,18 +286,23 @@ static void clear_report(struct menip_report *report)
     }
 }
 
-static void apply_settings(struct menip_link *links, unsigned count, const struct menip_settings *settings)
+static void apply_die_settings(struct menip_die *die, const struct menip_settings *settings)
 {
-    unsigned index;
     uint32_t value;
 
     if (settings->duty_ratio == 0)
         return;
-    for (index = 0; index < count; index++) {
-        value = get(links[index].receiver, MENIP_TIMING_CONFIG) & ~MENIP_DUTY_RATIO_MASK;
-        value |= (uint32_t)settings->duty_ratio & MENIP_DUTY_RATIO_MASK;
-        put(links[index].receiver, MENIP_TIMING_CONFIG, value);
-    }
+    value = get(die, MENIP_TIMING_CONFIG) & ~MENIP_DUTY_RATIO_MASK;
+    value |= (uint32_t)settings->duty_ratio & MENIP_DUTY_RATIO_MASK;
+    put(die, MENIP_TIMING_CONFIG, value);
+}
+
+static void apply_settings(struct menip_link *links, unsigned count, const struct menip_settings *settings)
+{
+    unsigned index;
+
+    for (index = 0; index < count; index++)
+        apply_die_settings(links[index].receiver, settings);
 }
 
 enum menip_outcome menip_run_step(struct menip_link *links, unsigned count, enum menip_step step,
@@ -346,6 +351,21 @@ enum menip_outcome menip_train(struct menip_link *links, unsigned count,
         }
     }
     return MENIP_PASS;
+}
+
+/* The schedule's timing step takes the duty ratio from TIMING_CONFIG, whose
+ * reset value is a typical corner's, so the ratio is written first. */
+enum menip_outcome menip_start_schedule(struct menip_die *die, const struct menip_settings *settings)
+{
+    unsigned polls;
+
+    apply_die_settings(die, settings);
+    put(die, MENIP_CONTROL, SELECT_BOTH | MENIP_CONTROL_START_ALL);
+    for (polls = 0; polls < settings->poll_limit; polls++) {
+        if (get(die, MENIP_STATUS) & MENIP_STATUS_SCHEDULE)
+            return MENIP_PASS;
+    }
+    return MENIP_NO_ANSWER;
 }
 
 void menip_read_codes(struct menip_die *die, struct menip_codes *codes)

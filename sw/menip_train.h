@@ -54,7 +54,7 @@ enum menip_outcome {
 };
 
 struct menip_settings {
-    int      duty_ratio;   /* delay step over duty step, signed, 4 fraction bits; 0 keeps the reset value */
+    int      duty_ratio;   /* delay step over duty step at the corner, signed, 4 fraction bits; 0 keeps the register */
     unsigned poll_limit;   /* status reads per wait */
     unsigned retries;      /* further attempts of a failed step */
 };
@@ -92,6 +92,10 @@ enum menip_outcome menip_train(struct menip_link *links, unsigned count,
 /* one step on every link; the impedance step runs on every die of the links */
 enum menip_outcome menip_run_step(struct menip_link *links, unsigned count, enum menip_step step,
                                   const struct menip_settings *settings, struct menip_report *report);
+
+/* the die's own schedule started, with the settings written first; returns
+ * once STATUS shows the schedule running */
+enum menip_outcome menip_start_schedule(struct menip_die *die, const struct menip_settings *settings);
 
 void menip_read_codes(struct menip_die *die, struct menip_codes *codes);
 

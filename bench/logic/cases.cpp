@@ -202,14 +202,8 @@ uint64_t payload_errors(Bench &bench, Die &transmitter, Die &receiver, int words
     return errors;
 }
 
-// Codes read back through the registers and judged on the stand-in's tables
-void check_codes(const Tables &tables, Die &transmitter, Die &receiver, const Faults &faults,
-                 Result &result) {
-    menip_codes sent{}, heard{};
-    menip_read_codes(&transmitter.handle, &sent);
-    menip_read_codes(&receiver.handle, &heard);
-
-    // impedance of the transmitter's drivers and the receiver's termination
+// Impedance of the transmitter's drivers and the receiver's termination
+void check_impedance(const Tables &tables, const menip_codes &sent, const menip_codes &heard, Result &result) {
     const auto &pullup = tables.list("zq_pullup_ohm");
     const auto &pulldown = tables.list("zq_pulldown_ohm");
     double resistor = tables.scalar("zq_resistor_ohm");
@@ -218,8 +212,10 @@ void check_codes(const Tables &tables, Die &transmitter, Die &receiver, const Fa
     double term = pulldown.at(heard.rzn) / resistor - 1.0;
     if (std::fabs(up) > 0.05 || std::fabs(down) > 0.05 || std::fabs(term) > 0.08)
         result.fail(format("impedance off: pull-up %+.3f, pull-down %+.3f, termination %+.3f", up, down, term));
+}
 
-    // every slicer's threshold against its target
+// Worst distance of a receiver's slicer thresholds from their targets
+double worst_threshold_error(const Tables &tables, const menip_codes &heard, const Faults &faults) {
     StandIn standin(tables, faults, 1);
     double target_h = tables.scalar("target_h_mv"), target_l = std::fabs(tables.scalar("target_l_mv"));
     double worst = 0.0;
@@ -230,7 +226,21 @@ void check_codes(const Tables &tables, Die &transmitter, Die &receiver, const Fa
             worst = std::max({worst, std::fabs(high), std::fabs(low)});
         }
     }
-    if (worst > 4.0) result.fail(format("threshold error after trim %.1f mV", worst));
+    return worst;
+}
+
+// Codes read back through the registers and judged on the stand-in's tables.
+// The threshold limit is the trim's own quantisation and noise, except where
+// a case judges against the specification's 15 mV row.
+void check_codes(const Tables &tables, Die &transmitter, Die &receiver, const Faults &faults,
+                 Result &result, double threshold_limit_mv = 4.0) {
+    menip_codes sent{}, heard{};
+    menip_read_codes(&transmitter.handle, &sent);
+    menip_read_codes(&receiver.handle, &heard);
+    check_impedance(tables, sent, heard, result);
+
+    double worst = worst_threshold_error(tables, heard, faults);
+    if (worst > threshold_limit_mv) result.fail(format("threshold error after trim %.1f mV", worst));
 
     // sampling instants of both phase pairs against the window centre
     const auto &delay = tables.list("clock_delay_ps");
@@ -461,6 +471,44 @@ Result stuck_comparator(const Tables &tables, int value) {
 Result case_stuck_low(const Tables &tables, Figures &) { return stuck_comparator(tables, 0); }
 Result case_stuck_high(const Tables &tables, Figures &) { return stuck_comparator(tables, 1); }
 
+// The impedance step runs out of time while the comparator is stuck high,
+// ahead of the moment its search would end. The comparator then works again
+// and the step is retried at once. The retry must search afresh and pass,
+// rather than take the end of the first search.
+Result case_impedance_retry(const Tables &tables, Figures &) {
+    Faults stuck;
+    stuck.comparator_stuck = 1;
+    Setup setup = one_die(tables, stuck);
+    release(setup);
+    Die &a = *setup.a;
+    Bench &bench = *setup.bench;
+    Result result;
+    menip_link link = {&a.handle, &a.handle};
+    menip_settings settings = settings_for(tables);
+    settings.retries = 0;
+
+    bench.write(a, MENIP_TIMEOUT_IMPEDANCE, 100);
+    menip_report report;
+    menip_run_step(&link, 1, MENIP_STEP_IMPEDANCE, &settings, &report);
+    result.note("first attempt: " + describe(report));
+    if (report.outcome != MENIP_FAIL || report.cause != MENIP_CAUSE_TIMEOUT)
+        result.fail("the first attempt did not time out");
+
+    a.standin->set_faults(Faults{});
+    bench.write(a, MENIP_TIMEOUT_IMPEDANCE, 600);
+    enum menip_outcome outcome = menip_run_step(&link, 1, MENIP_STEP_IMPEDANCE, &settings, &report);
+    result.note("retry: " + describe(report));
+    if (outcome != MENIP_PASS) {
+        result.fail("the retry failed");
+        return result;
+    }
+    menip_codes codes{};
+    menip_read_codes(&a.handle, &codes);
+    result.note(format("zp %.0f zn %.0f rzn %.0f", codes.zp, codes.zn, codes.rzn));
+    check_impedance(tables, codes, codes, result);
+    return result;
+}
+
 // One slicer of each pair carries an offset past its trim range
 Result trim_beyond(const Tables &tables, Figures &figures, int slicer, double shift, uint32_t bit) {
     Faults faults;
@@ -565,6 +613,62 @@ Result case_late_start_retry(const Tables &tables, Figures &) {
     return result;
 }
 
+// The far die still sends the mid L pattern when the timing step starts and
+// turns to the alignment pattern 2 us later, as a far die whose schedule lags
+// can. The codes scanned before the pattern arrives must not be taken for the
+// edge of a window.
+Result case_timing_pattern_late(const Tables &tables, Figures &) {
+    Setup setup = two_dies(tables, Faults{}, Faults{});
+    release(setup);
+    Die &a = *setup.a, &b = *setup.b;
+    Bench &bench = *setup.bench;
+    Result result;
+    menip_link link = {&b.handle, &a.handle};
+    menip_settings settings = settings_for(tables);
+    settings.retries = 0;
+    menip_report report;
+    for (menip_step step : {MENIP_STEP_IMPEDANCE, MENIP_STEP_TRIM}) {
+        if (menip_run_step(&link, 1, step, &settings, &report) != MENIP_PASS) {
+            result.fail(std::string(menip_step_name(step)) + " failed: " + describe(report));
+            return result;
+        }
+    }
+
+    bool disturbed = false;
+    int64_t arrival = never;
+    bench.after_read = [&](Die &die, uint32_t address, uint32_t value) {
+        if (&die != &b || address != MENIP_STATUS) return;
+        bool timing = (value & MENIP_STATUS_BUSY) && MENIP_STATUS_STEP(value) == MENIP_STEP_TIMING;
+        if (!disturbed && timing) {
+            bench.write(a, MENIP_PATTERN, MENIP_PATTERN_MID_L);
+            disturbed = true;
+            arrival = bench.time() + 2 * us;
+        } else if (bench.time() >= arrival) {
+            bench.write(a, MENIP_PATTERN, MENIP_PATTERN_ALIGN);
+            arrival = never;
+            result.note(format("alignment pattern from %.2f us, delay code %.0f", bench.time() * 1e-6, b.top->dl));
+        }
+    };
+    enum menip_outcome outcome = menip_run_step(&link, 1, MENIP_STEP_TIMING, &settings, &report);
+    bench.after_read = nullptr;
+    result.note("timing: " + describe(report));
+    if (!disturbed || arrival != never) result.fail("the far pattern was not held back and released");
+    if (outcome != MENIP_PASS) {
+        result.fail("the timing step failed");
+        return result;
+    }
+    for (menip_step step : {MENIP_STEP_ALIGN, MENIP_STEP_PRBS}) {
+        if (menip_run_step(&link, 1, step, &settings, &report) != MENIP_PASS) {
+            result.fail(std::string(menip_step_name(step)) + " failed: " + describe(report));
+            return result;
+        }
+    }
+    bench.write(a, MENIP_PATTERN, MENIP_PATTERN_PAYLOAD);
+    check_codes(tables, a, b, Faults{}, result);
+    payload_errors(bench, a, b, 300, result);
+    return result;
+}
+
 // Untrimmed thresholds sit near the ends of the trim range, so the codes
 // found lie within a few codes of a rail.
 Result case_untrimmed_edge(const Tables &tables, Figures &) {
@@ -601,7 +705,11 @@ Result duty_case(const Tables &tables, double error_ps, bool reachable) {
     menip_report report;
     menip_train(&link, 1, &settings, &report);
     result.note("training " + describe(report));
-    if (report.outcome != MENIP_FAIL || report.failed_step != MENIP_STEP_TIMING || report.cause != 6)
+    uint32_t even = setup.bench->read(*setup.b, MENIP_WINDOW_EVEN), odd = setup.bench->read(*setup.b, MENIP_WINDOW_ODD);
+    result.note(format("windows p0/p2 %.0f to %.0f, p1/p3 %.0f to %.0f", MENIP_WINDOW_FIRST(even),
+                       MENIP_WINDOW_LAST(even), MENIP_WINDOW_FIRST(odd), MENIP_WINDOW_LAST(odd)) +
+                format(", dc %.0f", setup.bench->read(*setup.b, MENIP_DC) & 15u));
+    if (report.outcome != MENIP_FAIL || report.failed_step != MENIP_STEP_TIMING || report.cause != MENIP_CAUSE_DUTY)
         result.fail("the duty code out of range was not reported by the timing step");
     return result;
 }
@@ -623,41 +731,140 @@ Result case_duty_beyond(const Tables &tables, Figures &) {
     return duty_case(tables, -duty.front() + 3.0 * step + delay_step, false);
 }
 
-// Both dies train themselves on the schedule from reset, with no software.
+// The duty trim does not move p1/p3, which sample four delay steps away from
+// p0/p2. The scan finds the offset and sets a duty code inside the range,
+// which leaves the offset as it was, so the checks after the move must fail
+// the step.
+Result case_duty_trim_stuck(const Tables &tables, Figures &) {
+    const auto &duty = tables.list("duty_shift_ps");
+    const auto &delay = tables.list("clock_delay_ps");
+    double delay_step = (delay.back() - delay.front()) / (delay.size() - 1);
+    Tables stuck = tables;
+    for (double &value : stuck.values["duty_shift_ps"]) value = duty.at(8);
+    Faults faults;
+    faults.duty_error_ps = 4.0 * delay_step - duty.at(8);
+
+    Setup setup = two_dies(stuck, Faults{}, faults);
+    release(setup);
+    Result result;
+    menip_link link = {&setup.b->handle, &setup.a->handle};
+    menip_settings settings = settings_for(tables);
+    menip_report report;
+    menip_train(&link, 1, &settings, &report);
+    result.note("training " + describe(report));
+    uint32_t even = setup.bench->read(*setup.b, MENIP_WINDOW_EVEN), odd = setup.bench->read(*setup.b, MENIP_WINDOW_ODD);
+    result.note(format("windows p0/p2 %.0f to %.0f, p1/p3 %.0f to %.0f", MENIP_WINDOW_FIRST(even),
+                       MENIP_WINDOW_LAST(even), MENIP_WINDOW_FIRST(odd), MENIP_WINDOW_LAST(odd)) +
+                format(", dc %.0f", setup.bench->read(*setup.b, MENIP_DC) & 15u));
+    if (report.outcome != MENIP_FAIL || report.failed_step != MENIP_STEP_TIMING || report.cause != MENIP_CAUSE_DUTY)
+        result.fail("the duty error left after the move was not reported by the timing step");
+    return result;
+}
+
+// Both dies train themselves on their own schedules. Each die's schedule is
+// started through the library as soon as its reset is released, die A the
+// time given after die B, and runs with no further software.
+struct ScheduleRun {
+    Setup setup;
+    bool ready[2] = {};
+    bool failed[2] = {};
+};
+
+ScheduleRun run_schedule(const Tables &tables, int64_t late, Result &result) {
+    ScheduleRun run;
+    run.setup = two_dies(tables, Faults{}, Faults{});
+    Bench &bench = *run.setup.bench;
+    Die *dies[2] = {run.setup.a, run.setup.b};
+    run.setup.a->reset_release = run.setup.b->reset_release + late;
+    bench.start();
+
+    menip_settings settings = settings_for(tables);
+    for (Die *die : {run.setup.b, run.setup.a}) {
+        bench.run_until(std::max(bench.time(), die->reset_release + 50000));
+        if (menip_start_schedule(&die->handle, &settings) != MENIP_PASS)
+            result.fail(die->name + ": the schedule did not start");
+    }
+
+    int64_t limit = 200 * us;
+    while (bench.time() < limit) {
+        bench.run_for(us / 10);
+        bool settled = true;
+        for (int k = 0; k < 2; k++) {
+            run.ready[k] = dies[k]->top->train_ready;
+            run.failed[k] = dies[k]->top->train_fail;
+            settled = settled && (run.ready[k] || run.failed[k]);
+        }
+        if (settled) break;
+    }
+    char text[160];
+    std::snprintf(text, sizeof text, "die A ready %d fail %d, die B ready %d fail %d at %.1f us", run.ready[0],
+                  run.failed[0], run.ready[1], run.failed[1], bench.time() * 1e-6);
+    result.note(text);
+    for (int k = 0; k < 2; k++) {
+        if (!run.failed[k]) continue;
+        uint32_t status = bench.read(*dies[k], MENIP_STATUS);
+        result.note(dies[k]->name + format(": failed step %.0f, cause %.0f", MENIP_STATUS_FAILED(status),
+                                           MENIP_STATUS_CAUSE(status)));
+    }
+    return run;
+}
+
+// Waits until both transmitters have moved on to the payload
+void wait_for_payload(Bench &bench, Die &a, Die &b, Result &result) {
+    for (int polls = 0; polls < 4000; polls++) {
+        if (MENIP_PATTERN_SENT(bench.read(a, MENIP_PATTERN)) == MENIP_PATTERN_PAYLOAD &&
+            MENIP_PATTERN_SENT(bench.read(b, MENIP_PATTERN)) == MENIP_PATTERN_PAYLOAD)
+            return;
+    }
+    result.fail("the transmitters never moved on to the payload");
+}
+
 // The transmitters keep to their slots, so the payload is checked once both
 // send it.
 Result schedule(const Tables &tables) {
-    Setup setup = two_dies(tables, Faults{}, Faults{});
-    setup.a->top->auto_train = 1;
-    setup.b->top->auto_train = 1;
-    setup.bench->start();
-    Die &a = *setup.a, &b = *setup.b;
     Result result;
-    int64_t limit = 200 * us;
-    while (setup.bench->time() < limit) {
-        setup.bench->run_for(us / 10);
-        if ((a.top->train_ready && b.top->train_ready) || a.top->train_fail || b.top->train_fail) break;
-    }
-    char text[160];
-    std::snprintf(text, sizeof text, "die A ready %d fail %d, die B ready %d fail %d at %.1f us", a.top->train_ready,
-                  a.top->train_fail, b.top->train_ready, b.top->train_fail, setup.bench->time() * 1e-6);
-    result.note(text);
-    if (!(a.top->train_ready && b.top->train_ready)) {
-        uint32_t status_a = setup.bench->read(a, MENIP_STATUS), status_b = setup.bench->read(b, MENIP_STATUS);
-        std::snprintf(text, sizeof text, "schedule did not finish: STATUS A 0x%06x, B 0x%06x (failed step %u, %u)",
-                      status_a, status_b, MENIP_STATUS_FAILED(status_a), MENIP_STATUS_FAILED(status_b));
-        result.fail(text);
+    ScheduleRun run = run_schedule(tables, 0, result);
+    Die &a = *run.setup.a, &b = *run.setup.b;
+    Bench &bench = *run.setup.bench;
+    if (!(run.ready[0] && run.ready[1])) {
+        result.fail("the schedule did not finish on both dies");
         return result;
     }
-    for (int polls = 0; polls < 2000; polls++) {
-        bool sending = MENIP_PATTERN_SENT(setup.bench->read(a, MENIP_PATTERN)) == MENIP_PATTERN_PAYLOAD &&
-                       MENIP_PATTERN_SENT(setup.bench->read(b, MENIP_PATTERN)) == MENIP_PATTERN_PAYLOAD;
-        if (sending) break;
-    }
+    wait_for_payload(bench, a, b, result);
     check_codes(tables, a, b, Faults{}, result);
     check_codes(tables, b, a, Faults{}, result);
-    payload_errors(*setup.bench, a, b, 300, result);
-    payload_errors(*setup.bench, b, a, 300, result);
+    payload_errors(bench, a, b, 300, result);
+    payload_errors(bench, b, a, 300, result);
+    return result;
+}
+
+// Die A comes out of reset late, so its transmitter keeps to slots that lag
+// die B's and each receiver sees the far pattern arrive late or leave early.
+// A die may report a failed step. A die that reports READY must have every
+// slicer within the specification's 15 mV of its target and must carry the
+// payload, because a silent mistrim is the fault.
+Result case_late_far_die(const Tables &tables, int64_t late) {
+    Result result;
+    ScheduleRun run = run_schedule(tables, late, result);
+    Die &a = *run.setup.a, &b = *run.setup.b;
+    Bench &bench = *run.setup.bench;
+    Die *dies[2] = {&a, &b};
+    if (!(run.ready[0] || run.failed[0]) || !(run.ready[1] || run.failed[1])) {
+        result.fail("a die neither finished nor reported a failed step");
+        return result;
+    }
+    for (int k = 0; k < 2; k++) {
+        menip_codes heard{};
+        menip_read_codes(&dies[k]->handle, &heard);
+        result.note(dies[k]->name + format(": worst threshold error %.1f mV", worst_threshold_error(tables, heard, Faults{})));
+    }
+    wait_for_payload(bench, a, b, result);
+    for (int k = 0; k < 2; k++) {
+        if (!run.ready[k]) continue;
+        Die &receiver = *dies[k], &transmitter = *dies[1 - k];
+        check_codes(tables, transmitter, receiver, Faults{}, result, 15.0);
+        payload_errors(bench, transmitter, receiver, 300, result);
+    }
     return result;
 }
 
@@ -871,6 +1078,7 @@ std::vector<Case> all_cases() {
         {"impedance_at_threshold", case_impedance_at_threshold},
         {"comparator_stuck_low", case_stuck_low},
         {"comparator_stuck_high", case_stuck_high},
+        {"impedance_retry_after_timeout", case_impedance_retry},
         {"trim_beyond_high", case_trim_beyond_high},
         {"trim_beyond_low", case_trim_beyond_low},
     };
@@ -881,12 +1089,18 @@ std::vector<Case> all_cases() {
     cases.push_back({"divider_slip_in_scan", case_divider_slip});
     cases.push_back({"late_start_retry", case_late_start_retry});
     cases.push_back({"untrimmed_edge", case_untrimmed_edge});
+    cases.push_back({"timing_pattern_late", case_timing_pattern_late});
     cases.push_back({"timing_sweep", case_timing_sweep});
     cases.push_back({"duty_inside", case_duty_inside});
     cases.push_back({"duty_beyond", case_duty_beyond});
+    cases.push_back({"duty_trim_stuck", case_duty_trim_stuck});
     cases.push_back({"reset_sample_outside_window", case_reset_sample_outside});
     cases.push_back({"schedule_both_dies", case_schedule});
     cases.push_back({"schedule_sample_outside_window", case_schedule_sample_outside});
+    for (int64_t late : {200000, 500000, 1000000, 2000000}) {
+        cases.push_back({"late_far_die_" + std::to_string(late / 1000) + "_ns",
+                         [late](const Tables &tables, Figures &) { return case_late_far_die(tables, late); }});
+    }
     return cases;
 }
 

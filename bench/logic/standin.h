@@ -75,6 +75,9 @@ class StandIn {
 public:
     StandIn(const Tables &tables, const Faults &faults, uint64_t seed);
 
+    // faults changed in the middle of a case
+    void set_faults(const Faults &changed) { faults = changed; }
+
     // impedance comparator vote for the present codes
     bool zq_vote(const Codes &codes);
 
