@@ -192,7 +192,7 @@ gives the map.
      - L slicer trim of pairs 0 to 3
    * - 0x80
      - TRIM_FAIL
-     - slicers whose search ended at a rail
+     - slicers that failed a trim check
    * - 0x84
      - ALIGN_STATUS
      - rotation and votes of the last alignment
@@ -360,17 +360,23 @@ The failure causes are listed below.
      - an impedance check code voted on the wrong side, or the search
        ended below code 2 or above code 60
    * - 3
-     - a slicer search ended at a rail without a flip (see TRIM_FAIL)
+     - a slicer did not flip between codes 0 and 63 while the others did,
+       so its target lies beyond the trim range (see TRIM_FAIL)
    * - 4
      - no rotation won the alignment vote
    * - 5
-     - an edge of the p0/p2 or p1/p3 window was not found
+     - an edge of the p0/p2 or p1/p3 window was not found, or p0/p2
+       counted errors inside its window after the duty move
    * - 6
-     - the duty code needed is outside 0 to 15
+     - the duty code needed is outside 0 to 15, or p1/p3 counted errors
+       inside the p0/p2 window after the duty move
    * - 7
      - aborted
    * - 8
      - PRBS errors above PRBS_LIMIT, or the checker did not lock
+   * - 9
+     - the codes two below and three above a slicer's result did not vote
+       1 and 0 (see TRIM_FAIL)
 
 3.2 Transmit pattern
 --------------------
@@ -511,7 +517,7 @@ receive domain, and each word gives every slicer four decisions.
      - DUTY_RATIO
      - 7:0
      - RW
-     - 0x30
+     - 0x16
      - duty codes per delay code, signed, 4 fraction bits
    * - 0x2C
      - MIN_WIDTH
@@ -546,7 +552,10 @@ receive domain, and each word gives every slicer four decisions.
 
 DUTY_RATIO is the delay step divided by the duty step, both in ps, at the
 operating corner. A positive ratio means that a higher duty code delays
-phases p1 and p3.
+phases p1 and p3. The block runs of rx_clock_delay and rx_clock_fe give 1.2
+to 1.5 over the corners, and the reset value is the typical corner's 1.375.
+Software must write the corner's own ratio before the timing step or a
+start of the schedule.
 
 3.4 Codes
 ---------
@@ -629,7 +638,7 @@ slicers. They are listed below.
      - TRIM_FAIL_H
      - 15:0
      - 0
-     - bit 4p+k set when H slicer of pair p, phase k failed
+     - bit 4p+k set when the H slicer of pair p, phase k failed a check
    * - 0x80
      - TRIM_FAIL_L
      - 31:16
@@ -684,12 +693,21 @@ that order. Timing comes ahead of alignment because the reset delay code can
 sample in the closed part of the UI, where no rotation wins, while the
 timing scan aligns the word at every delay code. Each step can be started
 by software, which must first set the far die's PATTERN to what the step
-receives (mid H, mid L, alignment or PRBS). With
-``auto_train`` high, or after START_ALL, the sequencer runs every step on
-its own. Both dies then follow one schedule from reset, and each step and
+receives (mid H, mid L, alignment or PRBS). After START_ALL, or at reset
+with ``auto_train`` high, the sequencer runs every step on its own. The
+library's ``menip_start_schedule`` writes DUTY_RATIO and then START_ALL, so
+the schedule runs with the corner's ratio, while ``auto_train`` runs it with
+the reset value. Each die then follows the same schedule, and each step and
 the far transmitter's pattern keep to the slots below, each as long as its
 step's time-out. A step that fails stops the sequence, while the
 transmitter keeps to the schedule, so the far die is not disturbed.
+
+The two dies need not start together, and no step relies on the far die's
+slots being in step with its own. The trim step waits for the mid pattern
+(4.2), the timing scan starts again once the alignment pattern is seen
+(4.3), and every step checks its result before it passes. A far die whose
+schedule starts up to 1 us late trains on both dies. When it is later, the
+far pattern leaves before a step has finished, and that step fails.
 
 The schedule has no retry. Alignment already repeats its vote until its
 slot ends, and the other steps fail on a fault rather than on noise, so a
@@ -747,15 +765,33 @@ keeps two codes away below and three above. On success ZP takes the pull-up
 code, and ZN and RZN the pull-down code. The drivers keep their codes until
 the step passes.
 
+A time-out or an abort stops the search where it is, and every start of the
+step begins a new search, so a retry never takes the result of an earlier
+attempt.
+
 4.2 Slicer trim
 ---------------
 
-All selected slicers are searched at once. For each of the six bits the trim
-codes are set, DISCARD_WORDS words are dropped, and each slicer's decisions
-over TRIM_WORDS words are counted. A majority of ones means its threshold
-is still below the target, so the bit is kept. A slicer that ends at code
-0 or 63 is voted once more at that code and fails unless its output flips
-there. Failed slicers are marked in TRIM_FAIL.
+All selected slicers are searched at once. For each vote the trim codes are
+set, DISCARD_WORDS words are dropped, and each slicer's decisions over
+TRIM_WORDS words are counted. A majority of ones means that its threshold
+lies below the input.
+
+The search starts with a vote at code 0 and one at code 63, which must give
+1 and 0 on every slicer. Only the mid pattern on the pair does this, so it
+shows that the far die is sending the pattern. While no slicer flips, the
+two votes are repeated until the pattern arrives or the step times out. A
+slicer that does not flip while others do has its target beyond the trim
+range, and when that is seen in two pairs of votes in a row the step fails
+with cause 3.
+
+Each of the six bits is then set, voted and kept on a majority of ones.
+Finally the code two below each slicer's result must vote 1 and the code
+three above it 0, or the step fails with cause 9. These votes show that the
+pattern stayed through the search. The codes next to the result lie within
+the vote noise of the target, where a vote can go either way, so the check
+keeps clear of them. Slicers that fail either check are marked in
+TRIM_FAIL.
 
 4.3 Timing
 ----------
@@ -763,16 +799,27 @@ there. Failed slicers are marked in TRIM_FAIL.
 The delay code is walked to 0 and scanned up one step at a time. At each
 code the word is aligned again over SCAN_ALIGN_WORDS words, and the
 decisions that differ from the pattern are counted for each phase over
-COUNT_WORDS words. The count uses the last rotation that won, because the
-vote fails while one phase pair samples across an edge and the other pair
-must still be judged. A code is clean for phases p0/p2 (or p1/p3) when
-their errors are at most ERROR_LIMIT. A window is a run of at least
-MIN_WIDTH clean codes with an erroring code on each side, so a run that is
-clean at code 0 does not count. The scan stops at the first p0/p2 and p1/p3
-windows that overlap, and fails at code 127 otherwise. The delay is then
-walked to the p0/p2 centre, the duty code is moved by DUTY_RATIO times the
-offset of the p1/p3 centre from the p0/p2 centre, and the word is aligned
-once more. A duty code outside 0 to 15 fails the step.
+COUNT_WORDS words. Each phase pair is counted at the last rotation that won
+and at one UI either side of it, and the fewest errors of the three count.
+The vote fails while one pair samples across an edge, or after it has passed
+an edge that the other pair has not reached, and each pair must still be
+judged on its own UI. A code is clean for phases p0/p2 (or p1/p3) when their
+errors are at most ERROR_LIMIT. A window is a run of at least MIN_WIDTH
+clean codes with an erroring code on each side, so a run that is clean at
+code 0 does not count. The scan stops at the first p0/p2 and p1/p3 windows
+that overlap, and fails with cause 5 at code 127 otherwise.
+
+Codes scanned before a rotation first wins may have been counted while the
+far die was still sending another pattern. The scan therefore starts again
+from code 0 when the first win comes above code 0, and windows count only
+after a win.
+
+The duty code is then moved by DUTY_RATIO times the offset of the p1/p3
+centre from the p0/p2 centre. A duty code outside 0 to 15 fails the step
+with cause 6. After the move both pairs are counted at the winning rotation
+two codes inside each end of the p0/p2 window. Errors of p1/p3 there fail
+the step with cause 6, and errors of p0/p2 with cause 5. The delay is then
+walked to the p0/p2 centre and the word is aligned once more.
 
 4.4 Word alignment
 ------------------
@@ -799,11 +846,12 @@ the payload.
 Each step's length in core cycles is given below for the default settings,
 counted from its start to its DONE bit. A receive operation costs about 12
 cycles of handshakes besides the words that it counts. A step started by
-software first waits 16 cycles for the far pattern. The figures come from
-a design run in Icarus of the logic looped back on itself through a
-behavioural slicer with a 14 ps delay step. The training time that the
-specification's row is judged on comes from the logic testbench on the
-model's tables.
+software first waits 16 cycles for the far pattern. The impedance,
+alignment and PRBS figures come from a design run in Icarus of the logic
+looped back on itself through a behavioural slicer with a 14 ps delay step,
+and the trim and timing figures follow from their formulas. The training
+time that the specification's row is judged on comes from the logic
+testbench on the model's tables.
 
 .. list-table::
    :header-rows: 1
@@ -816,12 +864,14 @@ model's tables.
      - 2 legs of 8 decisions, each ZQ_SETTLE + 4 ZQ_VOTES + 2
      - 485
    * - slicer trim
-     - per half 16 + 7 votes of about 12 + DISCARD_WORDS + TRIM_WORDS
-     - 2 x 189
+     - per half 16 + 10 votes of about 12 + DISCARD_WORDS + TRIM_WORDS
+       while the mid pattern is present
+     - 2 x 256
    * - timing
      - 16 + walk to 0, then each code about 19 + DISCARD_WORDS +
-       SCAN_ALIGN_WORDS + COUNT_WORDS, then the walk to the centre
-     - 33 a code, 4500 at most
+       SCAN_ALIGN_WORDS + COUNT_WORDS, then two checked codes and the walk
+       to the centre
+     - 33 a code
    * - alignment
      - 16 + about 12 + DISCARD_WORDS + ALIGN_WORDS
      - 42
@@ -829,6 +879,5 @@ model's tables.
      - about 40 + PRBS_TIME
      - 1040
 
-Software that runs the steps in turn finished in 31 us in that run, where
-the scan stopped at code 28. With the schedule, training takes the sum of
-the time-outs, 7800 cycles (78 us) at reset.
+With the schedule, training takes the sum of the time-outs, 7800 cycles
+(78 us) at reset.
