@@ -732,9 +732,10 @@ Result case_duty_beyond(const Tables &tables, Figures &) {
 }
 
 // The duty trim does not move p1/p3, which sample four delay steps away from
-// p0/p2. The scan finds the offset and sets a duty code inside the range,
-// which leaves the offset as it was, so the checks after the move must fail
-// the step.
+// p0/p2. The scan finds the offset and sets a duty code, which leaves the
+// offset as it was, so the checks after the move must fail the step. With a
+// short duty step (the hand table) the code needed lies outside the range,
+// which fails the step first.
 Result case_duty_trim_stuck(const Tables &tables, Figures &) {
     const auto &duty = tables.list("duty_shift_ps");
     const auto &delay = tables.list("clock_delay_ps");
