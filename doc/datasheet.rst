@@ -567,7 +567,7 @@ has not been through the OpenROAD flow.
 
 The logic bench (``tclsh bench/logic/logic.tcl``) builds the RTL and the
 library with Verilator against a stand-in of the analog blocks, whose
-tables the model writes, and runs the Icarus reset test. Its 26 cases are
+tables the model writes, and runs the Icarus reset test. Its 33 cases are
 listed below.
 
 .. list-table::
@@ -588,6 +588,9 @@ listed below.
      - a replica code exactly on the comparator's decision
    * - comparator_stuck_low, comparator_stuck_high
      - the impedance step fails and the drivers stay at code 32
+   * - impedance_retry_after_timeout
+     - a step timed out on a stuck comparator, then retried with it freed,
+       takes no stale code
    * - trim_beyond_high, trim_beyond_low
      - an offset beyond the trim range is reported in TRIM_FAIL
    * - divider_start_0 to divider_start_7
@@ -598,21 +601,28 @@ listed below.
      - a late start against a far die already sending payload, and a retry
    * - untrimmed_edge
      - untrimmed thresholds near the ends of the trim range
+   * - timing_pattern_late
+     - the far die sends the mid L pattern for 2 us into the timing step
    * - timing_sweep
      - eight sampling phases at a slow-like and at a fast-like clock trim
    * - duty_inside, duty_beyond
      - a duty error inside the trim range, and one beyond it that fails
+   * - duty_trim_stuck
+     - a duty trim that moves nothing fails the timing step
    * - reset_sample_outside_window
      - a reset delay code that samples in the closed part of the UI
    * - schedule_both_dies
      - the schedule from reset on two dies
    * - schedule_sample_outside_window
      - the schedule with the reset sample in the closed part of the UI
+   * - late_far_die_200_ns to late_far_die_2000_ns
+     - both dies on the schedule with die A released late: every slicer
+       within 15 mV and payload clean, or a failed step reported
 
-On the stand-in tables set by hand at tt the bench gave 0 failures in 26
-cases, 8 map rows, 2 unreachable trims flagged and no unknown output after
-reset, in 99 CPU s with the Verilator build. The same cases on the model's
-tables at ss, tt and ff gave 0 failures.
+The sign-off's logic bench runs these cases on the stand-in tables set by
+hand at tt. The budget bench runs the same cases at its corner on the
+tables that the model has just exported there, and prints their failures
+(row logic_corners). RESULTS_LOGIC
 
 6.3 Training
 ------------

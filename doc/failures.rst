@@ -474,6 +474,58 @@ Logic too slow at ss
    counter, a shift-and-add duty step and registered APB writes fixed it
    (pre-layout estimate, no flow run).
 
+The duty step ran at its rail on the corner tables
+   On the model's ss and ff tables, duty_beyond passed with dc at its rail.
+   Both phase pairs were counted at the last winning rotation, so between
+   the two pairs' gaps p1/p3 sampled the next UI and counted as erroring
+   until p0/p2 crossed too. The p1/p3 window's lower edge was taken at the
+   p0/p2 gap (code 25 for about 19 at ss), and the duty code needed came
+   out at 0 for -4. The receive side now counts each pair at the winning
+   rotation and one UI either side, and the scan takes the fewest errors of
+   the three. After the duty move both pairs are counted two codes inside
+   each end of the p0/p2 window, and errors there fail the step.
+
+The schedule from reset doubled the duty correction
+   The schedule used DUTY_RATIO's reset value of 3.0, the hand table's
+   figure, where the corner tables give 1.22 to 1.51, so at ss the duty
+   code needed fell below 0 and at ff p1/p3 ended 37 ps off centre. The
+   library now writes the corner's ratio before it starts the schedule
+   (menip_start_schedule), and the reset value is the tt ratio, 1.375, for
+   auto_train alone.
+
+A late far die was trimmed against the wrong pattern
+   With both dies on the schedule and die A released 1 us late, both
+   reported ready with die B's worst threshold 63.5, 50.3 and 70.5 mV from
+   target at tt, ss and ff, because the first search bits were voted while
+   the far die still sent the zero pattern or the other half's pattern.
+   Each search now first votes codes 0 and 63 until every slicer flips
+   between them, and fails if some flip and others do not twice in a row.
+   After the search the codes two below and three above each result must
+   vote 1 and 0. The exact neighbour was not used: with 2 mV of noise and
+   32 decisions a vote it fails about 30% of working slicers.
+
+The timing scan took a late far pattern for a window edge
+   Codes scanned before the alignment pattern arrived counted as errors and
+   formed a false lower edge, and training passed 246, 157 and 73 ps off
+   centre at tt, ss and ff (timing_pattern_late on the logic without the
+   fix). When the first winning rotation comes above code 0, the scan now
+   starts again from code 0, and windows count only after a win.
+
+An impedance retry took a stale result
+   After a time-out the search in menip_zq kept running and ignored the
+   retry's start, so the retry took the old search's result and failed. A
+   time-out or an abort now stops the search, and every start begins a new
+   one.
+
+The fast timing sweep has no window at ff
+   timing_sweep scales the clock delay table by 0.8 for its fast setting.
+   On the ff tables that gives 1075 ps of range (1.72 UI), and with the
+   sample at 78 ps the only gap falls at codes 67 to 70, so no window has
+   both edges in range and the timing step fails with cause 5, as it must.
+   The unscaled ff line has 1337 ps (2.15 UI). Passing the case would need
+   a longer delay line at ff or a centring from one gap, and neither has
+   been tried. The case stays in and fails on the ff tables.
+
 11 Planted faults
 =================
 
