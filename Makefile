@@ -6,7 +6,7 @@ PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel channel-check layout layout-plot unit test lane block mismatch crossed clean
+.PHONY: all channel channel-check layout layout-plot unit test lane block mismatch crossed flow flow-plot clean
 
 all: channel layout
 
@@ -79,6 +79,21 @@ CROSSED := tx_serializer tx_driver tx_decap rx_term rx_bias rx_summer rx_slicer 
            rx_retimer rx_clock_fe rx_clock_delay rx_divider
 crossed:
 	signoff sim -j $(JOBS) bench/crossed.toml $(CROSSED)
+
+# ------------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow on sky130hd
+# ------------------------------------------------------------------------------
+
+FLOW_OUT := build/flow
+FLOW_GDS := $(FLOW_OUT)/spec/flow/tt/orfs/results/sky130hd/menip_logic/base/6_final.gds
+
+flow:
+	signoff sim signoff/menip.toml flow --out $(FLOW_OUT)
+
+# the committed picture of the routed logic, drawn from the last make flow
+flow-plot:
+	@test -s $(FLOW_GDS) || { echo "no routed logic in $(FLOW_OUT), run make flow first"; exit 1; }
+	$(PYTHON_EXE) doc/plots/plot_flow_layout.py $(FLOW_GDS) doc/plots/flow_layout.png
 
 clean:
 	rm -rf build

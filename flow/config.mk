@@ -1,0 +1,53 @@
+# ==============================================================================
+# config.mk        ORFS configuration of the logic on sky130hd
+# ==============================================================================
+
+MENIP_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+LIBERTY    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+export DESIGN_NAME        = menip_logic
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(addprefix $(MENIP_ROOT)/,$(shell cat $(MENIP_ROOT)/rtl/sources.f))
+export SDC_FILE           = $(MENIP_ROOT)/rtl/menip_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The platform's full-adder map builds the error counters as ripple chains
+# of fa_1, about 0.9 ns a bit at the slow corner, so ABC maps the adders.
+export ADDER_MAP_FILE    :=
+
+export NUM_CORES          = 2
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ------------------------------------------------------------------------------
+# Floorplan and repair
+# ------------------------------------------------------------------------------
+
+# At 40% and the platform's placement density of 0.60 the detailed router
+# was left with 9,500 violations, mostly met1 shorts, after three passes of
+# ten minutes each, so the cells are spread thinner.
+export CORE_UTILIZATION   = 35
+export PLACE_DENSITY      = 0.45
+export HOLD_SLACK_MARGIN  = 0.10
+export SETUP_SLACK_MARGIN = 0.05
+
+export DETAILED_ROUTE_END_ITERATION = 30
+
+# ------------------------------------------------------------------------------
+# Hooks
+# ------------------------------------------------------------------------------
+
+export PRE_DETAIL_PLACE_TCL   = $(MENIP_ROOT)/flow/ties.tcl
+export PRE_CTS_TCL            = $(MENIP_ROOT)/flow/ties.tcl
+export PRE_GLOBAL_ROUTE_TCL   = $(MENIP_ROOT)/flow/ties.tcl
+export POST_FINAL_REPORT_TCL  = $(MENIP_ROOT)/flow/corners.tcl
