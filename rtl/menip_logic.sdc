@@ -48,7 +48,7 @@ set core_launch [get_cells {train.op_* train.prbs_restart_toggle* train.prbs_cle
                             train.prbs_check* train.mirror_ack_toggle*}]
 set receive_launch [get_cells {rx.done_toggle* rx.vote_high* rx.vote_low* rx.aligned*
                                rx.rotation* rx.align_votes* rx.errors_even* rx.errors_odd*
-                               rx.mirror_*}]
+                               rx.best_errors_even* rx.best_errors_odd* rx.mirror_*}]
 
 set_max_delay 10.0 -ignore_clock_latency -from $core_launch    -to $receive_clocks
 set_max_delay 10.0 -ignore_clock_latency -from $receive_launch -to $core_clocks
@@ -67,9 +67,18 @@ set_input_delay  1.0 -clock rx_clk200 [get_ports {rx_high[*] rx_low[*]}]
 set_output_delay 1.0 -clock tx_clk200 [get_ports {tx_word[*]}]
 set_output_delay 2.0 -clock rx_clk100 [get_ports {dl[*] dc[*] rx_payload[*] rx_valid}]
 
+# An APB master holds paddr from the setup phase through the access phase
+# and takes prdata at the end of the access phase, so the read multiplexer
+# has two cycles from the address.
+set_multicycle_path 2 -setup -from [get_ports {paddr[*]}] -to [get_ports {prdata[*]}]
+set_multicycle_path 1 -hold  -from [get_ports {paddr[*]}] -to [get_ports {prdata[*]}]
+
 # The reset is asserted asynchronously and released through a reset
 # synchroniser in each domain, and the comparator vote passes a two-flop
-# synchroniser. Both keep a bound of one core period.
+# synchroniser. Both keep a bound of one core period. The input delay only
+# makes the vote's first stage an endpoint, which a bound from an unclocked
+# port alone does not.
 set asynchronous_inputs [get_ports {rst_n zq_vote}]
+set_input_delay 0.0 -clock clk $asynchronous_inputs
 set_max_delay 10.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
