@@ -33,9 +33,9 @@ export FAST_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan and repair
 # ------------------------------------------------------------------------------
 
-# At 40% and the platform's placement density of 0.60 the detailed router
-# was left with 9,500 violations, mostly met1 shorts, after three passes of
-# ten minutes each, so the cells are spread thinner.
+# The detailed router needs about eight passes to clear its met1 shorts, the
+# first three over the whole core at about eight minutes each on two threads.
+# The bench's time goes mostly there.
 export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.45
 export HOLD_SLACK_MARGIN  = 0.10
