@@ -19,7 +19,9 @@ export SYNTH_HDL_FRONTEND = slang
 # of fa_1, about 0.9 ns a bit at the slow corner, so ABC maps the adders.
 export ADDER_MAP_FILE    :=
 
-export NUM_CORES          = 2
+# CI runs this beside the lane benches on eight cores. The detailed router
+# takes most of the flow's time and scales with the threads it gets.
+export NUM_CORES          = 6
 
 # ------------------------------------------------------------------------------
 # Corners
@@ -39,7 +41,9 @@ export FAST_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.45
 export HOLD_SLACK_MARGIN  = 0.10
-export SETUP_SLACK_MARGIN = 0.05
+# Extraction after routing came out 0.12 ns worse than the global route's
+# estimate on the APB read path, so repairs keep 0.25 ns in hand.
+export SETUP_SLACK_MARGIN = 0.25
 
 export DETAILED_ROUTE_END_ITERATION = 30
 

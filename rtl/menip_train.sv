@@ -346,7 +346,6 @@ module menip_train
     logic [7:0]    sum_even, sum_odd;
     logic signed [8:0]  centre_offset;
     logic [7:0]         offset_magnitude;
-    logic               offset_negative;
     logic [3:0]         multiply_count;
     logic signed [16:0] multiplicand;
     logic signed [16:0] duty_product;
@@ -520,7 +519,6 @@ module menip_train
             attempted           <= 1'b0;
             scan_seen           <= 1'b0;
             check_upper         <= 1'b0;
-            offset_negative     <= 1'b0;
             offset_magnitude    <= '0;
             multiplicand        <= '0;
             duty_product        <= '0;
@@ -878,12 +876,13 @@ module menip_train
 
                     // The duty ratio times the centre offset is formed by
                     // shift and add over eight cycles, to keep a multiplier
-                    // out of the core clock's paths.
+                    // out of the core clock's paths. The multiplicand takes
+                    // the offset's sign, so each cycle only adds.
                     S_SCAN_CHECK: begin
                         if (windows_overlap) begin
-                            offset_negative  <= centre_offset < 0;
                             offset_magnitude <= 8'((centre_offset < 0) ? -centre_offset : centre_offset);
-                            multiplicand     <= 17'(signed'(duty_ratio));
+                            multiplicand     <= (centre_offset < 0) ? -$signed({9'd0, duty_ratio})
+                                                                    : $signed({9'd0, duty_ratio});
                             duty_product     <= '0;
                             multiply_count   <= '0;
                             state            <= S_MULTIPLY;
@@ -905,8 +904,7 @@ module menip_train
 
                     S_MULTIPLY: begin
                         if (offset_magnitude[0])
-                            duty_product <= offset_negative ? duty_product - multiplicand
-                                                            : duty_product + multiplicand;
+                            duty_product <= duty_product + multiplicand;
                         offset_magnitude <= offset_magnitude >> 1;
                         multiplicand     <= multiplicand <<< 1;
                         multiply_count   <= multiply_count + 4'd1;
