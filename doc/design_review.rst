@@ -263,3 +263,120 @@ table gives each finding, its severity, the fix and its cover.
      - major
      - CI aims at 30 minutes; block benches outside signoff/.
      - CI's own time, stated in the datasheet.
+
+4 Review of the built lane, logic and model
+===========================================
+
+The landed netlists, decks, RTL, training library and model were read, and
+short runs checked what was found: the rejection deck at three symbol
+levels, and the logic bench on the tables that a clean-clone sign-off
+exported at ss and ff. The lane itself was not rerun for these findings.
+The table gives each finding, its severity, the fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - summer_rejection and front_ac bias both wires at half a 1, a point
+       no PPD symbol makes, so the 45 to 49 dB reported is mismatch alone.
+       At a + symbol with no mismatch the rejection is 18.1, 14.5 and
+       21.1 dB at tt, ss and ff.
+     - critical
+     - Both decks measure at the 0, + and - levels with the mismatch seeds
+       and print the worst; the model takes that worst; the termination
+       leg and the summer are made linear over the pad's 0 to 1 range.
+     - Pending (rejection_levels in the pending list). Both rows are still
+       measured at half a 1.
+   * - BR-2
+     - The lane's slicers are trimmed against seeded stand-in offsets that
+       they do not have, so the lane runs with thresholds -13.9 to
+       +10.7 mV from target.
+     - major
+     - The lane's slicers carry fixed-seed input-pair offsets, block runs
+       of those instances give the tables that training uses, and the lane
+       prints the worst threshold error at the trained codes.
+     - Pending (lane_threshold in the pending list).
+   * - BR-3
+     - The signed-off logic bench ran on the hand-set tt table only. On the
+       model's ss tables duty_beyond, schedule_both_dies and
+       schedule_sample_outside_window failed, and at ff timing_sweep too.
+     - critical
+     - The budget bench runs the logic cases on the tables it has just
+       exported at its corner and prints logic_failures; the hand-set table
+       stays the logic bench's fixture; the logic was mended (failure notes,
+       section 10).
+     - Row logic_corners (budget bench): 0 failures in 33 cases at tt
+       and ss, 1 at ff (timing_sweep's fast setting), which stands in the
+       pending list.
+   * - BR-4
+     - A duty error beyond the trim range passed, and the schedule from
+       reset started with a delay-to-duty step ratio of 3.0 against 1.2
+       to 1.5 in the corner tables.
+     - major
+     - Windows per phase pair at the best of three rotations; a needed
+       duty code outside 0 to 15 fails the step; both pairs are counted two
+       codes inside each end of the p0/p2 window after the move; the
+       library writes the corner's ratio before it starts the schedule.
+     - Logic cases duty_beyond, duty_trim_stuck and the schedule cases
+       on the hand-set table and on each corner's tables.
+   * - BR-5
+     - With die A released 0.5 us late on the schedule, both dies reported
+       ready and die B's worst threshold error was 15.6 mV (57.6 mV at
+       1 us).
+     - major
+     - Votes at codes 0 and 63 until every slicer flips, then votes two
+       codes below and three above each result; the timing scan restarts
+       at its first win.
+     - Logic cases late_far_die_200_ns to late_far_die_2000_ns and
+       timing_pattern_late, on the hand-set table and each corner's
+       tables.
+   * - BR-6
+     - The model's pulses come from a 50 ps linear ramp, so its
+       peak-distortion width of 0.95 UI exceeds the lane's measured 0.84
+       to 0.86 UI and bounds nothing.
+     - major
+     - The pulse source is the corner's transistor edge from a block run
+       of tx_serializer and tx_driver, and the lane prints the model's
+       width beside its own.
+     - Pending (model_width in the pending list).
+
+The review's lesser findings are listed below with where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Finding
+     - Status
+   * - The SDC bounds no handshake bus between asynchronous clocks and
+       relates clk100 to clk200 by no generated clock.
+     - Mended in the SDC. The toggles and the buses that they hand over
+       between the core and the forwarded clock are bounded by one 10 ns
+       period with -ignore_clock_latency, OpenSTA's form of -datapath_only
+       (it has no bus skew check), and rx_clk100 is a divide-by-2 generated
+       clock of rx_clk200. The flow bench times both at slow and fast. The
+       launch register lists follow the RTL by name, and no check fails
+       when a new crossing is left out of them.
+   * - A timed-out impedance step left its search running.
+     - Mended: a time-out or abort stops the search. Logic case
+       impedance_retry_after_timeout.
+   * - The lane's phases miss the other three receive retimers' load, and
+       its receive rail misses the other three pairs' slicer current.
+     - Pending (lane_loads in the pending list).
+   * - The aggressor stand-ins use a generic poly resistor, not the
+       driver's unit.
+     - Pending (lane_loads in the pending list).
+   * - The energy per bit leaves out the bench's transmit phase
+       generation.
+     - Stated in the datasheet's energy figure.
+   * - One slicer comment gives 3.9 um for the 5.5 um input pair.
+     - Pending (lane_loads in the pending list).
+   * - The lane's supply ramp rings to 1.97 V at tt and 2.11 V at ff
+       through the 400 pH, where the deck says the rails follow it.
+     - Pending (lane_loads in the pending list).
