@@ -553,14 +553,57 @@ PPD encoder and decoder, the 16:8 and 8:16 stages at 200 MHz, an APB
 register block, the training sequencer with its time-outs, and PRBS
 generation and checking. Training runs impedance, slicer trim, timing, word
 alignment and PRBS, either step by step from software or on a fixed
-schedule from reset that both dies follow. The ports, the register map and
+schedule that both dies follow. The library starts the schedule after it
+has written the corner's delay-to-duty step ratio, taken from the block
+runs' tables. With auto_train the schedule starts from reset on the tt
+ratio, 1.375. The ports, the register map and
 each step are given in "Menip logic registers", sections 2 to 4. The
 training library (``sw/``) is C and reaches the logic only through
 register reads and writes.
 
-A Yosys check maps the logic to 22,092 generic cells with 2,757 flip-flops
-and no latches. The area estimate before layout is 0.174 mm2. The logic
-has not been through the OpenROAD flow.
+The logic is taken through the stock OpenROAD flow on sky130hd by
+``flow/flow.tcl`` and ``flow/config.mk``, with the SystemVerilog read by
+slang. The flow times and repairs the slow (ss, 1.60 V, 100 C) and fast
+(ff, 1.95 V, -40 C) libraries together, with 5% early and late derates in
+the SDC, 0.20 ns of setup and 0.05 ns of hold uncertainty, and repair
+margins of 0.25 ns for setup and 0.10 ns for hold. The cells are placed at
+35% utilisation and a density of 0.45, because at 40% and the platform's
+0.60 the detailed router was left with about 9,500 met1 shorts. The
+figures below come from the flow bench in the clean-clone CI run of commit
+92a6362 (routed logic, RC extracted by the flow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure (routed logic)
+     - Value
+   * - cells after the flow's synthesis, flip-flops
+     - 23,768, 3,035
+   * - worst setup slack, slow and fast
+     - +0.317 ns
+   * - worst hold slack, slow and fast
+     - +0.121 ns
+   * - derate applied
+     - 5%
+   * - detailed-route violations
+     - 0
+   * - standard-cell area
+     - 237,997 um2
+
+The core and the forwarded clock are asynchronous. The toggles and the
+buses that they hand over are bounded by one 10 ns period without clock
+latency (``set_max_delay -ignore_clock_latency``, OpenSTA's form of
+``-datapath_only``), and hold is not checked between the two domains.
+rx_clk100 is a divide-by-2 generated clock of rx_clk200 on its port, so
+the 8:16 capture is timed as one domain. The APB read multiplexer has two
+cycles from paddr, as an APB master holds the address through the access
+phase. The launch register lists in the SDC follow the RTL by name, and
+nothing fails when a new crossing is left out of them. No DRC or LVS deck
+was run on the routed logic, which the sign-off of kind models does not
+judge.
+
+.. image:: plots/flow_layout.png
 
 6.2 Logic bench
 ---------------
@@ -612,7 +655,8 @@ listed below.
    * - reset_sample_outside_window
      - a reset delay code that samples in the closed part of the UI
    * - schedule_both_dies
-     - the schedule from reset on two dies
+     - the schedule on two dies, started by the library with the table's
+       delay-to-duty ratio
    * - schedule_sample_outside_window
      - the schedule with the reset sample in the closed part of the UI
    * - late_far_die_200_ns to late_far_die_2000_ns
@@ -622,15 +666,23 @@ listed below.
 The sign-off's logic bench runs these cases on the stand-in tables set by
 hand at tt. The budget bench runs the same cases at its corner on the
 tables that the model has just exported there, and prints their failures
-(row logic_corners). RESULTS_LOGIC
+(row logic_corners). On the hand-set table the sign-off's logic bench gave
+0 failures in 33 cases, 8 map rows, 2 unreachable trims flagged and no
+unknown output after reset. In the budget benches of the clean-clone CI
+run of commit 92a6362 the cases on the exported tables gave 0, 0
+and 1 failures at tt, ss and ff. The failure at ff is
+timing_sweep's fast setting, which scales the ff delay line by 0.8 to
+1075 ps, below the 2 UI that the scan needs to see both edges of a window.
+The timing step reports it as a failure (cause 5), as it must, and the row
+stands in the pending list ("Menip design failures", section 10).
 
 6.3 Training
 ------------
 
 Training time and the trained codes come from the training run
 (``bench/logic/train.tcl``) on the model's tables inside the budget bench of
-the clean-clone CI run of commit 3cce6c9, as listed below. The lane bench trains the same way
-and ran on these codes. The specification's row allows 100 us.
+the clean-clone CI run of commit 92a6362, as listed below. The lane
+bench of the same run trained the same way and found the same codes. The specification's row allows 100 us.
 
 .. list-table::
    :header-rows: 1
@@ -641,9 +693,9 @@ and ran on these codes. The specification's row allows 100 us.
      - ss
      - ff
    * - training time
-     - 44.6 us
-     - 46.3 us
-     - 56.6 us
+     - 47.5 us
+     - 49.2 us
+     - 59.6 us
    * - driver zp, zn
      - 31, 32
      - 37, 42
@@ -653,21 +705,21 @@ and ran on these codes. The specification's row allows 100 us.
      - 42
      - 24
    * - slicer trims th0..th3
-     - 29 25 26 26
-     - 22 19 19 19
-     - 30 27 27 27
+     - 29 25 27 27
+     - 23 18 19 19
+     - 31 26 27 27
    * - slicer trims tl0..tl3
-     - 22 35 33 37
+     - 22 36 33 36
      - 15 29 26 29
-     - 24 37 34 37
+     - 24 36 34 37
    * - duty dc, delay dl
      - 9, 42
-     - 11, 49
-     - 6, 77
+     - 13, 48
+     - 7, 77
 
-The schedule from reset takes the sum of its time-outs, 78 us, and a
-loopback run of it was ready at 76.4 us. The trace below shows a training
-run on the stand-in tables set by hand at tt.
+The schedule takes the sum of its time-outs, 78 us. The trace below shows
+the training run of the tt budget bench in the clean-clone CI run of
+commit 92a6362, on the model's tt tables.
 
 .. image:: plots/training_trace_tt.png
 
@@ -1215,7 +1267,12 @@ In the clean-clone CI run of commit 3cce6c9 the transistor lane took 577,
 486 and 729 CPU s of ngspice at tt, ss and ff (10,259, 8464 and 11,992
 timepoints; 42,808, 34,901 and 56,431 Newton iterations), against the
 plan's 10 CPU minutes for the transistor lane. This is missed at tt and ff,
-and it stands in the pending list (lane_cost). The run before the layout
+and it stands in the pending list (lane_cost). In the clean-clone CI run
+of commit 92a6362, where the flow bench ran on six threads beside the
+lanes, the same deck took 666, 558 and 813 CPU s for 10,335, 8509 and
+12,079 timepoints and 43,147, 34,959 and 57,809 Newton iterations, so the
+rise in CPU seconds comes from the host's load and not from the deck. The
+run before the layout
 took 764, 619 and 889 CPU s on the host of that session, and a hand run of
 this deck at tt took 930 CPU s while other runs loaded this session's host,
 so CPU seconds from different hosts and loads are not comparable. The
@@ -1277,15 +1334,22 @@ Their spread over the blocks is listed below.
      - 2352
 
 Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
-the block runs, the model and training with the Verilator build (753, 665
-and 924 CPU s for the whole bench at tt, ss and ff). The budget bench took
-166, 170 and 185 CPU s.
+the block runs, the model and training with the Verilator build. In the
+clean-clone CI run of commit 92a6362 the whole lane bench took 841, 725
+and 993 CPU s at tt, ss and ff, and the budget bench, with the logic cases
+on its tables, 167, 172 and 184 CPU s.
 
 A clean-clone run of ``.ci/run`` (``HOME=$(mktemp -d) CI=true bash
-.ci/run``) of commit 3cce6c9 on this machine's 8 cores took 1294 s, about
-22 minutes, within the 30 minutes aimed at. The drawn front end's sign-off took about
-40 s, the sign-off's benches of ``signoff/menip.toml`` 926 s, set by the ff
-lane bench, and its three planted faults 275 s.
+.ci/run``) of commit 92a6362 on this machine's 8 cores took 3039 s, about
+51 minutes, against the 30 minutes aimed at. The drawn front end's
+sign-off took under a minute, the sign-off's benches of
+``signoff/menip.toml`` 2664 s and its three planted faults 283 s. The
+benches' time is set by the flow bench, which took 2413 s of wall time and
+9754 CPU s on six threads, 2236 s when run alone by hand. The lane benches
+had ended well before it. The detailed router takes most of the flow's
+time, in about eight passes to clear its met1 shorts and two more after
+the antenna repair. The run before the flow joined (commit 3cce6c9) took
+1294 s.
 
 
 12 Not yet verified
@@ -1294,12 +1358,26 @@ lane bench, and its three planted faults 275 s.
 The following were not run or not met. Rows of the specification among
 them stand in the pending list (``signoff/pending``).
 
-- The lane's cost, 486 to 729 CPU s a corner in the clean-clone CI run,
-  is over the plan's 10 minutes at tt and ff. The lane compares 136 symbols a corner, which proves no error
+- The lane's cost, 558 to 813 CPU s a corner in the clean-clone CI run of
+  commit 92a6362, is over the plan's 10 minutes at tt and ff. The lane compares 136 symbols a corner, which proves no error
   rate, and its solver settings place the received clock about 20 ps late
   against a tight reference run (section 11).
-- The logic has not been through the OpenROAD flow, so its slack, derate
-  and routing rows are open and its area is an estimate.
+- The rejection rows (summer_rejection and front_rejection) are measured
+  with both wires biased at half a 1, a point that no PPD symbol makes, so
+  their figures show mismatch alone. A short run of the deck at a +
+  symbol with no mismatch gave 18.1, 14.5 and 21.1 dB at tt, ss and ff,
+  under the specification's 20 dB at tt and ss ("Menip plan review",
+  section 4).
+- The lane's slicers carry no input-pair offset, and training trims them
+  against seeded stand-in offsets, so the lane runs with thresholds off
+  target by up to 14 mV. No run checks the slicers at their trained codes.
+- The model's pulses come from a 50 ps linear ramp, not the transistor
+  transmit edge, and its peak-distortion width (0.95 UI) is above the
+  lane's measured 0.84 to 0.86 UI.
+- The logic case timing_sweep fails on the ff tables (section 6.2).
+- The routed logic has had no DRC or LVS run of its own.
+- CI took 51 minutes on a clean clone against the 30 aimed at, set by the
+  flow bench's 40 minutes (section 11).
 - The drawn front end is extracted with capacitance only, so its wire
   resistance is not simulated, and antenna rules are not run. Only the
   pair's front end is drawn, and every other block of the lane is

@@ -526,6 +526,31 @@ The fast timing sweep has no window at ff
    a longer delay line at ff or a centring from one gap, and neither has
    been tried. The case stays in and fails on the ff tables.
 
+Counters built as ripple chains in the flow
+   With the platform's full-adder map the flow's synthesis built the error
+   counters as chains of fa_1, about 0.9 ns a bit at the slow corner, and
+   one path missed by 2.4 ns. The map is switched off (ADDER_MAP_FILE
+   empty), so ABC maps the adders; the logic grew from 16,056 to 20,444
+   cells at that point.
+
+The detailed router could not clear its shorts
+   At 40% utilisation and the platform's placement density of 0.60 the
+   detailed router was left with about 9,500 violations, mostly met1
+   shorts, after three passes of about ten minutes each. The cells are
+   placed at 35% and a density of 0.45, and routing then ends clean after
+   eight passes and two antenna repairs.
+
+Setup missed on the APB read path after extraction
+   The first complete flow run missed setup by 52 ps at the slow corner on
+   paddr[6] to prdata[5], through the read multiplexer. The flow's last
+   repair left +69 ps on global-route estimates, and extraction after
+   routing came out 0.12 ns worse. The read path now has two cycles from
+   paddr, since an APB master holds the address through the access phase,
+   and the repairs keep 0.25 ns of setup margin. A later run reached
+   -0.23 ns in global routing on the duty step's 17-bit add and subtract,
+   so the multiplicand now takes the offset's sign and each cycle only
+   adds. The flow then closed with setup and hold met at both corners.
+
 11 Planted faults
 =================
 

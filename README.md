@@ -30,35 +30,41 @@ not built yet stand in `signoff/pending`.
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 128, 0 | 128, 0 | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
-| smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.8 mV, 0.860 UI | 230.8 mV, 0.840 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
-| model sub-eye height against the lane's, same symbols | 0.6% | 4.9% | 0.9% | lane bench in the clean-clone CI run, model against the extracted front end |
-| energy per bit of the slice | 12.30 pJ/b | 11.25 pJ/b | 13.51 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
-| front end rejection at 800 MHz, drawn block with four slicer pairs | 46.1 dB | 44.2 dB | 48.2 dB | front_ac deck in the clean-clone CI run, extracted layout |
+| smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.9 mV, 0.857 UI | 231.3 mV, 0.837 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
+| model sub-eye height against the lane's, same symbols | 0.6% | 4.8% | 1.1% | lane bench in the clean-clone CI run, model against the extracted front end |
+| energy per bit of the slice | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
+| front end rejection at 800 MHz, drawn block with four slicer pairs, both wires at half a 1 | 46.1 dB | 44.2 dB | 48.2 dB | front_ac deck in the clean-clone CI run, extracted layout |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
 | slicer threshold error after trim, worst of 8 seeds | 5.7 mV | 7.5 mV | 7.8 mV | slicer_trim deck in the clean-clone CI run, schematic with the drawn slicer's wiring |
-| summer rejection at 800 MHz, worst of 8 seeds | 49.0 dB | 47.0 dB | 45.4 dB | summer_rejection deck in the clean-clone CI run, schematic |
+| summer rejection at 800 MHz, worst of 8 seeds, both wires at half a 1 | 49.0 dB | 47.0 dB | 45.4 dB | summer_rejection deck in the clean-clone CI run, schematic |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay bench through bench/blocks.toml, schematic |
 | horizontal opening at 1e-12, all eight wires | 0.690 UI | 0.637 UI | 0.739 UI | budget bench in the clean-clone CI run, model estimate |
 | smallest sub-eye height, peak distortion | 205.9 mV | 190.5 mV | 227.3 mV | budget bench in the clean-clone CI run, model |
 | untwisted single-ended eye at 1e-12, height and width | 171.7 mV, 0.55 UI | 156.0 mV, 0.45 UI | 193.2 mV, 0.64 UI | budget bench in the clean-clone CI run, model estimate |
-| full training time | 44.6 us | 46.3 us | 56.6 us | budget bench in the clean-clone CI run, logic on the model's tables |
+| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 1 of 33 (timing_sweep) | budget bench in the clean-clone CI run, logic on the model's tables |
+| full training time | 47.5 us | 49.2 us | 59.6 us | budget bench in the clean-clone CI run, logic on the model's tables |
 
 The logic, channel and run-time figures below were each taken once.
 
 | Figure | Value | Source |
 |---|---|---|
-| logic bench failures | 0 of 26 cases | logic bench on the model's tables at tt, ss and ff, logic |
+| logic bench failures | 0 of 33 cases | logic bench on the stand-in tables set by hand at tt, logic |
 | rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench, logic |
 | outputs unknown after reset | 0 | Icarus reset test, logic |
+| worst setup and hold slack at the slow and fast corners, 5% derate | +0.317 ns, +0.121 ns | flow bench in the clean-clone CI run, routed logic |
+| detailed-route violations, standard-cell area of the logic | 0, 237,997 um2 | flow bench in the clean-clone CI run, routed logic |
 | channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
 | worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check, channel model |
-| ngspice CPU time of the transistor lane at tt, ss, ff | 577 s, 486 s, 729 s | lane bench in the clean-clone CI run, extracted front end |
+| ngspice CPU time of the transistor lane at tt, ss, ff | 666 s, 558 s, 813 s | lane bench in the clean-clone CI run, extracted front end |
 | area of the drawn front end (two terminations, summer, one slicer pair) | 14,213 um2 | sign-off of signoff/front.toml, extracted layout |
 
 The lane's CPU time is over the plan's 10 minutes at tt and ff after three attempts, and stands in `signoff/pending`.
 The lane compares 128 to 136 symbols a corner, which proves no error rate. In the lane the pair's terminations, summer
 and phase-0 slicer pair are the drawn front end's extraction (capacitance only), and every other block is schematic.
-The logic has not been through the OpenROAD flow.
+Both rejection rows are still measured with both wires at half a 1, a point that no PPD symbol makes, and stand in
+`signoff/pending` until they are taken at the 0, + and - levels. On the ff tables the logic case timing_sweep fails:
+its fast setting scales the ff delay line by 0.8, below the 2 UI that the timing scan needs, and the step reports the
+failure as it must. The row logic_corners stands in `signoff/pending` for it.
 
 ## Commands
 
@@ -75,7 +81,8 @@ run the channel check and the unit tests, then `signoff run` on every configurat
 The drawn front end's layouts are written under `build/layout/` by `make layout`, which `make test` runs first.
 
 Block benches, the mismatch decks and the crossed corners run by hand with `make block BENCH=rx_summer CORNER=ss`,
-`make mismatch` and `make crossed`.
+`make mismatch` and `make crossed`. `make flow` takes the logic through the stock OpenROAD flow on sky130hd at the
+slow and fast corners, about 40 minutes on six threads, and `make flow-plot` then draws the routed logic.
 
 ## Tools
 
@@ -84,8 +91,9 @@ last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything t
 `signoff/pending`, the list of rows, cells and faults not met or not built yet, which CI prints.
 
 It also needs ngspice 45, Tcl 8.6, Python 3.11 with NumPy, pytest and Matplotlib, Verilator 5, Icarus Verilog 13,
-Yosys, Magic 8.3, g++, GNU Make, and the SKY130 PDK (sky130A) under `$PDK_ROOT`. The layout picture is drawn with
-the klayout module of `$PYTHON_EXE`. `.ci/run` installs the Debian and Python
+Yosys, Magic 8.3, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, g++, GNU Make, and the SKY130 PDK
+(sky130A) under `$PDK_ROOT`. The layout picture is drawn with
+the klayout module of `$PYTHON_EXE`, and so is the picture of the routed logic. `.ci/run` installs the Debian and Python
 packages and stops if one of the other tools is missing.
 
 ## Layout
@@ -103,6 +111,7 @@ packages and stops if one of the other tools is missing.
 | `bench/crossed.toml` | block benches at the crossed corners, outside CI |
 | `model/menip/` | PPD map, PRBS, the lane's measurements and the budget model |
 | `rtl/` | logic in SystemVerilog, its timing constraints and synthesis check |
+| `flow/` | the logic's OpenROAD flow: its script, configuration and two hooks |
 | `sw/` | training library in C |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; project-written inputs in `tests/cases/` |
