@@ -93,7 +93,7 @@ flow:
 # the committed picture of the routed logic, drawn from the last make flow
 flow-plot:
 	@test -s $(FLOW_GDS) || { echo "no routed logic in $(FLOW_OUT), run make flow first"; exit 1; }
-	$(PYTHON_EXE) doc/plots/plot_flow_layout.py $(FLOW_GDS) doc/plots/flow_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py --routing $(FLOW_GDS) doc/plots/flow_layout.png
 
 clean:
 	rm -rf build

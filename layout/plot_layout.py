@@ -1,8 +1,8 @@
 # ==============================================================================
-# plot_layout.py        Floorplan picture of a drawn cell from its GDS
+# plot_layout.py        Picture of a drawn cell or the routed logic
 # ==============================================================================
 
-import sys
+import argparse
 
 import klayout.db as db
 import klayout.lay as lay
@@ -21,12 +21,15 @@ LAYERS = [
     ("met4",  71, 20, 0x808000, 5),
 ]
 
+# routed logic: its metals alone, since cells are too small to see
+ROUTING = [layer for layer in LAYERS if layer[0].startswith("met")] + [("met5", 72, 20, 0xd02020, 9)]
 
-def main(gds, png, width=1000, height=660):
+
+def plot(gds, png, layers, width, height):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.max_hier()
-    for name, layer, datatype, colour, dither in LAYERS:
+    for name, layer, datatype, colour, dither in layers:
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@1"
         node.name = name
@@ -41,7 +44,17 @@ def main(gds, png, width=1000, height=660):
     view.save_image(png, width, height)
 
 
+def main():
+    parser = argparse.ArgumentParser(description="Picture of a layout from its GDS")
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--routing", action="store_true", help="metals only, square picture")
+    args = parser.parse_args()
+    if args.routing:
+        plot(args.gds, args.png, ROUTING, 800, 800)
+    else:
+        plot(args.gds, args.png, LAYERS, 1000, 660)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_layout.py CELL.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    main()

@@ -101,7 +101,7 @@ packages and stops if one of the other tools is missing.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and rx_front, the drawn front end's top level |
-| `layout/` | Magic scripts of the drawn front end, one per cell, and the layout picture's script |
+| `layout/` | Magic scripts of the drawn front end, one per cell, and the script that draws the layout pictures |
 | `channel/` | channel generator, the generated twisted and untwisted netlists, their check |
 | `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor stand-in, the model's command, the mismatch decks |
 | `bench/blocks/` | block testbenches |
