@@ -687,6 +687,22 @@ Result case_untrimmed_edge(const Tables &tables, Figures &) {
     return result;
 }
 
+// Trains die B from die A and requires the timing step to fail on its duty
+// code, noting both windows and the duty code left
+void expect_duty_failure(const Tables &tables, Setup &setup, Result &result, const std::string &miss) {
+    menip_link link = {&setup.b->handle, &setup.a->handle};
+    menip_settings settings = settings_for(tables);
+    menip_report report;
+    menip_train(&link, 1, &settings, &report);
+    result.note("training " + describe(report));
+    uint32_t even = setup.bench->read(*setup.b, MENIP_WINDOW_EVEN), odd = setup.bench->read(*setup.b, MENIP_WINDOW_ODD);
+    result.note(format("windows p0/p2 %.0f to %.0f, p1/p3 %.0f to %.0f", MENIP_WINDOW_FIRST(even),
+                       MENIP_WINDOW_LAST(even), MENIP_WINDOW_FIRST(odd), MENIP_WINDOW_LAST(odd)) +
+                format(", dc %.0f", setup.bench->read(*setup.b, MENIP_DC) & 15u));
+    if (report.outcome != MENIP_FAIL || report.failed_step != MENIP_STEP_TIMING || report.cause != MENIP_CAUSE_DUTY)
+        result.fail(miss);
+}
+
 Result duty_case(const Tables &tables, double error_ps, bool reachable) {
     Faults faults;
     faults.duty_error_ps = error_ps;
@@ -700,17 +716,7 @@ Result duty_case(const Tables &tables, double error_ps, bool reachable) {
 
     Result result;
     result.note(format("duty error %+.1f ps", error_ps));
-    menip_link link = {&setup.b->handle, &setup.a->handle};
-    menip_settings settings = settings_for(tables);
-    menip_report report;
-    menip_train(&link, 1, &settings, &report);
-    result.note("training " + describe(report));
-    uint32_t even = setup.bench->read(*setup.b, MENIP_WINDOW_EVEN), odd = setup.bench->read(*setup.b, MENIP_WINDOW_ODD);
-    result.note(format("windows p0/p2 %.0f to %.0f, p1/p3 %.0f to %.0f", MENIP_WINDOW_FIRST(even),
-                       MENIP_WINDOW_LAST(even), MENIP_WINDOW_FIRST(odd), MENIP_WINDOW_LAST(odd)) +
-                format(", dc %.0f", setup.bench->read(*setup.b, MENIP_DC) & 15u));
-    if (report.outcome != MENIP_FAIL || report.failed_step != MENIP_STEP_TIMING || report.cause != MENIP_CAUSE_DUTY)
-        result.fail("the duty code out of range was not reported by the timing step");
+    expect_duty_failure(tables, setup, result, "the duty code out of range was not reported by the timing step");
     return result;
 }
 
@@ -748,17 +754,7 @@ Result case_duty_trim_stuck(const Tables &tables, Figures &) {
     Setup setup = two_dies(stuck, Faults{}, faults);
     release(setup);
     Result result;
-    menip_link link = {&setup.b->handle, &setup.a->handle};
-    menip_settings settings = settings_for(tables);
-    menip_report report;
-    menip_train(&link, 1, &settings, &report);
-    result.note("training " + describe(report));
-    uint32_t even = setup.bench->read(*setup.b, MENIP_WINDOW_EVEN), odd = setup.bench->read(*setup.b, MENIP_WINDOW_ODD);
-    result.note(format("windows p0/p2 %.0f to %.0f, p1/p3 %.0f to %.0f", MENIP_WINDOW_FIRST(even),
-                       MENIP_WINDOW_LAST(even), MENIP_WINDOW_FIRST(odd), MENIP_WINDOW_LAST(odd)) +
-                format(", dc %.0f", setup.bench->read(*setup.b, MENIP_DC) & 15u));
-    if (report.outcome != MENIP_FAIL || report.failed_step != MENIP_STEP_TIMING || report.cause != MENIP_CAUSE_DUTY)
-        result.fail("the duty error left after the move was not reported by the timing step");
+    expect_duty_failure(tables, setup, result, "the duty error left after the move was not reported by the timing step");
     return result;
 }
 
