@@ -106,6 +106,7 @@ module menip_logic (
     logic [4:0]  trim_words, align_words, count_words;
     logic [3:0]  discard_words;
     logic [7:0]  duty_ratio;
+    logic [5:0]  half_ui;
     logic [3:0]  min_width;
     logic [7:0]  error_limit;
     logic [3:0]  scan_align_words;
@@ -148,6 +149,7 @@ module menip_logic (
             count_words       <= 5'd8;
             discard_words     <= 4'd4;
             duty_ratio        <= 8'h16;
+            half_ui           <= 6'd26;
             min_width         <= 4'd4;
             error_limit       <= 8'd0;
             scan_align_words  <= 4'd4;
@@ -179,6 +181,7 @@ module menip_logic (
                 ADDR_TIMING_CONFIG: begin
                     duty_ratio       <= write_data[7:0];
                     min_width        <= write_data[11:8];
+                    half_ui          <= {write_data[25:24], write_data[15:12]};
                     error_limit      <= write_data[23:16];
                     scan_align_words <= write_data[31:28];
                 end
@@ -261,6 +264,7 @@ module menip_logic (
         .count_words         (count_words),
         .discard_words       (discard_words),
         .duty_ratio          (duty_ratio),
+        .half_ui             (half_ui),
         .min_width           (min_width),
         .error_limit         (error_limit),
         .scan_align_words    (scan_align_words),
@@ -400,6 +404,13 @@ module menip_logic (
         return word;
     endfunction
 
+    // HALF_UI fills the two free fields of TIMING_CONFIG, so the library sets
+    // it in the same write as DUTY_RATIO
+    logic [31:0] timing_config;
+
+    assign timing_config = {scan_align_words, 2'd0, half_ui[5:4], error_limit, half_ui[3:0], min_width,
+                            duty_ratio};
+
     always_comb begin
         prdata = '0;
         case (paddr)
@@ -415,8 +426,7 @@ module menip_logic (
             ADDR_ZQ_CONFIG:         prdata = {16'd0, zq_settle, 4'd0, zq_votes};
             ADDR_RX_CONFIG:         prdata = {4'd0, discard_words, 3'd0, count_words, 3'd0,
                                               align_words, 3'd0, trim_words};
-            ADDR_TIMING_CONFIG:     prdata = {scan_align_words, 4'd0, error_limit, 4'd0, min_width,
-                                              duty_ratio};
+            ADDR_TIMING_CONFIG:     prdata = timing_config;
             ADDR_PRBS_CONFIG:       prdata = {prbs_limit, prbs_time};
             ADDR_ZP:                prdata = {26'd0, zp};
             ADDR_ZN:                prdata = {26'd0, zn};

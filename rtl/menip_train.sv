@@ -29,6 +29,7 @@ module menip_train
     input  logic [4:0]  count_words,
     input  logic [3:0]  discard_words,
     input  logic [7:0]  duty_ratio,
+    input  logic [5:0]  half_ui,
     input  logic [3:0]  min_width,
     input  logic [7:0]  error_limit,
     input  logic [3:0]  scan_align_words,
@@ -305,7 +306,8 @@ module menip_train
         S_IDLE, S_GUARD, S_ZQ,
         S_TRIM_SET, S_TRIM_WAIT, S_TRIM_CHECK, S_TRIM_SLOT,
         S_ALIGN,
-        S_SCAN_START, S_SCAN_WAIT, S_SCAN_UPDATE, S_SCAN_CHECK, S_SCAN_NEXT, S_MULTIPLY, S_CENTRE, S_DUTY,
+        S_SCAN_START, S_SCAN_WAIT, S_SCAN_UPDATE, S_SCAN_CHECK, S_SCAN_NEXT, S_GAP,
+        S_MULTIPLY, S_CENTRE, S_DUTY,
         S_CHECK_MOVE, S_CHECK_WAIT, S_CHECK, S_CENTRE_WAIT,
         S_PRBS_LOCK, S_PRBS_COUNT, S_PRBS_READ,
         S_MOVE
@@ -339,6 +341,16 @@ module menip_train
     logic          window_clear, window_update;
     logic          windows_overlap;
     logic [6:0]    even_first, even_last, odd_first, odd_last;
+    logic          gap_even, gap_odd, gaps_near, gap_mode, gap_usable;
+    logic [6:0]    gap_even_first, gap_even_last, gap_odd_first, gap_odd_last;
+    logic [7:0]    gap_sum_even, gap_sum_odd;
+    logic [6:0]    gap_centre;
+    logic [7:0]    gap_above;
+    logic          gap_fits;
+    logic [6:0]    centre_code;
+    logic [7:0]    beyond_gap;
+    logic [6:0]    check_high, check_low;
+    logic signed [8:0]  scan_offset;
     logic          attempted;
     logic          scan_seen, scan_restart;
     logic          check_upper;
@@ -379,7 +391,10 @@ module menip_train
         .min_width (min_width),
         .found     (found_even),
         .first     (even_first),
-        .last      (even_last)
+        .last      (even_last),
+        .found_gap (gap_even),
+        .gap_first (gap_even_first),
+        .gap_last  (gap_even_last)
     );
 
     menip_window odd_window (
@@ -392,7 +407,10 @@ module menip_train
         .min_width (min_width),
         .found     (found_odd),
         .first     (odd_first),
-        .last      (odd_last)
+        .last      (odd_last),
+        .found_gap (gap_odd),
+        .gap_first (gap_odd_first),
+        .gap_last  (gap_odd_last)
     );
 
     // Codes scanned before the first rotation wins may have been counted
@@ -428,6 +446,31 @@ module menip_train
     assign sum_odd       = {1'b0, odd_first} + {1'b0, odd_last};
     assign centre_offset = $signed({1'b0, sum_odd}) - $signed({1'b0, sum_even});
     assign duty_new      = $signed({9'd0, scan_dc}) + 13'(duty_delta);
+
+    // When the line holds no whole window of both pairs, the delay goes half
+    // a UI from the centre of the p0/p2 gap, upwards unless that passes code
+    // 127. The gaps of the two pairs must lie within a few codes, or they
+    // would belong to different transitions.
+    localparam logic [7:0] GAP_SLACK = 8'd4;
+
+    assign gaps_near    = scan_seen && gap_even && gap_odd &&
+                          ({1'b0, gap_even_first} <= {1'b0, gap_odd_last} + GAP_SLACK) &&
+                          ({1'b0, gap_odd_first} <= {1'b0, gap_even_last} + GAP_SLACK);
+    assign gap_sum_even = {1'b0, gap_even_first} + {1'b0, gap_even_last};
+    assign gap_sum_odd  = {1'b0, gap_odd_first} + {1'b0, gap_odd_last};
+    assign gap_centre   = 7'((gap_sum_even + 8'd1) >> 1);
+    assign gap_above    = {1'b0, gap_centre} + {2'b0, half_ui};
+    assign gap_fits     = !gap_above[7] || (gap_centre >= {1'b0, half_ui});
+    assign scan_offset  = windows_overlap ? centre_offset
+                                          : $signed({1'b0, gap_sum_odd}) - $signed({1'b0, gap_sum_even});
+
+    // The checked codes lie two inside each end of the p0/p2 window, or two
+    // inside the clean runs on each side of the p0/p2 gap. The scan measured
+    // those edges, so the checks do not rest on HALF_UI.
+    assign beyond_gap = {1'b0, gap_even_last} + 8'd3;
+    assign check_high = !gap_mode ? even_last - 7'd2 : beyond_gap[7] ? 7'd127 : beyond_gap[6:0];
+    assign check_low  = !gap_mode ? even_first + 7'd2 :
+                        (gap_even_first < 7'd3) ? 7'd0 : gap_even_first - 7'd3;
 
     // manual step starts, lowest number first; a start written during a
     // manual delay or duty move is held until the move ends
@@ -519,6 +562,9 @@ module menip_train
             attempted           <= 1'b0;
             scan_seen           <= 1'b0;
             check_upper         <= 1'b0;
+            gap_mode            <= 1'b0;
+            gap_usable          <= 1'b0;
+            centre_code         <= 7'd64;
             offset_magnitude    <= '0;
             multiplicand        <= '0;
             duty_product        <= '0;
@@ -879,19 +925,21 @@ module menip_train
                     // out of the core clock's paths. The multiplicand takes
                     // the offset's sign, so each cycle only adds.
                     S_SCAN_CHECK: begin
-                        if (windows_overlap) begin
-                            offset_magnitude <= 8'((centre_offset < 0) ? -centre_offset : centre_offset);
-                            multiplicand     <= (centre_offset < 0) ? -$signed({9'd0, duty_ratio})
-                                                                    : $signed({9'd0, duty_ratio});
+                        if (windows_overlap || scan_code == 7'd127) begin
+                            gap_mode         <= !windows_overlap;
+                            gap_usable       <= gaps_near && gap_fits;
+                            centre_code      <= windows_overlap ? 7'((sum_even + 8'd1) >> 1) :
+                                                !gap_above[7]   ? gap_above[6:0] :
+                                                                  gap_centre - {1'b0, half_ui};
+                            offset_magnitude <= 8'((scan_offset < 0) ? -scan_offset : scan_offset);
+                            multiplicand     <= (scan_offset < 0) ? -$signed({9'd0, duty_ratio})
+                                                                  : $signed({9'd0, duty_ratio});
                             duty_product     <= '0;
                             multiply_count   <= '0;
-                            state            <= S_MULTIPLY;
-                        end
-                        else if (scan_code == 7'd127) begin
-                            failed   <= STEP_TIMING;
-                            cause    <= CAUSE_EDGE;
-                            auto_run <= 1'b0;
-                            state    <= S_IDLE;
+                            if (windows_overlap)
+                                state <= S_MULTIPLY;
+                            else
+                                state <= S_GAP;
                         end else begin
                             scan_code  <= scan_code + 7'd1;
                             dl_target  <= scan_code + 7'd1;
@@ -899,6 +947,19 @@ module menip_train
                             issue_code <= OP_MEASURE;
                             issue_step <= 1'b1;
                             state      <= S_SCAN_WAIT;
+                        end
+                    end
+
+                    // The gap rule is judged a cycle after the last code, to
+                    // keep its adders off the state register's paths.
+                    S_GAP: begin
+                        if (gap_usable)
+                            state <= S_MULTIPLY;
+                        else begin
+                            failed   <= STEP_TIMING;
+                            cause    <= CAUSE_EDGE;
+                            auto_run <= 1'b0;
+                            state    <= S_IDLE;
                         end
                     end
 
@@ -926,20 +987,20 @@ module menip_train
                             auto_run <= 1'b0;
                             state    <= S_IDLE;
                         end else begin
-                            dl_target   <= 7'((sum_even + 8'd1) >> 1);
+                            dl_target   <= centre_code;
                             dc_target   <= 4'(duty_new);
                             check_upper <= 1'b1;
                             issue       <= 1'b1;
                             issue_code  <= OP_MOVE;
-                            issue_dl    <= even_last - 7'd2;
+                            issue_dl    <= check_high;
                             issue_dc    <= 4'(duty_new);
                             state       <= S_CHECK_MOVE;
                         end
                     end
 
                     // After the duty move both phase pairs are counted at the
-                    // winning rotation two codes inside each end of the p0/p2
-                    // window, where p1/p3 must be clean as well.
+                    // winning rotation at the two checked codes, where p1/p3
+                    // must be clean as well.
                     S_CHECK_MOVE: begin
                         if (op_complete) begin
                             issue      <= 1'b1;
@@ -964,7 +1025,7 @@ module menip_train
                             check_upper <= 1'b0;
                             issue       <= 1'b1;
                             issue_code  <= OP_MOVE;
-                            issue_dl    <= even_first + 7'd2;
+                            issue_dl    <= check_low;
                             state       <= S_CHECK_MOVE;
                         end else begin
                             issue      <= 1'b1;

@@ -88,7 +88,10 @@
 
 #define MENIP_DUTY_RATIO_MASK    0xFFu
 #define MENIP_DUTY_RATIO_RESET   0x16u
+#define MENIP_HALF_UI_MASK       0x0300F000u
+#define MENIP_HALF_UI_RESET      26u
 #define MENIP_CODE_MOVING        (1u << 31)
+#define MENIP_HALF_UI_FIELD(codes)     ((((codes) & 15u) << 12) | ((((codes) >> 4) & 3u) << 24))
 #define MENIP_TRIM_FIELD(word, phase)  (((word) >> (8u * (unsigned)(phase))) & 63u)
 #define MENIP_WINDOW_FIRST(value)      ((value) & 127u)
 #define MENIP_WINDOW_LAST(value)       (((value) >> 8) & 127u)

@@ -267,6 +267,7 @@ static enum menip_outcome run_part(struct menip_link *links, unsigned count, con
 void menip_default_settings(struct menip_settings *settings)
 {
     settings->duty_ratio = 0;
+    settings->half_ui = 0;
     settings->poll_limit = 20000u;
     settings->retries = 2u;
 }
@@ -290,10 +291,17 @@ static void apply_die_settings(struct menip_die *die, const struct menip_setting
 {
     uint32_t value;
 
-    if (settings->duty_ratio == 0)
+    if (settings->duty_ratio == 0 && settings->half_ui == 0)
         return;
-    value = get(die, MENIP_TIMING_CONFIG) & ~MENIP_DUTY_RATIO_MASK;
-    value |= (uint32_t)settings->duty_ratio & MENIP_DUTY_RATIO_MASK;
+    value = get(die, MENIP_TIMING_CONFIG);
+    if (settings->duty_ratio != 0) {
+        value &= ~MENIP_DUTY_RATIO_MASK;
+        value |= (uint32_t)settings->duty_ratio & MENIP_DUTY_RATIO_MASK;
+    }
+    if (settings->half_ui != 0) {
+        value &= ~MENIP_HALF_UI_MASK;
+        value |= MENIP_HALF_UI_FIELD(settings->half_ui);
+    }
     put(die, MENIP_TIMING_CONFIG, value);
 }
 
@@ -353,8 +361,9 @@ enum menip_outcome menip_train(struct menip_link *links, unsigned count,
     return MENIP_PASS;
 }
 
-/* The schedule's timing step takes the duty ratio from TIMING_CONFIG, whose
- * reset value is a typical corner's, so the ratio is written first. */
+/* The schedule's timing step takes the duty ratio and the half UI from
+ * TIMING_CONFIG, whose reset values are a typical corner's, so they are
+ * written first. */
 enum menip_outcome menip_start_schedule(struct menip_die *die, const struct menip_settings *settings)
 {
     unsigned polls;

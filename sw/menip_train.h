@@ -55,6 +55,7 @@ enum menip_outcome {
 
 struct menip_settings {
     int      duty_ratio;   /* delay step over duty step at the corner, signed, 4 fraction bits; 0 keeps the register */
+    unsigned half_ui;      /* delay codes in half a UI at the corner, 1 to 63; 0 keeps the register */
     unsigned poll_limit;   /* status reads per wait */
     unsigned retries;      /* further attempts of a failed step */
 };

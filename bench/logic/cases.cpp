@@ -109,10 +109,20 @@ int duty_ratio(const Tables &tables) {
     return std::max(-128, std::min(127, ratio));
 }
 
+// Delay codes in half a UI at the mean step of the line, from the tables
+unsigned half_ui(const Tables &tables) {
+    const auto &delay = tables.list("clock_delay_ps");
+    double delay_step = (delay.back() - delay.front()) / (delay.size() - 1);
+    if (!(delay_step > 0.01)) throw std::runtime_error("clock_delay_ps does not rise with its code");
+    long codes = std::lround(0.5 * tables.scalar("ui_ps") / delay_step);
+    return static_cast<unsigned>(std::max(1L, std::min(63L, codes)));
+}
+
 menip_settings settings_for(const Tables &tables) {
     menip_settings settings;
     menip_default_settings(&settings);
     settings.duty_ratio = duty_ratio(tables);
+    settings.half_ui = half_ui(tables);
     return settings;
 }
 
