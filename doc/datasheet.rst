@@ -554,9 +554,12 @@ register block, the training sequencer with its time-outs, and PRBS
 generation and checking. Training runs impedance, slicer trim, timing, word
 alignment and PRBS, either step by step from software or on a fixed
 schedule that both dies follow. The library starts the schedule after it
-has written the corner's delay-to-duty step ratio, taken from the block
-runs' tables. With auto_train the schedule starts from reset on the tt
-ratio, 1.375. The ports, the register map and
+has written the corner's delay-to-duty step ratio and the delay codes in
+half a UI, both taken from the block runs' tables. With auto_train the
+schedule starts from reset on the tt values, 1.375 and 26 codes. The
+timing step centres on a whole error-free window of both phase pairs when
+the delay line holds one, and otherwise half a UI from the gap between two
+windows. The ports, the register map and
 each step are given in "Menip logic registers", sections 2 to 4. The
 training library (``sw/``) is C and reaches the logic only through
 register reads and writes.
@@ -670,11 +673,44 @@ tables that the model has just exported there, and prints their failures
 0 failures in 33 cases, 8 map rows, 2 unreachable trims flagged and no
 unknown output after reset. In the budget benches of the clean-clone CI
 run of commit 92a6362 the cases on the exported tables gave 0, 0
-and 1 failures at tt, ss and ff. The failure at ff is
-timing_sweep's fast setting, which scales the ff delay line by 0.8 to
-1075 ps, below the 2 UI that the scan needs to see both edges of a window.
-The timing step reports it as a failure (cause 5), as it must, and the row
-stands in the pending list ("Menip design failures", section 10).
+and 1 failures at tt, ss and ff. The failure at ff was timing_sweep's fast
+setting, which scales the ff delay line by 0.8 to 1075 ps (1.72 UI). The
+timing step then needed a whole window of each phase pair, which takes
+about 1 UI plus a window of line, and at the sample phase of 78 ps it
+failed with cause 5 ("Menip design failures", section 10).
+
+The timing step now centres half a UI from the gap when no whole window
+fits in the line ("Menip logic registers", section 4.3). With that change
+the logic bench was run outside CI on the hand-set table and on the tables
+exported by the CI run above, and gave the figures below. No CI run has
+yet taken the change through the budget bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (logic bench, 33 cases)
+     - hand-set tt
+     - tt
+     - ss
+     - ff
+   * - failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - longest training in timing_sweep
+     - 56.3 us
+     - 66.8 us
+     - 62.1 us
+     - 69.1 us
+
+On the ff tables the fast setting's phase of 78 ps trains on the gap rule,
+with p0/p2 27 ps and p1/p3 25 ps late of the window centre, against the
+35 ps that the case allows. Every other phase, and every phase on the other
+tables, found a whole window. The gap rule's error comes from the line's
+steps, which grow with the code, while HALF_UI counts half a UI at the mean
+step.
 
 6.3 Training
 ------------
@@ -1374,7 +1410,6 @@ them stand in the pending list (``signoff/pending``).
 - The model's pulses come from a 50 ps linear ramp, not the transistor
   transmit edge, and its peak-distortion width (0.95 UI) is above the
   lane's measured 0.84 to 0.86 UI.
-- The logic case timing_sweep fails on the ff tables (section 6.2).
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 51 minutes on a clean clone against the 30 aimed at, set by the
   flow bench's 40 minutes (section 11).

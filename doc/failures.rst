@@ -517,14 +517,27 @@ An impedance retry took a stale result
    time-out or an abort now stops the search, and every start begins a new
    one.
 
-The fast timing sweep has no window at ff
+The fast timing sweep had no window at ff
    timing_sweep scales the clock delay table by 0.8 for its fast setting.
    On the ff tables that gives 1075 ps of range (1.72 UI), and with the
-   sample at 78 ps the only gap falls at codes 67 to 70, so no window has
-   both edges in range and the timing step fails with cause 5, as it must.
-   The unscaled ff line has 1337 ps (2.15 UI). Passing the case would need
-   a longer delay line at ff or a centring from one gap, and neither has
-   been tried. The case stays in and fails on the ff tables.
+   sample at 78 ps the only gap fell at codes 67 to 70, so no window had
+   both edges in range and the timing step failed with cause 5. The scan
+   needed a whole window of each pair, which from a start inside the eye
+   takes about 1 UI plus a window of line, up to about 1.95 UI. When no
+   windows overlap by code 127, the step now centres half a UI (HALF_UI,
+   written by the library from the corner's tables) from the p0/p2 gap,
+   and checks both pairs two codes inside the clean runs on each side of
+   that gap. The case passes on the hand-set, tt, ss and ff tables.
+
+   HALF_UI first had a register of its own. Its extra write moved die A's
+   schedule start by 30 ns, and at ff schedule_both_dies and
+   schedule_sample_outside_window then failed in the trim step (cause 9)
+   on the H slicer of pair 3, phase 3. The ff trim table rises only
+   0.08 mV from code 31 to 32, so the code two below that slicer's result
+   lay within the vote noise. Without the change die A fails the same way
+   when it is released 175 or 180 ns late. HALF_UI now shares
+   TIMING_CONFIG's write with DUTY_RATIO, and the trim check has not been
+   changed.
 
 Counters built as ripple chains in the flow
    With the platform's full-adder map the flow's synthesis built the error

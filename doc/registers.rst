@@ -177,7 +177,7 @@ gives the map.
      - words counted by the receive votes
    * - 0x2C
      - TIMING_CONFIG
-     - duty ratio, window rules
+     - duty ratio, half UI, window rules
    * - 0x30
      - PRBS_CONFIG
      - PRBS count time and error limit
@@ -365,11 +365,12 @@ The failure causes are listed below.
    * - 4
      - no rotation won the alignment vote
    * - 5
-     - an edge of the p0/p2 or p1/p3 window was not found, or p0/p2
-       counted errors inside its window after the duty move
+     - the timing scan found neither overlapping windows nor a usable gap
+       (section 4.3), or p0/p2 counted errors at a checked code after the
+       duty move
    * - 6
-     - the duty code needed is outside 0 to 15, or p1/p3 counted errors
-       inside the p0/p2 window after the duty move
+     - the duty code needed is outside 0 to 15, or p1/p3 counted errors at
+       a checked code after the duty move
    * - 7
      - aborted
    * - 8
@@ -524,7 +525,13 @@ receive domain, and each word gives every slicer four decisions.
      - 11:8
      - RW
      - 4
-     - fewest clean delay codes that make a window
+     - fewest clean delay codes that make a window, and that bound a gap
+   * - 0x2C
+     - HALF_UI
+     - 25:24, 15:12
+     - RW
+     - 26
+     - delay codes in half a UI, bits 5:4 and 3:0
    * - 0x2C
      - ERROR_LIMIT
      - 23:16
@@ -554,8 +561,14 @@ DUTY_RATIO is the delay step divided by the duty step, both in ps, at the
 operating corner. A positive ratio means that a higher duty code delays
 phases p1 and p3. The block runs of rx_clock_delay and rx_clock_fe give 1.2
 to 1.5 over the corners, and the reset value is the typical corner's 1.375.
-Software must write the corner's own ratio before the timing step or a
-start of the schedule.
+
+HALF_UI is half a UI divided by the mean step of rx_clock_delay over its
+127 steps at the operating corner, rounded to whole codes. Only the gap
+rule of the timing step uses it (section 4.3). The block runs give 22 to
+30 codes over the corners, and the reset value is the typical corner's 26.
+Its two parts fill the free fields of TIMING_CONFIG, so the library writes
+it with DUTY_RATIO in one access. Software must write the corner's own
+ratio and half UI before the timing step or a start of the schedule.
 
 3.4 Codes
 ---------
@@ -695,12 +708,13 @@ timing scan aligns the word at every delay code. Each step can be started
 by software, which must first set the far die's PATTERN to what the step
 receives (mid H, mid L, alignment or PRBS). After START_ALL, or at reset
 with ``auto_train`` high, the sequencer runs every step on its own. The
-library's ``menip_start_schedule`` writes DUTY_RATIO and then START_ALL, so
-the schedule runs with the corner's ratio, while ``auto_train`` runs it with
-the reset value. Each die then follows the same schedule, and each step and
-the far transmitter's pattern keep to the slots below, each as long as its
-step's time-out. A step that fails stops the sequence, while the
-transmitter keeps to the schedule, so the far die is not disturbed.
+library's ``menip_start_schedule`` writes DUTY_RATIO and HALF_UI and then
+START_ALL, so the schedule runs with the corner's values, while
+``auto_train`` runs it with the reset values. Each die then follows the
+same schedule, and each step and the far transmitter's pattern keep to the
+slots below, each as long as its step's time-out. A step that fails stops
+the sequence, while the transmitter keeps to the schedule, so the far die
+is not disturbed.
 
 The two dies need not start together, and no step relies on the far die's
 slots being in step with its own. The trim step waits for the mid pattern
@@ -806,8 +820,21 @@ an edge that the other pair has not reached, and each pair must still be
 judged on its own UI. A code is clean for phases p0/p2 (or p1/p3) when their
 errors are at most ERROR_LIMIT. A window is a run of at least MIN_WIDTH
 clean codes with an erroring code on each side, so a run that is clean at
-code 0 does not count. The scan stops at the first p0/p2 and p1/p3 windows
-that overlap, and fails with cause 5 at code 127 otherwise.
+code 0 does not count. A gap is a run of erroring codes with at least
+MIN_WIDTH clean codes on each side. Shorter clean runs between erroring
+codes come from jitter at the edge of the closed part of the UI and are
+counted into the gap. Each pair keeps the first gap that it finds.
+
+The scan stops at the first p0/p2 and p1/p3 windows that overlap, which is
+the window rule. When the scan starts inside the eye, a whole window needs
+about 1 UI plus the window's width of delay line, so a short line can end
+without one. The gap rule then applies at code 127. Both pairs must have
+found a gap, and the two gaps must overlap or lie within 4 codes of each
+other. The eye centre lies half a UI from the gap centre, so the delay
+target is the p0/p2 gap centre plus HALF_UI, or minus HALF_UI when the sum
+would pass code 127. The step fails with cause 5 when a pair has no gap,
+when the gaps lie further apart, or when neither target falls within codes
+0 to 127.
 
 Codes scanned before a rotation first wins may have been counted while the
 far die was still sending another pattern. The scan therefore starts again
@@ -815,11 +842,16 @@ from code 0 when the first win comes above code 0, and windows count only
 after a win.
 
 The duty code is then moved by DUTY_RATIO times the offset of the p1/p3
-centre from the p0/p2 centre. A duty code outside 0 to 15 fails the step
-with cause 6. After the move both pairs are counted at the winning rotation
-two codes inside each end of the p0/p2 window. Errors of p1/p3 there fail
-the step with cause 6, and errors of p0/p2 with cause 5. The delay is then
-walked to the p0/p2 centre and the word is aligned once more.
+centre from the p0/p2 centre, taken from the windows under the window rule
+and from the gaps under the gap rule. A duty code outside 0 to 15 fails the
+step with cause 6. After the move both pairs are counted at the winning
+rotation at two checked codes. Under the window rule these lie two codes
+inside each end of the p0/p2 window, and under the gap rule two codes
+inside the clean runs on each side of the p0/p2 gap. Errors of p1/p3 there
+fail the step with cause 6, and errors of p0/p2 with cause 5. The delay is
+then walked to its target and the word is aligned once more. The checked
+codes sit at edges that the scan measured, so a wrong HALF_UI moves the gap
+rule's centre without failing the step.
 
 4.4 Word alignment
 ------------------
@@ -878,6 +910,10 @@ testbench on the model's tables.
    * - PRBS
      - about 40 + PRBS_TIME
      - 1040
+
+The gap rule always scans to code 127. In the logic testbench on the ff
+tables with timing_sweep's fast setting, such a timing step took about
+4600 cycles against TIMEOUT_TIMING's 5000.
 
 With the schedule, training takes the sum of the time-outs, 7800 cycles
 (78 us) at reset.
