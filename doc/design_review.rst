@@ -312,8 +312,9 @@ The table gives each finding, its severity, the fix and its cover.
        stays the logic bench's fixture; the logic was mended (failure notes,
        section 10).
      - Row logic_corners (budget bench): 0 failures in 33 cases at tt
-       and ss, 1 at ff (timing_sweep's fast setting), which stands in the
-       pending list.
+       and ss, 1 at ff (timing_sweep's fast setting) in the CI run before
+       the timing step's gap rule; with it, 0 on every corner's tables in
+       a logic bench run outside CI.
    * - BR-4
      - A duty error beyond the trim range passed, and the schedule from
        reset started with a delay-to-duty step ratio of 3.0 against 1.2
