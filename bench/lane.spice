@@ -4,7 +4,7 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 * ==============================================================================
 * lane.tcl writes the included files into the run folder for the corner:
 * models, cells and channel, the bench's aggressor stand-in, the codes, the
-* sources and the clock average's initial value.
+* sources, the clock average's initial value and the slicers' offsets.
 
 .include models.spice
 .include cells.spice
@@ -14,6 +14,7 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 .include codes.spice
 .include stimulus.spice
 .include start.spice
+.include offsets.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, 400 pH on each die rail

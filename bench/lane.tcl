@@ -59,6 +59,13 @@ foreach name {lane.spice lane_levels.spice lane_kick.spice} {
     file copy -force [file join $root bench $name] [file join $dir $name]
 }
 
+# the slicers' input-pair offsets, the phase-0 pair's found in the extraction
+set places {h0=xfront/high l0=xfront/low h1=xhigh1 l1=xlow1 h2=xhigh2 l2=xlow2 h3=xhigh3 l3=xlow3}
+if {[catch {exec $python [file join $root bench slicer_offsets.py] control --netlist $netlist \
+                --out [file join $dir offsets.spice] {*}$places 2>@1} message]} {
+    fail "slicer offsets: $message"
+}
+
 # a shorter run serves debugging only: it compares fewer symbols than the rows ask
 set minimum 127
 set extra {}

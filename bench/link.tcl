@@ -141,6 +141,11 @@ if {$mode eq "budget"} {
 # Lane: the transistor pair on the trained codes, and the model on its symbols
 # ------------------------------------------------------------------------------
 
+# each slicer at its trained code, in a block run of the lane's own instance
+set trims [step trims 0 tclsh [file join $root bench runs block_runs.tcl] -trims $codes -tables $tables \
+               -dir [file join $dir trims]]
+set cpu [expr {$cpu + [dict get $trims cpu_s]}]
+
 set lane [step lane 1 tclsh [file join $root bench lane.tcl] -codes $codes]
 set cpu [expr {$cpu + [dict get $lane cpu_s]}]
 set height [figure $lane subeye_height_mv lane]
@@ -154,6 +159,10 @@ dict for {name value} $lane {
     if {$name ne "cpu_s"} { puts "$name = $value" }
 }
 puts "lane_step_cpu_s = [format %.1f [dict get $lane cpu_s]]"
+dict for {name value} $trims {
+    if {$name ne "cpu_s"} { puts "$name = $value" }
+}
+figure $trims threshold_error_mv trims
 puts "training_us = [figure $training training_us training]"
 foreach name {model_subeye_height_mv model_subeye_width_ui model_height_error_pct} {
     puts "$name = [figure $agreement $name agreement]"

@@ -142,8 +142,8 @@ def run(args):
     tables.write(out / "tables.txt", stand_in, [
         f"Written by bench/model.py from {pathlib.Path(args.params).name}, corner {params['corner']},",
         f"codes zp {codes['zp']}, zn {codes['zn']}, rzn {codes['rzn']}. Levels and window are the",
-        "model's at the summer output. Slicer offsets are fixed-seed draws of "
-        f"{tables.SLICER_SIGMA_MV:g} mV rms.",
+        "model's at the summer output. Slicer curves are block runs of the lane's eight",
+        "instances with their input-pair offsets.",
     ])
 
     figures = {

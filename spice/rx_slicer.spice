@@ -24,8 +24,8 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=2
 * threshold at +107 mV (inp above inn) at code 32 and the summer's 0.33 V
 * common mode, half of L+ for a 0.71 V 1 at the summer's gain of 0.3.
 xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
-* 3.9 um: the widest pair that keeps each input under 8 fF, the summer's
-* allowance for each of the eight slicers on one output
+* 5.5 um (inp) and 3.9 um (inn): the widest pair that keeps each input under
+* 8 fF, the summer's allowance for each of the eight slicers on one output
 xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 
 * latch pfets: sources on the integrating nodes, carry the regeneration

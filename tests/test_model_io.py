@@ -232,9 +232,10 @@ def test_tables_round_trip_and_fail_on_gaps(tmp_path, hand):
     assert back["level_minus_mv"] == [-170.0]
     assert back["target_l_mv"] == [85.0]
     assert len(back["threshold_l3_mv"]) == 64
-    # each slicer keeps the block's curve, shifted by its own offset
-    shift = np.asarray(back["threshold_h1_mv"]) - np.asarray(checked["slicer_threshold_mv"])
-    assert np.ptp(shift) < 1e-3
+    # each slicer keeps its own instance's curve, not the shared one
+    for name in ("h1", "l0"):
+        assert back[f"threshold_{name}_mv"] == pytest.approx(checked[f"slicer_threshold_{name}_mv"], abs=1e-3)
+    assert back["threshold_l0_mv"][0] != pytest.approx(back["threshold_h1_mv"][0], abs=1.0)
     text = path.read_text()
     for broken in (text.replace("noise_mv", "noise"), text.replace("window_hi_ps", "window_hi_ps 1"),
                    text.replace("sample_ps", "sample_ps x")):

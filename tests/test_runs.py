@@ -310,6 +310,112 @@ def test_slicer_threshold_outside_bracket_fails():
         runs.slicer_thresholds(slicer_log(bracket_q=(1.8, 1.8)))
 
 
+def front_log(across_shift=0.0, common_shift=0.0):
+    """A drawn front end log with the inputs read back at each threshold."""
+    lines = []
+    for line in slicer_log().splitlines():
+        lines.append(line)
+        if line.startswith("trim "):
+            _, code, _, value = line.split()
+            lines.append(f"inputs {code} across {float(value) + across_shift} common {0.3335 + common_shift}")
+    return "\n".join(lines) + "\n"
+
+
+def test_front_inputs_must_carry_the_threshold():
+    table, _ = runs.slicer_thresholds(front_log(), front=True)
+    assert table[32] == pytest.approx(100.0)
+    with pytest.raises(runs.RunError):
+        runs.slicer_thresholds(front_log(across_shift=0.0005), front=True)
+    with pytest.raises(runs.RunError):
+        runs.slicer_thresholds(front_log(common_shift=0.005), front=True)
+    with pytest.raises(runs.RunError):
+        runs.slicer_thresholds(slicer_log(), front=True)
+
+
+def trained_log(code, threshold, bracket_q=(0.0, 1.8), low=-0.1, high=0.25):
+    return "\n".join([
+        "supply 1.8", "common 0.3335",
+        f"bracket {code} at {low} q {bracket_q[0]}", f"bracket {code} at {high} q {bracket_q[1]}",
+        f"window {code} low {low} high {high}", f"trim {code} threshold {threshold}"]) + "\n"
+
+
+def test_trained_threshold_known_answer():
+    assert runs.trained_threshold(trained_log(27, 0.0958), 27) == pytest.approx(95.8)
+
+
+def test_trained_threshold_of_another_code_fails():
+    with pytest.raises(runs.RunError):
+        runs.trained_threshold(trained_log(26, 0.0958), 27)
+
+
+def test_trained_threshold_outside_bracket_fails():
+    with pytest.raises(runs.RunError):
+        runs.trained_threshold(trained_log(27, 0.0958, bracket_q=(0.0, 0.0)), 27)
+
+
+def test_trained_threshold_missing_or_garbled_fails():
+    text = trained_log(27, 0.0958)
+    for broken in ("", text.replace("trim 27 threshold 0.0958", ""),
+                   text.replace("threshold 0.0958", "threshold x"),
+                   text.replace("bracket 27 at -0.1 q 0.0\n", "")):
+        with pytest.raises(runs.RunError):
+            runs.trained_threshold(broken, 27)
+
+
+def test_threshold_errors_use_each_side_target():
+    thresholds = {name: 100.0 for name in runs.SLICERS}
+    thresholds["l2"] = 84.0
+    errors, worst = runs.threshold_errors(thresholds, {"h": 96.0, "l": 90.0})
+    assert errors["h0"] == pytest.approx(4.0)
+    assert errors["l0"] == pytest.approx(10.0)
+    assert errors["l2"] == pytest.approx(6.0)
+    assert worst == pytest.approx(10.0)
+
+
+def test_threshold_errors_worst_in_both_orders():
+    targets = {"h": 96.0, "l": 96.0}
+    low = {name: 96.0 for name in runs.SLICERS}
+    high = dict(low)
+    low["h1"], low["l3"] = 96.0 - 14.0, 96.0 + 3.0
+    high["h1"], high["l3"] = 96.0 + 3.0, 96.0 - 14.0
+    assert runs.threshold_errors(low, targets)[1] == pytest.approx(14.0)
+    assert runs.threshold_errors(high, targets)[1] == pytest.approx(14.0)
+
+
+def test_threshold_errors_missing_slicer_fails():
+    thresholds = {name: 96.0 for name in runs.SLICERS if name != "l1"}
+    with pytest.raises(runs.RunError):
+        runs.threshold_errors(thresholds, {"h": 96.0, "l": 96.0})
+
+
+def test_trained_codes_and_targets_read(tmp_path):
+    codes = tmp_path / "codes.txt"
+    codes.write_text("# trained\nzp 37\n" + "".join(f"t{name} {index + 20}\n" for index, name in
+                                                  enumerate(runs.SLICERS)))
+    assert runs.read_codes(codes)["l3"] == 27
+    assert runs.read_codes(codes)["h0"] == 20
+    tables = tmp_path / "tables.txt"
+    tables.write_text("target_h_mv 95.5\ntarget_l_mv 94.25\n")
+    assert runs.read_targets(tables) == {"h": 95.5, "l": 94.25}
+
+
+def test_trained_codes_missing_or_garbled_fail(tmp_path):
+    codes = tmp_path / "codes.txt"
+    good = "".join(f"t{name} 30\n" for name in runs.SLICERS)
+    for broken in (good.replace("tl2 30\n", ""), good.replace("tl2 30", "tl2 x"),
+                   good.replace("tl2 30", "tl2 64"), good.replace("tl2 30", "tl2 30 31")):
+        codes.write_text(broken)
+        with pytest.raises(runs.RunError):
+            runs.read_codes(codes)
+    with pytest.raises(runs.RunError):
+        runs.read_codes(tmp_path / "missing.txt")
+    tables = tmp_path / "tables.txt"
+    for broken in ("target_h_mv 95.5\n", "target_h_mv 95.5\ntarget_l_mv abc\n"):
+        tables.write_text(broken)
+        with pytest.raises(runs.RunError):
+            runs.read_targets(tables)
+
+
 def clock_q_waves(rise_delay, fall_delay, vdd=1.8, step=1e-12):
     time = np.arange(0, 6.2e-9, step)
     edges = [0.3e-9, 2.8e-9, 5.3e-9]

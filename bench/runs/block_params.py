@@ -287,23 +287,29 @@ def summer(text, frequency, magnitude, time, pad, out):
 # ------------------------------------------------------------------------------
 
 SLICER_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 31)
+SLICERS = ("h0", "h1", "h2", "h3", "l0", "l1", "l2", "l3")
+FRONT_SLICERS = ("h0", "l0")        # the drawn front end's pair
+INPUT_TOLERANCE_MV = 0.2            # threshold against the inputs read back
+COMMON_TOLERANCE_MV = 2.0
 
 
-def slicer_thresholds(text):
-    """Threshold in mV against trim code, from code 0 and the single bits.
+def slicer_searches(text, wide):
+    """Threshold in mV of every code searched in a slicer log.
 
-    The bit steps are scaled so that code 63 lands on its own measurement.
-    Returns the table and the fit's error at code 31, across the major carry.
+    The codes in wide were searched over the whole window and must be
+    bracketed by its two ends; no search may end at its window's edge.
     """
     vdd = scalar(text, "supply")
     found = records(text, "trim", ["threshold"])
-    if sorted(found) != sorted(SLICER_CODES):
-        raise RunError(f"slicer: expected codes {sorted(SLICER_CODES)}, got {sorted(found)}")
     windows = records(text, "window", ["low", "high"])
+    if sorted(windows) != sorted(found):
+        raise RunError(f"slicer: windows {sorted(windows)} do not match the codes {sorted(found)}")
     brackets = re.findall(rf"^bracket (\d+) at ({NUMBER}) q ({NUMBER})\s*$", text, re.M)
-    if len(brackets) != 4:
-        raise RunError("slicer: expected two bracket checks each for codes 0 and 63")
+    if sorted(int(code) for code, _, _ in brackets) != sorted(2 * list(wide)):
+        raise RunError(f"slicer: expected two bracket checks each for codes {sorted(wide)}")
     for code, side, q in brackets:
+        if int(code) not in windows:
+            raise RunError(f"slicer: bracket for code {code}, which was not searched")
         wanted_high = number(side) == windows[int(code)]["high"]
         if (number(q) > vdd / 2) != wanted_high:
             raise RunError(f"slicer: code {code} threshold is outside its search window")
@@ -312,6 +318,35 @@ def slicer_thresholds(text):
         span = 1e3 * (row["high"] - row["low"])
         if min(threshold[code] - 1e3 * row["low"], 1e3 * row["high"] - threshold[code]) < span / 1000:
             raise RunError(f"slicer: code {code} search ended at its window's edge")
+    return threshold
+
+
+def front_inputs(text, threshold):
+    """Check that the drawn front end's inputs, read back at each threshold,
+    carry that threshold at the summer's common mode."""
+    common = scalar(text, "common")
+    found = records(text, "inputs", ["across", "common"])
+    if sorted(found) != sorted(threshold):
+        raise RunError(f"front slicer: inputs read back for codes {sorted(found)}, searched {sorted(threshold)}")
+    for code, row in found.items():
+        if abs(1e3 * row["across"] - threshold[code]) > INPUT_TOLERANCE_MV:
+            raise RunError(f"front slicer: code {code} inputs carry {1e3 * row['across']:.2f} mV, "
+                           f"searched {threshold[code]:.2f} mV")
+        if abs(1e3 * (row["common"] - common)) > COMMON_TOLERANCE_MV:
+            raise RunError(f"front slicer: code {code} inputs sit at {row['common']:.4f} V, not {common:.4f} V")
+
+
+def slicer_thresholds(text, front=False):
+    """Threshold in mV against trim code, from code 0 and the single bits.
+
+    The bit steps are scaled so that code 63 lands on its own measurement.
+    Returns the table and the fit's error at code 31, across the major carry.
+    """
+    threshold = slicer_searches(text, (0, 63))
+    if sorted(threshold) != sorted(SLICER_CODES):
+        raise RunError(f"slicer: expected codes {sorted(SLICER_CODES)}, got {sorted(threshold)}")
+    if front:
+        front_inputs(text, threshold)
     steps = {bit: threshold[1 << bit] - threshold[0] for bit in range(6)}
     total = sum(steps.values())
     if total <= 0:
@@ -319,6 +354,58 @@ def slicer_thresholds(text):
     scale = (threshold[63] - threshold[0]) / total
     table = [threshold[0] + scale * sum(steps[bit] for bit in range(6) if code >> bit & 1) for code in range(CODES)]
     return table, table[31] - threshold[31]
+
+
+def trained_threshold(text, code, front=False):
+    """Threshold in mV of a log that searched one trained code alone."""
+    threshold = slicer_searches(text, (code,))
+    if list(threshold) != [code]:
+        raise RunError(f"slicer: expected code {code} alone, got {sorted(threshold)}")
+    if front:
+        front_inputs(text, threshold)
+    return threshold[code]
+
+
+def threshold_errors(thresholds, targets):
+    """|threshold - target| of each slicer, H slicers against the H target
+    and L slicers against the L target, and the worst of them."""
+    if sorted(thresholds) != sorted(SLICERS):
+        raise RunError(f"threshold check: expected slicers {list(SLICERS)}, got {sorted(thresholds)}")
+    errors = {name: abs(thresholds[name] - targets[name[0]]) for name in SLICERS}
+    return errors, worst(errors.values())
+
+
+def read_codes(path):
+    """Trained trim codes th0..tl3 of a codes file, as {slicer: code}."""
+    values = {}
+    for line in read_text(path).splitlines():
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise RunError(f"{path}: expected 'name value': {line!r}")
+        values[fields[0]] = fields[1]
+    codes = {}
+    for name in SLICERS:
+        key = "t" + name
+        if key not in values:
+            raise RunError(f"{path}: no {key}")
+        if not re.fullmatch(r"\d+", values[key]) or int(values[key]) >= CODES:
+            raise RunError(f"{path}: {key} = {values[key]!r} is not a trim code")
+        codes[name] = int(values[key])
+    return codes
+
+
+def read_targets(path):
+    """H and L targets in mV from the stand-in tables."""
+    targets = {}
+    for side in ("h", "l"):
+        found = re.findall(rf"^target_{side}_mv\s+(\S+)\s*$", read_text(path), re.M)
+        if len(found) != 1:
+            raise RunError(f"{path}: target_{side}_mv printed {len(found)} times, expected once")
+        targets[side] = number(found[0])
+    return targets
 
 
 def clock_to_q(time, clock, q, vdd):
@@ -527,11 +614,17 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--driver", action="store_true", help="the driver check at trained codes only")
+    parser.add_argument("--trims", help="codes file: the slicer check at its trained codes only")
+    parser.add_argument("--tables", help="stand-in tables holding the targets, with --trims")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     try:
         if args.driver:
             return driver_check(folder)
+        if args.trims:
+            if not args.tables:
+                raise RunError("--trims needs --tables")
+            return trim_check(folder, args.trims, args.tables)
         return block_params(folder, args.corner, args.temp)
     except RunError as error:
         print(f"block_params: {error}", file=sys.stderr)
@@ -550,6 +643,29 @@ def driver_check(folder):
     print(f"driver_pullup_ohm = {(vdd - pad_up) / up:.3f}")
     print(f"driver_pulldown_ohm = {pad_down / down:.3f}")
     print(f"driver_cpu_s = {cpu_seconds(folder / 'driver'):.2f}")
+    return 0
+
+
+def trim_check(folder, codes_path, tables_path):
+    codes = read_codes(codes_path)
+    targets = read_targets(tables_path)
+    thresholds = {}
+    cpu = 0.0
+    for name in SLICERS:
+        instance_folder = folder / f"trim_{name}"
+        deck = "front_slicer" if name in FRONT_SLICERS else "slicer"
+        text = read_text(instance_folder / f"{deck}.log")
+        thresholds[name] = trained_threshold(text, codes[name], front=name in FRONT_SLICERS)
+        cpu += cpu_seconds(instance_folder)
+    errors, worst_error = threshold_errors(thresholds, targets)
+    print(f"threshold_target_h_mv = {targets['h']:.3f}")
+    print(f"threshold_target_l_mv = {targets['l']:.3f}")
+    for name in SLICERS:
+        print(f"trim_{name} = {codes[name]}")
+        print(f"threshold_{name}_mv = {thresholds[name]:.3f}")
+        print(f"threshold_error_{name}_mv = {errors[name]:.3f}")
+    print(f"threshold_error_mv = {worst_error:.3f}")
+    print(f"trim_check_cpu_s = {cpu:.2f}")
     return 0
 
 
@@ -595,6 +711,17 @@ def block_params(folder, corner, temp):
     text = read_text(slicer_folder / "slicer.log")
     params["slicer_threshold_mv"], figures["slicer_fit_error_31_mv"] = slicer_thresholds(text)
     cpu["slicer"] = cpu_seconds(slicer_folder)
+
+    # the lane's eight slicers with their offsets, the phase-0 pair drawn
+    cpu["slicers"] = 0.0
+    for name in SLICERS:
+        instance_folder = folder / f"slicer_{name}"
+        deck = "front_slicer" if name in FRONT_SLICERS else "slicer"
+        text = read_text(instance_folder / f"{deck}.log")
+        table, _ = slicer_thresholds(text, front=name in FRONT_SLICERS)
+        params[f"slicer_threshold_{name}_mv"] = table
+        figures[f"slicer_shift_{name}_mv"] = table[32] - params["slicer_threshold_mv"][32]
+        cpu["slicers"] += cpu_seconds(instance_folder)
     text = read_text(folder / "slicer_clock" / "slicer_clock.log")
     time, (clock, q) = read_columns(folder / "slicer_clock" / "slicer_clock.dat", 2)
     params["slicer_clk_to_q_ps"] = 1e12 * clock_to_q(time, clock, q, scalar(text, "supply"))

@@ -31,10 +31,14 @@ proc write_file {path text} {
 
 set dir ""
 set codes ""
+set trims ""
+set tables ""
 foreach {option value} $argv {
     switch -- $option {
         -dir    { set dir [file normalize $value] }
         -codes  { set codes [file normalize $value] }
+        -trims  { set trims [file normalize $value] }
+        -tables { set tables [file normalize $value] }
         default { fail "unknown option $option" }
     }
 }
@@ -119,6 +123,66 @@ proc mismatch_header {seed} {
     return $path
 }
 
+# ------------------------------------------------------------------------------
+# Slicer runs of the lane's eight instances
+# ------------------------------------------------------------------------------
+
+# h0 and l0 are the drawn front end's pair, the others schematic rx_slicer
+# instances. Both front slicers carry their offsets in every front run.
+set slicers {h0 h1 h2 h3 l0 l1 l2 l3}
+set curve_codes {0 63 1 2 4 8 16 32 31}
+
+# The alter block that puts the offsets of bench/slicer_offsets.txt on the
+# input devices, found in this corner's netlist.
+proc offsets_text {places} {
+    global python root dir netlist
+    set path [file join $dir offsets_[join [lmap place $places {lindex [split $place =] 0}] _].spice]
+    if {[catch {exec $python [file join $root bench slicer_offsets.py] control --netlist $netlist \
+                    --out $path {*}$places 2>@1} message]} {
+        fail "slicer offsets: $message"
+    }
+    return [read_file $path]
+}
+
+proc search_text {codes wide {front {}}} {
+    set text "* codes searched, written by block_runs.tcl\n.control\nset codes = ( $codes )\nset wide = $wide\n"
+    if {$front ne ""} {
+        lassign $front slicer other
+        if {[string index $slicer 0] eq "h"} {
+            append text "set searched = th\nset idle = tl\nset sign = 1\nset output = h\n"
+        } else {
+            append text "set searched = tl\nset idle = th\nset sign = -1\nset output = l\n"
+        }
+        append text "set other = $other\n"
+    }
+    return "$text.endc\n"
+}
+
+# One run of a lane slicer at the given codes; other is the code of the
+# other front slicer, which decides on the same inputs.
+proc slicer_run {folder slicer codes wide other} {
+    global header common
+    set levels [list levels.spice ".param cm=$common\n"]
+    if {$slicer in {h0 l0}} {
+        set offsets [offsets_text {h0=xfront/high l0=xfront/low}]
+        simulate $folder front_slicer.spice $header [concat $levels \
+            [list offsets.spice $offsets search.spice [search_text $codes $wide [list $slicer $other]]]]
+    } else {
+        set offsets [offsets_text [list $slicer=xdut]]
+        simulate $folder slicer.spice $header [concat $levels \
+            [list offsets.spice $offsets search.spice [search_text $codes $wide]]]
+    }
+}
+
+proc summer_common {} {
+    global header
+    set text [simulate summer summer.spice $header]
+    if {![regexp -line {^cm\s+(\S+)\s*$} $text -> common] || ![string is double -strict $common]} {
+        fail "summer: no output common mode in its log"
+    }
+    return $common
+}
+
 proc run_python {args} {
     global python here
     if {[catch {exec $python [file join $here block_params.py] {*}$args >@ stdout 2>@ stderr}]} {
@@ -153,6 +217,35 @@ if {$codes ne ""} {
 }
 
 # ------------------------------------------------------------------------------
+# Slicers at trained codes
+# ------------------------------------------------------------------------------
+
+if {$trims ne ""} {
+    if {$tables eq ""} { fail "-trims needs -tables" }
+    set values [dict create]
+    foreach line [split [read_file $trims] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} { continue }
+        if {[llength $line] != 2} { fail "$trims: expected 'name value': $line" }
+        dict set values {*}$line
+    }
+    foreach slicer $slicers {
+        set name t$slicer
+        if {![dict exists $values $name]} { fail "$trims: no $name" }
+        set code [dict get $values $name]
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} { fail "$trims: $name = $code" }
+        dict set trained $slicer $code
+    }
+    set common [summer_common]
+    foreach slicer $slicers {
+        set other [dict get $trained [expr {[string index $slicer 0] eq "h" ? "l0" : "h0"}]]
+        slicer_run trim_$slicer $slicer [dict get $trained $slicer] 1 $other
+    }
+    run_python --dir $dir --corner $corner --temp $temp --trims $trims --tables $tables
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
 
@@ -163,13 +256,14 @@ for {set seed 1} {$seed <= 8} {incr seed} {
 }
 
 # the slicer works at the summer's output common mode
-set text [simulate summer summer.spice $header]
-if {![regexp -line {^cm\s+(\S+)\s*$} $text -> common] || ![string is double -strict $common]} {
-    fail "summer: no output common mode in its log"
-}
-set text [simulate slicer slicer.spice $header [list levels.spice ".param cm=$common\n"]]
+set common [summer_common]
+set text [simulate slicer slicer.spice $header [list levels.spice ".param cm=$common\n" \
+              offsets.spice "* no offset: the design's own curve\n" search.spice [search_text $curve_codes 2]]]
 if {![regexp -line {^trim 32 threshold\s+(\S+)\s*$} $text -> threshold] || ![string is double -strict $threshold]} {
     fail "slicer: no threshold at code 32 in its log"
+}
+foreach slicer $slicers {
+    slicer_run slicer_$slicer $slicer $curve_codes 2 32
 }
 simulate slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
 

@@ -6,6 +6,8 @@ Slicer threshold against trim code
 .include models.spice
 .include cells.spice
 .include levels.spice
+.include offsets.spice
+.include search.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and clock
@@ -65,17 +67,20 @@ echo "common $common"
 destroy all
 
 * ------------------------------------------------------------------------------
-* Threshold at code 0 and each single bit, then code 63
+* Threshold at each code searched
 * ------------------------------------------------------------------------------
 
-* One decision per run, at the first clock edge. Codes 0 and 63 are searched
-* in -100..+250 mV, checked to bracket the threshold, and halved 12 times
-* (0.09 mV). The single bits lie between them, 5 mV either side, and are
-* halved 10 times; one ending at its window's edge is caught by the reader.
-* Code 31 checks the fit across the major carry.
+* search.spice lists the codes. For a curve they are 0 and 63, each single
+* bit, then 31; for a check at a trained code, that code alone. One decision
+* per run, at the first clock edge. The first $wide codes are searched in
+* -100..+250 mV, checked to bracket the threshold, and halved 12 times
+* (0.09 mV). The single bits lie between codes 0 and 63, 5 mV either side,
+* and are halved 10 times; one ending at its window's edge is caught by the
+* reader. Code 31 checks the fit across the major carry.
 set window0 = -0.1
 set window1 = 0.25
-foreach code 0 63 1 2 4 8 16 32 31
+set position = 0
+foreach code $codes
   foreach bit 0 1 2 3 4 5
     let level = (floor($code / 2 ^ $bit) % 2) * $supply
     alter vt$bit dc = $&level
@@ -83,19 +88,16 @@ foreach code 0 63 1 2 4 8 16 32 31
   set low = $window0
   set high = $window1
   set steps = 10
-  if $code = 0
+  if $position < $wide
+    set low = -0.1
+    set high = 0.25
     set steps = 12
-  end
-  if $code = 63
-    set steps = 12
-  end
-  if $steps = 12
     foreach side $low $high
       let p = $common + $side / 2
       let n = $common - $side / 2
       alter vinp dc = $&p
       alter vinn dc = $&n
-      tran 10p 1n
+      tran 10p 1.45n
       let qend = v(q)[length(v(q)) - 1]
       echo "bracket $code at $side q $&qend"
       destroy all
@@ -109,7 +111,7 @@ foreach code 0 63 1 2 4 8 16 32 31
     let n = $common - middle / 2
     alter vinp dc = $&p
     alter vinn dc = $&n
-    tran 10p 1n
+    tran 10p 1.45n
     let qend = v(q)[length(v(q)) - 1]
     if qend > $supply / 2
       set high = "$&middle"
@@ -131,6 +133,8 @@ foreach code 0 63 1 2 4 8 16 32 31
     set window1 = "$&edge"
   end
   destroy all
+  let next = $position + 1
+  set position = "$&next"
 end
 
 rusage all

@@ -10,8 +10,6 @@ from .params import ModelError, entries, worst_offset_mv
 
 ZQ_RESISTOR_OHM     = 200.0
 CLOCK_LEAD_UI       = 0.5      # transmit clock lead, the lane's bench figure
-SLICER_SIGMA_MV     = 8.0      # input-pair offset, Pelgrom estimate for 5.4/0.15 and 3.9/0.15 PMOS
-SLICER_SEED         = 12
 SLICERS             = ["h0", "h1", "h2", "h3", "l0", "l1", "l2", "l3"]
 
 # name -> count, in the order written
@@ -29,11 +27,6 @@ LAYOUT = (
 # Contents
 # ------------------------------------------------------------------------------
 
-def slicer_offsets_mv(count=len(SLICERS), sigma=SLICER_SIGMA_MV, seed=SLICER_SEED):
-    """Fixed-seed input offsets of the eight slicers of a pair."""
-    return np.random.default_rng(seed).normal(0.0, sigma, count)
-
-
 def sample_ps(params, ui_ps, lead_ui=CLOCK_LEAD_UI):
     """Phase 0 sampling instant after its UI starts at the summer output, dl=0, dc=8.
 
@@ -50,8 +43,6 @@ def build(params, levels, window, noise_mv):
     window is (lo, hi) in ps after the UI's start at the summer output.
     """
     ui_ps = 625.0
-    offsets = slicer_offsets_mv()
-    curve = np.asarray(params["slicer_threshold_mv"])
     tables = {
         "ui_ps":            [ui_ps],
         "vdd_mv":           [params["vdd"] * 1e3],
@@ -71,8 +62,9 @@ def build(params, levels, window, noise_mv):
         "window_lo_ps":     [window[0]],
         "window_hi_ps":     [window[1]],
     }
-    for slicer, offset in zip(SLICERS, offsets):
-        tables[f"threshold_{slicer}_mv"] = list(curve + offset)
+    # each slicer's own curve, from block runs of the lane's instance with its offset
+    for slicer in SLICERS:
+        tables[f"threshold_{slicer}_mv"] = list(params[f"slicer_threshold_{slicer}_mv"])
     check(tables)
     return tables
 

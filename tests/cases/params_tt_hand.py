@@ -5,6 +5,7 @@
 
 import json
 import pathlib
+import sys
 
 import numpy as np
 
@@ -17,11 +18,16 @@ import numpy as np
 # The summer's response stays above its DC value to 20 GHz with 3.8 dB of
 # peaking, so its pole is put at 20 GHz. The divider's 150 ps, the data path's
 # 60 ps, the clock path's 1.0 ps/mV and the comparator offsets (3 mV rms,
-# seed 8) are estimates, not runs.
+# seed 8) are estimates, not runs. The eight slicers' curves are the threshold
+# curve shifted by the input-pair offsets of the lane's slicers.
 NOTE = ("written by hand at tt-like values from the block testbenches, for the model until the "
         "block runs write params.json; made by tests/cases/params_tt_hand.py")
 
 CODES = np.arange(64)
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+sys.path.insert(0, str(ROOT / "bench"))
+import slicer_offsets  # noqa: E402
 OPEN = 1e9           # ohm, code 0 has every segment off
 
 
@@ -35,6 +41,14 @@ def quadratic(x, points):
     """Quadratic through three (x, y) points, evaluated at x."""
     xs, ys = zip(*points)
     return np.polyval(np.polyfit(xs, ys, 2), x)
+
+
+def slicer_curves():
+    """The lane's eight slicers as the shared curve shifted by their offsets."""
+    curve = quadratic(CODES, [(0, 25.0), (32, 79.1), (63, 130.8)])
+    offsets = slicer_offsets.read()["offsets_mv"]
+    return {f"slicer_threshold_{name}_mv": [round(float(v), 2) for v in curve + offset]
+            for name, offset in offsets.items()}
 
 
 def main():
@@ -58,6 +72,7 @@ def main():
         "slicer_threshold_mv":     [round(float(v), 2) for v in
                                     quadratic(CODES, [(0, 25.0), (32, 79.1), (63, 130.8)])],
         "slicer_clk_to_q_ps":      432.0,
+        **slicer_curves(),
         "clock_delay_ps":          [round(float(v), 1) for v in
                                     quadratic(np.arange(128), [(0, 0.0), (64, 818.0), (127, 1700.0)])],
         "duty_shift_ps":           [round(-5.0 + 5.3 * (code - 8), 1) for code in range(16)],
