@@ -252,9 +252,10 @@ def placements(text, places):
     return result
 
 
-def control(offsets_mv, placed, source):
+def control(offsets_mv, placed, source, sigma_mv=None, seed=None):
     """A .control block that adds each offset to the kit's delvto, half on each side."""
-    lines = [f"* Input-pair offsets from {source}, by bench/slicer_offsets.py.",
+    drawn = "" if sigma_mv is None else f", drawn at {sigma_mv:.2f} mV sigma with seed {seed}"
+    lines = [f"* Input-pair offsets from {source}{drawn}, by bench/slicer_offsets.py.",
              "* Each device's delvto keeps the kit's own value and gains half the",
              "* offset, raised on the inp side and lowered on the inn side.",
              ".control"]
@@ -297,7 +298,8 @@ def main(argv=None):
         offsets = read(args.offsets)
         text = pathlib.Path(args.netlist).read_text()
         placed = placements(text, args.places)
-        pathlib.Path(args.out).write_text(control(offsets["offsets_mv"], placed, pathlib.Path(args.offsets).name))
+        pathlib.Path(args.out).write_text(control(offsets["offsets_mv"], placed, pathlib.Path(args.offsets).name,
+                                                  offsets["sigma_mv"], offsets["seed"]))
     except (OffsetError, OSError) as error:
         print(f"slicer_offsets: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,10 @@ Slicer threshold against trim code
 .include models.spice
 .include cells.spice
 .include levels.spice
+
+* offsets.spice puts the input-pair offset of the slicer under test, if it
+* has one, on its input devices (bench/slicer_offsets.txt, 10.0 mV sigma),
+* and search.spice lists the codes to search. block_runs.tcl writes both.
 .include offsets.spice
 .include search.spice
 
