@@ -283,7 +283,9 @@ node) as estimates on its inner nets. The summer's L+ row is from the runs
 before the change of poly models, which moved its gain by at most 0.7%.
 The retimer rows are from the runs before the summer's rebuild for the
 crossed corners (section 10). The trim steps across a carry reach 2.54 mV
-at ff, and the mean step stays under 2 mV at every corner.
+at ff, and the mean step stays under 2 mV at every corner. In the lane
+each slicer carries its own input-pair offset and is trimmed on its own
+curve from block runs (section 6.4).
 
 
 2.5 Receive clock path
@@ -717,11 +719,188 @@ bench of the same run trained the same way and found the same codes. The specifi
      - 13, 48
      - 7, 77
 
+The slicer trims above were found on the earlier tables, whose eight
+curves were the design's own curve plus seeded stand-in offsets. On the
+curves of the lane's own slicers (section 6.4) training at ss found the
+codes listed there.
+
 The schedule takes the sum of its time-outs, 78 us. The trace below shows
 the training run of the tt budget bench in the clean-clone CI run of
 commit 92a6362, on the model's tt tables.
 
 .. image:: plots/training_trace_tt.png
+
+6.4 Slicer offsets and the trim check
+-------------------------------------
+
+Each of the lane's eight slicers carries a fixed input-pair offset. Its
+sigma is the kit's delvto mismatch term for the 1.8 V PMOS,
+sw_mm_vth0_sky130_fd_pr__pfet_01v8 times mismatch_factor over
+sqrt(l w), with 5.856 mV um and a factor of 1. That gives 6.45 mV for the
+5.5 um inp device and 7.66 mV for the 3.9 um inn device at l = 0.15 um,
+and 10.01 mV for the pair. ``bench/slicer_offsets.py`` reads the two
+values from the kit, draws the eight offsets with seed 12 and writes
+``bench/slicer_offsets.txt``, which the lane and the block runs both read.
+Each offset goes on the input devices as the kit applies mismatch: an
+ngspice alter raises the delvto that the kit gave the inp device by half
+of the offset and lowers the inn device's by half, and each value is read
+back into the run's log. In the drawn front end the extraction renumbers
+the devices, so the inputs are found by what they connect: the PMOS gated
+by outp or outn between a slicer's tail and its drain_p (5.5 um in two
+fingers) or drain_n (3.9 um in two fingers). Any other count, width or
+stray PMOS on outp or outn stops the run.
+
+The offsets and the shift of each slicer's threshold at code 32 are listed
+below. The shifts come from the block runs of the lane bench runs named
+at the end of this section, against the design's own curve on the
+schematic, so h0 and l0 also carry the difference between the drawn
+slicer and the schematic one. The schematic slicers' thresholds move by
+0.85 to 0.89 of their offsets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 36 18 12 12 12
+
+   * - Slicer
+     - Instance in the lane
+     - Offset (mV)
+     - Shift, tt
+     - ss
+     - ff
+   * - h0
+     - drawn front end, H slicer
+     - -0.07
+     - -1.46
+     - -0.01
+     - -1.56
+   * - h1
+     - xhigh1, schematic
+     - +10.47
+     - +9.29
+     - +9.23
+     - +9.06
+   * - h2
+     - xhigh2, schematic
+     - +7.42
+     - +6.53
+     - +6.44
+     - +6.41
+   * - h3
+     - xhigh3, schematic
+     - +7.25
+     - +6.24
+     - +6.48
+     - +6.42
+   * - l0
+     - drawn front end, L slicer
+     - +16.20
+     - +12.64
+     - +14.17
+     - +12.45
+   * - l1
+     - xlow1, schematic
+     - -12.07
+     - -10.60
+     - -10.68
+     - -10.42
+   * - l2
+     - xlow2, schematic
+     - -6.28
+     - -5.41
+     - -5.55
+     - -5.36
+   * - l3
+     - xlow3, schematic
+     - -13.22
+     - -11.62
+     - -11.76
+     - -11.27
+
+The block runs give every slicer its own threshold curve at the corner.
+``bench/runs/slicer.spice`` runs each schematic slicer alone with its
+offset, and ``bench/runs/front_slicer.spice`` runs each slicer of the
+drawn front end's extraction with both of the pair's offsets. There the
+summer is off (bias at vdd), and each input is set through 1.2 kohm
+against the summer's own loads and lift divider, at the summer's output
+common mode, and read back at every threshold found. Codes 0 and 63 are
+bisected in -100 to +250 mV and the single bits between them, and the
+curve is fitted to them as the design's own curve is (section 2.4). Each
+search reads q 1.15 ns after the clock edge, because at ss a decision
+within about 10 mV of the threshold has not settled 0.7 ns after it. The
+model exports the eight curves as threshold_h0_mv to threshold_l3_mv, and
+training trims each slicer against its own. The budget and lane benches
+both list rx_front, so the extraction is in their netlists. The curves
+add 120 to 156 CPU s a corner to the block runs of each bench, 43 to 58 s
+for each drawn slicer and 5 to 7 s for each schematic one.
+
+After training, the lane bench runs each slicer again in the same decks at
+the code that training wrote, with a 12-step search at that code alone
+and the other drawn slicer at its own trained code, and prints each
+threshold, its error against the H or L target, and the worst error as
+threshold_error_mv (row lane_threshold, 15 mV allowed). This adds about
+25 CPU s to the lane bench.
+
+The trained codes and the errors at them are listed below, from hand runs
+of the lane bench (``signoff sim signoff/menip.toml lane --corner C``) at
+commit f775719 for ss and 2a4a65c for tt and ff, which differ only in
+comments. The thresholds are block runs of the lane's instances, the
+phase-0 pair on the drawn front end's extraction and the others on the
+schematic. The H and L targets were 104.25, 95.82 and 116.93 mV at tt, ss
+and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Slicer, code and error
+     - tt
+     - ss
+     - ff
+   * - h0
+     - 30, 0.02 mV
+     - 25, 0.01 mV
+     - 33, 1.01 mV
+   * - h1
+     - 24, 0.66 mV
+     - 20, 0.42 mV
+     - 26, 0.19 mV
+   * - h2
+     - 26, 0.28 mV
+     - 21, 0.95 mV
+     - 27, 1.22 mV
+   * - h3
+     - 25, 2.12 mV
+     - 21, 1.12 mV
+     - 27, 1.39 mV
+   * - l0
+     - 21, 1.95 mV
+     - 16, 0.16 mV
+     - 24, 0.10 mV
+   * - l1
+     - 36, 0.66 mV
+     - 32, 0.78 mV
+     - 37, 0.36 mV
+   * - l2
+     - 33, 1.26 mV
+     - 28, 0.95 mV
+     - 34, 0.70 mV
+   * - l3
+     - 37, 0.32 mV
+     - 33, 0.53 mV
+     - 37, 1.30 mV
+   * - worst error (threshold_error_mv)
+     - 2.12 mV
+     - 1.12 mV
+     - 1.39 mV
+
+Each error stays within about one trim step. Training keeps the last code
+whose tabled threshold lies below the target, and the block run at that
+code lay 0.1 to 0.9 mV above the fitted curve. In the same runs the
+lane compared 136, 128 and 128 symbols at tt, ss and ff with no error,
+and its smallest sub-eye was 206.8 mV and 0.857 UI at tt, 182.7 mV and
+0.855 UI at ss, and 231.1 mV and 0.837 UI at ff. The whole lane bench
+took 631, 591 and 782 CPU s, and its block runs spent 120, 123 and
+156 CPU s on the eight curves.
 
 7 Lane
 ======
@@ -1368,9 +1547,12 @@ them stand in the pending list (``signoff/pending``).
   symbol with no mismatch gave 18.1, 14.5 and 21.1 dB at tt, ss and ff,
   under the specification's 20 dB at tt and ss ("Menip plan review",
   section 4).
-- The lane's slicers carry no input-pair offset, and training trims them
-  against seeded stand-in offsets, so the lane runs with thresholds off
-  target by up to 14 mV. No run checks the slicers at their trained codes.
+- The lane with its slicers' offsets has run only by hand (section 6.4),
+  and the CI figures of sections 6.3 and 7.4 are from before the offsets.
+  The trim check measures each slicer in a block run at the summer's
+  output common mode against the tables' target, so the error of the
+  mid-mode input itself is covered by slicer_trim (section 8), not by
+  this figure.
 - The model's pulses come from a 50 ps linear ramp, not the transistor
   transmit edge, and its peak-distortion width (0.95 UI) is above the
   lane's measured 0.84 to 0.86 UI.

@@ -298,10 +298,14 @@ The table gives each finding, its severity, the fix and its cover.
        they do not have, so the lane runs with thresholds -13.9 to
        +10.7 mV from target.
      - major
-     - The lane's slicers carry fixed-seed input-pair offsets, block runs
-       of those instances give the tables that training uses, and the lane
-       prints the worst threshold error at the trained codes.
-     - Pending (lane_threshold in the pending list).
+     - The lane's slicers carry fixed-seed input-pair offsets of 10.0 mV
+       sigma from the kit's matching data, block runs of those instances
+       (the phase-0 pair on the drawn extraction) give the tables that
+       training uses, and the lane prints the worst threshold error at the
+       trained codes.
+     - lane_threshold, the lane bench's worst error of its eight slicers at
+       their trained codes: 2.12, 1.12 and 1.39 mV at tt, ss and ff in hand
+       runs of the lane bench.
    * - BR-3
      - The signed-off logic bench ran on the hand-set tt table only. On the
        model's ss tables duty_beyond, schedule_both_dies and

@@ -632,3 +632,35 @@ An ngspice note landed inside a printed record
    run now writes stderr to its own file, which is still searched for
    errors. The fault then failed the pull-down row at every corner
    (61.2 to 66.7 ohm, hand run).
+
+13 Slicer offsets in the lane
+=============================
+
+The slicer's block run read q before a slow decision had settled
+   With each of the lane's slicers run on its own curve, the drawn front
+   end's H slicer with no offset gave 77 mV at code 32 when the search
+   began at code 0 and 118 mV when it began at code 32 (ss, hand runs). The
+   search read q 0.7 ns after the clock edge. At ss the StrongARM takes
+   longer than that to resolve an input within about 10 mV of its
+   threshold, so q could still hold the SR latch's state from the operating
+   point, which depended on the run before. Read 1.15 ns
+   after the edge, just before the clock falls, q has settled at every
+   input, and both orders give 106.0 mV. The design's own curve moved from
+   109.3 to 105.2 mV at code 32 at ss with the same change, so the tables
+   before it sat about 4 mV high there.
+
+The first offsets moved the thresholds the wrong way
+   The first alter block lowered the inp device's delvto for a positive
+   offset, and h1's threshold fell by 9.2 mV for an offset of +10.5 mV
+   (budget bench at ss, hand run). A raised PMOS delvto strengthens the
+   device, and a stronger inp device raises the threshold. The signs were
+   reversed, and a unit test now pins which device gains which half. The
+   thresholds move by 0.87 to 0.89 of the offset at ss.
+
+An alter in an included control block was cut off
+   ngspice reported "no assignment found" for ``alter ... = $&value`` in a
+   control block read through ``.include``, and the kit's delvto was left
+   unchanged, while the same line worked in the deck's own control block.
+   The alter now takes the expression ``kit_delvto + shift`` with no
+   variable substitution, and each device's delvto is read back and printed
+   after the change.

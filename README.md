@@ -36,6 +36,7 @@ not built yet stand in `signoff/pending`.
 | front end rejection at 800 MHz, drawn block with four slicer pairs, both wires at half a 1 | 46.1 dB | 44.2 dB | 48.2 dB | front_ac deck in the clean-clone CI run, extracted layout |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
 | slicer threshold error after trim, worst of 8 seeds | 5.7 mV | 7.5 mV | 7.8 mV | slicer_trim deck in the clean-clone CI run, schematic with the drawn slicer's wiring |
+| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 2.1 mV | 1.1 mV | 1.4 mV | lane bench, hand runs at commits 2a4a65c (tt, ff) and f775719 (ss), block runs of the lane's instances, drawn pair extracted, others schematic |
 | summer rejection at 800 MHz, worst of 8 seeds, both wires at half a 1 | 49.0 dB | 47.0 dB | 45.4 dB | summer_rejection deck in the clean-clone CI run, schematic |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay bench through bench/blocks.toml, schematic |
 | horizontal opening at 1e-12, all eight wires | 0.690 UI | 0.637 UI | 0.739 UI | budget bench in the clean-clone CI run, model estimate |
@@ -103,7 +104,7 @@ packages and stops if one of the other tools is missing.
 | `spice/` | one hand-written subcircuit per block, and rx_front, the drawn front end's top level |
 | `layout/` | Magic scripts of the drawn front end, one per cell, and the script that draws the layout pictures |
 | `channel/` | channel generator, the generated twisted and untwisted netlists, their check |
-| `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor stand-in, the model's command, the mismatch decks |
+| `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor stand-in, the slicers' offsets and their generator, the model's command, the mismatch decks |
 | `bench/blocks/` | block testbenches |
 | `bench/runs/` | block runs at a corner for the model and the calibration |
 | `bench/logic/` | logic bench, the analog stand-in, the training run and the Icarus reset test |
