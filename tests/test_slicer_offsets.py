@@ -2,6 +2,7 @@
 # test_slicer_offsets.py        Slicer offsets, their devices and alter block
 # ==============================================================================
 
+import os
 import pathlib
 import re
 import sys
@@ -28,6 +29,13 @@ def test_committed_offsets_read():
     assert found["seed"] == offsets.SEED
     assert found["sigma_mv"] == pytest.approx(10.009, abs=1e-3)
     assert list(found["offsets_mv"]) == offsets.SLICERS
+
+
+def test_committed_offsets_match_their_generator(tmp_path):
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is needed to read the kit's matching data"
+    path = tmp_path / "slicer_offsets.txt"
+    offsets.generate(os.environ["PDK_ROOT"], path)
+    assert path.read_text() == offsets.OFFSETS.read_text()
 
 
 def test_kit_parameter_must_be_single(tmp_path):
