@@ -438,8 +438,8 @@ behind buffers, clocked at 100 MHz. Its reference is the tap of a kit poly
 divider, and both input gates sit on an equal 6.4 pF, so the kickback of
 each decision is the same on both sides.
 
-The block runs (``bench/runs/block_runs.tcl``, about 3 CPU minutes a
-corner) measure the replica and the comparator at each corner and find the
+The block runs (``bench/runs/block_runs.tcl``, 3 to 4 CPU minutes a
+corner with the slicer curves of section 6.4) measure the replica and the comparator at each corner and find the
 codes on the schematic. Their results are listed below. The offset is taken
 over 8 fixed mismatch seeds, and the driver is measured at the codes found.
 
@@ -1512,8 +1512,10 @@ Their spread over the blocks is listed below.
    * - total
      - 2352
 
-Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
-the block runs, the model and training with the Verilator build. In the
+Besides the lane, a lane bench at one corner spends about 5 CPU minutes on
+the block runs, the model, training with the Verilator build and the
+slicers' trim check, of which about 2.5 minutes are the slicer curves and
+the check (section 6.4). In the
 clean-clone CI run of commit 92a6362 the whole lane bench took 841, 725
 and 993 CPU s at tt, ss and ff, and the budget bench, with the logic cases
 on its tables, 167, 172 and 184 CPU s.
