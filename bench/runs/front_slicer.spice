@@ -32,8 +32,9 @@ rclk     clks     clk 50
 
 * The pads sit at a 0 and the summer's tail is off (bias at vdd), so the
 * slicers' inputs are set from the bench through the summer's own loads and
-* lift divider. 1.2 kohm in parallel with those loads gives about 400 ohm,
-* near the summer's output resistance when it runs.
+* lift divider. 1.2 kohm against those loads gives 430 to 520 ohm from ff
+* to ss (the divider's slope times 1.2 kohm), near the 600 ohm that
+* slicer.spice takes for the running summer.
 vinp     inps     0  dc {cm}
 vinn     inns     0  dc {cm}
 rinp     inps     outp 1.2k
