@@ -24,8 +24,8 @@ xbias bias vdd 0 rx_bias
 * ------------------------------------------------------------------------------
 
 * 50 ohm of driver and 26.25 ohm of channel. The sources start at a +
-* symbol for the termination code and are then set to its mean, both wires at
-* half a 1.
+* symbol for the termination code and then take the wire levels of the +, 0
+* and - symbols in turn.
 vinp srcp 0 dc {vdd} ac 0
 vinn srcn 0 dc 0 ac 0
 rsp srcp chp {rsource}
@@ -94,15 +94,15 @@ let zcode  = 0
 let ztrial = 0
 let coderz = 0
 let termohm = 0
-let gaindm = 0
-let gaincm = 0
 
 * ------------------------------------------------------------------------------
 * Termination code, nearest to 50 ohm with a 1 on wire p
 * ------------------------------------------------------------------------------
 
 * The legs are equal units, so the code read at 32 is scaled to 50 ohm, and
-* the nearer of it and its neighbour towards 50 ohm is kept.
+* the nearer of it and its neighbour towards 50 ohm is kept. This code stands
+* in for the trained one, which the driver's pull-down calibration sets, and
+* lies within two codes of it at tt, ss and ff.
 op
 let supply = v(vdd)
 let zvalue = v(rxp) / i(vichp)
@@ -135,35 +135,49 @@ foreach index 0 1 2 3 4 5
   let level[$index] = supply * (floor(coderz / 2^$index) - 2 * floor(coderz / 2^($index + 1)))
   alter vrz$index dc = level[$index]
 end
-alter vinp dc = supply / 2
-alter vinn dc = supply / 2
 
 * ------------------------------------------------------------------------------
-* Differential, then common-mode drive at 800 MHz
+* Differential, then common-mode drive at 800 MHz, at each symbol's levels
 * ------------------------------------------------------------------------------
 
-alter @vinp[acmag] = 0.5
-alter @vinn[acmag] = 0.5
-alter @vinn[acphase] = 180
-ac lin 1 800meg 800meg
-let gaindm = mag((v(sum_p) - v(sum_n)) / (v(rxp) - v(rxn)))
-destroy all
+* wire levels of the +, 0 and - symbols, (1, 1) never being sent
+compose wirep values 1 0 0
+compose wiren values 0 0 1
+let gaindm = vector(3)
+let gaincm = vector(3)
 
-alter @vinn[acphase] = 0
-ac lin 1 800meg 800meg
-let gaincm = mag((v(sum_p) - v(sum_n)) / ((v(rxp) + v(rxn)) / 2))
-destroy all
+foreach index 0 1 2
+  alter vinp dc = supply * wirep[$index]
+  alter vinn dc = supply * wiren[$index]
+  alter @vinp[acmag] = 0.5
+  alter @vinn[acmag] = 0.5
+  alter @vinn[acphase] = 180
+  ac lin 1 800meg 800meg
+  let gaindm[$index] = mag((v(sum_p) - v(sum_n)) / (v(rxp) - v(rxn)))
+  destroy all
+  alter @vinn[acphase] = 0
+  ac lin 1 800meg 800meg
+  let gaincm[$index] = mag((v(sum_p) - v(sum_n)) / ((v(rxp) + v(rxn)) / 2))
+  destroy all
+end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
-let gaindb = 20 * log10(gaindm)
 let rejection = 20 * log10(gaindm / gaincm)
+let worst = vecmin(rejection)
+let gaindb = 20 * log10(vecmin(gaindm))
+let plus = rejection[0]
+let zero = rejection[1]
+let minus = rejection[2]
 echo "term_code = $&coderz"
 echo "term_ohm = $&termohm"
 echo "gain_dm_800m_db = $&gaindb"
-echo "rejection_db = $&rejection"
+echo "rejection_plus_db = $&plus"
+echo "rejection_zero_db = $&zero"
+echo "rejection_minus_db = $&minus"
+echo "rejection_db = $&worst"
 .endc
 
 .end

@@ -28,10 +28,10 @@ GROUP_SEEDS = (1, 2)
 # ------------------------------------------------------------------------------
 
 def summer_of(params):
-    """The summer's parameters; its rejection is the specification's floor unless a run gives it."""
+    """The summer's parameters, its rejection the worst symbol level of the block run."""
     return {"gain": params["summer_gain"], "f3db_hz": params["summer_f3db_hz"],
             "compression_pct": params["summer_compression_pct"],
-            "rejection_db": params.get("summer_rejection_db", budget.REJECTION_DB)}
+            "rejection_db": params["summer_rejection_db"]}
 
 
 def make_link(channel_dir, channel, vdd, pullup, pulldown, term, summer, workdir):
@@ -199,15 +199,15 @@ def run(args):
 
     figures["assumed_noise_mv_rms"] = budget.NOISE_RMS * 1e3
     figures["assumed_random_jitter_ps_rms"] = budget.RJ_RMS * 1e12
-    figures["assumed_rejection_db"] = summer["rejection_db"]
+    figures["summer_rejection_db"] = summer["rejection_db"]
     figures["ngspice_cpu_s"] = ngspice_cpu
     figures["model_cpu_s"] = time.process_time() - start + ngspice_cpu
 
     record = {
         "corner": params["corner"],
         "params": pathlib.Path(args.params).name,
-        "assumed": {"noise_mv_rms": budget.NOISE_RMS * 1e3, "random_jitter_ps_rms": budget.RJ_RMS * 1e12,
-                    "summer_rejection_db": summer["rejection_db"]},
+        "assumed": {"noise_mv_rms": budget.NOISE_RMS * 1e3, "random_jitter_ps_rms": budget.RJ_RMS * 1e12},
+        "summer_rejection_db": summer["rejection_db"],
         "figures": figures,
         "bathtub": {
             "twisted": budget.bathtub(worst_width, twisted.points, clock_pp),

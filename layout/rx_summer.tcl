@@ -97,6 +97,8 @@ set xbias  23.5
 
 # resistors
 set xdeg   27.0
+set deg_l  2.5
+set deg_y  [expr {$deg_l / 2 + 0.97}]
 set xload  36.0
 set xlink  29.3
 set xser   44.3
@@ -297,8 +299,8 @@ foreach {x y1 y2} [list $xdp -7.35 4.35  $xsn -20.35 22.85] {
 }
 foreach y {7.1 -4.1} { via $xdn $y }
 foreach y {4.1 -7.1} { via $xdp $y }
-foreach y {13.1 -10.1 20.1 -22.6 2.8} { via $xsp $y }
-foreach y {10.1 -13.1 22.6 -20.1 -2.8} { via $xsn $y }
+foreach y [list 13.1 -10.1 20.1 -22.6 $deg_y] { via $xsp $y }
+foreach y [list 10.1 -13.1 22.6 -20.1 -$deg_y] { via $xsn $y }
 
 # bias down to its pin under the vss rail
 rect m1 [expr {$xbias - 0.2}] -31.75 [expr {$xbias + 0.2}] [expr {$taily + 5.85}]
@@ -319,11 +321,11 @@ foreach x [list $xvddl $xvddr] {
 # Degeneration
 # ------------------------------------------------------------------------------
 
-place deg sky130_fd_pr__res_high_po_0p69 {l 3.66 guard 0} $xdeg 0
-rect m2 [expr {$xsp - 0.2}] 2.55 [expr {$xdeg + 0.3}] 3.05
-rect m2 [expr {$xsn - 0.2}] -3.05 [expr {$xdeg + 0.3}] -2.55
-via $xdeg 2.8
-via $xdeg -2.8
+place deg sky130_fd_pr__res_high_po_0p69 [list l $deg_l guard 0] $xdeg 0
+rect m2 [expr {$xsp - 0.2}] [expr {$deg_y - 0.25}] [expr {$xdeg + 0.3}] [expr {$deg_y + 0.25}]
+rect m2 [expr {$xsn - 0.2}] [expr {-$deg_y - 0.25}] [expr {$xdeg + 0.3}] [expr {-$deg_y + 0.25}]
+via $xdeg $deg_y
+via $xdeg -$deg_y
 
 # ------------------------------------------------------------------------------
 # Drain loads, A B B A from the top with dummies at the ends

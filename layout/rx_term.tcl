@@ -57,21 +57,24 @@ proc place {device name parameters x y {turn 0}} {
 # ------------------------------------------------------------------------------
 
 # poly unit of the schematic and its drawn pitch
-set unit_l     3.55
+set unit_l     5.0
 set pitch_x    1.89
-set pitch_y    8.23
+set pitch_y    9.68
 set pad_half   0.655
-set pad_inner  1.72
-set pad_outer  3.825
-set unit_half  3.855
+set pad_inner  2.445
+set pad_outer  4.55
+set unit_half  4.58
 
-# switch fingers
+# switch fingers, and how far a finger's gate end lies past that of a
+# 1.6 um finger
 set finger     0.48
+set switch_w   3.2
+set reach      [expr {($switch_w - 1.6) / 2}]
 
 # rows from the bottom: D holds weights 8, 4, 2, 1 and a spare, C weight 16,
 # B and A weight 32; slot 0 and slot 17 of every row are dummies
 set array_x    7.5
-set array_y    6.2
+set array_y    [expr {6.2 + 2 * $reach}]
 set row_d      [expr {$array_y + $unit_half}]
 set row_c      [expr {$row_d + $pitch_y}]
 set row_b      [expr {$row_c + $pitch_y}]
@@ -84,13 +87,13 @@ proc slot {index} {
 }
 
 # switch column right of the array, bottom switch row under row D
-set column_x   [expr {[slot 17] + 0.705 + 2.06}]
-set n5_y       [expr {$row_d + 21.325}]
-set n4_y       [expr {$row_d + 9.115}]
-set switch_y   3.94
+set column_x   [expr {[slot 17] + 0.705 + 2.06 + $reach}]
+set n5_y       [expr {$row_b - $pad_inner + 6.585}]
+set n4_y       [expr {$row_c + $pad_inner - 0.835}]
+set switch_y   [expr {3.94 + $reach}]
 
 # cell edges
-set width      [expr {$column_x + 3.0}]
+set width      [expr {$column_x + 3.0 + $reach}]
 set height     [expr {$array_top + 3.7}]
 
 # ------------------------------------------------------------------------------
@@ -98,14 +101,14 @@ set height     [expr {$array_top + 3.7}]
 # ------------------------------------------------------------------------------
 
 place sky130_fd_pr__res_high_po_1p41 units [list l $unit_l nx 18 m 4 guard 0] \
-    [expr {$array_x + 16.77}] [expr {$array_y + 16.2}]
+    [expr {$array_x + 16.77}] [expr {$array_y + 2 * $pitch_y - 0.26}]
 
 set tap_x 4.0
 set tap_y [expr {$row_a + 0.3}]
 # 0.51 um is the shortest tap the rules allow (drawn 0.35 um between contacts)
 place sky130_fd_pr__res_high_po_5p73 tap_resistor {l 0.51 guard 0} $tap_x $tap_y
 
-set switch_parameters {w 1.6 l 0.15 guard 0}
+set switch_parameters [list w $switch_w l 0.15 guard 0]
 place sky130_fd_pr__nfet_01v8 switch5 [dict merge $switch_parameters {nf 32}] $column_x $n5_y 1
 place sky130_fd_pr__nfet_01v8 switch4 [dict merge $switch_parameters {nf 16}] $column_x $n4_y 1
 
@@ -227,7 +230,7 @@ rect m1 [expr {[slot 16] - $pad_half}] [expr {$row_d - $pad_outer}] [expr {[slot
 # Odd stripes are drains, even stripes sources, and the gate contacts of
 # odd fingers face right.
 proc column_switch {centre fingers} {
-    global column_x finger
+    global column_x finger reach
     set half [expr {$fingers / 2.0}]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set y [expr {$centre - ($stripe - $half) * $finger}]
@@ -243,18 +246,18 @@ proc column_switch {centre fingers} {
 
     set gate_top    [expr {$centre + ($fingers - 1) / 2.0 * $finger + 0.165}]
     set gate_bottom [expr {$centre - ($fingers - 1) / 2.0 * $finger - 0.165}]
-    rect poly [expr {$column_x + 0.91}] $gate_bottom [expr {$column_x + 1.24}] $gate_top
+    rect poly [expr {$column_x + 0.91 + $reach}] $gate_bottom [expr {$column_x + 1.24 + $reach}] $gate_top
     set odd_top    [expr {$centre - (1 - ($fingers - 1) / 2.0) * $finger + 0.145}]
     set odd_bottom [expr {$centre - ($fingers - 1 - ($fingers - 1) / 2.0) * $finger - 0.145}]
-    rect m1 [expr {$column_x + 0.96}] $odd_bottom [expr {$column_x + 1.19}] $odd_top
+    rect m1 [expr {$column_x + 0.96 + $reach}] $odd_bottom [expr {$column_x + 1.19 + $reach}] $odd_top
     set even_top    [expr {$centre + ($fingers - 1) / 2.0 * $finger + 0.145}]
     set even_bottom [expr {$centre - ($fingers - 2 - ($fingers - 1) / 2.0) * $finger - 0.145}]
-    rect m1 [expr {$column_x - 1.19}] $even_bottom [expr {$column_x - 0.96}] $even_top
-    return [list $drain_bottom $odd_bottom]
+    rect m1 [expr {$column_x - 1.19 - $reach}] $even_bottom [expr {$column_x - 0.96 - $reach}] $even_top
+    return [list $drain_bottom $drain_top $odd_bottom]
 }
 
-lassign [column_switch $n5_y 32] n5_drain_bottom n5_gate_bottom
-lassign [column_switch $n4_y 16] n4_drain_bottom n4_gate_bottom
+lassign [column_switch $n5_y 32] n5_drain_bottom n5_drain_top n5_gate_bottom
+lassign [column_switch $n4_y 16] n4_drain_bottom n4_drain_top n4_gate_bottom
 
 # source spine to the vss rail
 rect m2 [expr {$column_x + 0.14}] 1.1 [expr {$column_x + 1.2}] [expr {$n5_y + 16 * $finger + 0.16}]
@@ -265,9 +268,12 @@ proc link {y1 y2} {
     via1 [expr {[slot 16] - 0.5}] $y1 [expr {[slot 16] + 0.5}] $y2
     rect m2 [expr {[slot 16] - 0.5}] $y1 [expr {$column_x - 0.14}] $y2
 }
-link [expr {$row_a + 2.0}] [expr {$row_a + 3.5}]
-link [expr {$n5_drain_bottom - 0.05}] [expr {$row_b - 1.9}]
-link [expr {$row_c + 2.0}] [expr {$row_c + 3.5}]
+link [expr {$row_a + $pad_inner + 0.28}] [expr {$row_a + $pad_inner + 1.78}]
+link [expr {$n5_drain_bottom - 0.05}] [expr {$row_b - $pad_inner - 0.18}]
+link [expr {$row_c + $pad_inner + 0.28}] [expr {$row_c + $pad_inner + 1.78}]
+
+# weight 32's drain runs on up to the row A link
+rect m2 [expr {$column_x - 0.7}] $n5_drain_top [expr {$column_x - 0.14}] [expr {$row_a + $pad_inner + 1.78}]
 
 # ------------------------------------------------------------------------------
 # Bottom switch row: weights 8, 4, 2 and 1
@@ -292,16 +298,16 @@ foreach {bit fingers centre} $bottom_switches {
     set drain_right [expr {$x0 + ($last_odd - $half) * $finger + 0.16}]
     set source_left  [expr {$x0 - $half * $finger - 0.16}]
     set source_right [expr {$x0 + $half * $finger + 0.16}]
-    rect m2 $drain_left [expr {$switch_y + 0.14}] $drain_right [expr {$row_d - 2.0}]
-    via1 [expr {max($drain_left, [slot $centre] - 0.5)}] [expr {$row_d - 3.6}] \
-        [expr {min($drain_right, [slot $centre] + 0.5)}] [expr {$row_d - 2.1}]
+    rect m2 $drain_left [expr {$switch_y + 0.14}] $drain_right [expr {$row_d - $pad_inner - 0.28}]
+    via1 [expr {max($drain_left, [slot $centre] - 0.5)}] [expr {$row_d - $pad_outer + 0.225}] \
+        [expr {min($drain_right, [slot $centre] + 0.5)}] [expr {$row_d - $pad_inner - 0.38}]
     rect m2 $source_left 1.1 $source_right [expr {$switch_y - 0.14}]
 
     set first [expr {$x0 - ($fingers - 1) / 2.0 * $finger}]
     set last  [expr {$x0 + ($fingers - 1) / 2.0 * $finger}]
     set last_even [expr {$first + 2 * int(($fingers - 1) / 2) * $finger}]
-    rect poly [expr {$first - 0.165}] [expr {$switch_y - 1.24}] [expr {$last + 0.165}] [expr {$switch_y - 0.91}]
-    rect m1 [expr {$first - 0.145}] [expr {$switch_y - 1.19}] [expr {$last_even + 0.145}] [expr {$switch_y - 0.96}]
+    rect poly [expr {$first - 0.165}] [expr {$switch_y - 1.24 - $reach}] [expr {$last + 0.165}] [expr {$switch_y - 0.91 - $reach}]
+    rect m1 [expr {$first - 0.145}] [expr {$switch_y - 1.19 - $reach}] [expr {$last_even + 0.145}] [expr {$switch_y - 0.96 - $reach}]
     if {$fingers == 1} {
         set top_left  [expr {$x0 - 0.3}]
         set top_right [expr {$x0 + 0.3}]
@@ -309,14 +315,14 @@ foreach {bit fingers centre} $bottom_switches {
         set top_left  [expr {$first + $finger - 0.3}]
         set top_right [expr {$first + (2 * int($fingers / 2) - 1) * $finger + 0.3}]
     }
-    rect m1 $top_left [expr {$switch_y + 0.96}] $top_right [expr {$switch_y + 1.19}]
-    lappend code_lines $bit $first [expr {$switch_y - 0.96}] 0.115 $first
+    rect m1 $top_left [expr {$switch_y + 0.96 + $reach}] $top_right [expr {$switch_y + 1.19 + $reach}]
+    lappend code_lines $bit $first [expr {$switch_y - 0.96 - $reach}] 0.115 $first
 }
 
 # column code lines run down the right side, weight 32 outside weight 16
-lappend code_lines 4 [expr {$column_x + 1.075}] $n4_gate_bottom 0.115 [expr {$column_x + 0.95}]
-rect m1 [expr {$column_x + 0.96}] $n5_y [expr {$column_x + 1.85}] [expr {$n5_y + 0.3}]
-lappend code_lines 5 [expr {$column_x + 1.7}] [expr {$n5_y + 0.3}] 0.15 [expr {$column_x + 1.85}]
+lappend code_lines 4 [expr {$column_x + 1.075 + $reach}] $n4_gate_bottom 0.115 [expr {$column_x + 0.95 + $reach}]
+rect m1 [expr {$column_x + 0.96 + $reach}] $n5_y [expr {$column_x + 1.85 + $reach}] [expr {$n5_y + 0.3}]
+lappend code_lines 5 [expr {$column_x + 1.7 + $reach}] [expr {$n5_y + 0.3}] 0.15 [expr {$column_x + 1.85 + $reach}]
 
 # ------------------------------------------------------------------------------
 # Code lines and ports

@@ -2,15 +2,17 @@
 * rx_term.spice        N-type 50 ohm termination leg with summer tap
 * ==============================================================================
 
-* Unit segment (weight 1), the transmit driver's pull-down unit:
-*   poly  sky130_fd_pr__res_high_po_1p41  l=3.55          about 1100 ohm, pad side
-*   nmos  sky130_fd_pr__nfet_01v8         w=1.6  l=0.15  vss side
-* The unit is about 1.6 kohm at the 1 level, about 70% of it in poly.
+* Unit segment (weight 1):
+*   poly  sky130_fd_pr__res_high_po_1p41  l=5.0          1429 ohm at tt, pad side
+*   nmos  sky130_fd_pr__nfet_01v8         w=3.2  l=0.15  vss side
+* The unit is 1690 ohm at the 1 level at tt, 85% of it in poly.
 
-* The poly is the 1.41 um model, the drawable width nearest the 1 um of the
-* first design, and its 2.3 times larger area lowers the unit's mismatch.
-* At l=3.55 it is 1095 ohm at tt, 27 C, 0.1% above the 1 um by 2.2 um unit
-* of the first design.
+* The leg is not the driver's pull-down unit (1095 ohm of poly on a 1.6 um
+* switch), although it takes the same code. With 30% of the unit in the
+* switch, the incremental resistance rose with the pad voltage, and the two
+* wires of a + or - symbol turned common mode into a difference of -17.9 dB
+* at ss. The longer poly on a switch twice as wide keeps that near -33 dB,
+* and the code that calibrates the driver still lands within 5% of 50 ohm.
 
 * ------------------------------------------------------------------------------
 * Parallel poly units
@@ -21,8 +23,8 @@
 * level because the kit's cards come before the cell. Each weight is therefore
 * built from single units.
 .subckt rx_term_poly2 a b vss
-xr1  a b vss sky130_fd_pr__res_high_po_1p41 l=3.55
-xr2  a b vss sky130_fd_pr__res_high_po_1p41 l=3.55
+xr1  a b vss sky130_fd_pr__res_high_po_1p41 l=5.0
+xr2  a b vss sky130_fd_pr__res_high_po_1p41 l=5.0
 .ends rx_term_poly2
 
 .subckt rx_term_poly4 a b vss
@@ -55,28 +57,28 @@ xp2  a b vss rx_term_poly16
 * supply and its share of the resistance barely moves with the pad voltage.
 
 * weight 1
-xr0  pad n0 vss sky130_fd_pr__res_high_po_1p41 l=3.55
-xm0  n0 zn0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=1  m=1
+xr0  pad n0 vss sky130_fd_pr__res_high_po_1p41 l=5.0
+xm0  n0 zn0 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=1  m=1
 
 * weight 2
 xr1  pad n1 vss rx_term_poly2
-xm1  n1 zn1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=2  m=2
+xm1  n1 zn1 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=2  m=2
 
 * weight 4
 xr2  pad n2 vss rx_term_poly4
-xm2  n2 zn2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=4  m=4
+xm2  n2 zn2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=4  m=4
 
 * weight 8
 xr3  pad n3 vss rx_term_poly8
-xm3  n3 zn3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=8  m=8
+xm3  n3 zn3 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=8  m=8
 
 * weight 16
 xr4  pad n4 vss rx_term_poly16
-xm4  n4 zn4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=16 m=16
+xm4  n4 zn4 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=16 m=16
 
-* weight 32, alone 53 ohm at the 1 level and 50 ohm near 0 V at tt
+* weight 32, alone 52.8 ohm at the 1 level and 52.2 ohm near 0 V at tt
 xr5  pad n5 vss rx_term_poly32
-xm5  n5 zn5 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 mult=32 m=32
+xm5  n5 zn5 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=32 m=32
 
 * ------------------------------------------------------------------------------
 * Summer tap

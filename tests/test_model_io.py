@@ -172,7 +172,7 @@ def test_rc_pulse_matches_its_network(rc_responses):
 
 def test_rc_link_levels_and_channel(rc_responses):
     grid, matrix, _ = rc_responses
-    summer = {"gain": 0.25, "f3db_hz": 20e9, "compression_pct": 0.0}
+    summer = {"gain": 0.25, "f3db_hz": 20e9, "compression_pct": 0.0, "rejection_db": 20.0}
     link = budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=pulses.DELAY + pulses.EDGE / 2)
     assert link.level == pytest.approx(1.8 * 50 / 126, rel=1e-3)
     assert link.channel_ohm == pytest.approx(26.0, abs=0.1)
@@ -182,7 +182,7 @@ def test_rc_link_levels_and_channel(rc_responses):
 
 def test_rc_link_model_subeye_on_symbols(rc_responses):
     grid, matrix, _ = rc_responses
-    summer = {"gain": 0.25, "f3db_hz": 20e9, "compression_pct": 0.0}
+    summer = {"gain": 0.25, "f3db_hz": 20e9, "compression_pct": 0.0, "rejection_db": 20.0}
     link = budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=pulses.DELAY + pulses.EDGE / 2)
     rng = np.random.default_rng(3)
     symbols = rng.integers(-1, 2, 120)
@@ -285,11 +285,12 @@ def test_command_on_the_rc_channel(tmp_path):
 
 
 def test_command_fails_on_garbled_input(tmp_path, hand):
-    broken = dict(hand)
-    broken.pop("summer_gain")
     path = tmp_path / "params.json"
-    path.write_text(json.dumps(broken))
-    assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0
+    for key in ("summer_gain", "summer_rejection_db"):
+        broken = dict(hand)
+        broken.pop(key)
+        path.write_text(json.dumps(broken))
+        assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0
     path.write_text("not json")
     assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0
     assert command("--params", HAND, "--channel-dir", tmp_path, "--out", tmp_path).returncode != 0
@@ -303,12 +304,14 @@ def test_lane_record_that_does_not_match_its_seeds_fails(tmp_path):
     assert "symbols sent" in result.stderr
 
 
-def test_rejection_is_optional_but_checked(hand):
-    assert "summer_rejection_db" not in params.check_params(hand)
-    given = dict(hand, summer_rejection_db=26.0)
-    assert params.check_params(given)["summer_rejection_db"] == 26.0
-    with pytest.raises(ModelError):
-        params.check_params(dict(hand, summer_rejection_db="high"))
+def test_rejection_is_required_and_checked(hand):
+    assert params.check_params(hand)["summer_rejection_db"] == 38.4
+    assert params.check_params(dict(hand, summer_rejection_db=26.0))["summer_rejection_db"] == 26.0
+    missing = dict(hand)
+    missing.pop("summer_rejection_db")
+    for broken in (missing, dict(hand, summer_rejection_db="high"), dict(hand, summer_rejection_db=-3.0)):
+        with pytest.raises(ModelError):
+            params.check_params(broken)
 
 
 def test_peak_distortion_bounds_a_coded_pattern(rc_responses):
@@ -316,7 +319,7 @@ def test_peak_distortion_bounds_a_coded_pattern(rc_responses):
     from menip import prbs
 
     grid, matrix, _ = rc_responses
-    summer = {"gain": 0.25, "f3db_hz": 0.8e9, "compression_pct": 0.0}
+    summer = {"gain": 0.25, "f3db_hz": 0.8e9, "compression_pct": 0.0, "rejection_db": 20.0}
     link = budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=pulses.DELAY + pulses.EDGE / 2)
     rails = link.rail_terms(pulses.source_waveform)
     worst = [r for r in budget.ppd_budget(link, rails, 0.0) if r["pair"] == (0, 1)]

@@ -231,9 +231,13 @@ def test_step_delay_takes_the_worse_edge_in_both_orders():
     assert runs.step_delay(time, pad, out) == pytest.approx(50e-12, abs=1e-12)
 
 
-def summer_log(small=0.016, large=0.2, minus=-0.19):
-    return "\n".join(["supply 1.8", "cm 0.3335", "small_in 0.071", f"small_out {small}",
-                      "large_in 0.83", f"large_out {large}", "minus_in -0.83", f"minus_out {minus}"]) + "\n"
+def summer_log(small=0.016, large=0.2, minus=-0.19, common=(0.03, 1e-14, 0.003)):
+    """A summer log whose differential gain is 0.3 at every symbol level."""
+    lines = ["supply 1.8", "cm 0.3335", "small_in 0.071", f"small_out {small}",
+             "large_in 0.83", f"large_out {large}", "minus_in -0.83", f"minus_out {minus}",
+             "rejection_code 34", "rejection_term 49.7"]
+    lines += [f"rejection {index} dm 0.3 cm {gain:g}" for index, gain in enumerate(common)]
+    return "\n".join(lines) + "\n"
 
 
 def test_summer_gain_and_worse_compression_in_both_orders():
@@ -249,6 +253,33 @@ def test_summer_gain_and_worse_compression_in_both_orders():
     assert params["summer_compression_pct"] == pytest.approx(100 * (1 - 0.19 / 0.83 / gain))
     assert params["summer_cm_v"] == 0.3335
     assert params["data_path_ps"] == pytest.approx(25, abs=1)
+
+
+def test_summer_rejection_is_the_worst_level_in_both_orders():
+    frequency = np.logspace(7, 11, 200)
+    magnitude = 0.23 / np.sqrt(1 + (frequency / 3e9) ** 2)
+    time, pad, out = step_waves(25e-12, 25e-12)
+    params, figures = runs.summer(summer_log(), frequency, magnitude, time, pad, out)
+    assert params["summer_rejection_db"] == pytest.approx(20.0)
+    assert figures["summer_rejection_plus_db"] == pytest.approx(20.0)
+    assert figures["summer_rejection_minus_db"] == pytest.approx(40.0)
+    assert figures["summer_rejection_zero_db"] == pytest.approx(20 * math.log10(3e13))
+    params, figures = runs.summer(summer_log(common=(0.003, 1e-14, 0.03)), frequency, magnitude, time, pad, out)
+    assert params["summer_rejection_db"] == pytest.approx(20.0)
+    assert figures["summer_rejection_minus_db"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("rejection 1 dm 0.3 cm 1e-14\n", ""),
+                                  lambda text: text.replace("rejection 2 dm 0.3 cm 0.003", "rejection 2 dm 0.3"),
+                                  lambda text: text.replace("cm 0.003", "cm 0"),
+                                  lambda text: text.replace("cm 0.003", "cm nan"),
+                                  lambda text: text + "rejection 2 dm 0.3 cm 0.003\n"])
+def test_summer_rejection_missing_or_garbled_fails(edit):
+    frequency = np.logspace(7, 11, 200)
+    magnitude = 0.23 / np.sqrt(1 + (frequency / 3e9) ** 2)
+    time, pad, out = step_waves(25e-12, 25e-12)
+    with pytest.raises(runs.RunError):
+        runs.summer(edit(summer_log()), frequency, magnitude, time, pad, out)
 
 
 def test_summer_missing_figure_fails():

@@ -262,6 +262,20 @@ def step_delay(time, source, response):
     return worst(delays, key=lambda value: value)
 
 
+SYMBOL_LEVELS = ("plus", "zero", "minus")
+
+
+def rejections_db(text):
+    """Differential over common-mode-to-differential gain at each symbol level (dB)."""
+    rows = indexed(records(text, "rejection", ["dm", "cm"]), len(SYMBOL_LEVELS), "rejection")
+    levels = {}
+    for name, row in zip(SYMBOL_LEVELS, rows):
+        if row["dm"] <= 0 or row["cm"] <= 0:
+            raise RunError(f"rejection at the {name} level: a gain that is not positive")
+        levels[name] = 20 * math.log10(row["dm"] / row["cm"])
+    return levels
+
+
 def summer(text, frequency, magnitude, time, pad, out):
     gain = scalar(text, "small_out") / scalar(text, "small_in")
     if gain <= 0:
@@ -270,15 +284,20 @@ def summer(text, frequency, magnitude, time, pad, out):
     # compression of the weaker side, plus or minus symbol
     sides = [scalar(text, f"{side}_out") / scalar(text, f"{side}_in") / gain for side in ("large", "minus")]
     compression = worst([100 * (1 - side) for side in sides], key=lambda value: value)
+    levels = rejections_db(text)
     params = {
         "summer_gain": gain,
         "summer_f3db_hz": f3db(frequency, magnitude),
         "summer_compression_pct": compression,
         "summer_cm_v": scalar(text, "cm"),
+        "summer_rejection_db": min(levels.values()),
         "data_path_ps": 1e12 * step_delay(time, pad, out),
     }
     figures = {"summer_peaking_db": 20 * math.log10(magnitude.max() / magnitude[0]),
-               "summer_large_in_v": scalar(text, "large_in")}
+               "summer_large_in_v": scalar(text, "large_in"),
+               "summer_rejection_code": scalar(text, "rejection_code")}
+    for name, value in levels.items():
+        figures[f"summer_rejection_{name}_db"] = value
     return params, figures
 
 
@@ -642,7 +661,8 @@ def block_params(folder, corner, temp):
     cpu["clock_duty"] = cpu_seconds(duty_folder)
 
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    for name in ("summer_gain", "summer_f3db_hz", "summer_compression_pct", "summer_cm_v", "data_path_ps",
+    for name in ("summer_gain", "summer_f3db_hz", "summer_compression_pct", "summer_cm_v", "summer_rejection_db",
+                 "data_path_ps",
                  "slicer_clk_to_q_ps", "clock_path_ps", "clock_supply_ps_per_mv"):
         figures[name] = params[name]
     figures["slicer_threshold_0_mv"] = params["slicer_threshold_mv"][0]

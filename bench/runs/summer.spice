@@ -21,6 +21,13 @@ xbias    bias vdd vss rx_bias
 * Far drivers and channel (76 ohm), pads, terminations at code 32
 * ------------------------------------------------------------------------------
 
+vz0      z0       0  0
+vz1      z1       0  0
+vz2      z2       0  0
+vz3      z3       0  0
+vz4      z4       0  0
+vz5      z5       0  {vdd}
+
 * The step is a 1 from a 50 ohm driver through the channel's 26 ohm, with a
 * 50 ps linear edge (30 ps 20-80%).
 vinp     srcp     0  dc 0 ac 0 pwl 0 0 0.5n 0 0.55n {vdd} 1.75n {vdd} 1.8n 0
@@ -30,8 +37,8 @@ rsn      srcn     padn 76
 cpadp    padp     0  150f
 cpadn    padn     0  150f
 
-xtermp   padp tapp low low low low low high vdd vss rx_term
-xtermn   padn tapn low low low low low high vdd vss rx_term
+xtermp   padp tapp z0 z1 z2 z3 z4 z5 vdd vss rx_term
+xtermn   padn tapn z0 z1 z2 z3 z4 z5 vdd vss rx_term
 
 * ------------------------------------------------------------------------------
 * Summer and its eight slicers
@@ -118,6 +125,75 @@ tran 1p 2.5n 0 5p
 let pad = v(padp) - v(padn)
 let out = v(outp) - v(outn)
 wrdata summer_step.dat pad out
+destroy all
+
+* ------------------------------------------------------------------------------
+* Rejection at the symbol levels, 800 MHz
+* ------------------------------------------------------------------------------
+
+* The termination code is the one nearest 50 ohm with a 1 on padp, read at
+* code 32 and scaled, then checked against its neighbour towards 50 ohm.
+* It stands in for the trained code, which comes later from the model.
+let level = vector(6)
+let code = 0
+let trial = 0
+let zread = 0
+let zcode = 0
+let ztrial = 0
+alter vinp dc = $supply
+alter vinn dc = 0
+op
+let zread = 76 * v(padp) / ($supply - v(padp))
+let code = floor(32 * zread / 50 + 0.5)
+let code = code + (code lt 1) * (1 - code) - (code gt 63) * (code - 63)
+destroy all
+foreach bit 0 1 2 3 4 5
+  let level[$bit] = $supply * (floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1)))
+  alter vz$bit dc = level[$bit]
+end
+op
+let zcode = 76 * v(padp) / ($supply - v(padp))
+destroy all
+let trial = code + 1 - 2 * (zcode lt 50)
+let trial = trial + (trial lt 0) - (trial gt 63)
+foreach bit 0 1 2 3 4 5
+  let level[$bit] = $supply * (floor(trial / 2^$bit) - 2 * floor(trial / 2^($bit + 1)))
+  alter vz$bit dc = level[$bit]
+end
+op
+let ztrial = 76 * v(padp) / ($supply - v(padp))
+destroy all
+if abs(ztrial - 50) lt abs(zcode - 50)
+  let code = trial
+  let zcode = ztrial
+end
+foreach bit 0 1 2 3 4 5
+  let level[$bit] = $supply * (floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1)))
+  alter vz$bit dc = level[$bit]
+end
+echo "rejection_code $&code"
+echo "rejection_term $&zcode"
+
+* +, 0 and - symbols, the pad pair never at (1, 1)
+compose wirep values 1 0 0
+compose wiren values 0 0 1
+let gaindm = 0
+let gaincm = 0
+foreach index 0 1 2
+  alter vinp dc = $supply * wirep[$index]
+  alter vinn dc = $supply * wiren[$index]
+  alter @vinp[acmag] = 0.5
+  alter @vinn[acmag] = 0.5
+  alter @vinn[acphase] = 180
+  ac lin 1 800meg 800meg
+  let gaindm = mag((v(outp) - v(outn)) / (v(padp) - v(padn)))
+  destroy all
+  alter @vinn[acphase] = 0
+  ac lin 1 800meg 800meg
+  let gaincm = mag((v(outp) - v(outn)) / ((v(padp) + v(padn)) / 2))
+  destroy all
+  echo "rejection $index dm $&gaindm cm $&gaincm"
+end
 rusage all
 .endc
 

@@ -14,7 +14,6 @@ Q_1E12             = 7.034      # Gaussian tail of 1e-12 on one side
 NOISE_RMS          = 2e-3       # V at the summer output
 RJ_RMS             = 5e-12      # s, random jitter of the sampling instant
 COMPRESSION_LEVEL  = 0.83       # V, pair difference at which the compression is given
-REJECTION_DB       = 20.0       # summer rejection, the specification's floor
 RAIL_INDUCTANCE    = 400e-12    # H, each die's VDD and VSS
 DECAP_C            = 1.27e-9    # F, tx_decap, on each die
 DECAP_R            = 1.08       # ohm, its damping resistor
@@ -49,7 +48,7 @@ def compress(difference, compression_pct):
     return difference * (1 - compression_pct / 100 * (difference / COMPRESSION_LEVEL) ** 2)
 
 
-def rejection_gain(rejection_db=REJECTION_DB):
+def rejection_gain(rejection_db):
     """Common mode to differential, referred to the differential input."""
     return 10 ** (-rejection_db / 20)
 
@@ -224,7 +223,7 @@ class Link:
         self.gain = summer["gain"]
         self.f3db = summer["f3db_hz"]
         self.compression = summer["compression_pct"]
-        self.rejection = rejection_gain(summer.get("rejection_db", REJECTION_DB))
+        self.rejection = rejection_gain(summer["rejection_db"])
 
         # pads in volts, then the summer's pole
         length = (PRE + POST + 3) * self.points

@@ -29,6 +29,7 @@ NUMBERS = {
     "summer_f3db_hz":          None,
     "summer_compression_pct":  None,
     "summer_cm_v":             None,
+    "summer_rejection_db":     None,
     "slicer_threshold_mv":     64,
     "slicer_clk_to_q_ps":      None,
     "clock_delay_ps":          128,
@@ -46,6 +47,7 @@ RANGES = {
     "summer_f3db_hz":          (1e8, 1e12),
     "summer_compression_pct":  (-30.0, 30.0),
     "summer_cm_v":             (0.0, 2.1),
+    "summer_rejection_db":     (0.0, 200.0),
 }
 
 
@@ -80,12 +82,6 @@ def check_params(raw):
     for key in ("driver_pullup_ohm", "driver_pulldown_ohm", "term_ohm", "zq_pullup_ohm", "zq_pulldown_ohm"):
         if min(params[key]) <= 0:
             raise ModelError(f"params: '{key}' holds an impedance that is not positive")
-
-    # a block run of the summer's rejection, where one is given
-    if "summer_rejection_db" in raw:
-        params["summer_rejection_db"] = _number(raw["summer_rejection_db"], "summer_rejection_db")
-        if not 0 < params["summer_rejection_db"] < 200:
-            raise ModelError("params: 'summer_rejection_db' outside 0..200")
     return params
 
 
