@@ -103,7 +103,7 @@ let termohm = 0
 * The legs are equal units, so the code read at 32 is scaled to 50 ohm, and
 * the nearer of it and its neighbour towards 50 ohm is kept. This code stands
 * in for the trained one, which the driver's pull-down calibration sets, and
-* lies within two codes of it at tt, ss and ff.
+* lies within three codes of it at tt, ss and ff.
 op
 let supply = v(vdd)
 let zvalue = v(rxp) / i(vichp)

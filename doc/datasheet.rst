@@ -108,7 +108,7 @@ listed below.
      - 1.27 nF MOS decoupling in series with 1.08 ohm
    * - rx_term
      - pad tap zn0..zn5
-     - N-type leg of the driver's pull-down units, tap through 100 ohm
+     - N-type 50 ohm leg on the pull-down code, tap through 100 ohm
    * - rx_summer
      - inp inn outp outn bias
      - degenerated PMOS pair, outp - outn = G (inp - inn)
@@ -226,25 +226,29 @@ common mode.
      - ss
      - ff
    * - rx_term, code for 50 ohm at the 1 level, its value
-     - 34, 49.9 ohm
-     - 44, 49.6 ohm
-     - 27, 49.4 ohm
+     - 32, 50.0 ohm
+     - 39, 50.0 ohm
+     - 26, 50.4 ohm
+   * - rx_term at code 32, 1 level / driven from 0.1 V
+     - 50.0 / 49.3 ohm
+     - 61.1 / 59.8 ohm
+     - 40.9 / 40.6 ohm
    * - rx_summer, gain small signal / at 0.71 V
-     - 0.289 / 0.286
-     - 0.279 / 0.278
-     - 0.299 / 0.296
+     - 0.332 / 0.326
+     - 0.321 / 0.316
+     - 0.343 / 0.337
    * - rx_summer, L+ for a 1 at 0.61 / 0.71 / 0.83 V (mV)
-     - 175.0 / 203.3 / 237.3
-     - 168.4 / 195.9 / 229.8
-     - 182.2 / 211.6 / 246.6
+     - 199.8 / 231.4 / 268.7
+     - 193.4 / 224.1 / 260.3
+     - 206.7 / 239.5 / 278.2
    * - rx_summer, gain change at 0.83 V (negative is expansion)
-     - +1.09%
-     - +0.46%
-     - +1.26%
+     - +2.46%
+     - +2.21%
+     - +2.28%
    * - rx_summer, f-3dB from the pads, peaking
-     - 6.50 GHz, 0.17 dB
-     - 5.72 GHz, 0.48 dB
-     - 7.23 GHz, none
+     - 5.18 GHz, none
+     - 4.61 GHz, none
+     - 5.65 GHz, none
    * - rx_summer, output common mode, supply current
      - 337.9 mV, 1.33 mA
      - 321.4 mV, 1.07 mA
@@ -276,11 +280,12 @@ common mode.
 
 The summer and slicer rows come from ``signoff sim bench/blocks.toml
 rx_summer rx_slicer --corner tt,ss,ff`` on the schematics drawn for the
-layout (section 9): the summer on the width-specific poly models, and the
+layout (section 9): the summer on the width-specific poly models with its
+1.84 kohm degeneration and the 1600 ohm termination unit, and the
 slicer with its resized trim DAC and its drawn cell's extracted wiring
 (10 fF on each integrating node, 12.4 fF on clkb, 5.5 fF on each latch
-node) as estimates on its inner nets. The summer's L+ row is from the runs
-before the change of poly models, which moved its gain by at most 0.7%.
+node) as estimates on its inner nets. The rx_term and rx_summer rows are
+hand runs on the current schematics.
 The retimer rows are from the runs before the summer's rebuild for the
 crossed corners (section 10). The trim steps across a carry reach 2.54 mV
 at ff, and the mean step stays under 2 mV at every corner.
@@ -431,6 +436,36 @@ so the balance sits near 0.36 V, about half the 1 level. The pull-down code
 is searched there in the same way, and the termination takes it too. The
 search and its check are described in "Menip logic registers", section 4.1.
 
+The termination's unit is not the driver's. It holds 84% of its resistance
+in poly (1337 ohm, l=4.6 um) on a 3.2 um switch, so it stays linear over
+the pad's 0 to 1 range (section 8), and it varies less over corners than
+the driver's unit. The table below gives it at the pull-down code that
+training found in the budget bench (hand runs on the schematic), at the
+1 level (0.71 V) and near 0 V (20 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (schematic, trained codes)
+     - tt
+     - ss
+     - ff
+   * - pull-down code (zn, rzn)
+     - 32
+     - 42
+     - 24
+   * - driver pull-down at that code
+     - 49.8 ohm
+     - 48.1 ohm
+     - 52.8 ohm
+   * - termination at the 1 level / near 0 V
+     - 50.0 / 49.3 ohm
+     - 46.5 / 45.5 ohm
+     - 54.6 / 54.1 ohm
+
+The termination must stay within 45 to 55 ohm at both levels.
+
 zq_comparator is an NMOS StrongARM with a 16 um2 input pair and a NOR latch
 behind buffers, clocked at 100 MHz. Its reference is the tap of a kit poly
 divider, and both input gates sit on an equal 6.4 pF, so the kickback of
@@ -487,10 +522,13 @@ pattern. The clock path's jitter is the rail's collapse times the clock
 path's supply sensitivity.
 
 Every rate and opening from the model is an estimate. The estimates assume
-2 mV rms noise at the summer output, 5 ps rms random jitter and 20 dB of
-summer rejection unless a run gives it. The summer's peaking is not
-modelled, and its pole at 12 to 24 GHz leaves under 0.01 mV of ISI at the
-best phase.
+2 mV rms noise at the summer output and 5 ps rms random jitter. The
+summer's rejection is taken from its block run at the corner
+(``bench/runs/summer.spice``), as the worst of the +, 0 and - levels at the
+termination code nearest 50 ohm, and the model stops if the run did not
+give it. The summer's peaking is not
+modelled, and its pole (8.3 GHz at ss in the block runs of the current
+summer) leaves under 0.01 mV of ISI at the best phase.
 
 The model's figures below come from the budget bench of the clean-clone CI
 run of commit 3cce6c9 (block runs, ``bench/model.py``, training and the
@@ -857,7 +895,12 @@ allowed for. This is why the lane now runs on trained codes.
 The table below is filled from the clean-clone CI run of commit 3cce6c9,
 with the codes that training found at each corner. The pair's
 terminations, summer and phase-0 slicer pair are the drawn front end's
-extraction, and every other block is schematic.
+extraction, and every other block is schematic. The table predates the
+current termination leg and summer degeneration. On them, one hand run of
+the lane at ss (``signoff sim signoff/menip.toml lane --corner ss``)
+compared 128 symbols with no error, with a smallest sub-eye of 195.9 mV and
+0.845 UI, the model within 3.4% of its height, 11.69 pJ/b and 336 CPU s of
+ngspice. tt and ff were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -934,10 +977,18 @@ steps from mid mode as the logic does, and then bisects the threshold at
 the trimmed code. The error is referred to the slicer input.
 ``bench/summer_rejection.spice`` gives the summer's differential gain over
 its common-mode-to-differential gain at 800 MHz, with its slicers as load.
+The far sources are set through the driver's and channel's 76.25 ohm to the
+wire levels of the +, 0 and - symbols in turn, and the deck prints each
+level's figure and the worst of them as rejection_db. The termination code
+is the deck's own, nearest 50 ohm at the 1 level, which stands in for the
+trained code and lies within three codes of it.
 
-The worst of the 8 seeds at each corner is listed below, from the
-clean-clone CI run of commit 3cce6c9. The slicer_trim deck carries the
-drawn slicer's extracted wiring as estimates on the slicers' inner nets.
+The worst of the 8 seeds at each corner is listed below. The slicer row
+is from the clean-clone CI run of commit 3cce6c9, before the termination
+leg and the summer's degeneration changed. The rejection row is from hand
+runs of ``signoff sim bench/blocks.toml summer_rejection --corner C`` on
+the current schematics. The slicer_trim deck carries the drawn slicer's
+extracted wiring as estimates on the slicers' inner nets.
 
 .. list-table::
    :header-rows: 1
@@ -951,10 +1002,43 @@ drawn slicer's extracted wiring as estimates on the slicers' inner nets.
      - 5.72 mV
      - 7.48 mV
      - 7.77 mV
-   * - summer rejection at 800 MHz (20 dB required)
-     - 48.96 dB
-     - 47.03 dB
-     - 45.37 dB
+   * - summer rejection at 800 MHz, worst level (20 dB required)
+     - 29.70 dB
+     - 23.00 dB
+     - 30.80 dB
+
+Each level's figure from the same runs is listed below, without mismatch
+and at the worst seed. The + and - levels differ only through mismatch.
+The 0 level puts both wires at ground, so only mismatch converts there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Rejection at 800 MHz (schematic), no mismatch / worst seed
+     - tt
+     - ss
+     - ff
+   * - + symbol (wires at 1, 0)
+     - 33.4 / 30.0 dB
+     - 24.3 / 23.2 dB
+     - 33.7 / 30.8 dB
+   * - 0 symbol (wires at 0, 0)
+     - 257.1 / 52.1 dB
+     - 200.5 / 50.4 dB
+     - 229.9 / 46.9 dB
+   * - - symbol (wires at 0, 1)
+     - 33.4 / 29.7 dB
+     - 24.3 / 23.0 dB
+     - 33.7 / 31.2 dB
+
+Most of what remains at the + and - levels is converted in the summer at
+its source nodes, whose capacitance and tail conductance give opposite
+parts. A shorter degeneration than the 1.84 kohm balances them better at
+ss, but compresses a full 1 by more than 3% at the crossed corners. The
+terminations convert -34.7, -31.7 and -37.3 dB of common mode on their
+own. At the trained codes of section 4 the rejection without mismatch is
+33.4, 24.9 and 35.4 dB.
 
 9 Layout
 ========
@@ -987,8 +1071,9 @@ switch on the clock, have theirs apart from the summer's.
 The picture is drawn from the GDS by ``make layout-plot``
 (``layout/plot_layout.py``, with the klayout module).
 
-The cells below are the sizes and extracted wiring capacitance that the
-sign-off of ``signoff/front.toml`` printed.
+The cells below are the sizes and extracted wiring capacitance that a hand
+run of the sign-off of ``signoff/front.toml`` printed on the current
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -999,9 +1084,9 @@ sign-off of ``signoff/front.toml`` printed.
      - Area (um2)
      - Wiring capacitance (fF)
    * - rx_term
-     - 46.1 x 42.3
-     - 1960.6
-     - 129.3
+     - 47.7 x 48.1
+     - 2306.4
+     - 149.9
    * - rx_summer
      - 51.6 x 63.8
      - 3321.0
@@ -1011,9 +1096,9 @@ sign-off of ``signoff/front.toml`` printed.
      - 772.6
      - 146.5
    * - rx_front
-     - 146.7 x 96.8
-     - 14212.7
-     - 1027.0
+     - 148.3 x 108.4
+     - 16089.3
+     - 1078.8
 
 9.2 Matched devices
 -------------------
@@ -1042,7 +1127,7 @@ vss for a resistor), so LVS drops it.
      - 2 x 2.775 um and 2 x 1.95 um
      - D A B B A D in one row
    * - termination poly units
-     - 63 units of 1.41 x 3.55 um
+     - 63 units of 1.41 x 4.6 um
      - 4 rows of 18 with a dummy at each row end
 
 The slicer's latch, resets and trim capacitors are mirrored about the
@@ -1071,10 +1156,11 @@ The table below sets the extracted figures beside the schematic ones.
 The schematic column is the clean-clone CI run before the layout (commit
 dc66803), whose schematics still had the generic 1 um poly unit, the first
 trim DAC and the earlier twist sequence. The extracted column is the
-clean-clone CI run of commit 3cce6c9 (sections 7.4 and 11). The rejection rows
-are from ``signoff sim signoff/front.toml front_ac --corner tt,ss,ff
---schematic`` (hand run) and from the same CI run's sign-off of
-``signoff/front.toml``.
+clean-clone CI run of commit 3cce6c9 (sections 7.4 and 11). The front_ac
+rows are from ``signoff sim signoff/front.toml front_ac --corner tt,ss,ff
+--schematic`` and from the sign-off of ``signoff/front.toml`` (hand runs on
+the current termination leg and summer), at the worst of the 0, + and -
+levels.
 
 .. list-table::
    :header-rows: 1
@@ -1105,27 +1191,29 @@ are from ``signoff sim signoff/front.toml front_ac --corner tt,ss,ff
      - 10.64 / 11.25
      - 13.71 / 13.51
    * - front_ac rejection at 800 MHz (dB)
-     - 215.6 / 46.1
-     - 197.8 / 44.2
-     - 229.5 / 48.2
+     - 33.5 / 25.6
+     - 24.3 / 20.4
+     - 33.7 / 34.6
    * - front_ac differential gain at 800 MHz, pads to summer output (dB)
-     - -10.33 / -10.36
-     - -10.32 / -10.41
-     - -10.26 / -10.28
+     - -9.89 / -10.14
+     - -10.07 / -10.42
+     - -9.69 / -9.87
 
-The rejection on the schematic is the symmetric block's, set only by
-numerical noise. The drawn block's rejection comes from its layout
-imbalance alone, because front_ac applies no mismatch (the mismatch row
-stays with the schematic's summer_rejection bench, section 8).
+front_ac applies no mismatch (the mismatch row stays with the schematic's
+summer_rejection bench, section 8), so both columns show the conversion at
+the + and - levels of the symmetric block. The drawn block loses 4 to
+8 dB at tt and ss because its summer's source nodes carry more
+capacitance than the schematic's ("Menip design failures", section 13).
 
 The extraction changed two blocks noticeably.
 
 - The summer's source nodes carry about 62 fF of wiring, much of it
-  between the fingers of the tails and the pair. Across the 2.25 kohm
-  degeneration this adds a zero, so the drawn summer peaks by 1.5 to
-  1.9 dB near 1.6 GHz (block bench on the extraction, scratch
+  between the fingers of the tails and the pair. Across the earlier
+  2.25 kohm degeneration this added a zero, so the drawn summer peaked by
+  1.5 to 1.9 dB near 1.6 GHz (block bench on the extraction, scratch
   configuration), against 0.2 to 0.5 dB on the schematic. Its DC gain and
-  common mode are unchanged. The model still takes the schematic summer's
+  common mode were unchanged. The peaking was not measured again with the
+  1.84 kohm degeneration. The model still takes the schematic summer's
   response.
 - The slicer's drain nodes carry about 10 fF of wiring each, its clkb
   12.4 fF and its latch nodes 5.5 fF. On the first drawn slicer the trim
@@ -1362,12 +1450,13 @@ them stand in the pending list (``signoff/pending``).
   commit 92a6362, is over the plan's 10 minutes at tt and ff. The lane compares 136 symbols a corner, which proves no error
   rate, and its solver settings place the received clock about 20 ps late
   against a tight reference run (section 11).
-- The rejection rows (summer_rejection and front_rejection) are measured
-  with both wires biased at half a 1, a point that no PPD symbol makes, so
-  their figures show mismatch alone. A short run of the deck at a +
-  symbol with no mismatch gave 18.1, 14.5 and 21.1 dB at tt, ss and ff,
-  under the specification's 20 dB at tt and ss ("Menip plan review",
-  section 4).
+- The drawn front end meets its rejection row at ss by 0.4 dB (20.4 dB at
+  the - level, extracted layout, no mismatch), because the drawn summer's
+  source nodes carry more capacitance than the schematic's. No mismatch
+  run of the drawn block was made, and the rejection was not run at the
+  crossed corners or at 105 C on the typical process, where the schematic
+  summer's balance of source capacitance and tail conductance is not
+  checked.
 - The lane's slicers carry no input-pair offset, and training trims them
   against seeded stand-in offsets, so the lane runs with thresholds off
   target by up to 14 mV. No run checks the slicers at their trained codes.
@@ -1391,9 +1480,10 @@ them stand in the pending list (``signoff/pending``).
   slow_cold, out of reach for the specification's slicer, and the duty
   trim's step misses at fast_hot (section 10). The slicer was not rerun at
   the other three crossed corners after the summer's rebuild.
-- The termination takes the pull-down code, which leaves it about 6% high
-  at the 1 level at ss (56.3 ohm in the model). An offset of about two
-  codes, or a termination unit matched at the 1 level, is not made yet.
+- The termination takes the pull-down code, and its own unit follows the
+  corners less than the driver's, so it reads 46.5 ohm at ss and 54.6 ohm
+  at ff at the trained codes (section 4), within 9% of 50 ohm. It was
+  checked at the three sign-off corners only.
 - The clock path's supply jitter in the model (57 to 118 ps peak to peak in
   the clean-clone CI run, from the sensitivity at dl = 0) is far over the
   0.06 UI planned for sampling error after training. No filtered supply,

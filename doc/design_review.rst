@@ -291,8 +291,12 @@ The table gives each finding, its severity, the fix and its cover.
      - Both decks measure at the 0, + and - levels with the mismatch seeds
        and print the worst; the model takes that worst; the termination
        leg and the summer are made linear over the pad's 0 to 1 range.
-     - Pending (rejection_levels in the pending list). Both rows are still
-       measured at half a 1.
+     - summer_rejection (8 seeds, schematic) and front_rejection
+       (extracted layout), both at the 0, + and - levels. The termination
+       leg holds 84% of its resistance in poly on a switch twice as wide,
+       and the summer's degeneration is 1.84 kohm. The worst seed gives
+       29.7, 23.0 and 30.8 dB at tt, ss and ff, and the drawn front end
+       25.6, 20.4 and 34.6 dB ("Menip design failures", section 13).
    * - BR-2
      - The lane's slicers are trimmed against seeded stand-in offsets that
        they do not have, so the lane runs with thresholds -13.9 to

@@ -97,7 +97,7 @@ set xbias  23.5
 
 # resistors
 set xdeg   27.0
-set deg_l  2.5
+set deg_l  2.8
 set deg_y  [expr {$deg_l / 2 + 0.97}]
 set xload  36.0
 set xlink  29.3

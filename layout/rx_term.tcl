@@ -57,13 +57,13 @@ proc place {device name parameters x y {turn 0}} {
 # ------------------------------------------------------------------------------
 
 # poly unit of the schematic and its drawn pitch
-set unit_l     5.0
+set unit_l     4.6
 set pitch_x    1.89
-set pitch_y    9.68
+set pitch_y    [expr {$unit_l + 4.68}]
 set pad_half   0.655
-set pad_inner  2.445
-set pad_outer  4.55
-set unit_half  4.58
+set pad_inner  [expr {$unit_l / 2 - 0.055}]
+set pad_outer  [expr {$unit_l / 2 + 2.05}]
+set unit_half  [expr {$unit_l / 2 + 2.08}]
 
 # switch fingers, and how far a finger's gate end lies past that of a
 # 1.6 um finger

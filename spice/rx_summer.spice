@@ -24,11 +24,12 @@ xmtn sn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xmip dn inp sp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xmin dp inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.45 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
-* 1.7 kohm sets the gain near 0.32 with the 411 ohm load below. With a 1 on
-* one input and a 0 on the other, the common-mode to differential gain has a
-* capacitive and a conductive part of opposite sign at the source nodes, and
-* this value balances them best at ss.
-xrdeg sp sn vss sky130_fd_pr__res_high_po_0p69 l=2.5
+* 1.84 kohm sets the gain near 0.33 with the 411 ohm load below. With a 1
+* on one input and a 0 on the other, the common-mode to differential gain
+* has a capacitive and a conductive part of opposite sign at the source
+* nodes. A shorter degeneration balances them better at ss on the schematic
+* but compresses a full 1 by more than 3% at the crossed corners.
+xrdeg sp sn vss sky130_fd_pr__res_high_po_0p69 l=2.8
 
 * ------------------------------------------------------------------------------
 * Loads and output lift

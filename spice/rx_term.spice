@@ -3,16 +3,17 @@
 * ==============================================================================
 
 * Unit segment (weight 1):
-*   poly  sky130_fd_pr__res_high_po_1p41  l=5.0          1429 ohm at tt, pad side
+*   poly  sky130_fd_pr__res_high_po_1p41  l=4.6          1337 ohm at tt, pad side
 *   nmos  sky130_fd_pr__nfet_01v8         w=3.2  l=0.15  vss side
-* The unit is 1690 ohm at the 1 level at tt, 85% of it in poly.
+* The unit is 1600 ohm at the 1 level at tt, 84% of it in poly.
 
 * The leg is not the driver's pull-down unit (1095 ohm of poly on a 1.6 um
 * switch), although it takes the same code. With 30% of the unit in the
 * switch, the incremental resistance rose with the pad voltage, and the two
 * wires of a + or - symbol turned common mode into a difference of -17.9 dB
-* at ss. The longer poly on a switch twice as wide keeps that near -33 dB,
-* and the code that calibrates the driver still lands within 5% of 50 ohm.
+* at ss. The longer poly on a switch twice as wide keeps that near -32 dB.
+* This leg varies less over corners than the driver's unit, so at the
+* driver's pull-down code it reads 46.5 ohm at ss and 54.6 ohm at ff.
 
 * ------------------------------------------------------------------------------
 * Parallel poly units
@@ -23,8 +24,8 @@
 * level because the kit's cards come before the cell. Each weight is therefore
 * built from single units.
 .subckt rx_term_poly2 a b vss
-xr1  a b vss sky130_fd_pr__res_high_po_1p41 l=5.0
-xr2  a b vss sky130_fd_pr__res_high_po_1p41 l=5.0
+xr1  a b vss sky130_fd_pr__res_high_po_1p41 l=4.6
+xr2  a b vss sky130_fd_pr__res_high_po_1p41 l=4.6
 .ends rx_term_poly2
 
 .subckt rx_term_poly4 a b vss
@@ -57,7 +58,7 @@ xp2  a b vss rx_term_poly16
 * supply and its share of the resistance barely moves with the pad voltage.
 
 * weight 1
-xr0  pad n0 vss sky130_fd_pr__res_high_po_1p41 l=5.0
+xr0  pad n0 vss sky130_fd_pr__res_high_po_1p41 l=4.6
 xm0  n0 zn0 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=1  m=1
 
 * weight 2
@@ -76,7 +77,7 @@ xm3  n3 zn3 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.
 xr4  pad n4 vss rx_term_poly16
 xm4  n4 zn4 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=16 m=16
 
-* weight 32, alone 52.8 ohm at the 1 level and 52.2 ohm near 0 V at tt
+* weight 32, alone 50.0 ohm at the 1 level and 49.3 ohm near 0 V at tt
 xr5  pad n5 vss rx_term_poly32
 xm5  n5 zn5 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=32 m=32
 

@@ -305,7 +305,7 @@ def test_lane_record_that_does_not_match_its_seeds_fails(tmp_path):
 
 
 def test_rejection_is_required_and_checked(hand):
-    assert params.check_params(hand)["summer_rejection_db"] == 38.4
+    assert params.check_params(hand)["summer_rejection_db"] == 33.4
     assert params.check_params(dict(hand, summer_rejection_db=26.0))["summer_rejection_db"] == 26.0
     missing = dict(hand)
     missing.pop("summer_rejection_db")

@@ -423,6 +423,16 @@ def test_high_time_and_bit_fit():
     assert runs.by_bits(values, 0, 4) == 580.0
 
 
+def test_high_time_passes_a_start_glitch_and_fails_a_later_runt():
+    time = np.arange(0, 6e-9, 1e-12)
+    clock = square(time, 0.7e-9, 600e-12)
+    glitch = np.where((time > 0.4e-9) & (time < 0.55e-9), 1.8, clock)
+    assert runs.high_time(time, glitch, 1.8) == pytest.approx(600e-12, abs=2e-12)
+    runt = np.where((time > 4.0e-9) & (time < 4.1e-9), 1.8, clock)
+    with pytest.raises(runs.RunError):
+        runs.high_time(time, runt, 1.8)
+
+
 def marked_waves(line, swallow, stop=14e-9, step=1e-12):
     """ck with its third and fourth pulses merged into one wide pulse, and cko
     that lost its first pulses and starts high."""

@@ -367,12 +367,13 @@ LINE_SWEEP = (0, 16, 32, 48, 63, 64, 80, 96, 112, 127)
 DUTY_CODES_RUN = (0, 1, 2, 4, 8, 15)
 
 
-def steady_edges(time, wave, vdd, period=CLOCK_PERIOD):
-    """Rising edges of a clock, checked to come one period apart."""
+def steady_edges(time, wave, vdd, period=CLOCK_PERIOD, first_free=False):
+    """Rising edges of a clock, checked to come one period apart, the first
+    interval left out of the check when first_free is set."""
     edges = crossings(time, wave, vdd / 2)
     if edges.size < 3:
         raise RunError(f"{edges.size} clock edges")
-    if np.any(np.abs(np.diff(edges) - period) > 0.1 * period):
+    if np.any(np.abs(np.diff(edges)[int(first_free):] - period) > 0.1 * period):
         raise RunError("clock edges are not one period apart (a runt or a missing edge)")
     return edges
 
@@ -513,7 +514,10 @@ def clock_path(time, pad, clock, line, phase0, phase1, vdd):
 
 def high_time(time, clock, vdd):
     """Median high time of a clock after its first period."""
-    rises = steady_edges(time, clock, vdd)
+    # The front end can glitch once as it starts (a 167 ps low pulse before
+    # the first rise at ss on duty code 2), so the first interval is not
+    # checked, as its high time is not used.
+    rises = steady_edges(time, clock, vdd, first_free=True)
     falls = crossings(time, clock, vdd / 2, rising=False)
     highs = [falls[falls > rise][0] - rise for rise in rises[1:] if np.any(falls > rise)]
     if len(highs) < 2:

@@ -15,7 +15,7 @@ import numpy as np
 # at codes 0, 32 and 63, clock delay 0, 818 and 1700 ps added at codes 0, 64
 # and 127, duty trim -45 to +40 ps, clock front end 348 ps.
 # The summer's response stays above its DC value to 20 GHz with 3.8 dB of
-# peaking, so its pole is put at 20 GHz. The summer's rejection, 38.4 dB, is
+# peaking, so its pole is put at 20 GHz. The summer's rejection, 33.4 dB, is
 # the worst symbol level of the summer_rejection deck at tt without mismatch.
 # The divider's 150 ps, the data path's
 # 60 ps, the clock path's 1.0 ps/mV and the comparator offsets (3 mV rms,
@@ -57,7 +57,7 @@ def main():
         "summer_f3db_hz":          2.0e10,
         "summer_compression_pct":  -2.9,
         "summer_cm_v":             0.34,
-        "summer_rejection_db":     38.4,
+        "summer_rejection_db":     33.4,
         "slicer_threshold_mv":     [round(float(v), 2) for v in
                                     quadratic(CODES, [(0, 25.0), (32, 79.1), (63, 130.8)])],
         "slicer_clk_to_q_ps":      432.0,

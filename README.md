@@ -33,10 +33,10 @@ not built yet stand in `signoff/pending`.
 | smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.9 mV, 0.857 UI | 231.3 mV, 0.837 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | model sub-eye height against the lane's, same symbols | 0.6% | 4.8% | 1.1% | lane bench in the clean-clone CI run, model against the extracted front end |
 | energy per bit of the slice | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
-| front end rejection at 800 MHz, drawn block with four slicer pairs, both wires at half a 1 | 46.1 dB | 44.2 dB | 48.2 dB | front_ac deck in the clean-clone CI run, extracted layout |
+| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in a hand run of the sign-off of `signoff/front.toml`, extracted layout |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
 | slicer threshold error after trim, worst of 8 seeds | 5.7 mV | 7.5 mV | 7.8 mV | slicer_trim deck in the clean-clone CI run, schematic with the drawn slicer's wiring |
-| summer rejection at 800 MHz, worst of 8 seeds, both wires at half a 1 | 49.0 dB | 47.0 dB | 45.4 dB | summer_rejection deck in the clean-clone CI run, schematic |
+| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in hand runs through `bench/blocks.toml`, schematic |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay bench through bench/blocks.toml, schematic |
 | horizontal opening at 1e-12, all eight wires | 0.690 UI | 0.637 UI | 0.739 UI | budget bench in the clean-clone CI run, model estimate |
 | smallest sub-eye height, peak distortion | 205.9 mV | 190.5 mV | 227.3 mV | budget bench in the clean-clone CI run, model |
@@ -56,13 +56,13 @@ The logic, channel and run-time figures below were each taken once.
 | channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
 | worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check, channel model |
 | ngspice CPU time of the transistor lane at tt, ss, ff | 666 s, 558 s, 813 s | lane bench in the clean-clone CI run, extracted front end |
-| area of the drawn front end (two terminations, summer, one slicer pair) | 14,213 um2 | sign-off of signoff/front.toml, extracted layout |
+| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | hand run of the sign-off of signoff/front.toml, extracted layout |
 
 The lane's CPU time is over the plan's 10 minutes at tt and ff after three attempts, and stands in `signoff/pending`.
 The lane compares 128 to 136 symbols a corner, which proves no error rate. In the lane the pair's terminations, summer
 and phase-0 slicer pair are the drawn front end's extraction (capacitance only), and every other block is schematic.
-Both rejection rows are still measured with both wires at half a 1, a point that no PPD symbol makes, and stand in
-`signoff/pending` until they are taken at the 0, + and - levels. On the ff tables the logic case timing_sweep fails:
+Both rejection rows are taken at the wire levels of the 0, + and - symbols, and the drawn front end meets its row at
+ss by 0.4 dB. On the ff tables the logic case timing_sweep fails:
 its fast setting scales the ff delay line by 0.8, below the 2 UI that the timing scan needs, and the step reports the
 failure as it must. The row logic_corners stands in `signoff/pending` for it.
 
