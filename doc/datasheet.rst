@@ -983,12 +983,10 @@ level's figure and the worst of them as rejection_db. The termination code
 is the deck's own, nearest 50 ohm at the 1 level, which stands in for the
 trained code and lies within three codes of it.
 
-The worst of the 8 seeds at each corner is listed below. The slicer row
-is from the clean-clone CI run of commit 3cce6c9, before the termination
-leg and the summer's degeneration changed. The rejection row is from hand
-runs of ``signoff sim bench/blocks.toml summer_rejection --corner C`` on
-the current schematics. The slicer_trim deck carries the drawn slicer's
-extracted wiring as estimates on the slicers' inner nets.
+The worst of the 8 seeds at each corner is listed below, from hand runs
+of ``signoff sim bench/blocks.toml slicer_trim summer_rejection --corner
+C`` on the current schematics. The slicer_trim deck carries the drawn
+slicer's extracted wiring as estimates on the slicers' inner nets.
 
 .. list-table::
    :header-rows: 1
@@ -999,9 +997,9 @@ extracted wiring as estimates on the slicers' inner nets.
      - ss
      - ff
    * - slicer threshold error after trim (15 mV allowed)
-     - 5.72 mV
-     - 7.48 mV
-     - 7.77 mV
+     - 2.75 mV
+     - 4.98 mV
+     - 5.52 mV
    * - summer rejection at 800 MHz, worst level (20 dB required)
      - 29.70 dB
      - 23.00 dB
@@ -1474,7 +1472,8 @@ them stand in the pending list (``signoff/pending``).
 - front_ac applies no mismatch to the drawn block. The mismatch rows run
   on the schematic (section 8).
 - The model takes the schematic summer's response, without the drawn
-  summer's 1.5 to 1.9 dB of peaking near 1.6 GHz (section 9.4).
+  summer's peaking near 1.6 GHz (1.5 to 1.9 dB with the earlier
+  degeneration, not measured with the current one, section 9.4).
 - The 2.0 GBd lane run at tt was not made.
 - At the crossed corners the slicer's trim range misses its target at
   slow_cold, out of reach for the specification's slicer, and the duty

@@ -712,7 +712,8 @@ Fourth attempt, the degeneration at l=2.8 um
    2.2 and 2.3%, and at most 2.7% at the crossed corners. The lane at ss
    on this attempt's drawn front end (hand run) compared 128 symbols with
    no error, and its smallest sub-eye is 195.9 mV and 0.845 UI, against
-   182.9 mV and 0.857 UI before. This attempt was kept.
+   182.9 mV and 0.857 UI before, and slicer_trim's worst error is 2.75,
+   4.98 and 5.52 mV at tt, ss and ff. This attempt was kept.
 
 The drawn summer loses rejection at its source nodes
    The drawn front end gives 25.6, 20.4 and 34.6 dB (sign-off of

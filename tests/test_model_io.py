@@ -180,6 +180,16 @@ def test_rc_link_levels_and_channel(rc_responses):
     assert link.target() == pytest.approx(0.25 * link.level / 2, rel=1e-3)
 
 
+def test_rc_link_takes_the_summer_rejection(rc_responses):
+    grid, matrix, _ = rc_responses
+    summer = {"gain": 0.25, "f3db_hz": 20e9, "compression_pct": 0.0, "rejection_db": 26.0}
+    link = budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=pulses.DELAY + pulses.EDGE / 2)
+    assert link.rejection == pytest.approx(0.0501, rel=1e-3)
+    summer.pop("rejection_db")
+    with pytest.raises(KeyError):
+        budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=pulses.DELAY + pulses.EDGE / 2)
+
+
 def test_rc_link_model_subeye_on_symbols(rc_responses):
     grid, matrix, _ = rc_responses
     summer = {"gain": 0.25, "f3db_hz": 20e9, "compression_pct": 0.0, "rejection_db": 20.0}

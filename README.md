@@ -35,7 +35,7 @@ not built yet stand in `signoff/pending`.
 | energy per bit of the slice | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in a hand run of the sign-off of `signoff/front.toml`, extracted layout |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
-| slicer threshold error after trim, worst of 8 seeds | 5.7 mV | 7.5 mV | 7.8 mV | slicer_trim deck in the clean-clone CI run, schematic with the drawn slicer's wiring |
+| slicer threshold error after trim, worst of 8 seeds | 2.8 mV | 5.0 mV | 5.5 mV | slicer_trim deck in hand runs through `bench/blocks.toml`, schematic with the drawn slicer's wiring |
 | summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in hand runs through `bench/blocks.toml`, schematic |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay bench through bench/blocks.toml, schematic |
 | horizontal opening at 1e-12, all eight wires | 0.690 UI | 0.637 UI | 0.739 UI | budget bench in the clean-clone CI run, model estimate |
