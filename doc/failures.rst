@@ -730,8 +730,9 @@ The drawn summer loses rejection at its source nodes
 
 The duty run refused a start-up glitch
    With the third attempt's leg at code 32, the clock block runs'
-   termination is 61.1 ohm at ss instead of 64.5 ohm, and on duty code 2
-   the clock front end dropped one 167 ps low pulse before its first rise.
+   termination is 61.1 ohm at ss, against 64.5 ohm with the second
+   attempt's leg, which ran clean. On duty code 2 the clock front end then
+   dropped one 167 ps low pulse before its first rise.
    The high-time measurement checked every period, so the block runs
    stopped at ss. The first interval is no longer checked there, since its
    high time was never used, and any later runt still stops the run.
