@@ -262,6 +262,20 @@ def step_delay(time, source, response):
     return worst(delays, key=lambda value: value)
 
 
+SYMBOL_LEVELS = ("plus", "zero", "minus")
+
+
+def rejections_db(text):
+    """Differential over common-mode-to-differential gain at each symbol level (dB)."""
+    rows = indexed(records(text, "rejection", ["dm", "cm"]), len(SYMBOL_LEVELS), "rejection")
+    levels = {}
+    for name, row in zip(SYMBOL_LEVELS, rows):
+        if row["dm"] <= 0 or row["cm"] <= 0:
+            raise RunError(f"rejection at the {name} level: a gain that is not positive")
+        levels[name] = 20 * math.log10(row["dm"] / row["cm"])
+    return levels
+
+
 def summer(text, frequency, magnitude, time, pad, out):
     gain = scalar(text, "small_out") / scalar(text, "small_in")
     if gain <= 0:
@@ -270,15 +284,20 @@ def summer(text, frequency, magnitude, time, pad, out):
     # compression of the weaker side, plus or minus symbol
     sides = [scalar(text, f"{side}_out") / scalar(text, f"{side}_in") / gain for side in ("large", "minus")]
     compression = worst([100 * (1 - side) for side in sides], key=lambda value: value)
+    levels = rejections_db(text)
     params = {
         "summer_gain": gain,
         "summer_f3db_hz": f3db(frequency, magnitude),
         "summer_compression_pct": compression,
         "summer_cm_v": scalar(text, "cm"),
+        "summer_rejection_db": min(levels.values()),
         "data_path_ps": 1e12 * step_delay(time, pad, out),
     }
     figures = {"summer_peaking_db": 20 * math.log10(magnitude.max() / magnitude[0]),
-               "summer_large_in_v": scalar(text, "large_in")}
+               "summer_large_in_v": scalar(text, "large_in"),
+               "summer_rejection_code": scalar(text, "rejection_code")}
+    for name, value in levels.items():
+        figures[f"summer_rejection_{name}_db"] = value
     return params, figures
 
 
@@ -435,12 +454,13 @@ LINE_SWEEP = (0, 16, 32, 48, 63, 64, 80, 96, 112, 127)
 DUTY_CODES_RUN = (0, 1, 2, 4, 8, 15)
 
 
-def steady_edges(time, wave, vdd, period=CLOCK_PERIOD):
-    """Rising edges of a clock, checked to come one period apart."""
+def steady_edges(time, wave, vdd, period=CLOCK_PERIOD, first_free=False):
+    """Rising edges of a clock, checked to come one period apart, the first
+    interval left out of the check when first_free is set."""
     edges = crossings(time, wave, vdd / 2)
     if edges.size < 3:
         raise RunError(f"{edges.size} clock edges")
-    if np.any(np.abs(np.diff(edges) - period) > 0.1 * period):
+    if np.any(np.abs(np.diff(edges)[int(first_free):] - period) > 0.1 * period):
         raise RunError("clock edges are not one period apart (a runt or a missing edge)")
     return edges
 
@@ -581,7 +601,10 @@ def clock_path(time, pad, clock, line, phase0, phase1, vdd):
 
 def high_time(time, clock, vdd):
     """Median high time of a clock after its first period."""
-    rises = steady_edges(time, clock, vdd)
+    # The front end can glitch once as it starts (a 167 ps low pulse before
+    # the first rise at ss on duty code 2), so the first interval is not
+    # checked, as its high time is not used.
+    rises = steady_edges(time, clock, vdd, first_free=True)
     falls = crossings(time, clock, vdd / 2, rising=False)
     highs = [falls[falls > rise][0] - rise for rise in rises[1:] if np.any(falls > rise)]
     if len(highs) < 2:
@@ -769,7 +792,8 @@ def block_params(folder, corner, temp):
     cpu["clock_duty"] = cpu_seconds(duty_folder)
 
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    for name in ("summer_gain", "summer_f3db_hz", "summer_compression_pct", "summer_cm_v", "data_path_ps",
+    for name in ("summer_gain", "summer_f3db_hz", "summer_compression_pct", "summer_cm_v", "summer_rejection_db",
+                 "data_path_ps",
                  "slicer_clk_to_q_ps", "clock_path_ps", "clock_supply_ps_per_mv"):
         figures[name] = params[name]
     figures["slicer_threshold_0_mv"] = params["slicer_threshold_mv"][0]
