@@ -128,7 +128,8 @@ if {$mode eq "budget"} {
     puts "training_us = [figure $training training_us training]"
     foreach name {width_1e12_ui pairs_at_11 untwisted_height_mv untwisted_width_1e12_ui
                   subeye_height_mv subeye_width_ui extreme_low_subeye_mv extreme_high_subeye_mv
-                  clock_jitter_pp_ps window_lo_ps window_hi_ps} {
+                  clock_jitter_pp_ps window_lo_ps window_hi_ps
+                  tx_rise_ps tx_fall_ps tx_edge_closure_ps tx_jitter_pp_ps} {
         set value [figure $model $name model]
         if {$name in {subeye_height_mv subeye_width_ui}} { set name model_$name }
         puts "$name = $value"
@@ -158,4 +159,10 @@ puts "training_us = [figure $training training_us training]"
 foreach name {model_subeye_height_mv model_subeye_width_ui model_height_error_pct} {
     puts "$name = [figure $agreement $name agreement]"
 }
+
+# the model's peak-distortion width of the lane's pair on the trained codes,
+# which must not exceed the width that the lane measured
+set model_width [figure $agreement pair_width_ui agreement]
+puts "model_pd_width_ui = $model_width"
+puts "model_width_excess_ui = [format %.4f [expr {$model_width - [figure $lane subeye_width_ui lane]}]]"
 puts "cpu_s = [format %.1f $cpu]"

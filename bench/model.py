@@ -28,25 +28,39 @@ GROUP_SEEDS = (1, 2)
 # ------------------------------------------------------------------------------
 
 def summer_of(params):
-    """The summer's parameters; its rejection is the specification's floor unless a run gives it."""
-    return {"gain": params["summer_gain"], "f3db_hz": params["summer_f3db_hz"],
+    """The summer's parameters; its rejection is the specification's floor unless a run gives it.
+
+    The pole is the slower of the small-signal one and the one that matches
+    the summer's large-signal step.
+    """
+    pole = min(params["summer_f3db_hz"], params["summer_step_f3db_hz"])
+    return {"gain": params["summer_gain"], "f3db_hz": pole,
             "compression_pct": params["summer_compression_pct"],
             "rejection_db": params.get("summer_rejection_db", budget.REJECTION_DB)}
 
 
-def make_link(channel_dir, channel, vdd, pullup, pulldown, term, summer, workdir):
+def make_link(channel_dir, channel, vdd, pullup, pulldown, term, summer, workdir, source, front):
     grid, matrix, cpu = pulses.channel_responses(channel_dir, channel, pullup, pulldown, term,
-                                                 budget.UI, workdir)
-    link = budget.Link(grid, matrix, vdd, pullup, pulldown, term, summer,
-                       source=pulses.DELAY + pulses.EDGE / 2)
+                                                 budget.UI, workdir, source, front)
+    link = budget.Link(grid, matrix, vdd, pullup, pulldown, term, summer, source=source.crossing())
     return link, cpu
 
 
-def evaluate(link, sensitivity, most):
-    rails = link.rail_terms(pulses.source_waveform)
+def evaluate(link, source, params, most):
+    """Rail terms, the clock path's jitter and the transmit edges' closure (s)."""
+    rails = link.rail_terms(source)
     bounds = budget.rail_bounds(rails, most)
-    clock_pp = budget.clock_jitter_pp(bounds, sensitivity)
-    return rails, clock_pp
+    clock_pp = budget.clock_jitter_pp(bounds, params["clock_supply_ps_per_mv"])
+
+    # the transmit die's collapse, with the blocks' own switching current,
+    # moves the serialiser and driver edges as the receive die's moves the
+    # clock path
+    transmit = budget.rail_bounds(link.rail_terms(source, pulses.switching(params)), most)
+    supply_pp = budget.clock_jitter_pp(transmit, params["tx_supply_ps_per_mv"])
+    spread = budget.edge_closure(params["tx_rise_delay_ps"], params["tx_fall_delay_ps"]) * 1e-12
+    collapse = transmit["collapse"]
+    return rails, clock_pp, {"spread": spread, "supply": supply_pp, "total": spread + supply_pp,
+                             "rail_pp": float((collapse[1] - collapse[0]).max())}
 
 
 def coded_levels(count=CODED_UIS, seeds=GROUP_SEEDS):
@@ -88,6 +102,8 @@ def run(args):
     pulldown = params["driver_pulldown_ohm"][codes["zn"]]
     term = params["term_ohm"][codes["rzn"]]
     summer = summer_of(params)
+    source = pulses.transmit(params)
+    front = params["front_input_f"]
     sensitivity = params["clock_supply_ps_per_mv"]
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -95,18 +111,20 @@ def run(args):
     ngspice_cpu = 0.0
 
     # twisted PPD, all eight wires
-    twisted, cpu = make_link(args.channel_dir, "twisted", params["vdd"], pullup, pulldown, term, summer, work)
+    twisted, cpu = make_link(args.channel_dir, "twisted", params["vdd"], pullup, pulldown, term, summer, work,
+                             source, front)
     ngspice_cpu += cpu
-    rails, clock_pp = evaluate(twisted, sensitivity, budget.PPD_MAX_ONES)
-    ppd = budget.ppd_budget(twisted, rails, clock_pp)
+    rails, clock_pp, closure = evaluate(twisted, source, params, budget.PPD_MAX_ONES)
+    ppd = budget.ppd_budget(twisted, rails, clock_pp, closure=closure["total"])
     worst_width = budget.worst(ppd, "width_1e12")
     worst_height = budget.worst(ppd, "height")
 
     # untwisted single-ended, every wire switching on its own
-    untwisted, cpu = make_link(args.channel_dir, "untwisted", params["vdd"], pullup, pulldown, term, summer, work)
+    untwisted, cpu = make_link(args.channel_dir, "untwisted", params["vdd"], pullup, pulldown, term, summer,
+                               work, source, front)
     ngspice_cpu += cpu
-    se_rails, se_clock_pp = evaluate(untwisted, sensitivity, budget.SE_MAX_ONES)
-    se = budget.se_budget(untwisted, se_rails, se_clock_pp)
+    se_rails, se_clock_pp, se_closure = evaluate(untwisted, source, params, budget.SE_MAX_ONES)
+    se = budget.se_budget(untwisted, se_rails, se_clock_pp, closure=se_closure["total"])
     se_width = budget.worst(se, "width_1e12")
     se_height = budget.worst(se, "height_1e12")
 
@@ -114,10 +132,11 @@ def run(args):
     extremes = {}
     for name, (vdd, driver, termination) in EXTREMES.items():
         link, cpu = make_link(args.channel_dir, "twisted", vdd, driver, driver, termination, summer,
-                              work / name)
+                              work / name, source, front)
         ngspice_cpu += cpu
-        extreme_rails, extreme_clock = evaluate(link, sensitivity, budget.PPD_MAX_ONES)
-        result = budget.worst(budget.ppd_budget(link, extreme_rails, extreme_clock), "height")
+        extreme_rails, extreme_clock, extreme_closure = evaluate(link, source, params, budget.PPD_MAX_ONES)
+        result = budget.worst(budget.ppd_budget(link, extreme_rails, extreme_clock,
+                                                closure=extreme_closure["total"]), "height")
         extremes[name] = (link.level, result["height"])
 
     # coding, and the rails under the coded pattern with the clock wire
@@ -153,6 +172,14 @@ def run(args):
         "clock_jitter_closure_ui":   clock_pp / budget.UI,
         "subeye_height_mv":          worst_height["height"] * 1e3,
         "subeye_width_ui":           budget.worst(ppd, "width")["width"],
+        "pair_width_ui":             budget.worst(pair_eyes, "width")["width"],
+        "summer_pole_ghz":           summer["f3db_hz"] * 1e-9,
+        "front_input_ff":            front * 1e15,
+        "tx_rise_ps":                params["tx_rise_ps"],
+        "tx_fall_ps":                params["tx_fall_ps"],
+        "tx_edge_closure_ps":        closure["spread"] * 1e12,
+        "tx_jitter_pp_ps":           closure["supply"] * 1e12,
+        "tx_rail_pp_mv":             closure["rail_pp"] * 1e3,
         "subeye_height_1e12_mv":     worst_height["height_1e12"] * 1e3,
         "untwisted_height_mv":       se_height["height_1e12"] * 1e3,
         "untwisted_width_1e12_ui":   se_width["width_1e12"],
@@ -190,7 +217,7 @@ def run(args):
         import lane_stimulus
 
         first, last = lane_stimulus.WINDOW
-        eyes = budget.symbol_subeye(twisted, sent[:, :last], pulses.source_waveform, settle=first)
+        eyes = budget.symbol_subeye(twisted, sent[:, :last], source, settle=first)
         figures["model_subeye_height_mv"] = eyes["height"] * 1e3
         figures["model_subeye_width_ui"] = eyes["width"]
         if args.lane_height_mv is not None:

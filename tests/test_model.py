@@ -295,3 +295,68 @@ def test_height_error_pct():
     assert budget.height_error_pct(110.0, 100.0) == pytest.approx(10.0)
     with pytest.raises(ModelError):
         budget.height_error_pct(90.0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Transmit edges
+# ------------------------------------------------------------------------------
+
+def test_edge_closure_by_hand():
+    assert budget.edge_closure([100, 100], [100, 100]) == pytest.approx(0.0)
+    # one late rise: 5 late of the mean rise, nothing early
+    assert budget.edge_closure([100, 110], [100, 100]) == pytest.approx(5.0)
+    # one early fall, either order
+    assert budget.edge_closure([100, 100], [100, 90]) == pytest.approx(5.0)
+    assert budget.edge_closure([100, 100], [90, 100]) == pytest.approx(5.0)
+
+
+def test_edge_closure_leaves_the_mean_pulse_its_own_duty_error():
+    # rises 10 later than falls on every edge: the mean pulse holds it
+    assert budget.edge_closure([110, 110], [100, 100]) == pytest.approx(0.0)
+    assert budget.edge_closure([100, 120], [90, 90]) == pytest.approx(10.0)
+    assert budget.edge_closure([90, 90], [100, 120]) == pytest.approx(10.0)
+
+
+def test_edge_closure_needs_both_edges():
+    with pytest.raises(ModelError):
+        budget.edge_closure([], [100])
+    with pytest.raises(ModelError):
+        budget.edge_closure([100], [])
+
+
+def test_closure_narrows_the_eye_from_both_sides():
+    top = triangle(0.2, 400, P)
+    open_eye = budget.eye(top, np.zeros(2 * P), 0.1, P)
+    closed = budget.eye(top, np.zeros(2 * P), 0.1, P, closure=50)
+    assert open_eye["width"] - closed["width"] == pytest.approx(50 / P)
+    assert closed["left"] - open_eye["left"] == pytest.approx(25)
+    assert open_eye["right"] - closed["right"] == pytest.approx(25)
+
+
+def short_pulse_link(width, height=0.4, wires=2):
+    """A Link whose wire 0 carries a lone pulse of the given width (points) and no crosstalk."""
+    grid = np.arange(4 * P) * STEP
+    matrix = np.zeros((wires, wires, grid.size))
+    time = np.arange(grid.size)
+    matrix[0, 0] = height * (np.clip((time - 300) / 30, 0, 1) - np.clip((time - 300 - width) / 30, 0, 1))
+    matrix[1, 1] = matrix[0, 0]
+    summer = {"gain": 0.25, "f3db_hz": 50e9, "compression_pct": 0.0}
+    return budget.Link(grid, matrix, 1.8, 50.0, 50.0, 50.0, summer, source=300e-12)
+
+
+def test_level_of_a_pulse_shorter_than_its_ui():
+    # a pulse 40 ps short of its UI still settles at its own height in a run of 1s
+    assert short_pulse_link(P - 40).level == pytest.approx(0.72, rel=1e-3)
+    assert short_pulse_link(P).level == pytest.approx(0.72, rel=1e-3)
+
+
+def test_switching_current_adds_to_the_transmit_rails():
+    link = short_pulse_link(P)
+    source = lambda time, ui=None: np.clip((time - 300e-12) / 30e-12, 0, 1) - np.clip(
+        (time - 300e-12 - P * STEP) / 30e-12, 0, 1)
+    plain = link.rail_terms(source)
+    same = link.rail_terms(source, lambda time: 0.0 * time)
+    doubled = link.rail_terms(source, lambda time: link.current * source(time))
+    assert same == pytest.approx(plain)
+    # the rails are linear in the current, so switching equal to the level current doubles them
+    assert doubled == pytest.approx(2 * plain, abs=1e-12)

@@ -327,3 +327,54 @@ def test_peak_distortion_bounds_a_coded_pattern(rc_responses):
         assert result["height"] <= seen
         assert result["height"] > 0.95 * seen
     assert worst[0]["height"] < 0.9 * 0.25 * link.level
+
+
+# ------------------------------------------------------------------------------
+# Transmit pulse source
+# ------------------------------------------------------------------------------
+
+def test_ramp_source_is_the_old_trapezoid():
+    source = pulses.ramp(budget.UI)
+    time = np.linspace(0, 1e-9, 1001)
+    assert source(time) == pytest.approx(pulses.source_waveform(time, budget.UI))
+    assert source.crossing() == pytest.approx(pulses.DELAY + pulses.EDGE / 2)
+    assert source(np.array([pulses.DELAY + 300e-12]))[0] == pytest.approx(1.0)
+
+
+def test_transmit_source_from_the_hand_parameters(hand):
+    source = pulses.transmit(params.check_params(hand))
+    # hand ramp starts 350 ps into the record, 50 ps long
+    assert source.crossing() == pytest.approx(pulses.DELAY + 375e-12, abs=0.5e-12)
+    assert source(np.array([pulses.DELAY + 700e-12]))[0] == pytest.approx(1.0)
+    assert source.stop == pytest.approx(pulses.DELAY + 1799e-12 + pulses.SETTLE)
+    lines = source.lines()
+    assert lines[0].startswith("vsource source 0 pwl(") and lines[-1] == "+ )"
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("tx_pulse"),
+    lambda p: p.pop("tx_rise_delay_ps"),
+    lambda p: p.pop("tx_supply_ps_per_mv"),
+    lambda p: p.__setitem__("tx_pulse", p["tx_pulse"][:50]),
+    lambda p: p["tx_pulse"].__setitem__(400, "1"),
+    lambda p: p.__setitem__("tx_fall_delay_ps", p["tx_fall_delay_ps"][:4]),
+    lambda p: p["tx_rise_delay_ps"].__setitem__(0, 700.0),
+    lambda p: p.__setitem__("tx_pulse_step_s", 1.0),
+])
+def test_garbled_transmit_parameters_fail(hand, change):
+    broken = copy.deepcopy(hand)
+    change(broken)
+    with pytest.raises(ModelError):
+        params.check_params(broken)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1e-12, 2e-12, 3e-12], [0.0, 2.0, 2.0, 0.0]),
+    ([1e-12, 2e-12, 3e-12, 4e-12], [0.0, 1.0, 1.0, 0.0]),
+    ([0.0, 2e-12, 1e-12, 3e-12], [0.0, 1.0, 1.0, 0.0]),
+    ([0.0, 1e-12, 2e-12, 3e-12], [0.0, 1.0, 1.0, 0.5]),
+    ([0.0, 1e-12, 2e-12], [0.0, 1.0, 0.0]),
+])
+def test_garbled_source_fails(time, value):
+    with pytest.raises(ModelError):
+        pulses.Source(time, value, "garbled")

@@ -518,3 +518,148 @@ def test_cpu_seconds(tmp_path):
         runs.cpu_seconds(tmp_path)
     with pytest.raises(runs.RunError):
         runs.cpu_seconds(tmp_path / "missing")
+
+
+# ------------------------------------------------------------------------------
+# Transmit edge
+# ------------------------------------------------------------------------------
+
+UI = 625e-12
+RISES = [150e-12, 156e-12, 151e-12, 153e-12, 150e-12]
+FALLS = [148e-12, 149e-12, 141e-12, 150e-12, 147e-12]
+
+
+def edge_waves(rises=RISES, falls=FALLS, level=0.73, vdd=1.8, step=1e-12, stop=28e-9):
+    """Phases, and a pad with lone 1s in windows 0 to 3 then a run of twelve 1s.
+
+    Returns time, the pad, the driver current for a source of vdd behind 50
+    ohm, and the four phases.
+    """
+    time = np.arange(0, stop, step)
+    phases = [square(time, 0.5e-9 + k * UI, 1.25e-9, period=2.5e-9) for k in range(4)]
+    shape = np.zeros_like(time)
+    for (first, last), rise, fall in zip([(8, 8), (13, 13), (18, 18), (23, 23), (28, 39)], rises, falls):
+        start = 0.5e-9 + first * UI + rise
+        stop_ = 0.5e-9 + (last + 1) * UI + fall
+        shape += np.clip((time - start) / 30e-12 + 0.5, 0, 1) - np.clip((time - stop_) / 30e-12 + 0.5, 0, 1)
+    pad = level * shape
+    current = (vdd - level) * shape / 50.0
+    return time, pad, current, phases
+
+
+def test_edge_delays_from_their_opening_phase():
+    time, pad, _, phases = edge_waves()
+    level, rises, falls = runs.edge_times(time, pad, phases, 1.8)
+    assert level == pytest.approx(0.73, abs=1e-3)
+    assert [delay for _, delay in rises] == pytest.approx(RISES, abs=0.5e-12)
+    assert [delay for _, delay in falls] == pytest.approx(FALLS, abs=0.5e-12)
+
+
+def test_edge_count_and_reach_are_checked():
+    time, pad, _, phases = edge_waves()
+    with pytest.raises(runs.RunError):
+        runs.edge_times(time, np.where(time < 17e-9, pad, 0.0), phases, 1.8)
+    late = [150e-12, 700e-12, 151e-12, 153e-12, 150e-12]
+    time, pad, _, phases = edge_waves(rises=late)
+    with pytest.raises(runs.RunError):
+        runs.edge_times(time, pad, phases, 1.8)
+
+
+def test_thevenin_pulse_is_the_source_behind_the_driver():
+    time, pad, current, phases = edge_waves()
+    _, rises, falls = runs.edge_times(time, pad, phases, 1.8)
+    pulse = runs.thevenin_pulse(time, pad, current, rises, falls, 50.0, 1.8)
+    grid = np.arange(pulse.size) * runs.EDGE_STEP
+    assert pulse.max() == pytest.approx(1.0, abs=1e-3)
+    half = grid[np.nonzero(pulse >= 0.5)[0][0]]
+    assert half == pytest.approx(runs.EDGE_BEFORE + np.mean(RISES[:4]), abs=2e-12)
+    # a resistance off by a factor of 2 leaves the pulse at the wrong height, which fails
+    for resistance in (25.0, 100.0):
+        with pytest.raises(runs.RunError):
+            runs.thevenin_pulse(time, pad, current, rises, falls, resistance, 1.8)
+
+
+def test_edge_file_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "edge0.dat"
+    path.write_text("time v(t0)\n0 0\n")
+    with pytest.raises(runs.RunError):
+        runs.read_named(path)
+    with pytest.raises(runs.RunError):
+        runs.read_named(tmp_path / "missing.dat")
+
+
+# ------------------------------------------------------------------------------
+# Summer step pole
+# ------------------------------------------------------------------------------
+
+def pole_waves(rise_hz, fall_hz, step=0.1e-12):
+    """An ideal 1 ns pulse and a response that rises and falls through its own poles."""
+    time = np.arange(0, 2.5e-9, step)
+    source = np.where((time >= 0.5e-9) & (time < 1.5e-9), 0.7, 0.0)
+    rise = 1 - np.exp(-(time - 0.5e-9) * 2 * math.pi * rise_hz)
+    top = 1 - math.exp(-1e-9 * 2 * math.pi * rise_hz)
+    fall = top * np.exp(-(time - 1.5e-9) * 2 * math.pi * fall_hz)
+    response = 0.2 * np.where(time < 0.5e-9, 0.0, np.where(time < 1.5e-9, rise, fall))
+    return time, source, response
+
+
+def test_step_pole_known_and_slower_edge_in_both_orders():
+    time, source, response = pole_waves(5e9, 5e9)
+    assert runs.step_pole_hz(time, source, response) == pytest.approx(5e9, rel=0.03)
+    for rise_hz, fall_hz in ((5e9, 10e9), (10e9, 5e9)):
+        time, source, response = pole_waves(rise_hz, fall_hz)
+        assert runs.step_pole_hz(time, source, response) == pytest.approx(5e9, rel=0.03)
+
+
+def test_step_pole_of_a_response_as_quick_as_its_source():
+    time, source, _ = pole_waves(5e9, 5e9)
+    assert runs.step_pole_hz(time, source, source) == 1e12
+
+
+def test_step_pole_of_a_flat_response_fails():
+    time, source, _ = pole_waves(5e9, 5e9)
+    with pytest.raises(runs.RunError):
+        runs.step_pole_hz(time, source, np.zeros_like(time))
+
+
+def front_waves(capacitance, vdd=1.8, term=53.0, step=0.1e-12):
+    """summer.spice's pad for a linear termination and a given total pad capacitance."""
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+    from menip.budget import pole
+
+    time = np.arange(0, 2.5e-9, step)
+    resistance = runs.STEP_SOURCE_OHM * term / (runs.STEP_SOURCE_OHM + term)
+    level = vdd * term / (runs.STEP_SOURCE_OHM + term)
+    source = np.clip((time - runs.STEP_START) / runs.STEP_RAMP, 0, 1)
+    return time, level * pole(source, step, 1 / (2 * math.pi * resistance * capacitance))
+
+
+def test_front_capacitance_known_and_factor_two():
+    time, pad = front_waves(450e-15)
+    assert runs.front_input_f(time, pad, 1.8) == pytest.approx(300e-15, rel=0.03)
+    time, pad = front_waves(900e-15)
+    assert runs.front_input_f(time, pad, 1.8) == pytest.approx(750e-15, rel=0.03)
+    time, pad = front_waves(100e-15)
+    assert runs.front_input_f(time, pad, 1.8) == 0.0
+
+
+def test_front_capacitance_of_an_unterminated_pad_fails():
+    time, pad = front_waves(450e-15)
+    with pytest.raises(runs.RunError):
+        runs.front_input_f(time, pad * 0 + 1.9, 1.8)
+
+
+def test_switching_current_is_what_the_pull_up_does_not_pass():
+    time, pad, current, phases = edge_waves(rises=[150e-12] * 5)
+    _, rises, falls = runs.edge_times(time, pad, phases, 1.8)
+    spike = np.zeros_like(time)
+    for rise, _ in rises:
+        spike += 5e-3 * np.exp(-0.5 * ((time - rise) / 10e-12) ** 2)
+    supply = -(np.maximum(current, 0.0) + spike)
+    record = runs.switching_current(time, supply, current, rises, falls)
+    grid = np.arange(record.size) * runs.EDGE_STEP - runs.EDGE_BEFORE
+    assert record.max() == pytest.approx(5e-3, rel=0.02)
+    assert grid[np.argmax(record)] == pytest.approx(150e-12, abs=2e-12)
+    # the supply's sign as ngspice gives it; the other sign fails the test
+    flipped = runs.switching_current(time, -supply, current, rises, falls)
+    assert flipped.max() < 1e-3

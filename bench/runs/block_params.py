@@ -262,6 +262,98 @@ def step_delay(time, source, response):
     return worst(delays, key=lambda value: value)
 
 
+STEP_GRID = 0.2e-12
+
+
+def edge_20_80(time, wave, rising):
+    """20 to 80% time of the first edge of one direction, between the wave's extremes."""
+    low, high = wave.min(), wave.max()
+    if high - low <= 0:
+        raise RunError("a step with no swing")
+    first, second = (0.2, 0.8) if rising else (0.8, 0.2)
+    starts = crossings(time, wave, low + first * (high - low), rising)
+    if starts.size == 0:
+        raise RunError("a step with no edge")
+    ends = crossings(time, wave, low + second * (high - low), rising)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise RunError("a step's edge does not finish")
+    return ends[0] - starts[0]
+
+
+def step_pole_hz(time, source, response, low=1e9, high=1e12):
+    """Pole at which one pole on the source gives the response's slower 20 to 80% edge.
+
+    A pole faster than high, where the response is as quick as its source,
+    gives high.
+    """
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent / "model"))
+    from menip.budget import pole
+
+    grid = np.arange(time[0], time[-1], STEP_GRID)
+    source = np.interp(grid, time, source)
+    response = np.interp(grid, time, response)
+    target = max(edge_20_80(grid, response, True), edge_20_80(grid, response, False))
+
+    def slowest(frequency):
+        filtered = pole(source - source[0], STEP_GRID, frequency)
+        return max(edge_20_80(grid, filtered, True), edge_20_80(grid, filtered, False))
+
+    if slowest(high) >= target:
+        return high
+    if slowest(low) <= target:
+        raise RunError("the step's edge is slower than any pole in range")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if slowest(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# summer.spice's step: a 50 ps ramp at 0.5 ns behind 76 ohm into the 150 fF pad
+STEP_SOURCE_OHM = 76.0
+STEP_START = 0.5e-9
+STEP_RAMP = 50e-12
+STEP_PAD_F = 150e-15
+
+
+def front_input_f(time, pad, vdd, low=1e-15, high=5e-12):
+    """Capacitance of the termination and summer at the pad, beyond the pad's own.
+
+    The termination is taken as the resistance that the plateau of the step
+    gives, and the capacitance as the one whose RC behind the source and
+    that resistance gives the pad's 20 to 80% rise.
+    """
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent / "model"))
+    from menip.budget import pole
+
+    plateau = float(np.median(pad[(time > STEP_START + 0.8e-9) & (time < STEP_START + 1.2e-9)]))
+    if not 0 < plateau < vdd:
+        raise RunError(f"step plateau {plateau:.3f} V is not a terminated level")
+    term = plateau * STEP_SOURCE_OHM / (vdd - plateau)
+    resistance = STEP_SOURCE_OHM * term / (STEP_SOURCE_OHM + term)
+    grid = np.arange(time[0], time[-1], STEP_GRID)
+    source = np.clip((grid - STEP_START) / STEP_RAMP, 0.0, 1.0)
+    target = edge_20_80(grid, np.interp(grid, time, pad), True)
+
+    def rise(capacitance):
+        return edge_20_80(grid, pole(source, STEP_GRID, 1 / (2 * math.pi * resistance * capacitance)), True)
+
+    if rise(low) >= target:
+        return 0.0
+    if rise(high) <= target:
+        raise RunError("the pad's step is slower than any capacitance in range")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if rise(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return max(math.sqrt(low * high) - STEP_PAD_F, 0.0)
+
+
 def summer(text, frequency, magnitude, time, pad, out):
     gain = scalar(text, "small_out") / scalar(text, "small_in")
     if gain <= 0:
@@ -273,6 +365,8 @@ def summer(text, frequency, magnitude, time, pad, out):
     params = {
         "summer_gain": gain,
         "summer_f3db_hz": f3db(frequency, magnitude),
+        "summer_step_f3db_hz": step_pole_hz(time, pad, out),
+        "front_input_f": front_input_f(time, pad, scalar(text, "supply")),
         "summer_compression_pct": compression,
         "summer_cm_v": scalar(text, "cm"),
         "data_path_ps": 1e12 * step_delay(time, pad, out),
@@ -512,6 +606,175 @@ def interpolate(codes, values, count):
 
 
 # ------------------------------------------------------------------------------
+# Transmit edge
+# ------------------------------------------------------------------------------
+
+EDGE_NAMES = ["time", "v(t0)", "i(vmeter)", "i(vsup)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"]
+EDGE_RISES = 5               # four lone 1s and a run of 1s
+EDGE_SETTLE = 4e-9           # s, the retimer and serialiser start in no known state
+EDGE_STEP = 1e-12            # s, grid of the pulse written for the model
+EDGE_BEFORE = 0.2e-9         # s, pulse record before its window opens
+EDGE_AFTER = 1.6e-9          # s, and after
+EDGE_SUPPLY_STEP_MV = 20.0
+
+
+def read_named(path, names=EDGE_NAMES):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = read_text(path).splitlines()
+    if not lines or [name.lower() for name in lines[0].split()] != names:
+        raise RunError(f"{path}: header is not {' '.join(names)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise RunError(f"{path}: unparsed line: {error}") from error
+    if table.ndim != 2 or table.shape[0] < 100 or table.shape[1] != len(names):
+        raise RunError(f"{path}: ragged or short table")
+    if not np.all(np.isfinite(table)):
+        raise RunError(f"{path}: values that are not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise RunError(f"{path}: time runs backwards")
+    keep = np.append(np.diff(time) > 0, True)
+    return table[keep].T
+
+
+def edge_times(time, pad, phases, vdd, count=EDGE_RISES, ui=UI):
+    """Pad edges at half the 1 level and each one's delay from the phase that opened its window.
+
+    Returns (level, rises, falls), rises and falls as lists of (time, delay).
+    The opening phase is the latest phase edge before the pad edge. Each 1
+    must last a whole number of UIs to within a quarter, or an edge was taken
+    against the wrong phase.
+    """
+    level = float(np.percentile(pad, 99.5))
+    if not 0.1 * vdd < level < vdd:
+        raise RunError(f"pad 1 level {level:.3f} V is not a driven level")
+    opens = np.sort(np.concatenate([crossings(time, phase, vdd / 2) for phase in phases]))
+    result = []
+    for rising in (True, False):
+        edges = []
+        found = crossings(time, pad, level / 2, rising)
+        for edge in found[found > EDGE_SETTLE]:
+            before = opens[opens < edge]
+            if before.size == 0:
+                raise RunError("a pad edge before any phase edge")
+            edges.append((float(edge), float(edge - before[-1])))
+        result.append(edges)
+    rises, falls = result
+    if len(rises) != count or len(falls) != count:
+        raise RunError(f"expected {count} rising and falling pad edges, got {len(rises)} and {len(falls)}")
+    for (rise, _), (fall, _) in zip(rises, falls):
+        count = round((fall - rise) / ui)
+        if count < 1 or abs(fall - rise - count * ui) > 0.25 * ui:
+            raise RunError(f"a 1 of {(fall - rise) * 1e12:.0f} ps at the pad is no whole number of UIs")
+    return level, rises, falls
+
+
+def transition(time, wave, at, low, high, rising):
+    """20 to 80% time of the edge of wave nearest to at, between its low and high levels."""
+    times = []
+    for fraction in (0.2, 0.8):
+        found = crossings(time, wave, low + fraction * (high - low), rising)
+        if found.size == 0:
+            raise RunError("an edge with no 20 or 80% point")
+        times.append(found[np.argmin(np.abs(found - at))])
+    return abs(times[1] - times[0])
+
+
+def lone_records(time, wave, rises, falls, ui=UI):
+    """wave around each lone 1, on a grid from EDGE_BEFORE ahead of its opening phase."""
+    grid = np.arange(-EDGE_BEFORE, EDGE_AFTER, EDGE_STEP)
+    records = []
+    for (rise, rise_delay), (fall, _) in zip(rises, falls):
+        if abs(fall - rise - ui) > 0.25 * ui:
+            continue
+        opened = rise - rise_delay
+        if opened + grid[0] < time[0] or opened + grid[-1] > time[-1]:
+            raise RunError("a lone 1 too near the end of the run")
+        records.append(np.interp(opened + grid, time, wave))
+    if len(records) != EDGE_RISES - 1:
+        raise RunError(f"expected {EDGE_RISES - 1} lone 1s, found {len(records)}")
+    return np.array(records)
+
+
+def switching_current(time, supply, current, rises, falls):
+    """The supply current of a lone 1 beyond what the pull-up passes to the pad, averaged (A).
+
+    ngspice gives a source's delivered current as negative.
+    """
+    drawn = -np.asarray(supply) - np.maximum(current, 0.0)
+    record = lone_records(time, drawn, rises, falls).mean(axis=0)
+    return record - record[:int(0.1e-9 / EDGE_STEP)].mean()
+
+
+def thevenin_pulse(time, pad, current, rises, falls, resistance, vdd, ui=UI):
+    """The lone 1s as a source behind the driver's resistance, averaged, in units of vdd.
+
+    A lone 1 is a rise followed by a fall one UI later. Each is taken on a
+    grid from its opening phase, the source being the pad voltage plus the
+    drop across the resistance.
+    """
+    pulses = lone_records(time, pad + resistance * current, rises, falls, ui)
+    pulse = np.mean(pulses, axis=0)
+    pulse = (pulse - pulse[0]) / vdd
+    if not 0.85 < pulse.max() < 1.15 or abs(pulse[-1]) > 0.05:
+        raise RunError(f"the source pulse peaks at {pulse.max():.3f} of the supply and ends at {pulse[-1]:.3f}")
+    return pulse
+
+
+def edge(folder, vdd, resistance):
+    """Pulse source, edges and supply sensitivity of the serialiser and driver."""
+    time, pad, current, supply, *phases = read_named(folder / "edge0.dat")
+    level, rises, falls = edge_times(time, pad, phases, vdd)
+    low = float(np.percentile(pad, 0.5))
+    rise_times = [transition(time, pad, at, low, level, True) for at, _ in rises]
+    fall_times = [transition(time, pad, at, low, level, False) for at, _ in falls]
+    delays = [delay for _, delay in rises + falls]
+
+    # the lone 1s 20 mV below the supply
+    time20, pad20, _, _, *phases20 = read_named(folder / "edge20.dat")
+    _, rises20, falls20 = edge_times(time20, pad20, phases20, vdd, count=EDGE_RISES - 1)
+    lone = [delay for _, delay in rises[:-1] + falls[:-1]]
+    moved = [low_delay - delay for (_, low_delay), delay in zip(rises20 + falls20, lone)]
+
+    params = {
+        "tx_pulse": [float(value) for value in thevenin_pulse(time, pad, current, rises, falls, resistance, vdd)],
+        "tx_switch_a": [float(value) for value in switching_current(time, supply, current, rises, falls)],
+        "tx_pulse_step_s": EDGE_STEP,
+        "tx_pulse_open_s": EDGE_BEFORE,
+        "tx_rise_ps": 1e12 * max(rise_times),
+        "tx_fall_ps": 1e12 * max(fall_times),
+        "tx_rise_delay_ps": [1e12 * delay for _, delay in rises],
+        "tx_fall_delay_ps": [1e12 * delay for _, delay in falls],
+        "tx_supply_ps_per_mv": 1e12 * float(np.mean(moved)) / EDGE_SUPPLY_STEP_MV,
+    }
+    figures = {
+        "tx_level_v": level,
+        "tx_delay_spread_ps": 1e12 * (max(delays) - min(delays)),
+    }
+    return params, figures
+
+
+def edge_load(params, root):
+    """load.spice of the edge run: clock generator, channel, codes and loads at the calibrated codes."""
+    sys.path.insert(0, str(root / "model"))
+    from menip.params import ModelError, calibrated_codes
+
+    try:
+        codes = calibrated_codes(params)
+    except ModelError as error:
+        raise RunError(str(error)) from error
+    lines = [f".include {root / 'bench' / 'clock_source.spice'}",
+             f".include {root / 'channel' / 'channel_twisted.spice'}",
+             f"* calibrated codes zp {codes['zp']}, zn {codes['zn']}, rzn {codes['rzn']}"]
+    for name in ("zp", "zn"):
+        lines.append(".param " + " ".join(f"{name}{bit}={codes[name] >> bit & 1}" for bit in range(6)))
+    lines.append(f".param rpull={params['driver_pulldown_ohm'][codes['zn']]:.6g} "
+                 f"rterm={params['term_ohm'][codes['rzn']]:.6g}")
+    return "\n".join(lines) + "\n", codes
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -527,11 +790,17 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--driver", action="store_true", help="the driver check at trained codes only")
+    parser.add_argument("--edge-load", help="write the edge run's load.spice from params.json to this file")
+    parser.add_argument("--edge", action="store_true", help="add the edge run's pulse to params.json")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     try:
         if args.driver:
             return driver_check(folder)
+        if args.edge_load:
+            return edge_setup(folder, pathlib.Path(args.edge_load))
+        if args.edge:
+            return edge_params(folder)
         return block_params(folder, args.corner, args.temp)
     except RunError as error:
         print(f"block_params: {error}", file=sys.stderr)
@@ -550,6 +819,33 @@ def driver_check(folder):
     print(f"driver_pullup_ohm = {(vdd - pad_up) / up:.3f}")
     print(f"driver_pulldown_ohm = {pad_down / down:.3f}")
     print(f"driver_cpu_s = {cpu_seconds(folder / 'driver'):.2f}")
+    return 0
+
+
+def read_params(folder):
+    try:
+        return json.loads(read_text(folder / "params.json"))
+    except json.JSONDecodeError as error:
+        raise RunError(f"params.json: {error}") from error
+
+
+def edge_setup(folder, path):
+    text, codes = edge_load(read_params(folder), pathlib.Path(__file__).resolve().parent.parent.parent)
+    path.write_text(text)
+    for name in ("zp", "zn", "rzn"):
+        show(f"edge_{name}", codes[name])
+    return 0
+
+
+def edge_params(folder):
+    params = read_params(folder)
+    _, codes = edge_load(params, pathlib.Path(__file__).resolve().parent.parent.parent)
+    values, figures = edge(folder / "edge", params["vdd"], params["driver_pullup_ohm"][codes["zp"]])
+    params.update(values)
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    for name, value in {**values, **figures}.items():
+        show(name, value)
+    show("cpu_edge_s", cpu_seconds(folder / "edge"))
     return 0
 
 
@@ -642,7 +938,8 @@ def block_params(folder, corner, temp):
     cpu["clock_duty"] = cpu_seconds(duty_folder)
 
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    for name in ("summer_gain", "summer_f3db_hz", "summer_compression_pct", "summer_cm_v", "data_path_ps",
+    for name in ("summer_gain", "summer_f3db_hz", "summer_step_f3db_hz", "summer_compression_pct", "summer_cm_v",
+                 "front_input_f", "data_path_ps",
                  "slicer_clk_to_q_ps", "clock_path_ps", "clock_supply_ps_per_mv"):
         figures[name] = params[name]
     figures["slicer_threshold_0_mv"] = params["slicer_threshold_mv"][0]

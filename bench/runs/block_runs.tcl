@@ -178,4 +178,11 @@ simulate clock clock.spice $header
 simulate clock_duty clock_duty.spice $header
 
 run_python --dir $dir --corner $corner --temp $temp
+
+# transmit edge at the codes that the impedance search gives, for the model's
+# pulse source
+set load [file join $dir edge_load.spice]
+run_python --dir $dir --corner $corner --temp $temp --edge-load $load
+simulate edge edge.spice $header [list load.spice [read_file $load]]
+run_python --dir $dir --corner $corner --temp $temp --edge
 puts "params: [file join $dir params.json]"

@@ -119,16 +119,19 @@ def open_span(margin, centre=None):
     return left, right
 
 
-def eye(top, bottom, threshold, points, vertical=0.0):
+def eye(top, bottom, threshold, points, vertical=0.0, closure=0.0):
     """Height, best phase and width (UI) of one eye at its threshold.
 
     top and bottom are the envelopes over phase; the eye is open where both
-    clear the threshold by vertical.
+    clear the threshold by vertical. closure (points) is timing that the
+    envelopes do not hold, taken half from each side.
     """
     opening = top - bottom
     best = int(np.argmax(opening))
     margin = np.minimum(top - threshold, threshold - bottom) - vertical
     left, right = open_span(margin, int(np.argmax(margin)))
+    if closure:
+        left, right = left + closure / 2, right - closure / 2
     return {
         "height": float(opening[best]),
         "best": best,
@@ -237,9 +240,11 @@ class Link:
         self.pad = padded
         self.summer_in = pole(padded, self.step, self.f3db)
 
-        # UI start at the summer: wire 0's own pulse through half its settled level
+        # UI start at the summer: wire 0's own pulse through half its settled level.
+        # A run of 1s dips between UIs where the pulse's fall leads its rise, so the
+        # level is the median over phase of the cursor sum, not its mean.
         own_pad = cursors(self.pad[0, 0], 0, self.points, PRE, POST)
-        self.level = float(own_pad.sum(axis=0).mean())
+        self.level = float(np.median(own_pad.sum(axis=0)))
         if self.level <= 0:
             raise ModelError("wire 0 carries no level")
         self.origin = int(round(crossing(self.summer_in[0, 0], self.level / 2)))
@@ -276,16 +281,19 @@ class Link:
     # Rails
     # --------------------------------------------------------------------------
 
-    def rail_terms(self, source_waveform):
+    def rail_terms(self, source_waveform, switching=None):
         """Cursors [term, n, phase] of rail collapse, VDD drop and VSS rise.
 
         Each is for one wire at 1 for one UI. A rail reaches a wire's pad at the
         wire's DC division. The VDD drop of the transmit die's formula is also
         the receive die's VSS rise, for the same current flowing in through its
-        terminations.
+        terminations. switching (A against time) adds the transmit die's own
+        current in a lone 1, for the transmit die's rails alone.
         """
         time = np.arange((RAIL_UIS + PRE + 3) * self.points) * self.step
         current = self.current * source_waveform(time, self.ui)
+        if switching is not None:
+            current = current + switching(time)
         return rail_cursors(current, self.step, self.points, self.channel_delay, self.f3db, self.origin)
 
     # --------------------------------------------------------------------------
@@ -357,6 +365,22 @@ def aggressor_options(difference, common, pair, rejection, pairs=PAIRS):
 # Timing
 # ------------------------------------------------------------------------------
 
+def edge_closure(rise_delays, fall_delays):
+    """Width (s) that the spread of the transmit edges takes beyond the mean pulse.
+
+    The model's pulse rises at the mean rise delay and falls at the mean fall
+    delay. A sub-eye opens at the latest crossing that starts its UI, rising
+    or falling, and closes at the earliest one that ends it.
+    """
+    rises = np.asarray(rise_delays, dtype=float)
+    falls = np.asarray(fall_delays, dtype=float)
+    if rises.size == 0 or falls.size == 0:
+        raise ModelError("edge closure needs rising and falling delays")
+    late = max(rises.max(), falls.max()) - max(rises.mean(), falls.mean())
+    early = min(rises.mean(), falls.mean()) - min(rises.min(), falls.min())
+    return float(late + early)
+
+
 def opening_1e12(width_pd, clock_pp, ui=UI, q=Q_1E12, jitter=RJ_RMS):
     """Horizontal opening at 1e-12 from a peak-distortion width (UI).
 
@@ -422,8 +446,12 @@ def magnitude(bound):
     return np.maximum(np.abs(low), np.abs(high))
 
 
-def ppd_budget(link, rails, clock_pp, pairs=PAIRS):
-    """Sub-eyes of every pair at the summer output, worst first."""
+def ppd_budget(link, rails, clock_pp, pairs=PAIRS, closure=0.0):
+    """Sub-eyes of every pair at the summer output.
+
+    closure (s) is the transmit edges' timing that the mean pulse does not hold.
+    """
+    closure_points = closure / link.step
     bounds = rail_bounds(rails, PPD_MAX_ONES)
     rail_diff = link.division * np.maximum(bounds["collapse"][1], 0.0)
     rail_common = link.rejection * link.division * (
@@ -439,8 +467,8 @@ def ppd_budget(link, rails, clock_pp, pairs=PAIRS):
         envelopes = ppd_envelopes(plus, minus, aggressors, rail_diff, rail_common)
         for name, threshold in (("upper", target), ("lower", -target)):
             top, bottom = (link.output(side) for side in envelopes[name])
-            shape = eye(top, bottom, threshold, link.points)
-            noisy = eye(top, bottom, threshold, link.points, vertical=noise)
+            shape = eye(top, bottom, threshold, link.points, closure=closure_points)
+            noisy = eye(top, bottom, threshold, link.points, vertical=noise, closure=closure_points)
             result = {
                 "pair": pair,
                 "eye": name,
@@ -448,11 +476,11 @@ def ppd_budget(link, rails, clock_pp, pairs=PAIRS):
                 "width": shape["width"],
                 "height_1e12": max(shape["height"] - 2 * noise, 0.0),
                 "width_noise": noisy["width"],
-                "width_noise": noisy["width"],
-            "width_1e12": opening_1e12(noisy["width"], clock_pp, link.ui),
+                "width_1e12": opening_1e12(noisy["width"], clock_pp, link.ui),
                 "left": shape["left"],
                 "right": shape["right"],
                 "best": shape["best"],
+                "closure": closure_points,
                 "top": top,
                 "bottom": bottom,
                 "threshold": threshold,
@@ -505,8 +533,9 @@ def se_crosstalk_peak(link):
     return link.gain * worst_spread
 
 
-def se_budget(link, rails, clock_pp):
+def se_budget(link, rails, clock_pp, closure=0.0):
     """Single-ended eye of every wire against a reference at half its level."""
+    closure_points = closure / link.step
     bounds = rail_bounds(rails, SE_MAX_ONES)
     drop, rise = bounds["vdd_drop"], bounds["vss_rise"]
     receive = bounds["vdd_drop"]
@@ -520,8 +549,8 @@ def se_budget(link, rails, clock_pp):
         aggressors = [link.cursors(link.summer_in[other, wire]) for other in range(link.wires) if other != wire]
         top, bottom = se_envelopes(main, aggressors, rail_one, rail_zero)
         top, bottom = link.output(top - reference), link.output(bottom - reference)
-        shape = eye(top, bottom, 0.0, link.points)
-        noisy = eye(top, bottom, 0.0, link.points, vertical=noise)
+        shape = eye(top, bottom, 0.0, link.points, closure=closure_points)
+        noisy = eye(top, bottom, 0.0, link.points, vertical=noise, closure=closure_points)
         results.append({
             "wire": wire,
             "height": shape["height"],
@@ -532,6 +561,7 @@ def se_budget(link, rails, clock_pp):
             "top": top,
             "bottom": bottom,
             "threshold": 0.0,
+            "closure": closure_points,
         })
     return results
 
@@ -637,7 +667,8 @@ def bathtub(result, points, clock_pp, ui=UI, jitter=RJ_RMS, noise=NOISE_RMS, ste
     """
     curve = {"ber": [], "left_ui": [], "right_ui": []}
     for q in np.linspace(0.0, 8.0, steps):
-        shape = eye(result["top"], result["bottom"], result["threshold"], points, vertical=q * noise)
+        shape = eye(result["top"], result["bottom"], result["threshold"], points, vertical=q * noise,
+                    closure=result.get("closure", 0.0))
         if shape["right"] < shape["left"]:
             break
         shrink = (q * jitter + clock_pp / 2) / ui

@@ -27,6 +27,8 @@ NUMBERS = {
     "zq_offset_mv":            8,
     "summer_gain":             None,
     "summer_f3db_hz":          None,
+    "summer_step_f3db_hz":     None,
+    "front_input_f":           None,
     "summer_compression_pct":  None,
     "summer_cm_v":             None,
     "slicer_threshold_mv":     64,
@@ -44,9 +46,24 @@ RANGES = {
     "temp":                    (-60.0, 150.0),
     "summer_gain":             (0.02, 2.0),
     "summer_f3db_hz":          (1e8, 1e12),
+    "summer_step_f3db_hz":     (1e8, 1e12),
+    "front_input_f":           (0.0, 5e-12),
     "summer_compression_pct":  (-30.0, 30.0),
     "summer_cm_v":             (0.0, 2.1),
 }
+
+
+# edge block run of the serialiser and driver, with physical ranges
+TRANSMIT = {
+    "tx_pulse_step_s":         (1e-14, 1e-11),
+    "tx_pulse_open_s":         (0.0, 1e-9),
+    "tx_rise_ps":              (1.0, 500.0),
+    "tx_fall_ps":              (1.0, 500.0),
+    "tx_supply_ps_per_mv":     (-20.0, 20.0),
+}
+TX_DELAYS = ("tx_rise_delay_ps", "tx_fall_delay_ps")
+TX_EDGES = 5
+TX_PULSE_POINTS = 100
 
 
 def _number(value, where):
@@ -80,6 +97,31 @@ def check_params(raw):
     for key in ("driver_pullup_ohm", "driver_pulldown_ohm", "term_ohm", "zq_pullup_ohm", "zq_pulldown_ohm"):
         if min(params[key]) <= 0:
             raise ModelError(f"params: '{key}' holds an impedance that is not positive")
+
+    # the transmit pulse, which the model never replaces by a ramp
+    for key, (low, high) in TRANSMIT.items():
+        if key not in raw:
+            raise ModelError(f"params: '{key}' missing (edge block run)")
+        params[key] = _number(raw[key], key)
+        if not low <= params[key] <= high:
+            raise ModelError(f"params: '{key}' = {params[key]:g} outside {low:g}..{high:g}")
+    for key in TX_DELAYS:
+        value = raw.get(key)
+        if not isinstance(value, list) or len(value) != TX_EDGES:
+            raise ModelError(f"params: '{key}' must be a list of {TX_EDGES} (edge block run)")
+        params[key] = [_number(item, f"{key}[{index}]") for index, item in enumerate(value)]
+        if not all(0 < item < 625 for item in params[key]):
+            raise ModelError(f"params: '{key}' holds a delay outside one UI")
+    pulse = raw.get("tx_pulse")
+    if not isinstance(pulse, list) or len(pulse) < TX_PULSE_POINTS:
+        raise ModelError(f"params: 'tx_pulse' must be a list of at least {TX_PULSE_POINTS} numbers")
+    params["tx_pulse"] = [_number(item, f"tx_pulse[{index}]") for index, item in enumerate(pulse)]
+    switching = raw.get("tx_switch_a")
+    if not isinstance(switching, list) or len(switching) != len(pulse):
+        raise ModelError("params: 'tx_switch_a' must be a list as long as 'tx_pulse' (edge block run)")
+    params["tx_switch_a"] = [_number(item, f"tx_switch_a[{index}]") for index, item in enumerate(switching)]
+    if max(abs(item) for item in params["tx_switch_a"]) > 1.0:
+        raise ModelError("params: 'tx_switch_a' holds a current above 1 A")
 
     # a block run of the summer's rejection, where one is given
     if "summer_rejection_db" in raw:

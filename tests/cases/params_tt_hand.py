@@ -37,6 +37,13 @@ def quadratic(x, points):
     return np.polyval(np.polyfit(xs, ys, 2), x)
 
 
+def hand_pulse(ui=625.0, edge=50.0, start=350.0, points=1800):
+    """One UI of unit height with linear edges, on a 1 ps grid."""
+    time = np.arange(points, dtype=float)
+    value = np.clip((time - start) / edge, 0, 1) - np.clip((time - start - ui) / edge, 0, 1)
+    return [round(float(v), 4) for v in value]
+
+
 def main():
     rng = np.random.default_rng(8)
     params = {
@@ -53,6 +60,8 @@ def main():
         "zq_offset_mv":            [round(float(v), 2) for v in rng.normal(0.0, 3.0, 8)],
         "summer_gain":             0.2258,
         "summer_f3db_hz":          2.0e10,
+        "summer_step_f3db_hz":     2.0e10,
+        "front_input_f":           0.0,
         "summer_compression_pct":  -2.9,
         "summer_cm_v":             0.34,
         "slicer_threshold_mv":     [round(float(v), 2) for v in
@@ -64,6 +73,17 @@ def main():
         "clock_path_ps":           348.0 + 1774.0 + 150.0,
         "clock_supply_ps_per_mv":  1.0,
         "data_path_ps":            60.0,
+        # transmit pulse as a 50 ps ramp 150 ps after its window opens, edge
+        # delays and supply sensitivity set by hand, not from the edge run
+        "tx_pulse":                hand_pulse(),
+        "tx_switch_a":             [0.0] * 1800,
+        "tx_pulse_step_s":         1e-12,
+        "tx_pulse_open_s":         0.2e-9,
+        "tx_rise_ps":              32.0,
+        "tx_fall_ps":              36.0,
+        "tx_rise_delay_ps":        [175.0, 176.0, 175.0, 177.0, 175.0],
+        "tx_fall_delay_ps":        [173.0, 174.0, 173.0, 175.0, 173.0],
+        "tx_supply_ps_per_mv":     0.5,
     }
     path = pathlib.Path(__file__).with_name("params_tt_hand.json")
     path.write_text(json.dumps(params, indent=1) + "\n")
