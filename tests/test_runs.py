@@ -663,3 +663,12 @@ def test_switching_current_is_what_the_pull_up_does_not_pass():
     # the supply's sign as ngspice gives it; the other sign fails the test
     flipped = runs.switching_current(time, -supply, current, rises, falls)
     assert flipped.max() < 1e-3
+
+
+def test_edge_delays_near_a_whole_ui_do_not_wrap():
+    rises = [615e-12, 630e-12, 620e-12, 628e-12, 615e-12]
+    falls = [600e-12, 604e-12, 598e-12, 602e-12, 600e-12]
+    time, pad, _, phases = edge_waves(rises=rises, falls=falls)
+    _, found_rises, found_falls = runs.edge_times(time, pad, phases, 1.8)
+    assert [delay for _, delay in found_rises] == pytest.approx(rises, abs=0.5e-12)
+    assert [delay for _, delay in found_falls] == pytest.approx(falls, abs=0.5e-12)

@@ -642,9 +642,10 @@ def edge_times(time, pad, phases, vdd, count=EDGE_RISES, ui=UI):
     """Pad edges at half the 1 level and each one's delay from the phase that opened its window.
 
     Returns (level, rises, falls), rises and falls as lists of (time, delay).
-    The opening phase is the latest phase edge before the pad edge. Each 1
-    must last a whole number of UIs to within a quarter, or an edge was taken
-    against the wrong phase.
+    The opening phase is the latest phase edge before the pad edge. Where
+    the delays lie near a whole UI some wrap past the next phase, so every
+    delay is then taken within half a UI of their circular mean. Each 1 must
+    last a whole number of UIs to within a quarter.
     """
     level = float(np.percentile(pad, 99.5))
     if not 0.1 * vdd < level < vdd:
@@ -660,7 +661,10 @@ def edge_times(time, pad, phases, vdd, count=EDGE_RISES, ui=UI):
                 raise RunError("a pad edge before any phase edge")
             edges.append((float(edge), float(edge - before[-1])))
         result.append(edges)
-    rises, falls = result
+    angles = 2 * np.pi * np.array([delay for edges in result for _, delay in edges]) / ui
+    centre = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) * ui / (2 * np.pi)
+    rises, falls = ([(edge, centre + (delay - centre + ui / 2) % ui - ui / 2) for edge, delay in edges]
+                    for edges in result)
     if len(rises) != count or len(falls) != count:
         raise RunError(f"expected {count} rising and falling pad edges, got {len(rises)} and {len(falls)}")
     for (rise, _), (fall, _) in zip(rises, falls):
@@ -735,7 +739,7 @@ def edge(folder, vdd, resistance):
     time20, pad20, _, _, *phases20 = read_named(folder / "edge20.dat")
     _, rises20, falls20 = edge_times(time20, pad20, phases20, vdd, count=EDGE_RISES - 1)
     lone = [delay for _, delay in rises[:-1] + falls[:-1]]
-    moved = [low_delay - delay for (_, low_delay), delay in zip(rises20 + falls20, lone)]
+    moved = [(low_delay - delay + UI / 2) % UI - UI / 2 for (_, low_delay), delay in zip(rises20 + falls20, lone)]
 
     params = {
         "tx_pulse": [float(value) for value in thevenin_pulse(time, pad, current, rises, falls, resistance, vdd)],
