@@ -477,24 +477,125 @@ Every impedance lies inside the specification's 50 ohm +-10%.
 
 The budget model (``bench/model.py`` and ``model/menip/``) reads the block
 runs' parameters at a corner. It runs 32 linear pulse responses of the
-driver, channel and termination in ngspice at the calibrated impedances
-(about 0.55 CPU s each) and builds peak-distortion sub-eyes of every pair
-over the coded alphabet, for all eight wires, on the twisted and the
-untwisted channel. The summer is its gain, one pole and a third-order
-compression. Each die's supply is 400 pH with the 1.27 nF, 1.08 ohm
-decoupling, driven by the terminated wires' current over the coded
-pattern. The clock path's jitter is the rail's collapse times the clock
-path's supply sensitivity.
+channel in ngspice at the calibrated impedances (about 0.55 CPU s each),
+each driven by the corner's transistor pulse behind the driver's pull-up,
+and builds peak-distortion sub-eyes of every pair over the coded alphabet,
+for all eight wires, on the twisted and the untwisted channel. Every
+far-end pad carries the receive front end's input capacitance besides its
+150 fF. The summer is its gain, one pole and a third-order compression.
+Each die's supply is 400 pH with the 1.27 nF, 1.08 ohm decoupling, driven
+by the terminated wires' current over the coded pattern. The clock path's
+jitter is the rail's collapse times the clock path's supply sensitivity.
 
 Every rate and opening from the model is an estimate. The estimates assume
 2 mV rms noise at the summer output, 5 ps rms random jitter and 20 dB of
 summer rejection unless a run gives it. The summer's peaking is not
-modelled, and its pole at 12 to 24 GHz leaves under 0.01 mV of ISI at the
-best phase.
+modelled.
 
-The model's figures below come from the budget bench of the clean-clone CI
-run of commit 3cce6c9 (block runs, ``bench/model.py``, training and the
-driver at the trained codes), on the current blocks at each corner.
+5.1 Transmit pulse and timing terms
+-----------------------------------
+
+The pulse source is the corner's own transmit pulse, never a ramp. A block
+run (``bench/runs/edge.spice``) drives tx_retimer, tx_serializer and
+tx_driver as the lane does: the four 400 MHz phases and clk200 come from
+the bench generator's sines through 50 ohm and its two inverters, and the
+word inputs change with 50 ps edges through 50 ohm. The driver feeds the
+150 fF pad and the twisted channel, with every other end loaded as in the
+pulse decks. It runs at the codes that the block runs' impedance search
+gives, and training landed on the same zp, zn and rzn at every corner run.
+The run sends four lone 1s, one in each serialiser window, and a run of
+sixteen 1s. The lone 1s are averaged, and the pad voltage plus the drop
+across the driver's pull-up is the source that stands behind the pull-up
+in the pulse decks.
+
+The mean pulse holds the difference between the rising and the falling
+edges, but the model takes four further terms from block runs. Each
+narrows every sub-eye or slows its edges:
+
+- Edge spread. The delays of the five rising and five falling pad edges
+  from the phase that opened their window are spread beyond the mean
+  pulse's own edges. A sub-eye opens at the latest edge that starts its UI
+  and closes at the earliest one that ends it.
+- Transmit supply jitter. The edge run's supply current beyond what the
+  pull-up passes to the pad (the blocks' own switching) is added to the
+  wires' current on the transmit die's rails, and the bound on their
+  collapse, peak to peak, times the edge delay's supply sensitivity from a
+  second run 20 mV lower closes the sub-eyes.
+- Front-end capacitance. The termination and summer add input capacitance
+  at the pad, fitted to the pad's step in the summer block run
+  (schematic).
+- Summer step. The model's summer pole is the slower of its AC pole and
+  the pole that gives the slower 20 to 80% edge of its large-signal step.
+
+The table below lists these figures from the budget bench run by hand
+(``signoff sim signoff/menip.toml budget --corner C``) at each corner on
+commit dd5857e. They are schematic block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (schematic, block runs)
+     - tt
+     - ss
+     - ff
+   * - driver codes zp / zn of the edge run and of training
+     - 31 / 32
+     - 37 / 42
+     - 26 / 24
+   * - pad edge 20 to 80%, rise / fall
+     - 36.5 / 40.4 ps
+     - 42.2 / 45.5 ps
+     - 32.5 / 36.6 ps
+   * - mean rise delay less mean fall delay
+     - 47.2 ps
+     - 14.4 ps
+     - 65.3 ps
+   * - edge spread closure
+     - 5.0 ps
+     - 6.0 ps
+     - 4.5 ps
+   * - edge delay's supply sensitivity
+     - 0.41 ps/mV
+     - 0.65 ps/mV
+     - 0.28 ps/mV
+   * - transmit rail collapse bound, peak to peak
+     - 77.1 mV
+     - 77.2 mV
+     - 84.0 mV
+   * - transmit supply jitter closure
+     - 31.6 ps
+     - 50.0 ps
+     - 23.4 ps
+   * - front-end input capacitance
+     - 294 fF
+     - 321 fF
+     - 300 fF
+   * - summer pole, AC / large-signal step
+     - 11.4 / 4.6 GHz
+     - 9.8 / 2.8 GHz
+     - 13.3 / 7.6 GHz
+
+The model's peak-distortion width is a bound only if it does not exceed
+the width that the transistor lane measures on its own symbols. The lane
+bench prints both and their difference, model_width_excess_ui, which must
+not be above zero (row model_width). At tt the model's width of the lane's
+pair is 0.834 UI and the lane's 0.856 UI on 136 symbols, an excess of
+-0.022 UI (lane bench run by hand on commit dd5857e, extracted front end,
+other blocks schematic). That run compared 136 symbols with no error, and
+its upper and lower sub-eyes were 207.1 and 206.1 mV high and 0.886 and
+0.856 UI wide. The model's height on the same symbols was 1.7% from the
+lane's. The lane was not run at ss and ff on this model. The model's
+widths there, 0.781 and 0.835 UI, lie below the 0.860 and 0.840 UI that
+the lane measured in the clean-clone CI run of commit 3cce6c9, before these
+changes to the model. On the 50 ps ramp the model's width was 0.949 UI at
+tt.
+
+5.2 Model figures
+-----------------
+
+The model's figures below come from the same budget bench runs (block
+runs, ``bench/model.py``, training and the driver at the trained codes).
 
 .. list-table::
    :header-rows: 1
@@ -505,40 +606,55 @@ driver at the trained codes), on the current blocks at each corner.
      - ss
      - ff
    * - horizontal opening at 1e-12, all eight wires
-     - 0.690 UI
-     - 0.637 UI
-     - 0.739 UI
+     - 0.574 UI
+     - 0.468 UI
+     - 0.621 UI
+   * - smallest sub-eye width, peak distortion
+     - 0.834 UI
+     - 0.781 UI
+     - 0.835 UI
+   * - stand-in timing window after the UI's start at the summer
+     - 36 to 558 ps
+     - 71 to 559 ps
+     - 23 to 545 ps
    * - smallest sub-eye height, peak distortion
-     - 205.9 mV
-     - 190.5 mV
-     - 227.3 mV
+     - 207.4 mV
+     - 192.0 mV
+     - 229.6 mV
    * - smallest sub-eye height at 1e-12
-     - 177.7 mV
-     - 162.4 mV
-     - 199.2 mV
+     - 179.3 mV
+     - 163.9 mV
+     - 201.5 mV
    * - untwisted single-ended eye at 1e-12, height / width
-     - 171.7 mV / 0.548 UI
-     - 156.0 mV / 0.451 UI
-     - 193.2 mV / 0.638 UI
+     - 172.9 mV / 0.399 UI
+     - 156.4 mV / 0.247 UI
+     - 195.0 mV / 0.469 UI
    * - sub-eye at the level range's ends, 0.61 / 0.83 V
-     - 172.2 / 231.6 mV
-     - 166.8 / 224.9 mV
-     - 178.0 / 239.1 mV
+     - 173.5 / 233.3 mV
+     - 168.1 / 226.7 mV
+     - 179.8 / 241.5 mV
    * - clock jitter bound, peak to peak
-     - 86 ps
-     - 118 ps
-     - 57 ps
+     - 81 ps
+     - 110 ps
+     - 54 ps
    * - out-of-pair crosstalk peak, twisted / untwisted
-     - 1.9 / 18.0 mV
-     - 1.7 / 15.6 mV
-     - 2.3 / 21.6 mV
+     - 1.4 / 9.5 mV
+     - 0.9 / 7.6 mV
+     - 2.2 / 11.1 mV
+
+On the 50 ps ramp, in the clean-clone CI run of commit 3cce6c9, the
+opening at 1e-12 was 0.690, 0.637 and 0.739 UI and the window at tt 17 to
+610 ps. The transistor pulse and the four terms took 0.12 to 0.17 UI from
+the opening. The logic cases on each corner's new tables failed as before:
+none at tt and ss, and timing_sweep alone at ff (section 6.2).
 
 The same runs printed 51.4, 50.2 and 52.1 ohm for the driver's pull-up and
 49.8, 48.1 and 52.8 ohm for its pull-down at the trained codes, and no pair
 carrying (1,1) over 32767 coded UIs, at tt, ss and ff. A budget bench took
-166 to 185 CPU s a corner.
+225 to 240 CPU s a corner, of which the edge run took about 100 s.
 
-The bathtub below is the model's at tt on the block-run parameters.
+The bathtub below is the model's at tt from the budget bench run of commit
+dd5857e, drawn by ``doc/plots/plot_bathtub.py``.
 
 .. image:: plots/bathtub_tt.png
 
@@ -1371,9 +1487,11 @@ them stand in the pending list (``signoff/pending``).
 - The lane's slicers carry no input-pair offset, and training trims them
   against seeded stand-in offsets, so the lane runs with thresholds off
   target by up to 14 mV. No run checks the slicers at their trained codes.
-- The model's pulses come from a 50 ps linear ramp, not the transistor
-  transmit edge, and its peak-distortion width (0.95 UI) is above the
-  lane's measured 0.84 to 0.86 UI.
+- The model's peak-distortion width on the transistor pulse was checked
+  against the lane's at tt only (section 5.1). At ff it lies 0.005 UI
+  under the width that the lane measured before the model changed, which
+  is little margin, and the edge run adds about 100 CPU s to each budget
+  and lane bench.
 - The logic case timing_sweep fails on the ff tables (section 6.2).
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 51 minutes on a clean clone against the 30 aimed at, set by the

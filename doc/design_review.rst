@@ -341,10 +341,15 @@ The table gives each finding, its severity, the fix and its cover.
        peak-distortion width of 0.95 UI exceeds the lane's measured 0.84
        to 0.86 UI and bounds nothing.
      - major
-     - The pulse source is the corner's transistor edge from a block run
-       of tx_serializer and tx_driver, and the lane prints the model's
-       width beside its own.
-     - Pending (model_width in the pending list).
+     - The pulse source is the corner's transistor pulse from a block run
+       of tx_retimer, tx_serializer and tx_driver into the pad and channel
+       at the calibrated codes. The model adds the edges' spread and supply
+       jitter, the front end's input capacitance and the summer's
+       large-signal pole, each from a block run, and the lane prints the
+       model's width beside its own.
+     - Row model_width (lane bench): the model's width less the lane's is
+       -0.022 UI at tt (hand run of the lane, commit dd5857e). The
+       lane was not run at ss and ff on this model.
 
 The review's lesser findings are listed below with where each stands.
 

@@ -374,6 +374,63 @@ Clock path supply jitter over budget
    yet: a filtered supply for the clock path, or a decap with less series
    resistance at Q of 1 or less.
 
+Model eye wider than the lane's
+   The pulse decks drove the channel from a 50 ps linear ramp behind the
+   pull-up, and the model's peak-distortion sub-eye at tt was 0.949 UI
+   against the lane's 0.856 UI on 136 symbols, so it bounded nothing. The
+   lane's receive pads showed rising edges 35 to 52 ps after the falling
+   ones and 14 to 31 ps of spread within each kind, where the ramp has
+   neither. The pulse source is now the corner's transistor pulse, a block
+   run of tx_retimer, tx_serializer and tx_driver into the channel ("Menip
+   datasheet", section 5.1), and the model takes up the terms below. Each
+   was found by comparing the model with the lane's waveforms at tt.
+
+Transmit edges spread beyond the mean pulse
+   The edge run puts the rising edges of the four serialiser windows and
+   of a long run 508 to 518 ps after their phase at tt, and the falling
+   ones 466 to 468 ps. The mean pulse holds the 47 ps between the two
+   kinds but not the spread within each, which the model now takes from
+   every sub-eye's width (5.0 ps at tt).
+
+Transmit supply moves the edges
+   The serialiser and driver sit on the transmit die's 400 pH rails, whose
+   collapse the model bounded at 61 mV peak to peak from the terminated
+   wires' current alone, while the lane's rail spanned 82 to 89 mV in each
+   part of its data window. The edge run's supply current beyond the pull-up's pad current
+   (the blocks' own switching) now adds to the transmit rails, which gives
+   a 77 mV bound, and the edge delay's supply sensitivity from a second run
+   20 mV lower (0.41 ps/mV at tt) turns it into 31.6 ps of closure.
+
+Receive pad edges slower than the model's
+   The model's receive pads rose in 33 ps and fell in 38 ps, the lane's in
+   43 to 46 and 50 to 55 ps. The pulse decks ended each wire in 150 fF and
+   a resistor, while the termination and summer add their own input
+   capacitance. It is now fitted to the pad's step in the summer block run
+   (294 fF at tt, schematic) and added at every far-end pad.
+
+Summer's step slower than its pole
+   The summer's pole from its AC run is at 11.4 GHz at tt, but its output
+   in the step run rises in 59.5 ps from a 33 ps pad edge, as a 4.6 GHz
+   pole would give. The model's pole is now the slower of the two.
+
+Model level low on the transistor pulse
+   With the transistor pulse the model's 1 level read 0.683 V instead of
+   0.737 V, because it was the mean over phase of the cursor sum, and a
+   pulse whose fall leads its rise dips between the UIs of a run of 1s. The
+   level is now the median over phase.
+
+Edge delays wrapped at ss
+   At ss the pad edges come 597 to 617 ps after the phase that opens their
+   window, and in the run 20 mV lower two rising edges fell past the next
+   phase. The supply sensitivity then read -7.2 ps/mV and the model's
+   sub-eyes shut. The delays are now taken within half a UI of their
+   circular mean, which gives 0.65 ps/mV at ss.
+
+Edge run stalled at a word edge
+   The edge block run aborted at the word edge near 12.75 ns with a time
+   step of 5e-24 s whenever its maximum step was 4 ps, under trapezoidal and
+   gear integration alike. It runs at a 2 ps step, about 100 CPU s at tt.
+
 9 Slicer and summer, second pass
 ================================
 

@@ -32,17 +32,18 @@ not built yet stand in `signoff/pending`.
 | symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 128, 0 | 128, 0 | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.9 mV, 0.857 UI | 231.3 mV, 0.837 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | model sub-eye height against the lane's, same symbols | 0.6% | 4.8% | 1.1% | lane bench in the clean-clone CI run, model against the extracted front end |
+| model's peak-distortion sub-eye width less the lane's (model_width) | -0.022 UI (0.834 against 0.856 UI) | not run | not run | lane bench run by hand on commit dd5857e, model on the corner's transistor pulse against the extracted front end |
 | energy per bit of the slice | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | front end rejection at 800 MHz, drawn block with four slicer pairs, both wires at half a 1 | 46.1 dB | 44.2 dB | 48.2 dB | front_ac deck in the clean-clone CI run, extracted layout |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
 | slicer threshold error after trim, worst of 8 seeds | 5.7 mV | 7.5 mV | 7.8 mV | slicer_trim deck in the clean-clone CI run, schematic with the drawn slicer's wiring |
 | summer rejection at 800 MHz, worst of 8 seeds, both wires at half a 1 | 49.0 dB | 47.0 dB | 45.4 dB | summer_rejection deck in the clean-clone CI run, schematic |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay bench through bench/blocks.toml, schematic |
-| horizontal opening at 1e-12, all eight wires | 0.690 UI | 0.637 UI | 0.739 UI | budget bench in the clean-clone CI run, model estimate |
-| smallest sub-eye height, peak distortion | 205.9 mV | 190.5 mV | 227.3 mV | budget bench in the clean-clone CI run, model |
-| untwisted single-ended eye at 1e-12, height and width | 171.7 mV, 0.55 UI | 156.0 mV, 0.45 UI | 193.2 mV, 0.64 UI | budget bench in the clean-clone CI run, model estimate |
-| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 1 of 33 (timing_sweep) | budget bench in the clean-clone CI run, logic on the model's tables |
-| full training time | 47.5 us | 49.2 us | 59.6 us | budget bench in the clean-clone CI run, logic on the model's tables |
+| horizontal opening at 1e-12, all eight wires | 0.574 UI | 0.468 UI | 0.621 UI | budget bench run by hand on commit dd5857e, model estimate on the transistor pulse |
+| smallest sub-eye height and width, peak distortion | 207.4 mV, 0.834 UI | 192.0 mV, 0.781 UI | 229.6 mV, 0.835 UI | budget bench run by hand on commit dd5857e, model |
+| untwisted single-ended eye at 1e-12, height and width | 172.9 mV, 0.40 UI | 156.4 mV, 0.25 UI | 195.0 mV, 0.47 UI | budget bench run by hand on commit dd5857e, model estimate |
+| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 1 of 33 (timing_sweep) | budget bench run by hand on commit dd5857e, logic on the model's tables |
+| full training time | 46.2 us | 47.8 us | 57.5 us | budget bench run by hand on commit dd5857e, logic on the model's tables |
 
 The logic, channel and run-time figures below were each taken once.
 
