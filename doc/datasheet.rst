@@ -579,17 +579,45 @@ commit dd5857e. They are schematic block runs.
 The model's peak-distortion width is a bound only if it does not exceed
 the width that the transistor lane measures on its own symbols. The lane
 bench prints both and their difference, model_width_excess_ui, which must
-not be above zero (row model_width). At tt the model's width of the lane's
-pair is 0.834 UI and the lane's 0.856 UI on 136 symbols, an excess of
--0.022 UI (lane bench run by hand on commit dd5857e, extracted front end,
-other blocks schematic). That run compared 136 symbols with no error, and
-its upper and lower sub-eyes were 207.1 and 206.1 mV high and 0.886 and
-0.856 UI wide. The model's height on the same symbols was 1.7% from the
-lane's. The lane was not run at ss and ff on this model. The model's
-widths there, 0.781 and 0.835 UI, lie below the 0.860 and 0.840 UI that
-the lane measured in the clean-clone CI run of commit 3cce6c9, before these
-changes to the model. On the 50 ps ramp the model's width was 0.949 UI at
-tt.
+not be above zero (row model_width). The table below gives them from the
+lane bench run by hand at each corner (extracted front end, other blocks
+schematic), tt on commit dd5857e and ss and ff on commit c20470f, which
+differs only in documents. On the 50 ps ramp the model's width
+was 0.949 UI at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (lane bench, extracted front end)
+     - tt
+     - ss
+     - ff
+   * - symbols compared, symbol errors
+     - 136, 0
+     - 128, 0
+     - 128, 0
+   * - lane's upper / lower sub-eye width
+     - 0.886 / 0.856 UI
+     - 0.901 / 0.858 UI
+     - 0.870 / 0.841 UI
+   * - model's peak-distortion width of the pair (model estimate)
+     - 0.834 UI
+     - 0.781 UI
+     - 0.835 UI
+   * - model width less the lane's (row model_width)
+     - -0.022 UI
+     - -0.077 UI
+     - -0.005 UI
+   * - lane's smallest sub-eye height, model's against it
+     - 206.1 mV, 1.7%
+     - 182.0 mV, 6.3%
+     - 230.1 mV, 0.6%
+
+At ff the model's width lies only 0.005 UI under the lane's, where the
+rise and fall delays of the transmit edge differ most (65 ps). At ss it
+lies 0.077 UI under, mostly from the transmit supply term (50 ps) and the
+summer's 2.8 GHz step pole.
 
 5.2 Model figures
 -----------------
@@ -1487,11 +1515,10 @@ them stand in the pending list (``signoff/pending``).
 - The lane's slicers carry no input-pair offset, and training trims them
   against seeded stand-in offsets, so the lane runs with thresholds off
   target by up to 14 mV. No run checks the slicers at their trained codes.
-- The model's peak-distortion width on the transistor pulse was checked
-  against the lane's at tt only (section 5.1). At ff it lies 0.005 UI
-  under the width that the lane measured before the model changed, which
-  is little margin, and the edge run adds about 100 CPU s to each budget
-  and lane bench.
+- The model's peak-distortion width on the transistor pulse lies under
+  the lane's at tt, ss and ff in hand runs (section 5.1), but by only
+  0.005 UI at ff. The edge run adds about 100 CPU s to each budget and
+  lane bench.
 - The logic case timing_sweep fails on the ff tables (section 6.2).
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 51 minutes on a clean clone against the 30 aimed at, set by the

@@ -348,8 +348,8 @@ The table gives each finding, its severity, the fix and its cover.
        large-signal pole, each from a block run, and the lane prints the
        model's width beside its own.
      - Row model_width (lane bench): the model's width less the lane's is
-       -0.022 UI at tt (hand run of the lane, commit dd5857e). The
-       lane was not run at ss and ff on this model.
+       -0.022, -0.077 and -0.005 UI at tt, ss and ff in hand runs of the
+       lane on commits dd5857e and c20470f.
 
 The review's lesser findings are listed below with where each stands.
 

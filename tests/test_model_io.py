@@ -279,6 +279,9 @@ def test_command_on_the_rc_channel(tmp_path):
         assert name in figures
     assert int(figures["pairs_at_11"]) == 0
     assert float(figures["extreme_low_subeye_mv"]) < float(figures["extreme_high_subeye_mv"])
+    # the hand delays: one rise 1.4 ps late of the later mean, one fall 0.6 ps early of the earlier
+    assert float(figures["tx_edge_closure_ps"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(figures["pair_width_ui"]) >= float(figures["subeye_width_ui"])
     tables.read(tmp_path / "tables.txt")
     record = json.loads((tmp_path / "budget.json").read_text())
     assert record["bathtub"]["twisted"]["ber"][0] == pytest.approx(0.5)
@@ -289,6 +292,10 @@ def test_command_fails_on_garbled_input(tmp_path, hand):
     broken.pop("summer_gain")
     path = tmp_path / "params.json"
     path.write_text(json.dumps(broken))
+    assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0
+    ramp_only = dict(hand)
+    ramp_only.pop("tx_pulse")
+    path.write_text(json.dumps(ramp_only))
     assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0
     path.write_text("not json")
     assert command("--params", path, "--channel-dir", RC, "--out", tmp_path).returncode != 0

@@ -668,8 +668,8 @@ def edge_times(time, pad, phases, vdd, count=EDGE_RISES, ui=UI):
     if len(rises) != count or len(falls) != count:
         raise RunError(f"expected {count} rising and falling pad edges, got {len(rises)} and {len(falls)}")
     for (rise, _), (fall, _) in zip(rises, falls):
-        count = round((fall - rise) / ui)
-        if count < 1 or abs(fall - rise - count * ui) > 0.25 * ui:
+        uis = round((fall - rise) / ui)
+        if uis < 1 or abs(fall - rise - uis * ui) > 0.25 * ui:
             raise RunError(f"a 1 of {(fall - rise) * 1e12:.0f} ps at the pad is no whole number of UIs")
     return level, rises, falls
 
@@ -727,7 +727,11 @@ def thevenin_pulse(time, pad, current, rises, falls, resistance, vdd, ui=UI):
 
 
 def edge(folder, vdd, resistance):
-    """Pulse source, edges and supply sensitivity of the serialiser and driver."""
+    """Pulse source, edges and supply sensitivity of the serialiser and driver.
+
+    The sensitivity is the delay added for each mV that the supply falls,
+    the opposite sign to the clock path's.
+    """
     time, pad, current, supply, *phases = read_named(folder / "edge0.dat")
     level, rises, falls = edge_times(time, pad, phases, vdd)
     low = float(np.percentile(pad, 0.5))

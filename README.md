@@ -32,7 +32,7 @@ not built yet stand in `signoff/pending`.
 | symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 128, 0 | 128, 0 | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.9 mV, 0.857 UI | 231.3 mV, 0.837 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | model sub-eye height against the lane's, same symbols | 0.6% | 4.8% | 1.1% | lane bench in the clean-clone CI run, model against the extracted front end |
-| model's peak-distortion sub-eye width less the lane's (model_width) | -0.022 UI (0.834 against 0.856 UI) | not run | not run | lane bench run by hand on commit dd5857e, model on the corner's transistor pulse against the extracted front end |
+| model's peak-distortion sub-eye width less the lane's (model_width) | -0.022 UI (0.834 against 0.856 UI) | -0.077 UI (0.781 against 0.858 UI) | -0.005 UI (0.835 against 0.841 UI) | lane bench run by hand on commit dd5857e (tt) and c20470f (ss, ff), model on the corner's transistor pulse against the extracted front end |
 | energy per bit of the slice | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | front end rejection at 800 MHz, drawn block with four slicer pairs, both wires at half a 1 | 46.1 dB | 44.2 dB | 48.2 dB | front_ac deck in the clean-clone CI run, extracted layout |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
