@@ -399,7 +399,9 @@ Transmit supply moves the edges
    part of its data window. The edge run's supply current beyond the pull-up's pad current
    (the blocks' own switching) now adds to the transmit rails, which gives
    a 77 mV bound, and the edge delay's supply sensitivity from a second run
-   20 mV lower (0.41 ps/mV at tt) turns it into 31.6 ps of closure.
+   20 mV lower (0.41 ps/mV at tt) turns it into 31.6 ps of closure. The
+   bound is still under the lane's span. The aggressor stand-ins' own
+   switching and the ramp's ringing were not separated here.
 
 Receive pad edges slower than the model's
    The model's receive pads rose in 33 ps and fell in 38 ps, the lane's in
