@@ -10,6 +10,12 @@
 * the gate load of the disabled segments and the drain load behind their poly.
 * The code rails become one sink device per side. mid is held at 0.
 * Code 63 leaves one idle unit in place, because m cannot be 0.
+*
+* Each leg's poly is the driver's unit, the 1.41 um poly at l=3.55. The kit's
+* sky130_fd_pr__res_high_po_1p41 is a wrapper that calls the generic
+* sky130_fd_pr__res_high_po at w=1.41, and ngspice drops an m on the wrapper,
+* so the generic model is called here at that width with m = code. Both give
+* the same unit at every resistor corner.
 .subckt aggressor din pad vdd vss zp=32 zn=32
 
 * ------------------------------------------------------------------------------
@@ -56,8 +62,8 @@ xpd_n     ngate    up       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 
 
 xleg_p    pleg     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 m={zp}
 xleg_n    nleg     ngate    vss      vss  sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78  m={zn}
-xres_p    pleg     pad      vss      sky130_fd_pr__res_high_po w=1 l=2.2 m={zp}
-xres_n    nleg     pad      vss      sky130_fd_pr__res_high_po w=1 l=2.2 m={zn}
+xres_p    pleg     pad      vss      sky130_fd_pr__res_high_po w=1.41 l=3.55 m={zp}
+xres_n    nleg     pad      vss      sky130_fd_pr__res_high_po w=1.41 l=3.55 m={zn}
 
 * ------------------------------------------------------------------------------
 * Idle half units
@@ -72,7 +78,7 @@ xidle_pd_n vss     up       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 
 * legs held off behind their poly
 xidle_leg_p pidle  vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 m={max(63-zp,1)}
 xidle_leg_n nidle  vss      vss      vss  sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78  ps=3.78  m={max(63-zn,1)}
-xidle_res_p pidle  pad      vss      sky130_fd_pr__res_high_po w=1 l=2.2 m={max(63-zp,1)}
-xidle_res_n nidle  pad      vss      sky130_fd_pr__res_high_po w=1 l=2.2 m={max(63-zn,1)}
+xidle_res_p pidle  pad      vss      sky130_fd_pr__res_high_po w=1.41 l=3.55 m={max(63-zp,1)}
+xidle_res_n nidle  pad      vss      sky130_fd_pr__res_high_po w=1.41 l=3.55 m={max(63-zn,1)}
 
 .ends aggressor
