@@ -3,13 +3,14 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 * lane.spice        Transistor pair, channel, aggressors and clock path
 * ==============================================================================
 * lane.tcl writes the included files into the run folder for the corner:
-* models, cells and channel, the bench's aggressor stand-in, the codes, the
-* sources and the clock average's initial value.
+* models, cells and channel, the bench's aggressor and receive stand-ins, the
+* codes, the sources and the clock average's initial value.
 
 .include models.spice
 .include cells.spice
 .include channel.spice
 .include aggressor.spice
+.include receive_load.spice
 .include clock_source.spice
 .include codes.spice
 .include stimulus.spice
@@ -20,24 +21,33 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 * ------------------------------------------------------------------------------
 
 * Both dies power up from zero with every node at zero, so no operating point
-* is solved. The ramp is slow against the rail's own settling through 400 pH
-* and the decoupling, so the rail follows it without overshoot.
-vsupply_tx  supply_tx 0        pwl 0 0 {ramp} {vdd}
+* is solved. The bench supply rises exponentially with time constant ramp_tau
+* and reaches each die through its 400 pH leads. A linear ramp of 5 ns rang
+* through the leads and tx_decap to 9 to 12% above VDD, because the lead
+* current was still high when the ramp stopped. An exponential rise brings
+* that current down with its slope. With a time constant of 1.9 ns or more
+* the supply loop alone settles onto VDD from below at tt, ss and ff, so the
+* rails follow the supply without overshoot and start-up is proven at the
+* corner's own supply. ramp_tau is 2.5 ns, and the lane prints the worst
+* rail overshoot of the run.
+vsupply_tx  supply_tx 0        exp(0 {vdd} 0 {ramp_tau} 1 1)
 l_vdd_tx    supply_tx vdd_tx   400p
 l_vss_tx    vss_tx    0        400p
-vsupply_rx  supply_rx 0        pwl 0 0 {ramp} {vdd}
+vsupply_rx  supply_rx 0        exp(0 {vdd} 0 {ramp_tau} 1 1)
 l_vdd_rx    supply_rx vdd_rx   400p
 l_vss_rx    vss_rx    0        400p
 
 * the bench phase generator's own quiet supply, on the transmit die's ground
-vsupply_clock vdd_clock vss_tx pwl 0 0 {ramp} {vdd}
+vsupply_clock vdd_clock vss_tx exp(0 {vdd} 0 {ramp_tau} 1 1)
 
 xdecap_tx   vdd_tx vss_tx tx_decap
 xdecap_rx   vdd_rx vss_rx tx_decap
 
-* ammeters of the built pair's clocked logic, for the energy estimate
+* ammeters of the built pair's clocked logic and of the receive stand-in, for
+* the energy estimate
 vmeter_txpair vdd_tx vdd_txpair 0
 vmeter_rxpair vdd_rx vdd_rxpair 0
+vmeter_rxload vdd_rx vdd_rxload 0
 
 * ------------------------------------------------------------------------------
 * Transmit pair, wires 0 and 1
@@ -187,6 +197,26 @@ cload_ph1 ph1 vss_rx 65f
 cload_ph2 ph2 vss_rx 65f
 cload_ph3 ph3 vss_rx 65f
 
+* Clock inputs of the three other pairs' rx_retimers, as kit MIM capacitors
+* at 2 fF/um2. One retimer takes 4.85, 6.12, 5.91 and 6.20 fF on p0 to p3 and
+* 5.70 fF on clk200 (charge of a rising edge over VDD, block bench rx_load,
+* tt). Each line gets three times that and 15 fF of estimated route (three
+* 40 um branches of met2), less the 7.6 fF that the receive stand-in's input
+* already puts there: 21.9, 25.7, 25.1, 25.9 and 24.5 fF.
+xcretimer_ph0    ph0    vss_rx sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+xcretimer_ph1    ph1    vss_rx sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
+xcretimer_ph2    ph2    vss_rx sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcretimer_ph3    ph3    vss_rx sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xcretimer_clk200 clk200 vss_rx sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+
+* Supply charge of the three other pairs' slicers and retimers, drawn on the
+* same edges through the receive rail's 400 pH (bench/receive_load.spice).
+* Against three times one pair's eight slicers and retimer in the block bench
+* rx_load at tt, it draws 1094.6 fC a UI against 1096.7 fC, and 2444.6,
+* 2012.8 and 2285.7 fC against 2447.9, 2014.9 and 2281.5 fC in the two UI
+* around a clk200 rise, the two quiet UI after it and the two around its fall.
+xload_rx ph0 ph1 ph2 ph3 clk200 vdd_rxload vss_rx receive_load
+
 * the 8:16 logic and word clocks
 cload_clk200 clk200 vss_rx 30f
 cload_clk100 clk100 vss_rx 30f
@@ -232,7 +262,7 @@ cload_bias bias vss_rx 50f
 * the waveforms that lane_measure.py reads, and no others
 .save v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7)
 +     v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx)
-+     i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) v(pad_rx0) v(pad_rx1)
++     i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) i(vmeter_rxload) v(pad_rx0) v(pad_rx1)
 +     v(ph0) v(ph1) v(ph2) v(ph3) v(cko) v(ck) v(bias) v(xclock_fe.avg)
 
 .control
@@ -265,6 +295,6 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lane.dat v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) v(pad_rx0) v(pad_rx1) v(ph0) v(ph1) v(ph2) v(ph3) v(cko) v(ck) v(bias) v(xclock_fe.avg)
+wrdata lane.dat v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) i(vmeter_rxload) v(pad_rx0) v(pad_rx1) v(ph0) v(ph1) v(ph2) v(ph3) v(cko) v(ck) v(bias) v(xclock_fe.avg)
 .endc
 .end

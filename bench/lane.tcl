@@ -50,6 +50,7 @@ puts "lane codes: $codes"
 file mkdir $dir
 foreach {name target} [list models.spice $header cells.spice $netlist channel.spice $channel \
                            aggressor.spice [file join $root bench aggressor.spice] \
+                           receive_load.spice [file join $root bench receive_load.spice] \
                            clock_source.spice [file join $root bench clock_source.spice]] {
     set out [open [file join $dir $name] w]
     puts $out ".include $target"

@@ -13,7 +13,7 @@ Menip lane kick: lift of the clock average by the supply ramp
 .include cells.spice
 .include ramp.spice
 
-vsupply   vdd   0  pwl 0 0 {ramp} {vdd}
+vsupply   vdd   0  exp(0 {vdd} 0 {ramp_tau} 1 1)
 xbias     bias  vdd 0 rx_bias
 
 * the clock pad behind its termination, at rest

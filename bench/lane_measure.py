@@ -34,7 +34,7 @@ def main():
     high = [f"v(dh{k})" for k in range(8)]
     low = [f"v(dl{k})" for k in range(8)]
     rails = ["v(vdd_tx)", "v(vss_tx)", "v(vdd_rx)", "v(vss_rx)"]
-    currents = ["i(vsupply_tx)", "i(vsupply_rx)", "i(vmeter_txpair)", "i(vmeter_rxpair)"]
+    currents = ["i(vsupply_tx)", "i(vsupply_rx)", "i(vmeter_txpair)", "i(vmeter_rxpair)", "i(vmeter_rxload)"]
     clocks = ["v(ck)", "v(cko)", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk200)"]
     wave = measure.read_wrdata(folder / "lane.dat",
                                ["v(sum_p)", "v(sum_n)", "v(bias)", "v(xclock_fe.avg)"] + clocks + high + low
@@ -93,17 +93,29 @@ def main():
     edges = measure.rising_edges(time, wave["v(ph0)"], threshold)
     offset = measure.sampling_offset(edges[edges > settle], eyes, ui)
 
-    # supply: the built pair's clocked logic stands for the three pairs not built;
-    # a bench source's current is negative when it delivers, an ammeter's positive
+    # supply: the built pair's clocked logic stands for the three pairs not built,
+    # in place of the receive stand-in, which draws their slicer and retimer charge
+    # on the rail; a bench source's current is negative when it delivers, an
+    # ammeter's positive
     def power(name, rail_high, rail_low):
         return measure.mean_power(time, wave[rail_high] - wave[rail_low], wave[name], settle, end)
     supply_tx = measure.mean_power(time, np.full_like(time, args.vdd), -wave["i(vsupply_tx)"], settle, end)
     supply_rx = measure.mean_power(time, np.full_like(time, args.vdd), -wave["i(vsupply_rx)"], settle, end)
     pair_tx = power("i(vmeter_txpair)", "v(vdd_tx)", "v(vss_tx)")
     pair_rx = power("i(vmeter_rxpair)", "v(vdd_rx)", "v(vss_rx)")
-    slice_power = supply_tx + supply_rx + (PAIRS - 1) * (pair_tx + pair_rx)
+    load_rx = power("i(vmeter_rxload)", "v(vdd_rx)", "v(vss_rx)")
+    slice_power = supply_tx + supply_rx - load_rx + (PAIRS - 1) * (pair_tx + pair_rx)
     energy = slice_power / (BITS_PER_UI / ui)
     droop = measure.peak_droop(time, wave["v(vdd_tx)"] - wave["v(vss_tx)"], args.vdd, settle, end)
+
+    # rails above the corner's supply over the whole run, and apart over the
+    # start-up window and the compared part, where only the data moves them
+    rails = [wave["v(vdd_tx)"] - wave["v(vss_tx)"], wave["v(vdd_rx)"] - wave["v(vss_rx)"]]
+    overshoot, _, overshoot_at = measure.peak_overshoot(time, rails, args.vdd, time[0], end)
+    overshoot_tx = measure.peak_overshoot(time, rails[:1], args.vdd, time[0], end)[0]
+    overshoot_rx = measure.peak_overshoot(time, rails[1:], args.vdd, time[0], end)[0]
+    startup = measure.peak_overshoot(time, rails, args.vdd, time[0], settle)[0]
+    running = measure.peak_overshoot(time, rails, args.vdd, settle, end)[0]
 
     print(f"symbols = {compared}")
     print(f"symbol_errors = {errors}")
@@ -118,11 +130,20 @@ def main():
     print(f"lower_threshold_mv = {eyes['lower_threshold'] * 1e3:.2f}")
     print(f"sampling_offset_ui = {offset:.3f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    print("energy: both dies' supplies and three more pairs' clocked logic; the bench's"
+          " transmit phase generator, on its own supply, is left out")
     print(f"supply_tx_mw = {supply_tx * 1e3:.2f}")
     print(f"supply_rx_mw = {supply_rx * 1e3:.2f}")
     print(f"pair_logic_tx_mw = {pair_tx * 1e3:.3f}")
     print(f"pair_logic_rx_mw = {pair_rx * 1e3:.3f}")
+    print(f"receive_standin_mw = {load_rx * 1e3:.3f}")
     print(f"tx_droop_mv = {droop * 1e3:.2f}")
+    print(f"rail_overshoot_mv = {overshoot * 1e3:.2f}")
+    print(f"rail_overshoot_ns = {overshoot_at * 1e9:.2f}")
+    print(f"rail_overshoot_tx_mv = {overshoot_tx * 1e3:.2f}")
+    print(f"rail_overshoot_rx_mv = {overshoot_rx * 1e3:.2f}")
+    print(f"rail_overshoot_startup_mv = {startup * 1e3:.2f}")
+    print(f"rail_overshoot_running_mv = {running * 1e3:.2f}")
     print(f"step_0_to_4_ui = {sent['step_0_to_4_ui']}")
 
 

@@ -260,6 +260,39 @@ def test_mean_power_and_droop():
         measure.mean_power(time, voltage, current, 5e-9, 20e-9)
 
 
+def test_peak_overshoot():
+    time = np.linspace(0, 20e-9, 2001)
+    settle = 1.8 * (1 - np.exp(-time / 2e-9))
+    ring = 1.8 + 0.03 * np.exp(-time / 5e-9) * np.sin(2 * np.pi * time / 6e-9)
+    high = 1.8 + 0.05 * np.exp(-((time - 12e-9) / 1e-9) ** 2)
+    assert measure.peak_overshoot(time, [settle], 1.8, 0.0, 20e-9)[0] < 0
+    rise, index, at = measure.peak_overshoot(time, [ring, high], 1.8, 0.0, 20e-9)
+    assert (rise, index, at) == (pytest.approx(0.05, rel=1e-3), 1, pytest.approx(12e-9, abs=0.02e-9))
+    rise, index, at = measure.peak_overshoot(time, [high, ring], 1.8, 0.0, 20e-9)
+    assert (rise, index) == (pytest.approx(0.05, rel=1e-3), 0)
+    # The window leaves the Gaussian out, so the ring's first peak is the worst.
+    # It lies where tan(w t) = w tau, 1.320 ns, at 22.6 mV.
+    peak = np.arctan(2 * np.pi / 6 * 5) / (2 * np.pi / 6e-9)
+    rise, index, at = measure.peak_overshoot(time, [high, ring], 1.8, 0.0, 5e-9)
+    assert index == 1 and at == pytest.approx(peak, abs=0.02e-9)
+    assert rise == pytest.approx(0.03 * np.exp(-peak / 5e-9) * np.sin(2 * np.pi * peak / 6e-9), rel=1e-3)
+
+
+def test_peak_overshoot_refuses_bad_input():
+    time = np.linspace(0, 10e-9, 101)
+    rail = np.full_like(time, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_overshoot(time, [rail], 1.8, 20e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_overshoot(time, [], 1.8, 0.0, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_overshoot(time, [rail[:50]], 1.8, 0.0, 10e-9)
+    broken = rail.copy()
+    broken[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.peak_overshoot(time, [rail, broken], 1.8, 0.0, 10e-9)
+
+
 def test_read_wrdata(tmp_path):
     good = tmp_path / "good.dat"
     good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")

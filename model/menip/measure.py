@@ -334,3 +334,21 @@ def peak_droop(time, rail, nominal, begin, end):
     if not np.any(mask):
         raise MeasureError("droop window outside the waveform")
     return float(nominal - np.asarray(rail)[mask].min())
+
+
+def peak_overshoot(time, rails, nominal, begin, end):
+    """Largest rise of any rail above nominal over [begin, end], with the index
+    of that rail and the time of its peak."""
+    time = np.asarray(time)
+    mask = (time >= begin) & (time <= end)
+    if not rails or not np.any(mask):
+        raise MeasureError("overshoot window outside the waveform")
+    worst = None
+    for index, rail in enumerate(rails):
+        rail = np.asarray(rail)
+        if rail.shape != time.shape or not np.all(np.isfinite(rail[mask])):
+            raise MeasureError(f"rail {index} is not a finite waveform on the time axis")
+        peak = int(np.argmax(np.where(mask, rail, -np.inf)))
+        if worst is None or rail[peak] - nominal > worst[0]:
+            worst = (float(rail[peak] - nominal), index, float(time[peak]))
+    return worst
