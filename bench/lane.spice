@@ -28,8 +28,10 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 * that current down with its slope. With a time constant of 1.9 ns or more
 * the supply loop alone settles onto VDD from below at tt, ss and ff, so the
 * rails follow the supply without overshoot and start-up is proven at the
-* corner's own supply. ramp_tau is 2.5 ns, and the lane prints the worst
-* rail overshoot of the run.
+* corner's own supply. ramp_tau is 2.5 ns. Once data runs, its own supply
+* bounce still lifts the rails: at ff the worst was 29.2 mV over the whole
+* run and 27.7 mV after the start-up window, where the linear ramp gave
+* 215 mV. The lane prints these figures in every run.
 vsupply_tx  supply_tx 0        exp(0 {vdd} 0 {ramp_tau} 1 1)
 l_vdd_tx    supply_tx vdd_tx   400p
 l_vss_tx    vss_tx    0        400p

@@ -3,11 +3,13 @@
 * ==============================================================================
 
 * A bench part, not part of the IP. The lane builds one receive pair of four,
-* so the three others' slicers and retimers draw their supply charge through
-* this circuit instead. On every edge of its clock one inverter charges a kit
-* MIM capacitor, crise when the clock rises and cfall when it falls, given in
-* fF at the nominal 2 fF/um2. The input inverter is small, because the lane
-* already loads each clock line with the other pairs' clock inputs.
+* so the other three pairs' slicers and retimers draw their supply charge
+* through this circuit instead. On each edge of its clock an inverter charges
+* a kit MIM capacitor, crise on the rising edge and cfall on the falling one,
+* from about 100 to 550 ps after the edge, as the slicers draw theirs. The
+* sizes are in fF at the kit's nominal 2 fF/um2. The kit widens each side of
+* a MIM capacitor by 0.15 um, which the drawn width takes off. The input's
+* 7.6 fF is counted in the lane's phase loads.
 .subckt receive_load_edge clock vdd vss crise=100 cfall=100
 
 * input, falls as the clock rises
@@ -26,6 +28,8 @@ xcfall    fall     vss      sky130_fd_pr__cap_mim_m3_1 w={sqrt(cfall/2)-0.15} l=
 
 .ends receive_load_edge
 
+* Sized at tt against three times one pair's slicers and retimer in the block
+* bench rx_load. The word clock stage carries the retimers' clk200 charge.
 .subckt receive_load p0 p1 p2 p3 clk200 vdd vss
 xphase0   p0       vdd vss receive_load_edge crise=238 cfall=238
 xphase1   p1       vdd vss receive_load_edge crise=238 cfall=238
