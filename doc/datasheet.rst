@@ -738,14 +738,87 @@ and the clock path. Each die's VDD and VSS reach the bench supply through
 400 pH, and a tx_decap sits on each die. Loads of the blocks not built in
 transistors stand as capacitors: 65 fF on each phase for the six slicers of
 the other three pairs, 30 fF on each word clock, 5 fF on each retimer
-output and 50 fF on the bias line.
+output and 50 fF on the bias line. The clock inputs of the other three
+pairs' retimers are kit MIM capacitors of 21.9, 25.7, 25.1 and 25.9 fF on
+the four phases and 24.5 fF on clk200. Each is three times one retimer's
+input (4.85, 6.12, 5.91, 6.20 and 5.70 fF, the charge of a rising edge
+over VDD in the block bench rx_load at tt) with 15 fF of estimated route,
+less the 7.6 fF that the receive stand-in's own input adds to the line.
 
 Each aggressor is a reduced transistor stand-in of the driver
 (``bench/aggressor.spice``, 26 MOSFETs at m = code), a bench part on the
-transmit die's supply, terminated by rx_term copies. Against six full
-drivers on the 400 pH rails at tt it draws 48.45 mA against 48.43 mA on
-average, with 0.18 mA rms of difference, and gives 130.5 mV of transmit
-droop against 131.1 mV.
+transmit die's supply, terminated by rx_term copies. Its leg poly is the
+driver's unit, the 1.41 um poly at l=3.55, so it follows the driver at the
+resistor corners. The table below compares six stand-ins with six full
+drivers at code 32 on 400 pH rails (block bench tx_aggressor, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, driver / stand-in
+     - tt
+     - ss
+     - ff
+   * - mean supply current (mA)
+     - 48.53 / 48.51
+     - 43.34 / 43.34
+     - 57.20 / 57.16
+   * - current difference, rms (mA)
+     - 0.18
+     - 0.19
+     - 0.17
+   * - transmit droop (mV)
+     - 134.0 / 134.6
+     - 111.7 / 112.2
+     - 164.9 / 164.9
+   * - pad edge, 20 to 80% (ps)
+     - 43.6 / 43.6
+     - 153.5 / 154.7
+     - 30.8 / 30.9
+   * - pad 1 level (V)
+     - 1.0856 / 1.0856
+     - 0.9688 / 0.9688
+     - 1.2121 / 1.2121
+
+The receive rail carries one pair's slicers and retimer in transistors.
+The other three pairs' slicers and retimers draw their supply charge
+through a stand-in (``bench/receive_load.spice``, 30 MOSFETs), a bench part
+on the receive rail behind its own ammeter. On every edge of each phase
+and of clk200 an inverter charges a kit MIM capacitor, within 100 to 550 ps
+of the edge as the slicers do. The table below compares it with three
+times one pair's eight slicers and retimer, clocked by rx_divider and fed
+PPD symbols through rx_summer (block bench rx_load, schematic). The
+windows are two UI long and open 150 ps before a phase edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Supply charge, three pairs / stand-in (fC)
+     - tt
+     - ss
+     - ff
+   * - a UI, mean of 64
+     - 1096.7 / 1094.6
+     - 1099.2 / 1165.2
+     - 1097.0 / 1023.1
+   * - two UI around a clk200 rise
+     - 2447.9 / 2444.6
+     - 2409.1 / 2600.8
+     - 2428.2 / 2282.6
+   * - two quiet UI after it
+     - 2014.9 / 2012.8
+     - 2059.4 / 2145.7
+     - 2037.6 / 1881.2
+   * - two UI around a clk200 fall
+     - 2281.5 / 2285.7
+     - 2269.5 / 2430.8
+     - 2279.8 / 2138.6
+
+The stand-in is sized at tt. Its capacitors follow the kit's MIM corner
+and the supply, while the slicers' charge barely moves, so it draws 6.0%
+more at ss and 6.7% less at ff.
 
 ``bench/lane_stimulus.py`` writes the sources. The transmit phases and
 clk200 come from a bench phase generator (``bench/clock_source.spice``): a
@@ -765,18 +838,35 @@ energy and transmit droop from the supply currents.
 7.2 Start-up and codes
 ----------------------
 
-No operating point is solved at any corner. Both dies' supplies ramp from 0
-to VDD in 5 ns with every node at zero (uic), and the first 20 ns are left
-out of every figure. The run ends at 105 ns, which compares 136 symbols. The clock front end averages its pad over about 32 ns,
-longer than that window, so its average node is started at a value measured
-at the corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0
-levels at the corner's codes, and ``bench/lane_kick.spice`` gives the lift
-that the same ramp puts on the average through the replica's input gate.
-The average starts at the mean of the two levels less that lift.
+No operating point is solved at any corner. Every node starts at zero
+(uic), and the bench supply rises exponentially from 0 to the corner's VDD
+with a 2.5 ns time constant through the 400 pH leads of both dies. It is at
+91% of VDD at the first phase edge (6 ns) and within 0.03% at 20 ns. The
+first 20 ns are left out of every figure. The run ends at 105 ns, which
+compares 136 symbols. The bench's data sources and phase generator follow
+the same rise, so no input is driven above its die's rail.
 
-In the hand-set runs of section 7.3 the bias line settled 5.3, 5.5 and
-4.9 ns after the ramp's start at tt, ff and ss, and every clock was
-running by about 6 ns at every corner.
+A linear 5 ns ramp, used before, rang through the leads and tx_decap to 9
+to 12% above VDD, so start-up was proven above the corner's supply. With
+the supply loop alone, an exponential rise settles both rails onto VDD
+from below at tt, ss and ff for any time constant of 1.9 ns or more
+("Menip design failures", section 13). The lane prints the worst rise of
+either rail above the corner's VDD over the whole run (rail_overshoot_mv),
+over the start-up window (rail_overshoot_startup_mv) and over the compared
+part, where only the data's own supply bounce lifts them
+(rail_overshoot_running_mv).
+
+The clock front end averages its pad over about 32 ns, longer than the
+start-up window, so its average node is started at a value measured at the
+corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0 levels
+at the corner's codes, and ``bench/lane_kick.spice`` gives the lift that
+the same supply rise puts on the average through the replica's input gate,
+0.8 ns after five time constants. The average starts at the mean of the
+two levels less that lift.
+
+In the hand-set runs of section 7.3, on the linear ramp, the bias line
+settled 5.3, 5.5 and 4.9 ns after the ramp's start at tt, ff and ss, and
+every clock was running by about 6 ns at every corner.
 
 The codes now come from training at each corner. ``bench/link.tcl`` runs
 the block runs, the model and the training run at the lane's corner, and
@@ -917,9 +1007,60 @@ their lags were not kept.
 The energy counts both dies' supply current, which holds all nine wires'
 drivers and terminations, and adds three times the clocked logic of the
 built pair for the three pairs not built in transistors, over 9.6 Gb/s.
-The bench's transmit phase generator runs from its own supply and is not
-counted, so the 400 MHz quarter-rate phases that a product would make on
-the transmit die are left out of the figure.
+The receive stand-in's own supply is taken off first, because it stands
+for part of those same three pairs. The bench's transmit phase generator
+runs from its own supply and is not counted, so the 400 MHz quarter-rate
+phases that a product would make on the transmit die are left out of the
+figure. The lane bench prints a line saying so beside the figure.
+
+The receive stand-in, the other retimers' clock loads, the aggressors'
+poly unit and the exponential supply rise (section 7.1 and 7.2) came after
+the CI run above. The table below compares two hand runs at ff on this
+host, one before and one after these changes, each through
+``signoff sim signoff/menip.toml lane --corner ff`` with the extracted
+front end. Training found the same codes in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (extracted front end, ff)
+     - before
+     - after
+   * - symbols compared, symbol errors
+     - 128, 0
+     - 136, 0
+   * - smallest sub-eye height, width
+     - 231.3 mV, 0.837 UI
+     - 231.0 mV, 0.838 UI
+   * - worst rail above VDD, whole run / after 20 ns
+     - 215.5 / 30.6 mV
+     - 29.2 / 27.7 mV
+   * - transmit droop
+     - 61.0 mV
+     - 60.3 mV
+   * - receive supply, of it the stand-in
+     - 12.74 mW
+     - 16.04 mW, 3.09 mW
+   * - energy per bit
+     - 13.56 pJ/b
+     - 13.61 pJ/b
+   * - cko jitter, rms / peak to peak
+     - 7.0 / 27.6 ps
+     - 6.5 / 27.8 ps
+   * - timepoints, Newton iterations, equations
+     - 12,079, 57,809, 14,926
+     - 12,273, 55,903, 15,093
+   * - ngspice CPU seconds of the lane
+     - 475
+     - 433
+
+The divider started in another state, which moved the lag between sent and
+received symbols from 14 to 10 UI, so one more word fell in the compared
+window. The energy rose by 0.04 pJ/b. Besides the stand-in, the receive
+rail drew 0.21 mW more, which is the other retimers' clock inputs and the
+stand-in's own inputs on the divider (0.21 mW as C V^2 f), and the
+transmit rail 0.23 mW more.
 
 8 Mismatch
 ==========
@@ -1296,8 +1437,8 @@ to 22 ps late, the pad edges 6.5 ps late and the summer's difference within
 agreed with the first within 7 ps on the clock and 2 ps on the pads.
 These were scratch runs outside the sign-off.
 
-The deck holds 2352 MOSFETs, 36 of them in the bench phase generator.
-Their spread over the blocks is listed below.
+The deck holds 2382 MOSFETs, 36 of them in the bench phase generator and
+30 in the receive stand-in. Their spread over the blocks is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1330,8 +1471,16 @@ Their spread over the blocks is listed below.
      - 54
    * - others (rx_bias, tx_decap)
      - 11
+   * - receive stand-in for three pairs' slicers and retimers
+     - 30
    * - total
-     - 2352
+     - 2382
+
+The receive stand-in, the other retimers' clock loads and the exponential
+supply rise added 167 equations and 1.6% of timepoints, and the Newton
+iterations fell by 3.3%. Two hand runs at ff on the same host took 475 CPU s
+before these changes and 433 CPU s after (section 7.4), so their cost is
+within the spread between runs.
 
 Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
 the block runs, the model and training with the Verilator build. In the

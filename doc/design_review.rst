@@ -368,15 +368,27 @@ The review's lesser findings are listed below with where each stands.
        impedance_retry_after_timeout.
    * - The lane's phases miss the other three receive retimers' load, and
        its receive rail misses the other three pairs' slicer current.
-     - Pending (lane_loads in the pending list).
+     - Mended. The other retimers' clock inputs are kit MIM capacitors
+       sized from one retimer's input charge in the block bench rx_load,
+       and a stand-in on the receive rail draws three pairs' slicer and
+       retimer charge on the same edges, within 0.2% of the block run at
+       tt and 7% at ss and ff. Covered by rx_load and the lane at every
+       corner.
    * - The aggressor stand-ins use a generic poly resistor, not the
        driver's unit.
-     - Pending (lane_loads in the pending list).
+     - Mended: the driver's 1.41 um unit at l=3.55. Against six drivers
+       the pad edge is within 1.2 ps and the 1 level within 0.1 mV at tt,
+       ss and ff (block bench tx_aggressor).
    * - The energy per bit leaves out the bench's transmit phase
        generation.
-     - Stated in the datasheet's energy figure.
+     - Stated in the datasheet's energy figure and in a line that the lane
+       bench prints beside it.
    * - One slicer comment gives 3.9 um for the 5.5 um input pair.
-     - Pending (lane_loads in the pending list).
+     - Open. The comment stands in the slicer's netlist.
    * - The lane's supply ramp rings to 1.97 V at tt and 2.11 V at ff
        through the 400 pH, where the deck says the rails follow it.
-     - Pending (lane_loads in the pending list).
+     - Mended: the supplies rise exponentially with a 2.5 ns time
+       constant, which settles the supply loop onto VDD from below at tt,
+       ss and ff. The lane prints its worst rail overshoot
+       (rail_overshoot_mv), 29.2 mV at ff, about the data's own bounce
+       after start-up (27.7 mV).

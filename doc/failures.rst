@@ -632,3 +632,62 @@ An ngspice note landed inside a printed record
    run now writes stderr to its own file, which is still searched for
    errors. The fault then failed the pull-down row at every corner
    (61.2 to 66.7 ohm, hand run).
+
+13 Lane loads, rails and aggressors
+===================================
+
+The supply ramp overshot the corner's supply
+   Both lane rails rang through 400 pH and tx_decap to 1.97, 1.85 and
+   2.11 V at tt, ss and ff at the end of the 5 ns linear ramp, so start-up
+   was proven above the corner's supply. The supply loop alone (tx_decap,
+   400 pH in each lead, 30 ohm of load; scratch runs on the sign-off's
+   corner headers) gave 157, 122 and 195 mV. The lead current is still
+   C dV/dt when a ramp stops, and tx_decap's series resistor puts the
+   slope's derivatives on the rail, so shapes that only round the ramp's
+   end did not help:
+
+   - a raised cosine of 5 to 15 ns overshot by 186 to 37 mV at tt and 236
+     to 40 mV at ff, falling only as the square of its length;
+   - cycloidal and fifth-order smooth steps, whose curvature is zero at
+     both ends, overshot by 40 to 270 mV over 5 to 15 ns, and steps whose
+     slope is a sine to the fourth or sixth power were worse;
+   - a rise that is fast at first and slow at the end, 1 - (1 - t/T)^3,
+     left 27.6 mV at 10 ns and 14.7 mV at 12 ns at tt.
+
+   An exponential rise follows the rails without overshoot from a time
+   constant of 1.9 ns up at tt, ss and ff (1.75 ns left 1.4 to 11.6 mV,
+   1.5 ns 19 to 59 mV). The lane, lane_kick.spice and the bench sources now
+   rise with a 2.5 ns time constant, and the lane prints the worst rail
+   overshoot of the run. In a hand run of the lane at ff the rails rose at
+   most 29.2 mV above VDD (transmit rail, 14.7 ns), against about 220 mV
+   before, and the data's own supply bounce after the start-up window
+   reached 27.7 mV.
+
+The aggressor stand-in's poly did not track the driver at ss
+   The stand-in used the generic 1 um poly at l=2.2, within 0.1% of the
+   driver's 1.41 um unit at tt. Its head and body shares and its parasitic
+   capacitance differ, so at ss its pad edge was 134.6 ps (20 to 80%)
+   against the driver's 153.4 ps and its 1 level 0.9711 V against 0.9689 V.
+   The stand-in now calls the kit's generic model at w=1.41 and l=3.55,
+   which is exactly what sky130_fd_pr__res_high_po_1p41 wraps, with m =
+   code, because ngspice drops an m on the wrapper. Its edges are then
+   within 1.2 ps of the driver at ss and 0.1 ps at ff, its 1 level within
+   0.1 mV and its supply current within 0.19 mA rms at tt, ss and ff.
+
+The lane left out three receive pairs' clock load and supply charge
+   The lane's phases carried the other pairs' slicer clock inputs but not
+   their retimers', and the receive rail behind 400 pH carried the current
+   of one pair's slicers and retimer of four. The other retimers' clock
+   inputs are now kit MIM capacitors sized from a block run of one retimer,
+   and a stand-in (bench/receive_load.spice) draws the other pairs' slicer
+   and retimer charge on the same phase and word clock edges. The hand run
+   at ff with both still compared 136 symbols without error.
+
+The first receive stand-in drew a steady current
+   Its output inverters (1 and 2 um NMOS) charged their 200 fF capacitors
+   over most of a UI, so at tt it drew a nearly steady 1.0 to 1.25 mA,
+   where one pair's slicers and retimer draw 1.5 to 1.8 mA from 50 ps after
+   each phase edge and almost nothing in the last 100 ps of the UI. Output
+   inverters of 6 um NMOS and 12 um PMOS behind a 2 and 4 um input bring its
+   charge into 100 to 550 ps after each edge, as the slicers', and the
+   capacitors were resized to the block run's charge.

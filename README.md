@@ -32,7 +32,7 @@ not built yet stand in `signoff/pending`.
 | symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 128, 0 | 128, 0 | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.9 mV, 0.857 UI | 231.3 mV, 0.837 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | model sub-eye height against the lane's, same symbols | 0.6% | 4.8% | 1.1% | lane bench in the clean-clone CI run, model against the extracted front end |
-| energy per bit of the slice | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
+| energy per bit of the slice, bench transmit phase generator left out | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | front end rejection at 800 MHz, drawn block with four slicer pairs, both wires at half a 1 | 46.1 dB | 44.2 dB | 48.2 dB | front_ac deck in the clean-clone CI run, extracted layout |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
 | slicer threshold error after trim, worst of 8 seeds | 5.7 mV | 7.5 mV | 7.8 mV | slicer_trim deck in the clean-clone CI run, schematic with the drawn slicer's wiring |
@@ -103,7 +103,7 @@ packages and stops if one of the other tools is missing.
 | `spice/` | one hand-written subcircuit per block, and rx_front, the drawn front end's top level |
 | `layout/` | Magic scripts of the drawn front end, one per cell, and the script that draws the layout pictures |
 | `channel/` | channel generator, the generated twisted and untwisted netlists, their check |
-| `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor stand-in, the model's command, the mismatch decks |
+| `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor and receive stand-ins, the model's command, the mismatch decks |
 | `bench/blocks/` | block testbenches |
 | `bench/runs/` | block runs at a corner for the model and the calibration |
 | `bench/logic/` | logic bench, the analog stand-in, the training run and the Icarus reset test |
