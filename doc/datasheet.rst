@@ -854,7 +854,34 @@ from below at tt, ss and ff for any time constant of 1.9 ns or more
 either rail above the corner's VDD over the whole run (rail_overshoot_mv),
 over the start-up window (rail_overshoot_startup_mv) and over the compared
 part, where only the data's own supply bounce lifts them
-(rail_overshoot_running_mv).
+(rail_overshoot_running_mv). The table below gives these figures from hand
+runs of the lane bench after the change (``signoff sim
+signoff/menip.toml lane --corner C``, extracted front end).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Rail above VDD, worst of both dies (mV)
+     - tt
+     - ss
+     - ff
+   * - whole run
+     - 30.3
+     - 28.7
+     - 29.2
+   * - start-up window, 0 to 20 ns
+     - 26.6
+     - 24.7
+     - 29.2
+   * - compared part, 20 to 105 ns
+     - 30.3
+     - 28.7
+     - 27.7
+
+The start-up window stays within 1.5 mV of the data's own bounce in the
+compared part. The linear ramp exceeded that bounce about seven times
+(215.5 mV at ff in a hand run).
 
 The clock front end averages its pad over about 32 ns, longer than the
 start-up window, so its average node is started at a value measured at the
@@ -1014,7 +1041,7 @@ phases that a product would make on the transmit die are left out of the
 figure. The lane bench prints a line saying so beside the figure.
 
 The receive stand-in, the other retimers' clock loads, the aggressors'
-poly unit and the exponential supply rise (section 7.1 and 7.2) came after
+poly unit and the exponential supply rise (sections 7.1 and 7.2) came after
 the CI run above. The table below compares two hand runs at ff on this
 host, one before and one after these changes, each through
 ``signoff sim signoff/menip.toml lane --corner ff`` with the extracted
@@ -1053,7 +1080,13 @@ front end. Training found the same codes in both.
      - 12,273, 55,903, 15,093
    * - ngspice CPU seconds of the lane
      - 475
-     - 433
+     - 433, 447 in a repeat
+
+Hand runs at tt and ss after the changes compared 136 and 128 symbols
+without error. Their smallest sub-eyes were 206.0 mV and 0.858 UI at tt
+and 182.0 mV and 0.856 UI at ss, their energy 12.31 and 11.57 pJ/b, and
+the lane took 361 and 307 CPU s. No run before the changes was made on
+this host at tt or ss.
 
 The divider started in another state, which moved the lag between sent and
 received symbols from 14 to 10 UI, so one more word fell in the compared
@@ -1478,9 +1511,9 @@ The deck holds 2382 MOSFETs, 36 of them in the bench phase generator and
 
 The receive stand-in, the other retimers' clock loads and the exponential
 supply rise added 167 equations and 1.6% of timepoints, and the Newton
-iterations fell by 3.3%. Two hand runs at ff on the same host took 475 CPU s
-before these changes and 433 CPU s after (section 7.4), so their cost is
-within the spread between runs.
+iterations fell by 3.3%. Hand runs at ff on the same host took 475 CPU s
+before these changes and 433 and 447 CPU s after (section 7.4), so their
+cost is within the spread between runs.
 
 Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
 the block runs, the model and training with the Verilator build. In the
@@ -1524,6 +1557,11 @@ them stand in the pending list (``signoff/pending``).
   transmit edge, and its peak-distortion width (0.95 UI) is above the
   lane's measured 0.84 to 0.86 UI.
 - The logic case timing_sweep fails on the ff tables (section 6.2).
+- The receive stand-in for the three pairs not built is matched to their
+  slicers and retimers at tt, and draws 6.0% more charge at ss and 6.7%
+  less at ff (section 7.1). The lane with the stand-in, the other
+  retimers' clock loads and the exponential supply rise has been run by
+  hand at tt, ss and ff, not yet in a clean-clone CI run.
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 51 minutes on a clean clone against the 30 aimed at, set by the
   flow bench's 40 minutes (section 11).

@@ -654,14 +654,14 @@ The supply ramp overshot the corner's supply
    - a rise that is fast at first and slow at the end, 1 - (1 - t/T)^3,
      left 27.6 mV at 10 ns and 14.7 mV at 12 ns at tt.
 
-   An exponential rise follows the rails without overshoot from a time
-   constant of 1.9 ns up at tt, ss and ff (1.75 ns left 1.4 to 11.6 mV,
-   1.5 ns 19 to 59 mV). The lane, lane_kick.spice and the bench sources now
+   An exponential rise settles the supply loop onto VDD without overshoot
+   at tt, ss and ff for time constants from 1.9 ns up (1.75 ns left 1.4 to
+   11.6 mV, 1.5 ns 19 to 59 mV). The lane, lane_kick.spice and the bench sources now
    rise with a 2.5 ns time constant, and the lane prints the worst rail
    overshoot of the run. In a hand run of the lane at ff the rails rose at
-   most 29.2 mV above VDD (transmit rail, 14.7 ns), against about 220 mV
-   before, and the data's own supply bounce after the start-up window
-   reached 27.7 mV.
+   most 29.2 mV above VDD (transmit rail, 14.7 ns), against 215.5 mV in a
+   hand run of the lane as it was, and the data's own supply bounce after
+   the start-up window reached 27.7 mV.
 
 The aggressor stand-in's poly did not track the driver at ss
    The stand-in used the generic 1 um poly at l=2.2, within 0.1% of the
