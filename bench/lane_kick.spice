@@ -27,7 +27,8 @@ cload_ck  ck    0  10f
 cload_ckb ckb   0  10f
 
 .tran 10p {ramp + 1n} uic
-.meas tran clock_kick_v find v(xfe.avg) at={ramp + 0.8n}
+* the lift at its peak, a few ns into the supply's rise
+.meas tran clock_kick_v max v(xfe.avg)
 
 .control
 set num_threads=1
