@@ -29,9 +29,9 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 * the supply loop alone settles onto VDD from below at tt, ss and ff, so the
 * rails follow the supply without overshoot and start-up is proven at the
 * corner's own supply. ramp_tau is 2.5 ns. Once data runs, its own supply
-* bounce still lifts the rails: at ff the worst was 29.2 mV over the whole
-* run and 27.7 mV after the start-up window, where the linear ramp gave
-* 215 mV. The lane prints these figures in every run.
+* bounce still lifts the rails, by 28 to 30 mV at tt, ss and ff, more than
+* anything in the start-up window, where the linear ramp gave 215 mV at ff.
+* The lane prints these figures in every run.
 vsupply_tx  supply_tx 0        exp(0 {vdd} 0 {ramp_tau} 1 1)
 l_vdd_tx    supply_tx vdd_tx   400p
 l_vss_tx    vss_tx    0        400p

@@ -867,29 +867,29 @@ signoff/menip.toml lane --corner C``, extracted front end).
      - ss
      - ff
    * - whole run
-     - 30.3
-     - 28.7
-     - 29.2
+     - 30.0
+     - 29.7
+     - 28.4
    * - start-up window, 0 to 20 ns
-     - 26.6
-     - 24.7
-     - 29.2
+     - 29.1
+     - 26.5
+     - 23.9
    * - compared part, 20 to 105 ns
-     - 30.3
-     - 28.7
-     - 27.7
+     - 30.0
+     - 29.7
+     - 28.4
 
-The start-up window stays within 1.5 mV of the data's own bounce in the
-compared part. The linear ramp exceeded that bounce about seven times
-(215.5 mV at ff in a hand run).
+At every corner the worst rise comes from the data's own supply bounce in
+the compared part, and the start-up window stays below it. The linear ramp
+exceeded that bounce about seven times (215.5 mV at ff in a hand run).
 
 The clock front end averages its pad over about 32 ns, longer than the
 start-up window, so its average node is started at a value measured at the
 corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0 levels
 at the corner's codes, and ``bench/lane_kick.spice`` gives the lift that
 the same supply rise puts on the average through the replica's input gate,
-0.8 ns after five time constants. The average starts at the mean of the
-two levels less that lift.
+at its peak. The average starts at the mean of the two levels less that
+lift.
 
 In the hand-set runs of section 7.3, on the linear ramp, the bias line
 settled 5.3, 5.5 and 4.9 ns after the ramp's start at tt, ff and ss, and
@@ -1059,41 +1059,46 @@ front end. Training found the same codes in both.
      - 136, 0
    * - smallest sub-eye height, width
      - 231.3 mV, 0.837 UI
-     - 231.0 mV, 0.838 UI
+     - 231.2 mV, 0.838 UI
+   * - sampling offset from the sub-eyes' centre
+     - -0.001 UI
+     - 0.015 UI
    * - worst rail above VDD, whole run / after 20 ns
      - 215.5 / 30.6 mV
-     - 29.2 / 27.7 mV
+     - 28.4 / 28.4 mV
    * - transmit droop
      - 61.0 mV
-     - 60.3 mV
+     - 61.0 mV
    * - receive supply, of it the stand-in
      - 12.74 mW
-     - 16.04 mW, 3.09 mW
+     - 16.64 mW, 3.09 mW
    * - energy per bit
      - 13.56 pJ/b
-     - 13.61 pJ/b
+     - 13.67 pJ/b
    * - cko jitter, rms / peak to peak
      - 7.0 / 27.6 ps
-     - 6.5 / 27.8 ps
+     - 7.8 / 37.1 ps
    * - timepoints, Newton iterations, equations
      - 12,079, 57,809, 14,926
-     - 12,273, 55,903, 15,093
+     - 12,203, 57,148, 15,093
    * - ngspice CPU seconds of the lane
      - 475
-     - 433, 447 in a repeat
+     - 448, 447 in a repeat
 
-Hand runs at tt and ss after the changes compared 136 and 128 symbols
-without error. Their smallest sub-eyes were 206.0 mV and 0.858 UI at tt
-and 182.0 mV and 0.856 UI at ss, their energy 12.31 and 11.57 pJ/b, and
-the lane took 361 and 307 CPU s. No run before the changes was made on
-this host at tt or ss.
+Hand runs at tt and ss after the changes compared 136 symbols at each
+without error. Their smallest sub-eyes were 205.8 mV and 0.855 UI at tt
+and 182.1 mV and 0.860 UI at ss, their energy 12.17 and 11.30 pJ/b, their
+cko jitter 16.0 / 70.0 and 16.3 / 66.9 ps, and the lane took 378 and
+310 CPU s. No run before the changes was made on this host at tt or ss.
 
 The divider started in another state, which moved the lag between sent and
 received symbols from 14 to 10 UI, so one more word fell in the compared
-window. The energy rose by 0.04 pJ/b. Besides the stand-in, the receive
-rail drew 0.21 mW more, which is the other retimers' clock inputs and the
-stand-in's own inputs on the divider (0.21 mW as C V^2 f), and the
-transmit rail 0.23 mW more.
+window. At ff the energy rose by 0.11 pJ/b. Besides the stand-in, the
+receive rail drew 0.81 mW more. The other retimers' clock inputs and the
+stand-in's own inputs on the divider account for 0.21 mW (C V^2 f), and
+the rest moves with the clock average's start: a run that took the lift
+at 13.3 ns ("Menip design failures", section 13) drew 0.21 mW more in all,
+with cko jitter of 6.5 / 27.8 ps.
 
 8 Mismatch
 ==========
@@ -1510,10 +1515,10 @@ The deck holds 2382 MOSFETs, 36 of them in the bench phase generator and
      - 2382
 
 The receive stand-in, the other retimers' clock loads and the exponential
-supply rise added 167 equations and 1.6% of timepoints, and the Newton
-iterations fell by 3.3%. Hand runs at ff on the same host took 475 CPU s
-before these changes and 433 and 447 CPU s after (section 7.4), so their
-cost is within the spread between runs.
+supply rise added 167 equations and 1.0% of timepoints, and cut the Newton
+iterations by 1.1%. Hand runs at ff on the same host took 475 CPU s
+before these changes and 433 to 448 CPU s in four runs after them
+(section 7.4), so their cost is within the spread between runs.
 
 Besides the lane, a lane bench at one corner spends about 3 CPU minutes on
 the block runs, the model and training with the Verilator build. In the

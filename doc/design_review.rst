@@ -390,5 +390,5 @@ The review's lesser findings are listed below with where each stands.
      - Mended: the supplies rise exponentially with a 2.5 ns time
        constant, which settles the supply loop onto VDD from below at tt,
        ss and ff. The lane prints its worst rail overshoot
-       (rail_overshoot_mv): 30.3, 28.7 and 29.2 mV at tt, ss and ff in
-       hand runs, within 1.5 mV of the data's own bounce after start-up.
+       (rail_overshoot_mv): 30.0, 29.7 and 28.4 mV at tt, ss and ff in
+       hand runs, all of it the data's own bounce after start-up.

@@ -658,10 +658,21 @@ The supply ramp overshot the corner's supply
    at tt, ss and ff for time constants from 1.9 ns up (1.75 ns left 1.4 to
    11.6 mV, 1.5 ns 19 to 59 mV). The lane, lane_kick.spice and the bench sources now
    rise with a 2.5 ns time constant, and the lane prints the worst rail
-   overshoot of the run. In a hand run of the lane at ff the rails rose at
-   most 29.2 mV above VDD (transmit rail, 14.7 ns), against 215.5 mV in a
-   hand run of the lane as it was, and the data's own supply bounce after
-   the start-up window reached 27.7 mV.
+   overshoot of the run. In hand runs of the lane the rails rose at most
+   30.0, 29.7 and 28.4 mV above VDD at tt, ss and ff, each time from the
+   data's own supply bounce after the start-up window, against 215.5 mV at
+   ff in a hand run of the lane as it was.
+
+The clock average started high after the supply's new rise
+   lane_kick.spice took the lift of the clock average 0.8 ns after the
+   supply was up, which with the linear ramp was near its peak. With the
+   exponential rise that point fell at 13.3 ns, where the lift at ff had
+   decayed from 0.343 V to 0.295 V, so the average started 48 mV higher
+   than its peak lift allows, ck's high time drifted by 47 ps across the
+   compared window against 30 ps before, and the sampling offset from the
+   sub-eyes' centre grew from -0.001 to 0.021 UI (hand runs at ff). The
+   lift is now taken at its peak, 6.7 ns into the rise at ff, and the same
+   run drifted by 33 ps with a 0.015 UI offset.
 
 The aggressor stand-in's poly did not track the driver at ss
    The stand-in used the generic 1 um poly at l=2.2, within 0.1% of the
@@ -680,8 +691,8 @@ The lane left out three receive pairs' clock load and supply charge
    of one pair's slicers and retimer of four. The other retimers' clock
    inputs are now kit MIM capacitors sized from a block run of one retimer,
    and a stand-in (bench/receive_load.spice) draws the other pairs' slicer
-   and retimer charge on the same phase and word clock edges. The hand run
-   at ff with both still compared 136 symbols without error.
+   and retimer charge on the same phase and word clock edges. Hand runs at
+   tt, ss and ff with both still compared 136 symbols without error.
 
 The first receive stand-in drew a steady current
    Its output inverters (1 and 2 um NMOS) charged their 200 fF capacitors
