@@ -656,9 +656,9 @@ The supply ramp overshot the corner's supply
 
    An exponential rise settles the supply loop onto VDD without overshoot
    at tt, ss and ff for time constants from 1.9 ns up (1.75 ns left 1.4 to
-   11.6 mV, 1.5 ns 19 to 59 mV). The lane, lane_kick.spice and the bench sources now
-   rise with a 2.5 ns time constant, and the lane prints the worst rail
-   overshoot of the run. In hand runs of the lane the rails rose at most
+   11.6 mV, 1.5 ns 19 to 59 mV). The lane, lane_kick.spice and the bench
+   sources now rise with a 2.5 ns time constant, and the lane prints the
+   worst rail overshoot of the run. In hand runs of the lane the rails rose at most
    30.0, 29.7 and 28.4 mV above VDD at tt, ss and ff, each time from the
    data's own supply bounce after the start-up window, against 215.5 mV at
    ff in a hand run of the lane as it was.
