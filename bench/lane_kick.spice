@@ -13,7 +13,7 @@ Menip lane kick: lift of the clock average by the supply ramp
 .include cells.spice
 .include ramp.spice
 
-vsupply   vdd   0  pwl 0 0 {ramp} {vdd}
+vsupply   vdd   0  exp(0 {vdd} 0 {ramp_tau} 1 1)
 xbias     bias  vdd 0 rx_bias
 
 * the clock pad behind its termination, at rest
@@ -27,7 +27,8 @@ cload_ck  ck    0  10f
 cload_ckb ckb   0  10f
 
 .tran 10p {ramp + 1n} uic
-.meas tran clock_kick_v find v(xfe.avg) at={ramp + 0.8n}
+* the lift at its peak, a few ns into the supply's rise
+.meas tran clock_kick_v max v(xfe.avg)
 
 .control
 set num_threads=1

@@ -33,7 +33,7 @@ not built yet stand in `signoff/pending`.
 | smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.9 mV, 0.857 UI | 231.3 mV, 0.837 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | model sub-eye height against the lane's, same symbols | 0.6% | 4.8% | 1.1% | lane bench in the clean-clone CI run, model against the extracted front end |
 | model's peak-distortion sub-eye width less the lane's (model_width) | -0.022 UI (0.834 against 0.856 UI) | -0.077 UI (0.781 against 0.858 UI) | -0.005 UI (0.835 against 0.841 UI) | lane bench run by hand on commit dd5857e (tt) and c20470f (ss, ff), model on the corner's transistor pulse against the extracted front end |
-| energy per bit of the slice | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
+| energy per bit of the slice, bench transmit phase generator left out | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
 | front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in a hand run of the sign-off of `signoff/front.toml`, extracted layout |
 | driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
 | slicer threshold error after trim, worst of 8 seeds | 2.8 mV | 5.0 mV | 5.5 mV | slicer_trim deck in hand runs through `bench/blocks.toml`, schematic with the drawn slicer's wiring |
@@ -106,7 +106,7 @@ packages and stops if one of the other tools is missing.
 | `spice/` | one hand-written subcircuit per block, and rx_front, the drawn front end's top level |
 | `layout/` | Magic scripts of the drawn front end, one per cell, and the script that draws the layout pictures |
 | `channel/` | channel generator, the generated twisted and untwisted netlists, their check |
-| `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor stand-in, the slicers' offsets and their generator, the model's command, the mismatch decks |
+| `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor and receive stand-ins, the slicers' offsets and their generator, the model's command, the mismatch decks |
 | `bench/blocks/` | block testbenches |
 | `bench/runs/` | block runs at a corner for the model and the calibration |
 | `bench/logic/` | logic bench, the analog stand-in, the training run and the Icarus reset test |
