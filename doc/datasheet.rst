@@ -2019,6 +2019,19 @@ them stand in the pending list (``signoff/pending``).
   less at ff (section 7.1). The lane with the stand-in, the other
   retimers' clock loads and the exponential supply rise has been run by
   hand at tt, ss and ff, not yet in a clean-clone CI run.
+- The trim step's check votes two codes below and three above its result.
+  The ff tables of an earlier CI run rise only 0.08 mV from code 31 to 32,
+  so for a slicer that ends near code 33 the lower check code lies within
+  the vote noise. In the logic bench a far die released 175 or 180 ns late
+  then fails the step (cause 9) at ff, a false failure rather than a
+  mistrim ("Menip design failures", section 10). The check has not been
+  changed.
+- The clock block runs terminate the clock wire at code 32, not at the
+  trained code, which at ss gives 61 ohm against about 46.5 ohm.
+- The clock average's starting value comes from lane_levels.spice (0.397 V
+  at ff), above where the average settles in the lane (about 0.335 V), so
+  the average drifts through the whole run and the received clock's high
+  time moves by about 33 ps at ff across the compared window.
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 51 minutes on a clean clone against the 30 aimed at, set by the
   flow bench's 40 minutes (section 11).
