@@ -32,6 +32,11 @@ set bench_lines [file join $root bench lane_codes_tt.txt]
 # figures are the lines 'name = number'; a figure line with no number fails.
 # With echo set, the step's other lines (progress) are passed on as they come.
 proc step {name echo args} {
+    return [run_step $name $echo 0 {*}$args]
+}
+
+# With may_fail set, a step that exits non-zero returns {failed 1} instead.
+proc run_step {name echo may_fail args} {
     global dir
     set log [file join $dir $name.log]
     set out [open $log w]
@@ -50,7 +55,13 @@ proc step {name echo args} {
     set status [catch {close $pipe}]
     close $out
     if {$status} {
-        puts stderr [join [lrange [split [string trimright $text] \n] end-20 end] \n]
+        foreach line [lrange [split [string trimright $text] \n] end-20 end] {
+            puts stderr "$name | $line"
+        }
+        if {$may_fail} {
+            puts stderr "link: $name failed (see $log)"
+            return [dict create failed 1]
+        }
         fail "$name failed (see $log)"
     }
     set figures [dict create]
@@ -98,13 +109,22 @@ set model [step model 0 $python [file join $root bench model.py] --params $param
 set tables [require [file join $dir model tables.txt] model]
 set cpu [expr {$cpu + [dict get $model cpu_s]}]
 
+# In the budget bench a failed training still leaves the impedance codes when
+# their step passed, and the driver is judged on them. The rows that need
+# the whole training then get no figure, which fails them.
 set codes [file join $dir codes.txt]
-set training [step training 0 tclsh [file join $root bench logic train.tcl] -tables $tables \
-                  -codes-in $bench_lines -codes-out $codes -trace [file join $dir trace.txt] \
+file delete -force $codes
+set training [run_step training 0 [expr {$mode eq "budget"}] tclsh [file join $root bench logic train.tcl] \
+                  -tables $tables -codes-in $bench_lines -codes-out $codes -trace [file join $dir trace.txt] \
                   -dir [file join $dir training]]
 require $codes training
-set cpu [expr {$cpu + [dict get $training cpu_s]}]
-puts "link: trained codes in $codes"
+set trained [expr {![dict exists $training failed]}]
+if {$trained} {
+    set cpu [expr {$cpu + [dict get $training cpu_s]}]
+    puts "link: trained codes in $codes"
+} else {
+    puts stderr "link: training failed, so training_us is not printed; the driver is judged at the impedance codes"
+}
 
 # ------------------------------------------------------------------------------
 # Budget: the driver at the trained codes, the logic cases and the model's figures
@@ -125,7 +145,9 @@ if {$mode eq "budget"} {
     }
     puts "logic_cases = [figure $logic cases logic]"
     puts "logic_failures = [figure $logic failures logic]"
-    puts "training_us = [figure $training training_us training]"
+    if {$trained} {
+        puts "training_us = [figure $training training_us training]"
+    }
     foreach name {width_1e12_ui pairs_at_11 untwisted_height_mv untwisted_width_1e12_ui
                   subeye_height_mv subeye_width_ui extreme_low_subeye_mv extreme_high_subeye_mv
                   clock_jitter_pp_ps window_lo_ps window_hi_ps

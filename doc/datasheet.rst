@@ -722,6 +722,12 @@ The same runs printed 51.4, 50.2 and 52.1 ohm for the driver's pull-up and
 carrying (1,1) over 32767 coded UIs, at tt, ss and ff. A budget bench took
 225 to 240 CPU s a corner, of which the edge run took about 100 s.
 
+When training fails after its impedance step has passed, the budget bench
+still measures the driver at the impedance step's codes and prints the
+model's and the logic cases' figures, but prints no training_us, so the
+training row fails for a missing figure while a wrong impedance still
+shows in the driver rows.
+
 The bathtub below is the model's at tt from the budget bench run of commit
 dd5857e, drawn by ``doc/plots/plot_bathtub.py``.
 

@@ -648,6 +648,18 @@ A replica twice off failed the trim step, not the impedance row
    pull-down unit, which sets the driver's pull-down to 61.3 ohm at tt with
    training still passing.
 
+The half-length replica poly failed the trim step at ff
+   In the clean-clone CI run of commit b86cfeb the fault set the driver's
+   pull-down to 63.8 ohm at tt and 61.2 ohm at ss, but at ff the
+   termination, which takes the same code, rose with it, the H target at
+   the summer output came to 163.9 mV against 134.5 mV without the fault,
+   and the L slicers' trim range ends near 167 mV. The trim step failed
+   there, as it must, and the budget bench stopped with no impedance
+   figure, so the fault check found no pass turned to fail. The budget
+   bench now judges the driver at the impedance step's codes when a later
+   step fails, and leaves out training_us, so the training row fails for a
+   missing figure.
+
 12 Layout
 =========
 

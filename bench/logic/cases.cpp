@@ -1152,15 +1152,25 @@ int training_run(const Tables &tables, const std::string &tables_path, const std
         if (report.attempts[step] > 1) std::cout << " after " << report.attempts[step] << " attempts";
         std::cout << "\n";
     }
-    if (outcome != MENIP_PASS) {
-        std::cout << "training failed: " << describe(report) << "\n";
-        return 1;
-    }
-    std::printf("training_us = %.2f\n", cycles / 100.0);
-
     menip_codes sent{}, heard{};
     menip_read_codes(&setup.a->handle, &sent);
     menip_read_codes(&setup.b->handle, &heard);
+
+    // A failed training still leaves the impedance codes when their step
+    // passed, so the driver can be judged on its own.
+    if (outcome != MENIP_PASS) {
+        std::cout << "training failed: " << describe(report) << "\n";
+        if (report.step_outcome[MENIP_STEP_IMPEDANCE] != MENIP_PASS) return 1;
+        std::ofstream out(codes_out);
+        out << "# Impedance codes only: training failed after its impedance step passed,\n"
+            << "# written by bench/logic/train.tcl from " << tables_path << ".\n\n";
+        char text[96];
+        std::snprintf(text, sizeof text, "%-20s %u\n%-20s %u\n%-20s %u\n", "zp", sent.zp, "zn", sent.zn, "rzn",
+                      heard.rzn);
+        out << text;
+        return 1;
+    }
+    std::printf("training_us = %.2f\n", cycles / 100.0);
     setup.bench->run_for(us);
 
     std::ofstream out(codes_out);
