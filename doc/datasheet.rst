@@ -527,7 +527,7 @@ jitter is the rail's collapse times the clock path's supply sensitivity.
 Every rate and opening from the model is an estimate. The estimates assume
 2 mV rms noise at the summer output and 5 ps rms random jitter. The
 summer's rejection is taken from its block run at the corner
-(``bench/runs/summer.spice``, on the drawn front end's extraction), as the worst of the +, 0 and - levels at the
+(``bench/runs/summer.spice``), as the worst of the +, 0 and - levels at the
 termination code nearest 50 ohm, and the model stops if the run did not
 give it. The summer's peaking is not
 modelled, and its small-signal pole (8.3 GHz at ss in the block runs of the current
@@ -563,8 +563,8 @@ narrows every sub-eye or slows its edges:
   collapse, peak to peak, times the edge delay's supply sensitivity from a
   second run 20 mV lower closes the sub-eyes.
 - Front-end capacitance. The termination and summer add input capacitance
-  at the pad, fitted to the pad's step in the summer block run, which
-  instantiates the drawn front end's extraction.
+  at the pad, fitted to the pad's step in the summer block run
+  (schematic).
 - Summer step. The model's summer pole is the slower of its AC pole and
   the pole that gives the slower 20 to 80% edge of its large-signal step.
 
@@ -1756,8 +1756,8 @@ The extraction changed two blocks noticeably.
   1.5 to 1.9 dB near 1.6 GHz (block bench on the extraction, scratch
   configuration), against 0.2 to 0.5 dB on the schematic. Its DC gain and
   common mode were unchanged. The peaking was not measured again with the
-  1.84 kohm degeneration. The model takes the drawn front end's response
-  from the summer block run on its extraction.
+  1.84 kohm degeneration. The model still takes the schematic summer's
+  response.
 - The slicer's drain nodes carry about 10 fF of wiring each, its clkb
   12.4 fF and its latch nodes 5.5 fF. On the first drawn slicer the trim
   range fell from -55.5/+52.4 mV to -34.1/+32.4 mV at tt and its
@@ -2047,10 +2047,9 @@ them stand in the pending list (``signoff/pending``).
   schematic.
 - front_ac applies no mismatch to the drawn block. The mismatch rows run
   on the schematic (section 8).
-- The drawn summer's peaking near 1.6 GHz (1.5 to 1.9 dB with the earlier
-  degeneration, section 9.4) was not measured with the current one. The
-  model takes the drawn front end's gain, poles and input capacitance
-  from the summer block run on its extraction.
+- The model takes the schematic summer's response, without the drawn
+  summer's peaking near 1.6 GHz (1.5 to 1.9 dB with the earlier
+  degeneration, not measured with the current one, section 9.4).
 - The 2.0 GBd lane run at tt was not made.
 - At the crossed corners the slicer's trim range misses its target at
   slow_cold, out of reach for the specification's slicer, and the duty

@@ -433,19 +433,6 @@ Edge run stalled at a word edge
    step of 5e-24 s whenever its maximum step was 4 ps, under trapezoidal and
    gear integration alike. It runs at a 2 ps step, about 100 CPU s at tt.
 
-The model's width over the lane's at ff in CI
-   In the clean-clone CI run of commit b86cfeb, with the drawn front end
-   rebuilt for rejection at the symbol levels, the model's peak-distortion
-   width at ff was 0.839 UI against the lane's 0.836 UI (model_width
-   +0.003 UI), while tt and ss held (-0.018 and -0.074 UI). The summer
-   block run still took the schematic terminations and summer, whose
-   input capacitance (312 fF at ff) and step pole (6.5 GHz) are lighter
-   than the drawn block's that the lane simulates. The summer block run
-   now instantiates the drawn front end, extracted, beside the six
-   schematic slicers. In a hand run of the budget bench at ff that gave
-   415 fF, a 3.8 GHz step pole and a model width of 0.826 UI, 0.010 UI
-   under the lane's width of that CI run.
-
 9 Slicer and summer, second pass
 ================================
 
