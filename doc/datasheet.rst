@@ -1894,6 +1894,14 @@ not reach the rails.
 11 Run time
 ===========
 
+In the clean-clone CI runs of commits b86cfeb and 47d1431, with the lane's
+receive stand-in and exponential supply rise, the transistor lane took 391,
+334 and 498 and then 433, 346 and 554 CPU s of ngspice at tt, ss and ff
+(10,398, 8503 and 12,379 timepoints in the first), under the plan's 10 CPU
+minutes at every corner. The whole clean-clone CI run of commit b86cfeb
+took 2801 s, of which the flow bench took about 40 minutes beside the
+lanes. The earlier figures below are kept for comparison.
+
 In the clean-clone CI run of commit 3cce6c9 the transistor lane took 577,
 486 and 729 CPU s of ngspice at tt, ss and ff (10,259, 8464 and 11,992
 timepoints; 42,808, 34,901 and 56,431 Newton iterations), against the
@@ -1999,8 +2007,7 @@ the antenna repair. The run before the flow joined (commit 3cce6c9) took
 The following were not run or not met. Rows of the specification among
 them stand in the pending list (``signoff/pending``).
 
-- The lane's cost, 558 to 813 CPU s a corner in the clean-clone CI run of
-  commit 92a6362, is over the plan's 10 minutes at tt and ff. The lane compares 136 symbols a corner, which proves no error
+- The lane compares 136 symbols a corner, which proves no error
   rate, and its solver settings place the received clock about 20 ps late
   against a tight reference run (section 11).
 - The drawn front end meets its rejection row at ss by 0.4 dB (20.4 dB at
@@ -2038,6 +2045,14 @@ them stand in the pending list (``signoff/pending``).
   at ff), above where the average settles in the lane (about 0.335 V), so
   the average drifts through the whole run and the received clock's high
   time moves by about 33 ps at ff across the compared window.
+- The model's width exceeds the lane's by 0.003 UI at ff in the
+  clean-clone CI run of commit b86cfeb (row model_width, pending), because
+  the summer block run takes the schematic front end. Taking the drawn
+  front end there met the row at every corner in the CI run of commit
+  47d1431, but moved training at ss to codes where the lane lost two
+  symbols in its 4:8 capture ("Menip design failures", section 8). The
+  capture's timing margin against the delay and duty codes has not been
+  measured.
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 51 minutes on a clean clone against the 30 aimed at, set by the
   flow bench's 40 minutes (section 11).

@@ -433,6 +433,28 @@ Edge run stalled at a word edge
    step of 5e-24 s whenever its maximum step was 4 ps, under trapezoidal and
    gear integration alike. It runs at a 2 ps step, about 100 CPU s at tt.
 
+The model's width over the lane's at ff
+   In the clean-clone CI run of commit b86cfeb, with the drawn front end
+   rebuilt for rejection at the symbol levels, the model's peak-distortion
+   width at ff was 0.839 UI against the lane's 0.836 UI (model_width
+   +0.003 UI), while tt and ss held (-0.018 and -0.074 UI). This was the
+   first attempt, the transistor pulse with its four terms. The summer
+   block run takes the schematic terminations and summer, whose input
+   capacitance (312 fF at ff) and step pole (6.5 GHz) are lighter than the
+   drawn block's that the lane simulates.
+
+   As a second attempt the summer block run instantiated the drawn front
+   end's extraction. In the clean-clone CI run of commit 47d1431 the
+   excess was then -0.048, -0.124 and -0.008 UI at tt, ss and ff, but the
+   stand-in's window moved with the model, training at ss set the delay
+   code to 51 and the duty code to 11 (48 and 12 before), and the lane at
+   ss read two + symbols as 0, both on phase 2, although the summer output
+   held at least 199 mV at every phase edge against a 103 mV threshold.
+   The decisions were therefore lost after the slicer, in the 4:8 capture,
+   which that delay and duty leave too little margin at ss. The change was
+   taken back, so the row stands pending at +0.003 UI at ff, and the
+   capture margin is open.
+
 9 Slicer and summer, second pass
 ================================
 
