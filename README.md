@@ -29,22 +29,22 @@ not built yet stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 128, 0 | 128, 0 | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
-| smallest sub-eye at the summer output, height and width | 206.0 mV, 0.856 UI | 182.9 mV, 0.857 UI | 231.3 mV, 0.837 UI | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
-| model sub-eye height against the lane's, same symbols | 0.6% | 4.8% | 1.1% | lane bench in the clean-clone CI run, model against the extracted front end |
-| model's peak-distortion sub-eye width less the lane's (model_width) | -0.022 UI (0.834 against 0.856 UI) | -0.077 UI (0.781 against 0.858 UI) | -0.005 UI (0.835 against 0.841 UI) | lane bench run by hand on commit dd5857e (tt) and c20470f (ss, ff), model on the corner's transistor pulse against the extracted front end |
-| energy per bit of the slice, bench transmit phase generator left out | 12.27 pJ/b | 11.30 pJ/b | 13.56 pJ/b | lane bench in the clean-clone CI run, extracted front end, other blocks schematic |
-| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in a hand run of the sign-off of `signoff/front.toml`, extracted layout |
-| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run, block runs through zq_replica and zq_comparator, schematic |
-| slicer threshold error after trim, worst of 8 seeds | 2.8 mV | 5.0 mV | 5.5 mV | slicer_trim deck in hand runs through `bench/blocks.toml`, schematic with the drawn slicer's wiring |
-| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 2.1 mV | 1.1 mV | 1.4 mV | lane bench, hand runs at commits 2a4a65c (tt, ff) and f775719 (ss), block runs of the lane's instances, drawn pair extracted, others schematic |
-| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in hand runs through `bench/blocks.toml`, schematic |
+| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic |
+| smallest sub-eye at the summer output, height and width | 227.5 mV, 0.850 UI | 196.9 mV, 0.850 UI | 260.0 mV, 0.836 UI | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic |
+| model sub-eye height against the lane's, same symbols | 1.0% | 3.6% | 0.5% | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic, model against it |
+| model's peak-distortion sub-eye width less the lane's (model_width) | -0.018 UI (0.832 against 0.850 UI) | -0.074 UI (0.776 against 0.850 UI) | +0.003 UI (0.839 against 0.836 UI), pending | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic, model on the corner's transistor pulse |
+| energy per bit of the slice, bench transmit phase generator left out | 12.57 pJ/b | 11.61 pJ/b | 13.64 pJ/b | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic |
+| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 1.6 mV | 1.5 mV | 2.4 mV | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic, block runs of the lane's instances |
+| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit 8c6313a, extracted layout |
+| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit 8c6313a, schematic |
+| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit 8c6313a, block runs through zq_replica and zq_comparator, schematic |
+| slicer threshold error after trim, worst of 8 seeds | 2.8 mV | 5.0 mV | 5.5 mV | slicer_trim deck in the clean-clone CI run of commit 8c6313a, schematic with the drawn slicer's wiring |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay bench through bench/blocks.toml, schematic |
-| horizontal opening at 1e-12, all eight wires | 0.574 UI | 0.468 UI | 0.621 UI | budget bench run by hand on commit dd5857e, model estimate on the transistor pulse |
-| smallest sub-eye height and width, peak distortion | 207.4 mV, 0.834 UI | 192.0 mV, 0.781 UI | 229.6 mV, 0.835 UI | budget bench run by hand on commit dd5857e, model |
-| untwisted single-ended eye at 1e-12, height and width | 172.9 mV, 0.40 UI | 156.4 mV, 0.25 UI | 195.0 mV, 0.47 UI | budget bench run by hand on commit dd5857e, model estimate |
-| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 0 of 33 | logic bench run by hand on the tables that the budget bench of the clean-clone CI run exported, logic with the timing step's gap rule |
-| full training time | 46.2 us | 47.8 us | 57.5 us | budget bench run by hand on commit dd5857e, logic on the model's tables |
+| horizontal opening at 1e-12, all eight wires | 0.573 UI | 0.456 UI | 0.624 UI | budget bench in the clean-clone CI run of commit 8c6313a, model estimate on the transistor pulse |
+| smallest sub-eye height and width, peak distortion | 228.2 mV, 0.832 UI | 202.9 mV, 0.776 UI | 260.2 mV, 0.839 UI | budget bench in the clean-clone CI run of commit 8c6313a, model |
+| untwisted single-ended eye at 1e-12, height and width | 194.0 mV, 0.40 UI | 167.6 mV, 0.22 UI | 225.6 mV, 0.47 UI | budget bench in the clean-clone CI run of commit 8c6313a, model estimate |
+| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 0 of 33 | budget bench in the clean-clone CI run of commit 8c6313a, logic on the model's tables |
+| full training time | 46.2 us | 47.7 us | 57.5 us | budget bench in the clean-clone CI run of commit 8c6313a, logic on the model's tables |
 
 The logic, channel and run-time figures below were each taken once.
 
@@ -53,26 +53,23 @@ The logic, channel and run-time figures below were each taken once.
 | logic bench failures | 0 of 33 cases | logic bench on the stand-in tables set by hand at tt, logic |
 | rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench, logic |
 | outputs unknown after reset | 0 | Icarus reset test, logic |
-| worst setup and hold slack at the slow and fast corners, 5% derate | +0.317 ns, +0.121 ns | flow bench in the clean-clone CI run, routed logic |
-| detailed-route violations, standard-cell area of the logic | 0, 237,997 um2 | flow bench in the clean-clone CI run, routed logic |
+| worst setup and hold slack at the slow and fast corners, 5% derate | +0.419 ns, +0.076 ns | flow bench in the clean-clone CI run of commit 8c6313a, routed logic |
+| detailed-route violations, standard-cell area of the logic | 0, 248,183 um2 | flow bench in the clean-clone CI run of commit 8c6313a, routed logic |
 | channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
 | worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check, channel model |
-| ngspice CPU time of the transistor lane at tt, ss, ff | 666 s, 558 s, 813 s | lane bench in the clean-clone CI run, extracted front end |
-| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | hand run of the sign-off of signoff/front.toml, extracted layout |
+| ngspice CPU time of the transistor lane at tt, ss, ff | 391 s, 334 s, 498 s | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end |
+| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit 8c6313a, extracted layout |
 
-The lane's CPU time is over the plan's 10 minutes at tt and ff after three attempts, and stands in `signoff/pending`.
-The lane compares 128 to 136 symbols a corner, which proves no error rate. In the lane the pair's terminations, summer
-and phase-0 slicer pair are the drawn front end's extraction (capacitance only), and every other block is schematic.
-Both rejection rows are taken at the wire levels of the 0, + and - symbols, and the drawn front end meets its row at
-ss by 0.4 dB. In the CI run above the logic case timing_sweep failed on
-the ff tables, because its fast setting scales the ff delay line by 0.8, below the 2 UI that a whole window needs. The
-timing step now centres half a UI from the gap when no whole window fits in the line, and all 33 cases then passed on
-the hand-set, tt, ss and ff tables in a run outside CI.
+The lane compares 136 symbols a corner, which proves no error rate. In the lane the pair's terminations, summer and
+phase-0 slicer pair are the drawn front end's extraction (capacitance only), and every other block is schematic. Both
+rejection rows are taken at the wire levels of the 0, + and - symbols, and the drawn front end meets its row at ss by
+0.4 dB. The model's width exceeds the lane's at ff by 0.003 UI, and the row model_width stands in `signoff/pending`
+with its two attempts.
 
 ## Commands
 
 The lane at one corner, on the codes that training finds there: block runs, the model, training and the transistor
-lane, about 16 to 22 CPU minutes.
+lane, about 12 to 16 CPU minutes.
 
     make lane CORNER=tt
 
