@@ -1898,9 +1898,12 @@ In the clean-clone CI runs of commits b86cfeb and 47d1431, with the lane's
 receive stand-in and exponential supply rise, the transistor lane took 391,
 334 and 498 and then 433, 346 and 554 CPU s of ngspice at tt, ss and ff
 (10,398, 8503 and 12,379 timepoints in the first), under the plan's 10 CPU
-minutes at every corner. The whole clean-clone CI run of commit b86cfeb
-took 2801 s, of which the flow bench took about 40 minutes beside the
-lanes. The earlier figures below are kept for comparison.
+minutes at every corner. In the clean-clone CI run of commit 8c6313a,
+which shared the host with the end of a second CI run, the same deck took
+543, 440 and 608 CPU s, over the plan's figure at ff, so the row stays in
+the pending list (lane_cost). The whole clean-clone CI run of commit
+b86cfeb took 2801 s, of which the flow bench took about 40 minutes beside
+the lanes. The earlier figures below are kept for comparison.
 
 In the clean-clone CI run of commit 3cce6c9 the transistor lane took 577,
 486 and 729 CPU s of ngspice at tt, ss and ff (10,259, 8464 and 11,992

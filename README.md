@@ -57,7 +57,7 @@ The logic, channel and run-time figures below were each taken once.
 | detailed-route violations, standard-cell area of the logic | 0, 248,183 um2 | flow bench in the clean-clone CI run of commit 8c6313a, routed logic |
 | channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
 | worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check, channel model |
-| ngspice CPU time of the transistor lane at tt, ss, ff | 391 s, 334 s, 498 s | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end |
+| ngspice CPU time of the transistor lane at tt, ss, ff | 543 s, 440 s, 608 s | lane bench in the clean-clone CI run of commit 8c6313a, with a second CI run on the same host, extracted front end |
 | area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit 8c6313a, extracted layout |
 
 The lane compares 136 symbols a corner, which proves no error rate. In the lane the pair's terminations, summer and
