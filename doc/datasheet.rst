@@ -2057,8 +2057,10 @@ them stand in the pending list (``signoff/pending``).
   capture's timing margin against the delay and duty codes has not been
   measured.
 - The routed logic has had no DRC or LVS run of its own.
-- CI took 51 minutes on a clean clone against the 30 aimed at, set by the
-  flow bench's 40 minutes (section 11).
+- CI took 2801 s on a clean clone for commit b86cfeb and 3202 s for commit
+  8c6313a, which shared the host with a second CI run for its first
+  20 minutes, against the 30 minutes aimed at. The flow bench's 40 minutes
+  set it (section 11).
 - The drawn front end is extracted with capacitance only, so its wire
   resistance is not simulated, and antenna rules are not run. Only the
   pair's front end is drawn, and every other block of the lane is
