@@ -729,23 +729,12 @@ EDGE_SUPPLY_STEP_MV = 20.0
 
 
 def read_named(path, names=EDGE_NAMES):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = read_text(path).splitlines()
-    if not lines or [name.lower() for name in lines[0].split()] != names:
-        raise RunError(f"{path}: header is not {' '.join(names)}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise RunError(f"{path}: unparsed line: {error}") from error
-    if table.ndim != 2 or table.shape[0] < 100 or table.shape[1] != len(names):
-        raise RunError(f"{path}: ragged or short table")
-    if not np.all(np.isfinite(table)):
-        raise RunError(f"{path}: values that are not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise RunError(f"{path}: time runs backwards")
-    keep = np.append(np.diff(time) > 0, True)
-    return table[keep].T
+    """Rows of a wrdata file whose header is exactly names, time first."""
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent / "model"))
+    from menip.wrdata import read_table
+
+    columns = read_table(path, names[1:], exact=True, rows=100, error=RunError)
+    return np.array([columns[name] for name in names])
 
 
 def edge_times(time, pad, phases, vdd, count=EDGE_RISES, ui=UI):

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from . import ppd
+from . import ppd, wrdata
 
 
 class MeasureError(ValueError):
@@ -16,40 +16,8 @@ class MeasureError(ValueError):
 # ------------------------------------------------------------------------------
 
 def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns a dict of arrays keyed by vector name, with 'time' first.
-    """
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            body = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no 'time' header line")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: vectors missing: {', '.join(missing)}")
-    try:
-        table = np.array([[float(x) for x in line.split()] for line in body.splitlines() if line.strip()])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed line: {error}") from error
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(header):
-        raise MeasureError(f"{path}: ragged or empty table")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: values that are not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-
-    # ngspice repeats a time point at breakpoints: keep the last value
-    keep = np.append(np.diff(time) > 0, True)
-    table = table[keep]
-    time = table[:, 0]
-    columns = {name: table[:, header.index(name)] for name in names}
-    columns["time"] = time
-    return columns
+    """Columns of an ngspice wrdata file by vector name, with 'time'."""
+    return wrdata.read_table(path, names, error=MeasureError)
 
 
 # ------------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import subprocess
 import numpy as np
 
 from .params import ModelError
+from .wrdata import read_table
 
 WIRES       = 8
 LABELS      = ["0", "1", "2", "3", "4", "5", "6", "7", "c"]
@@ -187,26 +188,9 @@ def run_ngspice(text, path, output):
 
 def read_responses(path, wires=WIRES):
     """Time and the far-end voltages v(r0)..v(r7) of one wrdata file."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from error
-    expected = ["time"] + [f"v(r{w})" for w in range(wires)]
-    if not lines or [name.lower() for name in lines[0].split()] != expected:
-        raise ModelError(f"{path}: header is not {' '.join(expected)}")
-    try:
-        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise ModelError(f"{path}: unparsed line: {error}") from error
-    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != wires + 1:
-        raise ModelError(f"{path}: ragged or short table")
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path}: values that are not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ModelError(f"{path}: time runs backwards")
-    keep = np.append(np.diff(time) > 0, True)
-    return time[keep], table[keep, 1:].T
+    names = [f"v(r{w})" for w in range(wires)]
+    columns = read_table(path, names, exact=True, rows=10, error=ModelError)
+    return columns["time"], np.array([columns[name] for name in names])
 
 
 def uniform(time, values, step, stop):
