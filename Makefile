@@ -6,7 +6,7 @@ PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel channel-check layout layout-plot unit test lane block mismatch crossed flow flow-plot clean
+.PHONY: all channel channel-check layout layout-plot unit test lane budget block mismatch crossed flow flow-plot plots clean
 
 all: channel layout
 
@@ -60,15 +60,33 @@ test: all channel-check unit
 
 CORNER ?= tt
 JOBS   ?= 1
+AT     ?=
+
+# signoff sim prints a bench's output only when the bench ends, so its run
+# folder's logs are followed meanwhile. Arguments: the sim's arguments, its
+# run folder, the logs to follow under that folder.
+define sim_follow
+	@echo "signoff sim $(1)"
+	@rm -rf $(2)
+	@output=$$(mktemp); \
+	signoff sim $(1) > $$output 2>&1 & sim=$$!; \
+	tclsh bench/follow_logs.tcl $$sim $(addprefix $(2)/,$(3)); \
+	wait $$sim; status=$$?; \
+	cat $$output; rm -f $$output; exit $$status
+endef
 
 # transistor lane at one corner: make lane CORNER=ss
 lane:
-	signoff sim -j $(JOBS) signoff/menip.toml lane --corner $(CORNER)
+	$(call sim_follow,-j $(JOBS) signoff/menip.toml lane --corner $(CORNER),build/signoff/menip.sim.lane,spec/lane/*/command.log)
 
-# one block bench at one corner: make block BENCH=rx_summer CORNER=ss
+# block runs, model and training without the lane: make budget CORNER=ss
+budget:
+	$(call sim_follow,-j $(JOBS) signoff/menip.toml budget --corner $(CORNER),build/signoff/menip.sim.budget,spec/budget/*/command.log)
+
+# one block bench at one corner: make block BENCH=rx_summer CORNER=ss [AT=code=42]
 block:
-	@test -n "$(BENCH)" || { echo "usage: make block BENCH=NAME [CORNER=tt]"; exit 2; }
-	signoff sim -j $(JOBS) bench/blocks.toml $(BENCH) --corner $(CORNER)
+	@test -n "$(BENCH)" || { echo "usage: make block BENCH=NAME [CORNER=tt] [AT=NAME=VALUE]"; exit 2; }
+	$(call sim_follow,-j $(JOBS) bench/blocks.toml $(BENCH) --corner $(CORNER)$(if $(AT), --at $(AT)),build/signoff/blocks.sim.$(BENCH),spec/$(BENCH)/*/run.log)
 
 # slicer trim and summer rejection with their 8 seeds at tt, ss and ff
 mismatch:
@@ -84,8 +102,9 @@ crossed:
 # Logic through the stock OpenROAD flow on sky130hd
 # ------------------------------------------------------------------------------
 
-FLOW_OUT := build/flow
-FLOW_GDS := $(FLOW_OUT)/spec/flow/tt/orfs/results/sky130hd/menip_logic/base/6_final.gds
+FLOW_OUT    := build/flow
+FLOW_RESULT := spec/flow/tt/orfs/results/sky130hd/menip_logic/base/6_final.gds
+FLOW_GDS    := $(FLOW_OUT)/$(FLOW_RESULT)
 
 flow:
 	signoff sim signoff/menip.toml flow --out $(FLOW_OUT)
@@ -94,6 +113,25 @@ flow:
 flow-plot:
 	@test -s $(FLOW_GDS) || { echo "no routed logic in $(FLOW_OUT), run make flow first"; exit 1; }
 	$(PYTHON_EXE) layout/plot_layout.py --routing $(FLOW_GDS) doc/plots/flow_layout.png
+
+# ------------------------------------------------------------------------------
+# Committed plots, every one from one sign-off run and its build
+# ------------------------------------------------------------------------------
+
+# make plots RUN=/path/to/clone/build/signoff/menip NAME="clean-clone CI run of commit abc1234"
+RUN  ?=
+NAME ?= run of commit $(shell git -C $(RUN) log -1 --format=%h 2>/dev/null)
+PLOTS := doc/plots
+
+plots:
+	@test -d "$(RUN)/spec/lane" || { echo "usage: make plots RUN=CLONE/build/signoff/menip [NAME='run name']"; exit 2; }
+	$(PYTHON) bench/plot_lane.py $(RUN) --corner ss --name "$(NAME)" --out $(PLOTS)/lane_eye_ss.png
+	$(PYTHON) doc/plots/plot_bathtub.py $(RUN) --corner tt --name "$(NAME)" --out $(PLOTS)/bathtub_tt.png
+	$(PYTHON) doc/plots/plot_bathtub.py $(RUN) --corner ss --name "$(NAME)" --out $(PLOTS)/bathtub_ss.png
+	$(PYTHON) bench/logic/plot_training.py $(RUN) --corner tt --name "$(NAME)" --out $(PLOTS)/training_trace_tt.png
+	$(PYTHON) channel/plot_channel_loss.py $(RUN) --name "$(NAME)" --out $(PLOTS)/channel_loss.png
+	$(PYTHON_EXE) layout/plot_layout.py $(RUN)/../../layout/rx_front.gds $(PLOTS)/front_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py --routing $(RUN)/$(FLOW_RESULT) $(PLOTS)/flow_layout.png
 
 clean:
 	rm -rf build
