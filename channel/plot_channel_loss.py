@@ -5,24 +5,34 @@
 
 import argparse
 import pathlib
+import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np               # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 STOP = 10e9    # Hz
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot S21 and pair crosstalk from a channel_check run.")
-    parser.add_argument("--data", type=pathlib.Path,
-                        default=ROOT / "build" / "work" / "channel" / "channel_ac.npz")
-    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "plots" / "channel_loss.png")
+    parser = argparse.ArgumentParser(description="Plot S21 and pair crosstalk from the channel check of a CI run.")
+    parser.add_argument("run", type=pathlib.Path,
+                        help="sign-off run folder, build/signoff/menip; the channel check of the same "
+                             "build is read from build/work/channel beside it")
+    parser.add_argument("--name", required=True, help="the run's name for the title")
+    parser.add_argument("--out", type=pathlib.Path, required=True, help="PNG to write")
     args = parser.parse_args()
+    path = args.run.resolve().parent.parent / "work" / "channel" / "channel_ac.npz"
+    try:
+        data = np.load(path)
+        for name in ("freqs", "s21", "xtalk_twisted", "xtalk_untwisted"):
+            if not np.all(np.isfinite(data[name])):
+                raise ValueError(f"{name} holds values that are not finite")
+    except (OSError, ValueError, KeyError) as error:
+        print(f"plot_channel_loss: {path}: {error}", file=sys.stderr)
+        return 1
 
-    data = np.load(args.data)
     keep = data["freqs"] <= STOP
     freqs = data["freqs"][keep] * 1e-9
 
@@ -40,11 +50,13 @@ def main():
     axis.set_ylabel("Transfer (dB), 50 ohm and 150 fF at each end")
     axis.grid(True, linewidth=0.5, alpha=0.5)
     axis.legend(loc="lower right", fontsize=8)
+    axis.set_title(f"Channel model, channel check of the {args.name}", fontsize=9)
     figure.tight_layout()
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -51,7 +51,7 @@ def main():
     parser.add_argument("--routing", action="store_true", help="metals only, square picture")
     args = parser.parse_args()
     if args.routing:
-        plot(args.gds, args.png, ROUTING, 800, 800)
+        plot(args.gds, args.png, ROUTING, 640, 640)
     else:
         plot(args.gds, args.png, LAYERS, 1000, 660)
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_training.py        Training trace of one logic bench run
+# plot_training.py        Training trace of a sign-off budget bench
 # ==============================================================================
 
 import argparse
@@ -36,12 +36,18 @@ def read_trace(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot a training trace")
-    parser.add_argument("trace", help="trace file written by the training run")
-    parser.add_argument("--out", required=True, help="PNG to write")
-    parser.add_argument("--title", default="Training on the stand-in")
+    parser = argparse.ArgumentParser(description="Plot the training trace of a sign-off run's budget bench.")
+    parser.add_argument("run", type=pathlib.Path, help="sign-off run folder, build/signoff/menip")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--name", required=True, help="the run's name for the title")
+    parser.add_argument("--out", required=True, type=pathlib.Path, help="PNG to write")
     args = parser.parse_args()
-    trace = read_trace(args.trace)
+    path = args.run / "spec" / "budget" / args.corner / "trace.txt"
+    try:
+        trace = read_trace(path)
+    except (OSError, ValueError) as error:
+        print(f"plot_training: {error}", file=sys.stderr)
+        return 1
     time = trace["time_us"]
 
     figure, axes = plt.subplots(3, 1, figsize=(7, 8), dpi=100)
@@ -57,7 +63,8 @@ def main():
     axes[0].set_ylabel("code")
     axes[0].set_ylim(-2, 66)
     axes[0].legend(loc="upper right", fontsize=8, ncol=2)
-    axes[0].set_title(args.title)
+    axes[0].set_title(f"Training at {args.corner} on the model's tables, budget bench of the {args.name}",
+                      fontsize=9)
 
     # clock delay and duty codes
     axes[1].step(time, trace["dl"], where="post", color="tab:green", label="dl")
@@ -73,7 +80,8 @@ def main():
     # scan's start at code 0 to its last code, leaving out the walks
     rows = np.flatnonzero((trace["step"] == TIMING_STEP) & (trace["dl"] == 0))
     if rows.size == 0:
-        raise ValueError(f"{args.trace}: the timing step never reached code 0")
+        print(f"plot_training: {path}: the timing step never reached code 0", file=sys.stderr)
+        return 1
     first = rows[0]
     timing = np.flatnonzero(trace["step"][first:] == TIMING_STEP) + first
     last = timing[np.argmax(trace["dl"][timing])]
@@ -93,6 +101,7 @@ def main():
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.tight_layout()
+    args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)
     return 0
 

@@ -12,23 +12,26 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-HERE = pathlib.Path(__file__).resolve().parent
 CASES = (("twisted", "twisted PPD sub-eye, worst of eight", "tab:blue"),
          ("untwisted", "untwisted single-ended eye, worst wire", "tab:red"))
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the model's bathtubs from a run's budget.json.")
-    parser.add_argument("budget", type=pathlib.Path, help="budget.json written by bench/model.py")
-    parser.add_argument("--out", type=pathlib.Path, default=HERE / "bathtub_tt.png")
+    parser = argparse.ArgumentParser(description="Plot the model's bathtubs from a sign-off run's budget bench.")
+    parser.add_argument("run", type=pathlib.Path, help="sign-off run folder, build/signoff/menip")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--name", required=True, help="the run's name for the title")
+    parser.add_argument("--out", type=pathlib.Path, required=True, help="PNG to write")
     args = parser.parse_args()
+    budget = args.run / "spec" / "budget" / args.corner / "model" / "budget.json"
     try:
-        record = json.loads(args.budget.read_text())
+        record = json.loads(budget.read_text())
         curves = {name: record["bathtub"][name] for name, _, _ in CASES}
         assumed = record["assumed"]
-        corner = record["corner"]
+        if record["corner"] != args.corner:
+            raise ValueError(f"the record is of corner {record['corner']}")
     except (OSError, ValueError, KeyError) as error:
-        print(f"plot_bathtub: {args.budget}: {error}", file=sys.stderr)
+        print(f"plot_bathtub: {budget}: {error}", file=sys.stderr)
         return 1
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
@@ -45,9 +48,9 @@ def main():
     axis.set_ylim(1e-16, 1.0)
     axis.set_xlabel("Sampling phase after the UI starts at the summer output (UI)")
     axis.set_ylabel("Error rate (model estimate)")
-    axis.set_title(f"{corner} ({record.get('params', 'parameters not named')}), "
-                   f"{assumed['noise_mv_rms']:g} mV rms noise, "
-                   f"{assumed['random_jitter_ps_rms']:g} ps rms random jitter", fontsize=9)
+    axis.set_title(f"Model estimate at {args.corner}, budget bench of the {args.name}\n"
+                   f"block runs on the schematic, {assumed['noise_mv_rms']:g} mV rms noise, "
+                   f"{assumed['random_jitter_ps_rms']:g} ps rms random jitter", fontsize=8)
     axis.grid(True, which="major", linewidth=0.5, alpha=0.5)
     axis.legend(loc="lower center", fontsize=8)
     figure.tight_layout()
