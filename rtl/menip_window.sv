@@ -41,31 +41,26 @@ module menip_window (
                           (state == W_ERROR || state == W_OPEN) &&
                           (run_length >= {4'd0, min_width});
 
+    // reset and clear values
+    task automatic restart();
+        state       <= W_NONE;
+        open_first  <= '0;
+        found       <= 1'b0;
+        first       <= '0;
+        last        <= '0;
+        gap_armed   <= 1'b0;
+        error_first <= '0;
+        error_last  <= '0;
+        found_gap   <= 1'b0;
+        gap_first   <= '0;
+        gap_last    <= '0;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= W_NONE;
-            open_first  <= '0;
-            found       <= 1'b0;
-            first       <= '0;
-            last        <= '0;
-            gap_armed   <= 1'b0;
-            error_first <= '0;
-            error_last  <= '0;
-            found_gap   <= 1'b0;
-            gap_first   <= '0;
-            gap_last    <= '0;
+            restart();
         end else if (clear) begin
-            state       <= W_NONE;
-            open_first  <= '0;
-            found       <= 1'b0;
-            first       <= '0;
-            last        <= '0;
-            gap_armed   <= 1'b0;
-            error_first <= '0;
-            error_last  <= '0;
-            found_gap   <= 1'b0;
-            gap_first   <= '0;
-            gap_last    <= '0;
+            restart();
         end else if (update) begin
             if (gap_complete) begin
                 found_gap <= 1'b1;
