@@ -35,6 +35,12 @@ A lane deck took 0.5 s a time point
    Newton iteration cost about 5 us a device. The driver was rebuilt with 116
    MOSFETs a copy instead of 230, because nine copies sit in the lane.
 
+Retimer bench found no window at ff
+   The rx_retimer block bench at ff compared 96 bits in its nominal run,
+   with no mismatch, because the divider's start state let one more word
+   into the run, and the bench took anything but exactly 80 bits for a
+   failed run. It now needs at least 80.
+
 2 Transmit blocks
 =================
 

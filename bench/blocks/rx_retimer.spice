@@ -313,8 +313,9 @@ echo "latency_dh0_ps = $&latency0"
 echo "latency_dh7_ps = $&latency7"
 echo "clk200_to_word_ps = $&tcops"
 echo "source_clk_to_q_ps = $&tnom"
-* the bisection starts from a passing nominal run
-if (nmis = 0) & (nunst = 0) & (ncomp = 80)
+* The bisection starts from a passing nominal run. The divider's start
+* state sets how many words fall in the run, so at least 80 bits count.
+if (nmis = 0) & (nunst = 0) & (ncomp >= 80)
   echo "window_slow_ps = $&window_slow"
   echo "window_fast_ps = $&window_fast"
   echo "capture_setup_margin_ps = $&setup"
