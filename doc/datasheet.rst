@@ -141,8 +141,8 @@ listed below.
      - inp clk q
      - NMOS StrongARM comparing inp with VDD/2 from a kit poly divider
 
-2.2 Corners
------------
+2.2 Corners and runs
+--------------------
 
 Every figure at tt, ss or ff in this datasheet uses the sign-off's corners,
 which are listed below. Resistor and capacitor corners go with the
@@ -172,40 +172,81 @@ transistor corner.
      - -40 C
      - low
 
-2.3 Transmit blocks
--------------------
-
-The transmit blocks did not change after the first lane. Their figures
-below come from their own testbenches in ``bench/blocks/`` on the
-schematic at tt, except the serialiser's corner row.
+Each figure names the run that made it, by the names below, and says
+whether it comes from the model, the schematic, the extracted layout or the
+logic. Figures from other runs name them in place.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 52 30
+   :widths: 22 78
 
-   * - Block
-     - Figure (schematic)
-     - Value
-   * - tx_driver
-     - pull-up / pull-down at code 32, tt
-     - 50.6 / 49.6 ohm
-   * - tx_driver
-     - mid mode source impedance, far-end level, tt
+   * - Run
+     - What was run
+   * - CI 8c6313a
+     - The clean-clone CI run of commit 8c6313a (``.ci/run`` on this
+       machine's 8 cores, 3202 s). It ran the channel check, the unit tests
+       and the sign-off of ``signoff/front.toml`` and
+       ``signoff/menip.toml``, with the lane, budget, slicer_trim,
+       summer_rejection and front_ac benches at tt, ss and ff and the logic
+       and flow benches once.
+   * - blocks 8c6313a
+     - Block benches of ``bench/blocks.toml`` run by hand at tt, ss and ff
+       (``make block BENCH=NAME CORNER=C``) and front_ac of
+       ``signoff/front.toml`` on the schematic (section 9.4), all on the
+       circuits of commit 8c6313a. The rx_term_levels bench and the retimer
+       bench's count of compared bits came after that commit. The
+       termination's levels (section 4) were run at the codes that training
+       found in CI 8c6313a.
+
+2.3 Transmit blocks
+-------------------
+
+The transmit blocks' figures below come from their own testbenches in
+``bench/blocks/``. The driver is measured at code 32, into the 150 fF
+pad, the channel's 26.25 ohm, 150 fF and 50 ohm. The serialiser runs
+behind tx_retimer and ahead of tx_driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (blocks 8c6313a, schematic)
+     - tt
+     - ss
+     - ff
+   * - tx_driver, pull-up / pull-down at code 32
+     - 50.7 / 49.7 ohm
+     - 59.7 / 62.8 ohm
+     - 42.5 / 39.5 ohm
+   * - tx_driver, mid mode source impedance, far-end level
      - 55.8 ohm, 0.359 V
-   * - tx_driver
-     - far-end edge 20-80% rise / fall, into 150 fF, 26 ohm, 150 fF,
-       50 ohm, tt
-     - 32 / 36 ps
-   * - tx_serializer
-     - phase to out delay, spread over data, tt
-     - 148 ps, 0.8 ps
-   * - tx_serializer
-     - bit errors behind tx_retimer, smallest hold / setup margin to the
-       window, tt, ss and ff
-     - 0, 123 ps (q1, q3 at ff) / 1010 ps
-   * - tx_decap
-     - supply loop Q with 400 pH on each rail, tt
-     - 0.73
+     - 68.5 ohm, 0.327 V
+     - 45.4 ohm, 0.393 V
+   * - tx_driver, far-end edge 20 to 80%, rise / fall
+     - 31.8 / 35.4 ps
+     - 40.0 / 44.1 ps
+     - 25.3 / 28.5 ps
+   * - tx_driver_mid, mid level less half the 1 level at the pad
+     - -1.9 mV
+     - +10.6 mV
+     - -11.9 mV
+   * - tx_serializer, phase to out delay rise / fall, spread over data
+     - 148.2 / 148.0 ps, 0.8 ps
+     - 191.5 / 196.4 ps, 4.9 ps
+     - 115.9 / 109.9 ps, 6.5 ps
+   * - tx_serializer, output edge 20 to 80%, rise / fall
+     - 26.5 / 27.5 ps
+     - 34.5 / 35.8 ps
+     - 21.6 / 21.1 ps
+   * - tx_serializer behind tx_retimer, bit errors in 48, smallest hold
+       (q1, q3) / setup (q0, q2) margin to the window
+     - 0, 153.9 / 1070.3 ps
+     - 0, 200.8 / 1009.0 ps
+     - 0, 121.9 / 1115.5 ps
+   * - tx_decap, capacitance, supply loop Q with 400 pH on each rail
+     - 1.268 nF, 0.73
+     - 1.257 nF, 0.59
+     - 1.278 nF, 0.89
 
 2.4 Receive data path
 ---------------------
@@ -215,13 +256,17 @@ run on the schematic through the block configuration
 (``make block BENCH=NAME CORNER=C``, that is ``signoff sim
 bench/blocks.toml NAME --corner C``). The summer is loaded by eight
 slicers and 20 fF, and the slicer is measured at the summer's output
-common mode.
+common mode. The summer is the schematic drawn for the layout (section 9),
+on the width-specific poly models with its 1.84 kohm degeneration and the
+1600 ohm termination unit. The slicer has its resized trim DAC and its
+drawn cell's extracted wiring (10 fF on each integrating node, 12.4 fF on
+clkb, 5.5 fF on each latch node) as estimates on its inner nets.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (schematic, block benches)
+   * - Figure (blocks 8c6313a, schematic)
      - tt
      - ss
      - ff
@@ -269,76 +314,65 @@ common mode.
      - 570 ps
      - 712 ps
      - 448 ps
-   * - rx_retimer, bit mismatches in 80 bits
-     - 0
-     - 0
-     - 0
+   * - rx_retimer, bit mismatches, bits compared
+     - 0 in 80
+     - 0 in 80
+     - 0 in 96
    * - rx_retimer, hold margin against a 150 ps slicer, clk200 to word
      - 65 ps, 288 ps
      - 65 ps, 378 ps
-     - 60 ps, 222 ps
+     - 59 ps, 223 ps
 
-The summer and slicer rows come from ``signoff sim bench/blocks.toml
-rx_summer rx_slicer --corner tt,ss,ff`` on the schematics drawn for the
-layout (section 9): the summer on the width-specific poly models with its
-1.84 kohm degeneration and the 1600 ohm termination unit, and the
-slicer with its resized trim DAC and its drawn cell's extracted wiring
-(10 fF on each integrating node, 12.4 fF on clkb, 5.5 fF on each latch
-node) as estimates on its inner nets. The rx_term and rx_summer rows are
-hand runs on the current schematics.
-The retimer rows are from the runs before the summer's rebuild for the
-crossed corners (section 10). The trim steps across a carry reach 2.54 mV
-at ff, and the mean step stays under 2 mV at every corner. In the lane
-each slicer carries its own input-pair offset and is trimmed on its own
-curve from block runs (section 6.4).
-
+The retimer bench compares 80 bits at tt and ss and 96 at ff, where the
+divider's start state lets one more word into the run. The trim steps
+across a carry reach 2.54 mV at ff, and the mean step stays under 2 mV at
+every corner. In the lane each slicer carries its own input-pair offset and
+is trimmed on its own curve from block runs (section 6.4).
 
 2.5 Receive clock path
 ----------------------
 
 The clock path's figures below come from the blocks' testbenches in
 ``bench/blocks/``, each started from a 2 ns supply ramp with every node at
-zero (uic). The rx_bias and rx_divider rows come from runs that used the
-kit's corner models outside ``signoff sim``. The rx_clock_fe and
-rx_clock_delay rows come from ``signoff sim bench/blocks.toml`` after the
-front end's rebuild for the crossed corners. All are schematic figures.
+zero (uic). The clock front end is the one rebuilt for the crossed corners
+(section 10), with the current termination leg and summer as its replica.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (schematic, block benches)
+   * - Figure (blocks 8c6313a, schematic)
      - tt
      - ss
      - ff
    * - rx_bias, line settled to 2% after the supply reaches 90%
      - 0.45 ns
-     - 0.71 ns
-     - 0.83 ns
+     - 0.69 ns
+     - 0.75 ns
    * - rx_bias, tail current settled
-     - 1.65 ns
-     - 4.43 ns
-     - 2.79 ns
+     - 1.37 ns
+     - 3.77 ns
+     - 2.35 ns
    * - rx_bias, bias line, tail current per summer side
-     - 1.094 V, 557 uA
-     - 1.054 V, 447 uA
-     - 1.155 V, 705 uA
+     - 1.094 V, 664 uA
+     - 1.054 V, 536 uA
+     - 1.154 V, 834 uA
    * - rx_clock_fe, duty trim at codes 0 / 15
-     - -68.3 / +60.3 ps
-     - -72.7 / +63.9 ps
-     - -66.3 / +57.7 ps
+     - -73.9 / +65.1 ps
+     - -84.0 / +73.7 ps
+     - -67.9 / +59.0 ps
    * - rx_clock_fe, mean / middle duty trim step
-     - 8.57 / 8.31 ps
-     - 9.11 / 8.89 ps
-     - 8.26 / 8.02 ps
+     - 9.27 / 8.96 ps
+     - 10.51 / 10.19 ps
+     - 8.46 / 8.21 ps
    * - rx_clock_fe, ck duty at code 8
-     - 48.87%
-     - 47.00%
-     - 50.06%
+     - 49.00%
+     - 47.20%
+     - 50.13%
    * - rx_clock_fe, replica less summer delay
-     - -5.9 ps
-     - -9.7 ps
-     - -2.9 ps
+     - -12.0 ps
+     - -16.6 ps
+     - -7.7 ps
    * - rx_clock_delay, delay at code 0
      - 912 ps
      - 1225 ps
@@ -354,11 +388,15 @@ front end's rebuild for the crossed corners. All are schematic figures.
    * - rx_clock_delay, supply sensitivity at codes 0 / 127 (ps/mV)
      - 0.84 / 1.11
      - 1.23 / 1.60
-     - 0.53 / 0.69
+     - 0.55 / 0.69
+   * - rx_divider, start states that divide, of 5
+     - 5
+     - 5
+     - 5
    * - rx_divider, phase spacing, ck to p0
-     - 625 +- 0.5 ps, 189 ps
-     - 625 +- 0.5 ps, 239 ps
-     - 625 +- 0.5 ps, 152 ps
+     - 625 +- 0.4 ps, 189 ps
+     - 625 +- 0.4 ps, 239 ps
+     - 625 +- 0.3 ps, 151 ps
 
 The delay line is monotonic at every corner. It replaces a 34-stage line
 with 1.77 ns of fixed delay at 1.6 ps/mV. The divider starts dividing from
@@ -401,14 +439,14 @@ vector unit. Over the 2 mm the summed mutual capacitance spreads by 9.6% and
 the summed mutual inductance by 30.7% of their means. The clock runs behind a grounded shield track, with
 the resistance and capacitance of a data wire.
 
-``channel/channel_check.py`` ran the generated netlists in ngspice with
-50 ohm and 150 fF at each end and printed the figures below (channel model,
-no process corner).
+``channel/channel_check.py`` runs the generated netlists in ngspice with
+50 ohm and 150 fF at each end. It printed the figures below in CI 8c6313a.
+The channel model has no process corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (CI 8c6313a, channel check, channel model)
      - Value
    * - DC resistance of each wire
      - 26.25 ohm
@@ -420,6 +458,9 @@ no process corner).
      - -71.0 dB
    * - the same, untwisted; worst single-ended crosstalk, untwisted
      - -46.3 dB; -47.8 dB
+
+The loss and crosstalk of the same run are plotted below
+(``channel/plot_channel_loss.py``, ``make plots``).
 
 .. image:: plots/channel_loss.png
 
@@ -442,31 +483,65 @@ The termination's unit is not the driver's. It holds 84% of its resistance
 in poly (1337 ohm, l=4.6 um) on a 3.2 um switch, so it stays linear over
 the pad's 0 to 1 range (section 8), and it varies less over corners than
 the driver's unit. The table below gives it at the pull-down code that
-training found in the budget bench (hand runs on the schematic), at the
-1 level (0.71 V) and near 0 V (20 mV).
+training found at each corner. The block bench rx_term_levels drives the
+pad from a 50 ohm source through the channel's 26.25 ohm, at the supply
+for the 1 level and at half the supply for the mid level, and takes the
+0 level from a 10 mV step above ground, which gives the leg's incremental
+resistance there.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 14 14 14 18
 
-   * - Figure (schematic, trained codes)
+   * - Figure
      - tt
      - ss
      - ff
-   * - pull-down code (zn, rzn)
+     - Run
+   * - pull-down code that training found (zn, rzn)
      - 32
      - 42
      - 24
+     - CI 8c6313a, budget bench, logic on the model's tables
    * - driver pull-down at that code
      - 49.8 ohm
      - 48.1 ohm
      - 52.8 ohm
-   * - termination at the 1 level / near 0 V
-     - 50.0 / 49.3 ohm
-     - 46.5 / 45.5 ohm
-     - 54.6 / 54.1 ohm
+     - CI 8c6313a, budget bench, schematic
+   * - termination at 0.71 V, as the model takes it
+     - 50.0 ohm
+     - 46.5 ohm
+     - 54.6 ohm
+     - CI 8c6313a, budget bench block runs, schematic
+   * - pad at the 1 level / mid level
+     - 0.713 / 0.355 V
+     - 0.647 / 0.321 V
+     - 0.789 / 0.393 V
+     - blocks 8c6313a, rx_term_levels, schematic
+   * - termination at the 0 level
+     - 49.3 ohm
+     - 45.5 ohm
+     - 54.1 ohm
+     - blocks 8c6313a, rx_term_levels, schematic
+   * - termination at the mid level
+     - 49.6 ohm
+     - 45.9 ohm
+     - 54.3 ohm
+     - blocks 8c6313a, rx_term_levels, schematic
+   * - termination at the 1 level
+     - 50.0 ohm
+     - 46.4 ohm
+     - 54.7 ohm
+     - blocks 8c6313a, rx_term_levels, schematic
 
-The termination must stay within 45 to 55 ohm at both levels.
+The specification holds the termination to 50 ohm +-10%, 45 to 55 ohm,
+which every level meets at every corner. The margins are small at two
+ends: 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1 level. The
+termination takes the driver's pull-down code, and its own unit moves less
+over the corners, so it lies 3.5% under the driver's pull-down at ss and
+3.6% over it at ff. No mismatch was applied to the termination, and the
+drawn legs were not run on their own (their extraction holds capacitance
+only, so their resistance is the schematic's).
 
 zq_comparator is an NMOS StrongARM with a 16 um2 input pair and a NOR latch
 behind buffers, clocked at 100 MHz. Its reference is the tap of a kit poly
@@ -474,39 +549,41 @@ divider, and both input gates sit on an equal 6.4 pF, so the kickback of
 each decision is the same on both sides.
 
 The block runs (``bench/runs/block_runs.tcl``, 3 to 4 CPU minutes a
-corner with the slicer curves of section 6.4) measure the replica and the comparator at each corner and find the
-codes on the schematic. Their results are listed below. The offset is taken
-over 8 fixed mismatch seeds, and the driver is measured at the codes found.
+corner with the slicer curves of section 6.4) measure the replica and the
+comparator at each corner and find the codes on the schematic. The offset
+is taken over 8 fixed mismatch seeds. The results of the budget bench's
+block runs in CI 8c6313a are listed below, with the driver measured at the
+codes that training then found (section 6.3).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (schematic, block runs)
+   * - Figure (CI 8c6313a, budget bench block runs, schematic)
      - tt
      - ss
      - ff
    * - pull-up code, zqpad at that code
      - 31, 0.893 V
-     - 37, 0.860 V
-     - 27, 0.949 V
+     - 37, 0.857 V
+     - 27, 0.951 V
    * - pull-down code, zqmid at that code
      - 33, 0.901 V
      - 43, 0.856 V
      - 27, 0.946 V
    * - comparator offset, mean / sigma / mean + 3 sigma (mV)
-     - 1.25 / 2.07 / 7.46
-     - 1.07 / 2.10 / 7.38
-     - 1.57 / 2.02 / 7.62
-   * - driver pull-up / pull-down at the codes found
+     - 1.57 / 1.83 / 7.06
+     - 1.44 / 1.96 / 7.33
+     - 1.82 / 1.64 / 6.72
+   * - trained driver codes zp, zn
+     - 31, 32
+     - 37, 42
+     - 26, 24
+   * - driver pull-up / pull-down at the trained codes
      - 51.4 / 49.8 ohm
-     - 51.3 / 51.5 ohm
-     - 50.3 / 48.9 ohm
+     - 50.2 / 48.1 ohm
+     - 52.1 / 52.8 ohm
 
-These rows are from the block runs before the poly unit moved to the
-1.41 um model (section 9), which changed the unit by 0.1 to 0.8%. In the
-clean-clone CI run of commit 3cce6c9 the driver measured 51.4 / 49.8,
-50.2 / 48.1 and 52.1 / 52.8 ohm at tt, ss and ff at the trained codes.
 Every impedance lies inside the specification's 50 ohm +-10%.
 
 5 Budget model
@@ -529,9 +606,9 @@ Every rate and opening from the model is an estimate. The estimates assume
 summer's rejection is taken from its block run at the corner
 (``bench/runs/summer.spice``), as the worst of the +, 0 and - levels at the
 termination code nearest 50 ohm, and the model stops if the run did not
-give it. The summer's peaking is not
-modelled, and its small-signal pole (8.3 GHz at ss in the block runs of the current
-summer) leaves under 0.01 mV of ISI at the best phase.
+give it. The summer's peaking is not modelled, and its small-signal pole
+(8.3 GHz at ss in the budget bench's block runs of CI 8c6313a, schematic)
+leaves under 0.01 mV of ISI at the best phase.
 
 5.1 Transmit pulse and timing terms
 -----------------------------------
@@ -568,15 +645,13 @@ narrows every sub-eye or slows its edges:
 - Summer step. The model's summer pole is the slower of its AC pole and
   the pole that gives the slower 20 to 80% edge of its large-signal step.
 
-The table below lists these figures from the budget bench run by hand
-(``signoff sim signoff/menip.toml budget --corner C``) at each corner on
-commit dd5857e. They are schematic block runs.
+The table below lists these figures from the budget bench's block runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (schematic, block runs)
+   * - Figure (CI 8c6313a, budget bench block runs, schematic)
      - tt
      - ss
      - ff
@@ -585,12 +660,12 @@ commit dd5857e. They are schematic block runs.
      - 37 / 42
      - 26 / 24
    * - pad edge 20 to 80%, rise / fall
-     - 36.5 / 40.4 ps
-     - 42.2 / 45.5 ps
-     - 32.5 / 36.6 ps
+     - 35.0 / 38.9 ps
+     - 39.4 / 42.6 ps
+     - 32.2 / 36.3 ps
    * - mean rise delay less mean fall delay
-     - 47.2 ps
-     - 14.4 ps
+     - 47.6 ps
+     - 15.2 ps
      - 65.3 ps
    * - edge spread closure
      - 5.0 ps
@@ -601,126 +676,128 @@ commit dd5857e. They are schematic block runs.
      - 0.65 ps/mV
      - 0.28 ps/mV
    * - transmit rail collapse bound, peak to peak
-     - 77.1 mV
-     - 77.2 mV
-     - 84.0 mV
+     - 77.8 mV
+     - 78.4 mV
+     - 82.5 mV
    * - transmit supply jitter closure
-     - 31.6 ps
-     - 50.0 ps
-     - 23.4 ps
+     - 31.8 ps
+     - 50.8 ps
+     - 23.0 ps
    * - front-end input capacitance
-     - 294 fF
-     - 321 fF
-     - 300 fF
+     - 323 fF
+     - 352 fF
+     - 312 fF
    * - summer pole, AC / large-signal step
-     - 11.4 / 4.6 GHz
-     - 9.8 / 2.8 GHz
-     - 13.3 / 7.6 GHz
+     - 9.7 / 4.1 GHz
+     - 8.3 / 2.7 GHz
+     - 11.3 / 6.5 GHz
 
 The model's peak-distortion width is a bound only if it does not exceed
 the width that the transistor lane measures on its own symbols. The lane
 bench prints both and their difference, model_width_excess_ui, which must
 not be above zero (row model_width). The table below gives them from the
-lane bench run by hand at each corner (extracted front end, other blocks
-schematic), tt on commit dd5857e and ss and ff on commit c20470f, which
-differs only in documents. On the 50 ps ramp the model's width
-was 0.949 UI at tt.
+lane bench, with the lane on the extracted front end and the other blocks
+schematic.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (lane bench, extracted front end)
+   * - Figure (CI 8c6313a, lane bench, extracted front end)
      - tt
      - ss
      - ff
    * - symbols compared, symbol errors
      - 136, 0
-     - 128, 0
-     - 128, 0
+     - 136, 0
+     - 136, 0
    * - lane's upper / lower sub-eye width
-     - 0.886 / 0.856 UI
-     - 0.901 / 0.858 UI
-     - 0.870 / 0.841 UI
+     - 0.886 / 0.850 UI
+     - 0.888 / 0.850 UI
+     - 0.869 / 0.836 UI
    * - model's peak-distortion width of the pair (model estimate)
-     - 0.834 UI
-     - 0.781 UI
-     - 0.835 UI
+     - 0.832 UI
+     - 0.776 UI
+     - 0.839 UI
    * - model width less the lane's (row model_width)
-     - -0.022 UI
-     - -0.077 UI
-     - -0.005 UI
+     - -0.018 UI
+     - -0.074 UI
+     - +0.003 UI
    * - lane's smallest sub-eye height, model's against it
-     - 206.1 mV, 1.7%
-     - 182.0 mV, 6.3%
-     - 230.1 mV, 0.6%
+     - 227.5 mV, 1.0%
+     - 196.9 mV, 3.6%
+     - 260.0 mV, 0.5%
 
-At ff the model's width lies only 0.005 UI under the lane's, where the
-rise and fall delays of the transmit edge differ most (65 ps). At ss it
-lies 0.077 UI under, mostly from the transmit supply term (50 ps) and the
-summer's 2.8 GHz step pole.
+At ff the model's width lies 0.003 UI over the lane's, where the rise and
+fall delays of the transmit edge differ most (65 ps), so the row
+model_width stands in the pending list ("Menip design failures",
+section 8). At ss it lies 0.074 UI under, mostly from the transmit supply
+term (51 ps) and the summer's 2.7 GHz step pole.
 
 5.2 Model figures
 -----------------
 
-The model's figures below come from the same budget bench runs (block
-runs, ``bench/model.py``, training and the driver at the trained codes).
+The model's figures below come from the budget bench (block runs,
+``bench/model.py``, training and the driver at the trained codes).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (model estimate)
+   * - Figure (CI 8c6313a, budget bench, model estimate)
      - tt
      - ss
      - ff
    * - horizontal opening at 1e-12, all eight wires
-     - 0.574 UI
-     - 0.468 UI
-     - 0.621 UI
+     - 0.573 UI
+     - 0.456 UI
+     - 0.624 UI
    * - smallest sub-eye width, peak distortion
-     - 0.834 UI
-     - 0.781 UI
-     - 0.835 UI
+     - 0.832 UI
+     - 0.776 UI
+     - 0.839 UI
    * - stand-in timing window after the UI's start at the summer
-     - 36 to 558 ps
-     - 71 to 559 ps
-     - 23 to 545 ps
+     - 36 to 557 ps
+     - 71 to 557 ps
+     - 22 to 546 ps
    * - smallest sub-eye height, peak distortion
-     - 207.4 mV
-     - 192.0 mV
-     - 229.6 mV
+     - 228.2 mV
+     - 202.9 mV
+     - 260.2 mV
    * - smallest sub-eye height at 1e-12
-     - 179.3 mV
-     - 163.9 mV
-     - 201.5 mV
+     - 200.1 mV
+     - 174.7 mV
+     - 232.0 mV
    * - untwisted single-ended eye at 1e-12, height / width
-     - 172.9 mV / 0.399 UI
-     - 156.4 mV / 0.247 UI
-     - 195.0 mV / 0.469 UI
+     - 194.0 mV / 0.398 UI
+     - 167.6 mV / 0.221 UI
+     - 225.6 mV / 0.470 UI
    * - sub-eye at the level range's ends, 0.61 / 0.83 V
-     - 173.5 / 233.3 mV
-     - 168.1 / 226.7 mV
-     - 179.8 / 241.5 mV
+     - 198.3 / 264.9 mV
+     - 191.6 / 256.3 mV
+     - 205.7 / 275.0 mV
    * - clock jitter bound, peak to peak
      - 81 ps
-     - 110 ps
-     - 54 ps
+     - 116 ps
+     - 55 ps
    * - out-of-pair crosstalk peak, twisted / untwisted
-     - 1.4 / 9.5 mV
-     - 0.9 / 7.6 mV
-     - 2.2 / 11.1 mV
+     - 1.3 / 9.4 mV
+     - 1.0 / 7.2 mV
+     - 1.8 / 11.8 mV
+   * - pairs carrying (1,1) in 32767 coded UIs
+     - 0
+     - 0
+     - 0
 
-On the 50 ps ramp, in the clean-clone CI run of commit 3cce6c9, the
-opening at 1e-12 was 0.690, 0.637 and 0.739 UI and the window at tt 17 to
-610 ps. The transistor pulse and the four terms took 0.12 to 0.17 UI from
-the opening. The logic cases on each corner's new tables failed as before:
-none at tt and ss, and timing_sweep alone at ff (section 6.2).
+On the 50 ps ramp that the transistor pulse replaced, the opening at
+1e-12 was 0.690, 0.637 and 0.739 UI in the clean-clone CI run of commit
+3cce6c9 (model estimate), so the transistor pulse and its four terms take
+0.12 to 0.18 UI from it.
 
 The same runs printed 51.4, 50.2 and 52.1 ohm for the driver's pull-up and
-49.8, 48.1 and 52.8 ohm for its pull-down at the trained codes, and no pair
-carrying (1,1) over 32767 coded UIs, at tt, ss and ff. A budget bench took
-225 to 240 CPU s a corner, of which the edge run took about 100 s.
+49.8, 48.1 and 52.8 ohm for its pull-down at the trained codes. A budget
+bench took 451, 443 and 518 CPU s at tt, ss and ff, of which the edge run
+took about 150 s and the slicer curves 143 to 196 s.
 
 When training fails after its impedance step has passed, the budget bench
 still measures the driver at the impedance step's codes and prints the
@@ -728,10 +805,14 @@ model's and the logic cases' figures, but prints no training_us, so the
 training row fails for a missing figure while a wrong impedance still
 shows in the driver rows.
 
-The bathtub below is the model's at tt from the budget bench run of commit
-dd5857e, drawn by ``doc/plots/plot_bathtub.py``.
+The bathtubs below are the model's at tt and ss from the budget bench of
+CI 8c6313a, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
 
 .. image:: plots/bathtub_tt.png
+   :width: 49%
+
+.. image:: plots/bathtub_ss.png
+   :width: 49%
 
 6 Logic and training
 ====================
@@ -763,27 +844,28 @@ the SDC, 0.20 ns of setup and 0.05 ns of hold uncertainty, and repair
 margins of 0.25 ns for setup and 0.10 ns for hold. The cells are placed at
 35% utilisation and a density of 0.45, because at 40% and the platform's
 0.60 the detailed router was left with about 9,500 met1 shorts. The
-figures below come from the flow bench in the clean-clone CI run of commit
-92a6362 (routed logic, RC extracted by the flow).
+figures below come from the flow bench (routed logic, RC extracted by the
+flow). The flow times its own slow and fast libraries, and no corner of
+the sign-off bears on them.
 
 .. list-table::
    :header-rows: 1
    :widths: 60 40
 
-   * - Figure (routed logic)
+   * - Figure (CI 8c6313a, flow bench, routed logic)
      - Value
    * - cells after the flow's synthesis, flip-flops
-     - 23,768, 3,035
+     - 24,635, 3,112
    * - worst setup slack, slow and fast
-     - +0.317 ns
+     - +0.419 ns
    * - worst hold slack, slow and fast
-     - +0.121 ns
+     - +0.076 ns
    * - derate applied
      - 5%
    * - detailed-route violations
      - 0
    * - standard-cell area
-     - 237,997 um2
+     - 248,183 um2
 
 The core and the forwarded clock are asynchronous. The toggles and the
 buses that they hand over are bounded by one 10 ns period without clock
@@ -795,7 +877,8 @@ cycles from paddr, as an APB master holds the address through the access
 phase. The launch register lists in the SDC follow the RTL by name, and
 nothing fails when a new crossing is left out of them. No DRC or LVS deck
 was run on the routed logic, which the sign-off of kind models does not
-judge.
+judge. The picture below shows the routed metals of the flow bench in
+CI 8c6313a.
 
 .. image:: plots/flow_layout.png
 
@@ -860,43 +943,51 @@ listed below.
 The sign-off's logic bench runs these cases on the stand-in tables set by
 hand at tt. The budget bench runs the same cases at its corner on the
 tables that the model has just exported there, and prints their failures
-(row logic_corners). On the hand-set table the sign-off's logic bench gave
-0 failures in 33 cases, 8 map rows, 2 unreachable trims flagged and no
-unknown output after reset. In the budget benches of the clean-clone CI
-run of commit 92a6362 the cases on the exported tables gave 0, 0
-and 1 failures at tt, ss and ff. The failure at ff was timing_sweep's fast
-setting, which scales the ff delay line by 0.8 to 1075 ps (1.72 UI). The
-timing step then needed a whole window of each phase pair, which takes
-about 1 UI plus a window of line, and at the sample phase of 78 ps it
-failed with cause 5 ("Menip design failures", section 10).
-
-The timing step now centres half a UI from the gap when no whole window
-fits in the line ("Menip logic registers", section 4.3). With that change
-the logic bench was run outside CI on the hand-set table and on the tables
-exported by the CI run above, and gave the figures below. No CI run has
-yet taken the change through the budget bench.
+(row logic_corners). The figures of both are listed below.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (logic bench, 33 cases)
-     - hand-set tt
-     - tt
-     - ss
-     - ff
+   * - Figure (CI 8c6313a, logic, 33 cases)
+     - hand-set table
+     - tt tables
+     - ss tables
+     - ff tables
    * - failures
      - 0
      - 0
      - 0
      - 0
+   * - rows of the PPD map reproduced
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+   * - unreachable trims flagged
+     - 2
+     - 2
+     - 2
+     - 2
    * - longest training in timing_sweep
      - 56.3 us
-     - 66.8 us
-     - 62.1 us
-     - 69.1 us
+     - 65.1 us
+     - 58.4 us
+     - 69.2 us
 
-On the ff tables the fast setting's phase of 78 ps trains on the gap rule,
+The hand-set column is the logic bench, which also ran the Icarus reset
+test with no unknown output, and the corner columns are the budget bench
+on the model's tables at that corner.
+
+In the clean-clone CI run of commit 92a6362, before the timing step's gap
+rule, the cases on the ff tables failed timing_sweep's fast setting, which
+scales the ff delay line by 0.8 to 1075 ps (1.72 UI). The timing step then
+needed a whole window of each phase pair, which takes about 1 UI plus a
+window of line, and at the sample phase of 78 ps it failed with cause 5
+("Menip design failures", section 10). The timing step now centres half a
+UI from the gap when no whole window fits in the line ("Menip logic
+registers", section 4.3). In a logic bench run outside CI on the ff tables
+of that run, the fast setting's phase of 78 ps trained on the gap rule,
 with p0/p2 27 ps and p1/p3 25 ps late of the window centre, against the
 35 ps that the case allows. Every other phase, and every phase on the other
 tables, found a whole window. The gap rule's error comes from the line's
@@ -907,22 +998,23 @@ step.
 ------------
 
 Training time and the trained codes come from the training run
-(``bench/logic/train.tcl``) on the model's tables inside the budget bench of
-the clean-clone CI run of commit 92a6362, as listed below. The lane
-bench of the same run trained the same way and found the same codes. The specification's row allows 100 us.
+(``bench/logic/train.tcl``) on the model's tables inside the budget bench,
+as listed below. The lane bench of the same run trained the same way and
+found the same codes at every corner. The specification's row allows
+100 us.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (logic on the model's tables)
+   * - Figure (CI 8c6313a, budget bench, logic on the model's tables)
      - tt
      - ss
      - ff
    * - training time
-     - 47.5 us
-     - 49.2 us
-     - 59.6 us
+     - 46.2 us
+     - 47.7 us
+     - 57.5 us
    * - driver zp, zn
      - 31, 32
      - 37, 42
@@ -932,26 +1024,21 @@ bench of the same run trained the same way and found the same codes. The specifi
      - 42
      - 24
    * - slicer trims th0..th3
-     - 29 25 27 27
-     - 23 18 19 19
-     - 31 26 27 27
+     - 38 32 34 33
+     - 29 24 25 25
+     - 41 36 37 37
    * - slicer trims tl0..tl3
-     - 22 36 33 36
-     - 15 29 26 29
-     - 24 36 34 37
+     - 29 43 40 44
+     - 20 36 34 37
+     - 34 45 43 46
    * - duty dc, delay dl
-     - 9, 42
-     - 13, 48
-     - 7, 77
-
-The slicer trims above were found on the earlier tables, whose eight
-curves were the design's own curve plus seeded stand-in offsets. On the
-curves of the lane's own slicers (section 6.4) training at ss found the
-codes listed there.
+     - 9, 40
+     - 12, 48
+     - 7, 74
 
 The schedule takes the sum of its time-outs, 78 us. The trace below shows
-the training run of the tt budget bench in the clean-clone CI run of
-commit 92a6362, on the model's tt tables.
+the training run of the tt budget bench of CI 8c6313a, on the model's tt
+tables (``bench/logic/plot_training.py``, ``make plots``).
 
 .. image:: plots/training_trace_tt.png
 
@@ -976,11 +1063,11 @@ fingers) or drain_n (3.9 um in two fingers). Any other count, width or
 stray PMOS on outp or outn stops the run.
 
 The offsets and the shift of each slicer's threshold at code 32 are listed
-below. The shifts come from the block runs of the lane bench runs named
-at the end of this section, against the design's own curve on the
-schematic, so h0 and l0 also carry the difference between the drawn
-slicer and the schematic one. The schematic slicers' thresholds move by
-0.85 to 0.89 of their offsets.
+below. The shifts come from the lane bench's block runs in CI 8c6313a,
+against the design's own curve on the schematic, so h0 and l0 (extracted
+layout) also carry the difference between the drawn slicer and the
+schematic one. The schematic slicers' thresholds move by 0.85 to 0.89 of
+their offsets.
 
 .. list-table::
    :header-rows: 1
@@ -989,15 +1076,15 @@ slicer and the schematic one. The schematic slicers' thresholds move by
    * - Slicer
      - Instance in the lane
      - Offset (mV)
-     - Shift, tt
+     - Shift at tt (CI 8c6313a, lane bench block runs)
      - ss
      - ff
    * - h0
      - drawn front end, H slicer
      - -0.07
      - -1.46
-     - -0.01
-     - -1.56
+     - +0.04
+     - -1.32
    * - h1
      - xhigh1, schematic
      - +10.47
@@ -1019,8 +1106,8 @@ slicer and the schematic one. The schematic slicers' thresholds move by
    * - l0
      - drawn front end, L slicer
      - +16.20
-     - +12.64
-     - +14.17
+     - +12.41
+     - +14.22
      - +12.45
    * - l1
      - xlow1, schematic
@@ -1055,77 +1142,69 @@ within about 10 mV of the threshold has not settled 0.7 ns after it. The
 model exports the eight curves as threshold_h0_mv to threshold_l3_mv, and
 training trims each slicer against its own. The budget and lane benches
 both list rx_front, so the extraction is in their netlists. The curves
-add 120 to 156 CPU s a corner to the block runs of each bench, 43 to 58 s
-for each drawn slicer and 5 to 7 s for each schematic one.
+added 143 to 196 CPU s a corner to the block runs of each bench in
+CI 8c6313a, most of it in the two drawn slicers.
 
 After training, the lane bench runs each slicer again in the same decks at
 the code that training wrote, with a 12-step search at that code alone
 and the other drawn slicer at its own trained code, and prints each
 threshold, its error against the H or L target, and the worst error as
-threshold_error_mv (row lane_threshold, 15 mV allowed). This adds about
-25 CPU s to the lane bench.
+threshold_error_mv (row lane_threshold, 15 mV allowed).
 
-The trained codes and the errors at them are listed below, from hand runs
-of the lane bench (``signoff sim signoff/menip.toml lane --corner C``) at
-commit f775719 for ss and 2a4a65c for tt and ff, which differ only in
-comments. The thresholds are block runs of the lane's instances, the
-phase-0 pair on the drawn front end's extraction and the others on the
-schematic. The H and L targets were 104.25, 95.82 and 116.93 mV at tt, ss
-and ff.
+The trained codes and the errors at them are listed below. The thresholds
+are block runs of the lane's instances, the phase-0 pair on the drawn front
+end's extraction and the others on the schematic. The H and L targets were
+116.42, 102.85 and 134.53 mV at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 24 24 24
 
-   * - Slicer, code and error
+   * - Slicer, code and error (CI 8c6313a, lane bench)
      - tt
      - ss
      - ff
    * - h0
-     - 30, 0.02 mV
-     - 25, 0.01 mV
-     - 33, 1.01 mV
+     - 38, 0.11 mV
+     - 29, 0.46 mV
+     - 41, 0.95 mV
    * - h1
-     - 24, 0.66 mV
-     - 20, 0.42 mV
-     - 26, 0.19 mV
+     - 32, 0.11 mV
+     - 24, 0.12 mV
+     - 36, 0.01 mV
    * - h2
-     - 26, 0.28 mV
-     - 21, 0.95 mV
-     - 27, 1.22 mV
+     - 34, 0.75 mV
+     - 25, 1.32 mV
+     - 37, 1.04 mV
    * - h3
-     - 25, 2.12 mV
-     - 21, 1.12 mV
-     - 27, 1.39 mV
+     - 33, 1.56 mV
+     - 25, 1.49 mV
+     - 37, 1.21 mV
    * - l0
-     - 21, 1.95 mV
-     - 16, 0.16 mV
-     - 24, 0.10 mV
+     - 29, 0.36 mV
+     - 20, 0.21 mV
+     - 34, 0.16 mV
    * - l1
-     - 36, 0.66 mV
-     - 32, 0.78 mV
-     - 37, 0.36 mV
+     - 43, 0.96 mV
+     - 36, 1.15 mV
+     - 45, 2.40 mV
    * - l2
-     - 33, 1.26 mV
-     - 28, 0.95 mV
-     - 34, 0.70 mV
+     - 40, 0.79 mV
+     - 34, 0.74 mV
+     - 43, 1.12 mV
    * - l3
-     - 37, 0.32 mV
-     - 33, 0.53 mV
-     - 37, 1.30 mV
+     - 44, 0.06 mV
+     - 37, 0.89 mV
+     - 46, 0.95 mV
    * - worst error (threshold_error_mv)
-     - 2.12 mV
-     - 1.12 mV
-     - 1.39 mV
+     - 1.56 mV
+     - 1.49 mV
+     - 2.40 mV
 
 Each error stays within about one trim step. Training keeps the last code
 whose tabled threshold lies below the target, and the block run at that
-code lay 0.1 to 0.9 mV above the fitted curve. In the same runs the
-lane compared 136, 128 and 128 symbols at tt, ss and ff with no error,
-and its smallest sub-eye was 206.8 mV and 0.857 UI at tt, 182.7 mV and
-0.855 UI at ss, and 231.1 mV and 0.837 UI at ff. The whole lane bench
-took 631, 591 and 782 CPU s, and its block runs spent 120, 123 and
-156 CPU s on the eight curves.
+code lies a little above the fitted curve. The trim check took 22, 23 and
+30 CPU s at tt, ss and ff.
 
 7 Lane
 ======
@@ -1160,7 +1239,7 @@ drivers at code 32 on 400 pH rails (block bench tx_aggressor, schematic).
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure, driver / stand-in
+   * - Figure, driver / stand-in (blocks 8c6313a, tx_aggressor, schematic)
      - tt
      - ss
      - ff
@@ -1199,26 +1278,26 @@ windows are two UI long and open 150 ps before a phase edge.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Supply charge, three pairs / stand-in (fC)
+   * - Supply charge, three pairs / stand-in (fC) (blocks 8c6313a, rx_load, schematic)
      - tt
      - ss
      - ff
    * - a UI, mean of 64
-     - 1096.7 / 1094.6
-     - 1099.2 / 1165.2
-     - 1097.0 / 1023.1
+     - 1096.3 / 1094.6
+     - 1098.8 / 1165.2
+     - 1096.4 / 1023.0
    * - two UI around a clk200 rise
      - 2447.9 / 2444.6
-     - 2409.1 / 2600.8
-     - 2428.2 / 2282.6
+     - 2409.0 / 2600.8
+     - 2427.4 / 2282.6
    * - two quiet UI after it
-     - 2014.9 / 2012.8
-     - 2059.4 / 2145.7
-     - 2037.6 / 1881.2
+     - 2014.1 / 2012.8
+     - 2058.3 / 2145.8
+     - 2035.5 / 1881.0
    * - two UI around a clk200 fall
-     - 2281.5 / 2285.7
-     - 2269.5 / 2430.8
-     - 2279.8 / 2138.6
+     - 2280.4 / 2285.8
+     - 2269.2 / 2430.8
+     - 2279.0 / 2138.2
 
 The stand-in is sized at tt. Its capacitors follow the kit's MIM corner
 and the supply, while the slicers' charge barely moves, so it draws 6.0%
@@ -1258,34 +1337,43 @@ from below at tt, ss and ff for any time constant of 1.9 ns or more
 either rail above the corner's VDD over the whole run (rail_overshoot_mv),
 over the start-up window (rail_overshoot_startup_mv) and over the compared
 part, where only the data's own supply bounce lifts them
-(rail_overshoot_running_mv). The table below gives these figures from hand
-runs of the lane bench after the change (``signoff sim
-signoff/menip.toml lane --corner C``, extracted front end).
+(rail_overshoot_running_mv). The table below gives these figures and the
+start of the bias line and the clocks from the lane bench.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Rail above VDD, worst of both dies (mV)
+   * - Figure (CI 8c6313a, lane bench, extracted front end)
      - tt
      - ss
      - ff
-   * - whole run
-     - 30.0
-     - 29.7
-     - 28.4
-   * - start-up window, 0 to 20 ns
-     - 29.1
-     - 26.5
-     - 23.9
-   * - compared part, 20 to 105 ns
-     - 30.0
-     - 29.7
-     - 28.4
+   * - rail above VDD, worst of both dies, whole run
+     - 29.6 mV
+     - 29.4 mV
+     - 30.9 mV
+   * - the same, start-up window, 0 to 20 ns
+     - 29.0 mV
+     - 26.6 mV
+     - 30.9 mV
+   * - the same, compared part, 20 to 105 ns
+     - 29.6 mV
+     - 29.4 mV
+     - 30.1 mV
+   * - bias line settled to 2%
+     - 5.62 ns
+     - 5.11 ns
+     - 5.48 ns
+   * - first edge of the received clock ck, of phase p0
+     - 5.89 ns, 4.33 ns
+     - 6.18 ns, 4.78 ns
+     - 5.59 ns, 4.15 ns
 
-At every corner the worst rise comes from the data's own supply bounce in
-the compared part, and the start-up window stays below it. The linear ramp
-exceeded that bounce about seven times (215.5 mV at ff in a hand run).
+At tt and ss the worst rise comes from the data's own supply bounce in the
+compared part, and the start-up window stays below it. At ff the start-up
+window reaches 30.9 mV at 14.7 ns, 0.8 mV above the compared part. The
+linear ramp exceeded that bounce about seven times (215.5 mV at ff in a
+hand run).
 
 The clock front end averages its pad over about 32 ns, longer than the
 start-up window, so its average node is started at a value measured at the
@@ -1295,9 +1383,6 @@ the same supply rise puts on the average through the replica's input gate,
 at its peak. The average starts at the mean of the two levels less that
 lift.
 
-In the hand-set runs of section 7.3, on the linear ramp, the bias line
-settled 5.3, 5.5 and 4.9 ns after the ramp's start at tt, ff and ss, and
-every clock was running by about 6 ns at every corner.
 
 The codes now come from training at each corner. ``bench/link.tcl`` runs
 the block runs, the model and the training run at the lane's corner, and
@@ -1319,53 +1404,49 @@ and the clocked-inverter retimer, with the 34-stage line. The last tt run
 had the 16-stage delay line and a 2140-MOSFET deck, before the line's last
 load trim and the front end's replica change. These figures are
 superseded by the trained-code runs of section 7.4, and are listed below
-as recorded. Each compared at most 152 symbols, which proves no error
-rate.
+as recorded, with the first tt run in the tt column. Each compared at most
+152 symbols, which proves no error rate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 17 17 17 17
+   :widths: 40 20 20 20
 
-   * - Figure (schematic, hand-set tt codes)
-     - tt, first blocks
-     - ff
+   * - Figure (first hand runs of the lane, schematic, hand-set tt codes)
+     - tt
      - ss
-     - tt, 16-stage line
+     - ff
    * - symbols compared, symbol errors
      - 152, 0
-     - 152, 0
      - none (no lag fits)
-     - 152, 5
+     - 152, 0
    * - smallest sub-eye height, width
      - 164.1 mV, 0.947 UI
-     - 212.1 mV, 0.952 UI
      - 211.0 mV, 0.920 UI
-     - 211.2 mV, 0.938 UI
+     - 212.1 mV, 0.952 UI
    * - cko jitter, rms / peak to peak
      - 8.3 / 43.4 ps
-     - 7.5 / 35.6 ps
      - 11.5 / 69.8 ps
-     - 7.8 / 48.3 ps
+     - 7.5 / 35.6 ps
    * - energy per bit
      - 12.60 pJ/b
-     - 15.65 pJ/b
      - 9.97 pJ/b
-     - 12.45 pJ/b
+     - 15.65 pJ/b
    * - transmit droop
      - 74.3 mV
-     - 78.4 mV
      - 60.2 mV
-     - 74.3 mV
+     - 78.4 mV
    * - timepoints, Newton iterations
      - 15,330, 89,504
-     - 18,209, 76,864
      - 13,552, 53,604
-     - 15,349, 87,776
+     - 18,209, 76,864
    * - CPU seconds
      - 3000
-     - 2288
      - 1223
-     - 1900
+     - 2288
+
+The last tt run, on the 16-stage line, compared 152 symbols with 5
+errors, with a smallest sub-eye of 211.2 mV and 0.938 UI, 12.45 pJ/b and
+1900 CPU s.
 
 The 5 errors of the last tt run and the missing lag at ss come from the
 hand-set delay code. On the 16-stage line code 64 moved the sampling point
@@ -1375,70 +1456,69 @@ allowed for. This is why the lane now runs on trained codes.
 7.4 Lane at tt, ss and ff on trained codes
 ------------------------------------------
 
-The table below is filled from the clean-clone CI run of commit 3cce6c9,
-with the codes that training found at each corner. The pair's
-terminations, summer and phase-0 slicer pair are the drawn front end's
-extraction, and every other block is schematic. The table predates the
-current termination leg and summer degeneration. On them, one hand run of
-the lane at ss (``signoff sim signoff/menip.toml lane --corner ss``)
-compared 128 symbols with no error, with a smallest sub-eye of 195.9 mV and
-0.845 UI, the model within 3.4% of its height, 11.69 pJ/b and 336 CPU s of
-ngspice. tt and ff were not rerun.
+The table below is filled from the lane bench, with the codes that
+training found at each corner (section 6.3). The pair's terminations,
+summer and phase-0 slicer pair are the drawn front end's extraction, and
+every other block is schematic. The lane compares 136 symbols a corner,
+which proves no error rate.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (extracted front end, trained codes)
+   * - Figure (CI 8c6313a, lane bench, extracted front end)
      - tt
      - ss
      - ff
-   * - symbols compared
-     - 136
-     - 128
-     - 128
-   * - symbol errors
-     - 0
-     - 0
-     - 0
-   * - smallest sub-eye height
-     - 206.0 mV
-     - 182.8 mV
-     - 230.8 mV
-   * - smallest sub-eye width
-     - 0.856 UI
-     - 0.860 UI
-     - 0.840 UI
+   * - symbols compared, symbol errors
+     - 136, 0
+     - 136, 0
+     - 136, 0
+   * - lag between sent and received symbols
+     - 10 UI
+     - 9 UI
+     - 10 UI
+   * - smallest sub-eye height, width
+     - 227.5 mV, 0.850 UI
+     - 196.9 mV, 0.850 UI
+     - 260.0 mV, 0.836 UI
    * - model sub-eye height against the lane's
-     - 0.6%
-     - 4.9%
-     - 0.9%
+     - 1.0%
+     - 3.6%
+     - 0.5%
    * - sampling offset from the sub-eyes' centre
-     - 0.001 UI
-     - 0.000 UI
-     - 0.005 UI
+     - -0.022 UI
+     - 0.006 UI
+     - -0.049 UI
    * - cko jitter, rms / peak to peak
-     - 16.1 / 77.6 ps
-     - 14.0 / 67.1 ps
-     - 7.1 / 26.3 ps
+     - 15.6 / 80.5 ps
+     - 14.2 / 64.2 ps
+     - 7.0 / 26.9 ps
    * - energy per bit
-     - 12.30 pJ/b
-     - 11.25 pJ/b
-     - 13.51 pJ/b
+     - 12.57 pJ/b
+     - 11.61 pJ/b
+     - 13.64 pJ/b
+   * - transmit / receive supply, of it the receive stand-in
+     - 96.9 / 14.0 mW, 3.2 mW
+     - 92.1 / 11.5 mW, 3.2 mW
+     - 102.2 / 16.4 mW, 3.1 mW
    * - transmit droop
-     - 57.6 mV
-     - 64.3 mV
-     - 58.3 mV
-   * - CPU seconds
-     - 577 lane, 753 bench
-     - 486 lane, 665 bench
-     - 729 lane, 924 bench
+     - 60.0 mV
+     - 61.7 mV
+     - 60.5 mV
+   * - timepoints, Newton iterations
+     - 10,398, 43,266
+     - 8503, 34,522
+     - 12,379, 56,555
+   * - CPU seconds, ngspice of the lane / whole bench
+     - 543 / 1012
+     - 440 / 914
+     - 608 / 1145
 
-The lag between sent and received symbols was 10, 11 and 14 UI at tt, ss
-and ff. The comparison window is fixed, so one word fewer (128 symbols) is
-compared at ss and ff, still above the 127 that the specification asks
-for. The runs before the layout compared 136 symbols at every corner, and
-their lags were not kept.
+The summer output at ss is shown below with the H and L thresholds, drawn
+from the lane's waveforms by ``bench/plot_lane.py`` (``make plots``).
+
+.. image:: plots/lane_eye_ss.png
 
 The energy counts both dies' supply current, which holds all nine wires'
 drivers and terminations, and adds three times the clocked logic of the
@@ -1450,60 +1530,12 @@ phases that a product would make on the transmit die are left out of the
 figure. The lane bench prints a line saying so beside the figure.
 
 The receive stand-in, the other retimers' clock loads, the aggressors'
-poly unit and the exponential supply rise (sections 7.1 and 7.2) came after
-the CI run above. The table below compares two hand runs at ff on this
-host, one before and one after these changes, each through
-``signoff sim signoff/menip.toml lane --corner ff`` with the extracted
-front end. Training found the same codes in both.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure (extracted front end, ff)
-     - before
-     - after
-   * - symbols compared, symbol errors
-     - 128, 0
-     - 136, 0
-   * - smallest sub-eye height, width
-     - 231.3 mV, 0.837 UI
-     - 231.2 mV, 0.838 UI
-   * - sampling offset from the sub-eyes' centre
-     - -0.001 UI
-     - 0.015 UI
-   * - worst rail above VDD, whole run / after 20 ns
-     - 215.5 / 30.6 mV
-     - 28.4 / 28.4 mV
-   * - transmit droop
-     - 61.0 mV
-     - 61.0 mV
-   * - receive supply, of it the stand-in
-     - 12.74 mW
-     - 16.64 mW, 3.09 mW
-   * - energy per bit
-     - 13.56 pJ/b
-     - 13.67 pJ/b
-   * - cko jitter, rms / peak to peak
-     - 7.0 / 27.6 ps
-     - 7.8 / 37.1 ps
-   * - timepoints, Newton iterations, equations
-     - 12,079, 57,809, 14,926
-     - 12,203, 57,148, 15,093
-   * - ngspice CPU seconds of the lane
-     - 475
-     - 448, 447 in a repeat
-
-Hand runs at tt and ss after the changes compared 136 symbols at each
-without error. Their smallest sub-eyes were 205.8 mV and 0.855 UI at tt
-and 182.1 mV and 0.860 UI at ss, their energy 12.17 and 11.30 pJ/b, their
-cko jitter 16.0 / 70.0 and 16.3 / 66.9 ps, and the lane took 378 and
-310 CPU s. No run before the changes was made on this host at tt or ss.
-
-The divider started in another state, which moved the lag between sent and
-received symbols from 14 to 10 UI, so one more word fell in the compared
-window. At ff the energy rose by 0.11 pJ/b. Besides the stand-in, the
-receive rail drew 0.81 mW more. The other retimers' clock inputs and the
+poly unit and the exponential supply rise (sections 7.1 and 7.2) were
+first compared at ff in two hand runs on one host, before and after the
+changes, with the same trained codes. The smallest sub-eye stayed at
+231.3 and 231.2 mV, the energy rose from 13.56 to 13.67 pJ/b and the
+ngspice time fell from 475 to 448 CPU s. Besides the stand-in, the receive
+rail drew 0.81 mW more. The other retimers' clock inputs and the
 stand-in's own inputs on the divider account for 0.21 mW (C V^2 f), and
 the rest moves with the clock average's start: a run that took the lift
 at 13.3 ns ("Menip design failures", section 13) drew 0.21 mW more in all,
@@ -1528,16 +1560,15 @@ level's figure and the worst of them as rejection_db. The termination code
 is the deck's own, nearest 50 ohm at the 1 level, which stands in for the
 trained code and lies within three codes of it.
 
-The worst of the 8 seeds at each corner is listed below, from hand runs
-of ``signoff sim bench/blocks.toml slicer_trim summer_rejection --corner
-C`` on the current schematics. The slicer_trim deck carries the drawn
-slicer's extracted wiring as estimates on the slicers' inner nets.
+The worst of the 8 seeds at each corner is listed below. The slicer_trim
+deck carries the drawn slicer's extracted wiring as estimates on the
+slicers' inner nets.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (schematic, worst of 8 seeds)
+   * - Figure (CI 8c6313a, schematic, worst of 8 seeds)
      - tt
      - ss
      - ff
@@ -1550,29 +1581,32 @@ slicer's extracted wiring as estimates on the slicers' inner nets.
      - 23.00 dB
      - 30.80 dB
 
-Each level's figure from the same runs is listed below, without mismatch
-and at the worst seed. The + and - levels differ only through mismatch.
-The 0 level puts both wires at ground, so only mismatch converts there.
+Each level's rejection is listed below, without mismatch and at the seed
+that gave the worst figure (seed 2 at every corner). The figures without
+mismatch come from the summer block run of the budget bench, at the
+termination code nearest 50 ohm at the 1 level (32, 39 and 26). The + and
+- levels differ only through mismatch. The 0 level puts both wires at
+ground, so only mismatch converts there.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Rejection at 800 MHz (schematic), no mismatch / worst seed
+   * - Rejection at 800 MHz (CI 8c6313a, schematic), no mismatch / worst seed
      - tt
      - ss
      - ff
    * - + symbol (wires at 1, 0)
      - 33.4 / 30.0 dB
-     - 24.3 / 23.2 dB
+     - 24.2 / 23.2 dB
      - 33.7 / 30.8 dB
    * - 0 symbol (wires at 0, 0)
-     - 257.1 / 52.1 dB
-     - 200.5 / 50.4 dB
-     - 229.9 / 46.9 dB
+     - 234.3 / 58.5 dB
+     - 259.1 / 66.7 dB
+     - 230.5 / 55.7 dB
    * - - symbol (wires at 0, 1)
      - 33.4 / 29.7 dB
-     - 24.3 / 23.0 dB
+     - 24.2 / 23.0 dB
      - 33.7 / 31.2 dB
 
 Most of what remains at the + and - levels is converted in the summer at
@@ -1581,7 +1615,8 @@ parts. A shorter degeneration than the 1.84 kohm balances them better at
 ss, but compresses a full 1 by more than 3% at the crossed corners. The
 terminations convert -34.7, -31.7 and -37.3 dB of common mode on their
 own. At the trained codes of section 4 the rejection without mismatch is
-33.4, 24.9 and 35.4 dB.
+33.4, 24.9 and 35.4 dB (hand runs of the summer_rejection deck,
+schematic).
 
 9 Layout
 ========
@@ -1611,18 +1646,19 @@ switch on the clock, have theirs apart from the summer's.
 .. image:: plots/front_layout.png
    :width: 100%
 
-The picture is drawn from the GDS by ``make layout-plot``
-(``layout/plot_layout.py``, with the klayout module).
+The picture is drawn from the GDS that ``make layout`` wrote in the build
+of CI 8c6313a, by ``make plots`` (``layout/plot_layout.py``, with the
+klayout module).
 
-The cells below are the sizes and extracted wiring capacitance that a hand
-run of the sign-off of ``signoff/front.toml`` printed on the current
-layout.
+The cells below are the sizes and extracted wiring capacitance that the
+sign-off of ``signoff/front.toml`` printed in CI 8c6313a (extracted
+layout, no process corner).
 
 .. list-table::
    :header-rows: 1
    :widths: 22 26 20 32
 
-   * - Cell
+   * - Cell (CI 8c6313a, extracted layout)
      - Size (um)
      - Area (um2)
      - Wiring capacitance (fF)
@@ -1633,7 +1669,7 @@ layout.
    * - rx_summer
      - 51.6 x 63.8
      - 3321.0
-     - 357.8
+     - 357.6
    * - rx_slicer
      - 28.0 x 27.1
      - 772.6
@@ -1682,9 +1718,10 @@ draft.
 9.3 Checks and the layout fault
 -------------------------------
 
-The sign-off of ``signoff/front.toml`` found zero DRC errors in the kit's
-KLayout deck and in Magic's full rules (antenna rules are not run), and an
-LVS match for each of the four cells. The planted layout fault
+The sign-off of ``signoff/front.toml`` in CI 8c6313a found zero DRC
+errors in the kit's KLayout deck and in Magic's full rules (antenna rules
+are not run), and an LVS match for each of the four cells. The planted
+layout fault
 (``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer like the
 H slicer in the top cell's script, and LVS fails on it.
 
@@ -1695,21 +1732,18 @@ The lane simulates rx_front's extraction with capacitance only, so its
 own wiring replaces the pair's terminations, summer and one slicer pair.
 The other wires' terminations and the other three slicer pairs stay
 schematic, with the drawn slicer's extracted wiring as their estimate.
-The table below sets the extracted figures beside the schematic ones.
-The schematic column is the clean-clone CI run before the layout (commit
-dc66803), whose schematics still had the generic 1 um poly unit, the first
-trim DAC and the earlier twist sequence. The extracted column is the
-clean-clone CI run of commit 3cce6c9 (sections 7.4 and 11). The front_ac
-rows are from ``signoff sim signoff/front.toml front_ac --corner tt,ss,ff
---schematic`` and from the sign-off of ``signoff/front.toml`` (hand runs on
-the current termination leg and summer), at the worst of the 0, + and -
-levels.
+The table below sets the lane's extracted figures beside the schematic
+ones from the two clean-clone CI runs on either side of the layout: commit
+dc66803 on the schematic, whose schematics still had the generic 1 um poly
+unit, the first trim DAC and the earlier twist sequence, and commit 3cce6c9
+on the extraction. Both predate the current termination leg, summer
+degeneration and receive stand-in, whose lane figures are in section 7.4.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (schematic / extracted)
+   * - Figure (lane bench, CI dc66803 schematic / CI 3cce6c9 extracted)
      - tt
      - ss
      - ff
@@ -1733,6 +1767,20 @@ levels.
      - 12.19 / 12.30
      - 10.64 / 11.25
      - 13.71 / 13.51
+
+The front_ac deck gives the drawn block's rejection and gain at the worst
+of the 0, + and - levels, on the schematic (``signoff sim
+signoff/front.toml front_ac --corner tt,ss,ff --schematic``) and on the
+extraction (the sign-off of ``signoff/front.toml``), as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (blocks 8c6313a schematic / CI 8c6313a extracted)
+     - tt
+     - ss
+     - ff
    * - front_ac rejection at 800 MHz (dB)
      - 33.5 / 25.6
      - 24.3 / 20.4
@@ -1983,25 +2031,26 @@ iterations by 1.1%. Hand runs at ff on the same host took 475 CPU s
 before these changes and 433 to 448 CPU s in four runs after them
 (section 7.4), so their cost is within the spread between runs.
 
-Besides the lane, a lane bench at one corner spends about 5 CPU minutes on
-the block runs, the model, training with the Verilator build and the
-slicers' trim check, of which about 2.5 minutes are the slicer curves and
-the check (section 6.4). In the
-clean-clone CI run of commit 92a6362 the whole lane bench took 841, 725
-and 993 CPU s at tt, ss and ff, and the budget bench, with the logic cases
-on its tables, 167, 172 and 184 CPU s.
+Besides the lane, a lane bench at one corner spends about 8 to 9 CPU
+minutes on the block runs, the model, training with the Verilator build
+and the slicers' trim check, of which the slicer curves and the check take
+about 3 to 4 minutes (section 6.4). In CI 8c6313a the whole lane bench
+took 1012, 914 and 1145 CPU s at tt, ss and ff, and the budget bench, with
+the logic cases on its tables, 451, 443 and 518 CPU s. A lane bench run by
+hand with ``make lane`` therefore takes about 15 to 20 minutes on one
+core.
 
-A clean-clone run of ``.ci/run`` (``HOME=$(mktemp -d) CI=true bash
-.ci/run``) of commit 92a6362 on this machine's 8 cores took 3039 s, about
-51 minutes, against the 30 minutes aimed at. The drawn front end's
-sign-off took under a minute, the sign-off's benches of
-``signoff/menip.toml`` 2664 s and its three planted faults 283 s. The
-benches' time is set by the flow bench, which took 2413 s of wall time and
-9754 CPU s on six threads, 2236 s when run alone by hand. The lane benches
-had ended well before it. The detailed router takes most of the flow's
-time, in about eight passes to clear its met1 shorts and two more after
-the antenna repair. The run before the flow joined (commit 3cce6c9) took
-1294 s.
+CI 8c6313a (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone)
+took 3202 s, about 53 minutes, on this machine's 8 cores against the
+30 minutes aimed at, with a second CI run on the host for its first
+20 minutes. The drawn front end's sign-off took under a minute, the
+sign-off's benches of ``signoff/menip.toml`` 2413 s and its three planted
+faults 726 s. The benches' time is set by the flow bench, which took
+2059 s of wall time and 8243 CPU s on six threads. The lane benches had
+ended well before it. The detailed router takes most of the flow's time,
+in about eight passes to clear its met1 shorts and two more after the
+antenna repair. The clean-clone CI run of commit 92a6362 took 3039 s, and
+the run before the flow joined (commit 3cce6c9) 1294 s.
 
 
 12 Not yet verified
@@ -2020,21 +2069,13 @@ them stand in the pending list (``signoff/pending``).
   crossed corners or at 105 C on the typical process, where the schematic
   summer's balance of source capacitance and tail conductance is not
   checked.
-- The lane with its slicers' offsets has run only by hand (section 6.4),
-  and the CI figures of sections 6.3 and 7.4 are from before the offsets.
-  The trim check measures each slicer in a block run at the summer's
-  output common mode against the tables' target, so the error of the
-  mid-mode input itself is covered by slicer_trim (section 8), not by
-  this figure.
-- The model's peak-distortion width on the transistor pulse lies under
-  the lane's at tt, ss and ff in hand runs (section 5.1), but by only
-  0.005 UI at ff. The edge run adds about 100 CPU s to each budget and
-  lane bench.
+- The trim check measures each slicer in a block run at the summer's
+  output common mode against the tables' target (section 6.4), so the
+  error of the mid-mode input itself is covered by slicer_trim
+  (section 8), not by this figure.
 - The receive stand-in for the three pairs not built is matched to their
   slicers and retimers at tt, and draws 6.0% more charge at ss and 6.7%
-  less at ff (section 7.1). The lane with the stand-in, the other
-  retimers' clock loads and the exponential supply rise has been run by
-  hand at tt, ss and ff, not yet in a clean-clone CI run.
+  less at ff (section 7.1).
 - The trim step's check votes two codes below and three above its result.
   The ff tables of an earlier CI run rise only 0.08 mV from code 31 to 32,
   so for a slicer that ends near code 33 the lower check code lies within
@@ -2049,7 +2090,8 @@ them stand in the pending list (``signoff/pending``).
   the average drifts through the whole run and the received clock's high
   time moves by about 33 ps at ff across the compared window.
 - The model's width exceeds the lane's by 0.003 UI at ff in the
-  clean-clone CI run of commit b86cfeb (row model_width, pending), because
+  clean-clone CI runs of commits b86cfeb and 8c6313a (row model_width,
+  pending, section 5.1), because
   the summer block run takes the schematic front end. Taking the drawn
   front end there met the row at every corner in the CI run of commit
   47d1431, but moved training at ss to codes where the lane lost two
@@ -2076,9 +2118,10 @@ them stand in the pending list (``signoff/pending``).
   trim's step misses at fast_hot (section 10). The slicer was not rerun at
   the other three crossed corners after the summer's rebuild.
 - The termination takes the pull-down code, and its own unit follows the
-  corners less than the driver's, so it reads 46.5 ohm at ss and 54.6 ohm
-  at ff at the trained codes (section 4), within 9% of 50 ohm. It was
-  checked at the three sign-off corners only.
+  corners less than the driver's, so at the trained codes it reads 45.5 to
+  46.4 ohm at ss and 54.1 to 54.7 ohm at ff over the 0, mid and 1 levels
+  (section 4), inside 45 to 55 ohm by 0.5 and 0.3 ohm. It was checked at
+  the three sign-off corners only, without mismatch.
 - The clock path's supply jitter in the model (57 to 118 ps peak to peak in
   the clean-clone CI run, from the sensitivity at dl = 0) is far over the
   0.06 UI planned for sampling error after training. No filtered supply,

@@ -14,75 +14,93 @@ carries (1,1). A ninth wire forwards an 800 MHz clock centred on the data.
  calibration: zq_replica against 200 ohm -> zq_comparator -> logic -> Z codes
 ```
 
+## Results
+
+The figures below are at the sign-off's corners: tt (1.8 V, 27 C), ss (1.71 V, 105 C) and ff (1.89 V, -40 C). Each
+names the run that made it and says whether it comes from the model, the schematic, the extracted layout or the logic.
+In the lane the pair's terminations, summer and phase-0 slicer pair are the drawn front end's extraction (capacitance
+only), and every other block is schematic. Model rates and openings are estimates that assume 2 mV rms noise at the
+summer output and 5 ps rms random jitter. Rows of the specification not met or not built yet stand in
+`signoff/pending`.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end |
+| smallest sub-eye at the summer output, height and width | 227.5 mV, 0.850 UI | 196.9 mV, 0.850 UI | 260.0 mV, 0.836 UI | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end |
+| model sub-eye height against the lane's, same symbols | 1.0% | 3.6% | 0.5% | lane bench in the clean-clone CI run of commit 8c6313a, model against the extracted front end |
+| model's peak-distortion sub-eye width less the lane's (model_width) | -0.018 UI (0.832 against 0.850 UI) | -0.074 UI (0.776 against 0.850 UI) | +0.003 UI (0.839 against 0.836 UI), pending | lane bench in the clean-clone CI run of commit 8c6313a, model on the corner's transistor pulse against the extracted front end |
+| energy per bit of the slice, bench transmit phase generator left out | 12.57 pJ/b | 11.61 pJ/b | 13.64 pJ/b | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end |
+| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 1.6 mV | 1.5 mV | 2.4 mV | lane bench in the clean-clone CI run of commit 8c6313a, block runs of the lane's instances, phase-0 pair extracted |
+| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit 8c6313a, extracted layout |
+| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit 8c6313a, schematic |
+| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit 8c6313a, block runs through zq_replica and zq_comparator, schematic |
+| termination at the 0 / mid / 1 level, trained code | 49.3 / 49.6 / 50.0 ohm | 45.5 / 45.9 / 46.4 ohm | 54.1 / 54.3 / 54.7 ohm | rx_term_levels block bench run by hand on the circuits of commit 8c6313a, at the codes that training found in its clean-clone CI run, schematic |
+| slicer threshold error after trim, worst of 8 seeds | 2.8 mV | 5.0 mV | 5.5 mV | slicer_trim deck in the clean-clone CI run of commit 8c6313a, schematic with the drawn slicer's wiring |
+| clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay block bench run by hand (`make block`) on the circuits of commit 8c6313a, schematic |
+| horizontal opening at 1e-12, all eight wires | 0.573 UI | 0.456 UI | 0.624 UI | budget bench in the clean-clone CI run of commit 8c6313a, model estimate on the transistor pulse |
+| smallest sub-eye height and width, peak distortion | 228.2 mV, 0.832 UI | 202.9 mV, 0.776 UI | 260.2 mV, 0.839 UI | budget bench in the clean-clone CI run of commit 8c6313a, model |
+| untwisted single-ended eye at 1e-12, height and width | 194.0 mV, 0.40 UI | 167.6 mV, 0.22 UI | 225.6 mV, 0.47 UI | budget bench in the clean-clone CI run of commit 8c6313a, model estimate |
+| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 0 of 33 | budget bench in the clean-clone CI run of commit 8c6313a, logic on the model's tables |
+| full training time | 46.2 us | 47.7 us | 57.5 us | budget bench in the clean-clone CI run of commit 8c6313a, logic on the model's tables |
+| ngspice CPU time of the transistor lane, whole lane bench | 543 s, 1012 s | 440 s, 914 s | 608 s, 1145 s | lane bench in the clean-clone CI run of commit 8c6313a, with a second CI run on the same host, extracted front end |
+
+The figures below bear on no process corner.
+
+| Figure | Value | Source |
+|---|---|---|
+| logic bench failures | 0 of 33 cases | logic bench in the clean-clone CI run of commit 8c6313a, logic on the stand-in tables set by hand at tt |
+| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit 8c6313a, logic |
+| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit 8c6313a, logic |
+| worst setup and hold slack at the slow and fast corners, 5% derate | +0.419 ns, +0.076 ns | flow bench in the clean-clone CI run of commit 8c6313a, routed logic |
+| detailed-route violations, standard-cell area of the logic | 0, 248,183 um2 | flow bench in the clean-clone CI run of commit 8c6313a, routed logic |
+| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit 8c6313a, channel model |
+| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit 8c6313a, channel model |
+| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit 8c6313a, extracted layout |
+
+The lane compares 136 symbols a corner, which proves no error rate. Both rejection rows are taken at the wire levels
+of the 0, + and - symbols, and the drawn front end meets its row at ss by 0.4 dB. The model's width exceeds the lane's
+at ff by 0.003 UI, and the row model_width stands in `signoff/pending` with its two attempts. The termination stays
+within the specification's 45 to 55 ohm at every level, by 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1
+level.
+
+The summer output of the lane at ss in the clean-clone CI run of commit 8c6313a is shown below with the slicers' H
+and L thresholds. Every plot in `doc/plots/` is drawn from that run and its build by `make plots` (see Commands).
+
+![Lane eye at ss](doc/plots/lane_eye_ss.png)
+
+## Design documents
+
 The logic trains the impedance, slicer, clock delay and duty codes, and a C library drives it through its
 registers. A budget model gives the link's estimates from block simulations at each corner. The design is described
 in the [Menip datasheet](doc/datasheet.rst) and the registers in [Menip logic registers](doc/registers.rst). The
 plan's review findings and their covers are in [Menip plan review](doc/design_review.rst), and the design failures
 met so far in [Menip design failures](doc/failures.rst).
 
-## Results
-
-The figures below are at the sign-off's corners: tt (1.8 V, 27 C), ss (1.71 V, 105 C) and ff (1.89 V, -40 C). Each
-names the run that made it and says whether it is schematic, model or logic. Model rates and openings are estimates
-that assume 2 mV rms noise at the summer output and 5 ps rms random jitter. Rows of the specification not met or
-not built yet stand in `signoff/pending`.
-
-| Figure | tt | ss | ff | Source |
-|---|---|---|---|---|
-| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic |
-| smallest sub-eye at the summer output, height and width | 227.5 mV, 0.850 UI | 196.9 mV, 0.850 UI | 260.0 mV, 0.836 UI | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic |
-| model sub-eye height against the lane's, same symbols | 1.0% | 3.6% | 0.5% | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic, model against it |
-| model's peak-distortion sub-eye width less the lane's (model_width) | -0.018 UI (0.832 against 0.850 UI) | -0.074 UI (0.776 against 0.850 UI) | +0.003 UI (0.839 against 0.836 UI), pending | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic, model on the corner's transistor pulse |
-| energy per bit of the slice, bench transmit phase generator left out | 12.57 pJ/b | 11.61 pJ/b | 13.64 pJ/b | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic |
-| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 1.6 mV | 1.5 mV | 2.4 mV | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end, other blocks schematic, block runs of the lane's instances |
-| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit 8c6313a, extracted layout |
-| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit 8c6313a, schematic |
-| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit 8c6313a, block runs through zq_replica and zq_comparator, schematic |
-| slicer threshold error after trim, worst of 8 seeds | 2.8 mV | 5.0 mV | 5.5 mV | slicer_trim deck in the clean-clone CI run of commit 8c6313a, schematic with the drawn slicer's wiring |
-| clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay bench through bench/blocks.toml, schematic |
-| horizontal opening at 1e-12, all eight wires | 0.573 UI | 0.456 UI | 0.624 UI | budget bench in the clean-clone CI run of commit 8c6313a, model estimate on the transistor pulse |
-| smallest sub-eye height and width, peak distortion | 228.2 mV, 0.832 UI | 202.9 mV, 0.776 UI | 260.2 mV, 0.839 UI | budget bench in the clean-clone CI run of commit 8c6313a, model |
-| untwisted single-ended eye at 1e-12, height and width | 194.0 mV, 0.40 UI | 167.6 mV, 0.22 UI | 225.6 mV, 0.47 UI | budget bench in the clean-clone CI run of commit 8c6313a, model estimate |
-| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 0 of 33 | budget bench in the clean-clone CI run of commit 8c6313a, logic on the model's tables |
-| full training time | 46.2 us | 47.7 us | 57.5 us | budget bench in the clean-clone CI run of commit 8c6313a, logic on the model's tables |
-
-The logic, channel and run-time figures below were each taken once.
-
-| Figure | Value | Source |
-|---|---|---|
-| logic bench failures | 0 of 33 cases | logic bench on the stand-in tables set by hand at tt, logic |
-| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench, logic |
-| outputs unknown after reset | 0 | Icarus reset test, logic |
-| worst setup and hold slack at the slow and fast corners, 5% derate | +0.419 ns, +0.076 ns | flow bench in the clean-clone CI run of commit 8c6313a, routed logic |
-| detailed-route violations, standard-cell area of the logic | 0, 248,183 um2 | flow bench in the clean-clone CI run of commit 8c6313a, routed logic |
-| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check, channel model |
-| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check, channel model |
-| ngspice CPU time of the transistor lane at tt, ss, ff | 543 s, 440 s, 608 s | lane bench in the clean-clone CI run of commit 8c6313a, with a second CI run on the same host, extracted front end |
-| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit 8c6313a, extracted layout |
-
-The lane compares 136 symbols a corner, which proves no error rate. In the lane the pair's terminations, summer and
-phase-0 slicer pair are the drawn front end's extraction (capacitance only), and every other block is schematic. Both
-rejection rows are taken at the wire levels of the 0, + and - symbols, and the drawn front end meets its row at ss by
-0.4 dB. The model's width exceeds the lane's at ff by 0.003 UI, and the row model_width stands in `signoff/pending`
-with its two attempts.
-
 ## Commands
 
-The lane at one corner, on the codes that training finds there: block runs, the model, training and the transistor
-lane, about 12 to 16 CPU minutes.
+The lane at one corner runs the block runs, the model, training and the transistor lane on the codes that training
+finds there. It takes about 15 to 25 minutes on one core, and its progress is shown while it runs.
 
     make lane CORNER=tt
 
-This runs `signoff sim signoff/menip.toml lane --corner tt`. The tests regenerate and compare the channel netlists,
-run the channel check and the unit tests, then `signoff run` on every configuration in `signoff/`:
+This runs `signoff sim signoff/menip.toml lane --corner tt` and follows the run's `command.log` under
+`build/signoff/menip.sim.lane/` until the bench ends, then prints the bench's figures and keeps its exit status.
+`make budget CORNER=ss` runs the block runs, the model and training alone.
+
+The tests regenerate and compare the channel netlists, run the channel check and the unit tests, then `signoff run`
+on every configuration in `signoff/`. The clean-clone CI run of commit 8c6313a took 53 minutes (3202 s) on eight
+cores, and its flow bench 34 minutes (2059 s) of that beside the lanes.
 
     make test
 
 The drawn front end's layouts are written under `build/layout/` by `make layout`, which `make test` runs first.
 
 Block benches, the mismatch decks and the crossed corners run by hand with `make block BENCH=rx_summer CORNER=ss`,
-`make mismatch` and `make crossed`. `make flow` takes the logic through the stock OpenROAD flow on sky130hd at the
-slow and fast corners, about 40 minutes on six threads, and `make flow-plot` then draws the routed logic.
+`make mismatch` and `make crossed`. A bench with a parameter takes it as `AT`, for example
+`make block BENCH=rx_term_levels CORNER=ss AT=code=42`. `make flow` takes the logic through the stock OpenROAD flow on
+sky130hd at the slow and fast corners, about 40 minutes on six threads, and `make flow-plot` then draws the routed
+logic. `make plots RUN=CLONE/build/signoff/menip NAME="clean-clone CI run of commit abc1234"` redraws the committed
+plots from a sign-off run and the build around it.
 
 ## Tools
 
@@ -92,9 +110,8 @@ last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything t
 
 It also needs ngspice 45, Tcl 8.6, Python 3.11 with NumPy, pytest and Matplotlib, Verilator 5, Icarus Verilog 13,
 Yosys, Magic 8.3, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, g++, GNU Make, and the SKY130 PDK
-(sky130A) under `$PDK_ROOT`. The layout picture is drawn with
-the klayout module of `$PYTHON_EXE`, and so is the picture of the routed logic. `.ci/run` installs the Debian and Python
-packages and stops if one of the other tools is missing.
+(sky130A) under `$PDK_ROOT`. The layout pictures are drawn with the klayout module of `$PYTHON_EXE`. `.ci/run`
+installs the Debian and Python packages and stops if one of the other tools is missing.
 
 ## Layout
 
@@ -103,7 +120,7 @@ packages and stops if one of the other tools is missing.
 | `spice/` | one hand-written subcircuit per block, and rx_front, the drawn front end's top level |
 | `layout/` | Magic scripts of the drawn front end, one per cell, and the script that draws the layout pictures |
 | `channel/` | channel generator, the generated twisted and untwisted netlists, their check |
-| `bench/` | lane deck, its Tcl drivers, stimulus and measurement, the aggressor and receive stand-ins, the slicers' offsets and their generator, the model's command, the mismatch decks |
+| `bench/` | lane deck, its Tcl drivers, stimulus, measurement and eye plot, the aggressor and receive stand-ins, the slicers' offsets and their generator, the model's command, the mismatch decks, the log follower of `make lane` |
 | `bench/blocks/` | block testbenches |
 | `bench/runs/` | block runs at a corner for the model and the calibration |
 | `bench/logic/` | logic bench, the analog stand-in, the training run and the Icarus reset test |
@@ -115,4 +132,4 @@ packages and stops if one of the other tools is missing.
 | `sw/` | training library in C |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; project-written inputs in `tests/cases/` |
-| `doc/` | datasheet, register map, review table, failure notes, plots |
+| `doc/` | datasheet, register map, review table, failure notes, plots and the bathtub script |
