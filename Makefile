@@ -70,7 +70,7 @@ define sim_follow
 	@rm -rf $(2)
 	@output=$$(mktemp); \
 	signoff sim $(1) > $$output 2>&1 & sim=$$!; \
-	tclsh bench/follow_logs.tcl $$sim $(addprefix $(2)/,$(3)); \
+	tclsh bench/follow_logs.tcl $$sim '$(2)/$(3)'; \
 	wait $$sim; status=$$?; \
 	cat $$output; rm -f $$output; exit $$status
 endef

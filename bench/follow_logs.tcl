@@ -3,10 +3,8 @@
 # follow_logs.tcl        Progress of a running bench from its logs
 # ==============================================================================
 
-# usage: tclsh bench/follow_logs.tcl PID PATTERN...
-# Prints the new lines of every file that matches a pattern until process PID
-# has ended. Figures (name = value) and ngspice's routine notes are left out,
-# because signoff sim prints the figures itself when the bench ends.
+# Figures (name = value) and ngspice's routine notes are left out, because
+# signoff sim prints the figures itself when the bench ends.
 
 if {[llength $argv] < 2 || ![string is integer -strict [lindex $argv 0]]} {
     puts stderr "usage: follow_logs.tcl PID PATTERN..."
