@@ -808,11 +808,11 @@ shows in the driver rows.
 The bathtubs below are the model's at tt and ss from the budget bench of
 CI 8c6313a, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
 
-.. image:: plots/bathtub_tt.png
-   :width: 49%
+.. list-table::
+   :widths: 50 50
 
-.. image:: plots/bathtub_ss.png
-   :width: 49%
+   * - .. image:: plots/bathtub_tt.png
+     - .. image:: plots/bathtub_ss.png
 
 6 Logic and training
 ====================
