@@ -18,12 +18,14 @@ proc fail {message} {
 set codes [file join $root bench lane_codes_tt.txt]
 set channel [file join $root channel channel_twisted.spice]
 set stop ""
+set ui 625e-12
 foreach {option value} $argv {
     switch -- $option {
         -codes   { set codes [file normalize $value] }
         -channel { set channel [file normalize $value] }
         -stop    { set stop $value }
-        default  { fail "unknown option $option (options: -codes FILE, -channel FILE, -stop SECONDS)" }
+        -ui      { set ui $value }
+        default  { fail "unknown option $option (options: -codes FILE, -channel FILE, -stop SECONDS, -ui SECONDS)" }
     }
 }
 
@@ -70,12 +72,15 @@ if {[catch {exec $python [file join $root bench slicer_offsets.py] control --net
 # a shorter run serves debugging only: it compares fewer symbols than the rows ask
 set minimum 127
 set extra {}
+set count {}
 if {$stop ne ""} {
     set minimum 16
     set extra [list --run-stop $stop]
-    puts "lane: debugging run to $stop s, at least $minimum symbols compared"
+    set count [list --count $minimum]
+    puts "lane: debugging run to $stop s, $minimum symbols compared"
 }
-if {[catch {exec $python [file join $root bench lane_stimulus.py] --codes $codes --out $dir {*}$extra} message]} {
+if {[catch {exec $python [file join $root bench lane_stimulus.py] --codes $codes --out $dir --ui $ui \
+                {*}$extra} message]} {
     fail "stimulus: $message"
 }
 
@@ -171,7 +176,7 @@ puts [format "clock_average_initial_v = %.4f" $start]
 set text [simulate lane.spice lane.log]
 if {![file exists lane.dat]} { fail "no waveforms written (see $dir/lane.log)" }
 set lane_cpu [usage $text {Total elapsed time \(seconds\)}]
-puts "lane run: $corner, transistor blocks, codes from [file tail $codes]"
+puts "lane run: $corner, [format %.2f [expr {1e-9 / $ui}]] GBd, transistor blocks, codes from [file tail $codes]"
 puts [format "cpu_s = %.0f" [expr {$lane_cpu + $levels_cpu}]]
 puts [format "lane_cpu_s = %.0f" $lane_cpu]
 puts [format "levels_cpu_s = %.0f" $levels_cpu]
@@ -190,6 +195,6 @@ puts "iterations = [usage $text {Transient iterations}]"
 # ------------------------------------------------------------------------------
 
 if {[catch {exec $python [file join $root bench lane_measure.py] --dir $dir --vdd $vdd \
-                --minimum $minimum >@ stdout 2>@ stderr}]} {
+                --minimum $minimum {*}$count >@ stdout 2>@ stderr}]} {
     fail "measurement failed"
 }

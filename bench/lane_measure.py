@@ -13,7 +13,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 from menip import measure  # noqa: E402
 
-WORD_PERIOD = 5e-9
 PAIRS = 4
 BITS_PER_UI = 6         # three bits on two pairs, twice over eight wires
 MAX_LAG = 120
@@ -23,11 +22,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", required=True)
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--minimum", type=int, default=127, help="fewest symbols to compare")
+    parser.add_argument("--minimum", type=int, default=127, help="fewest symbols for the lag's fit")
+    parser.add_argument("--count", type=int, help="symbols to compare, in place of the sent record's")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir)
     sent = json.loads((folder / "sent.json").read_text())
     ui = sent["ui"]
+    word_period = 8 * ui
     symbols = sent["symbols"]
     settle = sent["settle"]
 
@@ -80,11 +81,19 @@ def main():
 
     # decisions, decoded and compared
     high_words = measure.sample_words(time, wave["v(clk200)"], [wave[n] for n in high], threshold,
-                                      WORD_PERIOD / 2, after=settle)
+                                      word_period / 2, after=settle)
     low_words = measure.sample_words(time, wave["v(clk200)"], [wave[n] for n in low], threshold,
-                                     WORD_PERIOD / 2, after=settle)
+                                     word_period / 2, after=settle)
     received = measure.decode_words(high_words, low_words)
-    compared, errors, lag = measure.compare_link(symbols, received, MAX_LAG, minimum=args.minimum)
+
+    # the lag from every symbol received, then the errors over the compared
+    # window, which opens at the first of them
+    _, errors, lag = measure.compare_link(symbols, received, MAX_LAG, minimum=args.minimum)
+    compared = 0
+    if lag >= 0:
+        expected, decided = measure.compared_window(sent, received, lag, args.count)
+        compared = len(expected)
+        errors = sum(1 for one, other in zip(expected, decided) if one != other)
 
     # sub-eyes at the summer output
     difference = wave["v(sum_p)"] - wave["v(sum_n)"]
@@ -118,6 +127,7 @@ def main():
     running = measure.peak_overshoot(time, rails, args.vdd, settle, end)[0]
 
     print(f"symbols = {compared}")
+    print(f"symbols_received = {len(received)}")
     print(f"symbol_errors = {errors}")
     print(f"symbol_lag_ui = {lag}")
     print(f"subeye_height_mv = {height * 1e3:.2f}")

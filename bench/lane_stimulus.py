@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 from menip import params, prbs  # noqa: E402
 
-UI = 625e-12
+UI = 625e-12           # 1.6 GBd unless --ui is given
 EDGE = 50e-12          # 0-100%, so 30 ps from 20% to 80%
 SOURCE_OHMS = 50
 CODE_OHMS = 1e3        # code lines from the logic, on the die's own rails
@@ -28,17 +28,52 @@ RAMP = 5 * RAMP_TAU    # supplies within 0.7% of VDD
 FIRST_EDGE = 6e-9      # p0 and clk200 rising edge that launches the first word
 WORD_LAUNCH = 0.25e-9  # logic clock-to-output after clk200 rises
 SETTLE = 20e-9         # start-up window, left out of every figure
-RUN_STOP = 105e-9
-UIS = 160
+COMPARED = 136         # symbols compared: the 127 asked for and a word of margin
 GROUP_SEED = 1
-# UIs that the comparison sees, a word clear of each end
-WINDOW = (int((SETTLE - FIRST_EDGE) / UI) + 8, int((RUN_STOP - FIRST_EDGE) / UI) - 24)
 
 # codes file names, bits and the die of each
 CODES = [("zp", 6, "tx"), ("zn", 6, "tx"), ("rzn", 6, "rx"),
          *((f"th{k}", 6, "rx") for k in range(4)), *((f"tl{k}", 6, "rx") for k in range(4)),
          ("dc", 4, "rx"), ("dl", 7, "rx")]
-BENCH = ("clock_lead_ui", "aggressor_delay_ns")
+BENCH = ("clock_lead_ui", "aggressor_delay_ui")
+
+
+# ------------------------------------------------------------------------------
+# Run length
+# ------------------------------------------------------------------------------
+
+def run_stop(ui, compared=COMPARED):
+    """End of a run that holds compared symbols in whole words after the start-up
+    window. The first word clock edge after SETTLE can come up to a word late, and
+    each word is read half a word after its edge, so the run takes 17.5 words after
+    SETTLE for 17 words, and 0.5 ns to spare."""
+    word = 8 * ui
+    return SETTLE + (-(-compared // 8) + 0.5) * word + 0.5e-9
+
+
+def sent_uis(ui, stop):
+    """UIs sent on every wire: whole words to past the run's end."""
+    return 8 * (int((stop - FIRST_EDGE) / (8 * ui)) + 2)
+
+
+def window(ui, stop=None):
+    """UIs that the comparison sees, a word clear of each end."""
+    stop = run_stop(ui) if stop is None else stop
+    return int((SETTLE - FIRST_EDGE) / ui) + 8, int((stop - FIRST_EDGE) / ui) - 24
+
+
+def set_rate(ui):
+    """Run timing at this unit interval, for the sources below."""
+    global UI, RUN_STOP, UIS, WINDOW
+    if not 2e-10 <= ui <= 2e-9:
+        raise SystemExit(f"a UI of {ui:g} s")
+    UI = ui
+    RUN_STOP = run_stop(ui)
+    UIS = sent_uis(ui, RUN_STOP)
+    WINDOW = window(ui, RUN_STOP)
+
+
+set_rate(UI)
 
 
 # ------------------------------------------------------------------------------
@@ -157,8 +192,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", required=True)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--run-stop", type=float, default=RUN_STOP, help="end of the run, s")
+    parser.add_argument("--ui", type=float, default=UI, help="unit interval, s")
+    parser.add_argument("--run-stop", type=float, help="end of a shorter run, s")
     args = parser.parse_args()
+    set_rate(args.ui)
+    if args.run_stop is None:
+        args.run_stop = RUN_STOP
     codes = read_codes(args.codes)
     out = pathlib.Path(args.out)
     words, levels, seed, step = streams()
@@ -184,7 +223,7 @@ def main():
             lines += pwl_source(f"wd{wire}_{bit}", f"wd{wire}_{bit}", "vss_tx", launch, stream)
 
     # aggressors at the line rate, aligned with the pair's UIs at the pads
-    delay = FIRST_EDGE + codes["aggressor_delay_ns"] * 1e-9
+    delay = FIRST_EDGE + codes["aggressor_delay_ui"] * UI
     times = delay + UI * np.arange(UIS)
     for wire in range(2, 8):
         lines += pwl_source(f"din{wire}", f"din{wire}", "vss_tx", times, levels[wire])
@@ -204,7 +243,7 @@ def main():
     # what was sent on the transistor pair
     symbols = (levels[0] - levels[1]).tolist()
     record = {"ui": UI, "first_edge": FIRST_EDGE, "settle": SETTLE, "run_stop": args.run_stop,
-              "symbols": symbols, "seed_second_group": seed,
+              "compared": COMPARED, "symbols": symbols, "seed_second_group": seed,
               "step_0_to_4_ui": step, "ones": prbs.ones_per_ui(levels).tolist()}
     (out / "sent.json").write_text(json.dumps(record))
 

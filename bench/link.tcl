@@ -15,9 +15,19 @@ proc fail {message} {
 # Mode and corner
 # ------------------------------------------------------------------------------
 
-set usage "usage: link.tcl budget|lane (run by the sign-off, or 'signoff sim signoff/menip.toml BENCH --corner C')"
-if {[llength $argv] != 1 || [lindex $argv 0] ni {budget lane}} { fail $usage }
+set usage "usage: link.tcl budget|lane \[-rate GBD\] (run by the sign-off, or 'signoff sim signoff/menip.toml BENCH --corner C')"
+if {[llength $argv] ni {1 3} || [lindex $argv 0] ni {budget lane}} { fail $usage }
 set mode [lindex $argv 0]
+
+# The line rate reaches every step as its UI: the block runs' clocks and
+# edges, the model and the stand-in tables, and the lane's sources.
+set rate 1.6
+if {[llength $argv] == 3} {
+    if {[lindex $argv 1] ne "-rate"} { fail $usage }
+    set rate [lindex $argv 2]
+    if {![string is double -strict $rate] || $rate < 0.5 || $rate > 5} { fail "-rate $rate: expected GBd" }
+}
+set ui [format %.6g [expr {1e-9 / $rate}]]
 foreach name {DIR CORNER HEADER NETLIST} {
     if {![info exists ::env(SIGNOFF_$name)]} { fail "SIGNOFF_$name is not set; $usage" }
 }
@@ -100,7 +110,7 @@ proc require {path step} {
 # ------------------------------------------------------------------------------
 
 set cpu 0.0
-set runs [step block_runs 0 tclsh [file join $root bench runs block_runs.tcl] -dir [file join $dir runs]]
+set runs [step block_runs 0 tclsh [file join $root bench runs block_runs.tcl] -dir [file join $dir runs] -ui $ui]
 set params [require [file join $dir runs params.json] block_runs]
 set cpu [expr {$cpu + [dict get $runs cpu_s]}]
 
@@ -132,7 +142,7 @@ if {$trained} {
 
 if {$mode eq "budget"} {
     set driver [step driver 0 tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
-                    -dir [file join $dir driver]]
+                    -dir [file join $dir driver] -ui $ui]
     set cpu [expr {$cpu + [dict get $driver cpu_s]}]
 
     # the logic bench's cases on this corner's tables, on the training build
@@ -166,10 +176,10 @@ if {$mode eq "budget"} {
 
 # each slicer at its trained code, in a block run of the lane's own instance
 set trims [step trims 0 tclsh [file join $root bench runs block_runs.tcl] -trims $codes -tables $tables \
-               -dir [file join $dir trims]]
+               -dir [file join $dir trims] -ui $ui]
 set cpu [expr {$cpu + [dict get $trims cpu_s]}]
 
-set lane [step lane 1 tclsh [file join $root bench lane.tcl] -codes $codes]
+set lane [step lane 1 tclsh [file join $root bench lane.tcl] -codes $codes -ui $ui]
 set cpu [expr {$cpu + [dict get $lane cpu_s]}]
 set height [figure $lane subeye_height_mv lane]
 set sent [require [file join $dir lane sent.json] lane]

@@ -39,10 +39,10 @@ def summer_of(params):
             "rejection_db": params["summer_rejection_db"]}
 
 
-def make_link(channel_dir, channel, vdd, pullup, pulldown, term, summer, workdir, source, front):
+def make_link(channel_dir, channel, vdd, pullup, pulldown, term, summer, workdir, source, front, ui):
     grid, matrix, cpu = pulses.channel_responses(channel_dir, channel, pullup, pulldown, term,
-                                                 budget.UI, workdir, source, front)
-    link = budget.Link(grid, matrix, vdd, pullup, pulldown, term, summer, source=source.crossing())
+                                                 ui, workdir, source, front)
+    link = budget.Link(grid, matrix, vdd, pullup, pulldown, term, summer, ui=ui, source=source.crossing())
     return link, cpu
 
 
@@ -104,6 +104,7 @@ def run(args):
     summer = summer_of(params)
     source = pulses.transmit(params)
     front = params["front_input_f"]
+    ui = params["ui_s"]
     sensitivity = params["clock_supply_ps_per_mv"]
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -112,7 +113,7 @@ def run(args):
 
     # twisted PPD, all eight wires
     twisted, cpu = make_link(args.channel_dir, "twisted", params["vdd"], pullup, pulldown, term, summer, work,
-                             source, front)
+                             source, front, ui)
     ngspice_cpu += cpu
     rails, clock_pp, closure = evaluate(twisted, source, params, budget.PPD_MAX_ONES)
     ppd = budget.ppd_budget(twisted, rails, clock_pp, closure=closure["total"])
@@ -121,7 +122,7 @@ def run(args):
 
     # untwisted single-ended, every wire switching on its own
     untwisted, cpu = make_link(args.channel_dir, "untwisted", params["vdd"], pullup, pulldown, term, summer,
-                               work, source, front)
+                               work, source, front, ui)
     ngspice_cpu += cpu
     se_rails, se_clock_pp, se_closure = evaluate(untwisted, source, params, budget.SE_MAX_ONES)
     se = budget.se_budget(untwisted, se_rails, se_clock_pp, closure=se_closure["total"])
@@ -132,7 +133,7 @@ def run(args):
     extremes = {}
     for name, (vdd, driver, termination) in EXTREMES.items():
         link, cpu = make_link(args.channel_dir, "twisted", vdd, driver, driver, termination, summer,
-                              work / name, source, front)
+                              work / name, source, front, ui)
         ngspice_cpu += cpu
         extreme_rails, extreme_clock, extreme_closure = evaluate(link, source, params, budget.PPD_MAX_ONES)
         result = budget.worst(budget.ppd_budget(link, extreme_rails, extreme_clock,
@@ -168,8 +169,8 @@ def run(args):
     figures = {
         "width_1e12_ui":             worst_width["width_1e12"],
         "width_noise_margin_ui":     worst_width["width_noise"],
-        "random_jitter_closure_ui":  2 * budget.Q_1E12 * budget.RJ_RMS / budget.UI,
-        "clock_jitter_closure_ui":   clock_pp / budget.UI,
+        "random_jitter_closure_ui":  2 * budget.Q_1E12 * budget.RJ_RMS / ui,
+        "clock_jitter_closure_ui":   clock_pp / ui,
         "subeye_height_mv":          worst_height["height"] * 1e3,
         "subeye_width_ui":           budget.worst(ppd, "width")["width"],
         "pair_width_ui":             budget.worst(pair_eyes, "width")["width"],
@@ -216,7 +217,7 @@ def run(args):
     if sent is not None:
         import lane_stimulus
 
-        first, last = lane_stimulus.WINDOW
+        first, last = lane_stimulus.window(ui)
         eyes = budget.symbol_subeye(twisted, sent[:, :last], source, settle=first)
         figures["model_subeye_height_mv"] = eyes["height"] * 1e3
         figures["model_subeye_width_ui"] = eyes["width"]
@@ -237,8 +238,8 @@ def run(args):
         "summer_rejection_db": summer["rejection_db"],
         "figures": figures,
         "bathtub": {
-            "twisted": budget.bathtub(worst_width, twisted.points, clock_pp),
-            "untwisted": budget.bathtub(se_width, untwisted.points, se_clock_pp),
+            "twisted": budget.bathtub(worst_width, twisted.points, clock_pp, ui=ui),
+            "untwisted": budget.bathtub(se_width, untwisted.points, se_clock_pp, ui=ui),
         },
     }
     (out / "budget.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -186,6 +186,42 @@ def test_link_that_fits_no_lag_counts_every_symbol_wrong():
         measure.compare_link(sent, [], max_lag=4, minimum=1)
 
 
+def test_compared_window_follows_the_lag():
+    sent = [int(value) for value in random_symbols(176, 14)]
+    record = {"symbols": sent, "compared": 136}
+    for lag in (10, 14, 23):
+        received = sent[lag:lag + 144]
+        received[50] = -received[50] if received[50] else 1
+        expected, decided = measure.compared_window(record, received, lag)
+        assert len(expected) == len(decided) == 136
+        assert expected == sent[lag:lag + 136]
+        assert decided == received[:136]
+        assert sum(one != other for one, other in zip(expected, decided)) == 1
+    expected, decided = measure.compared_window(record, sent[3:40], 3, count=16)
+    assert expected == sent[3:19] and decided == sent[3:19]
+
+
+def test_compared_window_past_the_run_fails():
+    sent = [int(value) for value in random_symbols(160, 15)]
+    record = {"symbols": sent, "compared": 136}
+    with pytest.raises(measure.MeasureError):
+        measure.compared_window(record, sent[25:], 25)
+    with pytest.raises(measure.MeasureError):
+        measure.compared_window(record, sent[10:138], 10)
+    with pytest.raises(measure.MeasureError):
+        measure.compared_window(record, sent[10:], -1)
+
+
+def test_compared_window_needs_its_record():
+    sent = [int(value) for value in random_symbols(176, 16)]
+    received = sent[10:160]
+    for record in ({"symbols": sent}, {"compared": 136}, {"symbols": sent, "compared": "136"},
+                   {"symbols": sent, "compared": 0}, {"symbols": sent, "compared": 136.0},
+                   {"symbols": sent[:20] + [2] + sent[21:], "compared": 136}, [sent, 136], None):
+        with pytest.raises(measure.MeasureError):
+            measure.compared_window(record, received, 10)
+
+
 # ------------------------------------------------------------------------------
 # Clocks and start-up
 # ------------------------------------------------------------------------------

@@ -128,6 +128,26 @@ def test_lane_codes_file(tmp_path):
         lane_stimulus.read_codes(tmp_path / "absent.txt")
 
 
+def test_lane_run_holds_the_compared_words():
+    sys.path.insert(0, str(ROOT / "bench"))
+    import lane_stimulus
+
+    assert lane_stimulus.run_stop(625e-12) == pytest.approx(108e-9)
+    assert lane_stimulus.run_stop(500e-12) == pytest.approx(90.5e-9)
+    for ui in (625e-12, 500e-12):
+        word = 8 * ui
+        stop = lane_stimulus.run_stop(ui)
+
+        # the receive word clock at its latest phase after the start-up window
+        first = lane_stimulus.SETTLE + 0.999 * word
+        edges = first + word * np.arange(40)
+        assert np.count_nonzero(edges + word / 2 <= stop) * 8 >= lane_stimulus.COMPARED
+        assert lane_stimulus.sent_uis(ui, stop) * ui > stop - lane_stimulus.FIRST_EDGE
+        first, last = lane_stimulus.window(ui)
+        assert lane_stimulus.FIRST_EDGE + first * ui > lane_stimulus.SETTLE
+        assert lane_stimulus.FIRST_EDGE + last * ui < stop
+
+
 # ------------------------------------------------------------------------------
 # Pulse runs on a pure RC channel
 # ------------------------------------------------------------------------------
@@ -356,6 +376,23 @@ def test_ramp_source_is_the_old_trapezoid():
     assert source(time) == pytest.approx(pulses.source_waveform(time, budget.UI))
     assert source.crossing() == pytest.approx(pulses.DELAY + pulses.EDGE / 2)
     assert source(np.array([pulses.DELAY + 300e-12]))[0] == pytest.approx(1.0)
+
+
+def test_transmit_delays_near_a_whole_ui(hand):
+    # at 2.0 GBd the rises come about one UI after their phase and the falls
+    # just under it
+    hand["ui_s"] = 500e-12
+    hand["tx_rise_delay_ps"] = [514.2, 504.3, 508.7, 500.2, 514.1]
+    hand["tx_fall_delay_ps"] = [463.9, 466.4, 463.9, 464.5, 464.6]
+    params.check_params(copy.deepcopy(hand))
+    for rises, falls in (([514.2, 504.3, 508.7, 500.2, 114.1], hand["tx_fall_delay_ps"]),
+                         (hand["tx_rise_delay_ps"], [163.9, 466.4, 463.9, 464.5, 464.6]),
+                         ([814.2, 804.3, 808.7, 800.2, 814.1], [763.9, 766.4, 763.9, 764.5, 764.6])):
+        changed = copy.deepcopy(hand)
+        changed["tx_rise_delay_ps"] = rises
+        changed["tx_fall_delay_ps"] = falls
+        with pytest.raises(ModelError):
+            params.check_params(changed)
 
 
 def test_transmit_source_from_the_hand_parameters(hand):

@@ -541,16 +541,18 @@ def clock_to_q(time, clock, q, vdd):
 # Clock path
 # ------------------------------------------------------------------------------
 
-CLOCK_PERIOD = 1.25e-9
+# the line rate, set from --ui before any run is read (1.6 GBd by default)
 UI = 625e-12
+CLOCK_PERIOD = 2 * UI
 LINE_BITS = 7
 LINE_SWEEP = (0, 16, 32, 48, 63, 64, 80, 96, 112, 127)
 DUTY_CODES_RUN = (0, 1, 2, 4, 8, 15)
 
 
-def steady_edges(time, wave, vdd, period=CLOCK_PERIOD, first_free=False):
+def steady_edges(time, wave, vdd, period=None, first_free=False):
     """Rising edges of a clock, checked to come one period apart, the first
     interval left out of the check when first_free is set."""
+    period = period or CLOCK_PERIOD
     edges = crossings(time, wave, vdd / 2)
     if edges.size < 3:
         raise RunError(f"{edges.size} clock edges")
@@ -559,9 +561,10 @@ def steady_edges(time, wave, vdd, period=CLOCK_PERIOD, first_free=False):
     return edges
 
 
-def wide_fall(time, wave, vdd, period=CLOCK_PERIOD):
+def wide_fall(time, wave, vdd, period=None):
     """Index, among the falling edges, of the one that ends the last high
     phase longer than 1.2 periods (a high from the start counts)."""
+    period = period or CLOCK_PERIOD
     rises = crossings(time, wave, vdd / 2)
     falls = crossings(time, wave, vdd / 2, rising=False)
     if falls.size == 0:
@@ -651,9 +654,10 @@ def line_table(delays, count=DELAY_CODES):
     return interpolate(codes, added, count), float(slopes.max())
 
 
-def latest_before(sources, targets, period=CLOCK_PERIOD, least=2):
+def latest_before(sources, targets, period=None, least=2):
     """Delay from each target edge's latest preceding source edge, checked to
     agree within 10 ps over at least 'least' edges."""
+    period = period or CLOCK_PERIOD
     delays = []
     for target in targets:
         before = sources[sources < target]
@@ -748,7 +752,7 @@ def read_named(path, names=EDGE_NAMES):
     return table[keep].T
 
 
-def edge_times(time, pad, phases, vdd, count=EDGE_RISES, ui=UI):
+def edge_times(time, pad, phases, vdd, count=EDGE_RISES, ui=None):
     """Pad edges at half the 1 level and each one's delay from the phase that opened its window.
 
     Returns (level, rises, falls), rises and falls as lists of (time, delay).
@@ -757,6 +761,7 @@ def edge_times(time, pad, phases, vdd, count=EDGE_RISES, ui=UI):
     delay is then taken within half a UI of their circular mean. Each 1 must
     last a whole number of UIs to within a quarter.
     """
+    ui = ui or UI
     level = float(np.percentile(pad, 99.5))
     if not 0.1 * vdd < level < vdd:
         raise RunError(f"pad 1 level {level:.3f} V is not a driven level")
@@ -795,8 +800,9 @@ def transition(time, wave, at, low, high, rising):
     return abs(times[1] - times[0])
 
 
-def lone_records(time, wave, rises, falls, ui=UI):
+def lone_records(time, wave, rises, falls, ui=None):
     """wave around each lone 1, on a grid from EDGE_BEFORE ahead of its opening phase."""
+    ui = ui or UI
     grid = np.arange(-EDGE_BEFORE, EDGE_AFTER, EDGE_STEP)
     records = []
     for (rise, rise_delay), (fall, _) in zip(rises, falls):
@@ -821,13 +827,14 @@ def switching_current(time, supply, current, rises, falls):
     return record - record[:int(0.1e-9 / EDGE_STEP)].mean()
 
 
-def thevenin_pulse(time, pad, current, rises, falls, resistance, vdd, ui=UI):
+def thevenin_pulse(time, pad, current, rises, falls, resistance, vdd, ui=None):
     """The lone 1s as a source behind the driver's resistance, averaged, in units of vdd.
 
     A lone 1 is a rise followed by a fall one UI later. Each is taken on a
     grid from its opening phase, the source being the pad voltage plus the
     drop across the resistance.
     """
+    ui = ui or UI
     pulses = lone_records(time, pad + resistance * current, rises, falls, ui)
     pulse = np.mean(pulses, axis=0)
     pulse = (pulse - pulse[0]) / vdd
@@ -912,9 +919,11 @@ def main(argv=None):
     parser.add_argument("--tables", help="stand-in tables holding the targets, with --trims")
     parser.add_argument("--edge-load", help="write the edge run's load.spice from params.json to this file")
     parser.add_argument("--edge", action="store_true", help="add the edge run's pulse to params.json")
+    parser.add_argument("--ui", type=float, default=UI, help="unit interval of the runs, s")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     try:
+        set_rate(args.ui)
         if args.driver:
             return driver_check(folder)
         if args.trims:
@@ -929,6 +938,15 @@ def main(argv=None):
     except RunError as error:
         print(f"block_params: {error}", file=sys.stderr)
         return 1
+
+
+def set_rate(ui):
+    """Timing of the clock and edge readers for runs at this unit interval."""
+    global UI, CLOCK_PERIOD
+    if not 2e-10 <= ui <= 2e-9:
+        raise RunError(f"a UI of {ui:g} s")
+    UI = ui
+    CLOCK_PERIOD = 2 * ui
 
 
 def driver_check(folder):
@@ -998,7 +1016,7 @@ def edge_params(folder):
 
 def block_params(folder, corner, temp):
     cpu = {}
-    params = {"corner": corner, "temp": temp}
+    params = {"corner": corner, "temp": temp, "ui_s": UI}
     figures = {}
 
     legs_text = read_text(folder / "driver_legs" / "driver_legs.log")

@@ -33,15 +33,18 @@ set dir ""
 set codes ""
 set trims ""
 set tables ""
+set ui 625e-12
 foreach {option value} $argv {
     switch -- $option {
         -dir    { set dir [file normalize $value] }
         -codes  { set codes [file normalize $value] }
         -trims  { set trims [file normalize $value] }
         -tables { set tables [file normalize $value] }
+        -ui     { set ui $value }
         default { fail "unknown option $option" }
     }
 }
+if {![string is double -strict $ui] || $ui < 2e-10 || $ui > 2e-9} { fail "-ui $ui: expected a UI in seconds" }
 
 # the corner comes from the sign-off: the budget and lane benches run this
 # script, or by hand 'signoff sim signoff/menip.toml budget --corner C'
@@ -64,16 +67,17 @@ foreach file [list $header $netlist] {
 # One ngspice run in its own folder
 # ------------------------------------------------------------------------------
 
-# Every run reads the corner through models.spice and the cells through
-# cells.spice, and works in its own folder, emptied first, so nothing is
-# reused from an earlier run.
+# Every run reads the corner through models.spice, the cells through
+# cells.spice and the line rate through rate.spice, and works in its own
+# folder, emptied first, so nothing is reused from an earlier run.
 proc simulate {name deck models {extra {}}} {
-    global dir netlist here
+    global dir netlist here ui
     set folder [file join $dir $name]
     file delete -force $folder
     file mkdir $folder
     write_file [file join $folder models.spice] ".include $models\n"
     write_file [file join $folder cells.spice] ".include $netlist\n"
+    write_file [file join $folder rate.spice] ".param ui=$ui\n.csparam ui=$ui\n"
     foreach {file text} $extra {
         write_file [file join $folder $file] $text
     }
@@ -184,8 +188,8 @@ proc summer_common {} {
 }
 
 proc run_python {args} {
-    global python here
-    if {[catch {exec $python [file join $here block_params.py] {*}$args >@ stdout 2>@ stderr}]} {
+    global python here ui
+    if {[catch {exec $python [file join $here block_params.py] --ui $ui {*}$args >@ stdout 2>@ stderr}]} {
         fail "measurement failed"
     }
 }

@@ -5,6 +5,7 @@ Clock path delay and its supply sensitivity
 
 .include models.spice
 .include cells.spice
+.include rate.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and codes
@@ -39,7 +40,7 @@ vdl6     dl6      0  0
 * The transient's operating point holds the source at half the supply for
 * its first 0.4 ns, so the front end's clock average starts near the mean of
 * the pad's two levels instead of waiting out its 32 ns time constant.
-vclk     srcc     start  pulse(0 {vdd} 0.5n 100p 100p 525p 1250p)
+vclk     srcc     start  pulse(0 {vdd} 0.5n 100p 100p {ui-100p} {2*ui})
 vstart   start    0      pwl(0 {vdd/2} 0.4n {vdd/2} 0.45n 0)
 rsc      srcc     padc 76
 cpadc    padc     0  150f

@@ -5,6 +5,7 @@ Delay line against code, one sweep of ten codes
 
 .include models.spice
 .include cells.spice
+.include rate.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -14,15 +15,15 @@ vvdd     vdd      0  {vdd}
 vvss     vss      0  0
 
 * ------------------------------------------------------------------------------
-* Clock, 800 MHz with 50 ps edges behind 50 ohm
+* Clock at half the line rate with 50 ps edges behind 50 ohm
 * ------------------------------------------------------------------------------
 
 * vmark fills the low phase after the third pulse, so one high phase lasts
-* 1.9 ns and marks the edges that follow it. The reader counts edges from
+* three half periods (1.9 ns at 1.6 GBd) and marks the edges that follow it. The reader counts edges from
 * there, so a pulse lost while the line starts from rest does no harm.
-vck      cksrc    mark   pulse(0 {vdd} 0.5n 50p 50p 575p 1250p)
-vmark    mark     0      pwl(0 0 3.625n 0 3.675n {vdd} 4.25n {vdd} 4.3n 0)
-vckb     ckbsrc   0      pulse({vdd} 0 0.5n 50p 50p 575p 1250p)
+vck      cksrc    mark   pulse(0 {vdd} 0.5n 50p 50p {ui-50p} {2*ui})
+vmark    mark     0      pwl(0 0 {5*ui+0.5n} 0 {5*ui+0.55n} {vdd} {6*ui+0.5n} {vdd} {6*ui+0.55n} 0)
+vckb     ckbsrc   0      pulse({vdd} 0 0.5n 50p 50p {ui-50p} {2*ui})
 rck      cksrc    ck     50
 rckb     ckbsrc   ckb    50
 
@@ -30,7 +31,8 @@ rckb     ckbsrc   ckb    50
 * Codes 0, 16, 32, 48, 63, 64, 80, 96, 112 and 127, through 1 kohm
 * ------------------------------------------------------------------------------
 
-* Each code is held for eight periods and changes in a low phase of ck. The
+* Each code is held for 10 ns (eight periods at 1.6 GBd, ten at 2.0 GBd)
+* and changes in a low phase of ck. The
 * reader takes the code from dl6..dl0 themselves and interpolates between the
 * ten codes, which stays within 12 ps of the block bench's sweep of all 128
 * codes at tt, ss and ff.

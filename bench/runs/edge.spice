@@ -6,8 +6,9 @@ Transmit edge of tx_serializer and tx_driver into the channel
 .include models.spice
 .include cells.spice
 .include load.spice
+.include rate.spice
 
-.param ui=625p period=2.5n
+.param period={4*ui} word={8*ui} launch={4*ui+0.26n}
 
 * ------------------------------------------------------------------------------
 * Supplies and codes
@@ -36,13 +37,13 @@ vzn5     zn5      0  {zn5*vdd}
 * Phases, as the lane's bench generator gives them
 * ------------------------------------------------------------------------------
 
-* p(k) rises near k ui and every 2.5 ns after, clk200 at 2.5 ns and every
-* 5 ns after. Each is a sine through 50 ohm into clock_source.
-vp0      p0_sine  0  sin({vdd/2} {vdd/2} 400meg 0 0 0)
-vp1      p1_sine  0  sin({vdd/2} {vdd/2} 400meg 0 0 -90)
-vp2      p2_sine  0  sin({vdd/2} {vdd/2} 400meg 0 0 -180)
-vp3      p3_sine  0  sin({vdd/2} {vdd/2} 400meg 0 0 -270)
-vclk200  clk_sine 0  sin({vdd/2} {vdd/2} 200meg 0 0 -180)
+* p(k) rises near k ui and every period after, the word clock half a word
+* in and every word after. Each is a sine through 50 ohm into clock_source.
+vp0      p0_sine  0  sin({vdd/2} {vdd/2} {1/period} 0 0 0)
+vp1      p1_sine  0  sin({vdd/2} {vdd/2} {1/period} 0 0 -90)
+vp2      p2_sine  0  sin({vdd/2} {vdd/2} {1/period} 0 0 -180)
+vp3      p3_sine  0  sin({vdd/2} {vdd/2} {1/period} 0 0 -270)
+vclk200  clk_sine 0  sin({vdd/2} {vdd/2} {1/word} 0 0 -180)
 rp0      p0_sine  p0_in   50
 rp1      p1_sine  p1_in   50
 rp2      p2_sine  p2_in   50
@@ -58,18 +59,18 @@ xclk200  clk_in   clk200  vdd_clk vss clock_source
 * Words
 * ------------------------------------------------------------------------------
 
-* A word changes 0.26 ns after clk200 rises, with 50 ps edges through 50 ohm.
+* A word changes 0.26 ns after the word clock rises, with 50 ps edges through 50 ohm.
 * Words 0 and 1 hold four lone 1s, one in each serialiser window, words 2 to
 * 4 a run of sixteen 1s. The retimer and serialiser start in no known state,
 * so the pad is read from 4 ns on.
-vd0      d0_s     0  pwl 0 0 2.76n 0 2.81n {vdd} 7.76n {vdd} 7.81n 0 17.76n 0 17.81n {vdd} 27.76n {vdd} 27.81n 0
-vd1      d1_s     0  pwl 0 0 17.76n 0 17.81n {vdd} 27.76n {vdd} 27.81n 0
-vd2      d2_s     0  pwl 0 0 7.76n 0 7.81n {vdd} 12.76n {vdd} 12.81n 0 17.76n 0 17.81n {vdd} 27.76n {vdd} 27.81n 0
-vd3      d3_s     0  pwl 0 0 17.76n 0 17.81n {vdd} 27.76n {vdd} 27.81n 0
-vd4      d4_s     0  pwl 0 0 12.76n 0 12.81n {vdd} 22.76n {vdd} 22.81n 0
-vd5      d5_s     0  pwl 0 0 2.76n 0 2.81n {vdd} 7.76n {vdd} 7.81n 0 12.76n 0 12.81n {vdd} 22.76n {vdd} 22.81n 0
-vd6      d6_s     0  pwl 0 0 12.76n 0 12.81n {vdd} 22.76n {vdd} 22.81n 0
-vd7      d7_s     0  pwl 0 0 7.76n 0 7.81n {vdd} 22.76n {vdd} 22.81n 0
+vd0      d0_s     0  pwl 0 0 {launch} 0 {launch+50p} {vdd} {launch+1*word} {vdd} {launch+1*word+50p} 0 {launch+3*word} 0 {launch+3*word+50p} {vdd} {launch+5*word} {vdd} {launch+5*word+50p} 0
+vd1      d1_s     0  pwl 0 0 {launch+3*word} 0 {launch+3*word+50p} {vdd} {launch+5*word} {vdd} {launch+5*word+50p} 0
+vd2      d2_s     0  pwl 0 0 {launch+1*word} 0 {launch+1*word+50p} {vdd} {launch+2*word} {vdd} {launch+2*word+50p} 0 {launch+3*word} 0 {launch+3*word+50p} {vdd} {launch+5*word} {vdd} {launch+5*word+50p} 0
+vd3      d3_s     0  pwl 0 0 {launch+3*word} 0 {launch+3*word+50p} {vdd} {launch+5*word} {vdd} {launch+5*word+50p} 0
+vd4      d4_s     0  pwl 0 0 {launch+2*word} 0 {launch+2*word+50p} {vdd} {launch+4*word} {vdd} {launch+4*word+50p} 0
+vd5      d5_s     0  pwl 0 0 {launch} 0 {launch+50p} {vdd} {launch+1*word} {vdd} {launch+1*word+50p} 0 {launch+2*word} 0 {launch+2*word+50p} {vdd} {launch+4*word} {vdd} {launch+4*word+50p} 0
+vd6      d6_s     0  pwl 0 0 {launch+2*word} 0 {launch+2*word+50p} {vdd} {launch+4*word} {vdd} {launch+4*word+50p} 0
+vd7      d7_s     0  pwl 0 0 {launch+1*word} 0 {launch+1*word+50p} {vdd} {launch+4*word} {vdd} {launch+4*word+50p} 0
 rd0      d0_s     d0  50
 rd1      d1_s     d1  50
 rd2      d2_s     d2  50
@@ -144,12 +145,14 @@ set wr_singlescale
 set wr_vecnames
 let supply = @vsup[dc]
 echo "supply $&supply"
-tran 2p 31n 0 2p
+let stop = 49.6 * ui
+tran 2p $&stop 0 2p
 wrdata edge0.dat v(t0) i(vmeter) i(vsup) v(p0) v(p1) v(p2) v(p3)
 destroy all
 let low = supply - 0.02
 alter vsup dc = $&low
-tran 2p 16.5n 0 2p
+let stop = 26.4 * ui
+tran 2p $&stop 0 2p
 wrdata edge20.dat v(t0) i(vmeter) i(vsup) v(p0) v(p1) v(p2) v(p3)
 rusage all
 .endc

@@ -5,6 +5,7 @@ Drawn front end slicer threshold against trim code
 
 .include models.spice
 .include cells.spice
+.include rate.spice
 .include levels.spice
 
 * offsets.spice puts the input-pair offset of both drawn slicers on its input
@@ -22,8 +23,9 @@ vvss     vss      0  0
 vlow     low      0  0
 vhigh    high     0  {vdd}
 
-* 400 MHz, 50 ps edges through 50 ohm, rising at 0.3, 2.8 and 5.3 ns
-vclk     clks     0  pulse 0 {vdd} 0.3n 50p 50p 1.2n 2.5n
+* quarter rate, 50 ps edges through 50 ohm, rising at 0.3 ns and every
+* four UI after (2.5 ns at 1.6 GBd)
+vclk     clks     0  pulse 0 {vdd} 0.3n 50p 50p {2*ui-50p} {4*ui}
 rclk     clks     clk 50
 
 * ------------------------------------------------------------------------------
@@ -66,6 +68,10 @@ cload_l  l        0  5f
 
 .control
 set num_threads=1
+
+* q is read 0.1 ns before the clock falls (1.45 ns at 1.6 GBd)
+let decided = 2 * ui + 0.2n
+set decided = "$&decided"
 
 * ------------------------------------------------------------------------------
 * Input divider
@@ -131,7 +137,7 @@ foreach code $codes
       let n = ($common - $sign * $side / 2 - $lift_n) / $slope_n
       alter vinp dc = $&p
       alter vinn dc = $&n
-      tran 10p 1.45n
+      tran 10p $decided
       let qend = v($output)[length(v($output)) - 1]
       echo "bracket $code at $side q $&qend"
       destroy all
@@ -145,7 +151,7 @@ foreach code $codes
     let n = ($common - $sign * middle / 2 - $lift_n) / $slope_n
     alter vinp dc = $&p
     alter vinn dc = $&n
-    tran 10p 1.45n
+    tran 10p $decided
     let qend = v($output)[length(v($output)) - 1]
     if qend > $supply / 2
       set high = "$&middle"

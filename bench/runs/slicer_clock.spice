@@ -6,6 +6,7 @@ Slicer clock-to-q at 5 mV overdrive
 .include models.spice
 .include cells.spice
 .include levels.spice
+.include rate.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and clock
@@ -16,8 +17,10 @@ vvss     vss      0  0
 vlow     low      0  0
 vhigh    high     0  {vdd}
 
-* 400 MHz, 50 ps edges through 50 ohm, rising at 0.3, 2.8 and 5.3 ns
-vclk     clks     0  pulse(0 {vdd} 0.3n 50p 50p 1.2n 2.5n)
+* quarter rate, 50 ps edges through 50 ohm, rising at 0.3 ns and every four
+* UI after (0.3, 2.8 and 5.3 ns at 1.6 GBd)
+.param period={4*ui}
+vclk     clks     0  pulse(0 {vdd} 0.3n 50p 50p {period/2-50p} {period})
 rclk     clks     clk 50
 
 * ------------------------------------------------------------------------------
@@ -25,13 +28,13 @@ rclk     clks     clk 50
 * ------------------------------------------------------------------------------
 
 * Each side starts 15 mV off, 30 mV below the code 32 threshold, moves by
-* 17.5 mV at 1.8 ns and back to 12.5 mV at 4.3 ns: 5 mV above the threshold
-* at the second clock edge and 5 mV below it at the third. 600 ohm is the
-* summer's poly load.
+* 17.5 mV 1 ns before the second clock edge and back to 12.5 mV 1 ns before
+* the third: 5 mV above the threshold at the second edge and 5 mV below it
+* at the third. 600 ohm is the summer's poly load.
 vinp     inpdc    0  dc {cm+threshold/2-0.015}
 vinn     inndc    0  dc {cm-threshold/2+0.015}
-vstepp   inps     inpdc pwl(0 0 1.8n 0 1.9n 17.5m 4.3n 17.5m 4.4n 12.5m)
-vstepn   inndc    inns  pwl(0 0 1.8n 0 1.9n 17.5m 4.3n 17.5m 4.4n 12.5m)
+vstepp   inps     inpdc pwl(0 0 {period-0.7n} 0 {period-0.6n} 17.5m {2*period-0.7n} 17.5m {2*period-0.6n} 12.5m)
+vstepn   inndc    inns  pwl(0 0 {period-0.7n} 0 {period-0.6n} 17.5m {2*period-0.7n} 17.5m {2*period-0.6n} 12.5m)
 rinp     inps     inp 600
 rinn     inns     inn 600
 
@@ -57,7 +60,8 @@ xretimer q low low low low low low low low low low low high dh0 dh1 dh2 dh3 dh4 
 set num_threads=1
 let supply = @vvdd[dc]
 echo "supply $&supply"
-tran 5p 6.2n 0 10p
+let stop = 8 * ui + 1.2n
+tran 5p $&stop 0 10p
 let clock = v(clk)
 let output = v(q)
 wrdata slicer_clock.dat clock output

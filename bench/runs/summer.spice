@@ -5,6 +5,7 @@ Summer gain, compression, bandwidth, common mode and delay
 
 .include models.spice
 .include cells.spice
+.include rate.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and codes
@@ -174,6 +175,9 @@ end
 echo "rejection_code $&code"
 echo "rejection_term $&zcode"
 
+* at the line rate's Nyquist frequency
+let nyquist = 0.5 / ui
+set nyquist = "$&nyquist"
 * +, 0 and - symbols, the pad pair never at (1, 1)
 compose wirep values 1 0 0
 compose wiren values 0 0 1
@@ -185,11 +189,11 @@ foreach index 0 1 2
   alter @vinp[acmag] = 0.5
   alter @vinn[acmag] = 0.5
   alter @vinn[acphase] = 180
-  ac lin 1 800meg 800meg
+  ac lin 1 $nyquist $nyquist
   let gaindm = mag((v(outp) - v(outn)) / (v(padp) - v(padn)))
   destroy all
   alter @vinn[acphase] = 0
-  ac lin 1 800meg 800meg
+  ac lin 1 $nyquist $nyquist
   let gaincm = mag((v(outp) - v(outn)) / ((v(padp) + v(padn)) / 2))
   destroy all
   echo "rejection $index dm $&gaindm cm $&gaincm"

@@ -148,6 +148,32 @@ def compare_link(sent, received, max_lag, minimum):
         return 0, len(received), -1
 
 
+def compared_window(record, received, lag, count=None):
+    """The sent and received symbols of the compared window, as two lists.
+
+    record is a lane run's sent record, with 'symbols' and 'compared', the count
+    to compare. The window opens at the first symbol received, which is
+    sent[lag], so it moves along the sent record with the lag and holds the same
+    count at every corner. count, when given, replaces the record's. A window
+    that runs past either record fails, as does a record without the two keys.
+    """
+    if not isinstance(record, dict):
+        raise MeasureError("the sent record is not a mapping")
+    symbols = record.get("symbols")
+    count = record.get("compared") if count is None else count
+    if not isinstance(symbols, list) or not all(value in (-1, 0, 1) for value in symbols):
+        raise MeasureError("the sent record holds no list of symbols")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise MeasureError(f"the sent record's compared count is {count!r}")
+    if isinstance(lag, bool) or not isinstance(lag, int) or lag < 0:
+        raise MeasureError(f"no lag to place the window at ({lag!r})")
+    if lag + count > len(symbols):
+        raise MeasureError(f"a lag of {lag} UI puts the window past the {len(symbols)} symbols sent")
+    if count > len(received):
+        raise MeasureError(f"{len(received)} symbols received, fewer than the {count} to compare")
+    return symbols[lag:lag + count], list(received[:count])
+
+
 # ------------------------------------------------------------------------------
 # Sub-eyes
 # ------------------------------------------------------------------------------

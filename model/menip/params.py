@@ -19,6 +19,7 @@ class ModelError(ValueError):
 NUMBERS = {
     "vdd":                     None,
     "temp":                    None,
+    "ui_s":                    None,
     "driver_pullup_ohm":       64,
     "driver_pulldown_ohm":     64,
     "term_ohm":                64,
@@ -53,6 +54,7 @@ NUMBERS = {
 RANGES = {
     "vdd":                     (1.5, 2.1),
     "temp":                    (-60.0, 150.0),
+    "ui_s":                    (2e-10, 2e-9),
     "summer_gain":             (0.02, 2.0),
     "summer_f3db_hz":          (1e8, 1e12),
     "summer_step_f3db_hz":     (1e8, 1e12),
@@ -120,8 +122,15 @@ def check_params(raw):
         if not isinstance(value, list) or len(value) != TX_EDGES:
             raise ModelError(f"params: '{key}' must be a list of {TX_EDGES} (edge block run)")
         params[key] = [_number(item, f"{key}[{index}]") for index, item in enumerate(value)]
-        if not all(0 < item < 625 for item in params[key]):
-            raise ModelError(f"params: '{key}' holds a delay outside one UI")
+
+    # The edge run takes each delay within half a UI of the edges' circular
+    # mean, which lies inside one UI, so a delay near a whole UI can read a
+    # little over it.
+    ui_ps = params["ui_s"] * 1e12
+    delays = params["tx_rise_delay_ps"] + params["tx_fall_delay_ps"]
+    mean = sum(delays) / len(delays)
+    if not 0 <= mean < ui_ps or any(abs(item - mean) >= ui_ps / 2 for item in delays):
+        raise ModelError("params: the transmit edge delays do not lie within one UI")
     pulse = raw.get("tx_pulse")
     if not isinstance(pulse, list) or len(pulse) < TX_PULSE_POINTS:
         raise ModelError(f"params: 'tx_pulse' must be a list of at least {TX_PULSE_POINTS} numbers")

@@ -42,7 +42,7 @@ def build(params, levels, window, noise_mv):
     levels holds plus, zero, minus and target at the slicer input in volts;
     window is (lo, hi) in ps after the UI's start at the summer output.
     """
-    ui_ps = 625.0
+    ui_ps = params["ui_s"] * 1e12
     tables = {
         "ui_ps":            [ui_ps],
         "vdd_mv":           [params["vdd"] * 1e3],

@@ -67,6 +67,7 @@ def main():
         "corner":                  "tt",
         "vdd":                     1.8,
         "temp":                    27.0,
+        "ui_s":                    625e-12,
         "driver_pullup_ohm":       per_code(50.6 * 32),
         "driver_pulldown_ohm":     per_code(49.6 * 32),
         "term_ohm":                per_code(53.0 * 32),
