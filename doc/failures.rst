@@ -944,3 +944,37 @@ The first receive stand-in drew a steady current
    inverters of 6 um NMOS and 12 um PMOS behind a 2 and 4 um input bring its
    charge into 100 to 550 ps after each edge, as the slicers', and the
    capacitors were resized to the block run's charge.
+
+16 Line rate and compared window
+================================
+
+The model refused the transmit edge delays at 2.0 GBd
+   The first run of the lane bench at 2.0 GBd (bench lane_2g0, tt, hand
+   run) stopped in the model, because the edge block run's rise delays
+   read 500 to 514 ps against a check that each lies inside one UI
+   (500 ps). The edge reader takes every delay within half a UI of the
+   edges' circular mean, and at 2.0 GBd the serialiser and driver take
+   close to one UI from the phase edge to the pad, so the rises fell just
+   past it while the falls read 464 ps. The check now asks that the mean
+   lies inside one UI and that every delay lies within half a UI of it,
+   which still refuses a delay in the wrong unit or one edge far from the
+   others. The second run trained and compared 136 symbols without error.
+
+One word fewer was compared at ss and ff
+   The lane compared 136 symbols at tt and 128 at ss and ff in hand runs
+   of the lane bench on the drawn front end. The measure read every word
+   between the end of the start-up window and half a word before the
+   run's end, a fixed span of 82.5 ns that holds 16 or 17 receive word
+   clock edges, depending on where the divider started. The same start
+   sets the lag between sent and received symbols (10 UI at tt, 11 and
+   14 UI at ss and ff). The run now ends 17.5 words after the start-up
+   window (108 ns at 1.6 GBd in place of 105 ns, 90.5 ns at 2.0 GBd), so
+   17 words fit at any divider start, and the measure compares exactly
+   136 symbols from the first one received, which is sent[lag]. The
+   window thus moves along the sent record with the lag, and a window
+   that runs past either record fails the run. A hand run of the lane
+   bench at tt after the change compared 136 symbols at a lag of 10 UI
+   without error, with the smallest sub-eye at 227.5 mV and 0.850 UI as
+   in the clean-clone CI run of commit 8c6313a. Its energy moved from
+   12.57 to 12.61 pJ/b over the longer run. The run at ss and ff was not
+   repeated.
