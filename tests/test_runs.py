@@ -503,6 +503,47 @@ def test_clock_path_known_hops():
     assert shift == pytest.approx(-5e-12, abs=2e-12)
 
 
+@pytest.fixture
+def rate_2g0():
+    runs.set_rate(500e-12)
+    yield
+    runs.set_rate(625e-12)
+
+
+def fast_chain(front=320e-12, line=1.78e-9, divider=190e-12, spacing=480e-12, stop=10e-9, step=1e-12):
+    """clock_chain at 2.0 GBd: a 1 ns clock and 2 ns phases."""
+    time = np.arange(0, stop, step)
+    pad = square(time, 0.56e-9, 500e-12, period=1e-9, vdd=0.71)
+    clock = square(time, 1.56e-9 + front, 500e-12, period=1e-9)
+    output = square(time, 1.56e-9 + front + line, 500e-12, period=1e-9)
+    phase0 = square(time, 1.56e-9 + front + line + divider, 1e-9, period=2e-9)
+    phase1 = square(time, 1.56e-9 + front + line + divider + spacing, 1e-9, period=2e-9)
+    return time, pad, clock, output, phase0, phase1
+
+
+def test_clock_path_at_the_set_rate(rate_2g0):
+    time, *waves = fast_chain()
+    path, line, shift = runs.clock_path(time, *waves, 1.8)
+    assert path == pytest.approx(320e-12 + 1.78e-9 + 190e-12, abs=2e-12)
+    assert line == pytest.approx(1.78e-9, abs=2e-12)
+    assert shift == pytest.approx(-20e-12, abs=2e-12)
+
+
+def test_clock_path_at_another_rate_fails():
+    time, *waves = fast_chain()
+    with pytest.raises(runs.RunError):
+        runs.clock_path(time, *waves, 1.8)
+    runs.set_rate(500e-12)
+    try:
+        time, *waves = clock_chain()
+        with pytest.raises(runs.RunError):
+            runs.clock_path(time, *waves, 1.8)
+    finally:
+        runs.set_rate(625e-12)
+    with pytest.raises(runs.RunError):
+        runs.set_rate(500.0)
+
+
 def test_line_delay_beyond_two_periods():
     time, *waves = clock_chain(line=2.9e-9, stop=11e-9)
     assert runs.line_delay(time, waves[1], waves[2], 1.8) == pytest.approx(2.9e-9, abs=2e-12)
