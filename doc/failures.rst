@@ -972,9 +972,10 @@ One word fewer was compared at ss and ff
    17 words fit at any divider start, and the measure compares exactly
    136 symbols from the first one received, which is sent[lag]. The
    window thus moves along the sent record with the lag, and a window
-   that runs past either record fails the run. A hand run of the lane
-   bench at tt after the change compared 136 symbols at a lag of 10 UI
-   without error, with the smallest sub-eye at 227.5 mV and 0.850 UI as
-   in the clean-clone CI run of commit 8c6313a. Its energy moved from
-   12.57 to 12.61 pJ/b over the longer run. The run at ss and ff was not
-   repeated.
+   that runs past either record fails the run. Hand runs of the lane
+   bench at tt, ss and ff after the change compared 136 symbols without
+   error, at lags of 10, 9 and 10 UI, so none of them started the divider
+   in the state that had cost a word. Their smallest sub-eyes (227.5 mV
+   and 0.850 UI, 195.8 mV and 0.844 UI, 260.0 mV and 0.836 UI) match the
+   clean-clone CI run of commit 8c6313a within 1 mV and 0.006 UI, and the
+   energy moved by at most 0.06 pJ/b over the longer run.
