@@ -977,5 +977,5 @@ One word fewer was compared at ss and ff
    error, at lags of 10, 9 and 10 UI, so none of them started the divider
    in the state that had cost a word. Their smallest sub-eyes (227.5 mV
    and 0.850 UI, 195.8 mV and 0.844 UI, 260.0 mV and 0.836 UI) match the
-   clean-clone CI run of commit 8c6313a within 1 mV and 0.006 UI, and the
+   clean-clone CI run of commit 8c6313a within 1.1 mV and 0.006 UI, and the
    energy moved by at most 0.06 pJ/b over the longer run.
