@@ -129,7 +129,7 @@ wrdata summer_step.dat pad out
 destroy all
 
 * ------------------------------------------------------------------------------
-* Rejection at the symbol levels, 800 MHz
+* Rejection at the symbol levels, Nyquist frequency
 * ------------------------------------------------------------------------------
 
 * The termination code is the one nearest 50 ohm with a 1 on padp, read at
@@ -178,6 +178,7 @@ echo "rejection_term $&zcode"
 * at the line rate's Nyquist frequency
 let nyquist = 0.5 / ui
 set nyquist = "$&nyquist"
+
 * +, 0 and - symbols, the pad pair never at (1, 1)
 compose wirep values 1 0 0
 compose wiren values 0 0 1
