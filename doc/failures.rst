@@ -960,6 +960,19 @@ The model refused the transmit edge delays at 2.0 GBd
    which still refuses a delay in the wrong unit or one edge far from the
    others. The second run trained and compared 136 symbols without error.
 
+The delay line swallowed the 1 GHz clock at ss
+   The stretch row asks for 2.0 GBd at tt only, where lane_2g0 runs. A
+   hand run of the same bench at ss stopped in its block runs, because
+   the delay line sweep at 1 GHz found codes 0 to 96 and not 112 or 127.
+   In the clock_line run rx_clock_delay passed all ten input periods up
+   to code 96, where it delays the clock by 2504 ps, but only 2 of them at
+   code 112 and 1 at code 127. Each stage of the line narrows a 500 ps
+   high phase at ss until the pulse dies, where the 625 ps phase of
+   1.6 GBd still passes every code. The slicer's clock-to-q at 5 mV
+   overdrive in the same run was 688 ps, 34% of the 2 ns quarter-rate
+   period, against 557 ps at tt. No circuit was changed for 2.0 GBd, so
+   the lane at that rate has no figure at ss or ff.
+
 One word fewer was compared at ss and ff
    The lane compared 136 symbols at tt and 128 at ss and ff in hand runs
    of the lane bench on the drawn front end. The measure read every word
