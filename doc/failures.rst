@@ -950,3 +950,51 @@ The first receive stand-in drew a steady current
    inverters of 6 um NMOS and 12 um PMOS behind a 2 and 4 um input bring its
    charge into 100 to 550 ps after each edge, as the slicers', and the
    capacitors were resized to the block run's charge.
+
+16 Line rate and compared window
+================================
+
+The model refused the transmit edge delays at 2.0 GBd
+   The first run of the lane bench at 2.0 GBd (bench lane_2g0, tt, hand
+   run) stopped in the model, because the edge block run's rise delays
+   read 500 to 514 ps against a check that each lies inside one UI
+   (500 ps). The edge reader takes every delay within half a UI of the
+   edges' circular mean, and at 2.0 GBd the serialiser and driver take
+   close to one UI from the phase edge to the pad, so the rises fell just
+   past it while the falls read 464 ps. The check now asks that the mean
+   lies inside one UI and that every delay lies within half a UI of it,
+   which still refuses a delay in the wrong unit or one edge far from the
+   others. The second run trained and compared 136 symbols without error.
+
+The delay line swallowed the 1 GHz clock at ss
+   The stretch row asks for 2.0 GBd at tt only, where lane_2g0 runs. A
+   hand run of the same bench at ss stopped in its block runs, because
+   the delay line sweep at 1 GHz found codes 0 to 96 and not 112 or 127.
+   In the clock_line run rx_clock_delay passed all ten input periods up
+   to code 96, where it delays the clock by 2504 ps, but only 2 of them at
+   code 112 and 1 at code 127. Each stage of the line narrows a 500 ps
+   high phase at ss until the pulse dies, where the 625 ps phase of
+   1.6 GBd still passes every code. The slicer's clock-to-q at 5 mV
+   overdrive in the same run was 688 ps, 34% of the 2 ns quarter-rate
+   period, against 557 ps at tt. No circuit was changed for 2.0 GBd, so
+   the lane at that rate has no figure at ss or ff.
+
+One word fewer was compared at ss and ff
+   The lane compared 136 symbols at tt and 128 at ss and ff in hand runs
+   of the lane bench on the drawn front end. The measure read every word
+   between the end of the start-up window and half a word before the
+   run's end, a fixed span of 82.5 ns that holds 16 or 17 receive word
+   clock edges, depending on where the divider started. The same start
+   sets the lag between sent and received symbols (10 UI at tt, 11 and
+   14 UI at ss and ff). The run now ends 17.5 words after the start-up
+   window (108 ns at 1.6 GBd in place of 105 ns, 90.5 ns at 2.0 GBd), so
+   17 words fit at any divider start, and the measure compares exactly
+   136 symbols from the first one received, which is sent[lag]. The
+   window thus moves along the sent record with the lag, and a window
+   that runs past either record fails the run. Hand runs of the lane
+   bench at tt, ss and ff after the change compared 136 symbols without
+   error, at lags of 10, 9 and 10 UI, so none of them started the divider
+   in the state that had cost a word. Their smallest sub-eyes (227.5 mV
+   and 0.850 UI, 195.8 mV and 0.844 UI, 260.0 mV and 0.836 UI) match the
+   clean-clone CI run of commit 8c6313a within 1.1 mV and 0.006 UI, and the
+   energy moved by at most 0.06 pJ/b over the longer run.
