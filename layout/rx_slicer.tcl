@@ -218,7 +218,7 @@ foreach x [list 0.3 [expr {$width - 0.3}]] {
 # take their gate from below and the tb caps from above.
 
 # The generator centres a device on the 5 nm grid, so it draws an L of
-# 0.165, 0.315 or 0.495 um 5 nm too long. Those caps are drawn 5 nm shorter,
+# 0.315, 0.495 or 0.845 um 5 nm too long. Those caps are drawn 5 nm shorter,
 # flattened in place, and given a 5 nm strip of poly on the inner gate edge.
 set capwidth 0.5
 proc trimcap {name l x bottom top below} {
@@ -234,8 +234,8 @@ proc trimcap {name l x bottom top below} {
     }
 }
 set dacrows {
-    {{ps 0 0.15} {pl 0 0.165} {ps 1 0.15} {pl 1 0.19} {ps 2 0.15} {pl 2 0.23}}
-    {{ps 3 0.15} {pl 3 0.315} {ps 4 0.15} {pl 4 0.495} {pl 5 0.82} {ps 5 0.15}}
+    {{ps 0 0.15} {pl 0 0.17} {ps 1 0.15} {pl 1 0.19} {ps 2 0.15} {pl 2 0.23}}
+    {{ps 3 0.15} {pl 3 0.315} {ps 4 0.15} {pl 4 0.495} {pl 5 0.845} {ps 5 0.15}}
 }
 set stub [expr {$capwidth / 2 + 0.275}]
 set tstubs  [dict create]

@@ -51,12 +51,15 @@ xrstls latch_set   clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * step then goes the wrong way. A higher code loads drain_n more and raises the
 * threshold.
 
-* The long devices add 15, 40, 80, 165, 345 and 670 nm to the 0.15 um length.
+* The long devices add 20, 40, 80, 165, 345 and 695 nm to the 0.15 um length.
 * These are not exact binary multiples because the model bins change at
-* L = 0.18, 0.25 and 0.5 um. They were set in simulation, with the drawn
-* cell's wiring on both drain nodes, for a trim range of -52.7/+51.4,
-* -55.3/+54.0 and -61.0/+60.1 mV and a mean step of 1.65, 1.73 and 1.92 mV
-* at ss, tt and ff.
+* L = 0.18, 0.25 and 0.5 um. Bit 5 sits alone in the 0.5 um bin, so its
+* length sets the step from code 31 to 32 by itself (about 0.08 mV a nm).
+* At 670 nm with 15 nm on bit 0 that step was 0.18 to 0.44 of the mean step.
+* The lengths were set in simulation on the 5 nm grid, with the drawn cell's
+* wiring on both drain nodes, for a trim range of -54.6/+51.7, -57.3/+54.3
+* and -63.2/+60.4 mV, a mean step of 1.69, 1.77 and 1.96 mV and every step
+* between 0.61 and 1.32 of the mean at ss, tt and ff (every code searched).
 
 * W = 0.5 um stays in the model's 0.42 to 0.52 um bin and fits between the
 * trim tracks. The range was raised mostly by the longer ladder, because a
@@ -78,10 +81,10 @@ xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 0
-xtrim0nl drain_n t0  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.165 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim0nl drain_n t0  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.17  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim0ps drain_p t0  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim0ns drain_n t0b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim0pl drain_p t0b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.165 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim0pl drain_p t0b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.17  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 1
 xtrim1nl drain_n t1  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.19  ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -108,10 +111,10 @@ xtrim4ns drain_n t4b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 
 xtrim4pl drain_p t4b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.495 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit 5
-xtrim5nl drain_n t5  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.82  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim5nl drain_n t5  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.845 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim5ps drain_p t5  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.82  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.845 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch
