@@ -318,11 +318,30 @@ def test_slicer_thresholds_known_line():
     assert error == pytest.approx(0.0, abs=1e-9)
 
 
-def test_slicer_fit_is_scaled_to_code_63():
-    # bit steps 2 mV a code, but code 63 measured 6.3 mV low: every step shrinks 5%
-    table, _ = runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code - (0.0063 if code == 63 else 0)))
-    assert table[63] == pytest.approx(162.0 - 6.3)
-    assert table[32] == pytest.approx(36.0 + 64.0 * 0.95)
+def test_slicer_fit_halves_are_scaled_to_their_own_ends():
+    # bit steps 2 mV a code, but code 63 measured 6.2 mV low: the upper half's
+    # steps shrink 10%, the lower half and code 32 stay
+    table, error = runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code - (0.0062 if code == 63 else 0)))
+    assert table[63] == pytest.approx(162.0 - 6.2)
+    assert table[32] == pytest.approx(100.0)
+    assert table[33] == pytest.approx(101.8)
+    assert table[31] == pytest.approx(98.0)
+    assert table[1] == pytest.approx(38.0)
+    # the fit of all six bits to code 63 alone would shrink every step by 5%
+    assert error == pytest.approx(36.0 + 62.0 * (126.0 - 6.2) / 126.0 - 98.0)
+
+
+def test_slicer_fit_takes_the_major_carry_as_measured():
+    # code 32 measured 1.5 mV above the bits' sum: the 31 to 32 step is 3.5 mV
+    table, _ = runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code + (0.0015 if code >= 32 else 0)))
+    assert table[32] - table[31] == pytest.approx(3.5)
+    assert table[31] - table[30] == pytest.approx(2.0)
+    assert table[63] == pytest.approx(163.5)
+
+
+def test_slicer_falling_across_the_carry_fails():
+    with pytest.raises(runs.RunError):
+        runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code - (0.003 if code == 32 else 0)))
 
 
 def test_slicer_missing_code_fails():
@@ -339,6 +358,50 @@ def test_slicer_search_at_window_edge_fails():
 def test_slicer_threshold_outside_bracket_fails():
     with pytest.raises(runs.RunError):
         runs.slicer_thresholds(slicer_log(bracket_q=(1.8, 1.8)))
+
+
+def test_trim_steps_find_a_short_top_bit():
+    # bits of 2, 4, 8, 16 and 32 mV and a top bit of 62.4 mV: 0.4 mV from 31 to 32
+    weights = [2.0, 4.0, 8.0, 16.0, 32.0, 62.4]
+    table, _ = runs.slicer_thresholds(slicer_log(
+        lambda code: 0.036 + 1e-3 * sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)))
+    ratios, low, high = runs.trim_steps(table)
+    mean = 124.4 / 63
+    assert low == 31
+    assert ratios[31] == pytest.approx(0.4 / mean)
+    assert ratios[30] == pytest.approx(2.0 / mean)
+    assert ratios[high] == pytest.approx(2.0 / mean)
+
+
+def test_trim_steps_of_a_straight_line():
+    ratios, _, _ = runs.trim_steps([36.0 + 2.0 * code for code in range(64)])
+    assert min(ratios) == pytest.approx(1.0)
+    assert max(ratios) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(15, 31), (31, 15)])
+def test_trim_steps_smallest_and_largest_in_both_orders(first, second):
+    steps = [2.0] * 63
+    steps[first] = 0.5
+    steps[second] = 1.0
+    steps[first + 1] = 3.5
+    steps[second + 1] = 3.0
+    table = [36.0 + sum(steps[:code]) for code in range(64)]
+    ratios, low, high = runs.trim_steps(table)
+    assert (low, high) == (first, first + 1)
+    assert ratios[low] == pytest.approx(0.5 / 2.0)
+    assert ratios[high] == pytest.approx(3.5 / 2.0)
+
+
+@pytest.mark.parametrize("table", [
+    [36.0 + 2.0 * code for code in range(63)],
+    [36.0 + 2.0 * code for code in range(63)] + [float("nan")],
+    [160.0 - 2.0 * code for code in range(64)],
+    [],
+])
+def test_trim_steps_short_garbled_or_falling_fails(table):
+    with pytest.raises(runs.RunError):
+        runs.trim_steps(table)
 
 
 def front_log(across_shift=0.0, common_shift=0.0):
@@ -513,6 +576,15 @@ def test_line_with_a_runt_fails():
     runt = 1.8 * (np.clip((time - 4.3e-9) / 10e-12, 0, 1) - np.clip((time - 4.35e-9) / 10e-12, 0, 1))
     with pytest.raises(runs.RunError):
         runs.line_delay(time, np.maximum(clock, runt), output, 1.8)
+
+
+def test_line_delay_after_a_start_up_runt():
+    # ck starts high and dips for 85 ps before its first full pulse, which the
+    # line swallows: the line's first edge belongs to ck's second rise
+    time, pad, clock, output, phase0, phase1 = clock_chain()
+    start = 1.8 * ((time < 0.72e-9) | ((time > 0.805e-9) & (time < 1.5e-9)))
+    assert runs.line_delay(time, np.maximum(clock, start), output, 1.8) == pytest.approx(1.78e-9, abs=2e-12)
+    assert runs.line_delay(time, clock, output, 1.8) == pytest.approx(1.78e-9, abs=2e-12)
 
 
 def test_line_too_short_fails():

@@ -450,10 +450,14 @@ def front_inputs(text, threshold):
 
 
 def slicer_thresholds(text, front=False):
-    """Threshold in mV against trim code, from code 0 and the single bits.
+    """Threshold in mV against trim code, from codes 0, 31, 32 and 63 and the
+    single bits.
 
-    The bit steps are scaled so that code 63 lands on its own measurement.
-    Returns the table and the fit's error at code 31, across the major carry.
+    Each half of the table takes the steps of bits 0 to 4, scaled so that it
+    runs from code 0 to 31 and from 32 to 63 on their own measurements. The
+    major carry is measured, because the thresholds of the bits alone do not
+    add up across it. Returns the table and the error that a fit of all six
+    bits to code 63 alone would have at code 31.
     """
     threshold = slicer_searches(text, (0, 63))
     if sorted(threshold) != sorted(SLICER_CODES):
@@ -461,12 +465,32 @@ def slicer_thresholds(text, front=False):
     if front:
         front_inputs(text, threshold)
     steps = {bit: threshold[1 << bit] - threshold[0] for bit in range(6)}
-    total = sum(steps.values())
-    if total <= 0:
+    lower = sum(steps[bit] for bit in range(5))
+    if lower <= 0 or steps[5] <= 0:
         raise RunError("slicer: the threshold does not rise with the code")
-    scale = (threshold[63] - threshold[0]) / total
-    table = [threshold[0] + scale * sum(steps[bit] for bit in range(6) if code >> bit & 1) for code in range(CODES)]
-    return table, table[31] - threshold[31]
+    spans = (threshold[31] - threshold[0], threshold[63] - threshold[32])
+    if min(spans) <= 0 or threshold[32] <= threshold[31]:
+        raise RunError("slicer: the threshold does not rise across a half or the major carry")
+    table = []
+    for code in range(CODES):
+        base, span = (threshold[0], spans[0]) if code < 32 else (threshold[32], spans[1])
+        table.append(base + span / lower * sum(steps[bit] for bit in range(5) if code >> bit & 1))
+    scale = (threshold[63] - threshold[0]) / (lower + steps[5])
+    return table, threshold[0] + scale * lower - threshold[31]
+
+
+def trim_steps(table):
+    """Every code's step over the mean step, with the codes of the smallest
+    and largest (code c is the step from c to c + 1)."""
+    if len(table) != CODES or not all(math.isfinite(value) for value in table):
+        raise RunError(f"trim steps: expected {CODES} finite thresholds, got {len(table)}")
+    mean = (table[-1] - table[0]) / (CODES - 1)
+    if mean <= 0:
+        raise RunError("trim steps: the threshold does not rise with the code")
+    ratios = [(table[code + 1] - table[code]) / mean for code in range(CODES - 1)]
+    low = min(range(CODES - 1), key=lambda code: ratios[code])
+    high = max(range(CODES - 1), key=lambda code: ratios[code])
+    return ratios, low, high
 
 
 def trained_threshold(text, code, front=False):
@@ -589,11 +613,22 @@ def marked_pairs(time, clock, line, vdd):
     return inputs[:count], outputs[:count]
 
 
+def start_runt(time, clock, vdd):
+    """1 when the clock starts high and its first low pulse is shorter than a
+    quarter period, a start-up runt that the line swallows, else 0."""
+    rises = crossings(time, clock, vdd / 2)
+    falls = crossings(time, clock, vdd / 2, rising=False)
+    if rises.size and falls.size and falls[0] < rises[0] and rises[0] - falls[0] < CLOCK_PERIOD / 4:
+        return 1
+    return 0
+
+
 def line_delay(time, clock, line, vdd):
     """Delay of the line, the k-th output edge matched to the k-th input edge
     from the start, leaving out the first pair because the line starts from
     rest. The others must agree within 10 ps."""
     inputs = steady_edges(time, clock, vdd)
+    inputs = inputs[start_runt(time, clock, vdd):]
     outputs = crossings(time, line, vdd / 2)
     count = min(inputs.size, outputs.size)
     delays = outputs[1:count] - inputs[1:count]
@@ -873,15 +908,20 @@ def edge(folder, vdd, resistance):
     return params, figures
 
 
-def edge_load(params, root):
-    """load.spice of the edge run: clock generator, channel, codes and loads at the calibrated codes."""
-    sys.path.insert(0, str(root / "model"))
+def codes_found(params):
+    """zp, zn and rzn of the impedance search, as the model and training find them."""
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent / "model"))
     from menip.params import ModelError, calibrated_codes
 
     try:
-        codes = calibrated_codes(params)
+        return calibrated_codes(params)
     except ModelError as error:
         raise RunError(str(error)) from error
+
+
+def edge_load(params, root):
+    """load.spice of the edge run: clock generator, channel, codes and loads at the calibrated codes."""
+    codes = codes_found(params)
     lines = [f".include {root / 'bench' / 'clock_source.spice'}",
              f".include {root / 'channel' / 'channel_twisted.spice'}",
              f"* calibrated codes zp {codes['zp']}, zn {codes['zn']}, rzn {codes['rzn']}"]
@@ -912,6 +952,7 @@ def main(argv=None):
     parser.add_argument("--tables", help="stand-in tables holding the targets, with --trims")
     parser.add_argument("--edge-load", help="write the edge run's load.spice from params.json to this file")
     parser.add_argument("--edge", action="store_true", help="add the edge run's pulse to params.json")
+    parser.add_argument("--termination", help="write the clock runs' termination.spice to this file")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     try:
@@ -925,6 +966,12 @@ def main(argv=None):
             return edge_setup(folder, pathlib.Path(args.edge_load))
         if args.edge:
             return edge_params(folder)
+        if args.termination:
+            params, _, _ = calibration(folder)
+            text, code = termination_text(params)
+            pathlib.Path(args.termination).write_text(text)
+            print(f"clock wire termination at code {code}")
+            return 0
         return block_params(folder, args.corner, args.temp)
     except RunError as error:
         print(f"block_params: {error}", file=sys.stderr)
@@ -996,11 +1043,9 @@ def edge_params(folder):
     return 0
 
 
-def block_params(folder, corner, temp):
-    cpu = {}
-    params = {"corner": corner, "temp": temp}
-    figures = {}
-
+def calibration(folder):
+    """Impedance tables and comparator offsets, the inputs of the code search."""
+    params, figures, cpu = {}, {}, {}
     legs_text = read_text(folder / "driver_legs" / "driver_legs.log")
     text = read_text(folder / "impedance" / "impedance.log")
     values, extra = impedance(legs_text, text)
@@ -1022,6 +1067,37 @@ def block_params(folder, corner, temp):
     figures["zq_offset_sigma_mv"] = sigma
     figures["zq_offset_3sigma_mv"] = abs(mean) + 3 * sigma
     figures["zq_offset_worst_mv"] = worst(offsets)
+    return params, figures, cpu
+
+
+def termination_text(params):
+    """termination.spice of the clock runs: the clock wire's termination at
+    the pull-down code that calibration settles on, as in the lane."""
+    code = codes_found(params)["rzn"]
+    bits = " ".join(f"rzn{bit}={code >> bit & 1}" for bit in range(6))
+    return f"* termination code {code}, {params['term_ohm'][code]:.2f} ohm, from the impedance search\n.param {bits}\n", code
+
+
+def termination_code(text):
+    """The termination code that a clock run read back from its own sources."""
+    found = re.findall(rf"^termination code ({NUMBER})\s*$", text, re.M)
+    if len(found) != 1:
+        raise RunError("clock run: termination code not printed once")
+    value = number(found[0])
+    if value != round(value) or not 0 <= value < CODES:
+        raise RunError(f"clock run: termination code {found[0]} is not a code")
+    return int(round(value))
+
+
+def block_params(folder, corner, temp):
+    cpu = {}
+    params = {"corner": corner, "temp": temp}
+    figures = {}
+
+    values, extra, spent = calibration(folder)
+    params.update(values)
+    figures.update(extra)
+    cpu.update(spent)
 
     # summer and data path
     summer_folder = folder / "summer"
@@ -1038,6 +1114,12 @@ def block_params(folder, corner, temp):
     text = read_text(slicer_folder / "slicer.log")
     params["slicer_threshold_mv"], figures["slicer_fit_error_31_mv"] = slicer_thresholds(text)
     cpu["slicer"] = cpu_seconds(slicer_folder)
+    table = params["slicer_threshold_mv"]
+    ratios, low, high = trim_steps(table)
+    figures["slicer_mean_step_mv"] = (table[-1] - table[0]) / (CODES - 1)
+    figures["slicer_step_low_ratio"] = ratios[low]
+    figures["slicer_step_low_code"] = low
+    figures["slicer_step_high_ratio"] = ratios[high]
 
     # the lane's eight slicers with their offsets, the phase-0 pair drawn
     cpu["slicers"] = 0.0
@@ -1048,6 +1130,8 @@ def block_params(folder, corner, temp):
         table, _ = slicer_thresholds(text, front=name in FRONT_SLICERS)
         params[f"slicer_threshold_{name}_mv"] = table
         figures[f"slicer_shift_{name}_mv"] = table[32] - params["slicer_threshold_mv"][32]
+        ratios, low, _ = trim_steps(table)
+        figures[f"slicer_step_low_ratio_{name}"] = ratios[low]
         cpu["slicers"] += cpu_seconds(instance_folder)
     text = read_text(folder / "slicer_clock" / "slicer_clock.log")
     time, (clock, q) = read_columns(folder / "slicer_clock" / "slicer_clock.dat", 2)
@@ -1080,6 +1164,13 @@ def block_params(folder, corner, temp):
     low, _, _ = clock_path(time, *waves, vdd)
     params["clock_supply_ps_per_mv"] = (params["clock_path_ps"] - 1e12 * low) / 20.0
     cpu["clock"] = cpu_seconds(clock_folder)
+    rzn = codes_found(params)["rzn"]
+    for name in ("clock", "clock_duty"):
+        code = termination_code(read_text(folder / name / f"{name}.log"))
+        if code != rzn:
+            raise RunError(f"{name}: clock wire terminated at code {code}, calibration found {rzn}")
+    figures["clock_term_code"] = rzn
+    figures["clock_term_ohm"] = params["term_ohm"][rzn]
 
     # duty trim: the front end's high time moves the p1/p3 edges, on top of
     # the spacing that the whole path gives at code 8

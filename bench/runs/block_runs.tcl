@@ -267,9 +267,14 @@ foreach slicer $slicers {
 }
 simulate slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
 
+# the clock wire is terminated at the pull-down code that calibration finds,
+# as in the lane
+set termination [file join $dir termination.spice]
+run_python --dir $dir --corner $corner --temp $temp --termination $termination
+set termination [list termination.spice [read_file $termination]]
 simulate clock_line clock_line.spice $header
-simulate clock clock.spice $header
-simulate clock_duty clock_duty.spice $header
+simulate clock clock.spice $header $termination
+simulate clock_duty clock_duty.spice $header $termination
 
 run_python --dir $dir --corner $corner --temp $temp
 

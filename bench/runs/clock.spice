@@ -6,6 +6,10 @@ Clock path delay and its supply sensitivity
 .include models.spice
 .include cells.spice
 
+* termination.spice holds the pull-down code of the impedance search as
+* rzn0..rzn5, written by block_runs.tcl
+.include termination.spice
+
 * ------------------------------------------------------------------------------
 * Supplies, bias and codes
 * ------------------------------------------------------------------------------
@@ -14,8 +18,6 @@ Clock path delay and its supply sensitivity
 * far driver stay at the corner's supply.
 vvdd     vdd      0  {vdd}
 vvss     vss      0  0
-vlow     low      0  0
-vhigh    high     0  {vdd}
 
 xbias    bias vdd vss rx_bias
 
@@ -33,7 +35,8 @@ vdl5     dl5      0  0
 vdl6     dl6      0  0
 
 * ------------------------------------------------------------------------------
-* Clock wire: far driver and channel (76 ohm), pad, termination at code 32
+* Clock wire: far driver and channel (76 ohm), pad, termination at the
+* calibrated code
 * ------------------------------------------------------------------------------
 
 * The transient's operating point holds the source at half the supply for
@@ -43,7 +46,13 @@ vclk     srcc     start  pulse(0 {vdd} 0.5n 100p 100p 525p 1250p)
 vstart   start    0      pwl(0 {vdd/2} 0.4n {vdd/2} 0.45n 0)
 rsc      srcc     padc 76
 cpadc    padc     0  150f
-xtermc   padc tapc low low low low low high vdd vss rx_term
+vrzn0    rzn0     0  {rzn0 * vdd}
+vrzn1    rzn1     0  {rzn1 * vdd}
+vrzn2    rzn2     0  {rzn2 * vdd}
+vrzn3    rzn3     0  {rzn3 * vdd}
+vrzn4    rzn4     0  {rzn4 * vdd}
+vrzn5    rzn5     0  {rzn5 * vdd}
+xtermc   padc tapc rzn0 rzn1 rzn2 rzn3 rzn4 rzn5 vdd vss rx_term
 
 * ------------------------------------------------------------------------------
 * Front end, delay line, divider and phase loads
@@ -67,6 +76,8 @@ set num_threads=1
 let supply = @vvdd[dc]
 set supply = "$&supply"
 echo "supply $supply"
+let code = (@vrzn0[dc] + 2 * @vrzn1[dc] + 4 * @vrzn2[dc] + 8 * @vrzn3[dc] + 16 * @vrzn4[dc] + 32 * @vrzn5[dc]) / $supply
+echo "termination code $&code"
 
 * ------------------------------------------------------------------------------
 * Path at dl=0 and dc=8, then the receive supply 20 mV low

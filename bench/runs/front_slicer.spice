@@ -67,6 +67,12 @@ cload_l  l        0  5f
 .control
 set num_threads=1
 
+* At the default reltol the integrating nodes are solved to about 0.3 mV, and
+* a decision within that of the threshold came out either way, so single
+* searches scattered by up to 0.7 mV at ss. 1e-5 makes the decision
+* monotonic in the input.
+option reltol=1e-5
+
 * ------------------------------------------------------------------------------
 * Input divider
 * ------------------------------------------------------------------------------

@@ -61,6 +61,12 @@ cload    q        0  5f
 
 .control
 set num_threads=1
+
+* At the default reltol the integrating nodes are solved to about 0.3 mV, and
+* a decision within that of the threshold came out either way, so single
+* searches scattered by up to 0.7 mV at ss. 1e-5 makes the decision
+* monotonic in the input.
+option reltol=1e-5
 op
 let supply = v(vdd)
 set supply = "$&supply"
