@@ -97,7 +97,7 @@ def code_steps(time, bits, vdd):
 # ------------------------------------------------------------------------------
 
 def pulse_faults(time, wave, vdd, start):
-    """Runts, missing or extra edges and the largest period change after start.
+    """Runts, missing or extra edges and the largest period error after start.
 
     A runt is a pulse narrower than SHORTEST_PULSE or one that turns back
     before passing the far rail level. A period beyond 1.5 or under 0.5 clock
@@ -121,8 +121,8 @@ def pulse_faults(time, wave, vdd, start):
             runts += 1
     periods = np.diff(rises)
     missing = int(np.sum(periods > 1.5 * TCK) + np.sum(periods < 0.5 * TCK))
-    change = float(np.max(np.abs(np.diff(periods)))) if periods.size > 1 else 0.0
-    return {"runts": runts, "missing": missing, "period_change": change, "narrowest": narrowest}
+    error = float(np.max(np.abs(periods - TCK)))
+    return {"runts": runts, "missing": missing, "period_error": error, "narrowest": narrowest}
 
 
 def divider_slips(clock_rises, rises, ratio):
@@ -168,12 +168,12 @@ def check_run(time, waves, steps_expected=STEPS_PER_RUN):
     if start <= time[0]:
         raise StepError("no clean periods before the first step")
 
-    figures = {"steps": len(steps), "runts": 0, "missing": 0, "period_change": 0.0, "narrowest": np.inf}
+    figures = {"steps": len(steps), "runts": 0, "missing": 0, "period_error": 0.0, "narrowest": np.inf}
     for name in ("cko", "ckob"):
         faults = pulse_faults(time, waves[name], vdd, start)
         figures["runts"] += faults["runts"]
         figures["missing"] += faults["missing"]
-        figures["period_change"] = max(figures["period_change"], faults["period_change"])
+        figures["period_error"] = max(figures["period_error"], faults["period_error"])
         figures["narrowest"] = min(figures["narrowest"], faults["narrowest"])
 
     window = time >= start
@@ -198,7 +198,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     total = {"steps": 0, "runts": 0, "missing": 0, "slips": 0}
-    change = 0.0
+    error = 0.0
     narrowest = np.inf
     try:
         for low in CARRIES:
@@ -206,11 +206,11 @@ def main(argv=None):
             figures = check_run(time, waves)
             for name in total:
                 total[name] += figures[name]
-            change = max(change, figures["period_change"])
+            error = max(error, figures["period_error"])
             narrowest = min(narrowest, figures["narrowest"])
             print(f"step_{low}_glitches = {figures['runts'] + figures['missing']}")
             print(f"step_{low}_slips = {figures['slips']}")
-            print(f"step_{low}_period_change_ps = {1e12 * figures['period_change']:.2f}")
+            print(f"step_{low}_period_error_ps = {1e12 * figures['period_error']:.2f}")
     except StepError as error:
         print(f"clock_step: {error}", file=sys.stderr)
         return 1
@@ -219,7 +219,7 @@ def main(argv=None):
     print(f"step_runts = {total['runts']}")
     print(f"step_missing_edges = {total['missing']}")
     print(f"step_divider_slips = {total['slips']}")
-    print(f"step_period_change_ps = {1e12 * change:.2f}")
+    print(f"step_period_error_ps = {1e12 * error:.2f}")
     print(f"step_narrowest_pulse_ps = {1e12 * narrowest:.1f}")
     return 0
 

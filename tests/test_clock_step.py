@@ -98,7 +98,7 @@ def test_clean_run_passes():
     assert figures["runts"] == 0
     assert figures["missing"] == 0
     assert figures["slips"] == 0
-    assert figures["period_change"] < 1e-12
+    assert figures["period_error"] < 1e-12
     assert figures["narrowest"] == pytest.approx(TCK / 2, abs=2 * DT)
 
 
@@ -119,14 +119,14 @@ def test_divider_slip_is_found():
     assert figures["slips"] >= 1
 
 
-def test_period_change_known_step():
+def test_period_error_known_step():
     # the clock arrives 12 ps later from one edge on: one period 12 ps long
     time, waves = run()
     late = square(time, TCK, 0.3e-9 + 12e-12)
     for name, wave in (("cko", late), ("ckob", VDD - late)):
         waves[name] = np.where(time >= 20 * TCK + 0.9e-9, wave, waves[name])
     figures = clock_step.check_run(time, waves, steps_expected=8)
-    assert figures["period_change"] == pytest.approx(12e-12, abs=2 * DT)
+    assert figures["period_error"] == pytest.approx(12e-12, abs=2 * DT)
 
 
 def test_code_steps_in_both_directions():
