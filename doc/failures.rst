@@ -944,3 +944,99 @@ The first receive stand-in drew a steady current
    inverters of 6 um NMOS and 12 um PMOS behind a 2 and 4 um input bring its
    charge into 100 to 550 ps after each edge, as the slicers', and the
    capacitors were resized to the block run's charge.
+
+16 Trim linearity and clock path checks
+=======================================
+
+The trim DAC's major carry was short
+   In the logic bench a far die released 175 or 180 ns late failed the
+   trim step at ff on the H slicer of pair 3, phase 3 (section 10),
+   because that slicer's table rose only 0.08 mV from code 31 to 32.
+   Codes 31 and 32 of the schematic slicer were then searched on their own
+   (scratch runs of the block runs' slicer deck at reltol 1e-5). The step
+   between them was 0.77, 0.60 and 0.34 mV at tt, ss and ff, 0.44, 0.36
+   and 0.18 of the mean step. Bit 5 is the only trim capacitor in the
+   0.5 um model bin, whose capacitance per nm of length differs from the
+   shorter bins' by corner, and its 670 nm fell short of bits 0 to 4
+   together plus one step at every corner, most at ff. Bit 0 was light as
+   well (0.71 to 0.84 of the mean step in the fitted tables). Bit 0's long
+   device now adds 20 nm and bit 5's 695 nm. Searched
+   code by code, every step lies between 0.87 and 1.30, 0.61 and 1.32, and
+   0.74 and 1.09 of the mean step at tt, ss and ff. The mean step is 1.77,
+   1.69 and 1.96 mV and the range -57.3/+54.3, -54.6/+51.7 and
+   -63.2/+60.4 mV. The drawn slicer follows, with the same cell size, and
+   the front end's sign-off still passes. On the budget bench's ff tables
+   after the change the logic cases passed with the check unchanged, and a
+   scratch copy of the logic bench passed with the far die released 150
+   to 250 ns late in 5 and 10 ns steps.
+
+The slicer tables assumed that the bits add
+   Each table was built from codes 0 and 63 and the single bits, scaled to
+   code 63. Across the major carry the bits do not add: the fit missed the
+   measured code 31 by 0.2 to 0.5 mV, and on the drawn front end's H
+   slicer at ff the table's step from 31 to 32 came out at 0.43 of the mean
+   against 0.73 searched. Each half of the table is now scaled between its
+   own measured ends (codes 0 and 31, 32 and 63), which the block runs
+   already searched. The block runs print the smallest step over the mean
+   for the design's curve and for each of the lane's eight slicers.
+
+Slicer searches scattered with the solver's tolerance
+   At ss, code 23 searched in a wide and in a narrow window differed by
+   1.4 mV, and a sweep of the input in 0.2 mV steps at code 24 gave
+   decisions that flipped back and forth over 0.4 mV. At ngspice's default
+   reltol of 1e-3 the integrating nodes are solved to about 0.3 mV. With
+   reltol 1e-5 in the slicer decks of the block runs the decision is
+   monotonic in the input, and each search takes about 4 s more.
+
+The clock block runs terminated the clock wire at code 32
+   The clock path and duty runs that feed the model's clock tables held
+   the clock wire's termination at code 32, which reads 61.1 ohm at
+   ss and 40.9 ohm at ff against 46.5 and 54.6 ohm at the trained codes.
+   The path and duty runs now take the pull-down code of the impedance
+   search, which training also lands on, and the measurement fails when
+   the code that a run read back from its own sources differs from it. The
+   line run drives the line directly and has no termination.
+
+The path run paired the line with a start-up runt
+   With the clock wire at code 24 at ff, the budget bench stopped with "the
+   path run's line delay is off the sweep's by a period". After the deck's
+   held start the clock front end gave an 85 ps low pulse before its first
+   full one, the line swallowed it, and the measurement paired every line
+   edge with the clock edge one period earlier. A first low pulse shorter
+   than a quarter period is now left out of the pairing, and a runt later
+   in the run still fails.
+
+The clock average started from the static levels' midpoint
+   The lane started the clock front end's average at the midpoint of the
+   clock wire's static 1 and 0 levels less the lift that lane_kick.spice
+   measured with the pad at rest. At ff that midpoint is 0.393 V while the
+   pad's mean with the clock running is 0.353 V, and in the lane the supply
+   rise lifted the average by 0.378 V against the 0.343 V of the pad at
+   rest. With the running mean in place of the midpoint the average still
+   fell from 0.387 V to about 0.34 V through the run, and ck's high time
+   moved by 20 ps across the compared window, against 33 ps before (hand
+   runs of the lane at ff).
+   lane_levels.spice now powers up the lane's clock path alone on the
+   lane's supply rise with the average at zero, finds the settled value
+   and time constant from three 10 ns means, and gives the start that puts
+   the average on its settled value 20 ns in. The lane at ff started the
+   average at -0.063 V, its 10 ns means stayed between 0.344 and 0.348 V
+   from 10 to 100 ns, and ck's high time moved by -2.0 ps (575.8 to
+   573.8 ps), with 128 symbols compared and no error. The run costs 69 CPU s
+   against 22 s for the two runs it replaces.
+
+A carry of the delay code moves a clock edge for a period
+   A step of one code at a carry changes the line's static delay by about
+   12 ps, but the code-step bench (rx_clock_step, schematic, every bit
+   switching at once through 1 kohm) found periods up to 252, 270 and
+   231 ps off the clock period at the 63/64 carry at tt, ss and ff, 90 to
+   119 ps at 31/32 and 95/96, and 35 to 60 ps at the carries of bit 4. The
+   narrowest pulse was 384 ps, and no runt, lost edge or divider slip was
+   found. At the 63/64 carry every stage swaps 4 units for 4 others, and
+   each newly switched unit shares its stored charge with a node that may
+   be carrying an edge. Scratch runs at tt showed that this charge sets
+   the disturbance: code edges of 500 ps made it 331 ps, and discharging
+   each unit while it is off brought four runts, two lost edges and two
+   divider slips. The line was not changed. The timing step measures each code
+   only after its move is handed to the forwarded-clock domain, several
+   word clocks later, which was not simulated with the transistor line.
