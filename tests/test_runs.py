@@ -587,6 +587,21 @@ def test_line_delay_after_a_start_up_runt():
     assert runs.line_delay(time, clock, output, 1.8) == pytest.approx(1.78e-9, abs=2e-12)
 
 
+def test_termination_text_bits():
+    text = runs.termination_text(42, 46.5)
+    assert ".param rzn0=0 rzn1=1 rzn2=0 rzn3=1 rzn4=0 rzn5=1" in text
+    with pytest.raises(runs.RunError):
+        runs.termination_text(64, 50.0)
+
+
+def test_termination_code_read_back():
+    assert runs.termination_code("supply 1.71\ntermination code 42\n") == 42
+    for text in ("supply 1.71\n", "termination code 42\ntermination code 42\n",
+                 "termination code 41.5\n", "termination code 64\n", "termination code x\n"):
+        with pytest.raises(runs.RunError):
+            runs.termination_code(text)
+
+
 def test_line_too_short_fails():
     time, *waves = clock_chain(line=2.9e-9, stop=6e-9)
     with pytest.raises(runs.RunError):

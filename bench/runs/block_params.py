@@ -968,8 +968,8 @@ def main(argv=None):
             return edge_params(folder)
         if args.termination:
             params, _, _ = calibration(folder)
-            text, code = termination_text(params)
-            pathlib.Path(args.termination).write_text(text)
+            code = codes_found(params)["rzn"]
+            pathlib.Path(args.termination).write_text(termination_text(code, params["term_ohm"][code]))
             print(f"clock wire termination at code {code}")
             return 0
         return block_params(folder, args.corner, args.temp)
@@ -1070,12 +1070,13 @@ def calibration(folder):
     return params, figures, cpu
 
 
-def termination_text(params):
+def termination_text(code, ohm):
     """termination.spice of the clock runs: the clock wire's termination at
     the pull-down code that calibration settles on, as in the lane."""
-    code = codes_found(params)["rzn"]
+    if not 0 <= code < CODES:
+        raise RunError(f"termination code {code} out of range")
     bits = " ".join(f"rzn{bit}={code >> bit & 1}" for bit in range(6))
-    return f"* termination code {code}, {params['term_ohm'][code]:.2f} ohm, from the impedance search\n.param {bits}\n", code
+    return f"* termination code {code}, {ohm:.2f} ohm, from the impedance search\n.param {bits}\n"
 
 
 def termination_code(text):
