@@ -995,7 +995,12 @@ The clock block runs terminated the clock wire at code 32
    The path and duty runs now take the pull-down code of the impedance
    search, which training also lands on, and the measurement fails when
    the code that a run read back from its own sources differs from it. The
-   line run drives the line directly and has no termination.
+   line run drives the line directly and has no termination. At ss the
+   trained code (42) gives the front end a smaller pad swing, and the duty
+   trim's span from code 0 to 15 grew from 164 to 222 ps (ck high time 474
+   to 696 ps against 503 to 667 ps at code 32, hand rerun of the budget
+   bench's duty run), with code 8 unchanged at 592 ps. The logic cases
+   still passed on the ss tables.
 
 The path run paired the line with a start-up runt
    With the clock wire at code 24 at ff, the budget bench stopped with "the
