@@ -228,8 +228,14 @@ def test_missing_channel_netlist_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_sample_instant():
-    # 2272 - 60 - 312.5 ps reduced modulo 625 ps
-    assert tables.sample_ps({"clock_path_ps": 2272.0, "data_path_ps": 60.0}, 625.0) == pytest.approx(24.5)
+    # 2272 + 180 - 60 - 312.5 ps reduced modulo 625 ps
+    path = {"clock_path_ps": 2272.0, "slicer_aperture_ps": 180.0, "data_path_ps": 60.0}
+    assert tables.sample_ps(path, 625.0) == pytest.approx(204.5)
+
+
+def test_sample_instant_needs_the_aperture():
+    with pytest.raises(KeyError):
+        tables.sample_ps({"clock_path_ps": 2272.0, "data_path_ps": 60.0}, 625.0)
 
 
 def test_tables_round_trip_and_fail_on_gaps(tmp_path, hand):

@@ -471,6 +471,38 @@ def test_clock_to_q_without_decision_fails():
         runs.clock_to_q(time, clock, np.zeros_like(q), 1.8)
 
 
+def aperture_log(rise=190.0, fall=170.0, ends=((1, 0), (1, 0))):
+    lines = ["supply 1.71"]
+    for sense, instant, (first, last) in ((1, fall, ends[0]), (-1, rise, ends[1])):
+        lines += [f"end {sense} 0 follows {first}", f"end {sense} 1 follows {last}",
+                  f"aperture {sense} {instant}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("rise, fall", [(190.0, 170.0), (170.0, 190.0)])
+def test_slicer_aperture_is_the_mean_of_both_senses(rise, fall):
+    assert runs.slicer_aperture(aperture_log(rise, fall)) == pytest.approx(180e-12)
+
+
+def test_slicer_aperture_without_a_decision_apart_fails():
+    with pytest.raises(runs.RunError):
+        runs.slicer_aperture(aperture_log(ends=((1, 0), (1, 1))))
+
+
+def test_slicer_aperture_missing_or_garbled_fails():
+    text = aperture_log()
+    with pytest.raises(runs.RunError):
+        runs.slicer_aperture(text.replace("aperture -1 190.0", ""))
+    with pytest.raises(runs.RunError):
+        runs.slicer_aperture(text.replace("aperture -1 190.0", "aperture -1 "))
+    with pytest.raises(runs.RunError):
+        runs.slicer_aperture(text.replace("end 1 0 follows 1", "end 1 0 follows"))
+    with pytest.raises(runs.RunError):
+        runs.slicer_aperture(text.replace("aperture 1 170.0", "aperture 1 700.0"))
+    with pytest.raises(runs.RunError):
+        runs.slicer_aperture("")
+
+
 # ------------------------------------------------------------------------------
 # Clock path
 # ------------------------------------------------------------------------------

@@ -537,6 +537,39 @@ def clock_to_q(time, clock, q, vdd):
     return worst([rise[0] - edges[1], fall[0] - edges[2]], key=lambda value: value)
 
 
+def slicer_aperture(text):
+    """Mean sampling instant (s) after the phase line's crossing, over both
+    senses of the input ramp; each search must decide apart at its two ends."""
+    pattern = re.compile(rf"^(end|aperture)\s+(-?1)\s+(.*)$")
+    ends = {}
+    instants = {}
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            if line.startswith(("end ", "aperture ")):
+                raise RunError(f"slicer aperture: unparsed line: {line!r}")
+            continue
+        kind, sense, rest = match[1], int(match[2]), match[3].split()
+        if kind == "end":
+            if len(rest) != 3 or rest[1] != "follows" or rest[0] not in ("0", "1"):
+                raise RunError(f"slicer aperture: unparsed line: {line!r}")
+            ends[(sense, rest[0])] = number(rest[2])
+        else:
+            if len(rest) != 1:
+                raise RunError(f"slicer aperture: unparsed line: {line!r}")
+            if sense in instants:
+                raise RunError(f"slicer aperture: sense {sense} printed twice")
+            instants[sense] = number(rest[0]) * 1e-12
+    for sense in (1, -1):
+        if sense not in instants:
+            raise RunError(f"slicer aperture: no instant for sense {sense}")
+        if ends.get((sense, "0")) != 1 or ends.get((sense, "1")) != 0:
+            raise RunError(f"slicer aperture: the search for sense {sense} did not decide apart at its ends")
+        if not 0 < instants[sense] < UI:
+            raise RunError(f"slicer aperture: instant {instants[sense] * 1e12:.1f} ps outside one UI")
+    return (instants[1] + instants[-1]) / 2
+
+
 # ------------------------------------------------------------------------------
 # Clock path
 # ------------------------------------------------------------------------------
@@ -1053,6 +1086,9 @@ def block_params(folder, corner, temp):
     time, (clock, q) = read_columns(folder / "slicer_clock" / "slicer_clock.dat", 2)
     params["slicer_clk_to_q_ps"] = 1e12 * clock_to_q(time, clock, q, scalar(text, "supply"))
     cpu["slicer_clock"] = cpu_seconds(folder / "slicer_clock")
+    text = read_text(folder / "slicer_aperture" / "slicer_aperture.log")
+    params["slicer_aperture_ps"] = 1e12 * slicer_aperture(text)
+    cpu["slicer_aperture"] = cpu_seconds(folder / "slicer_aperture")
 
     # delay line sweep, then the path and its supply
     line_folder = folder / "clock_line"
@@ -1098,7 +1134,7 @@ def block_params(folder, corner, temp):
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     for name in ("summer_gain", "summer_f3db_hz", "summer_step_f3db_hz", "summer_compression_pct", "summer_cm_v",
                  "summer_rejection_db", "front_input_f", "data_path_ps",
-                 "slicer_clk_to_q_ps", "clock_path_ps", "clock_supply_ps_per_mv"):
+                 "slicer_clk_to_q_ps", "slicer_aperture_ps", "clock_path_ps", "clock_supply_ps_per_mv"):
         figures[name] = params[name]
     figures["slicer_threshold_0_mv"] = params["slicer_threshold_mv"][0]
     figures["slicer_threshold_32_mv"] = params["slicer_threshold_mv"][32]

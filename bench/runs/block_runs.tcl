@@ -266,6 +266,7 @@ foreach slicer $slicers {
     slicer_run slicer_$slicer $slicer $curve_codes 2 32
 }
 simulate slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
+simulate slicer_aperture slicer_aperture.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
 
 simulate clock_line clock_line.spice $header
 simulate clock clock.spice $header

@@ -42,6 +42,7 @@ NUMBERS = {
     "slicer_threshold_l2_mv":  64,
     "slicer_threshold_l3_mv":  64,
     "slicer_clk_to_q_ps":      None,
+    "slicer_aperture_ps":      None,
     "clock_delay_ps":          128,
     "duty_shift_ps":           16,
     "clock_path_ps":           None,
@@ -60,6 +61,7 @@ RANGES = {
     "summer_compression_pct":  (-30.0, 30.0),
     "summer_cm_v":             (0.0, 2.1),
     "summer_rejection_db":     (0.0, 200.0),
+    "slicer_aperture_ps":      (0.0, 625.0),
 }
 
 

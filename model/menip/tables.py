@@ -31,9 +31,11 @@ def sample_ps(params, ui_ps, lead_ui=CLOCK_LEAD_UI):
     """Phase 0 sampling instant after its UI starts at the summer output, dl=0, dc=8.
 
     The clock leaves the transmitter lead_ui ahead of the data and crosses the
-    same channel, so the channel drops out.
+    same channel, so the channel drops out. The slicer decides on its input
+    some time after the phase line crosses, and that aperture delay is added.
     """
-    return (params["clock_path_ps"] - params["data_path_ps"] - lead_ui * ui_ps) % ui_ps
+    path = params["clock_path_ps"] + params["slicer_aperture_ps"]
+    return (path - params["data_path_ps"] - lead_ui * ui_ps) % ui_ps
 
 
 def build(params, levels, window, noise_mv):

@@ -84,6 +84,8 @@ def main():
         "slicer_threshold_mv":     [round(float(v), 2) for v in
                                     quadratic(CODES, [(0, 25.0), (32, 79.1), (63, 130.8)])],
         "slicer_clk_to_q_ps":      432.0,
+        # set by hand, below the 182 ps that the ss block run gave
+        "slicer_aperture_ps":      150.0,
         **slicer_curves(),
         "clock_delay_ps":          [round(float(v), 1) for v in
                                     quadratic(np.arange(128), [(0, 0.0), (64, 818.0), (127, 1700.0)])],
