@@ -271,6 +271,7 @@ cload_bias bias vss_rx 50f
 +     v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx)
 +     i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) i(vmeter_rxload) v(pad_rx0) v(pad_rx1)
 +     v(ph0) v(ph1) v(ph2) v(ph3) v(cko) v(ck) v(bias) v(xclock_fe.avg)
++     v(h0) v(h1) v(h2) v(h3) v(l0) v(l1) v(l2) v(l3) v(xretimer_rx.cw)
 
 .control
 set num_threads=1
@@ -302,6 +303,6 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lane.dat v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) i(vmeter_rxload) v(pad_rx0) v(pad_rx1) v(ph0) v(ph1) v(ph2) v(ph3) v(cko) v(ck) v(bias) v(xclock_fe.avg)
+wrdata lane.dat v(sum_p) v(sum_n) v(clk200) v(dh0) v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(dh6) v(dh7) v(dl0) v(dl1) v(dl2) v(dl3) v(dl4) v(dl5) v(dl6) v(dl7) v(vdd_tx) v(vss_tx) v(vdd_rx) v(vss_rx) i(vsupply_tx) i(vsupply_rx) i(vmeter_txpair) i(vmeter_rxpair) i(vmeter_rxload) v(pad_rx0) v(pad_rx1) v(ph0) v(ph1) v(ph2) v(ph3) v(cko) v(ck) v(bias) v(xclock_fe.avg) v(h0) v(h1) v(h2) v(h3) v(l0) v(l1) v(l2) v(l3) v(xretimer_rx.cw)
 .endc
 .end

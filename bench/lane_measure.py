@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
-from menip import measure  # noqa: E402
+from menip import capture, measure  # noqa: E402
 
 WORD_PERIOD = 5e-9
 PAIRS = 4
@@ -36,9 +36,10 @@ def main():
     rails = ["v(vdd_tx)", "v(vss_tx)", "v(vdd_rx)", "v(vss_rx)"]
     currents = ["i(vsupply_tx)", "i(vsupply_rx)", "i(vmeter_txpair)", "i(vmeter_rxpair)", "i(vmeter_rxload)"]
     clocks = ["v(ck)", "v(cko)", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(clk200)"]
+    decisions = [f"v({kind}{phase})" for kind in "hl" for phase in range(4)] + ["v(xretimer_rx.cw)"]
     wave = measure.read_wrdata(folder / "lane.dat",
                                ["v(sum_p)", "v(sum_n)", "v(bias)", "v(xclock_fe.avg)"] + clocks + high + low
-                               + rails + currents)
+                               + rails + currents + decisions)
     time = wave["time"]
     end = time[-1]
     threshold = args.vdd / 2
@@ -86,6 +87,10 @@ def main():
     received = measure.decode_words(high_words, low_words)
     compared, errors, lag = measure.compare_link(symbols, received, MAX_LAG, minimum=args.minimum)
 
+    # slicer outputs against the retimer's first capture edges
+    captures = capture.phase_margins(wave, threshold, settle)
+    (setup_phase, setup), (hold_phase, hold) = capture.worst(captures)
+
     # sub-eyes at the summer output
     difference = wave["v(sum_p)"] - wave["v(sum_n)"]
     eyes = measure.subeyes(time, difference, symbols, ui, settle, MAX_LAG)
@@ -129,6 +134,14 @@ def main():
     print(f"upper_threshold_mv = {eyes['upper_threshold'] * 1e3:.2f}")
     print(f"lower_threshold_mv = {eyes['lower_threshold'] * 1e3:.2f}")
     print(f"sampling_offset_ui = {offset:.3f}")
+    for phase, (phase_setup, phase_hold) in captures.items():
+        print(f"capture_setup_p{phase}_ps = {phase_setup * 1e12:.1f}")
+        print(f"capture_hold_p{phase}_ps = {phase_hold * 1e12:.1f}")
+    print(f"capture_setup_ps = {setup * 1e12:.1f}")
+    print(f"capture_hold_ps = {hold * 1e12:.1f}")
+    print(f"capture_setup_phase = {setup_phase}")
+    print(f"capture_hold_phase = {hold_phase}")
+    print(f"capture_margin_ps = {min(setup, hold) * 1e12:.1f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
     print("energy: both dies' supplies and three more pairs' clocked logic; the bench's"
           " transmit phase generator, on its own supply, is left out")
