@@ -1,6 +1,6 @@
 Summer gain, compression, bandwidth, common mode and delay
 * ==============================================================================
-* summer.spice        rx_summer behind pads and terminations, slicer loads
+* summer.spice        Drawn front end behind its pads, slicer loads
 * ==============================================================================
 
 .include models.spice
@@ -18,7 +18,7 @@ vhigh    high     0  {vdd}
 xbias    bias vdd vss rx_bias
 
 * ------------------------------------------------------------------------------
-* Far drivers and channel (76 ohm), pads, terminations at code 32
+* Far drivers and channel (76 ohm), pads, termination code 32
 * ------------------------------------------------------------------------------
 
 vz0      z0       0  0
@@ -37,14 +37,15 @@ rsn      srcn     padn 76
 cpadp    padp     0  150f
 cpadn    padn     0  150f
 
-xtermp   padp tapp z0 z1 z2 z3 z4 z5 vdd vss rx_term
-xtermn   padn tapn z0 z1 z2 z3 z4 z5 vdd vss rx_term
-
 * ------------------------------------------------------------------------------
-* Summer and its eight slicers
+* Drawn front end and the other six slicers
 * ------------------------------------------------------------------------------
 
-xsum     tapp tapn outp outn bias vdd vss rx_summer
+* The drawn block (terminations, summer, phase-0 slicer pair) is the lane's
+* own, so its wiring enters the model. With the schematic summer the model's
+* width at ff came out 0.003 UI wider than the lane's.
+xfront   padp padn z0 z1 z2 z3 z4 z5 bias clk low low low low low high
++        low low low low low high qh0 ql0 outp outn vdd vss rx_front
 
 * estimated wire load from the summer to its slicers
 cw_outp  outp     vss  20f
@@ -53,11 +54,9 @@ cw_outn  outn     vss  20f
 * H slicers see the pair as it is, L slicers crossed; clocks held in reset
 * and trim at code 32
 vclk     clk      0  0
-xh0      outp outn clk low low low low low high qh0 vdd vss rx_slicer
 xh1      outp outn clk low low low low low high qh1 vdd vss rx_slicer
 xh2      outp outn clk low low low low low high qh2 vdd vss rx_slicer
 xh3      outp outn clk low low low low low high qh3 vdd vss rx_slicer
-xl0      outn outp clk low low low low low high ql0 vdd vss rx_slicer
 xl1      outn outp clk low low low low low high ql1 vdd vss rx_slicer
 xl2      outn outp clk low low low low low high ql2 vdd vss rx_slicer
 xl3      outn outp clk low low low low low high ql3 vdd vss rx_slicer
