@@ -169,6 +169,43 @@ Serialiser bench blind to a late retimer output
    window now gives a negative margin against the nearer edge, which a
    scratch run with the retimer clocks 300 ps early confirmed (-147 ps).
 
+Two symbols lost at ss were the slicer's, not the capture's
+   The lane at ss with the summer block run on the drawn front end,
+   trained to delay code 51 and duty code 11, read two + symbols as 0
+   (section 8). A hand run of the same change at ss found the same codes
+   and the same 2 errors in 136 symbols, with every slicer output saved.
+   Both errors were wrong decisions of the phase-0 H slicer itself. The
+   summer output was 207 mV at the phase-0 edge against the 103 mV
+   threshold but fell through the threshold 210 to 225 ps after the edge,
+   and the slicer took the later level. The symbols sit at places 2 and 6
+   of their words, which the retimer fills from phase 0. Over the eight
+   slicers, a threshold crossing up to about 210 ps after the phase edge
+   still set the decision and one from about 230 ps on did not. The 4:8
+   capture held at least 1818 ps of setup and 479 ps of hold on every
+   phase in that run, so it was not the cause.
+
+   The slicer decides on its input about 180 to 220 ps after its phase
+   line crosses (clock inverter and integration of the StrongARM at ss),
+   but the stand-in's sampling instant was the phase-0 crossing itself,
+   from the clock block run's pad-to-p0 delay. Training therefore centred
+   the phase edge and left the slicer sampling that much later. Earlier
+   lanes sat at a sampling offset near 0 UI and survived. At delay code 51
+   the offset was +0.087 UI, and the slicer sampled past the sub-eye's
+   edge. A block run (``bench/runs/slicer_aperture.spice``) now finds the
+   latest input crossing after the phase edge that still decides, with
+   the divider's phase buffers and the lane's phase load, and the
+   stand-in's sampling instant adds it (149, 182 and 119 ps at tt, ss and
+   ff). Training at ss then set the delay code to 38 and the duty code to
+   12, and the lane compared 136 symbols with no error. Its phase edge sat
+   0.223 UI ahead of the sub-eyes' centre, and every threshold crossing
+   fell at least 125 ps before a phase edge or 395 ps after it. The lane
+   bench prints each phase's setup and hold at the retimer's first capture
+   edges (row lane_capture_margin). The delay code moves those edges with
+   the slicers' own clocks. The duty code moves phases 1 and 3 against the
+   word clock, and over its whole range it could take at most 130 ps from
+   phase 1's hold at ss (block runs' duty table), which leaves more than
+   the 292 ps that phase 2 holds at ff.
+
 6 Channel
 =========
 
@@ -454,6 +491,32 @@ The model's width over the lane's at ff
    which that delay and duty leave too little margin at ss. The change was
    taken back, so the row stands pending at +0.003 UI at ff, and the
    capture margin is open.
+
+   The third attempt brings the summer block run on the drawn front end
+   back, together with the slicer's sampling instant in the stand-in
+   (section 5, "Two symbols lost at ss were the slicer's, not the
+   capture's"). The two lost symbols were phase-0 decisions, not phase 2,
+   and the slicer took them wrongly. With both changes, hand runs of the
+   lane bench at ss, ff and tt, in that order (extracted front end, other
+   blocks schematic), compared 136 symbols with no error at each corner
+   and gave the figures below. The row is met at every corner in these
+   runs.
+
+   ============================  ========  ========  ========
+   Figure                        tt        ss        ff
+   ============================  ========  ========  ========
+   delay dl, duty dc             30, 9     38, 12    65, 7
+   model width (UI)              0.800     0.727     0.826
+   lane width (UI)               0.851     0.846     0.835
+   model_width (UI)              -0.051    -0.119    -0.009
+   capture margin (ps)           373       462       292
+   ============================  ========  ========  ========
+
+   The model now takes the drawn front end's step pole (2.55, 1.77 and
+   3.83 GHz at tt, ss and ff) and input capacitance (436, 458 and 415 fF)
+   from the summer block run on its extraction. It still models the
+   summer as one pole, so the drawn summer's peaking in the same run
+   (1.17, 1.29 and 0.98 dB) is not reproduced.
 
 9 Slicer and summer, second pass
 ================================
