@@ -540,7 +540,7 @@ def clock_to_q(time, clock, q, vdd):
 def slicer_aperture(text):
     """Mean sampling instant (s) after the phase line's crossing, over both
     senses of the input ramp; each search must decide apart at its two ends."""
-    pattern = re.compile(rf"^(end|aperture)\s+(-?1)\s+(.*)$")
+    pattern = re.compile(r"^(end|aperture)\s+(-?1)\s+(.*)$")
     ends = {}
     instants = {}
     for line in text.splitlines():

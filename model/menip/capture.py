@@ -8,8 +8,8 @@ from .measure import MeasureError
 
 # Each phase's decisions and the clock edges that first capture them in
 # rx_retimer. Phases 0, 2 and 3 close on the edge that clocks their own
-# slicer; phase 1 goes straight to the word flops and latches on both edges
-# of the word clock.
+# slicer. Phase 1 goes straight to the word flip-flops and latches, which
+# take it on both edges of the word clock.
 CAPTURE = (
     (0, "v(ph0)", "rising"),
     (1, "v(xretimer_rx.cw)", "both"),
