@@ -179,10 +179,10 @@ Two symbols lost at ss were the slicer's, not the capture's
    threshold but fell through the threshold 210 to 225 ps after the edge,
    and the slicer took the later level. The symbols sit at places 2 and 6
    of their words, which the retimer fills from phase 0. Over the eight
-   slicers, a threshold crossing up to about 210 ps after the phase edge
-   still set the decision and one from about 230 ps on did not. The 4:8
-   capture held at least 1818 ps of setup and 479 ps of hold on every
-   phase in that run, so it was not the cause.
+   slicers, threshold crossings 220 to 225 ps after the phase edge went
+   either way, and none from 230 ps on set a decision. The 4:8 capture
+   held at least 1818 ps of setup and 479 ps of hold on every phase in
+   that run, so it was not the cause.
 
    The slicer decides on its input about 180 to 220 ps after its phase
    line crosses (clock inverter and integration of the StrongARM at ss),
