@@ -270,6 +270,7 @@ foreach slicer $slicers {
     slicer_run slicer_$slicer $slicer $curve_codes 2 32
 }
 simulate slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
+simulate slicer_aperture slicer_aperture.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
 
 # the clock wire is terminated at the pull-down code that calibration finds,
 # as in the lane
