@@ -17,7 +17,9 @@ carries (1,1). A pair symbol is + for wires (1,0), 0 for (0,0) and - for
 (0,1), so four pairs carry 9.6 Gb/s. The channel is twisted at vias, so
 crosstalk from outside a pair reaches both of its wires alike and the
 pseudo-differential receiver rejects it as common mode. A ninth wire
-forwards an 800 MHz clock centred on the data.
+forwards an 800 MHz clock centred on the data. The line rate is one
+parameter of the benches, and the same circuits also run at 2.0 GBd
+(UI 500 ps) at tt (section 7.7).
 
 The map below follows the encoder equations of "A 16.5-Tb/s/mm
 Noise-Tolerant Transceiver with Crosstalk-Equalized Twisted Channel and
@@ -298,22 +300,6 @@ clkb, 5.5 fF on each latch node) as estimates on its inner nets.
      - 337.9 mV, 1.33 mA
      - 321.4 mV, 1.07 mA
      - 355.6 mV, 1.67 mA
-   * - rx_slicer, threshold at codes 0 / 32 / 63 (mV)
-     - 51.5 / 106.8 / 160.8
-     - 52.9 / 105.6 / 157.0
-     - 56.1 / 117.1 / 177.2
-   * - rx_slicer, trim below / above code 32 (mV)
-     - -55.3 / +54.0
-     - -52.7 / +51.4
-     - -61.0 / +60.1
-   * - rx_slicer, step at code 32 / mean step (mV)
-     - 1.07 / 1.73
-     - 0.93 / 1.65
-     - 1.03 / 1.92
-   * - rx_slicer, clock to q at 5 mV overdrive
-     - 570 ps
-     - 712 ps
-     - 448 ps
    * - rx_retimer, bit mismatches, bits compared
      - 0 in 80
      - 0 in 80
@@ -324,10 +310,51 @@ clkb, 5.5 fF on each latch node) as estimates on its inner nets.
      - 59 ps, 223 ps
 
 The retimer bench compares 80 bits at tt and ss and 96 at ff, where the
-divider's start state lets one more word into the run. The trim steps
-across a carry reach 2.54 mV at ff, and the mean step stays under 2 mV at
-every corner. In the lane each slicer carries its own input-pair offset and
-is trimmed on its own curve from block runs (section 6.4).
+divider's start state lets one more word into the run.
+
+The slicer's figures below come from its block bench run by hand on
+commit 798370d (``signoff sim bench/blocks.toml rx_slicer --corner
+tt,ss,ff``, schematic), which carries the current trim DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (rx_slicer, hand run on commit 798370d, schematic)
+     - tt
+     - ss
+     - ff
+   * - threshold at codes 0 / 32 / 63 (mV)
+     - 50.3 / 107.7 / 162.0
+     - 51.8 / 106.5 / 158.2
+     - 54.8 / 118.1 / 178.6
+   * - trim below / above code 32 (mV)
+     - -57.3 / +54.3
+     - -54.7 / +51.7
+     - -63.3 / +60.4
+   * - step at code 32 / mean step (mV)
+     - 2.05 / 1.77
+     - 1.90 / 1.69
+     - 2.10 / 1.96
+   * - smallest / largest step over the mean step, every code searched
+     - 0.87 / 1.30
+     - 0.61 / 1.32
+     - 0.74 / 1.09
+   * - clock to q at 5 mV overdrive
+     - 570 ps
+     - 713 ps
+     - 449 ps
+
+The step row comes from searching each of the 64 codes on its own in
+the block runs' slicer deck (``bench/runs/slicer.spice``, scratch runs on
+commit 798370d, schematic, no offset, reltol 1e-5), so every one of the
+63 trim steps lies between 0.61 and 1.32 of the mean step at tt, ss and
+ff. Bit 5 is the only trim capacitor in the 0.5 um model bin, whose
+capacitance per nm of length differs from the shorter bins' by corner, so
+its long device (695 nm over the 0.15 um length) alone sets the step from
+code 31 to 32, at about 0.08 mV a nm. In the lane each slicer carries its
+own input-pair offset and is trimmed on its own curve from block runs
+(section 6.4).
 
 2.5 Receive clock path
 ----------------------
@@ -401,6 +428,99 @@ zero (uic). The clock front end is the one rebuilt for the crossed corners
 The delay line is monotonic at every corner. It replaces a 34-stage line
 with 1.77 ns of fixed delay at 1.6 ps/mV. The divider starts dividing from
 the supply ramp at every corner.
+
+2.6 Slicer sampling instant
+---------------------------
+
+The slicer decides on its input some time after its phase line crosses
+half the supply, because its clock inverter must turn the tail on and the
+StrongARM integrates before it regenerates. A block run
+(``bench/runs/slicer_aperture.spice``) finds that sampling instant at
+code 32. The slicer's difference steps 100 mV past its threshold and
+ramps back through it in 120 ps, and a search of 9 halvings finds the
+latest crossing after the phase edge that still decides, for a falling
+and for a rising ramp. The clock reaches the slicer through the divider's
+two phase buffers onto the lane's phase load (the pair's other slicer,
+and 113 fF for the other slicers, retimers and line). The mean of both
+ramps is the stand-in's sampling delay (section 6.3). The table below
+gives it from the block runs of the lane benches of section 7.5
+(schematic slicer with the drawn cell's wiring estimates).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (lane bench block runs, section 7.5, schematic)
+     - tt
+     - ss
+     - ff
+   * - slicer sampling instant after the phase edge
+     - 149.5 ps
+     - 182.2 ps
+     - 118.9 ps
+
+The lane's slicers decide later than this. In a hand run that reproduced
+the clean-clone CI run of commit 47d1431 at ss, with every slicer output
+saved, threshold crossings of the summer output 220 to 225 ps after a
+phase edge went either way, and none from 230 ps on set a decision. That
+is about 40 ps later than the block run gives. The lane's phase edges are
+slower (115 ps, 20 to 80%, at ss), and the lane deck's solver settings
+place its received clock about 20 ps late (section 11).
+
+2.7 Delay code steps on a running clock
+---------------------------------------
+
+Training moves the delay code one step at a time on the running clock.
+The block testbench ``bench/blocks/rx_clock_step.spice`` (``signoff sim
+bench/blocks.toml rx_clock_step --corner C``, schematic) steps the code
+between c and c + 1 sixteen times on an 800 MHz clock, for every carry of
+bit 4 and above (c = 15, 31, 47, 63, 79, 95 and 111). Every code bit
+changes at once through 1 kohm with 50 ps edges, and the steps land on
+every sixteenth of the clock period. The line drives rx_divider, whose
+phases and word clocks carry the loads of the block runs (71 fF a phase).
+``bench/clock_step.py`` counts runts (a pulse narrower than a quarter
+period, or one that turns back before 80% of the swing), lost or extra
+edges on cko and ckob, and divider slips (a divided output whose rising
+edges do not enclose exactly 2, 4 or 8 cko edges, or quarter-rate phases
+out of order). Its results from hand runs on commit 4dd26a9, 112 steps a
+corner, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (rx_clock_step, hand runs on commit 4dd26a9, schematic)
+     - tt
+     - ss
+     - ff
+   * - runts, lost or extra edges, divider slips
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - narrowest cko or ckob pulse
+     - 387 ps
+     - 384 ps
+     - 405 ps
+   * - largest period error, steps 63/64
+     - 252 ps
+     - 270 ps
+     - 231 ps
+   * - largest period error, steps 31/32 and 95/96
+     - 99 ps
+     - 119 ps
+     - 89 ps
+   * - largest period error, steps 15/16, 47/48, 79/80, 111/112
+     - 43 ps
+     - 60 ps
+     - 39 ps
+
+A step changes the line's static delay by about one 12 ps step, but at a
+carry it moves one or two clock edges by far more for a period or two,
+because every stage's switched loads change at once ("Menip design
+failures", section 17). No step glitched or slipped the divider. The
+timing step measures each code only after its move has been handed
+across to the forwarded-clock domain, several word clocks later. That
+delay was not simulated with the transistor line.
 
 3 Channel
 =========
@@ -604,11 +724,11 @@ jitter is the rail's collapse times the clock path's supply sensitivity.
 Every rate and opening from the model is an estimate. The estimates assume
 2 mV rms noise at the summer output and 5 ps rms random jitter. The
 summer's rejection is taken from its block run at the corner
-(``bench/runs/summer.spice``), as the worst of the +, 0 and - levels at the
+(``bench/runs/summer.spice``, on the drawn front end's extraction), at the
+rate's Nyquist frequency, as the worst of the +, 0 and - levels at the
 termination code nearest 50 ohm, and the model stops if the run did not
-give it. The summer's peaking is not modelled, and its small-signal pole
-(8.3 GHz at ss in the budget bench's block runs of CI 8c6313a, schematic)
-leaves under 0.01 mV of ISI at the best phase.
+give it. The summer is one pole, so the drawn summer's peaking in that
+run (section 5.1) is not reproduced.
 
 5.1 Transmit pulse and timing terms
 -----------------------------------
@@ -639,9 +759,10 @@ narrows every sub-eye or slows its edges:
   wires' current on the transmit die's rails, and the bound on their
   collapse, peak to peak, times the edge delay's supply sensitivity from a
   second run 20 mV lower closes the sub-eyes.
-- Front-end capacitance. The termination and summer add input capacitance
-  at the pad, fitted to the pad's step in the summer block run
-  (schematic).
+- Front-end capacitance. The terminations and summer add input capacitance
+  at the pad, fitted to the pad's step in the summer block run, which
+  instantiates the drawn front end's extraction beside the six schematic
+  slicers of the other phases.
 - Summer step. The model's summer pole is the slower of its AC pole and
   the pole that gives the slower 20 to 80% edge of its large-signal step.
 
@@ -683,27 +804,49 @@ The table below lists these figures from the budget bench's block runs.
      - 31.8 ps
      - 50.8 ps
      - 23.0 ps
-   * - front-end input capacitance
-     - 323 fF
-     - 352 fF
-     - 312 fF
-   * - summer pole, AC / large-signal step
-     - 9.7 / 4.1 GHz
-     - 8.3 / 2.7 GHz
-     - 11.3 / 6.5 GHz
 
-The model's peak-distortion width is a bound only if it does not exceed
-the width that the transistor lane measures on its own symbols. The lane
-bench prints both and their difference, model_width_excess_ui, which must
-not be above zero (row model_width). The table below gives them from the
-lane bench, with the lane on the extracted front end and the other blocks
-schematic.
+The summer's terms come from the summer block run on the drawn front
+end's extraction, inside the lane benches of section 7.5, as listed below.
+The model's summer rejection (its common-mode term) comes from the same
+run, without mismatch, at the termination code nearest 50 ohm.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI 8c6313a, lane bench, extracted front end)
+   * - Figure (summer block run, lane benches of section 7.5, extracted)
+     - tt
+     - ss
+     - ff
+   * - front-end input capacitance
+     - 436 fF
+     - 458 fF
+     - 415 fF
+   * - summer pole, AC / large-signal step
+     - 6.94 / 2.55 GHz
+     - 5.87 / 1.77 GHz
+     - 8.26 / 3.83 GHz
+   * - summer peaking, not reproduced by the model
+     - 1.17 dB
+     - 1.29 dB
+     - 0.98 dB
+   * - summer rejection at 800 MHz, worst level
+     - 25.6 dB
+     - 20.5 dB
+     - 34.5 dB
+
+The model's peak-distortion width is a bound only if it does not exceed
+the width that the transistor lane measures on its own symbols. The lane
+bench prints both and their difference, model_width_excess_ui, which must
+not be above zero (row model_width). The table below gives them from the
+lane benches of section 7.5 (extracted front end, other blocks
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (lane benches of section 7.5, extracted front end)
      - tt
      - ss
      - ff
@@ -712,27 +855,27 @@ schematic.
      - 136, 0
      - 136, 0
    * - lane's upper / lower sub-eye width
-     - 0.886 / 0.850 UI
-     - 0.888 / 0.850 UI
-     - 0.869 / 0.836 UI
+     - 0.885 / 0.851 UI
+     - 0.893 / 0.846 UI
+     - 0.869 / 0.835 UI
    * - model's peak-distortion width of the pair (model estimate)
-     - 0.832 UI
-     - 0.776 UI
-     - 0.839 UI
+     - 0.800 UI
+     - 0.727 UI
+     - 0.826 UI
    * - model width less the lane's (row model_width)
-     - -0.018 UI
-     - -0.074 UI
-     - +0.003 UI
+     - -0.051 UI
+     - -0.119 UI
+     - -0.009 UI
    * - lane's smallest sub-eye height, model's against it
-     - 227.5 mV, 1.0%
-     - 196.9 mV, 3.6%
-     - 260.0 mV, 0.5%
+     - 230.2 mV, 0.3%
+     - 195.9 mV, 3.6%
+     - 261.4 mV, 0.0%
 
-At ff the model's width lies 0.003 UI over the lane's, where the rise and
-fall delays of the transmit edge differ most (65 ps), so the row
-model_width stands in the pending list ("Menip design failures",
-section 8). At ss it lies 0.074 UI under, mostly from the transmit supply
-term (51 ps) and the summer's 2.7 GHz step pole.
+The row is met at every corner in these runs, by 0.009 UI at ff, where
+the rise and fall delays of the transmit edge differ most. The drawn
+summer's slower step and larger input capacitance narrow the model's
+sub-eye below the schematic summer's, which had left the model 0.003 UI
+over the lane at ff ("Menip design failures", section 8).
 
 5.2 Model figures
 -----------------
@@ -813,6 +956,89 @@ CI 8c6313a, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
 
    * - .. image:: plots/bathtub_tt.png
      - .. image:: plots/bathtub_ss.png
+
+With the summer block run on the drawn front end's extraction and the
+slicer's sampling instant in the stand-in, the budget bench was run by
+hand at ss on commit 1d0600e (``signoff sim signoff/menip.toml budget
+--corner ss``). It met every budget row there and gave the figures below.
+It was not rerun at tt or ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure (budget bench at ss, hand run on commit 1d0600e)
+     - ss
+   * - driver pull-up / pull-down at the trained codes (block run, schematic)
+     - 50.2 / 48.1 ohm
+   * - horizontal opening at 1e-12, all eight wires (model estimate)
+     - 0.406 UI
+   * - smallest sub-eye width, peak distortion (model)
+     - 0.727 UI
+   * - smallest sub-eye height, peak distortion (model)
+     - 201.0 mV
+   * - sub-eye at the level range's ends, 0.61 / 0.83 V (model)
+     - 189.9 / 254.0 mV
+   * - stand-in timing window after the UI's start at the summer
+     - 91 to 545 ps
+   * - clock jitter bound, peak to peak (model)
+     - 111 ps
+   * - untwisted single-ended eye at 1e-12, height / width (model estimate)
+     - 166.2 mV / 0.213 UI
+   * - pairs carrying (1,1) in 32767 coded UIs
+     - 0
+   * - training time (logic on the model's tables)
+     - 44.1 us
+   * - logic cases failing on the ss tables
+     - 0 of 33
+
+The drawn summer's slower large-signal step (1.77 GHz at ss) narrows the
+opening at 1e-12, which stays above the 0.25 UI of its row. The logic
+cases on the tt and ff tables of the lane benches of section 7.5 also
+gave 0 failures in 33 cases (the training build's case executable run by
+hand on those tables), and the stand-in timing window at ff in that lane
+bench's model was 30 to 547 ps.
+
+5.3 Clock path terms
+--------------------
+
+The clock path and duty runs that give the model's clock tables
+terminate the clock wire at the pull-down code of the impedance search,
+which training also finds, as the lane does, and the measurement fails
+when the code that a run read back from its own sources differs from it.
+The line run drives the line directly. At ss the trained code (42,
+46.5 ohm) lowers the pad swing, so the duty trim spans 222 ps of ck high
+time from code 0 to 15 (14.8 ps a code on average), and code 8 gives
+592 ps. These figures come from the budget bench at ss run by hand on
+commit 3ebcca4 (block runs, schematic), whose figures are listed below
+with those of tt on the same commit and of ff on commit 1ed418d. The
+rx_clock_fe rows of section 2.5 come from the block testbench at its own
+termination and were not rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (budget bench block runs, hand runs, schematic)
+     - tt
+     - ss
+     - ff
+   * - commit
+     - 3ebcca4
+     - 3ebcca4
+     - 1ed418d
+   * - clock termination code, its value
+     - 32, 50.0 ohm
+     - 42, 46.5 ohm
+     - 24, 54.6 ohm
+   * - clock path, pad to phase 0 at dl = 0 and dc = 8
+     - 1477.7 ps
+     - 1974.8 ps
+     - 1125.2 ps
+   * - duty shift at codes 0 / 8 / 15
+     - -86.5 / -11.0 / +57.4 ps
+     - -155.1 / -36.5 / +73.4 ps
+     - -41.6 / +8.7 / +53.8 ps
 
 6 Logic and training
 ====================
@@ -1042,6 +1268,31 @@ tables (``bench/logic/plot_training.py``, ``make plots``).
 
 .. image:: plots/training_trace_tt.png
 
+The stand-in's sampling instant is the phase-0 crossing from the clock
+block run plus the slicer's sampling instant from its own block run
+(section 2.6), so training centres the instant at which the slicer
+decides, as training on silicon does through the slicers themselves. The
+phase-0 edge therefore leads the sub-eyes' centre by about the slicer's
+sampling instant. The table below gives the codes that training found in
+the lane benches of section 7.5 (logic on the model's tables).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (lane benches of section 7.5, logic on the model's tables)
+     - tt
+     - ss
+     - ff
+   * - duty dc, delay dl
+     - 9, 30
+     - 12, 38
+     - 7, 65
+   * - training time
+     - 45.9 us
+     - 44.1 us
+     - 54.5 us
+
 6.4 Slicer offsets and the trim check
 -------------------------------------
 
@@ -1134,11 +1385,14 @@ offset, and ``bench/runs/front_slicer.spice`` runs each slicer of the
 drawn front end's extraction with both of the pair's offsets. There the
 summer is off (bias at vdd), and each input is set through 1.2 kohm
 against the summer's own loads and lift divider, at the summer's output
-common mode, and read back at every threshold found. Codes 0 and 63 are
-bisected in -100 to +250 mV and the single bits between them, and the
-curve is fitted to them as the design's own curve is (section 2.4). Each
+common mode, and read back at every threshold found. Codes 0, 31, 32 and
+63 and the single bits are bisected in -100 to +250 mV, and the curve is
+built from them as described at the end of this section. Each
 search reads q 1.15 ns after the clock edge, because at ss a decision
 within about 10 mV of the threshold has not settled 0.7 ns after it. The
+slicer decks run at reltol 1e-5, because at ngspice's default of 1e-3
+the integrating nodes are solved to only about 0.3 mV and the decision
+flips back and forth over 0.4 mV of input. The
 model exports the eight curves as threshold_h0_mv to threshold_l3_mv, and
 training trims each slicer against its own. The budget and lane benches
 both list rx_front, so the extraction is in their netlists. The curves
@@ -1205,6 +1459,61 @@ Each error stays within about one trim step. Training keeps the last code
 whose tabled threshold lies below the target, and the block run at that
 code lies a little above the fitted curve. The trim check took 22, 23 and
 30 CPU s at tt, ss and ff.
+
+The stand-in tables take each half of a slicer's curve from the single
+bits, scaled between its own measured ends (codes 0 and 31, 32 and 63),
+because the bits alone do not add up across the major carry. The block
+runs print the smallest step over the mean step for the design's curve
+(slicer_step_low_ratio) and for each lane slicer. These are listed below
+from the budget bench run by hand at each corner on the trim DAC of
+section 2.4 (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (budget bench, hand runs, schematic)
+     - tt
+     - ss
+     - ff
+   * - commit
+     - 3ebcca4
+     - 3ebcca4
+     - 1ed418d
+   * - mean trim step of the design's curve
+     - 1.77 mV
+     - 1.69 mV
+     - 1.96 mV
+   * - smallest step over the mean step, design's curve
+     - 0.88
+     - 0.93
+     - 0.76
+   * - smallest step over the mean step, the eight lane slicers
+     - 0.63 to 0.90
+     - 0.84 to 0.93
+     - 0.56 to 0.83
+   * - logic cases on the corner's tables, failures
+     - 0 of 33
+     - 0 of 33
+     - 0 of 33
+   * - training time
+     - 46.2 us
+     - 47.1 us
+     - 58.1 us
+
+At ff the lowest lane slicer is the drawn front end's H slicer (h0),
+whose tables come from the front end's schematic in ``signoff sim``. A
+hand run of the lane bench at ff on commit d74380e trimmed every slicer
+to within 1.46 mV of its target (threshold_error_mv, block runs at the
+trained codes).
+
+The logic's trim step checks its result by a vote of two codes below and
+three above. On the ff tables of the budget run above, a scratch copy of
+the logic bench with the far die released 150 to 250 ns late (every 5 ns
+to 210 ns, then every 10 ns) trained both dies in every case. The logic
+bench on its hand-set table (``signoff sim signoff/menip.toml logic``,
+hand run on commit 1ed418d) gave 0 failures, 8 map rows, 2 unreachable
+trims flagged and 0 unknown reset outputs.
 
 7 Lane
 ======
@@ -1325,9 +1634,10 @@ No operating point is solved at any corner. Every node starts at zero
 (uic), and the bench supply rises exponentially from 0 to the corner's VDD
 with a 2.5 ns time constant through the 400 pH leads of both dies. It is at
 91% of VDD at the first phase edge (6 ns) and within 0.03% at 20 ns. The
-first 20 ns are left out of every figure. The run ends at 105 ns, which
-compares 136 symbols. The bench's data sources and phase generator follow
-the same rise, so no input is driven above its die's rail.
+first 20 ns are left out of every figure. The run ends at 108 ns, 17.5
+words after the start-up window, and compares 136 symbols (section 7.6).
+The bench's data sources and phase generator follow the same rise, so no
+input is driven above its die's rail.
 
 A linear 5 ns ramp, used before, rang through the leads and tx_decap to 9
 to 12% above VDD, so start-up was proven above the corner's supply. With
@@ -1356,7 +1666,7 @@ start of the bias line and the clocks from the lane bench.
      - 29.0 mV
      - 26.6 mV
      - 30.9 mV
-   * - the same, compared part, 20 to 105 ns
+   * - the same, compared part, 20 ns to the run's end
      - 29.6 mV
      - 29.4 mV
      - 30.1 mV
@@ -1375,13 +1685,26 @@ window reaches 30.9 mV at 14.7 ns, 0.8 mV above the compared part. The
 linear ramp exceeded that bounce about seven times (215.5 mV at ff in a
 hand run).
 
-The clock front end averages its pad over about 32 ns, longer than the
-start-up window, so its average node is started at a value measured at the
-corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0 levels
-at the corner's codes, and ``bench/lane_kick.spice`` gives the lift that
-the same supply rise puts on the average through the replica's input gate,
-at its peak. The average starts at the mean of the two levels less that
-lift.
+The clock front end averages its pad over about 30 ns, longer than the
+start-up window, so its average node must start where it will settle.
+``bench/lane_levels.spice`` powers up the lane's clock path alone (clock
+serialiser and driver on the lane's phases, the channel, the
+terminations, rx_bias, rx_clock_fe and rx_clock_delay) on the lane's own
+supply rise, with the average at zero. From the average's means over 15
+to 25, 25 to 35 and 35 to 45 ns it finds the value that the average
+settles to and its time constant, and the lane's average starts where
+that run's average, moved back over 20 ns, would reach the settled
+value. The supply rise lifts the average by about 0.39 V at ff, and the
+running clock settles it 40 mV below the midpoint of the wire's static
+levels. The power-up run takes 69 CPU s at ff.
+
+In a hand run of the lane bench at ff on commit d74380e (extracted front
+end, other blocks schematic, with that commit's run ending at 105 ns) the
+average started at -0.063 V and settled at 0.351 V with a 33 ns time
+constant in the power-up run. In the lane its 10 ns means stayed between
+0.344 and 0.348 V from 10 to 100 ns, and ck's high time was 575.8 ps over
+the first 10 ns of the compared window and 573.8 ps over the last. The
+run compared 128 symbols with no error.
 
 
 The codes now come from training at each corner. ``bench/link.tcl`` runs
@@ -1460,7 +1783,9 @@ The table below is filled from the lane bench, with the codes that
 training found at each corner (section 6.3). The pair's terminations,
 summer and phase-0 slicer pair are the drawn front end's extraction, and
 every other block is schematic. The lane compares 136 symbols a corner,
-which proves no error rate.
+which proves no error rate. This run predates the slicer's sampling
+instant in training and the drawn summer in the model, whose lane
+figures are the hand runs of section 7.5.
 
 .. list-table::
    :header-rows: 1
@@ -1541,6 +1866,267 @@ the rest moves with the clock average's start: a run that took the lift
 at 13.3 ns ("Menip design failures", section 13) drew 0.21 mW more in all,
 with cko jitter of 6.5 / 27.8 ps.
 
+7.5 Sampling instant and capture margin
+---------------------------------------
+
+With the slicer's sampling instant in training (section 6.3) and the
+summer block run on the drawn front end's extraction (section 5.1), the
+lane bench was run by hand at each corner (``signoff sim
+signoff/menip.toml lane --corner C``), at tt on commit 1d0600e and at ss
+and ff on commit bd4a3b8. The lane is the extracted front end with every
+other block schematic, on the trained codes. These runs predate the trim
+DAC of section 2.4, the clock runs at the trained termination code
+(section 5.3), the clock average's start of section 7.2 and the compared
+window of section 7.6, which have not yet been run together in a lane.
+Their figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (lane bench, hand runs, extracted front end)
+     - tt
+     - ss
+     - ff
+   * - commit
+     - 1d0600e
+     - bd4a3b8
+     - bd4a3b8
+   * - symbols compared, symbol errors
+     - 136, 0
+     - 136, 0
+     - 136, 0
+   * - smallest sub-eye height, width
+     - 230.2 mV, 0.851 UI
+     - 195.9 mV, 0.846 UI
+     - 261.4 mV, 0.835 UI
+   * - model sub-eye height against the lane's
+     - 0.3%
+     - 3.6%
+     - 0.0%
+   * - phase-0 edge from the sub-eyes' centre
+     - -0.207 UI
+     - -0.223 UI
+     - -0.199 UI
+   * - worst threshold error at the trained codes
+     - 1.59 mV
+     - 1.50 mV
+     - 2.45 mV
+   * - capture setup, worst phase
+     - 1947 ps (p1)
+     - 1866 ps (p0)
+     - 1959 ps (p1)
+   * - capture hold, worst phase (row lane_capture_margin)
+     - 373 ps (p2)
+     - 462 ps (p1)
+     - 292 ps (p2)
+   * - energy per bit
+     - 12.62 pJ/b
+     - 11.62 pJ/b
+     - 13.56 pJ/b
+   * - CPU seconds, ngspice of the lane
+     - 467
+     - 390
+     - 585
+
+The phase-0 edge leads the sub-eyes' centre by about the slicer's sampling
+instant, so an offset of about -0.2 to -0.3 UI is expected. The capture
+figures are the slicer outputs' crossings against the retimer's first
+capture edges, read from the lane's own waveforms
+(``model/menip/capture.py``). These are the phase's own rising edge for
+phases 0, 2 and 3, where a latch or flip-flop closes on the edge that
+clocks its slicer, and both edges of the retimer's word clock for phase 1.
+Hold is the slicer's clock-to-q at the decision's own overdrive, and setup
+the phase period less it. The row lane_capture_margin holds the worse of
+the two at 100 ps or more, above the 85 to 90 ps of clock-to-q down to
+which the retimer's block bench captured every word.
+
+The delay code moves every phase and both word clock edges together, so
+it does not move these margins. The duty code moves phases 1 and 3
+against phases 0 and 2 and the word clock. Phase 3 closes on its own
+edge, but phase 1 is taken by the word clock, so its hold falls by the
+duty shift between the trained code and code 0 in the block runs' duty
+table: 85 ps at tt (code 9), 130 ps at ss (code 12) and 63 ps at ff
+(code 7). That leaves at least 359, 332 and 424 ps for phase 1 over the
+whole duty range, and the worst margin over every delay and duty code is
+then 292 ps (phase 2 at ff, which no code moves).
+
+7.6 Compared window
+-------------------
+
+The run ends 17.5 words after the 20 ns start-up window, at 108 ns at
+1.6 GBd and at 90.5 ns at 2.0 GBd, so 17 receive words fit after the
+start-up window whatever state the divider starts in. The measure finds
+the lag between sent and received symbols from every word received, then
+compares exactly 136 symbols from the first one received, which is
+sent[lag]. The compared window thus follows the lag, every corner
+compares 136 symbols, and a window that runs past the sent record or the
+run fails the run. The aggressors' launch is set in UI
+(aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd).
+
+The table below gives hand runs of the lane bench on commit 8e98cb0
+(``signoff sim signoff/menip.toml lane --corner C``, extracted front end,
+other blocks schematic), which carries this window but predates the
+slicer's sampling instant in training. None of them started the divider
+in the state that would have cost a word on the shorter run, so the
+longer run's reach at the latest word clock phase is shown by a unit test
+of the run length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (lane bench, hand runs on commit 8e98cb0, 1.6 GBd)
+     - tt
+     - ss
+     - ff
+   * - symbols received, symbols compared, symbol errors
+     - 136, 136, 0
+     - 136, 136, 0
+     - 136, 136, 0
+   * - lag between sent and received symbols
+     - 10 UI
+     - 9 UI
+     - 10 UI
+   * - CPU seconds, ngspice of the lane / whole bench
+     - 464 / 919
+     - 339 / 743
+     - 674 / 1196
+
+7.7 Lane at 2.0 GBd
+-------------------
+
+The lane bench also runs at 2.0 GBd (bench lane_2g0, ``tclsh
+bench/link.tcl lane -rate 2.0``). The line rate is one parameter of the
+link bench and reaches every step as its UI of 500 ps. The block runs of
+the slicers, the slicer's clock-to-q, the clock path, delay line and duty
+trim, the transmit edge and the summer are made again at the rate's
+clocks: a 1 GHz forwarded clock, 500 MHz quarter-rate phases and 250 MHz
+word clocks, with the summer's rejection taken at 1 GHz. The model, the
+stand-in tables and training then work on those runs, and the transistor
+lane runs on the codes that training found. The bench generator's
+transmit phases and word clock, the transmit retimers and the receive
+retimer all run at the same rate. The stretch row prbs_2g0 names the
+typical corner alone, so the bench runs at tt only. No circuit differs
+from the 1.6 GBd lane.
+
+The table below compares one hand run of each bench at tt on commit
+8e98cb0 (``signoff sim signoff/menip.toml lane --corner tt`` and
+``signoff sim signoff/menip.toml lane_2g0 --corner tt``). The lane is the
+extracted front end with every other block schematic. Block runs are
+schematic except the drawn slicer pair, which is extracted. Both runs
+predate the slicer's sampling instant in training, the drawn summer in
+the model and the trim DAC of section 2.4, so lane_2g0 has not been run
+on the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 20 20 14
+
+   * - Figure (tt, hand runs on commit 8e98cb0)
+     - 1.6 GBd, lane
+     - 2.0 GBd, lane_2g0
+     - Source
+   * - symbols compared, symbol errors
+     - 136, 0 (lag 10 UI)
+     - 136, 0 (lag 13 UI)
+     - lane
+   * - smallest sub-eye at the summer output, height and width
+     - 227.5 mV, 0.850 UI
+     - 223.1 mV, 0.822 UI
+     - lane
+   * - upper sub-eye, height and width
+     - 228.9 mV, 0.886 UI
+     - 223.1 mV, 0.860 UI
+     - lane
+   * - lower sub-eye, height and width
+     - 227.5 mV, 0.850 UI
+     - 225.0 mV, 0.822 UI
+     - lane
+   * - sampling offset from the sub-eyes' centre
+     - -0.021 UI
+     - -0.029 UI
+     - lane
+   * - energy per bit of the slice, transmit phase generator left out
+     - 12.61 pJ/b over 9.6 Gb/s
+     - 10.77 pJ/b over 12 Gb/s
+     - lane
+   * - transmit rail droop, worst rail overshoot
+     - 60.0 mV, 29.6 mV
+     - 61.9 mV, 30.8 mV
+     - lane
+   * - received clock (cko) period jitter, rms and peak to peak
+     - 16.0 ps, 80.5 ps
+     - 13.6 ps, 57.3 ps
+     - lane
+   * - trained codes zp, zn, rzn, dc, dl
+     - 31, 32, 32, 9, 40
+     - 31, 32, 32, 9, 51
+     - logic
+   * - trained trims th0..th3, tl0..tl3
+     - 38, 32, 34, 33, 29, 43, 40, 44
+     - 38, 31, 33, 33, 29, 43, 40, 44
+     - logic
+   * - worst threshold error of the eight slicers at their trims
+     - 1.6 mV
+     - 1.5 mV
+     - block runs
+   * - full training time
+     - 46.2 us
+     - 48.0 us
+     - logic
+   * - model sub-eye on the lane's symbols, error against the lane
+     - 229.9 mV, 0.895 UI, 1.0%
+     - 230.0 mV, 0.872 UI, 3.1%
+     - model
+   * - model's peak-distortion width less the lane's
+     - -0.018 UI (0.832 against 0.850)
+     - -0.029 UI (0.793 against 0.822)
+     - model
+   * - horizontal opening at 1e-12, all eight wires
+     - 0.573 UI
+     - 0.469 UI
+     - model estimate
+   * - slicer clock-to-q at 5 mV overdrive, into the retimer
+     - 556 ps
+     - 557 ps
+     - block run
+   * - clock path, pad to phase 0 at dl = 0 and dc = 8
+     - 1478 ps
+     - 1478 ps
+     - block run
+   * - transmit edge, rise and fall (20 to 80%)
+     - 35.0 ps, 38.9 ps
+     - 35.2 ps, 39.4 ps
+     - block run
+   * - summer rejection at the rate's Nyquist frequency, worst level
+     - 33.4 dB at 800 MHz
+     - 32.6 dB at 1 GHz
+     - block run
+
+The model's rates and openings are estimates that assume 2 mV rms noise
+at the summer output and 5 ps rms random jitter. 136 symbols prove no
+error rate.
+
+The slicer resolves 557 ps after its clock edge at 5 mV of overdrive,
+which is 28% of the 2 ns quarter-rate period at 2.0 GBd, against 22% of
+2.5 ns at 1.6 GBd. A hand run of lane_2g0 at ss, on the circuits of
+commit 8e98cb0, stopped in its block runs. The delay line passed the
+1 GHz clock up to code 96 (2504 ps) and lost it at codes 112 and 127,
+where each stage narrows the 500 ps high phase until the pulse dies
+("Menip design failures", section 16). The slicer's clock-to-q was 688 ps
+there, 34% of the quarter-rate period. The 2.0 GBd lane therefore has no
+figure at ss or ff.
+
+The 2.0 GBd bench at tt took 854 CPU s: 326 s of block runs, 23 s of
+model, 55 s of training, 29 s of trim checks, 400 s of lane and 20 s of
+the model's agreement run. ngspice took 398 s for the lane deck (34 s of
+setup and 376 s of transient over 90.5 ns, 9,465 timepoints). The bench
+ran for 14 min of wall time on one core, after about half a minute of the
+sign-off's own extraction of the front end. Every bench of
+``signoff/menip.toml`` runs in CI, so lane_2g0 adds about 14 CPU minutes
+to it.
+
 8 Mismatch
 ==========
 
@@ -1562,7 +2148,8 @@ trained code and lies within three codes of it.
 
 The worst of the 8 seeds at each corner is listed below. The slicer_trim
 deck carries the drawn slicer's extracted wiring as estimates on the
-slicers' inner nets.
+slicers' inner nets. Its figures predate the trim DAC of section 2.4,
+whose bit 5 and bit 0 are longer, and it has not been rerun since.
 
 .. list-table::
    :header-rows: 1
@@ -1718,12 +2305,15 @@ draft.
 9.3 Checks and the layout fault
 -------------------------------
 
-The sign-off of ``signoff/front.toml`` in CI 8c6313a found zero DRC
-errors in the kit's KLayout deck and in Magic's full rules (antenna rules
-are not run), and an LVS match for each of the four cells. The planted
-layout fault
-(``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer like the
-H slicer in the top cell's script, and LVS fails on it.
+The sign-off of ``signoff/front.toml`` in CI 8c6313a found zero DRC errors
+in the kit's KLayout deck and in Magic's full rules (antenna rules are not
+run), and an LVS match for each of the four cells. The planted layout
+fault (``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer
+like the H slicer in the top cell's script, and LVS fails on it. With the
+trim DAC of section 2.4 drawn, the sign-off of ``signoff/front.toml`` run
+by hand on commit 798370d gave SIGNOFF PASS, with DRC and LVS clean on all
+four cells, the slicer cell at the 772.6 um2 of section 9.1 and the front
+end's rejection at 20.39 dB at ss (extracted layout).
 
 9.4 Extracted figures
 ---------------------
@@ -1803,16 +2393,20 @@ The extraction changed two blocks noticeably.
   2.25 kohm degeneration this added a zero, so the drawn summer peaked by
   1.5 to 1.9 dB near 1.6 GHz (block bench on the extraction, scratch
   configuration), against 0.2 to 0.5 dB on the schematic. Its DC gain and
-  common mode were unchanged. The peaking was not measured again with the
-  1.84 kohm degeneration. The model still takes the schematic summer's
-  response.
+  common mode were unchanged. With the 1.84 kohm degeneration the summer
+  block run on the extraction measures 1.17, 1.29 and 0.98 dB of peaking
+  at tt, ss and ff from the pads (lane benches of section 7.5). The model
+  takes the drawn front end's gain, poles and input capacitance from that
+  run, with one pole, so the peaking itself is not reproduced.
 - The slicer's drain nodes carry about 10 fF of wiring each, its clkb
   12.4 fF and its latch nodes 5.5 fF. On the first drawn slicer the trim
   range fell from -55.5/+52.4 mV to -34.1/+32.4 mV at tt and its
   clock-to-q rose from 412 to 645 ps (block bench on the extraction,
   scratch configuration). These wiring values now stand in the schematic
   benches of the slicer and in the lane's other slicers, so the model's
-  trim tables follow the drawn cell, and the trim DAC was resized for them
+  trim tables follow the drawn cell, and the trim DAC was resized for them,
+  with bit 5's long device 695 nm over the short one so that the major
+  carry holds a whole step
   (section 2.4).
 
 10 Crossed corners
@@ -2076,28 +2670,24 @@ them stand in the pending list (``signoff/pending``).
 - The receive stand-in for the three pairs not built is matched to their
   slicers and retimers at tt, and draws 6.0% more charge at ss and 6.7%
   less at ff (section 7.1).
-- The trim step's check votes two codes below and three above its result.
-  The ff tables of an earlier CI run rise only 0.08 mV from code 31 to 32,
-  so for a slicer that ends near code 33 the lower check code lies within
-  the vote noise. In the logic bench a far die released 175 or 180 ns late
-  then fails the step (cause 9) at ff, a false failure rather than a
-  mistrim ("Menip design failures", section 10). The check has not been
-  changed.
-- The clock block runs terminate the clock wire at code 32, not at the
-  trained code, which at ss gives 61 ohm against about 46.5 ohm.
-- The clock average's starting value comes from lane_levels.spice (0.397 V
-  at ff), above where the average settles in the lane (about 0.335 V), so
-  the average drifts through the whole run and the received clock's high
-  time moves by about 33 ps at ff across the compared window.
-- The model's width exceeds the lane's by 0.003 UI at ff in the
-  clean-clone CI runs of commits b86cfeb and 8c6313a (row model_width,
-  pending, section 5.1), because
-  the summer block run takes the schematic front end. Taking the drawn
-  front end there met the row at every corner in the CI run of commit
-  47d1431, but moved training at ss to codes where the lane lost two
-  symbols in its 4:8 capture ("Menip design failures", section 8). The
-  capture's timing margin against the delay and duty codes has not been
-  measured.
+- The design as it now stands, with the changes of sections 2.4, 2.6, 5.1,
+  5.3, 6.4, 7.2 and 7.6 together, has not been run in a lane or in CI. The
+  lane's figures with the slicer's sampling instant and the drawn summer
+  in the model (section 7.5) come from hand runs that predate the trim DAC
+  of section 2.4, the clock runs at the trained termination code, the
+  clock average's start and the compared window that follows the lag. The
+  trim DAC was run in the budget benches and in a lane at ff only, on
+  designs without the sampling instant, and the slicer_trim deck (section
+  8) was not rerun on it.
+- The trim DAC was checked code by code on the schematic slicer without
+  offset only (section 2.4). The lane slicers' steps come from their
+  fitted tables (section 6.4).
+- The lane's slicers decide about 40 ps later after the phase edge than
+  their sampling instant's block run gives (section 2.6), in a hand run
+  at ss. Training centres the block run's instant, so the lane's
+  decisions can fall about that much after the point that training
+  centres. The slower phase edges in the lane and the lane deck's solver
+  settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 2801 s on a clean clone for commit b86cfeb and 3202 s for commit
   8c6313a, which shared the host with a second CI run for its first
@@ -2109,10 +2699,12 @@ them stand in the pending list (``signoff/pending``).
   schematic.
 - front_ac applies no mismatch to the drawn block. The mismatch rows run
   on the schematic (section 8).
-- The model takes the schematic summer's response, without the drawn
-  summer's peaking near 1.6 GHz (1.5 to 1.9 dB with the earlier
-  degeneration, not measured with the current one, section 9.4).
-- The 2.0 GBd lane run at tt was not made.
+- The model's summer is one pole, so the drawn summer's 1.0 to 1.3 dB of
+  peaking in the summer block run on the extraction (section 5.1) is not
+  reproduced.
+- The 2.0 GBd lane has figures at tt only. At ss the delay line loses the
+  1 GHz clock at codes 112 and 127 and the bench stops in its block runs,
+  so it has no figure at ss or ff (section 7.7).
 - At the crossed corners the slicer's trim range misses its target at
   slow_cold, out of reach for the specification's slicer, and the duty
   trim's step misses at fast_hot (section 10). The slicer was not rerun at
@@ -2126,9 +2718,13 @@ them stand in the pending list (``signoff/pending``).
   the clean-clone CI run, from the sensitivity at dl = 0) is far over the
   0.06 UI planned for sampling error after training. No filtered supply,
   lower-resistance decoupling or shorter fixed delay has been tried.
-- No transistor simulation changes the delay code on a running clock. The
-  logic moves the code one step at a time, and only the logic bench
-  covers a divider slip.
+- A delay code step at a carry moves one or two clock edges by up to
+  252, 270 and 231 ps at tt, ss and ff for a period or two (section 2.7),
+  against a 12 ps static step. No runt, lost edge or divider slip was
+  found, and the line was not changed. The code steps were run on the
+  schematic only, with every bit switching at once, and the few word
+  clocks between a move and the timing step's measurement were not
+  simulated with the transistor line.
 - Mismatch was applied only to zq_comparator, the slicer and the summer.
   The driver, replica, termination and clock path ran without it.
 - The line's duty shift against its own code is not in the model, which

@@ -3,7 +3,8 @@
 Menip is a die-to-die transmit-and-receive slice for chiplets on a silicon interposer, in SKY130 at 1.8 V. Eight
 single-ended wires run at 1.6 GBd with paired pseudo-differential (PPD) coding over a twisted 2 mm interposer
 channel. Three bits per unit interval map onto two wire pairs, so the four pairs carry 9.6 Gb/s, and no pair ever
-carries (1,1). A ninth wire forwards an 800 MHz clock centred on the data.
+carries (1,1). A ninth wire forwards an 800 MHz clock centred on the data. The same circuits also run at 2.0 GBd at
+the typical corner.
 
 ```
  per wire
@@ -28,7 +29,7 @@ summer output and 5 ps rms random jitter. Rows of the specification not met or n
 | symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end |
 | smallest sub-eye at the summer output, height and width | 227.5 mV, 0.850 UI | 196.9 mV, 0.850 UI | 260.0 mV, 0.836 UI | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end |
 | model sub-eye height against the lane's, same symbols | 1.0% | 3.6% | 0.5% | lane bench in the clean-clone CI run of commit 8c6313a, model against the extracted front end |
-| model's peak-distortion sub-eye width less the lane's (model_width) | -0.018 UI (0.832 against 0.850 UI) | -0.074 UI (0.776 against 0.850 UI) | +0.003 UI (0.839 against 0.836 UI), pending | lane bench in the clean-clone CI run of commit 8c6313a, model on the corner's transistor pulse against the extracted front end |
+| model's peak-distortion sub-eye width less the lane's (model_width) | -0.018 UI (0.832 against 0.850 UI) | -0.074 UI (0.776 against 0.850 UI) | +0.003 UI (0.839 against 0.836 UI), missed | lane bench in the clean-clone CI run of commit 8c6313a, model on the corner's transistor pulse against the extracted front end |
 | energy per bit of the slice, bench transmit phase generator left out | 12.57 pJ/b | 11.61 pJ/b | 13.64 pJ/b | lane bench in the clean-clone CI run of commit 8c6313a, extracted front end |
 | worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 1.6 mV | 1.5 mV | 2.4 mV | lane bench in the clean-clone CI run of commit 8c6313a, block runs of the lane's instances, phase-0 pair extracted |
 | front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit 8c6313a, extracted layout |
@@ -44,6 +45,26 @@ summer output and 5 ps rms random jitter. Rows of the specification not met or n
 | full training time | 46.2 us | 47.7 us | 57.5 us | budget bench in the clean-clone CI run of commit 8c6313a, logic on the model's tables |
 | ngspice CPU time of the transistor lane, whole lane bench | 543 s, 1012 s | 440 s, 914 s | 608 s, 1145 s | lane bench in the clean-clone CI run of commit 8c6313a, with a second CI run on the same host, extracted front end |
 
+The changes below were made after that run and have figures from hand runs only, so the rows above will move. The
+design with all of them together has not yet been run in a lane or in CI.
+
+- 2.0 GBd lane (lane_2g0, tt only): 136 symbols without error, smallest sub-eye 223.1 mV and 0.822 UI, 10.77 pJ/b,
+  opening at 1e-12 0.469 UI (model estimate), hand run on commit 8e98cb0. The same commit's compared window follows the
+  symbol lag and compared 136 symbols at tt, ss and ff.
+- Slicer sampling instant in training, with the drawn summer in the model: lane at tt, ss and ff with 136 symbols
+  and no error each, smallest sub-eye 230.2 mV and 0.851 UI, 195.9 mV and 0.846 UI, 261.4 mV and 0.835 UI,
+  model_width -0.051, -0.119 and -0.009 UI (met), capture margin 373, 462 and 292 ps (row lane_capture_margin, at
+  least 100 ps), energy 12.62, 11.62 and 13.56 pJ/b, hand runs on commit 1d0600e (tt) and bd4a3b8 (ss, ff). The budget
+  bench at ss on commit 1d0600e gave 0.406 UI at 1e-12 (model estimate) and a peak-distortion sub-eye of 201.0 mV and
+  0.727 UI.
+- Trim DAC carry: every trim step within 0.61 to 1.32 of the mean step when each code is searched on its own, mean step
+  1.77, 1.69 and 1.96 mV at tt, ss and ff (slicer deck and block bench, schematic, hand runs on commit 798370d).
+- Clock block runs at the trained termination code: clock termination at 50.0, 46.5 and 54.6 ohm, 0 of 33 logic
+  cases failing at each corner, training 46.2, 47.1 and 58.1 us (budget benches, hand runs on commit 3ebcca4 at tt
+  and ss and 1ed418d at ff).
+- Clock average's start from a power-up run: ck's high time moved by 2.0 ps across the compared window at ff, 128
+  symbols without error (lane at ff, hand run on commit d74380e).
+
 The figures below bear on no process corner.
 
 | Figure | Value | Source |
@@ -58,8 +79,9 @@ The figures below bear on no process corner.
 | area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit 8c6313a, extracted layout |
 
 The lane compares 136 symbols a corner, which proves no error rate. Both rejection rows are taken at the wire levels
-of the 0, + and - symbols, and the drawn front end meets its row at ss by 0.4 dB. The model's width exceeds the lane's
-at ff by 0.003 UI, and the row model_width stands in `signoff/pending` with its two attempts. The termination stays
+of the 0, + and - symbols, and the drawn front end meets its row at ss by 0.4 dB. In that run the model's width
+exceeded the lane's at ff by 0.003 UI. With the drawn summer in the model the row is met at every corner in the hand
+runs above. The termination stays
 within the specification's 45 to 55 ohm at every level, by 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1
 level.
 
@@ -96,7 +118,9 @@ cores, and its flow bench 34 minutes (2059 s) of that beside the lanes.
 The drawn front end's layouts are written under `build/layout/` by `make layout`, which `make test` runs first.
 
 Block benches, the mismatch decks and the crossed corners run by hand with `make block BENCH=rx_summer CORNER=ss`,
-`make mismatch` and `make crossed`. A bench with a parameter takes it as `AT`, for example
+`make mismatch` and `make crossed`. The delay code steps on a running clock run with
+`make block BENCH=rx_clock_step CORNER=tt`, and the 2.0 GBd lane with
+`signoff sim signoff/menip.toml lane_2g0 --corner tt`. A bench with a parameter takes it as `AT`, for example
 `make block BENCH=rx_term_levels CORNER=ss AT=code=42`. `make flow` takes the logic through the stock OpenROAD flow on
 sky130hd at the slow and fast corners, about 40 minutes on six threads, and `make flow-plot` then draws the routed
 logic. `make plots RUN=CLONE/build/signoff/menip NAME="clean-clone CI run of commit abc1234"` redraws the committed
