@@ -75,13 +75,23 @@ set num_threads=1
 * value. The means over 15 to 25, 25 to 35 and 35 to 45 ns give that value and
 * the time constant, and the average is near linear in its start, so the lane
 * starts it where this run's average, pulled back over 20 ns, would have
-* reached the settled value.
+* reached the settled value. Where the three means already agree within
+* 0.5 mV, as at ss, the ratio is noise, so the lane starts the average on their
+* mean and the time constant is read from the first 63% crossing instead.
 tran 5p 45n 0 10p uic
 meas tran clock_level_1_v max v(pad_rxc) from=35n to=45n
 meas tran first avg v(xclock_fe.avg) from=15n to=25n
 meas tran second avg v(xclock_fe.avg) from=25n to=35n
 meas tran third avg v(xclock_fe.avg) from=35n to=45n
+let level_63 = 0.632 * third
+meas tran rise_63 when v(xclock_fe.avg)=$&level_63 cross=1
 let ratio = (third - second) / (second - first)
+if (abs(third - second) < 0.5m) & (abs(second - first) < 0.5m)
+  let clock_average_v = (first + second + third) / 3
+  let clock_average_tau_ns = rise_63 / 1n
+  let clock_average_initial_v = clock_average_v
+  print clock_average_v clock_average_tau_ns clock_average_initial_v
+else
 if (ratio > 0) & (ratio < 0.95)
   let clock_average_v = third + (third - second) * ratio / (1 - ratio)
   let clock_average_tau_ns = -10 / ln(ratio)
@@ -89,6 +99,7 @@ if (ratio > 0) & (ratio < 0.95)
   print clock_average_v clock_average_tau_ns clock_average_initial_v
 else
   echo "the clock average does not settle towards one value"
+end
 end
 rusage all
 .endc
