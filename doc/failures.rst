@@ -1147,6 +1147,16 @@ The clock average started from the static levels' midpoint
    573.8 ps), with 128 symbols compared and no error. The run costs 69 CPU s
    against 22 s for the two runs it replaces.
 
+The clock average's start at ss was taken as unsettled
+   The first lane at ss after that change stopped before its run, because
+   the levels run printed no start. At ss the average had settled within
+   15 ns of the power-up, and its three 10 ns means (0.3197, 0.3198 and
+   0.3197 V) differed by noise, so their ratio was negative and the deck
+   reported an average that does not settle. Means that agree within
+   0.5 mV now start the average on their mean, and the time constant is
+   read from the first 63% crossing (2.3 ns at ss, scratch rerun of the
+   levels deck of that lane run).
+
 A carry of the delay code moves a clock edge for a period
    A step of one code at a carry changes the line's static delay by about
    12 ps, but the code-step bench (rx_clock_step, schematic, every bit
