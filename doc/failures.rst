@@ -839,7 +839,7 @@ An alter in an included control block was cut off
    The alter now takes the expression ``kit_delvto + shift`` with no
    variable substitution, and each device's delvto is read back and printed
    after the change.
-=======
+
 14 Rejection at the symbol levels
 =================================
 
@@ -943,7 +943,7 @@ The duty run refused a start-up glitch
    The high-time measurement checked every period, so the block runs
    stopped at ss. The first interval is no longer checked there, since its
    high time was never used, and any later runt still stops the run.
-=======
+
 15 Lane loads, rails and aggressors
 ===================================
 
