@@ -634,6 +634,75 @@ The detailed router could not clear its shorts
    placed at 35% and a density of 0.45, and routing then ends clean after
    eight passes and two antenna repairs.
 
+The flow bench took 34 minutes, most of it in the detailed router
+   In the clean-clone CI run of commit 8c6313a the flow bench took 2059 s
+   of wall time and 8333 CPU s on six threads beside the lanes. The
+   detailed router took 1218 s and global placement 323 s. The router's
+   first run took 723 s, of which pin access took 68 s and each of the
+   four passes over the whole core about 150 s, with 18,007, 11,039,
+   10,293 and 1,399 violations left. Four short passes cleared the rest.
+   The antenna check then found 62 nets, and each of the three repairs
+   that followed (77, 5 and 1 diodes) ran pin access again and rerouted,
+   495 s in all. Global placement ended its routability loop at its limit
+   of 26 inflations, short of its target congestion.
+
+   The shorts come from no single cell or place. Every cell pin had an
+   access point. Of the 4,837 shorts left after the second pass of a hand
+   run, 100 touched VDD or VSS, and they were spread over the whole core,
+   from 1 to 223 in each 100 um square. The tie cells already keep a free
+   site on each side. Global routing had loaded met1 and met2 to 49% and
+   53% and met3 to 9%, and met1 also carries the rails and the pins'
+   access. A hierarchical synthesis of the RTL (scratch run, tt library,
+   ABC's default script) put 114,154 of its 189,325 um2 in the receive
+   domain, and 48,388 um2 of that in the alignment correlator, which
+   scores 16 rotations over 64 decisions in every word.
+
+First attempt, met1 derated in global routing
+   With met1's capacity derated by 0.5 instead of the platform's 0.2, on
+   the placement of that CI run (hand run, two threads), global routing
+   moved met1's demand from 64,694 to 51,280 and met3's from 8,239 to
+   21,062. The router's first pass ended with 12,807 violations
+   (6,351 met1 shorts against 10,787) and the second with 6,281, in 352
+   and 335 s on two threads. The run was stopped after the second pass.
+
+Second attempt, a shorter routability loop and antenna repair with margin
+   The routability loop of global placement was set to stop at a
+   congestion of 1.10, which it reached at its fourth inflation (84 s on
+   two threads, final congestion 1.075 against 1.052), and a second
+   antenna repair with a 20% margin after global routing added 54 diodes
+   in 54 s. In the full run (``signoff sim signoff/menip.toml flow``, two
+   threads, with met1 derated) the router's first run took 2052 s and
+   59.6 CPU minutes, against 53.9 in the CI run, with 12,829, 6,698,
+   5,983, 843, 111, 32, 19, 18 and 18 violations left after its passes.
+   The tenth pass cleared them in 399 s. The antenna check still found 46
+   nets, so the margin did not spare the repairs and was dropped. The run
+   was stopped at the first repair.
+
+Third attempt, a smaller correlator
+   A rotation's distance is the word's ones plus the pattern's ones, less
+   twice the ones that they share, so the word's ones are now counted once
+   for all rotations, and each rotation counts only the 29 decisions where
+   its pattern is 1. The hits are the same: an Icarus comparison with the
+   previous module over 16,667 words of rotated patterns with flips and of
+   random words (16,678 hits) differed only in the reset state, when all
+   counts are zero and no alignment runs. The logic bench passed. The
+   flow's synthesis gave 23,560 cells and 204,122 um2, against 24,635
+   and 210,862 um2, because it had already shared most of the old
+   correlator's adders between rotations. With the
+   correlator, met1 derated and the shorter routability loop, the full run
+   (``signoff sim signoff/menip.toml flow``, two threads) took 3496 s of
+   wall time and 6529 CPU s and met every flow row: setup +0.252 ns, hold
+   +0.093 ns, 5% derate, no route violations and 238,434 um2 of cells.
+   Global placement took 84 s and global routing 317 s, of which pin
+   access took 213 s. The router took 2772 s. Its first run took 1724 s
+   and 49.4 CPU minutes, with 12,677, 5,972, 5,598, 1,013, 110, 22, 1, 1
+   and 0 violations left, and two antenna repairs (32 nets with 39 diodes,
+   then 2 nets with 3) took the other 1048 s. Scaled by the CPU seconds of
+   the CI run, the bench would take about 27 minutes on six threads, so
+   the 15 minutes aimed at for it are not reached. The router's four whole
+   passes and its repeated pin access are still most of the time, and they
+   follow the logic's wiring.
+
 Setup missed on the APB read path after extraction
    The first complete flow run missed setup by 52 ps at the slow corner on
    paddr[6] to prdata[5], through the read multiplexer. The flow's last

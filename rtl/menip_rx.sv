@@ -143,22 +143,40 @@ module menip_rx
 
     // A word hits a rotation when group 0 is within ALIGN_MAX_DISTANCE of it.
     // Group 1 is left out to halve the adders; both groups share the rotation.
-    // The distances are registered twice on the way, which the discarded
-    // words cover.
+    // The counts are registered twice on the way, which the discarded words
+    // cover.
+    //
+    // The distance to a rotation is the word's ones plus the pattern's ones,
+    // less twice the ones that they share. The word's ones are counted once
+    // for all rotations, and each rotation counts only the 29 decisions where
+    // its pattern is 1.
+    localparam int PATTERN_ONES = ones16(expected(2'd0, 4'd0)) + ones16(expected(2'd1, 4'd0)) +
+                                  ones16(expected(2'd2, 4'd0)) + ones16(expected(2'd3, 4'd0));
+
     logic [15:0] hit, hit_q;
-    logic [4:0]  stream_distance [16][4];
-    logic [4:0]  stream_distance_q [16][4];
+    logic [4:0]  stream_ones [4];
+    logic [4:0]  stream_ones_q [4];
+    logic [3:0]  stream_shared [16][4];
+    logic [3:0]  stream_shared_q [16][4];
+    logic [7:0]  word_ones;
+
+    for (genvar s = 0; s < 4; s++) begin : g_ones
+        assign stream_ones[s] = ones16(raw[s]);
+    end
+
+    assign word_ones = (8'(stream_ones_q[0]) + 8'(stream_ones_q[1])) +
+                       (8'(stream_ones_q[2]) + 8'(stream_ones_q[3]));
 
     for (genvar r = 0; r < 16; r++) begin : g_rotation
         for (genvar s = 0; s < 4; s++) begin : g_stream
             localparam logic [15:0] PATTERN = expected(2'(s), 4'(r));
-            assign stream_distance[r][s] = ones16(raw[s] ^ PATTERN);
+            assign stream_shared[r][s] = 4'(ones16(raw[s] & PATTERN));
         end
         always_comb begin
-            logic [7:0] distance;
-            distance = (8'(stream_distance_q[r][0]) + 8'(stream_distance_q[r][1])) +
-                       (8'(stream_distance_q[r][2]) + 8'(stream_distance_q[r][3]));
-            hit[r] = (distance <= 8'(ALIGN_MAX_DISTANCE));
+            logic [7:0] shared;
+            shared = (8'(stream_shared_q[r][0]) + 8'(stream_shared_q[r][1])) +
+                     (8'(stream_shared_q[r][2]) + 8'(stream_shared_q[r][3]));
+            hit[r] = (word_ones + 8'(PATTERN_ONES) <= 8'(ALIGN_MAX_DISTANCE) + (shared << 1));
         end
     end
 
@@ -240,9 +258,11 @@ module menip_rx
             hit_q <= '0;
             for (int s = 0; s < 8; s++)
                 pattern_now[s] <= '0;
+            for (int s = 0; s < 4; s++)
+                stream_ones_q[s] <= '0;
             for (int r = 0; r < 16; r++)
                 for (int s = 0; s < 4; s++)
-                    stream_distance_q[r][s] <= '0;
+                    stream_shared_q[r][s] <= '0;
             for (int t = 0; t < 3; t++) begin
                 pair_errors_even[t] <= '0;
                 pair_errors_odd[t]  <= '0;
@@ -253,9 +273,11 @@ module menip_rx
             end
         end else begin
             hit_q <= hit;
+            for (int s = 0; s < 4; s++)
+                stream_ones_q[s] <= stream_ones[s];
             for (int r = 0; r < 16; r++)
                 for (int s = 0; s < 4; s++)
-                    stream_distance_q[r][s] <= stream_distance[r][s];
+                    stream_shared_q[r][s] <= stream_shared[r][s];
             for (int s = 0; s < 8; s++)
                 pattern_now[s] <= expected(2'(s), rotation);
             for (int t = 0; t < 3; t++) begin
