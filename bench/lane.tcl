@@ -58,7 +58,7 @@ foreach {name target} [list models.spice $header cells.spice $netlist channel.sp
     puts $out ".include $target"
     close $out
 }
-foreach name {lane.spice lane_levels.spice} {
+foreach name {lane.spice lane_levels.spice lane_kick.spice} {
     file copy -force [file join $root bench $name] [file join $dir $name]
 }
 
@@ -148,23 +148,29 @@ proc usage {text name} {
 
 cd $dir
 
-# the clock average's start from a power-up of the clock path at this corner
+# clock wire levels at this corner, for the clock average's initial value
 set text [simulate lane_levels.spice lane_levels.log]
-foreach name {clock_level_1_v clock_average_v clock_average_tau_ns clock_average_initial_v} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        fail "no $name (see $dir/lane_levels.log)"
-    }
-    set clock($name) $value
-}
+if {![regexp -line {^clock_average_v\s*=\s*(\S+)} $text -> average]} { fail "no clock average (see $dir/lane_levels.log)" }
+if {![regexp -line {^clock_level_1_v\s*=\s*(\S+)} $text -> level]} { fail "no clock level (see $dir/lane_levels.log)" }
 set levels_cpu [usage $text {Total elapsed time \(seconds\)}]
-set out [open start.spice w]
-puts $out "* clock average start from lane_levels.spice"
-puts $out ".ic v(xclock_fe.avg)=$clock(clock_average_initial_v)"
-close $out
-foreach name {clock_level_1_v clock_average_v clock_average_initial_v} {
-    puts [format "$name = %.4f" $clock($name)]
+
+# the ramp's lift on the average, taken off its initial value so that the
+# average sits at the pad mean once the supplies are up
+set text [simulate lane_kick.spice lane_kick.log]
+if {![regexp -line {^clock_kick_v\s*=\s*(\S+)} $text -> kick] || ![string is double -strict $kick]} {
+    fail "no clock kick (see $dir/lane_kick.log)"
 }
-puts [format "clock_average_tau_ns = %.1f" $clock(clock_average_tau_ns)]
+set levels_cpu [expr {$levels_cpu + [usage $text {Total elapsed time \(seconds\)}]}]
+set start [expr {$average - $kick}]
+set out [open start.spice w]
+puts $out "* clock average at this corner's own levels less the ramp's lift, from"
+puts $out "* lane_levels.spice and lane_kick.spice"
+puts $out ".ic v(xclock_fe.avg)=$start"
+close $out
+puts [format "clock_level_1_v = %.4f" $level]
+puts [format "clock_average_v = %.4f" $average]
+puts [format "clock_kick_v = %.4f" $kick]
+puts [format "clock_average_initial_v = %.4f" $start]
 
 # the lane itself
 set text [simulate lane.spice lane.log]

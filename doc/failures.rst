@@ -1216,15 +1216,17 @@ The clock average started from the static levels' midpoint
    573.8 ps), with 128 symbols compared and no error. The run costs 69 CPU s
    against 22 s for the two runs it replaces.
 
-The clock average's start at ss was taken as unsettled
-   The first lane at ss after that change stopped before its run, because
-   the levels run printed no start. At ss the average had settled within
-   15 ns of the power-up, and its three 10 ns means (0.3197, 0.3198 and
-   0.3197 V) differed by noise, so their ratio was negative and the deck
-   reported an average that does not settle. Means that agree within
-   0.5 mV now start the average on their mean, and the time constant is
-   read from the first 63% crossing (2.3 ns at ss, scratch rerun of the
-   levels deck of that lane run).
+The power-up start of the clock average failed at ss
+   With that start the lane at ss on the merged design (hand run of
+   commit a9f4c70, after the levels deck was made to accept three means
+   within 0.5 mV) read 104 symbols wrong and found no lag. The power-up
+   run at ss gave an average flat at 0.3197 V from 15 ns on, while in the
+   lane the average rose from that start to 0.359 V and ck's first edge
+   came 26.1 ns into the run, after the compared window opens, against
+   6.2 ns with the earlier start. The lane at tt of the same commit ran
+   clean (136 symbols, no error). The power-up start was taken back, and
+   the lane again starts the average from the static levels and the kick
+   run, whose drift at ff (about 33 ps of ck high time) stays open.
 
 A carry of the delay code moves a clock edge for a period
    A step of one code at a carry changes the line's static delay by about
