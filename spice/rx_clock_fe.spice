@@ -38,9 +38,8 @@ cw_outn outn vss 20f
 * out is high when inp is above inn
 .subckt rx_clock_fe_ota inp inn out bias vdd vss
 
-* 6 units, 0.3 mA: at ff, 1.71 V and 105 C four units left the output swinging
-* 0.40 to 1.04 V, and the slow edge turned each duty trim unit into 28 ps
-xmt  tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
+* 4 units, 0.2 mA: slews about 10 mV/ps into the next inverter
+xmt  tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4
 
 * small pair, fully switched by the 0.28 V first-stage swing
 xmp1 mir  inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -55,13 +54,12 @@ xmn2 out  mir vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * Steered trim current
 * ------------------------------------------------------------------------------
 
-* mult units, to posa when on is high, else to posb
+* mult units of about 1.7 uA, to posa when on is high, else to posb
 .subckt rx_clock_fe_trim on onb posa posb bias vdd vss mult=1
 
-* Long unit, sized so that code 15 still adds 40 ps at fast_rc_high, where a
-* code moves the high time least (5.7 ps), while a code at fast_hot stays
-* under 20 ps. Code 15 is seven codes above code 8, code 0 eight below.
-xmsrc node bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.41 l=1.4 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 mult={mult} m={mult}
+* Long unit, sized for the cold corners, where a unit moves the high time
+* least (about 3.3 ps at ss and -40 C).
+xmsrc node bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=1.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 mult={mult} m={mult}
 
 * switches carry a few uA, minimum width
 xmsa  posa onb node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={mult} m={mult}
@@ -104,6 +102,10 @@ xcavg avg vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 xrep pad avg rp rn bias vdd vss rx_clock_fe_replica
 
+* gate capacitance that, with the limiter pair, matches eight slicer inputs
+xmdp vdd rp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn vdd rn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ------------------------------------------------------------------------------
 * Limiter first stage
 * ------------------------------------------------------------------------------
@@ -112,11 +114,9 @@ xrep pad avg rp rn bias vdd vss rx_clock_fe_replica
 xmlt  lt  bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=12 m=12
 
 * Standard-Vt pair on purpose: with the gates near 0.3 V an lvt pair sits in
-* triode at a 0.6 V drain and its gain falls to about 1.5. The pair is 40 um
-* wide for gain at ff and 105 C, where 20 um gave 1.8, and its gates alone
-* now load the replica as eight slicer inputs do.
-xmlp  l1n rp lt vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmln  l1p rn lt vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* triode at a 0.6 V drain and its gain falls to about 1.5.
+xmlp  l1n rp lt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmln  l1p rn lt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * 2 kohm, common mode near 0.6 V, gain about 5
 xrl1p l1p vss vss sky130_fd_pr__res_high_po w=0.69 l=3.13
