@@ -157,6 +157,48 @@ Duty trim short at the cold corners
    -52/+46 ps at worst cold and -178/+153 ps at fast_hot. Its mean step
    spans 6.5 to 22 ps over the corners, over 20 ps at fast_hot only.
 
+Duty step over 20 ps at fast_hot
+   After the summer's rebuild the mean duty step was 27.6 ps at fast_hot
+   (-225.9/+188.2 ps at codes 0 and 15) and 6.4 to 15.3 ps at the other
+   crossed corners (hand runs of ``bench/crossed.toml``, schematic). At
+   code 0 the units move the replica's crossing by 18 ps at fast_hot, but
+   the limiter's gain there is 1.8 (+-162 mV out, +-283 mV at
+   fast_rc_high) and the mirror amplifier's output swings only 0.40 to
+   1.04 V, so the inverters behind it turn that into 147 ps on the rising
+   edge of ck and 79 ps on the falling one (scratch runs with the inner
+   nodes written out). A smaller unit alone cannot meet both ends: code
+   15 is seven codes above code 8 and must add 40 ps at fast_rc_high,
+   while fifteen codes may span 300 ps at fast_hot, so the step may spread
+   by at most 3.5 times over the corners, and it spread by 4.3 times.
+   Three changes to the chain were tried, each judged by code 0 at
+   fast_hot and fast_rc_high in scratch runs:
+
+   - limiter loads of 1.6 kohm (l=2.5 um), to keep the pair further from
+     triode: the swing fell to +-147 mV and ck lost its edge at code 0;
+   - six units in each mirror amplifier's tail instead of four: -198.6
+     and -49.8 ps, a spread of 3.99 against 4.34;
+   - a limiter pair of 40 um instead of 20 um, whose gates replace the
+     replica's dummy load: -156.5 and -43.2 ps, a spread of 3.62.
+
+   With the wider pair, the spread of the mean step fell to 3.55, 3.42
+   and 3.41 with six, eight and ten amplifier units (``bench/crossed.toml``
+   at fast_hot and fast_rc_high), and a larger unit raises it a little,
+   because the step at fast_hot grows faster than the unit. The 40 um
+   pair, ten units in each amplifier's tail (0.5 mA) and a trim unit of
+   W = 1.41 um instead of 1.1 um met every crossed corner: the mean step
+   was 19.72 ps at fast_hot (-159.1/+136.7 ps), code 15 added 40.10 ps at
+   fast_rc_high (-46.0 ps at code 0), and the step was 7.11 and 14.27 ps
+   at slow_cold and slow_rc_low and 8.70, 10.54 and 7.46 ps at tt, ss and
+   ff, with under 2% of margin at both ends. The lane at tt compared 136
+   symbols with no error on it, but the budget bench at ff (hand run)
+   failed opening_1e12 with a clock term of 4320 ps. The stronger front
+   end passes the pad's first edge, 0.5 ns into the clock block run, and
+   in the run with the supply 20 mV low the line swallowed that first ck
+   pulse, so the path read one period long and the sensitivity
+   -63.3 ps/mV. A scratch copy of the block run showed the same with the
+   line as built, and none with the old front end. The change was taken
+   back (commit d43d9f0), and the row stays pending at 27.6 ps.
+
 Replica fell behind the rebuilt summer
    The clock front end's replica still copied the summer before its
    crossed-corner rebuild, and led it by 38.5 ps at fast_rc_high and
@@ -374,6 +416,56 @@ Clock path supply jitter over budget
    yet: a filtered supply for the clock path, or a decap with less series
    resistance at Q of 1 or less.
 
+The filtered line supply does not show in the model
+   The model's term is the rail's pattern bound times the static supply
+   sensitivity that the clock block run reads with the whole receive
+   supply 20 mV low, 57 to 118 ps in the clean-clone CI run. As a first
+   attempt the delay line ran from its own node behind 19.5 ohm of poly
+   and 250 pF of thin-oxide nfet (tau 4.9 ns), at 8 mV less supply. A
+   copy of the clock block run (schematic, the front end as before) gave
+   a path sensitivity of -1.207, -1.765 and -0.786 ps/mV at tt, ss and
+   ff, against -1.202, -1.750 and -0.777 ps/mV without the filter, so
+   the model's term did not move. A 20 mV step on the supply at tt moved
+   p0 by 5.1 and 23.2 ps 0.3 and 2.8 ns later without the filter, and by
+   3.2 and 12.0 ps with it, reaching 21.9 ps after 12.8 ns, which puts
+   about 85% of the path's sensitivity in the line. The model's own rail
+   response to a UI of termination current gives a pattern bound 0.12 of
+   itself behind one more pole at tau 4.9 ns, and 0.24 at tau 2 ns
+   (scratch runs of its rail functions, not a model run).
+
+   The lane at tt with that filter (hand run, on the wider-pair front end
+   of section 5) read 9 of 136 symbols wrong, all among the first 27. The
+   filtered node was still 54 mV low 20 ns into the run, where the
+   comparison starts, and the line's delay was 185 ps longer there than
+   at the end. The same lane without the filter compared 136 symbols with
+   no error. The second attempt, kept, is 100 pF (tau 2 ns), which is
+   2.6 mV low at 20 ns. On the same front end its block run read
+   -1.197 ps/mV at tt against -1.168 ps/mV without it, the model's term
+   was 80.2 against 78.3 ps, and the lane compared 128 symbols with no
+   error while its cko jitter fell from 15.4 / 64.8 to 13.2 / 52.1 ps rms
+   / peak to peak (hand runs of the lane at tt, schematic). On the front
+   end as built the block run reads -1.229 ps/mV at tt and the model's
+   term is 82.4 ps, and the lane compared 128 symbols with no error, with
+   cko jitter of 16.8 / 74.5 ps (hand run). No lane without the filter was
+   run on that front end here, and an earlier hand run gave 16.0 /
+   70.0 ps ("Menip datasheet", section 7.4), so the filter shows no gain
+   in cko there. By the step run's split the path would see about a third
+   of the model's term. The clock block run would need the
+   delay's response to a supply step, rather than to a steady offset, for
+   the model to take the filter. The front end and divider still sit on
+   the receive rail, and lower-resistance decoupling was not tried,
+   because the damping resistor holds the loop's Q under 1.
+
+   The line's block bench started its clock 1 ns after the supply ramp,
+   and with the filter the first edges came through a line on a rising
+   supply, so the sweep lost its edge count. The clock now starts 16 ns
+   after the ramp. The range and mean step are then 1692.8 and 13.33 ps
+   at slow_cold, 1562.3 and 12.30 ps at fast_hot and 1404.2 and 11.06 ps
+   at fast_rc_high (hand runs of ``bench/crossed.toml``), against 1605.9
+   and 12.65, 1498.2 and 11.80 and 1336.5 and 10.52 ps before ("Menip
+   datasheet", section 10), and the
+   line is monotonic at each.
+
 Model eye wider than the lane's
    The pulse decks drove the channel from a 50 ps linear ramp behind the
    pull-up, and the model's peak-distortion sub-eye at tt was 0.949 UI
@@ -490,6 +582,38 @@ Trim pair on a resistor ladder doubled the offset
    doubled. It also leaves the slicer that the specification describes (an
    input-pair imbalance with a capacitive trim DAC). The slicer went back
    to that design.
+
+A seventh trim bit reaches the crossed corners at block level
+   With six bits the trim range at slow_cold is -29.3/+29.8 mV, and
+   slicer_trim there ends at code 63 with a 22.4 mV error against 15 mV
+   (hand runs of ``bench/crossed.toml``, schematic). A seventh bit gives
+   127 steps, so a step of 0.79 mV reaches +-50 mV and the step may spread
+   by 2.5 times under 2 mV, against the 2.27 times that the crossed
+   corners need. Bit 6 is a long and a short device like the other bits,
+   and the first six bits were left as they are. Its carry from code 63
+   to 64 does not scale like the lower bits over corners, so three forms
+   were tried (hand runs of the block bench at slow_cold and fast_hot):
+
+   - a long device at l=1.49 um: -56.0/+53.4 mV at slow_cold, but at
+     fast_hot the carry fell about 2.3 mV short and the step at code 64
+     read -0.20 mV;
+   - l=1.535 um: 1.76 mV at fast_hot, but 2.29 mV at slow_cold, where the
+     carry was about 3.7 mV;
+   - two copies of bit 5: the carry fell about 5.7 mV short at fast_hot
+     (-1.95 mV), and at slow_cold the clock-to-q run found no edge inside
+     its window.
+
+   A long device at l=1.515 um splits the carry's spread. The step at
+   code 64 is then at most 1.86 mV and the range at least -56.7/+53.4 mV
+   at every crossed corner and at tt, ss and ff, and slicer_trim's worst
+   error is 2.60, 5.14 and 4.78 mV at tt, ss and ff (8 seeds) and
+   4.02 mV at slow_cold, against 2.75, 4.98 and 5.52 mV and 22.4 mV with
+   six bits. Clock-to-q at 5 mV overdrive rises from 860 to 890 ps at
+   slow_cold and from 500 to 516 ps at fast_hot. The slicer and its two
+   benches take the seventh bit in commit 393ef08 alone, which the
+   design does not include yet: the trim registers, training, the block
+   runs' tables, the lane and the drawn slicer and front end still take
+   six bits, so the row stays pending until they are changed together.
 
 Summer still expands
    The high side's tail loses headroom at the full level (its source sits
