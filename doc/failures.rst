@@ -459,12 +459,13 @@ The filtered line supply does not show in the model
    The line's block bench started its clock 1 ns after the supply ramp,
    and with the filter the first edges came through a line on a rising
    supply, so the sweep lost its edge count. The clock now starts 16 ns
-   after the ramp. The range and mean step are then 1692.8 and 13.33 ps
-   at slow_cold, 1562.3 and 12.30 ps at fast_hot and 1404.2 and 11.06 ps
-   at fast_rc_high (hand runs of ``bench/crossed.toml``), against 1605.9
-   and 12.65, 1498.2 and 11.80 and 1336.5 and 10.52 ps before ("Menip
-   datasheet", section 10), and the
-   line is monotonic at each.
+   after the ramp. The range and mean step are then 1692.8 and 13.33 ps at
+   slow_cold, 1562.3 and 12.30 ps at fast_hot, 1404.2 and 11.06 ps at
+   fast_rc_high and 1844.6 and 14.52 ps at slow_rc_low (hand runs of
+   ``bench/crossed.toml``), against 1605.9 and 12.65, 1498.2 and 11.80,
+   1336.5 and 10.52 and 1762.4 and 13.88 ps before ("Menip datasheet",
+   section 10), and the line is monotonic at each. The line was not rerun
+   at tt, ss and ff with the filter.
 
 Model eye wider than the lane's
    The pulse decks drove the channel from a 50 ps linear ramp behind the
