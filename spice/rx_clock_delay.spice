@@ -44,29 +44,12 @@ xlx  y ex vss rx_clock_delay_load wc={wx} lc={lx}
 .subckt rx_clock_delay ck ckb dl0 dl1 dl2 dl3 dl4 dl5 dl6 cko ckob vdd vss
 
 * ------------------------------------------------------------------------------
-* Supply filter
-* ------------------------------------------------------------------------------
-
-* The line carries about 85% of the clock path's supply sensitivity, and the
-* receive rail collapses with the data pattern through 400 pH and tx_decap,
-* mostly in the supply loop's ring. 19.5 ohm of poly into 100 pF of
-* thin-oxide nfet (tau 2 ns) passes the line's own 0.3 to 0.45 mA with about
-* 8 mV of drop. The static sensitivity is unchanged, while the rail's pattern
-* bound seen by the line falls to about a quarter. A 250 pF filter (tau
-* 4.9 ns) cut it to an eighth but was still 54 mV low 20 ns into the lane,
-* where the first symbols are compared.
-xrf vdd vddf sky130_fd_pr__res_generic_po w=5 l=2
-
-* 320 x 40 um2, gate on vddf
-xcf vss vddf vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=320
-
-* ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
 
 * ckb only sees a matched dummy, so the clock front end is loaded evenly
-xs0  ck  n0  vddf vss rx_clock_delay_inv
-xdum ckb dum vddf vss rx_clock_delay_inv
+xs0  ck  n0  vdd vss rx_clock_delay_inv
+xdum ckb dum vdd vss rx_clock_delay_inv
 
 * ------------------------------------------------------------------------------
 * Loaded chain
@@ -84,25 +67,25 @@ xdum ckb dum vddf vss rx_clock_delay_inv
 * The first loaded node is driven by a fast edge and delays about half as
 * much per unit as the others, which would shift the duty cycle with the code.
 * It carries 1.5 times the load of every bit instead.
-xs1  n0  n1  dl6 dl5 dl4 dl3 vddf vss rx_clock_delay_stage u6=6 u5=3 w4=1.5 wx=1.425
-xs2  n1  n2  dl6 dl5 dl4 dl3 vddf vss rx_clock_delay_stage wx=0.95
-xs3  n2  n3  dl6 dl5 dl4 dl2 vddf vss rx_clock_delay_stage
-xs4  n3  n4  dl6 dl5 dl4 dl2 vddf vss rx_clock_delay_stage
-xs5  n4  n5  dl6 dl5 dl4 dl3 vddf vss rx_clock_delay_stage wx=0.95
-xs6  n5  n6  dl6 dl5 dl4 dl3 vddf vss rx_clock_delay_stage wx=0.95
-xs7  n6  n7  dl6 dl5 dl4 dl1 vddf vss rx_clock_delay_stage
-xs8  n7  n8  dl6 dl5 dl4 dl1 vddf vss rx_clock_delay_stage
-xs9  n8  n9  dl6 dl5 dl4 dl3 vddf vss rx_clock_delay_stage wx=0.95
-xs10 n9  n10 dl6 dl5 dl4 dl3 vddf vss rx_clock_delay_stage wx=0.95
-xs11 n10 n11 dl6 dl5 dl4 dl2 vddf vss rx_clock_delay_stage
-xs12 n11 n12 dl6 dl5 dl4 dl2 vddf vss rx_clock_delay_stage
-xs13 n12 n13 dl6 dl5 dl4 dl3 vddf vss rx_clock_delay_stage wx=0.95
-xs14 n13 n14 dl6 dl5 dl4 dl3 vddf vss rx_clock_delay_stage wx=0.95
-xs15 n14 n15 dl6 dl5 dl4 dl0 vddf vss rx_clock_delay_stage lx=0.35
-xs16 n15 n16 dl6 dl5 dl4 dl0 vddf vss rx_clock_delay_stage lx=0.35
+xs1  n0  n1  dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage u6=6 u5=3 w4=1.5 wx=1.425
+xs2  n1  n2  dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
+xs3  n2  n3  dl6 dl5 dl4 dl2 vdd vss rx_clock_delay_stage
+xs4  n3  n4  dl6 dl5 dl4 dl2 vdd vss rx_clock_delay_stage
+xs5  n4  n5  dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
+xs6  n5  n6  dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
+xs7  n6  n7  dl6 dl5 dl4 dl1 vdd vss rx_clock_delay_stage
+xs8  n7  n8  dl6 dl5 dl4 dl1 vdd vss rx_clock_delay_stage
+xs9  n8  n9  dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
+xs10 n9  n10 dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
+xs11 n10 n11 dl6 dl5 dl4 dl2 vdd vss rx_clock_delay_stage
+xs12 n11 n12 dl6 dl5 dl4 dl2 vdd vss rx_clock_delay_stage
+xs13 n12 n13 dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
+xs14 n13 n14 dl6 dl5 dl4 dl3 vdd vss rx_clock_delay_stage wx=0.95
+xs15 n14 n15 dl6 dl5 dl4 dl0 vdd vss rx_clock_delay_stage lx=0.35
+xs16 n15 n16 dl6 dl5 dl4 dl0 vdd vss rx_clock_delay_stage lx=0.35
 
 * unloaded, so the splitter sees the same edge at every code
-xs17 n16 n17 vddf vss rx_clock_delay_inv
+xs17 n16 n17 vdd vss rx_clock_delay_inv
 
 * ------------------------------------------------------------------------------
 * Phase splitter and drivers
@@ -110,17 +93,17 @@ xs17 n16 n17 vddf vss rx_clock_delay_inv
 
 * The always-on pass gate stands in for the first inverter of the true path,
 * and the weak cross-coupled pair pulls the two paths into step.
-xr1  n17 r1   vddf vss rx_clock_delay_inv
-xa1  r1  a1   vddf vss rx_clock_delay_inv
-xa2  a1  a2   vddf vss rx_clock_delay_inv
-xtgn r1  vddf b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtgp r1  vss b1 vddf sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xb2  b1  b2   vddf vss rx_clock_delay_inv
-xk1  a2  b2   vddf vss rx_clock_delay_inv wn=0.42 wp=1
-xk2  b2  a2   vddf vss rx_clock_delay_inv wn=0.42 wp=1
+xr1  n17 r1   vdd vss rx_clock_delay_inv
+xa1  r1  a1   vdd vss rx_clock_delay_inv
+xa2  a1  a2   vdd vss rx_clock_delay_inv
+xtgn r1  vdd b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgp r1  vss b1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xb2  b1  b2   vdd vss rx_clock_delay_inv
+xk1  a2  b2   vdd vss rx_clock_delay_inv wn=0.42 wp=1
+xk2  b2  a2   vdd vss rx_clock_delay_inv wn=0.42 wp=1
 
 * 2x: divider clock gates plus wire
-xa3  a2  cko  vddf vss rx_clock_delay_inv wn=2 wp=5
-xb3  b2  ckob vddf vss rx_clock_delay_inv wn=2 wp=5
+xa3  a2  cko  vdd vss rx_clock_delay_inv wn=2 wp=5
+xb3  b2  ckob vdd vss rx_clock_delay_inv wn=2 wp=5
 
 .ends rx_clock_delay

@@ -11,11 +11,10 @@ rx_clock_delay code sweep, step, duty and supply sensitivity
 * ------------------------------------------------------------------------------
 
 * The sweep counts the code up once, one code every four clock periods. A
-* static run holds the code c6..c0 instead. The clock starts 16 ns after the
-* supply ramp, once the line's filtered supply has settled within 1 mV.
+* static run holds the code c6..c0 instead.
 .param tck   = 1.25n
 .param hold  = {4*tck}
-.param tcode = 20n
+.param tcode = 5n
 .param vsup  = {vdd}
 .param count = 1
 .param c0 = 0 c1 = 0 c2 = 0 c3 = 0 c4 = 0 c5 = 0 c6 = 0
@@ -28,11 +27,11 @@ vvdd vdd 0 pwl(0 0 2n {vsup})
 vvss vss 0 0
 
 * ------------------------------------------------------------------------------
-* Clock front end, 800 MHz with 50 ps edges behind 50 ohm, from 18 ns
+* Clock front end, 800 MHz with 50 ps edges behind 50 ohm, from 3 ns
 * ------------------------------------------------------------------------------
 
-vck  cksrc  0 pulse(0 {vsup} 18n 50p 50p {tck/2-50p} {tck})
-vckb ckbsrc 0 pulse({vsup} 0 18n 50p 50p {tck/2-50p} {tck})
+vck  cksrc  0 pulse(0 {vsup} 3n 50p 50p {tck/2-50p} {tck})
+vckb ckbsrc 0 pulse({vsup} 0 3n 50p 50p {tck/2-50p} {tck})
 rck  cksrc  ck  50
 rckb ckbsrc ckb 50
 
@@ -75,7 +74,7 @@ set num_threads=1
 * empty and a code change adds no edge. For code k the edge launched one
 * period after the change is taken (edge 4k+4), so it leaves the line before
 * the next change at every corner.
-tran 5p 661n 0 20p uic
+tran 5p 646n 0 20p uic
 let vhalf = vecmax(v(vdd))/2
 let delay = vector(128)
 let duty = vector(128)
@@ -87,10 +86,10 @@ while k < 128
   let tout = 0
   let tinf = 0
   let toutf = 0
-  meas tran tin   when v(ck)=vhalf  rise=$&edge td=17.9n > /dev/null
-  meas tran tout  when v(cko)=vhalf rise=$&edge td=17.9n > /dev/null
-  meas tran tinf  when v(ck)=vhalf  fall=$&edge td=17.9n > /dev/null
-  meas tran toutf when v(cko)=vhalf fall=$&edge td=17.9n > /dev/null
+  meas tran tin   when v(ck)=vhalf  rise=$&edge td=2.9n > /dev/null
+  meas tran tout  when v(cko)=vhalf rise=$&edge td=2.9n > /dev/null
+  meas tran tinf  when v(ck)=vhalf  fall=$&edge td=2.9n > /dev/null
+  meas tran toutf when v(cko)=vhalf fall=$&edge td=2.9n > /dev/null
   if (tin = 0) | (tout < tin) | (tinf < tin) | (toutf < tout)
     let failed = failed + 1
   end
@@ -154,12 +153,12 @@ foreach code 0 127
       alterparam vsup = $vnom
     end
     reset
-    tran 2p 27n 0 10p uic
+    tran 2p 12n 0 10p uic
     let vh = vecmax(v(vdd))/2
     let sin = 0
     let sout = 0
-    meas tran sin  when v(ck)=vh  rise=4 td=17.9n > /dev/null
-    meas tran sout when v(cko)=vh rise=4 td=17.9n > /dev/null
+    meas tran sin  when v(ck)=vh  rise=4 td=2.9n > /dev/null
+    meas tran sout when v(cko)=vh rise=4 td=2.9n > /dev/null
     if (sin = 0) | (sout < sin)
       set bad = 1
     end
