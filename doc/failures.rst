@@ -481,7 +481,7 @@ The filtered line supply does not show in the model
    filtered node was still 54 mV low 20 ns into the run, where the
    comparison starts, and the line's delay was 185 ps longer there than
    at the end. The same lane without the filter compared 136 symbols with
-   no error. The second attempt, kept, is 100 pF (tau 2 ns), which is
+   no error. The second attempt was 100 pF (tau 2 ns), which is
    2.6 mV low at 20 ns. On the same front end its block run read
    -1.197 ps/mV at tt against -1.168 ps/mV without it, the model's term
    was 80.2 against 78.3 ps, and the lane compared 128 symbols with no
@@ -501,14 +501,20 @@ The filtered line supply does not show in the model
 
    The line's block bench started its clock 1 ns after the supply ramp,
    and with the filter the first edges came through a line on a rising
-   supply, so the sweep lost its edge count. The clock now starts 16 ns
-   after the ramp. The range and mean step are then 1692.8 and 13.33 ps at
+   supply, so the sweep lost its edge count. With the clock started 16 ns
+   after the ramp, The range and mean step are then 1692.8 and 13.33 ps at
    slow_cold, 1562.3 and 12.30 ps at fast_hot, 1404.2 and 11.06 ps at
    fast_rc_high and 1844.6 and 14.52 ps at slow_rc_low (hand runs of
    ``bench/crossed.toml``), against 1605.9 and 12.65, 1498.2 and 11.80,
    1336.5 and 10.52 and 1762.4 and 13.88 ps before ("Menip datasheet",
    section 10), and the line is monotonic at each. The line was not rerun
    at tt, ss and ff with the filter.
+
+   The filter was not kept (commit ec47e00). It moved neither the model's
+   term nor cko's jitter on the front end as built, the budget bench at
+   ff with it still stopped where the duty attempt of section 5 did, and
+   its settling at start-up was not run in the lane at ss or ff. The line
+   and its bench are as before.
 
 Model eye wider than the lane's
    The pulse decks drove the channel from a 50 ps linear ramp behind the
