@@ -204,6 +204,10 @@ Duty step over 20 ps at fast_hot
    -63.3 ps/mV. A scratch copy of the block run showed the same with the
    line as built, and none with the old front end. The change was taken
    back (commit d43d9f0), and the row stays pending at 27.6 ps.
+   The same front end on the merged design, whose path run leaves a
+   start-up runt out of its pairing (section 17), stopped the budget bench
+   at ff again with the line's first pulse lost (hand run of commit
+   e18ef8a with 3baae3e applied).
 
 Replica fell behind the rebuilt summer
    The clock front end's replica still copied the summer before its
@@ -511,10 +515,9 @@ The filtered line supply does not show in the model
    at tt, ss and ff with the filter.
 
    The filter was not kept (commit ec47e00). It moved neither the model's
-   term nor cko's jitter on the front end as built, the budget bench at
-   ff with it still stopped where the duty attempt of section 5 did, and
-   its settling at start-up was not run in the lane at ss or ff. The line
-   and its bench are as before.
+   term nor cko's jitter on the front end as built, and its settling at
+   start-up was not run in the lane at ss or ff. The line and its bench
+   are as before.
 
 Model eye wider than the lane's
    The pulse decks drove the channel from a 50 ps linear ramp behind the
