@@ -206,8 +206,8 @@ Duty step over 20 ps at fast_hot
    back (commit d43d9f0), and the row stays pending at 27.6 ps.
    The same front end on the merged design, whose path run leaves a
    start-up runt out of its pairing (section 17), stopped the budget bench
-   at ff again with the line's first pulse lost (hand run of commit
-   e18ef8a with 3baae3e applied).
+   at ff again with the line's first pulse lost (hand run of the circuits
+   and budget bench of commit fe6e1e7 with 3baae3e applied).
 
 Replica fell behind the rebuilt summer
    The clock front end's replica still copied the summer before its
