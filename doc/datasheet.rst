@@ -1057,10 +1057,14 @@ half a UI, both taken from the block runs' tables. With auto_train the
 schedule starts from reset on the tt values, 1.375 and 26 codes. The
 timing step centres on a whole error-free window of both phase pairs when
 the delay line holds one, and otherwise half a UI from the gap between two
-windows. The ports, the register map and
-each step are given in "Menip logic registers", sections 2 to 4. The
-training library (``sw/``) is C and reaches the logic only through
-register reads and writes.
+windows. Word alignment scores 16 rotations of the pattern over the 64
+decisions of each word. Its correlator counts the word's ones once for
+every rotation, and each rotation counts only the 29 decisions where its
+pattern is 1, since a rotation's distance is the word's ones plus the
+pattern's ones less twice the ones that they share. The ports, the
+register map and each step are given in "Menip logic registers",
+sections 2 to 4. The training library (``sw/``) is C and reaches the
+logic only through register reads and writes.
 
 The logic is taken through the stock OpenROAD flow on sky130hd by
 ``flow/flow.tcl`` and ``flow/config.mk``, with the SystemVerilog read by
@@ -1070,28 +1074,53 @@ the SDC, 0.20 ns of setup and 0.05 ns of hold uncertainty, and repair
 margins of 0.25 ns for setup and 0.10 ns for hold. The cells are placed at
 35% utilisation and a density of 0.45, because at 40% and the platform's
 0.60 the detailed router was left with about 9,500 met1 shorts. The
-figures below come from the flow bench (routed logic, RC extracted by the
-flow). The flow times its own slow and fast libraries, and no corner of
-the sign-off bears on them.
+routability loop of global placement stops at a congestion of 1.10, which
+it reaches by its fourth inflation. Global routing derates met1's capacity
+by 0.5 instead of the platform's 0.2 (``flow/route.tcl``), because met1
+also carries the rails and every pin's access, so more of the horizontal
+wiring goes up to met3. The flow times its own slow and fast libraries,
+and no corner of the sign-off bears on them.
+
+The figures below come from the flow bench (routed logic, RC extracted by
+the flow). The present flow, with the routing settings and the correlator
+above, was run by hand on two threads on commit 9b797c1 (``signoff sim
+signoff/menip.toml flow``). The clean-clone CI run of commit 8c6313a ran
+the flow before these three changes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 46 27 27
 
-   * - Figure (CI 8c6313a, flow bench, routed logic)
-     - Value
-   * - cells after the flow's synthesis, flip-flops
-     - 24,635, 3,112
+   * - Figure (flow bench, routed logic)
+     - hand run on commit 9b797c1
+     - CI 8c6313a
+   * - cells after the flow's synthesis
+     - 23,560
+     - 24,635
+   * - flip-flops after the flow's synthesis
+     - not read
+     - 3,112
    * - worst setup slack, slow and fast
+     - +0.252 ns
      - +0.419 ns
    * - worst hold slack, slow and fast
+     - +0.093 ns
      - +0.076 ns
    * - derate applied
      - 5%
+     - 5%
    * - detailed-route violations
      - 0
+     - 0
    * - standard-cell area
+     - 238,434 um2
      - 248,183 um2
+
+Both runs meet every flow row, and their run times are given in
+section 11. The present correlator gave the same hits as the earlier one
+over 16,667 words of rotated patterns with flips and of random words,
+except in the reset state, where no alignment runs (Icarus, scratch run),
+and the logic bench passed on it.
 
 The core and the forwarded clock are asynchronous. The toggles and the
 buses that they hand over are bounded by one 10 ns period without clock
@@ -1686,26 +1715,13 @@ linear ramp exceeded that bounce about seven times (215.5 mV at ff in a
 hand run).
 
 The clock front end averages its pad over about 30 ns, longer than the
-start-up window, so its average node must start where it will settle.
-``bench/lane_levels.spice`` powers up the lane's clock path alone (clock
-serialiser and driver on the lane's phases, the channel, the
-terminations, rx_bias, rx_clock_fe and rx_clock_delay) on the lane's own
-supply rise, with the average at zero. From the average's means over 15
-to 25, 25 to 35 and 35 to 45 ns it finds the value that the average
-settles to and its time constant, and the lane's average starts where
-that run's average, moved back over 20 ns, would reach the settled
-value. The supply rise lifts the average by about 0.39 V at ff, and the
-running clock settles it 40 mV below the midpoint of the wire's static
-levels. The power-up run takes 69 CPU s at ff.
-
-In a hand run of the lane bench at ff on commit d74380e (extracted front
-end, other blocks schematic, with that commit's run ending at 105 ns) the
-average started at -0.063 V and settled at 0.351 V with a 33 ns time
-constant in the power-up run. In the lane its 10 ns means stayed between
-0.344 and 0.348 V from 10 to 100 ns, and ck's high time was 575.8 ps over
-the first 10 ns of the compared window and 573.8 ps over the last. The
-run compared 128 symbols with no error.
-
+start-up window, so its average node is started at a value measured at
+the corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0
+levels at the corner's codes, and ``bench/lane_kick.spice`` gives the lift
+that the same supply rise puts on the average through the replica's input
+gate, at its peak. The average starts at the mean of the two levels less
+that lift, as in the lane benches of CI 8c6313a. At ff the average then
+drifts through the run (section 12).
 
 The codes now come from training at each corner. ``bench/link.tcl`` runs
 the block runs, the model and the training run at the lane's corner, and
@@ -1876,8 +1892,8 @@ signoff/menip.toml lane --corner C``), at tt on commit 1d0600e and at ss
 and ff on commit bd4a3b8. The lane is the extracted front end with every
 other block schematic, on the trained codes. These runs predate the trim
 DAC of section 2.4, the clock runs at the trained termination code
-(section 5.3), the clock average's start of section 7.2 and the compared
-window of section 7.6, which have not yet been run together in a lane.
+(section 5.3) and the compared window of section 7.6, which have not yet
+been run together in a lane.
 Their figures are listed below.
 
 .. list-table::
@@ -2452,10 +2468,13 @@ tx_decap (1.26 to 1.28 nF, loop Q 0.67 to 0.79), rx_term, rx_bias
 (started and settled within 4.3 ns), rx_retimer (no errors, hold margin at
 least 57 ps) and rx_divider (5 of 5 start states) met their targets at
 every crossed corner in the runs before the summer and clock front end
-were rebuilt, and those blocks did not change since. The summer, the clock
-front end, the delay line and the serialiser were run again at all four
-crossed corners after their rebuild, and the slicer at slow_cold. Their
-figures are listed below.
+were rebuilt, and those blocks did not change since. The summer, the delay
+line and the serialiser were run again at all four crossed corners after
+their rebuild. The clock front end, whose replica copies the rebuilt
+summer, was run at all four by hand after the summer's rebuild
+(``signoff sim bench/crossed.toml rx_clock_fe --corner C``), the slicer at
+slow_cold and fast_hot, and slicer_trim at slow_cold. Their figures are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -2479,17 +2498,17 @@ figures are listed below.
      - -0.15 dB
      - +0.43 dB
      - at least -3 dB
-   * - rx_clock_fe, duty trim at codes 0 / 15 (ps)
-     - -52.4 / +46.7
-     - -177.7 / +152.8
-     - -52.2 / +45.5
-     - -90.3 / +80.7
+   * - rx_clock_fe, duty trim at codes 0 / 15 (ps), hand runs
+     - -55.2 / +49.3
+     - -225.9 / +188.2
+     - -51.0 / +44.4
+     - -122.8 / +106.8
      - +-40 ps
-   * - rx_clock_fe, mean duty trim step
-     - 6.61 ps
-     - 22.03 ps
-     - 6.52 ps
-     - 11.40 ps
+   * - rx_clock_fe, mean duty trim step, hand runs
+     - 6.97 ps
+     - 27.61 ps
+     - 6.36 ps
+     - 15.31 ps
      - at most 20 ps
    * - rx_clock_delay, range / mean step (ps)
      - 1605.9 / 12.65
@@ -2509,29 +2528,97 @@ figures are listed below.
      - 1115.5 / 121.9
      - 1009.0 / 200.8
      - positive
-   * - rx_slicer, trim below / above code 32 (mV)
-     - -31.3 / +29.3
-     - not rerun
+   * - rx_slicer, trim below / above code 32 (mV), hand runs
+     - -29.3 / +29.8
+     - -70.8 / +69.9
      - not rerun
      - not rerun
      - +-50 mV
-   * - slicer_trim, threshold error after trim
-     - 8.8 mV
+   * - rx_slicer, step at code 32 / mean step (mV), hand runs
+     - 0.98 / 0.94
+     - 0.78 / 2.23
+     - not rerun
+     - not rerun
+     - at most 2 mV at code 32
+   * - slicer_trim, threshold error after trim, hand run
+     - 22.4 mV
      - not rerun
      - not rerun
      - not rerun
      - at most 15 mV
 
 The serialiser made no bit error at any crossed corner, and the delay line
-is monotonic at each. Two targets are missed. The slicer's trim range at
-slow_cold is about 60% of its target, and slicer_trim there ends at code
-63, still within 15 mV only because mid mode sits 6.7 mV low. The trim
-step and the built-in threshold both scale with the input pair's
-overdrive, by 2.27 times over the crossed corners, while six bits with a
-step of at most 2 mV leave room for 1.24 times, so the miss is out of
-reach for the specification's slicer ("Menip design failures", section 9).
-The duty trim's mean step is 22.0 ps at fast_hot, where the limiter does
-not reach the rails.
+is monotonic at each. Two blocks miss their targets.
+
+The slicer's trim range at slow_cold is about 60% of its target, and
+slicer_trim there ends at code 63 with a 22.4 mV error. The trim step and
+the built-in threshold both scale with the input pair's overdrive, by
+2.27 times over the crossed corners, while six bits with a step of at most
+2 mV leave room for 1.24 times, so the miss is out of reach for the
+specification's six-bit slicer ("Menip design failures", section 9). A
+seventh trim bit meets the crossed targets at block level. It was built
+on the slicer and its two benches alone (commit 393ef08), and the design
+still takes six bits: the trim registers, training, the block runs'
+tables, the lane and the drawn slicer and front end have not been changed
+for it. Its figures are listed below (hand runs of ``bench/crossed.toml``
+and ``bench/blocks.toml`` rx_slicer, and of slicer_trim with 8 seeds at
+tt, ss and ff and one run at slow_cold, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 22 18 18
+
+   * - Seven-bit slicer, commit 393ef08 (hand runs, schematic)
+     - trim below / above code 64 (mV)
+     - step at code 64 / mean step (mV)
+     - clock to q at 5 mV overdrive
+     - slicer_trim error
+   * - slow_cold
+     - -56.7 / +53.4
+     - 1.86 / 0.87
+     - 890 ps
+     - 4.02 mV
+   * - fast_hot
+     - -126.7 / +122.4
+     - 0.93 / 1.96
+     - 516 ps
+     - not run
+   * - fast_rc_high
+     - -109.0 / +105.4
+     - 1.22 / 1.69
+     - 465 ps
+     - not run
+   * - slow_rc_low
+     - -94.4 / +90.5
+     - 1.12 / 1.46
+     - 733 ps
+     - not run
+   * - tt
+     - -99.1 / +95.1
+     - 1.42 / 1.53
+     - 590 ps
+     - 2.60 mV
+   * - ss
+     - -94.3 / +90.4
+     - 1.12 / 1.45
+     - 733 ps
+     - 5.14 mV
+   * - ff
+     - -109.4 / +105.4
+     - 1.27 / 1.69
+     - 466 ps
+     - 4.78 mV
+
+The duty trim's mean step is 27.6 ps at fast_hot against 20 ps, where the
+limiter's gain is 1.8 and the mirror amplifiers do not reach the rails.
+The step must spread by at most 3.5 times over the crossed corners to
+meet both fast_hot and the 40 ps that code 15 must add at fast_rc_high,
+and it spreads by 4.3 times. Three attempts are recorded in "Menip design
+failures", section 5. One of them (a 40 um limiter pair, ten units in
+each amplifier's tail and a 1.41 um trim unit) met every crossed corner,
+with a mean step of 19.72 ps at fast_hot, but in the clock block run at ff
+the line lost its first pulse on that front end, on the merged design as
+well, so the front end keeps its earlier sizes.
 
 11 Run time
 ===========
@@ -2543,9 +2630,8 @@ receive stand-in and exponential supply rise, the transistor lane took 391,
 minutes at every corner. In the clean-clone CI run of commit 8c6313a,
 which shared the host with the end of a second CI run, the same deck took
 543, 440 and 608 CPU s, over the plan's figure at ff, so the row stays in
-the pending list (lane_cost). The whole clean-clone CI run of commit
-b86cfeb took 2801 s, of which the flow bench took about 40 minutes beside
-the lanes. The earlier figures below are kept for comparison.
+the pending list (lane_cost). The earlier figures below are kept for
+comparison.
 
 In the clean-clone CI run of commit 3cce6c9 the transistor lane took 577,
 486 and 729 CPU s of ngspice at tt, ss and ff (10,259, 8464 and 11,992
@@ -2639,12 +2725,42 @@ took 3202 s, about 53 minutes, on this machine's 8 cores against the
 30 minutes aimed at, with a second CI run on the host for its first
 20 minutes. The drawn front end's sign-off took under a minute, the
 sign-off's benches of ``signoff/menip.toml`` 2413 s and its three planted
-faults 726 s. The benches' time is set by the flow bench, which took
-2059 s of wall time and 8243 CPU s on six threads. The lane benches had
-ended well before it. The detailed router takes most of the flow's time,
-in about eight passes to clear its met1 shorts and two more after the
-antenna repair. The clean-clone CI run of commit 92a6362 took 3039 s, and
-the run before the flow joined (commit 3cce6c9) 1294 s.
+faults 726 s. The benches' time is set by the flow bench, and the lane
+benches had ended well before it. The detailed router took 1218 s of the
+flow bench's wall time, in four passes over the whole core, four short
+passes and three antenna repairs, each of which repeats pin access and
+reroutes.
+
+The present flow (section 6.1) was run by hand alone on two threads. It
+took 3496 s of wall time and 6529 CPU s, of which global placement took
+84 s, global routing 317 s and the detailed router 2772 s. The router's
+first run took 1724 s, and two antenna repairs took the rest. Scaled by
+CPU seconds, the bench would take about 27 minutes on six threads,
+against the 15 minutes aimed at for it. The whole CI times are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Clean-clone CI run
+     - Whole run
+     - Flow bench
+   * - commit 3cce6c9, before the flow joined
+     - 1294 s
+     - not run
+   * - commit 92a6362
+     - 3039 s
+     - not recorded
+   * - commit b86cfeb
+     - 2801 s
+     - about 40 minutes
+   * - commit 8c6313a, a second CI run on the host for 20 minutes
+     - 3202 s
+     - 2059 s, 8333 CPU s on six threads
+   * - the design as it now stands, with the present flow
+     - not yet finished
+     - not yet finished
 
 
 12 Not yet verified
@@ -2671,14 +2787,15 @@ them stand in the pending list (``signoff/pending``).
   slicers and retimers at tt, and draws 6.0% more charge at ss and 6.7%
   less at ff (section 7.1).
 - The design as it now stands, with the changes of sections 2.4, 2.6, 5.1,
-  5.3, 6.4, 7.2 and 7.6 together, has not been run in a lane or in CI. The
+  5.3, 6.1, 6.4 and 7.6 together, has not been run in a lane or in CI. The
   lane's figures with the slicer's sampling instant and the drawn summer
   in the model (section 7.5) come from hand runs that predate the trim DAC
-  of section 2.4, the clock runs at the trained termination code, the
-  clock average's start and the compared window that follows the lag. The
-  trim DAC was run in the budget benches and in a lane at ff only, on
-  designs without the sampling instant, and the slicer_trim deck (section
-  8) was not rerun on it.
+  of section 2.4, the clock runs at the trained termination code and the
+  compared window that follows the lag. The trim DAC was run in the budget
+  benches and in a lane at ff only, on designs without the sampling
+  instant, and the slicer_trim deck (section 8) was not rerun on it. The
+  present flow and correlator of section 6.1 were run in the flow bench by
+  hand only.
 - The trim DAC was checked code by code on the schematic slicer without
   offset only (section 2.4). The lane slicers' steps come from their
   fitted tables (section 6.4).
@@ -2691,8 +2808,11 @@ them stand in the pending list (``signoff/pending``).
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 2801 s on a clean clone for commit b86cfeb and 3202 s for commit
   8c6313a, which shared the host with a second CI run for its first
-  20 minutes, against the 30 minutes aimed at. The flow bench's 40 minutes
-  set it (section 11).
+  20 minutes, against the 30 minutes aimed at. The flow bench sets it. With
+  the present flow the bench alone took 3496 s on two threads, about
+  27 minutes on six threads if scaled by CPU seconds, against the
+  15 minutes aimed at for it (section 11). No clean-clone CI run of the
+  present flow has finished yet.
 - The drawn front end is extracted with capacitance only, so its wire
   resistance is not simulated, and antenna rules are not run. Only the
   pair's front end is drawn, and every other block of the lane is
@@ -2705,19 +2825,33 @@ them stand in the pending list (``signoff/pending``).
 - The 2.0 GBd lane has figures at tt only. At ss the delay line loses the
   1 GHz clock at codes 112 and 127 and the bench stops in its block runs,
   so it has no figure at ss or ff (section 7.7).
-- At the crossed corners the slicer's trim range misses its target at
-  slow_cold, out of reach for the specification's slicer, and the duty
-  trim's step misses at fast_hot (section 10). The slicer was not rerun at
-  the other three crossed corners after the summer's rebuild.
+- At the crossed corners the slicer's trim range (-29.3/+29.8 mV) and
+  slicer_trim's error (22.4 mV) miss their targets at slow_cold with six
+  bits, and the duty trim's mean step misses at fast_hot (27.6 ps against
+  20 ps), after three recorded attempts (section 10). A seventh trim bit
+  meets the slicer's targets at block level but is not in the design. The
+  six-bit slicer was not rerun at fast_rc_high and slow_rc_low after the
+  summer's rebuild.
 - The termination takes the pull-down code, and its own unit follows the
   corners less than the driver's, so at the trained codes it reads 45.5 to
   46.4 ohm at ss and 54.1 to 54.7 ohm at ff over the 0, mid and 1 levels
   (section 4), inside 45 to 55 ohm by 0.5 and 0.3 ohm. It was checked at
   the three sign-off corners only, without mismatch.
 - The clock path's supply jitter in the model (57 to 118 ps peak to peak in
-  the clean-clone CI run, from the sensitivity at dl = 0) is far over the
-  0.06 UI planned for sampling error after training. No filtered supply,
-  lower-resistance decoupling or shorter fixed delay has been tried.
+  CI 8c6313a, from the static sensitivity at dl = 0) is far over the
+  0.06 UI planned for sampling error after training. An RC-filtered supply
+  for the delay line was tried ("Menip design failures", section 8) and
+  showed no gain in the model's term, which takes the static sensitivity,
+  or in cko's jitter in the lane on the front end as built. The line runs
+  from the receive rail. Lower-resistance decoupling and a shorter
+  fixed delay have not been tried.
+- The lane starts the clock average at the mean of the clock wire's static
+  levels less the kick run's lift (section 7.2). At ff that start lies
+  above the pad's mean with the clock running, so the average drifts
+  through the whole run and ck's high time moves by about 33 ps across
+  the compared window (hand runs of the lane at ff). A start taken from a
+  power-up run of the clock path removed the drift at ff but held ck back
+  at ss ("Menip design failures", section 17).
 - A delay code step at a carry moves one or two clock edges by up to
   252, 270 and 231 ps at tt, ss and ff for a period or two (section 2.7),
   against a 12 ps static step. No runt, lost edge or divider slip was

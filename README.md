@@ -45,8 +45,8 @@ summer output and 5 ps rms random jitter. Rows of the specification not met or n
 | full training time | 46.2 us | 47.7 us | 57.5 us | budget bench in the clean-clone CI run of commit 8c6313a, logic on the model's tables |
 | ngspice CPU time of the transistor lane, whole lane bench | 543 s, 1012 s | 440 s, 914 s | 608 s, 1145 s | lane bench in the clean-clone CI run of commit 8c6313a, with a second CI run on the same host, extracted front end |
 
-The changes below were made after that run and have figures from hand runs only, so the rows above will move. The
-design with all of them together has not yet been run in a lane or in CI.
+The changes below were made after that run and have figures from hand runs only, so the rows of both tables will
+move. The design with all of them together has not yet been run in a lane or in CI.
 
 - 2.0 GBd lane (lane_2g0, tt only): 136 symbols without error, smallest sub-eye 223.1 mV and 0.822 UI, 10.77 pJ/b,
   opening at 1e-12 0.469 UI (model estimate), hand run on commit 8e98cb0. The same commit's compared window follows the
@@ -62,8 +62,10 @@ design with all of them together has not yet been run in a lane or in CI.
 - Clock block runs at the trained termination code: clock termination at 50.0, 46.5 and 54.6 ohm, 0 of 33 logic
   cases failing at each corner, training 46.2, 47.1 and 58.1 us (budget benches, hand runs on commit 3ebcca4 at tt
   and ss and 1ed418d at ff).
-- Clock average's start from a power-up run: ck's high time moved by 2.0 ps across the compared window at ff, 128
-  symbols without error (lane at ff, hand run on commit d74380e).
+- Flow and alignment correlator (routability loop of global placement stopped at congestion 1.10, met1 derated 0.5 in
+  global routing, the word's ones counted once): setup +0.252 ns and hold +0.093 ns at the slow and fast corners, no
+  route violations and 238,434 um2 of cells, in 3496 s on two threads (flow bench, hand run on commit 9b797c1, routed
+  logic).
 
 The figures below bear on no process corner.
 
@@ -122,9 +124,9 @@ Block benches, the mismatch decks and the crossed corners run by hand with `make
 `make block BENCH=rx_clock_step CORNER=tt`, and the 2.0 GBd lane with
 `signoff sim signoff/menip.toml lane_2g0 --corner tt`. A bench with a parameter takes it as `AT`, for example
 `make block BENCH=rx_term_levels CORNER=ss AT=code=42`. `make flow` takes the logic through the stock OpenROAD flow on
-sky130hd at the slow and fast corners, about 40 minutes on six threads, and `make flow-plot` then draws the routed
-logic. `make plots RUN=CLONE/build/signoff/menip NAME="clean-clone CI run of commit abc1234"` redraws the committed
-plots from a sign-off run and the build around it.
+sky130hd at the slow and fast corners on six threads (3496 s in a hand run on two), and `make flow-plot` then draws
+the routed logic. `make plots RUN=CLONE/build/signoff/menip NAME="clean-clone CI run of commit abc1234"` redraws the
+committed plots from a sign-off run and the build around it.
 
 ## Tools
 
