@@ -1362,6 +1362,22 @@ The power-up start of the clock average failed at ss
    the lane again starts the average from the static levels and the kick
    run, whose drift at ff (about 33 ps of ck high time) stays open.
 
+The planted pull-down fault lost its ff figure in the clock path run
+   In the clean-clone CI run of commit eb5654a the fault zq_pulldown_poly
+   was not counted as caught: its budget bench at ff stopped in the block
+   runs with "the line lost its first pulse", so driver_pulldown had no
+   value there, although tt and ss read 61.2 and 63.8 ohm. The fault moves
+   calibration to termination code 19, the clock wire then swings further,
+   and the front end passes a first pulse that the line swallows. The
+   path run pairs the line's edges with the front end's from the start,
+   so its line delay came out one period long, and the check against the
+   marked sweep stopped the run, while the run with the supply 20 mV low
+   had no such check. Both runs now resolve whole periods against the
+   sweep's delay at code 0 and fail beyond one period or a quarter period
+   off. The stopped ff runs of that fault then read a path of 1116.8 ps
+   and -0.768 ps/mV, against 1125.1 ps and -0.749 ps/mV in the same CI
+   run's budget bench without the fault.
+
 A carry of the delay code moves a clock edge for a period
    A step of one code at a carry changes the line's static delay by about
    12 ps, but the code-step bench (rx_clock_step, schematic, every bit

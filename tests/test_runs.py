@@ -598,6 +598,28 @@ def test_clock_path_known_hops():
     assert shift == pytest.approx(-5e-12, abs=2e-12)
 
 
+def test_clock_path_with_a_swallowed_first_pulse():
+    time, pad, clock, output, phase0, phase1 = clock_chain()
+    first = 0.56e-9 + 1.25e-9 + 320e-12 + 1.78e-9
+    output = square(time, first + 1.25e-9, 625e-12)
+    path, line, _ = runs.clock_path(time, pad, clock, output, phase0, phase1, 1.8)
+    periods = runs.lost_periods(line, 1.78e-9)
+    assert periods == 1
+    assert path - periods * 1.25e-9 == pytest.approx(320e-12 + 1.78e-9 + 190e-12, abs=2e-12)
+
+
+def test_lost_periods_both_signs_and_limits():
+    assert runs.lost_periods(1.78e-9, 1.78e-9) == 0
+    assert runs.lost_periods(1.78e-9 + 1.25e-9 + 20e-12, 1.78e-9) == 1
+    assert runs.lost_periods(1.78e-9 - 1.25e-9 - 20e-12, 1.78e-9) == -1
+    with pytest.raises(runs.RunError):
+        runs.lost_periods(1.78e-9 + 625e-12, 1.78e-9)
+    with pytest.raises(runs.RunError):
+        runs.lost_periods(1.78e-9 + 2 * 1.25e-9, 1.78e-9)
+    with pytest.raises(runs.RunError):
+        runs.lost_periods(1.78e-9 - 2 * 1.25e-9, 1.78e-9)
+
+
 @pytest.fixture
 def rate_2g0():
     runs.set_rate(500e-12)

@@ -741,10 +741,25 @@ def latest_before(sources, targets, period=None, least=2):
     return delay
 
 
+def lost_periods(delay, reference):
+    """Whole periods by which a path run's line delay, paired edge by edge
+    from the start, differs from the marked sweep's delay at the same code.
+
+    The line can swallow the front end's first pulse as the clock starts, and
+    the pairing is then one period off, so -1, 0 or 1 is taken. Anything
+    further than a quarter period from a whole period fails."""
+    periods = round((delay - reference) / CLOCK_PERIOD)
+    if abs(delay - reference - periods * CLOCK_PERIOD) > CLOCK_PERIOD / 4:
+        raise RunError("the path run's line delay is off the sweep's by more than a quarter period")
+    if abs(periods) > 1:
+        raise RunError(f"the path run's line delay is {periods} periods off the sweep's")
+    return periods
+
+
 def clock_path(time, pad, clock, line, phase0, phase1, vdd):
     """Pad to phase 0, the line's own delay, and the p1 spacing after p0 less
-    one UI. The line's delay holds only if the line passed its first pulse,
-    which the caller checks against the marked sweep."""
+    one UI. The line's delay is paired edge by edge from the start, so the
+    caller resolves whole periods against the marked sweep (lost_periods)."""
     settled = time > 1e-9
     middle = (pad[settled].max() + pad[settled].min()) / 2
     pads = crossings(time, pad, middle)
@@ -1201,11 +1216,11 @@ def block_params(folder, corner, temp):
     vdd = scalar(text, "supply")
     time, waves = read_columns(clock_folder / "clock_path0.dat", 5)
     path, zero, spacing = clock_path(time, *waves, vdd)
-    if abs(zero - delays[0]) > CLOCK_PERIOD / 4:
-        raise RunError("the path run's line delay is off the sweep's by a period: the line lost its first pulse")
+    path -= lost_periods(zero, delays[0]) * CLOCK_PERIOD
     params["clock_path_ps"] = 1e12 * path
     time, waves = read_columns(clock_folder / "clock_path20.dat", 5)
-    low, _, _ = clock_path(time, *waves, vdd)
+    low, zero_low, _ = clock_path(time, *waves, vdd)
+    low -= lost_periods(zero_low, delays[0]) * CLOCK_PERIOD
     params["clock_supply_ps_per_mv"] = (params["clock_path_ps"] - 1e12 * low) / 20.0
     cpu["clock"] = cpu_seconds(clock_folder)
     rzn = codes_found(params)["rzn"]
