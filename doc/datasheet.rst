@@ -184,13 +184,19 @@ logic. Figures from other runs name them in place.
 
    * - Run
      - What was run
-   * - CI 8c6313a
-     - The clean-clone CI run of commit 8c6313a (``.ci/run`` on this
-       machine's 8 cores, 3202 s). It ran the channel check, the unit tests
-       and the sign-off of ``signoff/front.toml`` and
+   * - CI eb5654a
+     - The clean-clone CI run of commit eb5654a (``.ci/run`` on this
+       machine's 8 cores, 3302 s). It ran the channel check, the unit
+       tests and the sign-off of ``signoff/front.toml`` and
        ``signoff/menip.toml``, with the lane, budget, slicer_trim,
-       summer_rejection and front_ac benches at tt, ss and ff and the logic
-       and flow benches once.
+       summer_rejection and front_ac benches at tt, ss and ff, lane_2g0 at
+       tt, and the logic and flow benches once. It ended in SIGNOFF PASS
+       front and SIGNOFF FAIL menip, on one planted fault (section 11).
+   * - CI 8c6313a
+     - The clean-clone CI run of commit 8c6313a (3202 s), with the same
+       benches except lane_2g0, before the slicer's sampling instant in
+       training, the drawn summer in the model, the trim DAC of section 2.4
+       and the present flow. Some figures below still name it.
    * - blocks 8c6313a
      - Block benches of ``bench/blocks.toml`` run by hand at tt, ss and ff
        (``make block BENCH=NAME CORNER=C``) and front_ac of
@@ -443,21 +449,21 @@ and for a rising ramp. The clock reaches the slicer through the divider's
 two phase buffers onto the lane's phase load (the pair's other slicer,
 and 113 fF for the other slicers, retimers and line). The mean of both
 ramps is the stand-in's sampling delay (section 6.3). The table below
-gives it from the block runs of the lane benches of section 7.5
+gives it from the block runs of the lane benches in CI eb5654a
 (schematic slicer with the drawn cell's wiring estimates).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (lane bench block runs, section 7.5, schematic)
+   * - Figure (CI eb5654a, lane bench block runs, schematic)
      - tt
      - ss
      - ff
    * - slicer sampling instant after the phase edge
      - 149.5 ps
      - 182.2 ps
-     - 118.9 ps
+     - 119.5 ps
 
 The lane's slicers decide later than this. In a hand run that reproduced
 the clean-clone CI run of commit 47d1431 at ss, with every slicer output
@@ -560,13 +566,13 @@ the summed mutual inductance by 30.7% of their means. The clock runs behind a gr
 the resistance and capacitance of a data wire.
 
 ``channel/channel_check.py`` runs the generated netlists in ngspice with
-50 ohm and 150 fF at each end. It printed the figures below in CI 8c6313a.
+50 ohm and 150 fF at each end. It printed the figures below in CI eb5654a.
 The channel model has no process corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI 8c6313a, channel check, channel model)
+   * - Figure (CI eb5654a, channel check, channel model)
      - Value
    * - DC resistance of each wire
      - 26.25 ohm
@@ -622,17 +628,17 @@ resistance there.
      - 32
      - 42
      - 24
-     - CI 8c6313a, budget bench, logic on the model's tables
+     - CI eb5654a, budget bench, logic on the model's tables
    * - driver pull-down at that code
      - 49.8 ohm
      - 48.1 ohm
      - 52.8 ohm
-     - CI 8c6313a, budget bench, schematic
+     - CI eb5654a, budget bench, schematic
    * - termination at 0.71 V, as the model takes it
      - 50.0 ohm
      - 46.5 ohm
      - 54.6 ohm
-     - CI 8c6313a, budget bench block runs, schematic
+     - CI eb5654a, budget bench block runs, schematic
    * - pad at the 1 level / mid level
      - 0.713 / 0.355 V
      - 0.647 / 0.321 V
@@ -654,8 +660,10 @@ resistance there.
      - 54.7 ohm
      - blocks 8c6313a, rx_term_levels, schematic
 
-The specification holds the termination to 50 ohm +-10%, 45 to 55 ohm,
-which every level meets at every corner. The margins are small at two
+The rx_term_levels rows were run at the codes that training found in
+CI 8c6313a, which training found again in CI eb5654a. The specification
+holds the termination to 50 ohm +-10%, 45 to 55 ohm, which every level
+meets at every corner. The margins are small at two
 ends: 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1 level. The
 termination takes the driver's pull-down code, and its own unit moves less
 over the corners, so it lies 3.5% under the driver's pull-down at ss and
@@ -672,14 +680,14 @@ The block runs (``bench/runs/block_runs.tcl``, 3 to 4 CPU minutes a
 corner with the slicer curves of section 6.4) measure the replica and the
 comparator at each corner and find the codes on the schematic. The offset
 is taken over 8 fixed mismatch seeds. The results of the budget bench's
-block runs in CI 8c6313a are listed below, with the driver measured at the
+block runs in CI eb5654a are listed below, with the driver measured at the
 codes that training then found (section 6.3).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI 8c6313a, budget bench block runs, schematic)
+   * - Figure (CI eb5654a, budget bench block runs, schematic)
      - tt
      - ss
      - ff
@@ -772,7 +780,7 @@ The table below lists these figures from the budget bench's block runs.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI 8c6313a, budget bench block runs, schematic)
+   * - Figure (CI eb5654a, budget bench block runs, schematic)
      - tt
      - ss
      - ff
@@ -797,16 +805,17 @@ The table below lists these figures from the budget bench's block runs.
      - 0.65 ps/mV
      - 0.28 ps/mV
    * - transmit rail collapse bound, peak to peak
-     - 77.8 mV
-     - 78.4 mV
-     - 82.5 mV
+     - 75.5 mV
+     - 76.7 mV
+     - 79.6 mV
    * - transmit supply jitter closure
-     - 31.8 ps
-     - 50.8 ps
-     - 23.0 ps
+     - 30.9 ps
+     - 49.6 ps
+     - 22.2 ps
 
 The summer's terms come from the summer block run on the drawn front
-end's extraction, inside the lane benches of section 7.5, as listed below.
+end's extraction, inside the budget and lane benches of CI eb5654a, as
+listed below.
 The model's summer rejection (its common-mode term) comes from the same
 run, without mismatch, at the termination code nearest 50 ohm.
 
@@ -814,7 +823,7 @@ run, without mismatch, at the termination code nearest 50 ohm.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (summer block run, lane benches of section 7.5, extracted)
+   * - Figure (CI eb5654a, summer block run, extracted)
      - tt
      - ss
      - ff
@@ -839,14 +848,14 @@ The model's peak-distortion width is a bound only if it does not exceed
 the width that the transistor lane measures on its own symbols. The lane
 bench prints both and their difference, model_width_excess_ui, which must
 not be above zero (row model_width). The table below gives them from the
-lane benches of section 7.5 (extracted front end, other blocks
+lane benches of CI eb5654a (extracted front end, other blocks
 schematic).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (lane benches of section 7.5, extracted front end)
+   * - Figure (CI eb5654a, lane bench, extracted front end)
      - tt
      - ss
      - ff
@@ -855,23 +864,23 @@ schematic).
      - 136, 0
      - 136, 0
    * - lane's upper / lower sub-eye width
-     - 0.885 / 0.851 UI
-     - 0.893 / 0.846 UI
-     - 0.869 / 0.835 UI
+     - 0.887 / 0.851 UI
+     - 0.893 / 0.850 UI
+     - 0.866 / 0.833 UI
    * - model's peak-distortion width of the pair (model estimate)
      - 0.800 UI
      - 0.727 UI
      - 0.826 UI
    * - model width less the lane's (row model_width)
      - -0.051 UI
-     - -0.119 UI
-     - -0.009 UI
+     - -0.123 UI
+     - -0.007 UI
    * - lane's smallest sub-eye height, model's against it
-     - 230.2 mV, 0.3%
-     - 195.9 mV, 3.6%
-     - 261.4 mV, 0.0%
+     - 229.7 mV, 0.1%
+     - 195.2 mV, 4.0%
+     - 260.9 mV, 0.2%
 
-The row is met at every corner in these runs, by 0.009 UI at ff, where
+The row is met at every corner in this run, by 0.007 UI at ff, where
 the rise and fall delays of the transmit edge differ most. The drawn
 summer's slower step and larger input capacitance narrow the model's
 sub-eye below the schematic summer's, which had left the model 0.003 UI
@@ -887,46 +896,46 @@ The model's figures below come from the budget bench (block runs,
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI 8c6313a, budget bench, model estimate)
+   * - Figure (CI eb5654a, budget bench, model estimate)
      - tt
      - ss
      - ff
    * - horizontal opening at 1e-12, all eight wires
-     - 0.573 UI
-     - 0.456 UI
-     - 0.624 UI
+     - 0.541 UI
+     - 0.404 UI
+     - 0.615 UI
    * - smallest sub-eye width, peak distortion
-     - 0.832 UI
-     - 0.776 UI
-     - 0.839 UI
+     - 0.800 UI
+     - 0.727 UI
+     - 0.826 UI
    * - stand-in timing window after the UI's start at the summer
-     - 36 to 557 ps
-     - 71 to 557 ps
-     - 22 to 546 ps
+     - 50 to 550 ps
+     - 91 to 545 ps
+     - 30 to 547 ps
    * - smallest sub-eye height, peak distortion
-     - 228.2 mV
-     - 202.9 mV
+     - 227.8 mV
+     - 201.0 mV
      - 260.2 mV
    * - smallest sub-eye height at 1e-12
-     - 200.1 mV
-     - 174.7 mV
+     - 199.7 mV
+     - 172.9 mV
      - 232.0 mV
    * - untwisted single-ended eye at 1e-12, height / width
-     - 194.0 mV / 0.398 UI
-     - 167.6 mV / 0.221 UI
-     - 225.6 mV / 0.470 UI
+     - 193.3 mV / 0.382 UI
+     - 166.2 mV / 0.209 UI
+     - 225.6 mV / 0.496 UI
    * - sub-eye at the level range's ends, 0.61 / 0.83 V
-     - 198.3 / 264.9 mV
-     - 191.6 / 256.3 mV
+     - 197.9 / 264.5 mV
+     - 189.9 / 254.0 mV
      - 205.7 / 275.0 mV
    * - clock jitter bound, peak to peak
-     - 81 ps
-     - 116 ps
-     - 55 ps
+     - 78 ps
+     - 113 ps
+     - 50 ps
    * - out-of-pair crosstalk peak, twisted / untwisted
-     - 1.3 / 9.4 mV
-     - 1.0 / 7.2 mV
-     - 1.8 / 11.8 mV
+     - 1.1 / 7.8 mV
+     - 0.9 / 5.7 mV
+     - 1.4 / 10.3 mV
    * - pairs carrying (1,1) in 32767 coded UIs
      - 0
      - 0
@@ -934,13 +943,13 @@ The model's figures below come from the budget bench (block runs,
 
 On the 50 ps ramp that the transistor pulse replaced, the opening at
 1e-12 was 0.690, 0.637 and 0.739 UI in the clean-clone CI run of commit
-3cce6c9 (model estimate), so the transistor pulse and its four terms take
-0.12 to 0.18 UI from it.
+3cce6c9 (model estimate), so the transistor pulse with its four terms and
+the drawn summer take 0.12 to 0.23 UI from it.
 
 The same runs printed 51.4, 50.2 and 52.1 ohm for the driver's pull-up and
 49.8, 48.1 and 52.8 ohm for its pull-down at the trained codes. A budget
-bench took 451, 443 and 518 CPU s at tt, ss and ff, of which the edge run
-took about 150 s and the slicer curves 143 to 196 s.
+bench took 515, 495 and 543 CPU s at tt, ss and ff, of which the edge run
+took 122 to 149 s and the slicer curves 211 to 249 s.
 
 When training fails after its impedance step has passed, the budget bench
 still measures the driver at the impedance step's codes and prints the
@@ -949,7 +958,7 @@ training row fails for a missing figure while a wrong impedance still
 shows in the driver rows.
 
 The bathtubs below are the model's at tt and ss from the budget bench of
-CI 8c6313a, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
+CI eb5654a, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
 
 .. list-table::
    :widths: 50 50
@@ -957,47 +966,9 @@ CI 8c6313a, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
    * - .. image:: plots/bathtub_tt.png
      - .. image:: plots/bathtub_ss.png
 
-With the summer block run on the drawn front end's extraction and the
-slicer's sampling instant in the stand-in, the budget bench was run by
-hand at ss on commit 1d0600e (``signoff sim signoff/menip.toml budget
---corner ss``). It met every budget row there and gave the figures below.
-It was not rerun at tt or ff.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - Figure (budget bench at ss, hand run on commit 1d0600e)
-     - ss
-   * - driver pull-up / pull-down at the trained codes (block run, schematic)
-     - 50.2 / 48.1 ohm
-   * - horizontal opening at 1e-12, all eight wires (model estimate)
-     - 0.406 UI
-   * - smallest sub-eye width, peak distortion (model)
-     - 0.727 UI
-   * - smallest sub-eye height, peak distortion (model)
-     - 201.0 mV
-   * - sub-eye at the level range's ends, 0.61 / 0.83 V (model)
-     - 189.9 / 254.0 mV
-   * - stand-in timing window after the UI's start at the summer
-     - 91 to 545 ps
-   * - clock jitter bound, peak to peak (model)
-     - 111 ps
-   * - untwisted single-ended eye at 1e-12, height / width (model estimate)
-     - 166.2 mV / 0.213 UI
-   * - pairs carrying (1,1) in 32767 coded UIs
-     - 0
-   * - training time (logic on the model's tables)
-     - 44.1 us
-   * - logic cases failing on the ss tables
-     - 0 of 33
-
 The drawn summer's slower large-signal step (1.77 GHz at ss) narrows the
-opening at 1e-12, which stays above the 0.25 UI of its row. The logic
-cases on the tt and ff tables of the lane benches of section 7.5 also
-gave 0 failures in 33 cases (the training build's case executable run by
-hand on those tables), and the stand-in timing window at ff in that lane
-bench's model was 30 to 547 ps.
+opening at 1e-12 to 0.404 UI there, which stays above the 0.25 UI of its
+row.
 
 5.3 Clock path terms
 --------------------
@@ -1009,24 +980,21 @@ when the code that a run read back from its own sources differs from it.
 The line run drives the line directly. At ss the trained code (42,
 46.5 ohm) lowers the pad swing, so the duty trim spans 222 ps of ck high
 time from code 0 to 15 (14.8 ps a code on average), and code 8 gives
-592 ps. These figures come from the budget bench at ss run by hand on
-commit 3ebcca4 (block runs, schematic), whose figures are listed below
-with those of tt on the same commit and of ff on commit 1ed418d. The
-rx_clock_fe rows of section 2.5 come from the block testbench at its own
-termination and were not rerun.
+592 ps (budget bench at ss run by hand on commit 3ebcca4, block runs,
+schematic). The clock path figures of the budget bench's block runs in
+CI eb5654a are listed below. They equal those of the hand runs at tt and
+ss on commit 3ebcca4 and at ff on commit 1ed418d. The rx_clock_fe rows of
+section 2.5 come from the block testbench at its own termination and were
+not rerun.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (budget bench block runs, hand runs, schematic)
+   * - Figure (CI eb5654a, budget bench block runs, schematic)
      - tt
      - ss
      - ff
-   * - commit
-     - 3ebcca4
-     - 3ebcca4
-     - 1ed418d
    * - clock termination code, its value
      - 32, 50.0 ohm
      - 42, 46.5 ohm
@@ -1081,42 +1049,34 @@ also carries the rails and every pin's access, so more of the horizontal
 wiring goes up to met3. The flow times its own slow and fast libraries,
 and no corner of the sign-off bears on them.
 
-The figures below come from the flow bench (routed logic, RC extracted by
-the flow). The present flow, with the routing settings and the correlator
-above, was run by hand on two threads on commit 9b797c1 (``signoff sim
-signoff/menip.toml flow``). The clean-clone CI run of commit 8c6313a ran
-the flow before these three changes.
+The figures below come from the flow bench of CI eb5654a, with the
+routing settings and the correlator above (routed logic, RC extracted by
+the flow).
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 60 40
 
-   * - Figure (flow bench, routed logic)
-     - hand run on commit 9b797c1
-     - CI 8c6313a
+   * - Figure (CI eb5654a, flow bench, routed logic)
+     - Value
    * - cells after the flow's synthesis
      - 23,560
-     - 24,635
    * - flip-flops after the flow's synthesis
-     - not read
-     - 3,112
+     - 3,096
    * - worst setup slack, slow and fast
      - +0.252 ns
-     - +0.419 ns
    * - worst hold slack, slow and fast
      - +0.093 ns
-     - +0.076 ns
    * - derate applied
-     - 5%
      - 5%
    * - detailed-route violations
      - 0
-     - 0
    * - standard-cell area
      - 238,434 um2
-     - 248,183 um2
 
-Both runs meet every flow row, and their run times are given in
+The run meets every flow row. A hand run of the same flow alone on two
+threads on commit 9b797c1 (``signoff sim signoff/menip.toml flow``) gave
+the same slacks, violations and area, and both run times are given in
 section 11. The present correlator gave the same hits as the earlier one
 over 16,667 words of rotated patterns with flips and of random words,
 except in the reset state, where no alignment runs (Icarus, scratch run),
@@ -1133,7 +1093,7 @@ phase. The launch register lists in the SDC follow the RTL by name, and
 nothing fails when a new crossing is left out of them. No DRC or LVS deck
 was run on the routed logic, which the sign-off of kind models does not
 judge. The picture below shows the routed metals of the flow bench in
-CI 8c6313a.
+CI eb5654a.
 
 .. image:: plots/flow_layout.png
 
@@ -1204,7 +1164,7 @@ tables that the model has just exported there, and prints their failures
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (CI 8c6313a, logic, 33 cases)
+   * - Figure (CI eb5654a, logic, 33 cases)
      - hand-set table
      - tt tables
      - ss tables
@@ -1226,8 +1186,8 @@ tables that the model has just exported there, and prints their failures
      - 2
    * - longest training in timing_sweep
      - 56.3 us
-     - 65.1 us
-     - 58.4 us
+     - 65.0 us
+     - 58.1 us
      - 69.2 us
 
 The hand-set column is the logic bench, which also ran the Icarus reset
@@ -1262,14 +1222,14 @@ found the same codes at every corner. The specification's row allows
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI 8c6313a, budget bench, logic on the model's tables)
+   * - Figure (CI eb5654a, budget bench, logic on the model's tables)
      - tt
      - ss
      - ff
    * - training time
-     - 46.2 us
-     - 47.7 us
-     - 57.5 us
+     - 45.8 us
+     - 43.4 us
+     - 54.8 us
    * - driver zp, zn
      - 31, 32
      - 37, 42
@@ -1279,20 +1239,20 @@ found the same codes at every corner. The specification's row allows
      - 42
      - 24
    * - slicer trims th0..th3
-     - 38 32 34 33
-     - 29 24 25 25
+     - 37 31 33 33
+     - 29 24 26 26
      - 41 36 37 37
    * - slicer trims tl0..tl3
-     - 29 43 40 44
-     - 20 36 34 37
-     - 34 45 43 46
+     - 29 42 40 43
+     - 20 36 33 36
+     - 33 45 43 46
    * - duty dc, delay dl
-     - 9, 40
-     - 12, 48
-     - 7, 74
+     - 9, 30
+     - 10, 36
+     - 6, 67
 
 The schedule takes the sum of its time-outs, 78 us. The trace below shows
-the training run of the tt budget bench of CI 8c6313a, on the model's tt
+the training run of the tt budget bench of CI eb5654a, on the model's tt
 tables (``bench/logic/plot_training.py``, ``make plots``).
 
 .. image:: plots/training_trace_tt.png
@@ -1302,25 +1262,7 @@ block run plus the slicer's sampling instant from its own block run
 (section 2.6), so training centres the instant at which the slicer
 decides, as training on silicon does through the slicers themselves. The
 phase-0 edge therefore leads the sub-eyes' centre by about the slicer's
-sampling instant. The table below gives the codes that training found in
-the lane benches of section 7.5 (logic on the model's tables).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure (lane benches of section 7.5, logic on the model's tables)
-     - tt
-     - ss
-     - ff
-   * - duty dc, delay dl
-     - 9, 30
-     - 12, 38
-     - 7, 65
-   * - training time
-     - 45.9 us
-     - 44.1 us
-     - 54.5 us
+sampling instant. The codes in the table above were trained that way.
 
 6.4 Slicer offsets and the trim check
 -------------------------------------
@@ -1343,10 +1285,10 @@ fingers) or drain_n (3.9 um in two fingers). Any other count, width or
 stray PMOS on outp or outn stops the run.
 
 The offsets and the shift of each slicer's threshold at code 32 are listed
-below. The shifts come from the lane bench's block runs in CI 8c6313a,
+below. The shifts come from the lane bench's block runs in CI eb5654a,
 against the design's own curve on the schematic, so h0 and l0 (extracted
 layout) also carry the difference between the drawn slicer and the
-schematic one. The schematic slicers' thresholds move by 0.85 to 0.89 of
+schematic one. The schematic slicers' thresholds move by 0.86 to 0.88 of
 their offsets.
 
 .. list-table::
@@ -1356,57 +1298,57 @@ their offsets.
    * - Slicer
      - Instance in the lane
      - Offset (mV)
-     - Shift at tt (CI 8c6313a, lane bench block runs)
+     - Shift at tt (CI eb5654a, lane bench block runs)
      - ss
      - ff
    * - h0
      - drawn front end, H slicer
      - -0.07
-     - -1.46
-     - +0.04
-     - -1.32
+     - -1.30
+     - +0.32
+     - -0.84
    * - h1
      - xhigh1, schematic
      - +10.47
-     - +9.29
+     - +9.19
      - +9.23
      - +9.06
    * - h2
      - xhigh2, schematic
      - +7.42
-     - +6.53
-     - +6.44
-     - +6.41
+     - +6.54
+     - +6.54
+     - +6.45
    * - h3
      - xhigh3, schematic
      - +7.25
-     - +6.24
-     - +6.48
-     - +6.42
+     - +6.37
+     - +6.37
+     - +6.28
    * - l0
      - drawn front end, L slicer
      - +16.20
-     - +12.41
-     - +14.22
-     - +12.45
+     - +12.88
+     - +14.46
+     - +13.13
    * - l1
      - xlow1, schematic
      - -12.07
      - -10.60
-     - -10.68
-     - -10.42
+     - -10.57
+     - -10.43
    * - l2
      - xlow2, schematic
      - -6.28
-     - -5.41
      - -5.55
-     - -5.36
+     - -5.55
+     - -5.38
    * - l3
      - xlow3, schematic
      - -13.22
      - -11.62
-     - -11.76
-     - -11.27
+     - -11.59
+     - -11.41
 
 The block runs give every slicer its own threshold curve at the corner.
 ``bench/runs/slicer.spice`` runs each schematic slicer alone with its
@@ -1425,8 +1367,8 @@ flips back and forth over 0.4 mV of input. The
 model exports the eight curves as threshold_h0_mv to threshold_l3_mv, and
 training trims each slicer against its own. The budget and lane benches
 both list rx_front, so the extraction is in their netlists. The curves
-added 143 to 196 CPU s a corner to the block runs of each bench in
-CI 8c6313a, most of it in the two drawn slicers.
+added 209 to 254 CPU s a corner to the block runs of each bench in
+CI eb5654a, most of it in the two drawn slicers.
 
 After training, the lane bench runs each slicer again in the same decks at
 the code that training wrote, with a 12-step search at that code alone
@@ -1437,78 +1379,74 @@ threshold_error_mv (row lane_threshold, 15 mV allowed).
 The trained codes and the errors at them are listed below. The thresholds
 are block runs of the lane's instances, the phase-0 pair on the drawn front
 end's extraction and the others on the schematic. The H and L targets were
-116.42, 102.85 and 134.53 mV at tt, ss and ff.
+116.45, 102.86 and 134.57 mV at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 24 24 24
 
-   * - Slicer, code and error (CI 8c6313a, lane bench)
+   * - Slicer, code and error (CI eb5654a, lane bench)
      - tt
      - ss
      - ff
    * - h0
-     - 38, 0.11 mV
-     - 29, 0.46 mV
-     - 41, 0.95 mV
+     - 37, 1.50 mV
+     - 29, 1.07 mV
+     - 41, 0.20 mV
    * - h1
-     - 32, 0.11 mV
-     - 24, 0.12 mV
-     - 36, 0.01 mV
+     - 31, 1.84 mV
+     - 24, 0.99 mV
+     - 36, 0.46 mV
    * - h2
-     - 34, 0.75 mV
-     - 25, 1.32 mV
-     - 37, 1.04 mV
+     - 33, 0.48 mV
+     - 26, 0.30 mV
+     - 37, 0.14 mV
    * - h3
-     - 33, 1.56 mV
-     - 25, 1.49 mV
-     - 37, 1.21 mV
+     - 33, 0.65 mV
+     - 26, 0.47 mV
+     - 37, 0.23 mV
    * - l0
-     - 29, 0.36 mV
-     - 20, 0.21 mV
-     - 34, 0.16 mV
+     - 29, 1.33 mV
+     - 20, 1.33 mV
+     - 33, 1.34 mV
    * - l1
-     - 43, 0.96 mV
-     - 36, 1.15 mV
-     - 45, 2.40 mV
+     - 42, 1.84 mV
+     - 36, 0.39 mV
+     - 45, 1.51 mV
    * - l2
-     - 40, 0.79 mV
-     - 34, 0.74 mV
-     - 43, 1.12 mV
+     - 40, 0.31 mV
+     - 33, 0.22 mV
+     - 43, 0.23 mV
    * - l3
-     - 44, 0.06 mV
-     - 37, 0.89 mV
-     - 46, 0.95 mV
+     - 43, 1.07 mV
+     - 36, 1.41 mV
+     - 46, 0.57 mV
    * - worst error (threshold_error_mv)
-     - 1.56 mV
-     - 1.49 mV
-     - 2.40 mV
+     - 1.84 mV
+     - 1.41 mV
+     - 1.51 mV
 
 Each error stays within about one trim step. Training keeps the last code
 whose tabled threshold lies below the target, and the block run at that
-code lies a little above the fitted curve. The trim check took 22, 23 and
-30 CPU s at tt, ss and ff.
+code lies a little above the fitted curve. The trim check took 31, 34 and
+39 CPU s at tt, ss and ff.
 
 The stand-in tables take each half of a slicer's curve from the single
 bits, scaled between its own measured ends (codes 0 and 31, 32 and 63),
 because the bits alone do not add up across the major carry. The block
 runs print the smallest step over the mean step for the design's curve
 (slicer_step_low_ratio) and for each lane slicer. These are listed below
-from the budget bench run by hand at each corner on the trim DAC of
-section 2.4 (schematic).
+from the budget bench's block runs in CI eb5654a, on the trim DAC of
+section 2.4 (schematic, the phase-0 pair extracted).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (budget bench, hand runs, schematic)
+   * - Figure (CI eb5654a, budget bench)
      - tt
      - ss
      - ff
-   * - commit
-     - 3ebcca4
-     - 3ebcca4
-     - 1ed418d
    * - mean trim step of the design's curve
      - 1.77 mV
      - 1.69 mV
@@ -1519,30 +1457,26 @@ section 2.4 (schematic).
      - 0.76
    * - smallest step over the mean step, the eight lane slicers
      - 0.63 to 0.90
-     - 0.84 to 0.93
-     - 0.56 to 0.83
+     - 0.77 to 0.93
+     - 0.50 to 0.83
    * - logic cases on the corner's tables, failures
      - 0 of 33
      - 0 of 33
      - 0 of 33
    * - training time
-     - 46.2 us
-     - 47.1 us
-     - 58.1 us
+     - 45.8 us
+     - 43.4 us
+     - 54.8 us
 
-At ff the lowest lane slicer is the drawn front end's H slicer (h0),
-whose tables come from the front end's schematic in ``signoff sim``. A
-hand run of the lane bench at ff on commit d74380e trimmed every slicer
-to within 1.46 mV of its target (threshold_error_mv, block runs at the
-trained codes).
+The lowest lane slicer is the drawn front end's L slicer (l0) at tt and
+ff and its H slicer (h0) at ss. The trim check above placed every slicer
+within 1.84 mV of its target at every corner.
 
 The logic's trim step checks its result by a vote of two codes below and
-three above. On the ff tables of the budget run above, a scratch copy of
-the logic bench with the far die released 150 to 250 ns late (every 5 ns
-to 210 ns, then every 10 ns) trained both dies in every case. The logic
-bench on its hand-set table (``signoff sim signoff/menip.toml logic``,
-hand run on commit 1ed418d) gave 0 failures, 8 map rows, 2 unreachable
-trims flagged and 0 unknown reset outputs.
+three above. On the ff tables of a budget bench run by hand on commit
+1ed418d, a scratch copy of the logic bench with the far die released 150
+to 250 ns late (every 5 ns to 210 ns, then every 10 ns) trained both dies
+in every case.
 
 7 Lane
 ======
@@ -1683,36 +1617,35 @@ start of the bias line and the clocks from the lane bench.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (CI 8c6313a, lane bench, extracted front end)
+   * - Figure (CI eb5654a, lane bench, extracted front end)
      - tt
      - ss
      - ff
    * - rail above VDD, worst of both dies, whole run
-     - 29.6 mV
-     - 29.4 mV
-     - 30.9 mV
-   * - the same, start-up window, 0 to 20 ns
-     - 29.0 mV
-     - 26.6 mV
-     - 30.9 mV
-   * - the same, compared part, 20 ns to the run's end
-     - 29.6 mV
-     - 29.4 mV
      - 30.1 mV
+     - 28.9 mV
+     - 27.6 mV
+   * - the same, start-up window, 0 to 20 ns
+     - 27.6 mV
+     - 27.8 mV
+     - 21.7 mV
+   * - the same, compared part, 20 ns to the run's end
+     - 30.1 mV
+     - 28.9 mV
+     - 27.6 mV
    * - bias line settled to 2%
-     - 5.62 ns
-     - 5.11 ns
+     - 5.59 ns
+     - 5.12 ns
      - 5.48 ns
    * - first edge of the received clock ck, of phase p0
-     - 5.89 ns, 4.33 ns
-     - 6.18 ns, 4.78 ns
-     - 5.59 ns, 4.15 ns
+     - 5.88 ns, 4.32 ns
+     - 6.20 ns, 4.75 ns
+     - 5.60 ns, 4.16 ns
 
-At tt and ss the worst rise comes from the data's own supply bounce in the
-compared part, and the start-up window stays below it. At ff the start-up
-window reaches 30.9 mV at 14.7 ns, 0.8 mV above the compared part. The
-linear ramp exceeded that bounce about seven times (215.5 mV at ff in a
-hand run).
+At every corner the worst rise comes from the data's own supply bounce in
+the compared part, and the start-up window stays below it. The linear
+ramp exceeded that bounce about seven times (215.5 mV at ff in a hand
+run).
 
 The clock front end averages its pad over about 30 ns, longer than the
 start-up window, so its average node is started at a value measured at
@@ -1720,7 +1653,7 @@ the corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0
 levels at the corner's codes, and ``bench/lane_kick.spice`` gives the lift
 that the same supply rise puts on the average through the replica's input
 gate, at its peak. The average starts at the mean of the two levels less
-that lift, as in the lane benches of CI 8c6313a. At ff the average then
+that lift, as in the lane benches of CI eb5654a. At ff the average then
 drifts through the run (section 12).
 
 The codes now come from training at each corner. ``bench/link.tcl`` runs
@@ -1799,15 +1732,13 @@ The table below is filled from the lane bench, with the codes that
 training found at each corner (section 6.3). The pair's terminations,
 summer and phase-0 slicer pair are the drawn front end's extraction, and
 every other block is schematic. The lane compares 136 symbols a corner,
-which proves no error rate. This run predates the slicer's sampling
-instant in training and the drawn summer in the model, whose lane
-figures are the hand runs of section 7.5.
+which proves no error rate.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (CI 8c6313a, lane bench, extracted front end)
+   * - Figure (CI eb5654a, lane bench, extracted front end)
      - tt
      - ss
      - ff
@@ -1820,41 +1751,41 @@ figures are the hand runs of section 7.5.
      - 9 UI
      - 10 UI
    * - smallest sub-eye height, width
-     - 227.5 mV, 0.850 UI
-     - 196.9 mV, 0.850 UI
-     - 260.0 mV, 0.836 UI
+     - 229.7 mV, 0.851 UI
+     - 195.2 mV, 0.850 UI
+     - 260.9 mV, 0.833 UI
    * - model sub-eye height against the lane's
-     - 1.0%
-     - 3.6%
-     - 0.5%
-   * - sampling offset from the sub-eyes' centre
-     - -0.022 UI
-     - 0.006 UI
-     - -0.049 UI
+     - 0.1%
+     - 4.0%
+     - 0.2%
+   * - worst threshold error at the trained codes
+     - 1.84 mV
+     - 1.41 mV
+     - 1.51 mV
    * - cko jitter, rms / peak to peak
-     - 15.6 / 80.5 ps
-     - 14.2 / 64.2 ps
-     - 7.0 / 26.9 ps
+     - 17.8 / 83.6 ps
+     - 16.2 / 72.9 ps
+     - 6.8 / 29.6 ps
    * - energy per bit
-     - 12.57 pJ/b
-     - 11.61 pJ/b
-     - 13.64 pJ/b
+     - 12.64 pJ/b
+     - 11.84 pJ/b
+     - 13.84 pJ/b
    * - transmit / receive supply, of it the receive stand-in
-     - 96.9 / 14.0 mW, 3.2 mW
-     - 92.1 / 11.5 mW, 3.2 mW
-     - 102.2 / 16.4 mW, 3.1 mW
+     - 97.6 / 13.9 mW, 3.2 mW
+     - 93.5 / 12.3 mW, 3.2 mW
+     - 103.9 / 16.6 mW, 3.1 mW
    * - transmit droop
-     - 60.0 mV
-     - 61.7 mV
-     - 60.5 mV
+     - 56.3 mV
+     - 64.0 mV
+     - 61.2 mV
    * - timepoints, Newton iterations
-     - 10,398, 43,266
-     - 8503, 34,522
-     - 12,379, 56,555
+     - 10,800, 45,045
+     - 8729, 35,517
+     - 12,536, 57,871
    * - CPU seconds, ngspice of the lane / whole bench
-     - 543 / 1012
-     - 440 / 914
-     - 608 / 1145
+     - 522 / 1057
+     - 444 / 969
+     - 626 / 1233
 
 The summer output at ss is shown below with the H and L thresholds, drawn
 from the lane's waveforms by ``bench/plot_lane.py`` (``make plots``).
@@ -1885,69 +1816,35 @@ with cko jitter of 6.5 / 27.8 ps.
 7.5 Sampling instant and capture margin
 ---------------------------------------
 
-With the slicer's sampling instant in training (section 6.3) and the
-summer block run on the drawn front end's extraction (section 5.1), the
-lane bench was run by hand at each corner (``signoff sim
-signoff/menip.toml lane --corner C``), at tt on commit 1d0600e and at ss
-and ff on commit bd4a3b8. The lane is the extracted front end with every
-other block schematic, on the trained codes. These runs predate the trim
-DAC of section 2.4, the clock runs at the trained termination code
-(section 5.3) and the compared window of section 7.6, which have not yet
-been run together in a lane.
-Their figures are listed below.
+The lane bench of CI eb5654a runs with the slicer's sampling instant in
+training (section 6.3) and the summer block run on the drawn front end's
+extraction in the model (section 5.1). Its sampling and capture figures
+are listed below.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (lane bench, hand runs, extracted front end)
+   * - Figure (CI eb5654a, lane bench, extracted front end)
      - tt
      - ss
      - ff
-   * - commit
-     - 1d0600e
-     - bd4a3b8
-     - bd4a3b8
-   * - symbols compared, symbol errors
-     - 136, 0
-     - 136, 0
-     - 136, 0
-   * - smallest sub-eye height, width
-     - 230.2 mV, 0.851 UI
-     - 195.9 mV, 0.846 UI
-     - 261.4 mV, 0.835 UI
-   * - model sub-eye height against the lane's
-     - 0.3%
-     - 3.6%
-     - 0.0%
    * - phase-0 edge from the sub-eyes' centre
-     - -0.207 UI
-     - -0.223 UI
-     - -0.199 UI
-   * - worst threshold error at the trained codes
-     - 1.59 mV
-     - 1.50 mV
-     - 2.45 mV
+     - -0.206 UI
+     - -0.232 UI
+     - -0.162 UI
    * - capture setup, worst phase
-     - 1947 ps (p1)
-     - 1866 ps (p0)
-     - 1959 ps (p1)
+     - 1953 ps (p1)
+     - 1861 ps (p0)
+     - 1965 ps (p1)
    * - capture hold, worst phase (row lane_capture_margin)
-     - 373 ps (p2)
-     - 462 ps (p1)
-     - 292 ps (p2)
-   * - energy per bit
-     - 12.62 pJ/b
-     - 11.62 pJ/b
-     - 13.56 pJ/b
-   * - CPU seconds, ngspice of the lane
-     - 467
-     - 390
-     - 585
+     - 374 ps (p2)
+     - 430 ps (p1)
+     - 294 ps (p2)
 
 The phase-0 edge leads the sub-eyes' centre by about the slicer's sampling
-instant, so an offset of about -0.2 to -0.3 UI is expected. The capture
-figures are the slicer outputs' crossings against the retimer's first
+instant (0.19 to 0.29 UI at the three corners), so a negative offset of
+that size is expected. The capture figures are the slicer outputs' crossings against the retimer's first
 capture edges, read from the lane's own waveforms
 (``model/menip/capture.py``). These are the phase's own rising edge for
 phases 0, 2 and 3, where a latch or flip-flop closes on the edge that
@@ -1962,10 +1859,10 @@ it does not move these margins. The duty code moves phases 1 and 3
 against phases 0 and 2 and the word clock. Phase 3 closes on its own
 edge, but phase 1 is taken by the word clock, so its hold falls by the
 duty shift between the trained code and code 0 in the block runs' duty
-table: 85 ps at tt (code 9), 130 ps at ss (code 12) and 63 ps at ff
-(code 7). That leaves at least 359, 332 and 424 ps for phase 1 over the
+table: 85 ps at tt (code 9), 151 ps at ss (code 10) and 39 ps at ff
+(code 6). That leaves at least 362, 279 and 449 ps for phase 1 over the
 whole duty range, and the worst margin over every delay and duty code is
-then 292 ps (phase 2 at ff, which no code moves).
+then 279 ps (phase 1 at ss at duty code 0).
 
 7.6 Compared window
 -------------------
@@ -1980,19 +1877,17 @@ compares 136 symbols, and a window that runs past the sent record or the
 run fails the run. The aggressors' launch is set in UI
 (aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd).
 
-The table below gives hand runs of the lane bench on commit 8e98cb0
-(``signoff sim signoff/menip.toml lane --corner C``, extracted front end,
-other blocks schematic), which carries this window but predates the
-slicer's sampling instant in training. None of them started the divider
-in the state that would have cost a word on the shorter run, so the
-longer run's reach at the latest word clock phase is shown by a unit test
-of the run length.
+The table below gives the lane benches of CI eb5654a (extracted front
+end, other blocks schematic). The longer run's reach at the latest word
+clock phase, where a divider start state would have cost a word on the
+shorter run, is shown by a unit test of the run length and not by these
+runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (lane bench, hand runs on commit 8e98cb0, 1.6 GBd)
+   * - Figure (CI eb5654a, lane bench, 1.6 GBd)
      - tt
      - ss
      - ff
@@ -2004,10 +1899,6 @@ of the run length.
      - 10 UI
      - 9 UI
      - 10 UI
-   * - CPU seconds, ngspice of the lane / whole bench
-     - 464 / 919
-     - 339 / 743
-     - 674 / 1196
 
 7.7 Lane at 2.0 GBd
 -------------------
@@ -2026,20 +1917,16 @@ retimer all run at the same rate. The stretch row prbs_2g0 names the
 typical corner alone, so the bench runs at tt only. No circuit differs
 from the 1.6 GBd lane.
 
-The table below compares one hand run of each bench at tt on commit
-8e98cb0 (``signoff sim signoff/menip.toml lane --corner tt`` and
-``signoff sim signoff/menip.toml lane_2g0 --corner tt``). The lane is the
-extracted front end with every other block schematic. Block runs are
-schematic except the drawn slicer pair, which is extracted. Both runs
-predate the slicer's sampling instant in training, the drawn summer in
-the model and the trim DAC of section 2.4, so lane_2g0 has not been run
-on the present design.
+The table below compares the lane and lane_2g0 benches at tt in
+CI eb5654a. The lane is the extracted front end with every other block
+schematic. Block runs are schematic except the drawn front end's summer
+and slicer pair, which are extracted.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 20 20 14
 
-   * - Figure (tt, hand runs on commit 8e98cb0)
+   * - Figure (tt, CI eb5654a)
      - 1.6 GBd, lane
      - 2.0 GBd, lane_2g0
      - Source
@@ -2048,64 +1935,68 @@ on the present design.
      - 136, 0 (lag 13 UI)
      - lane
    * - smallest sub-eye at the summer output, height and width
-     - 227.5 mV, 0.850 UI
-     - 223.1 mV, 0.822 UI
+     - 229.7 mV, 0.851 UI
+     - 226.8 mV, 0.817 UI
      - lane
    * - upper sub-eye, height and width
-     - 228.9 mV, 0.886 UI
-     - 223.1 mV, 0.860 UI
+     - 229.7 mV, 0.887 UI
+     - 226.8 mV, 0.863 UI
      - lane
    * - lower sub-eye, height and width
-     - 227.5 mV, 0.850 UI
-     - 225.0 mV, 0.822 UI
+     - 232.4 mV, 0.851 UI
+     - 228.0 mV, 0.817 UI
      - lane
-   * - sampling offset from the sub-eyes' centre
-     - -0.021 UI
-     - -0.029 UI
+   * - phase-0 edge from the sub-eyes' centre
+     - -0.206 UI
+     - -0.229 UI
+     - lane
+   * - capture margin, worst phase's hold
+     - 374 ps (p2)
+     - 338 ps (p1)
      - lane
    * - energy per bit of the slice, transmit phase generator left out
-     - 12.61 pJ/b over 9.6 Gb/s
-     - 10.77 pJ/b over 12 Gb/s
+     - 12.64 pJ/b over 9.6 Gb/s
+     - 10.62 pJ/b over 12 Gb/s
      - lane
    * - transmit rail droop, worst rail overshoot
-     - 60.0 mV, 29.6 mV
-     - 61.9 mV, 30.8 mV
+     - 56.3 mV, 30.1 mV
+     - 63.5 mV, 30.5 mV
      - lane
    * - received clock (cko) period jitter, rms and peak to peak
-     - 16.0 ps, 80.5 ps
-     - 13.6 ps, 57.3 ps
+     - 17.8 ps, 83.6 ps
+     - 13.2 ps, 57.9 ps
      - lane
    * - trained codes zp, zn, rzn, dc, dl
-     - 31, 32, 32, 9, 40
-     - 31, 32, 32, 9, 51
+     - 31, 32, 32, 9, 30
+     - 31, 32, 32, 8, 42
      - logic
    * - trained trims th0..th3, tl0..tl3
-     - 38, 32, 34, 33, 29, 43, 40, 44
-     - 38, 31, 33, 33, 29, 43, 40, 44
+     - 37, 31, 33, 33, 29, 42, 40, 43
+     - 37, 31, 33, 33, 29, 42, 40, 43
      - logic
    * - worst threshold error of the eight slicers at their trims
-     - 1.6 mV
-     - 1.5 mV
+     - 1.8 mV
+     - 1.8 mV
      - block runs
    * - full training time
-     - 46.2 us
-     - 48.0 us
+     - 45.8 us
+     - 44.0 us
      - logic
    * - model sub-eye on the lane's symbols, error against the lane
-     - 229.9 mV, 0.895 UI, 1.0%
-     - 230.0 mV, 0.872 UI, 3.1%
+     - 229.6 mV, 0.862 UI, 0.1%
+     - 229.2 mV, 0.830 UI, 1.0%
      - model
    * - model's peak-distortion width less the lane's
-     - -0.018 UI (0.832 against 0.850)
-     - -0.029 UI (0.793 against 0.822)
+     - -0.051 UI (0.800 against 0.851)
+     - -0.068 UI (0.749 against 0.817)
      - model
    * - horizontal opening at 1e-12, all eight wires
-     - 0.573 UI
-     - 0.469 UI
+     - 0.541 UI
+     - 0.424 UI
      - model estimate
    * - slicer clock-to-q at 5 mV overdrive, into the retimer
-     - 556 ps
-     - 557 ps
+     - 554 ps
+     - 555 ps
      - block run
    * - clock path, pad to phase 0 at dl = 0 and dc = 8
      - 1478 ps
@@ -2116,15 +2007,15 @@ on the present design.
      - 35.2 ps, 39.4 ps
      - block run
    * - summer rejection at the rate's Nyquist frequency, worst level
-     - 33.4 dB at 800 MHz
-     - 32.6 dB at 1 GHz
-     - block run
+     - 25.6 dB at 800 MHz
+     - 23.5 dB at 1 GHz
+     - block run, extracted
 
 The model's rates and openings are estimates that assume 2 mV rms noise
 at the summer output and 5 ps rms random jitter. 136 symbols prove no
 error rate.
 
-The slicer resolves 557 ps after its clock edge at 5 mV of overdrive,
+The slicer resolves 555 ps after its clock edge at 5 mV of overdrive,
 which is 28% of the 2 ns quarter-rate period at 2.0 GBd, against 22% of
 2.5 ns at 1.6 GBd. A hand run of lane_2g0 at ss, on the circuits of
 commit 8e98cb0, stopped in its block runs. The delay line passed the
@@ -2134,14 +2025,13 @@ where each stage narrows the 500 ps high phase until the pulse dies
 there, 34% of the quarter-rate period. The 2.0 GBd lane therefore has no
 figure at ss or ff.
 
-The 2.0 GBd bench at tt took 854 CPU s: 326 s of block runs, 23 s of
-model, 55 s of training, 29 s of trim checks, 400 s of lane and 20 s of
-the model's agreement run. ngspice took 398 s for the lane deck (34 s of
-setup and 376 s of transient over 90.5 ns, 9,465 timepoints). The bench
-ran for 14 min of wall time on one core, after about half a minute of the
-sign-off's own extraction of the front end. Every bench of
-``signoff/menip.toml`` runs in CI, so lane_2g0 adds about 14 CPU minutes
-to it.
+The 2.0 GBd bench at tt in CI eb5654a took 952 CPU s: 375 s of block
+runs, 18 s of model, 40 s of training, 35 s of trim checks, 451 s of lane
+and 22 s of the model's agreement run. ngspice took 482 s for the lane
+deck (52 s of setup and 450 s of transient over 90.5 ns, 9466
+timepoints). The bench's steps took 16.5 minutes of wall time on one core.
+Every bench of ``signoff/menip.toml`` runs in CI, so lane_2g0 adds about
+16 CPU minutes to it.
 
 8 Mismatch
 ==========
@@ -2164,29 +2054,30 @@ trained code and lies within three codes of it.
 
 The worst of the 8 seeds at each corner is listed below. The slicer_trim
 deck carries the drawn slicer's extracted wiring as estimates on the
-slicers' inner nets. Its figures predate the trim DAC of section 2.4,
-whose bit 5 and bit 0 are longer, and it has not been rerun since.
+slicers' inner nets and the trim DAC of section 2.4. With that DAC the
+worst errors rose from 2.75, 4.98 and 5.52 mV in CI 8c6313a.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI 8c6313a, schematic, worst of 8 seeds)
+   * - Figure (CI eb5654a, schematic, worst of 8 seeds)
      - tt
      - ss
      - ff
    * - slicer threshold error after trim (15 mV allowed)
-     - 2.75 mV
-     - 4.98 mV
-     - 5.52 mV
+     - 3.26 mV
+     - 5.71 mV
+     - 6.23 mV
    * - summer rejection at 800 MHz, worst level (20 dB required)
      - 29.70 dB
      - 23.00 dB
      - 30.80 dB
 
 Each level's rejection is listed below, without mismatch and at the seed
-that gave the worst figure (seed 2 at every corner). The figures without
-mismatch come from the summer block run of the budget bench, at the
+that gave the worst figure in CI eb5654a (seed 2 at every corner). The
+figures without mismatch come from the summer block run of the budget
+bench in CI 8c6313a, which was still on the schematic summer, at the
 termination code nearest 50 ohm at the 1 level (32, 39 and 26). The + and
 - levels differ only through mismatch. The 0 level puts both wires at
 ground, so only mismatch converts there.
@@ -2195,7 +2086,7 @@ ground, so only mismatch converts there.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Rejection at 800 MHz (CI 8c6313a, schematic), no mismatch / worst seed
+   * - Rejection at 800 MHz (schematic), no mismatch (CI 8c6313a) / worst seed (CI eb5654a)
      - tt
      - ss
      - ff
@@ -2250,18 +2141,18 @@ switch on the clock, have theirs apart from the summer's.
    :width: 100%
 
 The picture is drawn from the GDS that ``make layout`` wrote in the build
-of CI 8c6313a, by ``make plots`` (``layout/plot_layout.py``, with the
+of CI eb5654a, by ``make plots`` (``layout/plot_layout.py``, with the
 klayout module).
 
 The cells below are the sizes and extracted wiring capacitance that the
-sign-off of ``signoff/front.toml`` printed in CI 8c6313a (extracted
+sign-off of ``signoff/front.toml`` printed in CI eb5654a (extracted
 layout, no process corner).
 
 .. list-table::
    :header-rows: 1
    :widths: 22 26 20 32
 
-   * - Cell (CI 8c6313a, extracted layout)
+   * - Cell (CI eb5654a, extracted layout)
      - Size (um)
      - Area (um2)
      - Wiring capacitance (fF)
@@ -2276,7 +2167,7 @@ layout, no process corner).
    * - rx_slicer
      - 28.0 x 27.1
      - 772.6
-     - 146.5
+     - 146.6
    * - rx_front
      - 148.3 x 108.4
      - 16089.3
@@ -2321,15 +2212,14 @@ draft.
 9.3 Checks and the layout fault
 -------------------------------
 
-The sign-off of ``signoff/front.toml`` in CI 8c6313a found zero DRC errors
-in the kit's KLayout deck and in Magic's full rules (antenna rules are not
-run), and an LVS match for each of the four cells. The planted layout
-fault (``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer
-like the H slicer in the top cell's script, and LVS fails on it. With the
-trim DAC of section 2.4 drawn, the sign-off of ``signoff/front.toml`` run
-by hand on commit 798370d gave SIGNOFF PASS, with DRC and LVS clean on all
-four cells, the slicer cell at the 772.6 um2 of section 9.1 and the front
-end's rejection at 20.39 dB at ss (extracted layout).
+The sign-off of ``signoff/front.toml`` in CI eb5654a, with the trim DAC of
+section 2.4 drawn, found zero DRC errors in the kit's KLayout deck and in
+Magic's full rules (antenna rules are not run), and an LVS match for each
+of the four cells (275 devices and 28 ports in rx_front). The planted
+layout fault (``tests/faults/front_low_slicer_inputs.patch``) wires the L
+slicer like the H slicer in the top cell's script, and LVS caught it. The
+sign-off ended in SIGNOFF PASS front, with the front end's rejection at
+20.39 dB at ss (extracted layout).
 
 9.4 Extracted figures
 ---------------------
@@ -2383,7 +2273,7 @@ extraction (the sign-off of ``signoff/front.toml``), as listed below.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (blocks 8c6313a schematic / CI 8c6313a extracted)
+   * - Figure (blocks 8c6313a schematic / CI eb5654a extracted)
      - tt
      - ss
      - ff
@@ -2411,7 +2301,7 @@ The extraction changed two blocks noticeably.
   configuration), against 0.2 to 0.5 dB on the schematic. Its DC gain and
   common mode were unchanged. With the 1.84 kohm degeneration the summer
   block run on the extraction measures 1.17, 1.29 and 0.98 dB of peaking
-  at tt, ss and ff from the pads (lane benches of section 7.5). The model
+  at tt, ss and ff from the pads (block runs of CI eb5654a). The model
   takes the drawn front end's gain, poles and input capacitance from that
   run, with one pole, so the peaking itself is not reproduced.
 - The slicer's drain nodes carry about 10 fF of wiring each, its clkb
@@ -2629,9 +2519,10 @@ receive stand-in and exponential supply rise, the transistor lane took 391,
 (10,398, 8503 and 12,379 timepoints in the first), under the plan's 10 CPU
 minutes at every corner. In the clean-clone CI run of commit 8c6313a,
 which shared the host with the end of a second CI run, the same deck took
-543, 440 and 608 CPU s, over the plan's figure at ff, so the row stays in
-the pending list (lane_cost). The earlier figures below are kept for
-comparison.
+543, 440 and 608 CPU s, and in CI eb5654a 522, 444 and 626 CPU s (10,800,
+8729 and 12,536 timepoints), over the plan's figure at ff in both, so the
+row stays in the pending list (lane_cost). The earlier figures below are
+kept for comparison.
 
 In the clean-clone CI run of commit 3cce6c9 the transistor lane took 577,
 486 and 729 CPU s of ngspice at tt, ss and ff (10,259, 8464 and 11,992
@@ -2711,33 +2602,50 @@ iterations by 1.1%. Hand runs at ff on the same host took 475 CPU s
 before these changes and 433 to 448 CPU s in four runs after them
 (section 7.4), so their cost is within the spread between runs.
 
-Besides the lane, a lane bench at one corner spends about 8 to 9 CPU
+Besides the lane, a lane bench at one corner spends about 9 to 10 CPU
 minutes on the block runs, the model, training with the Verilator build
 and the slicers' trim check, of which the slicer curves and the check take
-about 3 to 4 minutes (section 6.4). In CI 8c6313a the whole lane bench
-took 1012, 914 and 1145 CPU s at tt, ss and ff, and the budget bench, with
-the logic cases on its tables, 451, 443 and 518 CPU s. A lane bench run by
-hand with ``make lane`` therefore takes about 15 to 20 minutes on one
-core.
+about 4 to 5 minutes (section 6.4). In CI eb5654a the whole lane bench
+took 1057, 969 and 1233 CPU s at tt, ss and ff, and the budget bench, with
+the logic cases on its tables, 515, 495 and 543 CPU s. The lane bench's
+steps took 17 to 21 minutes of wall time on one core, which is what
+``make lane`` takes by hand.
 
-CI 8c6313a (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone)
-took 3202 s, about 53 minutes, on this machine's 8 cores against the
-30 minutes aimed at, with a second CI run on the host for its first
-20 minutes. The drawn front end's sign-off took under a minute, the
-sign-off's benches of ``signoff/menip.toml`` 2413 s and its three planted
-faults 726 s. The benches' time is set by the flow bench, and the lane
-benches had ended well before it. The detailed router took 1218 s of the
-flow bench's wall time, in four passes over the whole core, four short
-passes and three antenna repairs, each of which repeats pin access and
-reroutes.
+CI eb5654a (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone)
+took 3302 s, about 55 minutes, on this machine's 8 cores against the
+30 minutes aimed at, and exited with status 2. The drawn front end's
+sign-off took under a minute and ended in SIGNOFF PASS front. In the
+sign-off of ``signoff/menip.toml`` the benches took 2332 s and passed all
+26 items of the spec check, and the three planted faults took 903 s. The
+benches' time is set by the flow bench, which started 8 minutes in, when
+the first budget bench freed a core, and took 1832 s of wall time and
+7444 CPU s on six threads, 1209 s of it in the detailed router. The lane
+benches had ended 18 minutes before it.
+
+The faults check failed, so the design's sign-off ended in SIGNOFF FAIL
+menip and is not signed off. The planted faults zq_vote_sense and
+summer_load_length were caught, by logic_bench and by summer_rejection
+(12.7 dB at ss). zq_pulldown_poly was not caught. With it the budget bench
+at ff stopped in its block runs, where the clock wire's termination fell
+to code 19 and the clock line lost its first pulse, so driver_pulldown
+gave no value at ff, and no item of that row went from pass to fail.
+
+CI 8c6313a took 3202 s, about 53 minutes, with a second CI run on the host
+for its first 20 minutes. The drawn front end's sign-off took under a
+minute, the sign-off's benches of ``signoff/menip.toml`` 2413 s and its
+three planted faults 726 s. The benches' time is set by the flow bench,
+and the lane benches had ended well before it. The detailed router took
+1218 s of the flow bench's wall time, in four passes over the whole core,
+four short passes and three antenna repairs, each of which repeats pin
+access and reroutes.
 
 The present flow (section 6.1) was run by hand alone on two threads. It
 took 3496 s of wall time and 6529 CPU s, of which global placement took
 84 s, global routing 317 s and the detailed router 2772 s. The router's
 first run took 1724 s, and two antenna repairs took the rest. Scaled by
 CPU seconds, the bench would take about 27 minutes on six threads,
-against the 15 minutes aimed at for it. The whole CI times are listed
-below.
+against the 15 minutes aimed at for it. In CI eb5654a it took 1832 s beside the other benches on six threads. The whole CI
+times are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -2758,9 +2666,9 @@ below.
    * - commit 8c6313a, a second CI run on the host for 20 minutes
      - 3202 s
      - 2059 s, 8333 CPU s on six threads
-   * - the design as it now stands, with the present flow
-     - not yet finished
-     - not yet finished
+   * - commit eb5654a, with the present flow
+     - 3302 s, faults check failed
+     - 1832 s, 7444 CPU s on six threads
 
 
 12 Not yet verified
@@ -2786,16 +2694,6 @@ them stand in the pending list (``signoff/pending``).
 - The receive stand-in for the three pairs not built is matched to their
   slicers and retimers at tt, and draws 6.0% more charge at ss and 6.7%
   less at ff (section 7.1).
-- The design as it now stands, with the changes of sections 2.4, 2.6, 5.1,
-  5.3, 6.1, 6.4 and 7.6 together, has not been run in a lane or in CI. The
-  lane's figures with the slicer's sampling instant and the drawn summer
-  in the model (section 7.5) come from hand runs that predate the trim DAC
-  of section 2.4, the clock runs at the trained termination code and the
-  compared window that follows the lag. The trim DAC was run in the budget
-  benches and in a lane at ff only, on designs without the sampling
-  instant, and the slicer_trim deck (section 8) was not rerun on it. The
-  present flow and correlator of section 6.1 were run in the flow bench by
-  hand only.
 - The trim DAC was checked code by code on the schematic slicer without
   offset only (section 2.4). The lane slicers' steps come from their
   fitted tables (section 6.4).
@@ -2806,13 +2704,15 @@ them stand in the pending list (``signoff/pending``).
   centres. The slower phase edges in the lane and the lane deck's solver
   settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
-- CI took 2801 s on a clean clone for commit b86cfeb and 3202 s for commit
-  8c6313a, which shared the host with a second CI run for its first
-  20 minutes, against the 30 minutes aimed at. The flow bench sets it. With
-  the present flow the bench alone took 3496 s on two threads, about
-  27 minutes on six threads if scaled by CPU seconds, against the
-  15 minutes aimed at for it (section 11). No clean-clone CI run of the
-  present flow has finished yet.
+- CI took 3302 s on a clean clone for commit eb5654a, against the
+  30 minutes aimed at. The flow bench sets it, with 1832 s on six threads
+  against the 15 minutes aimed at for it (section 11). The transistor lane
+  took 626 CPU s of ngspice at ff in that run, against the plan's 600.
+- The planted fault zq_pulldown_poly was not caught in CI eb5654a, so the
+  sign-off of ``signoff/menip.toml`` ended in SIGNOFF FAIL menip. With the
+  fault the budget bench at ff stopped in its block runs, where the clock
+  line lost its first pulse at termination code 19, and driver_pulldown
+  gave no value there (section 11).
 - The drawn front end is extracted with capacitance only, so its wire
   resistance is not simulated, and antenna rules are not run. Only the
   pair's front end is drawn, and every other block of the lane is
@@ -2837,8 +2737,8 @@ them stand in the pending list (``signoff/pending``).
   46.4 ohm at ss and 54.1 to 54.7 ohm at ff over the 0, mid and 1 levels
   (section 4), inside 45 to 55 ohm by 0.5 and 0.3 ohm. It was checked at
   the three sign-off corners only, without mismatch.
-- The clock path's supply jitter in the model (57 to 118 ps peak to peak in
-  CI 8c6313a, from the static sensitivity at dl = 0) is far over the
+- The clock path's supply jitter in the model (50 to 113 ps peak to peak in
+  CI eb5654a, from the static sensitivity at dl = 0) is far over the
   0.06 UI planned for sampling error after training. An RC-filtered supply
   for the delay line was tried ("Menip design failures", section 8) and
   showed no gain in the model's term, which takes the static sensitivity,
