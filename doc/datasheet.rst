@@ -184,14 +184,14 @@ logic. Figures from other runs name them in place.
 
    * - Run
      - What was run
-   * - CI eb5654a
-     - The clean-clone CI run of commit eb5654a (``.ci/run`` on this
+   * - CI d5d83a0
+     - The clean-clone CI run of commit d5d83a0 (``.ci/run`` on this
        machine's 8 cores, 3302 s). It ran the channel check, the unit
        tests and the sign-off of ``signoff/front.toml`` and
        ``signoff/menip.toml``, with the lane, budget, slicer_trim,
        summer_rejection and front_ac benches at tt, ss and ff, lane_2g0 at
        tt, and the logic and flow benches once. It ended in SIGNOFF PASS
-       front and SIGNOFF FAIL menip, on one planted fault (section 11).
+       front and SIGNOFF PASS menip (section 11).
    * - CI 8c6313a
      - The clean-clone CI run of commit 8c6313a (3202 s), with the same
        benches except lane_2g0, before the slicer's sampling instant in
@@ -449,14 +449,14 @@ and for a rising ramp. The clock reaches the slicer through the divider's
 two phase buffers onto the lane's phase load (the pair's other slicer,
 and 113 fF for the other slicers, retimers and line). The mean of both
 ramps is the stand-in's sampling delay (section 6.3). The table below
-gives it from the block runs of the lane benches in CI eb5654a
+gives it from the block runs of the lane benches in CI d5d83a0
 (schematic slicer with the drawn cell's wiring estimates).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, lane bench block runs, schematic)
+   * - Figure (CI d5d83a0, lane bench block runs, schematic)
      - tt
      - ss
      - ff
@@ -566,13 +566,13 @@ the summed mutual inductance by 30.7% of their means. The clock runs behind a gr
 the resistance and capacitance of a data wire.
 
 ``channel/channel_check.py`` runs the generated netlists in ngspice with
-50 ohm and 150 fF at each end. It printed the figures below in CI eb5654a.
+50 ohm and 150 fF at each end. It printed the figures below in CI d5d83a0.
 The channel model has no process corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI eb5654a, channel check, channel model)
+   * - Figure (CI d5d83a0, channel check, channel model)
      - Value
    * - DC resistance of each wire
      - 26.25 ohm
@@ -628,17 +628,17 @@ resistance there.
      - 32
      - 42
      - 24
-     - CI eb5654a, budget bench, logic on the model's tables
+     - CI d5d83a0, budget bench, logic on the model's tables
    * - driver pull-down at that code
      - 49.8 ohm
      - 48.1 ohm
      - 52.8 ohm
-     - CI eb5654a, budget bench, schematic
+     - CI d5d83a0, budget bench, schematic
    * - termination at 0.71 V, as the model takes it
      - 50.0 ohm
      - 46.5 ohm
      - 54.6 ohm
-     - CI eb5654a, budget bench block runs, schematic
+     - CI d5d83a0, budget bench block runs, schematic
    * - pad at the 1 level / mid level
      - 0.713 / 0.355 V
      - 0.647 / 0.321 V
@@ -661,7 +661,7 @@ resistance there.
      - blocks 8c6313a, rx_term_levels, schematic
 
 The rx_term_levels rows were run at the codes that training found in
-CI 8c6313a, which training found again in CI eb5654a. The specification
+CI 8c6313a, which training found again in CI d5d83a0. The specification
 holds the termination to 50 ohm +-10%, 45 to 55 ohm, which every level
 meets at every corner. The margins are small at two
 ends: 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1 level. The
@@ -680,14 +680,14 @@ The block runs (``bench/runs/block_runs.tcl``, 3 to 4 CPU minutes a
 corner with the slicer curves of section 6.4) measure the replica and the
 comparator at each corner and find the codes on the schematic. The offset
 is taken over 8 fixed mismatch seeds. The results of the budget bench's
-block runs in CI eb5654a are listed below, with the driver measured at the
+block runs in CI d5d83a0 are listed below, with the driver measured at the
 codes that training then found (section 6.3).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, budget bench block runs, schematic)
+   * - Figure (CI d5d83a0, budget bench block runs, schematic)
      - tt
      - ss
      - ff
@@ -780,7 +780,7 @@ The table below lists these figures from the budget bench's block runs.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, budget bench block runs, schematic)
+   * - Figure (CI d5d83a0, budget bench block runs, schematic)
      - tt
      - ss
      - ff
@@ -814,7 +814,7 @@ The table below lists these figures from the budget bench's block runs.
      - 22.2 ps
 
 The summer's terms come from the summer block run on the drawn front
-end's extraction, inside the budget and lane benches of CI eb5654a, as
+end's extraction, inside the budget and lane benches of CI d5d83a0, as
 listed below.
 The model's summer rejection (its common-mode term) comes from the same
 run, without mismatch, at the termination code nearest 50 ohm.
@@ -823,7 +823,7 @@ run, without mismatch, at the termination code nearest 50 ohm.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, summer block run, extracted)
+   * - Figure (CI d5d83a0, summer block run, extracted)
      - tt
      - ss
      - ff
@@ -848,14 +848,14 @@ The model's peak-distortion width is a bound only if it does not exceed
 the width that the transistor lane measures on its own symbols. The lane
 bench prints both and their difference, model_width_excess_ui, which must
 not be above zero (row model_width). The table below gives them from the
-lane benches of CI eb5654a (extracted front end, other blocks
+lane benches of CI d5d83a0 (extracted front end, other blocks
 schematic).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, lane bench, extracted front end)
+   * - Figure (CI d5d83a0, lane bench, extracted front end)
      - tt
      - ss
      - ff
@@ -896,7 +896,7 @@ The model's figures below come from the budget bench (block runs,
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, budget bench, model estimate)
+   * - Figure (CI d5d83a0, budget bench, model estimate)
      - tt
      - ss
      - ff
@@ -948,7 +948,7 @@ the drawn summer take 0.12 to 0.23 UI from it.
 
 The same runs printed 51.4, 50.2 and 52.1 ohm for the driver's pull-up and
 49.8, 48.1 and 52.8 ohm for its pull-down at the trained codes. A budget
-bench took 515, 495 and 543 CPU s at tt, ss and ff, of which the edge run
+bench in CI eb5654a took 515, 495 and 543 CPU s at tt, ss and ff, of which the edge run
 took 122 to 149 s and the slicer curves 211 to 249 s.
 
 When training fails after its impedance step has passed, the budget bench
@@ -958,7 +958,7 @@ training row fails for a missing figure while a wrong impedance still
 shows in the driver rows.
 
 The bathtubs below are the model's at tt and ss from the budget bench of
-CI eb5654a, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
+CI d5d83a0, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
 
 .. list-table::
    :widths: 50 50
@@ -982,7 +982,7 @@ The line run drives the line directly. At ss the trained code (42,
 time from code 0 to 15 (14.8 ps a code on average), and code 8 gives
 592 ps (budget bench at ss run by hand on commit 3ebcca4, block runs,
 schematic). The clock path figures of the budget bench's block runs in
-CI eb5654a are listed below. They equal those of the hand runs at tt and
+CI d5d83a0 are listed below. They equal those of the hand runs at tt and
 ss on commit 3ebcca4 and at ff on commit 1ed418d. The rx_clock_fe rows of
 section 2.5 come from the block testbench at its own termination and were
 not rerun.
@@ -991,7 +991,7 @@ not rerun.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, budget bench block runs, schematic)
+   * - Figure (CI d5d83a0, budget bench block runs, schematic)
      - tt
      - ss
      - ff
@@ -1049,7 +1049,7 @@ also carries the rails and every pin's access, so more of the horizontal
 wiring goes up to met3. The flow times its own slow and fast libraries,
 and no corner of the sign-off bears on them.
 
-The figures below come from the flow bench of CI eb5654a, with the
+The figures below come from the flow bench of CI d5d83a0, with the
 routing settings and the correlator above (routed logic, RC extracted by
 the flow).
 
@@ -1057,7 +1057,7 @@ the flow).
    :header-rows: 1
    :widths: 60 40
 
-   * - Figure (CI eb5654a, flow bench, routed logic)
+   * - Figure (CI d5d83a0, flow bench, routed logic)
      - Value
    * - cells after the flow's synthesis
      - 23,560
@@ -1093,7 +1093,7 @@ phase. The launch register lists in the SDC follow the RTL by name, and
 nothing fails when a new crossing is left out of them. No DRC or LVS deck
 was run on the routed logic, which the sign-off of kind models does not
 judge. The picture below shows the routed metals of the flow bench in
-CI eb5654a.
+CI d5d83a0.
 
 .. image:: plots/flow_layout.png
 
@@ -1164,7 +1164,7 @@ tables that the model has just exported there, and prints their failures
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure (CI eb5654a, logic, 33 cases)
+   * - Figure (CI d5d83a0, logic, 33 cases)
      - hand-set table
      - tt tables
      - ss tables
@@ -1222,7 +1222,7 @@ found the same codes at every corner. The specification's row allows
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, budget bench, logic on the model's tables)
+   * - Figure (CI d5d83a0, budget bench, logic on the model's tables)
      - tt
      - ss
      - ff
@@ -1252,7 +1252,7 @@ found the same codes at every corner. The specification's row allows
      - 6, 67
 
 The schedule takes the sum of its time-outs, 78 us. The trace below shows
-the training run of the tt budget bench of CI eb5654a, on the model's tt
+the training run of the tt budget bench of CI d5d83a0, on the model's tt
 tables (``bench/logic/plot_training.py``, ``make plots``).
 
 .. image:: plots/training_trace_tt.png
@@ -1285,7 +1285,7 @@ fingers) or drain_n (3.9 um in two fingers). Any other count, width or
 stray PMOS on outp or outn stops the run.
 
 The offsets and the shift of each slicer's threshold at code 32 are listed
-below. The shifts come from the lane bench's block runs in CI eb5654a,
+below. The shifts come from the lane bench's block runs in CI d5d83a0,
 against the design's own curve on the schematic, so h0 and l0 (extracted
 layout) also carry the difference between the drawn slicer and the
 schematic one. The schematic slicers' thresholds move by 0.86 to 0.88 of
@@ -1298,7 +1298,7 @@ their offsets.
    * - Slicer
      - Instance in the lane
      - Offset (mV)
-     - Shift at tt (CI eb5654a, lane bench block runs)
+     - Shift at tt (CI d5d83a0, lane bench block runs)
      - ss
      - ff
    * - h0
@@ -1368,7 +1368,7 @@ model exports the eight curves as threshold_h0_mv to threshold_l3_mv, and
 training trims each slicer against its own. The budget and lane benches
 both list rx_front, so the extraction is in their netlists. The curves
 added 209 to 254 CPU s a corner to the block runs of each bench in
-CI eb5654a, most of it in the two drawn slicers.
+CI d5d83a0, most of it in the two drawn slicers.
 
 After training, the lane bench runs each slicer again in the same decks at
 the code that training wrote, with a 12-step search at that code alone
@@ -1385,7 +1385,7 @@ end's extraction and the others on the schematic. The H and L targets were
    :header-rows: 1
    :widths: 28 24 24 24
 
-   * - Slicer, code and error (CI eb5654a, lane bench)
+   * - Slicer, code and error (CI d5d83a0, lane bench)
      - tt
      - ss
      - ff
@@ -1436,14 +1436,14 @@ bits, scaled between its own measured ends (codes 0 and 31, 32 and 63),
 because the bits alone do not add up across the major carry. The block
 runs print the smallest step over the mean step for the design's curve
 (slicer_step_low_ratio) and for each lane slicer. These are listed below
-from the budget bench's block runs in CI eb5654a, on the trim DAC of
+from the budget bench's block runs in CI d5d83a0, on the trim DAC of
 section 2.4 (schematic, the phase-0 pair extracted).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, budget bench)
+   * - Figure (CI d5d83a0, budget bench)
      - tt
      - ss
      - ff
@@ -1617,7 +1617,7 @@ start of the bias line and the clocks from the lane bench.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (CI eb5654a, lane bench, extracted front end)
+   * - Figure (CI d5d83a0, lane bench, extracted front end)
      - tt
      - ss
      - ff
@@ -1653,7 +1653,7 @@ the corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0
 levels at the corner's codes, and ``bench/lane_kick.spice`` gives the lift
 that the same supply rise puts on the average through the replica's input
 gate, at its peak. The average starts at the mean of the two levels less
-that lift, as in the lane benches of CI eb5654a. At ff the average then
+that lift, as in the lane benches of CI d5d83a0. At ff the average then
 drifts through the run (section 12).
 
 The codes now come from training at each corner. ``bench/link.tcl`` runs
@@ -1738,7 +1738,7 @@ which proves no error rate.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (CI eb5654a, lane bench, extracted front end)
+   * - Figure (CI d5d83a0, lane bench, extracted front end)
      - tt
      - ss
      - ff
@@ -1783,9 +1783,9 @@ which proves no error rate.
      - 8729, 35,517
      - 12,536, 57,871
    * - CPU seconds, ngspice of the lane / whole bench
-     - 522 / 1057
-     - 444 / 969
-     - 626 / 1233
+     - 545 / 1172
+     - 429 / 1044
+     - 623 / 1342
 
 The summer output at ss is shown below with the H and L thresholds, drawn
 from the lane's waveforms by ``bench/plot_lane.py`` (``make plots``).
@@ -1816,7 +1816,7 @@ with cko jitter of 6.5 / 27.8 ps.
 7.5 Sampling instant and capture margin
 ---------------------------------------
 
-The lane bench of CI eb5654a runs with the slicer's sampling instant in
+The lane bench of CI d5d83a0 runs with the slicer's sampling instant in
 training (section 6.3) and the summer block run on the drawn front end's
 extraction in the model (section 5.1). Its sampling and capture figures
 are listed below.
@@ -1825,7 +1825,7 @@ are listed below.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, lane bench, extracted front end)
+   * - Figure (CI d5d83a0, lane bench, extracted front end)
      - tt
      - ss
      - ff
@@ -1877,7 +1877,7 @@ compares 136 symbols, and a window that runs past the sent record or the
 run fails the run. The aggressors' launch is set in UI
 (aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd).
 
-The table below gives the lane benches of CI eb5654a (extracted front
+The table below gives the lane benches of CI d5d83a0 (extracted front
 end, other blocks schematic). The longer run's reach at the latest word
 clock phase, where a divider start state would have cost a word on the
 shorter run, is shown by a unit test of the run length and not by these
@@ -1887,7 +1887,7 @@ runs.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, lane bench, 1.6 GBd)
+   * - Figure (CI d5d83a0, lane bench, 1.6 GBd)
      - tt
      - ss
      - ff
@@ -1918,7 +1918,7 @@ typical corner alone, so the bench runs at tt only. No circuit differs
 from the 1.6 GBd lane.
 
 The table below compares the lane and lane_2g0 benches at tt in
-CI eb5654a. The lane is the extracted front end with every other block
+CI d5d83a0. The lane is the extracted front end with every other block
 schematic. Block runs are schematic except the drawn front end's summer
 and slicer pair, which are extracted.
 
@@ -1926,7 +1926,7 @@ and slicer pair, which are extracted.
    :header-rows: 1
    :widths: 46 20 20 14
 
-   * - Figure (tt, CI eb5654a)
+   * - Figure (tt, CI d5d83a0)
      - 1.6 GBd, lane
      - 2.0 GBd, lane_2g0
      - Source
@@ -2061,7 +2061,7 @@ worst errors rose from 2.75, 4.98 and 5.52 mV in CI 8c6313a.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (CI eb5654a, schematic, worst of 8 seeds)
+   * - Figure (CI d5d83a0, schematic, worst of 8 seeds)
      - tt
      - ss
      - ff
@@ -2075,7 +2075,7 @@ worst errors rose from 2.75, 4.98 and 5.52 mV in CI 8c6313a.
      - 30.80 dB
 
 Each level's rejection is listed below, without mismatch and at the seed
-that gave the worst figure in CI eb5654a (seed 2 at every corner). The
+that gave the worst figure in CI d5d83a0 (seed 2 at every corner). The
 figures without mismatch come from the summer block run of the budget
 bench in CI 8c6313a, which was still on the schematic summer, at the
 termination code nearest 50 ohm at the 1 level (32, 39 and 26). The + and
@@ -2086,7 +2086,7 @@ ground, so only mismatch converts there.
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Rejection at 800 MHz (schematic), no mismatch (CI 8c6313a) / worst seed (CI eb5654a)
+   * - Rejection at 800 MHz (schematic), no mismatch (CI 8c6313a) / worst seed (CI d5d83a0)
      - tt
      - ss
      - ff
@@ -2141,18 +2141,18 @@ switch on the clock, have theirs apart from the summer's.
    :width: 100%
 
 The picture is drawn from the GDS that ``make layout`` wrote in the build
-of CI eb5654a, by ``make plots`` (``layout/plot_layout.py``, with the
+of CI d5d83a0, by ``make plots`` (``layout/plot_layout.py``, with the
 klayout module).
 
 The cells below are the sizes and extracted wiring capacitance that the
-sign-off of ``signoff/front.toml`` printed in CI eb5654a (extracted
+sign-off of ``signoff/front.toml`` printed in CI d5d83a0 (extracted
 layout, no process corner).
 
 .. list-table::
    :header-rows: 1
    :widths: 22 26 20 32
 
-   * - Cell (CI eb5654a, extracted layout)
+   * - Cell (CI d5d83a0, extracted layout)
      - Size (um)
      - Area (um2)
      - Wiring capacitance (fF)
@@ -2212,7 +2212,7 @@ draft.
 9.3 Checks and the layout fault
 -------------------------------
 
-The sign-off of ``signoff/front.toml`` in CI eb5654a, with the trim DAC of
+The sign-off of ``signoff/front.toml`` in CI d5d83a0, with the trim DAC of
 section 2.4 drawn, found zero DRC errors in the kit's KLayout deck and in
 Magic's full rules (antenna rules are not run), and an LVS match for each
 of the four cells (275 devices and 28 ports in rx_front). The planted
@@ -2273,7 +2273,7 @@ extraction (the sign-off of ``signoff/front.toml``), as listed below.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (blocks 8c6313a schematic / CI eb5654a extracted)
+   * - Figure (blocks 8c6313a schematic / CI d5d83a0 extracted)
      - tt
      - ss
      - ff
@@ -2301,7 +2301,7 @@ The extraction changed two blocks noticeably.
   configuration), against 0.2 to 0.5 dB on the schematic. Its DC gain and
   common mode were unchanged. With the 1.84 kohm degeneration the summer
   block run on the extraction measures 1.17, 1.29 and 0.98 dB of peaking
-  at tt, ss and ff from the pads (block runs of CI eb5654a). The model
+  at tt, ss and ff from the pads (block runs of CI d5d83a0). The model
   takes the drawn front end's gain, poles and input capacitance from that
   run, with one pole, so the peaking itself is not reproduced.
 - The slicer's drain nodes carry about 10 fF of wiring each, its clkb
@@ -2611,24 +2611,24 @@ the logic cases on its tables, 515, 495 and 543 CPU s. The lane bench's
 steps took 17 to 21 minutes of wall time on one core, which is what
 ``make lane`` takes by hand.
 
-CI eb5654a (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone)
-took 3302 s, about 55 minutes, on this machine's 8 cores against the
-30 minutes aimed at, and exited with status 2. The drawn front end's
+CI d5d83a0 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone)
+took 3443 s, about 57 minutes, on this machine's 8 cores against the
+30 minutes aimed at, and exited with status 0. The drawn front end's
 sign-off took under a minute and ended in SIGNOFF PASS front. In the
-sign-off of ``signoff/menip.toml`` the benches took 2332 s and passed all
-26 items of the spec check, and the three planted faults took 903 s. The
-benches' time is set by the flow bench, which started 8 minutes in, when
-the first budget bench freed a core, and took 1832 s of wall time and
-7444 CPU s on six threads, 1209 s of it in the detailed router. The lane
-benches had ended 18 minutes before it.
+sign-off of ``signoff/menip.toml`` the benches took 2375 s and passed all
+26 items of the spec check, and the three planted faults took 975 s and
+were all caught. The sign-off ended in SIGNOFF PASS menip. The benches'
+time is set by the flow bench, which took 1815 s of wall time on six
+threads beside the lanes.
 
-The faults check failed, so the design's sign-off ended in SIGNOFF FAIL
-menip and is not signed off. The planted faults zq_vote_sense and
-summer_load_length were caught, by logic_bench and by summer_rejection
-(12.7 dB at ss). zq_pulldown_poly was not caught. With it the budget bench
-at ff stopped in its block runs, where the clock wire's termination fell
-to code 19 and the clock line lost its first pulse, so driver_pulldown
-gave no value at ff, and no item of that row went from pass to fail.
+CI eb5654a, on the same circuits before the clock path fix, took 3302 s and gave
+the same figures, but its faults check failed. With zq_pulldown_poly the
+budget bench at ff stopped in its block runs, where the clock wire's
+termination fell to code 19 and the line swallowed the front end's first
+pulse, so driver_pulldown gave no value at ff. The clock path runs now
+resolve whole periods against the marked sweep ("Menip design failures",
+section 17). Its flow bench took 1832 s of wall time and 7444 CPU s on six
+threads, 1209 s of it in the detailed router.
 
 CI 8c6313a took 3202 s, about 53 minutes, with a second CI run on the host
 for its first 20 minutes. The drawn front end's sign-off took under a
@@ -2669,6 +2669,9 @@ times are listed below.
    * - commit eb5654a, with the present flow
      - 3302 s, faults check failed
      - 1832 s, 7444 CPU s on six threads
+   * - commit d5d83a0, the same circuits and flow
+     - 3443 s
+     - 1815 s, 7220 CPU s on six threads
 
 
 12 Not yet verified
@@ -2704,15 +2707,10 @@ them stand in the pending list (``signoff/pending``).
   centres. The slower phase edges in the lane and the lane deck's solver
   settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
-- CI took 3302 s on a clean clone for commit eb5654a, against the
-  30 minutes aimed at. The flow bench sets it, with 1832 s on six threads
+- CI took 3443 s on a clean clone for commit d5d83a0, against the
+  30 minutes aimed at. The flow bench sets it, with 1815 s on six threads
   against the 15 minutes aimed at for it (section 11). The transistor lane
-  took 626 CPU s of ngspice at ff in that run, against the plan's 600.
-- The planted fault zq_pulldown_poly was not caught in CI eb5654a, so the
-  sign-off of ``signoff/menip.toml`` ended in SIGNOFF FAIL menip. With the
-  fault the budget bench at ff stopped in its block runs, where the clock
-  line lost its first pulse at termination code 19, and driver_pulldown
-  gave no value there (section 11).
+  took 623 CPU s of ngspice at ff in that run, against the plan's 600.
 - The drawn front end is extracted with capacitance only, so its wire
   resistance is not simulated, and antenna rules are not run. Only the
   pair's front end is drawn, and every other block of the lane is
@@ -2738,7 +2736,7 @@ them stand in the pending list (``signoff/pending``).
   (section 4), inside 45 to 55 ohm by 0.5 and 0.3 ohm. It was checked at
   the three sign-off corners only, without mismatch.
 - The clock path's supply jitter in the model (50 to 113 ps peak to peak in
-  CI eb5654a, from the static sensitivity at dl = 0) is far over the
+  CI d5d83a0, from the static sensitivity at dl = 0) is far over the
   0.06 UI planned for sampling error after training. An RC-filtered supply
   for the delay line was tried ("Menip design failures", section 8) and
   showed no gain in the model's term, which takes the static sensitivity,

@@ -26,26 +26,26 @@ summer output and 5 ps rms random jitter. Rows of the specification not met or n
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit eb5654a, extracted front end |
-| smallest sub-eye at the summer output, height and width | 229.7 mV, 0.851 UI | 195.2 mV, 0.850 UI | 260.9 mV, 0.833 UI | lane bench in the clean-clone CI run of commit eb5654a, extracted front end |
-| model sub-eye height against the lane's, same symbols | 0.1% | 4.0% | 0.2% | lane bench in the clean-clone CI run of commit eb5654a, model against the extracted front end |
-| model's peak-distortion sub-eye width less the lane's (model_width) | -0.051 UI (0.800 against 0.851 UI) | -0.123 UI (0.727 against 0.850 UI) | -0.007 UI (0.826 against 0.833 UI) | lane bench in the clean-clone CI run of commit eb5654a, model on the corner's transistor pulse against the extracted front end |
-| capture margin, worst phase's hold at the retimer (lane_capture_margin, at least 100 ps) | 374 ps (p2) | 430 ps (p1) | 294 ps (p2) | lane bench in the clean-clone CI run of commit eb5654a, extracted front end |
-| energy per bit of the slice, bench transmit phase generator left out | 12.64 pJ/b | 11.84 pJ/b | 13.84 pJ/b | lane bench in the clean-clone CI run of commit eb5654a, extracted front end |
-| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 1.8 mV | 1.4 mV | 1.5 mV | lane bench in the clean-clone CI run of commit eb5654a, block runs of the lane's instances, phase-0 pair extracted |
-| 2.0 GBd (lane_2g0): symbols compared, symbol errors, smallest sub-eye, energy per bit | 136, 0, 226.8 mV and 0.817 UI, 10.62 pJ/b | not run | not run | lane_2g0 bench in the clean-clone CI run of commit eb5654a, extracted front end |
-| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit eb5654a, extracted layout |
-| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit eb5654a, schematic |
-| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit eb5654a, block runs through zq_replica and zq_comparator, schematic |
+| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
+| smallest sub-eye at the summer output, height and width | 229.7 mV, 0.851 UI | 195.2 mV, 0.850 UI | 260.9 mV, 0.833 UI | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
+| model sub-eye height against the lane's, same symbols | 0.1% | 4.0% | 0.2% | lane bench in the clean-clone CI run of commit d5d83a0, model against the extracted front end |
+| model's peak-distortion sub-eye width less the lane's (model_width) | -0.051 UI (0.800 against 0.851 UI) | -0.123 UI (0.727 against 0.850 UI) | -0.007 UI (0.826 against 0.833 UI) | lane bench in the clean-clone CI run of commit d5d83a0, model on the corner's transistor pulse against the extracted front end |
+| capture margin, worst phase's hold at the retimer (lane_capture_margin, at least 100 ps) | 374 ps (p2) | 430 ps (p1) | 294 ps (p2) | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
+| energy per bit of the slice, bench transmit phase generator left out | 12.64 pJ/b | 11.84 pJ/b | 13.84 pJ/b | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
+| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 1.8 mV | 1.4 mV | 1.5 mV | lane bench in the clean-clone CI run of commit d5d83a0, block runs of the lane's instances, phase-0 pair extracted |
+| 2.0 GBd (lane_2g0): symbols compared, symbol errors, smallest sub-eye, energy per bit | 136, 0, 226.8 mV and 0.817 UI, 10.62 pJ/b | not run | not run | lane_2g0 bench in the clean-clone CI run of commit d5d83a0, extracted front end |
+| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit d5d83a0, extracted layout |
+| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit d5d83a0, schematic |
+| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit d5d83a0, block runs through zq_replica and zq_comparator, schematic |
 | termination at the 0 / mid / 1 level, trained code | 49.3 / 49.6 / 50.0 ohm | 45.5 / 45.9 / 46.4 ohm | 54.1 / 54.3 / 54.7 ohm | rx_term_levels block bench run by hand on the circuits of commit 8c6313a, at the codes that training found in its clean-clone CI run and again in that of commit eb5654a (32, 42 and 24), schematic |
-| slicer threshold error after trim, worst of 8 seeds | 3.3 mV | 5.7 mV | 6.2 mV | slicer_trim deck in the clean-clone CI run of commit eb5654a, schematic with the drawn slicer's wiring |
+| slicer threshold error after trim, worst of 8 seeds | 3.3 mV | 5.7 mV | 6.2 mV | slicer_trim deck in the clean-clone CI run of commit d5d83a0, schematic with the drawn slicer's wiring |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay block bench run by hand (`make block`) on the circuits of commit 8c6313a, schematic |
-| horizontal opening at 1e-12, all eight wires | 0.541 UI | 0.404 UI | 0.615 UI | budget bench in the clean-clone CI run of commit eb5654a, model estimate on the transistor pulse |
-| smallest sub-eye height and width, peak distortion | 227.8 mV, 0.800 UI | 201.0 mV, 0.727 UI | 260.2 mV, 0.826 UI | budget bench in the clean-clone CI run of commit eb5654a, model |
-| untwisted single-ended eye at 1e-12, height and width | 193.3 mV, 0.38 UI | 166.2 mV, 0.21 UI | 225.6 mV, 0.50 UI | budget bench in the clean-clone CI run of commit eb5654a, model estimate |
-| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 0 of 33 | budget bench in the clean-clone CI run of commit eb5654a, logic on the model's tables |
-| full training time | 45.8 us | 43.4 us | 54.8 us | budget bench in the clean-clone CI run of commit eb5654a, logic on the model's tables |
-| ngspice CPU time of the transistor lane, whole lane bench | 522 s, 1057 s | 444 s, 969 s | 626 s, 1233 s | lane bench in the clean-clone CI run of commit eb5654a, extracted front end |
+| horizontal opening at 1e-12, all eight wires | 0.541 UI | 0.404 UI | 0.615 UI | budget bench in the clean-clone CI run of commit d5d83a0, model estimate on the transistor pulse |
+| smallest sub-eye height and width, peak distortion | 227.8 mV, 0.800 UI | 201.0 mV, 0.727 UI | 260.2 mV, 0.826 UI | budget bench in the clean-clone CI run of commit d5d83a0, model |
+| untwisted single-ended eye at 1e-12, height and width | 193.3 mV, 0.38 UI | 166.2 mV, 0.21 UI | 225.6 mV, 0.50 UI | budget bench in the clean-clone CI run of commit d5d83a0, model estimate |
+| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 0 of 33 | budget bench in the clean-clone CI run of commit d5d83a0, logic on the model's tables |
+| full training time | 45.8 us | 43.4 us | 54.8 us | budget bench in the clean-clone CI run of commit d5d83a0, logic on the model's tables |
+| ngspice CPU time of the transistor lane, whole lane bench | 545 s, 1172 s | 429 s, 1044 s | 623 s, 1342 s | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
 
 Two rows of this table were not measured in that CI run: the termination's levels and the clock delay range come
 from block benches run by hand, as their Source says. The 2.0 GBd lane runs at tt only.
@@ -54,14 +54,14 @@ The figures below bear on no process corner.
 
 | Figure | Value | Source |
 |---|---|---|
-| logic bench failures | 0 of 33 cases | logic bench in the clean-clone CI run of commit eb5654a, logic on the stand-in tables set by hand at tt |
-| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit eb5654a, logic |
-| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit eb5654a, logic |
-| worst setup and hold slack at the slow and fast corners, 5% derate | +0.252 ns, +0.093 ns | flow bench in the clean-clone CI run of commit eb5654a, routed logic |
-| detailed-route violations, standard-cell area of the logic | 0, 238,434 um2 | flow bench in the clean-clone CI run of commit eb5654a, routed logic |
-| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit eb5654a, channel model |
-| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit eb5654a, channel model |
-| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit eb5654a, extracted layout |
+| logic bench failures | 0 of 33 cases | logic bench in the clean-clone CI run of commit d5d83a0, logic on the stand-in tables set by hand at tt |
+| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit d5d83a0, logic |
+| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit d5d83a0, logic |
+| worst setup and hold slack at the slow and fast corners, 5% derate | +0.252 ns, +0.093 ns | flow bench in the clean-clone CI run of commit d5d83a0, routed logic |
+| detailed-route violations, standard-cell area of the logic | 0, 238,434 um2 | flow bench in the clean-clone CI run of commit d5d83a0, routed logic |
+| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit d5d83a0, channel model |
+| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit d5d83a0, channel model |
+| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit d5d83a0, extracted layout |
 
 The lane compares 136 symbols a corner, which proves no error rate. Both rejection rows are taken at the wire levels
 of the 0, + and - symbols, and the drawn front end meets its row at ss by 0.4 dB. The model's width stays under the
@@ -69,10 +69,11 @@ lane's at every corner, by 0.007 UI at ff. The termination stays within the spec
 level, by 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1 level.
 
 In that run the sign-off of `signoff/front.toml` ended in SIGNOFF PASS front, and that of `signoff/menip.toml` in
-SIGNOFF FAIL menip, so the design is not signed off. Every row of its spec check passed, and two of its three planted
-faults were caught. The fault zq_pulldown_poly was not caught. With it the budget bench at ff stopped in its block
-runs, where the clock line lost its first pulse at termination code 19, so driver_pulldown gave no value there
-instead of failing.
+SIGNOFF PASS menip: every row of its spec check passed and its three planted faults were caught. The project's own
+rows that are not met (the CI time, the lane's CPU time at ff and two crossed-corner rows) stand in
+`signoff/pending`, outside the sign-off's rows. CI eb5654a, on the same circuits before the clock path fix, gave the same figures and failed on
+the planted fault zq_pulldown_poly, whose ff budget bench stopped where the clock line swallowed a first pulse
+("Menip design failures", section 17).
 
 The CI run does not cover the following, whose figures come from hand runs.
 
@@ -90,7 +91,7 @@ The CI run does not cover the following, whose figures come from hand runs.
 - Flow alone on two threads: the same slacks, route violations and area as in CI, in 3496 s and 6529 CPU s (flow
   bench, hand run on commit 9b797c1, routed logic).
 
-The summer output of the lane at ss in the clean-clone CI run of commit eb5654a is shown below with the slicers' H
+The summer output of the lane at ss in the clean-clone CI run of commit d5d83a0 is shown below with the slicers' H
 and L thresholds. Every plot in `doc/plots/` is drawn from that run and its build by `make plots` (see Commands).
 
 ![Lane eye at ss](doc/plots/lane_eye_ss.png)
@@ -115,8 +116,8 @@ This runs `signoff sim signoff/menip.toml lane --corner tt` and follows the run'
 `make budget CORNER=ss` runs the block runs, the model and training alone.
 
 The tests regenerate and compare the channel netlists, run the channel check and the unit tests, then `signoff run`
-on every configuration in `signoff/`. The clean-clone CI run of commit eb5654a took 55 minutes (3302 s) on eight
-cores, and its flow bench 31 minutes (1832 s) of that beside the lanes. It failed on one planted fault (see Results).
+on every configuration in `signoff/`. The clean-clone CI run of commit d5d83a0 took 57 minutes (3443 s) on eight
+cores, and its flow bench 30 minutes (1815 s) of that beside the lanes.
 
     make test
 
