@@ -186,7 +186,7 @@ logic. Figures from other runs name them in place.
      - What was run
    * - CI d5d83a0
      - The clean-clone CI run of commit d5d83a0 (``.ci/run`` on this
-       machine's 8 cores, 3302 s). It ran the channel check, the unit
+       machine's 8 cores, 3443 s). It ran the channel check, the unit
        tests and the sign-off of ``signoff/front.toml`` and
        ``signoff/menip.toml``, with the lane, budget, slicer_trim,
        summer_rejection and front_ac benches at tt, ss and ff, lane_2g0 at
