@@ -6,7 +6,7 @@ PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channel channel-check layout layout-plot unit test lane budget block mismatch crossed flow flow-plot plots clean
+.PHONY: all channel channel-check layout layout-plot unit test lane lane_2g0 budget block mismatch crossed flow flow-plot plots clean
 
 all: channel layout
 
@@ -75,12 +75,19 @@ define sim_follow
 	cat $$output; rm -f $$output; exit $$status
 endef
 
+# The lane and budget benches list the drawn front end, whose extraction
+# needs its GDS, so they build the layout first.
+
 # transistor lane at one corner: make lane CORNER=ss
-lane:
+lane: layout
 	$(call sim_follow,-j $(JOBS) signoff/menip.toml lane --corner $(CORNER),build/signoff/menip.sim.lane,spec/lane/*/command.log)
 
+# the same lane at 2.0 GBd, at tt only
+lane_2g0: layout
+	$(call sim_follow,-j $(JOBS) signoff/menip.toml lane_2g0 --corner tt,build/signoff/menip.sim.lane_2g0,spec/lane_2g0/*/command.log)
+
 # block runs, model and training without the lane: make budget CORNER=ss
-budget:
+budget: layout
 	$(call sim_follow,-j $(JOBS) signoff/menip.toml budget --corner $(CORNER),build/signoff/menip.sim.budget,spec/budget/*/command.log)
 
 # one block bench at one corner: make block BENCH=rx_summer CORNER=ss [AT=code=42]
