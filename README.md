@@ -47,54 +47,11 @@ summer output and 5 ps rms random jitter. Rows of the specification not met or n
 | full training time | 45.8 us | 43.4 us | 54.8 us | budget bench in the clean-clone CI run of commit d5d83a0, logic on the model's tables |
 | ngspice CPU time of the transistor lane, whole lane bench | 545 s, 1172 s | 429 s, 1044 s | 623 s, 1342 s | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
 
-Two rows of this table were not measured in that CI run: the termination's levels and the clock delay range come
-from block benches run by hand, as their Source says. The 2.0 GBd lane runs at tt only.
-
-The figures below bear on no process corner.
-
-| Figure | Value | Source |
-|---|---|---|
-| logic bench failures | 0 of 33 cases | logic bench in the clean-clone CI run of commit d5d83a0, logic on the stand-in tables set by hand at tt |
-| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit d5d83a0, logic |
-| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit d5d83a0, logic |
-| worst setup and hold slack at the slow and fast corners, 5% derate | +0.252 ns, +0.093 ns | flow bench in the clean-clone CI run of commit d5d83a0, routed logic |
-| detailed-route violations, standard-cell area of the logic | 0, 238,434 um2 | flow bench in the clean-clone CI run of commit d5d83a0, routed logic |
-| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit d5d83a0, channel model |
-| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit d5d83a0, channel model |
-| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit d5d83a0, extracted layout |
-
-The lane compares 136 symbols a corner, which proves no error rate. Both rejection rows are taken at the wire levels
-of the 0, + and - symbols, and the drawn front end meets its row at ss by 0.4 dB. The model's width stays under the
-lane's at every corner, by 0.007 UI at ff. The termination stays within the specification's 45 to 55 ohm at every
-level, by 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1 level.
-
-In that run the sign-off of `signoff/front.toml` ended in SIGNOFF PASS front, and that of `signoff/menip.toml` in
-SIGNOFF PASS menip: every row of its spec check passed and its three planted faults were caught. The project's own
-rows that are not met (the CI time, the lane's CPU time at ff and two crossed-corner rows) stand in
-`signoff/pending`, outside the sign-off's rows. CI eb5654a, on the same circuits before the clock path fix, gave the same figures and failed on
-the planted fault zq_pulldown_poly, whose ff budget bench stopped where the clock line swallowed a first pulse
-("Menip design failures", section 17).
-
-The CI run does not cover the following, whose figures come from hand runs.
-
-- Crossed corners (`make crossed`, schematic): the slicer's trim range at ss, 1.71 V, -40 C is -29.3/+29.8 mV
-  against +/-50 mV and slicer_trim's error there 22.4 mV against 15 mV, and the clock front end's mean duty trim
-  step at ff, 1.71 V, 105 C is 27.6 ps against 20 ps.
-- Seventh trim bit, built on the slicer and its two benches alone (commit 393ef08, schematic): trim range
-  -56.7/+53.4 mV at ss, 1.71 V, -40 C, a step of at most 1.86 mV at code 64 at the crossed corners, and slicer_trim
-  within 5.14 mV at every corner run. The trim registers, training, tables, lane and drawn slicer still take six bits.
-- Trim DAC code by code: every trim step lies within 0.61 to 1.32 of the mean step when each code is searched on
-  its own, mean step 1.77, 1.69 and 1.96 mV at tt, ss and ff (slicer deck and block bench, schematic, hand runs on
-  commit 798370d).
-- 2.0 GBd at ss: the hand run of lane_2g0 on commit 8e98cb0 stopped in its block runs, because the delay line loses
-  the 1 GHz clock at codes 112 and 127.
-- Flow alone on two threads: the same slacks, route violations and area as in CI, in 3496 s and 6529 CPU s (flow
-  bench, hand run on commit 9b797c1, routed logic).
-
-The summer output of the lane at ss in the clean-clone CI run of commit d5d83a0 is shown below with the slicers' H
-and L thresholds. Every plot in `doc/plots/` is drawn from that run and its build by `make plots` (see Commands).
-
-![Lane eye at ss](doc/plots/lane_eye_ss.png)
+Two rows of this table come from block benches run by hand, as their Source says, and the 2.0 GBd lane runs at tt
+only. The lane compares 136 symbols a corner, which proves no error rate. In that run the sign-off of
+`signoff/front.toml` ended in SIGNOFF PASS front and that of `signoff/menip.toml` in SIGNOFF PASS menip, with its
+three planted faults caught. Hand runs outside CI, the crossed corners and what is not yet verified are given in the
+datasheet.
 
 ## Design documents
 
@@ -107,30 +64,27 @@ met so far in [Menip design failures](doc/failures.rst).
 ## Commands
 
 The lane at one corner runs the block runs, the model, training and the transistor lane on the codes that training
-finds there. It takes about 15 to 25 minutes on one core, and its progress is shown while it runs.
+finds there. On a fresh clone it first builds the drawn front end (`make layout`, under a minute). The bench then
+takes about 15 to 25 minutes on one core and shows its progress while it runs.
 
     make lane CORNER=tt
 
-This runs `signoff sim signoff/menip.toml lane --corner tt` and follows the run's `command.log` under
-`build/signoff/menip.sim.lane/` until the bench ends, then prints the bench's figures and keeps its exit status.
-`make budget CORNER=ss` runs the block runs, the model and training alone.
+This runs `signoff sim signoff/menip.toml lane --corner tt`, follows the run's `command.log` under
+`build/signoff/menip.sim.lane/`, then prints the bench's figures and keeps its exit status. `make budget CORNER=ss`
+runs the block runs, the model and training alone, and `make lane_2g0` the 2.0 GBd lane at tt.
 
 The tests regenerate and compare the channel netlists, run the channel check and the unit tests, then `signoff run`
 on every configuration in `signoff/`. The clean-clone CI run of commit d5d83a0 took 57 minutes (3443 s) on eight
-cores, and its flow bench 30 minutes (1815 s) of that beside the lanes.
+cores.
 
     make test
 
-The drawn front end's layouts are written under `build/layout/` by `make layout`, which `make test` runs first.
-
 Block benches, the mismatch decks and the crossed corners run by hand with `make block BENCH=rx_summer CORNER=ss`,
-`make mismatch` and `make crossed`. The delay code steps on a running clock run with
-`make block BENCH=rx_clock_step CORNER=tt`, and the 2.0 GBd lane with
-`signoff sim signoff/menip.toml lane_2g0 --corner tt`. A bench with a parameter takes it as `AT`, for example
+`make mismatch` and `make crossed`. A bench with a parameter takes it as `AT`, for example
 `make block BENCH=rx_term_levels CORNER=ss AT=code=42`. `make flow` takes the logic through the stock OpenROAD flow on
-sky130hd at the slow and fast corners on six threads (3496 s in a hand run on two), and `make flow-plot` then draws
-the routed logic. `make plots RUN=CLONE/build/signoff/menip NAME="clean-clone CI run of commit abc1234"` redraws the
-committed plots from a sign-off run and the build around it.
+sky130hd at the slow and fast corners on six threads (3496 s in a hand run on two), and `make flow-plot` then draws the routed logic.
+`make plots RUN=CLONE/build/signoff/menip NAME="clean-clone CI run of commit abc1234"` redraws the committed plots
+from a sign-off run and the build around it.
 
 ## Tools
 
