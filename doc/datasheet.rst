@@ -2,6 +2,7 @@
 .. datasheet.rst        Menip datasheet: blocks, calibration, model, logic and lane
 .. ==============================================================================
 
+
 ===============
 Menip datasheet
 ===============
@@ -9,59 +10,37 @@ Menip datasheet
 1 Design
 ========
 
-Menip is a die-to-die transmit-and-receive slice for chiplets on a silicon
-interposer, in SKY130 at 1.8 V. Eight single-ended wires run at 1.6 GBd
-(UI 625 ps) with paired pseudo-differential (PPD) coding. In each UI three
-bits map onto the odd pair (O) and the even pair (E), and no pair ever
-carries (1,1). A pair symbol is + for wires (1,0), 0 for (0,0) and - for
-(0,1), so four pairs carry 9.6 Gb/s. The channel is twisted at vias, so
-crosstalk from outside a pair reaches both of its wires alike and the
-pseudo-differential receiver rejects it as common mode. A ninth wire
-forwards an 800 MHz clock centred on the data. The line rate is one
-parameter of the benches, and the same circuits also run at 2.0 GBd
-(UI 500 ps) at tt (section 7.7).
+Menip is a die-to-die transmit-and-receive slice for chiplets on a silicon interposer, in SKY130
+at 1.8 V. Eight single-ended wires run at 1.6 GBd (UI 625 ps) with paired pseudo-differential
+(PPD) coding. In each UI three bits map onto the odd pair (O) and the even pair (E), and no pair
+ever carries (1,1). A pair symbol is + for wires (1,0), 0 for (0,0) and - for (0,1), so four pairs
+carry 9.6 Gb/s. The channel is twisted at vias, so crosstalk from outside a pair reaches both of
+its wires alike and the pseudo-differential receiver rejects it as common mode. A ninth wire
+forwards an 800 MHz clock centred on the data. The line rate is one parameter of the benches, and
+the same circuits also run at 2.0 GBd (UI 500 ps) at tt (section 7.6).
 
-The map below follows the encoder equations of "A 16.5-Tb/s/mm
-Noise-Tolerant Transceiver with Crosstalk-Equalized Twisted Channel and
-Paired Pseudo-Differential Signaling", Fig. 3. It is the interface between
-the logic, the model and the benches.
+The map below follows the encoder equations of "A 16.5-Tb/s/mm Noise-Tolerant Transceiver with
+Crosstalk-Equalized Twisted Channel and Paired Pseudo-Differential Signaling", Fig. 3. It is the
+interface between the logic, the model and the benches.
 
-.. list-table::
-   :header-rows: 1
+====  ====  ====  ====  ====  ====  ====  ====  ====
+ABC   111   110   101   100   011   010   001   000
+====  ====  ====  ====  ====  ====  ====  ====  ====
+O, E  +, 0  +, -  0, 0  0, -  -, +  -, 0  0, +  -, -
+====  ====  ====  ====  ====  ====  ====  ====  ====
 
-   * - ABC
-     - 111
-     - 110
-     - 101
-     - 100
-     - 011
-     - 010
-     - 001
-     - 000
-   * - O, E
-     - +, 0
-     - +, -
-     - 0, 0
-     - 0, -
-     - -, +
-     - -, 0
-     - 0, +
-     - -, -
+Each transmit wire retimes an 8-bit word at 200 MHz into four bits on quarter-rate phases,
+serialises them 4:1 and drives the pad through a segmented P-over-N source-series-terminated
+driver. The receiver terminates each wire with an N-type 50 ohm leg to ground, so a 0 sits at
+ground and a 1 at VDD*Rt/(Rd+Rch+Rt), about 0.71 V at tt with the channel's 26 ohm. A degenerated
+PMOS summer takes the pair's difference, and four quarter-rate pairs of StrongARM slicers decide
+it against the H and L thresholds. The L slicer is the H slicer with its inputs swapped, so its
+output is 1 when the pair is below the L threshold. The forwarded clock passes a replica front
+end, a trained delay line and a divide-by-two that gives the four 400 MHz phases.
 
-Each transmit wire retimes an 8-bit word at 200 MHz into four bits on
-quarter-rate phases, serialises them 4:1 and drives the pad through a
-segmented P-over-N source-series-terminated driver. The receiver terminates
-each wire with an N-type 50 ohm leg to ground, so a 0 sits at ground and a 1
-at VDD*Rt/(Rd+Rch+Rt), about 0.71 V at tt with the channel's 26 ohm. A
-degenerated PMOS summer takes the pair's difference, and four quarter-rate
-pairs of StrongARM slicers decide it against the H and L thresholds. The
-forwarded clock passes a replica front end, a trained delay line and a
-divide-by-two that gives the four 400 MHz phases.
-
-The driver and termination codes come from a quarter-scale replica of the
-driver compared against an external 200 ohm resistor. The logic runs the
-calibration, trims every slicer to its threshold, trains the clock delay
-and duty, aligns the word and checks a PRBS. A C library reaches it only
+The driver and termination codes come from a quarter-scale replica of the driver compared against
+an external 200 ohm resistor. The logic runs the calibration, trims every slicer to its threshold,
+trains the clock delay and duty, aligns the word and checks a PRBS. A C library reaches it only
 through its registers.
 
 ::
@@ -74,9 +53,83 @@ through its registers.
    calibration: zq_replica (zqpad to 200 ohm, zqmid) -> zq_comparator -> logic -> zp, zn, rzn
    each die's VDD and VSS reach the supply through 400 pH; tx_decap on each die
 
-The L slicer is the same cell as the H slicer with its inputs swapped, so
-its output is 1 when the pair is below the L threshold. The logic decodes
-with that sense.
+1.1 Results against the specification
+-------------------------------------
+
+The rows of the sign-off and the project's own rows are listed below with their limits, at the
+corners and with the runs of section 2.2. A stretch row is recorded and not judged. The lane rows
+come from the lane bench of CI d5d83a0, on the drawn front end's extraction for the pair's
+terminations, summer and phase-0 slicer pair, with every other block schematic. The lane compares
+136 symbols a corner, which proves no error rate.
+
+================================================  =====================  ===========  ===========  ===========
+Row (CI d5d83a0, lane bench)                      Limit                  tt           ss           ff
+================================================  =====================  ===========  ===========  ===========
+prbs_typical, prbs: symbol errors                 0                      0            0            0
+prbs_typical_count, prbs_count: symbols compared  127 or more            136          136          136
+subeye_height: smallest sub-eye height            80 mV or more at ss    229.7 mV     195.2 mV     260.9 mV
+subeye_width: smallest sub-eye width              0.45 UI or more at ss  0.851 UI     0.850 UI     0.833 UI
+model_agreement: model height against the lane    20% or less            0.1%         4.0%         0.2%
+energy_per_bit (stretch)                          recorded               12.64 pJ/b   11.84 pJ/b   13.84 pJ/b
+lane_threshold (project): worst slicer error      15 mV or less          1.84 mV      1.41 mV      1.51 mV
+lane_capture_margin (project)                     100 ps or more         374 ps (p2)  430 ps (p1)  294 ps (p2)
+model_width (project): model less lane width      0 UI or less           -0.051 UI    -0.123 UI    -0.007 UI
+prbs_2g0 (stretch, lane_2g0 bench)                0 at tt                0 in 136     not run      not run
+================================================  =====================  ===========  ===========  ===========
+
+The energy leaves out the bench's transmit phase generator. The budget bench of CI d5d83a0 gives
+the rows below. The driver rows are schematic, the opening and untwisted eye are model estimates
+that assume 2 mV rms noise at the summer output and 5 ps rms random jitter, and training and the
+logic cases are logic on the model's tables.
+
+=============================================  ===============  ========  ========  ========
+Row (CI d5d83a0, budget bench)                 Limit            tt        ss        ff
+=============================================  ===============  ========  ========  ========
+driver_pullup: after calibration               45 to 55 ohm     51.4 ohm  50.2 ohm  52.1 ohm
+driver_pulldown: after calibration             45 to 55 ohm     49.8 ohm  48.1 ohm  52.8 ohm
+opening_1e12: horizontal opening, eight wires  0.25 UI or more  0.541 UI  0.404 UI  0.615 UI
+training_time: full training                   100 us or less   45.8 us   43.4 us   54.8 us
+no_pair_11: pairs at (1,1) in 32767 coded UIs  0                0         0         0
+untwisted_height (stretch): eye at 1e-12       recorded         193.3 mV  166.2 mV  225.6 mV
+untwisted_width (stretch): eye at 1e-12        recorded         0.382 UI  0.209 UI  0.496 UI
+logic_corners (project): failing logic cases   0                0 of 33   0 of 33   0 of 33
+=============================================  ===============  ========  ========  ========
+
+The mismatch rows are the worst of 8 fixed seeds of the slicer_trim and summer_rejection decks in
+CI d5d83a0 (schematic, section 8). The front end rows come from the sign-off of
+``signoff/front.toml`` in the same run (extracted layout, no mismatch, section 9).
+
+=========================================  =============  ==========  =========  =========
+Row (CI d5d83a0)                           Limit          tt          ss         ff
+=========================================  =============  ==========  =========  =========
+slicer_threshold: error after trim         15 mV or less  3.26 mV     5.71 mV    6.23 mV
+summer_rejection: at 800 MHz, worst level  20 dB or more  29.70 dB    23.00 dB   30.80 dB
+front_rejection: drawn block at 800 MHz    20 dB or more  25.6 dB     20.4 dB    34.6 dB
+front_area (stretch): drawn front end      recorded       16,089 um2  no corner  no corner
+=========================================  =============  ==========  =========  =========
+
+The rows below bear on no process corner. They come from the logic bench and the flow bench of CI
+d5d83a0 (logic on the stand-in tables set by hand at tt, and routed logic at the flow's own slow
+and fast corners).
+
+==================================================  ============  ===========
+Row (CI d5d83a0)                                    Limit         Value
+==================================================  ============  ===========
+logic_bench: failing cases                          0             0 of 33
+logic_map: PPD map rows reproduced                  8 or more     8 of 8
+logic_trim_out_of_range: unreachable trims flagged  1 or more     2
+logic_reset: outputs unknown after reset (Icarus)   0             0
+flow_setup: worst setup slack                       0 ns or more  +0.252 ns
+flow_hold: worst hold slack                         0 ns or more  +0.093 ns
+flow_derate: derate applied                         5% or more    5%
+flow_route: detailed-route violations               0             0
+logic_area (stretch): standard-cell area            recorded      238,434 um2
+==================================================  ============  ===========
+
+Every row above was met in CI d5d83a0, and its three planted faults were caught. The
+crossed-corner rows are block benches run by hand outside the sign-off, and two of them miss
+(section 10). The rows not met stand in the pending list (``signoff/pending``) with their reasons:
+the CI time, the lane's CPU time at ff and the two crossed-corner rows (sections 10 and 11).
 
 2 Blocks
 ========
@@ -84,881 +137,436 @@ with that sense.
 2.1 Ports
 ---------
 
-Each block is one hand-written subcircuit in ``spice/``, with kit devices,
-junction areas on every MOSFET and estimated wire loads. Supplies are the
-last two ports (vdd, vss) of every block. The ports and functions are
-listed below.
+Each block is one hand-written subcircuit in ``spice/``, with kit devices, junction areas on every
+MOSFET and estimated wire loads. Supplies are the last two ports (vdd, vss) of every block. The
+ports and functions are listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 44 40
-
-   * - Block
-     - Ports besides vdd, vss
-     - Function
-   * - tx_retimer
-     - d0..d7 clk200 p0..p3 q0..q3
-     - 8:4 retiming; q0, q1 launched on p2, q2, q3 on p0
-   * - tx_serializer
-     - d0..d3 p0..p3 out
-     - out = d_k from p_k rising to p_k+1 rising
-   * - tx_driver
-     - din zp0..zp5 zn0..zn5 mid pad
-     - binary-weighted SST segments, mid mode at VDD/2
-   * - tx_decap
-     - (none)
-     - 1.27 nF MOS decoupling in series with 1.08 ohm
-   * - rx_term
-     - pad tap zn0..zn5
-     - N-type 50 ohm leg on the pull-down code, tap through 100 ohm
-   * - rx_summer
-     - inp inn outp outn bias
-     - degenerated PMOS pair, outp - outn = G (inp - inn)
-   * - rx_bias
-     - bias
-     - Vgs-over-R reference, four-unit diode, 50 uA unit, start-up kick
-       gated by the line
-   * - rx_slicer
-     - inp inn clk t0..t5 q
-     - PMOS StrongARM, built-in threshold, 6-bit capacitive trim
-   * - rx_retimer
-     - h0..h3 l0..l3 p0..p3 clk200 dh0..dh7 dl0..dl7
-     - 4:8 retiming of H and L decisions on clocked-inverter latches, dh0
-       the earliest UI
-   * - rx_clock_fe
-     - pad dc0..dc3 bias ck ckb
-     - replica summer against the pad's RC average, limiter, 4-bit duty
-       trim (code 8 nominal)
-   * - rx_clock_delay
-     - ck ckb dl0..dl6 cko ckob
-     - 16-stage inverter line, each stage loaded by switched capacitors of
-       the 7-bit code, delay rising with the code
-   * - rx_divider
-     - ck ckb p0..p3 clk200 clk100
-     - divide-by-two on both edges, word clocks, any start state
-   * - zq_replica
-     - zp0..zp5 zn0..zn5 zqpad zqmid
-     - a quarter of the driver at every code, built from its unit legs
-   * - zq_comparator
-     - inp clk q
-     - NMOS StrongARM comparing inp with VDD/2 from a kit poly divider
+==============  =============================================  =============================================================================================
+Block           Ports besides vdd, vss                         Function
+==============  =============================================  =============================================================================================
+tx_retimer      d0..d7 clk200 p0..p3 q0..q3                    8:4 retiming, q0 and q1 launched on p2, q2 and q3 on p0
+tx_serializer   d0..d3 p0..p3 out                              out = d_k from p_k rising to p_k+1 rising
+tx_driver       din zp0..zp5 zn0..zn5 mid pad                  binary-weighted SST segments, mid mode at VDD/2
+tx_decap        (none)                                         1.27 nF MOS decoupling in series with 1.08 ohm
+rx_term         pad tap zn0..zn5                               N-type 50 ohm leg on the pull-down code, tap through 100 ohm
+rx_summer       inp inn outp outn bias                         degenerated PMOS pair, outp - outn = G (inp - inn)
+rx_bias         bias                                           Vgs-over-R reference, four-unit diode, 50 uA unit, start-up kick gated by the line
+rx_slicer       inp inn clk t0..t5 q                           PMOS StrongARM, built-in threshold, 6-bit capacitive trim
+rx_retimer      h0..h3 l0..l3 p0..p3 clk200 dh0..dh7 dl0..dl7  4:8 retiming of H and L decisions on clocked-inverter latches, dh0 the earliest UI
+rx_clock_fe     pad dc0..dc3 bias ck ckb                       replica summer against the pad's RC average, limiter, 4-bit duty trim (code 8 nominal)
+rx_clock_delay  ck ckb dl0..dl6 cko ckob                       16-stage inverter line with switched capacitors of the 7-bit code, delay rising with the code
+rx_divider      ck ckb p0..p3 clk200 clk100                    divide-by-two on both edges, word clocks, any start state
+zq_replica      zp0..zp5 zn0..zn5 zqpad zqmid                  a quarter of the driver at every code, built from its unit legs
+zq_comparator   inp clk q                                      NMOS StrongARM comparing inp with VDD/2 from a kit poly divider
+==============  =============================================  =============================================================================================
 
 2.2 Corners and runs
 --------------------
 
-Every figure at tt, ss or ff in this datasheet uses the sign-off's corners,
-which are listed below. Resistor and capacitor corners go with the
-transistor corner.
+Every figure at tt, ss or ff uses the sign-off's corners, listed below. Resistor and capacitor
+corners go with the transistor corner.
 
-.. list-table::
-   :header-rows: 1
+======  ===========  ======  ===========  ========================
+Corner  Transistors  Supply  Temperature  Resistors and capacitors
+======  ===========  ======  ===========  ========================
+tt      tt           1.80 V  27 C         typical
+ss      ss           1.71 V  105 C        high
+ff      ff           1.89 V  -40 C        low
+======  ===========  ======  ===========  ========================
 
-   * - Corner
-     - Transistors
-     - Supply
-     - Temperature
-     - Resistors and capacitors
-   * - tt
-     - tt
-     - 1.80 V
-     - 27 C
-     - typical
-   * - ss
-     - ss
-     - 1.71 V
-     - 105 C
-     - high
-   * - ff
-     - ff
-     - 1.89 V
-     - -40 C
-     - low
+Each figure names the run that made it and says whether it comes from the model, the schematic,
+the extracted layout or the logic. The runs named most often are the following. Other runs are
+named in place.
 
-Each figure names the run that made it, by the names below, and says
-whether it comes from the model, the schematic, the extracted layout or the
-logic. Figures from other runs name them in place.
+CI d5d83a0
+   The clean-clone CI run of commit d5d83a0 (``.ci/run`` on this machine's
+   8 cores, 3443 s). It ran the channel check, the unit tests and the
+   sign-off of ``signoff/front.toml`` and ``signoff/menip.toml``, with the
+   lane, budget, slicer_trim, summer_rejection and front_ac benches at tt,
+   ss and ff, lane_2g0 at tt, and the logic and flow benches once. It ended
+   in SIGNOFF PASS front and SIGNOFF PASS menip.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 78
+CI 8c6313a
+   The clean-clone CI run of commit 8c6313a (3202 s), with the same benches
+   except lane_2g0, before the slicer's sampling instant in training, the
+   drawn summer in the model, the trim DAC of section 2.4 and the present
+   flow. A few figures below still name it.
 
-   * - Run
-     - What was run
-   * - CI d5d83a0
-     - The clean-clone CI run of commit d5d83a0 (``.ci/run`` on this
-       machine's 8 cores, 3443 s). It ran the channel check, the unit
-       tests and the sign-off of ``signoff/front.toml`` and
-       ``signoff/menip.toml``, with the lane, budget, slicer_trim,
-       summer_rejection and front_ac benches at tt, ss and ff, lane_2g0 at
-       tt, and the logic and flow benches once. It ended in SIGNOFF PASS
-       front and SIGNOFF PASS menip (section 11).
-   * - CI 8c6313a
-     - The clean-clone CI run of commit 8c6313a (3202 s), with the same
-       benches except lane_2g0, before the slicer's sampling instant in
-       training, the drawn summer in the model, the trim DAC of section 2.4
-       and the present flow. Some figures below still name it.
-   * - blocks 8c6313a
-     - Block benches of ``bench/blocks.toml`` run by hand at tt, ss and ff
-       (``make block BENCH=NAME CORNER=C``) and front_ac of
-       ``signoff/front.toml`` on the schematic (section 9.4), all on the
-       circuits of commit 8c6313a. The rx_term_levels bench and the retimer
-       bench's count of compared bits came after that commit. The
-       termination's levels (section 4) were run at the codes that training
-       found in CI 8c6313a.
+blocks 8c6313a
+   Block benches of ``bench/blocks.toml`` run by hand at tt, ss and ff
+   (``make block BENCH=NAME CORNER=C``) and front_ac of
+   ``signoff/front.toml`` on the schematic, all on the circuits of commit
+   8c6313a. The rx_term_levels bench and the retimer bench's count of
+   compared bits came after that commit.
 
 2.3 Transmit blocks
 -------------------
 
-The transmit blocks' figures below come from their own testbenches in
-``bench/blocks/``. The driver is measured at code 32, into the 150 fF
-pad, the channel's 26.25 ohm, 150 fF and 50 ohm. The serialiser runs
-behind tx_retimer and ahead of tx_driver.
+The transmit blocks' figures below come from their own testbenches in ``bench/blocks/``. The
+driver is measured at code 32, into the 150 fF pad, the channel's 26.25 ohm, 150 fF and 50 ohm.
+The serialiser runs behind tx_retimer and ahead of tx_driver.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure (blocks 8c6313a, schematic)
-     - tt
-     - ss
-     - ff
-   * - tx_driver, pull-up / pull-down at code 32
-     - 50.7 / 49.7 ohm
-     - 59.7 / 62.8 ohm
-     - 42.5 / 39.5 ohm
-   * - tx_driver, mid mode source impedance, far-end level
-     - 55.8 ohm, 0.359 V
-     - 68.5 ohm, 0.327 V
-     - 45.4 ohm, 0.393 V
-   * - tx_driver, far-end edge 20 to 80%, rise / fall
-     - 31.8 / 35.4 ps
-     - 40.0 / 44.1 ps
-     - 25.3 / 28.5 ps
-   * - tx_driver_mid, mid level less half the 1 level at the pad
-     - -1.9 mV
-     - +10.6 mV
-     - -11.9 mV
-   * - tx_serializer, phase to out delay rise / fall, spread over data
-     - 148.2 / 148.0 ps, 0.8 ps
-     - 191.5 / 196.4 ps, 4.9 ps
-     - 115.9 / 109.9 ps, 6.5 ps
-   * - tx_serializer, output edge 20 to 80%, rise / fall
-     - 26.5 / 27.5 ps
-     - 34.5 / 35.8 ps
-     - 21.6 / 21.1 ps
-   * - tx_serializer behind tx_retimer, bit errors in 48, smallest hold
-       (q1, q3) / setup (q0, q2) margin to the window
-     - 0, 153.9 / 1070.3 ps
-     - 0, 200.8 / 1009.0 ps
-     - 0, 121.9 / 1115.5 ps
-   * - tx_decap, capacitance, supply loop Q with 400 pH on each rail
-     - 1.268 nF, 0.73
-     - 1.257 nF, 0.59
-     - 1.278 nF, 0.89
+====================================================  ========================  ========================  ========================
+Figure (blocks 8c6313a, schematic)                    tt                        ss                        ff
+====================================================  ========================  ========================  ========================
+tx_driver, pull-up / pull-down at code 32             50.7 / 49.7 ohm           59.7 / 62.8 ohm           42.5 / 39.5 ohm
+tx_driver, mid mode source impedance, far-end level   55.8 ohm, 0.359 V         68.5 ohm, 0.327 V         45.4 ohm, 0.393 V
+tx_driver, far-end edge 20 to 80%, rise / fall        31.8 / 35.4 ps            40.0 / 44.1 ps            25.3 / 28.5 ps
+tx_driver_mid, mid level less half the 1 level        -1.9 mV                   +10.6 mV                  -11.9 mV
+tx_serializer, phase to out rise / fall, data spread  148.2 / 148.0 ps, 0.8 ps  191.5 / 196.4 ps, 4.9 ps  115.9 / 109.9 ps, 6.5 ps
+tx_serializer, output edge 20 to 80%, rise / fall     26.5 / 27.5 ps            34.5 / 35.8 ps            21.6 / 21.1 ps
+tx_serializer behind tx_retimer, bit errors in 48     0                         0                         0
+smallest hold (q1, q3) / setup (q0, q2) margin        153.9 / 1070.3 ps         200.8 / 1009.0 ps         121.9 / 1115.5 ps
+tx_decap, capacitance, supply loop Q with 400 pH      1.268 nF, 0.73            1.257 nF, 0.59            1.278 nF, 0.89
+====================================================  ========================  ========================  ========================
 
 2.4 Receive data path
 ---------------------
 
-The figures below come from each block's testbench in ``bench/blocks/``,
-run on the schematic through the block configuration
-(``make block BENCH=NAME CORNER=C``, that is ``signoff sim
-bench/blocks.toml NAME --corner C``). The summer is loaded by eight
-slicers and 20 fF, and the slicer is measured at the summer's output
-common mode. The summer is the schematic drawn for the layout (section 9),
-on the width-specific poly models with its 1.84 kohm degeneration and the
-1600 ohm termination unit. The slicer has its resized trim DAC and its
-drawn cell's extracted wiring (10 fF on each integrating node, 12.4 fF on
-clkb, 5.5 fF on each latch node) as estimates on its inner nets.
+The figures below come from each block's testbench in ``bench/blocks/``, run on the schematic
+through ``make block BENCH=NAME CORNER=C``. The summer is loaded by eight slicers and 20 fF, and
+the slicer is measured at the summer's output common mode. The summer is the schematic drawn for
+the layout (section 9), with its 1.84 kohm degeneration and the 1600 ohm termination unit. The
+slicer carries its drawn cell's extracted wiring (10 fF on each integrating node, 12.4 fF on clkb,
+5.5 fF on each latch node) as estimates on its inner nets.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+=======================================================  =====================  =====================  =====================
+Figure (blocks 8c6313a, schematic)                       tt                     ss                     ff
+=======================================================  =====================  =====================  =====================
+rx_term, code for 50 ohm at the 1 level, its value       32, 50.0 ohm           39, 50.0 ohm           26, 50.4 ohm
+rx_term at code 32, 1 level / driven from 0.1 V          50.0 / 49.3 ohm        61.1 / 59.8 ohm        40.9 / 40.6 ohm
+rx_summer, gain small signal / at 0.71 V                 0.332 / 0.326          0.321 / 0.316          0.343 / 0.337
+rx_summer, L+ for a 1 at 0.61 / 0.71 / 0.83 V (mV)       199.8 / 231.4 / 268.7  193.4 / 224.1 / 260.3  206.7 / 239.5 / 278.2
+rx_summer, gain change at 0.83 V (negative expands)      +2.46%                 +2.21%                 +2.28%
+rx_summer, f-3dB from the pads, peaking                  5.18 GHz, none         4.61 GHz, none         5.65 GHz, none
+rx_summer, output common mode, supply current            337.9 mV, 1.33 mA      321.4 mV, 1.07 mA      355.6 mV, 1.67 mA
+rx_retimer, bit mismatches, bits compared                0 in 80                0 in 80                0 in 96
+rx_retimer, hold margin (150 ps slicer), clk200 to word  65 ps, 288 ps          65 ps, 378 ps          59 ps, 223 ps
+=======================================================  =====================  =====================  =====================
 
-   * - Figure (blocks 8c6313a, schematic)
-     - tt
-     - ss
-     - ff
-   * - rx_term, code for 50 ohm at the 1 level, its value
-     - 32, 50.0 ohm
-     - 39, 50.0 ohm
-     - 26, 50.4 ohm
-   * - rx_term at code 32, 1 level / driven from 0.1 V
-     - 50.0 / 49.3 ohm
-     - 61.1 / 59.8 ohm
-     - 40.9 / 40.6 ohm
-   * - rx_summer, gain small signal / at 0.71 V
-     - 0.332 / 0.326
-     - 0.321 / 0.316
-     - 0.343 / 0.337
-   * - rx_summer, L+ for a 1 at 0.61 / 0.71 / 0.83 V (mV)
-     - 199.8 / 231.4 / 268.7
-     - 193.4 / 224.1 / 260.3
-     - 206.7 / 239.5 / 278.2
-   * - rx_summer, gain change at 0.83 V (negative is expansion)
-     - +2.46%
-     - +2.21%
-     - +2.28%
-   * - rx_summer, f-3dB from the pads, peaking
-     - 5.18 GHz, none
-     - 4.61 GHz, none
-     - 5.65 GHz, none
-   * - rx_summer, output common mode, supply current
-     - 337.9 mV, 1.33 mA
-     - 321.4 mV, 1.07 mA
-     - 355.6 mV, 1.67 mA
-   * - rx_retimer, bit mismatches, bits compared
-     - 0 in 80
-     - 0 in 80
-     - 0 in 96
-   * - rx_retimer, hold margin against a 150 ps slicer, clk200 to word
-     - 65 ps, 288 ps
-     - 65 ps, 378 ps
-     - 59 ps, 223 ps
+The retimer bench compares 96 bits at ff, where the divider's start state lets one more word into
+the run. The slicer's figures below come from its block bench run by hand on commit 798370d
+(``signoff sim bench/blocks.toml rx_slicer --corner tt,ss,ff``), which carries the current trim
+DAC.
 
-The retimer bench compares 80 bits at tt and ss and 96 at ff, where the
-divider's start state lets one more word into the run.
+==========================================================  ====================  ====================  ====================
+Figure (rx_slicer, hand run on commit 798370d, schematic)   tt                    ss                    ff
+==========================================================  ====================  ====================  ====================
+threshold at codes 0 / 32 / 63 (mV)                         50.3 / 107.7 / 162.0  51.8 / 106.5 / 158.2  54.8 / 118.1 / 178.6
+trim below / above code 32 (mV)                             -57.3 / +54.3         -54.7 / +51.7         -63.3 / +60.4
+step at code 32 / mean step (mV)                            2.05 / 1.77           1.90 / 1.69           2.10 / 1.96
+smallest / largest step over the mean, every code searched  0.87 / 1.30           0.61 / 1.32           0.74 / 1.09
+clock to q at 5 mV overdrive                                570 ps                713 ps                449 ps
+==========================================================  ====================  ====================  ====================
 
-The slicer's figures below come from its block bench run by hand on
-commit 798370d (``signoff sim bench/blocks.toml rx_slicer --corner
-tt,ss,ff``, schematic), which carries the current trim DAC.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure (rx_slicer, hand run on commit 798370d, schematic)
-     - tt
-     - ss
-     - ff
-   * - threshold at codes 0 / 32 / 63 (mV)
-     - 50.3 / 107.7 / 162.0
-     - 51.8 / 106.5 / 158.2
-     - 54.8 / 118.1 / 178.6
-   * - trim below / above code 32 (mV)
-     - -57.3 / +54.3
-     - -54.7 / +51.7
-     - -63.3 / +60.4
-   * - step at code 32 / mean step (mV)
-     - 2.05 / 1.77
-     - 1.90 / 1.69
-     - 2.10 / 1.96
-   * - smallest / largest step over the mean step, every code searched
-     - 0.87 / 1.30
-     - 0.61 / 1.32
-     - 0.74 / 1.09
-   * - clock to q at 5 mV overdrive
-     - 570 ps
-     - 713 ps
-     - 449 ps
-
-The step row comes from searching each of the 64 codes on its own in
-the block runs' slicer deck (``bench/runs/slicer.spice``, scratch runs on
-commit 798370d, schematic, no offset, reltol 1e-5), so every one of the
-63 trim steps lies between 0.61 and 1.32 of the mean step at tt, ss and
-ff. Bit 5 is the only trim capacitor in the 0.5 um model bin, whose
-capacitance per nm of length differs from the shorter bins' by corner, so
-its long device (695 nm over the 0.15 um length) alone sets the step from
-code 31 to 32, at about 0.08 mV a nm. In the lane each slicer carries its
-own input-pair offset and is trimmed on its own curve from block runs
-(section 6.4).
+The step row comes from searching each of the 64 codes on its own in the block runs' slicer deck
+(``bench/runs/slicer.spice``, scratch runs on commit 798370d, no offset, reltol 1e-5). Bit 5 is
+the only trim capacitor in the 0.5 um model bin, whose capacitance per nm of length differs from
+the shorter bins' by corner. Its long device (695 nm over the 0.15 um length) therefore sets the
+step from code 31 to 32 alone, at about 0.08 mV a nm. In the lane each slicer carries its own
+input-pair offset and is trimmed on its own curve (section 6.4).
 
 2.5 Receive clock path
 ----------------------
 
-The clock path's figures below come from the blocks' testbenches in
-``bench/blocks/``, each started from a 2 ns supply ramp with every node at
-zero (uic). The clock front end is the one rebuilt for the crossed corners
-(section 10), with the current termination leg and summer as its replica.
+The clock path's figures below come from the blocks' testbenches in ``bench/blocks/``, each
+started from a 2 ns supply ramp with every node at zero (uic). The clock front end is the one
+rebuilt for the crossed corners (section 10), with the current termination leg and summer as its
+replica.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+=========================================================  =====================  =====================  =====================
+Figure (blocks 8c6313a, schematic)                         tt                     ss                     ff
+=========================================================  =====================  =====================  =====================
+rx_bias, line settled to 2% after the supply is at 90%     0.45 ns                0.69 ns                0.75 ns
+rx_bias, tail current settled                              1.37 ns                3.77 ns                2.35 ns
+rx_bias, bias line, tail current per summer side           1.094 V, 664 uA        1.054 V, 536 uA        1.154 V, 834 uA
+rx_clock_fe, duty trim at codes 0 / 15                     -73.9 / +65.1 ps       -84.0 / +73.7 ps       -67.9 / +59.0 ps
+rx_clock_fe, mean / middle duty trim step                  9.27 / 8.96 ps         10.51 / 10.19 ps       8.46 / 8.21 ps
+rx_clock_fe, ck duty at code 8                             49.00%                 47.20%                 50.13%
+rx_clock_fe, replica less summer delay                     -12.0 ps               -16.6 ps               -7.7 ps
+rx_clock_delay, delay at code 0                            912 ps                 1225 ps                696 ps
+rx_clock_delay, range (1250 ps needed)                     1514 ps                1762 ps                1337 ps
+rx_clock_delay, mean / largest / smallest step (ps)        11.9 / 16.4 / 6.2      13.9 / 17.9 / 8.4      10.5 / 14.8 / 4.6
+rx_clock_delay, supply sensitivity, codes 0 / 127 (ps/mV)  0.84 / 1.11            1.23 / 1.60            0.55 / 0.69
+rx_divider, start states that divide, of 5                 5                      5                      5
+rx_divider, phase spacing, ck to p0                        625 +- 0.4 ps, 189 ps  625 +- 0.4 ps, 239 ps  625 +- 0.3 ps, 151 ps
+=========================================================  =====================  =====================  =====================
 
-   * - Figure (blocks 8c6313a, schematic)
-     - tt
-     - ss
-     - ff
-   * - rx_bias, line settled to 2% after the supply reaches 90%
-     - 0.45 ns
-     - 0.69 ns
-     - 0.75 ns
-   * - rx_bias, tail current settled
-     - 1.37 ns
-     - 3.77 ns
-     - 2.35 ns
-   * - rx_bias, bias line, tail current per summer side
-     - 1.094 V, 664 uA
-     - 1.054 V, 536 uA
-     - 1.154 V, 834 uA
-   * - rx_clock_fe, duty trim at codes 0 / 15
-     - -73.9 / +65.1 ps
-     - -84.0 / +73.7 ps
-     - -67.9 / +59.0 ps
-   * - rx_clock_fe, mean / middle duty trim step
-     - 9.27 / 8.96 ps
-     - 10.51 / 10.19 ps
-     - 8.46 / 8.21 ps
-   * - rx_clock_fe, ck duty at code 8
-     - 49.00%
-     - 47.20%
-     - 50.13%
-   * - rx_clock_fe, replica less summer delay
-     - -12.0 ps
-     - -16.6 ps
-     - -7.7 ps
-   * - rx_clock_delay, delay at code 0
-     - 912 ps
-     - 1225 ps
-     - 696 ps
-   * - rx_clock_delay, range (1250 ps needed)
-     - 1514 ps
-     - 1762 ps
-     - 1337 ps
-   * - rx_clock_delay, mean / largest / smallest step (ps)
-     - 11.9 / 16.4 / 6.2
-     - 13.9 / 17.9 / 8.4
-     - 10.5 / 14.8 / 4.6
-   * - rx_clock_delay, supply sensitivity at codes 0 / 127 (ps/mV)
-     - 0.84 / 1.11
-     - 1.23 / 1.60
-     - 0.55 / 0.69
-   * - rx_divider, start states that divide, of 5
-     - 5
-     - 5
-     - 5
-   * - rx_divider, phase spacing, ck to p0
-     - 625 +- 0.4 ps, 189 ps
-     - 625 +- 0.4 ps, 239 ps
-     - 625 +- 0.3 ps, 151 ps
-
-The delay line is monotonic at every corner. It replaces a 34-stage line
-with 1.77 ns of fixed delay at 1.6 ps/mV. The divider starts dividing from
-the supply ramp at every corner.
+The delay line is monotonic at every corner, and the divider starts dividing from the supply ramp
+at every corner.
 
 2.6 Slicer sampling instant
 ---------------------------
 
-The slicer decides on its input some time after its phase line crosses
-half the supply, because its clock inverter must turn the tail on and the
-StrongARM integrates before it regenerates. A block run
-(``bench/runs/slicer_aperture.spice``) finds that sampling instant at
-code 32. The slicer's difference steps 100 mV past its threshold and
-ramps back through it in 120 ps, and a search of 9 halvings finds the
-latest crossing after the phase edge that still decides, for a falling
-and for a rising ramp. The clock reaches the slicer through the divider's
-two phase buffers onto the lane's phase load (the pair's other slicer,
-and 113 fF for the other slicers, retimers and line). The mean of both
-ramps is the stand-in's sampling delay (section 6.3). The table below
-gives it from the block runs of the lane benches in CI d5d83a0
-(schematic slicer with the drawn cell's wiring estimates).
+The slicer decides on its input some time after its phase line crosses half the supply, because
+its clock inverter must turn the tail on and the StrongARM integrates before it regenerates. A
+block run (``bench/runs/slicer_aperture.spice``) finds that sampling instant at code 32. The
+slicer's difference steps 100 mV past its threshold and ramps back through it in 120 ps, and a
+search of 9 halvings finds the latest crossing after the phase edge that still decides, for a
+falling and for a rising ramp. The clock reaches the slicer through the divider's two phase
+buffers onto the lane's phase load (the pair's other slicer, and 113 fF for the other slicers,
+retimers and line). The mean of both ramps is the stand-in's sampling delay (section 6.3), listed
+below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+=====================================================  ========  ========  ========
+Figure (CI d5d83a0, lane bench block runs, schematic)  tt        ss        ff
+=====================================================  ========  ========  ========
+slicer sampling instant after the phase edge           149.5 ps  182.2 ps  119.5 ps
+=====================================================  ========  ========  ========
 
-   * - Figure (CI d5d83a0, lane bench block runs, schematic)
-     - tt
-     - ss
-     - ff
-   * - slicer sampling instant after the phase edge
-     - 149.5 ps
-     - 182.2 ps
-     - 119.5 ps
-
-The lane's slicers decide later than this. In a hand run that reproduced
-the clean-clone CI run of commit 47d1431 at ss, with every slicer output
-saved, threshold crossings of the summer output 220 to 225 ps after a
-phase edge went either way, and none from 230 ps on set a decision. That
-is about 40 ps later than the block run gives. The lane's phase edges are
-slower (115 ps, 20 to 80%, at ss), and the lane deck's solver settings
-place its received clock about 20 ps late (section 11).
+The lane's slicers decide later than this. In a hand run that reproduced the clean-clone CI run of
+commit 47d1431 at ss, with every slicer output saved, threshold crossings of the summer output 220
+to 225 ps after a phase edge went either way, and none from 230 ps on set a decision. That is
+about 40 ps later than the block run gives. The lane's phase edges are slower (115 ps, 20 to 80%,
+at ss), and the lane deck's solver settings place its received clock about 20 ps late (section
+11).
 
 2.7 Delay code steps on a running clock
 ---------------------------------------
 
-Training moves the delay code one step at a time on the running clock.
-The block testbench ``bench/blocks/rx_clock_step.spice`` (``signoff sim
-bench/blocks.toml rx_clock_step --corner C``, schematic) steps the code
-between c and c + 1 sixteen times on an 800 MHz clock, for every carry of
-bit 4 and above (c = 15, 31, 47, 63, 79, 95 and 111). Every code bit
-changes at once through 1 kohm with 50 ps edges, and the steps land on
-every sixteenth of the clock period. The line drives rx_divider, whose
-phases and word clocks carry the loads of the block runs (71 fF a phase).
-``bench/clock_step.py`` counts runts (a pulse narrower than a quarter
-period, or one that turns back before 80% of the swing), lost or extra
-edges on cko and ckob, and divider slips (a divided output whose rising
-edges do not enclose exactly 2, 4 or 8 cko edges, or quarter-rate phases
-out of order). Its results from hand runs on commit 4dd26a9, 112 steps a
-corner, are listed below.
+Training moves the delay code one step at a time on the running clock. The block testbench
+``bench/blocks/rx_clock_step.spice`` steps the code between c and c + 1 sixteen times on an 800
+MHz clock, for every carry of bit 4 and above (c = 15, 31, 47, 63, 79, 95 and 111). Every code bit
+changes at once through 1 kohm with 50 ps edges, and the steps land on every sixteenth of the
+clock period. The line drives rx_divider with the loads of the block runs (71 fF a phase).
+``bench/clock_step.py`` counts runts (a pulse narrower than a quarter period, or one that turns
+back before 80% of the swing), lost or extra edges on cko and ckob, and divider slips. Its results
+from hand runs on commit 4dd26a9, 112 steps a corner, are listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+==============================================================  =======  =======  =======
+Figure (rx_clock_step, hand runs on commit 4dd26a9, schematic)  tt       ss       ff
+==============================================================  =======  =======  =======
+runts, lost or extra edges, divider slips                       0, 0, 0  0, 0, 0  0, 0, 0
+narrowest cko or ckob pulse                                     387 ps   384 ps   405 ps
+largest period error, steps 63/64                               252 ps   270 ps   231 ps
+largest period error, steps 31/32 and 95/96                     99 ps    119 ps   89 ps
+largest period error, steps 15/16, 47/48, 79/80, 111/112        43 ps    60 ps    39 ps
+==============================================================  =======  =======  =======
 
-   * - Figure (rx_clock_step, hand runs on commit 4dd26a9, schematic)
-     - tt
-     - ss
-     - ff
-   * - runts, lost or extra edges, divider slips
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-   * - narrowest cko or ckob pulse
-     - 387 ps
-     - 384 ps
-     - 405 ps
-   * - largest period error, steps 63/64
-     - 252 ps
-     - 270 ps
-     - 231 ps
-   * - largest period error, steps 31/32 and 95/96
-     - 99 ps
-     - 119 ps
-     - 89 ps
-   * - largest period error, steps 15/16, 47/48, 79/80, 111/112
-     - 43 ps
-     - 60 ps
-     - 39 ps
-
-A step changes the line's static delay by about one 12 ps step, but at a
-carry it moves one or two clock edges by far more for a period or two,
-because every stage's switched loads change at once ("Menip design
-failures", section 17). No step glitched or slipped the divider. The
-timing step measures each code only after its move has been handed
-across to the forwarded-clock domain, several word clocks later. That
-delay was not simulated with the transistor line.
+A step changes the line's static delay by about one 12 ps step, but at a carry it moves one or two
+clock edges by far more for a period or two, because every stage's switched loads change at once
+("Menip design failures", section 17). The timing step measures each code only after its move has
+been handed across to the forwarded-clock domain, several word clocks later, and that delay was
+not simulated with the transistor line.
 
 3 Channel
 =========
 
-The channel is 2 mm of interposer, modelled as coupled RLGC ladders for
-eight data wires and the clock wire, with skin-effect (R parallel L) and
-dielectric branches, two cells for each of eight segments, and a K element
-between every two inductors of a cell. ``channel/generate_channel.py``
-writes the twisted and untwisted netlists and the twist table
-``channel/channel_twist.txt``. The per-unit-length values come from
-closed-form estimates for copper 1.6 um wide and 1.0 um thick at a 4.0 um
-pitch, 1.5 um over a plane in oxide. No field solver was run. They are
-listed below.
+The channel is 2 mm of interposer, modelled as coupled RLGC ladders for eight data wires and the
+clock wire, with skin-effect (R parallel L) and dielectric branches, two cells for each of eight
+segments, and a K element between every two inductors of a cell. ``channel/generate_channel.py``
+writes the twisted and untwisted netlists and the twist table ``channel/channel_twist.txt``. The
+per-unit-length values below come from closed-form estimates for copper 1.6 um wide and 1.0 um
+thick at a 4.0 um pitch, 1.5 um over a plane in oxide. No field solver was run.
 
-.. list-table::
-   :header-rows: 1
+===================================================  ========================
+Quantity                                             Value
+===================================================  ========================
+series resistance                                    13.1 ohm/mm
+self inductance, nearest mutual inductance           0.386 nH/mm, 0.069 nH/mm
+total capacitance of a data wire, of the clock wire  148.7 fF/mm, 148.6 fF/mm
+nearest mutual capacitance                           34.2 fF/mm
+skin corner, loss tangent                            21 GHz, 0.002
+===================================================  ========================
 
-   * - Quantity
-     - Value
-   * - series resistance
-     - 13.1 ohm/mm
-   * - self inductance, nearest mutual inductance
-     - 0.386 nH/mm, 0.069 nH/mm
-   * - total capacitance of a data wire, of the clock wire
-     - 148.7 fF/mm, 148.6 fF/mm
-   * - nearest mutual capacitance
-     - 34.2 fF/mm
-   * - skin corner, loss tangent
-     - 21 GHz, 0.002
+At every via the eight data wires are permuted over the eight tracks. The sequence was found by
+annealing from fixed random starts on the summed capacitive and inductive coupling of every pair
+of wires, added as integer copies so that the result does not depend on the host's vector unit.
+Over the 2 mm the summed mutual capacitance spreads by 9.6% and the summed mutual inductance by
+30.7% of their means. The clock runs behind a grounded shield track, with the resistance and
+capacitance of a data wire.
 
-At every via the eight data wires are permuted over the eight tracks. The
-sequence was found by annealing from fixed random starts on the summed
-capacitive and inductive coupling of every pair of wires. The search adds
-integer copies of the couplings, so its result does not depend on the host's
-vector unit. Over the 2 mm the summed mutual capacitance spreads by 9.6% and
-the summed mutual inductance by 30.7% of their means. The clock runs behind a grounded shield track, with
-the resistance and capacitance of a data wire.
+``channel/channel_check.py`` runs the generated netlists in ngspice with 50 ohm and 150 fF at each
+end. It printed the figures below in CI d5d83a0. The channel model has no process corner.
 
-``channel/channel_check.py`` runs the generated netlists in ngspice with
-50 ohm and 150 fF at each end. It printed the figures below in CI d5d83a0.
-The channel model has no process corner.
+============================================================  =============================================
+Figure (CI d5d83a0, channel check, channel model)             Value
+============================================================  =============================================
+DC resistance of each wire                                    26.25 ohm
+S21 at 800 MHz, worst data wire, clock wire                   -2.04 dB, -2.04 dB
+one-UI pulse against the inverse FFT of the AC response       0.37 mV per volt of pulse, largest difference
+worst crosstalk to a pair's difference at 800 MHz, twisted    -71.0 dB
+the same, untwisted; worst single-ended crosstalk, untwisted  -46.3 dB; -47.8 dB
+============================================================  =============================================
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (CI d5d83a0, channel check, channel model)
-     - Value
-   * - DC resistance of each wire
-     - 26.25 ohm
-   * - S21 at 800 MHz, worst data wire, clock wire
-     - -2.04 dB, -2.04 dB
-   * - one-UI pulse against the inverse FFT of the AC response
-     - 0.37 mV per volt of pulse, largest difference
-   * - worst crosstalk to a pair's difference at 800 MHz, twisted
-     - -71.0 dB
-   * - the same, untwisted; worst single-ended crosstalk, untwisted
-     - -46.3 dB; -47.8 dB
-
-The loss and crosstalk of the same run are plotted below
-(``channel/plot_channel_loss.py``, ``make plots``).
+The loss and crosstalk of the same run are plotted below (``channel/plot_channel_loss.py``, ``make
+plots``).
 
 .. image:: plots/channel_loss.png
 
 4 Calibration
 =============
 
-The driver's impedance is calibrated through zq_replica, a quarter of the
-driver at every code. From bit 2 up each bit holds a quarter of the
-driver's unit legs, with the same devices and poly, and bits 1 and 0 draw a
-half and a quarter of a unit's current at the same leg voltage. At zqpad a
-replica pull-up drives the external 200 ohm to ground, and zq_comparator
-compares zqpad with VDD/2. The logic's binary search keeps the highest
-pull-up code that is not too strong. At zqmid a second pull-up at that code
-faces the replica pull-down, each through a matched 300 ohm poly resistor,
-so the balance sits near 0.36 V, about half the 1 level. The pull-down code
-is searched there in the same way, and the termination takes it too. The
-search and its check are described in "Menip logic registers", section 4.1.
+The driver's impedance is calibrated through zq_replica, a quarter of the driver at every code.
+From bit 2 up each bit holds a quarter of the driver's unit legs, with the same devices and poly,
+and bits 1 and 0 draw a half and a quarter of a unit's current at the same leg voltage. At zqpad a
+replica pull-up drives the external 200 ohm to ground, and zq_comparator compares zqpad with
+VDD/2. The logic's binary search keeps the highest pull-up code that is not too strong. At zqmid a
+second pull-up at that code faces the replica pull-down, each through a matched 300 ohm poly
+resistor, so the balance sits near 0.36 V, about half the 1 level. The pull-down code is searched
+there in the same way, and the termination takes it too. The search and its check are described in
+"Menip logic registers", section 4.1.
 
-The termination's unit is not the driver's. It holds 84% of its resistance
-in poly (1337 ohm, l=4.6 um) on a 3.2 um switch, so it stays linear over
-the pad's 0 to 1 range (section 8), and it varies less over corners than
-the driver's unit. The table below gives it at the pull-down code that
-training found at each corner. The block bench rx_term_levels drives the
-pad from a 50 ohm source through the channel's 26.25 ohm, at the supply
-for the 1 level and at half the supply for the mid level, and takes the
-0 level from a 10 mV step above ground, which gives the leg's incremental
-resistance there.
+zq_comparator is an NMOS StrongARM with a 16 um2 input pair and a NOR latch behind buffers,
+clocked at 100 MHz. Its reference is the tap of a kit poly divider, and both input gates sit on an
+equal 6.4 pF, so the kickback of each decision is the same on both sides. The block runs
+(``bench/runs/block_runs.tcl``) measure the replica and the comparator at each corner and find the
+codes on the schematic, with the comparator's offset over 8 fixed mismatch seeds. Their results in
+the budget bench of CI d5d83a0 are listed below, with the driver measured at the codes that
+training then found (section 6.3).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 14 14 14 18
+=======================================================  ==================  ==================  ==================
+Figure (CI d5d83a0, budget bench block runs, schematic)  tt                  ss                  ff
+=======================================================  ==================  ==================  ==================
+pull-up code, zqpad at that code                         31, 0.893 V         37, 0.857 V         27, 0.951 V
+pull-down code, zqmid at that code                       33, 0.901 V         43, 0.856 V         27, 0.946 V
+comparator offset, mean / sigma / mean + 3 sigma (mV)    1.57 / 1.83 / 7.06  1.44 / 1.96 / 7.33  1.82 / 1.64 / 6.72
+trained driver codes zp, zn                              31, 32              37, 42              26, 24
+driver pull-up / pull-down at the trained codes          51.4 / 49.8 ohm     50.2 / 48.1 ohm     52.1 / 52.8 ohm
+=======================================================  ==================  ==================  ==================
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Run
-   * - pull-down code that training found (zn, rzn)
-     - 32
-     - 42
-     - 24
-     - CI d5d83a0, budget bench, logic on the model's tables
-   * - driver pull-down at that code
-     - 49.8 ohm
-     - 48.1 ohm
-     - 52.8 ohm
-     - CI d5d83a0, budget bench, schematic
-   * - termination at 0.71 V, as the model takes it
-     - 50.0 ohm
-     - 46.5 ohm
-     - 54.6 ohm
-     - CI d5d83a0, budget bench block runs, schematic
-   * - pad at the 1 level / mid level
-     - 0.713 / 0.355 V
-     - 0.647 / 0.321 V
-     - 0.789 / 0.393 V
-     - blocks 8c6313a, rx_term_levels, schematic
-   * - termination at the 0 level
-     - 49.3 ohm
-     - 45.5 ohm
-     - 54.1 ohm
-     - blocks 8c6313a, rx_term_levels, schematic
-   * - termination at the mid level
-     - 49.6 ohm
-     - 45.9 ohm
-     - 54.3 ohm
-     - blocks 8c6313a, rx_term_levels, schematic
-   * - termination at the 1 level
-     - 50.0 ohm
-     - 46.4 ohm
-     - 54.7 ohm
-     - blocks 8c6313a, rx_term_levels, schematic
+The termination's unit is not the driver's. It holds 84% of its resistance in poly (1337 ohm,
+l=4.6 um) on a 3.2 um switch, so it stays linear over the pad's 0 to 1 range (section 8), and it
+varies less over corners than the driver's unit. The block bench rx_term_levels drives the pad
+from a 50 ohm source through the channel's 26.25 ohm, at the supply for the 1 level and at half
+the supply for the mid level, and takes the 0 level from a 10 mV step above ground. The table
+below gives the termination at the pull-down code that training found. The rx_term_levels rows
+were run at the codes that training found in CI 8c6313a, which training found again in CI d5d83a0.
 
-The rx_term_levels rows were run at the codes that training found in
-CI 8c6313a, which training found again in CI d5d83a0. The specification
-holds the termination to 50 ohm +-10%, 45 to 55 ohm, which every level
-meets at every corner. The margins are small at two
-ends: 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1 level. The
-termination takes the driver's pull-down code, and its own unit moves less
-over the corners, so it lies 3.5% under the driver's pull-down at ss and
-3.6% over it at ff. No mismatch was applied to the termination, and the
-drawn legs were not run on their own (their extraction holds capacitance
-only, so their resistance is the schematic's).
+============================================  ===============  ===============  ===============  ==============================================
+Figure                                        tt               ss               ff               Run
+============================================  ===============  ===============  ===============  ==============================================
+pull-down code that training found (zn, rzn)  32               42               24               CI d5d83a0, budget bench, logic
+driver pull-down at that code                 49.8 ohm         48.1 ohm         52.8 ohm         CI d5d83a0, budget bench, schematic
+termination at 0.71 V, as the model takes it  50.0 ohm         46.5 ohm         54.6 ohm         CI d5d83a0, budget bench block runs, schematic
+pad at the 1 level / mid level                0.713 / 0.355 V  0.647 / 0.321 V  0.789 / 0.393 V  blocks 8c6313a, rx_term_levels, schematic
+termination at the 0 level                    49.3 ohm         45.5 ohm         54.1 ohm         blocks 8c6313a, rx_term_levels, schematic
+termination at the mid level                  49.6 ohm         45.9 ohm         54.3 ohm         blocks 8c6313a, rx_term_levels, schematic
+termination at the 1 level                    50.0 ohm         46.4 ohm         54.7 ohm         blocks 8c6313a, rx_term_levels, schematic
+============================================  ===============  ===============  ===============  ==============================================
 
-zq_comparator is an NMOS StrongARM with a 16 um2 input pair and a NOR latch
-behind buffers, clocked at 100 MHz. Its reference is the tap of a kit poly
-divider, and both input gates sit on an equal 6.4 pF, so the kickback of
-each decision is the same on both sides.
-
-The block runs (``bench/runs/block_runs.tcl``, 3 to 4 CPU minutes a
-corner with the slicer curves of section 6.4) measure the replica and the
-comparator at each corner and find the codes on the schematic. The offset
-is taken over 8 fixed mismatch seeds. The results of the budget bench's
-block runs in CI d5d83a0 are listed below, with the driver measured at the
-codes that training then found (section 6.3).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure (CI d5d83a0, budget bench block runs, schematic)
-     - tt
-     - ss
-     - ff
-   * - pull-up code, zqpad at that code
-     - 31, 0.893 V
-     - 37, 0.857 V
-     - 27, 0.951 V
-   * - pull-down code, zqmid at that code
-     - 33, 0.901 V
-     - 43, 0.856 V
-     - 27, 0.946 V
-   * - comparator offset, mean / sigma / mean + 3 sigma (mV)
-     - 1.57 / 1.83 / 7.06
-     - 1.44 / 1.96 / 7.33
-     - 1.82 / 1.64 / 6.72
-   * - trained driver codes zp, zn
-     - 31, 32
-     - 37, 42
-     - 26, 24
-   * - driver pull-up / pull-down at the trained codes
-     - 51.4 / 49.8 ohm
-     - 50.2 / 48.1 ohm
-     - 52.1 / 52.8 ohm
-
-Every impedance lies inside the specification's 50 ohm +-10%.
+The specification holds the termination to 50 ohm +-10%, which every level meets at every corner,
+by 0.5 ohm at ss at the 0 level and 0.3 ohm at ff at the 1 level. Because the termination takes
+the driver's pull-down code and its own unit moves less over the corners, it lies 3.5% under the
+driver's pull-down at ss and 3.6% over it at ff. No mismatch was applied to the termination, and
+the drawn legs were not run on their own (their extraction holds capacitance only).
 
 5 Budget model
 ==============
 
-The budget model (``bench/model.py`` and ``model/menip/``) reads the block
-runs' parameters at a corner. It runs 32 linear pulse responses of the
-channel in ngspice at the calibrated impedances (about 0.55 CPU s each),
-each driven by the corner's transistor pulse behind the driver's pull-up,
-and builds peak-distortion sub-eyes of every pair over the coded alphabet,
-for all eight wires, on the twisted and the untwisted channel. Every
-far-end pad carries the receive front end's input capacitance besides its
-150 fF. The summer is its gain, one pole and a third-order compression.
-Each die's supply is 400 pH with the 1.27 nF, 1.08 ohm decoupling, driven
-by the terminated wires' current over the coded pattern. The clock path's
-jitter is the rail's collapse times the clock path's supply sensitivity.
+The budget model (``bench/model.py`` and ``model/menip/``) reads the block runs' parameters at a
+corner. It runs 32 linear pulse responses of the channel in ngspice at the calibrated impedances,
+each driven by the corner's transistor pulse behind the driver's pull-up, and builds
+peak-distortion sub-eyes of every pair over the coded alphabet, for all eight wires, on the
+twisted and the untwisted channel. Every far-end pad carries the receive front end's input
+capacitance besides its 150 fF. The summer is its gain, one pole and a third-order compression.
+Each die's supply is 400 pH with the 1.27 nF, 1.08 ohm decoupling, driven by the terminated wires'
+current over the coded pattern. The clock path's jitter is the rail's collapse times the clock
+path's supply sensitivity.
 
-Every rate and opening from the model is an estimate. The estimates assume
-2 mV rms noise at the summer output and 5 ps rms random jitter. The
-summer's rejection is taken from its block run at the corner
-(``bench/runs/summer.spice``, on the drawn front end's extraction), at the
-rate's Nyquist frequency, as the worst of the +, 0 and - levels at the
-termination code nearest 50 ohm, and the model stops if the run did not
-give it. The summer is one pole, so the drawn summer's peaking in that
-run (section 5.1) is not reproduced.
+Every rate and opening from the model is an estimate that assumes 2 mV rms noise at the summer
+output and 5 ps rms random jitter. The summer's rejection is taken from its block run at the
+corner (``bench/runs/summer.spice``, on the drawn front end's extraction) at the rate's Nyquist
+frequency, as the worst of the +, 0 and - levels at the termination code nearest 50 ohm, and the
+model stops if the run did not give it.
 
 5.1 Transmit pulse and timing terms
 -----------------------------------
 
-The pulse source is the corner's own transmit pulse, never a ramp. A block
-run (``bench/runs/edge.spice``) drives tx_retimer, tx_serializer and
-tx_driver as the lane does: the four 400 MHz phases and clk200 come from
-the bench generator's sines through 50 ohm and its two inverters, and the
-word inputs change with 50 ps edges through 50 ohm. The driver feeds the
-150 fF pad and the twisted channel, with every other end loaded as in the
-pulse decks. It runs at the codes that the block runs' impedance search
-gives, and training landed on the same zp, zn and rzn at every corner run.
-The run sends four lone 1s, one in each serialiser window, and a run of
-sixteen 1s. The lone 1s are averaged, and the pad voltage plus the drop
-across the driver's pull-up is the source that stands behind the pull-up
-in the pulse decks.
+The pulse source is the corner's own transmit pulse. A block run (``bench/runs/edge.spice``)
+drives tx_retimer, tx_serializer and tx_driver as the lane does, from the bench generator's phases
+and word inputs through 50 ohm, into the 150 fF pad and the twisted channel. It runs at the codes
+of the block runs' impedance search, which training also found at every corner run. Four lone 1s,
+one in each serialiser window, are averaged, and the pad voltage plus the drop across the driver's
+pull-up is the source behind the pull-up in the pulse decks. The model takes four further terms
+from block runs, each of which narrows every sub-eye or slows its edges:
 
-The mean pulse holds the difference between the rising and the falling
-edges, but the model takes four further terms from block runs. Each
-narrows every sub-eye or slows its edges:
+- Edge spread. The delays of the five rising and five falling pad edges from the phase that opened
+  their window are spread beyond the mean pulse's own edges. A sub-eye opens at the latest edge
+  that starts its UI and closes at the earliest one that ends it.
+- Transmit supply jitter. The edge run's supply current beyond what the pull-up passes to the pad
+  is added to the wires' current on the transmit die's rails, and the bound on their collapse,
+  peak to peak, times the edge delay's supply sensitivity from a second run 20 mV lower closes the
+  sub-eyes.
+- Front-end capacitance. The terminations and summer add input capacitance at the pad, fitted to
+  the pad's step in the summer block run on the drawn front end's extraction.
+- Summer step. The model's summer pole is the slower of its AC pole and the pole that gives the
+  slower 20 to 80% edge of its large-signal step.
 
-- Edge spread. The delays of the five rising and five falling pad edges
-  from the phase that opened their window are spread beyond the mean
-  pulse's own edges. A sub-eye opens at the latest edge that starts its UI
-  and closes at the earliest one that ends it.
-- Transmit supply jitter. The edge run's supply current beyond what the
-  pull-up passes to the pad (the blocks' own switching) is added to the
-  wires' current on the transmit die's rails, and the bound on their
-  collapse, peak to peak, times the edge delay's supply sensitivity from a
-  second run 20 mV lower closes the sub-eyes.
-- Front-end capacitance. The terminations and summer add input capacitance
-  at the pad, fitted to the pad's step in the summer block run, which
-  instantiates the drawn front end's extraction beside the six schematic
-  slicers of the other phases.
-- Summer step. The model's summer pole is the slower of its AC pole and
-  the pole that gives the slower 20 to 80% edge of its large-signal step.
+The transmit terms from the budget bench's block runs are listed below.
 
-The table below lists these figures from the budget bench's block runs.
+=======================================================  ==============  ==============  ==============
+Figure (CI d5d83a0, budget bench block runs, schematic)  tt              ss              ff
+=======================================================  ==============  ==============  ==============
+driver codes zp / zn of the edge run and of training     31 / 32         37 / 42         26 / 24
+pad edge 20 to 80%, rise / fall                          35.0 / 38.9 ps  39.4 / 42.6 ps  32.2 / 36.3 ps
+mean rise delay less mean fall delay                     47.6 ps         15.2 ps         65.3 ps
+edge spread closure                                      5.0 ps          6.0 ps          4.5 ps
+edge delay's supply sensitivity                          0.41 ps/mV      0.65 ps/mV      0.28 ps/mV
+transmit rail collapse bound, peak to peak               75.5 mV         76.7 mV         79.6 mV
+transmit supply jitter closure                           30.9 ps         49.6 ps         22.2 ps
+=======================================================  ==============  ==============  ==============
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+The summer's terms come from the summer block run on the drawn front end's extraction, inside the
+budget and lane benches of CI d5d83a0. The model's summer rejection comes from the same run,
+without mismatch. The summer is one pole in the model, so the drawn summer's peaking is not
+reproduced.
 
-   * - Figure (CI d5d83a0, budget bench block runs, schematic)
-     - tt
-     - ss
-     - ff
-   * - driver codes zp / zn of the edge run and of training
-     - 31 / 32
-     - 37 / 42
-     - 26 / 24
-   * - pad edge 20 to 80%, rise / fall
-     - 35.0 / 38.9 ps
-     - 39.4 / 42.6 ps
-     - 32.2 / 36.3 ps
-   * - mean rise delay less mean fall delay
-     - 47.6 ps
-     - 15.2 ps
-     - 65.3 ps
-   * - edge spread closure
-     - 5.0 ps
-     - 6.0 ps
-     - 4.5 ps
-   * - edge delay's supply sensitivity
-     - 0.41 ps/mV
-     - 0.65 ps/mV
-     - 0.28 ps/mV
-   * - transmit rail collapse bound, peak to peak
-     - 75.5 mV
-     - 76.7 mV
-     - 79.6 mV
-   * - transmit supply jitter closure
-     - 30.9 ps
-     - 49.6 ps
-     - 22.2 ps
+================================================  ===============  ===============  ===============
+Figure (CI d5d83a0, summer block run, extracted)  tt               ss               ff
+================================================  ===============  ===============  ===============
+front-end input capacitance                       436 fF           458 fF           415 fF
+summer pole, AC / large-signal step               6.94 / 2.55 GHz  5.87 / 1.77 GHz  8.26 / 3.83 GHz
+summer peaking, not reproduced by the model       1.17 dB          1.29 dB          0.98 dB
+summer rejection at 800 MHz, worst level          25.6 dB          20.5 dB          34.5 dB
+================================================  ===============  ===============  ===============
 
-The summer's terms come from the summer block run on the drawn front
-end's extraction, inside the budget and lane benches of CI d5d83a0, as
-listed below.
-The model's summer rejection (its common-mode term) comes from the same
-run, without mismatch, at the termination code nearest 50 ohm.
+The model's peak-distortion width is a bound only if it does not exceed the width that the
+transistor lane measures on its own symbols. The lane bench prints both and their difference,
+model_width_excess_ui, which must not be above zero (row model_width). Both are listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+==========================================================  ================  ================  ================
+Figure (CI d5d83a0, lane bench, extracted front end)        tt                ss                ff
+==========================================================  ================  ================  ================
+symbols compared, symbol errors                             136, 0            136, 0            136, 0
+lane's upper / lower sub-eye width                          0.887 / 0.851 UI  0.893 / 0.850 UI  0.866 / 0.833 UI
+model's peak-distortion width of the pair (model estimate)  0.800 UI          0.727 UI          0.826 UI
+model width less the lane's (row model_width)               -0.051 UI         -0.123 UI         -0.007 UI
+lane's smallest sub-eye height, model's against it          229.7 mV, 0.1%    195.2 mV, 4.0%    260.9 mV, 0.2%
+==========================================================  ================  ================  ================
 
-   * - Figure (CI d5d83a0, summer block run, extracted)
-     - tt
-     - ss
-     - ff
-   * - front-end input capacitance
-     - 436 fF
-     - 458 fF
-     - 415 fF
-   * - summer pole, AC / large-signal step
-     - 6.94 / 2.55 GHz
-     - 5.87 / 1.77 GHz
-     - 8.26 / 3.83 GHz
-   * - summer peaking, not reproduced by the model
-     - 1.17 dB
-     - 1.29 dB
-     - 0.98 dB
-   * - summer rejection at 800 MHz, worst level
-     - 25.6 dB
-     - 20.5 dB
-     - 34.5 dB
-
-The model's peak-distortion width is a bound only if it does not exceed
-the width that the transistor lane measures on its own symbols. The lane
-bench prints both and their difference, model_width_excess_ui, which must
-not be above zero (row model_width). The table below gives them from the
-lane benches of CI d5d83a0 (extracted front end, other blocks
-schematic).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure (CI d5d83a0, lane bench, extracted front end)
-     - tt
-     - ss
-     - ff
-   * - symbols compared, symbol errors
-     - 136, 0
-     - 136, 0
-     - 136, 0
-   * - lane's upper / lower sub-eye width
-     - 0.887 / 0.851 UI
-     - 0.893 / 0.850 UI
-     - 0.866 / 0.833 UI
-   * - model's peak-distortion width of the pair (model estimate)
-     - 0.800 UI
-     - 0.727 UI
-     - 0.826 UI
-   * - model width less the lane's (row model_width)
-     - -0.051 UI
-     - -0.123 UI
-     - -0.007 UI
-   * - lane's smallest sub-eye height, model's against it
-     - 229.7 mV, 0.1%
-     - 195.2 mV, 4.0%
-     - 260.9 mV, 0.2%
-
-The row is met at every corner in this run, by 0.007 UI at ff, where
-the rise and fall delays of the transmit edge differ most. The drawn
-summer's slower step and larger input capacitance narrow the model's
-sub-eye below the schematic summer's, which had left the model 0.003 UI
-over the lane at ff ("Menip design failures", section 8).
+The row is met at every corner, by 0.007 UI at ff, where the rise and fall delays of the transmit
+edge differ most. The schematic summer in the model had left it 0.003 UI over the lane at ff
+("Menip design failures", section 8).
 
 5.2 Model figures
 -----------------
 
-The model's figures below come from the budget bench (block runs,
-``bench/model.py``, training and the driver at the trained codes).
+The model's figures below come from the budget bench (block runs, ``bench/model.py``, training and
+the driver at the trained codes).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+=======================================================  ===================  ===================  ===================
+Figure (CI d5d83a0, budget bench, model estimate)        tt                   ss                   ff
+=======================================================  ===================  ===================  ===================
+horizontal opening at 1e-12, all eight wires             0.541 UI             0.404 UI             0.615 UI
+smallest sub-eye width, peak distortion                  0.800 UI             0.727 UI             0.826 UI
+stand-in timing window after the UI start at the summer  50 to 550 ps         91 to 545 ps         30 to 547 ps
+smallest sub-eye height, peak distortion                 227.8 mV             201.0 mV             260.2 mV
+smallest sub-eye height at 1e-12                         199.7 mV             172.9 mV             232.0 mV
+untwisted single-ended eye at 1e-12, height / width      193.3 mV / 0.382 UI  166.2 mV / 0.209 UI  225.6 mV / 0.496 UI
+sub-eye at the level range's ends, 0.61 / 0.83 V         197.9 / 264.5 mV     189.9 / 254.0 mV     205.7 / 275.0 mV
+clock jitter bound, peak to peak                         78 ps                113 ps               50 ps
+out-of-pair crosstalk peak, twisted / untwisted          1.1 / 7.8 mV         0.9 / 5.7 mV         1.4 / 10.3 mV
+pairs carrying (1,1) in 32767 coded UIs                  0                    0                    0
+=======================================================  ===================  ===================  ===================
 
-   * - Figure (CI d5d83a0, budget bench, model estimate)
-     - tt
-     - ss
-     - ff
-   * - horizontal opening at 1e-12, all eight wires
-     - 0.541 UI
-     - 0.404 UI
-     - 0.615 UI
-   * - smallest sub-eye width, peak distortion
-     - 0.800 UI
-     - 0.727 UI
-     - 0.826 UI
-   * - stand-in timing window after the UI's start at the summer
-     - 50 to 550 ps
-     - 91 to 545 ps
-     - 30 to 547 ps
-   * - smallest sub-eye height, peak distortion
-     - 227.8 mV
-     - 201.0 mV
-     - 260.2 mV
-   * - smallest sub-eye height at 1e-12
-     - 199.7 mV
-     - 172.9 mV
-     - 232.0 mV
-   * - untwisted single-ended eye at 1e-12, height / width
-     - 193.3 mV / 0.382 UI
-     - 166.2 mV / 0.209 UI
-     - 225.6 mV / 0.496 UI
-   * - sub-eye at the level range's ends, 0.61 / 0.83 V
-     - 197.9 / 264.5 mV
-     - 189.9 / 254.0 mV
-     - 205.7 / 275.0 mV
-   * - clock jitter bound, peak to peak
-     - 78 ps
-     - 113 ps
-     - 50 ps
-   * - out-of-pair crosstalk peak, twisted / untwisted
-     - 1.1 / 7.8 mV
-     - 0.9 / 5.7 mV
-     - 1.4 / 10.3 mV
-   * - pairs carrying (1,1) in 32767 coded UIs
-     - 0
-     - 0
-     - 0
-
-On the 50 ps ramp that the transistor pulse replaced, the opening at
-1e-12 was 0.690, 0.637 and 0.739 UI in the clean-clone CI run of commit
-3cce6c9 (model estimate), so the transistor pulse with its four terms and
-the drawn summer take 0.12 to 0.23 UI from it.
-
-The same runs printed 51.4, 50.2 and 52.1 ohm for the driver's pull-up and
-49.8, 48.1 and 52.8 ohm for its pull-down at the trained codes. A budget
-bench in CI eb5654a took 515, 495 and 543 CPU s at tt, ss and ff, of which the edge run
-took 122 to 149 s and the slicer curves 211 to 249 s.
-
-When training fails after its impedance step has passed, the budget bench
-still measures the driver at the impedance step's codes and prints the
-model's and the logic cases' figures, but prints no training_us, so the
-training row fails for a missing figure while a wrong impedance still
-shows in the driver rows.
-
-The bathtubs below are the model's at tt and ss from the budget bench of
-CI d5d83a0, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
+The drawn summer's slower large-signal step (1.77 GHz at ss) narrows the opening at 1e-12 to 0.404
+UI there, above the 0.25 UI of its row. When training fails after its impedance step has passed,
+the budget bench still measures the driver at the impedance step's codes and prints the model's
+and the logic cases' figures, but prints no training_us, so the training row fails for a missing
+figure while a wrong impedance still shows in the driver rows. The bathtubs below are the model's
+at tt and ss from the budget bench of CI d5d83a0, drawn by ``doc/plots/plot_bathtub.py`` (``make
+plots``).
 
 .. list-table::
    :widths: 50 50
@@ -966,47 +574,25 @@ CI d5d83a0, drawn by ``doc/plots/plot_bathtub.py`` (``make plots``).
    * - .. image:: plots/bathtub_tt.png
      - .. image:: plots/bathtub_ss.png
 
-The drawn summer's slower large-signal step (1.77 GHz at ss) narrows the
-opening at 1e-12 to 0.404 UI there, which stays above the 0.25 UI of its
-row.
-
 5.3 Clock path terms
 --------------------
 
-The clock path and duty runs that give the model's clock tables
-terminate the clock wire at the pull-down code of the impedance search,
-which training also finds, as the lane does, and the measurement fails
-when the code that a run read back from its own sources differs from it.
-The line run drives the line directly. At ss the trained code (42,
-46.5 ohm) lowers the pad swing, so the duty trim spans 222 ps of ck high
-time from code 0 to 15 (14.8 ps a code on average), and code 8 gives
-592 ps (budget bench at ss run by hand on commit 3ebcca4, block runs,
-schematic). The clock path figures of the budget bench's block runs in
-CI d5d83a0 are listed below. They equal those of the hand runs at tt and
-ss on commit 3ebcca4 and at ff on commit 1ed418d. The rx_clock_fe rows of
-section 2.5 come from the block testbench at its own termination and were
-not rerun.
+The clock path and duty runs that give the model's clock tables terminate the clock wire at the
+pull-down code of the impedance search, which training also finds, and the measurement fails when
+the code that a run read back from its own sources differs from it. The line run drives the line
+directly. The figures of the budget bench's block runs are listed below. The rx_clock_fe rows of
+section 2.5 come from the block testbench at its own termination.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+=======================================================  ========================  =========================  =======================
+Figure (CI d5d83a0, budget bench block runs, schematic)  tt                        ss                         ff
+=======================================================  ========================  =========================  =======================
+clock termination code, its value                        32, 50.0 ohm              42, 46.5 ohm               24, 54.6 ohm
+clock path, pad to phase 0 at dl = 0 and dc = 8          1477.7 ps                 1974.8 ps                  1125.2 ps
+duty shift at codes 0 / 8 / 15                           -86.5 / -11.0 / +57.4 ps  -155.1 / -36.5 / +73.4 ps  -41.6 / +8.7 / +53.8 ps
+=======================================================  ========================  =========================  =======================
 
-   * - Figure (CI d5d83a0, budget bench block runs, schematic)
-     - tt
-     - ss
-     - ff
-   * - clock termination code, its value
-     - 32, 50.0 ohm
-     - 42, 46.5 ohm
-     - 24, 54.6 ohm
-   * - clock path, pad to phase 0 at dl = 0 and dc = 8
-     - 1477.7 ps
-     - 1974.8 ps
-     - 1125.2 ps
-   * - duty shift at codes 0 / 8 / 15
-     - -86.5 / -11.0 / +57.4 ps
-     - -155.1 / -36.5 / +73.4 ps
-     - -41.6 / +8.7 / +53.8 ps
+At ss the trained code lowers the pad swing, so the duty trim spans 222 ps of ck high time from
+code 0 to 15 (14.8 ps a code on average).
 
 6 Logic and training
 ====================
@@ -1014,469 +600,221 @@ not rerun.
 6.1 Logic
 ---------
 
-The logic (``rtl/``) runs at 100 MHz on 16-bit words per wire. It holds the
-PPD encoder and decoder, the 16:8 and 8:16 stages at 200 MHz, an APB
-register block, the training sequencer with its time-outs, and PRBS
-generation and checking. Training runs impedance, slicer trim, timing, word
-alignment and PRBS, either step by step from software or on a fixed
-schedule that both dies follow. The library starts the schedule after it
-has written the corner's delay-to-duty step ratio and the delay codes in
-half a UI, both taken from the block runs' tables. With auto_train the
-schedule starts from reset on the tt values, 1.375 and 26 codes. The
-timing step centres on a whole error-free window of both phase pairs when
-the delay line holds one, and otherwise half a UI from the gap between two
-windows. Word alignment scores 16 rotations of the pattern over the 64
-decisions of each word. Its correlator counts the word's ones once for
-every rotation, and each rotation counts only the 29 decisions where its
-pattern is 1, since a rotation's distance is the word's ones plus the
-pattern's ones less twice the ones that they share. The ports, the
-register map and each step are given in "Menip logic registers",
-sections 2 to 4. The training library (``sw/``) is C and reaches the
-logic only through register reads and writes.
+The logic (``rtl/``) runs at 100 MHz on 16-bit words per wire. It holds the PPD encoder and
+decoder, the 16:8 and 8:16 stages at 200 MHz, an APB register block, the training sequencer with
+its time-outs, and PRBS generation and checking. Training runs impedance, slicer trim, timing,
+word alignment and PRBS, either step by step from software or on a fixed schedule that both dies
+follow. The library starts the schedule after it has written the corner's delay-to-duty step ratio
+and the delay codes in half a UI, both taken from the block runs' tables. With auto_train the
+schedule starts from reset on the tt values, 1.375 and 26 codes. The timing step centres on a
+whole error-free window of both phase pairs when the delay line holds one, and otherwise half a UI
+from the gap between two windows. Word alignment scores 16 rotations of the pattern over the 64
+decisions of each word. Its correlator counts the word's ones once for every rotation, and each
+rotation counts only the 29 decisions where its pattern is 1. The ports, the register map and each
+step are given in "Menip logic registers", sections 2 to 4. The training library (``sw/``) is C
+and reaches the logic only through register reads and writes.
 
-The logic is taken through the stock OpenROAD flow on sky130hd by
-``flow/flow.tcl`` and ``flow/config.mk``, with the SystemVerilog read by
-slang. The flow times and repairs the slow (ss, 1.60 V, 100 C) and fast
-(ff, 1.95 V, -40 C) libraries together, with 5% early and late derates in
-the SDC, 0.20 ns of setup and 0.05 ns of hold uncertainty, and repair
-margins of 0.25 ns for setup and 0.10 ns for hold. The cells are placed at
-35% utilisation and a density of 0.45, because at 40% and the platform's
-0.60 the detailed router was left with about 9,500 met1 shorts. The
-routability loop of global placement stops at a congestion of 1.10, which
-it reaches by its fourth inflation. Global routing derates met1's capacity
-by 0.5 instead of the platform's 0.2 (``flow/route.tcl``), because met1
-also carries the rails and every pin's access, so more of the horizontal
-wiring goes up to met3. The flow times its own slow and fast libraries,
-and no corner of the sign-off bears on them.
+The logic is taken through the stock OpenROAD flow on sky130hd by ``flow/flow.tcl`` and
+``flow/config.mk``, with the SystemVerilog read by slang. The flow times and repairs the slow (ss,
+1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries together, with 5% early and late derates in
+the SDC, 0.20 ns of setup and 0.05 ns of hold uncertainty, and repair margins of 0.25 ns for setup
+and 0.10 ns for hold. The cells are placed at 35% utilisation and a density of 0.45, because at
+40% and the platform's 0.60 the detailed router was left with about 9,500 met1 shorts. The
+routability loop of global placement stops at a congestion of 1.10. Global routing derates met1's
+capacity by 0.5 instead of the platform's 0.2 (``flow/route.tcl``), because met1 also carries the
+rails and every pin's access. The flow times its own slow and fast libraries, and no corner of the
+sign-off bears on them.
 
-The figures below come from the flow bench of CI d5d83a0, with the
-routing settings and the correlator above (routed logic, RC extracted by
-the flow).
+=============================================  ===========
+Figure (CI d5d83a0, flow bench, routed logic)  Value
+=============================================  ===========
+cells after the flow's synthesis               23,560
+flip-flops after the flow's synthesis          3,096
+worst setup slack, slow and fast               +0.252 ns
+worst hold slack, slow and fast                +0.093 ns
+derate applied                                 5%
+detailed-route violations                      0
+standard-cell area                             238,434 um2
+=============================================  ===========
 
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
+The figures above are the flow bench's, with RC extracted by the flow. A hand run of the same flow
+alone on two threads on commit 9b797c1 gave the same slacks, violations and area (section 11).
 
-   * - Figure (CI d5d83a0, flow bench, routed logic)
-     - Value
-   * - cells after the flow's synthesis
-     - 23,560
-   * - flip-flops after the flow's synthesis
-     - 3,096
-   * - worst setup slack, slow and fast
-     - +0.252 ns
-   * - worst hold slack, slow and fast
-     - +0.093 ns
-   * - derate applied
-     - 5%
-   * - detailed-route violations
-     - 0
-   * - standard-cell area
-     - 238,434 um2
-
-The run meets every flow row. A hand run of the same flow alone on two
-threads on commit 9b797c1 (``signoff sim signoff/menip.toml flow``) gave
-the same slacks, violations and area, and both run times are given in
-section 11. The present correlator gave the same hits as the earlier one
-over 16,667 words of rotated patterns with flips and of random words,
-except in the reset state, where no alignment runs (Icarus, scratch run),
-and the logic bench passed on it.
-
-The core and the forwarded clock are asynchronous. The toggles and the
-buses that they hand over are bounded by one 10 ns period without clock
-latency (``set_max_delay -ignore_clock_latency``, OpenSTA's form of
-``-datapath_only``), and hold is not checked between the two domains.
-rx_clk100 is a divide-by-2 generated clock of rx_clk200 on its port, so
-the 8:16 capture is timed as one domain. The APB read multiplexer has two
-cycles from paddr, as an APB master holds the address through the access
-phase. The launch register lists in the SDC follow the RTL by name, and
-nothing fails when a new crossing is left out of them. No DRC or LVS deck
-was run on the routed logic, which the sign-off of kind models does not
-judge. The picture below shows the routed metals of the flow bench in
-CI d5d83a0.
+The core and the forwarded clock are asynchronous. The toggles and the buses that they hand over
+are bounded by one 10 ns period without clock latency (``set_max_delay -ignore_clock_latency``,
+OpenSTA's form of ``-datapath_only``), and hold is not checked between the two domains. rx_clk100
+is a divide-by-2 generated clock of rx_clk200 on its port, so the 8:16 capture is timed as one
+domain. The APB read multiplexer has two cycles from paddr, as an APB master holds the address
+through the access phase. The launch register lists in the SDC follow the RTL by name, and nothing
+fails when a new crossing is left out of them. No DRC or LVS deck was run on the routed logic. The
+picture below shows the routed metals of the flow bench in CI d5d83a0.
 
 .. image:: plots/flow_layout.png
 
 6.2 Logic bench
 ---------------
 
-The logic bench (``tclsh bench/logic/logic.tcl``) builds the RTL and the
-library with Verilator against a stand-in of the analog blocks, whose
-tables the model writes, and runs the Icarus reset test. Its 33 cases are
-listed below.
+The logic bench (``tclsh bench/logic/logic.tcl``) builds the RTL and the library with Verilator
+against a stand-in of the analog blocks, whose tables the model writes, and runs the Icarus reset
+test. Its 33 cases are listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 66
+==================================  ===========================================================================================
+Case                                What it checks
+==================================  ===========================================================================================
+standin_known_answers               the stand-in's own answers with its noise set to zero
+nominal_both_ways                   training of two dies in both directions, then payload without error
+map_rows                            every row of the PPD map through encoder and decoder
+steps_alone                         every step started on its own through the library
+impedance_at_threshold              a replica code exactly on the comparator's decision
+comparator_stuck_low, _high         the impedance step fails and the drivers stay at code 32
+impedance_retry_after_timeout       a retry after a time-out on a stuck comparator takes no stale code
+trim_beyond_high, trim_beyond_low   an offset beyond the trim range is reported in TRIM_FAIL
+divider_start_0 to divider_start_7  every start state of the receive divider
+divider_slip_in_scan                a 2 UI divider slip at delay code 12 during the timing scan
+late_start_retry                    a late start against a far die already sending payload, and a retry
+untrimmed_edge                      untrimmed thresholds near the ends of the trim range
+timing_pattern_late                 the far die sends the mid L pattern for 2 us into the timing step
+timing_sweep                        eight sampling phases at a slow-like and at a fast-like clock trim
+duty_inside, duty_beyond            a duty error inside the trim range, and one beyond it that fails
+duty_trim_stuck                     a duty trim that moves nothing fails the timing step
+reset_sample_outside_window         a reset delay code that samples in the closed part of the UI
+schedule_both_dies                  the schedule on two dies, started by the library with the table's ratio
+schedule_sample_outside_window      the schedule with the reset sample in the closed part of the UI
+late_far_die_200_ns to _2000_ns     die A released late: every slicer within 15 mV and payload clean, or a failed step reported
+==================================  ===========================================================================================
 
-   * - Case
-     - What it checks
-   * - standin_known_answers
-     - the stand-in's own answers with its noise set to zero
-   * - nominal_both_ways
-     - training of two dies in both directions, then payload without error
-   * - map_rows
-     - every row of the PPD map through encoder and decoder
-   * - steps_alone
-     - every step started on its own through the library
-   * - impedance_at_threshold
-     - a replica code exactly on the comparator's decision
-   * - comparator_stuck_low, comparator_stuck_high
-     - the impedance step fails and the drivers stay at code 32
-   * - impedance_retry_after_timeout
-     - a step timed out on a stuck comparator, then retried with it freed,
-       takes no stale code
-   * - trim_beyond_high, trim_beyond_low
-     - an offset beyond the trim range is reported in TRIM_FAIL
-   * - divider_start_0 to divider_start_7
-     - every start state of the receive divider
-   * - divider_slip_in_scan
-     - a 2 UI divider slip at delay code 12 during the timing scan
-   * - late_start_retry
-     - a late start against a far die already sending payload, and a retry
-   * - untrimmed_edge
-     - untrimmed thresholds near the ends of the trim range
-   * - timing_pattern_late
-     - the far die sends the mid L pattern for 2 us into the timing step
-   * - timing_sweep
-     - eight sampling phases at a slow-like and at a fast-like clock trim
-   * - duty_inside, duty_beyond
-     - a duty error inside the trim range, and one beyond it that fails
-   * - duty_trim_stuck
-     - a duty trim that moves nothing fails the timing step
-   * - reset_sample_outside_window
-     - a reset delay code that samples in the closed part of the UI
-   * - schedule_both_dies
-     - the schedule on two dies, started by the library with the table's
-       delay-to-duty ratio
-   * - schedule_sample_outside_window
-     - the schedule with the reset sample in the closed part of the UI
-   * - late_far_die_200_ns to late_far_die_2000_ns
-     - both dies on the schedule with die A released late: every slicer
-       within 15 mV and payload clean, or a failed step reported
+The sign-off's logic bench runs these cases on the stand-in tables set by hand at tt. The budget
+bench runs the same cases at its corner on the tables that the model has just exported there (row
+logic_corners). The figures of both are listed below.
 
-The sign-off's logic bench runs these cases on the stand-in tables set by
-hand at tt. The budget bench runs the same cases at its corner on the
-tables that the model has just exported there, and prints their failures
-(row logic_corners). The figures of both are listed below.
+====================================  ========  =========  =========  =========
+Figure (CI d5d83a0, logic, 33 cases)  hand-set  tt tables  ss tables  ff tables
+====================================  ========  =========  =========  =========
+failures                              0         0          0          0
+rows of the PPD map reproduced        8 of 8    8 of 8     8 of 8     8 of 8
+unreachable trims flagged             2         2          2          2
+longest training in timing_sweep      56.3 us   65.0 us    58.1 us    69.2 us
+====================================  ========  =========  =========  =========
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure (CI d5d83a0, logic, 33 cases)
-     - hand-set table
-     - tt tables
-     - ss tables
-     - ff tables
-   * - failures
-     - 0
-     - 0
-     - 0
-     - 0
-   * - rows of the PPD map reproduced
-     - 8 of 8
-     - 8 of 8
-     - 8 of 8
-     - 8 of 8
-   * - unreachable trims flagged
-     - 2
-     - 2
-     - 2
-     - 2
-   * - longest training in timing_sweep
-     - 56.3 us
-     - 65.0 us
-     - 58.1 us
-     - 69.2 us
-
-The hand-set column is the logic bench, which also ran the Icarus reset
-test with no unknown output, and the corner columns are the budget bench
-on the model's tables at that corner.
-
-In the clean-clone CI run of commit 92a6362, before the timing step's gap
-rule, the cases on the ff tables failed timing_sweep's fast setting, which
-scales the ff delay line by 0.8 to 1075 ps (1.72 UI). The timing step then
-needed a whole window of each phase pair, which takes about 1 UI plus a
-window of line, and at the sample phase of 78 ps it failed with cause 5
-("Menip design failures", section 10). The timing step now centres half a
-UI from the gap when no whole window fits in the line ("Menip logic
-registers", section 4.3). In a logic bench run outside CI on the ff tables
-of that run, the fast setting's phase of 78 ps trained on the gap rule,
-with p0/p2 27 ps and p1/p3 25 ps late of the window centre, against the
-35 ps that the case allows. Every other phase, and every phase on the other
-tables, found a whole window. The gap rule's error comes from the line's
-steps, which grow with the code, while HALF_UI counts half a UI at the mean
-step.
+The hand-set column is the logic bench, which also ran the Icarus reset test with no unknown
+output. When no whole window of both phase pairs fits in the delay line, the timing step centres
+half a UI from the gap ("Menip logic registers", section 4.3). In a logic bench run outside CI on
+the ff tables of the clean-clone CI run of commit 92a6362, timing_sweep's fast setting (the ff
+line scaled by 0.8 to 1075 ps) trained on that gap rule at its phase of 78 ps, with p0/p2 27 ps
+and p1/p3 25 ps late of the window centre, against the 35 ps that the case allows ("Menip design
+failures", section 10).
 
 6.3 Training
 ------------
 
-Training time and the trained codes come from the training run
-(``bench/logic/train.tcl``) on the model's tables inside the budget bench,
-as listed below. The lane bench of the same run trained the same way and
-found the same codes at every corner. The specification's row allows
-100 us.
+Training time and the trained codes come from the training run (``bench/logic/train.tcl``) on the
+model's tables inside the budget bench, as listed below. The lane bench of the same run trained
+the same way and found the same codes at every corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+==============================================================  ===========  ===========  ===========
+Figure (CI d5d83a0, budget bench, logic on the model's tables)  tt           ss           ff
+==============================================================  ===========  ===========  ===========
+training time (100 us allowed)                                  45.8 us      43.4 us      54.8 us
+driver zp, zn                                                   31, 32       37, 42       26, 24
+termination rzn                                                 32           42           24
+slicer trims th0..th3                                           37 31 33 33  29 24 26 26  41 36 37 37
+slicer trims tl0..tl3                                           29 42 40 43  20 36 33 36  33 45 43 46
+duty dc, delay dl                                               9, 30        10, 36       6, 67
+==============================================================  ===========  ===========  ===========
 
-   * - Figure (CI d5d83a0, budget bench, logic on the model's tables)
-     - tt
-     - ss
-     - ff
-   * - training time
-     - 45.8 us
-     - 43.4 us
-     - 54.8 us
-   * - driver zp, zn
-     - 31, 32
-     - 37, 42
-     - 26, 24
-   * - termination rzn
-     - 32
-     - 42
-     - 24
-   * - slicer trims th0..th3
-     - 37 31 33 33
-     - 29 24 26 26
-     - 41 36 37 37
-   * - slicer trims tl0..tl3
-     - 29 42 40 43
-     - 20 36 33 36
-     - 33 45 43 46
-   * - duty dc, delay dl
-     - 9, 30
-     - 10, 36
-     - 6, 67
-
-The schedule takes the sum of its time-outs, 78 us. The trace below shows
-the training run of the tt budget bench of CI d5d83a0, on the model's tt
-tables (``bench/logic/plot_training.py``, ``make plots``).
+The schedule takes the sum of its time-outs, 78 us. The trace below shows the training run of the
+tt budget bench of CI d5d83a0, on the model's tt tables (``bench/logic/plot_training.py``, ``make
+plots``).
 
 .. image:: plots/training_trace_tt.png
 
-The stand-in's sampling instant is the phase-0 crossing from the clock
-block run plus the slicer's sampling instant from its own block run
-(section 2.6), so training centres the instant at which the slicer
-decides, as training on silicon does through the slicers themselves. The
-phase-0 edge therefore leads the sub-eyes' centre by about the slicer's
-sampling instant. The codes in the table above were trained that way.
+The stand-in's sampling instant is the phase-0 crossing from the clock block run plus the slicer's
+sampling instant from its own block run (section 2.6), so training centres the instant at which
+the slicer decides, as training on silicon does through the slicers themselves. The phase-0 edge
+therefore leads the sub-eyes' centre by about the slicer's sampling instant.
 
 6.4 Slicer offsets and the trim check
 -------------------------------------
 
-Each of the lane's eight slicers carries a fixed input-pair offset. Its
-sigma is the kit's delvto mismatch term for the 1.8 V PMOS,
-sw_mm_vth0_sky130_fd_pr__pfet_01v8 times mismatch_factor over
-sqrt(l w), with 5.856 mV um and a factor of 1. That gives 6.45 mV for the
-5.5 um inp device and 7.66 mV for the 3.9 um inn device at l = 0.15 um,
-and 10.01 mV for the pair. ``bench/slicer_offsets.py`` reads the two
-values from the kit, draws the eight offsets with seed 12 and writes
-``bench/slicer_offsets.txt``, which the lane and the block runs both read.
-Each offset goes on the input devices as the kit applies mismatch: an
-ngspice alter raises the delvto that the kit gave the inp device by half
-of the offset and lowers the inn device's by half, and each value is read
-back into the run's log. In the drawn front end the extraction renumbers
-the devices, so the inputs are found by what they connect: the PMOS gated
-by outp or outn between a slicer's tail and its drain_p (5.5 um in two
-fingers) or drain_n (3.9 um in two fingers). Any other count, width or
-stray PMOS on outp or outn stops the run.
+Each of the lane's eight slicers carries a fixed input-pair offset. Its sigma is the kit's delvto
+mismatch term for the 1.8 V PMOS, sw_mm_vth0_sky130_fd_pr__pfet_01v8 times mismatch_factor over
+sqrt(l w), with 5.856 mV um and a factor of 1. That gives 6.45 mV for the 5.5 um inp device and
+7.66 mV for the 3.9 um inn device at l = 0.15 um, and 10.01 mV for the pair.
+``bench/slicer_offsets.py`` reads the two values from the kit, draws the eight offsets with seed
+12 and writes ``bench/slicer_offsets.txt``, which the lane and the block runs both read. An
+ngspice alter raises the delvto that the kit gave the inp device by half of the offset and lowers
+the inn device's by half, and each value is read back into the run's log. In the drawn front end
+the inputs are found by what they connect: the PMOS gated by outp or outn between a slicer's tail
+and its drain_p (5.5 um in two fingers) or drain_n (3.9 um in two fingers). Any other count, width
+or stray PMOS on outp or outn stops the run.
 
-The offsets and the shift of each slicer's threshold at code 32 are listed
-below. The shifts come from the lane bench's block runs in CI d5d83a0,
-against the design's own curve on the schematic, so h0 and l0 (extracted
-layout) also carry the difference between the drawn slicer and the
-schematic one. The schematic slicers' thresholds move by 0.86 to 0.88 of
-their offsets.
+The offsets and the shift of each slicer's threshold at code 32 are listed below, from the lane
+bench's block runs in CI d5d83a0 against the design's own curve on the schematic. h0 and l0 are
+extracted layout, so they also carry the difference between the drawn slicer and the schematic
+one.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 36 18 12 12 12
-
-   * - Slicer
-     - Instance in the lane
-     - Offset (mV)
-     - Shift at tt (CI d5d83a0, lane bench block runs)
-     - ss
-     - ff
-   * - h0
-     - drawn front end, H slicer
-     - -0.07
-     - -1.30
-     - +0.32
-     - -0.84
-   * - h1
-     - xhigh1, schematic
-     - +10.47
-     - +9.19
-     - +9.23
-     - +9.06
-   * - h2
-     - xhigh2, schematic
-     - +7.42
-     - +6.54
-     - +6.54
-     - +6.45
-   * - h3
-     - xhigh3, schematic
-     - +7.25
-     - +6.37
-     - +6.37
-     - +6.28
-   * - l0
-     - drawn front end, L slicer
-     - +16.20
-     - +12.88
-     - +14.46
-     - +13.13
-   * - l1
-     - xlow1, schematic
-     - -12.07
-     - -10.60
-     - -10.57
-     - -10.43
-   * - l2
-     - xlow2, schematic
-     - -6.28
-     - -5.55
-     - -5.55
-     - -5.38
-   * - l3
-     - xlow3, schematic
-     - -13.22
-     - -11.62
-     - -11.59
-     - -11.41
+======  =========================  ===========  =============  =============  =============
+Slicer  Instance in the lane       Offset (mV)  Shift tt (mV)  Shift ss (mV)  Shift ff (mV)
+======  =========================  ===========  =============  =============  =============
+h0      drawn front end, H slicer  -0.07        -1.30          +0.32          -0.84
+h1      xhigh1, schematic          +10.47       +9.19          +9.23          +9.06
+h2      xhigh2, schematic          +7.42        +6.54          +6.54          +6.45
+h3      xhigh3, schematic          +7.25        +6.37          +6.37          +6.28
+l0      drawn front end, L slicer  +16.20       +12.88         +14.46         +13.13
+l1      xlow1, schematic           -12.07       -10.60         -10.57         -10.43
+l2      xlow2, schematic           -6.28        -5.55          -5.55          -5.38
+l3      xlow3, schematic           -13.22       -11.62         -11.59         -11.41
+======  =========================  ===========  =============  =============  =============
 
 The block runs give every slicer its own threshold curve at the corner.
-``bench/runs/slicer.spice`` runs each schematic slicer alone with its
-offset, and ``bench/runs/front_slicer.spice`` runs each slicer of the
-drawn front end's extraction with both of the pair's offsets. There the
-summer is off (bias at vdd), and each input is set through 1.2 kohm
-against the summer's own loads and lift divider, at the summer's output
-common mode, and read back at every threshold found. Codes 0, 31, 32 and
-63 and the single bits are bisected in -100 to +250 mV, and the curve is
-built from them as described at the end of this section. Each
-search reads q 1.15 ns after the clock edge, because at ss a decision
-within about 10 mV of the threshold has not settled 0.7 ns after it. The
-slicer decks run at reltol 1e-5, because at ngspice's default of 1e-3
-the integrating nodes are solved to only about 0.3 mV and the decision
-flips back and forth over 0.4 mV of input. The
-model exports the eight curves as threshold_h0_mv to threshold_l3_mv, and
-training trims each slicer against its own. The budget and lane benches
-both list rx_front, so the extraction is in their netlists. The curves
-added 209 to 254 CPU s a corner to the block runs of each bench in
-CI d5d83a0, most of it in the two drawn slicers.
+``bench/runs/slicer.spice`` runs each schematic slicer alone with its offset, and
+``bench/runs/front_slicer.spice`` runs each slicer of the drawn front end's extraction with both
+of the pair's offsets, with the summer off and each input set through 1.2 kohm at the summer's
+output common mode. Codes 0, 31, 32 and 63 and the single bits are bisected in -100 to +250 mV.
+Each search reads q 1.15 ns after the clock edge, because at ss a decision within about 10 mV of
+the threshold has not settled 0.7 ns after it. The slicer decks run at reltol 1e-5, because at
+ngspice's default of 1e-3 the decision flips back and forth over 0.4 mV of input. The stand-in
+tables take each half of a curve from the single bits, scaled between its own measured ends (codes
+0 and 31, 32 and 63), because the bits alone do not add up across the major carry. The model
+exports the eight curves as threshold_h0_mv to threshold_l3_mv, and training trims each slicer
+against its own.
 
-After training, the lane bench runs each slicer again in the same decks at
-the code that training wrote, with a 12-step search at that code alone
-and the other drawn slicer at its own trained code, and prints each
-threshold, its error against the H or L target, and the worst error as
-threshold_error_mv (row lane_threshold, 15 mV allowed).
+After training, the lane bench runs each slicer again at the code that training wrote, with a
+12-step search at that code alone and the other drawn slicer at its own trained code, and prints
+the worst error against the H or L target as threshold_error_mv (row lane_threshold, 15 mV
+allowed). The H and L targets were 116.45, 102.86 and 134.57 mV at tt, ss and ff. The trained
+codes and the errors at them are listed below.
 
-The trained codes and the errors at them are listed below. The thresholds
-are block runs of the lane's instances, the phase-0 pair on the drawn front
-end's extraction and the others on the schematic. The H and L targets were
-116.45, 102.86 and 134.57 mV at tt, ss and ff.
+===============================================  ===========  ===========  ===========
+Slicer, code and error (CI d5d83a0, lane bench)  tt           ss           ff
+===============================================  ===========  ===========  ===========
+h0                                               37, 1.50 mV  29, 1.07 mV  41, 0.20 mV
+h1                                               31, 1.84 mV  24, 0.99 mV  36, 0.46 mV
+h2                                               33, 0.48 mV  26, 0.30 mV  37, 0.14 mV
+h3                                               33, 0.65 mV  26, 0.47 mV  37, 0.23 mV
+l0                                               29, 1.33 mV  20, 1.33 mV  33, 1.34 mV
+l1                                               42, 1.84 mV  36, 0.39 mV  45, 1.51 mV
+l2                                               40, 0.31 mV  33, 0.22 mV  43, 0.23 mV
+l3                                               43, 1.07 mV  36, 1.41 mV  46, 0.57 mV
+worst error (threshold_error_mv)                 1.84 mV      1.41 mV      1.51 mV
+===============================================  ===========  ===========  ===========
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
+Each error stays within about one trim step, because training keeps the last code whose tabled
+threshold lies below the target. The block runs also print the smallest step over the mean step
+for the design's curve (slicer_step_low_ratio) and for each lane slicer, listed below.
 
-   * - Slicer, code and error (CI d5d83a0, lane bench)
-     - tt
-     - ss
-     - ff
-   * - h0
-     - 37, 1.50 mV
-     - 29, 1.07 mV
-     - 41, 0.20 mV
-   * - h1
-     - 31, 1.84 mV
-     - 24, 0.99 mV
-     - 36, 0.46 mV
-   * - h2
-     - 33, 0.48 mV
-     - 26, 0.30 mV
-     - 37, 0.14 mV
-   * - h3
-     - 33, 0.65 mV
-     - 26, 0.47 mV
-     - 37, 0.23 mV
-   * - l0
-     - 29, 1.33 mV
-     - 20, 1.33 mV
-     - 33, 1.34 mV
-   * - l1
-     - 42, 1.84 mV
-     - 36, 0.39 mV
-     - 45, 1.51 mV
-   * - l2
-     - 40, 0.31 mV
-     - 33, 0.22 mV
-     - 43, 0.23 mV
-   * - l3
-     - 43, 1.07 mV
-     - 36, 1.41 mV
-     - 46, 0.57 mV
-   * - worst error (threshold_error_mv)
-     - 1.84 mV
-     - 1.41 mV
-     - 1.51 mV
+========================================================  ============  ============  ============
+Figure (CI d5d83a0, budget bench block runs)              tt            ss            ff
+========================================================  ============  ============  ============
+mean trim step of the design's curve                      1.77 mV       1.69 mV       1.96 mV
+smallest step over the mean step, design's curve          0.88          0.93          0.76
+smallest step over the mean step, the eight lane slicers  0.63 to 0.90  0.77 to 0.93  0.50 to 0.83
+========================================================  ============  ============  ============
 
-Each error stays within about one trim step. Training keeps the last code
-whose tabled threshold lies below the target, and the block run at that
-code lies a little above the fitted curve. The trim check took 31, 34 and
-39 CPU s at tt, ss and ff.
-
-The stand-in tables take each half of a slicer's curve from the single
-bits, scaled between its own measured ends (codes 0 and 31, 32 and 63),
-because the bits alone do not add up across the major carry. The block
-runs print the smallest step over the mean step for the design's curve
-(slicer_step_low_ratio) and for each lane slicer. These are listed below
-from the budget bench's block runs in CI d5d83a0, on the trim DAC of
-section 2.4 (schematic, the phase-0 pair extracted).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure (CI d5d83a0, budget bench)
-     - tt
-     - ss
-     - ff
-   * - mean trim step of the design's curve
-     - 1.77 mV
-     - 1.69 mV
-     - 1.96 mV
-   * - smallest step over the mean step, design's curve
-     - 0.88
-     - 0.93
-     - 0.76
-   * - smallest step over the mean step, the eight lane slicers
-     - 0.63 to 0.90
-     - 0.77 to 0.93
-     - 0.50 to 0.83
-   * - logic cases on the corner's tables, failures
-     - 0 of 33
-     - 0 of 33
-     - 0 of 33
-   * - training time
-     - 45.8 us
-     - 43.4 us
-     - 54.8 us
-
-The lowest lane slicer is the drawn front end's L slicer (l0) at tt and
-ff and its H slicer (h0) at ss. The trim check above placed every slicer
-within 1.84 mV of its target at every corner.
-
-The logic's trim step checks its result by a vote of two codes below and
-three above. On the ff tables of a budget bench run by hand on commit
-1ed418d, a scratch copy of the logic bench with the far die released 150
-to 250 ns late (every 5 ns to 210 ns, then every 10 ns) trained both dies
-in every case.
+The lowest lane slicer is the drawn front end's L slicer (l0) at tt and ff and its H slicer (h0)
+at ss. The logic's trim step checks its result by a vote of two codes below and three above. On
+the ff tables of a budget bench run by hand on commit 1ed418d, a scratch copy of the logic bench
+with the far die released 150 to 250 ns late trained both dies in every case.
 
 7 Lane
 ======
@@ -1484,1281 +822,568 @@ in every case.
 7.1 Bench
 ---------
 
-``bench/lane.spice`` is the lane. It holds the transistor pair (wires 0 and
-1, each with tx_retimer, tx_serializer and tx_driver), the forwarded clock
-(a third tx_serializer fed 1010 on its own phase set, and a tx_driver),
-six aggressors on wires 2 to 7, 150 fF pads at both ends, the twisted
-channel, nine rx_term legs, the pair's summer, eight slicers and retimer,
-and the clock path. Each die's VDD and VSS reach the bench supply through
-400 pH, and a tx_decap sits on each die. Loads of the blocks not built in
-transistors stand as capacitors: 65 fF on each phase for the six slicers of
-the other three pairs, 30 fF on each word clock, 5 fF on each retimer
-output and 50 fF on the bias line. The clock inputs of the other three
-pairs' retimers are kit MIM capacitors of 21.9, 25.7, 25.1 and 25.9 fF on
-the four phases and 24.5 fF on clk200. Each is three times one retimer's
-input (4.85, 6.12, 5.91, 6.20 and 5.70 fF, the charge of a rising edge
-over VDD in the block bench rx_load at tt) with 15 fF of estimated route,
-less the 7.6 fF that the receive stand-in's own input adds to the line.
+``bench/lane.spice`` is the lane. It holds the transistor pair (wires 0 and 1, each with
+tx_retimer, tx_serializer and tx_driver), the forwarded clock (a third tx_serializer fed 1010 on
+its own phase set, and a tx_driver), six aggressors on wires 2 to 7, 150 fF pads at both ends, the
+twisted channel, nine rx_term legs, the pair's summer, eight slicers and retimer, and the clock
+path. Each die's VDD and VSS reach the bench supply through 400 pH, and a tx_decap sits on each
+die. Loads of the blocks not built in transistors stand as capacitors: 65 fF on each phase for the
+six slicers of the other three pairs, 30 fF on each word clock, 5 fF on each retimer output and 50
+fF on the bias line. The clock inputs of the other three pairs' retimers are kit MIM capacitors of
+21.9, 25.7, 25.1 and 25.9 fF on the four phases and 24.5 fF on clk200, each three times one
+retimer's input (block bench rx_load at tt) with 15 fF of estimated route, less the 7.6 fF that
+the receive stand-in's own input adds.
 
-Each aggressor is a reduced transistor stand-in of the driver
-(``bench/aggressor.spice``, 26 MOSFETs at m = code), a bench part on the
-transmit die's supply, terminated by rx_term copies. Its leg poly is the
-driver's unit, the 1.41 um poly at l=3.55, so it follows the driver at the
-resistor corners. The table below compares six stand-ins with six full
-drivers at code 32 on 400 pH rails (block bench tx_aggressor, schematic).
+Each aggressor is a reduced transistor stand-in of the driver (``bench/aggressor.spice``, 26
+MOSFETs at m = code) on the transmit die's supply, terminated by rx_term copies. Its leg poly is
+the driver's unit, so it follows the driver at the resistor corners. The table below compares six
+stand-ins with six full drivers at code 32 on 400 pH rails.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+===================================================================  ===============  ===============  ===============
+Figure, driver / stand-in (blocks 8c6313a, tx_aggressor, schematic)  tt               ss               ff
+===================================================================  ===============  ===============  ===============
+mean supply current (mA)                                             48.53 / 48.51    43.34 / 43.34    57.20 / 57.16
+current difference, rms (mA)                                         0.18             0.19             0.17
+transmit droop (mV)                                                  134.0 / 134.6    111.7 / 112.2    164.9 / 164.9
+pad edge, 20 to 80% (ps)                                             43.6 / 43.6      153.5 / 154.7    30.8 / 30.9
+pad 1 level (V)                                                      1.0856 / 1.0856  0.9688 / 0.9688  1.2121 / 1.2121
+===================================================================  ===============  ===============  ===============
 
-   * - Figure, driver / stand-in (blocks 8c6313a, tx_aggressor, schematic)
-     - tt
-     - ss
-     - ff
-   * - mean supply current (mA)
-     - 48.53 / 48.51
-     - 43.34 / 43.34
-     - 57.20 / 57.16
-   * - current difference, rms (mA)
-     - 0.18
-     - 0.19
-     - 0.17
-   * - transmit droop (mV)
-     - 134.0 / 134.6
-     - 111.7 / 112.2
-     - 164.9 / 164.9
-   * - pad edge, 20 to 80% (ps)
-     - 43.6 / 43.6
-     - 153.5 / 154.7
-     - 30.8 / 30.9
-   * - pad 1 level (V)
-     - 1.0856 / 1.0856
-     - 0.9688 / 0.9688
-     - 1.2121 / 1.2121
+The receive rail carries one pair's slicers and retimer in transistors. The other three pairs'
+slicers and retimers draw their supply charge through a stand-in (``bench/receive_load.spice``, 30
+MOSFETs) behind its own ammeter. On every edge of each phase and of clk200 an inverter charges a
+kit MIM capacitor, within 100 to 550 ps of the edge as the slicers do. The table below compares it
+with three times one pair's eight slicers and retimer, clocked by rx_divider and fed PPD symbols
+through rx_summer, in windows two UI long that open 150 ps before a phase edge.
 
-The receive rail carries one pair's slicers and retimer in transistors.
-The other three pairs' slicers and retimers draw their supply charge
-through a stand-in (``bench/receive_load.spice``, 30 MOSFETs), a bench part
-on the receive rail behind its own ammeter. On every edge of each phase
-and of clk200 an inverter charges a kit MIM capacitor, within 100 to 550 ps
-of the edge as the slicers do. The table below compares it with three
-times one pair's eight slicers and retimer, clocked by rx_divider and fed
-PPD symbols through rx_summer (block bench rx_load, schematic). The
-windows are two UI long and open 150 ps before a phase edge.
+===============================================================================  ===============  ===============  ===============
+Supply charge (fC), three pairs / stand-in (blocks 8c6313a, rx_load, schematic)  tt               ss               ff
+===============================================================================  ===============  ===============  ===============
+a UI, mean of 64                                                                 1096.3 / 1094.6  1098.8 / 1165.2  1096.4 / 1023.0
+two UI around a clk200 rise                                                      2447.9 / 2444.6  2409.0 / 2600.8  2427.4 / 2282.6
+two quiet UI after it                                                            2014.1 / 2012.8  2058.3 / 2145.8  2035.5 / 1881.0
+two UI around a clk200 fall                                                      2280.4 / 2285.8  2269.2 / 2430.8  2279.0 / 2138.2
+===============================================================================  ===============  ===============  ===============
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+The stand-in is sized at tt. Its capacitors follow the kit's MIM corner and the supply, while the
+slicers' charge barely moves, so it draws 6.0% more at ss and 6.7% less at ff.
 
-   * - Supply charge, three pairs / stand-in (fC) (blocks 8c6313a, rx_load, schematic)
-     - tt
-     - ss
-     - ff
-   * - a UI, mean of 64
-     - 1096.3 / 1094.6
-     - 1098.8 / 1165.2
-     - 1096.4 / 1023.0
-   * - two UI around a clk200 rise
-     - 2447.9 / 2444.6
-     - 2409.0 / 2600.8
-     - 2427.4 / 2282.6
-   * - two quiet UI after it
-     - 2014.1 / 2012.8
-     - 2058.3 / 2145.8
-     - 2035.5 / 1881.0
-   * - two UI around a clk200 fall
-     - 2280.4 / 2285.8
-     - 2269.2 / 2430.8
-     - 2279.0 / 2138.2
-
-The stand-in is sized at tt. Its capacitors follow the kit's MIM corner
-and the supply, while the slicers' charge barely moves, so it draws 6.0%
-more at ss and 6.7% less at ff.
-
-``bench/lane_stimulus.py`` writes the sources. The transmit phases and
-clk200 come from a bench phase generator (``bench/clock_source.spice``): a
-sine through 50 ohm into two inverters on a quiet supply of their own,
-referred to the transmit die's ground, as a clock supply would be. The data
-words and aggressor bits come through 50 ohm with 30 ps edges (20 to 80%).
-Both PPD groups carry PRBS15 coded three bits a UI, the first from
-seed 1. The second group's seed is the first that puts a step from 0 to 4
-wires at 1 inside the compared window, so the worst supply step of the
-pattern is in every run. ``bench/lane_measure.py`` samples the retimer's
-words, decodes each UI from its H and L decisions and compares the
-symbols with those sent at the lag that fits best. A comparison that fits
-no lag fails the run. It measures both sub-eyes of outp - outn at the
-slicers' own thresholds, the received clock's period jitter, and the
-energy and transmit droop from the supply currents.
+``bench/lane_stimulus.py`` writes the sources. The transmit phases and clk200 come from a bench
+phase generator (``bench/clock_source.spice``), a sine through 50 ohm into two inverters on a
+quiet supply of their own, referred to the transmit die's ground. The data words and aggressor
+bits come through 50 ohm with 30 ps edges (20 to 80%). Both PPD groups carry PRBS15 coded three
+bits a UI, the first from seed 1. The second group's seed is the first that puts a step from 0 to
+4 wires at 1 inside the compared window, so the worst supply step of the pattern is in every run.
+``bench/lane_measure.py`` decodes each UI from the retimer's H and L decisions and compares the
+symbols with those sent at the lag that fits best, and a comparison that fits no lag fails the
+run. It measures both sub-eyes of outp - outn at the slicers' own thresholds, the received clock's
+period jitter, and the energy and transmit droop from the supply currents.
 
 7.2 Start-up and codes
 ----------------------
 
-No operating point is solved at any corner. Every node starts at zero
-(uic), and the bench supply rises exponentially from 0 to the corner's VDD
-with a 2.5 ns time constant through the 400 pH leads of both dies. It is at
-91% of VDD at the first phase edge (6 ns) and within 0.03% at 20 ns. The
-first 20 ns are left out of every figure. The run ends at 108 ns, 17.5
-words after the start-up window, and compares 136 symbols (section 7.6).
-The bench's data sources and phase generator follow the same rise, so no
-input is driven above its die's rail.
+No operating point is solved at any corner. Every node starts at zero (uic), and the bench supply
+rises exponentially from 0 to the corner's VDD with a 2.5 ns time constant through the 400 pH
+leads of both dies. It is at 91% of VDD at the first phase edge (6 ns) and within 0.03% at 20 ns.
+The first 20 ns are left out of every figure. The bench's data sources and phase generator follow
+the same rise, so no input is driven above its die's rail. An exponential rise with a time
+constant of 1.9 ns or more settles both rails onto VDD from below at tt, ss and ff, where a linear
+ramp rang 9 to 12% above VDD ("Menip design failures", section 15). The lane prints the worst rise
+of either rail above the corner's VDD, listed below with the start of the bias line and the
+clocks.
 
-A linear 5 ns ramp, used before, rang through the leads and tx_decap to 9
-to 12% above VDD, so start-up was proven above the corner's supply. With
-the supply loop alone, an exponential rise settles both rails onto VDD
-from below at tt, ss and ff for any time constant of 1.9 ns or more
-("Menip design failures", section 13). The lane prints the worst rise of
-either rail above the corner's VDD over the whole run (rail_overshoot_mv),
-over the start-up window (rail_overshoot_startup_mv) and over the compared
-part, where only the data's own supply bounce lifts them
-(rail_overshoot_running_mv). The table below gives these figures and the
-start of the bias line and the clocks from the lane bench.
+====================================================  ================  ================  ================
+Figure (CI d5d83a0, lane bench, extracted front end)  tt                ss                ff
+====================================================  ================  ================  ================
+rail above VDD, worst of both dies, whole run         30.1 mV           28.9 mV           27.6 mV
+the same, start-up window, 0 to 20 ns                 27.6 mV           27.8 mV           21.7 mV
+the same, compared part, 20 ns to the run's end       30.1 mV           28.9 mV           27.6 mV
+bias line settled to 2%                               5.59 ns           5.12 ns           5.48 ns
+first edge of the received clock ck, of phase p0      5.88 ns, 4.32 ns  6.20 ns, 4.75 ns  5.60 ns, 4.16 ns
+====================================================  ================  ================  ================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+At every corner the worst rise comes from the data's own supply bounce in the compared part. The
+clock front end averages its pad over about 30 ns, longer than the start-up window, so its average
+node is started at a value measured at the corner. ``bench/lane_levels.spice`` gives the clock
+wire's 1 and 0 levels at the corner's codes, ``bench/lane_kick.spice`` gives the lift that the
+supply rise puts on the average through the replica's input gate at its peak, and the average
+starts at the mean of the two levels less that lift. At ff the average then drifts through the run
+(section 12).
 
-   * - Figure (CI d5d83a0, lane bench, extracted front end)
-     - tt
-     - ss
-     - ff
-   * - rail above VDD, worst of both dies, whole run
-     - 30.1 mV
-     - 28.9 mV
-     - 27.6 mV
-   * - the same, start-up window, 0 to 20 ns
-     - 27.6 mV
-     - 27.8 mV
-     - 21.7 mV
-   * - the same, compared part, 20 ns to the run's end
-     - 30.1 mV
-     - 28.9 mV
-     - 27.6 mV
-   * - bias line settled to 2%
-     - 5.59 ns
-     - 5.12 ns
-     - 5.48 ns
-   * - first edge of the received clock ck, of phase p0
-     - 5.88 ns, 4.32 ns
-     - 6.20 ns, 4.75 ns
-     - 5.60 ns, 4.16 ns
-
-At every corner the worst rise comes from the data's own supply bounce in
-the compared part, and the start-up window stays below it. The linear
-ramp exceeded that bounce about seven times (215.5 mV at ff in a hand
-run).
-
-The clock front end averages its pad over about 30 ns, longer than the
-start-up window, so its average node is started at a value measured at
-the corner. ``bench/lane_levels.spice`` gives the clock wire's 1 and 0
-levels at the corner's codes, and ``bench/lane_kick.spice`` gives the lift
-that the same supply rise puts on the average through the replica's input
-gate, at its peak. The average starts at the mean of the two levels less
-that lift, as in the lane benches of CI d5d83a0. At ff the average then
-drifts through the run (section 12).
-
-The codes now come from training at each corner. ``bench/link.tcl`` runs
-the block runs, the model and the training run at the lane's corner, and
-the lane then runs on the trained codes (section 6.3). The clock's lead
-of 0.5 UI at the transmit pads and the aggressors' timing stay bench
-settings. After the lane the model runs on the lane's own symbols for the
-agreement row. The lane at one corner is run by ``make lane CORNER=tt``,
-which calls ``signoff sim signoff/menip.toml lane --corner tt``.
+``bench/link.tcl`` runs the block runs, the model and the training run at the lane's corner, and
+the lane then runs on the trained codes (section 6.3). The clock's lead of 0.5 UI at the transmit
+pads and the aggressors' timing stay bench settings. After the lane the model runs on the lane's
+own symbols for the agreement row. ``make lane CORNER=tt`` runs the lane at one corner through
+``signoff sim signoff/menip.toml lane --corner tt``.
 
 7.3 Runs on hand-set codes
 --------------------------
 
-Before training supplied the codes, the lane ran on codes set by hand at
-tt at every corner (driver 32, termination 34, slicer trims 26, duty 9,
-delay 64). The blocks changed between these runs as they were rebuilt.
-The first run, at tt, had the summer at gain 0.23, the 532-MOSFET retimer and
-the 34-stage delay line. The ff and ss runs had the summer at gain 0.29
-and the clocked-inverter retimer, with the 34-stage line. The last tt run
-had the 16-stage delay line and a 2140-MOSFET deck, before the line's last
-load trim and the front end's replica change. These figures are
-superseded by the trained-code runs of section 7.4, and are listed below
-as recorded, with the first tt run in the tt column. Each compared at most
-152 symbols, which proves no error rate.
+Before training supplied the codes, the lane ran at every corner on codes set by hand at tt, on
+blocks since rebuilt. Those runs compared at most 152 symbols, and their last tt run read 5 errors
+because the hand-set delay code moved the sampling point by about 0.45 UI. They are superseded by
+the runs on trained codes below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+7.4 Lane at 1.6 GBd on trained codes
+------------------------------------
 
-   * - Figure (first hand runs of the lane, schematic, hand-set tt codes)
-     - tt
-     - ss
-     - ff
-   * - symbols compared, symbol errors
-     - 152, 0
-     - none (no lag fits)
-     - 152, 0
-   * - smallest sub-eye height, width
-     - 164.1 mV, 0.947 UI
-     - 211.0 mV, 0.920 UI
-     - 212.1 mV, 0.952 UI
-   * - cko jitter, rms / peak to peak
-     - 8.3 / 43.4 ps
-     - 11.5 / 69.8 ps
-     - 7.5 / 35.6 ps
-   * - energy per bit
-     - 12.60 pJ/b
-     - 9.97 pJ/b
-     - 15.65 pJ/b
-   * - transmit droop
-     - 74.3 mV
-     - 60.2 mV
-     - 78.4 mV
-   * - timepoints, Newton iterations
-     - 15,330, 89,504
-     - 13,552, 53,604
-     - 18,209, 76,864
-   * - CPU seconds
-     - 3000
-     - 1223
-     - 2288
+The table below is filled from the lane bench with the codes that training found at each corner
+(section 6.3). The pair's terminations, summer and phase-0 slicer pair are the drawn front end's
+extraction, and every other block is schematic. The lane compares 136 symbols a corner, which
+proves no error rate.
 
-The last tt run, on the 16-stage line, compared 152 symbols with 5
-errors, with a smallest sub-eye of 211.2 mV and 0.938 UI, 12.45 pJ/b and
-1900 CPU s.
+=====================================================  ======================  ======================  =======================
+Figure (CI d5d83a0, lane bench, extracted front end)   tt                      ss                      ff
+=====================================================  ======================  ======================  =======================
+symbols compared, symbol errors                        136, 0                  136, 0                  136, 0
+lag between sent and received symbols                  10 UI                   9 UI                    10 UI
+smallest sub-eye height, width                         229.7 mV, 0.851 UI      195.2 mV, 0.850 UI      260.9 mV, 0.833 UI
+model sub-eye height against the lane's                0.1%                    4.0%                    0.2%
+worst threshold error at the trained codes             1.84 mV                 1.41 mV                 1.51 mV
+cko jitter, rms / peak to peak                         17.8 / 83.6 ps          16.2 / 72.9 ps          6.8 / 29.6 ps
+energy per bit                                         12.64 pJ/b              11.84 pJ/b              13.84 pJ/b
+transmit / receive supply, of it the receive stand-in  97.6 / 13.9 mW, 3.2 mW  93.5 / 12.3 mW, 3.2 mW  103.9 / 16.6 mW, 3.1 mW
+transmit droop                                         56.3 mV                 64.0 mV                 61.2 mV
+timepoints, Newton iterations                          10,800, 45,045          8729, 35,517            12,536, 57,871
+CPU seconds, ngspice of the lane / whole bench         545 / 1172              429 / 1044              623 / 1342
+=====================================================  ======================  ======================  =======================
 
-The 5 errors of the last tt run and the missing lag at ss come from the
-hand-set delay code. On the 16-stage line code 64 moved the sampling point
-by about 0.45 UI at tt, and the ss clock path is longer than the code
-allowed for. This is why the lane now runs on trained codes.
-
-7.4 Lane at tt, ss and ff on trained codes
-------------------------------------------
-
-The table below is filled from the lane bench, with the codes that
-training found at each corner (section 6.3). The pair's terminations,
-summer and phase-0 slicer pair are the drawn front end's extraction, and
-every other block is schematic. The lane compares 136 symbols a corner,
-which proves no error rate.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure (CI d5d83a0, lane bench, extracted front end)
-     - tt
-     - ss
-     - ff
-   * - symbols compared, symbol errors
-     - 136, 0
-     - 136, 0
-     - 136, 0
-   * - lag between sent and received symbols
-     - 10 UI
-     - 9 UI
-     - 10 UI
-   * - smallest sub-eye height, width
-     - 229.7 mV, 0.851 UI
-     - 195.2 mV, 0.850 UI
-     - 260.9 mV, 0.833 UI
-   * - model sub-eye height against the lane's
-     - 0.1%
-     - 4.0%
-     - 0.2%
-   * - worst threshold error at the trained codes
-     - 1.84 mV
-     - 1.41 mV
-     - 1.51 mV
-   * - cko jitter, rms / peak to peak
-     - 17.8 / 83.6 ps
-     - 16.2 / 72.9 ps
-     - 6.8 / 29.6 ps
-   * - energy per bit
-     - 12.64 pJ/b
-     - 11.84 pJ/b
-     - 13.84 pJ/b
-   * - transmit / receive supply, of it the receive stand-in
-     - 97.6 / 13.9 mW, 3.2 mW
-     - 93.5 / 12.3 mW, 3.2 mW
-     - 103.9 / 16.6 mW, 3.1 mW
-   * - transmit droop
-     - 56.3 mV
-     - 64.0 mV
-     - 61.2 mV
-   * - timepoints, Newton iterations
-     - 10,800, 45,045
-     - 8729, 35,517
-     - 12,536, 57,871
-   * - CPU seconds, ngspice of the lane / whole bench
-     - 545 / 1172
-     - 429 / 1044
-     - 623 / 1342
-
-The summer output at ss is shown below with the H and L thresholds, drawn
-from the lane's waveforms by ``bench/plot_lane.py`` (``make plots``).
+The energy counts both dies' supply current, which holds all nine wires' drivers and terminations,
+and adds three times the clocked logic of the built pair for the three pairs not built in
+transistors, over 9.6 Gb/s. The receive stand-in's own supply is taken off first, because it
+stands for part of those same three pairs. The bench's transmit phase generator runs from its own
+supply and is not counted, so the 400 MHz quarter-rate phases that a product would make on the
+transmit die are left out of the figure, and the lane bench prints a line saying so. The summer
+output at ss is shown below with the H and L thresholds, drawn from the lane's waveforms by
+``bench/plot_lane.py`` (``make plots``).
 
 .. image:: plots/lane_eye_ss.png
-
-The energy counts both dies' supply current, which holds all nine wires'
-drivers and terminations, and adds three times the clocked logic of the
-built pair for the three pairs not built in transistors, over 9.6 Gb/s.
-The receive stand-in's own supply is taken off first, because it stands
-for part of those same three pairs. The bench's transmit phase generator
-runs from its own supply and is not counted, so the 400 MHz quarter-rate
-phases that a product would make on the transmit die are left out of the
-figure. The lane bench prints a line saying so beside the figure.
-
-The receive stand-in, the other retimers' clock loads, the aggressors'
-poly unit and the exponential supply rise (sections 7.1 and 7.2) were
-first compared at ff in two hand runs on one host, before and after the
-changes, with the same trained codes. The smallest sub-eye stayed at
-231.3 and 231.2 mV, the energy rose from 13.56 to 13.67 pJ/b and the
-ngspice time fell from 475 to 448 CPU s. Besides the stand-in, the receive
-rail drew 0.81 mW more. The other retimers' clock inputs and the
-stand-in's own inputs on the divider account for 0.21 mW (C V^2 f), and
-the rest moves with the clock average's start: a run that took the lift
-at 13.3 ns ("Menip design failures", section 13) drew 0.21 mW more in all,
-with cko jitter of 6.5 / 27.8 ps.
 
 7.5 Sampling instant and capture margin
 ---------------------------------------
 
-The lane bench of CI d5d83a0 runs with the slicer's sampling instant in
-training (section 6.3) and the summer block run on the drawn front end's
-extraction in the model (section 5.1). Its sampling and capture figures
-are listed below.
+The lane's sampling and capture figures are listed below. The capture figures are the slicer
+outputs' crossings against the retimer's first capture edges, read from the lane's own waveforms
+(``model/menip/capture.py``). These are the phase's own rising edge for phases 0, 2 and 3, and
+both edges of the retimer's word clock for phase 1. Hold is the slicer's clock-to-q at the
+decision's own overdrive, and setup the phase period less it.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+====================================================  ============  ============  ============
+Figure (CI d5d83a0, lane bench, extracted front end)  tt            ss            ff
+====================================================  ============  ============  ============
+phase-0 edge from the sub-eyes' centre                -0.206 UI     -0.232 UI     -0.162 UI
+capture setup, worst phase                            1953 ps (p1)  1861 ps (p0)  1965 ps (p1)
+capture hold, worst phase (row lane_capture_margin)   374 ps (p2)   430 ps (p1)   294 ps (p2)
+====================================================  ============  ============  ============
 
-   * - Figure (CI d5d83a0, lane bench, extracted front end)
-     - tt
-     - ss
-     - ff
-   * - phase-0 edge from the sub-eyes' centre
-     - -0.206 UI
-     - -0.232 UI
-     - -0.162 UI
-   * - capture setup, worst phase
-     - 1953 ps (p1)
-     - 1861 ps (p0)
-     - 1965 ps (p1)
-   * - capture hold, worst phase (row lane_capture_margin)
-     - 374 ps (p2)
-     - 430 ps (p1)
-     - 294 ps (p2)
+The phase-0 edge leads the sub-eyes' centre by about the slicer's sampling instant (0.19 to 0.29
+UI at the three corners), so a negative offset of that size is expected. The row
+lane_capture_margin holds the worse of setup and hold at 100 ps or more, above the 85 to 90 ps of
+clock-to-q down to which the retimer's block bench captured every word.
 
-The phase-0 edge leads the sub-eyes' centre by about the slicer's sampling
-instant (0.19 to 0.29 UI at the three corners), so a negative offset of
-that size is expected. The capture figures are the slicer outputs' crossings against the retimer's first
-capture edges, read from the lane's own waveforms
-(``model/menip/capture.py``). These are the phase's own rising edge for
-phases 0, 2 and 3, where a latch or flip-flop closes on the edge that
-clocks its slicer, and both edges of the retimer's word clock for phase 1.
-Hold is the slicer's clock-to-q at the decision's own overdrive, and setup
-the phase period less it. The row lane_capture_margin holds the worse of
-the two at 100 ps or more, above the 85 to 90 ps of clock-to-q down to
-which the retimer's block bench captured every word.
-
-The delay code moves every phase and both word clock edges together, so
-it does not move these margins. The duty code moves phases 1 and 3
-against phases 0 and 2 and the word clock. Phase 3 closes on its own
-edge, but phase 1 is taken by the word clock, so its hold falls by the
-duty shift between the trained code and code 0 in the block runs' duty
-table: 85 ps at tt (code 9), 151 ps at ss (code 10) and 39 ps at ff
-(code 6). That leaves at least 362, 279 and 449 ps for phase 1 over the
-whole duty range, and the worst margin over every delay and duty code is
-then 279 ps (phase 1 at ss at duty code 0).
+The delay code moves every phase and both word clock edges together, so it does not move these
+margins. The duty code moves phases 1 and 3 against phases 0 and 2 and the word clock. Phase 1 is
+taken by the word clock, so its hold falls by the duty shift between the trained code and code 0
+in the block runs' duty table: 85 ps at tt, 151 ps at ss and 39 ps at ff. The worst margin over
+every delay and duty code is then 279 ps (phase 1 at ss at duty code 0).
 
 7.6 Compared window
 -------------------
 
-The run ends 17.5 words after the 20 ns start-up window, at 108 ns at
-1.6 GBd and at 90.5 ns at 2.0 GBd, so 17 receive words fit after the
-start-up window whatever state the divider starts in. The measure finds
-the lag between sent and received symbols from every word received, then
-compares exactly 136 symbols from the first one received, which is
-sent[lag]. The compared window thus follows the lag, every corner
-compares 136 symbols, and a window that runs past the sent record or the
-run fails the run. The aggressors' launch is set in UI
-(aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd).
-
-The table below gives the lane benches of CI d5d83a0 (extracted front
-end, other blocks schematic). The longer run's reach at the latest word
-clock phase, where a divider start state would have cost a word on the
-shorter run, is shown by a unit test of the run length and not by these
-runs.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure (CI d5d83a0, lane bench, 1.6 GBd)
-     - tt
-     - ss
-     - ff
-   * - symbols received, symbols compared, symbol errors
-     - 136, 136, 0
-     - 136, 136, 0
-     - 136, 136, 0
-   * - lag between sent and received symbols
-     - 10 UI
-     - 9 UI
-     - 10 UI
+The run ends 17.5 words after the 20 ns start-up window, at 108 ns at 1.6 GBd and at 90.5 ns at
+2.0 GBd, so 17 receive words fit whatever state the divider starts in. The measure finds the lag
+from every word received and compares exactly 136 symbols from the first one received, which is
+sent[lag]. A window that runs past the sent record or the run fails the run. The aggressors'
+launch is set in UI (aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd). In CI d5d83a0 every
+corner received and compared 136 symbols without error, at lags of 10, 9 and 10 UI at tt, ss and
+ff. The longer run's reach at the latest word clock phase is shown by a unit test of the run
+length, not by these runs.
 
 7.7 Lane at 2.0 GBd
 -------------------
 
-The lane bench also runs at 2.0 GBd (bench lane_2g0, ``tclsh
-bench/link.tcl lane -rate 2.0``). The line rate is one parameter of the
-link bench and reaches every step as its UI of 500 ps. The block runs of
-the slicers, the slicer's clock-to-q, the clock path, delay line and duty
-trim, the transmit edge and the summer are made again at the rate's
-clocks: a 1 GHz forwarded clock, 500 MHz quarter-rate phases and 250 MHz
-word clocks, with the summer's rejection taken at 1 GHz. The model, the
-stand-in tables and training then work on those runs, and the transistor
-lane runs on the codes that training found. The bench generator's
-transmit phases and word clock, the transmit retimers and the receive
-retimer all run at the same rate. The stretch row prbs_2g0 names the
-typical corner alone, so the bench runs at tt only. No circuit differs
-from the 1.6 GBd lane.
+The lane bench also runs at 2.0 GBd (bench lane_2g0, ``tclsh bench/link.tcl lane -rate 2.0``). The
+line rate reaches every step as its UI of 500 ps. The block runs of the slicers, the clock path,
+the transmit edge and the summer are made again at the rate's clocks (a 1 GHz forwarded clock, 500
+MHz quarter-rate phases and 250 MHz word clocks, with the summer's rejection at 1 GHz), and the
+model, the stand-in tables and training work on those runs. No circuit differs from the 1.6 GBd
+lane. The stretch row prbs_2g0 names the typical corner alone, so the bench runs at tt only. The
+table below compares the lane and lane_2g0 benches at tt.
 
-The table below compares the lane and lane_2g0 benches at tt in
-CI d5d83a0. The lane is the extracted front end with every other block
-schematic. Block runs are schematic except the drawn front end's summer
-and slicer pair, which are extracted.
+===========================================================  ========================  ========================  =========================
+Figure (tt, CI d5d83a0)                                      1.6 GBd, lane             2.0 GBd, lane_2g0         Source
+===========================================================  ========================  ========================  =========================
+symbols compared, symbol errors                              136, 0 (lag 10 UI)        136, 0 (lag 13 UI)        lane, extracted front end
+smallest sub-eye at the summer output, height and width      229.7 mV, 0.851 UI        226.8 mV, 0.817 UI        lane, extracted front end
+upper sub-eye, height and width                              229.7 mV, 0.887 UI        226.8 mV, 0.863 UI        lane, extracted front end
+lower sub-eye, height and width                              232.4 mV, 0.851 UI        228.0 mV, 0.817 UI        lane, extracted front end
+phase-0 edge from the sub-eyes' centre                       -0.206 UI                 -0.229 UI                 lane, extracted front end
+capture margin, worst phase's hold                           374 ps (p2)               338 ps (p1)               lane, extracted front end
+energy per bit, transmit phase generator left out            12.64 pJ/b at 9.6 Gb/s    10.62 pJ/b at 12 Gb/s     lane, extracted front end
+transmit rail droop, worst rail overshoot                    56.3 mV, 30.1 mV          63.5 mV, 30.5 mV          lane, extracted front end
+received clock (cko) period jitter, rms and peak to peak     17.8 ps, 83.6 ps          13.2 ps, 57.9 ps          lane, extracted front end
+trained codes zp, zn, rzn, dc, dl                            31, 32, 32, 9, 30         31, 32, 32, 8, 42         logic
+trained trims th0..th3, tl0..tl3                             37 31 33 33, 29 42 40 43  37 31 33 33, 29 42 40 43  logic
+worst threshold error of the eight slicers at their trims    1.8 mV                    1.8 mV                    block runs
+full training time                                           45.8 us                   44.0 us                   logic
+model sub-eye on the lane's symbols, error against the lane  229.6 mV, 0.862 UI, 0.1%  229.2 mV, 0.830 UI, 1.0%  model
+model's peak-distortion width less the lane's                -0.051 UI                 -0.068 UI                 model
+horizontal opening at 1e-12, all eight wires                 0.541 UI                  0.424 UI                  model estimate
+slicer clock-to-q at 5 mV overdrive, into the retimer        554 ps                    555 ps                    block run, schematic
+clock path, pad to phase 0 at dl = 0 and dc = 8              1478 ps                   1478 ps                   block run, schematic
+transmit edge, rise and fall (20 to 80%)                     35.0 ps, 38.9 ps          35.2 ps, 39.4 ps          block run, schematic
+summer rejection at the rate's Nyquist frequency             25.6 dB at 800 MHz        23.5 dB at 1 GHz          block run, extracted
+===========================================================  ========================  ========================  =========================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 20 20 14
-
-   * - Figure (tt, CI d5d83a0)
-     - 1.6 GBd, lane
-     - 2.0 GBd, lane_2g0
-     - Source
-   * - symbols compared, symbol errors
-     - 136, 0 (lag 10 UI)
-     - 136, 0 (lag 13 UI)
-     - lane
-   * - smallest sub-eye at the summer output, height and width
-     - 229.7 mV, 0.851 UI
-     - 226.8 mV, 0.817 UI
-     - lane
-   * - upper sub-eye, height and width
-     - 229.7 mV, 0.887 UI
-     - 226.8 mV, 0.863 UI
-     - lane
-   * - lower sub-eye, height and width
-     - 232.4 mV, 0.851 UI
-     - 228.0 mV, 0.817 UI
-     - lane
-   * - phase-0 edge from the sub-eyes' centre
-     - -0.206 UI
-     - -0.229 UI
-     - lane
-   * - capture margin, worst phase's hold
-     - 374 ps (p2)
-     - 338 ps (p1)
-     - lane
-   * - energy per bit of the slice, transmit phase generator left out
-     - 12.64 pJ/b over 9.6 Gb/s
-     - 10.62 pJ/b over 12 Gb/s
-     - lane
-   * - transmit rail droop, worst rail overshoot
-     - 56.3 mV, 30.1 mV
-     - 63.5 mV, 30.5 mV
-     - lane
-   * - received clock (cko) period jitter, rms and peak to peak
-     - 17.8 ps, 83.6 ps
-     - 13.2 ps, 57.9 ps
-     - lane
-   * - trained codes zp, zn, rzn, dc, dl
-     - 31, 32, 32, 9, 30
-     - 31, 32, 32, 8, 42
-     - logic
-   * - trained trims th0..th3, tl0..tl3
-     - 37, 31, 33, 33, 29, 42, 40, 43
-     - 37, 31, 33, 33, 29, 42, 40, 43
-     - logic
-   * - worst threshold error of the eight slicers at their trims
-     - 1.8 mV
-     - 1.8 mV
-     - block runs
-   * - full training time
-     - 45.8 us
-     - 44.0 us
-     - logic
-   * - model sub-eye on the lane's symbols, error against the lane
-     - 229.6 mV, 0.862 UI, 0.1%
-     - 229.2 mV, 0.830 UI, 1.0%
-     - model
-   * - model's peak-distortion width less the lane's
-     - -0.051 UI (0.800 against 0.851)
-     - -0.068 UI (0.749 against 0.817)
-     - model
-   * - horizontal opening at 1e-12, all eight wires
-     - 0.541 UI
-     - 0.424 UI
-     - model estimate
-   * - slicer clock-to-q at 5 mV overdrive, into the retimer
-     - 554 ps
-     - 555 ps
-     - block run
-   * - clock path, pad to phase 0 at dl = 0 and dc = 8
-     - 1478 ps
-     - 1478 ps
-     - block run
-   * - transmit edge, rise and fall (20 to 80%)
-     - 35.0 ps, 38.9 ps
-     - 35.2 ps, 39.4 ps
-     - block run
-   * - summer rejection at the rate's Nyquist frequency, worst level
-     - 25.6 dB at 800 MHz
-     - 23.5 dB at 1 GHz
-     - block run, extracted
-
-The model's rates and openings are estimates that assume 2 mV rms noise
-at the summer output and 5 ps rms random jitter. 136 symbols prove no
-error rate.
-
-The slicer resolves 555 ps after its clock edge at 5 mV of overdrive,
-which is 28% of the 2 ns quarter-rate period at 2.0 GBd, against 22% of
-2.5 ns at 1.6 GBd. A hand run of lane_2g0 at ss, on the circuits of
-commit 8e98cb0, stopped in its block runs. The delay line passed the
-1 GHz clock up to code 96 (2504 ps) and lost it at codes 112 and 127,
-where each stage narrows the 500 ps high phase until the pulse dies
-("Menip design failures", section 16). The slicer's clock-to-q was 688 ps
-there, 34% of the quarter-rate period. The 2.0 GBd lane therefore has no
-figure at ss or ff.
-
-The 2.0 GBd bench at tt in CI eb5654a took 952 CPU s: 375 s of block
-runs, 18 s of model, 40 s of training, 35 s of trim checks, 451 s of lane
-and 22 s of the model's agreement run. ngspice took 482 s for the lane
-deck (52 s of setup and 450 s of transient over 90.5 ns, 9466
-timepoints). The bench's steps took 16.5 minutes of wall time on one core.
-Every bench of ``signoff/menip.toml`` runs in CI, so lane_2g0 adds about
-16 CPU minutes to it.
+The model's width at 2.0 GBd is 0.749 UI against the lane's 0.817 UI. The slicer resolves 555 ps
+after its clock edge at 5 mV of overdrive, which is 28% of the 2 ns quarter-rate period at 2.0
+GBd, against 22% of 2.5 ns at 1.6 GBd. A hand run of lane_2g0 at ss on the circuits of commit
+8e98cb0 stopped in its block runs. The delay line passed the 1 GHz clock up to code 96 (2504 ps)
+and lost it at codes 112 and 127, where each stage narrows the 500 ps high phase until the pulse
+dies ("Menip design failures", section 16). The slicer's clock-to-q was 688 ps there, 34% of the
+quarter-rate period. The 2.0 GBd lane therefore has no figure at ss or ff.
 
 8 Mismatch
 ==========
 
-Two decks carry the specification's mismatch rows. They run with the
-sign-off's 8 fixed mismatch seeds at each corner (``make mismatch``).
+Two decks carry the specification's mismatch rows. They run with the sign-off's 8 fixed mismatch
+seeds at each corner (``make mismatch``). ``bench/slicer_trim.spice`` drives the summer from two
+tx_driver copies in mid mode, through 26.25 ohm of channel and rx_term, into one H/L slicer pair.
+The deck calibrates the drivers, searches each slicer's trim in six steps from mid mode as the
+logic does, and then bisects the threshold at the trimmed code. The error is referred to the
+slicer input. ``bench/summer_rejection.spice`` gives the summer's differential gain over its
+common-mode-to-differential gain at 800 MHz, with its slicers as load. The far sources are set
+through the driver's and channel's 76.25 ohm to the wire levels of the +, 0 and - symbols in turn,
+and the deck prints the worst level as rejection_db. The termination code is the deck's own,
+nearest 50 ohm at the 1 level, which lies within three codes of the trained code.
 
-``bench/slicer_trim.spice`` drives the summer from two tx_driver copies in
-mid mode, through 26.25 ohm of channel and rx_term, into one H/L slicer
-pair. The deck calibrates the drivers, searches each slicer's trim in six
-steps from mid mode as the logic does, and then bisects the threshold at
-the trimmed code. The error is referred to the slicer input.
-``bench/summer_rejection.spice`` gives the summer's differential gain over
-its common-mode-to-differential gain at 800 MHz, with its slicers as load.
-The far sources are set through the driver's and channel's 76.25 ohm to the
-wire levels of the +, 0 and - symbols in turn, and the deck prints each
-level's figure and the worst of them as rejection_db. The termination code
-is the deck's own, nearest 50 ohm at the 1 level, which stands in for the
-trained code and lies within three codes of it.
+The worst of the 8 seeds at each corner is listed below. The slicer_trim deck carries the drawn
+slicer's extracted wiring as estimates on the slicers' inner nets and the trim DAC of section 2.4.
 
-The worst of the 8 seeds at each corner is listed below. The slicer_trim
-deck carries the drawn slicer's extracted wiring as estimates on the
-slicers' inner nets and the trim DAC of section 2.4. With that DAC the
-worst errors rose from 2.75, 4.98 and 5.52 mV in CI 8c6313a.
+=========================================================  ========  ========  ========
+Figure (CI d5d83a0, schematic, worst of 8 seeds)           tt        ss        ff
+=========================================================  ========  ========  ========
+slicer threshold error after trim (15 mV allowed)          3.26 mV   5.71 mV   6.23 mV
+summer rejection at 800 MHz, worst level (20 dB required)  29.70 dB  23.00 dB  30.80 dB
+=========================================================  ========  ========  ========
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+Each level's rejection is listed below, without mismatch and at the seed that gave the worst
+figure in CI d5d83a0 (seed 2 at every corner). The figures without mismatch come from the summer
+block run of the budget bench in CI 8c6313a, on the schematic summer, at the termination code
+nearest 50 ohm at the 1 level (32, 39 and 26). The 0 level puts both wires at ground, so only
+mismatch converts there.
 
-   * - Figure (CI d5d83a0, schematic, worst of 8 seeds)
-     - tt
-     - ss
-     - ff
-   * - slicer threshold error after trim (15 mV allowed)
-     - 3.26 mV
-     - 5.71 mV
-     - 6.23 mV
-   * - summer rejection at 800 MHz, worst level (20 dB required)
-     - 29.70 dB
-     - 23.00 dB
-     - 30.80 dB
+===================================================================================  ===============  ===============  ===============
+Rejection at 800 MHz, no mismatch (CI 8c6313a) / worst seed (CI d5d83a0), schematic  tt               ss               ff
+===================================================================================  ===============  ===============  ===============
+plus symbol (wires at 1, 0)                                                          33.4 / 30.0 dB   24.2 / 23.2 dB   33.7 / 30.8 dB
+zero symbol (wires at 0, 0)                                                          234.3 / 58.5 dB  259.1 / 66.7 dB  230.5 / 55.7 dB
+minus symbol (wires at 0, 1)                                                         33.4 / 29.7 dB   24.2 / 23.0 dB   33.7 / 31.2 dB
+===================================================================================  ===============  ===============  ===============
 
-Each level's rejection is listed below, without mismatch and at the seed
-that gave the worst figure in CI d5d83a0 (seed 2 at every corner). The
-figures without mismatch come from the summer block run of the budget
-bench in CI 8c6313a, which was still on the schematic summer, at the
-termination code nearest 50 ohm at the 1 level (32, 39 and 26). The + and
-- levels differ only through mismatch. The 0 level puts both wires at
-ground, so only mismatch converts there.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Rejection at 800 MHz (schematic), no mismatch (CI 8c6313a) / worst seed (CI d5d83a0)
-     - tt
-     - ss
-     - ff
-   * - + symbol (wires at 1, 0)
-     - 33.4 / 30.0 dB
-     - 24.2 / 23.2 dB
-     - 33.7 / 30.8 dB
-   * - 0 symbol (wires at 0, 0)
-     - 234.3 / 58.5 dB
-     - 259.1 / 66.7 dB
-     - 230.5 / 55.7 dB
-   * - - symbol (wires at 0, 1)
-     - 33.4 / 29.7 dB
-     - 24.2 / 23.0 dB
-     - 33.7 / 31.2 dB
-
-Most of what remains at the + and - levels is converted in the summer at
-its source nodes, whose capacitance and tail conductance give opposite
-parts. A shorter degeneration than the 1.84 kohm balances them better at
-ss, but compresses a full 1 by more than 3% at the crossed corners. The
-terminations convert -34.7, -31.7 and -37.3 dB of common mode on their
-own. At the trained codes of section 4 the rejection without mismatch is
-33.4, 24.9 and 35.4 dB (hand runs of the summer_rejection deck,
-schematic).
+Most of what remains at the + and - levels is converted in the summer at its source nodes, whose
+capacitance and tail conductance give opposite parts. A shorter degeneration than the 1.84 kohm
+balances them better at ss, but compresses a full 1 by more than 3% at the crossed corners. The
+terminations convert -34.7, -31.7 and -37.3 dB of common mode on their own. At the trained codes
+of section 4 the rejection without mismatch is 33.4, 24.9 and 35.4 dB (hand runs of the
+summer_rejection deck, schematic).
 
 9 Layout
 ========
 
-The receive front end of the transistor pair is drawn in Magic: both
-rx_term legs, rx_summer and the phase-0 H/L slicer pair. Each cell is
-placed and wired by its own Tcl script in ``layout/`` (``make layout``
-writes the GDS under ``build/layout/``), from the kit's device generators.
-The leaf cells use local interconnect, metal1 and metal2; the top cell,
-rx_front, routes on metal3 and metal4.
+The receive front end of the transistor pair is drawn in Magic: both rx_term legs, rx_summer and
+the phase-0 H/L slicer pair. Each cell is placed and wired by its own Tcl script in ``layout/``
+(``make layout`` writes the GDS under ``build/layout/``), from the kit's device generators. The
+leaf cells use local interconnect, metal1 and metal2, and the top cell, rx_front, routes on metal3
+and metal4.
 
 9.1 Floorplan
 -------------
 
-Wire 1's leg sits below the block's horizontal axis and wire 0's leg above
-it, turned over, so both taps face the axis beside the summer inputs. The
-pads enter on the left. The summer sits on the axis with its p half above
-and its n half below. The H slicer sits above the axis and the L slicer
-below it, turned over, with the shared clock and the trim codes in the gap
-between them. The H slicer takes outp on its wider input and the L slicer
-takes outn there, so each summer output sees one input of each size. Both
-outputs run on to the right edge on metal3, where the other three slicer
-pairs of the lane join them. Supply straps on metal4 drop to every rail of
-their net. Each leaf has its own p-tap ring to vss, and the slicers, which
-switch on the clock, have theirs apart from the summer's.
+Wire 1's leg sits below the block's horizontal axis and wire 0's leg above it, turned over, so
+both taps face the axis beside the summer inputs. The pads enter on the left. The summer sits on
+the axis with its p half above and its n half below. The H slicer sits above the axis and the L
+slicer below it, turned over, with the shared clock and the trim codes in the gap between them.
+The H slicer takes outp on its wider input and the L slicer takes outn there, so each summer
+output sees one input of each size. Both outputs run on to the right edge on metal3, where the
+other three slicer pairs of the lane join them. Supply straps on metal4 drop to every rail of
+their net. Each leaf has its own p-tap ring to vss, and the slicers, which switch on the clock,
+have theirs apart from the summer's.
 
 .. image:: plots/front_layout.png
    :width: 100%
 
-The picture is drawn from the GDS that ``make layout`` wrote in the build
-of CI d5d83a0, by ``make plots`` (``layout/plot_layout.py``, with the
-klayout module).
+The picture is drawn from the GDS that ``make layout`` wrote in the build of CI d5d83a0
+(``layout/plot_layout.py``, ``make plots``). The cell sizes and extracted wiring capacitance below
+are those that the sign-off of ``signoff/front.toml`` printed in CI d5d83a0 (extracted layout, no
+process corner).
 
-The cells below are the sizes and extracted wiring capacitance that the
-sign-off of ``signoff/front.toml`` printed in CI d5d83a0 (extracted
-layout, no process corner).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 26 20 32
-
-   * - Cell (CI d5d83a0, extracted layout)
-     - Size (um)
-     - Area (um2)
-     - Wiring capacitance (fF)
-   * - rx_term
-     - 47.7 x 48.1
-     - 2306.4
-     - 149.9
-   * - rx_summer
-     - 51.6 x 63.8
-     - 3321.0
-     - 357.6
-   * - rx_slicer
-     - 28.0 x 27.1
-     - 772.6
-     - 146.6
-   * - rx_front
-     - 148.3 x 108.4
-     - 16089.3
-     - 1078.8
+===================================  =============  ==========  =======================
+Cell (CI d5d83a0, extracted layout)  Size (um)      Area (um2)  Wiring capacitance (fF)
+===================================  =============  ==========  =======================
+rx_term                              47.7 x 48.1    2306.4      149.9
+rx_summer                            51.6 x 63.8    3321.0      357.6
+rx_slicer                            28.0 x 27.1    772.6       146.6
+rx_front                             148.3 x 108.4  16089.3     1078.8
+===================================  =============  ==========  =======================
 
 9.2 Matched devices
 -------------------
 
-The matched devices are split into equal units and arranged as listed
-below. D marks a dummy unit, whose gate, source and drain sit on vdd (on
-vss for a resistor), so LVS drops it.
+The matched devices are split into equal units and arranged as listed below. D marks a dummy unit,
+whose gate, source and drain sit on vdd (on vss for a resistor), so LVS drops it.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 34 40
+================================  ====================================  ================================================
+Devices                           Units                                 Arrangement
+================================  ====================================  ================================================
+summer input pair (A inp, B inn)  4 units each of 2 x 15 um             D A B B A D above the axis, D B A A B D below it
+summer tails (a sp, b sn)         10 fingers each of 10 um              d a b b a a b b a a b d above, mirrored below
+summer drain loads (p, n)         two 874 ohm halves each, in parallel  D p n, n p D about the axis
+slicer input pair (A inp, B inn)  2 x 2.775 um and 2 x 1.95 um          D A B B A D in one row
+termination poly units            63 units of 1.41 x 4.6 um             4 rows of 18 with a dummy at each row end
+================================  ====================================  ================================================
 
-   * - Devices
-     - Units
-     - Arrangement
-   * - summer input pair (A inp, B inn)
-     - 4 units each of 2 x 15 um
-     - D A B B A D above the axis, D B A A B D below it
-   * - summer tails (a sp, b sn)
-     - 10 fingers each of 10 um
-     - d a b b a a b b a a b d above, mirrored below
-   * - summer drain loads (p, n)
-     - two 874 ohm halves each, in parallel
-     - D p n, n p D about the axis
-   * - slicer input pair (A inp, B inn)
-     - 2 x 2.775 um and 2 x 1.95 um
-     - D A B B A D in one row
-   * - termination poly units
-     - 63 units of 1.41 x 4.6 um
-     - 4 rows of 18 with a dummy at each row end
-
-The slicer's latch, resets and trim capacitors are mirrored about the
-cell's vertical centre line, so drain_p and drain_n see the same wiring.
-Its clkb tracks run either side of the latch tracks, because clkb beside
-one latch node alone moved the threshold by about 50 mV in an early
-draft.
+The slicer's latch, resets and trim capacitors are mirrored about the cell's vertical centre line,
+so drain_p and drain_n see the same wiring. Its clkb tracks run either side of the latch tracks,
+because clkb beside one latch node alone moved the threshold by about 50 mV in an early draft.
 
 9.3 Checks and the layout fault
 -------------------------------
 
-The sign-off of ``signoff/front.toml`` in CI d5d83a0, with the trim DAC of
-section 2.4 drawn, found zero DRC errors in the kit's KLayout deck and in
-Magic's full rules (antenna rules are not run), and an LVS match for each
-of the four cells (275 devices and 28 ports in rx_front). The planted
-layout fault (``tests/faults/front_low_slicer_inputs.patch``) wires the L
-slicer like the H slicer in the top cell's script, and LVS caught it. The
-sign-off ended in SIGNOFF PASS front, with the front end's rejection at
-20.39 dB at ss (extracted layout).
+The sign-off of ``signoff/front.toml`` in CI d5d83a0 found zero DRC errors in the kit's KLayout
+deck and in Magic's full rules (antenna rules are not run), and an LVS match for each of the four
+cells (275 devices and 28 ports in rx_front). The planted layout fault
+(``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer like the H slicer in the top
+cell's script, and LVS caught it. The sign-off ended in SIGNOFF PASS front, with the front end's
+rejection at 20.39 dB at ss (extracted layout).
 
 9.4 Extracted figures
 ---------------------
 
-The lane simulates rx_front's extraction with capacitance only, so its
-own wiring replaces the pair's terminations, summer and one slicer pair.
-The other wires' terminations and the other three slicer pairs stay
-schematic, with the drawn slicer's extracted wiring as their estimate.
-The table below sets the lane's extracted figures beside the schematic
-ones from the two clean-clone CI runs on either side of the layout: commit
-dc66803 on the schematic, whose schematics still had the generic 1 um poly
-unit, the first trim DAC and the earlier twist sequence, and commit 3cce6c9
-on the extraction. Both predate the current termination leg, summer
-degeneration and receive stand-in, whose lane figures are in section 7.4.
+The lane simulates rx_front's extraction with capacitance only, so its own wiring replaces the
+pair's terminations, summer and one slicer pair (section 7.4). The other wires' terminations and
+the other three slicer pairs stay schematic, with the drawn slicer's extracted wiring as their
+estimate. The front_ac deck gives the drawn block's rejection and gain at the worst of the 0, +
+and - levels, on the schematic (``signoff sim signoff/front.toml front_ac --corner tt,ss,ff
+--schematic``) and on the extraction (the sign-off of ``signoff/front.toml``), as listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+========================================================  ==============  ===============  =============
+Figure (blocks 8c6313a schematic / CI d5d83a0 extracted)  tt              ss               ff
+========================================================  ==============  ===============  =============
+front_ac rejection at 800 MHz (dB)                        33.5 / 25.6     24.3 / 20.4      33.7 / 34.6
+front_ac differential gain, pads to summer output (dB)    -9.89 / -10.14  -10.07 / -10.42  -9.69 / -9.87
+========================================================  ==============  ===============  =============
 
-   * - Figure (lane bench, CI dc66803 schematic / CI 3cce6c9 extracted)
-     - tt
-     - ss
-     - ff
-   * - symbols compared, symbol errors
-     - 136, 0 / 136, 0
-     - 136, 0 / 128, 0
-     - 136, 0 / 128, 0
-   * - smallest sub-eye height at the summer output (mV)
-     - 208.9 / 206.0
-     - 195.7 / 182.8
-     - 227.3 / 230.8
-   * - smallest sub-eye width (UI)
-     - 0.870 / 0.856
-     - 0.876 / 0.860
-     - 0.850 / 0.840
-   * - model sub-eye height against the lane's
-     - 0.9% / 0.6%
-     - 2.0% / 4.9%
-     - 1.8% / 0.9%
-   * - energy per bit of the slice (pJ/b)
-     - 12.19 / 12.30
-     - 10.64 / 11.25
-     - 13.71 / 13.51
+front_ac applies no mismatch, so both columns show the conversion at the + and - levels of the
+symmetric block. The drawn block loses 4 to 8 dB at tt and ss because its summer's source nodes
+carry more capacitance than the schematic's ("Menip design failures", section 14). The extraction
+changed two blocks noticeably:
 
-The front_ac deck gives the drawn block's rejection and gain at the worst
-of the 0, + and - levels, on the schematic (``signoff sim
-signoff/front.toml front_ac --corner tt,ss,ff --schematic``) and on the
-extraction (the sign-off of ``signoff/front.toml``), as listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure (blocks 8c6313a schematic / CI d5d83a0 extracted)
-     - tt
-     - ss
-     - ff
-   * - front_ac rejection at 800 MHz (dB)
-     - 33.5 / 25.6
-     - 24.3 / 20.4
-     - 33.7 / 34.6
-   * - front_ac differential gain at 800 MHz, pads to summer output (dB)
-     - -9.89 / -10.14
-     - -10.07 / -10.42
-     - -9.69 / -9.87
-
-front_ac applies no mismatch (the mismatch row stays with the schematic's
-summer_rejection bench, section 8), so both columns show the conversion at
-the + and - levels of the symmetric block. The drawn block loses 4 to
-8 dB at tt and ss because its summer's source nodes carry more
-capacitance than the schematic's ("Menip design failures", section 14).
-
-The extraction changed two blocks noticeably.
-
-- The summer's source nodes carry about 62 fF of wiring, much of it
-  between the fingers of the tails and the pair. Across the earlier
-  2.25 kohm degeneration this added a zero, so the drawn summer peaked by
-  1.5 to 1.9 dB near 1.6 GHz (block bench on the extraction, scratch
-  configuration), against 0.2 to 0.5 dB on the schematic. Its DC gain and
-  common mode were unchanged. With the 1.84 kohm degeneration the summer
-  block run on the extraction measures 1.17, 1.29 and 0.98 dB of peaking
-  at tt, ss and ff from the pads (block runs of CI d5d83a0). The model
-  takes the drawn front end's gain, poles and input capacitance from that
-  run, with one pole, so the peaking itself is not reproduced.
-- The slicer's drain nodes carry about 10 fF of wiring each, its clkb
-  12.4 fF and its latch nodes 5.5 fF. On the first drawn slicer the trim
-  range fell from -55.5/+52.4 mV to -34.1/+32.4 mV at tt and its
-  clock-to-q rose from 412 to 645 ps (block bench on the extraction,
-  scratch configuration). These wiring values now stand in the schematic
-  benches of the slicer and in the lane's other slicers, so the model's
-  trim tables follow the drawn cell, and the trim DAC was resized for them,
-  with bit 5's long device 695 nm over the short one so that the major
-  carry holds a whole step
-  (section 2.4).
+- The summer's source nodes carry about 62 fF of wiring, much of it between the fingers of the
+  tails and the pair. This adds a zero across the degeneration, and with the 1.84 kohm
+  degeneration the summer block run on the extraction peaks by 1.17, 1.29 and 0.98 dB at tt, ss
+  and ff from the pads (CI d5d83a0), against 0.2 to 0.5 dB on the schematic. Its DC gain and
+  common mode are unchanged.
+- The slicer's drain nodes carry about 10 fF of wiring each, its clkb 12.4 fF and its latch nodes
+  5.5 fF. On the first drawn slicer the trim range fell from -55.5/+52.4 mV to -34.1/+32.4 mV at
+  tt and its clock-to-q rose from 412 to 645 ps (block bench on the extraction, scratch
+  configuration). These wiring values now stand in the schematic benches of the slicer and in the
+  lane's other slicers, and the trim DAC was resized for them (section 2.4).
 
 10 Crossed corners
 ==================
 
-The sign-off pairs slow with hot and fast with cold. The crossed corners
-below cross them inside the specification's range and set the resistor
-and capacitor corners against the transistors. The shortest bench of each
-block ran at these corners on the schematic (``make crossed``), and
-slicer_trim ran once at slow_cold. The runs are held to the blocks'
-first-cut targets, and a miss is recorded, not gated.
+The sign-off pairs slow with hot and fast with cold. The crossed corners below cross them inside
+the specification's range and set the resistor and capacitor corners against the transistors. The
+shortest bench of each block ran at these corners on the schematic (``make crossed``), and
+slicer_trim ran once at slow_cold. The runs are held to the blocks' first-cut targets in
+``bench/crossed.toml``, and a miss is recorded, not gated.
 
-.. list-table::
-   :header-rows: 1
+============  ===========  ======  ===========  ========================
+Corner        Transistors  Supply  Temperature  Resistors and capacitors
+============  ===========  ======  ===========  ========================
+slow_cold     ss           1.71 V  -40 C        high
+fast_hot      ff           1.71 V  105 C        low
+fast_rc_high  ff           1.89 V  -40 C        high
+slow_rc_low   ss           1.71 V  105 C        low
+============  ===========  ======  ===========  ========================
 
-   * - Corner
-     - Transistors
-     - Supply
-     - Temperature
-     - Resistors and capacitors
-   * - slow_cold
-     - ss
-     - 1.71 V
-     - -40 C
-     - high
-   * - fast_hot
-     - ff
-     - 1.71 V
-     - 105 C
-     - low
-   * - fast_rc_high
-     - ff
-     - 1.89 V
-     - -40 C
-     - high
-   * - slow_rc_low
-     - ss
-     - 1.71 V
-     - 105 C
-     - low
+tx_decap (1.26 to 1.28 nF, loop Q 0.67 to 0.79), rx_term, rx_bias (started and settled within 4.3
+ns), rx_retimer (no errors, hold margin at least 57 ps) and rx_divider (5 of 5 start states) met
+their targets at every crossed corner in runs before the summer and clock front end were rebuilt,
+and those blocks have not changed since. The summer, the delay line and the serialiser were run
+again at all four crossed corners after their rebuild, and the clock front end by hand (``signoff
+sim bench/crossed.toml rx_clock_fe --corner C``). The slicer was run at slow_cold and fast_hot,
+and slicer_trim at slow_cold. Their figures are listed below (hand runs, schematic).
 
-tx_decap (1.26 to 1.28 nF, loop Q 0.67 to 0.79), rx_term, rx_bias
-(started and settled within 4.3 ns), rx_retimer (no errors, hold margin at
-least 57 ps) and rx_divider (5 of 5 start states) met their targets at
-every crossed corner in the runs before the summer and clock front end
-were rebuilt, and those blocks did not change since. The summer, the delay
-line and the serialiser were run again at all four crossed corners after
-their rebuild. The clock front end, whose replica copies the rebuilt
-summer, was run at all four by hand after the summer's rebuild
-(``signoff sim bench/crossed.toml rx_clock_fe --corner C``), the slicer at
-slow_cold and fast_hot, and slicer_trim at slow_cold. Their figures are
-listed below.
+===================================================  ==============  ===============  ==============  ===============  =======================
+Figure (schematic)                                   slow_cold       fast_hot         fast_rc_high    slow_rc_low      Target
+===================================================  ==============  ===============  ==============  ===============  =======================
+rx_summer, gain change at 0.83 V (negative expands)  -1.00%          -2.06%           +1.68%          -1.09%           within 3%
+rx_summer, gain at 1.6 GHz against DC                +0.61 dB        -0.15 dB         -0.15 dB        +0.43 dB         at least -3 dB
+rx_clock_fe, duty trim at codes 0 / 15 (ps)          -55.2 / +49.3   -225.9 / +188.2  -51.0 / +44.4   -122.8 / +106.8  +-40 ps
+rx_clock_fe, mean duty trim step                     6.97 ps         27.61 ps         6.36 ps         15.31 ps         at most 20 ps
+rx_clock_delay, range / mean step (ps)               1605.9 / 12.65  1498.2 / 11.80   1336.5 / 10.52  1762.4 / 13.88   1250 ps, 20 ps
+tx_serializer, rise / fall 20 to 80% (ps)            28.2 / 31.2     29.9 / 26.7      21.6 / 21.1     34.5 / 35.8      at most 120 ps
+tx_retimer, setup q0 / hold q1 (ps)                  1004.4 / 197.4  1084.5 / 143.9   1115.5 / 121.9  1009.0 / 200.8   positive
+rx_slicer, trim below / above code 32 (mV)           -29.3 / +29.8   -70.8 / +69.9    not rerun       not rerun        +-50 mV
+rx_slicer, step at code 32 / mean step (mV)          0.98 / 0.94     0.78 / 2.23      not rerun       not rerun        at most 2 mV at code 32
+slicer_trim, threshold error after trim              22.4 mV         not rerun        not rerun       not rerun        at most 15 mV
+===================================================  ==============  ===============  ==============  ===============  =======================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 17 17 17 17 16
+The serialiser made no bit error at any crossed corner, and the delay line is monotonic at each.
+Two blocks miss their targets, and both stand in the pending list.
 
-   * - Figure (schematic)
-     - slow_cold
-     - fast_hot
-     - fast_rc_high
-     - slow_rc_low
-     - Target
-   * - rx_summer, gain change at 0.83 V (negative is expansion)
-     - -1.00%
-     - -2.06%
-     - +1.68%
-     - -1.09%
-     - within 3%
-   * - rx_summer, gain at 1.6 GHz against DC
-     - +0.61 dB
-     - -0.15 dB
-     - -0.15 dB
-     - +0.43 dB
-     - at least -3 dB
-   * - rx_clock_fe, duty trim at codes 0 / 15 (ps), hand runs
-     - -55.2 / +49.3
-     - -225.9 / +188.2
-     - -51.0 / +44.4
-     - -122.8 / +106.8
-     - +-40 ps
-   * - rx_clock_fe, mean duty trim step, hand runs
-     - 6.97 ps
-     - 27.61 ps
-     - 6.36 ps
-     - 15.31 ps
-     - at most 20 ps
-   * - rx_clock_delay, range / mean step (ps)
-     - 1605.9 / 12.65
-     - 1498.2 / 11.80
-     - 1336.5 / 10.52
-     - 1762.4 / 13.88
-     - 1250 ps, 20 ps
-   * - tx_serializer, rise / fall 20 to 80% (ps)
-     - 28.2 / 31.2
-     - 29.9 / 26.7
-     - 21.6 / 21.1
-     - 34.5 / 35.8
-     - at most 120 ps
-   * - tx_retimer, setup q0 / hold q1 (ps)
-     - 1004.4 / 197.4
-     - 1084.5 / 143.9
-     - 1115.5 / 121.9
-     - 1009.0 / 200.8
-     - positive
-   * - rx_slicer, trim below / above code 32 (mV), hand runs
-     - -29.3 / +29.8
-     - -70.8 / +69.9
-     - not rerun
-     - not rerun
-     - +-50 mV
-   * - rx_slicer, step at code 32 / mean step (mV), hand runs
-     - 0.98 / 0.94
-     - 0.78 / 2.23
-     - not rerun
-     - not rerun
-     - at most 2 mV at code 32
-   * - slicer_trim, threshold error after trim, hand run
-     - 22.4 mV
-     - not rerun
-     - not rerun
-     - not rerun
-     - at most 15 mV
+The slicer's trim range at slow_cold is about 60% of its target, and slicer_trim there ends at
+code 63 with a 22.4 mV error. The trim step and the built-in threshold both scale with the input
+pair's overdrive, by 2.27 times over the crossed corners, while six bits with a step of at most 2
+mV leave room for 1.24 times, so the miss is out of reach for the specification's six-bit slicer
+("Menip design failures", section 9). A seventh trim bit met the crossed targets at block level,
+in hand runs of the slicer and its two benches alone (``bench/crossed.toml`` and
+``bench/blocks.toml`` rx_slicer, and slicer_trim with 8 seeds at tt, ss and ff and one run at
+slow_cold). The commit of that work was not kept, and the design still takes six bits. Its figures
+are listed below.
 
-The serialiser made no bit error at any crossed corner, and the delay line
-is monotonic at each. Two blocks miss their targets.
+===================================================  ===============================  ================================  ==================  =================
+Seven-bit slicer (block-level hand runs, schematic)  trim below / above code 64 (mV)  step at code 64 / mean step (mV)  clock to q at 5 mV  slicer_trim error
+===================================================  ===============================  ================================  ==================  =================
+slow_cold                                            -56.7 / +53.4                    1.86 / 0.87                       890 ps              4.02 mV
+fast_hot                                             -126.7 / +122.4                  0.93 / 1.96                       516 ps              not run
+fast_rc_high                                         -109.0 / +105.4                  1.22 / 1.69                       465 ps              not run
+slow_rc_low                                          -94.4 / +90.5                    1.12 / 1.46                       733 ps              not run
+tt                                                   -99.1 / +95.1                    1.42 / 1.53                       590 ps              2.60 mV
+ss                                                   -94.3 / +90.4                    1.12 / 1.45                       733 ps              5.14 mV
+ff                                                   -109.4 / +105.4                  1.27 / 1.69                       466 ps              4.78 mV
+===================================================  ===============================  ================================  ==================  =================
 
-The slicer's trim range at slow_cold is about 60% of its target, and
-slicer_trim there ends at code 63 with a 22.4 mV error. The trim step and
-the built-in threshold both scale with the input pair's overdrive, by
-2.27 times over the crossed corners, while six bits with a step of at most
-2 mV leave room for 1.24 times, so the miss is out of reach for the
-specification's six-bit slicer ("Menip design failures", section 9). A
-seventh trim bit meets the crossed targets at block level. It was built
-on the slicer and its two benches alone (commit 393ef08), and the design
-still takes six bits: the trim registers, training, the block runs'
-tables, the lane and the drawn slicer and front end have not been changed
-for it. Its figures are listed below (hand runs of ``bench/crossed.toml``
-and ``bench/blocks.toml`` rx_slicer, and of slicer_trim with 8 seeds at
-tt, ss and ff and one run at slow_cold, schematic).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 22 22 18 18
-
-   * - Seven-bit slicer, commit 393ef08 (hand runs, schematic)
-     - trim below / above code 64 (mV)
-     - step at code 64 / mean step (mV)
-     - clock to q at 5 mV overdrive
-     - slicer_trim error
-   * - slow_cold
-     - -56.7 / +53.4
-     - 1.86 / 0.87
-     - 890 ps
-     - 4.02 mV
-   * - fast_hot
-     - -126.7 / +122.4
-     - 0.93 / 1.96
-     - 516 ps
-     - not run
-   * - fast_rc_high
-     - -109.0 / +105.4
-     - 1.22 / 1.69
-     - 465 ps
-     - not run
-   * - slow_rc_low
-     - -94.4 / +90.5
-     - 1.12 / 1.46
-     - 733 ps
-     - not run
-   * - tt
-     - -99.1 / +95.1
-     - 1.42 / 1.53
-     - 590 ps
-     - 2.60 mV
-   * - ss
-     - -94.3 / +90.4
-     - 1.12 / 1.45
-     - 733 ps
-     - 5.14 mV
-   * - ff
-     - -109.4 / +105.4
-     - 1.27 / 1.69
-     - 466 ps
-     - 4.78 mV
-
-The duty trim's mean step is 27.6 ps at fast_hot against 20 ps, where the
-limiter's gain is 1.8 and the mirror amplifiers do not reach the rails.
-The step must spread by at most 3.5 times over the crossed corners to
-meet both fast_hot and the 40 ps that code 15 must add at fast_rc_high,
-and it spreads by 4.3 times. Three attempts are recorded in "Menip design
-failures", section 5. One of them (a 40 um limiter pair, ten units in
-each amplifier's tail and a 1.41 um trim unit) met every crossed corner,
-with a mean step of 19.72 ps at fast_hot, but in the clock block run at ff
-the line lost its first pulse on that front end, on the merged design as
-well, so the front end keeps its earlier sizes.
+The duty trim's mean step is 27.6 ps at fast_hot against 20 ps, where the limiter's gain is 1.8
+and the mirror amplifiers do not reach the rails. The step must spread by at most 3.5 times over
+the crossed corners to meet both fast_hot and the 40 ps that code 15 must add at fast_rc_high, and
+it spreads by 4.3 times. Three attempts are recorded in "Menip design failures", section 5. One of
+them met every crossed corner (19.72 ps at fast_hot), but in the clock block run at ff the line
+lost its first pulse on that front end, so the front end keeps its earlier sizes.
 
 11 Run time
 ===========
 
-In the clean-clone CI runs of commits b86cfeb and 47d1431, with the lane's
-receive stand-in and exponential supply rise, the transistor lane took 391,
-334 and 498 and then 433, 346 and 554 CPU s of ngspice at tt, ss and ff
-(10,398, 8503 and 12,379 timepoints in the first), under the plan's 10 CPU
-minutes at every corner. In the clean-clone CI run of commit 8c6313a,
-which shared the host with the end of a second CI run, the same deck took
-543, 440 and 608 CPU s, and in CI eb5654a 522, 444 and 626 CPU s (10,800,
-8729 and 12,536 timepoints), over the plan's figure at ff in both, so the
-row stays in the pending list (lane_cost). The earlier figures below are
-kept for comparison.
+CI d5d83a0 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 3443 s, about 57
+minutes, on this machine's 8 cores against the 30 minutes aimed at, and exited with status 0. The
+drawn front end's sign-off took under a minute. In the sign-off of ``signoff/menip.toml`` the
+benches took 2375 s and passed all 26 items of the spec check, and the three planted faults took
+975 s. The benches' time is set by the flow bench, which took 1815 s of wall time on six threads
+beside the lanes. The bench times of the latest runs that recorded them are listed below.
 
-In the clean-clone CI run of commit 3cce6c9 the transistor lane took 577,
-486 and 729 CPU s of ngspice at tt, ss and ff (10,259, 8464 and 11,992
-timepoints; 42,808, 34,901 and 56,431 Newton iterations), against the
-plan's 10 CPU minutes for the transistor lane. This is missed at tt and ff,
-and it stands in the pending list (lane_cost). In the clean-clone CI run
-of commit 92a6362, where the flow bench ran on six threads beside the
-lanes, the same deck took 666, 558 and 813 CPU s for 10,335, 8509 and
-12,079 timepoints and 43,147, 34,959 and 57,809 Newton iterations, so the
-rise in CPU seconds comes from the host's load and not from the deck. The
-run before the layout
-took 764, 619 and 889 CPU s on the host of that session, and a hand run of
-this deck at tt took 930 CPU s while other runs loaded this session's host,
-so CPU seconds from different hosts and loads are not comparable. The
-drawn front end added 176 MOSFETs, because the extraction keeps every
-finger, and the single poly units of the terminations and drivers raised
-the deck from about 13,200 to 14,926 equations. Three attempts to cut the
-cost are recorded in "Menip design failures", section 7, with the analysis
-of where the time goes. The second one runs the solver with device bypass,
-takes the transmit phases from a bench phase generator with no source
-corners, saves only the waveforms that the measurement reads, and leaves a
-20 ns start-up window in place of 30 ns. About 100 timepoints a ns remain,
-set by the blocks' own edges whichever block is quiet. The third, damped
-trapezoidal integration, cut tt by 31% but not ff, where the Newton
-iterations rose with the longer steps, and was not kept.
+====================================================  =======================================  ==========================
+Bench                                                 Time                                     Run
+====================================================  =======================================  ==========================
+transistor lane, ngspice, tt / ss / ff                545 / 429 / 623 CPU s                    CI d5d83a0
+whole lane bench, tt / ss / ff                        1172 / 1044 / 1342 CPU s                 CI d5d83a0
+budget bench with the logic cases, tt / ss / ff       515 / 495 / 543 CPU s                    CI eb5654a
+lane_2g0 at tt, whole bench                           952 CPU s, 16.5 minutes of wall time     CI eb5654a
+lane_2g0 at tt, ngspice of the lane deck              482 CPU s over 90.5 ns, 9466 timepoints  CI eb5654a
+flow bench on six threads, beside the lanes           1815 s, 7220 CPU s                       CI d5d83a0
+flow bench alone on two threads                       3496 s, 6529 CPU s                       hand run on commit 9b797c1
+slicer curves in the block runs of a bench, a corner  209 to 254 CPU s                         CI d5d83a0
+slicer trim check after training, tt / ss / ff        31 / 34 / 39 CPU s                       CI d5d83a0
+====================================================  =======================================  ==========================
 
-The solver settings set the lane's accuracy. Against a reference run of
-the same deck at tt (gear, trtol 3, 10 ps maximum step, default
-tolerances, 10 to 25 ns), the lane's settings place the received clock 16
-to 22 ps late, the pad edges 6.5 ps late and the summer's difference within
-27 mV (4.4 mV rms). A second reference at trtol 1 and a 5 ps maximum step
-agreed with the first within 7 ps on the clock and 2 ps on the pads.
-These were scratch runs outside the sign-off.
+The plan allows the transistor lane 10 CPU minutes a corner, which is missed at ff, so the row
+stays in the pending list (lane_cost). CPU seconds follow the host's load: the same deck took 391,
+334 and 498 CPU s at tt, ss and ff in the clean-clone CI run of commit b86cfeb. The lane bench's
+steps take 17 to 21 minutes of wall time on one core, which is what ``make lane`` takes by hand.
+The flow alone on two threads would take about 27 minutes on six threads if scaled by CPU seconds,
+against the 15 minutes aimed at for it, and most of its time is in the detailed router (2772 s of
+the hand run). Earlier clean-clone CI runs took from 1294 s (commit 3cce6c9, before the flow bench
+joined) to 3302 s (commit eb5654a). Three attempts to cut the lane's cost and three to cut the
+flow's are recorded in "Menip design failures", sections 7 and 10.
 
-The deck holds 2382 MOSFETs, 36 of them in the bench phase generator and
-30 in the receive stand-in. Their spread over the blocks is listed below.
+The solver settings set the lane's accuracy. Against a reference run of the same deck at tt (gear,
+trtol 3, 10 ps maximum step, default tolerances, 10 to 25 ns), the lane's settings place the
+received clock 16 to 22 ps late, the pad edges 6.5 ps late and the summer's difference within 27
+mV (4.4 mV rms). A second reference at trtol 1 and a 5 ps maximum step agreed with the first
+within 7 ps on the clock and 2 ps on the pads. These were scratch runs outside the sign-off. The
+deck holds 2382 MOSFETs, spread over the blocks as listed below.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Block in the lane
-     - MOSFETs
-   * - tx_retimer, two copies
-     - 344
-   * - tx_serializer, three copies
-     - 174
-   * - tx_driver, three copies
-     - 348
-   * - aggressor stand-ins, six
-     - 156
-   * - bench phase generator, nine outputs
-     - 36
-   * - rx_front, drawn (two rx_term legs, rx_summer, one slicer pair)
-     - 314
-   * - rx_term, seven schematic copies
-     - 42
-   * - rx_slicer, six schematic copies
-     - 366
-   * - rx_retimer
-     - 223
-   * - rx_clock_delay
-     - 184
-   * - rx_divider
-     - 100
-   * - rx_clock_fe
-     - 54
-   * - others (rx_bias, tx_decap)
-     - 11
-   * - receive stand-in for three pairs' slicers and retimers
-     - 30
-   * - total
-     - 2382
-
-The receive stand-in, the other retimers' clock loads and the exponential
-supply rise added 167 equations and 1.0% of timepoints, and cut the Newton
-iterations by 1.1%. Hand runs at ff on the same host took 475 CPU s
-before these changes and 433 to 448 CPU s in four runs after them
-(section 7.4), so their cost is within the spread between runs.
-
-Besides the lane, a lane bench at one corner spends about 9 to 10 CPU
-minutes on the block runs, the model, training with the Verilator build
-and the slicers' trim check, of which the slicer curves and the check take
-about 4 to 5 minutes (section 6.4). In CI eb5654a the whole lane bench
-took 1057, 969 and 1233 CPU s at tt, ss and ff, and the budget bench, with
-the logic cases on its tables, 515, 495 and 543 CPU s. The lane bench's
-steps took 17 to 21 minutes of wall time on one core, which is what
-``make lane`` takes by hand.
-
-CI d5d83a0 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone)
-took 3443 s, about 57 minutes, on this machine's 8 cores against the
-30 minutes aimed at, and exited with status 0. The drawn front end's
-sign-off took under a minute and ended in SIGNOFF PASS front. In the
-sign-off of ``signoff/menip.toml`` the benches took 2375 s and passed all
-26 items of the spec check, and the three planted faults took 975 s and
-were all caught. The sign-off ended in SIGNOFF PASS menip. The benches'
-time is set by the flow bench, which took 1815 s of wall time on six
-threads beside the lanes.
-
-CI eb5654a, on the same circuits before the clock path fix, took 3302 s and gave
-the same figures, but its faults check failed. With zq_pulldown_poly the
-budget bench at ff stopped in its block runs, where the clock wire's
-termination fell to code 19 and the line swallowed the front end's first
-pulse, so driver_pulldown gave no value at ff. The clock path runs now
-resolve whole periods against the marked sweep ("Menip design failures",
-section 17). Its flow bench took 1832 s of wall time and 7444 CPU s on six
-threads, 1209 s of it in the detailed router.
-
-CI 8c6313a took 3202 s, about 53 minutes, with a second CI run on the host
-for its first 20 minutes. The drawn front end's sign-off took under a
-minute, the sign-off's benches of ``signoff/menip.toml`` 2413 s and its
-three planted faults 726 s. The benches' time is set by the flow bench,
-and the lane benches had ended well before it. The detailed router took
-1218 s of the flow bench's wall time, in four passes over the whole core,
-four short passes and three antenna repairs, each of which repeats pin
-access and reroutes.
-
-The present flow (section 6.1) was run by hand alone on two threads. It
-took 3496 s of wall time and 6529 CPU s, of which global placement took
-84 s, global routing 317 s and the detailed router 2772 s. The router's
-first run took 1724 s, and two antenna repairs took the rest. Scaled by
-CPU seconds, the bench would take about 27 minutes on six threads,
-against the 15 minutes aimed at for it. In CI eb5654a it took 1832 s beside the other benches on six threads. The whole CI
-times are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Clean-clone CI run
-     - Whole run
-     - Flow bench
-   * - commit 3cce6c9, before the flow joined
-     - 1294 s
-     - not run
-   * - commit 92a6362
-     - 3039 s
-     - not recorded
-   * - commit b86cfeb
-     - 2801 s
-     - about 40 minutes
-   * - commit 8c6313a, a second CI run on the host for 20 minutes
-     - 3202 s
-     - 2059 s, 8333 CPU s on six threads
-   * - commit eb5654a, with the present flow
-     - 3302 s, faults check failed
-     - 1832 s, 7444 CPU s on six threads
-   * - commit d5d83a0, the same circuits and flow
-     - 3443 s
-     - 1815 s, 7220 CPU s on six threads
-
+==============================================================  =======
+Block in the lane                                               MOSFETs
+==============================================================  =======
+tx_retimer, two copies                                          344
+tx_serializer, three copies                                     174
+tx_driver, three copies                                         348
+aggressor stand-ins, six                                        156
+bench phase generator, nine outputs                             36
+rx_front, drawn (two rx_term legs, rx_summer, one slicer pair)  314
+rx_term, seven schematic copies                                 42
+rx_slicer, six schematic copies                                 366
+rx_retimer                                                      223
+rx_clock_delay                                                  184
+rx_divider                                                      100
+rx_clock_fe                                                     54
+others (rx_bias, tx_decap)                                      11
+receive stand-in for three pairs' slicers and retimers          30
+total                                                           2382
+==============================================================  =======
 
 12 Not yet verified
 ===================
 
-The following were not run or not met. Rows of the specification among
-them stand in the pending list (``signoff/pending``).
+The following were not run or not met. Rows of the specification among them stand in the pending
+list (``signoff/pending``).
 
-- The lane compares 136 symbols a corner, which proves no error
-  rate, and its solver settings place the received clock about 20 ps late
-  against a tight reference run (section 11).
-- The drawn front end meets its rejection row at ss by 0.4 dB (20.4 dB at
-  the - level, extracted layout, no mismatch), because the drawn summer's
-  source nodes carry more capacitance than the schematic's. No mismatch
-  run of the drawn block was made, and the rejection was not run at the
-  crossed corners or at 105 C on the typical process, where the schematic
-  summer's balance of source capacitance and tail conductance is not
-  checked.
-- The trim check measures each slicer in a block run at the summer's
-  output common mode against the tables' target (section 6.4), so the
-  error of the mid-mode input itself is covered by slicer_trim
-  (section 8), not by this figure.
-- The receive stand-in for the three pairs not built is matched to their
-  slicers and retimers at tt, and draws 6.0% more charge at ss and 6.7%
-  less at ff (section 7.1).
-- The trim DAC was checked code by code on the schematic slicer without
-  offset only (section 2.4). The lane slicers' steps come from their
-  fitted tables (section 6.4).
-- The lane's slicers decide about 40 ps later after the phase edge than
-  their sampling instant's block run gives (section 2.6), in a hand run
-  at ss. Training centres the block run's instant, so the lane's
-  decisions can fall about that much after the point that training
-  centres. The slower phase edges in the lane and the lane deck's solver
-  settings have not been told apart as causes.
+- The lane compares 136 symbols a corner, which proves no error rate, and its solver settings
+  place the received clock about 20 ps late against a tight reference run (section 11).
+- The drawn front end meets its rejection row at ss by 0.4 dB (20.4 dB at the - level, extracted
+  layout, no mismatch), because the drawn summer's source nodes carry more capacitance than the
+  schematic's. No mismatch run of the drawn block was made (front_ac applies none, and the
+  mismatch rows run on the schematic, section 8), and the rejection was not run at the crossed
+  corners or at 105 C on the typical process.
+- The trim check measures each slicer in a block run at the summer's output common mode against
+  the tables' target (section 6.4), so the error of the mid-mode input itself is covered by
+  slicer_trim (section 8), not by that figure.
+- The receive stand-in for the three pairs not built is matched to their slicers and retimers at
+  tt, and draws 6.0% more charge at ss and 6.7% less at ff (section 7.1).
+- The trim DAC was checked code by code on the schematic slicer without offset only (section 2.4).
+  The lane slicers' steps come from their fitted tables (section 6.4).
+- The lane's slicers decide about 40 ps later after the phase edge than their sampling instant's
+  block run gives (section 2.6), in a hand run at ss. Training centres the block run's instant, so
+  the lane's decisions can fall about that much after the point that training centres. The slower
+  phase edges in the lane and the lane deck's solver settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
-- CI took 3443 s on a clean clone for commit d5d83a0, against the
-  30 minutes aimed at. The flow bench sets it, with 1815 s on six threads
-  against the 15 minutes aimed at for it (section 11). The transistor lane
-  took 623 CPU s of ngspice at ff in that run, against the plan's 600.
-- The drawn front end is extracted with capacitance only, so its wire
-  resistance is not simulated, and antenna rules are not run. Only the
-  pair's front end is drawn, and every other block of the lane is
-  schematic.
-- front_ac applies no mismatch to the drawn block. The mismatch rows run
-  on the schematic (section 8).
-- The model's summer is one pole, so the drawn summer's 1.0 to 1.3 dB of
-  peaking in the summer block run on the extraction (section 5.1) is not
-  reproduced.
-- The 2.0 GBd lane has figures at tt only. At ss the delay line loses the
-  1 GHz clock at codes 112 and 127 and the bench stops in its block runs,
-  so it has no figure at ss or ff (section 7.7).
-- At the crossed corners the slicer's trim range (-29.3/+29.8 mV) and
-  slicer_trim's error (22.4 mV) miss their targets at slow_cold with six
-  bits, and the duty trim's mean step misses at fast_hot (27.6 ps against
-  20 ps), after three recorded attempts (section 10). A seventh trim bit
-  meets the slicer's targets at block level but is not in the design. The
-  six-bit slicer was not rerun at fast_rc_high and slow_rc_low after the
-  summer's rebuild.
-- The termination takes the pull-down code, and its own unit follows the
-  corners less than the driver's, so at the trained codes it reads 45.5 to
-  46.4 ohm at ss and 54.1 to 54.7 ohm at ff over the 0, mid and 1 levels
-  (section 4), inside 45 to 55 ohm by 0.5 and 0.3 ohm. It was checked at
-  the three sign-off corners only, without mismatch.
-- The clock path's supply jitter in the model (50 to 113 ps peak to peak in
-  CI d5d83a0, from the static sensitivity at dl = 0) is far over the
-  0.06 UI planned for sampling error after training. An RC-filtered supply
-  for the delay line was tried ("Menip design failures", section 8) and
-  showed no gain in the model's term, which takes the static sensitivity,
-  or in cko's jitter in the lane on the front end as built. The line runs
-  from the receive rail. Lower-resistance decoupling and a shorter
+- CI took 3443 s on a clean clone for commit d5d83a0, against the 30 minutes aimed at. The flow
+  bench sets it, with 1815 s on six threads against the 15 minutes aimed at for it. The transistor
+  lane took 623 CPU s of ngspice at ff in that run, against the plan's 600 (section 11).
+- The drawn front end is extracted with capacitance only, so its wire resistance is not simulated,
+  and antenna rules are not run. Only the pair's front end is drawn, and every other block of the
+  lane is schematic.
+- The model's summer is one pole, so the drawn summer's 1.0 to 1.3 dB of peaking in the summer
+  block run on the extraction (section 5.1) is not reproduced.
+- The 2.0 GBd lane has figures at tt only. At ss the delay line loses the 1 GHz clock at codes 112
+  and 127 and the bench stops in its block runs, so it has no figure at ss or ff (section 7.7).
+- At the crossed corners the slicer's trim range (-29.3/+29.8 mV) and slicer_trim's error (22.4
+  mV) miss their targets at slow_cold with six bits, and the duty trim's mean step misses at
+  fast_hot (27.6 ps against 20 ps), after three recorded attempts each (section 10). A seventh
+  trim bit meets the slicer's targets at block level but is not in the design. The six-bit slicer
+  was not rerun at fast_rc_high and slow_rc_low after the summer's rebuild.
+- The termination takes the pull-down code, and its own unit follows the corners less than the
+  driver's, so at the trained codes it reads 45.5 to 46.4 ohm at ss and 54.1 to 54.7 ohm at ff
+  over the 0, mid and 1 levels (section 4), inside 45 to 55 ohm by 0.5 and 0.3 ohm. It was checked
+  at the three sign-off corners only, without mismatch.
+- The clock path's supply jitter in the model (50 to 113 ps peak to peak in CI d5d83a0, from the
+  static sensitivity at dl = 0) is far over the 0.06 UI planned for sampling error after training.
+  An RC-filtered supply for the delay line showed no gain in the model's term or in cko's jitter
+  in the lane ("Menip design failures", section 8). Lower-resistance decoupling and a shorter
   fixed delay have not been tried.
-- The lane starts the clock average at the mean of the clock wire's static
-  levels less the kick run's lift (section 7.2). At ff that start lies
-  above the pad's mean with the clock running, so the average drifts
-  through the whole run and ck's high time moves by about 33 ps across
-  the compared window (hand runs of the lane at ff). A start taken from a
-  power-up run of the clock path removed the drift at ff but held ck back
-  at ss ("Menip design failures", section 17).
-- A delay code step at a carry moves one or two clock edges by up to
-  252, 270 and 231 ps at tt, ss and ff for a period or two (section 2.7),
-  against a 12 ps static step. No runt, lost edge or divider slip was
-  found, and the line was not changed. The code steps were run on the
-  schematic only, with every bit switching at once, and the few word
-  clocks between a move and the timing step's measurement were not
-  simulated with the transistor line.
-- Mismatch was applied only to zq_comparator, the slicer and the summer.
-  The driver, replica, termination and clock path ran without it.
-- The line's duty shift against its own code is not in the model, which
-  takes the duty shift from the duty code alone (up to about 30 ps of p1/p3
-  placement).
+- The lane starts the clock average at the mean of the clock wire's static levels less the kick
+  run's lift (section 7.2). At ff that start lies above the pad's mean with the clock running, so
+  the average drifts through the whole run and ck's high time moves by about 33 ps across the
+  compared window (hand runs of the lane at ff). A start taken from a power-up run of the clock
+  path removed the drift at ff but held ck back at ss ("Menip design failures", section 17).
+- A delay code step at a carry moves one or two clock edges by up to 252, 270 and 231 ps at tt, ss
+  and ff for a period or two (section 2.7), against a 12 ps static step. No runt, lost edge or
+  divider slip was found, and the line was not changed. The code steps were run on the schematic
+  only, with every bit switching at once, and the few word clocks between a move and the timing
+  step's measurement were not simulated with the transistor line.
+- Mismatch was applied only to zq_comparator, the slicer and the summer. The driver, replica,
+  termination and clock path ran without it.
+- The line's duty shift against its own code is not in the model, which takes the duty shift from
+  the duty code alone (up to about 30 ps of p1/p3 placement).
