@@ -2,7 +2,6 @@
 .. datasheet.rst        Menip datasheet: blocks, calibration, model, logic and lane
 .. ==============================================================================
 
-
 ===============
 Menip datasheet
 ===============
