@@ -16,7 +16,7 @@ ever carries (1,1). A pair symbol is + for wires (1,0), 0 for (0,0) and - for (0
 carry 9.6 Gb/s. The channel is twisted at vias, so crosstalk from outside a pair reaches both of
 its wires alike and the pseudo-differential receiver rejects it as common mode. A ninth wire
 forwards an 800 MHz clock centred on the data. The line rate is one parameter of the benches, and
-the same circuits also run at 2.0 GBd (UI 500 ps) at tt (section 7.6).
+the same circuits also run at 2.0 GBd (UI 500 ps) at tt (section 7.7).
 
 The map below follows the encoder equations of "A 16.5-Tb/s/mm Noise-Tolerant Transceiver with
 Crosstalk-Equalized Twisted Channel and Paired Pseudo-Differential Signaling", Fig. 3. It is the
@@ -98,18 +98,18 @@ The mismatch rows are the worst of 8 fixed seeds of the slicer_trim and summer_r
 CI d5d83a0 (schematic, section 8). The front end rows come from the sign-off of
 ``signoff/front.toml`` in the same run (extracted layout, no mismatch, section 9).
 
-=========================================  =============  ==========  =========  =========
-Row (CI d5d83a0)                           Limit          tt          ss         ff
-=========================================  =============  ==========  =========  =========
-slicer_threshold: error after trim         15 mV or less  3.26 mV     5.71 mV    6.23 mV
-summer_rejection: at 800 MHz, worst level  20 dB or more  29.70 dB    23.00 dB   30.80 dB
-front_rejection: drawn block at 800 MHz    20 dB or more  25.6 dB     20.4 dB    34.6 dB
-front_area (stretch): drawn front end      recorded       16,089 um2  no corner  no corner
-=========================================  =============  ==========  =========  =========
+=========================================  =============  ========  ========  ========
+Row (CI d5d83a0)                           Limit          tt        ss        ff
+=========================================  =============  ========  ========  ========
+slicer_threshold: error after trim         15 mV or less  3.26 mV   5.71 mV   6.23 mV
+summer_rejection: at 800 MHz, worst level  20 dB or more  29.70 dB  23.00 dB  30.80 dB
+front_rejection: drawn block at 800 MHz    20 dB or more  25.6 dB   20.4 dB   34.6 dB
+=========================================  =============  ========  ========  ========
 
 The rows below bear on no process corner. They come from the logic bench and the flow bench of CI
 d5d83a0 (logic on the stand-in tables set by hand at tt, and routed logic at the flow's own slow
-and fast corners).
+and fast corners), and the front end's area from the sign-off of ``signoff/front.toml`` (extracted
+layout).
 
 ==================================================  ============  ===========
 Row (CI d5d83a0)                                    Limit         Value
@@ -123,6 +123,7 @@ flow_hold: worst hold slack                         0 ns or more  +0.093 ns
 flow_derate: derate applied                         5% or more    5%
 flow_route: detailed-route violations               0             0
 logic_area (stretch): standard-cell area            recorded      238,434 um2
+front_area (stretch): drawn front end               recorded      16,089 um2
 ==================================================  ============  ===========
 
 Every row above was met in CI d5d83a0, and its three planted faults were caught. The
@@ -258,12 +259,11 @@ smallest / largest step over the mean, every code searched  0.87 / 1.30         
 clock to q at 5 mV overdrive                                570 ps                713 ps                449 ps
 ==========================================================  ====================  ====================  ====================
 
-The step row comes from searching each of the 64 codes on its own in the block runs' slicer deck
-(``bench/runs/slicer.spice``, scratch runs on commit 798370d, no offset, reltol 1e-5). Bit 5 is
-the only trim capacitor in the 0.5 um model bin, whose capacitance per nm of length differs from
-the shorter bins' by corner. Its long device (695 nm over the 0.15 um length) therefore sets the
-step from code 31 to 32 alone, at about 0.08 mV a nm. In the lane each slicer carries its own
-input-pair offset and is trimmed on its own curve (section 6.4).
+The step row comes from searching each code on its own in the block runs' slicer deck
+(``bench/runs/slicer.spice``, scratch runs on commit 798370d, no offset, reltol 1e-5). Bit 5 alone
+lies in the 0.5 um model bin, whose capacitance per nm differs from the shorter bins' by corner,
+so its long device (695 nm over the 0.15 um length) sets the step from code 31 to 32. In the lane
+each slicer is trimmed on its own curve (section 6.4).
 
 2.5 Receive clock path
 ----------------------
@@ -297,15 +297,12 @@ at every corner.
 2.6 Slicer sampling instant
 ---------------------------
 
-The slicer decides on its input some time after its phase line crosses half the supply, because
-its clock inverter must turn the tail on and the StrongARM integrates before it regenerates. A
-block run (``bench/runs/slicer_aperture.spice``) finds that sampling instant at code 32. The
-slicer's difference steps 100 mV past its threshold and ramps back through it in 120 ps, and a
-search of 9 halvings finds the latest crossing after the phase edge that still decides, for a
-falling and for a rising ramp. The clock reaches the slicer through the divider's two phase
-buffers onto the lane's phase load (the pair's other slicer, and 113 fF for the other slicers,
-retimers and line). The mean of both ramps is the stand-in's sampling delay (section 6.3), listed
-below.
+The slicer decides some time after its phase line crosses half the supply, because its clock
+inverter must turn the tail on and the StrongARM integrates before it regenerates. A block run
+(``bench/runs/slicer_aperture.spice``) ramps the slicer's difference back through its threshold in
+120 ps and finds, by 9 halvings, the latest crossing after the phase edge that still decides,
+through the divider's phase buffers onto the lane's phase load. The mean over a falling and a
+rising ramp is the stand-in's sampling delay (section 6.3), listed below.
 
 =====================================================  ========  ========  ========
 Figure (CI d5d83a0, lane bench block runs, schematic)  tt        ss        ff
@@ -313,24 +310,21 @@ Figure (CI d5d83a0, lane bench block runs, schematic)  tt        ss        ff
 slicer sampling instant after the phase edge           149.5 ps  182.2 ps  119.5 ps
 =====================================================  ========  ========  ========
 
-The lane's slicers decide later than this. In a hand run that reproduced the clean-clone CI run of
-commit 47d1431 at ss, with every slicer output saved, threshold crossings of the summer output 220
-to 225 ps after a phase edge went either way, and none from 230 ps on set a decision. That is
-about 40 ps later than the block run gives. The lane's phase edges are slower (115 ps, 20 to 80%,
-at ss), and the lane deck's solver settings place its received clock about 20 ps late (section
-11).
+The lane's slicers decide later than this. In a hand run at ss reproducing the clean-clone CI run
+of commit 47d1431, with every slicer output saved, threshold crossings of the summer output 220 to
+225 ps after a phase edge went either way and none from 230 ps on set a decision, about 40 ps
+later than the block run. The lane's phase edges are slower (115 ps, 20 to 80%, at ss), and its
+solver settings place the received clock about 20 ps late (section 11).
 
 2.7 Delay code steps on a running clock
 ---------------------------------------
 
 Training moves the delay code one step at a time on the running clock. The block testbench
 ``bench/blocks/rx_clock_step.spice`` steps the code between c and c + 1 sixteen times on an 800
-MHz clock, for every carry of bit 4 and above (c = 15, 31, 47, 63, 79, 95 and 111). Every code bit
-changes at once through 1 kohm with 50 ps edges, and the steps land on every sixteenth of the
-clock period. The line drives rx_divider with the loads of the block runs (71 fF a phase).
-``bench/clock_step.py`` counts runts (a pulse narrower than a quarter period, or one that turns
-back before 80% of the swing), lost or extra edges on cko and ckob, and divider slips. Its results
-from hand runs on commit 4dd26a9, 112 steps a corner, are listed below.
+MHz clock at every carry of bit 4 and above, with every code bit switching at once through 1 kohm,
+and ``bench/clock_step.py`` counts runts (a pulse narrower than a quarter period, or one that
+turns back before 80% of the swing), lost or extra edges and divider slips. Its results from hand
+runs on commit 4dd26a9, 112 steps a corner, are listed below.
 
 ==============================================================  =======  =======  =======
 Figure (rx_clock_step, hand runs on commit 4dd26a9, schematic)  tt       ss       ff
@@ -342,10 +336,9 @@ largest period error, steps 31/32 and 95/96                     99 ps    119 ps 
 largest period error, steps 15/16, 47/48, 79/80, 111/112        43 ps    60 ps    39 ps
 ==============================================================  =======  =======  =======
 
-A step changes the line's static delay by about one 12 ps step, but at a carry it moves one or two
-clock edges by far more for a period or two, because every stage's switched loads change at once
-("Menip design failures", section 17). The timing step measures each code only after its move has
-been handed across to the forwarded-clock domain, several word clocks later, and that delay was
+A step changes the static delay by about 12 ps, but at a carry every stage's switched loads change
+at once and move one or two clock edges by far more for a period or two ("Menip design failures",
+section 17). The timing step measures a code only several word clocks after its move, which was
 not simulated with the transistor line.
 
 3 Channel
@@ -378,15 +371,15 @@ capacitance of a data wire.
 ``channel/channel_check.py`` runs the generated netlists in ngspice with 50 ohm and 150 fF at each
 end. It printed the figures below in CI d5d83a0. The channel model has no process corner.
 
-============================================================  =============================================
-Figure (CI d5d83a0, channel check, channel model)             Value
-============================================================  =============================================
-DC resistance of each wire                                    26.25 ohm
-S21 at 800 MHz, worst data wire, clock wire                   -2.04 dB, -2.04 dB
-one-UI pulse against the inverse FFT of the AC response       0.37 mV per volt of pulse, largest difference
-worst crosstalk to a pair's difference at 800 MHz, twisted    -71.0 dB
-the same, untwisted; worst single-ended crosstalk, untwisted  -46.3 dB; -47.8 dB
-============================================================  =============================================
+==============================================================  =============================================
+Figure (CI d5d83a0, channel check, channel model)               Value
+==============================================================  =============================================
+DC resistance of each wire                                      26.25 ohm
+S21 at 800 MHz, worst data wire, clock wire                     -2.04 dB, -2.04 dB
+one-UI pulse against the inverse FFT of the AC response         0.37 mV per volt of pulse, largest difference
+worst crosstalk to a pair's difference at 800 MHz, twisted      -71.0 dB
+the same untwisted, and worst single-ended crosstalk untwisted  -46.3 dB, -47.8 dB
+==============================================================  =============================================
 
 The loss and crosstalk of the same run are plotted below (``channel/plot_channel_loss.py``, ``make
 plots``).
@@ -521,22 +514,12 @@ summer rejection at 800 MHz, worst level          25.6 dB          20.5 dB      
 ================================================  ===============  ===============  ===============
 
 The model's peak-distortion width is a bound only if it does not exceed the width that the
-transistor lane measures on its own symbols. The lane bench prints both and their difference,
-model_width_excess_ui, which must not be above zero (row model_width). Both are listed below.
-
-==========================================================  ================  ================  ================
-Figure (CI d5d83a0, lane bench, extracted front end)        tt                ss                ff
-==========================================================  ================  ================  ================
-symbols compared, symbol errors                             136, 0            136, 0            136, 0
-lane's upper / lower sub-eye width                          0.887 / 0.851 UI  0.893 / 0.850 UI  0.866 / 0.833 UI
-model's peak-distortion width of the pair (model estimate)  0.800 UI          0.727 UI          0.826 UI
-model width less the lane's (row model_width)               -0.051 UI         -0.123 UI         -0.007 UI
-lane's smallest sub-eye height, model's against it          229.7 mV, 0.1%    195.2 mV, 4.0%    260.9 mV, 0.2%
-==========================================================  ================  ================  ================
-
-The row is met at every corner, by 0.007 UI at ff, where the rise and fall delays of the transmit
-edge differ most. The schematic summer in the model had left it 0.003 UI over the lane at ff
-("Menip design failures", section 8).
+transistor lane measures on its own symbols. The lane bench prints the difference as
+model_width_excess_ui, which must not be above zero (row model_width). Against the lane's smallest
+sub-eye widths of 0.851, 0.850 and 0.833 UI at tt, ss and ff (section 7.4), the model's are 0.800,
+0.727 and 0.826 UI, so the row is met by 0.007 UI at ff, where the rise and fall delays of the
+transmit edge differ most. The schematic summer in the model had left it 0.003 UI over the lane at
+ff ("Menip design failures", section 8).
 
 5.2 Model figures
 -----------------
@@ -624,20 +607,10 @@ capacity by 0.5 instead of the platform's 0.2 (``flow/route.tcl``), because met1
 rails and every pin's access. The flow times its own slow and fast libraries, and no corner of the
 sign-off bears on them.
 
-=============================================  ===========
-Figure (CI d5d83a0, flow bench, routed logic)  Value
-=============================================  ===========
-cells after the flow's synthesis               23,560
-flip-flops after the flow's synthesis          3,096
-worst setup slack, slow and fast               +0.252 ns
-worst hold slack, slow and fast                +0.093 ns
-derate applied                                 5%
-detailed-route violations                      0
-standard-cell area                             238,434 um2
-=============================================  ===========
-
-The figures above are the flow bench's, with RC extracted by the flow. A hand run of the same flow
-alone on two threads on commit 9b797c1 gave the same slacks, violations and area (section 11).
+The flow bench of CI d5d83a0 (routed logic, RC extracted by the flow) gave 23,560 cells and 3,096
+flip-flops after the flow's synthesis, and met every flow row of section 1.1. A hand run of the
+same flow alone on two threads on commit 9b797c1 gave the same slacks, violations and area
+(section 11).
 
 The core and the forwarded clock are asynchronous. The toggles and the buses that they hand over
 are bounded by one 10 ns period without clock latency (``set_max_delay -ignore_clock_latency``,
@@ -735,22 +708,18 @@ therefore leads the sub-eyes' centre by about the slicer's sampling instant.
 6.4 Slicer offsets and the trim check
 -------------------------------------
 
-Each of the lane's eight slicers carries a fixed input-pair offset. Its sigma is the kit's delvto
-mismatch term for the 1.8 V PMOS, sw_mm_vth0_sky130_fd_pr__pfet_01v8 times mismatch_factor over
-sqrt(l w), with 5.856 mV um and a factor of 1. That gives 6.45 mV for the 5.5 um inp device and
-7.66 mV for the 3.9 um inn device at l = 0.15 um, and 10.01 mV for the pair.
-``bench/slicer_offsets.py`` reads the two values from the kit, draws the eight offsets with seed
-12 and writes ``bench/slicer_offsets.txt``, which the lane and the block runs both read. An
-ngspice alter raises the delvto that the kit gave the inp device by half of the offset and lowers
-the inn device's by half, and each value is read back into the run's log. In the drawn front end
-the inputs are found by what they connect: the PMOS gated by outp or outn between a slicer's tail
-and its drain_p (5.5 um in two fingers) or drain_n (3.9 um in two fingers). Any other count, width
-or stray PMOS on outp or outn stops the run.
+Each of the lane's eight slicers carries a fixed input-pair offset, drawn with seed 12 by
+``bench/slicer_offsets.py`` into ``bench/slicer_offsets.txt``, which the lane and the block runs
+both read. Its sigma is the kit's delvto mismatch term for the 1.8 V PMOS (5.856 mV um over sqrt(l
+w), mismatch_factor 1), 10.01 mV for the pair of 5.5 um and 3.9 um devices at l = 0.15 um. An
+ngspice alter raises the inp device's delvto by half of the offset and lowers the inn device's by
+half, and each value is read back into the run's log. In the drawn front end the input devices are
+found by what they connect, and any other count, width or stray PMOS on outp or outn stops the
+run.
 
 The offsets and the shift of each slicer's threshold at code 32 are listed below, from the lane
-bench's block runs in CI d5d83a0 against the design's own curve on the schematic. h0 and l0 are
-extracted layout, so they also carry the difference between the drawn slicer and the schematic
-one.
+bench's block runs in CI d5d83a0 against the design's own schematic curve. h0 and l0 are extracted
+layout, so they also carry the drawn slicer's own difference.
 
 ======  =========================  ===========  =============  =============  =============
 Slicer  Instance in the lane       Offset (mV)  Shift tt (mV)  Shift ss (mV)  Shift ff (mV)
@@ -765,24 +734,19 @@ l2      xlow2, schematic           -6.28        -5.55          -5.55          -5
 l3      xlow3, schematic           -13.22       -11.62         -11.59         -11.41
 ======  =========================  ===========  =============  =============  =============
 
-The block runs give every slicer its own threshold curve at the corner.
-``bench/runs/slicer.spice`` runs each schematic slicer alone with its offset, and
-``bench/runs/front_slicer.spice`` runs each slicer of the drawn front end's extraction with both
-of the pair's offsets, with the summer off and each input set through 1.2 kohm at the summer's
-output common mode. Codes 0, 31, 32 and 63 and the single bits are bisected in -100 to +250 mV.
-Each search reads q 1.15 ns after the clock edge, because at ss a decision within about 10 mV of
-the threshold has not settled 0.7 ns after it. The slicer decks run at reltol 1e-5, because at
-ngspice's default of 1e-3 the decision flips back and forth over 0.4 mV of input. The stand-in
-tables take each half of a curve from the single bits, scaled between its own measured ends (codes
-0 and 31, 32 and 63), because the bits alone do not add up across the major carry. The model
-exports the eight curves as threshold_h0_mv to threshold_l3_mv, and training trims each slicer
-against its own.
+The block runs give every slicer its own threshold curve at the corner, each schematic slicer
+alone with its offset (``bench/runs/slicer.spice``) and each drawn slicer on the extraction with
+both of the pair's offsets (``bench/runs/front_slicer.spice``), at the summer's output common
+mode. Codes 0, 31, 32 and 63 and the single bits are bisected, and each half of the stand-in table
+is scaled between its own measured ends, because the bits alone do not add up across the major
+carry. Each search reads q 1.15 ns after the clock edge, because at ss a decision near threshold
+has not settled at 0.7 ns, and the slicer decks run at reltol 1e-5, because at the default of 1e-3
+the decision flips back and forth over 0.4 mV. Training trims each slicer against its own curve
+(threshold_h0_mv to threshold_l3_mv).
 
-After training, the lane bench runs each slicer again at the code that training wrote, with a
-12-step search at that code alone and the other drawn slicer at its own trained code, and prints
-the worst error against the H or L target as threshold_error_mv (row lane_threshold, 15 mV
-allowed). The H and L targets were 116.45, 102.86 and 134.57 mV at tt, ss and ff. The trained
-codes and the errors at them are listed below.
+After training, the lane bench runs each slicer again at its trained code and prints the worst
+error against the H or L target as threshold_error_mv (row lane_threshold). The targets were
+116.45, 102.86 and 134.57 mV at tt, ss and ff. The trained codes and errors are listed below.
 
 ===============================================  ===========  ===========  ===========
 Slicer, code and error (CI d5d83a0, lane bench)  tt           ss           ff
@@ -800,7 +764,7 @@ worst error (threshold_error_mv)                 1.84 mV      1.41 mV      1.51 
 
 Each error stays within about one trim step, because training keeps the last code whose tabled
 threshold lies below the target. The block runs also print the smallest step over the mean step
-for the design's curve (slicer_step_low_ratio) and for each lane slicer, listed below.
+(slicer_step_low_ratio), listed below.
 
 ========================================================  ============  ============  ============
 Figure (CI d5d83a0, budget bench block runs)              tt            ss            ff
@@ -810,10 +774,10 @@ smallest step over the mean step, design's curve          0.88          0.93    
 smallest step over the mean step, the eight lane slicers  0.63 to 0.90  0.77 to 0.93  0.50 to 0.83
 ========================================================  ============  ============  ============
 
-The lowest lane slicer is the drawn front end's L slicer (l0) at tt and ff and its H slicer (h0)
-at ss. The logic's trim step checks its result by a vote of two codes below and three above. On
-the ff tables of a budget bench run by hand on commit 1ed418d, a scratch copy of the logic bench
-with the far die released 150 to 250 ns late trained both dies in every case.
+The lowest lane slicer is the drawn L slicer (l0) at tt and ff and the drawn H slicer (h0) at ss.
+The logic's trim step checks its result by a vote of two codes below and three above. On the ff
+tables of a budget bench run by hand on commit 1ed418d, a scratch copy of the logic bench with the
+far die released 150 to 250 ns late trained both dies in every case.
 
 7 Lane
 ======
@@ -822,16 +786,14 @@ with the far die released 150 to 250 ns late trained both dies in every case.
 ---------
 
 ``bench/lane.spice`` is the lane. It holds the transistor pair (wires 0 and 1, each with
-tx_retimer, tx_serializer and tx_driver), the forwarded clock (a third tx_serializer fed 1010 on
-its own phase set, and a tx_driver), six aggressors on wires 2 to 7, 150 fF pads at both ends, the
-twisted channel, nine rx_term legs, the pair's summer, eight slicers and retimer, and the clock
-path. Each die's VDD and VSS reach the bench supply through 400 pH, and a tx_decap sits on each
-die. Loads of the blocks not built in transistors stand as capacitors: 65 fF on each phase for the
-six slicers of the other three pairs, 30 fF on each word clock, 5 fF on each retimer output and 50
-fF on the bias line. The clock inputs of the other three pairs' retimers are kit MIM capacitors of
-21.9, 25.7, 25.1 and 25.9 fF on the four phases and 24.5 fF on clk200, each three times one
-retimer's input (block bench rx_load at tt) with 15 fF of estimated route, less the 7.6 fF that
-the receive stand-in's own input adds.
+tx_retimer, tx_serializer and tx_driver), the forwarded clock (a third tx_serializer fed 1010, and
+a tx_driver), six aggressors on wires 2 to 7, 150 fF pads at both ends, the twisted channel, nine
+rx_term legs, the pair's summer, eight slicers and retimer, and the clock path. Each die's VDD and
+VSS reach the bench supply through 400 pH, with a tx_decap on each die. The blocks not built in
+transistors stand as loads: 65 fF on each phase for the other six slicers, 30 fF on each word
+clock, 5 fF on each retimer output, 50 fF on the bias line, and kit MIM capacitors of 21.9 to 25.9
+fF for the other three retimers' clock inputs (three times one retimer's input from the block
+bench rx_load at tt, with 15 fF of estimated route).
 
 Each aggressor is a reduced transistor stand-in of the driver (``bench/aggressor.spice``, 26
 MOSFETs at m = code) on the transmit die's supply, terminated by rx_term copies. Its leg poly is
@@ -848,12 +810,11 @@ pad edge, 20 to 80% (ps)                                             43.6 / 43.6
 pad 1 level (V)                                                      1.0856 / 1.0856  0.9688 / 0.9688  1.2121 / 1.2121
 ===================================================================  ===============  ===============  ===============
 
-The receive rail carries one pair's slicers and retimer in transistors. The other three pairs'
-slicers and retimers draw their supply charge through a stand-in (``bench/receive_load.spice``, 30
-MOSFETs) behind its own ammeter. On every edge of each phase and of clk200 an inverter charges a
-kit MIM capacitor, within 100 to 550 ps of the edge as the slicers do. The table below compares it
-with three times one pair's eight slicers and retimer, clocked by rx_divider and fed PPD symbols
-through rx_summer, in windows two UI long that open 150 ps before a phase edge.
+The other three pairs' slicers and retimers draw their supply charge on the receive rail through a
+stand-in (``bench/receive_load.spice``, 30 MOSFETs), in which an inverter charges a kit MIM
+capacitor within 100 to 550 ps of every phase and clk200 edge. The table below compares it with
+three times one pair's slicers and retimer (block bench rx_load), in windows two UI long that open
+150 ps before a phase edge.
 
 ===============================================================================  ===============  ===============  ===============
 Supply charge (fC), three pairs / stand-in (blocks 8c6313a, rx_load, schematic)  tt               ss               ff
@@ -869,14 +830,12 @@ slicers' charge barely moves, so it draws 6.0% more at ss and 6.7% less at ff.
 
 ``bench/lane_stimulus.py`` writes the sources. The transmit phases and clk200 come from a bench
 phase generator (``bench/clock_source.spice``), a sine through 50 ohm into two inverters on a
-quiet supply of their own, referred to the transmit die's ground. The data words and aggressor
-bits come through 50 ohm with 30 ps edges (20 to 80%). Both PPD groups carry PRBS15 coded three
-bits a UI, the first from seed 1. The second group's seed is the first that puts a step from 0 to
-4 wires at 1 inside the compared window, so the worst supply step of the pattern is in every run.
-``bench/lane_measure.py`` decodes each UI from the retimer's H and L decisions and compares the
-symbols with those sent at the lag that fits best, and a comparison that fits no lag fails the
-run. It measures both sub-eyes of outp - outn at the slicers' own thresholds, the received clock's
-period jitter, and the energy and transmit droop from the supply currents.
+quiet supply of their own. The data words and aggressor bits come through 50 ohm with 30 ps edges.
+Both PPD groups carry PRBS15 coded three bits a UI, and the second group's seed puts a step from 0
+to 4 wires at 1 inside the compared window. ``bench/lane_measure.py`` decodes the retimer's H and
+L decisions, compares the symbols with those sent at the lag that fits best (no fit fails the
+run), and measures both sub-eyes of outp - outn at the slicers' own thresholds, the received
+clock's period jitter, the energy and the transmit droop.
 
 7.2 Start-up and codes
 ----------------------
@@ -902,18 +861,15 @@ first edge of the received clock ck, of phase p0      5.88 ns, 4.32 ns  6.20 ns,
 ====================================================  ================  ================  ================
 
 At every corner the worst rise comes from the data's own supply bounce in the compared part. The
-clock front end averages its pad over about 30 ns, longer than the start-up window, so its average
-node is started at a value measured at the corner. ``bench/lane_levels.spice`` gives the clock
-wire's 1 and 0 levels at the corner's codes, ``bench/lane_kick.spice`` gives the lift that the
-supply rise puts on the average through the replica's input gate at its peak, and the average
-starts at the mean of the two levels less that lift. At ff the average then drifts through the run
-(section 12).
+clock front end averages its pad over about 30 ns, so its average node is started at the mean of
+the clock wire's 1 and 0 levels (``bench/lane_levels.spice``) less the lift that the supply rise
+puts on it (``bench/lane_kick.spice``). At ff the average then drifts through the run (section
+12).
 
 ``bench/link.tcl`` runs the block runs, the model and the training run at the lane's corner, and
 the lane then runs on the trained codes (section 6.3). The clock's lead of 0.5 UI at the transmit
 pads and the aggressors' timing stay bench settings. After the lane the model runs on the lane's
-own symbols for the agreement row. ``make lane CORNER=tt`` runs the lane at one corner through
-``signoff sim signoff/menip.toml lane --corner tt``.
+own symbols for the agreement row.
 
 7.3 Runs on hand-set codes
 --------------------------
@@ -937,6 +893,7 @@ Figure (CI d5d83a0, lane bench, extracted front end)   tt                      s
 symbols compared, symbol errors                        136, 0                  136, 0                  136, 0
 lag between sent and received symbols                  10 UI                   9 UI                    10 UI
 smallest sub-eye height, width                         229.7 mV, 0.851 UI      195.2 mV, 0.850 UI      260.9 mV, 0.833 UI
+upper / lower sub-eye width                            0.887 / 0.851 UI        0.893 / 0.850 UI        0.866 / 0.833 UI
 model sub-eye height against the lane's                0.1%                    4.0%                    0.2%
 worst threshold error at the trained codes             1.84 mV                 1.41 mV                 1.51 mV
 cko jitter, rms / peak to peak                         17.8 / 83.6 ps          16.2 / 72.9 ps          6.8 / 29.6 ps
@@ -1360,9 +1317,9 @@ list (``signoff/pending``).
   and 127 and the bench stops in its block runs, so it has no figure at ss or ff (section 7.7).
 - At the crossed corners the slicer's trim range (-29.3/+29.8 mV) and slicer_trim's error (22.4
   mV) miss their targets at slow_cold with six bits, and the duty trim's mean step misses at
-  fast_hot (27.6 ps against 20 ps), after three recorded attempts each (section 10). A seventh
-  trim bit meets the slicer's targets at block level but is not in the design. The six-bit slicer
-  was not rerun at fast_rc_high and slow_rc_low after the summer's rebuild.
+  fast_hot (27.6 ps against 20 ps), after three recorded attempts (section 10). A seventh trim bit
+  meets the slicer's targets at block level but is not in the design. The six-bit slicer was not
+  rerun at fast_rc_high and slow_rc_low after the summer's rebuild.
 - The termination takes the pull-down code, and its own unit follows the corners less than the
   driver's, so at the trained codes it reads 45.5 to 46.4 ohm at ss and 54.1 to 54.7 ohm at ff
   over the 0, mid and 1 levels (section 4), inside 45 to 55 ohm by 0.5 and 0.3 ohm. It was checked

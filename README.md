@@ -115,5 +115,5 @@ installs the Debian and Python packages and stops if one of the other tools is m
 | `flow/` | the logic's OpenROAD flow: its script, configuration and two hooks |
 | `sw/` | training library in C |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests; project-written inputs in `tests/cases/` |
+| `tests/` | unit tests, with project-written inputs in `tests/cases/` |
 | `doc/` | datasheet, register map, review table, failure notes, plots and the bathtub script |
