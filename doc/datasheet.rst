@@ -179,25 +179,20 @@ the extracted layout or the logic. The runs named most often are the following. 
 named in place.
 
 CI d5d83a0
-   The clean-clone CI run of commit d5d83a0 (``.ci/run`` on this machine's
-   8 cores, 3443 s). It ran the channel check, the unit tests and the
-   sign-off of ``signoff/front.toml`` and ``signoff/menip.toml``, with the
-   lane, budget, slicer_trim, summer_rejection and front_ac benches at tt,
-   ss and ff, lane_2g0 at tt, and the logic and flow benches once. It ended
-   in SIGNOFF PASS front and SIGNOFF PASS menip.
-
+   The clean-clone CI run of commit d5d83a0 (``.ci/run`` on this machine's 8 cores, 3443 s). It ran
+   the channel check, the unit tests and the sign-off of ``signoff/front.toml`` and
+   ``signoff/menip.toml``, with the lane, budget, slicer_trim, summer_rejection and front_ac benches
+   at tt, ss and ff, lane_2g0 at tt, and the logic and flow benches once. It ended in SIGNOFF PASS
+   front and SIGNOFF PASS menip.
 CI 8c6313a
-   The clean-clone CI run of commit 8c6313a (3202 s), with the same benches
-   except lane_2g0, before the slicer's sampling instant in training, the
-   drawn summer in the model, the trim DAC of section 2.4 and the present
-   flow. A few figures below still name it.
-
+   The clean-clone CI run of commit 8c6313a (3202 s), with the same benches except lane_2g0, before
+   the slicer's sampling instant in training, the drawn summer in the model, the trim DAC of
+   section 2.4 and the present flow.
 blocks 8c6313a
-   Block benches of ``bench/blocks.toml`` run by hand at tt, ss and ff
-   (``make block BENCH=NAME CORNER=C``) and front_ac of
-   ``signoff/front.toml`` on the schematic, all on the circuits of commit
-   8c6313a. The rx_term_levels bench and the retimer bench's count of
-   compared bits came after that commit.
+   Block benches of ``bench/blocks.toml`` run by hand at tt, ss and ff (``make block BENCH=NAME
+   CORNER=C``) and front_ac of ``signoff/front.toml`` on the schematic, all on the circuits of
+   commit 8c6313a. The rx_term_levels bench and the retimer bench's count of compared bits came
+   after that commit.
 
 2.3 Transmit blocks
 -------------------
@@ -448,28 +443,24 @@ the drawn legs were not run on their own (their extraction holds capacitance onl
 
 The budget model (``bench/model.py`` and ``model/menip/``) reads the block runs' parameters at a
 corner. It runs 32 linear pulse responses of the channel in ngspice at the calibrated impedances,
-each driven by the corner's transistor pulse behind the driver's pull-up, and builds
-peak-distortion sub-eyes of every pair over the coded alphabet, for all eight wires, on the
-twisted and the untwisted channel. Every far-end pad carries the receive front end's input
-capacitance besides its 150 fF. The summer is its gain, one pole and a third-order compression.
-Each die's supply is 400 pH with the 1.27 nF, 1.08 ohm decoupling, driven by the terminated wires'
-current over the coded pattern. The clock path's jitter is the rail's collapse times the clock
-path's supply sensitivity.
+each driven by the corner's transistor pulse, and builds peak-distortion sub-eyes of every pair
+over the coded alphabet, for all eight wires, on the twisted and the untwisted channel. The summer
+is its gain, one pole and a third-order compression. Each die's supply is 400 pH with the 1.27 nF,
+1.08 ohm decoupling, driven by the terminated wires' current over the coded pattern, and the clock
+path's jitter is the rail's collapse times the clock path's supply sensitivity.
 
 Every rate and opening from the model is an estimate that assumes 2 mV rms noise at the summer
-output and 5 ps rms random jitter. The summer's rejection is taken from its block run at the
-corner (``bench/runs/summer.spice``, on the drawn front end's extraction) at the rate's Nyquist
-frequency, as the worst of the +, 0 and - levels at the termination code nearest 50 ohm, and the
+output and 5 ps rms random jitter. The summer's rejection comes from its block run on the drawn
+front end's extraction (``bench/runs/summer.spice``) at the rate's Nyquist frequency, and the
 model stops if the run did not give it.
 
 5.1 Transmit pulse and timing terms
 -----------------------------------
 
 The pulse source is the corner's own transmit pulse. A block run (``bench/runs/edge.spice``)
-drives tx_retimer, tx_serializer and tx_driver as the lane does, from the bench generator's phases
-and word inputs through 50 ohm, into the 150 fF pad and the twisted channel. It runs at the codes
-of the block runs' impedance search, which training also found at every corner run. Four lone 1s,
-one in each serialiser window, are averaged, and the pad voltage plus the drop across the driver's
+drives tx_retimer, tx_serializer and tx_driver as the lane does into the 150 fF pad and the
+twisted channel, at the codes of the block runs' impedance search, which training also found at
+every corner run. Four lone 1s are averaged, and the pad voltage plus the drop across the driver's
 pull-up is the source behind the pull-up in the pulse decks. The model takes four further terms
 from block runs, each of which narrows every sub-eye or slows its edges:
 
@@ -543,12 +534,10 @@ pairs carrying (1,1) in 32767 coded UIs                  0                    0 
 =======================================================  ===================  ===================  ===================
 
 The drawn summer's slower large-signal step (1.77 GHz at ss) narrows the opening at 1e-12 to 0.404
-UI there, above the 0.25 UI of its row. When training fails after its impedance step has passed,
-the budget bench still measures the driver at the impedance step's codes and prints the model's
-and the logic cases' figures, but prints no training_us, so the training row fails for a missing
-figure while a wrong impedance still shows in the driver rows. The bathtubs below are the model's
-at tt and ss from the budget bench of CI d5d83a0, drawn by ``doc/plots/plot_bathtub.py`` (``make
-plots``).
+UI there, above the 0.25 UI of its row. When training fails after its impedance step, the budget
+bench still prints the driver at the impedance step's codes and leaves out training_us. The
+bathtubs below are the model's at tt and ss from the budget bench of CI d5d83a0, drawn by
+``doc/plots/plot_bathtub.py`` (``make plots``).
 
 .. list-table::
    :widths: 50 50
@@ -585,41 +574,36 @@ code 0 to 15 (14.8 ps a code on average).
 The logic (``rtl/``) runs at 100 MHz on 16-bit words per wire. It holds the PPD encoder and
 decoder, the 16:8 and 8:16 stages at 200 MHz, an APB register block, the training sequencer with
 its time-outs, and PRBS generation and checking. Training runs impedance, slicer trim, timing,
-word alignment and PRBS, either step by step from software or on a fixed schedule that both dies
-follow. The library starts the schedule after it has written the corner's delay-to-duty step ratio
-and the delay codes in half a UI, both taken from the block runs' tables. With auto_train the
-schedule starts from reset on the tt values, 1.375 and 26 codes. The timing step centres on a
-whole error-free window of both phase pairs when the delay line holds one, and otherwise half a UI
-from the gap between two windows. Word alignment scores 16 rotations of the pattern over the 64
-decisions of each word. Its correlator counts the word's ones once for every rotation, and each
-rotation counts only the 29 decisions where its pattern is 1. The ports, the register map and each
-step are given in "Menip logic registers", sections 2 to 4. The training library (``sw/``) is C
-and reaches the logic only through register reads and writes.
+word alignment and PRBS, step by step from software or on a fixed schedule that both dies follow.
+The library starts the schedule after it has written the corner's delay-to-duty step ratio and the
+delay codes in half a UI from the block runs' tables, and with auto_train the schedule starts from
+reset on the tt values (1.375 and 26 codes). The timing step centres on a whole error-free window
+of both phase pairs when the delay line holds one, and otherwise half a UI from the gap between
+two windows. Word alignment scores 16 rotations of the pattern over the 64 decisions of each word.
+The ports, the register map and each step are given in "Menip logic registers", sections 2 to 4.
+The training library (``sw/``) is C and reaches the logic only through register reads and writes.
 
 The logic is taken through the stock OpenROAD flow on sky130hd by ``flow/flow.tcl`` and
-``flow/config.mk``, with the SystemVerilog read by slang. The flow times and repairs the slow (ss,
-1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries together, with 5% early and late derates in
-the SDC, 0.20 ns of setup and 0.05 ns of hold uncertainty, and repair margins of 0.25 ns for setup
-and 0.10 ns for hold. The cells are placed at 35% utilisation and a density of 0.45, because at
-40% and the platform's 0.60 the detailed router was left with about 9,500 met1 shorts. The
-routability loop of global placement stops at a congestion of 1.10. Global routing derates met1's
-capacity by 0.5 instead of the platform's 0.2 (``flow/route.tcl``), because met1 also carries the
-rails and every pin's access. The flow times its own slow and fast libraries, and no corner of the
-sign-off bears on them.
+``flow/config.mk``, with the SystemVerilog read by slang. The flow times and repairs its own slow
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries together, with 5% early and late
+derates, 0.20 ns of setup and 0.05 ns of hold uncertainty, and repair margins of 0.25 ns and 0.10
+ns. The cells are placed at 35% utilisation and a density of 0.45, because at 40% and 0.60 the
+detailed router was left with about 9,500 met1 shorts. Global routing derates met1's capacity by
+0.5 instead of 0.2 (``flow/route.tcl``), because met1 also carries the rails and every pin's
+access.
 
 The flow bench of CI d5d83a0 (routed logic, RC extracted by the flow) gave 23,560 cells and 3,096
 flip-flops after the flow's synthesis, and met every flow row of section 1.1. A hand run of the
 same flow alone on two threads on commit 9b797c1 gave the same slacks, violations and area
 (section 11).
 
-The core and the forwarded clock are asynchronous. The toggles and the buses that they hand over
-are bounded by one 10 ns period without clock latency (``set_max_delay -ignore_clock_latency``,
-OpenSTA's form of ``-datapath_only``), and hold is not checked between the two domains. rx_clk100
-is a divide-by-2 generated clock of rx_clk200 on its port, so the 8:16 capture is timed as one
-domain. The APB read multiplexer has two cycles from paddr, as an APB master holds the address
-through the access phase. The launch register lists in the SDC follow the RTL by name, and nothing
-fails when a new crossing is left out of them. No DRC or LVS deck was run on the routed logic. The
-picture below shows the routed metals of the flow bench in CI d5d83a0.
+The core and the forwarded clock are asynchronous. The toggles and buses handed across are bounded
+by one 10 ns period without clock latency (``set_max_delay -ignore_clock_latency``), and hold is
+not checked between the two domains. The launch register lists in the SDC follow the RTL by name,
+and nothing fails when a new crossing is left out of them. rx_clk100 is generated from rx_clk200
+on its port, so the 8:16 capture is timed as one domain, and the APB read multiplexer has two
+cycles from paddr. No DRC or LVS deck was run on the routed logic. The picture below shows the
+routed metals of the flow bench in CI d5d83a0.
 
 .. image:: plots/flow_layout.png
 
@@ -670,11 +654,8 @@ longest training in timing_sweep      56.3 us   65.0 us    58.1 us    69.2 us
 
 The hand-set column is the logic bench, which also ran the Icarus reset test with no unknown
 output. When no whole window of both phase pairs fits in the delay line, the timing step centres
-half a UI from the gap ("Menip logic registers", section 4.3). In a logic bench run outside CI on
-the ff tables of the clean-clone CI run of commit 92a6362, timing_sweep's fast setting (the ff
-line scaled by 0.8 to 1075 ps) trained on that gap rule at its phase of 78 ps, with p0/p2 27 ps
-and p1/p3 25 ps late of the window centre, against the 35 ps that the case allows ("Menip design
-failures", section 10).
+half a UI from the gap ("Menip logic registers", section 4.3), which timing_sweep's fast setting
+needs on the ff tables ("Menip design failures", section 10).
 
 6.3 Training
 ------------
@@ -1135,16 +1116,14 @@ symmetric block. The drawn block loses 4 to 8 dB at tt and ss because its summer
 carry more capacitance than the schematic's ("Menip design failures", section 14). The extraction
 changed two blocks noticeably:
 
-- The summer's source nodes carry about 62 fF of wiring, much of it between the fingers of the
-  tails and the pair. This adds a zero across the degeneration, and with the 1.84 kohm
-  degeneration the summer block run on the extraction peaks by 1.17, 1.29 and 0.98 dB at tt, ss
-  and ff from the pads (CI d5d83a0), against 0.2 to 0.5 dB on the schematic. Its DC gain and
-  common mode are unchanged.
+- The summer's source nodes carry about 62 fF of wiring between the fingers of the tails and the
+  pair, which adds a zero across the degeneration. The summer block run on the extraction peaks by
+  1.17, 1.29 and 0.98 dB at tt, ss and ff from the pads (CI d5d83a0), against 0.2 to 0.5 dB on the
+  schematic.
 - The slicer's drain nodes carry about 10 fF of wiring each, its clkb 12.4 fF and its latch nodes
-  5.5 fF. On the first drawn slicer the trim range fell from -55.5/+52.4 mV to -34.1/+32.4 mV at
-  tt and its clock-to-q rose from 412 to 645 ps (block bench on the extraction, scratch
-  configuration). These wiring values now stand in the schematic benches of the slicer and in the
-  lane's other slicers, and the trim DAC was resized for them (section 2.4).
+  5.5 fF, which cut the first drawn slicer's trim range at tt from -55.5/+52.4 to -34.1/+32.4 mV
+  (scratch block bench on the extraction). These values now stand in the schematic slicers, and
+  the trim DAC was resized for them (section 2.4).
 
 10 Crossed corners
 ==================
@@ -1258,27 +1237,11 @@ trtol 3, 10 ps maximum step, default tolerances, 10 to 25 ns), the lane's settin
 received clock 16 to 22 ps late, the pad edges 6.5 ps late and the summer's difference within 27
 mV (4.4 mV rms). A second reference at trtol 1 and a 5 ps maximum step agreed with the first
 within 7 ps on the clock and 2 ps on the pads. These were scratch runs outside the sign-off. The
-deck holds 2382 MOSFETs, spread over the blocks as listed below.
-
-==============================================================  =======
-Block in the lane                                               MOSFETs
-==============================================================  =======
-tx_retimer, two copies                                          344
-tx_serializer, three copies                                     174
-tx_driver, three copies                                         348
-aggressor stand-ins, six                                        156
-bench phase generator, nine outputs                             36
-rx_front, drawn (two rx_term legs, rx_summer, one slicer pair)  314
-rx_term, seven schematic copies                                 42
-rx_slicer, six schematic copies                                 366
-rx_retimer                                                      223
-rx_clock_delay                                                  184
-rx_divider                                                      100
-rx_clock_fe                                                     54
-others (rx_bias, tx_decap)                                      11
-receive stand-in for three pairs' slicers and retimers          30
-total                                                           2382
-==============================================================  =======
+deck holds 2382 MOSFETs: 344 in the two tx_retimer copies, 174 in three tx_serializer, 348 in
+three tx_driver, 156 in the six aggressor stand-ins, 36 in the bench phase generator, 314 in the
+drawn rx_front, 42 in seven rx_term, 366 in six rx_slicer, 223 in rx_retimer, 184 in
+rx_clock_delay, 100 in rx_divider, 54 in rx_clock_fe, 11 in rx_bias and tx_decap, and 30 in the
+receive stand-in.
 
 12 Not yet verified
 ===================
