@@ -972,13 +972,15 @@ transmit edge, rise and fall (20 to 80%)                     35.0 ps, 38.9 ps   
 summer rejection at the rate's Nyquist frequency             25.6 dB at 800 MHz        23.5 dB at 1 GHz          block run, extracted
 ===========================================================  ========================  ========================  =========================
 
-The model's width at 2.0 GBd is 0.749 UI against the lane's 0.817 UI. The slicer resolves 555 ps
-after its clock edge at 5 mV of overdrive, which is 28% of the 2 ns quarter-rate period at 2.0
-GBd, against 22% of 2.5 ns at 1.6 GBd. A hand run of lane_2g0 at ss on the circuits of commit
-8e98cb0 stopped in its block runs. The delay line passed the 1 GHz clock up to code 96 (2504 ps)
-and lost it at codes 112 and 127, where each stage narrows the 500 ps high phase until the pulse
-dies ("Menip design failures", section 16). The slicer's clock-to-q was 688 ps there, 34% of the
-quarter-rate period. The 2.0 GBd lane therefore has no figure at ss or ff.
+The model's width at 2.0 GBd is 0.749 UI against the lane's 0.817 UI. The opening is a model
+estimate that assumes 2 mV rms noise at the summer output and 5 ps rms random jitter, and 136
+symbols prove no error rate. The slicer resolves 555 ps after its clock edge at 5 mV of overdrive,
+which is 28% of the 2 ns quarter-rate period at 2.0 GBd, against 22% of 2.5 ns at 1.6 GBd. A hand
+run of lane_2g0 at ss on the circuits of commit 8e98cb0 stopped in its block runs. The delay line
+passed the 1 GHz clock up to code 96 (2504 ps) and lost it at codes 112 and 127, where each stage
+narrows the 500 ps high phase until the pulse dies ("Menip design failures", section 16). The
+slicer's clock-to-q was 688 ps there, 34% of the quarter-rate period. The 2.0 GBd lane therefore
+has no figure at ss or ff.
 
 8 Mismatch
 ==========
