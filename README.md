@@ -48,10 +48,24 @@ summer output and 5 ps rms random jitter. Rows of the specification not met or n
 | ngspice CPU time of the transistor lane, whole lane bench | 545 s, 1172 s | 429 s, 1044 s | 623 s, 1342 s | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
 
 Two rows of this table come from block benches run by hand, as their Source says, and the 2.0 GBd lane runs at tt
-only. The lane compares 136 symbols a corner, which proves no error rate. In that run the sign-off of
-`signoff/front.toml` ended in SIGNOFF PASS front and that of `signoff/menip.toml` in SIGNOFF PASS menip, with its
-three planted faults caught. Hand runs outside CI, the crossed corners and what is not yet verified are given in the
-datasheet.
+only. The lane compares 136 symbols a corner, which proves no error rate.
+
+The figures below bear on no process corner.
+
+| Figure | Value | Source |
+|---|---|---|
+| logic bench failures | 0 of 33 cases | logic bench in the clean-clone CI run of commit d5d83a0, logic on the stand-in tables set by hand at tt |
+| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit d5d83a0, logic |
+| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit d5d83a0, logic |
+| worst setup and hold slack at the slow and fast corners, 5% derate | +0.252 ns, +0.093 ns | flow bench in the clean-clone CI run of commit d5d83a0, routed logic |
+| detailed-route violations, standard-cell area of the logic | 0, 238,434 um2 | flow bench in the clean-clone CI run of commit d5d83a0, routed logic |
+| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit d5d83a0, channel model |
+| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit d5d83a0, channel model |
+| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit d5d83a0, extracted layout |
+
+In that run the sign-off of `signoff/front.toml` ended in SIGNOFF PASS front and that of `signoff/menip.toml` in
+SIGNOFF PASS menip, with its three planted faults caught. Hand runs outside CI, the crossed corners and what is not
+yet verified are given in the datasheet.
 
 ## Design documents
 
