@@ -62,21 +62,21 @@ rph3 phsrc3 ph3 50
 vtlo tlo 0 0
 vthi thi 0 {vdd}
 
-* code 32 on every slicer
+* code 64 on every slicer
 xfront rxp rxn rz0 rz1 rz2 rz3 rz4 rz5 bias ph0
-+      tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi h0 l0 sum_p sum_n vdd 0 rx_front
++      tlo tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo tlo thi h0 l0 sum_p sum_n vdd 0 rx_front
 
 * The summer outputs leave the drawn cell on its right edge and run on past
 * three more slicer pairs, about 60 um of metal3 and their gate stubs.
 cw_route_p sum_p 0 15f
 cw_route_n sum_n 0 15f
 
-xhigh1 sum_p sum_n ph1 tlo tlo tlo tlo tlo thi h1 vdd 0 rx_slicer
-xlow1  sum_n sum_p ph1 tlo tlo tlo tlo tlo thi l1 vdd 0 rx_slicer
-xhigh2 sum_p sum_n ph2 tlo tlo tlo tlo tlo thi h2 vdd 0 rx_slicer
-xlow2  sum_n sum_p ph2 tlo tlo tlo tlo tlo thi l2 vdd 0 rx_slicer
-xhigh3 sum_p sum_n ph3 tlo tlo tlo tlo tlo thi h3 vdd 0 rx_slicer
-xlow3  sum_n sum_p ph3 tlo tlo tlo tlo tlo thi l3 vdd 0 rx_slicer
+xhigh1 sum_p sum_n ph1 tlo tlo tlo tlo tlo tlo thi h1 vdd 0 rx_slicer
+xlow1  sum_n sum_p ph1 tlo tlo tlo tlo tlo tlo thi l1 vdd 0 rx_slicer
+xhigh2 sum_p sum_n ph2 tlo tlo tlo tlo tlo tlo thi h2 vdd 0 rx_slicer
+xlow2  sum_n sum_p ph2 tlo tlo tlo tlo tlo tlo thi l2 vdd 0 rx_slicer
+xhigh3 sum_p sum_n ph3 tlo tlo tlo tlo tlo tlo thi h3 vdd 0 rx_slicer
+xlow3  sum_n sum_p ph3 tlo tlo tlo tlo tlo tlo thi l3 vdd 0 rx_slicer
 
 .control
 set num_threads=1

@@ -137,19 +137,19 @@ xbias    bias vdd_rx vss_rx rx_bias
 * The drawn front end holds both terminations of the pair, the summer and the
 * phase-0 slicer pair, with their own extracted wiring.
 xfront pad_rx0 pad_rx1 rzn_0 rzn_1 rzn_2 rzn_3 rzn_4 rzn_5 bias ph0
-+      th0_0 th0_1 th0_2 th0_3 th0_4 th0_5 tl0_0 tl0_1 tl0_2 tl0_3 tl0_4 tl0_5
++      th0_0 th0_1 th0_2 th0_3 th0_4 th0_5 th0_6 tl0_0 tl0_1 tl0_2 tl0_3 tl0_4 tl0_5 tl0_6
 +      h0 l0 sum_p sum_n vdd_rxpair vss_rx rx_front
 
 * estimated route of the summer outputs past the other three slicer pairs
 cw_route_p sum_p vss_rx 15f
 cw_route_n sum_n vss_rx 15f
 
-xhigh1 sum_p sum_n ph1 th1_0 th1_1 th1_2 th1_3 th1_4 th1_5 h1 vdd_rxpair vss_rx rx_slicer
-xlow1  sum_n sum_p ph1 tl1_0 tl1_1 tl1_2 tl1_3 tl1_4 tl1_5 l1 vdd_rxpair vss_rx rx_slicer
-xhigh2 sum_p sum_n ph2 th2_0 th2_1 th2_2 th2_3 th2_4 th2_5 h2 vdd_rxpair vss_rx rx_slicer
-xlow2  sum_n sum_p ph2 tl2_0 tl2_1 tl2_2 tl2_3 tl2_4 tl2_5 l2 vdd_rxpair vss_rx rx_slicer
-xhigh3 sum_p sum_n ph3 th3_0 th3_1 th3_2 th3_3 th3_4 th3_5 h3 vdd_rxpair vss_rx rx_slicer
-xlow3  sum_n sum_p ph3 tl3_0 tl3_1 tl3_2 tl3_3 tl3_4 tl3_5 l3 vdd_rxpair vss_rx rx_slicer
+xhigh1 sum_p sum_n ph1 th1_0 th1_1 th1_2 th1_3 th1_4 th1_5 th1_6 h1 vdd_rxpair vss_rx rx_slicer
+xlow1  sum_n sum_p ph1 tl1_0 tl1_1 tl1_2 tl1_3 tl1_4 tl1_5 tl1_6 l1 vdd_rxpair vss_rx rx_slicer
+xhigh2 sum_p sum_n ph2 th2_0 th2_1 th2_2 th2_3 th2_4 th2_5 th2_6 h2 vdd_rxpair vss_rx rx_slicer
+xlow2  sum_n sum_p ph2 tl2_0 tl2_1 tl2_2 tl2_3 tl2_4 tl2_5 tl2_6 l2 vdd_rxpair vss_rx rx_slicer
+xhigh3 sum_p sum_n ph3 th3_0 th3_1 th3_2 th3_3 th3_4 th3_5 th3_6 h3 vdd_rxpair vss_rx rx_slicer
+xlow3  sum_n sum_p ph3 tl3_0 tl3_1 tl3_2 tl3_3 tl3_4 tl3_5 tl3_6 l3 vdd_rxpair vss_rx rx_slicer
 
 * wiring inside the schematic slicers, from the drawn slicer's extraction
 cw_drain_p_h1  xhigh1.drain_p     vss_rx 10f

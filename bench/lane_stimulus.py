@@ -33,7 +33,7 @@ GROUP_SEED = 1
 
 # codes file names, bits and the die of each
 CODES = [("zp", 6, "tx"), ("zn", 6, "tx"), ("rzn", 6, "rx"),
-         *((f"th{k}", 6, "rx") for k in range(4)), *((f"tl{k}", 6, "rx") for k in range(4)),
+         *((f"th{k}", 7, "rx") for k in range(4)), *((f"tl{k}", 7, "rx") for k in range(4)),
          ("dc", 4, "rx"), ("dl", 7, "rx")]
 BENCH = ("clock_lead_ui", "aggressor_delay_ui")
 

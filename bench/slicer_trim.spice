@@ -50,14 +50,16 @@ vth1 th1 0 0
 vth2 th2 0 0
 vth3 th3 0 0
 vth4 th4 0 0
-vth5 th5 0 {vdd}
+vth5 th5 0 0
+vth6 th6 0 {vdd}
 
 vtl0 tl0 0 0
 vtl1 tl1 0 0
 vtl2 tl2 0 0
 vtl3 tl3 0 0
 vtl4 tl4 0 0
-vtl5 tl5 0 {vdd}
+vtl5 tl5 0 0
+vtl6 tl6 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Transmit pair, data and mid mode per wire
@@ -113,8 +115,8 @@ cw_sumn sum_n 0 20f
 vclk clksrc 0 pulse(0 {vdd} 100p 50p 50p 1.2n 2.5n)
 rclk clksrc clk 50
 
-xhigh sum_p sum_n clk th0 th1 th2 th3 th4 th5 qh vdd 0 rx_slicer
-xlow  sum_n sum_p clk tl0 tl1 tl2 tl3 tl4 tl5 ql vdd 0 rx_slicer
+xhigh sum_p sum_n clk th0 th1 th2 th3 th4 th5 th6 qh vdd 0 rx_slicer
+xlow  sum_n sum_p clk tl0 tl1 tl2 tl3 tl4 tl5 tl6 ql vdd 0 rx_slicer
 
 * wiring of the slicers' inner nets, from the drawn cell's extraction
 cw_drain_p_h       xhigh.drain_p        0 10f
@@ -155,7 +157,7 @@ option trtol=1
 * Vectors that outlive a run are made here, in the const plot, so destroy
 * all after each run leaves them alone.
 let supply  = 0
-let level   = vector(6)
+let level   = vector(7)
 let code    = 0
 let trial   = 0
 let zvalue  = 0
@@ -352,9 +354,9 @@ let targetl = -(lzero + lminus) / 2
 
 alter vmidp dc = supply
 let code = 0
-foreach weight 32 16 8 4 2 1
+foreach weight 64 32 16 8 4 2 1
   let trial = code + $weight
-  foreach index 0 1 2 3 4 5
+  foreach index 0 1 2 3 4 5 6
     let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
     alter vth$index dc = level[$index]
   end
@@ -370,7 +372,7 @@ foreach weight 32 16 8 4 2 1
   end
 end
 let codeh = code
-foreach index 0 1 2 3 4 5
+foreach index 0 1 2 3 4 5 6
   let level[$index] = supply * (floor(codeh / 2^$index) - 2 * floor(codeh / 2^($index + 1)))
   alter vth$index dc = level[$index]
 end
@@ -382,9 +384,9 @@ alter vmidp dc = 0
 
 alter vmidn dc = supply
 let code = 0
-foreach weight 32 16 8 4 2 1
+foreach weight 64 32 16 8 4 2 1
   let trial = code + $weight
-  foreach index 0 1 2 3 4 5
+  foreach index 0 1 2 3 4 5 6
     let level[$index] = supply * (floor(trial / 2^$index) - 2 * floor(trial / 2^($index + 1)))
     alter vtl$index dc = level[$index]
   end
@@ -400,7 +402,7 @@ foreach weight 32 16 8 4 2 1
   end
 end
 let codel = code
-foreach index 0 1 2 3 4 5
+foreach index 0 1 2 3 4 5 6
   let level[$index] = supply * (floor(codel / 2^$index) - 2 * floor(codel / 2^($index + 1)))
   alter vtl$index dc = level[$index]
 end

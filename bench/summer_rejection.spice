@@ -69,15 +69,15 @@ rph3 phsrc3 ph3 50
 vtlo tlo 0 0
 vthi thi 0 {vdd}
 
-* code 32 on every slicer
-xhigh0 sum_p sum_n ph0 tlo tlo tlo tlo tlo thi h0 vdd 0 rx_slicer
-xlow0  sum_n sum_p ph0 tlo tlo tlo tlo tlo thi l0 vdd 0 rx_slicer
-xhigh1 sum_p sum_n ph1 tlo tlo tlo tlo tlo thi h1 vdd 0 rx_slicer
-xlow1  sum_n sum_p ph1 tlo tlo tlo tlo tlo thi l1 vdd 0 rx_slicer
-xhigh2 sum_p sum_n ph2 tlo tlo tlo tlo tlo thi h2 vdd 0 rx_slicer
-xlow2  sum_n sum_p ph2 tlo tlo tlo tlo tlo thi l2 vdd 0 rx_slicer
-xhigh3 sum_p sum_n ph3 tlo tlo tlo tlo tlo thi h3 vdd 0 rx_slicer
-xlow3  sum_n sum_p ph3 tlo tlo tlo tlo tlo thi l3 vdd 0 rx_slicer
+* code 64 on every slicer
+xhigh0 sum_p sum_n ph0 tlo tlo tlo tlo tlo tlo thi h0 vdd 0 rx_slicer
+xlow0  sum_n sum_p ph0 tlo tlo tlo tlo tlo tlo thi l0 vdd 0 rx_slicer
+xhigh1 sum_p sum_n ph1 tlo tlo tlo tlo tlo tlo thi h1 vdd 0 rx_slicer
+xlow1  sum_n sum_p ph1 tlo tlo tlo tlo tlo tlo thi l1 vdd 0 rx_slicer
+xhigh2 sum_p sum_n ph2 tlo tlo tlo tlo tlo tlo thi h2 vdd 0 rx_slicer
+xlow2  sum_n sum_p ph2 tlo tlo tlo tlo tlo tlo thi l2 vdd 0 rx_slicer
+xhigh3 sum_p sum_n ph3 tlo tlo tlo tlo tlo tlo thi h3 vdd 0 rx_slicer
+xlow3  sum_n sum_p ph3 tlo tlo tlo tlo tlo tlo thi l3 vdd 0 rx_slicer
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@
 * and outn outside this cell.
 
 .subckt rx_front pad0 pad1 zn0 zn1 zn2 zn3 zn4 zn5 bias clk
-+ th0 th1 th2 th3 th4 th5 tl0 tl1 tl2 tl3 tl4 tl5 h l outp outn vdd vss
++ th0 th1 th2 th3 th4 th5 th6 tl0 tl1 tl2 tl3 tl4 tl5 tl6 h l outp outn vdd vss
 
 * ------------------------------------------------------------------------------
 * Terminations
@@ -22,7 +22,7 @@ xterm1 pad1 tap1 zn0 zn1 zn2 zn3 zn4 zn5 vdd vss rx_term
 
 xsummer tap0 tap1 outp outn bias vdd vss rx_summer
 
-xhigh outp outn clk th0 th1 th2 th3 th4 th5 h vdd vss rx_slicer
-xlow  outn outp clk tl0 tl1 tl2 tl3 tl4 tl5 l vdd vss rx_slicer
+xhigh outp outn clk th0 th1 th2 th3 th4 th5 th6 h vdd vss rx_slicer
+xlow  outn outp clk tl0 tl1 tl2 tl3 tl4 tl5 tl6 l vdd vss rx_slicer
 
 .ends rx_front

@@ -2,7 +2,7 @@
 * rx_slicer.spice        PMOS StrongARM slicer with trim DAC and SR latch
 * ==============================================================================
 
-.subckt rx_slicer inp inn clk t0 t1 t2 t3 t4 t5 q vdd vss
+.subckt rx_slicer inp inn clk t0 t1 t2 t3 t4 t5 t6 q vdd vss
 
 * ------------------------------------------------------------------------------
 * Clock inverter
@@ -79,6 +79,8 @@ xtinv4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xtinv4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv6p t6b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv6n t6b t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 0
 xtrim0nl drain_n t0  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.17  ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -115,6 +117,12 @@ xtrim5nl drain_n t5  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.845 ad=0.145 
 xtrim5ps drain_p t5  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.845 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bit 6
+xtrim6nl drain_n t6  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.54  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim6ps drain_p t6  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim6ns drain_n t6b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim6pl drain_p t6b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.54  ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch

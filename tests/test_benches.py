@@ -75,3 +75,72 @@ def test_mismatch_deck_prints_its_figure(deck, figure):
     text = (ROOT / deck).read_text()
     assert re.search(rf'echo "{figure} = \$&\w+"', text)
     assert text.splitlines()[0].startswith(pathlib.Path(deck).stem + " ")
+
+
+# ------------------------------------------------------------------------------
+# Trim pins of the slicer and the front end
+# ------------------------------------------------------------------------------
+
+TRIMMED = ("rx_slicer", "rx_front")
+
+
+def cards(text):
+    """Netlist cards with their + continuations joined, comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    return [card.split() for card in joined]
+
+
+def subckt_pins(text, name):
+    for fields in cards(text):
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            return [field for field in fields[2:] if "=" not in field]
+    raise AssertionError(f"no subckt {name}")
+
+
+def instance_nodes(text, name):
+    """Node lists of every instance of a subckt in a deck."""
+    found = []
+    for fields in cards(text):
+        if fields[0][0].lower() != "x":
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        if positional and positional[-1] == name:
+            found.append(positional[:-1])
+    return found
+
+
+def test_trim_pins_are_seven_bits():
+    slicer = subckt_pins((ROOT / "spice/rx_slicer.spice").read_text(), "rx_slicer")
+    front = subckt_pins((ROOT / "spice/rx_front.spice").read_text(), "rx_front")
+    assert [pin for pin in slicer if re.fullmatch(r"t\d", pin)] == [f"t{bit}" for bit in range(7)]
+    for side in ("th", "tl"):
+        assert [pin for pin in front if pin.startswith(side)] == [f"{side}{bit}" for bit in range(7)]
+
+
+def test_every_instance_has_the_cell_pins():
+    pins = {name: len(subckt_pins((ROOT / f"spice/{name}.spice").read_text(), name)) for name in TRIMMED}
+    decks = sorted((ROOT / "bench").rglob("*.spice")) + sorted((ROOT / "spice").glob("*.spice"))
+    seen = 0
+    for deck in decks:
+        text = deck.read_text()
+        for name in TRIMMED:
+            for nodes in instance_nodes(text, name):
+                seen += 1
+                assert len(nodes) == pins[name], f"{deck.relative_to(ROOT)}: {name} with {len(nodes)} nodes"
+    assert seen >= 40
+
+
+def test_six_bit_instance_is_caught():
+    six = "xhigh sum_p sum_n clk t0 t1 t2 t3 t4 t5 q vdd vss rx_slicer\n"
+    seven = "xhigh sum_p sum_n clk t0 t1 t2 t3 t4 t5 t6 q vdd vss rx_slicer\n"
+    front = "xf a b z0 z1 z2 z3 z4 z5 bias clk\n+ " + " ".join(f"th{b}" for b in range(7)) + "\n+ " + \
+            " ".join(f"tl{b}" for b in range(7)) + " h l op on vdd vss rx_front\n"
+    assert [len(nodes) for nodes in instance_nodes(six, "rx_slicer")] == [12]
+    assert [len(nodes) for nodes in instance_nodes(seven, "rx_slicer")] == [13]
+    assert [len(nodes) for nodes in instance_nodes(front, "rx_front")] == [30]
+    assert instance_nodes("* xhigh a b rx_slicer\n", "rx_slicer") == []

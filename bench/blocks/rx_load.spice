@@ -85,17 +85,17 @@ cw_sum_p  sum_p     0        15f
 cw_sum_n  sum_n     0        15f
 
 * ------------------------------------------------------------------------------
-* One pair's eight slicers and retimer, code 32 on every trim
+* One pair's eight slicers and retimer, code 64 on every trim
 * ------------------------------------------------------------------------------
 
-xhigh0 sum_p sum_n p0 0 0 0 0 0 vdd_pair h0 vdd_pair 0 rx_slicer
-xlow0  sum_n sum_p p0 0 0 0 0 0 vdd_pair l0 vdd_pair 0 rx_slicer
-xhigh1 sum_p sum_n p1 0 0 0 0 0 vdd_pair h1 vdd_pair 0 rx_slicer
-xlow1  sum_n sum_p p1 0 0 0 0 0 vdd_pair l1 vdd_pair 0 rx_slicer
-xhigh2 sum_p sum_n p2 0 0 0 0 0 vdd_pair h2 vdd_pair 0 rx_slicer
-xlow2  sum_n sum_p p2 0 0 0 0 0 vdd_pair l2 vdd_pair 0 rx_slicer
-xhigh3 sum_p sum_n p3 0 0 0 0 0 vdd_pair h3 vdd_pair 0 rx_slicer
-xlow3  sum_n sum_p p3 0 0 0 0 0 vdd_pair l3 vdd_pair 0 rx_slicer
+xhigh0 sum_p sum_n p0 0 0 0 0 0 0 vdd_pair h0 vdd_pair 0 rx_slicer
+xlow0  sum_n sum_p p0 0 0 0 0 0 0 vdd_pair l0 vdd_pair 0 rx_slicer
+xhigh1 sum_p sum_n p1 0 0 0 0 0 0 vdd_pair h1 vdd_pair 0 rx_slicer
+xlow1  sum_n sum_p p1 0 0 0 0 0 0 vdd_pair l1 vdd_pair 0 rx_slicer
+xhigh2 sum_p sum_n p2 0 0 0 0 0 0 vdd_pair h2 vdd_pair 0 rx_slicer
+xlow2  sum_n sum_p p2 0 0 0 0 0 0 vdd_pair l2 vdd_pair 0 rx_slicer
+xhigh3 sum_p sum_n p3 0 0 0 0 0 0 vdd_pair h3 vdd_pair 0 rx_slicer
+xlow3  sum_n sum_p p3 0 0 0 0 0 0 vdd_pair l3 vdd_pair 0 rx_slicer
 
 * the retimer's clock inputs through ammeters, for their charge per edge
 vin_p0    p0        rp0      0

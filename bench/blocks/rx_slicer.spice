@@ -56,9 +56,10 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 {vdd}
+vt5 t5 0 0
+vt6 t6 0 {vdd}
 
-xdut inp inn clk t0 t1 t2 t3 t4 t5 q vdd vss rx_slicer
+xdut inp inn clk t0 t1 t2 t3 t4 t5 t6 q vdd vss rx_slicer
 
 * wiring of the slicer's inner nets, from the drawn cell's extraction
 cw_drain_p     xdut.drain_p     vss 10f
@@ -95,16 +96,16 @@ alter vinn dc = $vcommon
 * q is read from the last point of each run (1.45 ns, before clk falls) rather
 * than through meas, which keeps a stale value when it fails.
 let codes = vector(7)
-let codes[0] = 32
-let codes[1] = 31
-let codes[2] = 33
+let codes[0] = 64
+let codes[1] = 63
+let codes[2] = 65
 let codes[3] = 0
-let codes[4] = 16
-let codes[5] = 48
-let codes[6] = 63
+let codes[4] = 32
+let codes[5] = 96
+let codes[6] = 127
 let thresholds = vector(7)
 let bracketed  = vector(7)
-let level  = vector(6)
+let level  = vector(7)
 let low    = 0
 let high   = 0
 let middle = 0
@@ -116,7 +117,7 @@ let index = 0
 while index < 7
   let code = codes[index]
   let bit = 0
-  while bit < 6
+  while bit < 7
     let level[bit] = $vlogic * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
     let bit = bit + 1
   end
@@ -126,6 +127,7 @@ while index < 7
   alter vt3 dc = level[3]
   alter vt4 dc = level[4]
   alter vt5 dc = level[5]
+  alter vt6 dc = level[6]
 
   * bracket check at -100 mV and +300 mV
   let low  = -0.1
@@ -167,17 +169,19 @@ while index < 7
 end
 
 * ------------------------------------------------------------------------------
-* Clock-to-q at 5 mV overdrive, code 32
+* Clock-to-q at 5 mV overdrive, code 64
 * ------------------------------------------------------------------------------
 
 * Cycle 1 decides 30 mV below the threshold, cycle 2 5 mV above (q rises) and
-* cycle 3 5 mV below (q falls).
+* cycle 3 5 mV below (q falls). The runs stop at 6.5 ns, just before clk falls
+* again, because the third decision takes up to 0.9 ns at ss and -40 C.
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
-alter vt5 dc = $vlogic
+alter vt5 dc = 0
+alter vt6 dc = $vlogic
 let base = thresholds[0] / 1000 - 0.03
 alter vinp dc = $vcommon + base / 2
 alter vinn dc = $vcommon - base / 2
@@ -190,7 +194,7 @@ let tqfall = -1
 let delayrise = 0
 let delayfall = 0
 let timed = 0
-tran 2p 6.2n
+tran 2p 6.5n
 meas tran tclk2 when v(clk)=$vhalf rise=2 > /dev/null
 meas tran tclk3 when v(clk)=$vhalf rise=3 > /dev/null
 meas tran tqrise when v(q)=$vhalf rise=1 from=2.7n > /dev/null
@@ -219,7 +223,7 @@ reset
 let base = thresholds[0] / 1000 - 0.2
 alter vinp dc = $vcommon + base / 2
 alter vinn dc = $vcommon - base / 2
-tran 2p 6.2n
+tran 2p 6.5n
 meas tran tclk2 when v(clk)=$vhalf rise=2 > /dev/null
 meas tran tclk3 when v(clk)=$vhalf rise=3 > /dev/null
 meas tran tqrise when v(q)=$vhalf rise=1 from=2.7n > /dev/null
@@ -269,13 +273,13 @@ end
 
 let thmid  = thresholds[0]
 let th0    = thresholds[3]
-let th16   = thresholds[4]
-let th48   = thresholds[5]
-let th63   = thresholds[6]
+let th32   = thresholds[4]
+let th96   = thresholds[5]
+let th127  = thresholds[6]
 let down   = th0 - thmid
-let up     = th63 - thmid
+let up     = th127 - thmid
 let lsbmid = (thresholds[2] - thresholds[1]) / 2
-let lsbmean = (th63 - th0) / 63
+let lsbmean = (th127 - th0) / 127
 let cinpmax = vecmax(cinp)
 let cinnmax = vecmax(cinn)
 let cclkmax = vecmax(cclk)
@@ -291,10 +295,10 @@ let vcmmv = 1000 * $vcommon
 echo "common_mode_mv = $&vcmmv"
 if nbracketed eq 7
   echo "threshold_code0_mv = $&th0"
-  echo "threshold_code16_mv = $&th16"
-  echo "threshold_code32_mv = $&thmid"
-  echo "threshold_code48_mv = $&th48"
-  echo "threshold_code63_mv = $&th63"
+  echo "threshold_code32_mv = $&th32"
+  echo "threshold_code64_mv = $&thmid"
+  echo "threshold_code96_mv = $&th96"
+  echo "threshold_code127_mv = $&th127"
   echo "trim_down_mv = $&down"
   echo "trim_up_mv = $&up"
   echo "lsb_mid_mv = $&lsbmid"

@@ -49,14 +49,14 @@ vph0 ph0 0 {vdd}
 vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 vph3 ph3 0 0
-xhigh0 outp outn ph0 zlo zlo zlo zlo zlo zhi qh0 vdd vss rx_slicer
-xlow0  outn outp ph0 zlo zlo zlo zlo zlo zhi ql0 vdd vss rx_slicer
-xhigh1 outp outn ph1 zlo zlo zlo zlo zlo zhi qh1 vdd vss rx_slicer
-xlow1  outn outp ph1 zlo zlo zlo zlo zlo zhi ql1 vdd vss rx_slicer
-xhigh2 outp outn ph2 zlo zlo zlo zlo zlo zhi qh2 vdd vss rx_slicer
-xlow2  outn outp ph2 zlo zlo zlo zlo zlo zhi ql2 vdd vss rx_slicer
-xhigh3 outp outn ph3 zlo zlo zlo zlo zlo zhi qh3 vdd vss rx_slicer
-xlow3  outn outp ph3 zlo zlo zlo zlo zlo zhi ql3 vdd vss rx_slicer
+xhigh0 outp outn ph0 zlo zlo zlo zlo zlo zlo zhi qh0 vdd vss rx_slicer
+xlow0  outn outp ph0 zlo zlo zlo zlo zlo zlo zhi ql0 vdd vss rx_slicer
+xhigh1 outp outn ph1 zlo zlo zlo zlo zlo zlo zhi qh1 vdd vss rx_slicer
+xlow1  outn outp ph1 zlo zlo zlo zlo zlo zlo zhi ql1 vdd vss rx_slicer
+xhigh2 outp outn ph2 zlo zlo zlo zlo zlo zlo zhi qh2 vdd vss rx_slicer
+xlow2  outn outp ph2 zlo zlo zlo zlo zlo zlo zhi ql2 vdd vss rx_slicer
+xhigh3 outp outn ph3 zlo zlo zlo zlo zlo zlo zhi qh3 vdd vss rx_slicer
+xlow3  outn outp ph3 zlo zlo zlo zlo zlo zlo zhi ql3 vdd vss rx_slicer
 
 * estimated wire loads, summer to its slicers and along the slicer row
 cw_outp outp vss 20f

@@ -1,6 +1,6 @@
 Slicer sampling instant after its clock edge
 * ==============================================================================
-* slicer_aperture.spice        rx_slicer sampling instant, code 32
+* slicer_aperture.spice        rx_slicer sampling instant, code 64
 * ==============================================================================
 
 .include models.spice
@@ -31,7 +31,7 @@ xbufb    clki     clk   vdd vss rx_divider_inv wn=6 wp=14
 
 * the pair's other slicer, the six of the other pairs (65 fF), the four
 * retimers (28 fF) and the phase line (20 fF)
-xpartner inn inp clk low low low low low high qpartner vdd vss rx_slicer
+xpartner inn inp clk low low low low low low high qpartner vdd vss rx_slicer
 cload_clk clk     vss 113f
 cload_qp  qpartner vss 12f
 
@@ -39,7 +39,7 @@ cload_qp  qpartner vss 12f
 * Inputs at the summer's output common mode and source resistance
 * ------------------------------------------------------------------------------
 
-* The difference sits 100 mV on one side of the code 32 threshold at the
+* The difference sits 100 mV on one side of the code 64 threshold at the
 * first edge, steps to the other side by 1.5 ns and ramps back through the
 * threshold at cross after the second edge, in 120 ps (the summer output's
 * swing through a threshold at ss). sense = 1 ramps down, -1 up.
@@ -53,10 +53,10 @@ rinp     inps     inp 600
 rinn     inns     inn 600
 
 * ------------------------------------------------------------------------------
-* Slicer at code 32 and its load
+* Slicer at code 64 and its load
 * ------------------------------------------------------------------------------
 
-xdut     inp inn clk low low low low low high q vdd vss rx_slicer
+xdut     inp inn clk low low low low low low high q vdd vss rx_slicer
 
 * wiring of the slicer's inner nets, from the drawn cell's extraction
 cw_drain_p     xdut.drain_p     vss 10f

@@ -1,6 +1,6 @@
 Slicer clock-to-q at 5 mV overdrive
 * ==============================================================================
-* slicer_clock.spice        rx_slicer clock-to-q into the retimer, code 32
+* slicer_clock.spice        rx_slicer clock-to-q into the retimer, code 64
 * ==============================================================================
 
 .include models.spice
@@ -27,7 +27,7 @@ rclk     clks     clk 50
 * Inputs at the summer's output common mode and source resistance
 * ------------------------------------------------------------------------------
 
-* Each side starts 15 mV off, 30 mV below the code 32 threshold, moves by
+* Each side starts 15 mV off, 30 mV below the code 64 threshold, moves by
 * 17.5 mV 1 ns before the second clock edge and back to 12.5 mV 1 ns before
 * the third: 5 mV above the threshold at the second edge and 5 mV below it
 * at the third. 600 ohm is the summer's poly load.
@@ -39,10 +39,10 @@ rinp     inps     inp 600
 rinn     inns     inn 600
 
 * ------------------------------------------------------------------------------
-* Slicer at code 32 and the retimer it drives
+* Slicer at code 64 and the retimer it drives
 * ------------------------------------------------------------------------------
 
-xdut     inp inn clk low low low low low high q vdd vss rx_slicer
+xdut     inp inn clk low low low low low low high q vdd vss rx_slicer
 
 * wiring of the slicer's inner nets, from the drawn cell's extraction
 cw_drain_p     xdut.drain_p     vss 10f

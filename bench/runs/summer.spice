@@ -45,22 +45,22 @@ cpadn    padn     0  150f
 * The drawn block (terminations, summer, phase-0 slicer pair) is the lane's
 * own, so its wiring enters the model. With the schematic summer the model's
 * width at ff came out 0.003 UI wider than the lane's.
-xfront   padp padn z0 z1 z2 z3 z4 z5 bias clk low low low low low high
-+        low low low low low high qh0 ql0 outp outn vdd vss rx_front
+xfront   padp padn z0 z1 z2 z3 z4 z5 bias clk low low low low low low high
++        low low low low low low high qh0 ql0 outp outn vdd vss rx_front
 
 * estimated wire load from the summer to its slicers
 cw_outp  outp     vss  20f
 cw_outn  outn     vss  20f
 
 * H slicers see the pair as it is, L slicers crossed; clocks held in reset
-* and trim at code 32
+* and trim at code 64
 vclk     clk      0  0
-xh1      outp outn clk low low low low low high qh1 vdd vss rx_slicer
-xh2      outp outn clk low low low low low high qh2 vdd vss rx_slicer
-xh3      outp outn clk low low low low low high qh3 vdd vss rx_slicer
-xl1      outn outp clk low low low low low high ql1 vdd vss rx_slicer
-xl2      outn outp clk low low low low low high ql2 vdd vss rx_slicer
-xl3      outn outp clk low low low low low high ql3 vdd vss rx_slicer
+xh1      outp outn clk low low low low low low high qh1 vdd vss rx_slicer
+xh2      outp outn clk low low low low low low high qh2 vdd vss rx_slicer
+xh3      outp outn clk low low low low low low high qh3 vdd vss rx_slicer
+xl1      outn outp clk low low low low low low high ql1 vdd vss rx_slicer
+xl2      outn outp clk low low low low low low high ql2 vdd vss rx_slicer
+xl3      outn outp clk low low low low low low high ql3 vdd vss rx_slicer
 
 .control
 set num_threads=1
