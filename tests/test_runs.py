@@ -297,13 +297,11 @@ def test_summer_missing_figure_fails():
 
 def slicer_log(threshold=lambda code: 0.036 + 0.002 * code, edge=None, bracket_q=(0.0, 1.8)):
     lines = ["supply 1.8", "common 0.3335"]
-    for code in (0, 63):
-        low, high = (-0.1, 0.25) if code == 0 else (threshold(0) - 0.005, 0.25)
+    for code in (0, 127):
+        low, high = (-0.1, 0.3) if code == 0 else (threshold(0) - 0.005, 0.3)
         lines += [f"bracket {code} at {low} q {bracket_q[0]}", f"bracket {code} at {high} q {bracket_q[1]}"]
     for code in runs.SLICER_CODES:
-        low, high = (-0.1, 0.25) if code in (0, 63) else (threshold(0) - 0.005, threshold(63) + 0.005)
-        if code != 0 and code != 63 and code != 31:
-            pass
+        low, high = (-0.1, 0.3) if code in (0, 127) else (threshold(0) - 0.005, threshold(127) + 0.005)
         lines.append(f"window {code} low {low} high {high}")
         value = high - (high - low) / 2048 if code == edge else threshold(code)
         lines.append(f"trim {code} threshold {value}")
@@ -312,42 +310,56 @@ def slicer_log(threshold=lambda code: 0.036 + 0.002 * code, edge=None, bracket_q
 
 def test_slicer_thresholds_known_line():
     table, error = runs.slicer_thresholds(slicer_log())
+    assert len(table) == 128
     assert table[0] == pytest.approx(36.0)
-    assert table[32] == pytest.approx(100.0)
-    assert table[63] == pytest.approx(162.0)
+    assert table[64] == pytest.approx(164.0)
+    assert table[127] == pytest.approx(290.0)
     assert error == pytest.approx(0.0, abs=1e-9)
 
 
 def test_slicer_fit_halves_are_scaled_to_their_own_ends():
-    # bit steps 2 mV a code, but code 63 measured 6.2 mV low: the upper half's
-    # steps shrink 10%, the lower half and code 32 stay
-    table, error = runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code - (0.0062 if code == 63 else 0)))
-    assert table[63] == pytest.approx(162.0 - 6.2)
-    assert table[32] == pytest.approx(100.0)
-    assert table[33] == pytest.approx(101.8)
-    assert table[31] == pytest.approx(98.0)
+    # bit steps 2 mV a code, but code 127 measured 12.6 mV low: the upper
+    # half's steps shrink 10%, the lower half and code 64 stay
+    table, error = runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code - (0.0126 if code == 127 else 0)))
+    assert table[127] == pytest.approx(290.0 - 12.6)
+    assert table[64] == pytest.approx(164.0)
+    assert table[65] == pytest.approx(165.8)
+    assert table[63] == pytest.approx(162.0)
     assert table[1] == pytest.approx(38.0)
-    # the fit of all six bits to code 63 alone would shrink every step by 5%
-    assert error == pytest.approx(36.0 + 62.0 * (126.0 - 6.2) / 126.0 - 98.0)
+    # the fit of all seven bits to code 127 alone would shrink every step by 5%
+    assert error == pytest.approx(36.0 + 126.0 * (254.0 - 12.6) / 254.0 - 162.0)
 
 
 def test_slicer_fit_takes_the_major_carry_as_measured():
-    # code 32 measured 1.5 mV above the bits' sum: the 31 to 32 step is 3.5 mV
-    table, _ = runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code + (0.0015 if code >= 32 else 0)))
-    assert table[32] - table[31] == pytest.approx(3.5)
-    assert table[31] - table[30] == pytest.approx(2.0)
-    assert table[63] == pytest.approx(163.5)
+    # code 64 measured 1.5 mV above the bits' sum: the 63 to 64 step is 3.5 mV
+    table, _ = runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code + (0.0015 if code >= 64 else 0)))
+    assert table[64] - table[63] == pytest.approx(3.5)
+    assert table[63] - table[62] == pytest.approx(2.0)
+    assert table[32] - table[31] == pytest.approx(2.0)
+    assert table[127] == pytest.approx(291.5)
 
 
 def test_slicer_falling_across_the_carry_fails():
     with pytest.raises(runs.RunError):
-        runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code - (0.003 if code == 32 else 0)))
+        runs.slicer_thresholds(slicer_log(lambda code: 0.036 + 0.002 * code - (0.003 if code == 64 else 0)))
 
 
 def test_slicer_missing_code_fails():
-    text = "\n".join(line for line in slicer_log().splitlines() if not line.startswith("trim 8 "))
+    for code in (8, 64, 63):
+        text = "\n".join(line for line in slicer_log().splitlines() if not line.startswith(f"trim {code} "))
+        with pytest.raises(runs.RunError):
+            runs.slicer_thresholds(text)
+
+
+def test_slicer_six_bit_log_fails():
+    # a curve of the six-bit slicer: codes 0, 63, the bits to 32 and 31
+    lines = ["supply 1.8", "common 0.3335"]
+    for code in (0, 63):
+        lines += [f"bracket {code} at -0.1 q 0.0", f"bracket {code} at 0.25 q 1.8"]
+    for code in (0, 1, 2, 4, 8, 16, 32, 63, 31):
+        lines += [f"window {code} low -0.1 high 0.25", f"trim {code} threshold {0.036 + 0.002 * code}"]
     with pytest.raises(runs.RunError):
-        runs.slicer_thresholds(text)
+        runs.slicer_thresholds("\n".join(lines) + "\n")
 
 
 def test_slicer_search_at_window_edge_fails():
@@ -361,32 +373,34 @@ def test_slicer_threshold_outside_bracket_fails():
 
 
 def test_trim_steps_find_a_short_top_bit():
-    # bits of 2, 4, 8, 16 and 32 mV and a top bit of 62.4 mV: 0.4 mV from 31 to 32
-    weights = [2.0, 4.0, 8.0, 16.0, 32.0, 62.4]
+    # bits of 2 to 64 mV and a top bit of 126.4 mV: 0.4 mV from 63 to 64
+    weights = [2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 126.4]
     table, _ = runs.slicer_thresholds(slicer_log(
         lambda code: 0.036 + 1e-3 * sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)))
     ratios, low, high = runs.trim_steps(table)
-    mean = 124.4 / 63
-    assert low == 31
-    assert ratios[31] == pytest.approx(0.4 / mean)
-    assert ratios[30] == pytest.approx(2.0 / mean)
+    mean = 252.4 / 127
+    assert low == 63
+    assert ratios[63] == pytest.approx(0.4 / mean)
+    assert ratios[62] == pytest.approx(2.0 / mean)
+    assert ratios[31] == pytest.approx(2.0 / mean)
     assert ratios[high] == pytest.approx(2.0 / mean)
 
 
 def test_trim_steps_of_a_straight_line():
-    ratios, _, _ = runs.trim_steps([36.0 + 2.0 * code for code in range(64)])
+    ratios, _, _ = runs.trim_steps([36.0 + 2.0 * code for code in range(128)])
+    assert len(ratios) == 127
     assert min(ratios) == pytest.approx(1.0)
     assert max(ratios) == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("first, second", [(15, 31), (31, 15)])
+@pytest.mark.parametrize("first, second", [(15, 63), (63, 15)])
 def test_trim_steps_smallest_and_largest_in_both_orders(first, second):
-    steps = [2.0] * 63
+    steps = [2.0] * 127
     steps[first] = 0.5
     steps[second] = 1.0
     steps[first + 1] = 3.5
     steps[second + 1] = 3.0
-    table = [36.0 + sum(steps[:code]) for code in range(64)]
+    table = [36.0 + sum(steps[:code]) for code in range(128)]
     ratios, low, high = runs.trim_steps(table)
     assert (low, high) == (first, first + 1)
     assert ratios[low] == pytest.approx(0.5 / 2.0)
@@ -394,9 +408,10 @@ def test_trim_steps_smallest_and_largest_in_both_orders(first, second):
 
 
 @pytest.mark.parametrize("table", [
-    [36.0 + 2.0 * code for code in range(63)],
-    [36.0 + 2.0 * code for code in range(63)] + [float("nan")],
-    [160.0 - 2.0 * code for code in range(64)],
+    [36.0 + 2.0 * code for code in range(127)],
+    [36.0 + 2.0 * code for code in range(64)],
+    [36.0 + 2.0 * code for code in range(127)] + [float("nan")],
+    [290.0 - 2.0 * code for code in range(128)],
     [],
 ])
 def test_trim_steps_short_garbled_or_falling_fails(table):
@@ -417,7 +432,7 @@ def front_log(across_shift=0.0, common_shift=0.0):
 
 def test_front_inputs_must_carry_the_threshold():
     table, _ = runs.slicer_thresholds(front_log(), front=True)
-    assert table[32] == pytest.approx(100.0)
+    assert table[64] == pytest.approx(164.0)
     with pytest.raises(runs.RunError):
         runs.slicer_thresholds(front_log(across_shift=0.0005), front=True)
     with pytest.raises(runs.RunError):
@@ -484,10 +499,13 @@ def test_threshold_errors_missing_slicer_fails():
 
 def test_trained_codes_and_targets_read(tmp_path):
     codes = tmp_path / "codes.txt"
-    codes.write_text("# trained\nzp 37\n" + "".join(f"t{name} {index + 20}\n" for index, name in
+    codes.write_text("# trained\nzp 37\n" + "".join(f"t{name} {index + 60}\n" for index, name in
                                                   enumerate(runs.SLICERS)))
-    assert runs.read_codes(codes)["l3"] == 27
-    assert runs.read_codes(codes)["h0"] == 20
+    assert runs.read_codes(codes)["l3"] == 67
+    assert runs.read_codes(codes)["h0"] == 60
+    codes.write_text("".join(f"t{name} {127 if name == 'h2' else 0}\n" for name in runs.SLICERS))
+    assert runs.read_codes(codes)["h2"] == 127
+    assert runs.read_codes(codes)["l2"] == 0
     tables = tmp_path / "tables.txt"
     tables.write_text("target_h_mv 95.5\ntarget_l_mv 94.25\n")
     assert runs.read_targets(tables) == {"h": 95.5, "l": 94.25}
@@ -497,7 +515,7 @@ def test_trained_codes_missing_or_garbled_fail(tmp_path):
     codes = tmp_path / "codes.txt"
     good = "".join(f"t{name} 30\n" for name in runs.SLICERS)
     for broken in (good.replace("tl2 30\n", ""), good.replace("tl2 30", "tl2 x"),
-                   good.replace("tl2 30", "tl2 64"), good.replace("tl2 30", "tl2 30 31")):
+                   good.replace("tl2 30", "tl2 128"), good.replace("tl2 30", "tl2 30 31")):
         codes.write_text(broken)
         with pytest.raises(runs.RunError):
             runs.read_codes(codes)

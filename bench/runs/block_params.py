@@ -13,6 +13,7 @@ import sys
 import numpy as np
 
 CODES = 64
+TRIM_CODES = 128
 SEEDS = 8
 DELAY_CODES = 128
 DUTY_CODES = 16
@@ -399,7 +400,7 @@ def summer(text, frequency, magnitude, time, pad, out):
 # Slicer
 # ------------------------------------------------------------------------------
 
-SLICER_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 31)
+SLICER_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127, 63)
 SLICERS = ("h0", "h1", "h2", "h3", "l0", "l1", "l2", "l3")
 FRONT_SLICERS = ("h0", "l0")        # the drawn front end's pair
 INPUT_TOLERANCE_MV = 0.2            # threshold against the inputs read back
@@ -450,46 +451,46 @@ def front_inputs(text, threshold):
 
 
 def slicer_thresholds(text, front=False):
-    """Threshold in mV against trim code, from codes 0, 31, 32 and 63 and the
+    """Threshold in mV against trim code, from codes 0, 63, 64 and 127 and the
     single bits.
 
-    Each half of the table takes the steps of bits 0 to 4, scaled so that it
-    runs from code 0 to 31 and from 32 to 63 on their own measurements. The
+    Each half of the table takes the steps of bits 0 to 5, scaled so that it
+    runs from code 0 to 63 and from 64 to 127 on their own measurements. The
     major carry is measured, because the thresholds of the bits alone do not
-    add up across it. Returns the table and the error that a fit of all six
-    bits to code 63 alone would have at code 31.
+    add up across it. Returns the table and the error that a fit of all seven
+    bits to code 127 alone would have at code 63.
     """
-    threshold = slicer_searches(text, (0, 63))
+    threshold = slicer_searches(text, (0, 127))
     if sorted(threshold) != sorted(SLICER_CODES):
         raise RunError(f"slicer: expected codes {sorted(SLICER_CODES)}, got {sorted(threshold)}")
     if front:
         front_inputs(text, threshold)
-    steps = {bit: threshold[1 << bit] - threshold[0] for bit in range(6)}
-    lower = sum(steps[bit] for bit in range(5))
-    if lower <= 0 or steps[5] <= 0:
+    steps = {bit: threshold[1 << bit] - threshold[0] for bit in range(7)}
+    lower = sum(steps[bit] for bit in range(6))
+    if lower <= 0 or steps[6] <= 0:
         raise RunError("slicer: the threshold does not rise with the code")
-    spans = (threshold[31] - threshold[0], threshold[63] - threshold[32])
-    if min(spans) <= 0 or threshold[32] <= threshold[31]:
+    spans = (threshold[63] - threshold[0], threshold[127] - threshold[64])
+    if min(spans) <= 0 or threshold[64] <= threshold[63]:
         raise RunError("slicer: the threshold does not rise across a half or the major carry")
     table = []
-    for code in range(CODES):
-        base, span = (threshold[0], spans[0]) if code < 32 else (threshold[32], spans[1])
-        table.append(base + span / lower * sum(steps[bit] for bit in range(5) if code >> bit & 1))
-    scale = (threshold[63] - threshold[0]) / (lower + steps[5])
-    return table, threshold[0] + scale * lower - threshold[31]
+    for code in range(TRIM_CODES):
+        base, span = (threshold[0], spans[0]) if code < 64 else (threshold[64], spans[1])
+        table.append(base + span / lower * sum(steps[bit] for bit in range(6) if code >> bit & 1))
+    scale = (threshold[127] - threshold[0]) / (lower + steps[6])
+    return table, threshold[0] + scale * lower - threshold[63]
 
 
 def trim_steps(table):
     """Every code's step over the mean step, with the codes of the smallest
     and largest (code c is the step from c to c + 1)."""
-    if len(table) != CODES or not all(math.isfinite(value) for value in table):
-        raise RunError(f"trim steps: expected {CODES} finite thresholds, got {len(table)}")
-    mean = (table[-1] - table[0]) / (CODES - 1)
+    if len(table) != TRIM_CODES or not all(math.isfinite(value) for value in table):
+        raise RunError(f"trim steps: expected {TRIM_CODES} finite thresholds, got {len(table)}")
+    mean = (table[-1] - table[0]) / (TRIM_CODES - 1)
     if mean <= 0:
         raise RunError("trim steps: the threshold does not rise with the code")
-    ratios = [(table[code + 1] - table[code]) / mean for code in range(CODES - 1)]
-    low = min(range(CODES - 1), key=lambda code: ratios[code])
-    high = max(range(CODES - 1), key=lambda code: ratios[code])
+    ratios = [(table[code + 1] - table[code]) / mean for code in range(TRIM_CODES - 1)]
+    low = min(range(TRIM_CODES - 1), key=lambda code: ratios[code])
+    high = max(range(TRIM_CODES - 1), key=lambda code: ratios[code])
     return ratios, low, high
 
 
@@ -528,7 +529,7 @@ def read_codes(path):
         key = "t" + name
         if key not in values:
             raise RunError(f"{path}: no {key}")
-        if not re.fullmatch(r"\d+", values[key]) or int(values[key]) >= CODES:
+        if not re.fullmatch(r"\d+", values[key]) or int(values[key]) >= TRIM_CODES:
             raise RunError(f"{path}: {key} = {values[key]!r} is not a trim code")
         codes[name] = int(values[key])
     return codes
@@ -1168,11 +1169,11 @@ def block_params(folder, corner, temp):
     # slicer
     slicer_folder = folder / "slicer"
     text = read_text(slicer_folder / "slicer.log")
-    params["slicer_threshold_mv"], figures["slicer_fit_error_31_mv"] = slicer_thresholds(text)
+    params["slicer_threshold_mv"], figures["slicer_fit_error_63_mv"] = slicer_thresholds(text)
     cpu["slicer"] = cpu_seconds(slicer_folder)
     table = params["slicer_threshold_mv"]
     ratios, low, high = trim_steps(table)
-    figures["slicer_mean_step_mv"] = (table[-1] - table[0]) / (CODES - 1)
+    figures["slicer_mean_step_mv"] = (table[-1] - table[0]) / (TRIM_CODES - 1)
     figures["slicer_step_low_ratio"] = ratios[low]
     figures["slicer_step_low_code"] = low
     figures["slicer_step_high_ratio"] = ratios[high]
@@ -1185,7 +1186,7 @@ def block_params(folder, corner, temp):
         text = read_text(instance_folder / f"{deck}.log")
         table, _ = slicer_thresholds(text, front=name in FRONT_SLICERS)
         params[f"slicer_threshold_{name}_mv"] = table
-        figures[f"slicer_shift_{name}_mv"] = table[32] - params["slicer_threshold_mv"][32]
+        figures[f"slicer_shift_{name}_mv"] = table[64] - params["slicer_threshold_mv"][64]
         ratios, low, _ = trim_steps(table)
         figures[f"slicer_step_low_ratio_{name}"] = ratios[low]
         cpu["slicers"] += cpu_seconds(instance_folder)
@@ -1251,8 +1252,8 @@ def block_params(folder, corner, temp):
                  "slicer_clk_to_q_ps", "slicer_aperture_ps", "clock_path_ps", "clock_supply_ps_per_mv"):
         figures[name] = params[name]
     figures["slicer_threshold_0_mv"] = params["slicer_threshold_mv"][0]
-    figures["slicer_threshold_32_mv"] = params["slicer_threshold_mv"][32]
-    figures["slicer_threshold_63_mv"] = params["slicer_threshold_mv"][63]
+    figures["slicer_threshold_64_mv"] = params["slicer_threshold_mv"][64]
+    figures["slicer_threshold_127_mv"] = params["slicer_threshold_mv"][127]
     figures["clock_delay_64_ps"] = params["clock_delay_ps"][64]
     figures["clock_delay_127_ps"] = params["clock_delay_ps"][127]
     figures["duty_shift_0_ps"] = params["duty_shift_ps"][0]

@@ -134,7 +134,7 @@ proc mismatch_header {seed} {
 # h0 and l0 are the drawn front end's pair, the others schematic rx_slicer
 # instances. Both front slicers carry their offsets in every front run.
 set slicers {h0 h1 h2 h3 l0 l1 l2 l3}
-set curve_codes {0 63 1 2 4 8 16 32 31}
+set curve_codes {0 127 1 2 4 8 16 32 64 63}
 
 # The alter block that puts the offsets of bench/slicer_offsets.txt on the
 # input devices, found in this corner's netlist.
@@ -237,7 +237,7 @@ if {$trims ne ""} {
         set name t$slicer
         if {![dict exists $values $name]} { fail "$trims: no $name" }
         set code [dict get $values $name]
-        if {![string is integer -strict $code] || $code < 0 || $code > 63} { fail "$trims: $name = $code" }
+        if {![string is integer -strict $code] || $code < 0 || $code > 127} { fail "$trims: $name = $code" }
         dict set trained $slicer $code
     }
     set common [summer_common]
@@ -263,11 +263,11 @@ for {set seed 1} {$seed <= 8} {incr seed} {
 set common [summer_common]
 set text [simulate slicer slicer.spice $header [list levels.spice ".param cm=$common\n" \
               offsets.spice "* no offset: the design's own curve\n" search.spice [search_text $curve_codes 2]]]
-if {![regexp -line {^trim 32 threshold\s+(\S+)\s*$} $text -> threshold] || ![string is double -strict $threshold]} {
-    fail "slicer: no threshold at code 32 in its log"
+if {![regexp -line {^trim 64 threshold\s+(\S+)\s*$} $text -> threshold] || ![string is double -strict $threshold]} {
+    fail "slicer: no threshold at code 64 in its log"
 }
 foreach slicer $slicers {
-    slicer_run slicer_$slicer $slicer $curve_codes 2 32
+    slicer_run slicer_$slicer $slicer $curve_codes 2 64
 }
 simulate slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
 simulate slicer_aperture slicer_aperture.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]

@@ -48,15 +48,17 @@ vth2     th2      0  0
 vth3     th3      0  0
 vth4     th4      0  0
 vth5     th5      0  0
+vth6     th6      0  0
 vtl0     tl0      0  0
 vtl1     tl1      0  0
 vtl2     tl2      0  0
 vtl3     tl3      0  0
 vtl4     tl4      0  0
 vtl5     tl5      0  0
+vtl6     tl6      0  0
 
 xfront   vss vss low low low low low high vdd clk
-+        th0 th1 th2 th3 th4 th5 tl0 tl1 tl2 tl3 tl4 tl5 h l outp outn vdd vss rx_front
++        th0 th1 th2 th3 th4 th5 th6 tl0 tl1 tl2 tl3 tl4 tl5 tl6 h l outp outn vdd vss rx_front
 
 * estimated route past the other three slicer pairs, as in the lane
 cw_route_p outp   vss 15f
@@ -112,7 +114,7 @@ echo "divider p $lift_p $slope_p n $lift_n $slope_n"
 destroy all
 
 * the other slicer of the pair at its code, on the same inputs
-foreach bit 0 1 2 3 4 5
+foreach bit 0 1 2 3 4 5 6
   let level = (floor($other / 2 ^ $bit) % 2) * $supply
   alter v$idle$bit dc = $&level
 end
@@ -124,10 +126,10 @@ end
 * As in slicer.spice, with the difference taken across the searched slicer's
 * own inputs: outp - outn for the high slicer, outn - outp for the low one.
 set window0 = -0.1
-set window1 = 0.25
+set window1 = 0.3
 set position = 0
 foreach code $codes
-  foreach bit 0 1 2 3 4 5
+  foreach bit 0 1 2 3 4 5 6
     let level = (floor($code / 2 ^ $bit) % 2) * $supply
     alter v$searched$bit dc = $&level
   end
@@ -136,7 +138,7 @@ foreach code $codes
   set steps = 10
   if $position < $wide
     set low = -0.1
-    set high = 0.25
+    set high = 0.3
     set steps = 12
     foreach side $low $high
       let p = ($common + $sign * $side / 2 - $lift_p) / $slope_p
@@ -187,7 +189,7 @@ foreach code $codes
     let edge = $threshold - 0.005
     set window0 = "$&edge"
   end
-  if $code = 63
+  if $code = 127
     let edge = $threshold + 0.005
     set window1 = "$&edge"
   end

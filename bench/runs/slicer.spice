@@ -46,8 +46,9 @@ vt2      t2       0  0
 vt3      t3       0  0
 vt4      t4       0  0
 vt5      t5       0  0
+vt6      t6       0  0
 
-xdut     inp inn clk t0 t1 t2 t3 t4 t5 q vdd vss rx_slicer
+xdut     inp inn clk t0 t1 t2 t3 t4 t5 t6 q vdd vss rx_slicer
 
 * wiring of the slicer's inner nets, from the drawn cell's extraction
 cw_drain_p     xdut.drain_p     vss 10f
@@ -86,18 +87,18 @@ destroy all
 * Threshold at each code searched
 * ------------------------------------------------------------------------------
 
-* search.spice lists the codes. For a curve they are 0 and 63, each single
-* bit, then 31; for a check at a trained code, that code alone. One decision
+* search.spice lists the codes. For a curve they are 0 and 127, each single
+* bit, then 63; for a check at a trained code, that code alone. One decision
 * per run, at the first clock edge. The first $wide codes are searched in
-* -100..+250 mV, checked to bracket the threshold, and halved 12 times
-* (0.09 mV). The single bits lie between codes 0 and 63, 5 mV either side,
+* -100..+300 mV, checked to bracket the threshold, and halved 12 times
+* (0.1 mV). The single bits lie between codes 0 and 127, 5 mV either side,
 * and are halved 10 times; one ending at its window's edge is caught by the
-* reader. Code 31 checks the fit across the major carry.
+* reader. Code 63 checks the fit across the major carry.
 set window0 = -0.1
-set window1 = 0.25
+set window1 = 0.3
 set position = 0
 foreach code $codes
-  foreach bit 0 1 2 3 4 5
+  foreach bit 0 1 2 3 4 5 6
     let level = (floor($code / 2 ^ $bit) % 2) * $supply
     alter vt$bit dc = $&level
   end
@@ -106,7 +107,7 @@ foreach code $codes
   set steps = 10
   if $position < $wide
     set low = -0.1
-    set high = 0.25
+    set high = 0.3
     set steps = 12
     foreach side $low $high
       let p = $common + $side / 2
@@ -144,7 +145,7 @@ foreach code $codes
     let edge = threshold - 0.005
     set window0 = "$&edge"
   end
-  if $code = 63
+  if $code = 127
     let edge = threshold + 0.005
     set window1 = "$&edge"
   end
