@@ -238,7 +238,7 @@ via23 $x2 $y2
 wire m4 $x1 $y1 $x2 $y2
 tag clk m4 $x1 [expr {($y1 + $y2) / 2.0}]
 
-foreach bit {0 1 2 3 4 5} {
+foreach bit {0 1 2 3 4 5 6} {
     lassign [port xhigh t$bit] x y
     via2 $x $y
     tag th$bit m3 $x $y

@@ -13,8 +13,8 @@ cellname rename (UNNAMED) rx_slicer
 set out [expr {[info exists ::env(MENIP_LAYOUT)] ? $::env(MENIP_LAYOUT) : "build/layout"}]
 file mkdir $out
 
-set width  28.0
-set height 27.1
+set width  29.3
+set height 29.3
 set centre 14.0
 
 box 0 0 1um 1um
@@ -110,40 +110,44 @@ proc right {name} {
 
 # columns of the n row and the p rows
 set column {}
-for {set index 0} {$index < 20} {incr index} {
+for {set index 0} {$index < 21} {incr index} {
     lappend column [expr {1.65 + 1.3 * $index}]
 }
 proc col {index} { global column; return [lindex $column $index] }
 
-# bottom pins, trim bits on the left and the clock on the axis
-set pinx   {1.0 2.3 3.6 4.9 6.2 7.5}
+# bit inverters in columns 0 to 5, bit 6 in the last column
+proc bitcol {bit} { return [col [expr {$bit < 6 ? $bit : 20}]] }
+
+# bottom pins: trim bits 0 to 5 on the left, bit 6 on the right and the
+# clock on the axis
+set pinx   {1.0 2.3 3.6 4.9 6.2 7.5 28.3}
 set pinclk $centre
 
-# trim tracks under and between the capacitor rows
-set ttrack  {2.6 3.0 3.4 6.4 6.8 7.2}
-set tbtrack {5.2 5.6 6.0 8.98 9.38 9.78}
-set rowdac  {4.30 8.09}
+# trim tracks under and between the capacitor rows, bit 6 on its own row
+set ttrack  {4.8 5.2 5.6 8.6 9.0 9.4 2.6}
+set tbtrack {7.4 7.8 8.2 11.18 11.58 11.98 4.4}
+set rowdac  {3.5 6.5 10.29}
 
 # channel under the n row: ground and short links
-set vssy   10.18
-set linky  10.58
+set vssy   12.38
+set linky  12.78
 
 # n row, top edges aligned
-set ntop   12.35
+set ntop   14.55
 
 # gate channel between the n row and the first p row
-set gatey  {13.03 13.43 13.83 14.23 14.63 15.03}
+set gatey  {15.23 15.63 16.03 16.43 16.83 17.23}
 
 # p rows, bottom edges aligned, and the channel between them
-set pbottom  15.75
-set p2bottom 22.15
-set vddy   19.02
-set dpy    19.42
-set dny    19.82
-set shieldy 20.22
-set clky   20.62
-set taily  21.02
-set clkby  21.42
+set pbottom  17.95
+set p2bottom 24.35
+set vddy   21.22
+set dpy    21.62
+set dny    22.02
+set shieldy 22.42
+set clky   22.82
+set taily  23.22
+set clkby  23.62
 
 # ------------------------------------------------------------------------------
 # Guard ring, well and rails
@@ -165,16 +169,16 @@ foreach {x1 y1 x2 y2} [list 0.17 0.17 0.43 [expr {$height - 0.17}] \
     rect psc $x1 $y1 $x2 $y2
 }
 
-rect nwell 1.0 15.2 27.0 26.1
+rect nwell 1.0 17.4 28.3 28.3
 
 # n tap strip under the vdd rail
-rect nsd 1.2 25.45 26.8 25.86
-rect li  1.2 25.45 26.8 25.86
-rect nsc 1.37 25.57 26.63 25.74
-rect m1  1.2 25.4 26.8 26.0
-for {set x 1.6} {$x < 26.6} {set x [expr {$x + 1.0}]} {
-    rect mcon [expr {$x - 0.085}] 25.57 [expr {$x + 0.085}] 25.74
-    vs $x 25.82
+rect nsd 1.2 27.65 28.1 28.06
+rect li  1.2 27.65 28.1 28.06
+rect nsc 1.37 27.77 27.93 27.94
+rect m1  1.2 27.6 28.1 28.2
+for {set x 1.6} {$x < 27.7} {set x [expr {$x + 1.0}]} {
+    rect mcon [expr {$x - 0.085}] 27.77 [expr {$x + 0.085}] 27.94
+    vs $x 28.02
 }
 
 proc pin {name x1 y1 x2 y2} {
@@ -184,12 +188,12 @@ proc pin {name x1 y1 x2 y2} {
     port make
 }
 
-pin vdd 0 25.65 $width $height
+pin vdd 0 27.85 $width $height
 
 # vss rail with notches for the bottom pins
 rect m2 0 0.85 $width 1.85
 set edges [list 0]
-foreach x [concat $pinx $pinclk] {
+foreach x [lsort -real [concat $pinx $pinclk]] {
     lappend edges [expr {$x - 0.5}] [expr {$x + 0.5}]
 }
 lappend edges $width
@@ -234,6 +238,7 @@ proc trimcap {name l x bottom top below} {
     }
 }
 set dacrows {
+    {{ps 6 0.15} {pl 6 1.54}}
     {{ps 0 0.15} {pl 0 0.17} {ps 1 0.15} {pl 1 0.19} {ps 2 0.15} {pl 2 0.23}}
     {{ps 3 0.15} {pl 3 0.315} {ps 4 0.15} {pl 4 0.495} {pl 5 0.845} {ps 5 0.15}}
 }
@@ -292,23 +297,23 @@ proc gatedrop {x y ytrack xpin} {
         rect m2 [expr {min($x, $xpin)}] $y1 [expr {max($x, $xpin)}] $y2
     }
 }
-foreach bit {0 1 2 3 4 5} {
+foreach bit {0 1 2 3 4 5 6} {
     set yt  [lindex $ttrack $bit]
     set ytb [lindex $tbtrack $bit]
-    set xs {}
+    set xs [list [lindex $pinx $bit]]
     foreach stub [dict get $tstubs $bit] {
         lassign $stub x y
         gatedrop $x $y $yt [lindex $pinx $bit]
         lappend xs $x
     }
-    track $yt [lindex $pinx $bit] [tcl::mathfunc::max {*}$xs]
-    set xs {}
+    track $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    set xs [list [expr {[bitcol $bit] + 0.22}]]
     foreach stub [dict get $tbstubs $bit] {
         lassign $stub x y
         gatedrop $x $y $ytb ""
         lappend xs $x
     }
-    track $ytb [expr {[col $bit] + 0.22}] [tcl::mathfunc::max {*}$xs]
+    track $ytb [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # bars up to the short links: drain_p on the left, drain_n mirrored
@@ -331,8 +336,8 @@ foreach {xbar xlink ylink} [list 12.83 12.7 $dpy [expr {2 * $centre - 12.83}] [e
 # ------------------------------------------------------------------------------
 
 # bit inverters
-foreach bit {0 1 2 3 4 5} {
-    device xtinv${bit}n nfet 0.42 0.15 [col $bit] [expr {$ntop - 0.42}] 0 0
+foreach bit {0 1 2 3 4 5 6} {
+    device xtinv${bit}n nfet 0.42 0.15 [bitcol $bit] [expr {$ntop - 0.42}] 0 0
 }
 
 # latch and reset devices, mirrored; the clock inverter in halves on the axis
@@ -357,8 +362,8 @@ device xqn2    nfet 2.5  0.15 [col 19] [expr {$ntop - 2.5}]  0 0
 # First p row
 # ------------------------------------------------------------------------------
 
-foreach bit {0 1 2 3 4 5} {
-    device xtinv${bit}p pfet 0.42 0.15 [col $bit] $pbottom 0 0
+foreach bit {0 1 2 3 4 5 6} {
+    device xtinv${bit}p pfet 0.42 0.15 [bitcol $bit] $pbottom 0 0
 }
 device xlatp   pfet 2     0.15 [col 6]  $pbottom 0 0
 device xdummyl pfet 1.95  0.15 [col 7]  $pbottom 1 0
@@ -432,12 +437,12 @@ proc bridge {x} {
 # Bit inverters
 # ------------------------------------------------------------------------------
 
-foreach bit {0 1 2 3 4 5} {
-    set x [col $bit]
+foreach bit {0 1 2 3 4 5 6} {
+    set x [bitcol $bit]
     set xin [lindex $pinx $bit]
 
     # ground, output down to its tb track and up to the p drain
-    drop xtinv${bit}n left $vssy
+    if {$bit < 6} { drop xtinv${bit}n left $vssy }
     set xo [right xtinv${bit}n]
     set ytb [lindex $tbtrack $bit]
     vs $xo [stripetop xtinv${bit}n]
@@ -454,7 +459,7 @@ foreach bit {0 1 2 3 4 5} {
     m2v $xin 2.2 $yg
     vt $xin [lindex $ttrack $bit]
     vt $xin $yg
-    rect m1 [expr {$xin - 0.16}] [expr {$yg - 0.13}] [expr {$x + 0.145}] [expr {$yg + 0.13}]
+    rect m1 [expr {min($xin - 0.16, $x - 0.145)}] [expr {$yg - 0.13}] [expr {max($xin + 0.16, $x + 0.145)}] [expr {$yg + 0.13}]
     bridge $x
     gtap $x $yg
     rect m2 [expr {$xin - 0.3}] 0 [expr {$xin + 0.3}] 0.7
@@ -589,7 +594,7 @@ foreach name {xdummyl xdummyr} {
 
 foreach {name vddside taildrain} {xtail_a left right  xtail_b right left
                                   xtail_c left right  xtail_d right left} {
-    riseto $name $vddside 25.5
+    riseto $name $vddside 27.7
     drop $name $taildrain $taily
 }
 set yp2 [expr {$p2bottom - 0.32}]
@@ -598,9 +603,9 @@ vt $centre $yp2
 m2v $centre $yp2 $clkby
 vt $centre $clkby
 
-riseto xclkp_a left 25.5
+riseto xclkp_a left 27.7
 drop xclkp_a right $clkby
-riseto xclkp_b right 25.5
+riseto xclkp_b right 27.7
 drop xclkp_b left $clkby
 foreach {name xstub} [list xclkp_a 10.2 xclkp_b [expr {2 * $centre - 10.2}]] {
     lassign [dict get $devices $name] x y w l
@@ -636,7 +641,7 @@ foreach {index ytrack} {14 2 15 1 16 0 17 1 18 3 19 2} {
 # set_b on T3, reset_b on T0, q on T1, qb on T2
 track [lindex $gatey 3] [right xbufsn] [col 18]
 track [lindex $gatey 0] [left xbufrn] [col 16]
-track [lindex $gatey 1] [col 17] 27.65
+track [lindex $gatey 1] [col 17] [expr {$width - 0.35}]
 track [lindex $gatey 2] [left xqbn1] [col 19]
 
 # the second qb and q drains down to their tracks
@@ -649,12 +654,15 @@ foreach {a b} {xqbn1 xqbn2 xqn1 xqn2} {
     rect m1 [expr {[right $a] - 0.115}] $y [expr {[left $b] + 0.115}] [expr {$y + 0.3}]
 }
 
-# xqn2 ground to its own drop at the right edge
+# xqn2 and the bit 6 inverter grounded through their own drop at the right
+# edge, because the ground track cannot cross the q stack
 lassign [dict get $devices xqn2] x y w l
+set xground [left xtinv6n]
 rect m1 [expr {[right xqn2] - 0.115}] [expr {$y - 0.4}] [expr {[right xqn2] + 0.115}] [expr {$y + 0.2}]
-rect m1 [expr {[right xqn2] - 0.115}] [expr {$y - 0.4}] 27.31 [expr {$y - 0.14}]
-vt 27.15 [expr {$y - 0.27}]
-m2v 27.15 [expr {$y - 0.27}] 1.5
+rect m1 [expr {[right xqn2] - 0.115}] [expr {$y - 0.4}] [expr {$xground + 0.16}] [expr {$y - 0.14}]
+vt $xground [expr {$y - 0.27}]
+vs $xground [stripebottom xtinv6n]
+m2v $xground [stripebottom xtinv6n] 1.5
 
 # vdd sources of the first p row carried up to the vdd track
 foreach {name side} {xlatp none xbufsp left xbufrp right xqbp1 right
@@ -668,7 +676,7 @@ foreach {name side} {xlatp none xbufsp left xbufrp right xqbp1 right
 # Tracks of the channel between the p rows
 # ------------------------------------------------------------------------------
 
-track $vddy  1.3 26.3
+track $vddy  1.3 27.6
 track $dpy   [left xlatp] [left xinp_b]
 track $dny   [right xinp_a] [right xlatn]
 
@@ -687,7 +695,7 @@ track $clkby [right xclkp_a] [left xclkp_b]
 # vdd track up to the rail
 foreach x {3.0 24.0} {
     vt $x $vddy
-    m2v $x $vddy 26.0
+    m2v $x $vddy 28.2
 }
 
 # ground track and its drops to the rail
@@ -701,15 +709,15 @@ foreach x {0.55 22.0} {
 # Input and output ports
 # ------------------------------------------------------------------------------
 
-vt 0.35 15.8
-rect m1 0.19 [expr {$yinp - 0.13}] 0.51 15.93
-pin inp 0 15.5 0.7 16.1
-vt 0.35 14.2
-rect m1 0.19 14.07 0.51 [expr {$yinn + 0.13}]
-pin inn 0 13.9 0.7 14.5
+vt 0.35 18.0
+rect m1 0.19 [expr {$yinp - 0.13}] 0.51 18.13
+pin inp 0 17.7 0.7 18.3
+vt 0.35 16.4
+rect m1 0.19 16.27 0.51 [expr {$yinn + 0.13}]
+pin inn 0 16.1 0.7 16.7
 
-vt 27.65 [lindex $gatey 1]
-pin q 27.3 [expr {[lindex $gatey 1] - 0.3}] $width [expr {[lindex $gatey 1] + 0.3}]
+vt [expr {$width - 0.35}] [lindex $gatey 1]
+pin q [expr {$width - 0.7}] [expr {[lindex $gatey 1] - 0.3}] $width [expr {[lindex $gatey 1] + 0.3}]
 
 # inner nets named for the benches
 foreach {name x y} [list latch_reset $xlr $linky latch_set $xls $linky \
