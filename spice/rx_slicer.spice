@@ -21,8 +21,8 @@ xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * The inp device is 41% wider than the inn device. This imbalance places the
-* threshold at +107 mV (inp above inn) at code 32 and the summer's 0.33 V
-* common mode, half of L+ for a 0.71 V 1 at the summer's gain of 0.3.
+* threshold at +112 mV (inp above inn) at code 64 and the summer's 0.34 V
+* common mode, near half of L+ for a 0.71 V 1 at the summer's gain of 0.3.
 xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * 5.5 um (inp) and 3.9 um (inn): the widest pair that keeps each input under
 * 8 fF, the summer's allowance for each of the eight slicers on one output
@@ -47,19 +47,30 @@ xrstls latch_set   clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * Each bit swaps a long and a short gate capacitor between drain_n and drain_p,
 * so the total load stays the same at every code and only the difference steps.
-* A one-sided DAC changes the common-mode load with the code, and its 31 to 32
-* step then goes the wrong way. A higher code loads drain_n more and raises the
-* threshold.
+* A one-sided DAC changes the common-mode load with the code, and its major
+* carry then goes the wrong way. A higher code loads drain_n more and raises
+* the threshold.
 
-* The long devices add 20, 40, 80, 165, 345 and 695 nm to the 0.15 um length.
-* These are not exact binary multiples because the model bins change at
-* L = 0.18, 0.25 and 0.5 um. Bit 5 sits alone in the 0.5 um bin, so its
+* The long devices add 20, 40, 80, 165, 345, 695 and 1390 nm to the 0.15 um
+* length. These are not exact binary multiples because the model bins change
+* at L = 0.18, 0.25, 0.5 and 1 um. Bit 5 sits alone in the 0.5 um bin, so its
 * length sets the step from code 31 to 32 by itself (about 0.08 mV a nm).
 * At 670 nm with 15 nm on bit 0 that step was 0.18 to 0.44 of the mean step.
 * The lengths were set in simulation on the 5 nm grid, with the drawn cell's
-* wiring on both drain nodes, for a trim range of -54.6/+51.7, -57.3/+54.3
-* and -63.2/+60.4 mV, a mean step of 1.69, 1.77 and 1.96 mV and every step
-* between 0.61 and 1.32 of the mean at ss, tt and ff (every code searched).
+* wiring on both drain nodes.
+
+* Bit 6 sits alone in the 1 um bin and sets the major carry, from code 63 to
+* 64, by itself. The carry does not follow the lower bits over corners: a nm
+* of bit 6 moves it by about 0.087 mV at ff, 1.71 V, 105 C and 0.042 mV at
+* ss, 1.71 V, -40 C, where the mean step is 1.9 and 0.85 mV. At 1.54 um the
+* step at code 64 stays under 2 mV at the second corner and the carry falls,
+* by about 0.3 mV, at the first only; 5 nm longer makes it rise at every
+* corner but puts that step at 2 mV. The trim range is then -97.3/+93.7 mV
+* at tt and -55.9/+52.6 mV at ss, 1.71 V, -40 C.
+
+* The carry also rises by 0.2 to 0.3 mV for every fF of wiring common to both
+* drain nodes (3.5 mV between no wiring and the drawn cell's), so bit 6 was
+* sized with the drawn wiring in place and must be sized again if it moves.
 
 * W = 0.5 um stays in the model's 0.42 to 0.52 um bin and fits between the
 * trim tracks. The range was raised mostly by the longer ladder, because a

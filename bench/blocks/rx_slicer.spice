@@ -93,8 +93,12 @@ alter vinn dc = $vcommon
 * Threshold search, one clock edge per run
 * ------------------------------------------------------------------------------
 
-* q is read from the last point of each run (1.45 ns, before clk falls) rather
-* than through meas, which keeps a stale value when it fails.
+* Each decision is read at the last point of a run (1.45 ns, before clk
+* falls) as the sign of latch_set - latch_reset, not from q. At ss, 1.71 V,
+* -40 C a decision within about 1 mV of the threshold has not reached q by
+* then, and q keeps the value of the operating point, which moved single
+* thresholds by up to 1 mV. Reading the last point also avoids meas, which
+* keeps a stale value when it fails.
 let codes = vector(7)
 let codes[0] = 64
 let codes[1] = 63
@@ -135,15 +139,15 @@ while index < 7
   alter vinp dc = $vcommon + low / 2
   alter vinn dc = $vcommon - low / 2
   tran 2p 1.45n
-  let qlow = v(q)[length(v(q)) - 1]
+  let qlow = v(xdut.latch_set)[length(v(q)) - 1] - v(xdut.latch_reset)[length(v(q)) - 1]
   destroy all
   alter vinp dc = $vcommon + high / 2
   alter vinn dc = $vcommon - high / 2
   tran 2p 1.45n
-  let qhigh = v(q)[length(v(q)) - 1]
+  let qhigh = v(xdut.latch_set)[length(v(q)) - 1] - v(xdut.latch_reset)[length(v(q)) - 1]
   destroy all
-  if qlow < $vlogic / 2
-    if qhigh > $vlogic / 2
+  if qlow < 0
+    if qhigh > 0
       let bracketed[index] = 1
     end
   end
@@ -155,9 +159,9 @@ while index < 7
     alter vinp dc = $vcommon + middle / 2
     alter vinn dc = $vcommon - middle / 2
     tran 2p 1.45n
-    let qend = v(q)[length(v(q)) - 1]
+    let qend = v(xdut.latch_set)[length(v(q)) - 1] - v(xdut.latch_reset)[length(v(q)) - 1]
     destroy all
-    if qend > $vlogic / 2
+    if qend > 0
       let high = middle
     else
       let low = middle
