@@ -63,10 +63,11 @@ xrstls latch_set   clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * 64, by itself. The carry does not follow the lower bits over corners: a nm
 * of bit 6 moves it by about 0.087 mV at ff, 1.71 V, 105 C and 0.042 mV at
 * ss, 1.71 V, -40 C, where the mean step is 1.9 and 0.85 mV. At 1.54 um the
-* step at code 64 stays under 2 mV at the second corner and the carry falls,
-* by about 0.3 mV, at the first only; 5 nm longer makes it rise at every
-* corner but puts that step at 2 mV. The trim range is then -97.3/+93.7 mV
-* at tt and -55.9/+52.6 mV at ss, 1.71 V, -40 C.
+* carry is 2.8 mV at the second corner, where the step at code 64 (half the
+* rise from 63 to 65) is 1.81 mV, and falls by 0.3 mV at the first. 5 nm
+* longer makes it rise at every corner but puts the step at code 64 at 2 mV.
+* The trim range is then -97.3/+93.7 mV at tt and -55.9/+52.6 mV at ss,
+* 1.71 V, -40 C.
 
 * The carry also rises by 0.2 to 0.3 mV for every fF of wiring common to both
 * drain nodes (3.5 mV between no wiring and the drawn cell's), so bit 6 was
