@@ -56,13 +56,14 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 {vdd}
+vt5 t5 0 0
+vt6 t6 0 {vdd}
 
-xdut inp inn clk t0 t1 t2 t3 t4 t5 q vdd vss rx_slicer
+xdut inp inn clk t0 t1 t2 t3 t4 t5 t6 q vdd vss rx_slicer
 
 * wiring of the slicer's inner nets, from the drawn cell's extraction
-cw_drain_p     xdut.drain_p     vss 10f
-cw_drain_n     xdut.drain_n     vss 9.6f
+cw_drain_p     xdut.drain_p     vss 11.3f
+cw_drain_n     xdut.drain_n     vss 11f
 cw_clkb        xdut.clkb        vss 12.4f
 cw_latch_set   xdut.latch_set   vss 5.5f
 cw_latch_reset xdut.latch_reset vss 5.7f
@@ -92,19 +93,23 @@ alter vinn dc = $vcommon
 * Threshold search, one clock edge per run
 * ------------------------------------------------------------------------------
 
-* q is read from the last point of each run (1.45 ns, before clk falls) rather
-* than through meas, which keeps a stale value when it fails.
+* Each decision is read at the last point of a run (1.45 ns, before clk
+* falls) as the sign of latch_set - latch_reset, not from q. At ss, 1.71 V,
+* -40 C a decision within about 1 mV of the threshold has not reached q by
+* then, and q keeps the value of the operating point, which moved single
+* thresholds by up to 1 mV. Reading the last point also avoids meas, which
+* keeps a stale value when it fails.
 let codes = vector(7)
-let codes[0] = 32
-let codes[1] = 31
-let codes[2] = 33
+let codes[0] = 64
+let codes[1] = 63
+let codes[2] = 65
 let codes[3] = 0
-let codes[4] = 16
-let codes[5] = 48
-let codes[6] = 63
+let codes[4] = 32
+let codes[5] = 96
+let codes[6] = 127
 let thresholds = vector(7)
 let bracketed  = vector(7)
-let level  = vector(6)
+let level  = vector(7)
 let low    = 0
 let high   = 0
 let middle = 0
@@ -116,7 +121,7 @@ let index = 0
 while index < 7
   let code = codes[index]
   let bit = 0
-  while bit < 6
+  while bit < 7
     let level[bit] = $vlogic * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
     let bit = bit + 1
   end
@@ -126,6 +131,7 @@ while index < 7
   alter vt3 dc = level[3]
   alter vt4 dc = level[4]
   alter vt5 dc = level[5]
+  alter vt6 dc = level[6]
 
   * bracket check at -100 mV and +300 mV
   let low  = -0.1
@@ -133,15 +139,15 @@ while index < 7
   alter vinp dc = $vcommon + low / 2
   alter vinn dc = $vcommon - low / 2
   tran 2p 1.45n
-  let qlow = v(q)[length(v(q)) - 1]
+  let qlow = v(xdut.latch_set)[length(v(q)) - 1] - v(xdut.latch_reset)[length(v(q)) - 1]
   destroy all
   alter vinp dc = $vcommon + high / 2
   alter vinn dc = $vcommon - high / 2
   tran 2p 1.45n
-  let qhigh = v(q)[length(v(q)) - 1]
+  let qhigh = v(xdut.latch_set)[length(v(q)) - 1] - v(xdut.latch_reset)[length(v(q)) - 1]
   destroy all
-  if qlow < $vlogic / 2
-    if qhigh > $vlogic / 2
+  if qlow < 0
+    if qhigh > 0
       let bracketed[index] = 1
     end
   end
@@ -153,9 +159,9 @@ while index < 7
     alter vinp dc = $vcommon + middle / 2
     alter vinn dc = $vcommon - middle / 2
     tran 2p 1.45n
-    let qend = v(q)[length(v(q)) - 1]
+    let qend = v(xdut.latch_set)[length(v(q)) - 1] - v(xdut.latch_reset)[length(v(q)) - 1]
     destroy all
-    if qend > $vlogic / 2
+    if qend > 0
       let high = middle
     else
       let low = middle
@@ -167,17 +173,19 @@ while index < 7
 end
 
 * ------------------------------------------------------------------------------
-* Clock-to-q at 5 mV overdrive, code 32
+* Clock-to-q at 5 mV overdrive, code 64
 * ------------------------------------------------------------------------------
 
 * Cycle 1 decides 30 mV below the threshold, cycle 2 5 mV above (q rises) and
-* cycle 3 5 mV below (q falls).
+* cycle 3 5 mV below (q falls). The runs stop at 6.5 ns, just before clk falls
+* again, because the third decision takes up to 0.9 ns at ss and -40 C.
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
-alter vt5 dc = $vlogic
+alter vt5 dc = 0
+alter vt6 dc = $vlogic
 let base = thresholds[0] / 1000 - 0.03
 alter vinp dc = $vcommon + base / 2
 alter vinn dc = $vcommon - base / 2
@@ -190,7 +198,7 @@ let tqfall = -1
 let delayrise = 0
 let delayfall = 0
 let timed = 0
-tran 2p 6.2n
+tran 2p 6.5n
 meas tran tclk2 when v(clk)=$vhalf rise=2 > /dev/null
 meas tran tclk3 when v(clk)=$vhalf rise=3 > /dev/null
 meas tran tqrise when v(q)=$vhalf rise=1 from=2.7n > /dev/null
@@ -219,7 +227,7 @@ reset
 let base = thresholds[0] / 1000 - 0.2
 alter vinp dc = $vcommon + base / 2
 alter vinn dc = $vcommon - base / 2
-tran 2p 6.2n
+tran 2p 6.5n
 meas tran tclk2 when v(clk)=$vhalf rise=2 > /dev/null
 meas tran tclk3 when v(clk)=$vhalf rise=3 > /dev/null
 meas tran tqrise when v(q)=$vhalf rise=1 from=2.7n > /dev/null
@@ -269,13 +277,13 @@ end
 
 let thmid  = thresholds[0]
 let th0    = thresholds[3]
-let th16   = thresholds[4]
-let th48   = thresholds[5]
-let th63   = thresholds[6]
+let th32   = thresholds[4]
+let th96   = thresholds[5]
+let th127  = thresholds[6]
 let down   = th0 - thmid
-let up     = th63 - thmid
+let up     = th127 - thmid
 let lsbmid = (thresholds[2] - thresholds[1]) / 2
-let lsbmean = (th63 - th0) / 63
+let lsbmean = (th127 - th0) / 127
 let cinpmax = vecmax(cinp)
 let cinnmax = vecmax(cinn)
 let cclkmax = vecmax(cclk)
@@ -291,10 +299,10 @@ let vcmmv = 1000 * $vcommon
 echo "common_mode_mv = $&vcmmv"
 if nbracketed eq 7
   echo "threshold_code0_mv = $&th0"
-  echo "threshold_code16_mv = $&th16"
-  echo "threshold_code32_mv = $&thmid"
-  echo "threshold_code48_mv = $&th48"
-  echo "threshold_code63_mv = $&th63"
+  echo "threshold_code32_mv = $&th32"
+  echo "threshold_code64_mv = $&thmid"
+  echo "threshold_code96_mv = $&th96"
+  echo "threshold_code127_mv = $&th127"
   echo "trim_down_mv = $&down"
   echo "trim_up_mv = $&up"
   echo "lsb_mid_mv = $&lsbmid"
