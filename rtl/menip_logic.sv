@@ -43,8 +43,8 @@ module menip_logic (
     input  logic        rx_clk100,
     input  logic [31:0] rx_high,
     input  logic [31:0] rx_low,
-    output logic [95:0] th,
-    output logic [95:0] tl,
+    output logic [111:0] th,
+    output logic [111:0] tl,
     output logic [6:0]  dl,
     output logic [3:0]  dc,
     output logic [95:0] rx_payload,
@@ -396,11 +396,11 @@ module menip_logic (
     // APB reads
     // --------------------------------------------------------------------------
 
-    function automatic logic [31:0] trim_word(input logic [95:0] codes, input int pair);
+    function automatic logic [31:0] trim_word(input logic [111:0] codes, input int pair);
         logic [31:0] word;
         word = '0;
         for (int k = 0; k < 4; k++)
-            word[8*k +: 6] = codes[24*pair + 6*k +: 6];
+            word[8*k +: 7] = codes[28*pair + 7*k +: 7];
         return word;
     endfunction
 

@@ -72,8 +72,8 @@ module menip_train
     output logic [5:0]  zp,
     output logic [5:0]  zn,
     output logic [5:0]  rzn,
-    output logic [95:0] th,
-    output logic [95:0] tl,
+    output logic [111:0] th,
+    output logic [111:0] tl,
 
     // impedance calibration
     output logic [5:0]  zq_zp,
@@ -179,18 +179,23 @@ module menip_train
         end
     end
 
+    // The impedance slot sends mid L rather than zero. With seven trim bits
+    // code 0 can sit below 0 mV, so the trim's votes at codes 0 and 127 flip
+    // on a zero pattern, but never on the opposite mid pattern. A late far
+    // die's impedance slot therefore cannot start the H search.
     always_comb begin
         if (pattern_select != PATTERN_SCHEDULE)
             pattern = pattern_select;
         else begin
             case (slot)
-                SLOT_TRIM_H: pattern = PATTERN_MID_H;
-                SLOT_TRIM_L: pattern = PATTERN_MID_L;
-                SLOT_TIMING: pattern = PATTERN_ALIGN;
-                SLOT_ALIGN:  pattern = PATTERN_ALIGN;
-                SLOT_PRBS:   pattern = PATTERN_PRBS;
-                SLOT_AFTER:  pattern = PATTERN_PAYLOAD;
-                default:     pattern = PATTERN_ZERO;
+                SLOT_IMPEDANCE: pattern = PATTERN_MID_L;
+                SLOT_TRIM_H:    pattern = PATTERN_MID_H;
+                SLOT_TRIM_L:    pattern = PATTERN_MID_L;
+                SLOT_TIMING:    pattern = PATTERN_ALIGN;
+                SLOT_ALIGN:     pattern = PATTERN_ALIGN;
+                SLOT_PRBS:      pattern = PATTERN_PRBS;
+                SLOT_AFTER:     pattern = PATTERN_PAYLOAD;
+                default:        pattern = PATTERN_ZERO;
             endcase
         end
     end
@@ -313,7 +318,7 @@ module menip_train
         S_MOVE
     } seq_state_t;
 
-    // trim stages: codes 0 and 63, the search, then two codes either side
+    // trim stages: codes 0 and 127, the search, then two codes either side
     typedef enum logic [2:0] {
         TRIM_ZERO, TRIM_FULL, TRIM_SEARCH, TRIM_BELOW, TRIM_ABOVE
     } trim_stage_t;
@@ -325,9 +330,9 @@ module menip_train
     logic          trim_low;
     trim_stage_t   trim_stage;
     logic [2:0]    trim_bit;
-    logic [5:0]    trim_h [16];
-    logic [5:0]    trim_l [16];
-    logic [5:0]    trim_result [16];
+    logic [6:0]    trim_h [16];
+    logic [6:0]    trim_l [16];
+    logic [6:0]    trim_result [16];
     logic [15:0]   trim_votes;
     logic [15:0]   trim_first_votes;
     logic [15:0]   trim_flipped;
@@ -371,8 +376,8 @@ module menip_train
     logic          auto_go;
 
     for (genvar i = 0; i < 16; i++) begin : g_trim_out
-        assign th[6*i +: 6] = trim_h[i];
-        assign tl[6*i +: 6] = trim_l[i];
+        assign th[7*i +: 7] = trim_h[i];
+        assign tl[7*i +: 7] = trim_l[i];
     end
 
     assign busy        = (state != S_IDLE && state != S_MOVE) || auto_run;
@@ -518,14 +523,14 @@ module menip_train
     assign zq_stop = stop || (state == S_ZQ && step_timer == 16'd1);
 
     // trial code of one slicer at each trim stage
-    function automatic logic [5:0] trial_code(input trim_stage_t stage, input logic [5:0] code,
-                                              input logic [5:0] result, input logic [2:0] bit_index);
+    function automatic logic [6:0] trial_code(input trim_stage_t stage, input logic [6:0] code,
+                                              input logic [6:0] result, input logic [2:0] bit_index);
         case (stage)
-            TRIM_ZERO:   return 6'd0;
-            TRIM_FULL:   return 6'd63;
-            TRIM_SEARCH: return (bit_index == 3'd5) ? 6'd32 : (code | 6'(1 << bit_index));
-            TRIM_BELOW:  return (code < 6'd2) ? 6'd0 : code - 6'd2;
-            default:     return (result > 6'd60) ? 6'd63 : result + 6'd3;
+            TRIM_ZERO:   return 7'd0;
+            TRIM_FULL:   return 7'd127;
+            TRIM_SEARCH: return (bit_index == 3'd6) ? 7'd64 : (code | 7'(1 << bit_index));
+            TRIM_BELOW:  return (code < 7'd2) ? 7'd0 : code - 7'd2;
+            default:     return (result > 7'd124) ? 7'd127 : result + 7'd3;
         endcase
     endfunction
 
@@ -581,9 +586,9 @@ module menip_train
             prbs_restart_toggle <= 1'b0;
             prbs_clear_toggle   <= 1'b0;
             for (int i = 0; i < 16; i++) begin
-                trim_h[i]      <= 6'd32;
-                trim_l[i]      <= 6'd32;
-                trim_result[i] <= 6'd32;
+                trim_h[i]      <= 7'd64;
+                trim_l[i]      <= 7'd64;
+                trim_result[i] <= 7'd64;
             end
         end else begin
             issue    <= 1'b0;
@@ -607,8 +612,8 @@ module menip_train
             end
             for (int p = 0; p < 4; p++) begin
                 for (int k = 0; k < 4; k++) begin
-                    if (write_trim_h[p]) trim_h[4*p + k] <= write_data[8*k +: 6];
-                    if (write_trim_l[p]) trim_l[4*p + k] <= write_data[8*k +: 6];
+                    if (write_trim_h[p]) trim_h[4*p + k] <= write_data[8*k +: 7];
+                    if (write_trim_l[p]) trim_l[4*p + k] <= write_data[8*k +: 7];
                 end
             end
             if (clear_errors)
@@ -684,7 +689,7 @@ module menip_train
                 auto_run <= 1'b0;
                 state    <= S_IDLE;
 
-                // slicers that never flipped between codes 0 and 63
+                // slicers that never flipped between codes 0 and 127
                 if (step == STEP_TRIM && (trim_stage == TRIM_ZERO || trim_stage == TRIM_FULL) &&
                     state != S_GUARD) begin
                     if (trim_low) trim_fail[31:16] <= ~trim_flipped;
@@ -722,7 +727,7 @@ module menip_train
                             case (step)
                                 STEP_TRIM: begin
                                     trim_stage    <= TRIM_ZERO;
-                                    trim_bit      <= 3'd5;
+                                    trim_bit      <= 3'd6;
                                     trim_flipped  <= '0;
                                     trim_partial  <= 1'b0;
                                     if (trim_l_pending) begin
@@ -770,7 +775,7 @@ module menip_train
                         end
                     end
 
-                    // Slicer trim. Codes 0 and 63 must vote 1 and 0 before the
+                    // Slicer trim. Codes 0 and 127 must vote 1 and 0 before the
                     // search, which shows that the far die sends the mid
                     // pattern; until then the pair of votes is repeated. A
                     // slicer that does not flip while others do is out of

@@ -92,7 +92,8 @@
 #define MENIP_HALF_UI_RESET      26u
 #define MENIP_CODE_MOVING        (1u << 31)
 #define MENIP_HALF_UI_FIELD(codes)     ((((codes) & 15u) << 12) | ((((codes) >> 4) & 3u) << 24))
-#define MENIP_TRIM_FIELD(word, phase)  (((word) >> (8u * (unsigned)(phase))) & 63u)
+#define MENIP_TRIM_MID                 64u
+#define MENIP_TRIM_FIELD(word, phase)  (((word) >> (8u * (unsigned)(phase))) & 127u)
 #define MENIP_WINDOW_FIRST(value)      ((value) & 127u)
 #define MENIP_WINDOW_LAST(value)       (((value) >> 8) & 127u)
 #define MENIP_WINDOW_FOUND             (1u << 16)

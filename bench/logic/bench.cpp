@@ -17,7 +17,7 @@ constexpr int64_t tick_ps = 50000;
 // Port helpers
 // -----------------------------------------------------------------------------
 
-uint32_t wide_bits(const VlWide<3> &word, int low, int width) {
+uint32_t wide_bits(const VlWide<4> &word, int low, int width) {
     uint32_t value = 0;
     for (int bit = 0; bit < width; bit++) {
         int index = low + bit;
@@ -34,8 +34,9 @@ Codes read_port_codes(Die &die) {
     codes.zq_mid = top.zq_select;
     for (int pair = 0; pair < 4; pair++) {
         for (int phase = 0; phase < 4; phase++) {
-            codes.trim_h[pair][phase] = static_cast<int>(wide_bits(top.th, 24 * pair + 6 * phase, 6));
-            codes.trim_l[pair][phase] = static_cast<int>(wide_bits(top.tl, 24 * pair + 6 * phase, 6));
+            int low = trim_bits * (4 * pair + phase);
+            codes.trim_h[pair][phase] = static_cast<int>(wide_bits(top.th, low, trim_bits));
+            codes.trim_l[pair][phase] = static_cast<int>(wide_bits(top.tl, low, trim_bits));
         }
     }
     codes.dc = top.dc;
@@ -250,8 +251,8 @@ void Bench::tick() {
     std::fprintf(trace, "%9.3f %4u %5u %5u %4u %3u", now * 1e-6, die.last_status & 7u,
                  static_cast<unsigned>(top.zq_zp), static_cast<unsigned>(top.zq_zn),
                  static_cast<unsigned>(top.dl), static_cast<unsigned>(top.dc));
-    for (int k = 0; k < 4; k++) std::fprintf(trace, " %u", wide_bits(top.th, 6 * k, 6));
-    for (int k = 0; k < 4; k++) std::fprintf(trace, " %u", wide_bits(top.tl, 6 * k, 6));
+    for (int k = 0; k < 4; k++) std::fprintf(trace, " %u", wide_bits(top.th, trim_bits * k, trim_bits));
+    for (int k = 0; k < 4; k++) std::fprintf(trace, " %u", wide_bits(top.tl, trim_bits * k, trim_bits));
     for (int k = 0; k < 4; k++) std::fprintf(trace, " %llu", static_cast<unsigned long long>(die.counts.decided[k]));
     for (int k = 0; k < 4; k++) std::fprintf(trace, " %llu", static_cast<unsigned long long>(die.counts.errors[k]));
     std::fprintf(trace, "\n");

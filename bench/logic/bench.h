@@ -118,5 +118,5 @@ private:
 // Port helpers
 // -----------------------------------------------------------------------------
 
-uint32_t wide_bits(const VlWide<3> &word, int low, int width);
+uint32_t wide_bits(const VlWide<4> &word, int low, int width);
 Codes read_port_codes(Die &die);

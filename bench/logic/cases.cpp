@@ -519,6 +519,58 @@ Result case_impedance_retry(const Tables &tables, Figures &) {
     return result;
 }
 
+// Trim registers at reset, then codes written by hand and read back through
+// the library and at the ports. Every slicer gets its own code, the set
+// holds 0, 64 and 127, and bit 7 of each byte is written 1 and must be
+// dropped.
+Result case_trim_registers(const Tables &tables, Figures &) {
+    Setup setup = one_die(tables, Faults{});
+    release(setup);
+    Die &a = *setup.a;
+    Bench &bench = *setup.bench;
+    Result result;
+
+    menip_codes codes{};
+    menip_read_codes(&a.handle, &codes);
+    Codes ports = read_port_codes(a);
+    const int mid = MENIP_TRIM_MID;
+    for (int pair = 0; pair < 4; pair++) {
+        for (int phase = 0; phase < 4; phase++) {
+            if (codes.trim_h[pair][phase] != static_cast<unsigned>(mid) ||
+                codes.trim_l[pair][phase] != static_cast<unsigned>(mid) || ports.trim_h[pair][phase] != mid ||
+                ports.trim_l[pair][phase] != mid)
+                result.fail(format("pair %.0f phase %.0f does not reset to the mid code", pair, phase));
+        }
+    }
+
+    auto code_of = [](int slicer) { return slicer == 31 ? 0 : (slicer * 37 + 64) % trim_codes; };
+    for (int pair = 0; pair < 4; pair++) {
+        uint32_t high = 0, low = 0;
+        for (int phase = 0; phase < 4; phase++) {
+            high |= (0x80u | code_of(4 * pair + phase)) << (8 * phase);
+            low |= (0x80u | code_of(16 + 4 * pair + phase)) << (8 * phase);
+        }
+        bench.write(a, MENIP_TRIM_H(pair), high);
+        bench.write(a, MENIP_TRIM_L(pair), low);
+    }
+    bench.run_for(us / 10);
+
+    menip_read_codes(&a.handle, &codes);
+    ports = read_port_codes(a);
+    int wrong = 0;
+    for (int pair = 0; pair < 4; pair++) {
+        for (int phase = 0; phase < 4; phase++) {
+            int high = code_of(4 * pair + phase), low = code_of(16 + 4 * pair + phase);
+            if (codes.trim_h[pair][phase] != static_cast<unsigned>(high) || ports.trim_h[pair][phase] != high) wrong++;
+            if (codes.trim_l[pair][phase] != static_cast<unsigned>(low) || ports.trim_l[pair][phase] != low) wrong++;
+        }
+        if (bench.read(a, MENIP_TRIM_H(pair)) & 0x80808080u) wrong++;
+    }
+    result.note(format("codes wrong of 32: %.0f", wrong));
+    if (wrong) result.fail("trim codes written by hand do not read back");
+    return result;
+}
+
 // One slicer of each pair carries an offset past its trim range
 Result trim_beyond(const Tables &tables, Figures &figures, int slicer, double shift, uint32_t bit) {
     Faults faults;
@@ -530,7 +582,7 @@ Result trim_beyond(const Tables &tables, Figures &figures, int slicer, double sh
     menip_settings settings = settings_for(tables);
     menip_report report;
     menip_train(&link, 1, &settings, &report);
-    result.note("training " + describe(report));
+    result.note(format("offset %+.1f mV, training ", shift) + describe(report));
     bool flagged = report.outcome == MENIP_FAIL && report.failed_step == MENIP_STEP_TRIM && (report.trim_fail & bit);
     if (flagged)
         figures.unreachable_trim_flagged++;
@@ -539,12 +591,17 @@ Result trim_beyond(const Tables &tables, Figures &figures, int slicer, double sh
     return result;
 }
 
+// The offsets are taken from the corner's own tables and put the target 20 mV
+// past the rail code, so the range may grow without the slicer coming back
+// into reach. Pair 0 carries no extra offset.
 Result case_trim_beyond_high(const Tables &tables, Figures &figures) {
-    return trim_beyond(tables, figures, 1, +120.0, 1u << 1);
+    double lowest = tables.list("threshold_h1_mv").front();
+    return trim_beyond(tables, figures, 1, tables.scalar("target_h_mv") - lowest + 20.0, 1u << 1);
 }
 
 Result case_trim_beyond_low(const Tables &tables, Figures &figures) {
-    return trim_beyond(tables, figures, 6, -120.0, 1u << 18);
+    double highest = tables.list("threshold_l2_mv").back();
+    return trim_beyond(tables, figures, 6, std::fabs(tables.scalar("target_l_mv")) - highest - 20.0, 1u << 18);
 }
 
 Result divider_start(const Tables &tables, int state) {
@@ -687,7 +744,7 @@ Result case_untrimmed_edge(const Tables &tables, Figures &) {
     const char *names[8] = {"threshold_h0_mv", "threshold_h1_mv", "threshold_h2_mv", "threshold_h3_mv",
                             "threshold_l0_mv", "threshold_l1_mv", "threshold_l2_mv", "threshold_l3_mv"};
     for (int slicer = 0; slicer < 8; slicer++) {
-        int edge = (slicer & 1) ? 56 : 7;
+        int edge = (slicer & 1) ? trim_codes - 8 : 7;
         double target = slicer < 4 ? target_h : target_l;
         faults.threshold_shift_mv[slicer] = target - tables.list(names[slicer]).at(edge);
     }
@@ -849,7 +906,8 @@ Result schedule(const Tables &tables) {
 // die B's and each receiver sees the far pattern arrive late or leave early.
 // A die may report a failed step. A die that reports READY must have every
 // slicer within the specification's 15 mV of its target and must carry the
-// payload, because a silent mistrim is the fault.
+// payload, because a silent mistrim is the fault. At 8 us die A is still in
+// reset, sending zero, when die B's H slicers start their trim.
 Result case_late_far_die(const Tables &tables, int64_t late) {
     Result result;
     ScheduleRun run = run_schedule(tables, late, result);
@@ -983,6 +1041,7 @@ Result case_standin_known_answers(const Tables &tables, Figures &) {
     };
     if (!refused("window_hi_ps", "")) result.fail("a table without window_hi_ps was read");
     if (!refused("", "clock_delay_ps")) result.fail("a clock_delay_ps of 127 values was read");
+    if (!refused("", "threshold_l3_mv")) result.fail("a threshold_l3_mv of 127 values was read");
     if (!refused("", "ui_ps")) result.fail("a garbled ui_ps was read");
     std::remove(path.c_str());
 
@@ -1004,11 +1063,12 @@ Result case_standin_known_answers(const Tables &tables, Figures &) {
         standin.pair_difference(WIRE_MID, WIRE_ZERO) != tables.scalar("target_h_mv") ||
         standin.pair_difference(WIRE_ZERO, WIRE_MID) != -std::fabs(tables.scalar("target_l_mv")))
         result.fail("pair differences differ from the levels");
-    double threshold = standin.threshold_h(0, 0, 32);
-    if (!standin.slicer_h(0, 0, 32, threshold + 0.5) || standin.slicer_h(0, 0, 32, threshold - 0.5))
+    int mid = trim_codes / 2;
+    double threshold = standin.threshold_h(0, 0, mid);
+    if (!standin.slicer_h(0, 0, mid, threshold + 0.5) || standin.slicer_h(0, 0, mid, threshold - 0.5))
         result.fail("H slicer decides on the wrong side of its threshold");
-    threshold = standin.threshold_l(0, 0, 32);
-    if (!standin.slicer_l(0, 0, 32, -threshold - 0.5) || standin.slicer_l(0, 0, 32, -threshold + 0.5))
+    threshold = standin.threshold_l(0, 0, mid);
+    if (!standin.slicer_l(0, 0, mid, -threshold - 0.5) || standin.slicer_l(0, 0, mid, -threshold + 0.5))
         result.fail("L slicer decides on the wrong side of its threshold");
 
     // sampling instant: mean of many jittered draws
@@ -1045,7 +1105,7 @@ Result case_standin_known_answers(const Tables &tables, Figures &) {
         StandIn at(placed, Faults{}, 5);
         for (int pair = 0; pair < 4; pair++) {
             for (int phase = 0; phase < 4; phase++) {
-                codes.trim_h[pair][phase] = codes.trim_l[pair][phase] = 32;
+                codes.trim_h[pair][phase] = codes.trim_l[pair][phase] = trim_codes / 2;
             }
         }
         int wrong = 0;
@@ -1086,6 +1146,7 @@ std::vector<Case> all_cases() {
         {"comparator_stuck_low", case_stuck_low},
         {"comparator_stuck_high", case_stuck_high},
         {"impedance_retry_after_timeout", case_impedance_retry},
+        {"trim_registers", case_trim_registers},
         {"trim_beyond_high", case_trim_beyond_high},
         {"trim_beyond_low", case_trim_beyond_low},
     };
@@ -1104,7 +1165,7 @@ std::vector<Case> all_cases() {
     cases.push_back({"reset_sample_outside_window", case_reset_sample_outside});
     cases.push_back({"schedule_both_dies", case_schedule});
     cases.push_back({"schedule_sample_outside_window", case_schedule_sample_outside});
-    for (int64_t late : {200000, 500000, 1000000, 2000000}) {
+    for (int64_t late : {200000, 500000, 1000000, 2000000, 8000000}) {
         cases.push_back({"late_far_die_" + std::to_string(late / 1000) + "_ns",
                          [late](const Tables &tables, Figures &) { return case_late_far_die(tables, late); }});
     }

@@ -61,7 +61,7 @@ def main():
     axes[0].step(time, trace["zq_zp"], where="post", color="black", label="zq_zp")
     axes[0].step(time, trace["zq_zn"], where="post", color="gray", linestyle="--", label="zq_zn")
     axes[0].set_ylabel("code")
-    axes[0].set_ylim(-2, 66)
+    axes[0].set_ylim(-2, 130)
     axes[0].legend(loc="upper right", fontsize=8, ncol=2)
     axes[0].set_title(f"Training at {args.corner} on the model's tables, budget bench of the {args.name}",
                       fontsize=9)

@@ -21,14 +21,14 @@ struct Expected {
 };
 
 const Expected expected[] = {
-    {"ui_ps", 1},            {"vdd_mv", 1},           {"zq_resistor_ohm", 1},
-    {"zq_pullup_ohm", 64},   {"zq_pulldown_ohm", 64}, {"zq_offset_mv", 1},
-    {"level_plus_mv", 1},    {"level_zero_mv", 1},    {"level_minus_mv", 1},
-    {"target_h_mv", 1},      {"target_l_mv", 1},      {"threshold_h0_mv", 64},
-    {"threshold_h1_mv", 64}, {"threshold_h2_mv", 64}, {"threshold_h3_mv", 64},
-    {"threshold_l0_mv", 64}, {"threshold_l1_mv", 64}, {"threshold_l2_mv", 64},
-    {"threshold_l3_mv", 64}, {"noise_mv", 1},         {"clock_delay_ps", 128},
-    {"duty_shift_ps", 16},   {"sample_ps", 1},        {"window_lo_ps", 1},
+    {"ui_ps", 1},             {"vdd_mv", 1},            {"zq_resistor_ohm", 1},
+    {"zq_pullup_ohm", 64},    {"zq_pulldown_ohm", 64},  {"zq_offset_mv", 1},
+    {"level_plus_mv", 1},     {"level_zero_mv", 1},     {"level_minus_mv", 1},
+    {"target_h_mv", 1},       {"target_l_mv", 1},       {"threshold_h0_mv", 128},
+    {"threshold_h1_mv", 128}, {"threshold_h2_mv", 128}, {"threshold_h3_mv", 128},
+    {"threshold_l0_mv", 128}, {"threshold_l1_mv", 128}, {"threshold_l2_mv", 128},
+    {"threshold_l3_mv", 128}, {"noise_mv", 1},          {"clock_delay_ps", 128},
+    {"duty_shift_ps", 16},    {"sample_ps", 1},         {"window_lo_ps", 1},
     {"window_hi_ps", 1},
 };
 
@@ -146,11 +146,12 @@ double StandIn::pair_difference(WireState positive, WireState negative) const {
 }
 
 double StandIn::threshold_h(int pair, int phase, int code) const {
-    return threshold[phase]->at(code & 63) + faults.threshold_shift_mv[phase] + pair_offset_mv(pair, phase);
+    return threshold[phase]->at(code & (trim_codes - 1)) + faults.threshold_shift_mv[phase] +
+           pair_offset_mv(pair, phase);
 }
 
 double StandIn::threshold_l(int pair, int phase, int code) const {
-    return threshold[4 + phase]->at(code & 63) + faults.threshold_shift_mv[4 + phase] +
+    return threshold[4 + phase]->at(code & (trim_codes - 1)) + faults.threshold_shift_mv[4 + phase] +
            pair_offset_mv(pair, 4 + phase);
 }
 

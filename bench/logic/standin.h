@@ -14,6 +14,9 @@
 // Tables
 // -----------------------------------------------------------------------------
 
+constexpr int trim_bits = 7;
+constexpr int trim_codes = 1 << trim_bits;
+
 // One corner's tables as the model exports them. read() throws on a missing
 // name, a wrong count or a line that does not parse.
 struct Tables {

@@ -21,7 +21,8 @@ module reset_tb;
     wire  [7:0]  tx_mid;
     wire  [5:0]  zp, zn, rzn, zq_zp, zq_zn;
     wire         zq_select, zq_clock, rx_valid;
-    wire  [95:0] th, tl, rx_payload;
+    wire  [111:0] th, tl;
+    wire  [95:0] rx_payload;
     wire  [6:0]  dl;
     wire  [3:0]  dc;
 
@@ -59,8 +60,8 @@ module reset_tb;
     // Check
     // --------------------------------------------------------------------------
 
-    logic [439:0] outputs;
-    logic [439:0] unknown = '0;
+    logic [471:0] outputs;
+    logic [471:0] unknown = '0;
 
     assign outputs = {prdata, pready, pslverr, train_ready, train_fail, tx_word, tx_mid, zp, zn, rzn,
                       zq_zp, zq_zn, zq_select, zq_clock, th, tl, dl, dc, rx_payload, rx_valid};
