@@ -45,6 +45,8 @@ def test_hand_parameters_are_complete(hand):
     lambda p: p.__setitem__("vdd", 1800.0),
     lambda p: p["term_ohm"].__setitem__(5, -1.0),
     lambda p: p["slicer_threshold_mv"].__setitem__(3, None),
+    lambda p: p.__setitem__("slicer_threshold_mv", p["slicer_threshold_mv"][:64]),
+    lambda p: p.__setitem__("slicer_threshold_l3_mv", p["slicer_threshold_l3_mv"] + [200.0]),
 ])
 def test_garbled_parameters_fail(hand, change):
     broken = copy.deepcopy(hand)
@@ -102,6 +104,13 @@ def test_codes_file(tmp_path):
     path.write_text("# trained\nzp 30\nzn 29  # pull-down\nrzn 31\nclock_lead_ui 0.5\n")
     codes = params.read_codes(path)
     assert (codes["zp"], codes["zn"], codes["rzn"]) == (30, 29, 31)
+    path.write_text("zp 30\nzn 29\nrzn 31\nth0 127\nth3 0\ntl2 64\n")
+    codes = params.read_codes(path)
+    assert (codes["th0"], codes["th3"], codes["tl2"]) == (127, 0, 64)
+    for trim in ("th0 128", "tl3 -1", "th1 64.5"):
+        path.write_text(f"zp 30\nzn 29\nrzn 31\n{trim}\n")
+        with pytest.raises(ModelError):
+            params.read_codes(path)
     for text in ("zp 30\nzn 29\n", "zp 64\nzn 29\nrzn 31\n", "zp 30 1\nzn 29\nrzn 31\n", "zp x\nzn 2\nrzn 3\n"):
         path.write_text(text)
         with pytest.raises(ModelError):
@@ -267,17 +276,30 @@ def test_tables_round_trip_and_fail_on_gaps(tmp_path, hand):
     back = tables.read(path)
     assert back["level_minus_mv"] == [-170.0]
     assert back["target_l_mv"] == [85.0]
-    assert len(back["threshold_l3_mv"]) == 64
+    assert len(back["threshold_l3_mv"]) == 128
     # each slicer keeps its own instance's curve, not the shared one
     for name in ("h1", "l0"):
         assert back[f"threshold_{name}_mv"] == pytest.approx(checked[f"slicer_threshold_{name}_mv"], abs=1e-3)
     assert back["threshold_l0_mv"][0] != pytest.approx(back["threshold_h1_mv"][0], abs=1.0)
     text = path.read_text()
+    six_bits = " ".join(f"{value:.6g}" for value in back["threshold_h2_mv"][:64])
+    lines = [f"threshold_h2_mv {six_bits}" if line.startswith("threshold_h2_mv") else line
+             for line in text.splitlines()]
     for broken in (text.replace("noise_mv", "noise"), text.replace("window_hi_ps", "window_hi_ps 1"),
-                   text.replace("sample_ps", "sample_ps x")):
+                   text.replace("sample_ps", "sample_ps x"), "\n".join(lines)):
         path.write_text(broken)
         with pytest.raises(ModelError):
             tables.read(path)
+
+
+def test_hand_tables_follow_their_formula():
+    # the logic bench's hand tables, in the layout the model writes
+    hand = tables.read(CASES / "tables_tt_hand.txt")
+    code = np.arange(128) - 64
+    offsets = {"h0": 6, "h1": -4, "h2": 2, "h3": -8, "l0": -5, "l1": 3, "l2": 7, "l3": -2}
+    for name, offset in offsets.items():
+        expected = 80 + offset + 1.62 * code + 0.004 * code ** 2
+        assert np.abs(np.array(hand[f"threshold_{name}_mv"]) - expected).max() < 0.051, name
 
 
 # ------------------------------------------------------------------------------

@@ -15,6 +15,9 @@ class ModelError(ValueError):
 # Block-run parameters
 # ------------------------------------------------------------------------------
 
+TRIM_BITS  = 7
+TRIM_CODES = 1 << TRIM_BITS
+
 # key -> list length, or None for a single number
 NUMBERS = {
     "vdd":                     None,
@@ -33,15 +36,15 @@ NUMBERS = {
     "summer_compression_pct":  None,
     "summer_cm_v":             None,
     "summer_rejection_db":     None,
-    "slicer_threshold_mv":     64,
-    "slicer_threshold_h0_mv":  64,
-    "slicer_threshold_h1_mv":  64,
-    "slicer_threshold_h2_mv":  64,
-    "slicer_threshold_h3_mv":  64,
-    "slicer_threshold_l0_mv":  64,
-    "slicer_threshold_l1_mv":  64,
-    "slicer_threshold_l2_mv":  64,
-    "slicer_threshold_l3_mv":  64,
+    "slicer_threshold_mv":     TRIM_CODES,
+    "slicer_threshold_h0_mv":  TRIM_CODES,
+    "slicer_threshold_h1_mv":  TRIM_CODES,
+    "slicer_threshold_h2_mv":  TRIM_CODES,
+    "slicer_threshold_h3_mv":  TRIM_CODES,
+    "slicer_threshold_l0_mv":  TRIM_CODES,
+    "slicer_threshold_l1_mv":  TRIM_CODES,
+    "slicer_threshold_l2_mv":  TRIM_CODES,
+    "slicer_threshold_l3_mv":  TRIM_CODES,
     "slicer_clk_to_q_ps":      None,
     "slicer_aperture_ps":      None,
     "clock_delay_ps":          128,
@@ -162,6 +165,7 @@ def read_params(path):
 # ------------------------------------------------------------------------------
 
 CODE_BITS = {"zp": 6, "zn": 6, "rzn": 6}
+TRIM_NAMES = [f"{half}{phase}" for half in ("th", "tl") for phase in range(4)]
 
 
 def entries(path):
@@ -177,7 +181,11 @@ def entries(path):
 
 
 def read_codes(path):
-    """zp, zn and rzn of a lane codes file; other lines are parsed and kept."""
+    """zp, zn and rzn of a lane codes file, and its trim codes where given; other lines are parsed and kept.
+
+    A codes file that training writes after a failed trim holds the impedance
+    codes alone, so the trim codes are checked only when present.
+    """
     codes = {}
     for number, fields in entries(path):
         if len(fields) != 2:
@@ -192,6 +200,13 @@ def read_codes(path):
         value = codes[name]
         if value != int(value) or not 0 <= value < (1 << bits):
             raise ModelError(f"{path}: code {name}={value:g} out of range")
+        codes[name] = int(value)
+    for name in TRIM_NAMES:
+        if name not in codes:
+            continue
+        value = codes[name]
+        if value != int(value) or not 0 <= value < TRIM_CODES:
+            raise ModelError(f"{path}: trim code {name}={value:g} out of range")
         codes[name] = int(value)
     return codes
 

@@ -6,7 +6,7 @@ import pathlib
 
 import numpy as np
 
-from .params import ModelError, entries, worst_offset_mv
+from .params import TRIM_CODES, ModelError, entries, worst_offset_mv
 
 ZQ_RESISTOR_OHM     = 200.0
 CLOCK_LEAD_UI       = 0.5      # transmit clock lead, the lane's bench figure
@@ -17,7 +17,7 @@ LAYOUT = (
     [("ui_ps", 1), ("vdd_mv", 1), ("zq_resistor_ohm", 1), ("zq_pullup_ohm", 64), ("zq_pulldown_ohm", 64),
      ("zq_offset_mv", 1), ("level_plus_mv", 1), ("level_zero_mv", 1), ("level_minus_mv", 1),
      ("target_h_mv", 1), ("target_l_mv", 1)]
-    + [(f"threshold_{slicer}_mv", 64) for slicer in SLICERS]
+    + [(f"threshold_{slicer}_mv", TRIM_CODES) for slicer in SLICERS]
     + [("noise_mv", 1), ("clock_delay_ps", 128), ("duty_shift_ps", 16), ("sample_ps", 1),
        ("window_lo_ps", 1), ("window_hi_ps", 1)]
 )

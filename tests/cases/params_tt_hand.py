@@ -12,8 +12,8 @@ import numpy as np
 # Typical figures from the block testbenches' runs at tt on the schematic:
 # driver 50.6 / 49.6 ohm and rx_term 53.0 ohm at code 32, summer gain 0.2325
 # at the full level with -2.9% compression (expansion), so 0.2258 small-signal,
-# slicer threshold 25.0, 79.1 and 130.8 mV
-# at codes 0, 32 and 63, clock delay 0, 818 and 1700 ps added at codes 0, 64
+# slicer threshold 25.0, 79.1 and 130.8 mV at six-bit codes 0, 32 and 63,
+# clock delay 0, 818 and 1700 ps added at codes 0, 64
 # and 127, duty trim -45 to +40 ps, clock front end 348 ps.
 # The summer's response stays above its DC value to 20 GHz with 3.8 dB of
 # peaking, so its pole is put at 20 GHz. The summer's rejection, 33.4 dB, is
@@ -22,10 +22,15 @@ import numpy as np
 # 60 ps, the clock path's 1.0 ps/mV and the comparator offsets (3 mV rms,
 # seed 8) are estimates, not runs. The eight slicers' curves are the threshold
 # curve shifted by the input-pair offsets of the lane's slicers.
+# The seventh trim bit is taken to double the range at the same step, so the
+# six-bit code c becomes code c + 32 and the same quadratic runs on to codes
+# 0 and 127.
 NOTE = ("written by hand at tt-like values from the block testbenches, for the model until the "
         "block runs write params.json; made by tests/cases/params_tt_hand.py")
 
 CODES = np.arange(64)
+TRIM_CODES = np.arange(128)
+SLICER_POINTS = [(32, 25.0), (64, 79.1), (95, 130.8)]
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 sys.path.insert(0, str(ROOT / "bench"))
@@ -47,7 +52,7 @@ def quadratic(x, points):
 
 def slicer_curves():
     """The lane's eight slicers as the shared curve shifted by their offsets."""
-    curve = quadratic(CODES, [(0, 25.0), (32, 79.1), (63, 130.8)])
+    curve = quadratic(TRIM_CODES, SLICER_POINTS)
     offsets = slicer_offsets.read()["offsets_mv"]
     return {f"slicer_threshold_{name}_mv": [round(float(v), 2) for v in curve + offset]
             for name, offset in offsets.items()}
@@ -82,8 +87,7 @@ def main():
         "summer_compression_pct":  -2.9,
         "summer_cm_v":             0.34,
         "summer_rejection_db":     33.4,
-        "slicer_threshold_mv":     [round(float(v), 2) for v in
-                                    quadratic(CODES, [(0, 25.0), (32, 79.1), (63, 130.8)])],
+        "slicer_threshold_mv":     [round(float(v), 2) for v in quadratic(TRIM_CODES, SLICER_POINTS)],
         "slicer_clk_to_q_ps":      432.0,
         # set by hand, below the 182 ps that the ss block run gave
         "slicer_aperture_ps":      150.0,
