@@ -115,10 +115,10 @@ group with the lowest index in the lowest bits.
      - ``rx_clk200``
      - rx_retimer dh0..dh7 and dl0..dl7 of pair p at bits 8p+7..8p, bit
        8p+i from phase i mod 4, bit 8p first in time
-   * - ``th[95:0]`` ``tl[95:0]``
+   * - ``th[111:0]`` ``tl[111:0]``
      - out
      - static
-     - H and L slicer trim, pair p and phase k at bits 24p+6k+5..24p+6k
+     - H and L slicer trim, pair p and phase k at bits 28p+7k+6..28p+7k
    * - ``dl[6:0]``
      - out
      - ``rx_clk100``
@@ -360,7 +360,7 @@ The failure causes are listed below.
      - an impedance check code voted on the wrong side, or the search
        ended below code 2 or above code 60
    * - 3
-     - a slicer did not flip between codes 0 and 63 while the others did,
+     - a slicer did not flip between codes 0 and 127 while the others did,
        so its target lies beyond the trim range (see TRIM_FAIL)
    * - 4
      - no rotation won the alignment vote
@@ -620,16 +620,16 @@ there. The code registers are listed below.
      - clock delay; bit 31 MOVING
    * - 0x60 + 4p
      - TRIM_Hp
-     - 29:0
+     - 30:0
      - RW
-     - 32 each
-     - H slicer codes of pair p, phase k at bits 8k+5..8k
+     - 64 each
+     - H slicer codes of pair p, phase k at bits 8k+6..8k
    * - 0x70 + 4p
      - TRIM_Lp
-     - 29:0
+     - 30:0
      - RW
-     - 32 each
-     - L slicer codes of pair p, phase k at bits 8k+5..8k
+     - 64 each
+     - L slicer codes of pair p, phase k at bits 8k+6..8k
 
 3.5 Results
 -----------
@@ -736,7 +736,7 @@ the steps itself.
      - Transmit pattern
      - Receive step
    * - impedance
-     - zero
+     - mid L
      - impedance
    * - trim, first half
      - mid H
@@ -791,15 +791,26 @@ set, DISCARD_WORDS words are dropped, and each slicer's decisions over
 TRIM_WORDS words are counted. A majority of ones means that its threshold
 lies below the input.
 
-The search starts with a vote at code 0 and one at code 63, which must give
-1 and 0 on every slicer. Only the mid pattern on the pair does this, so it
-shows that the far die is sending the pattern. While no slicer flips, the
-two votes are repeated until the pattern arrives or the step times out. A
-slicer that does not flip while others do has its target beyond the trim
-range, and when that is seen in two pairs of votes in a row the step fails
-with cause 3.
+The trim codes have seven bits, and code 64 is the reset value. The search
+starts with a vote at code 0 and one at code 127, which must give 1 and 0 on
+every slicer. The mid pattern on the pair does this, and the opposite mid
+pattern never does, so the votes show that the far die is sending the
+pattern. While no slicer flips, the two votes are repeated until the
+pattern arrives or the step times out. A slicer that does not flip while
+others do has its target beyond the trim range, and when that is seen in two
+pairs of votes in a row the step fails with cause 3.
 
-Each of the six bits is then set, voted and kept on a majority of ones.
+Note that code 0 can lie below 0 mV at the slicer input, so a zero pattern
+can flip some slicers or all of them. The schedule therefore sends mid L in
+the impedance slot, and a far die that starts late sends the opposite mid
+pattern, not zero, while the H slicers wait. A far die still in reset when
+the trim step starts does send zero. When only some slicers flip on it, the
+step fails with cause 3, and when the pattern changes during the search, it
+fails with cause 9. A zero pattern that lasts through the whole step and
+flips every slicer would leave thresholds near 0 mV, which the trim step
+cannot tell from a trained result.
+
+Each of the seven bits is then set, voted and kept on a majority of ones.
 Finally the code two below each slicer's result must vote 1 and the code
 three above it 0, or the step fails with cause 9. These votes show that the
 pattern stayed through the search. The codes next to the result lie within
@@ -896,9 +907,9 @@ testbench on the model's tables.
      - 2 legs of 8 decisions, each ZQ_SETTLE + 4 ZQ_VOTES + 2
      - 485
    * - slicer trim
-     - per half 16 + 10 votes of about 12 + DISCARD_WORDS + TRIM_WORDS
+     - per half 16 + 11 votes of about 12 + DISCARD_WORDS + TRIM_WORDS
        while the mid pattern is present
-     - 2 x 256
+     - 2 x 280
    * - timing
      - 16 + walk to 0, then each code about 19 + DISCARD_WORDS +
        SCAN_ALIGN_WORDS + COUNT_WORDS, then two checked codes and the walk
