@@ -847,6 +847,8 @@ ScheduleRun run_schedule(const Tables &tables, int64_t late, Result &result) {
         bench.run_until(std::max(bench.time(), die->reset_release + 50000));
         if (menip_start_schedule(&die->handle, &settings) != MENIP_PASS)
             result.fail(die->name + ": the schedule did not start");
+        if (MENIP_PATTERN_SENT(bench.read(*die, MENIP_PATTERN)) != MENIP_PATTERN_MID_L)
+            result.fail(die->name + ": the impedance slot does not send mid L");
     }
 
     int64_t limit = 200 * us;
