@@ -8,7 +8,31 @@ set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 
 proc fail {message} {
     puts stderr "link: $message"
+    stop_steps
     exit 1
+}
+
+# Every process under the steps still running is stopped, so no simulation
+# outlives a failed bench.
+proc stop_steps {} {
+    global steps
+    if {![info exists steps]} { return }
+    set children [dict create]
+    if {[catch {exec ps -e -o pid= -o ppid=} table]} { return }
+    foreach {id parent} $table {
+        dict lappend children $parent $id
+    }
+    dict for {name step} $steps {
+        if {[dict get $step ended]} { continue }
+        set found [pid [dict get $step pipe]]
+        for {set index 0} {$index < [llength $found]} {incr index} {
+            set id [lindex $found $index]
+            if {[dict exists $children $id]} { lappend found {*}[dict get $children $id] }
+        }
+        foreach id $found {
+            catch {exec kill -TERM $id}
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -32,39 +56,63 @@ foreach name {DIR CORNER HEADER NETLIST} {
     if {![info exists ::env(SIGNOFF_$name)]} { fail "SIGNOFF_$name is not set; $usage" }
 }
 set dir $::env(SIGNOFF_DIR)
+
+# At most this many ngspice runs at once. MENIP_JOBS sets it for hand runs on
+# a shared machine; the sign-off's runs take the default.
+set jobs 3
+if {[info exists ::env(MENIP_JOBS)]} { set jobs $::env(MENIP_JOBS) }
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 16} { fail "MENIP_JOBS=$jobs: expected 1 to 16" }
 set bench_lines [file join $root bench lane_codes_tt.txt]
 
 # ------------------------------------------------------------------------------
-# One step: a tool run with its output in a log, and the figures it printed
+# Steps: tool runs with their output in a log, and the figures they printed
 # ------------------------------------------------------------------------------
 
 # A step that fails ends the bench, with the end of its log on stderr. Its
 # figures are the lines 'name = number'; a figure line with no number fails.
-# With echo set, the step's other lines (progress) are passed on as they come.
-proc step {name echo args} {
-    return [run_step $name $echo 0 {*}$args]
-}
+# With echo set, the step's other lines (progress) are passed on as they
+# come. A step is started by start_step and read by finish_step, so two
+# steps with no data between them can run at once.
+set steps [dict create]
 
-# With may_fail set, a step that exits non-zero returns {failed 1} instead.
-proc run_step {name echo may_fail args} {
-    global dir
+proc start_step {name echo args} {
+    global dir steps step_text
     set log [file join $dir $name.log]
     set out [open $log w]
-    set start [clock milliseconds]
     set pipe [open |[list /usr/bin/time -f "step_cpu_s = %U %S" {*}$args < /dev/null 2>@1] r]
-    set text ""
+    fconfigure $pipe -blocking 0
+    set step_text($name) ""
+    dict set steps $name [dict create pipe $pipe out $out log $log echo $echo start [clock milliseconds] ended 0]
+    fileevent $pipe readable [list step_output $name]
+}
+
+proc step_output {name} {
+    global steps step_text
+    set pipe [dict get $steps $name pipe]
     while {[gets $pipe line] >= 0} {
+        set out [dict get $steps $name out]
         puts $out $line
         flush $out
-        append text $line \n
-        if {$echo && ![regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=} $line]} {
+        append step_text($name) $line \n
+        if {[dict get $steps $name echo] && ![regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=} $line]} {
             puts "$name: $line"
             flush stdout
         }
     }
-    set status [catch {close $pipe}]
-    close $out
-    if {$status} {
+    if {![eof $pipe]} { return }
+    fconfigure $pipe -blocking 1
+    dict set steps $name status [catch {close $pipe}]
+    close [dict get $steps $name out]
+    dict set steps $name ended 1
+}
+
+# With may_fail set, a step that exits non-zero returns {failed 1} instead.
+proc finish_step {name may_fail} {
+    global steps step_text
+    while {![dict get $steps $name ended]} { vwait steps }
+    set log [dict get $steps $name log]
+    set text $step_text($name)
+    if {[dict get $steps $name status]} {
         foreach line [lrange [split [string trimright $text] \n] end-20 end] {
             puts stderr "$name | $line"
         }
@@ -89,10 +137,20 @@ proc run_step {name echo may_fail args} {
         dict set figures $key $value
     }
     if {![dict exists $figures cpu_s]} { fail "$name: no CPU time in its log" }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set seconds [expr {([clock milliseconds] - [dict get $steps $name start]) / 1000.0}]
     puts "link: $name done, [format %.0f [dict get $figures cpu_s]] CPU s, [format %.0f $seconds] s"
     flush stdout
     return $figures
+}
+
+proc step {name echo args} {
+    start_step $name $echo {*}$args
+    return [finish_step $name 0]
+}
+
+proc run_step {name echo may_fail args} {
+    start_step $name $echo {*}$args
+    return [finish_step $name $may_fail]
 }
 
 proc figure {figures name step} {
@@ -110,7 +168,8 @@ proc require {path step} {
 # ------------------------------------------------------------------------------
 
 set cpu 0.0
-set runs [step block_runs 0 tclsh [file join $root bench runs block_runs.tcl] -dir [file join $dir runs] -ui $ui]
+set runs [step block_runs 0 tclsh [file join $root bench runs block_runs.tcl] -dir [file join $dir runs] -ui $ui \
+              -jobs $jobs]
 set params [require [file join $dir runs params.json] block_runs]
 set cpu [expr {$cpu + [dict get $runs cpu_s]}]
 
@@ -141,14 +200,14 @@ if {$trained} {
 # ------------------------------------------------------------------------------
 
 if {$mode eq "budget"} {
-    set driver [step driver 0 tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
-                    -dir [file join $dir driver] -ui $ui]
-    set cpu [expr {$cpu + [dict get $driver cpu_s]}]
-
     # the logic bench's cases on this corner's tables, on the training build
     set cases_executable [require [file join $dir training build obj menip_logic_bench] training]
+    start_step driver 0 tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
+        -dir [file join $dir driver] -ui $ui -jobs 1
+    if {$jobs == 1} { set driver [finish_step driver 0] }
     set logic [step logic 0 timeout 900 $cases_executable cases $tables]
-    set cpu [expr {$cpu + [dict get $logic cpu_s]}]
+    if {$jobs > 1} { set driver [finish_step driver 0] }
+    set cpu [expr {$cpu + [dict get $driver cpu_s] + [dict get $logic cpu_s]}]
 
     foreach name {driver_pullup_ohm driver_pulldown_ohm} {
         puts "$name = [figure $driver $name driver]"
@@ -174,13 +233,15 @@ if {$mode eq "budget"} {
 # Lane: the transistor pair on the trained codes, and the model on its symbols
 # ------------------------------------------------------------------------------
 
-# each slicer at its trained code, in a block run of the lane's own instance
-set trims [step trims 0 tclsh [file join $root bench runs block_runs.tcl] -trims $codes -tables $tables \
-               -dir [file join $dir trims] -ui $ui]
-set cpu [expr {$cpu + [dict get $trims cpu_s]}]
-
+# Each slicer at its trained code, in a block run of the lane's own
+# instance. The lane needs none of it, so the two run at once, the trims on
+# the cores that the lane leaves.
+start_step trims 0 tclsh [file join $root bench runs block_runs.tcl] -trims $codes -tables $tables \
+    -dir [file join $dir trims] -ui $ui -jobs [expr {max(1, $jobs - 1)}]
+if {$jobs == 1} { set trims [finish_step trims 0] }
 set lane [step lane 1 tclsh [file join $root bench lane.tcl] -codes $codes -ui $ui]
-set cpu [expr {$cpu + [dict get $lane cpu_s]}]
+if {$jobs > 1} { set trims [finish_step trims 0] }
+set cpu [expr {$cpu + [dict get $trims cpu_s] + [dict get $lane cpu_s]}]
 set height [figure $lane subeye_height_mv lane]
 set sent [require [file join $dir lane sent.json] lane]
 set agreement [step agreement 0 $python [file join $root bench model.py] --params $params \

@@ -1079,7 +1079,8 @@ def read_params(folder):
 
 
 def edge_setup(folder, path):
-    text, codes = edge_load(read_params(folder), pathlib.Path(__file__).resolve().parent.parent.parent)
+    params, _, _ = calibration(folder)
+    text, codes = edge_load(params, pathlib.Path(__file__).resolve().parent.parent.parent)
     path.write_text(text)
     for name in ("zp", "zn", "rzn"):
         show(f"edge_{name}", codes[name])

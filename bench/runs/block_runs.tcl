@@ -9,6 +9,7 @@ set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 
 proc fail {message} {
     puts stderr "block_runs: $message"
+    if {[namespace exists queue]} { queue::stop }
     exit 1
 }
 
@@ -34,6 +35,7 @@ set codes ""
 set trims ""
 set tables ""
 set ui 625e-12
+set jobs 3
 foreach {option value} $argv {
     switch -- $option {
         -dir    { set dir [file normalize $value] }
@@ -41,10 +43,12 @@ foreach {option value} $argv {
         -trims  { set trims [file normalize $value] }
         -tables { set tables [file normalize $value] }
         -ui     { set ui $value }
+        -jobs   { set jobs $value }
         default { fail "unknown option $option" }
     }
 }
 if {![string is double -strict $ui] || $ui < 2e-10 || $ui > 2e-9} { fail "-ui $ui: expected a UI in seconds" }
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 16} { fail "-jobs $jobs: expected 1 to 16 runs at once" }
 
 # the corner comes from the sign-off: the budget and lane benches run this
 # script, or by hand 'signoff sim signoff/menip.toml budget --corner C'
@@ -64,13 +68,17 @@ foreach file [list $header $netlist] {
 }
 
 # ------------------------------------------------------------------------------
-# One ngspice run in its own folder
+# ngspice runs, at most $jobs at once
 # ------------------------------------------------------------------------------
 
 # Every run reads the corner through models.spice, the cells through
 # cells.spice and the line rate through rate.spice, and works in its own
-# folder, emptied first, so nothing is reused from an earlier run.
-proc simulate {name deck models {extra {}}} {
+# folder, emptied first, so nothing is reused from an earlier run. submit
+# queues a run and collect reads its log once it has ended.
+source [file join $here queue.tcl]
+set queue::jobs $jobs
+
+proc submit {name deck models {extra {}}} {
     global dir netlist here ui
     set folder [file join $dir $name]
     file delete -force $folder
@@ -82,18 +90,15 @@ proc simulate {name deck models {extra {}}} {
         write_file [file join $folder $file] $text
     }
     file copy [file join $here $deck] $folder
+    queue::add $name $folder $deck
+}
+
+proc collect {name} {
+    if {[catch {queue::wait $name} run]} { fail $run }
+    set folder [dict get $run folder]
+    set deck [dict get $run deck]
     set log [file join $folder [file rootname $deck].log]
     set messages [file join $folder [file rootname $deck].err]
-    set previous [pwd]
-    cd $folder
-
-    # bash's times gives the CPU time of ngspice itself; ngspice's own total
-    # is wall time, which other load on the machine inflates. ngspice's notes
-    # on stderr go to their own file: in one file with the buffered stdout
-    # they could land inside a printed record.
-    set script {ngspice -b "$1" < /dev/null > "$2" 2> "$3"; status=$?; times > times.txt; exit $status}
-    set status [catch {exec bash -c $script bash $deck $log $messages} message options]
-    cd $previous
     set text [read_file $log]
     set notes [read_file $messages]
     set times [read_file [file join $folder times.txt]]
@@ -101,13 +106,18 @@ proc simulate {name deck models {extra {}}} {
         fail "$name: no CPU time from bash"
     }
     write_file [file join $folder cpu.txt] [format "%.3f\n" [expr {60 * $um + $us + 60 * $sm + $ss}]]
-    if {$status && [dict get $options -errorcode] ne "NONE"} {
-        fail "$name: ngspice failed: $message (see $log)"
+    if {[dict get $run error] ne ""} {
+        fail "$name: ngspice failed: [dict get $run error] (see $log)"
     }
     foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)singular matrix} {(?i)simulation\(s\) aborted}} {
         if {[regexp -line $pattern "$text\n$notes" line]} { fail "$name: $line (see $log and $messages)" }
     }
     return $text
+}
+
+proc simulate {name deck models {extra {}}} {
+    submit $name $deck $models $extra
+    return [collect $name]
 }
 
 # The sign-off draws no mismatch in a corner run. The comparator's seeds are
@@ -162,25 +172,24 @@ proc search_text {codes wide {front {}}} {
     return "$text.endc\n"
 }
 
-# One run of a lane slicer at the given codes; other is the code of the
+# Queues a run of a lane slicer at the given codes; other is the code of the
 # other front slicer, which decides on the same inputs.
 proc slicer_run {folder slicer codes wide other} {
     global header common
     set levels [list levels.spice ".param cm=$common\n"]
     if {$slicer in {h0 l0}} {
         set offsets [offsets_text {h0=xfront/high l0=xfront/low}]
-        simulate $folder front_slicer.spice $header [concat $levels \
+        submit $folder front_slicer.spice $header [concat $levels \
             [list offsets.spice $offsets search.spice [search_text $codes $wide [list $slicer $other]]]]
     } else {
         set offsets [offsets_text [list $slicer=xdut]]
-        simulate $folder slicer.spice $header [concat $levels \
+        submit $folder slicer.spice $header [concat $levels \
             [list offsets.spice $offsets search.spice [search_text $codes $wide]]]
     }
 }
 
 proc summer_common {} {
-    global header
-    set text [simulate summer summer.spice $header]
+    set text [collect summer]
     if {![regexp -line {^cm\s+(\S+)\s*$} $text -> common] || ![string is double -strict $common]} {
         fail "summer: no output common mode in its log"
     }
@@ -240,10 +249,14 @@ if {$trims ne ""} {
         if {![string is integer -strict $code] || $code < 0 || $code > 63} { fail "$trims: $name = $code" }
         dict set trained $slicer $code
     }
+    submit summer summer.spice $header
     set common [summer_common]
     foreach slicer $slicers {
         set other [dict get $trained [expr {[string index $slicer 0] eq "h" ? "l0" : "h0"}]]
         slicer_run trim_$slicer $slicer [dict get $trained $slicer] 1 $other
+    }
+    foreach slicer $slicers {
+        collect trim_$slicer
     }
     run_python --dir $dir --corner $corner --temp $temp --trims $trims --tables $tables
     exit 0
@@ -253,40 +266,59 @@ if {$trims ne ""} {
 # Block runs
 # ------------------------------------------------------------------------------
 
-simulate driver_legs driver_legs.spice $header
-simulate impedance impedance.spice $header
+# The runs are queued as soon as their inputs are known, and the longest
+# (edge, the front slicers, clock_line) as early as they can be, because
+# the edge run alone takes over a quarter of the CPU and gates the model.
+submit summer summer.spice $header
+submit driver_legs driver_legs.spice $header
+submit impedance impedance.spice $header
 for {set seed 1} {$seed <= 8} {incr seed} {
-    simulate comparator/seed$seed comparator.spice [mismatch_header $seed]
+    submit comparator/seed$seed comparator.spice [mismatch_header $seed]
+}
+collect driver_legs
+collect impedance
+for {set seed 1} {$seed <= 8} {incr seed} {
+    collect comparator/seed$seed
 }
 
-# the slicer works at the summer's output common mode
-set common [summer_common]
-set text [simulate slicer slicer.spice $header [list levels.spice ".param cm=$common\n" \
-              offsets.spice "* no offset: the design's own curve\n" search.spice [search_text $curve_codes 2]]]
-if {![regexp -line {^trim 32 threshold\s+(\S+)\s*$} $text -> threshold] || ![string is double -strict $threshold]} {
-    fail "slicer: no threshold at code 32 in its log"
-}
-foreach slicer $slicers {
-    slicer_run slicer_$slicer $slicer $curve_codes 2 32
-}
-simulate slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
-simulate slicer_aperture slicer_aperture.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
+# transmit edge at the codes that the impedance search gives, for the model's
+# pulse source
+set load [file join $dir edge_load.spice]
+run_python --dir $dir --corner $corner --temp $temp --edge-load $load
+submit edge edge.spice $header [list load.spice [read_file $load]]
+submit clock_line clock_line.spice $header
 
 # the clock wire is terminated at the pull-down code that calibration finds,
 # as in the lane
 set termination [file join $dir termination.spice]
 run_python --dir $dir --corner $corner --temp $temp --termination $termination
 set termination [list termination.spice [read_file $termination]]
-simulate clock_line clock_line.spice $header
-simulate clock clock.spice $header $termination
-simulate clock_duty clock_duty.spice $header $termination
+submit clock clock.spice $header $termination
+submit clock_duty clock_duty.spice $header $termination
 
+# the slicer works at the summer's output common mode
+set common [summer_common]
+foreach slicer {h0 l0} {
+    slicer_run slicer_$slicer $slicer $curve_codes 2 32
+}
+submit slicer slicer.spice $header [list levels.spice ".param cm=$common\n" \
+    offsets.spice "* no offset: the design's own curve\n" search.spice [search_text $curve_codes 2]]
+foreach slicer $slicers {
+    if {$slicer ni {h0 l0}} { slicer_run slicer_$slicer $slicer $curve_codes 2 32 }
+}
+set text [collect slicer]
+if {![regexp -line {^trim 32 threshold\s+(\S+)\s*$} $text -> threshold] || ![string is double -strict $threshold]} {
+    fail "slicer: no threshold at code 32 in its log"
+}
+submit slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
+submit slicer_aperture slicer_aperture.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
+
+foreach name [concat [lmap slicer $slicers {string cat slicer_ $slicer}] \
+                  {slicer_clock slicer_aperture clock_line clock clock_duty}] {
+    collect $name
+}
 run_python --dir $dir --corner $corner --temp $temp
 
-# transmit edge at the codes that the impedance search gives, for the model's
-# pulse source
-set load [file join $dir edge_load.spice]
-run_python --dir $dir --corner $corner --temp $temp --edge-load $load
-simulate edge edge.spice $header [list load.spice [read_file $load]]
+collect edge
 run_python --dir $dir --corner $corner --temp $temp --edge
 puts "params: [file join $dir params.json]"
