@@ -266,17 +266,18 @@ if {$trims ne ""} {
 # Block runs
 # ------------------------------------------------------------------------------
 
-# The runs are queued as soon as their inputs are known, and the longest
-# (edge, the front slicers, clock_line) as early as they can be, because
-# the edge run alone takes over a quarter of the CPU and gates the model.
+# Runs are queued as soon as their inputs are known. The edge run alone takes
+# over a quarter of the CPU and gates the model, so it starts as soon as
+# calibration has given its codes.
 submit summer summer.spice $header
 submit driver_legs driver_legs.spice $header
 submit impedance impedance.spice $header
 for {set seed 1} {$seed <= 8} {incr seed} {
     submit comparator/seed$seed comparator.spice [mismatch_header $seed]
 }
-collect driver_legs
-collect impedance
+foreach name {driver_legs impedance} {
+    collect $name
+}
 for {set seed 1} {$seed <= 8} {incr seed} {
     collect comparator/seed$seed
 }
@@ -286,33 +287,29 @@ for {set seed 1} {$seed <= 8} {incr seed} {
 set load [file join $dir edge_load.spice]
 run_python --dir $dir --corner $corner --temp $temp --edge-load $load
 submit edge edge.spice $header [list load.spice [read_file $load]]
-submit clock_line clock_line.spice $header
 
 # the clock wire is terminated at the pull-down code that calibration finds,
 # as in the lane
 set termination [file join $dir termination.spice]
 run_python --dir $dir --corner $corner --temp $temp --termination $termination
 set termination [list termination.spice [read_file $termination]]
+submit clock_line clock_line.spice $header
 submit clock clock.spice $header $termination
 submit clock_duty clock_duty.spice $header $termination
 
 # the slicer works at the summer's output common mode
 set common [summer_common]
-foreach slicer {h0 l0} {
-    slicer_run slicer_$slicer $slicer $curve_codes 2 32
-}
-submit slicer slicer.spice $header [list levels.spice ".param cm=$common\n" \
-    offsets.spice "* no offset: the design's own curve\n" search.spice [search_text $curve_codes 2]]
-foreach slicer $slicers {
-    if {$slicer ni {h0 l0}} { slicer_run slicer_$slicer $slicer $curve_codes 2 32 }
-}
-set text [collect slicer]
+set text [simulate slicer slicer.spice $header [list levels.spice ".param cm=$common\n" \
+              offsets.spice "* no offset: the design's own curve\n" search.spice [search_text $curve_codes 2]]]
 if {![regexp -line {^trim 32 threshold\s+(\S+)\s*$} $text -> threshold] || ![string is double -strict $threshold]} {
     fail "slicer: no threshold at code 32 in its log"
 }
+foreach slicer $slicers {
+    slicer_run slicer_$slicer $slicer $curve_codes 2 32
+}
+
 submit slicer_clock slicer_clock.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
 submit slicer_aperture slicer_aperture.spice $header [list levels.spice ".param cm=$common threshold=$threshold\n"]
-
 foreach name [concat [lmap slicer $slicers {string cat slicer_ $slicer}] \
                   {slicer_clock slicer_aperture clock_line clock clock_duty}] {
     collect $name
