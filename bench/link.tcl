@@ -167,7 +167,12 @@ proc require {path step} {
 # Block runs, model and training
 # ------------------------------------------------------------------------------
 
+# The Verilator build of the training bench needs no block run, so it goes on
+# beside them.
 set cpu 0.0
+set build_dir [file join $dir training build]
+start_step build 0 tclsh [file join $root bench logic compile.tcl] $build_dir
+if {$jobs == 1} { set build [finish_step build 0] }
 set runs [step block_runs 0 tclsh [file join $root bench runs block_runs.tcl] -dir [file join $dir runs] -ui $ui \
               -jobs $jobs]
 set params [require [file join $dir runs params.json] block_runs]
@@ -178,6 +183,10 @@ set model [step model 0 $python [file join $root bench model.py] --params $param
 set tables [require [file join $dir model tables.txt] model]
 set cpu [expr {$cpu + [dict get $model cpu_s]}]
 
+if {$jobs > 1} { set build [finish_step build 0] }
+set bench_executable [require [file join $build_dir obj menip_logic_bench] build]
+set cpu [expr {$cpu + [dict get $build cpu_s]}]
+
 # In the budget bench a failed training still leaves the impedance codes when
 # their step passed, and the driver is judged on them. The rows that need
 # the whole training then get no figure, which fails them.
@@ -185,7 +194,7 @@ set codes [file join $dir codes.txt]
 file delete -force $codes
 set training [run_step training 0 [expr {$mode eq "budget"}] tclsh [file join $root bench logic train.tcl] \
                   -tables $tables -codes-in $bench_lines -codes-out $codes -trace [file join $dir trace.txt] \
-                  -dir [file join $dir training]]
+                  -dir [file join $dir training] -executable $bench_executable]
 require $codes training
 set trained [expr {![dict exists $training failed]}]
 if {$trained} {
@@ -201,11 +210,10 @@ if {$trained} {
 
 if {$mode eq "budget"} {
     # the logic bench's cases on this corner's tables, on the training build
-    set cases_executable [require [file join $dir training build obj menip_logic_bench] training]
     start_step driver 0 tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
         -dir [file join $dir driver] -ui $ui -jobs 1
     if {$jobs == 1} { set driver [finish_step driver 0] }
-    set logic [step logic 0 timeout 900 $cases_executable cases $tables]
+    set logic [step logic 0 timeout 900 $bench_executable cases $tables]
     if {$jobs > 1} { set driver [finish_step driver 0] }
     set cpu [expr {$cpu + [dict get $driver cpu_s] + [dict get $logic cpu_s]}]
 

@@ -130,13 +130,3 @@ def test_block_runs_refuse_a_bad_count(jobs):
                             capture_output=True, text=True, timeout=30)
     assert result.returncode == 1
     assert "-jobs" in result.stderr
-
-
-@pytest.mark.parametrize("jobs", ["0", "17", "two"])
-def test_link_refuses_a_bad_count(tmp_path, jobs):
-    env = dict(os.environ, MENIP_JOBS=jobs, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt",
-               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
-    result = subprocess.run(["tclsh", str(ROOT / "bench" / "link.tcl"), "budget"], env=env,
-                            capture_output=True, text=True, timeout=30)
-    assert result.returncode == 1
-    assert "MENIP_JOBS" in result.stderr

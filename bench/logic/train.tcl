@@ -5,8 +5,9 @@
 
 source [file join [file dirname [info script]] build.tcl]
 
-set usage "usage: train.tcl -tables TABLES -codes-in CODES -codes-out CODES \[-trace TRACE\] \[-dir FOLDER\]"
-set options [dict create -tables "" -codes-in "" -codes-out "" -trace "" -dir ""]
+set usage "usage: train.tcl -tables TABLES -codes-in CODES -codes-out CODES \[-trace TRACE\] \[-dir FOLDER\]\
+    \[-executable BENCH\]"
+set options [dict create -tables "" -codes-in "" -codes-out "" -trace "" -dir "" -executable ""]
 foreach {option value} $argv {
     if {![dict exists $options $option] || $value eq ""} {
         logic_fail $usage
@@ -32,7 +33,13 @@ set folder [dict get $options -dir]
 if {$folder eq ""} {
     set folder [logic_folder train]
 }
-set executable [logic_build [file join $folder build]]
+# a bench built beforehand by compile.tcl is taken as it is
+set executable [dict get $options -executable]
+if {$executable eq ""} {
+    set executable [logic_build [file join $folder build]]
+} elseif {![file executable $executable]} {
+    logic_fail "$executable is not an executable"
+}
 
 set command [list $executable train [dict get $options -tables] [dict get $options -codes-in] \
                  [dict get $options -codes-out]]
