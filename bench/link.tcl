@@ -245,7 +245,8 @@ if {$mode eq "budget"} {
 # instance. The lane needs none of it, so the two run at once, the trims on
 # the cores that the lane leaves.
 start_step trims 0 tclsh [file join $root bench runs block_runs.tcl] -trims $codes -tables $tables \
-    -dir [file join $dir trims] -ui $ui -jobs [expr {max(1, $jobs - 1)}]
+    -summer [file join $dir runs summer summer.log] -dir [file join $dir trims] -ui $ui \
+    -jobs [expr {max(1, $jobs - 1)}]
 if {$jobs == 1} { set trims [finish_step trims 0] }
 set lane [step lane 1 tclsh [file join $root bench lane.tcl] -codes $codes -ui $ui]
 if {$jobs > 1} { set trims [finish_step trims 0] }

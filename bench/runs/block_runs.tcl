@@ -34,6 +34,7 @@ set dir ""
 set codes ""
 set trims ""
 set tables ""
+set summer ""
 set ui 625e-12
 set jobs 3
 foreach {option value} $argv {
@@ -42,6 +43,7 @@ foreach {option value} $argv {
         -codes  { set codes [file normalize $value] }
         -trims  { set trims [file normalize $value] }
         -tables { set tables [file normalize $value] }
+        -summer { set summer [file normalize $value] }
         -ui     { set ui $value }
         -jobs   { set jobs $value }
         default { fail "unknown option $option" }
@@ -188,8 +190,7 @@ proc slicer_run {folder slicer codes wide other} {
     }
 }
 
-proc summer_common {} {
-    set text [collect summer]
+proc summer_common {text} {
     if {![regexp -line {^cm\s+(\S+)\s*$} $text -> common] || ![string is double -strict $common]} {
         fail "summer: no output common mode in its log"
     }
@@ -249,8 +250,14 @@ if {$trims ne ""} {
         if {![string is integer -strict $code] || $code < 0 || $code > 63} { fail "$trims: $name = $code" }
         dict set trained $slicer $code
     }
-    submit summer summer.spice $header
-    set common [summer_common]
+    # The lane bench gives the log of its block runs' summer, which ran this
+    # deck at this corner already.
+    if {$summer ne ""} {
+        set common [summer_common [read_file $summer]]
+    } else {
+        submit summer summer.spice $header
+        set common [summer_common [collect summer]]
+    }
     foreach slicer $slicers {
         set other [dict get $trained [expr {[string index $slicer 0] eq "h" ? "l0" : "h0"}]]
         slicer_run trim_$slicer $slicer [dict get $trained $slicer] 1 $other
@@ -298,7 +305,7 @@ submit clock clock.spice $header $termination
 submit clock_duty clock_duty.spice $header $termination
 
 # the slicer works at the summer's output common mode
-set common [summer_common]
+set common [summer_common [collect summer]]
 set text [simulate slicer slicer.spice $header [list levels.spice ".param cm=$common\n" \
               offsets.spice "* no offset: the design's own curve\n" search.spice [search_text $curve_codes 2]]]
 if {![regexp -line {^trim 32 threshold\s+(\S+)\s*$} $text -> threshold] || ![string is double -strict $threshold]} {
