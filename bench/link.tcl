@@ -57,8 +57,7 @@ foreach name {DIR CORNER HEADER NETLIST} {
 }
 set dir $::env(SIGNOFF_DIR)
 
-# At most this many ngspice runs at once. MENIP_JOBS sets it for hand runs on
-# a shared machine; the sign-off's runs take the default.
+# concurrent ngspice runs (MENIP_JOBS in hand runs)
 set jobs 3
 if {[info exists ::env(MENIP_JOBS)]} { set jobs $::env(MENIP_JOBS) }
 if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 16} { fail "MENIP_JOBS=$jobs: expected 1 to 16" }
@@ -71,8 +70,7 @@ set bench_lines [file join $root bench lane_codes_tt.txt]
 # A step that fails ends the bench, with the end of its log on stderr. Its
 # figures are the lines 'name = number'; a figure line with no number fails.
 # With echo set, the step's other lines (progress) are passed on as they
-# come. A step is started by start_step and read by finish_step, so two
-# steps with no data between them can run at once.
+# come.
 set steps [dict create]
 
 proc start_step {name echo args} {
@@ -167,8 +165,7 @@ proc require {path step} {
 # Block runs, model and training
 # ------------------------------------------------------------------------------
 
-# The Verilator build of the training bench needs no block run, so it goes on
-# beside them.
+# training bench, built beside the block runs
 set cpu 0.0
 set build_dir [file join $dir training build]
 start_step build 0 tclsh [file join $root bench logic compile.tcl] $build_dir
@@ -209,10 +206,11 @@ if {$trained} {
 # ------------------------------------------------------------------------------
 
 if {$mode eq "budget"} {
-    # the logic bench's cases on this corner's tables, on the training build
     start_step driver 0 tclsh [file join $root bench runs block_runs.tcl] -codes $codes \
         -dir [file join $dir driver] -ui $ui -jobs 1
     if {$jobs == 1} { set driver [finish_step driver 0] }
+
+    # the logic bench's cases on this corner's tables, on the training build
     set logic [step logic 0 timeout 900 $bench_executable cases $tables]
     if {$jobs > 1} { set driver [finish_step driver 0] }
     set cpu [expr {$cpu + [dict get $driver cpu_s] + [dict get $logic cpu_s]}]
@@ -241,9 +239,8 @@ if {$mode eq "budget"} {
 # Lane: the transistor pair on the trained codes, and the model on its symbols
 # ------------------------------------------------------------------------------
 
-# Each slicer at its trained code, in a block run of the lane's own
-# instance. The lane needs none of it, so the two run at once, the trims on
-# the cores that the lane leaves.
+# each slicer at its trained code, in a block run of the lane's own
+# instance, beside the lane
 start_step trims 0 tclsh [file join $root bench runs block_runs.tcl] -trims $codes -tables $tables \
     -summer [file join $dir runs summer summer.log] -dir [file join $dir trims] -ui $ui \
     -jobs [expr {max(1, $jobs - 1)}]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# queue.tcl        ngspice runs in their own folders, a fixed count at once
+# queue.tcl        ngspice runs, a fixed count at once
 # ==============================================================================
 
 namespace eval queue {
@@ -63,8 +63,7 @@ proc queue::finished {name pipe} {
 # Waiting and stopping
 # ------------------------------------------------------------------------------
 
-# Returns the folder, deck and error (empty on success) of a run once it has
-# ended, starting others meanwhile as places free up.
+# folder, deck and error (empty on success) of an ended run
 proc queue::wait {name} {
     variable waiting
     variable running
