@@ -101,6 +101,7 @@ proc step_output {name} {
     fconfigure $pipe -blocking 1
     dict set steps $name status [catch {close $pipe}]
     close [dict get $steps $name out]
+    dict set steps $name seconds [expr {([clock milliseconds] - [dict get $steps $name start]) / 1000.0}]
     dict set steps $name ended 1
 }
 
@@ -135,7 +136,7 @@ proc finish_step {name may_fail} {
         dict set figures $key $value
     }
     if {![dict exists $figures cpu_s]} { fail "$name: no CPU time in its log" }
-    set seconds [expr {([clock milliseconds] - [dict get $steps $name start]) / 1000.0}]
+    set seconds [dict get $steps $name seconds]
     puts "link: $name done, [format %.0f [dict get $figures cpu_s]] CPU s, [format %.0f $seconds] s"
     flush stdout
     return $figures
