@@ -5,6 +5,7 @@
 import os
 import pathlib
 import subprocess
+import time
 
 import pytest
 
@@ -46,3 +47,16 @@ def test_compile_needs_one_folder(arguments):
                             capture_output=True, text=True, timeout=30)
     assert result.returncode == 1
     assert "usage" in result.stderr
+
+
+def test_failed_step_stops_the_steps_beside_it(tmp_path):
+    # The block runs fail at once on a missing header, while the Verilator
+    # build beside them would take half a minute.
+    result = subprocess.run(["tclsh", str(ROOT / "bench" / "link.tcl"), "budget"],
+                            env=signoff_env(tmp_path, MENIP_JOBS="2"), capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "block_runs failed" in result.stderr
+    time.sleep(0.5)
+    table = subprocess.run(["ps", "-e", "-ww", "-o", "args="], capture_output=True, text=True, check=True).stdout
+    assert str(tmp_path) not in table
+    assert not (tmp_path / "training" / "build" / "obj" / "menip_logic_bench").exists()
