@@ -61,6 +61,7 @@ set dir $::env(SIGNOFF_DIR)
 set jobs 3
 if {[info exists ::env(MENIP_JOBS)]} { set jobs $::env(MENIP_JOBS) }
 if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 16} { fail "MENIP_JOBS=$jobs: expected 1 to 16" }
+
 set bench_lines [file join $root bench lane_codes_tt.txt]
 
 # ------------------------------------------------------------------------------
