@@ -59,7 +59,9 @@ The rows of the sign-off and the project's own rows are listed below with their 
 corners and with the runs of section 2.2. A stretch row is recorded and not judged. The lane rows
 come from the lane bench of CI d5d83a0, on the drawn front end's extraction for the pair's
 terminations, summer and phase-0 slicer pair, with every other block schematic. The lane compares
-136 symbols a corner, which proves no error rate.
+136 symbols a corner, which proves no error rate. CI d5d83a0 ran the six-bit slicer trim, which the
+seven-bit trim of section 2.4 has replaced, and its figures stand until a clean-clone CI run of the
+present design. A hand run of the lane bench at ff on the seven-bit design is given in section 11.
 
 ================================================  =====================  ===========  ===========  ===========
 Row (CI d5d83a0, lane bench)                      Limit                  tt           ss           ff
@@ -127,9 +129,10 @@ front_area (stretch): drawn front end               recorded      16,089 um2
 ==================================================  ============  ===========
 
 Every row above was met in CI d5d83a0, and its three planted faults were caught. The
-crossed-corner rows are block benches run by hand outside the sign-off, and two of them miss
+crossed-corner rows are block benches run by hand outside the sign-off, and one of them misses
 (section 10). The rows not met stand in the pending list (``signoff/pending``) with their reasons:
-the CI time, the lane's CPU time at ff and the two crossed-corner rows (sections 10 and 11).
+the CI time, the lane's CPU time at ff and the clock front end's duty step at fast_hot (sections 10
+and 11).
 
 2 Blocks
 ========
@@ -151,7 +154,7 @@ tx_decap        (none)                                         1.27 nF MOS decou
 rx_term         pad tap zn0..zn5                               N-type 50 ohm leg on the pull-down code, tap through 100 ohm
 rx_summer       inp inn outp outn bias                         degenerated PMOS pair, outp - outn = G (inp - inn)
 rx_bias         bias                                           Vgs-over-R reference, four-unit diode, 50 uA unit, start-up kick gated by the line
-rx_slicer       inp inn clk t0..t5 q                           PMOS StrongARM, built-in threshold, 6-bit capacitive trim
+rx_slicer       inp inn clk t0..t6 q                           PMOS StrongARM, built-in threshold, 7-bit capacitive trim (code 64 nominal)
 rx_retimer      h0..h3 l0..l3 p0..p3 clk200 dh0..dh7 dl0..dl7  4:8 retiming of H and L decisions on clocked-inverter latches, dh0 the earliest UI
 rx_clock_fe     pad dc0..dc3 bias ck ckb                       replica summer against the pad's RC average, limiter, 4-bit duty trim (code 8 nominal)
 rx_clock_delay  ck ckb dl0..dl6 cko ckob                       16-stage inverter line with switched capacitors of the 7-bit code, delay rising with the code
@@ -183,11 +186,11 @@ CI d5d83a0
    the channel check, the unit tests and the sign-off of ``signoff/front.toml`` and
    ``signoff/menip.toml``, with the lane, budget, slicer_trim, summer_rejection and front_ac benches
    at tt, ss and ff, lane_2g0 at tt, and the logic and flow benches once. It ended in SIGNOFF PASS
-   front and SIGNOFF PASS menip.
+   front and SIGNOFF PASS menip. It ran the six-bit slicer trim (mid code 32) of commit 798370d.
 CI 8c6313a
    The clean-clone CI run of commit 8c6313a (3202 s), with the same benches except lane_2g0, before
-   the slicer's sampling instant in training, the drawn summer in the model, the trim DAC of
-   section 2.4 and the present flow.
+   the slicer's sampling instant in training, the drawn summer in the model, the six-bit trim DAC
+   of commit 798370d and the present flow.
 blocks 8c6313a
    Block benches of ``bench/blocks.toml`` run by hand at tt, ss and ff (``make block BENCH=NAME
    CORNER=C``) and front_ac of ``signoff/front.toml`` on the schematic, all on the circuits of
@@ -221,9 +224,7 @@ tx_decap, capacitance, supply loop Q with 400 pH      1.268 nF, 0.73            
 The figures below come from each block's testbench in ``bench/blocks/``, run on the schematic
 through ``make block BENCH=NAME CORNER=C``. The summer is loaded by eight slicers and 20 fF, and
 the slicer is measured at the summer's output common mode. The summer is the schematic drawn for
-the layout (section 9), with its 1.84 kohm degeneration and the 1600 ohm termination unit. The
-slicer carries its drawn cell's extracted wiring (10 fF on each integrating node, 12.4 fF on clkb,
-5.5 fF on each latch node) as estimates on its inner nets.
+the layout (section 9), with its 1.84 kohm degeneration and the 1600 ohm termination unit.
 
 =======================================================  =====================  =====================  =====================
 Figure (blocks 8c6313a, schematic)                       tt                     ss                     ff
@@ -240,25 +241,54 @@ rx_retimer, hold margin (150 ps slicer), clk200 to word  65 ps, 288 ps          
 =======================================================  =====================  =====================  =====================
 
 The retimer bench compares 96 bits at ff, where the divider's start state lets one more word into
-the run. The slicer's figures below come from its block bench run by hand on commit 798370d
-(``signoff sim bench/blocks.toml rx_slicer --corner tt,ss,ff``), which carries the current trim
-DAC.
+the run.
 
-==========================================================  ====================  ====================  ====================
-Figure (rx_slicer, hand run on commit 798370d, schematic)   tt                    ss                    ff
-==========================================================  ====================  ====================  ====================
-threshold at codes 0 / 32 / 63 (mV)                         50.3 / 107.7 / 162.0  51.8 / 106.5 / 158.2  54.8 / 118.1 / 178.6
-trim below / above code 32 (mV)                             -57.3 / +54.3         -54.7 / +51.7         -63.3 / +60.4
-step at code 32 / mean step (mV)                            2.05 / 1.77           1.90 / 1.69           2.10 / 1.96
-smallest / largest step over the mean, every code searched  0.87 / 1.30           0.61 / 1.32           0.74 / 1.09
-clock to q at 5 mV overdrive                                570 ps                713 ps                449 ps
-==========================================================  ====================  ====================  ====================
+The slicer's trim DAC swaps a long and a short nfet gate capacitor (W = 0.5 um) between the two
+integrating nodes for each bit, so the common load is the same at every code. The code has seven
+bits, 0 to 127, with code 64 at mid range. The bits are listed below.
 
-The step row comes from searching each code on its own in the block runs' slicer deck
-(``bench/runs/slicer.spice``, scratch runs on commit 798370d, no offset, reltol 1e-5). Bit 5 alone
-lies in the 0.5 um model bin, whose capacitance per nm differs from the shorter bins' by corner,
-so its long device (695 nm over the 0.15 um length) sets the step from code 31 to 32. In the lane
-each slicer is trimmed on its own curve (section 6.4).
+===  ===================  ============================  =================
+Bit  Long device L (um)   Length over the short device  Model bin (um)
+===  ===================  ============================  =================
+0    0.17                 20 nm                         0.15 to 0.18
+1    0.19                 40 nm                         0.18 to 0.25
+2    0.23                 80 nm                         0.18 to 0.25
+3    0.315                165 nm                        0.25 to 0.5
+4    0.495                345 nm                        0.25 to 0.5
+5    0.845                695 nm                        0.5 to 1
+6    1.54                 1390 nm                       1 to 2
+===  ===================  ============================  =================
+
+Bits 5 and 6 are each alone in their model bin, so bit 5 sets the steps from code 31 to 32 and 95
+to 96, and bit 6 the major carry from 63 to 64, which does not follow the lower bits over corners.
+Bit 6 was set on the 5 nm grid, where 1.54 um keeps the step at code 64 under 2 mV at slow_cold
+and lets the carry fall only at fast_hot (section 10). The carry also rises by 0.2 to 0.3 mV for
+every fF of wiring common to both drain nodes, so it was set with the drawn cell's extracted wiring
+in the benches (11.3 fF on drain_p, 11.0 fF on drain_n, 12.4 fF on clkb, 5.5 and 5.7 fF on the
+latch nodes, section 9.4).
+
+The slicer's figures below come from its block bench run by hand on commit 2d3b7e3 (``signoff sim
+bench/blocks.toml rx_slicer --corner C``, about 40 CPU s a corner). The step at code 64 is half the
+rise from code 63 to 65.
+
+==========================================================  =====================  =====================  ======================
+Figure (rx_slicer, hand runs on commit 2d3b7e3, schematic)  tt                     ss                     ff
+==========================================================  =====================  =====================  ======================
+threshold at codes 0 / 64 / 127 (mV)                        15.2 / 112.5 / 206.1   18.8 / 111.4 / 200.6   16.1 / 122.9 / 226.6
+trim below / above code 64 (mV)                             -97.3 / +93.7          -92.6 / +89.3          -106.8 / +103.7
+step at code 64 / mean step (mV)                            1.37 / 1.50            1.07 / 1.43            1.22 / 1.66
+smallest / largest step over the mean, every code searched  0.82 / 1.47            0.53 / 1.39            0.36 / 1.26
+clock to q at 5 mV overdrive                                599 ps                 741 ps                 472 ps
+==========================================================  =====================  =====================  ======================
+
+The every-code row comes from searching each of the 128 codes on its own (scratch copy of the block
+bench, 11 halvings of a 12 mV window about the previous code's threshold, hand runs on commit
+2d3b7e3, schematic). The smallest step is the major carry at every corner (1.24, 0.76 and 0.60 mV
+at tt, ss and ff), and the largest is bit 5's carry from 31 to 32 at tt and ss. Against the
+six-bit DAC of commit 798370d, the range at tt grew from -57.3/+54.3 mV to -97.3/+93.7 mV, the
+mean step fell from 1.77 to 1.50 mV, and clock-to-q at 5 mV rose by 23 to 29 ps at tt, ss and ff,
+from bit 6's capacitors and their wiring on the integrating nodes. In the lane each slicer is
+trimmed on its own curve (section 6.4).
 
 2.5 Receive clock path
 ----------------------
@@ -595,7 +625,18 @@ access.
 The flow bench of CI d5d83a0 (routed logic, RC extracted by the flow) gave 23,560 cells and 3,096
 flip-flops after the flow's synthesis, and met every flow row of section 1.1. A hand run of the
 same flow alone on two threads on commit 9b797c1 gave the same slacks, violations and area
-(section 11).
+(section 11). The seven-bit logic was taken through the same flow by hand before its merge in
+commit 144abbe (``signoff sim signoff/menip.toml flow``, two cores, 3537 s and 6270 CPU s). Both
+runs are compared below.
+
+=====================================  ======================  ======================
+Figure (flow bench, routed logic)      seven bits, hand run    six bits, CI d5d83a0
+=====================================  ======================  ======================
+cells, flip-flops after synthesis      24,125, 3,144           23,560, 3,096
+worst setup / hold slack               +0.251 / +0.110 ns      +0.252 / +0.093 ns
+derate applied, route violations       5%, 0                   5%, 0
+standard-cell area                     241,410 um2             238,434 um2
+=====================================  ======================  ======================
 
 The core and the forwarded clock are asynchronous. The toggles and buses handed across are bounded
 by one 10 ns period without clock latency (``set_max_delay -ignore_clock_latency``), and hold is
@@ -612,7 +653,7 @@ routed metals of the flow bench in CI d5d83a0.
 
 The logic bench (``tclsh bench/logic/logic.tcl``) builds the RTL and the library with Verilator
 against a stand-in of the analog blocks, whose tables the model writes, and runs the Icarus reset
-test. Its 33 cases are listed below.
+test. Its 35 cases are listed below.
 
 ==================================  ===========================================================================================
 Case                                What it checks
@@ -624,7 +665,8 @@ steps_alone                         every step started on its own through the li
 impedance_at_threshold              a replica code exactly on the comparator's decision
 comparator_stuck_low, _high         the impedance step fails and the drivers stay at code 32
 impedance_retry_after_timeout       a retry after a time-out on a stuck comparator takes no stale code
-trim_beyond_high, trim_beyond_low   an offset beyond the trim range is reported in TRIM_FAIL
+trim_registers                      every trim field written and read back through the library and at the ports
+trim_beyond_high, trim_beyond_low   an offset 20 mV beyond the corner's trim range is reported in TRIM_FAIL
 divider_start_0 to divider_start_7  every start state of the receive divider
 divider_slip_in_scan                a 2 UI divider slip at delay code 12 during the timing scan
 late_start_retry                    a late start against a far die already sending payload, and a retry
@@ -636,7 +678,7 @@ duty_trim_stuck                     a duty trim that moves nothing fails the tim
 reset_sample_outside_window         a reset delay code that samples in the closed part of the UI
 schedule_both_dies                  the schedule on two dies, started by the library with the table's ratio
 schedule_sample_outside_window      the schedule with the reset sample in the closed part of the UI
-late_far_die_200_ns to _2000_ns     die A released late: every slicer within 15 mV and payload clean, or a failed step reported
+late_far_die_200_ns to _8000_ns     die A released late: every slicer within 15 mV and payload clean, or a failed step reported
 ==================================  ===========================================================================================
 
 The sign-off's logic bench runs these cases on the stand-in tables set by hand at tt. The budget
@@ -657,6 +699,23 @@ output. When no whole window of both phase pairs fits in the delay line, the tim
 half a UI from the gap ("Menip logic registers", section 4.3), which timing_sweep's fast setting
 needs on the ff tables ("Menip design failures", section 10).
 
+CI d5d83a0 ran the six-bit logic and its 33 cases. The seven-bit logic bench was run by hand
+before its merge in commit 144abbe (``signoff sim signoff/menip.toml logic``, 57 CPU s with the
+build), on the seven-bit hand tables. Its figures are listed below.
+
+=====================================================  ========================
+Figure (logic bench, seven bits, hand run, hand-set)   Value
+=====================================================  ========================
+cases run, failed                                      35, 0
+rows of the PPD map reproduced                         8 of 8
+unreachable trims flagged                              2
+outputs unknown after reset (Icarus)                   0 of 472
+nominal training, both directions                      38.6 us
+worst threshold error of a trained die, passing cases  3.0 mV
+far die 1 us late on the schedule                      both dies trained
+far die 2 us late, and 8 us late still in reset        trim fails on both dies
+=====================================================  ========================
+
 6.3 Training
 ------------
 
@@ -675,7 +734,11 @@ slicer trims tl0..tl3                                           29 42 40 43  20 
 duty dc, delay dl                                               9, 30        10, 36       6, 67
 ==============================================================  ===========  ===========  ===========
 
-The schedule takes the sum of its time-outs, 78 us. The trace below shows the training run of the
+The trims above are six-bit codes with mid code 32. A seven-bit code sits about 32 above the
+six-bit code of the same threshold, and the lane at ff on the seven-bit design trained th0..th3 to
+70, 65, 66 and 67 (section 11). The seven-bit trim step takes 11 votes a half, about 280 core
+cycles at the default settings, and the schedule's time-outs are unchanged. The schedule takes the
+sum of its time-outs, 78 us. The trace below shows the training run of the
 tt budget bench of CI d5d83a0, on the model's tt tables (``bench/logic/plot_training.py``, ``make
 plots``).
 
@@ -698,8 +761,9 @@ half, and each value is read back into the run's log. In the drawn front end the
 found by what they connect, and any other count, width or stray PMOS on outp or outn stops the
 run.
 
-The offsets and the shift of each slicer's threshold at code 32 are listed below, from the lane
-bench's block runs in CI d5d83a0 against the design's own schematic curve. h0 and l0 are extracted
+The offsets and the shift of each slicer's threshold at the six-bit mid code 32 are listed below,
+from the lane bench's block runs in CI d5d83a0 against the design's own schematic curve. The block
+runs now take the shift at code 64. h0 and l0 are extracted
 layout, so they also carry the drawn slicer's own difference.
 
 ======  =========================  ===========  =============  =============  =============
@@ -715,19 +779,20 @@ l2      xlow2, schematic           -6.28        -5.55          -5.55          -5
 l3      xlow3, schematic           -13.22       -11.62         -11.59         -11.41
 ======  =========================  ===========  =============  =============  =============
 
-The block runs give every slicer its own threshold curve at the corner, each schematic slicer
-alone with its offset (``bench/runs/slicer.spice``) and each drawn slicer on the extraction with
-both of the pair's offsets (``bench/runs/front_slicer.spice``), at the summer's output common
-mode. Codes 0, 31, 32 and 63 and the single bits are bisected, and each half of the stand-in table
+The block runs give every slicer its own threshold curve at the corner, each schematic slicer alone
+with its offset (``bench/runs/slicer.spice``) and each drawn slicer on the extraction with both of
+the pair's offsets (``bench/runs/front_slicer.spice``), at the summer's output common mode. Codes 0,
+63, 64 and 127 and the seven single bits are bisected, and each half of the 128-code stand-in table
 is scaled between its own measured ends, because the bits alone do not add up across the major
-carry. Each search reads q 1.15 ns after the clock edge, because at ss a decision near threshold
-has not settled at 0.7 ns, and the slicer decks run at reltol 1e-5, because at the default of 1e-3
-the decision flips back and forth over 0.4 mV. Training trims each slicer against its own curve
-(threshold_h0_mv to threshold_l3_mv).
+carry, which is taken as measured. Each search reads q 1.15 ns after the clock edge, because at ss a
+decision near threshold has not settled at 0.7 ns, and the slicer decks run at reltol 1e-5, because
+at the default of 1e-3 the decision flips back and forth over 0.4 mV. Training trims each slicer
+against its own curve (threshold_h0_mv to threshold_l3_mv).
 
 After training, the lane bench runs each slicer again at its trained code and prints the worst
 error against the H or L target as threshold_error_mv (row lane_threshold). The targets were
-116.45, 102.86 and 134.57 mV at tt, ss and ff. The trained codes and errors are listed below.
+116.45, 102.86 and 134.57 mV at tt, ss and ff. The six-bit trained codes and errors of CI d5d83a0
+are listed below.
 
 ===============================================  ===========  ===========  ===========
 Slicer, code and error (CI d5d83a0, lane bench)  tt           ss           ff
@@ -748,7 +813,7 @@ threshold lies below the target. The block runs also print the smallest step ove
 (slicer_step_low_ratio), listed below.
 
 ========================================================  ============  ============  ============
-Figure (CI d5d83a0, budget bench block runs)              tt            ss            ff
+Figure (CI d5d83a0, budget bench block runs, six bits)    tt            ss            ff
 ========================================================  ============  ============  ============
 mean trim step of the design's curve                      1.77 mV       1.69 mV       1.96 mV
 smallest step over the mean step, design's curve          0.88          0.93          0.76
@@ -757,8 +822,12 @@ smallest step over the mean step, the eight lane slicers  0.63 to 0.90  0.77 to 
 
 The lowest lane slicer is the drawn L slicer (l0) at tt and ff and the drawn H slicer (h0) at ss.
 The logic's trim step checks its result by a vote of two codes below and three above. On the ff
-tables of a budget bench run by hand on commit 1ed418d, a scratch copy of the logic bench with the
-far die released 150 to 250 ns late trained both dies in every case.
+tables of a budget bench run by hand on commit 1ed418d, a scratch copy of the six-bit logic bench
+with the far die released 150 to 250 ns late trained both dies in every case. With seven bits code
+0 can lie below 0 mV at the slicer input, so a zero pattern can flip some slicers between codes 0
+and 127. The schedule's impedance slot therefore sends mid L, on which the H slicers never flip,
+and a far die 1 us late no longer starts or fails the H search ("Menip logic registers", section
+4.2).
 
 7 Lane
 ======
@@ -988,7 +1057,7 @@ has no figure at ss or ff.
 Two decks carry the specification's mismatch rows. They run with the sign-off's 8 fixed mismatch
 seeds at each corner (``make mismatch``). ``bench/slicer_trim.spice`` drives the summer from two
 tx_driver copies in mid mode, through 26.25 ohm of channel and rx_term, into one H/L slicer pair.
-The deck calibrates the drivers, searches each slicer's trim in six steps from mid mode as the
+The deck calibrates the drivers, searches each slicer's trim in seven steps from mid mode as the
 logic does, and then bisects the threshold at the trimmed code. The error is referred to the
 slicer input. ``bench/summer_rejection.spice`` gives the summer's differential gain over its
 common-mode-to-differential gain at 800 MHz, with its slicers as load. The far sources are set
@@ -996,8 +1065,9 @@ through the driver's and channel's 76.25 ohm to the wire levels of the +, 0 and 
 and the deck prints the worst level as rejection_db. The termination code is the deck's own,
 nearest 50 ohm at the 1 level, which lies within three codes of the trained code.
 
-The worst of the 8 seeds at each corner is listed below. The slicer_trim deck carries the drawn
-slicer's extracted wiring as estimates on the slicers' inner nets and the trim DAC of section 2.4.
+The worst of the 8 seeds at each corner in CI d5d83a0, on the six-bit slicer, is listed below.
+The slicer_trim deck carries the drawn slicer's extracted wiring as estimates on the slicers' inner
+nets.
 
 =========================================================  ========  ========  ========
 Figure (CI d5d83a0, schematic, worst of 8 seeds)           tt        ss        ff
@@ -1005,6 +1075,19 @@ Figure (CI d5d83a0, schematic, worst of 8 seeds)           tt        ss        f
 slicer threshold error after trim (15 mV allowed)          3.26 mV   5.71 mV   6.23 mV
 summer rejection at 800 MHz, worst level (20 dB required)  29.70 dB  23.00 dB  30.80 dB
 =========================================================  ========  ========  ========
+
+The seven-bit slicer of section 2.4 gives the slicer_trim figures below (``signoff sim
+signoff/menip.toml slicer_trim --corner C``, hand runs on commit 7e150cb, 8 seeds). With every
+slicer at code 64, summer_rejection gave 23.00 dB at ss over 8 seeds, as before (hand run on commit
+3c613a2, 21 CPU s).
+
+============================================================  ===================  ===================  ===================
+Figure (slicer_trim, hand runs on commit 7e150cb, schematic)  tt                   ss                   ff
+============================================================  ===================  ===================  ===================
+threshold error after trim, worst of 8 seeds (15 mV allowed)  2.22 mV              4.84 mV              4.73 mV
+trained codes, H / L                                          56 to 82 / 52 to 72  48 to 75 / 45 to 65  54 to 79 / 51 to 69
+CPU time of the 8 runs                                        115 s                114 s                220 s
+============================================================  ===================  ===================  ===================
 
 Each level's rejection is listed below, without mismatch and at the seed that gave the worst
 figure in CI d5d83a0 (seed 2 at every corner). The figures without mismatch come from the summer
@@ -1052,19 +1135,21 @@ have theirs apart from the summer's.
 .. image:: plots/front_layout.png
    :width: 100%
 
-The picture is drawn from the GDS that ``make layout`` wrote in the build of CI d5d83a0
-(``layout/plot_layout.py``, ``make plots``). The cell sizes and extracted wiring capacitance below
-are those that the sign-off of ``signoff/front.toml`` printed in CI d5d83a0 (extracted layout, no
-process corner).
+The slicer carries bit 6 on a capacitor row of its own under the other two, with its two code
+tracks, and bit 6's inverter in a column at its right edge, with t6 at the bottom right. The picture
+is drawn from the GDS that ``make layout`` wrote on commit 2d3b7e3 (``layout/plot_layout.py``,
+``make layout-plot``). The cell sizes and extracted wiring capacitance below are those that the
+sign-off of ``signoff/front.toml`` printed (extracted layout, no process corner). The term and
+summer cells did not change with the seventh bit.
 
-===================================  =============  ==========  =======================
-Cell (CI d5d83a0, extracted layout)  Size (um)      Area (um2)  Wiring capacitance (fF)
-===================================  =============  ==========  =======================
-rx_term                              47.7 x 48.1    2306.4      149.9
-rx_summer                            51.6 x 63.8    3321.0      357.6
-rx_slicer                            28.0 x 27.1    772.6       146.6
-rx_front                             148.3 x 108.4  16089.3     1078.8
-===================================  =============  ==========  =======================
+=========  =============  ==========  =======================  ===================================
+Cell       Size (um)      Area (um2)  Wiring capacitance (fF)  Run
+=========  =============  ==========  =======================  ===================================
+rx_term    47.7 x 48.1    2306.4      149.9                    CI d5d83a0
+rx_summer  51.6 x 63.8    3321.0      357.6                    CI d5d83a0
+rx_slicer  29.3 x 29.3    873.2       160.8                    hand run on commit 999bb9a
+rx_front   149.6 x 108.4  16230.2     1108.5                   hand run on commit 999bb9a
+=========  =============  ==========  =======================  ===================================
 
 9.2 Matched devices
 -------------------
@@ -1094,7 +1179,10 @@ deck and in Magic's full rules (antenna rules are not run), and an LVS match for
 cells (275 devices and 28 ports in rx_front). The planted layout fault
 (``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer like the H slicer in the top
 cell's script, and LVS caught it. The sign-off ended in SIGNOFF PASS front, with the front end's
-rejection at 20.39 dB at ss (extracted layout).
+rejection at 20.39 dB at ss (extracted layout). With the seven-bit slicer, hand runs of ``signoff
+run signoff/front.toml`` on commits 999bb9a and 3c613a2 also ended in SIGNOFF PASS front, with DRC,
+LVS and extraction of all four cells, front_rejection at 25.6, 20.4 and 34.6 dB at tt, ss and ff,
+and the layout fault caught by LVS.
 
 9.4 Extracted figures
 ---------------------
@@ -1122,10 +1210,12 @@ changed two blocks noticeably:
   pair, which adds a zero across the degeneration. The summer block run on the extraction peaks by
   1.17, 1.29 and 0.98 dB at tt, ss and ff from the pads (CI d5d83a0), against 0.2 to 0.5 dB on the
   schematic.
-- The slicer's drain nodes carry about 10 fF of wiring each, its clkb 12.4 fF and its latch nodes
-  5.5 fF, which cut the first drawn slicer's trim range at tt from -55.5/+52.4 to -34.1/+32.4 mV
-  (scratch block bench on the extraction). These values now stand in the schematic slicers, and
-  the trim DAC was resized for them (section 2.4).
+- The slicer's drain nodes carry 11.3 and 11.0 fF of wiring (10.2 and 9.8 fF before bit 6's row),
+  its clkb 12.4 fF and its latch nodes 5.5 and 5.7 fF (hand run of the sign-off of
+  ``signoff/front.toml`` on commit 999bb9a). This wiring cut the first drawn slicer's trim range at
+  tt from -55.5/+52.4 to -34.1/+32.4 mV (scratch block bench on the extraction). These values stand
+  in the schematic slicer benches and the lane's other slicers, and the trim DAC was sized with
+  them (section 2.4).
 
 10 Crossed corners
 ==================
@@ -1150,8 +1240,8 @@ ns), rx_retimer (no errors, hold margin at least 57 ps) and rx_divider (5 of 5 s
 their targets at every crossed corner in runs before the summer and clock front end were rebuilt,
 and those blocks have not changed since. The summer, the delay line and the serialiser were run
 again at all four crossed corners after their rebuild, and the clock front end by hand (``signoff
-sim bench/crossed.toml rx_clock_fe --corner C``). The slicer was run at slow_cold and fast_hot,
-and slicer_trim at slow_cold. Their figures are listed below (hand runs, schematic).
+sim bench/crossed.toml rx_clock_fe --corner C``). Their figures are listed below (hand runs,
+schematic).
 
 ===================================================  ==============  ===============  ==============  ===============  =======================
 Figure (schematic)                                   slow_cold       fast_hot         fast_rc_high    slow_rc_low      Target
@@ -1163,35 +1253,32 @@ rx_clock_fe, mean duty trim step                     6.97 ps         27.61 ps   
 rx_clock_delay, range / mean step (ps)               1605.9 / 12.65  1498.2 / 11.80   1336.5 / 10.52  1762.4 / 13.88   1250 ps, 20 ps
 tx_serializer, rise / fall 20 to 80% (ps)            28.2 / 31.2     29.9 / 26.7      21.6 / 21.1     34.5 / 35.8      at most 120 ps
 tx_retimer, setup q0 / hold q1 (ps)                  1004.4 / 197.4  1084.5 / 143.9   1115.5 / 121.9  1009.0 / 200.8   positive
-rx_slicer, trim below / above code 32 (mV)           -29.3 / +29.8   -70.8 / +69.9    not rerun       not rerun        +-50 mV
-rx_slicer, step at code 32 / mean step (mV)          0.98 / 0.94     0.78 / 2.23      not rerun       not rerun        at most 2 mV at code 32
-slicer_trim, threshold error after trim              22.4 mV         not rerun        not rerun       not rerun        at most 15 mV
 ===================================================  ==============  ===============  ==============  ===============  =======================
 
 The serialiser made no bit error at any crossed corner, and the delay line is monotonic at each.
-Two blocks miss their targets, and both stand in the pending list.
+The clock front end's duty step misses its target at fast_hot and stands in the pending list.
 
-The slicer's trim range at slow_cold is about 60% of its target, and slicer_trim there ends at
-code 63 with a 22.4 mV error. The trim step and the built-in threshold both scale with the input
-pair's overdrive, by 2.27 times over the crossed corners, while six bits with a step of at most 2
-mV leave room for 1.24 times, so the miss is out of reach for the specification's six-bit slicer
-("Menip design failures", section 9). A seventh trim bit met the crossed targets at block level,
-in hand runs of the slicer and its two benches alone (``bench/crossed.toml`` and
-``bench/blocks.toml`` rx_slicer, and slicer_trim with 8 seeds at tt, ss and ff and one run at
-slow_cold). The commit of that work was not kept, and the design still takes six bits. Its figures
-are listed below.
+The seven-bit slicer of section 2.4 meets its crossed-corner targets at block level with its drawn
+wiring. Its figures are listed below (``signoff sim bench/crossed.toml rx_slicer --corner C`` on
+commit 2d3b7e3, about 40 CPU s a corner, and ``signoff sim bench/crossed.toml slicer_trim --corner
+slow_cold`` on commit 7e150cb, 20 CPU s). With six bits the range at slow_cold was -29.3/+29.8 mV
+and slicer_trim's error 22.4 mV.
 
-===================================================  ===============================  ================================  ==================  =================
-Seven-bit slicer (block-level hand runs, schematic)  trim below / above code 64 (mV)  step at code 64 / mean step (mV)  clock to q at 5 mV  slicer_trim error
-===================================================  ===============================  ================================  ==================  =================
-slow_cold                                            -56.7 / +53.4                    1.86 / 0.87                       890 ps              4.02 mV
-fast_hot                                             -126.7 / +122.4                  0.93 / 1.96                       516 ps              not run
-fast_rc_high                                         -109.0 / +105.4                  1.22 / 1.69                       465 ps              not run
-slow_rc_low                                          -94.4 / +90.5                    1.12 / 1.46                       733 ps              not run
-tt                                                   -99.1 / +95.1                    1.42 / 1.53                       590 ps              2.60 mV
-ss                                                   -94.3 / +90.4                    1.12 / 1.45                       733 ps              5.14 mV
-ff                                                   -109.4 / +105.4                  1.27 / 1.69                       466 ps              4.78 mV
-===================================================  ===============================  ================================  ==================  =================
+===================================================  ==================  ===============  ===============  ===============  =======================
+Figure (hand runs, schematic)                        slow_cold           fast_hot         fast_rc_high     slow_rc_low      Target
+===================================================  ==================  ===============  ===============  ===============  =======================
+rx_slicer, trim below / above code 64 (mV)           -55.9 / +52.6       -124.2 / +120.5  -106.7 / +103.7  -92.8 / +89.4    +-50 mV
+rx_slicer, step at code 64 / mean step (mV)          1.81 / 0.85         0.88 / 1.93      1.17 / 1.66      1.07 / 1.43      at most 2 mV at code 64
+rx_slicer, step from code 63 to 64 (mV)              2.82                -0.32            not searched     not searched     none
+rx_slicer, clock to q at 5 mV overdrive              905 ps              523 ps           472 ps           740 ps           none
+slicer_trim, threshold error after trim, codes H/L   4.02 mV, 116 / 116  not run          not run          not run          at most 15 mV
+===================================================  ==================  ===============  ===============  ===============  =======================
+
+The step from 63 to 64 comes from searches of every code as in section 2.4. It spreads from -0.32
+mV at fast_hot to 2.82 mV at slow_cold, 3.3 times that corner's mean step, because bit 6's single
+long device sits alone in its model bin. At slow_cold bit 5's carries are 2.2 times the mean step
+and every other step lies between 0.88 and 1.19 of it. The fall at fast_hot, a sixth of a step,
+costs no trim range, and the gap at slow_cold adds at most 1.4 mV to a trimmed threshold's error.
 
 The duty trim's mean step is 27.6 ps at fast_hot against 20 ps, where the limiter's gain is 1.8
 and the mirror amplifiers do not reach the rails. The step must spread by at most 3.5 times over
@@ -1222,10 +1309,13 @@ flow bench on six threads, beside the lanes           1815 s, 7220 CPU s        
 flow bench alone on two threads                       3496 s, 6529 CPU s                       hand run on commit 9b797c1
 slicer curves in the block runs of a bench, a corner  209 to 254 CPU s                         CI d5d83a0
 slicer trim check after training, tt / ss / ff        31 / 34 / 39 CPU s                       CI d5d83a0
+transistor lane at ff, ngspice, seven bits            643 CPU s                                hand run on commit 144abbe
+block runs at ff, one at a time, seven bits           573 CPU s                                hand run on commit 144abbe
 ====================================================  =======================================  ==========================
 
-The plan allows the transistor lane 10 CPU minutes a corner, which is missed at ff, so the row
-stays in the pending list (lane_cost). CPU seconds follow the host's load: the same deck took 391,
+The plan allows the transistor lane 10 CPU minutes a corner, which is missed at ff (623 CPU s in CI
+d5d83a0, 643 CPU s in the hand run on commit 144abbe on a shared host), so the row stays in the
+pending list (lane_cost). CPU seconds follow the host's load: the same deck took 391,
 334 and 498 CPU s at tt, ss and ff in the clean-clone CI run of commit b86cfeb. The lane bench's
 steps take 17 to 21 minutes of wall time on one core, which is what ``make lane`` takes by hand.
 The flow alone on two threads would take about 27 minutes on six threads if scaled by CPU seconds,
@@ -1233,6 +1323,80 @@ against the 15 minutes aimed at for it, and most of its time is in the detailed 
 the hand run). Earlier clean-clone CI runs took from 1294 s (commit 3cce6c9, before the flow bench
 joined) to 3302 s (commit eb5654a). Three attempts to cut the lane's cost and three to cut the
 flow's are recorded in "Menip design failures", sections 7 and 10.
+
+11.1 Concurrent block runs
+--------------------------
+
+The budget and lane benches start with the block runs of their corner. These are separate ngspice
+decks linked in four places: the slicer runs need the summer's output common mode, the slicer's
+clock and aperture runs need its mid-code threshold, the clock runs need the termination code, and
+the edge run needs the calibrated driver codes. ``bench/runs/queue.tcl`` starts each run once its
+inputs are known, with at most three ngspice runs of one thread each at once. The Verilator build
+runs beside the block runs, the budget bench's driver run beside its logic cases, and the lane's
+trim runs beside the lane's own transistor run. MENIP_JOBS sets the count in hand runs, and with
+MENIP_JOBS=1 every step runs in turn. No deck, seed or measurement changed, and the lane's trim
+runs read the summer's common mode from the block runs.
+
+The edge run (110 CPU s at tt, schematic) is the longest block run and needs only the calibration
+runs, so it starts about 5 s into the block runs and sets a floor of about 115 s on them. The
+block runs of the other steps take 397 CPU s at tt in turn. Three runs at once were not run by
+hand, and from these CPU times they should take about 130 to 140 s at tt. The budget bench at tt
+gave the same figures and the same block-run parameters in each of the hand runs below (``signoff
+sim signoff/menip.toml budget --corner tt``, schematic blocks and extracted front end, six-bit
+design, host shared with other sessions).
+
+=======  ================  ======================  ======================  ==================  ==================
+Run      Commit            ngspice runs at once    Block runs wall / CPU   signoff sim wall    Bench total CPU
+=======  ================  ======================  ======================  ==================  ==================
+base     79e12fa           1, before the queue     397 / 397 s             452 s               465 s
+new      cf3f086           2                       200 / 384 s             253 s               451 s
+seq      68422ff           1 (MENIP_JOBS=1)        429 / 404 s             498 s               472 s
+head     2888eca           2                       232 / 420 s             270 s               498 s
+=======  ================  ======================  ======================  ==================  ==================
+
+Each planted fault was timed by a run of its own row on a patched copy (``signoff run
+signoff/menip.toml --only =spec --items=ROW -j 1``), because the faults check first runs every row
+of the clean project. Every fault was caught, as listed below (hand runs, with the count of ngspice
+runs at once and the CPU s of the whole run).
+
+===================  ===========================================  =======  ====  ======  ======  ============================================
+Fault                Row and bench                                Commit   Runs  Wall    CPU     Result
+===================  ===========================================  =======  ====  ======  ======  ============================================
+zq_vote_sense        logic_bench, logic bench                     79e12fa  1     31 s    44 s    26 checks failed
+summer_load_length   summer_rejection, 8 seeds at tt, ss, ff      79e12fa  1     68 s    66 s    12.66 to 17.96 dB, 24 of 24 under 20 dB
+zq_pulldown_poly     driver_pulldown, budget bench at tt, ss, ff  79e12fa  1     1477 s  1466 s  63.75, 61.19 and 66.67 ohm at tt, ss and ff
+zq_pulldown_poly     driver_pulldown, budget bench at tt, ss, ff  382635f  2     862 s   1508 s  63.75, 61.19 and 66.67 ohm at tt, ss and ff
+===================  ===========================================  =======  ====  ======  ======  ============================================
+
+A lane bench at ff with two runs at once (``MENIP_JOBS=2 signoff sim signoff/menip.toml lane
+--corner ff``, hand run on commit 438ad02, six bits) gave the figures of CI d5d83a0 at ff with the
+same 12,536 timepoints and 57,871 Newton iterations. It took 885 s of wall time and 1175 CPU s,
+against 1342 CPU s with its steps in turn in CI d5d83a0, and the lane's own ngspice run took 569
+CPU s of it.
+
+11.2 Lane at ff on the seven-bit design
+---------------------------------------
+
+The lane bench at ff was run by hand on the merged seven-bit design before the concurrent block
+runs were merged (``make lane CORNER=ff`` on commit 144abbe, one ngspice run at a time, schematic
+blocks and extracted front end). Its figures are listed below with the six-bit ones of CI d5d83a0.
+
+==============================================  ===============================  ====================
+Figure (lane bench at ff, extracted front end)  hand run on commit 144abbe       CI d5d83a0, six bits
+==============================================  ===============================  ====================
+symbol errors in 136                            0                                0
+smallest sub-eye height, width                  261.18 mV, 0.8342 UI             260.9 mV, 0.833 UI
+model agreement                                 0.0628%                          0.2%
+energy per bit                                  13.862 pJ/b                      13.84 pJ/b
+lane_threshold, worst slicer error              1.809 mV                         1.51 mV
+trained trims th0..th3                          70, 65, 66, 67                   41, 36, 37, 37
+capture margin, worst phase                     309.6 ps                         294 ps
+model_width, model less lane width              -0.0065 UI                       -0.007 UI
+ngspice of the lane, block runs                 643 CPU s, 573 CPU s             623 CPU s
+==============================================  ===============================  ====================
+
+Every lane row at ff was met in this run, and the lane's ngspice time stays over the plan's 600
+CPU s. The CPU seconds were taken on a host shared with other sessions.
 
 The solver settings set the lane's accuracy. Against a reference run of the same deck at tt (gear,
 trtol 3, 10 ps maximum step, default tolerances, 10 to 25 ns), the lane's settings place the
@@ -1250,6 +1414,12 @@ receive stand-in.
 
 The following were not run or not met. Rows of the specification among them stand in the pending
 list (``signoff/pending``).
+
+- No clean-clone CI run has been made of the seven-bit design with concurrent block runs. The
+  tables named CI d5d83a0 hold the six-bit design, and the seven-bit design ran in the lane bench
+  at ff alone, with one ngspice run at a time (section 11.2). The budget bench, the lane at tt and
+  ss, lane_2g0 and the mismatch decks at their 8 seeds in CI have not run on it, and the block runs
+  with three ngspice runs at once were not run by hand.
 
 - The lane compares 136 symbols a corner, which proves no error rate, and its solver settings
   place the received clock about 20 ps late against a tight reference run (section 11).
@@ -1272,7 +1442,8 @@ list (``signoff/pending``).
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 3443 s on a clean clone for commit d5d83a0, against the 30 minutes aimed at. The flow
   bench sets it, with 1815 s on six threads against the 15 minutes aimed at for it. The transistor
-  lane took 623 CPU s of ngspice at ff in that run, against the plan's 600 (section 11).
+  lane took 623 CPU s of ngspice at ff in that run and 643 CPU s in the hand run on commit 144abbe,
+  against the plan's 600 (section 11).
 - The drawn front end is extracted with capacitance only, so its wire resistance is not simulated,
   and antenna rules are not run. Only the pair's front end is drawn, and every other block of the
   lane is schematic.
@@ -1280,11 +1451,15 @@ list (``signoff/pending``).
   block run on the extraction (section 5.1) is not reproduced.
 - The 2.0 GBd lane has figures at tt only. At ss the delay line loses the 1 GHz clock at codes 112
   and 127 and the bench stops in its block runs, so it has no figure at ss or ff (section 7.7).
-- At the crossed corners the slicer's trim range (-29.3/+29.8 mV) and slicer_trim's error (22.4
-  mV) miss their targets at slow_cold with six bits, and the duty trim's mean step misses at
-  fast_hot (27.6 ps against 20 ps), after three recorded attempts (section 10). A seventh trim bit
-  meets the slicer's targets at block level but is not in the design. The six-bit slicer was not
-  rerun at fast_rc_high and slow_rc_low after the summer's rebuild.
+- At fast_hot the duty trim's mean step misses its target (27.6 ps against 20 ps), after three
+  recorded attempts (section 10).
+- The slicer's major carry spreads from -0.32 mV at fast_hot to 2.82 mV at slow_cold (block bench,
+  every code searched), because bit 6's single long device sits alone in its model bin. A bit 6
+  built from copies of the lower bits' devices would follow them over corners in a larger cell,
+  and was not tried. slicer_trim ran at slow_cold alone among the crossed corners (section 10).
+- A far die still in reset during the trim step sends zero. The step fails when only some slicers
+  flip, but a zero pattern that flips every slicer through the whole search would leave thresholds
+  near 0 mV that the trim step cannot tell from a trained result (section 6.4).
 - The termination takes the pull-down code, and its own unit follows the corners less than the
   driver's, so at the trained codes it reads 45.5 to 46.4 ohm at ss and 54.1 to 54.7 ohm at ff
   over the 0, mid and 1 levels (section 4), inside 45 to 55 ohm by 0.5 and 0.3 ohm. It was checked
