@@ -214,6 +214,19 @@ Block-run clock path failed at ss
    from the line's first edge. p0 is now timed from the line's second edge and p1 from its third,
    and one sweep of ten codes, with edges matched from a widened marker pulse, replaces separate
    runs that guessed whole periods.
+The edge run waited for every other block run
+   The edge run's load was written from the block runs' parameter file, so the longest run (110 CPU
+   s at tt) started last, and the concurrent block runs could take no less than about 115 s after
+   the others. The load needs only the calibration runs, from which it is now written, and the
+   edge run starts about 5 s into the block runs with every figure unchanged.
+The lane's trims ran the summer deck a second time
+   The lane bench's trim step ran the summer block run again for the output common mode, on the
+   same deck, corner and netlist as the block runs (8.5 CPU s at tt). It now reads the common mode
+   from the block runs' summer log.
+The faults check runs the whole clean specification first
+   ``signoff run signoff/menip.toml --only faults`` starts with every row of the unpatched project,
+   the lanes and the flow included. The faults were timed instead by a run of each fault's row on a
+   patched copy (``--only =spec --items=ROW -j 1``), as the faults check runs them.
 
 8 Calibration and model
 =======================
@@ -300,22 +313,26 @@ Trim range out of reach at the crossed corners
    same way, so both follow the pair's overdrive, by 2.27 times over the crossed corners (step
    0.975 to 2.22 mV, code-32 threshold 65 to 137 mV). Six bits that reach +-50 mV need at least
    1.61 mV a step, and the step may not pass 2 mV, which leaves room for 1.24 times. No split of
-   the range changes this, so the crossed-corner row stays pending.
+   the range changes this, and a seventh bit was added (below).
 Trim pair on a resistor ladder doubled the offset
    A copy of the input pair as trim pair, its gates on an R-2R ladder, held the range and step at
    every crossed corner, but it takes half the tail from the input pair, so the code-32 threshold
    spread by 28 mV sigma at ss against 11.5 mV. It also leaves the slicer that the specification
    describes, and the slicer went back to that design.
-A seventh trim bit reaches the crossed corners at block level
-   With six bits the trim range at slow_cold is -29.3/+29.8 mV and slicer_trim ends at code 63
-   with 22.4 mV against 15 mV. A seventh bit (127 steps) lets the step spread by 2.5 times under 2
-   mV. Its carry from code 63 to 64 does not scale like the lower bits: a long device at l=1.49 um
-   fell 2.3 mV short at fast_hot, l=1.535 um gave 2.29 mV at slow_cold, and two copies of bit 5
-   fell 5.7 mV short. At l=1.515 um the step at code 64 is at most 1.86 mV and the range at least
-   -56.7/+53.4 mV at every corner run, and slicer_trim's worst error is 2.60, 5.14 and 4.78 mV at
-   tt, ss and ff and 4.02 mV at slow_cold. This was a block-level hand run of the slicer and its
-   two benches, whose commit was not kept. The trim registers, training, tables, lane and drawn
-   slicer still take six bits, so the row stays pending.
+A seventh trim bit reaches the crossed corners
+   A seventh bit (127 steps) lets the step spread by 2.5 times under 2 mV. Its carry from code 63
+   to 64 does not scale like the lower bits, because bit 6's long device sits alone in its model
+   bin. Two copies of bit 5 fell 5.7 mV short, l=1.49 um fell 2.3 mV short at fast_hot, and
+   l=1.515 um, once bits 0 and 5 had been lengthened, fell 2.6 mV at fast_hot. The carry moves by
+   0.087 mV a nm at fast_hot and 0.042 mV a nm at slow_cold, and l=1.545 um left the step at code
+   64 at 1.99 mV at slow_cold, so l=1.54 um was kept. Its carry is 2.82 mV at slow_cold and falls
+   by 0.32 mV at fast_hot alone (hand runs on commit 2d3b7e3, schematic). The range is at least
+   -55.9/+52.6 mV at every crossed corner, and slicer_trim's error is 4.02 mV at slow_cold, so the
+   crossed slicer row left the pending list.
+Clock-to-q at slow_cold ran past the block bench's window
+   With bit 6's drawn wiring (1.1 fF more on each drain node) the 5 mV falling decision at
+   slow_cold did not end before the run's 6.2 ns stop, and the bench reported no valid edge. The
+   runs stop at 6.5 ns, just before the clock falls, and time the fall at 905 ps.
 Summer expanded at the full level
    The high side's tail lost headroom at 0.83 V (its source 0.28 V below vdd at ss against a 0.29
    V Vdsat), and at fast_hot the device whose gate sits at a 0 was in triode, so the gain at a
@@ -362,8 +379,8 @@ The schedule from reset doubled the duty correction
 A late far die was trimmed against the wrong pattern
    With die A released 1 us late, die B's worst threshold ended 50 to 70 mV from target, because
    the first search bits were voted while the far die still sent another pattern. Each search now
-   first votes codes 0 and 63 until every slicer flips between them, and after the search the
-   codes two below and three above must vote 1 and 0.
+   first votes the lowest and highest codes (0 and 127 with seven bits) until every slicer flips
+   between them, and after the search the codes two below and three above must vote 1 and 0.
 The timing scan took a late far pattern for a window edge
    Codes scanned before the pattern arrived formed a false lower edge, and training passed 246,
    157 and 73 ps off centre at tt, ss and ff. When the first winning rotation comes above code 0,
@@ -400,6 +417,14 @@ Setup missed on the APB read path after extraction
    where extraction came out 0.12 ns worse than global-route estimates. The read path has two
    cycles from paddr, the repairs keep 0.25 ns of setup margin, and the duty step's 17-bit add and
    subtract became an add of a signed multiplicand.
+A zero pattern passed the seven-bit trim's pattern check
+   With seven bits code 0 can lie below 0 mV at the slicer input (15.2 mV at tt in the block bench,
+   -0.3 to -15.3 mV on the hand tables), so the votes at codes 0 and 127 also flip on a zero
+   pattern. A far die 1 us late sent zero from its impedance slot into die B's H trim, some slicers
+   flipped and die B failed with cause 3. The schedule's impedance slot now sends mid L, on which
+   the H slicers never flip, and both dies train at 1 us late. A far die still in reset during the
+   trim still sends zero, which the trim step cannot catch if every slicer flips through the whole
+   search.
 
 11 Planted faults
 =================
@@ -448,7 +473,8 @@ The drawn slicer's wiring cut its trim range
    About 10 fF of wiring on each integrating node cut the trim range at tt to -34.6/+32.8 mV, and
    widening every trim capacitor also loaded both nodes. The DAC is now W = 0.5 um with a longer
    length ladder and the input pair's imbalance was re-set to 5.5 um, for -55.3/+54.0 mV at tt,
-   with clock-to-q at 570 ps. The trim DAC was adjusted again in section 17.
+   with clock-to-q at 570 ps. The trim DAC was adjusted again in section 17 and given a seventh
+   bit in section 9.
 An ngspice note landed inside a printed record
    In a clean-clone CI run of the replica fault, a gmin stepping note on stderr landed inside a
    record of the impedance run's log, the reader refused the line and the fault counted as not
@@ -553,12 +579,12 @@ The trim DAC's major carry was short
    A far die released 175 or 180 ns late failed the trim step at ff on one H slicer, whose table
    rose only 0.08 mV from code 31 to 32. Searched on its own, that step was 0.44, 0.36 and 0.18 of
    the mean step at tt, ss and ff, because bit 5 alone lies in the 0.5 um model bin. Bit 5's long
-   device is now 695 nm and bit 0's 20 nm longer, and every step lies between 0.61 and 1.32 of the
-   mean step.
+   device is now 695 nm and bit 0's 20 nm longer, and every step of the six-bit DAC lay between
+   0.61 and 1.32 of the mean step.
 The slicer tables assumed that the bits add
    Each table was built from codes 0 and 63 and the single bits, and across the major carry the
    fit missed code 31 by 0.2 to 0.5 mV. Each half of the table is now scaled between its own
-   measured ends (codes 0 and 31, 32 and 63).
+   measured ends (codes 0 and 63, 64 and 127 with seven bits).
 Slicer searches scattered with the solver's tolerance
    At ngspice's default reltol of 1e-3 the integrating nodes are solved to about 0.3 mV, and
    decisions flipped back and forth over 0.4 mV of input. With reltol 1e-5 in the slicer decks the
@@ -593,3 +619,10 @@ A carry of the delay code moves a clock edge for a period
    each newly switched unit shares its stored charge with a node that may carry an edge. The line
    was not changed, and the hand-over of a code move to the forwarded-clock domain was not
    simulated with the transistor line.
+The slicer block bench read undecided searches from q at slow_cold
+   At slow_cold a decision within about 1 mV of the threshold had not reached q when the search
+   read it at 1.45 ns, and q kept its operating-point value. Thresholds moved by up to 1 mV, and a
+   search of every code gave steps from -1.06 to 2.94 mV around a 0.84 mV mean. The block bench
+   now reads each decision as the sign of latch_set - latch_reset, as slicer_trim does, and the
+   steps came out even (0.81 to 0.85 mV over codes 0 to 20). Read from q the search was smooth at
+   tt, ss and fast_hot, so the block runs' slicer decks were left as they are.
