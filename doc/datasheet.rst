@@ -61,7 +61,7 @@ come from the lane bench of CI d5d83a0, on the drawn front end's extraction for 
 terminations, summer and phase-0 slicer pair, with every other block schematic. The lane compares
 136 symbols a corner, which proves no error rate. CI d5d83a0 ran the six-bit slicer trim, which the
 seven-bit trim of section 2.4 has replaced, and its figures stand until a clean-clone CI run of the
-present design. A hand run of the lane bench at ff on the seven-bit design is given in section 11.
+present design. A hand run of the lane bench at ff on the seven-bit design is given in section 11.2.
 
 ================================================  =====================  ===========  ===========  ===========
 Row (CI d5d83a0, lane bench)                      Limit                  tt           ss           ff
@@ -699,9 +699,9 @@ output. When no whole window of both phase pairs fits in the delay line, the tim
 half a UI from the gap ("Menip logic registers", section 4.3), which timing_sweep's fast setting
 needs on the ff tables ("Menip design failures", section 10).
 
-CI d5d83a0 ran the six-bit logic and its 33 cases. The seven-bit logic bench was run by hand
-before its merge in commit 144abbe (``signoff sim signoff/menip.toml logic``, 57 CPU s with the
-build), on the seven-bit hand tables. Its figures are listed below.
+CI d5d83a0 ran the six-bit logic and its 33 cases. The seven-bit logic bench was run by hand before
+its merge in commit 144abbe (``signoff sim signoff/menip.toml logic``, 57 CPU s with the build), on
+the seven-bit hand tables. Its figures are listed below.
 
 =====================================================  ========================
 Figure (logic bench, seven bits, hand run, hand-set)   Value
@@ -734,13 +734,12 @@ slicer trims tl0..tl3                                           29 42 40 43  20 
 duty dc, delay dl                                               9, 30        10, 36       6, 67
 ==============================================================  ===========  ===========  ===========
 
-The trims above are six-bit codes with mid code 32. A seven-bit code sits about 32 above the
-six-bit code of the same threshold, and the lane at ff on the seven-bit design trained th0..th3 to
-70, 65, 66 and 67 (section 11). The seven-bit trim step takes 11 votes a half, about 280 core
-cycles at the default settings, and the schedule's time-outs are unchanged. The schedule takes the
-sum of its time-outs, 78 us. The trace below shows the training run of the
-tt budget bench of CI d5d83a0, on the model's tt tables (``bench/logic/plot_training.py``, ``make
-plots``).
+The trims above are six-bit codes with mid code 32. A seven-bit code sits about 32 above the six-bit
+code of the same threshold, and the lane at ff on the seven-bit design trained th0..th3 to 70, 65,
+66 and 67 (section 11.2). The seven-bit trim step takes 11 votes a half, about 280 core cycles at
+the default settings, and the schedule's time-outs are unchanged. The schedule takes the sum of its
+time-outs, 78 us. The trace below shows the training run of the tt budget bench of CI d5d83a0, on
+the model's tt tables (``bench/logic/plot_training.py``, ``make plots``).
 
 .. image:: plots/training_trace_tt.png
 
@@ -763,8 +762,8 @@ run.
 
 The offsets and the shift of each slicer's threshold at the six-bit mid code 32 are listed below,
 from the lane bench's block runs in CI d5d83a0 against the design's own schematic curve. The block
-runs now take the shift at code 64. h0 and l0 are extracted
-layout, so they also carry the drawn slicer's own difference.
+runs now take the shift at code 64. h0 and l0 are extracted layout, so they also carry the drawn
+slicer's own difference.
 
 ======  =========================  ===========  =============  =============  =============
 Slicer  Instance in the lane       Offset (mV)  Shift tt (mV)  Shift ss (mV)  Shift ff (mV)
@@ -1065,8 +1064,8 @@ through the driver's and channel's 76.25 ohm to the wire levels of the +, 0 and 
 and the deck prints the worst level as rejection_db. The termination code is the deck's own,
 nearest 50 ohm at the 1 level, which lies within three codes of the trained code.
 
-The worst of the 8 seeds at each corner in CI d5d83a0, on the six-bit slicer, is listed below.
-The slicer_trim deck carries the drawn slicer's extracted wiring as estimates on the slicers' inner
+The worst of the 8 seeds at each corner in CI d5d83a0, on the six-bit slicer, is listed below. The
+slicer_trim deck carries the drawn slicer's extracted wiring as estimates on the slicers' inner
 nets.
 
 =========================================================  ========  ========  ========
@@ -1315,14 +1314,14 @@ block runs at ff, one at a time, seven bits           573 CPU s                 
 
 The plan allows the transistor lane 10 CPU minutes a corner, which is missed at ff (623 CPU s in CI
 d5d83a0, 643 CPU s in the hand run on commit 144abbe on a shared host), so the row stays in the
-pending list (lane_cost). CPU seconds follow the host's load: the same deck took 391,
-334 and 498 CPU s at tt, ss and ff in the clean-clone CI run of commit b86cfeb. The lane bench's
-steps take 17 to 21 minutes of wall time on one core, which is what ``make lane`` takes by hand.
-The flow alone on two threads would take about 27 minutes on six threads if scaled by CPU seconds,
-against the 15 minutes aimed at for it, and most of its time is in the detailed router (2772 s of
-the hand run). Earlier clean-clone CI runs took from 1294 s (commit 3cce6c9, before the flow bench
-joined) to 3302 s (commit eb5654a). Three attempts to cut the lane's cost and three to cut the
-flow's are recorded in "Menip design failures", sections 7 and 10.
+pending list (lane_cost). CPU seconds follow the host's load: the same deck took 391, 334 and 498
+CPU s at tt, ss and ff in the clean-clone CI run of commit b86cfeb. The lane bench's steps take 17
+to 21 minutes of wall time on one core, which is what ``make lane`` takes by hand. The flow alone on
+two threads would take about 27 minutes on six threads if scaled by CPU seconds, against the 15
+minutes aimed at for it, and most of its time is in the detailed router (2772 s of the hand run).
+Earlier clean-clone CI runs took from 1294 s (commit 3cce6c9, before the flow bench joined) to 3302
+s (commit eb5654a). Three attempts to cut the lane's cost and three to cut the flow's are recorded
+in "Menip design failures", sections 7 and 10.
 
 11.1 Concurrent block runs
 --------------------------
@@ -1338,17 +1337,17 @@ MENIP_JOBS=1 every step runs in turn. No deck, seed or measurement changed, and 
 runs read the summer's common mode from the block runs.
 
 The edge run (110 CPU s at tt, schematic) is the longest block run and needs only the calibration
-runs, so it starts about 5 s into the block runs and sets a floor of about 115 s on them. The
-block runs of the other steps take 397 CPU s at tt in turn. Three runs at once were not run by
-hand, and from these CPU times they should take about 130 to 140 s at tt. The budget bench at tt
-gave the same figures and the same block-run parameters in each of the hand runs below (``signoff
-sim signoff/menip.toml budget --corner tt``, schematic blocks and extracted front end, six-bit
-design, host shared with other sessions).
+runs, so it starts about 5 s into the block runs and sets a floor of about 115 s on them. In turn,
+the block runs take 397 CPU s at tt (run base below). Three runs at once were not run by hand, and
+from these CPU times they should take about 130 to 140 s at tt. The budget bench at tt gave the same
+figures and the same block-run parameters in each of the hand runs below (``signoff sim
+signoff/menip.toml budget --corner tt``, schematic blocks and extracted front end, six-bit design,
+host shared with other sessions).
 
 =======  ================  ======================  ======================  ==================  ==================
 Run      Commit            ngspice runs at once    Block runs wall / CPU   signoff sim wall    Bench total CPU
 =======  ================  ======================  ======================  ==================  ==================
-base     79e12fa           1, before the queue     397 / 397 s             452 s               465 s
+base     79e12fa           1 (in turn)             397 / 397 s             452 s               465 s
 new      cf3f086           2                       200 / 384 s             253 s               451 s
 seq      68422ff           1 (MENIP_JOBS=1)        429 / 404 s             498 s               472 s
 head     2888eca           2                       232 / 420 s             270 s               498 s
