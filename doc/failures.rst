@@ -324,8 +324,9 @@ A seventh trim bit reaches the crossed corners
    to 64 does not scale like the lower bits, because bit 6's long device sits alone in its model
    bin. Two copies of bit 5 fell 5.7 mV short, l=1.49 um fell 2.3 mV short at fast_hot, and
    l=1.515 um, once bits 0 and 5 had been lengthened, fell 2.6 mV at fast_hot. The carry moves by
-   0.087 mV a nm at fast_hot and 0.042 mV a nm at slow_cold, and l=1.545 um left the step at code
-   64 at 1.99 mV at slow_cold, so l=1.54 um was kept. Its carry is 2.82 mV at slow_cold and falls
+   0.087 mV a nm at fast_hot and 0.042 mV a nm at slow_cold. l=1.545 um made it rise at every
+   corner but left the step at code 64 at 1.99 mV against 2 mV at slow_cold, so l=1.54 um was
+   kept. Its carry is 2.82 mV at slow_cold and falls
    by 0.32 mV at fast_hot alone (hand runs on commit 2d3b7e3, schematic). The range is at least
    -55.9/+52.6 mV at every crossed corner, and slicer_trim's error is 4.02 mV at slow_cold, so the
    crossed slicer row left the pending list.
@@ -625,4 +626,5 @@ The slicer block bench read undecided searches from q at slow_cold
    search of every code gave steps from -1.06 to 2.94 mV around a 0.84 mV mean. The block bench
    now reads each decision as the sign of latch_set - latch_reset, as slicer_trim does, and the
    steps came out even (0.81 to 0.85 mV over codes 0 to 20). Read from q the search was smooth at
-   tt, ss and fast_hot, so the block runs' slicer decks were left as they are.
+   tt and fast_hot (every code) and at ss (codes 0 to 50), so the block runs' slicer decks were
+   left as they are.
