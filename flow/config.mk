@@ -35,22 +35,29 @@ export FAST_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan and repair
 # ------------------------------------------------------------------------------
 
-# The detailed router's first four passes cover the whole core and take
-# most of the bench's time, and each antenna repair after them repeats pin
-# access and reroutes.
-export CORE_UTILIZATION   = 35
-export PLACE_DENSITY      = 0.45
-export HOLD_SLACK_MARGIN  = 0.10
+# The detailed router's met1 shorts sat on the pins of abutting narrow
+# gates (nand2_1, o21ai_0, a21oi_1), where neighbouring nets met on the
+# middle tracks of the row. A free site on each side of every cell leaves
+# room to reach each pin, and pin access then checks one cell at a time
+# instead of rows of abutting cells. The density leaves room for padding.
+export CORE_UTILIZATION                   = 35
+export PLACE_DENSITY                      = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+export HOLD_SLACK_MARGIN                  = 0.10
 # Extraction after routing came out 0.12 ns worse than the global route's
 # estimate on the APB read path, so repairs keep 0.25 ns in hand.
-export SETUP_SLACK_MARGIN = 0.25
+export SETUP_SLACK_MARGIN                 = 0.25
 
 # The routability loop of global placement ran to its limit of 26
 # inflations short of its default target, which took most of the placer's
 # five minutes. It reaches 1.10 by its fourth inflation.
 export GLOBAL_PLACEMENT_ARGS = -routability_target_rc_metric 1.10
 
-export DETAILED_ROUTE_END_ITERATION = 30
+# The stock antenna repair after global routing is replaced by antennas.tcl.
+export SKIP_ANTENNA_REPAIR                = 1
+export DETAILED_ROUTE_END_ITERATION       = 30
 
 # ------------------------------------------------------------------------------
 # Hooks
@@ -59,4 +66,5 @@ export DETAILED_ROUTE_END_ITERATION = 30
 export PRE_DETAIL_PLACE_TCL   = $(MENIP_ROOT)/flow/ties.tcl
 export PRE_CTS_TCL            = $(MENIP_ROOT)/flow/ties.tcl
 export PRE_GLOBAL_ROUTE_TCL   = $(MENIP_ROOT)/flow/route.tcl
+export POST_GLOBAL_ROUTE_TCL  = $(MENIP_ROOT)/flow/antennas.tcl
 export POST_FINAL_REPORT_TCL  = $(MENIP_ROOT)/flow/corners.tcl
