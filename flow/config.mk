@@ -37,13 +37,13 @@ export FAST_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The detailed router's met1 shorts sat on the pins of abutting narrow
 # gates (nand2_1, o21ai_0, a21oi_1), where neighbouring nets met on the
-# middle tracks of the row. A free site on each side of every cell leaves
+# middle tracks of the row. Two free sites on each side of every cell leave
 # room to reach each pin, and pin access then checks one cell at a time
-# instead of rows of abutting cells. The density leaves room for padding.
+# instead of rows of abutting cells. The density makes room for the padding.
 export CORE_UTILIZATION                   = 35
-export PLACE_DENSITY                      = 0.55
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY                      = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 export HOLD_SLACK_MARGIN                  = 0.10
 # Extraction after routing came out 0.12 ns worse than the global route's
