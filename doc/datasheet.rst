@@ -617,26 +617,58 @@ The logic is taken through the stock OpenROAD flow on sky130hd by ``flow/flow.tc
 ``flow/config.mk``, with the SystemVerilog read by slang. The flow times and repairs its own slow
 (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries together, with 5% early and late
 derates, 0.20 ns of setup and 0.05 ns of hold uncertainty, and repair margins of 0.25 ns and 0.10
-ns. The cells are placed at 35% utilisation and a density of 0.45, because at 40% and 0.60 the
-detailed router was left with about 9,500 met1 shorts. Global routing derates met1's capacity by
-0.5 instead of 0.2 (``flow/route.tcl``), because met1 also carries the rails and every pin's
-access.
+ns. Every cell keeps two free sites on each side in global and detailed placement, because the
+detailed router's met1 shorts gathered at the pins of abutting narrow gates. Antennas are repaired
+after global routing with diodes only (``flow/antennas.tcl``) in place of the stock repair, whose
+jumpers the detailed router did not keep. The stock repair after detailed routing still takes any
+net left over the ratio. The placement and routing settings are listed below.
 
-The flow bench of CI d5d83a0 (routed logic, RC extracted by the flow) gave 23,560 cells and 3,096
-flip-flops after the flow's synthesis, and met every flow row of section 1.1. A hand run of the
-same flow alone on two threads on commit 9b797c1 gave the same slacks, violations and area
-(section 11). The seven-bit logic was taken through the same flow by hand before its merge in
-commit 144abbe (``signoff sim signoff/menip.toml flow``, two cores, 3537 s and 6270 CPU s). Both
-runs are compared below.
+====================================  ==================  ==================================================================
+Setting                               Value               Reason
+====================================  ==================  ==================================================================
+CORE_UTILIZATION                      35%                 at 40% the detailed router was left with about 9,500 violations
+PLACE_DENSITY                         0.65                room for the padding
+CELL_PAD_IN_SITES_GLOBAL_PLACEMENT    2 sites             room to reach the pins of narrow gates
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT    2 sites             as in global placement
+routability target, global placement  1.10                the loop ran to its limit of 26 inflations short of the default
+global routing derate, met1           0.5                 met1 also carries the rails and every pin's access
+global routing derate, met2 to met5   0.2                 the platform's value
+SKIP_ANTENNA_REPAIR                   1                   the router did not keep the stock repair's jumpers
+repair after global routing           diodes, 50% margin  a 30% margin left 17 nets over the ratio after routing, 50% left 8
+NUM_CORES                             6                   CI runs the flow beside the lane benches
+====================================  ==================  ==================================================================
 
-=====================================  ======================  ======================
-Figure (flow bench, routed logic)      seven bits, hand run    six bits, CI d5d83a0
-=====================================  ======================  ======================
-cells, flip-flops after synthesis      24,125, 3,144           23,560, 3,096
-worst setup / hold slack               +0.251 / +0.110 ns      +0.252 / +0.093 ns
-derate applied, route violations       5%, 0                   5%, 0
-standard-cell area                     241,410 um2             238,434 um2
-=====================================  ======================  ======================
+Commit d6ce615, which brought the padding and the diode repair, holds the six-bit logic, because it
+predates the seven-bit merge. Its hand run on three threads (``make finish`` from a clean work
+folder with NUM_CORES=3, figures read by ``flow/flow.tcl -report``) is therefore compared with CI
+d5d83a0 on the same logic. The seven-bit logic was taken through the earlier settings by hand
+before its merge in commit 144abbe (``signoff sim signoff/menip.toml flow``, two cores, 3537 s and
+6270 CPU s), and has not been taken through the current ones. The three runs are compared below.
+
+=====================================  ======================  ======================  ========================
+Figure (routed logic, RC extracted)    hand run of d6ce615     CI d5d83a0              hand run before 144abbe
+=====================================  ======================  ======================  ========================
+logic                                  six bits                six bits                seven bits
+padding, placement density             2 sites, 0.65           none, 0.45              none, 0.45
+cells, flip-flops after synthesis      23,560, 3,096           23,560, 3,096           24,125, 3,144
+worst setup / hold slack               +0.146 / +0.120 ns      +0.252 / +0.093 ns      +0.251 / +0.110 ns
+derate applied, route violations       5%, 0                   5%, 0                   5%, 0
+standard-cell area                     242,120 um2             238,434 um2             241,410 um2
+=====================================  ======================  ======================  ========================
+
+On the same six-bit logic the padded placement leaves 0.106 ns less setup slack than CI d5d83a0,
+and the cause was not looked into. The router figures of the hand run of commit d6ce615 are listed
+below.
+
+====================================================  ==========================================
+Figure (hand run of commit d6ce615, three threads)    Value
+====================================================  ==========================================
+antenna diodes after global routing, five rounds      1,161 (868, 163, 73, 51, 6)
+violations after each pass of the router's first run  9,573, 3,251, 2,633, 306, 11, 0
+nets over the antenna ratio after the first run       8, one diode each
+violations after each pass of the second run          295, 33, 19, 0
+antenna violations at the end                         0
+====================================================  ==========================================
 
 The core and the forwarded clock are asynchronous. The toggles and buses handed across are bounded
 by one 10 ns period without clock latency (``set_max_delay -ignore_clock_latency``), and hold is
@@ -1305,7 +1337,7 @@ budget bench with the logic cases, tt / ss / ff       515 / 495 / 543 CPU s     
 lane_2g0 at tt, whole bench                           952 CPU s, 16.5 minutes of wall time     CI eb5654a
 lane_2g0 at tt, ngspice of the lane deck              482 CPU s over 90.5 ns, 9466 timepoints  CI eb5654a
 flow bench on six threads, beside the lanes           1815 s, 7220 CPU s                       CI d5d83a0
-flow bench alone on two threads                       3496 s, 6529 CPU s                       hand run on commit 9b797c1
+flow alone on three threads, two-site padding         1372 s, 3328 CPU s                       hand run of commit d6ce615
 slicer curves in the block runs of a bench, a corner  209 to 254 CPU s                         CI d5d83a0
 slicer trim check after training, tt / ss / ff        31 / 34 / 39 CPU s                       CI d5d83a0
 transistor lane at ff, ngspice, seven bits            643 CPU s                                hand run on commit 144abbe
@@ -1316,12 +1348,13 @@ The plan allows the transistor lane 10 CPU minutes a corner, which is missed at 
 d5d83a0, 643 CPU s in the hand run on commit 144abbe on a shared host), so the row stays in the
 pending list (lane_cost). CPU seconds follow the host's load: the same deck took 391, 334 and 498
 CPU s at tt, ss and ff in the clean-clone CI run of commit b86cfeb. The lane bench's steps take 17
-to 21 minutes of wall time on one core, which is what ``make lane`` takes by hand. The flow alone on
-two threads would take about 27 minutes on six threads if scaled by CPU seconds, against the 15
-minutes aimed at for it, and most of its time is in the detailed router (2772 s of the hand run).
-Earlier clean-clone CI runs took from 1294 s (commit 3cce6c9, before the flow bench joined) to 3302
-s (commit eb5654a). Three attempts to cut the lane's cost and three to cut the flow's are recorded
-in "Menip design failures", sections 7 and 10.
+to 21 minutes of wall time on one core, which is what ``make lane`` takes by hand. The flow with two
+free sites beside every cell took 3328 CPU s alone on three threads on the six-bit logic, which is
+about 14 minutes on six threads if scaled by CPU seconds as in CI d5d83a0, against the 15 minutes
+aimed at for it. Most of its time is in the detailed router (899 s and 2548 CPU s, section 11.3),
+and these settings have not run in CI. Earlier clean-clone CI runs took from 1294 s (commit 3cce6c9,
+before the flow bench joined) to 3302 s (commit eb5654a). The attempts to cut the lane's cost and
+the flow's are recorded in "Menip design failures", sections 7 and 10.
 
 11.1 Concurrent block runs
 --------------------------
@@ -1408,6 +1441,29 @@ drawn rx_front, 42 in seven rx_term, 366 in six rx_slicer, 223 in rx_retimer, 18
 rx_clock_delay, 100 in rx_divider, 54 in rx_clock_fe, 11 in rx_bias and tx_decap, and 30 in the
 receive stand-in.
 
+11.3 Flow on three threads
+--------------------------
+
+The flow with two free sites beside every cell and diode repair after global routing was run by
+hand on commit d6ce615 (six-bit logic, ``make finish`` from a clean work folder with NUM_CORES=3,
+on a host shared with other benches). Its steps took the wall and CPU times below.
+
+=========================================================  ======  =======
+Step (hand run of commit d6ce615, three threads)           Wall    CPU
+=========================================================  ======  =======
+synthesis and floorplan                                    81 s    85 s
+global placement                                           83 s    161 s
+resizing, detailed placement, clock tree                   88 s    128 s
+global routing with the antenna diodes                     123 s   285 s
+pin access and the detailed router's first run             710 s   2049 s
+antenna repair, pin access again and the second run        189 s   499 s
+fill, final report and extraction                          64 s    83 s
+whole flow (``make finish``)                               1372 s  3328 s
+=========================================================  ======  =======
+
+The router's first run took 678 s of its row and was clean after six passes. The second run is
+needed only while nets remain over the antenna ratio after the first.
+
 12 Not yet verified
 ===================
 
@@ -1439,6 +1495,8 @@ list (``signoff/pending``).
   the lane's decisions can fall about that much after the point that training centres. The slower
   phase edges in the lane and the lane deck's solver settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
+- The flow's padding and diode repair ran by hand on the six-bit logic only (section 6.1). The
+  seven-bit logic has not been taken through them, and they have not run in CI.
 - CI took 3443 s on a clean clone for commit d5d83a0, against the 30 minutes aimed at. The flow
   bench sets it, with 1815 s on six threads against the 15 minutes aimed at for it. The transistor
   lane took 623 CPU s of ngspice at ff in that run and 643 CPU s in the hand run on commit 144abbe,
