@@ -399,9 +399,18 @@ Counters built as ripple chains in the flow
    With the platform's full-adder map the error counters became chains of fa_1, about 0.9 ns a bit
    at the slow corner, and one path missed by 2.4 ns. The map is switched off (ADDER_MAP_FILE
    empty), so ABC maps the adders.
-The detailed router could not clear its shorts
-   At 40% utilisation and a placement density of 0.60 the router was left with about 9,500
-   violations, mostly met1 shorts. The cells are placed at 35% and a density of 0.45.
+Met1 shorts at the pins of abutting narrow gates
+   At 40% utilisation and a density of 0.60 the detailed router was left with about 9,500
+   violations. At 35% and 0.45 its first pass still left 12,677, 6,068 of them met1 shorts, and it
+   needed nine passes. After the second pass 3,151 of the 4,009 met1 shorts lay over cell pins, on
+   the middle met1 tracks of rows of abutting narrow gates whose pins are one site apart (nand2_1,
+   o21ai_0, a21oi_1, nor2_1), in every 100 um square of the core. Every cell now keeps two free
+   sites on each side in global and detailed placement, at a density of 0.65. The router's first run
+   is then clean after six passes instead of nine, and its pin access takes about 100 CPU s instead
+   of 411. One free site at 0.55 needed eight passes. The 1,453 met1 shorts still over pins after
+   the second pass sit at the same narrow gates, between pins of one cell, which padding cannot
+   separate. On the six-bit logic the padding leaves 0.106 ns less setup slack after extraction
+   (+0.146 ns against +0.252 ns).
 The flow bench took 34 minutes, most of it in the detailed router
    In the clean-clone CI run of commit 8c6313a the flow bench took 2059 s and 8333 CPU s on six
    threads, 1218 s in the router's whole passes and antenna repairs, each repeating pin access.
@@ -409,10 +418,26 @@ The flow bench took 34 minutes, most of it in the detailed router
    alignment correlator held 48,388 um2 of the receive domain. Three changes were made: met1
    derated by 0.5 in global routing, a routability loop that stops at a congestion of 1.10, and a
    correlator that counts the word's ones once and each rotation's 29 pattern ones (same hits over
-   16,667 words except in the reset state). An antenna repair with a 20% margin was tried and
-   dropped. The flow alone on two threads then took 3496 s and 6529 CPU s and met every flow row,
-   about 27 minutes on six threads if scaled by CPU seconds against the 15 aimed at, and the CI
-   time stays pending.
+   16,667 words except in the reset state). A second antenna repair with a 20% margin after the
+   stock one still left 46 nets over the ratio after routing and was dropped. The flow alone on two
+   threads then took 3496 s and 6529 CPU s and met every flow row, about 27 minutes on six threads
+   if scaled by CPU seconds against the 15 aimed at. With two free sites beside every cell and diode
+   repair after global routing it took 3328 CPU s on three threads on the six-bit logic (hand run of
+   commit d6ce615), about 14 minutes on six threads when scaled the same way, and the CI time stays
+   pending.
+The router did not keep the antenna repair's jumpers
+   The stock repair after global routing bridged 89 nets with 104 jumpers and left no violation, but
+   the detailed router did not keep the jumpers' layer changes. Its antenna check then found about
+   30 nets, and each of the two repairs that followed ran pin access again and rerouted the core.
+   The stock repair after global routing is switched off (SKIP_ANTENNA_REPAIR), and
+   ``flow/antennas.tcl`` places diodes only, with a 50% ratio margin.
+Antenna margins of 30% and 70%
+   With one free site beside every cell and a 30% margin (426 diodes), 17 nets still broke the ratio
+   after routing, 15 of them without a diode from global routing, mostly buffer and flip-flop nets
+   of 8 to 22 sinks. With two free sites a 70% margin found 868 nets and still left 66 over it after
+   five rounds and 4,143 diodes, so the run was stopped. At 50% (1,161 diodes) 8 nets are left after
+   routing, 7 of them without a diode from global routing, and the stock repair with a second router
+   run takes them (189 s on three threads in all).
 Setup missed on the APB read path after extraction
    The first complete flow run missed setup by 52 ps at the slow corner on paddr[6] to prdata[5],
    where extraction came out 0.12 ns worse than global-route estimates. The read path has two
