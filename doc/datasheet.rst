@@ -623,9 +623,9 @@ after global routing with diodes only (``flow/antennas.tcl``) in place of the st
 jumpers the detailed router did not keep. The stock repair after detailed routing still takes any
 net left over the ratio. The placement and routing settings are listed below.
 
-====================================  ==================  ==================================================================
+====================================  ==================  =====================================================================
 Setting                               Value               Reason
-====================================  ==================  ==================================================================
+====================================  ==================  =====================================================================
 CORE_UTILIZATION                      35%                 at 40% the detailed router was left with about 9,500 violations
 PLACE_DENSITY                         0.65                room for the padding
 CELL_PAD_IN_SITES_GLOBAL_PLACEMENT    2 sites             room to reach the pins of narrow gates
@@ -634,9 +634,9 @@ routability target, global placement  1.10                the loop ran to its li
 global routing derate, met1           0.5                 met1 also carries the rails and every pin's access
 global routing derate, met2 to met5   0.2                 the platform's value
 SKIP_ANTENNA_REPAIR                   1                   the router did not keep the stock repair's jumpers
-repair after global routing           diodes, 50% margin  a 30% margin left 17 nets over the ratio after routing, 50% left 8
+repair after global routing           diodes, 50% margin  at one free site a 30% margin left 17 nets over the ratio, 50% left 8
 NUM_CORES                             6                   CI runs the flow beside the lane benches
-====================================  ==================  ==================================================================
+====================================  ==================  =====================================================================
 
 Commit d6ce615, which brought the padding and the diode repair, holds the six-bit logic, because it
 predates the seven-bit merge. Its hand run on three threads (``make finish`` from a clean work
