@@ -47,11 +47,17 @@ layout-plot: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The sign-off starts its runs in the order of the rows, one a place, and
+# the flow's rows stand last, behind 48 mismatch samples. With only eight
+# places the flow, the longest bench, started 12 minutes late, so the runs
+# get more places than the machine has cores.
+SIGNOFF_PLACES ?= 32
+
 # unit tests, then the sign-off of every configuration
 test: all channel-check unit
 	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    echo "signoff run -j $(SIGNOFF_PLACES) $$config"; \
+	    signoff run -j $(SIGNOFF_PLACES) $$config || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
