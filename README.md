@@ -26,26 +26,27 @@ summer output and 5 ps rms random jitter. Rows of the specification not met or n
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
-| smallest sub-eye at the summer output, height and width | 229.7 mV, 0.851 UI | 195.2 mV, 0.850 UI | 260.9 mV, 0.833 UI | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
-| model sub-eye height against the lane's, same symbols | 0.1% | 4.0% | 0.2% | lane bench in the clean-clone CI run of commit d5d83a0, model against the extracted front end |
-| model's peak-distortion sub-eye width less the lane's (model_width) | -0.051 UI (0.800 against 0.851 UI) | -0.123 UI (0.727 against 0.850 UI) | -0.007 UI (0.826 against 0.833 UI) | lane bench in the clean-clone CI run of commit d5d83a0, model on the corner's transistor pulse against the extracted front end |
-| capture margin, worst phase's hold at the retimer (lane_capture_margin, at least 100 ps) | 374 ps (p2) | 430 ps (p1) | 294 ps (p2) | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
-| energy per bit of the slice, bench transmit phase generator left out | 12.64 pJ/b | 11.84 pJ/b | 13.84 pJ/b | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
-| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset | 1.8 mV | 1.4 mV | 1.5 mV | lane bench in the clean-clone CI run of commit d5d83a0, block runs of the lane's instances, phase-0 pair extracted |
-| 2.0 GBd (lane_2g0): symbols compared, symbol errors, smallest sub-eye, energy per bit | 136, 0, 226.8 mV and 0.817 UI, 10.62 pJ/b | not run | not run | lane_2g0 bench in the clean-clone CI run of commit d5d83a0, extracted front end |
-| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit d5d83a0, extracted layout |
-| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit d5d83a0, schematic |
-| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit d5d83a0, block runs through zq_replica and zq_comparator, schematic |
-| termination at the 0 / mid / 1 level, trained code | 49.3 / 49.6 / 50.0 ohm | 45.5 / 45.9 / 46.4 ohm | 54.1 / 54.3 / 54.7 ohm | rx_term_levels block bench run by hand on the circuits of commit 8c6313a, at the codes that training found in its clean-clone CI run and again in that of commit eb5654a (32, 42 and 24), schematic |
-| slicer threshold error after trim, worst of 8 seeds | 3.3 mV | 5.7 mV | 6.2 mV | slicer_trim deck in the clean-clone CI run of commit d5d83a0, schematic with the drawn slicer's wiring |
+| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit 2ab4c52, extracted front end |
+| smallest sub-eye at the summer output, height and width | 229.5 mV, 0.850 UI | 196.8 mV, 0.844 UI | 261.2 mV, 0.834 UI | lane bench in the clean-clone CI run of commit 2ab4c52, extracted front end |
+| model sub-eye height against the lane's, same symbols | 0.04% | 3.2% | 0.06% | lane bench in the clean-clone CI run of commit 2ab4c52, model against the extracted front end |
+| model's peak-distortion sub-eye width less the lane's (model_width) | -0.052 UI (0.799 against 0.850 UI) | -0.116 UI (0.729 against 0.844 UI) | -0.007 UI (0.828 against 0.834 UI) | lane bench in the clean-clone CI run of commit 2ab4c52, model on the corner's transistor pulse against the extracted front end |
+| capture margin, worst phase's hold at the retimer (lane_capture_margin, at least 100 ps) | 396 ps (p2) | 477 ps (p1) | 310 ps (p2) | lane bench in the clean-clone CI run of commit 2ab4c52, extracted front end |
+| energy per bit of the slice, bench transmit phase generator left out | 12.47 pJ/b | 11.73 pJ/b | 13.86 pJ/b | lane bench in the clean-clone CI run of commit 2ab4c52, extracted front end |
+| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset (lane_threshold) | 1.7 mV | 1.7 mV | 1.8 mV | lane bench in the clean-clone CI run of commit 2ab4c52, block runs of the lane's instances, phase-0 pair extracted |
+| 2.0 GBd (lane_2g0): symbols compared, symbol errors, smallest sub-eye, energy per bit | 136, 0, 228.0 mV and 0.816 UI, 10.98 pJ/b | not run | not run | lane_2g0 bench in the clean-clone CI run of commit 2ab4c52, extracted front end |
+| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit 2ab4c52, extracted layout |
+| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit 2ab4c52, schematic |
+| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit 2ab4c52, block runs through zq_replica and zq_comparator, schematic |
+| termination at the 0 / mid / 1 level, trained code | 49.3 / 49.6 / 50.0 ohm | 45.5 / 45.9 / 46.4 ohm | 54.1 / 54.3 / 54.7 ohm | rx_term_levels block bench run by hand on the circuits of commit 8c6313a, at the codes that training found in its clean-clone CI run and again in that of commit 2ab4c52 (32, 42 and 24), schematic |
+| slicer threshold error after trim, seven-bit trim, worst of 8 seeds | 2.2 mV | 4.8 mV | 4.7 mV | slicer_trim deck in the clean-clone CI run of commit 2ab4c52, schematic with the drawn slicer's wiring |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay block bench run by hand (`make block`) on the circuits of commit 8c6313a, schematic |
-| horizontal opening at 1e-12, all eight wires | 0.541 UI | 0.404 UI | 0.615 UI | budget bench in the clean-clone CI run of commit d5d83a0, model estimate on the transistor pulse |
-| smallest sub-eye height and width, peak distortion | 227.8 mV, 0.800 UI | 201.0 mV, 0.727 UI | 260.2 mV, 0.826 UI | budget bench in the clean-clone CI run of commit d5d83a0, model |
-| untwisted single-ended eye at 1e-12, height and width | 193.3 mV, 0.38 UI | 166.2 mV, 0.21 UI | 225.6 mV, 0.50 UI | budget bench in the clean-clone CI run of commit d5d83a0, model estimate |
-| logic cases failing on the corner's exported tables | 0 of 33 | 0 of 33 | 0 of 33 | budget bench in the clean-clone CI run of commit d5d83a0, logic on the model's tables |
-| full training time | 45.8 us | 43.4 us | 54.8 us | budget bench in the clean-clone CI run of commit d5d83a0, logic on the model's tables |
-| ngspice CPU time of the transistor lane, whole lane bench | 545 s, 1172 s | 429 s, 1044 s | 623 s, 1342 s | lane bench in the clean-clone CI run of commit d5d83a0, extracted front end |
+| horizontal opening at 1e-12, all eight wires | 0.539 UI | 0.404 UI | 0.615 UI | budget bench in the clean-clone CI run of commit 2ab4c52, model estimate on the transistor pulse |
+| smallest sub-eye height and width, peak distortion | 227.8 mV, 0.799 UI | 201.0 mV, 0.729 UI | 260.2 mV, 0.828 UI | budget bench in the clean-clone CI run of commit 2ab4c52, model |
+| untwisted single-ended eye at 1e-12, height and width | 193.3 mV, 0.38 UI | 166.2 mV, 0.21 UI | 225.6 mV, 0.50 UI | budget bench in the clean-clone CI run of commit 2ab4c52, model estimate |
+| logic cases failing on the corner's exported tables | 0 of 35 | 0 of 35 | 0 of 35 | budget bench in the clean-clone CI run of commit 2ab4c52, logic on the model's tables |
+| full training time | 45.3 us | 43.5 us | 55.3 us | budget bench in the clean-clone CI run of commit 2ab4c52, logic on the model's tables |
+| ngspice CPU time of the transistor lane (lane_step_cpu_s) and its timepoints | 487 s, 10,741 | 382 s, 8,738 | 598 s, 12,639 | lane bench in the clean-clone CI run of commit 2ab4c52, extracted front end |
+| CPU time of the whole lane bench | 1202 s | 1111 s | 1402 s | lane bench in the clean-clone CI run of commit 2ab4c52 |
 
 Two rows of this table come from block benches run by hand, as their Source says, and the 2.0 GBd lane runs at tt
 only. The lane compares 136 symbols a corner, which proves no error rate.
@@ -54,14 +55,14 @@ The figures below bear on no process corner.
 
 | Figure | Value | Source |
 |---|---|---|
-| logic bench failures | 0 of 33 cases | logic bench in the clean-clone CI run of commit d5d83a0, logic on the stand-in tables set by hand at tt |
-| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit d5d83a0, logic |
-| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit d5d83a0, logic |
-| worst setup and hold slack at the slow and fast corners, 5% derate | +0.252 ns, +0.093 ns | flow bench in the clean-clone CI run of commit d5d83a0, routed logic |
-| detailed-route violations, standard-cell area of the logic | 0, 238,434 um2 | flow bench in the clean-clone CI run of commit d5d83a0, routed logic |
-| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit d5d83a0, channel model |
-| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit d5d83a0, channel model |
-| area of the drawn front end (two terminations, summer, one slicer pair) | 16,089 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit d5d83a0, extracted layout |
+| logic bench failures | 0 of 35 cases | logic bench in the clean-clone CI run of commit 2ab4c52, logic on the stand-in tables set by hand at tt |
+| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit 2ab4c52, logic |
+| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit 2ab4c52, logic |
+| worst setup and hold slack at the slow and fast corners, 5% derate | +0.262 ns, +0.085 ns | flow bench in the clean-clone CI run of commit 2ab4c52, routed logic |
+| detailed-route violations, standard-cell area of the logic | 0, 244,800 um2 | flow bench in the clean-clone CI run of commit 2ab4c52, routed logic |
+| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit 2ab4c52, channel model |
+| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit 2ab4c52, channel model |
+| area of the drawn front end (two terminations, summer, one slicer pair) | 16,230 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit 2ab4c52, extracted layout |
 
 In that run the sign-off of `signoff/front.toml` ended in SIGNOFF PASS front and that of `signoff/menip.toml` in
 SIGNOFF PASS menip, with its three planted faults caught. Hand runs outside CI, the crossed corners and what is not
@@ -79,7 +80,9 @@ met so far in [Menip design failures](doc/failures.rst).
 
 The lane at one corner runs the block runs, the model, training and the transistor lane on the codes that training
 finds there. On a fresh clone it first builds the drawn front end (`make layout`, under a minute). The bench then
-takes about 15 to 25 minutes on one core and shows its progress while it runs.
+takes about 14 to 20 minutes of wall time, with three ngspice runs at once, and shows its progress while it runs. In
+the clean-clone CI run of commit 2ab4c52 the tt lane bench took 19.4 minutes beside every other bench, and a hand
+run alone is shorter.
 
     make lane CORNER=tt
 
@@ -88,15 +91,15 @@ This runs `signoff sim signoff/menip.toml lane --corner tt`, follows the run's `
 runs the block runs, the model and training alone, and `make lane_2g0` the 2.0 GBd lane at tt.
 
 The tests regenerate and compare the channel netlists, run the channel check and the unit tests, then `signoff run`
-on every configuration in `signoff/`. The clean-clone CI run of commit d5d83a0 took 57 minutes (3443 s) on eight
-cores.
+on every configuration in `signoff/`. The clean-clone CI run of commit 2ab4c52 took 38.75 minutes (2325 s) on
+eight cores, against the 30 minutes aimed at, because the flow bench waited 12 minutes for a free place.
 
     make test
 
 Block benches, the mismatch decks and the crossed corners run by hand with `make block BENCH=rx_summer CORNER=ss`,
 `make mismatch` and `make crossed`. A bench with a parameter takes it as `AT`, for example
 `make block BENCH=rx_term_levels CORNER=ss AT=code=42`. `make flow` takes the logic through the stock OpenROAD flow on
-sky130hd at the slow and fast corners on six threads (3496 s in a hand run on two), and `make flow-plot` then draws the routed logic.
+sky130hd at the slow and fast corners on six threads (1107 s of wall time and 4011 CPU s in the clean-clone CI run of commit 2ab4c52), and `make flow-plot` then draws the routed logic.
 `make plots RUN=CLONE/build/signoff/menip NAME="clean-clone CI run of commit abc1234"` redraws the committed plots
 from a sign-off run and the build around it.
 
