@@ -57,78 +57,77 @@ through its registers.
 
 The rows of the sign-off and the project's own rows are listed below with their limits, at the
 corners and with the runs of section 2.2. A stretch row is recorded and not judged. The lane rows
-come from the lane bench of CI d5d83a0, on the drawn front end's extraction for the pair's
-terminations, summer and phase-0 slicer pair, with every other block schematic. The lane compares
-136 symbols a corner, which proves no error rate. CI d5d83a0 ran the six-bit slicer trim, which the
-seven-bit trim of section 2.4 has replaced, and its figures stand until a clean-clone CI run of the
-present design. A hand run of the lane bench at ff on the seven-bit design is given in section 11.2.
+come from the lane bench of CI 2ab4c52, on the drawn front end's extraction for the pair's
+terminations, summer and phase-0 slicer pair, with every other block schematic. CI 2ab4c52 ran the
+seven-bit slicer trim of section 2.4. The lane compares 136 symbols a corner, which proves no error
+rate.
 
 ================================================  =====================  ===========  ===========  ===========
-Row (CI d5d83a0, lane bench)                      Limit                  tt           ss           ff
+Row (CI 2ab4c52, lane bench)                      Limit                  tt           ss           ff
 ================================================  =====================  ===========  ===========  ===========
 prbs_typical, prbs: symbol errors                 0                      0            0            0
 prbs_typical_count, prbs_count: symbols compared  127 or more            136          136          136
-subeye_height: smallest sub-eye height            80 mV or more at ss    229.7 mV     195.2 mV     260.9 mV
-subeye_width: smallest sub-eye width              0.45 UI or more at ss  0.851 UI     0.850 UI     0.833 UI
-model_agreement: model height against the lane    20% or less            0.1%         4.0%         0.2%
-energy_per_bit (stretch)                          recorded               12.64 pJ/b   11.84 pJ/b   13.84 pJ/b
-lane_threshold (project): worst slicer error      15 mV or less          1.84 mV      1.41 mV      1.51 mV
-lane_capture_margin (project)                     100 ps or more         374 ps (p2)  430 ps (p1)  294 ps (p2)
-model_width (project): model less lane width      0 UI or less           -0.051 UI    -0.123 UI    -0.007 UI
+subeye_height: smallest sub-eye height            80 mV or more at ss    229.5 mV     196.8 mV     261.2 mV
+subeye_width: smallest sub-eye width              0.45 UI or more at ss  0.850 UI     0.844 UI     0.834 UI
+model_agreement: model height against the lane    20% or less            0.04%        3.15%        0.06%
+energy_per_bit (stretch)                          recorded               12.47 pJ/b   11.73 pJ/b   13.86 pJ/b
+lane_threshold (project): worst slicer error      15 mV or less          1.66 mV      1.74 mV      1.81 mV
+lane_capture_margin (project)                     100 ps or more         396 ps (p2)  477 ps (p1)  310 ps (p2)
+model_width (project): model less lane width      0 UI or less           -0.052 UI    -0.116 UI    -0.007 UI
 prbs_2g0 (stretch, lane_2g0 bench)                0 at tt                0 in 136     not run      not run
 ================================================  =====================  ===========  ===========  ===========
 
-The energy leaves out the bench's transmit phase generator. The budget bench of CI d5d83a0 gives
+The energy leaves out the bench's transmit phase generator. The budget bench of CI 2ab4c52 gives
 the rows below. The driver rows are schematic, the opening and untwisted eye are model estimates
 that assume 2 mV rms noise at the summer output and 5 ps rms random jitter, and training and the
 logic cases are logic on the model's tables.
 
 =============================================  ===============  ========  ========  ========
-Row (CI d5d83a0, budget bench)                 Limit            tt        ss        ff
+Row (CI 2ab4c52, budget bench)                 Limit            tt        ss        ff
 =============================================  ===============  ========  ========  ========
 driver_pullup: after calibration               45 to 55 ohm     51.4 ohm  50.2 ohm  52.1 ohm
 driver_pulldown: after calibration             45 to 55 ohm     49.8 ohm  48.1 ohm  52.8 ohm
-opening_1e12: horizontal opening, eight wires  0.25 UI or more  0.541 UI  0.404 UI  0.615 UI
-training_time: full training                   100 us or less   45.8 us   43.4 us   54.8 us
+opening_1e12: horizontal opening, eight wires  0.25 UI or more  0.539 UI  0.404 UI  0.615 UI
+training_time: full training                   100 us or less   45.3 us   43.5 us   55.3 us
 no_pair_11: pairs at (1,1) in 32767 coded UIs  0                0         0         0
 untwisted_height (stretch): eye at 1e-12       recorded         193.3 mV  166.2 mV  225.6 mV
-untwisted_width (stretch): eye at 1e-12        recorded         0.382 UI  0.209 UI  0.496 UI
-logic_corners (project): failing logic cases   0                0 of 33   0 of 33   0 of 33
+untwisted_width (stretch): eye at 1e-12        recorded         0.381 UI  0.209 UI  0.496 UI
+logic_corners (project): failing logic cases   0                0 of 35   0 of 35   0 of 35
 =============================================  ===============  ========  ========  ========
 
 The mismatch rows are the worst of 8 fixed seeds of the slicer_trim and summer_rejection decks in
-CI d5d83a0 (schematic, section 8). The front end rows come from the sign-off of
+CI 2ab4c52 (schematic, section 8). The front end rows come from the sign-off of
 ``signoff/front.toml`` in the same run (extracted layout, no mismatch, section 9).
 
 =========================================  =============  ========  ========  ========
-Row (CI d5d83a0)                           Limit          tt        ss        ff
+Row (CI 2ab4c52)                           Limit          tt        ss        ff
 =========================================  =============  ========  ========  ========
-slicer_threshold: error after trim         15 mV or less  3.26 mV   5.71 mV   6.23 mV
+slicer_threshold: error after trim         15 mV or less  2.22 mV   4.84 mV   4.73 mV
 summer_rejection: at 800 MHz, worst level  20 dB or more  29.70 dB  23.00 dB  30.80 dB
 front_rejection: drawn block at 800 MHz    20 dB or more  25.6 dB   20.4 dB   34.6 dB
 =========================================  =============  ========  ========  ========
 
 The rows below bear on no process corner. They come from the logic bench and the flow bench of CI
-d5d83a0 (logic on the stand-in tables set by hand at tt, and routed logic at the flow's own slow
+2ab4c52 (logic on the stand-in tables set by hand at tt, and routed logic at the flow's own slow
 and fast corners), and the front end's area from the sign-off of ``signoff/front.toml`` (extracted
 layout).
 
 ==================================================  ============  ===========
-Row (CI d5d83a0)                                    Limit         Value
+Row (CI 2ab4c52)                                    Limit         Value
 ==================================================  ============  ===========
-logic_bench: failing cases                          0             0 of 33
+logic_bench: failing cases                          0             0 of 35
 logic_map: PPD map rows reproduced                  8 or more     8 of 8
 logic_trim_out_of_range: unreachable trims flagged  1 or more     2
 logic_reset: outputs unknown after reset (Icarus)   0             0
-flow_setup: worst setup slack                       0 ns or more  +0.252 ns
-flow_hold: worst hold slack                         0 ns or more  +0.093 ns
+flow_setup: worst setup slack                       0 ns or more  +0.262 ns
+flow_hold: worst hold slack                         0 ns or more  +0.085 ns
 flow_derate: derate applied                         5% or more    5%
 flow_route: detailed-route violations               0             0
-logic_area (stretch): standard-cell area            recorded      238,434 um2
-front_area (stretch): drawn front end               recorded      16,089 um2
+logic_area (stretch): standard-cell area            recorded      244,800 um2
+front_area (stretch): drawn front end               recorded      16,230 um2
 ==================================================  ============  ===========
 
-Every row above was met in CI d5d83a0, and its three planted faults were caught. The
+Every row above was met in CI 2ab4c52, and its three planted faults were caught. The
 crossed-corner rows are block benches run by hand outside the sign-off, and one of them misses
 (section 10). The rows not met stand in the pending list (``signoff/pending``) with their reasons:
 the CI time, the lane's CPU time at ff and the clock front end's duty step at fast_hot (sections 10
@@ -181,12 +180,16 @@ Each figure names the run that made it and says whether it comes from the model,
 the extracted layout or the logic. The runs named most often are the following. Other runs are
 named in place.
 
-CI d5d83a0
-   The clean-clone CI run of commit d5d83a0 (``.ci/run`` on this machine's 8 cores, 3443 s). It ran
-   the channel check, the unit tests and the sign-off of ``signoff/front.toml`` and
+CI 2ab4c52
+   The clean-clone CI run of commit 2ab4c52 (``.ci/run`` on this machine's 8 cores, 2325 s). It ran
+   the channel check, the unit tests (346 passed) and the sign-off of ``signoff/front.toml`` and
    ``signoff/menip.toml``, with the lane, budget, slicer_trim, summer_rejection and front_ac benches
    at tt, ss and ff, lane_2g0 at tt, and the logic and flow benches once. It ended in SIGNOFF PASS
-   front and SIGNOFF PASS menip. It ran the six-bit slicer trim (mid code 32) of commit 798370d.
+   front and SIGNOFF PASS menip. It ran the seven-bit slicer trim, the concurrent block runs and the
+   flow's padding and diode repair.
+CI d5d83a0
+   The clean-clone CI run of commit d5d83a0 (3443 s), with the same benches on the six-bit slicer
+   trim (mid code 32) of commit 798370d, before the concurrent block runs and the flow's padding.
 CI 8c6313a
    The clean-clone CI run of commit 8c6313a (3202 s), with the same benches except lane_2g0, before
    the slicer's sampling instant in training, the drawn summer in the model, the six-bit trim DAC
@@ -638,26 +641,24 @@ repair after global routing           diodes, 50% margin  at one free site a 30%
 NUM_CORES                             6                   CI runs the flow beside the lane benches
 ====================================  ==================  =====================================================================
 
-Commit d6ce615, which brought the padding and the diode repair, holds the six-bit logic, because it
-predates the seven-bit merge. Its hand run on three threads (``make finish`` from a clean work
-folder with NUM_CORES=3, figures read by ``flow/flow.tcl -report``) is therefore compared with CI
-d5d83a0 on the same logic. The seven-bit logic was taken through the earlier settings by hand
-before its merge in commit 144abbe (``signoff sim signoff/menip.toml flow``, two cores, 3537 s and
-6270 CPU s), and has not been taken through the current ones. The three runs are compared below.
+CI 2ab4c52 took the seven-bit logic through these settings (flow bench, six threads, figures read
+from the bench's own report). The hand run of commit d6ce615 on three threads (``make finish`` from
+a clean work folder with NUM_CORES=3) ran the same settings on the six-bit logic, and CI d5d83a0
+ran the six-bit logic without padding. The three runs are compared below.
 
-=====================================  ======================  ======================  ========================
-Figure (routed logic, RC extracted)    hand run of d6ce615     CI d5d83a0              hand run before 144abbe
-=====================================  ======================  ======================  ========================
-logic                                  six bits                six bits                seven bits
-padding, placement density             2 sites, 0.65           none, 0.45              none, 0.45
-cells, flip-flops after synthesis      23,560, 3,096           23,560, 3,096           24,125, 3,144
-worst setup / hold slack               +0.146 / +0.120 ns      +0.252 / +0.093 ns      +0.251 / +0.110 ns
+=====================================  ======================  ======================  ======================
+Figure (routed logic, RC extracted)    CI 2ab4c52              hand run of d6ce615     CI d5d83a0
+=====================================  ======================  ======================  ======================
+logic                                  seven bits              six bits                six bits
+padding, placement density             2 sites, 0.65           2 sites, 0.65           none, 0.45
+cells, flip-flops after synthesis      24,125, 3,144           23,560, 3,096           23,560, 3,096
+worst setup / hold slack               +0.262 / +0.085 ns      +0.146 / +0.120 ns      +0.252 / +0.093 ns
 derate applied, route violations       5%, 0                   5%, 0                   5%, 0
-standard-cell area                     242,120 um2             238,434 um2             241,410 um2
-=====================================  ======================  ======================  ========================
+standard-cell area                     244,800 um2             242,120 um2             238,434 um2
+=====================================  ======================  ======================  ======================
 
-On the same six-bit logic the padded placement leaves 0.106 ns less setup slack than CI d5d83a0,
-and the cause was not looked into. The router figures of the hand run of commit d6ce615 are listed
+On the six-bit logic the padded placement left 0.106 ns less setup slack than CI d5d83a0, and the
+seven-bit logic in CI 2ab4c52 kept 0.262 ns. The cause of the difference was not looked into. The router figures of the hand run of commit d6ce615 are listed
 below.
 
 ====================================================  ==========================================
@@ -676,7 +677,7 @@ not checked between the two domains. The launch register lists in the SDC follow
 and nothing fails when a new crossing is left out of them. rx_clk100 is generated from rx_clk200
 on its port, so the 8:16 capture is timed as one domain, and the APB read multiplexer has two
 cycles from paddr. No DRC or LVS deck was run on the routed logic. The picture below shows the
-routed metals of the flow bench in CI d5d83a0.
+routed metals of the flow bench in CI 2ab4c52.
 
 .. image:: plots/flow_layout.png
 
@@ -1321,40 +1322,57 @@ lost its first pulse on that front end, so the front end keeps its earlier sizes
 11 Run time
 ===========
 
-CI d5d83a0 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 3443 s, about 57
-minutes, on this machine's 8 cores against the 30 minutes aimed at, and exited with status 0. The
-drawn front end's sign-off took under a minute. In the sign-off of ``signoff/menip.toml`` the
-benches took 2375 s and passed all 26 items of the spec check, and the three planted faults took
-975 s. The benches' time is set by the flow bench, which took 1815 s of wall time on six threads
-beside the lanes. The bench times of the latest runs that recorded them are listed below.
+CI 2ab4c52 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 2325 s, about 39
+minutes, on this machine's 8 cores and exited with status 0. It missed the 30 minutes aimed at by
+8.75 minutes. The drawn front end's sign-off took under a minute. In the sign-off of
+``signoff/menip.toml`` the benches took 1844 s and passed all 26 items of the spec check, and the
+three planted faults took 409 s.
+
+The flow bench set the spec stage. It was listed last, and the eight places were full, so it
+started at 18:06:43, 12 minutes after the other benches (17:54:28). It then took 1107 s of wall
+time and 4011 CPU s on six threads and ended the stage. The stage's benches held the machine's
+cores in the meantime, because the lane, lane_2g0 and budget benches took 6,915 CPU s between them. The
+spans of the benches in that run are listed below (wall clock).
+
+===============================  ====================  ====================
+Bench                            Start                 End
+===============================  ====================  ====================
+budget tt / ss / ff              17:54:28              18:05:12 / 18:05:14 / 18:05:48
+lane ss / tt / ff                17:54:28              18:12:11 / 18:13:51 / 18:16:08
+lane_2g0 tt                      17:54:28              18:12:32
+slicer_trim, samples in turn     17:54:26              18:06:21
+summer_rejection                 18:06:21              18:06:41
+logic                            18:06:41              18:07:10
+flow                             18:06:43              18:25:09
+===============================  ====================  ====================
+
+The bench times of the latest runs that recorded them are listed below.
 
 ====================================================  =======================================  ==========================
 Bench                                                 Time                                     Run
 ====================================================  =======================================  ==========================
-transistor lane, ngspice, tt / ss / ff                545 / 429 / 623 CPU s                    CI d5d83a0
-whole lane bench, tt / ss / ff                        1172 / 1044 / 1342 CPU s                 CI d5d83a0
-budget bench with the logic cases, tt / ss / ff       515 / 495 / 543 CPU s                    CI eb5654a
-lane_2g0 at tt, whole bench                           952 CPU s, 16.5 minutes of wall time     CI eb5654a
-lane_2g0 at tt, ngspice of the lane deck              482 CPU s over 90.5 ns, 9466 timepoints  CI eb5654a
+transistor lane, ngspice, tt / ss / ff                487 / 382 / 598 CPU s                    CI 2ab4c52
+transistor lane timepoints, tt / ss / ff              10,741 / 8,738 / 12,639                  CI 2ab4c52
+whole lane bench, tt / ss / ff                        1202 / 1111 / 1402 CPU s                 CI 2ab4c52
+budget bench with the logic cases, tt / ss / ff       671 / 686 / 756 CPU s                    CI 2ab4c52
+block runs of a lane bench, tt / ss / ff, wall       597 / 602 / 637 s                        CI 2ab4c52
+block runs of a lane bench, tt / ss / ff, CPU        594 / 606 / 680 CPU s                    CI 2ab4c52
+lane_2g0 at tt, whole bench                           1087 CPU s, 18.1 minutes of wall time    CI 2ab4c52
+lane_2g0 at tt, ngspice of the lane deck              426 CPU s, 9472 timepoints               CI 2ab4c52
+flow bench on six threads, started 12 minutes late    1107 s, 4011 CPU s                       CI 2ab4c52
 flow bench on six threads, beside the lanes           1815 s, 7220 CPU s                       CI d5d83a0
-flow alone on three threads, two-site padding         1372 s, 3328 CPU s                       hand run of commit d6ce615
-slicer curves in the block runs of a bench, a corner  209 to 254 CPU s                         CI d5d83a0
-slicer trim check after training, tt / ss / ff        31 / 34 / 39 CPU s                       CI d5d83a0
-transistor lane at ff, ngspice, seven bits            643 CPU s                                hand run on commit 144abbe
-block runs at ff, one at a time, seven bits           573 CPU s                                hand run on commit 144abbe
+slicer trim check after training, tt / ss / ff        36 / 36 / 38 CPU s                       CI 2ab4c52
 ====================================================  =======================================  ==========================
 
-The plan allows the transistor lane 10 CPU minutes a corner, which is missed at ff (623 CPU s in CI
-d5d83a0, 643 CPU s in the hand run on commit 144abbe on a shared host), so the row stays in the
-pending list (lane_cost). CPU seconds follow the host's load: the same deck took 391, 334 and 498
-CPU s at tt, ss and ff in the clean-clone CI run of commit b86cfeb. The lane bench's steps take 17
-to 21 minutes of wall time on one core, which is what ``make lane`` takes by hand. The flow with two
-free sites beside every cell took 3328 CPU s alone on three threads on the six-bit logic, which is
-about 14 minutes on six threads if scaled by CPU seconds as in CI d5d83a0, against the 15 minutes
-aimed at for it. Most of its time is in the detailed router (899 s and 2548 CPU s, section 11.3),
-and these settings have not run in CI. Earlier clean-clone CI runs took from 1294 s (commit 3cce6c9,
-before the flow bench joined) to 3302 s (commit eb5654a). The attempts to cut the lane's cost and
-the flow's are recorded in "Menip design failures", sections 7 and 10.
+The plan allows the transistor lane 10 CPU minutes a corner. The ff lane took 598 CPU s of ngspice
+in CI 2ab4c52, 2 s under that, and 623 CPU s in CI d5d83a0. CPU seconds follow the host's load:
+the same deck took 391, 334 and 498 CPU s at tt, ss and ff in the clean-clone CI run of commit
+b86cfeb, so the margin at ff is within the spread between runs. The tt lane bench spanned 19.4
+minutes of wall time beside every other bench in CI 2ab4c52, and a hand run of ``make lane`` alone
+is shorter. Earlier clean-clone CI runs took 3443 s (commit d5d83a0, flow 1815 s beside the
+lanes), 3302 s (commit eb5654a) and 1294 s (commit 3cce6c9, before the flow bench joined). The
+attempts to cut the lane's cost and the flow's are recorded in "Menip design failures", sections 7
+and 10.
 
 11.1 Concurrent block runs
 --------------------------
@@ -1406,15 +1424,14 @@ same 12,536 timepoints and 57,871 Newton iterations. It took 885 s of wall time 
 against 1342 CPU s with its steps in turn in CI d5d83a0, and the lane's own ngspice run took 569
 CPU s of it.
 
-11.2 Lane at ff on the seven-bit design
+11.2 Lane at ff, seven bits against six
 ---------------------------------------
 
-The lane bench at ff was run by hand on the merged seven-bit design before the concurrent block
-runs were merged (``make lane CORNER=ff`` on commit 144abbe, one ngspice run at a time, schematic
-blocks and extracted front end). Its figures are listed below with the six-bit ones of CI d5d83a0.
+The seven-bit lane at ff in CI 2ab4c52 is listed below beside the six-bit lane of CI d5d83a0
+(schematic blocks and extracted front end in both).
 
 ==============================================  ===============================  ====================
-Figure (lane bench at ff, extracted front end)  hand run on commit 144abbe       CI d5d83a0, six bits
+Figure (lane bench at ff, extracted front end)  CI 2ab4c52, seven bits           CI d5d83a0, six bits
 ==============================================  ===============================  ====================
 symbol errors in 136                            0                                0
 smallest sub-eye height, width                  261.18 mV, 0.8342 UI             260.9 mV, 0.833 UI
@@ -1422,13 +1439,13 @@ model agreement                                 0.0628%                         
 energy per bit                                  13.862 pJ/b                      13.84 pJ/b
 lane_threshold, worst slicer error              1.809 mV                         1.51 mV
 trained trims th0..th3                          70, 65, 66, 67                   41, 36, 37, 37
-capture margin, worst phase                     309.6 ps                         294 ps
+capture margin, worst phase                     309.6 ps (p2)                    294 ps (p2)
 model_width, model less lane width              -0.0065 UI                       -0.007 UI
-ngspice of the lane, block runs                 643 CPU s, 573 CPU s             623 CPU s
+ngspice of the lane, timepoints                 598 CPU s, 12,639                623 CPU s, 12,536
 ==============================================  ===============================  ====================
 
-Every lane row at ff was met in this run, and the lane's ngspice time stays over the plan's 600
-CPU s. The CPU seconds were taken on a host shared with other sessions.
+Every lane row at ff was met in both runs. The trained trims sit about 29 to 30 codes higher with
+seven bits, close to the shift of 32 expected from the wider DAC.
 
 The solver settings set the lane's accuracy. Against a reference run of the same deck at tt (gear,
 trtol 3, 10 ps maximum step, default tolerances, 10 to 25 ns), the lane's settings place the
@@ -1470,12 +1487,6 @@ needed only while nets remain over the antenna ratio after the first.
 The following were not run or not met. Rows of the specification among them stand in the pending
 list (``signoff/pending``).
 
-- No clean-clone CI run has been made of the seven-bit design with concurrent block runs. The
-  tables named CI d5d83a0 hold the six-bit design, and the seven-bit design ran in the lane bench
-  at ff alone, with one ngspice run at a time (section 11.2). The budget bench, the lane at tt and
-  ss, lane_2g0 and the mismatch decks at their 8 seeds in CI have not run on it, and the block runs
-  with three ngspice runs at once were not run by hand.
-
 - The lane compares 136 symbols a corner, which proves no error rate, and its solver settings
   place the received clock about 20 ps late against a tight reference run (section 11).
 - The drawn front end meets its rejection row at ss by 0.4 dB (20.4 dB at the - level, extracted
@@ -1495,12 +1506,10 @@ list (``signoff/pending``).
   the lane's decisions can fall about that much after the point that training centres. The slower
   phase edges in the lane and the lane deck's solver settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
-- The flow's padding and diode repair ran by hand on the six-bit logic only (section 6.1). The
-  seven-bit logic has not been taken through them, and they have not run in CI.
-- CI took 3443 s on a clean clone for commit d5d83a0, against the 30 minutes aimed at. The flow
-  bench sets it, with 1815 s on six threads against the 15 minutes aimed at for it. The transistor
-  lane took 623 CPU s of ngspice at ff in that run and 643 CPU s in the hand run on commit 144abbe,
-  against the plan's 600 (section 11).
+- CI took 2325 s on a clean clone for commit 2ab4c52, 8.75 minutes over the 30 minutes aimed at,
+  because the flow bench waited 12 minutes for a place and then took 1107 s on six threads. The
+  transistor lane took 598 CPU s of ngspice at ff in that run, 2 s under the plan's 600, which is
+  within the spread of CPU seconds between runs (section 11).
 - The drawn front end is extracted with capacitance only, so its wire resistance is not simulated,
   and antenna rules are not run. Only the pair's front end is drawn, and every other block of the
   lane is schematic.

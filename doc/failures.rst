@@ -425,6 +425,11 @@ The flow bench took 34 minutes, most of it in the detailed router
    repair after global routing it took 3328 CPU s on three threads on the six-bit logic (hand run of
    commit d6ce615), about 14 minutes on six threads when scaled the same way, and the CI time stays
    pending.
+The flow waited behind the lane benches
+   In the clean-clone CI run of commit 2ab4c52 the flow bench was listed last, and the eight places
+   were full, so it started 12 minutes after the other benches. It then took 1107 s on six threads
+   and ended the spec stage at 1844 s, and CI took 2325 s against the 30 minutes aimed at. The flow
+   is now listed first, so that it starts beside the lane benches. No CI run has timed that yet.
 The router did not keep the antenna repair's jumpers
    The stock repair after global routing bridged 89 nets with 104 jumpers and left no violation, but
    the detailed router did not keep the jumpers' layer changes. Its antenna check then found about
