@@ -397,10 +397,10 @@ Over the 2 mm the summed mutual capacitance spreads by 9.6% and the summed mutua
 capacitance of a data wire.
 
 ``channel/channel_check.py`` runs the generated netlists in ngspice with 50 ohm and 150 fF at each
-end. It printed the figures below in CI d5d83a0. The channel model has no process corner.
+end. It printed the figures below in CI 2ab4c52. The channel model has no process corner.
 
 ==============================================================  =============================================
-Figure (CI d5d83a0, channel check, channel model)               Value
+Figure (CI 2ab4c52, channel check, channel model)               Value
 ==============================================================  =============================================
 DC resistance of each wire                                      26.25 ohm
 S21 at 800 MHz, worst data wire, clock wire                     -2.04 dB, -2.04 dB
@@ -719,12 +719,12 @@ bench runs the same cases at its corner on the tables that the model has just ex
 logic_corners). The figures of both are listed below.
 
 ====================================  ========  =========  =========  =========
-Figure (CI d5d83a0, logic, 33 cases)  hand-set  tt tables  ss tables  ff tables
+Figure (CI 2ab4c52, logic, 35 cases)  hand-set  tt tables  ss tables  ff tables
 ====================================  ========  =========  =========  =========
 failures                              0         0          0          0
 rows of the PPD map reproduced        8 of 8    8 of 8     8 of 8     8 of 8
 unreachable trims flagged             2         2          2          2
-longest training in timing_sweep      56.3 us   65.0 us    58.1 us    69.2 us
+longest training in timing_sweep      56.6 us   65.5 us    58.5 us    69.6 us
 ====================================  ========  =========  =========  =========
 
 The hand-set column is the logic bench, which also ran the Icarus reset test with no unknown
@@ -732,17 +732,13 @@ output. When no whole window of both phase pairs fits in the delay line, the tim
 half a UI from the gap ("Menip logic registers", section 4.3), which timing_sweep's fast setting
 needs on the ff tables ("Menip design failures", section 10).
 
-CI d5d83a0 ran the six-bit logic and its 33 cases. The seven-bit logic bench was run by hand before
-its merge in commit 144abbe (``signoff sim signoff/menip.toml logic``, 57 CPU s with the build), on
-the seven-bit hand tables. Its figures are listed below.
+The logic bench of CI 2ab4c52 ran the seven-bit logic on the seven-bit hand tables, with the
+further figures below.
 
 =====================================================  ========================
-Figure (logic bench, seven bits, hand run, hand-set)   Value
+Figure (CI 2ab4c52, logic bench, hand-set)             Value
 =====================================================  ========================
 cases run, failed                                      35, 0
-rows of the PPD map reproduced                         8 of 8
-unreachable trims flagged                              2
-outputs unknown after reset (Icarus)                   0 of 472
 nominal training, both directions                      38.6 us
 worst threshold error of a trained die, passing cases  3.0 mV
 far die 1 us late on the schedule                      both dies trained
@@ -757,21 +753,20 @@ model's tables inside the budget bench, as listed below. The lane bench of the s
 the same way and found the same codes at every corner.
 
 ==============================================================  ===========  ===========  ===========
-Figure (CI d5d83a0, budget bench, logic on the model's tables)  tt           ss           ff
+Figure (CI 2ab4c52, budget bench, logic on the model's tables)  tt           ss           ff
 ==============================================================  ===========  ===========  ===========
-training time (100 us allowed)                                  45.8 us      43.4 us      54.8 us
+training time (100 us allowed)                                  45.3 us      43.5 us      55.3 us
 driver zp, zn                                                   31, 32       37, 42       26, 24
 termination rzn                                                 32           42           24
-slicer trims th0..th3                                           37 31 33 33  29 24 26 26  41 36 37 37
-slicer trims tl0..tl3                                           29 42 40 43  20 36 33 36  33 45 43 46
-duty dc, delay dl                                               9, 30        10, 36       6, 67
+slicer trims th0..th3                                           67 60 62 62  57 51 52 53  70 65 66 67
+slicer trims tl0..tl3                                           57 73 70 74  47 65 62 65  62 77 74 77
+duty dc, delay dl                                               9, 29        11, 35       7, 65
 ==============================================================  ===========  ===========  ===========
 
-The trims above are six-bit codes with mid code 32. A seven-bit code sits about 32 above the six-bit
-code of the same threshold, and the lane at ff on the seven-bit design trained th0..th3 to 70, 65,
-66 and 67 (section 11.2). The seven-bit trim step takes 11 votes a half, about 280 core cycles at
+The trims above are seven-bit codes with mid code 64. A seven-bit code sits about 32 above the
+six-bit code of the same threshold (section 11.2). The seven-bit trim step takes 11 votes a half, about 280 core cycles at
 the default settings, and the schedule's time-outs are unchanged. The schedule takes the sum of its
-time-outs, 78 us. The trace below shows the training run of the tt budget bench of CI d5d83a0, on
+time-outs, 78 us. The trace below shows the training run of the tt budget bench of CI 2ab4c52, on
 the model's tt tables (``bench/logic/plot_training.py``, ``make plots``).
 
 .. image:: plots/training_trace_tt.png
