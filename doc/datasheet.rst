@@ -928,13 +928,13 @@ of either rail above the corner's VDD, listed below with the start of the bias l
 clocks.
 
 ====================================================  ================  ================  ================
-Figure (CI d5d83a0, lane bench, extracted front end)  tt                ss                ff
+Figure (CI 2ab4c52, lane bench, extracted front end)  tt                ss                ff
 ====================================================  ================  ================  ================
-rail above VDD, worst of both dies, whole run         30.1 mV           28.9 mV           27.6 mV
-the same, start-up window, 0 to 20 ns                 27.6 mV           27.8 mV           21.7 mV
-the same, compared part, 20 ns to the run's end       30.1 mV           28.9 mV           27.6 mV
-bias line settled to 2%                               5.59 ns           5.12 ns           5.48 ns
-first edge of the received clock ck, of phase p0      5.88 ns, 4.32 ns  6.20 ns, 4.75 ns  5.60 ns, 4.16 ns
+rail above VDD, worst of both dies, whole run         31.8 mV           30.0 mV           29.9 mV
+the same, start-up window, 0 to 20 ns                 27.6 mV           28.4 mV           27.0 mV
+the same, compared part, 20 ns to the run's end       31.8 mV           30.0 mV           29.9 mV
+bias line settled to 2%                               5.60 ns           5.12 ns           5.47 ns
+first edge of the received clock ck, of phase p0      5.88 ns, 4.31 ns  6.19 ns, 4.77 ns  5.59 ns, 4.15 ns
 ====================================================  ================  ================  ================
 
 At every corner the worst rise comes from the data's own supply bounce in the compared part. The
@@ -965,20 +965,20 @@ extraction, and every other block is schematic. The lane compares 136 symbols a 
 proves no error rate.
 
 =====================================================  ======================  ======================  =======================
-Figure (CI d5d83a0, lane bench, extracted front end)   tt                      ss                      ff
+Figure (CI 2ab4c52, lane bench, extracted front end)   tt                      ss                      ff
 =====================================================  ======================  ======================  =======================
 symbols compared, symbol errors                        136, 0                  136, 0                  136, 0
-lag between sent and received symbols                  10 UI                   9 UI                    10 UI
-smallest sub-eye height, width                         229.7 mV, 0.851 UI      195.2 mV, 0.850 UI      260.9 mV, 0.833 UI
-upper / lower sub-eye width                            0.887 / 0.851 UI        0.893 / 0.850 UI        0.866 / 0.833 UI
-model sub-eye height against the lane's                0.1%                    4.0%                    0.2%
-worst threshold error at the trained codes             1.84 mV                 1.41 mV                 1.51 mV
-cko jitter, rms / peak to peak                         17.8 / 83.6 ps          16.2 / 72.9 ps          6.8 / 29.6 ps
-energy per bit                                         12.64 pJ/b              11.84 pJ/b              13.84 pJ/b
-transmit / receive supply, of it the receive stand-in  97.6 / 13.9 mW, 3.2 mW  93.5 / 12.3 mW, 3.2 mW  103.9 / 16.6 mW, 3.1 mW
-transmit droop                                         56.3 mV                 64.0 mV                 61.2 mV
-timepoints, Newton iterations                          10,800, 45,045          8729, 35,517            12,536, 57,871
-CPU seconds, ngspice of the lane / whole bench         545 / 1172              429 / 1044              623 / 1342
+lag between sent and received symbols                  10 UI                   11 UI                   10 UI
+smallest sub-eye height, width                         229.5 mV, 0.850 UI      196.8 mV, 0.844 UI      261.2 mV, 0.834 UI
+upper / lower sub-eye width                            0.886 / 0.850 UI        0.894 / 0.844 UI        0.865 / 0.834 UI
+model sub-eye height against the lane's                0.04%                   3.15%                   0.06%
+worst threshold error at the trained codes             1.66 mV                 1.74 mV                 1.81 mV
+cko jitter, rms / peak to peak                         17.5 / 84.6 ps          15.9 / 83.7 ps          7.7 / 34.1 ps
+energy per bit                                         12.47 pJ/b              11.73 pJ/b              13.86 pJ/b
+transmit / receive supply, of it the receive stand-in  95.7 / 13.9 mW, 3.2 mW  92.9 / 11.6 mW, 3.2 mW  103.2 / 17.1 mW, 3.1 mW
+transmit droop                                         58.0 mV                 64.1 mV                 60.0 mV
+timepoints, Newton iterations                          10,741, 44,858          8738, 35,561            12,639, 58,899
+CPU seconds, ngspice of the lane / whole bench         487 / 1202              382 / 1111              598 / 1402
 =====================================================  ======================  ======================  =======================
 
 The energy counts both dies' supply current, which holds all nine wires' drivers and terminations,
@@ -1002,11 +1002,11 @@ both edges of the retimer's word clock for phase 1. Hold is the slicer's clock-t
 decision's own overdrive, and setup the phase period less it.
 
 ====================================================  ============  ============  ============
-Figure (CI d5d83a0, lane bench, extracted front end)  tt            ss            ff
+Figure (CI 2ab4c52, lane bench, extracted front end)  tt            ss            ff
 ====================================================  ============  ============  ============
-phase-0 edge from the sub-eyes' centre                -0.206 UI     -0.232 UI     -0.162 UI
-capture setup, worst phase                            1953 ps (p1)  1861 ps (p0)  1965 ps (p1)
-capture hold, worst phase (row lane_capture_margin)   374 ps (p2)   430 ps (p1)   294 ps (p2)
+phase-0 edge from the sub-eyes' centre                -0.225 UI     -0.271 UI     -0.199 UI
+capture setup, worst phase                            1921 ps (p1)  1844 ps (p0)  1935 ps (p1)
+capture hold, worst phase (row lane_capture_margin)   396 ps (p2)   477 ps (p1)   310 ps (p2)
 ====================================================  ============  ============  ============
 
 The phase-0 edge leads the sub-eyes' centre by about the slicer's sampling instant (0.19 to 0.29
@@ -1027,8 +1027,8 @@ The run ends 17.5 words after the 20 ns start-up window, at 108 ns at 1.6 GBd an
 2.0 GBd, so 17 receive words fit whatever state the divider starts in. The measure finds the lag
 from every word received and compares exactly 136 symbols from the first one received, which is
 sent[lag]. A window that runs past the sent record or the run fails the run. The aggressors'
-launch is set in UI (aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd). In CI d5d83a0 every
-corner received and compared 136 symbols without error, at lags of 10, 9 and 10 UI at tt, ss and
+launch is set in UI (aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd). In CI 2ab4c52 every
+corner received and compared 136 symbols without error, at lags of 10, 11 and 10 UI at tt, ss and
 ff. The longer run's reach at the latest word clock phase is shown by a unit test of the run
 length, not by these runs.
 
@@ -1044,31 +1044,33 @@ lane. The stretch row prbs_2g0 names the typical corner alone, so the bench runs
 table below compares the lane and lane_2g0 benches at tt.
 
 ===========================================================  ========================  ========================  =========================
-Figure (tt, CI d5d83a0)                                      1.6 GBd, lane             2.0 GBd, lane_2g0         Source
+Figure (tt, CI 2ab4c52)                                      1.6 GBd, lane             2.0 GBd, lane_2g0         Source
 ===========================================================  ========================  ========================  =========================
 symbols compared, symbol errors                              136, 0 (lag 10 UI)        136, 0 (lag 13 UI)        lane, extracted front end
-smallest sub-eye at the summer output, height and width      229.7 mV, 0.851 UI        226.8 mV, 0.817 UI        lane, extracted front end
-upper sub-eye, height and width                              229.7 mV, 0.887 UI        226.8 mV, 0.863 UI        lane, extracted front end
-lower sub-eye, height and width                              232.4 mV, 0.851 UI        228.0 mV, 0.817 UI        lane, extracted front end
-phase-0 edge from the sub-eyes' centre                       -0.206 UI                 -0.229 UI                 lane, extracted front end
-capture margin, worst phase's hold                           374 ps (p2)               338 ps (p1)               lane, extracted front end
-energy per bit, transmit phase generator left out            12.64 pJ/b at 9.6 Gb/s    10.62 pJ/b at 12 Gb/s     lane, extracted front end
-transmit rail droop, worst rail overshoot                    56.3 mV, 30.1 mV          63.5 mV, 30.5 mV          lane, extracted front end
-received clock (cko) period jitter, rms and peak to peak     17.8 ps, 83.6 ps          13.2 ps, 57.9 ps          lane, extracted front end
-trained codes zp, zn, rzn, dc, dl                            31, 32, 32, 9, 30         31, 32, 32, 8, 42         logic
-trained trims th0..th3, tl0..tl3                             37 31 33 33, 29 42 40 43  37 31 33 33, 29 42 40 43  logic
-worst threshold error of the eight slicers at their trims    1.8 mV                    1.8 mV                    block runs
-full training time                                           45.8 us                   44.0 us                   logic
-model sub-eye on the lane's symbols, error against the lane  229.6 mV, 0.862 UI, 0.1%  229.2 mV, 0.830 UI, 1.0%  model
-model's peak-distortion width less the lane's                -0.051 UI                 -0.068 UI                 model
-horizontal opening at 1e-12, all eight wires                 0.541 UI                  0.424 UI                  model estimate
-slicer clock-to-q at 5 mV overdrive, into the retimer        554 ps                    555 ps                    block run, schematic
-clock path, pad to phase 0 at dl = 0 and dc = 8              1478 ps                   1478 ps                   block run, schematic
-transmit edge, rise and fall (20 to 80%)                     35.0 ps, 38.9 ps          35.2 ps, 39.4 ps          block run, schematic
-summer rejection at the rate's Nyquist frequency             25.6 dB at 800 MHz        23.5 dB at 1 GHz          block run, extracted
+smallest sub-eye at the summer output, height and width      229.5 mV, 0.850 UI        228.0 mV, 0.816 UI        lane, extracted front end
+upper sub-eye, height and width                              229.5 mV, 0.886 UI        228.0 mV, 0.863 UI        lane, extracted front end
+lower sub-eye, height and width                              231.1 mV, 0.850 UI        228.7 mV, 0.816 UI        lane, extracted front end
+phase-0 edge from the sub-eyes' centre                       -0.225 UI                 -0.285 UI                 lane, extracted front end
+capture margin, worst phase's hold                           396 ps (p2)               379 ps (p1)               lane, extracted front end
+energy per bit, transmit phase generator left out            12.47 pJ/b at 9.6 Gb/s    10.98 pJ/b at 12 Gb/s     lane, extracted front end
+transmit rail droop, worst rail overshoot                    58.0 mV, 31.8 mV          60.6 mV, 29.6 mV          lane, extracted front end
+received clock (cko) period jitter, rms and peak to peak     17.5 ps, 84.6 ps          14.3 ps, 66.8 ps          lane, extracted front end
+trained codes zp, zn, rzn, dc, dl                            31, 32, 32, 9, 29         31, 32, 32, 9, 40         logic
+trained trims th0..th3, tl0..tl3                             67 60 62 62, 57 73 70 74  67 60 62 62, 57 73 70 74  logic
+worst threshold error of the eight slicers at their trims    1.7 mV                    1.5 mV                    block runs
+full training time                                           45.3 us                   44.1 us                   logic
+model sub-eye on the lane's symbols, error against the lane  229.6 mV, 0.862 UI, 0.04% 229.1 mV, 0.829 UI, 0.48% model
+model's peak-distortion width less the lane's                -0.052 UI                 -0.067 UI                 model
+horizontal opening at 1e-12, all eight wires                 0.539 UI                  0.424 UI (CI d5d83a0)     model estimate
+slicer clock-to-q at 5 mV overdrive, into the retimer        554 ps                    555 ps                    block run, CI d5d83a0
+clock path, pad to phase 0 at dl = 0 and dc = 8              1478 ps                   1478 ps                   block run, CI d5d83a0
+transmit edge, rise and fall (20 to 80%)                     35.0 ps, 38.9 ps          35.2 ps, 39.4 ps          block run, CI d5d83a0
+summer rejection at the rate's Nyquist frequency             25.6 dB at 800 MHz        23.5 dB at 1 GHz          block run, CI d5d83a0
 ===========================================================  ========================  ========================  =========================
 
-The model's width at 2.0 GBd is 0.749 UI against the lane's 0.817 UI. The opening is a model
+The model's width at 2.0 GBd is 0.749 UI against the lane's 0.816 UI in CI 2ab4c52. The last
+four rows are block runs of CI d5d83a0 (schematic, and the summer extracted), which were not read
+again from CI 2ab4c52. The opening is a model
 estimate that assumes 2 mV rms noise at the summer output and 5 ps rms random jitter, and 136
 symbols prove no error rate. The slicer resolves 555 ps after its clock edge at 5 mV of overdrive,
 which is 28% of the 2 ns quarter-rate period at 2.0 GBd, against 22% of 2.5 ns at 1.6 GBd. A hand
