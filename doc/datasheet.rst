@@ -1059,7 +1059,7 @@ trained codes zp, zn, rzn, dc, dl                            31, 32, 32, 9, 29  
 trained trims th0..th3, tl0..tl3                             67 60 62 62, 57 73 70 74  67 60 62 62, 57 73 70 74  logic
 worst threshold error of the eight slicers at their trims    1.7 mV                    1.5 mV                    block runs
 full training time                                           45.3 us                   44.1 us                   logic
-model sub-eye on the lane's symbols, error against the lane  229.6 mV, 0.862 UI, 0.04% 229.1 mV, 0.829 UI, 0.48% model
+model sub-eye on the lane's symbols, mV, UI, error           229.6, 0.862, 0.04%       229.1, 0.829, 0.48%       model
 model's peak-distortion width less the lane's                -0.052 UI                 -0.067 UI                 model
 horizontal opening at 1e-12, all eight wires                 0.539 UI                  0.424 UI (CI d5d83a0)     model estimate
 slicer clock-to-q at 5 mV overdrive, into the retimer        554 ps                    555 ps                    block run, CI d5d83a0
@@ -1094,19 +1094,19 @@ through the driver's and channel's 76.25 ohm to the wire levels of the +, 0 and 
 and the deck prints the worst level as rejection_db. The termination code is the deck's own,
 nearest 50 ohm at the 1 level, which lies within three codes of the trained code.
 
-The worst of the 8 seeds at each corner in CI d5d83a0, on the six-bit slicer, is listed below. The
+The worst of the 8 seeds at each corner in CI 2ab4c52, on the seven-bit slicer, is listed below. The
 slicer_trim deck carries the drawn slicer's extracted wiring as estimates on the slicers' inner
 nets.
 
 =========================================================  ========  ========  ========
-Figure (CI d5d83a0, schematic, worst of 8 seeds)           tt        ss        ff
+Figure (CI 2ab4c52, schematic, worst of 8 seeds)           tt        ss        ff
 =========================================================  ========  ========  ========
-slicer threshold error after trim (15 mV allowed)          3.26 mV   5.71 mV   6.23 mV
+slicer threshold error after trim (15 mV allowed)          2.22 mV   4.84 mV   4.73 mV
 summer rejection at 800 MHz, worst level (20 dB required)  29.70 dB  23.00 dB  30.80 dB
 =========================================================  ========  ========  ========
 
-The seven-bit slicer of section 2.4 gives the slicer_trim figures below (``signoff sim
-signoff/menip.toml slicer_trim --corner C``, hand runs on commit 7e150cb, 8 seeds). With every
+Hand runs of the slicer_trim deck on commit 7e150cb (``signoff sim signoff/menip.toml slicer_trim
+--corner C``, 8 seeds) gave the same worst errors, with the codes and CPU times below. With every
 slicer at code 64, summer_rejection gave 23.00 dB at ss over 8 seeds, as before (hand run on commit
 3c613a2, 21 CPU s).
 
@@ -1119,16 +1119,16 @@ CPU time of the 8 runs                                        115 s             
 ============================================================  ===================  ===================  ===================
 
 Each level's rejection is listed below, without mismatch and at the seed that gave the worst
-figure in CI d5d83a0 (seed 2 at every corner). The figures without mismatch come from the summer
+figure in CI 2ab4c52 (seed 2 at every corner). The figures without mismatch come from the summer
 block run of the budget bench in CI 8c6313a, on the schematic summer, at the termination code
 nearest 50 ohm at the 1 level (32, 39 and 26). The 0 level puts both wires at ground, so only
 mismatch converts there.
 
 ===================================================================================  ===============  ===============  ===============
-Rejection at 800 MHz, no mismatch (CI 8c6313a) / worst seed (CI d5d83a0), schematic  tt               ss               ff
+Rejection at 800 MHz, no mismatch (CI 8c6313a) / worst seed (CI 2ab4c52), schematic  tt               ss               ff
 ===================================================================================  ===============  ===============  ===============
 plus symbol (wires at 1, 0)                                                          33.4 / 30.0 dB   24.2 / 23.2 dB   33.7 / 30.8 dB
-zero symbol (wires at 0, 0)                                                          234.3 / 58.5 dB  259.1 / 66.7 dB  230.5 / 55.7 dB
+zero symbol (wires at 0, 0)                                                          234.3 / 58.5 dB  259.1 / 66.3 dB  230.5 / 55.7 dB
 minus symbol (wires at 0, 1)                                                         33.4 / 29.7 dB   24.2 / 23.0 dB   33.7 / 31.2 dB
 ===================================================================================  ===============  ===============  ===============
 
@@ -1352,8 +1352,8 @@ transistor lane, ngspice, tt / ss / ff                487 / 382 / 598 CPU s     
 transistor lane timepoints, tt / ss / ff              10,741 / 8,738 / 12,639                  CI 2ab4c52
 whole lane bench, tt / ss / ff                        1202 / 1111 / 1402 CPU s                 CI 2ab4c52
 budget bench with the logic cases, tt / ss / ff       671 / 686 / 756 CPU s                    CI 2ab4c52
-block runs of a lane bench, tt / ss / ff, wall       597 / 602 / 637 s                        CI 2ab4c52
-block runs of a lane bench, tt / ss / ff, CPU        594 / 606 / 680 CPU s                    CI 2ab4c52
+lane bench block runs, tt / ss / ff, wall             597 / 602 / 637 s                        CI 2ab4c52
+lane bench block runs, tt / ss / ff, CPU              594 / 606 / 680 CPU s                    CI 2ab4c52
 lane_2g0 at tt, whole bench                           1087 CPU s, 18.1 minutes of wall time    CI 2ab4c52
 lane_2g0 at tt, ngspice of the lane deck              426 CPU s, 9472 timepoints               CI 2ab4c52
 flow bench on six threads, started 12 minutes late    1107 s, 4011 CPU s                       CI 2ab4c52
