@@ -569,7 +569,7 @@ pairs carrying (1,1) in 32767 coded UIs                  0                    0 
 The drawn summer's slower large-signal step (1.77 GHz at ss) narrows the opening at 1e-12 to 0.404
 UI there, above the 0.25 UI of its row. When training fails after its impedance step, the budget
 bench still prints the driver at the impedance step's codes and leaves out training_us. The
-bathtubs below are the model's at tt and ss from the budget bench of CI d5d83a0, drawn by
+bathtubs below are the model's at tt and ss from the budget bench of CI 2ab4c52, drawn by
 ``doc/plots/plot_bathtub.py`` (``make plots``).
 
 .. list-table::
