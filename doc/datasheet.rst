@@ -57,78 +57,77 @@ through its registers.
 
 The rows of the sign-off and the project's own rows are listed below with their limits, at the
 corners and with the runs of section 2.2. A stretch row is recorded and not judged. The lane rows
-come from the lane bench of CI d5d83a0, on the drawn front end's extraction for the pair's
-terminations, summer and phase-0 slicer pair, with every other block schematic. The lane compares
-136 symbols a corner, which proves no error rate. CI d5d83a0 ran the six-bit slicer trim, which the
-seven-bit trim of section 2.4 has replaced, and its figures stand until a clean-clone CI run of the
-present design. A hand run of the lane bench at ff on the seven-bit design is given in section 11.2.
+come from the lane bench of CI 2ab4c52, on the drawn front end's extraction for the pair's
+terminations, summer and phase-0 slicer pair, with every other block schematic. CI 2ab4c52 ran the
+seven-bit slicer trim of section 2.4. The lane compares 136 symbols a corner, which proves no error
+rate.
 
 ================================================  =====================  ===========  ===========  ===========
-Row (CI d5d83a0, lane bench)                      Limit                  tt           ss           ff
+Row (CI 2ab4c52, lane bench)                      Limit                  tt           ss           ff
 ================================================  =====================  ===========  ===========  ===========
 prbs_typical, prbs: symbol errors                 0                      0            0            0
 prbs_typical_count, prbs_count: symbols compared  127 or more            136          136          136
-subeye_height: smallest sub-eye height            80 mV or more at ss    229.7 mV     195.2 mV     260.9 mV
-subeye_width: smallest sub-eye width              0.45 UI or more at ss  0.851 UI     0.850 UI     0.833 UI
-model_agreement: model height against the lane    20% or less            0.1%         4.0%         0.2%
-energy_per_bit (stretch)                          recorded               12.64 pJ/b   11.84 pJ/b   13.84 pJ/b
-lane_threshold (project): worst slicer error      15 mV or less          1.84 mV      1.41 mV      1.51 mV
-lane_capture_margin (project)                     100 ps or more         374 ps (p2)  430 ps (p1)  294 ps (p2)
-model_width (project): model less lane width      0 UI or less           -0.051 UI    -0.123 UI    -0.007 UI
+subeye_height: smallest sub-eye height            80 mV or more at ss    229.5 mV     196.8 mV     261.2 mV
+subeye_width: smallest sub-eye width              0.45 UI or more at ss  0.850 UI     0.844 UI     0.834 UI
+model_agreement: model height against the lane    20% or less            0.04%        3.15%        0.06%
+energy_per_bit (stretch)                          recorded               12.47 pJ/b   11.73 pJ/b   13.86 pJ/b
+lane_threshold (project): worst slicer error      15 mV or less          1.66 mV      1.74 mV      1.81 mV
+lane_capture_margin (project)                     100 ps or more         396 ps (p2)  477 ps (p1)  310 ps (p2)
+model_width (project): model less lane width      0 UI or less           -0.052 UI    -0.116 UI    -0.007 UI
 prbs_2g0 (stretch, lane_2g0 bench)                0 at tt                0 in 136     not run      not run
 ================================================  =====================  ===========  ===========  ===========
 
-The energy leaves out the bench's transmit phase generator. The budget bench of CI d5d83a0 gives
+The energy leaves out the bench's transmit phase generator. The budget bench of CI 2ab4c52 gives
 the rows below. The driver rows are schematic, the opening and untwisted eye are model estimates
 that assume 2 mV rms noise at the summer output and 5 ps rms random jitter, and training and the
 logic cases are logic on the model's tables.
 
 =============================================  ===============  ========  ========  ========
-Row (CI d5d83a0, budget bench)                 Limit            tt        ss        ff
+Row (CI 2ab4c52, budget bench)                 Limit            tt        ss        ff
 =============================================  ===============  ========  ========  ========
 driver_pullup: after calibration               45 to 55 ohm     51.4 ohm  50.2 ohm  52.1 ohm
 driver_pulldown: after calibration             45 to 55 ohm     49.8 ohm  48.1 ohm  52.8 ohm
-opening_1e12: horizontal opening, eight wires  0.25 UI or more  0.541 UI  0.404 UI  0.615 UI
-training_time: full training                   100 us or less   45.8 us   43.4 us   54.8 us
+opening_1e12: horizontal opening, eight wires  0.25 UI or more  0.539 UI  0.404 UI  0.615 UI
+training_time: full training                   100 us or less   45.3 us   43.5 us   55.3 us
 no_pair_11: pairs at (1,1) in 32767 coded UIs  0                0         0         0
 untwisted_height (stretch): eye at 1e-12       recorded         193.3 mV  166.2 mV  225.6 mV
-untwisted_width (stretch): eye at 1e-12        recorded         0.382 UI  0.209 UI  0.496 UI
-logic_corners (project): failing logic cases   0                0 of 33   0 of 33   0 of 33
+untwisted_width (stretch): eye at 1e-12        recorded         0.381 UI  0.209 UI  0.496 UI
+logic_corners (project): failing logic cases   0                0 of 35   0 of 35   0 of 35
 =============================================  ===============  ========  ========  ========
 
 The mismatch rows are the worst of 8 fixed seeds of the slicer_trim and summer_rejection decks in
-CI d5d83a0 (schematic, section 8). The front end rows come from the sign-off of
+CI 2ab4c52 (schematic, section 8). The front end rows come from the sign-off of
 ``signoff/front.toml`` in the same run (extracted layout, no mismatch, section 9).
 
 =========================================  =============  ========  ========  ========
-Row (CI d5d83a0)                           Limit          tt        ss        ff
+Row (CI 2ab4c52)                           Limit          tt        ss        ff
 =========================================  =============  ========  ========  ========
-slicer_threshold: error after trim         15 mV or less  3.26 mV   5.71 mV   6.23 mV
+slicer_threshold: error after trim         15 mV or less  2.22 mV   4.84 mV   4.73 mV
 summer_rejection: at 800 MHz, worst level  20 dB or more  29.70 dB  23.00 dB  30.80 dB
 front_rejection: drawn block at 800 MHz    20 dB or more  25.6 dB   20.4 dB   34.6 dB
 =========================================  =============  ========  ========  ========
 
 The rows below bear on no process corner. They come from the logic bench and the flow bench of CI
-d5d83a0 (logic on the stand-in tables set by hand at tt, and routed logic at the flow's own slow
+2ab4c52 (logic on the stand-in tables set by hand at tt, and routed logic at the flow's own slow
 and fast corners), and the front end's area from the sign-off of ``signoff/front.toml`` (extracted
 layout).
 
 ==================================================  ============  ===========
-Row (CI d5d83a0)                                    Limit         Value
+Row (CI 2ab4c52)                                    Limit         Value
 ==================================================  ============  ===========
-logic_bench: failing cases                          0             0 of 33
+logic_bench: failing cases                          0             0 of 35
 logic_map: PPD map rows reproduced                  8 or more     8 of 8
 logic_trim_out_of_range: unreachable trims flagged  1 or more     2
 logic_reset: outputs unknown after reset (Icarus)   0             0
-flow_setup: worst setup slack                       0 ns or more  +0.252 ns
-flow_hold: worst hold slack                         0 ns or more  +0.093 ns
+flow_setup: worst setup slack                       0 ns or more  +0.262 ns
+flow_hold: worst hold slack                         0 ns or more  +0.085 ns
 flow_derate: derate applied                         5% or more    5%
 flow_route: detailed-route violations               0             0
-logic_area (stretch): standard-cell area            recorded      238,434 um2
-front_area (stretch): drawn front end               recorded      16,089 um2
+logic_area (stretch): standard-cell area            recorded      244,800 um2
+front_area (stretch): drawn front end               recorded      16,230 um2
 ==================================================  ============  ===========
 
-Every row above was met in CI d5d83a0, and its three planted faults were caught. The
+Every row above was met in CI 2ab4c52, and its three planted faults were caught. The
 crossed-corner rows are block benches run by hand outside the sign-off, and one of them misses
 (section 10). The rows not met stand in the pending list (``signoff/pending``) with their reasons:
 the CI time, the lane's CPU time at ff and the clock front end's duty step at fast_hot (sections 10
@@ -181,12 +180,16 @@ Each figure names the run that made it and says whether it comes from the model,
 the extracted layout or the logic. The runs named most often are the following. Other runs are
 named in place.
 
-CI d5d83a0
-   The clean-clone CI run of commit d5d83a0 (``.ci/run`` on this machine's 8 cores, 3443 s). It ran
-   the channel check, the unit tests and the sign-off of ``signoff/front.toml`` and
+CI 2ab4c52
+   The clean-clone CI run of commit 2ab4c52 (``.ci/run`` on this machine's 8 cores, 2325 s). It ran
+   the channel check, the unit tests (346 passed) and the sign-off of ``signoff/front.toml`` and
    ``signoff/menip.toml``, with the lane, budget, slicer_trim, summer_rejection and front_ac benches
    at tt, ss and ff, lane_2g0 at tt, and the logic and flow benches once. It ended in SIGNOFF PASS
-   front and SIGNOFF PASS menip. It ran the six-bit slicer trim (mid code 32) of commit 798370d.
+   front and SIGNOFF PASS menip. It ran the seven-bit slicer trim, the concurrent block runs and the
+   flow's padding and diode repair.
+CI d5d83a0
+   The clean-clone CI run of commit d5d83a0 (3443 s), with the same benches on the six-bit slicer
+   trim (mid code 32) of commit 798370d, before the concurrent block runs and the flow's padding.
 CI 8c6313a
    The clean-clone CI run of commit 8c6313a (3202 s), with the same benches except lane_2g0, before
    the slicer's sampling instant in training, the drawn summer in the model, the six-bit trim DAC
@@ -394,10 +397,10 @@ Over the 2 mm the summed mutual capacitance spreads by 9.6% and the summed mutua
 capacitance of a data wire.
 
 ``channel/channel_check.py`` runs the generated netlists in ngspice with 50 ohm and 150 fF at each
-end. It printed the figures below in CI d5d83a0. The channel model has no process corner.
+end. It printed the figures below in CI 2ab4c52. The channel model has no process corner.
 
 ==============================================================  =============================================
-Figure (CI d5d83a0, channel check, channel model)               Value
+Figure (CI 2ab4c52, channel check, channel model)               Value
 ==============================================================  =============================================
 DC resistance of each wire                                      26.25 ohm
 S21 at 800 MHz, worst data wire, clock wire                     -2.04 dB, -2.04 dB
@@ -566,7 +569,7 @@ pairs carrying (1,1) in 32767 coded UIs                  0                    0 
 The drawn summer's slower large-signal step (1.77 GHz at ss) narrows the opening at 1e-12 to 0.404
 UI there, above the 0.25 UI of its row. When training fails after its impedance step, the budget
 bench still prints the driver at the impedance step's codes and leaves out training_us. The
-bathtubs below are the model's at tt and ss from the budget bench of CI d5d83a0, drawn by
+bathtubs below are the model's at tt and ss from the budget bench of CI 2ab4c52, drawn by
 ``doc/plots/plot_bathtub.py`` (``make plots``).
 
 .. list-table::
@@ -638,26 +641,24 @@ repair after global routing           diodes, 50% margin  at one free site a 30%
 NUM_CORES                             6                   CI runs the flow beside the lane benches
 ====================================  ==================  =====================================================================
 
-Commit d6ce615, which brought the padding and the diode repair, holds the six-bit logic, because it
-predates the seven-bit merge. Its hand run on three threads (``make finish`` from a clean work
-folder with NUM_CORES=3, figures read by ``flow/flow.tcl -report``) is therefore compared with CI
-d5d83a0 on the same logic. The seven-bit logic was taken through the earlier settings by hand
-before its merge in commit 144abbe (``signoff sim signoff/menip.toml flow``, two cores, 3537 s and
-6270 CPU s), and has not been taken through the current ones. The three runs are compared below.
+CI 2ab4c52 took the seven-bit logic through these settings (flow bench, six threads, figures read
+from the bench's own report). The hand run of commit d6ce615 on three threads (``make finish`` from
+a clean work folder with NUM_CORES=3) ran the same settings on the six-bit logic, and CI d5d83a0
+ran the six-bit logic without padding. The three runs are compared below.
 
-=====================================  ======================  ======================  ========================
-Figure (routed logic, RC extracted)    hand run of d6ce615     CI d5d83a0              hand run before 144abbe
-=====================================  ======================  ======================  ========================
-logic                                  six bits                six bits                seven bits
-padding, placement density             2 sites, 0.65           none, 0.45              none, 0.45
-cells, flip-flops after synthesis      23,560, 3,096           23,560, 3,096           24,125, 3,144
-worst setup / hold slack               +0.146 / +0.120 ns      +0.252 / +0.093 ns      +0.251 / +0.110 ns
+=====================================  ======================  ======================  ======================
+Figure (routed logic, RC extracted)    CI 2ab4c52              hand run of d6ce615     CI d5d83a0
+=====================================  ======================  ======================  ======================
+logic                                  seven bits              six bits                six bits
+padding, placement density             2 sites, 0.65           2 sites, 0.65           none, 0.45
+cells, flip-flops after synthesis      24,125, 3,144           23,560, 3,096           23,560, 3,096
+worst setup / hold slack               +0.262 / +0.085 ns      +0.146 / +0.120 ns      +0.252 / +0.093 ns
 derate applied, route violations       5%, 0                   5%, 0                   5%, 0
-standard-cell area                     242,120 um2             238,434 um2             241,410 um2
-=====================================  ======================  ======================  ========================
+standard-cell area                     244,800 um2             242,120 um2             238,434 um2
+=====================================  ======================  ======================  ======================
 
-On the same six-bit logic the padded placement leaves 0.106 ns less setup slack than CI d5d83a0,
-and the cause was not looked into. The router figures of the hand run of commit d6ce615 are listed
+On the six-bit logic the padded placement left 0.106 ns less setup slack than CI d5d83a0, and the
+seven-bit logic in CI 2ab4c52 kept 0.262 ns. The cause of the difference was not looked into. The router figures of the hand run of commit d6ce615 are listed
 below.
 
 ====================================================  ==========================================
@@ -676,7 +677,7 @@ not checked between the two domains. The launch register lists in the SDC follow
 and nothing fails when a new crossing is left out of them. rx_clk100 is generated from rx_clk200
 on its port, so the 8:16 capture is timed as one domain, and the APB read multiplexer has two
 cycles from paddr. No DRC or LVS deck was run on the routed logic. The picture below shows the
-routed metals of the flow bench in CI d5d83a0.
+routed metals of the flow bench in CI 2ab4c52.
 
 .. image:: plots/flow_layout.png
 
@@ -718,12 +719,12 @@ bench runs the same cases at its corner on the tables that the model has just ex
 logic_corners). The figures of both are listed below.
 
 ====================================  ========  =========  =========  =========
-Figure (CI d5d83a0, logic, 33 cases)  hand-set  tt tables  ss tables  ff tables
+Figure (CI 2ab4c52, logic, 35 cases)  hand-set  tt tables  ss tables  ff tables
 ====================================  ========  =========  =========  =========
 failures                              0         0          0          0
 rows of the PPD map reproduced        8 of 8    8 of 8     8 of 8     8 of 8
 unreachable trims flagged             2         2          2          2
-longest training in timing_sweep      56.3 us   65.0 us    58.1 us    69.2 us
+longest training in timing_sweep      56.6 us   65.5 us    58.5 us    69.6 us
 ====================================  ========  =========  =========  =========
 
 The hand-set column is the logic bench, which also ran the Icarus reset test with no unknown
@@ -731,17 +732,13 @@ output. When no whole window of both phase pairs fits in the delay line, the tim
 half a UI from the gap ("Menip logic registers", section 4.3), which timing_sweep's fast setting
 needs on the ff tables ("Menip design failures", section 10).
 
-CI d5d83a0 ran the six-bit logic and its 33 cases. The seven-bit logic bench was run by hand before
-its merge in commit 144abbe (``signoff sim signoff/menip.toml logic``, 57 CPU s with the build), on
-the seven-bit hand tables. Its figures are listed below.
+The logic bench of CI 2ab4c52 ran the seven-bit logic on the seven-bit hand tables, with the
+further figures below.
 
 =====================================================  ========================
-Figure (logic bench, seven bits, hand run, hand-set)   Value
+Figure (CI 2ab4c52, logic bench, hand-set)             Value
 =====================================================  ========================
 cases run, failed                                      35, 0
-rows of the PPD map reproduced                         8 of 8
-unreachable trims flagged                              2
-outputs unknown after reset (Icarus)                   0 of 472
 nominal training, both directions                      38.6 us
 worst threshold error of a trained die, passing cases  3.0 mV
 far die 1 us late on the schedule                      both dies trained
@@ -756,21 +753,20 @@ model's tables inside the budget bench, as listed below. The lane bench of the s
 the same way and found the same codes at every corner.
 
 ==============================================================  ===========  ===========  ===========
-Figure (CI d5d83a0, budget bench, logic on the model's tables)  tt           ss           ff
+Figure (CI 2ab4c52, budget bench, logic on the model's tables)  tt           ss           ff
 ==============================================================  ===========  ===========  ===========
-training time (100 us allowed)                                  45.8 us      43.4 us      54.8 us
+training time (100 us allowed)                                  45.3 us      43.5 us      55.3 us
 driver zp, zn                                                   31, 32       37, 42       26, 24
 termination rzn                                                 32           42           24
-slicer trims th0..th3                                           37 31 33 33  29 24 26 26  41 36 37 37
-slicer trims tl0..tl3                                           29 42 40 43  20 36 33 36  33 45 43 46
-duty dc, delay dl                                               9, 30        10, 36       6, 67
+slicer trims th0..th3                                           67 60 62 62  57 51 52 53  70 65 66 67
+slicer trims tl0..tl3                                           57 73 70 74  47 65 62 65  62 77 74 77
+duty dc, delay dl                                               9, 29        11, 35       7, 65
 ==============================================================  ===========  ===========  ===========
 
-The trims above are six-bit codes with mid code 32. A seven-bit code sits about 32 above the six-bit
-code of the same threshold, and the lane at ff on the seven-bit design trained th0..th3 to 70, 65,
-66 and 67 (section 11.2). The seven-bit trim step takes 11 votes a half, about 280 core cycles at
+The trims above are seven-bit codes with mid code 64. A seven-bit code sits about 32 above the
+six-bit code of the same threshold (section 11.2). The seven-bit trim step takes 11 votes a half, about 280 core cycles at
 the default settings, and the schedule's time-outs are unchanged. The schedule takes the sum of its
-time-outs, 78 us. The trace below shows the training run of the tt budget bench of CI d5d83a0, on
+time-outs, 78 us. The trace below shows the training run of the tt budget bench of CI 2ab4c52, on
 the model's tt tables (``bench/logic/plot_training.py``, ``make plots``).
 
 .. image:: plots/training_trace_tt.png
@@ -932,13 +928,13 @@ of either rail above the corner's VDD, listed below with the start of the bias l
 clocks.
 
 ====================================================  ================  ================  ================
-Figure (CI d5d83a0, lane bench, extracted front end)  tt                ss                ff
+Figure (CI 2ab4c52, lane bench, extracted front end)  tt                ss                ff
 ====================================================  ================  ================  ================
-rail above VDD, worst of both dies, whole run         30.1 mV           28.9 mV           27.6 mV
-the same, start-up window, 0 to 20 ns                 27.6 mV           27.8 mV           21.7 mV
-the same, compared part, 20 ns to the run's end       30.1 mV           28.9 mV           27.6 mV
-bias line settled to 2%                               5.59 ns           5.12 ns           5.48 ns
-first edge of the received clock ck, of phase p0      5.88 ns, 4.32 ns  6.20 ns, 4.75 ns  5.60 ns, 4.16 ns
+rail above VDD, worst of both dies, whole run         31.8 mV           30.0 mV           29.9 mV
+the same, start-up window, 0 to 20 ns                 27.6 mV           28.4 mV           27.0 mV
+the same, compared part, 20 ns to the run's end       31.8 mV           30.0 mV           29.9 mV
+bias line settled to 2%                               5.60 ns           5.12 ns           5.47 ns
+first edge of the received clock ck, of phase p0      5.88 ns, 4.31 ns  6.19 ns, 4.77 ns  5.59 ns, 4.15 ns
 ====================================================  ================  ================  ================
 
 At every corner the worst rise comes from the data's own supply bounce in the compared part. The
@@ -969,20 +965,20 @@ extraction, and every other block is schematic. The lane compares 136 symbols a 
 proves no error rate.
 
 =====================================================  ======================  ======================  =======================
-Figure (CI d5d83a0, lane bench, extracted front end)   tt                      ss                      ff
+Figure (CI 2ab4c52, lane bench, extracted front end)   tt                      ss                      ff
 =====================================================  ======================  ======================  =======================
 symbols compared, symbol errors                        136, 0                  136, 0                  136, 0
-lag between sent and received symbols                  10 UI                   9 UI                    10 UI
-smallest sub-eye height, width                         229.7 mV, 0.851 UI      195.2 mV, 0.850 UI      260.9 mV, 0.833 UI
-upper / lower sub-eye width                            0.887 / 0.851 UI        0.893 / 0.850 UI        0.866 / 0.833 UI
-model sub-eye height against the lane's                0.1%                    4.0%                    0.2%
-worst threshold error at the trained codes             1.84 mV                 1.41 mV                 1.51 mV
-cko jitter, rms / peak to peak                         17.8 / 83.6 ps          16.2 / 72.9 ps          6.8 / 29.6 ps
-energy per bit                                         12.64 pJ/b              11.84 pJ/b              13.84 pJ/b
-transmit / receive supply, of it the receive stand-in  97.6 / 13.9 mW, 3.2 mW  93.5 / 12.3 mW, 3.2 mW  103.9 / 16.6 mW, 3.1 mW
-transmit droop                                         56.3 mV                 64.0 mV                 61.2 mV
-timepoints, Newton iterations                          10,800, 45,045          8729, 35,517            12,536, 57,871
-CPU seconds, ngspice of the lane / whole bench         545 / 1172              429 / 1044              623 / 1342
+lag between sent and received symbols                  10 UI                   11 UI                   10 UI
+smallest sub-eye height, width                         229.5 mV, 0.850 UI      196.8 mV, 0.844 UI      261.2 mV, 0.834 UI
+upper / lower sub-eye width                            0.886 / 0.850 UI        0.894 / 0.844 UI        0.865 / 0.834 UI
+model sub-eye height against the lane's                0.04%                   3.15%                   0.06%
+worst threshold error at the trained codes             1.66 mV                 1.74 mV                 1.81 mV
+cko jitter, rms / peak to peak                         17.5 / 84.6 ps          15.9 / 83.7 ps          7.7 / 34.1 ps
+energy per bit                                         12.47 pJ/b              11.73 pJ/b              13.86 pJ/b
+transmit / receive supply, of it the receive stand-in  95.7 / 13.9 mW, 3.2 mW  92.9 / 11.6 mW, 3.2 mW  103.2 / 17.1 mW, 3.1 mW
+transmit droop                                         58.0 mV                 64.1 mV                 60.0 mV
+timepoints, Newton iterations                          10,741, 44,858          8738, 35,561            12,639, 58,899
+CPU seconds, ngspice of the lane / whole bench         487 / 1202              382 / 1111              598 / 1402
 =====================================================  ======================  ======================  =======================
 
 The energy counts both dies' supply current, which holds all nine wires' drivers and terminations,
@@ -1006,11 +1002,11 @@ both edges of the retimer's word clock for phase 1. Hold is the slicer's clock-t
 decision's own overdrive, and setup the phase period less it.
 
 ====================================================  ============  ============  ============
-Figure (CI d5d83a0, lane bench, extracted front end)  tt            ss            ff
+Figure (CI 2ab4c52, lane bench, extracted front end)  tt            ss            ff
 ====================================================  ============  ============  ============
-phase-0 edge from the sub-eyes' centre                -0.206 UI     -0.232 UI     -0.162 UI
-capture setup, worst phase                            1953 ps (p1)  1861 ps (p0)  1965 ps (p1)
-capture hold, worst phase (row lane_capture_margin)   374 ps (p2)   430 ps (p1)   294 ps (p2)
+phase-0 edge from the sub-eyes' centre                -0.225 UI     -0.271 UI     -0.199 UI
+capture setup, worst phase                            1921 ps (p1)  1844 ps (p0)  1935 ps (p1)
+capture hold, worst phase (row lane_capture_margin)   396 ps (p2)   477 ps (p1)   310 ps (p2)
 ====================================================  ============  ============  ============
 
 The phase-0 edge leads the sub-eyes' centre by about the slicer's sampling instant (0.19 to 0.29
@@ -1031,8 +1027,8 @@ The run ends 17.5 words after the 20 ns start-up window, at 108 ns at 1.6 GBd an
 2.0 GBd, so 17 receive words fit whatever state the divider starts in. The measure finds the lag
 from every word received and compares exactly 136 symbols from the first one received, which is
 sent[lag]. A window that runs past the sent record or the run fails the run. The aggressors'
-launch is set in UI (aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd). In CI d5d83a0 every
-corner received and compared 136 symbols without error, at lags of 10, 9 and 10 UI at tt, ss and
+launch is set in UI (aggressor_delay_ui 4.24, which is 2.65 ns at 1.6 GBd). In CI 2ab4c52 every
+corner received and compared 136 symbols without error, at lags of 10, 11 and 10 UI at tt, ss and
 ff. The longer run's reach at the latest word clock phase is shown by a unit test of the run
 length, not by these runs.
 
@@ -1048,31 +1044,33 @@ lane. The stretch row prbs_2g0 names the typical corner alone, so the bench runs
 table below compares the lane and lane_2g0 benches at tt.
 
 ===========================================================  ========================  ========================  =========================
-Figure (tt, CI d5d83a0)                                      1.6 GBd, lane             2.0 GBd, lane_2g0         Source
+Figure (tt, CI 2ab4c52)                                      1.6 GBd, lane             2.0 GBd, lane_2g0         Source
 ===========================================================  ========================  ========================  =========================
 symbols compared, symbol errors                              136, 0 (lag 10 UI)        136, 0 (lag 13 UI)        lane, extracted front end
-smallest sub-eye at the summer output, height and width      229.7 mV, 0.851 UI        226.8 mV, 0.817 UI        lane, extracted front end
-upper sub-eye, height and width                              229.7 mV, 0.887 UI        226.8 mV, 0.863 UI        lane, extracted front end
-lower sub-eye, height and width                              232.4 mV, 0.851 UI        228.0 mV, 0.817 UI        lane, extracted front end
-phase-0 edge from the sub-eyes' centre                       -0.206 UI                 -0.229 UI                 lane, extracted front end
-capture margin, worst phase's hold                           374 ps (p2)               338 ps (p1)               lane, extracted front end
-energy per bit, transmit phase generator left out            12.64 pJ/b at 9.6 Gb/s    10.62 pJ/b at 12 Gb/s     lane, extracted front end
-transmit rail droop, worst rail overshoot                    56.3 mV, 30.1 mV          63.5 mV, 30.5 mV          lane, extracted front end
-received clock (cko) period jitter, rms and peak to peak     17.8 ps, 83.6 ps          13.2 ps, 57.9 ps          lane, extracted front end
-trained codes zp, zn, rzn, dc, dl                            31, 32, 32, 9, 30         31, 32, 32, 8, 42         logic
-trained trims th0..th3, tl0..tl3                             37 31 33 33, 29 42 40 43  37 31 33 33, 29 42 40 43  logic
-worst threshold error of the eight slicers at their trims    1.8 mV                    1.8 mV                    block runs
-full training time                                           45.8 us                   44.0 us                   logic
-model sub-eye on the lane's symbols, error against the lane  229.6 mV, 0.862 UI, 0.1%  229.2 mV, 0.830 UI, 1.0%  model
-model's peak-distortion width less the lane's                -0.051 UI                 -0.068 UI                 model
-horizontal opening at 1e-12, all eight wires                 0.541 UI                  0.424 UI                  model estimate
-slicer clock-to-q at 5 mV overdrive, into the retimer        554 ps                    555 ps                    block run, schematic
-clock path, pad to phase 0 at dl = 0 and dc = 8              1478 ps                   1478 ps                   block run, schematic
-transmit edge, rise and fall (20 to 80%)                     35.0 ps, 38.9 ps          35.2 ps, 39.4 ps          block run, schematic
-summer rejection at the rate's Nyquist frequency             25.6 dB at 800 MHz        23.5 dB at 1 GHz          block run, extracted
+smallest sub-eye at the summer output, height and width      229.5 mV, 0.850 UI        228.0 mV, 0.816 UI        lane, extracted front end
+upper sub-eye, height and width                              229.5 mV, 0.886 UI        228.0 mV, 0.863 UI        lane, extracted front end
+lower sub-eye, height and width                              231.1 mV, 0.850 UI        228.7 mV, 0.816 UI        lane, extracted front end
+phase-0 edge from the sub-eyes' centre                       -0.225 UI                 -0.285 UI                 lane, extracted front end
+capture margin, worst phase's hold                           396 ps (p2)               379 ps (p1)               lane, extracted front end
+energy per bit, transmit phase generator left out            12.47 pJ/b at 9.6 Gb/s    10.98 pJ/b at 12 Gb/s     lane, extracted front end
+transmit rail droop, worst rail overshoot                    58.0 mV, 31.8 mV          60.6 mV, 29.6 mV          lane, extracted front end
+received clock (cko) period jitter, rms and peak to peak     17.5 ps, 84.6 ps          14.3 ps, 66.8 ps          lane, extracted front end
+trained codes zp, zn, rzn, dc, dl                            31, 32, 32, 9, 29         31, 32, 32, 9, 40         logic
+trained trims th0..th3, tl0..tl3                             67 60 62 62, 57 73 70 74  67 60 62 62, 57 73 70 74  logic
+worst threshold error of the eight slicers at their trims    1.7 mV                    1.5 mV                    block runs
+full training time                                           45.3 us                   44.1 us                   logic
+model sub-eye on the lane's symbols, mV, UI, error           229.6, 0.862, 0.04%       229.1, 0.829, 0.48%       model
+model's peak-distortion width less the lane's                -0.052 UI                 -0.067 UI                 model
+horizontal opening at 1e-12, all eight wires                 0.539 UI                  0.424 UI (CI d5d83a0)     model estimate
+slicer clock-to-q at 5 mV overdrive, into the retimer        554 ps                    555 ps                    block run, CI d5d83a0
+clock path, pad to phase 0 at dl = 0 and dc = 8              1478 ps                   1478 ps                   block run, CI d5d83a0
+transmit edge, rise and fall (20 to 80%)                     35.0 ps, 38.9 ps          35.2 ps, 39.4 ps          block run, CI d5d83a0
+summer rejection at the rate's Nyquist frequency             25.6 dB at 800 MHz        23.5 dB at 1 GHz          block run, CI d5d83a0
 ===========================================================  ========================  ========================  =========================
 
-The model's width at 2.0 GBd is 0.749 UI against the lane's 0.817 UI. The opening is a model
+The model's width at 2.0 GBd is 0.749 UI against the lane's 0.816 UI in CI 2ab4c52. The last
+four rows are block runs of CI d5d83a0 (schematic, and the summer extracted), which were not read
+again from CI 2ab4c52. The opening is a model
 estimate that assumes 2 mV rms noise at the summer output and 5 ps rms random jitter, and 136
 symbols prove no error rate. The slicer resolves 555 ps after its clock edge at 5 mV of overdrive,
 which is 28% of the 2 ns quarter-rate period at 2.0 GBd, against 22% of 2.5 ns at 1.6 GBd. A hand
@@ -1096,19 +1094,19 @@ through the driver's and channel's 76.25 ohm to the wire levels of the +, 0 and 
 and the deck prints the worst level as rejection_db. The termination code is the deck's own,
 nearest 50 ohm at the 1 level, which lies within three codes of the trained code.
 
-The worst of the 8 seeds at each corner in CI d5d83a0, on the six-bit slicer, is listed below. The
+The worst of the 8 seeds at each corner in CI 2ab4c52, on the seven-bit slicer, is listed below. The
 slicer_trim deck carries the drawn slicer's extracted wiring as estimates on the slicers' inner
 nets.
 
 =========================================================  ========  ========  ========
-Figure (CI d5d83a0, schematic, worst of 8 seeds)           tt        ss        ff
+Figure (CI 2ab4c52, schematic, worst of 8 seeds)           tt        ss        ff
 =========================================================  ========  ========  ========
-slicer threshold error after trim (15 mV allowed)          3.26 mV   5.71 mV   6.23 mV
+slicer threshold error after trim (15 mV allowed)          2.22 mV   4.84 mV   4.73 mV
 summer rejection at 800 MHz, worst level (20 dB required)  29.70 dB  23.00 dB  30.80 dB
 =========================================================  ========  ========  ========
 
-The seven-bit slicer of section 2.4 gives the slicer_trim figures below (``signoff sim
-signoff/menip.toml slicer_trim --corner C``, hand runs on commit 7e150cb, 8 seeds). With every
+Hand runs of the slicer_trim deck on commit 7e150cb (``signoff sim signoff/menip.toml slicer_trim
+--corner C``, 8 seeds) gave the same worst errors, with the codes and CPU times below. With every
 slicer at code 64, summer_rejection gave 23.00 dB at ss over 8 seeds, as before (hand run on commit
 3c613a2, 21 CPU s).
 
@@ -1121,16 +1119,16 @@ CPU time of the 8 runs                                        115 s             
 ============================================================  ===================  ===================  ===================
 
 Each level's rejection is listed below, without mismatch and at the seed that gave the worst
-figure in CI d5d83a0 (seed 2 at every corner). The figures without mismatch come from the summer
+figure in CI 2ab4c52 (seed 2 at every corner). The figures without mismatch come from the summer
 block run of the budget bench in CI 8c6313a, on the schematic summer, at the termination code
 nearest 50 ohm at the 1 level (32, 39 and 26). The 0 level puts both wires at ground, so only
 mismatch converts there.
 
 ===================================================================================  ===============  ===============  ===============
-Rejection at 800 MHz, no mismatch (CI 8c6313a) / worst seed (CI d5d83a0), schematic  tt               ss               ff
+Rejection at 800 MHz, no mismatch (CI 8c6313a) / worst seed (CI 2ab4c52), schematic  tt               ss               ff
 ===================================================================================  ===============  ===============  ===============
 plus symbol (wires at 1, 0)                                                          33.4 / 30.0 dB   24.2 / 23.2 dB   33.7 / 30.8 dB
-zero symbol (wires at 0, 0)                                                          234.3 / 58.5 dB  259.1 / 66.7 dB  230.5 / 55.7 dB
+zero symbol (wires at 0, 0)                                                          234.3 / 58.5 dB  259.1 / 66.3 dB  230.5 / 55.7 dB
 minus symbol (wires at 0, 1)                                                         33.4 / 29.7 dB   24.2 / 23.0 dB   33.7 / 31.2 dB
 ===================================================================================  ===============  ===============  ===============
 
@@ -1321,40 +1319,57 @@ lost its first pulse on that front end, so the front end keeps its earlier sizes
 11 Run time
 ===========
 
-CI d5d83a0 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 3443 s, about 57
-minutes, on this machine's 8 cores against the 30 minutes aimed at, and exited with status 0. The
-drawn front end's sign-off took under a minute. In the sign-off of ``signoff/menip.toml`` the
-benches took 2375 s and passed all 26 items of the spec check, and the three planted faults took
-975 s. The benches' time is set by the flow bench, which took 1815 s of wall time on six threads
-beside the lanes. The bench times of the latest runs that recorded them are listed below.
+CI 2ab4c52 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 2325 s, about 39
+minutes, on this machine's 8 cores and exited with status 0. It missed the 30 minutes aimed at by
+8.75 minutes. The drawn front end's sign-off took under a minute. In the sign-off of
+``signoff/menip.toml`` the benches took 1844 s and passed all 26 items of the spec check, and the
+three planted faults took 409 s.
+
+The flow bench set the spec stage. It was listed last, and the eight places were full, so it
+started at 18:06:43, 12 minutes after the other benches (17:54:28). It then took 1107 s of wall
+time and 4011 CPU s on six threads and ended the stage. The stage's benches held the machine's
+cores in the meantime, because the lane, lane_2g0 and budget benches took 6,915 CPU s between them. The
+spans of the benches in that run are listed below (wall clock).
+
+===============================  ====================  ====================
+Bench                            Start                 End
+===============================  ====================  ====================
+budget tt / ss / ff              17:54:28              18:05:12 / 18:05:14 / 18:05:48
+lane ss / tt / ff                17:54:28              18:12:11 / 18:13:51 / 18:16:08
+lane_2g0 tt                      17:54:28              18:12:32
+slicer_trim, samples in turn     17:54:26              18:06:21
+summer_rejection                 18:06:21              18:06:41
+logic                            18:06:41              18:07:10
+flow                             18:06:43              18:25:09
+===============================  ====================  ====================
+
+The bench times of the latest runs that recorded them are listed below.
 
 ====================================================  =======================================  ==========================
 Bench                                                 Time                                     Run
 ====================================================  =======================================  ==========================
-transistor lane, ngspice, tt / ss / ff                545 / 429 / 623 CPU s                    CI d5d83a0
-whole lane bench, tt / ss / ff                        1172 / 1044 / 1342 CPU s                 CI d5d83a0
-budget bench with the logic cases, tt / ss / ff       515 / 495 / 543 CPU s                    CI eb5654a
-lane_2g0 at tt, whole bench                           952 CPU s, 16.5 minutes of wall time     CI eb5654a
-lane_2g0 at tt, ngspice of the lane deck              482 CPU s over 90.5 ns, 9466 timepoints  CI eb5654a
+transistor lane, ngspice, tt / ss / ff                487 / 382 / 598 CPU s                    CI 2ab4c52
+transistor lane timepoints, tt / ss / ff              10,741 / 8,738 / 12,639                  CI 2ab4c52
+whole lane bench, tt / ss / ff                        1202 / 1111 / 1402 CPU s                 CI 2ab4c52
+budget bench with the logic cases, tt / ss / ff       671 / 686 / 756 CPU s                    CI 2ab4c52
+lane bench block runs, tt / ss / ff, wall             597 / 602 / 637 s                        CI 2ab4c52
+lane bench block runs, tt / ss / ff, CPU              594 / 606 / 680 CPU s                    CI 2ab4c52
+lane_2g0 at tt, whole bench                           1087 CPU s, 18.1 minutes of wall time    CI 2ab4c52
+lane_2g0 at tt, ngspice of the lane deck              426 CPU s, 9472 timepoints               CI 2ab4c52
+flow bench on six threads, started 12 minutes late    1107 s, 4011 CPU s                       CI 2ab4c52
 flow bench on six threads, beside the lanes           1815 s, 7220 CPU s                       CI d5d83a0
-flow alone on three threads, two-site padding         1372 s, 3328 CPU s                       hand run of commit d6ce615
-slicer curves in the block runs of a bench, a corner  209 to 254 CPU s                         CI d5d83a0
-slicer trim check after training, tt / ss / ff        31 / 34 / 39 CPU s                       CI d5d83a0
-transistor lane at ff, ngspice, seven bits            643 CPU s                                hand run on commit 144abbe
-block runs at ff, one at a time, seven bits           573 CPU s                                hand run on commit 144abbe
+slicer trim check after training, tt / ss / ff        36 / 36 / 38 CPU s                       CI 2ab4c52
 ====================================================  =======================================  ==========================
 
-The plan allows the transistor lane 10 CPU minutes a corner, which is missed at ff (623 CPU s in CI
-d5d83a0, 643 CPU s in the hand run on commit 144abbe on a shared host), so the row stays in the
-pending list (lane_cost). CPU seconds follow the host's load: the same deck took 391, 334 and 498
-CPU s at tt, ss and ff in the clean-clone CI run of commit b86cfeb. The lane bench's steps take 17
-to 21 minutes of wall time on one core, which is what ``make lane`` takes by hand. The flow with two
-free sites beside every cell took 3328 CPU s alone on three threads on the six-bit logic, which is
-about 14 minutes on six threads if scaled by CPU seconds as in CI d5d83a0, against the 15 minutes
-aimed at for it. Most of its time is in the detailed router (899 s and 2548 CPU s, section 11.3),
-and these settings have not run in CI. Earlier clean-clone CI runs took from 1294 s (commit 3cce6c9,
-before the flow bench joined) to 3302 s (commit eb5654a). The attempts to cut the lane's cost and
-the flow's are recorded in "Menip design failures", sections 7 and 10.
+The plan allows the transistor lane 10 CPU minutes a corner. The ff lane took 598 CPU s of ngspice
+in CI 2ab4c52, 2 s under that, and 623 CPU s in CI d5d83a0. CPU seconds follow the host's load:
+the same deck took 391, 334 and 498 CPU s at tt, ss and ff in the clean-clone CI run of commit
+b86cfeb, so the margin at ff is within the spread between runs. The tt lane bench spanned 19.4
+minutes of wall time beside every other bench in CI 2ab4c52, and a hand run of ``make lane`` alone
+is shorter. Earlier clean-clone CI runs took 3443 s (commit d5d83a0, flow 1815 s beside the
+lanes), 3302 s (commit eb5654a) and 1294 s (commit 3cce6c9, before the flow bench joined). The
+attempts to cut the lane's cost and the flow's are recorded in "Menip design failures", sections 7
+and 10.
 
 11.1 Concurrent block runs
 --------------------------
@@ -1406,15 +1421,14 @@ same 12,536 timepoints and 57,871 Newton iterations. It took 885 s of wall time 
 against 1342 CPU s with its steps in turn in CI d5d83a0, and the lane's own ngspice run took 569
 CPU s of it.
 
-11.2 Lane at ff on the seven-bit design
+11.2 Lane at ff, seven bits against six
 ---------------------------------------
 
-The lane bench at ff was run by hand on the merged seven-bit design before the concurrent block
-runs were merged (``make lane CORNER=ff`` on commit 144abbe, one ngspice run at a time, schematic
-blocks and extracted front end). Its figures are listed below with the six-bit ones of CI d5d83a0.
+The seven-bit lane at ff in CI 2ab4c52 is listed below beside the six-bit lane of CI d5d83a0
+(schematic blocks and extracted front end in both).
 
 ==============================================  ===============================  ====================
-Figure (lane bench at ff, extracted front end)  hand run on commit 144abbe       CI d5d83a0, six bits
+Figure (lane bench at ff, extracted front end)  CI 2ab4c52, seven bits           CI d5d83a0, six bits
 ==============================================  ===============================  ====================
 symbol errors in 136                            0                                0
 smallest sub-eye height, width                  261.18 mV, 0.8342 UI             260.9 mV, 0.833 UI
@@ -1422,13 +1436,13 @@ model agreement                                 0.0628%                         
 energy per bit                                  13.862 pJ/b                      13.84 pJ/b
 lane_threshold, worst slicer error              1.809 mV                         1.51 mV
 trained trims th0..th3                          70, 65, 66, 67                   41, 36, 37, 37
-capture margin, worst phase                     309.6 ps                         294 ps
+capture margin, worst phase                     309.6 ps (p2)                    294 ps (p2)
 model_width, model less lane width              -0.0065 UI                       -0.007 UI
-ngspice of the lane, block runs                 643 CPU s, 573 CPU s             623 CPU s
+ngspice of the lane, timepoints                 598 CPU s, 12,639                623 CPU s, 12,536
 ==============================================  ===============================  ====================
 
-Every lane row at ff was met in this run, and the lane's ngspice time stays over the plan's 600
-CPU s. The CPU seconds were taken on a host shared with other sessions.
+Every lane row at ff was met in both runs. The trained trims sit about 29 to 30 codes higher with
+seven bits, close to the shift of 32 expected from the wider DAC.
 
 The solver settings set the lane's accuracy. Against a reference run of the same deck at tt (gear,
 trtol 3, 10 ps maximum step, default tolerances, 10 to 25 ns), the lane's settings place the
@@ -1470,12 +1484,6 @@ needed only while nets remain over the antenna ratio after the first.
 The following were not run or not met. Rows of the specification among them stand in the pending
 list (``signoff/pending``).
 
-- No clean-clone CI run has been made of the seven-bit design with concurrent block runs. The
-  tables named CI d5d83a0 hold the six-bit design, and the seven-bit design ran in the lane bench
-  at ff alone, with one ngspice run at a time (section 11.2). The budget bench, the lane at tt and
-  ss, lane_2g0 and the mismatch decks at their 8 seeds in CI have not run on it, and the block runs
-  with three ngspice runs at once were not run by hand.
-
 - The lane compares 136 symbols a corner, which proves no error rate, and its solver settings
   place the received clock about 20 ps late against a tight reference run (section 11).
 - The drawn front end meets its rejection row at ss by 0.4 dB (20.4 dB at the - level, extracted
@@ -1495,12 +1503,10 @@ list (``signoff/pending``).
   the lane's decisions can fall about that much after the point that training centres. The slower
   phase edges in the lane and the lane deck's solver settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
-- The flow's padding and diode repair ran by hand on the six-bit logic only (section 6.1). The
-  seven-bit logic has not been taken through them, and they have not run in CI.
-- CI took 3443 s on a clean clone for commit d5d83a0, against the 30 minutes aimed at. The flow
-  bench sets it, with 1815 s on six threads against the 15 minutes aimed at for it. The transistor
-  lane took 623 CPU s of ngspice at ff in that run and 643 CPU s in the hand run on commit 144abbe,
-  against the plan's 600 (section 11).
+- CI took 2325 s on a clean clone for commit 2ab4c52, 8.75 minutes over the 30 minutes aimed at,
+  because the flow bench waited 12 minutes for a place and then took 1107 s on six threads. The
+  transistor lane took 598 CPU s of ngspice at ff in that run, 2 s under the plan's 600, which is
+  within the spread of CPU seconds between runs (section 11).
 - The drawn front end is extracted with capacitance only, so its wire resistance is not simulated,
   and antenna rules are not run. Only the pair's front end is drawn, and every other block of the
   lane is schematic.
