@@ -127,11 +127,11 @@ logic_area (stretch): standard-cell area            recorded      244,800 um2
 front_area (stretch): drawn front end               recorded      16,230 um2
 ==================================================  ============  ===========
 
-Every row above was met in CI 2ab4c52, and its three planted faults were caught. The
-crossed-corner rows are block benches run by hand outside the sign-off, and one of them misses
-(section 10). The rows not met stand in the pending list (``signoff/pending``) with their reasons:
-the CI time, the lane's CPU time at ff and the clock front end's duty step at fast_hot (sections 10
-and 11).
+Every row above was met in CI 2ab4c52, and again with the same figures in CI 7527ae4 and
+e85ba15, and the three planted faults were caught in each. The crossed-corner rows are block
+benches run by hand outside the sign-off, and one of them misses (section 10). The rows not met
+stand in the pending list (``signoff/pending``) with their reasons: the CI time and the clock front
+end's duty step at fast_hot (sections 10 and 11).
 
 2 Blocks
 ========
@@ -1319,6 +1319,19 @@ lost its first pulse on that front end, so the front end keeps its earlier sizes
 11 Run time
 ===========
 
+CI e85ba15 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 1949 s, about 32.5
+minutes, on this machine's 8 cores and exited with status 0, 2.5 minutes over the 30 minutes aimed
+at. ``make test`` gives the sign-off 32 places, more than the machine's cores, because the
+sign-off starts its runs in the order of the rows and the flow's rows stand last, behind 48
+mismatch samples. The flow bench then started 3 minutes in and took 1449 s of wall time and
+3620 CPU s beside the lane benches. The benches took 1626 s and passed all 26 items, and the three
+planted faults took 254 s. The lane's own ngspice run took 446, 353 and 527 CPU s at tt, ss and
+ff, and the whole lane benches 1173, 1077 and 1340 CPU s. Every other figure equals that of
+CI 2ab4c52 below, as do those of CI 7527ae4 (2185 s, the flow listed first, which did not change
+the order). The benches need about 11,300 CPU s, which is 23.5 minutes of the eight cores at best,
+so 30 minutes needs about 3,000 CPU s less.
+
+
 CI 2ab4c52 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 2325 s, about 39
 minutes, on this machine's 8 cores and exited with status 0. It missed the 30 minutes aimed at by
 8.75 minutes. The drawn front end's sign-off took under a minute. In the sign-off of
@@ -1503,10 +1516,11 @@ list (``signoff/pending``).
   the lane's decisions can fall about that much after the point that training centres. The slower
   phase edges in the lane and the lane deck's solver settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
-- CI took 2325 s on a clean clone for commit 2ab4c52, 8.75 minutes over the 30 minutes aimed at,
-  because the flow bench waited 12 minutes for a place and then took 1107 s on six threads. The
-  transistor lane took 598 CPU s of ngspice at ff in that run, 2 s under the plan's 600, which is
-  within the spread of CPU seconds between runs (section 11).
+- CI took 1949 s on a clean clone for commit e85ba15, 2.5 minutes over the 30 minutes aimed at,
+  because the benches need about 11,300 CPU s (section 11). The transistor lane took 598, 511 and
+  527 CPU s of ngspice at ff in CI 2ab4c52, 7527ae4 and e85ba15, under the plan's 600, and 719 CPU s
+  in an earlier clean-clone CI run of commit c7d7de9 on the six-bit design, so its margin is within
+  the spread of CPU seconds between runs.
 - The drawn front end is extracted with capacitance only, so its wire resistance is not simulated,
   and antenna rules are not run. Only the pair's front end is drawn, and every other block of the
   lane is schematic.

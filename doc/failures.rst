@@ -428,8 +428,12 @@ The flow bench took 34 minutes, most of it in the detailed router
 The flow waited behind the lane benches
    In the clean-clone CI run of commit 2ab4c52 the flow bench was listed last, and the eight places
    were full, so it started 12 minutes after the other benches. It then took 1107 s on six threads
-   and ended the spec stage at 1844 s, and CI took 2325 s against the 30 minutes aimed at. The flow
-   is now listed first, so that it starts beside the lane benches. No CI run has timed that yet.
+   and ended the spec stage at 1844 s, and CI took 2325 s against the 30 minutes aimed at. Listing
+   the flow first changed nothing (CI 7527ae4, 2185 s), because the sign-off starts its runs in the
+   order of the rows, one a place, and the flow's rows stand last in the locked limits. ``make
+   test`` now gives the sign-off 32 places, so the flow started 3 minutes in, and CI e85ba15 took
+   1949 s (benches 1626 s, faults 254 s). The benches need about 11,300 CPU s, 23.5 minutes of the
+   eight cores at best, so CI stays over 30 minutes.
 The router did not keep the antenna repair's jumpers
    The stock repair after global routing bridged 89 nets with 104 jumpers and left no violation, but
    the detailed router did not keep the jumpers' layer changes. Its antenna check then found about
