@@ -20,13 +20,17 @@ xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * tail at 1.3x the input pair, so the tail node recovers quickly after reset
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* The inp device is 41% wider than the inn device. This imbalance places the
-* threshold at +112 mV (inp above inn) at code 64 and the summer's 0.34 V
-* common mode, near half of L+ for a 0.71 V 1 at the summer's gain of 0.3.
+* The inp device is 59% wider than the inn device. The built-in threshold and
+* the trim range both scale with the pair's overdrive, which at ss, 1.71 V,
+* -40 C is 0.6 of tt and at ff, 1.71 V, 105 C is 1.3 of it, while the H/L
+* target moves only between 100 and 131 mV. This imbalance puts code 64 at
+* +158 mV (inp above inn) at tt and the summer's 0.34 V common mode, so that
+* the mid-mode pattern lies about 39 mV inside the trim range at both of
+* those corners, about 3.8 sigma of the pair's offset.
 xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
-* 5.5 um (inp) and 3.9 um (inn): the widest pair that keeps each input under
-* 8 fF, the summer's allowance for each of the eight slicers on one output
-xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+* 5.5 um keeps the inp side under 8 fF, the summer's allowance for each of
+* the eight slicers on one output
+xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=3.45 l=0.15 ad=1.0005 as=1.0005 pd=7.48 ps=7.48
 
 * latch pfets: sources on the integrating nodes, carry the regeneration
 xlatp latch_reset latch_set drain_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,90 +55,86 @@ xrstls latch_set   clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * carry then goes the wrong way. A higher code loads drain_n more and raises
 * the threshold.
 
-* The long devices add 20, 40, 80, 165, 345, 695 and 1390 nm to the 0.15 um
+* The long devices add 20, 40, 80, 165, 345, 695 and 1370 nm to the 0.15 um
 * length. These are not exact binary multiples because the model bins change
-* at L = 0.18, 0.25, 0.5 and 1 um. Bit 5 sits alone in the 0.5 um bin, so its
-* length sets the step from code 31 to 32 by itself (about 0.08 mV a nm).
-* At 670 nm with 15 nm on bit 0 that step was 0.18 to 0.44 of the mean step.
-* The lengths were set in simulation on the 5 nm grid, with the drawn cell's
-* wiring on both drain nodes.
+* at L = 0.18, 0.25, 0.5 and 1 um. Bit 5 sits alone in the 0.5 um bin and
+* bit 6 alone in the 1 um bin, so each sets its own carry (31 to 32 and 63 to
+* 64) by itself. The lengths were set in simulation on the 5 nm grid, with
+* the drawn cell's wiring on both drain nodes.
 
-* Bit 6 sits alone in the 1 um bin and sets the major carry, from code 63 to
-* 64, by itself. The carry does not follow the lower bits over corners: a nm
-* of bit 6 moves it by about 0.087 mV at ff, 1.71 V, 105 C and 0.042 mV at
-* ss, 1.71 V, -40 C, where the mean step is 1.9 and 0.85 mV. At 1.54 um the
-* carry is 2.8 mV at the second corner, where the step at code 64 (half the
-* rise from 63 to 65) is 1.81 mV, and falls by 0.3 mV at the first. 5 nm
-* longer makes it rise at every corner but puts the step at code 64 at 2 mV.
-* The trim range is then -97.3/+93.7 mV at tt and -55.9/+52.6 mV at ss,
+* The major carry does not follow the lower bits over corners. At 1.52 um it
+* is 0.35 of the mean step at ff, 1.71 V, 105 C and 3.1 at ss, 1.71 V,
+* -40 C, where the step at code 64 (half the rise from 63 to 65) is 2.0 mV.
+* A nm of bit 6 moves the carry by about 0.045 of the mean step at both.
+* The carry also rises with the wiring common to both drain nodes, so bit 6
+* must be sized again if that wiring moves.
+
+* W = 0.7 um stays in the model's 0.65 to 0.74 um bin. Against 0.5 um it
+* widens the range by 18%, which the corner spread of the overdrive and
+* the offset need; the rest of the width goes into the common load of both
+* nodes. The range is then -117.1/+111.5 mV at tt and -65.4/+61.4 mV at ss,
 * 1.71 V, -40 C.
 
-* The carry also rises by 0.2 to 0.3 mV for every fF of wiring common to both
-* drain nodes (3.5 mV between no wiring and the drawn cell's), so bit 6 was
-* sized with the drawn wiring in place and must be sized again if it moves.
-
-* W = 0.5 um stays in the model's 0.42 to 0.52 um bin and fits between the
-* trim tracks. The range was raised mostly by the longer ladder, because a
-* wider DAC adds to the common load of both nodes as well (at W = 0.7 um and
-* the old ladder the range grew by only 30%).
-
-* bit inverters, minimum size: static inputs
-xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv6p t6b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtinv6n t6b t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Bit inverters. The tb gates couple to the drain nodes while they integrate,
+* and at minimum size (0.42 um) the inverter let its node follow, which moved
+* the major carry by 4.7 steps between corners at W = 0.7 um. At 1 um the
+* spread is 2.8 steps.
+xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv4p t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv6p t6b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtinv6n t6b t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0
-xtrim0nl drain_n t0  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.17  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim0ps drain_p t0  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim0ns drain_n t0b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim0pl drain_p t0b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.17  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim0nl drain_n t0  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.17  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim0ps drain_p t0  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim0ns drain_n t0b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim0pl drain_p t0b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.17  ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bit 1
-xtrim1nl drain_n t1  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.19  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim1ps drain_p t1  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim1ns drain_n t1b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim1pl drain_p t1b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.19  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim1nl drain_n t1  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.19  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim1ps drain_p t1  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim1ns drain_n t1b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim1pl drain_p t1b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.19  ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bit 2
-xtrim2nl drain_n t2  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.23  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim2ps drain_p t2  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim2ns drain_n t2b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim2pl drain_p t2b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.23  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim2nl drain_n t2  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.23  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim2ps drain_p t2  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim2ns drain_n t2b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim2pl drain_p t2b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.23  ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bit 3
-xtrim3nl drain_n t3  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.315 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim3ps drain_p t3  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim3ns drain_n t3b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim3pl drain_p t3b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.315 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim3nl drain_n t3  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.315 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim3ps drain_p t3  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim3ns drain_n t3b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim3pl drain_p t3b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.315 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bit 4
-xtrim4nl drain_n t4  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.495 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim4ps drain_p t4  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim4ns drain_n t4b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim4pl drain_p t4b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.495 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim4nl drain_n t4  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.495 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim4ps drain_p t4  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim4ns drain_n t4b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim4pl drain_p t4b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.495 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bit 5
-xtrim5nl drain_n t5  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.845 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim5ps drain_p t5  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.845 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim5nl drain_n t5  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.845 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim5ps drain_p t5  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.845 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bit 6
-xtrim6nl drain_n t6  drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.54  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim6ps drain_p t6  drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim6ns drain_n t6b drain_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim6pl drain_p t6b drain_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.54  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrim6nl drain_n t6  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.52  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim6ps drain_p t6  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim6ns drain_n t6b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim6pl drain_p t6b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.52  ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch
