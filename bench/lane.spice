@@ -16,7 +16,7 @@ Menip lane: one transistor pair through the twisted channel with six aggressors
 .include stimulus.spice
 .include start.spice
 
-* Input-pair offsets of the eight slicers, 10.0 mV sigma from the kit's PMOS
+* Input-pair offsets of the eight slicers, 10.4 mV sigma from the kit's PMOS
 * matching data with seed 12 (bench/slicer_offsets.txt), as delvto shifts of
 * the input devices. lane.tcl finds the drawn pair's devices in the extraction.
 .include offsets.spice

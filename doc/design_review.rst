@@ -302,7 +302,7 @@ The table gives each finding, its severity, the fix and its cover.
        they do not have, so the lane runs with thresholds -13.9 to
        +10.7 mV from target.
      - major
-     - The lane's slicers carry fixed-seed input-pair offsets of 10.0 mV
+     - The lane's slicers carry fixed-seed input-pair offsets of 10.4 mV
        sigma from the kit's matching data, block runs of those instances
        (the phase-0 pair on the drawn extraction) give the tables that
        training uses, and the lane prints the worst threshold error at the
@@ -399,7 +399,7 @@ The review's lesser findings are listed below with where each stands.
        bench prints beside it.
    * - One slicer comment gives 3.9 um for the 5.5 um input pair.
      - Mended: the comment on the input pair names both devices, 5.5 um
-       (inp) and 3.9 um (inn).
+       (inp) and 3.45 um (inn).
    * - The lane's supply ramp rings to 1.97 V at tt and 2.11 V at ff
        through the 400 pH, where the deck says the rails follow it.
      - Mended: the supplies rise exponentially with a 2.5 ns time

@@ -28,8 +28,8 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=2
 * the mid-mode pattern lies about 39 mV inside the trim range at both of
 * those corners, about 3.8 sigma of the pair's offset.
 xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
-* 5.5 um keeps the inp side under 8 fF, the summer's allowance for each of
-* the eight slicers on one output
+* 5.5 um (inp) and 3.45 um (inn) keep each input under 8 fF, the summer's
+* allowance for each of the eight slicers on one output
 xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=3.45 l=0.15 ad=1.0005 as=1.0005 pd=7.48 ps=7.48
 
 * latch pfets: sources on the integrating nodes, carry the regeneration

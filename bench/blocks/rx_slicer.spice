@@ -133,9 +133,9 @@ while index < 7
   alter vt5 dc = level[5]
   alter vt6 dc = level[6]
 
-  * bracket check at -100 mV and +300 mV
+  * bracket check at -100 mV and +450 mV
   let low  = -0.1
-  let high = 0.3
+  let high = 0.45
   alter vinp dc = $vcommon + low / 2
   alter vinn dc = $vcommon - low / 2
   tran 2p 1.45n
@@ -152,9 +152,9 @@ while index < 7
     end
   end
 
-  * bisection, 12 steps of the 400 mV window
+  * bisection, 13 steps of the 550 mV window
   let step = 0
-  while step < 12
+  while step < 13
     let middle = (low + high) / 2
     alter vinp dc = $vcommon + middle / 2
     alter vinn dc = $vcommon - middle / 2

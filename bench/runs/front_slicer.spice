@@ -9,7 +9,7 @@ Drawn front end slicer threshold against trim code
 .include levels.spice
 
 * offsets.spice puts the input-pair offset of both drawn slicers on its input
-* devices (bench/slicer_offsets.txt, 10.0 mV sigma), and search.spice lists
+* devices (bench/slicer_offsets.txt, 10.4 mV sigma), and search.spice lists
 * the codes to search. block_runs.tcl writes both.
 .include offsets.spice
 .include search.spice
@@ -126,7 +126,7 @@ end
 * As in slicer.spice, with the difference taken across the searched slicer's
 * own inputs: outp - outn for the high slicer, outn - outp for the low one.
 set window0 = -0.1
-set window1 = 0.3
+set window1 = 0.45
 set position = 0
 foreach code $codes
   foreach bit 0 1 2 3 4 5 6
@@ -138,8 +138,8 @@ foreach code $codes
   set steps = 10
   if $position < $wide
     set low = -0.1
-    set high = 0.3
-    set steps = 12
+    set high = 0.45
+    set steps = 13
     foreach side $low $high
       let p = ($common + $sign * $side / 2 - $lift_p) / $slope_p
       let n = ($common - $sign * $side / 2 - $lift_n) / $slope_n

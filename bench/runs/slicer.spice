@@ -9,7 +9,7 @@ Slicer threshold against trim code
 .include levels.spice
 
 * offsets.spice puts the input-pair offset of the slicer under test, if it
-* has one, on its input devices (bench/slicer_offsets.txt, 10.0 mV sigma),
+* has one, on its input devices (bench/slicer_offsets.txt, 10.4 mV sigma),
 * and search.spice lists the codes to search. block_runs.tcl writes both.
 .include offsets.spice
 .include search.spice
@@ -90,12 +90,12 @@ destroy all
 * search.spice lists the codes. For a curve they are 0 and 127, each single
 * bit, then 63; for a check at a trained code, that code alone. One decision
 * per run, at the first clock edge. The first $wide codes are searched in
-* -100..+300 mV, checked to bracket the threshold, and halved 12 times
-* (0.1 mV). The single bits lie between codes 0 and 127, 5 mV either side,
+* -100..+450 mV, checked to bracket the threshold, and halved 13 times
+* (0.07 mV). The single bits lie between codes 0 and 127, 5 mV either side,
 * and are halved 10 times; one ending at its window's edge is caught by the
 * reader. Code 63 checks the fit across the major carry.
 set window0 = -0.1
-set window1 = 0.3
+set window1 = 0.45
 set position = 0
 foreach code $codes
   foreach bit 0 1 2 3 4 5 6
@@ -107,8 +107,8 @@ foreach code $codes
   set steps = 10
   if $position < $wide
     set low = -0.1
-    set high = 0.3
-    set steps = 12
+    set high = 0.45
+    set steps = 13
     foreach side $low $high
       let p = $common + $side / 2
       let n = $common - $side / 2
