@@ -14,7 +14,7 @@ set out [expr {[info exists ::env(MENIP_LAYOUT)] ? $::env(MENIP_LAYOUT) : "build
 file mkdir $out
 
 set width  29.3
-set height 29.3
+set height 29.8
 set centre 14.0
 
 box 0 0 1um 1um
@@ -124,30 +124,36 @@ set pinx   {1.0 2.3 3.6 4.9 6.2 7.5 28.3}
 set pinclk $centre
 
 # trim tracks under and between the capacitor rows, bit 6 on its own row
-set ttrack  {4.8 5.2 5.6 8.6 9.0 9.4 2.6}
-set tbtrack {7.4 7.8 8.2 11.18 11.58 11.98 4.4}
-set rowdac  {3.5 6.5 10.29}
+# The nearest track stands 0.98 um from a row's centre line to clear the
+# landings of the other bits' gate stubs, which reach 0.755 um out.
+set ttrack  {4.96 5.36 5.76 8.92 9.32 9.72 2.6}
+set tbtrack {7.72 8.12 8.52 11.68 12.08 12.48 4.56}
+set rowdac  {3.58 6.74 10.7}
 
 # channel under the n row: ground and short links
-set vssy   12.38
-set linky  12.78
+set vssy   12.88
+set linky  13.28
 
 # n row, top edges aligned
-set ntop   14.55
+set ntop   15.05
 
 # gate channel between the n row and the first p row
-set gatey  {15.23 15.63 16.03 16.43 16.83 17.23}
+set gatey  {15.73 16.13 16.53 16.93 17.33 17.73}
 
 # p rows, bottom edges aligned, and the channel between them
-set pbottom  17.95
-set p2bottom 24.35
-set vddy   21.22
-set dpy    21.62
-set dny    22.02
-set shieldy 22.42
-set clky   22.82
-set taily  23.22
-set clkby  23.62
+set pbottom  18.45
+set p2bottom 24.85
+set vddy   21.72
+set dpy    22.12
+set dny    22.52
+set shieldy 22.92
+set clky   23.32
+set taily  23.72
+set clkby  24.12
+
+# vdd rail and n tap strip along the top edge
+set railbottom [expr {$height - 1.45}]
+set tapbottom  [expr {$height - 1.65}]
 
 # ------------------------------------------------------------------------------
 # Guard ring, well and rails
@@ -169,16 +175,17 @@ foreach {x1 y1 x2 y2} [list 0.17 0.17 0.43 [expr {$height - 0.17}] \
     rect psc $x1 $y1 $x2 $y2
 }
 
-rect nwell 1.0 17.4 28.3 28.3
+rect nwell 1.0 [expr {$pbottom - 0.55}] 28.3 [expr {$height - 1.0}]
 
 # n tap strip under the vdd rail
-rect nsd 1.2 27.65 28.1 28.06
-rect li  1.2 27.65 28.1 28.06
-rect nsc 1.37 27.77 27.93 27.94
-rect m1  1.2 27.6 28.1 28.2
+set taptop [expr {$tapbottom + 0.41}]
+rect nsd 1.2 $tapbottom 28.1 $taptop
+rect li  1.2 $tapbottom 28.1 $taptop
+rect nsc 1.37 [expr {$tapbottom + 0.12}] 27.93 [expr {$taptop - 0.12}]
+rect m1  1.2 [expr {$tapbottom - 0.05}] 28.1 [expr {$taptop + 0.14}]
 for {set x 1.6} {$x < 27.7} {set x [expr {$x + 1.0}]} {
-    rect mcon [expr {$x - 0.085}] 27.77 [expr {$x + 0.085}] 27.94
-    vs $x 28.02
+    rect mcon [expr {$x - 0.085}] [expr {$tapbottom + 0.12}] [expr {$x + 0.085}] [expr {$taptop - 0.12}]
+    vs $x [expr {$taptop - 0.04}]
 }
 
 proc pin {name x1 y1 x2 y2} {
@@ -188,7 +195,7 @@ proc pin {name x1 y1 x2 y2} {
     port make
 }
 
-pin vdd 0 27.85 $width $height
+pin vdd 0 $railbottom $width $height
 
 # vss rail with notches for the bottom pins
 rect m2 0 0.85 $width 1.85
@@ -224,7 +231,7 @@ foreach x [list 0.3 [expr {$width - 0.3}]] {
 # The generator centres a device on the 5 nm grid, so it draws an L of
 # 0.315, 0.495 or 0.845 um 5 nm too long. Those caps are drawn 5 nm shorter,
 # flattened in place, and given a 5 nm strip of poly on the inner gate edge.
-set capwidth 0.5
+set capwidth 0.7
 proc trimcap {name l x bottom top below} {
     global capwidth
     set odd [expr {abs(round($l * 1000) % 10) == 5}]
@@ -238,7 +245,7 @@ proc trimcap {name l x bottom top below} {
     }
 }
 set dacrows {
-    {{ps 6 0.15} {pl 6 1.54}}
+    {{ps 6 0.15} {pl 6 1.52}}
     {{ps 0 0.15} {pl 0 0.17} {ps 1 0.15} {pl 1 0.19} {ps 2 0.15} {pl 2 0.23}}
     {{ps 3 0.15} {pl 3 0.315} {ps 4 0.15} {pl 4 0.495} {pl 5 0.845} {ps 5 0.15}}
 }
@@ -337,7 +344,7 @@ foreach {xbar xlink ylink} [list 12.83 12.7 $dpy [expr {2 * $centre - 12.83}] [e
 
 # bit inverters
 foreach bit {0 1 2 3 4 5 6} {
-    device xtinv${bit}n nfet 0.42 0.15 [bitcol $bit] [expr {$ntop - 0.42}] 0 0
+    device xtinv${bit}n nfet 1 0.15 [bitcol $bit] [expr {$ntop - 1}] 0 0
 }
 
 # latch and reset devices, mirrored; the clock inverter in halves on the axis
@@ -363,15 +370,15 @@ device xqn2    nfet 2.5  0.15 [col 19] [expr {$ntop - 2.5}]  0 0
 # ------------------------------------------------------------------------------
 
 foreach bit {0 1 2 3 4 5 6} {
-    device xtinv${bit}p pfet 0.42 0.15 [bitcol $bit] $pbottom 0 0
+    device xtinv${bit}p pfet 1 0.15 [bitcol $bit] $pbottom 0 0
 }
 device xlatp   pfet 2     0.15 [col 6]  $pbottom 0 0
-device xdummyl pfet 1.95  0.15 [col 7]  $pbottom 1 0
+device xdummyl pfet 1.725 0.15 [col 7]  $pbottom 1 0
 device xinp_a  pfet 2.75  0.15 [col 8]  $pbottom 0 1
-device xinn_a  pfet 1.95  0.15 [col 9]  $pbottom 0 1
-device xinn_b  pfet 1.95  0.15 [col 10] $pbottom 0 1
+device xinn_a  pfet 1.725 0.15 [col 9]  $pbottom 0 1
+device xinn_b  pfet 1.725 0.15 [col 10] $pbottom 0 1
 device xinp_b  pfet 2.75  0.15 [col 11] $pbottom 0 1
-device xdummyr pfet 1.95  0.15 [col 12] $pbottom 1 0
+device xdummyr pfet 1.725 0.15 [col 12] $pbottom 1 0
 device xlatn   pfet 2     0.15 [col 13] $pbottom 0 0
 device xbufsp  pfet 1.2   0.15 [col 14] $pbottom 0 0
 device xbufrp  pfet 1.2   0.15 [col 15] $pbottom 0 0
@@ -594,7 +601,7 @@ foreach name {xdummyl xdummyr} {
 
 foreach {name vddside taildrain} {xtail_a left right  xtail_b right left
                                   xtail_c left right  xtail_d right left} {
-    riseto $name $vddside 27.7
+    riseto $name $vddside [expr {$tapbottom + 0.05}]
     drop $name $taildrain $taily
 }
 set yp2 [expr {$p2bottom - 0.32}]
@@ -603,9 +610,9 @@ vt $centre $yp2
 m2v $centre $yp2 $clkby
 vt $centre $clkby
 
-riseto xclkp_a left 27.7
+riseto xclkp_a left [expr {$tapbottom + 0.05}]
 drop xclkp_a right $clkby
-riseto xclkp_b right 27.7
+riseto xclkp_b right [expr {$tapbottom + 0.05}]
 drop xclkp_b left $clkby
 foreach {name xstub} [list xclkp_a 10.2 xclkp_b [expr {2 * $centre - 10.2}]] {
     lassign [dict get $devices $name] x y w l
@@ -695,7 +702,7 @@ track $clkby [right xclkp_a] [left xclkp_b]
 # vdd track up to the rail
 foreach x {3.0 24.0} {
     vt $x $vddy
-    m2v $x $vddy 28.2
+    m2v $x $vddy [expr {$tapbottom + 0.55}]
 }
 
 # ground track and its drops to the rail
@@ -709,12 +716,12 @@ foreach x {0.55 22.0} {
 # Input and output ports
 # ------------------------------------------------------------------------------
 
-vt 0.35 18.0
-rect m1 0.19 [expr {$yinp - 0.13}] 0.51 18.13
-pin inp 0 17.7 0.7 18.3
-vt 0.35 16.4
-rect m1 0.19 16.27 0.51 [expr {$yinn + 0.13}]
-pin inn 0 16.1 0.7 16.7
+vt 0.35 [expr {$yinp + 0.77}]
+rect m1 0.19 [expr {$yinp - 0.13}] 0.51 [expr {$yinp + 0.9}]
+pin inp 0 [expr {$yinp + 0.47}] 0.7 [expr {$yinp + 1.07}]
+vt 0.35 [expr {$yinn - 0.43}]
+rect m1 0.19 [expr {$yinn - 0.56}] 0.51 [expr {$yinn + 0.13}]
+pin inn 0 [expr {$yinn - 0.73}] 0.7 [expr {$yinn - 0.13}]
 
 vt [expr {$width - 0.35}] [lindex $gatey 1]
 pin q [expr {$width - 0.7}] [expr {[lindex $gatey 1] - 0.3}] $width [expr {[lindex $gatey 1] + 0.3}]
