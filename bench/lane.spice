@@ -152,33 +152,33 @@ xhigh3 sum_p sum_n ph3 th3_0 th3_1 th3_2 th3_3 th3_4 th3_5 th3_6 h3 vdd_rxpair v
 xlow3  sum_n sum_p ph3 tl3_0 tl3_1 tl3_2 tl3_3 tl3_4 tl3_5 tl3_6 l3 vdd_rxpair vss_rx rx_slicer
 
 * wiring inside the schematic slicers, from the drawn slicer's extraction
-cw_drain_p_h1  xhigh1.drain_p     vss_rx 11.3f
-cw_drain_n_h1  xhigh1.drain_n     vss_rx 11f
+cw_drain_p_h1  xhigh1.drain_p     vss_rx 11.5f
+cw_drain_n_h1  xhigh1.drain_n     vss_rx 11.1f
 cw_clkb_h1     xhigh1.clkb        vss_rx 12.4f
 cw_set_h1      xhigh1.latch_set   vss_rx 5.5f
 cw_reset_h1    xhigh1.latch_reset vss_rx 5.7f
-cw_drain_p_l1  xlow1.drain_p      vss_rx 11.3f
-cw_drain_n_l1  xlow1.drain_n      vss_rx 11f
+cw_drain_p_l1  xlow1.drain_p      vss_rx 11.5f
+cw_drain_n_l1  xlow1.drain_n      vss_rx 11.1f
 cw_clkb_l1     xlow1.clkb         vss_rx 12.4f
 cw_set_l1      xlow1.latch_set    vss_rx 5.5f
 cw_reset_l1    xlow1.latch_reset  vss_rx 5.7f
-cw_drain_p_h2  xhigh2.drain_p     vss_rx 11.3f
-cw_drain_n_h2  xhigh2.drain_n     vss_rx 11f
+cw_drain_p_h2  xhigh2.drain_p     vss_rx 11.5f
+cw_drain_n_h2  xhigh2.drain_n     vss_rx 11.1f
 cw_clkb_h2     xhigh2.clkb        vss_rx 12.4f
 cw_set_h2      xhigh2.latch_set   vss_rx 5.5f
 cw_reset_h2    xhigh2.latch_reset vss_rx 5.7f
-cw_drain_p_l2  xlow2.drain_p      vss_rx 11.3f
-cw_drain_n_l2  xlow2.drain_n      vss_rx 11f
+cw_drain_p_l2  xlow2.drain_p      vss_rx 11.5f
+cw_drain_n_l2  xlow2.drain_n      vss_rx 11.1f
 cw_clkb_l2     xlow2.clkb         vss_rx 12.4f
 cw_set_l2      xlow2.latch_set    vss_rx 5.5f
 cw_reset_l2    xlow2.latch_reset  vss_rx 5.7f
-cw_drain_p_h3  xhigh3.drain_p     vss_rx 11.3f
-cw_drain_n_h3  xhigh3.drain_n     vss_rx 11f
+cw_drain_p_h3  xhigh3.drain_p     vss_rx 11.5f
+cw_drain_n_h3  xhigh3.drain_n     vss_rx 11.1f
 cw_clkb_h3     xhigh3.clkb        vss_rx 12.4f
 cw_set_h3      xhigh3.latch_set   vss_rx 5.5f
 cw_reset_h3    xhigh3.latch_reset vss_rx 5.7f
-cw_drain_p_l3  xlow3.drain_p      vss_rx 11.3f
-cw_drain_n_l3  xlow3.drain_n      vss_rx 11f
+cw_drain_p_l3  xlow3.drain_p      vss_rx 11.5f
+cw_drain_n_l3  xlow3.drain_n      vss_rx 11.1f
 cw_clkb_l3     xlow3.clkb         vss_rx 12.4f
 cw_set_l3      xlow3.latch_set    vss_rx 5.5f
 cw_reset_l3    xlow3.latch_reset  vss_rx 5.7f

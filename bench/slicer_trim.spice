@@ -119,13 +119,13 @@ xhigh sum_p sum_n clk th0 th1 th2 th3 th4 th5 th6 qh vdd 0 rx_slicer
 xlow  sum_n sum_p clk tl0 tl1 tl2 tl3 tl4 tl5 tl6 ql vdd 0 rx_slicer
 
 * wiring of the slicers' inner nets, from the drawn cell's extraction
-cw_drain_p_h       xhigh.drain_p        0 11.3f
-cw_drain_n_h       xhigh.drain_n        0 11f
+cw_drain_p_h       xhigh.drain_p        0 11.5f
+cw_drain_n_h       xhigh.drain_n        0 11.1f
 cw_clkb_h          xhigh.clkb           0 12.4f
 cw_latch_set_h     xhigh.latch_set      0 5.5f
 cw_latch_reset_h   xhigh.latch_reset    0 5.7f
-cw_drain_p_l       xlow.drain_p         0 11.3f
-cw_drain_n_l       xlow.drain_n         0 11f
+cw_drain_p_l       xlow.drain_p         0 11.5f
+cw_drain_n_l       xlow.drain_n         0 11.1f
 cw_clkb_l          xlow.clkb            0 12.4f
 cw_latch_set_l     xlow.latch_set       0 5.5f
 cw_latch_reset_l   xlow.latch_reset     0 5.7f

@@ -45,8 +45,8 @@ rinn     inns     inn 600
 xdut     inp inn clk low low low low low low high q vdd vss rx_slicer
 
 * wiring of the slicer's inner nets, from the drawn cell's extraction
-cw_drain_p     xdut.drain_p     vss 11.3f
-cw_drain_n     xdut.drain_n     vss 11f
+cw_drain_p     xdut.drain_p     vss 11.5f
+cw_drain_n     xdut.drain_n     vss 11.1f
 cw_clkb        xdut.clkb        vss 12.4f
 cw_latch_set   xdut.latch_set   vss 5.5f
 cw_latch_reset xdut.latch_reset vss 5.7f
