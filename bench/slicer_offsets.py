@@ -19,7 +19,7 @@ SEED = 12
 
 # input pair of rx_slicer, width and length in um
 INP_W = 5.5
-INN_W = 3.45
+INN_W = 3.46
 INPUT_L = 0.15
 
 KIT_MODELS = "sky130A/libs.tech/combined/continuous"
@@ -186,7 +186,7 @@ def front_inputs(text, subckt="rx_front"):
     The extraction renumbers devices, so they are found by what they connect:
     the PMOS gated by outp or outn, between a slicer's tail and its drain_p
     (inp side) or drain_n (inn side). Exactly 5.5 um must sit on each inp side
-    and 3.45 um on each inn side, the high slicer's inp at outp and the low
+    and 3.46 um on each inn side, the high slicer's inp at outp and the low
     slicer's at outn, and no other PMOS may take its gate from outp or outn.
     """
     devices = pfets(subckt_devices(text, subckt))

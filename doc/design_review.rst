@@ -399,7 +399,7 @@ The review's lesser findings are listed below with where each stands.
        bench prints beside it.
    * - One slicer comment gives 3.9 um for the 5.5 um input pair.
      - Mended: the comment on the input pair names both devices, 5.5 um
-       (inp) and 3.45 um (inn).
+       (inp) and 3.46 um (inn).
    * - The lane's supply ramp rings to 1.97 V at tt and 2.11 V at ff
        through the 400 pH, where the deck says the rails follow it.
      - Mended: the supplies rise exponentially with a 2.5 ns time

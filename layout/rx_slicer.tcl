@@ -245,7 +245,7 @@ proc trimcap {name l x bottom top below} {
     }
 }
 set dacrows {
-    {{ps 6 0.15} {pl 6 1.52}}
+    {{ps 6 0.15} {pl 6 1.51}}
     {{ps 0 0.15} {pl 0 0.17} {ps 1 0.15} {pl 1 0.19} {ps 2 0.15} {pl 2 0.23}}
     {{ps 3 0.15} {pl 3 0.315} {ps 4 0.15} {pl 4 0.495} {pl 5 0.845} {ps 5 0.15}}
 }
@@ -373,12 +373,12 @@ foreach bit {0 1 2 3 4 5 6} {
     device xtinv${bit}p pfet 1 0.15 [bitcol $bit] $pbottom 0 0
 }
 device xlatp   pfet 2     0.15 [col 6]  $pbottom 0 0
-device xdummyl pfet 1.725 0.15 [col 7]  $pbottom 1 0
+device xdummyl pfet 1.73  0.15 [col 7]  $pbottom 1 0
 device xinp_a  pfet 2.75  0.15 [col 8]  $pbottom 0 1
-device xinn_a  pfet 1.725 0.15 [col 9]  $pbottom 0 1
-device xinn_b  pfet 1.725 0.15 [col 10] $pbottom 0 1
+device xinn_a  pfet 1.73  0.15 [col 9]  $pbottom 0 1
+device xinn_b  pfet 1.73  0.15 [col 10] $pbottom 0 1
 device xinp_b  pfet 2.75  0.15 [col 11] $pbottom 0 1
-device xdummyr pfet 1.725 0.15 [col 12] $pbottom 1 0
+device xdummyr pfet 1.73  0.15 [col 12] $pbottom 1 0
 device xlatn   pfet 2     0.15 [col 13] $pbottom 0 0
 device xbufsp  pfet 1.2   0.15 [col 14] $pbottom 0 0
 device xbufrp  pfet 1.2   0.15 [col 15] $pbottom 0 0

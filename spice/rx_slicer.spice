@@ -28,9 +28,9 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=2
 * the mid-mode pattern lies about 39 mV inside the trim range at both of
 * those corners, about 3.8 sigma of the pair's offset.
 xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
-* 5.5 um (inp) and 3.45 um (inn) keep each input under 8 fF, the summer's
+* 5.5 um (inp) and 3.46 um (inn) keep each input under 8 fF, the summer's
 * allowance for each of the eight slicers on one output
-xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=3.45 l=0.15 ad=1.0005 as=1.0005 pd=7.48 ps=7.48
+xinn drain_n inn tail vdd sky130_fd_pr__pfet_01v8 w=3.46 l=0.15 ad=1.0034 as=1.0034 pd=7.5 ps=7.5
 
 * latch pfets: sources on the integrating nodes, carry the regeneration
 xlatp latch_reset latch_set drain_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -131,10 +131,10 @@ xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 
 xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.845 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bit 6
-xtrim6nl drain_n t6  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.52  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim6nl drain_n t6  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.51  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xtrim6ps drain_p t6  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xtrim6ns drain_n t6b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
-xtrim6pl drain_p t6b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.52  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim6pl drain_p t6b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.51  ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch

@@ -27,7 +27,7 @@ def test_device_sigma_known_answer():
 def test_committed_offsets_read():
     found = offsets.read()
     assert found["seed"] == offsets.SEED
-    assert found["sigma_mv"] == pytest.approx(10.384, abs=1e-3)
+    assert found["sigma_mv"] == pytest.approx(10.375, abs=1e-3)
     assert list(found["offsets_mv"]) == offsets.SLICERS
 
 
@@ -77,19 +77,19 @@ def front_netlist(extra="", drop=None, swap=False):
     rows = [
         ("X12", "xhigh_drain_p", "outp", "xhigh_tail", 2.75),
         ("X7", "xhigh_tail", "outp", "xhigh_drain_p", 2.75),
-        ("X30", "xhigh_drain_n", "outn", "xhigh_tail", 1.725),
-        ("X3", "xhigh_tail", "outn", "xhigh_drain_n", 1.725),
+        ("X30", "xhigh_drain_n", "outn", "xhigh_tail", 1.73),
+        ("X3", "xhigh_tail", "outn", "xhigh_drain_n", 1.73),
         ("X41", "xlow_tail", "outn", "xlow_drain_p", 2.75),
         ("X40", "xlow_drain_p", "outn", "xlow_tail", 2.75),
-        ("X9", "xlow_drain_n", "outp", "xlow_tail", 1.725),
-        ("X2", "xlow_tail", "outp", "xlow_drain_n", 1.725),
+        ("X9", "xlow_drain_n", "outp", "xlow_tail", 1.73),
+        ("X2", "xlow_tail", "outp", "xlow_drain_n", 1.73),
     ]
     lines = [".subckt rx_front pad0 pad1 outp outn vdd vss"]
     for name, drain, gate, source, width in rows:
         if name == drop:
             continue
         if swap and name in ("X12", "X30"):
-            width = 4.475 - width
+            width = 4.48 - width
         lines.append(f"{name} {drain} {gate} {source} vdd {PFET} ad=0.8 pd=6.08 as=0.8 ps=6.08 w={width} l=0.15")
     lines.append("X5 xhigh_latch_reset xhigh_latch_set xhigh_drain_p vdd " + PFET + " w=2 l=0.15")
     lines.append(extra)
@@ -135,7 +135,7 @@ def test_front_inputs_without_the_cell_fail():
 SLICER = f"""* rx_slicer
 .subckt rx_slicer inp inn clk q vdd vss
 xinp drain_p inp tail vdd {PFET} w=5.5 l=0.15
-xinn drain_n inn tail vdd {PFET} w=3.45 l=0.15
+xinn drain_n inn tail vdd {PFET} w=3.46 l=0.15
 xlatp latch_reset latch_set drain_p vdd {PFET} w=2 l=0.15
 .ends rx_slicer
 """
@@ -163,7 +163,7 @@ def test_control_puts_half_the_offset_on_each_side():
 
 def test_schematic_slicer_resized_fails():
     with pytest.raises(offsets.OffsetError):
-        offsets.placements(SLICER.replace("w=3.45", "w=4.2"), ["h1=xhigh1"])
+        offsets.placements(SLICER.replace("w=3.46", "w=4.2"), ["h1=xhigh1"])
 
 
 def test_bad_placements_fail():
