@@ -245,7 +245,7 @@ proc trimcap {name l x bottom top below} {
     }
 }
 set dacrows {
-    {{ps 6 0.15} {pl 6 1.51}}
+    {{ps 6 0.15} {pl 6 1.505}}
     {{ps 0 0.15} {pl 0 0.17} {ps 1 0.15} {pl 1 0.19} {ps 2 0.15} {pl 2 0.23}}
     {{ps 3 0.15} {pl 3 0.315} {ps 4 0.15} {pl 4 0.495} {pl 5 0.845} {ps 5 0.15}}
 }

@@ -131,10 +131,10 @@ xtrim5ns drain_n t5b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 
 xtrim5pl drain_p t5b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.845 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * bit 6
-xtrim6nl drain_n t6  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.51  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim6nl drain_n t6  drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.505 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xtrim6ps drain_p t6  drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
 xtrim6ns drain_n t6b drain_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15  ad=0.203 as=0.203 pd=1.98 ps=1.98
-xtrim6pl drain_p t6b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.51  ad=0.203 as=0.203 pd=1.98 ps=1.98
+xtrim6pl drain_p t6b drain_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.505 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch
