@@ -24,9 +24,9 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=2
 * the trim range both scale with the pair's overdrive, which at ss, 1.71 V,
 * -40 C is 0.6 of tt and at ff, 1.71 V, 105 C is 1.3 of it, while the H/L
 * target moves only between 100 and 131 mV. This imbalance puts code 64 at
-* +158 mV (inp above inn) at tt and the summer's 0.34 V common mode, so that
-* the mid-mode pattern lies about 39 mV inside the trim range at both of
-* those corners, about 3.8 sigma of the pair's offset.
+* +156 mV (inp above inn) at tt and the summer's 0.34 V common mode, so that
+* the mid-mode pattern lies 38 to 39 mV inside codes 1 to 126 at both of
+* those corners, about 3.7 sigma of the pair's offset.
 xinp drain_p inp tail vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * 5.5 um (inp) and 3.46 um (inn) keep each input under 8 fF, the summer's
 * allowance for each of the eight slicers on one output
@@ -55,24 +55,25 @@ xrstls latch_set   clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * carry then goes the wrong way. A higher code loads drain_n more and raises
 * the threshold.
 
-* The long devices add 20, 40, 80, 165, 345, 695 and 1370 nm to the 0.15 um
+* The long devices add 20, 40, 80, 165, 345, 695 and 1355 nm to the 0.15 um
 * length. These are not exact binary multiples because the model bins change
 * at L = 0.18, 0.25, 0.5 and 1 um. Bit 5 sits alone in the 0.5 um bin and
 * bit 6 alone in the 1 um bin, so each sets its own carry (31 to 32 and 63 to
 * 64) by itself. The lengths were set in simulation on the 5 nm grid, with
 * the drawn cell's wiring on both drain nodes.
 
-* The major carry does not follow the lower bits over corners. At 1.52 um it
-* is 0.35 of the mean step at ff, 1.71 V, 105 C and 3.1 at ss, 1.71 V,
-* -40 C, where the step at code 64 (half the rise from 63 to 65) is 2.0 mV.
-* A nm of bit 6 moves the carry by about 0.045 of the mean step at both.
+* The major carry does not follow the lower bits over corners. At 1.505 um
+* it is -0.32 of the mean step (-0.75 mV) at ff, 1.71 V, 105 C, where the
+* trims stay under code 30, and 2.4 at ss, 1.71 V, -40 C. The step at code
+* 64 (half the rise from 63 to 65) is then 1.81 mV or less at every corner
+* run. A nm of bit 6 moves the carry by about 0.045 of the mean step.
 * The carry also rises with the wiring common to both drain nodes, so bit 6
 * must be sized again if that wiring moves.
 
 * W = 0.7 um stays in the model's 0.65 to 0.74 um bin. Against 0.5 um it
 * widens the range by 18%, which the corner spread of the overdrive and
 * the offset need; the rest of the width goes into the common load of both
-* nodes. The range is then -117.1/+111.5 mV at tt and -65.4/+61.4 mV at ss,
+* nodes. The range is then -115.6/+111.3 mV at tt and -64.5/+61.2 mV at ss,
 * 1.71 V, -40 C.
 
 * Bit inverters. The tb gates couple to the drain nodes while they integrate,
