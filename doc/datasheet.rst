@@ -246,9 +246,10 @@ rx_retimer, hold margin (150 ps slicer), clk200 to word  65 ps, 288 ps          
 The retimer bench compares 96 bits at ff, where the divider's start state lets one more word into
 the run.
 
-The slicer's trim DAC swaps a long and a short nfet gate capacitor (W = 0.5 um) between the two
-integrating nodes for each bit, so the common load is the same at every code. The code has seven
-bits, 0 to 127, with code 64 at mid range. The bits are listed below.
+The slicer's built-in threshold comes from its input pair, 5.5 um (inp) against 3.46 um (inn).
+The trim DAC swaps a long and a short nfet gate capacitor (W = 0.7 um) between the two integrating
+nodes for each bit, so the common load is the same at every code. The code has seven bits, 0 to
+127, and a higher code raises the threshold. The bits are listed below.
 
 ===  ===================  ============================  =================
 Bit  Long device L (um)   Length over the short device  Model bin (um)
@@ -259,39 +260,40 @@ Bit  Long device L (um)   Length over the short device  Model bin (um)
 3    0.315                165 nm                        0.25 to 0.5
 4    0.495                345 nm                        0.25 to 0.5
 5    0.845                695 nm                        0.5 to 1
-6    1.54                 1390 nm                       1 to 2
+6    1.505                1355 nm                       1 to 2
 ===  ===================  ============================  =================
 
-Bits 5 and 6 are each alone in their model bin, so bit 5 sets the steps from code 31 to 32 and 95
-to 96, and bit 6 the major carry from 63 to 64, which does not follow the lower bits over corners.
-Bit 6 was set on the 5 nm grid, where 1.54 um keeps the step at code 64 under 2 mV at slow_cold
-and lets the carry fall only at fast_hot (section 10). The carry also rises by 0.2 to 0.3 mV for
-every fF of wiring common to both drain nodes, so it was set with the drawn cell's extracted wiring
-in the benches (11.3 fF on drain_p, 11.0 fF on drain_n, 12.4 fF on clkb, 5.5 and 5.7 fF on the
-latch nodes, section 9.4).
+The built-in threshold and the trim step both scale with the input pair's overdrive, which at
+slow_cold is 0.6 of its tt value and at fast_hot 1.3 of it, while the H and L targets stay between
+100 and 131 mV over every corner run. Code 64 therefore sits about 40 mV above the tt target, so
+that the mid-mode pattern lies 38 to 39 mV inside codes 1 to 126 at both slow_cold and fast_hot,
+about 3.7 times the input pair's offset sigma (section 6.4). Bits 5 and 6 are each alone in their
+model bin, so bit 5 sets the steps from code 31 to 32 and 95 to 96, and bit 6 the major carry from
+63 to 64, which does not follow the lower bits over corners. Bit 6 was set on the 5 nm grid, where
+1.505 um keeps the step at code 64 under 2 mV at every corner run and lets the carry fall only at
+fast_hot (section 10). The bit inverters are 1 um wide, because the tb gates couple to the drain
+nodes while they integrate and a weaker inverter lets its node follow. The benches carry the drawn
+cell's extracted wiring on the inner nets (11.5 fF on drain_p, 11.1 fF on drain_n, 12.4 fF on
+clkb, 5.5 and 5.7 fF on the latch nodes, section 9.4).
 
-The slicer's figures below come from its block bench run by hand on commit 2d3b7e3 (``signoff sim
+The slicer's figures below come from its block bench run by hand on commit bcf081e (``signoff sim
 bench/blocks.toml rx_slicer --corner C``, about 40 CPU s a corner). The step at code 64 is half the
-rise from code 63 to 65.
+rise from code 63 to 65. The carry row comes from a scratch copy of the block bench that searched
+codes 0, 1, 15, 16, 31 to 33, 47, 48, 63 to 65, 95, 96, 126 and 127 on the same commit.
 
 ==========================================================  =====================  =====================  ======================
-Figure (rx_slicer, hand runs on commit 2d3b7e3, schematic)  tt                     ss                     ff
+Figure (rx_slicer, hand runs on commit bcf081e, schematic)  tt                     ss                     ff
 ==========================================================  =====================  =====================  ======================
-threshold at codes 0 / 64 / 127 (mV)                        15.2 / 112.5 / 206.1   18.8 / 111.4 / 200.6   16.1 / 122.9 / 226.6
-trim below / above code 64 (mV)                             -97.3 / +93.7          -92.6 / +89.3          -106.8 / +103.7
-step at code 64 / mean step (mV)                            1.37 / 1.50            1.07 / 1.43            1.22 / 1.66
-smallest / largest step over the mean, every code searched  0.82 / 1.47            0.53 / 1.39            0.36 / 1.26
-clock to q at 5 mV overdrive                                599 ps                 741 ps                 472 ps
+threshold at codes 0 / 64 / 127 (mV)                        40.0 / 155.6 / 266.9   43.3 / 153.4 / 258.8   46.7 / 174.6 / 298.0
+trim below / above code 64 (mV)                             -115.6 / +111.3        -110.0 / +105.5        -128.0 / +123.3
+step at code 64 / mean step (mV)                            1.68 / 1.79            1.81 / 1.70            1.64 / 1.98
+carry from 63 to 64 / from 31 to 32, over the mean step     0.89 / 1.84            1.12 / 1.92            0.66 / 1.84
+clock to q at 5 mV overdrive                                648 ps                 791 ps                 513 ps
 ==========================================================  =====================  =====================  ======================
 
-The every-code row comes from searching each of the 128 codes on its own (scratch copy of the block
-bench, 11 halvings of a 12 mV window about the previous code's threshold, hand runs on commit
-2d3b7e3, schematic). The smallest step is the major carry at every corner (1.24, 0.76 and 0.60 mV
-at tt, ss and ff), and the largest is bit 5's carry from 31 to 32 at tt and ss. Against the
-six-bit DAC of commit 798370d, the range at tt grew from -57.3/+54.3 mV to -97.3/+93.7 mV, the
-mean step fell from 1.77 to 1.50 mV, and clock-to-q at 5 mV rose by 23 to 29 ps at tt, ss and ff,
-from bit 6's capacitors and their wiring on the integrating nodes. In the lane each slicer is
-trimmed on its own curve (section 6.4).
+In the scratch search bit 4's carries (15 to 16, 47 to 48) are 1.38 to 1.46 of the mean step, bit
+5's carry from 95 to 96 is 1.78 to 1.87, and the other steps searched lie between 0.98 and 1.03, at
+tt, ss and ff. In the lane each slicer is trimmed on its own curve (section 6.4).
 
 2.5 Receive clock path
 ----------------------
@@ -782,7 +784,7 @@ therefore leads the sub-eyes' centre by about the slicer's sampling instant.
 Each of the lane's eight slicers carries a fixed input-pair offset, drawn with seed 12 by
 ``bench/slicer_offsets.py`` into ``bench/slicer_offsets.txt``, which the lane and the block runs
 both read. Its sigma is the kit's delvto mismatch term for the 1.8 V PMOS (5.856 mV um over sqrt(l
-w), mismatch_factor 1), 10.01 mV for the pair of 5.5 um and 3.9 um devices at l = 0.15 um. An
+w), mismatch_factor 1), 10.38 mV for the pair of 5.5 um and 3.46 um devices at l = 0.15 um. An
 ngspice alter raises the inp device's delvto by half of the offset and lowers the inn device's by
 half, and each value is read back into the run's log. In the drawn front end the input devices are
 found by what they connect, and any other count, width or stray PMOS on outp or outn stops the
@@ -1166,7 +1168,7 @@ have theirs apart from the summer's.
 
 The slicer carries bit 6 on a capacitor row of its own under the other two, with its two code
 tracks, and bit 6's inverter in a column at its right edge, with t6 at the bottom right. The picture
-is drawn from the GDS that ``make layout`` wrote on commit 2d3b7e3 (``layout/plot_layout.py``,
+is drawn from the GDS that ``make layout`` wrote on commit bcf081e (``layout/plot_layout.py``,
 ``make layout-plot``). The cell sizes and extracted wiring capacitance below are those that the
 sign-off of ``signoff/front.toml`` printed (extracted layout, no process corner). The term and
 summer cells did not change with the seventh bit.
@@ -1192,7 +1194,7 @@ Devices                           Units                                 Arrangem
 summer input pair (A inp, B inn)  4 units each of 2 x 15 um             D A B B A D above the axis, D B A A B D below it
 summer tails (a sp, b sn)         10 fingers each of 10 um              d a b b a a b b a a b d above, mirrored below
 summer drain loads (p, n)         two 874 ohm halves each, in parallel  D p n, n p D about the axis
-slicer input pair (A inp, B inn)  2 x 2.775 um and 2 x 1.95 um          D A B B A D in one row
+slicer input pair (A inp, B inn)  2 x 2.75 um and 2 x 1.73 um           D A B B A D in one row
 termination poly units            63 units of 1.41 x 4.6 um             4 rows of 18 with a dummy at each row end
 ================================  ====================================  ================================================
 
@@ -1239,12 +1241,10 @@ changed two blocks noticeably:
   pair, which adds a zero across the degeneration. The summer block run on the extraction peaks by
   1.17, 1.29 and 0.98 dB at tt, ss and ff from the pads (CI d5d83a0), against 0.2 to 0.5 dB on the
   schematic.
-- The slicer's drain nodes carry 11.3 and 11.0 fF of wiring (10.2 and 9.8 fF before bit 6's row),
-  its clkb 12.4 fF and its latch nodes 5.5 and 5.7 fF (hand run of the sign-off of
-  ``signoff/front.toml`` on commit 999bb9a). This wiring cut the first drawn slicer's trim range at
-  tt from -55.5/+52.4 to -34.1/+32.4 mV (scratch block bench on the extraction). These values stand
-  in the schematic slicer benches and the lane's other slicers, and the trim DAC was sized with
-  them (section 2.4).
+- The slicer's drain nodes carry 11.5 and 11.1 fF of wiring, its clkb 12.4 fF and its latch nodes
+  5.5 and 5.7 fF, summed over every extracted capacitor on the net (``signoff extract
+  signoff/front.toml rx_slicer`` on commit bcf081e). These values stand in the schematic slicer
+  benches and the lane's other slicers, and the trim DAC was sized with them (section 2.4).
 
 10 Crossed corners
 ==================
@@ -1287,27 +1287,31 @@ tx_retimer, setup q0 / hold q1 (ps)                  1004.4 / 197.4  1084.5 / 14
 The serialiser made no bit error at any crossed corner, and the delay line is monotonic at each.
 The clock front end's duty step misses its target at fast_hot and stands in the pending list.
 
-The seven-bit slicer of section 2.4 meets its crossed-corner targets at block level with its drawn
-wiring. Its figures are listed below (``signoff sim bench/crossed.toml rx_slicer --corner C`` on
-commit 2d3b7e3, about 40 CPU s a corner, and ``signoff sim bench/crossed.toml slicer_trim --corner
-slow_cold`` on commit 7e150cb, 20 CPU s). With six bits the range at slow_cold was -29.3/+29.8 mV
-and slicer_trim's error 22.4 mV.
+The slicer of section 2.4 meets its crossed-corner targets at block level with its drawn wiring.
+Its figures are listed below (``signoff sim bench/crossed.toml rx_slicer --corner C`` on commit
+bcf081e, about 40 CPU s a corner, and ``signoff sim bench/crossed.toml slicer_trim --corner
+slow_cold,fast_rc_high,fast_hot --samples 8`` on the same commit, 8 fixed mismatch samples a
+corner). The step from 63 to 64 comes from the scratch search of section 2.4.
 
 ===================================================  ==================  ===============  ===============  ===============  =======================
-Figure (hand runs, schematic)                        slow_cold           fast_hot         fast_rc_high     slow_rc_low      Target
+Figure (hand runs on commit bcf081e, schematic)      slow_cold           fast_hot         fast_rc_high     slow_rc_low      Target
 ===================================================  ==================  ===============  ===============  ===============  =======================
-rx_slicer, trim below / above code 64 (mV)           -55.9 / +52.6       -124.2 / +120.5  -106.7 / +103.7  -92.8 / +89.4    +-50 mV
-rx_slicer, step at code 64 / mean step (mV)          1.81 / 0.85         0.88 / 1.93      1.17 / 1.66      1.07 / 1.43      at most 2 mV at code 64
-rx_slicer, step from code 63 to 64 (mV)              2.82                -0.32            not searched     not searched     none
-rx_slicer, clock to q at 5 mV overdrive              905 ps              523 ps           472 ps           740 ps           none
-slicer_trim, threshold error after trim, codes H/L   4.02 mV, 116 / 116  not run          not run          not run          at most 15 mV
+rx_slicer, trim below / above code 64 (mV)           -64.5 / +61.2       -149.7 / +146.4  -127.8 / +123.3  -110.2 / +105.6  +-50 mV
+rx_slicer, step at code 64 / mean step (mV)          1.64 / 0.99         0.81 / 2.33      1.64 / 1.98      1.81 / 1.70      at most 2 mV at code 64
+rx_slicer, step from code 63 to 64 (mV)              2.39                -0.75            1.31             1.90             none
+rx_slicer, clock to q at 5 mV overdrive              980 ps              561 ps           513 ps           790 ps           none
+slicer_trim, worst error of 8 samples                5.39 mV             3.82 mV          2.74 mV          not run          at most 15 mV
+slicer_trim, trimmed codes over 8 samples, H / L     77-108 / 67-93      11-25 / 9-20     33-53 / 31-44    not run          1 to 126
 ===================================================  ==================  ===============  ===============  ===============  =======================
 
-The step from 63 to 64 comes from searches of every code as in section 2.4. It spreads from -0.32
-mV at fast_hot to 2.82 mV at slow_cold, 3.3 times that corner's mean step, because bit 6's single
-long device sits alone in its model bin. At slow_cold bit 5's carries are 2.2 times the mean step
-and every other step lies between 0.88 and 1.19 of it. The fall at fast_hot, a sixth of a step,
-costs no trim range, and the gap at slow_cold adds at most 1.4 mV to a trimmed threshold's error.
+The trims sit highest at slow_cold and lowest at fast_hot, 18 codes from code 126 and 8 from code
+1 over the samples. The carry from 63 to 64 falls by a third of a step at fast_hot, where no trim
+comes near code 64, and the gap of 1.4 steps at slow_cold adds at most 1.4 mV to a trimmed
+threshold's error. Hand runs of slicer_trim on 8 samples with a scratch configuration, not
+committed, covered the other cold combinations: tt and ff at 1.71 V, ss at 1.89 V, and ss at 1.71 V
+with low resistors and capacitors, all at -40 C. Every code lay between 34 and 99. The worst
+error, 13.1 mV, came at ss, 1.71 V, -40 C with low resistors and capacitors, where the mid-mode
+pattern itself lies 11.5 mV below the target.
 
 The duty trim's mean step is 27.6 ps at fast_hot against 20 ps, where the limiter's gain is 1.8
 and the mirror amplifiers do not reach the rails. The step must spread by at most 3.5 times over

@@ -407,3 +407,7 @@ The review's lesser findings are listed below with where each stands.
        ss and ff. The lane prints its worst rail overshoot
        (rail_overshoot_mv): 30.0, 29.7 and 28.4 mV at tt, ss and ff in
        hand runs, all of it the data's own bounce after start-up.
+   * - At slow_cold under mismatch 6 of 16 slicers trimmed to code 127,
+       so training would fail.
+     - Mended: code 64 raised, trim capacitors widened. Crossed rows
+       slicer_code_h and slicer_code_l, three corners, 8 samples.

@@ -662,3 +662,27 @@ The slicer block bench read undecided searches from q at slow_cold
    steps came out even (0.81 to 0.85 mV over codes 0 to 20). Read from q the search was smooth at
    tt and fast_hot (every code) and at ss (codes 0 to 50), so the block runs' slicer decks were
    left as they are.
+
+18 Slicer trim under mismatch at the cold corners
+=================================================
+
+The trim ran out of range at slow_cold
+   On the 8 mismatch samples of slicer_trim at slow_cold, 6 of the 16 slicers trimmed to code
+   127, one H slicer was not bracketed at its code, and one error was 16.67 mV. The logic votes
+   every slicer at codes 0 and 127 first, so such a die fails training. The built-in threshold and
+   the trim step both scale with the input pair's overdrive, which at slow_cold is 0.6 of tt and at
+   fast_hot 1.3 of it, while the H/L target hardly moves. Code 64 sat at the tt target, so slow_cold
+   needed 45 mV of its 52.6 mV upward range, against a 10 mV sigma of offset. By estimate from the
+   corner curves, the corner spread and 4 sigma either side need about 1.18 times the old span,
+   centred about 40 mV higher at tt, and trim capacitors 0.62 um wide (13% more span) would leave
+   about 3.3 sigma at both ends. The inn device went from 3.9 to 3.46 um (code 64 at +156 mV at tt)
+   and the trim capacitors from 0.5 to 0.7 um wide (-115.6/+111.3 mV at tt).
+A wider DAC spread the major carry over corners
+   At W = 0.7 um the carry from code 63 to 64 ran from -1.07 to +3.66 steps over tt, slow_cold and
+   fast_hot. Bit 6 built from two copies of bit 5 gave -2.55 to +2.29 steps. Bit inverters of 1
+   um in place of the minimum 0.42 um narrowed the spread to 2.8 steps and 2 um to 1.9 steps,
+   which points at the tb nodes following the drain nodes through their gate capacitance while
+   the nodes integrate. The inverters are 1 um, which fits the n row. Bit 6's long device went
+   from 1.54 to 1.505 um, where the step at code 64 is at most 1.81 mV at every corner run and
+   the carry falls by 0.32 steps at fast_hot alone. At 1.52 um that step was 2.01 to 2.42 mV at
+   slow_cold, fast_rc_high and slow_rc_low, and at 1.51 um 2.01 mV at ss and slow_rc_low.
