@@ -57,63 +57,63 @@ through its registers.
 
 The rows of the sign-off and the project's own rows are listed below with their limits, at the
 corners and with the runs of section 2.2. A stretch row is recorded and not judged. The lane rows
-come from the lane bench of CI 2ab4c52, on the drawn front end's extraction for the pair's
-terminations, summer and phase-0 slicer pair, with every other block schematic. CI 2ab4c52 ran the
-seven-bit slicer trim of section 2.4. The lane compares 136 symbols a corner, which proves no error
-rate.
+come from the lane bench of CI bcf081e, on the drawn front end's extraction for the pair's
+terminations, summer and phase-0 slicer pair, with every other block schematic. The lane compares
+136 symbols a corner, which proves no error rate.
 
 ================================================  =====================  ===========  ===========  ===========
-Row (CI 2ab4c52, lane bench)                      Limit                  tt           ss           ff
+Row (CI bcf081e, lane bench)                      Limit                  tt           ss           ff
 ================================================  =====================  ===========  ===========  ===========
 prbs_typical, prbs: symbol errors                 0                      0            0            0
 prbs_typical_count, prbs_count: symbols compared  127 or more            136          136          136
-subeye_height: smallest sub-eye height            80 mV or more at ss    229.5 mV     196.8 mV     261.2 mV
-subeye_width: smallest sub-eye width              0.45 UI or more at ss  0.850 UI     0.844 UI     0.834 UI
-model_agreement: model height against the lane    20% or less            0.04%        3.15%        0.06%
-energy_per_bit (stretch)                          recorded               12.47 pJ/b   11.73 pJ/b   13.86 pJ/b
-lane_threshold (project): worst slicer error      15 mV or less          1.66 mV      1.74 mV      1.81 mV
-lane_capture_margin (project)                     100 ps or more         396 ps (p2)  477 ps (p1)  310 ps (p2)
-model_width (project): model less lane width      0 UI or less           -0.052 UI    -0.116 UI    -0.007 UI
+subeye_height: smallest sub-eye height            80 mV or more at ss    228.1 mV     196.8 mV     261.3 mV
+subeye_width: smallest sub-eye width              0.45 UI or more at ss  0.850 UI     0.845 UI     0.835 UI
+model_agreement: model height against the lane    20% or less            0.64%        3.19%        0.01%
+energy_per_bit (stretch)                          recorded               12.59 pJ/b   11.68 pJ/b   13.66 pJ/b
+lane_threshold (project): worst slicer error      15 mV or less          1.97 mV      1.68 mV      1.05 mV
+lane_capture_margin (project)                     100 ps or more         424 ps (p2)  508 ps (p1)  332 ps (p3)
+model_width (project): model less lane width      0 UI or less           -0.050 UI    -0.118 UI    -0.009 UI
 prbs_2g0 (stretch, lane_2g0 bench)                0 at tt                0 in 136     not run      not run
 ================================================  =====================  ===========  ===========  ===========
 
-The energy leaves out the bench's transmit phase generator. The budget bench of CI 2ab4c52 gives
+The energy leaves out the bench's transmit phase generator. The budget bench of CI bcf081e gives
 the rows below. The driver rows are schematic, the opening and untwisted eye are model estimates
 that assume 2 mV rms noise at the summer output and 5 ps rms random jitter, and training and the
 logic cases are logic on the model's tables.
 
-=============================================  ===============  ========  ========  ========
-Row (CI 2ab4c52, budget bench)                 Limit            tt        ss        ff
-=============================================  ===============  ========  ========  ========
-driver_pullup: after calibration               45 to 55 ohm     51.4 ohm  50.2 ohm  52.1 ohm
-driver_pulldown: after calibration             45 to 55 ohm     49.8 ohm  48.1 ohm  52.8 ohm
-opening_1e12: horizontal opening, eight wires  0.25 UI or more  0.539 UI  0.404 UI  0.615 UI
-training_time: full training                   100 us or less   45.3 us   43.5 us   55.3 us
-no_pair_11: pairs at (1,1) in 32767 coded UIs  0                0         0         0
-untwisted_height (stretch): eye at 1e-12       recorded         193.3 mV  166.2 mV  225.6 mV
-untwisted_width (stretch): eye at 1e-12        recorded         0.381 UI  0.209 UI  0.496 UI
-logic_corners (project): failing logic cases   0                0 of 35   0 of 35   0 of 35
-=============================================  ===============  ========  ========  ========
+=====================================================  ===============  ========  ========  ========
+Row (CI bcf081e, budget bench)                         Limit            tt        ss        ff
+=====================================================  ===============  ========  ========  ========
+driver_pullup: after calibration                       45 to 55 ohm     51.4 ohm  50.2 ohm  52.1 ohm
+driver_pulldown: after calibration                     45 to 55 ohm     49.8 ohm  48.1 ohm  52.8 ohm
+opening_1e12: horizontal opening, eight wires          0.25 UI or more  0.541 UI  0.404 UI  0.615 UI
+training_time: full training, steps run by the library 100 us or less   43.9 us   42.9 us   54.6 us
+the same training by the schedule (START_ALL)          100 us or less   78 us     78 us     78 us
+no_pair_11: pairs at (1,1) in 32767 coded UIs          0                0         0         0
+untwisted_height (stretch): eye at 1e-12               recorded         193.3 mV  166.2 mV  225.6 mV
+untwisted_width (stretch): eye at 1e-12                recorded         0.382 UI  0.209 UI  0.496 UI
+logic_corners (project): failing logic cases           0                0 of 35   0 of 35   0 of 35
+=====================================================  ===============  ========  ========  ========
 
 The mismatch rows are the worst of 8 fixed seeds of the slicer_trim and summer_rejection decks in
-CI 2ab4c52 (schematic, section 8). The front end rows come from the sign-off of
+CI bcf081e (schematic, section 8). The front end rows come from the sign-off of
 ``signoff/front.toml`` in the same run (extracted layout, no mismatch, section 9).
 
 =========================================  =============  ========  ========  ========
-Row (CI 2ab4c52)                           Limit          tt        ss        ff
+Row (CI bcf081e)                           Limit          tt        ss        ff
 =========================================  =============  ========  ========  ========
-slicer_threshold: error after trim         15 mV or less  2.22 mV   4.84 mV   4.73 mV
-summer_rejection: at 800 MHz, worst level  20 dB or more  29.70 dB  23.00 dB  30.80 dB
-front_rejection: drawn block at 800 MHz    20 dB or more  25.6 dB   20.4 dB   34.6 dB
+slicer_threshold: error after trim         15 mV or less  2.55 mV   5.47 mV   6.37 mV
+summer_rejection: at 800 MHz, worst level  20 dB or more  29.71 dB  23.00 dB  30.80 dB
+front_rejection: drawn block at 800 MHz    20 dB or more  25.7 dB   20.4 dB   34.6 dB
 =========================================  =============  ========  ========  ========
 
 The rows below bear on no process corner. They come from the logic bench and the flow bench of CI
-2ab4c52 (logic on the stand-in tables set by hand at tt, and routed logic at the flow's own slow
+bcf081e (logic on the stand-in tables set by hand at tt, and routed logic at the flow's own slow
 and fast corners), and the front end's area from the sign-off of ``signoff/front.toml`` (extracted
 layout).
 
 ==================================================  ============  ===========
-Row (CI 2ab4c52)                                    Limit         Value
+Row (CI bcf081e)                                    Limit         Value
 ==================================================  ============  ===========
 logic_bench: failing cases                          0             0 of 35
 logic_map: PPD map rows reproduced                  8 or more     8 of 8
@@ -127,9 +127,9 @@ logic_area (stretch): standard-cell area            recorded      244,800 um2
 front_area (stretch): drawn front end               recorded      16,230 um2
 ==================================================  ============  ===========
 
-Every row above was met in CI 2ab4c52, and again with the same figures in CI 7527ae4 and
-e85ba15, and the three planted faults were caught in each. The crossed-corner rows are block
-benches run by hand outside the sign-off, and one of them misses (section 10). The rows not met
+Every row above was met in CI bcf081e, and the four planted faults were caught. The
+crossed-corner rows are block benches run by hand outside the sign-off, and one of them misses
+(section 10). The rows not met
 stand in the pending list (``signoff/pending``) with their reasons: the CI time and the clock front
 end's duty step at fast_hot (sections 10 and 11).
 
@@ -153,7 +153,7 @@ tx_decap        (none)                                         1.27 nF MOS decou
 rx_term         pad tap zn0..zn5                               N-type 50 ohm leg on the pull-down code, tap through 100 ohm
 rx_summer       inp inn outp outn bias                         degenerated PMOS pair, outp - outn = G (inp - inn)
 rx_bias         bias                                           Vgs-over-R reference, four-unit diode, 50 uA unit, start-up kick gated by the line
-rx_slicer       inp inn clk t0..t6 q                           PMOS StrongARM, built-in threshold, 7-bit capacitive trim (code 64 nominal)
+rx_slicer       inp inn clk t0..t6 q                           PMOS StrongARM, built-in threshold, 7-bit capacitive trim (code 0 to 127)
 rx_retimer      h0..h3 l0..l3 p0..p3 clk200 dh0..dh7 dl0..dl7  4:8 retiming of H and L decisions on clocked-inverter latches, dh0 the earliest UI
 rx_clock_fe     pad dc0..dc3 bias ck ckb                       replica summer against the pad's RC average, limiter, 4-bit duty trim (code 8 nominal)
 rx_clock_delay  ck ckb dl0..dl6 cko ckob                       16-stage inverter line with switched capacitors of the 7-bit code, delay rising with the code
@@ -180,13 +180,16 @@ Each figure names the run that made it and says whether it comes from the model,
 the extracted layout or the logic. The runs named most often are the following. Other runs are
 named in place.
 
+CI bcf081e
+   The clean-clone CI run of commit bcf081e (``.ci/run`` on this machine's 8 cores, 2242 s, with
+   hand runs of the slicer beside it). It ran the channel check, the unit tests (346 passed) and
+   the sign-off of ``signoff/front.toml`` and ``signoff/menip.toml``, with the lane, budget,
+   slicer_trim, summer_rejection and front_ac benches at tt, ss and ff, lane_2g0 at tt, and the
+   logic and flow benches once. It ended in SIGNOFF PASS front and SIGNOFF PASS menip. It ran the
+   slicer of section 2.4.
 CI 2ab4c52
-   The clean-clone CI run of commit 2ab4c52 (``.ci/run`` on this machine's 8 cores, 2325 s). It ran
-   the channel check, the unit tests (346 passed) and the sign-off of ``signoff/front.toml`` and
-   ``signoff/menip.toml``, with the lane, budget, slicer_trim, summer_rejection and front_ac benches
-   at tt, ss and ff, lane_2g0 at tt, and the logic and flow benches once. It ended in SIGNOFF PASS
-   front and SIGNOFF PASS menip. It ran the seven-bit slicer trim, the concurrent block runs and the
-   flow's padding and diode repair.
+   The clean-clone CI run of commit 2ab4c52 (2325 s), with the same benches on the slicer of commit
+   2d3b7e3 (inn 3.9 um, trim capacitors 0.5 um wide).
 CI d5d83a0
    The clean-clone CI run of commit d5d83a0 (3443 s), with the same benches on the six-bit slicer
    trim (mid code 32) of commit 798370d, before the concurrent block runs and the flow's padding.
@@ -399,10 +402,10 @@ Over the 2 mm the summed mutual capacitance spreads by 9.6% and the summed mutua
 capacitance of a data wire.
 
 ``channel/channel_check.py`` runs the generated netlists in ngspice with 50 ohm and 150 fF at each
-end. It printed the figures below in CI 2ab4c52. The channel model has no process corner.
+end. It printed the figures below in CI bcf081e. The channel model has no process corner.
 
 ==============================================================  =============================================
-Figure (CI 2ab4c52, channel check, channel model)               Value
+Figure (CI bcf081e, channel check, channel model)               Value
 ==============================================================  =============================================
 DC resistance of each wire                                      26.25 ohm
 S21 at 800 MHz, worst data wire, clock wire                     -2.04 dB, -2.04 dB
@@ -571,7 +574,7 @@ pairs carrying (1,1) in 32767 coded UIs                  0                    0 
 The drawn summer's slower large-signal step (1.77 GHz at ss) narrows the opening at 1e-12 to 0.404
 UI there, above the 0.25 UI of its row. When training fails after its impedance step, the budget
 bench still prints the driver at the impedance step's codes and leaves out training_us. The
-bathtubs below are the model's at tt and ss from the budget bench of CI 2ab4c52, drawn by
+bathtubs below are the model's at tt and ss from the budget bench of CI bcf081e, drawn by
 ``doc/plots/plot_bathtub.py`` (``make plots``).
 
 .. list-table::
@@ -679,7 +682,7 @@ not checked between the two domains. The launch register lists in the SDC follow
 and nothing fails when a new crossing is left out of them. rx_clk100 is generated from rx_clk200
 on its port, so the 8:16 capture is timed as one domain, and the APB read multiplexer has two
 cycles from paddr. No DRC or LVS deck was run on the routed logic. The picture below shows the
-routed metals of the flow bench in CI 2ab4c52.
+routed metals of the flow bench in CI bcf081e.
 
 .. image:: plots/flow_layout.png
 
@@ -754,22 +757,25 @@ Training time and the trained codes come from the training run (``bench/logic/tr
 model's tables inside the budget bench, as listed below. The lane bench of the same run trained
 the same way and found the same codes at every corner.
 
-==============================================================  ===========  ===========  ===========
-Figure (CI 2ab4c52, budget bench, logic on the model's tables)  tt           ss           ff
-==============================================================  ===========  ===========  ===========
-training time (100 us allowed)                                  45.3 us      43.5 us      55.3 us
-driver zp, zn                                                   31, 32       37, 42       26, 24
-termination rzn                                                 32           42           24
-slicer trims th0..th3                                           67 60 62 62  57 51 52 53  70 65 66 67
-slicer trims tl0..tl3                                           57 73 70 74  47 65 62 65  62 77 74 77
-duty dc, delay dl                                               9, 29        11, 35       7, 65
-==============================================================  ===========  ===========  ===========
+=======================================================================  ===========  ===========  ===========
+Figure (CI bcf081e, budget bench, logic on the model's tables)           tt           ss           ff
+=======================================================================  ===========  ===========  ===========
+training time, steps run by the library (100 us allowed)                 43.9 us      42.9 us      54.6 us
+training time by the schedule (START_ALL, menip_start_schedule)          78 us        78 us        78 us
+driver zp, zn                                                            31, 32       37, 42       26, 24
+termination rzn                                                          32           42           24
+slicer trims th0..th3                                                    42 36 38 38  32 29 30 30  45 39 40 40
+slicer trims tl0..tl3                                                    34 47 45 48  24 41 38 41  38 49 46 49
+duty dc, delay dl                                                        9, 27        10, 34       5, 64
+=======================================================================  ===========  ===========  ===========
 
-The trims above are seven-bit codes with mid code 64. A seven-bit code sits about 32 above the
-six-bit code of the same threshold (section 11.2). The seven-bit trim step takes 11 votes a half, about 280 core cycles at
-the default settings, and the schedule's time-outs are unchanged. The schedule takes the sum of its
-time-outs, 78 us. The trace below shows the training run of the tt budget bench of CI 2ab4c52, on
-the model's tt tables (``bench/logic/plot_training.py``, ``make plots``).
+In the library's training each step ends when it is done. The schedule that START_ALL,
+menip_start_schedule and auto_train run keeps every slot to its step's time-out, so it takes the
+sum of its time-outs, 78 us, at every corner. The seven-bit trim step takes 11 votes a half, about
+280 core cycles at the default settings. The trims lie below code 64 at these corners because code
+64 is set for the corner spread (section 2.4). The trace below shows the training run of the tt
+budget bench of CI bcf081e, on the model's tt tables (``bench/logic/plot_training.py``, ``make
+plots``).
 
 .. image:: plots/training_trace_tt.png
 
@@ -790,22 +796,21 @@ half, and each value is read back into the run's log. In the drawn front end the
 found by what they connect, and any other count, width or stray PMOS on outp or outn stops the
 run.
 
-The offsets and the shift of each slicer's threshold at the six-bit mid code 32 are listed below,
-from the lane bench's block runs in CI d5d83a0 against the design's own schematic curve. The block
-runs now take the shift at code 64. h0 and l0 are extracted layout, so they also carry the drawn
-slicer's own difference.
+The offsets and the shift of each slicer's threshold at code 64 are listed below, from the lane
+bench's block runs in CI bcf081e against the design's own schematic curve. h0 and l0 are extracted
+layout, so they also carry the drawn slicer's own difference.
 
 ======  =========================  ===========  =============  =============  =============
 Slicer  Instance in the lane       Offset (mV)  Shift tt (mV)  Shift ss (mV)  Shift ff (mV)
 ======  =========================  ===========  =============  =============  =============
-h0      drawn front end, H slicer  -0.07        -1.30          +0.32          -0.84
-h1      xhigh1, schematic          +10.47       +9.19          +9.23          +9.06
-h2      xhigh2, schematic          +7.42        +6.54          +6.54          +6.45
-h3      xhigh3, schematic          +7.25        +6.37          +6.37          +6.28
-l0      drawn front end, L slicer  +16.20       +12.88         +14.46         +13.13
-l1      xlow1, schematic           -12.07       -10.60         -10.57         -10.43
-l2      xlow2, schematic           -6.28        -5.55          -5.55          -5.38
-l3      xlow3, schematic           -13.22       -11.62         -11.59         -11.41
+h0      drawn front end, H slicer  -0.07        -2.12          +0.44          -4.42
+h1      xhigh1, schematic          +10.85       +9.57          +9.64          +9.15
+h2      xhigh2, schematic          +7.69        +6.78          +6.82          +6.43
+h3      xhigh3, schematic          +7.51        +6.65          +6.68          +6.26
+l0      drawn front end, L slicer  +16.80       +12.52         +14.94         +10.12
+l1      xlow1, schematic           -12.51       -11.01         -11.05         -11.03
+l2      xlow2, schematic           -6.51        -5.71          -5.74          -5.61
+l3      xlow3, schematic           -13.70       -12.02         -12.12         -11.85
 ======  =========================  ===========  =============  =============  =============
 
 The block runs give every slicer its own threshold curve at the corner, each schematic slicer alone
@@ -820,21 +825,21 @@ against its own curve (threshold_h0_mv to threshold_l3_mv).
 
 After training, the lane bench runs each slicer again at its trained code and prints the worst
 error against the H or L target as threshold_error_mv (row lane_threshold). The targets were
-116.45, 102.86 and 134.57 mV at tt, ss and ff. The six-bit trained codes and errors of CI d5d83a0
-are listed below.
+116.45, 102.86 and 134.57 mV at tt, ss and ff. The trained codes and errors of CI bcf081e are
+listed below.
 
 ===============================================  ===========  ===========  ===========
-Slicer, code and error (CI d5d83a0, lane bench)  tt           ss           ff
+Slicer, code and error (CI bcf081e, lane bench)  tt           ss           ff
 ===============================================  ===========  ===========  ===========
-h0                                               37, 1.50 mV  29, 1.07 mV  41, 0.20 mV
-h1                                               31, 1.84 mV  24, 0.99 mV  36, 0.46 mV
-h2                                               33, 0.48 mV  26, 0.30 mV  37, 0.14 mV
-h3                                               33, 0.65 mV  26, 0.47 mV  37, 0.23 mV
-l0                                               29, 1.33 mV  20, 1.33 mV  33, 1.34 mV
-l1                                               42, 1.84 mV  36, 0.39 mV  45, 1.51 mV
-l2                                               40, 0.31 mV  33, 0.22 mV  43, 0.23 mV
-l3                                               43, 1.07 mV  36, 1.41 mV  46, 0.57 mV
-worst error (threshold_error_mv)                 1.84 mV      1.41 mV      1.51 mV
+h0                                               42, 0.63 mV  32, 0.94 mV  45, 0.83 mV
+h1                                               36, 0.83 mV  29, 0.40 mV  39, 0.78 mV
+h2                                               38, 0.10 mV  30, 1.54 mV  40, 0.11 mV
+h3                                               38, 0.30 mV  30, 1.68 mV  40, 0.02 mV
+l0                                               34, 0.17 mV  24, 0.27 mV  38, 0.22 mV
+l1                                               47, 1.97 mV  41, 0.61 mV  49, 1.05 mV
+l2                                               45, 0.16 mV  38, 0.81 mV  46, 0.56 mV
+l3                                               48, 0.50 mV  41, 0.47 mV  49, 0.02 mV
+worst error (threshold_error_mv)                 1.97 mV      1.68 mV      1.05 mV
 ===============================================  ===========  ===========  ===========
 
 Each error stays within about one trim step, because training keeps the last code whose tabled
@@ -842,19 +847,21 @@ threshold lies below the target. The block runs also print the smallest step ove
 (slicer_step_low_ratio), listed below.
 
 ========================================================  ============  ============  ============
-Figure (CI d5d83a0, budget bench block runs, six bits)    tt            ss            ff
+Figure (CI bcf081e, budget bench block runs)              tt            ss            ff
 ========================================================  ============  ============  ============
-mean trim step of the design's curve                      1.77 mV       1.69 mV       1.96 mV
-smallest step over the mean step, design's curve          0.88          0.93          0.76
-smallest step over the mean step, the eight lane slicers  0.63 to 0.90  0.77 to 0.93  0.50 to 0.83
+mean trim step of the design's curve                      1.79 mV       1.70 mV       1.98 mV
+smallest step over the mean step, design's curve          0.89          0.91          0.77
+smallest step over the mean step, the eight lane slicers  0.52 to 0.89  0.78 to 0.90  0.13 to 0.77
 ========================================================  ============  ============  ============
 
-The lowest lane slicer is the drawn L slicer (l0) at tt and ff and the drawn H slicer (h0) at ss.
+The lowest lane slicers are the drawn pair (h0 and l0) at every corner, whose smallest tabled step
+is 0.13 of the mean step at ff. Every tabled step of every lane slicer rises.
+
 The logic's trim step checks its result by a vote of two codes below and three above. On the ff
 tables of a budget bench run by hand on commit 1ed418d, a scratch copy of the six-bit logic bench
-with the far die released 150 to 250 ns late trained both dies in every case. With seven bits code
-0 can lie below 0 mV at the slicer input, so a zero pattern can flip some slicers between codes 0
-and 127. The schedule's impedance slot therefore sends mid L, on which the H slicers never flip,
+with the far die released 150 to 250 ns late trained both dies in every case. Code 0 lies 28 mV
+above 0 mV at the slicer input at slow_cold without offset, so with an offset of about 3 sigma it
+can lie below, and a zero pattern can flip such a slicer between codes 0 and 127. The schedule's impedance slot therefore sends mid L, on which the H slicers never flip,
 and a far die 1 us late no longer starts or fails the H search ("Menip logic registers", section
 4.2).
 
@@ -930,13 +937,13 @@ of either rail above the corner's VDD, listed below with the start of the bias l
 clocks.
 
 ====================================================  ================  ================  ================
-Figure (CI 2ab4c52, lane bench, extracted front end)  tt                ss                ff
+Figure (CI bcf081e, lane bench, extracted front end)  tt                ss                ff
 ====================================================  ================  ================  ================
-rail above VDD, worst of both dies, whole run         31.8 mV           30.0 mV           29.9 mV
-the same, start-up window, 0 to 20 ns                 27.6 mV           28.4 mV           27.0 mV
-the same, compared part, 20 ns to the run's end       31.8 mV           30.0 mV           29.9 mV
-bias line settled to 2%                               5.60 ns           5.12 ns           5.47 ns
-first edge of the received clock ck, of phase p0      5.88 ns, 4.31 ns  6.19 ns, 4.77 ns  5.59 ns, 4.15 ns
+rail above VDD, worst of both dies, whole run         32.1 mV           30.6 mV           29.6 mV
+the same, start-up window, 0 to 20 ns                 29.5 mV           26.2 mV           25.1 mV
+the same, compared part, 20 ns to the run's end       32.1 mV           30.6 mV           29.6 mV
+bias line settled to 2%                               5.60 ns           5.11 ns           5.50 ns
+first edge of the received clock ck, of phase p0      5.88 ns, 4.31 ns  6.20 ns, 4.78 ns  5.61 ns, 4.14 ns
 ====================================================  ================  ================  ================
 
 At every corner the worst rise comes from the data's own supply bounce in the compared part. The
@@ -967,20 +974,20 @@ extraction, and every other block is schematic. The lane compares 136 symbols a 
 proves no error rate.
 
 =====================================================  ======================  ======================  =======================
-Figure (CI 2ab4c52, lane bench, extracted front end)   tt                      ss                      ff
+Figure (CI bcf081e, lane bench, extracted front end)   tt                      ss                      ff
 =====================================================  ======================  ======================  =======================
 symbols compared, symbol errors                        136, 0                  136, 0                  136, 0
-lag between sent and received symbols                  10 UI                   11 UI                   10 UI
-smallest sub-eye height, width                         229.5 mV, 0.850 UI      196.8 mV, 0.844 UI      261.2 mV, 0.834 UI
-upper / lower sub-eye width                            0.886 / 0.850 UI        0.894 / 0.844 UI        0.865 / 0.834 UI
-model sub-eye height against the lane's                0.04%                   3.15%                   0.06%
-worst threshold error at the trained codes             1.66 mV                 1.74 mV                 1.81 mV
-cko jitter, rms / peak to peak                         17.5 / 84.6 ps          15.9 / 83.7 ps          7.7 / 34.1 ps
-energy per bit                                         12.47 pJ/b              11.73 pJ/b              13.86 pJ/b
-transmit / receive supply, of it the receive stand-in  95.7 / 13.9 mW, 3.2 mW  92.9 / 11.6 mW, 3.2 mW  103.2 / 17.1 mW, 3.1 mW
-transmit droop                                         58.0 mV                 64.1 mV                 60.0 mV
-timepoints, Newton iterations                          10,741, 44,858          8738, 35,561            12,639, 58,899
-CPU seconds, ngspice of the lane / whole bench         487 / 1202              382 / 1111              598 / 1402
+lag between sent and received symbols                  10 UI                   9 UI                    10 UI
+smallest sub-eye height, width                         228.1 mV, 0.850 UI      196.8 mV, 0.845 UI      261.3 mV, 0.835 UI
+upper / lower sub-eye width                            0.888 / 0.850 UI        0.894 / 0.845 UI        0.867 / 0.835 UI
+model sub-eye height against the lane's                0.64%                   3.19%                   0.01%
+worst threshold error at the trained codes             1.97 mV                 1.68 mV                 1.05 mV
+cko jitter, rms / peak to peak                         15.7 / 80.5 ps          16.3 / 74.7 ps          6.9 / 38.1 ps
+energy per bit                                         12.59 pJ/b              11.68 pJ/b              13.66 pJ/b
+transmit / receive supply, of it the receive stand-in  97.2 / 13.1 mW, 3.2 mW  91.3 / 12.3 mW, 3.2 mW  102.3 / 15.7 mW, 3.1 mW
+transmit droop                                         59.1 mV                 64.2 mV                 61.2 mV
+timepoints, Newton iterations                          10,774, 44,974          8721, 35,664            12,650, 58,352
+CPU seconds, ngspice of the lane / whole bench         532 / 1404              408 / 1295              609 / 1577
 =====================================================  ======================  ======================  =======================
 
 The energy counts both dies' supply current, which holds all nine wires' drivers and terminations,
@@ -1004,11 +1011,11 @@ both edges of the retimer's word clock for phase 1. Hold is the slicer's clock-t
 decision's own overdrive, and setup the phase period less it.
 
 ====================================================  ============  ============  ============
-Figure (CI 2ab4c52, lane bench, extracted front end)  tt            ss            ff
+Figure (CI bcf081e, lane bench, extracted front end)  tt            ss            ff
 ====================================================  ============  ============  ============
-phase-0 edge from the sub-eyes' centre                -0.225 UI     -0.271 UI     -0.199 UI
-capture setup, worst phase                            1921 ps (p1)  1844 ps (p0)  1935 ps (p1)
-capture hold, worst phase (row lane_capture_margin)   396 ps (p2)   477 ps (p1)   310 ps (p2)
+phase-0 edge from the sub-eyes' centre                -0.260 UI     -0.272 UI     -0.208 UI
+capture setup, worst phase                            1883 ps (p1)  1780 ps (p0)  1922 ps (p1)
+capture hold, worst phase (row lane_capture_margin)   424 ps (p2)   508 ps (p1)   332 ps (p3)
 ====================================================  ============  ============  ============
 
 The phase-0 edge leads the sub-eyes' centre by about the slicer's sampling instant (0.19 to 0.29
@@ -1096,38 +1103,30 @@ through the driver's and channel's 76.25 ohm to the wire levels of the +, 0 and 
 and the deck prints the worst level as rejection_db. The termination code is the deck's own,
 nearest 50 ohm at the 1 level, which lies within three codes of the trained code.
 
-The worst of the 8 seeds at each corner in CI 2ab4c52, on the seven-bit slicer, is listed below. The
-slicer_trim deck carries the drawn slicer's extracted wiring as estimates on the slicers' inner
-nets.
+The worst of the 8 seeds at each corner in CI bcf081e is listed below, with the range of the
+trimmed codes over the seeds. The slicer_trim deck carries the drawn slicer's extracted wiring as
+estimates on the slicers' inner nets.
 
-=========================================================  ========  ========  ========
-Figure (CI 2ab4c52, schematic, worst of 8 seeds)           tt        ss        ff
-=========================================================  ========  ========  ========
-slicer threshold error after trim (15 mV allowed)          2.22 mV   4.84 mV   4.73 mV
-summer rejection at 800 MHz, worst level (20 dB required)  29.70 dB  23.00 dB  30.80 dB
-=========================================================  ========  ========  ========
+=========================================================  ===================  ===================  ===================
+Figure (CI bcf081e, schematic, 8 seeds)                    tt                   ss                   ff
+=========================================================  ===================  ===================  ===================
+slicer threshold error after trim, worst (15 mV allowed)   2.55 mV              5.47 mV              6.37 mV
+trimmed codes, H / L                                       33 to 55 / 30 to 46  29 to 49 / 25 to 41  30 to 50 / 28 to 42
+summer rejection at 800 MHz, worst level (20 dB required)  29.71 dB             23.00 dB             30.80 dB
+=========================================================  ===================  ===================  ===================
 
-Hand runs of the slicer_trim deck on commit 7e150cb (``signoff sim signoff/menip.toml slicer_trim
---corner C``, 8 seeds) gave the same worst errors, with the codes and CPU times below. With every
-slicer at code 64, summer_rejection gave 23.00 dB at ss over 8 seeds, as before (hand run on commit
-3c613a2, 21 CPU s).
-
-============================================================  ===================  ===================  ===================
-Figure (slicer_trim, hand runs on commit 7e150cb, schematic)  tt                   ss                   ff
-============================================================  ===================  ===================  ===================
-threshold error after trim, worst of 8 seeds (15 mV allowed)  2.22 mV              4.84 mV              4.73 mV
-trained codes, H / L                                          56 to 82 / 52 to 72  48 to 75 / 45 to 65  54 to 79 / 51 to 69
-CPU time of the 8 runs                                        115 s                114 s                220 s
-============================================================  ===================  ===================  ===================
+The error is larger than the trim step because the mid-mode pattern itself lies up to 3.5 mV below
+the target at ss and 2.7 mV at ff (slicer_trim without mismatch, hand runs on the circuits of
+commit bcf081e).
 
 Each level's rejection is listed below, without mismatch and at the seed that gave the worst
-figure in CI 2ab4c52 (seed 2 at every corner). The figures without mismatch come from the summer
+figure in CI bcf081e (seed 2 at every corner). The figures without mismatch come from the summer
 block run of the budget bench in CI 8c6313a, on the schematic summer, at the termination code
 nearest 50 ohm at the 1 level (32, 39 and 26). The 0 level puts both wires at ground, so only
 mismatch converts there.
 
 ===================================================================================  ===============  ===============  ===============
-Rejection at 800 MHz, no mismatch (CI 8c6313a) / worst seed (CI 2ab4c52), schematic  tt               ss               ff
+Rejection at 800 MHz, no mismatch (CI 8c6313a) / worst seed (CI bcf081e), schematic  tt               ss               ff
 ===================================================================================  ===============  ===============  ===============
 plus symbol (wires at 1, 0)                                                          33.4 / 30.0 dB   24.2 / 23.2 dB   33.7 / 30.8 dB
 zero symbol (wires at 0, 0)                                                          234.3 / 58.5 dB  259.1 / 66.3 dB  230.5 / 55.7 dB
@@ -1171,15 +1170,15 @@ tracks, and bit 6's inverter in a column at its right edge, with t6 at the botto
 is drawn from the GDS that ``make layout`` wrote on commit bcf081e (``layout/plot_layout.py``,
 ``make layout-plot``). The cell sizes and extracted wiring capacitance below are those that the
 sign-off of ``signoff/front.toml`` printed (extracted layout, no process corner). The term and
-summer cells did not change with the seventh bit.
+summer cells did not change with the slicer.
 
 =========  =============  ==========  =======================  ===================================
 Cell       Size (um)      Area (um2)  Wiring capacitance (fF)  Run
 =========  =============  ==========  =======================  ===================================
 rx_term    47.7 x 48.1    2306.4      149.9                    CI d5d83a0
 rx_summer  51.6 x 63.8    3321.0      357.6                    CI d5d83a0
-rx_slicer  29.3 x 29.3    873.2       160.8                    hand run on commit 999bb9a
-rx_front   149.6 x 108.4  16230.2     1108.5                   hand run on commit 999bb9a
+rx_slicer  29.3 x 29.8    888.0       163.3                    CI bcf081e
+rx_front   149.6 x 108.4  16230.2     1113.8                   CI bcf081e
 =========  =============  ==========  =======================  ===================================
 
 9.2 Matched devices
@@ -1205,15 +1204,12 @@ because clkb beside one latch node alone moved the threshold by about 50 mV in a
 9.3 Checks and the layout fault
 -------------------------------
 
-The sign-off of ``signoff/front.toml`` in CI d5d83a0 found zero DRC errors in the kit's KLayout
+The sign-off of ``signoff/front.toml`` in CI bcf081e found zero DRC errors in the kit's KLayout
 deck and in Magic's full rules (antenna rules are not run), and an LVS match for each of the four
-cells (275 devices and 28 ports in rx_front). The planted layout fault
-(``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer like the H slicer in the top
-cell's script, and LVS caught it. The sign-off ended in SIGNOFF PASS front, with the front end's
-rejection at 20.39 dB at ss (extracted layout). With the seven-bit slicer, hand runs of ``signoff
-run signoff/front.toml`` on commits 999bb9a and 3c613a2 also ended in SIGNOFF PASS front, with DRC,
-LVS and extraction of all four cells, front_rejection at 25.6, 20.4 and 34.6 dB at tt, ss and ff,
-and the layout fault caught by LVS.
+cells (287 devices and 30 ports in rx_front, 67 devices and 13 ports in rx_slicer). The planted
+layout fault (``tests/faults/front_low_slicer_inputs.patch``) wires the L slicer like the H slicer
+in the top cell's script, and LVS caught it. The sign-off ended in SIGNOFF PASS front, with
+front_rejection at 25.7, 20.4 and 34.6 dB at tt, ss and ff (extracted layout).
 
 9.4 Extracted figures
 ---------------------
@@ -1322,6 +1318,13 @@ lost its first pulse on that front end, so the front end keeps its earlier sizes
 
 11 Run time
 ===========
+
+CI bcf081e (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 2242 s, about 37.4
+minutes, and exited with status 0. Hand runs of the slicer benches (about 60 ngspice runs of up to
+a minute each) ran beside it on the same cores, so its times are not comparable with the runs
+below. The benches took 1912 s and passed all 26 items, and the three planted faults took 249 s.
+The flow bench took 1731 s of wall time and 3858 CPU s. The lane's own ngspice run took 523, 404
+and 591 CPU s at tt, ss and ff, and the whole lane benches 1404, 1295 and 1577 CPU s.
 
 CI e85ba15 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 1949 s, about 32.5
 minutes, on this machine's 8 cores and exited with status 0, 2.5 minutes over the 30 minutes aimed
@@ -1513,18 +1516,19 @@ list (``signoff/pending``).
   slicer_trim (section 8), not by that figure.
 - The receive stand-in for the three pairs not built is matched to their slicers and retimers at
   tt, and draws 6.0% more charge at ss and 6.7% less at ff (section 7.1).
-- The trim DAC was checked code by code on the schematic slicer without offset only (section 2.4).
-  The lane slicers' steps come from their fitted tables (section 6.4).
+- The trim DAC's steps were searched at 16 codes around its carries on the schematic slicer without
+  offset only (section 2.4). The lane slicers' steps come from their fitted tables (section 6.4).
 - The lane's slicers decide about 40 ps later after the phase edge than their sampling instant's
   block run gives (section 2.6), in a hand run at ss. Training centres the block run's instant, so
   the lane's decisions can fall about that much after the point that training centres. The slower
   phase edges in the lane and the lane deck's solver settings have not been told apart as causes.
 - The routed logic has had no DRC or LVS run of its own.
-- CI took 1949 s on a clean clone for commit e85ba15, 2.5 minutes over the 30 minutes aimed at,
-  because the benches need about 11,300 CPU s (section 11). The transistor lane took 598, 511 and
-  527 CPU s of ngspice at ff in CI 2ab4c52, 7527ae4 and e85ba15, under the plan's 600, and 719 CPU s
-  in an earlier clean-clone CI run of commit c7d7de9 on the six-bit design, so its margin is within
-  the spread of CPU seconds between runs.
+- CI took 1949 s on a clean clone for commit e85ba15 at best, 2.5 minutes over the 30 minutes aimed
+  at, because the benches need about 11,300 CPU s (section 11). CI bcf081e took 2242 s with hand
+  runs beside it. The transistor lane took 598, 511, 527 and 591 CPU s of ngspice at ff in CI
+  2ab4c52, 7527ae4, e85ba15 and bcf081e, under the plan's 600, and 719 CPU s in an earlier
+  clean-clone CI run of commit c7d7de9 on the six-bit design, so its margin is within the spread of
+  CPU seconds between runs.
 - The drawn front end is extracted with capacitance only, so its wire resistance is not simulated,
   and antenna rules are not run. Only the pair's front end is drawn, and every other block of the
   lane is schematic.

@@ -26,27 +26,27 @@ summer output and 5 ps rms random jitter. Rows of the specification not met or n
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit e85ba15, extracted front end |
-| smallest sub-eye at the summer output, height and width | 229.5 mV, 0.850 UI | 196.8 mV, 0.844 UI | 261.2 mV, 0.834 UI | lane bench in the clean-clone CI run of commit e85ba15, extracted front end |
-| model sub-eye height against the lane's, same symbols | 0.04% | 3.2% | 0.06% | lane bench in the clean-clone CI run of commit e85ba15, model against the extracted front end |
-| model's peak-distortion sub-eye width less the lane's (model_width) | -0.052 UI (0.799 against 0.850 UI) | -0.116 UI (0.729 against 0.844 UI) | -0.007 UI (0.828 against 0.834 UI) | lane bench in the clean-clone CI run of commit e85ba15, model on the corner's transistor pulse against the extracted front end |
-| capture margin, worst phase's hold at the retimer (lane_capture_margin, at least 100 ps) | 396 ps (p2) | 477 ps (p1) | 310 ps (p2) | lane bench in the clean-clone CI run of commit e85ba15, extracted front end |
-| energy per bit of the slice, bench transmit phase generator left out | 12.47 pJ/b | 11.73 pJ/b | 13.86 pJ/b | lane bench in the clean-clone CI run of commit e85ba15, extracted front end |
-| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset (lane_threshold) | 1.7 mV | 1.7 mV | 1.8 mV | lane bench in the clean-clone CI run of commit e85ba15, block runs of the lane's instances, phase-0 pair extracted |
-| 2.0 GBd (lane_2g0): symbols compared, symbol errors, smallest sub-eye, energy per bit | 136, 0, 228.0 mV and 0.816 UI, 10.98 pJ/b | not run | not run | lane_2g0 bench in the clean-clone CI run of commit e85ba15, extracted front end |
-| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.6 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit e85ba15, extracted layout |
-| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit e85ba15, schematic |
-| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit e85ba15, block runs through zq_replica and zq_comparator, schematic |
+| symbols compared, symbol errors at 1.6 GBd, trained codes | 136, 0 | 136, 0 | 136, 0 | lane bench in the clean-clone CI run of commit bcf081e, extracted front end |
+| smallest sub-eye at the summer output, height and width | 228.1 mV, 0.850 UI | 196.8 mV, 0.845 UI | 261.3 mV, 0.835 UI | lane bench in the clean-clone CI run of commit bcf081e, extracted front end |
+| model sub-eye height against the lane's, same symbols | 0.64% | 3.2% | 0.01% | lane bench in the clean-clone CI run of commit bcf081e, model against the extracted front end |
+| model's peak-distortion sub-eye width less the lane's (model_width) | -0.050 UI (0.800 against 0.850 UI) | -0.118 UI (0.727 against 0.845 UI) | -0.009 UI (0.826 against 0.835 UI) | lane bench in the clean-clone CI run of commit bcf081e, model on the corner's transistor pulse against the extracted front end |
+| capture margin, worst phase's hold at the retimer (lane_capture_margin, at least 100 ps) | 424 ps (p2) | 508 ps (p1) | 332 ps (p3) | lane bench in the clean-clone CI run of commit bcf081e, extracted front end |
+| energy per bit of the slice, bench transmit phase generator left out | 12.59 pJ/b | 11.68 pJ/b | 13.66 pJ/b | lane bench in the clean-clone CI run of commit bcf081e, extracted front end |
+| worst threshold error of the lane's eight slicers at their trained codes, each with its own input-pair offset (lane_threshold) | 2.0 mV | 1.7 mV | 1.1 mV | lane bench in the clean-clone CI run of commit bcf081e, block runs of the lane's instances, phase-0 pair extracted |
+| 2.0 GBd (lane_2g0): symbols compared, symbol errors, smallest sub-eye, energy per bit | 136, 0, 227.7 mV and 0.820 UI, 10.75 pJ/b | not run | not run | lane_2g0 bench in the clean-clone CI run of commit bcf081e, extracted front end |
+| front end rejection at 800 MHz, drawn block with four slicer pairs, worst of the 0, + and - levels | 25.7 dB | 20.4 dB | 34.6 dB | front_ac deck in the clean-clone CI run of commit bcf081e, extracted layout |
+| summer rejection at 800 MHz, worst of 8 seeds and of the 0, + and - levels | 29.7 dB | 23.0 dB | 30.8 dB | summer_rejection deck in the clean-clone CI run of commit bcf081e, schematic |
+| driver pull-up / pull-down after calibration | 51.4 / 49.8 ohm | 50.2 / 48.1 ohm | 52.1 / 52.8 ohm | budget bench in the clean-clone CI run of commit bcf081e, block runs through zq_replica and zq_comparator, schematic |
 | termination at the 0 / mid / 1 level, trained code | 49.3 / 49.6 / 50.0 ohm | 45.5 / 45.9 / 46.4 ohm | 54.1 / 54.3 / 54.7 ohm | rx_term_levels block bench run by hand on the circuits of commit 8c6313a, at the codes that training found in its clean-clone CI run and again in that of commit 2ab4c52 (32, 42 and 24), schematic |
-| slicer threshold error after trim, seven-bit trim, worst of 8 seeds | 2.2 mV | 4.8 mV | 4.7 mV | slicer_trim deck in the clean-clone CI run of commit e85ba15, schematic with the drawn slicer's wiring |
+| slicer threshold error after trim, worst of 8 seeds | 2.6 mV | 5.5 mV | 6.4 mV | slicer_trim deck in the clean-clone CI run of commit bcf081e, schematic with the drawn slicer's wiring |
 | clock delay range, largest step | 1514 ps, 16.4 ps | 1762 ps, 17.9 ps | 1337 ps, 14.8 ps | rx_clock_delay block bench run by hand (`make block`) on the circuits of commit 8c6313a, schematic |
-| horizontal opening at 1e-12, all eight wires | 0.539 UI | 0.404 UI | 0.615 UI | budget bench in the clean-clone CI run of commit e85ba15, model estimate on the transistor pulse |
-| smallest sub-eye height and width, peak distortion | 227.8 mV, 0.799 UI | 201.0 mV, 0.729 UI | 260.2 mV, 0.828 UI | budget bench in the clean-clone CI run of commit e85ba15, model |
-| untwisted single-ended eye at 1e-12, height and width | 193.3 mV, 0.38 UI | 166.2 mV, 0.21 UI | 225.6 mV, 0.50 UI | budget bench in the clean-clone CI run of commit e85ba15, model estimate |
-| logic cases failing on the corner's exported tables | 0 of 35 | 0 of 35 | 0 of 35 | budget bench in the clean-clone CI run of commit e85ba15, logic on the model's tables |
-| full training time | 45.3 us | 43.5 us | 55.3 us | budget bench in the clean-clone CI run of commit e85ba15, logic on the model's tables |
-| ngspice CPU time of the transistor lane (lane_step_cpu_s) and its timepoints | 446 s, 10,741 | 353 s, 8,738 | 527 s, 12,639 | lane bench in the clean-clone CI run of commit e85ba15, extracted front end |
-| CPU time of the whole lane bench | 1173 s | 1077 s | 1340 s | lane bench in the clean-clone CI run of commit e85ba15 |
+| horizontal opening at 1e-12, all eight wires | 0.541 UI | 0.404 UI | 0.615 UI | budget bench in the clean-clone CI run of commit bcf081e, model estimate on the transistor pulse |
+| smallest sub-eye height and width, peak distortion | 227.8 mV, 0.800 UI | 201.0 mV, 0.727 UI | 260.2 mV, 0.826 UI | budget bench in the clean-clone CI run of commit bcf081e, model |
+| untwisted single-ended eye at 1e-12, height and width | 193.3 mV, 0.38 UI | 166.2 mV, 0.21 UI | 225.6 mV, 0.50 UI | budget bench in the clean-clone CI run of commit bcf081e, model estimate |
+| logic cases failing on the corner's exported tables | 0 of 35 | 0 of 35 | 0 of 35 | budget bench in the clean-clone CI run of commit bcf081e, logic on the model's tables |
+| full training time, steps run by the library (the schedule that START_ALL runs takes 78 us) | 43.9 us | 42.9 us | 54.6 us | budget bench in the clean-clone CI run of commit bcf081e, logic on the model's tables |
+| ngspice CPU time of the transistor lane (lane_step_cpu_s) and its timepoints | 523 s, 10,774 | 404 s, 8,721 | 591 s, 12,650 | lane bench in the clean-clone CI run of commit bcf081e, extracted front end |
+| CPU time of the whole lane bench | 1404 s | 1295 s | 1577 s | lane bench in the clean-clone CI run of commit bcf081e |
 
 Two rows of this table come from block benches run by hand, as their Source says, and the 2.0 GBd lane runs at tt
 only. The lane compares 136 symbols a corner, which proves no error rate.
@@ -55,18 +55,17 @@ The figures below bear on no process corner.
 
 | Figure | Value | Source |
 |---|---|---|
-| logic bench failures | 0 of 35 cases | logic bench in the clean-clone CI run of commit e85ba15, logic on the stand-in tables set by hand at tt |
-| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit e85ba15, logic |
-| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit e85ba15, logic |
-| worst setup and hold slack at the slow and fast corners, 5% derate | +0.262 ns, +0.085 ns | flow bench in the clean-clone CI run of commit e85ba15, routed logic |
-| detailed-route violations, standard-cell area of the logic | 0, 244,800 um2 | flow bench in the clean-clone CI run of commit e85ba15, routed logic |
-| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit e85ba15, channel model |
-| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit e85ba15, channel model |
-| area of the drawn front end (two terminations, summer, one slicer pair) | 16,230 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit e85ba15, extracted layout |
+| logic bench failures | 0 of 35 cases | logic bench in the clean-clone CI run of commit bcf081e, logic on the stand-in tables set by hand at tt |
+| rows of the PPD map reproduced by encoder and decoder | 8 of 8 | logic bench in the clean-clone CI run of commit bcf081e, logic |
+| outputs unknown after reset | 0 | Icarus reset test in the logic bench of the clean-clone CI run of commit bcf081e, logic |
+| worst setup and hold slack at the slow and fast corners, 5% derate | +0.262 ns, +0.085 ns | flow bench in the clean-clone CI run of commit bcf081e, routed logic |
+| detailed-route violations, standard-cell area of the logic | 0, 244,800 um2 | flow bench in the clean-clone CI run of commit bcf081e, routed logic |
+| channel DC resistance, S21 at 800 MHz | 26.25 ohm, -2.04 dB | channel check in the clean-clone CI run of commit bcf081e, channel model |
+| worst crosstalk to a pair's difference at 800 MHz, twisted and untwisted | -71.0 dB, -46.3 dB | channel check in the clean-clone CI run of commit bcf081e, channel model |
+| area of the drawn front end (two terminations, summer, one slicer pair) | 16,230 um2 | sign-off of signoff/front.toml in the clean-clone CI run of commit bcf081e, extracted layout |
 
-The clean-clone CI runs of commits 2ab4c52 and 7527ae4, on the same circuits, printed every figure above the same,
-except the CPU times. In the run of commit e85ba15 the sign-off of `signoff/front.toml` ended in SIGNOFF PASS front and that of `signoff/menip.toml` in
-SIGNOFF PASS menip, with its three planted faults caught. Hand runs outside CI, the crossed corners and what is not
+In the clean-clone CI run of commit bcf081e the sign-off of `signoff/front.toml` ended in SIGNOFF PASS front and that
+of `signoff/menip.toml` in SIGNOFF PASS menip, with its three planted faults caught. Hand runs outside CI, the crossed corners and what is not
 yet verified are given in the datasheet.
 
 ## Design documents
@@ -94,7 +93,8 @@ runs the block runs, the model and training alone, and `make lane_2g0` the 2.0 G
 The tests regenerate and compare the channel netlists, run the channel check and the unit tests, then `signoff run`
 on every configuration in `signoff/`. The clean-clone CI run of commit e85ba15 took 32.5 minutes (1949 s) on
 eight cores, against the 30 minutes aimed at: pytest 17 s, the benches 1626 s and the planted faults 254 s. The
-benches need about 11,300 CPU s, which is 23.5 minutes of the eight cores at best.
+benches need about 11,300 CPU s, which is 23.5 minutes of the eight cores at best. The run of commit bcf081e took
+37.4 minutes (2242 s) with hand runs of the slicer beside it on the same cores.
 
     make test
 
