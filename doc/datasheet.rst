@@ -430,7 +430,9 @@ VDD/2. The logic's binary search keeps the highest pull-up code that is not too 
 second pull-up at that code faces the replica pull-down, each through a matched 300 ohm poly
 resistor, so the balance sits near 0.36 V, about half the 1 level. The pull-down code is searched
 there in the same way, and the termination takes it too. The search and its check are described in
-"Menip logic registers", section 4.1.
+"Menip logic registers", section 4.1. The codes do not follow temperature or supply, so the 45 to 55
+ohm figures hold where the step ran. Software runs the impedance step again after the die's
+temperature or supply has moved.
 
 zq_comparator is an NMOS StrongARM with a 16 um2 input pair and a NOR latch behind buffers,
 clocked at 100 MHz. Its reference is the tap of a kit poly divider, and both input gates sit on an
@@ -1509,8 +1511,9 @@ list (``signoff/pending``).
 - The drawn front end meets its rejection row at ss by 0.4 dB (20.4 dB at the - level, extracted
   layout, no mismatch), because the drawn summer's source nodes carry more capacitance than the
   schematic's. No mismatch run of the drawn block was made (front_ac applies none, and the
-  mismatch rows run on the schematic, section 8), and the rejection was not run at the crossed
-  corners or at 105 C on the typical process.
+  mismatch rows run on the schematic, section 8). On the drawn block the rejection at the + and -
+  levels falls below 20 dB at ff and 105 C, at 1.71 V and at 1.89 V, and at slow_cold. The row is
+  held at tt, ss and ff only.
 - The trim check measures each slicer in a block run at the summer's output common mode against
   the tables' target (section 6.4), so the error of the mid-mode input itself is covered by
   slicer_trim (section 8), not by that figure.

@@ -777,7 +777,9 @@ code within its noise often does. Two neighbouring codes can both lie that
 close, and the search can then end on either side of them, so the check
 keeps two codes away below and three above. On success ZP takes the pull-up
 code, and ZN and RZN the pull-down code. The drivers keep their codes until
-the step passes.
+the step passes. The codes do not follow temperature or supply, so the 45 to
+55 ohm figures hold where the step ran. Software runs the impedance step
+again after the die's temperature or supply has moved.
 
 A time-out or an abort stops the search where it is, and every start of the
 step begins a new search, so a retry never takes the result of an earlier
