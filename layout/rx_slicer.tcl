@@ -229,8 +229,9 @@ foreach x [list 0.3 [expr {$width - 0.3}]] {
 # take their gate from below and the tb caps from above.
 
 # The generator centres a device on the 5 nm grid, so it draws an L of
-# 0.315, 0.495 or 0.845 um 5 nm too long. Those caps are drawn 5 nm shorter,
-# flattened in place, and given a 5 nm strip of poly on the inner gate edge.
+# 0.315, 0.495, 0.845 or 1.505 um 5 nm too long. Those caps are drawn 5 nm
+# shorter, flattened in place, and given a 5 nm strip of poly on the inner
+# gate edge.
 set capwidth 0.7
 proc trimcap {name l x bottom top below} {
     global capwidth
