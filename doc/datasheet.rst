@@ -81,19 +81,19 @@ the rows below. The driver rows are schematic, the opening and untwisted eye are
 that assume 2 mV rms noise at the summer output and 5 ps rms random jitter, and training and the
 logic cases are logic on the model's tables.
 
-=====================================================  ===============  ========  ========  ========
-Row (CI bcf081e, budget bench)                         Limit            tt        ss        ff
-=====================================================  ===============  ========  ========  ========
-driver_pullup: after calibration                       45 to 55 ohm     51.4 ohm  50.2 ohm  52.1 ohm
-driver_pulldown: after calibration                     45 to 55 ohm     49.8 ohm  48.1 ohm  52.8 ohm
-opening_1e12: horizontal opening, eight wires          0.25 UI or more  0.541 UI  0.404 UI  0.615 UI
-training_time: full training, steps run by the library 100 us or less   43.9 us   42.9 us   54.6 us
-the same training by the schedule (START_ALL)          100 us or less   78 us     78 us     78 us
-no_pair_11: pairs at (1,1) in 32767 coded UIs          0                0         0         0
-untwisted_height (stretch): eye at 1e-12               recorded         193.3 mV  166.2 mV  225.6 mV
-untwisted_width (stretch): eye at 1e-12                recorded         0.382 UI  0.209 UI  0.496 UI
-logic_corners (project): failing logic cases           0                0 of 35   0 of 35   0 of 35
-=====================================================  ===============  ========  ========  ========
+=======================================================  ===============  ========  ========  ========
+Row (CI bcf081e, budget bench)                           Limit            tt        ss        ff
+=======================================================  ===============  ========  ========  ========
+driver_pullup: after calibration                         45 to 55 ohm     51.4 ohm  50.2 ohm  52.1 ohm
+driver_pulldown: after calibration                       45 to 55 ohm     49.8 ohm  48.1 ohm  52.8 ohm
+opening_1e12: horizontal opening, eight wires            0.25 UI or more  0.541 UI  0.404 UI  0.615 UI
+training_time: full training, steps run by the library   100 us or less   43.9 us   42.9 us   54.6 us
+the same training by the schedule (START_ALL)            not judged       78 us     78 us     78 us
+no_pair_11: pairs at (1,1) in 32767 coded UIs            0                0         0         0
+untwisted_height (stretch): eye at 1e-12                 recorded         193.3 mV  166.2 mV  225.6 mV
+untwisted_width (stretch): eye at 1e-12                  recorded         0.382 UI  0.209 UI  0.496 UI
+logic_corners (project): failing logic cases             0                0 of 35   0 of 35   0 of 35
+=======================================================  ===============  ========  ========  ========
 
 The mismatch rows are the worst of 8 fixed seeds of the slicer_trim and summer_rejection decks in
 CI bcf081e (schematic, section 8). The front end rows come from the sign-off of
@@ -274,18 +274,19 @@ about 3.7 times the input pair's offset sigma (section 6.4). Bits 5 and 6 are ea
 model bin, so bit 5 sets the steps from code 31 to 32 and 95 to 96, and bit 6 the major carry from
 63 to 64, which does not follow the lower bits over corners. Bit 6 was set on the 5 nm grid, where
 1.505 um keeps the step at code 64 under 2 mV at every corner run and lets the carry fall only at
-fast_hot (section 10). The bit inverters are 1 um wide, because the tb gates couple to the drain
-nodes while they integrate and a weaker inverter lets its node follow. The benches carry the drawn
+fast_hot (section 10). The bit inverters are 1 um wide, because with minimum inverters the major
+carry spread by 4.7 steps over corners, against 2.8 steps at 1 um ("Menip design failures",
+section 18). The benches carry the drawn
 cell's extracted wiring on the inner nets (11.5 fF on drain_p, 11.1 fF on drain_n, 12.4 fF on
 clkb, 5.5 and 5.7 fF on the latch nodes, section 9.4).
 
-The slicer's figures below come from its block bench run by hand on commit bcf081e (``signoff sim
-bench/blocks.toml rx_slicer --corner C``, about 40 CPU s a corner). The step at code 64 is half the
-rise from code 63 to 65. The carry row comes from a scratch copy of the block bench that searched
-codes 0, 1, 15, 16, 31 to 33, 47, 48, 63 to 65, 95, 96, 126 and 127 on the same commit.
+The slicer's figures below come from its block bench run by hand on the circuits of commit bcf081e
+(``signoff sim bench/blocks.toml rx_slicer --corner C``, about 40 CPU s a corner). The step at code
+64 is half the rise from code 63 to 65. The carry row comes from a scratch copy of the block bench that searched
+codes 0, 1, 15, 16, 31 to 33, 47, 48, 63 to 65, 95, 96, 126 and 127 on the same circuits.
 
 ==========================================================  =====================  =====================  ======================
-Figure (rx_slicer, hand runs on commit bcf081e, schematic)  tt                     ss                     ff
+Figure (rx_slicer hand runs, circuits of bcf081e, schem.)   tt                     ss                     ff
 ==========================================================  =====================  =====================  ======================
 threshold at codes 0 / 64 / 127 (mV)                        40.0 / 155.6 / 266.9   43.3 / 153.4 / 258.8   46.7 / 174.6 / 298.0
 trim below / above code 64 (mV)                             -115.6 / +111.3        -110.0 / +105.5        -128.0 / +123.3
@@ -1286,13 +1287,13 @@ The serialiser made no bit error at any crossed corner, and the delay line is mo
 The clock front end's duty step misses its target at fast_hot and stands in the pending list.
 
 The slicer of section 2.4 meets its crossed-corner targets at block level with its drawn wiring.
-Its figures are listed below (``signoff sim bench/crossed.toml rx_slicer --corner C`` on commit
-bcf081e, about 40 CPU s a corner, and ``signoff sim bench/crossed.toml slicer_trim --corner
-slow_cold,fast_rc_high,fast_hot --samples 8`` on the same commit, 8 fixed mismatch samples a
-corner). The step from 63 to 64 comes from the scratch search of section 2.4.
+Its figures are listed below (``signoff sim bench/crossed.toml rx_slicer --corner C`` on the
+circuits of commit bcf081e, about 40 CPU s a corner, and ``signoff sim bench/crossed.toml
+slicer_trim --corner slow_cold,fast_rc_high,fast_hot --samples 8`` on the same circuits, 8 fixed
+mismatch samples a corner). The step from 63 to 64 comes from the scratch search of section 2.4.
 
 ===================================================  ==================  ===============  ===============  ===============  =======================
-Figure (hand runs on commit bcf081e, schematic)      slow_cold           fast_hot         fast_rc_high     slow_rc_low      Target
+Figure (hand runs, circuits of bcf081e, schematic)   slow_cold           fast_hot         fast_rc_high     slow_rc_low      Target
 ===================================================  ==================  ===============  ===============  ===============  =======================
 rx_slicer, trim below / above code 64 (mV)           -64.5 / +61.2       -149.7 / +146.4  -127.8 / +123.3  -110.2 / +105.6  +-50 mV
 rx_slicer, step at code 64 / mean step (mV)          1.64 / 0.99         0.81 / 2.33      1.64 / 1.98      1.81 / 1.70      at most 2 mV at code 64
