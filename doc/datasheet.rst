@@ -186,7 +186,8 @@ CI bcf081e
    the sign-off of ``signoff/front.toml`` and ``signoff/menip.toml``, with the lane, budget,
    slicer_trim, summer_rejection and front_ac benches at tt, ss and ff, lane_2g0 at tt, and the
    logic and flow benches once. It ended in SIGNOFF PASS front and SIGNOFF PASS menip. It ran the
-   slicer of section 2.4.
+   slicer of section 2.4. The clean-clone CI run of commit 26971b9, on the same circuits with the
+   documents changed, took 2089 s with nothing beside it and printed the same figures.
 CI 2ab4c52
    The clean-clone CI run of commit 2ab4c52 (2325 s), with the same benches on the slicer of commit
    2d3b7e3 (inn 3.9 um, trim capacitors 0.5 um wide).
@@ -1327,7 +1328,10 @@ minutes, and exited with status 0. Hand runs of the slicer benches (about 60 ngs
 a minute each) ran beside it on the same cores, so its times are not comparable with the runs
 below. The benches took 1912 s and passed all 26 items, and the three planted faults took 249 s.
 The flow bench took 1731 s of wall time and 3858 CPU s. The lane's own ngspice run took 523, 404
-and 591 CPU s at tt, ss and ff, and the whole lane benches 1404, 1295 and 1577 CPU s.
+and 591 CPU s at tt, ss and ff, and the whole lane benches 1404, 1295 and 1577 CPU s. CI 26971b9,
+on the same circuits with nothing beside it, took 2089 s: the benches 1709 s, the planted faults
+308 s, the flow 1556 s of wall time and 3733 CPU s, and the lane's ngspice run 465, 390 and 558
+CPU s at tt, ss and ff.
 
 CI e85ba15 (``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone) took 1949 s, about 32.5
 minutes, on this machine's 8 cores and exited with status 0, 2.5 minutes over the 30 minutes aimed
@@ -1529,7 +1533,7 @@ list (``signoff/pending``).
 - The routed logic has had no DRC or LVS run of its own.
 - CI took 1949 s on a clean clone for commit e85ba15 at best, 2.5 minutes over the 30 minutes aimed
   at, because the benches need about 11,300 CPU s (section 11). CI bcf081e took 2242 s with hand
-  runs beside it. The transistor lane took 598, 511, 527 and 591 CPU s of ngspice at ff in CI
+  runs beside it, and CI 26971b9 2089 s alone. The transistor lane took 598, 511, 527 and 591 CPU s of ngspice at ff in CI
   2ab4c52, 7527ae4, e85ba15 and bcf081e, under the plan's 600, and 719 CPU s in an earlier
   clean-clone CI run of commit c7d7de9 on the six-bit design, so its margin is within the spread of
   CPU seconds between runs.

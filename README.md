@@ -94,7 +94,8 @@ The tests regenerate and compare the channel netlists, run the channel check and
 on every configuration in `signoff/`. The clean-clone CI run of commit e85ba15 took 32.5 minutes (1949 s) on
 eight cores, against the 30 minutes aimed at: pytest 17 s, the benches 1626 s and the planted faults 254 s. The
 benches need about 11,300 CPU s, which is 23.5 minutes of the eight cores at best. The run of commit bcf081e took
-37.4 minutes (2242 s) with hand runs of the slicer beside it on the same cores.
+37.4 minutes (2242 s) with hand runs of the slicer beside it on the same cores, and that of commit 26971b9, on the
+same circuits, 34.8 minutes (2089 s) alone.
 
     make test
 
